@@ -1,0 +1,5 @@
+.subckt lpf vctrl gnd
+r1 vctrl mid 8.1k
+c1 mid gnd 15.7p
+c2 vctrl gnd 0.59p
+.ends lpf

@@ -1,0 +1,76 @@
+"""Deck pieces shared by the command benches: the corner header, the cells and the top level."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def run_folder(name):
+    """SIGNOFF_DIR under the sign-off tool, else a scratch folder of this bench's own."""
+    folder = Path(os.environ.get("SIGNOFF_DIR") or Path("/tmp/herqua") / name / os.environ.get("SIGNOFF_CORNER", "tt"))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def header_file(folder):
+    if os.environ.get("SIGNOFF_HEADER"):
+        return Path(os.environ["SIGNOFF_HEADER"])
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    text = subprocess.run([sys.executable, str(ROOT / "benches" / "corner.py"), corner], check=True,
+                          capture_output=True, text=True).stdout
+    path = folder / "header.spice"
+    path.write_text(text)
+    return path
+
+
+def cells_file(folder, behavioural=()):
+    """The sign-off netlist, or every cell file with the named cells swapped for their bring-up models."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        if behavioural:
+            raise SystemExit("behavioural cells are for bring-up runs outside sign-off")
+        return Path(os.environ["SIGNOFF_NETLIST"])
+    texts = []
+    for path in sorted((ROOT / "cells").glob("*.sp")):
+        if path.stem == "pll":
+            continue
+        source = ROOT / "benches" / "behavioural" / path.name if path.stem in behavioural else path
+        texts.append(source.read_text())
+    for name in behavioural:
+        if not (ROOT / "cells" / f"{name}.sp").exists():
+            texts.append((ROOT / "benches" / "behavioural" / f"{name}.sp").read_text())
+    path = folder / "cells.spice"
+    path.write_text("\n".join(texts))
+    return path
+
+
+def top_level(ports):
+    """The body of cells/pll.sp, flattened into the deck with its ports renamed to the deck's nets."""
+    text = (ROOT / "cells" / "pll.sp").read_text()
+    body = re.search(r"(?ims)^\.subckt pll\b(.*?)^\.ends", text)[1]
+    lines = body.replace("\n+", " ").split("\n")
+    names = lines[0].split()
+    if sorted(names) != sorted(ports):
+        raise SystemExit(f"cells/pll.sp has ports {names}, the bench expects {sorted(ports)}")
+    out = []
+    for line in lines[1:]:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            out.append(line)
+            continue
+        out.append(" ".join(ports.get(word, word) if index and not "=" in word else word for index, word in enumerate(words)))
+    return "\n".join(out)
+
+
+def supplies():
+    """(vdd, vcc) of the corner being run."""
+    if os.environ.get("SIGNOFF_VDD") and os.environ.get("SIGNOFF_VCC"):
+        return float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCC"])
+    sys.path.insert(0, str(ROOT / "benches"))
+    import corner
+    entry = corner.corner(os.environ.get("SIGNOFF_CORNER", "tt"))
+    return float(entry["vdd"]), float(entry["params"]["vcc"])
