@@ -74,3 +74,16 @@ def supplies():
     import corner
     entry = corner.corner(os.environ.get("SIGNOFF_CORNER", "tt"))
     return float(entry["vdd"]), float(entry["params"]["vcc"])
+
+
+def filter_nodes():
+    """vctrl and the loop filter's inner nodes, as the flattened top level names them."""
+    text = (ROOT / "cells" / "lpf.sp").read_text()
+    body = re.search(r"(?ims)^\.subckt lpf\b(.*?)^\.ends", text)[1].replace("\n+", " ").split("\n")
+    ports = body[0].split()
+    nodes = set()
+    for line in body[1:]:
+        words = line.split()
+        if words and words[0][0].lower() in "xrc":
+            nodes.update(word for word in words[1:3] if word not in ports and word != "0")
+    return ["vctrl"] + [f"xlpf.{node}" for node in sorted(nodes)]

@@ -19,6 +19,7 @@ import netlists  # noqa: E402
 N = 32
 VMID = 0.60
 STEP = 2.5e-12              # 1/50 of an 8 GHz period
+RAMP = 2e-9                 # supplies rise from zero, so iref starts as it does at power-up
 
 
 def deck(header, cells, band, icp_code, period, delay, release, stop, save, seed_ns=0.2):
@@ -37,10 +38,13 @@ def deck(header, cells, band, icp_code, period, delay, release, stop, save, seed
 {netlists.top_level(ports)}
 
 * SUPPLIES
-vvcc vcc_s 0 {{vcc}}
+vvcc vcc_s 0 pwl(0 0 {RAMP} {{vcc}})
 rvcc vcc_s vcc 0.2
-vvdd vdd_s 0 {{vdd}}
+vvdd vdd_s 0 pwl(0 0 {RAMP} {{vdd}})
 rvdd vdd_s vdd 0.2
+
+* FILTER PRESET
+.ic {' '.join(f"v({node})={VMID}" for node in netlists.filter_nodes())}
 
 * REFERENCE AND HOLD
 vref ref_s 0 pulse(0 {{vdd}} {delay:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})
@@ -65,7 +69,7 @@ ikick_q qn qp pulse(0 0.5m {seed_ns * 1e-9 + quarter:.6e} 10p 10p 30p 1)
 .options method=trap
 .save {' '.join(save)}
 .control
-tran {STEP} {stop:.6e} 0 {STEP}
+tran {STEP} {stop:.6e} 0 {STEP} uic
 wrdata loop.txt {' '.join(save)}
 .endc
 .end
@@ -90,6 +94,7 @@ def main():
     parser.add_argument("--error-ps", type=float, default=50.0)
     parser.add_argument("--run-us", type=float, default=1.0)
     parser.add_argument("--behavioural", default="", help="cells to swap for their bring-up models, comma separated")
+    parser.add_argument("--plot", help="PNG of the lock transient")
     options = parser.parse_args()
     behavioural = [name for name in options.behavioural.split(",") if name]
 
@@ -155,6 +160,28 @@ def main():
     print(f"vctrl_final_v = {vctrl[-1]:.4f}")
     print(f"phase_ok_final = {ok[-1] / vdd:.2f}")
     print(f"loop_wall_s = {wall:.0f}")
+
+    if options.plot:
+        plot(options.plot, t, vctrl, div_edges, offsets, release, os.environ.get("SIGNOFF_CORNER", "tt"))
+
+
+def plot(path, t, vctrl, div_edges, offsets, release, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
+    top.plot((div_edges - release) * 1e9, offsets * 1e12, ".-", markersize=3)
+    top.set_ylabel("div - ref (ps)")
+    top.grid(True)
+    keep = t >= release
+    bottom.plot((t[keep] - release) * 1e9, vctrl[keep])
+    bottom.set_ylabel("vctrl (V)")
+    bottom.set_xlabel("time after release of hold (ns)")
+    bottom.grid(True)
+    top.set_title(f"Closed loop on transistors, {corner}, from benches/loop/loop.py")
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,80 @@
+import os
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import corner as corners  # noqa: E402
+from herqua import measure  # noqa: E402
+
+CORNERS = ("tt", "slow", "fast")
+
+# Reference leg of the bias convention, 100 uA through an npn13G2 with 2 kOhm of rppd in its emitter.
+# A second npn13G2 supplies the tail base currents so that they do not pull on the leg.
+VBN_LEG = """
+Iref vcc nref 100u
+XQref nref vbn eref 0 npn13G2 Nx=1
+XRref eref 0 0 rppd w=0.5u l=3.59u
+XQhelp vcc nref vbn 0 npn13G2 Nx=1
+XRbleed vbn 0 0 rppd w=0.5u l=38u
+Cvbn vbn 0 1p
+"""
+
+
+def header(corner):
+    return corners.header(corner)
+
+
+def include(*cells):
+    return "".join(f".include {ROOT / 'cells' / (cell + '.sp')}\n" for cell in cells)
+
+
+def supplies():
+    return "Vvcc vcc 0 {vcc}\nVvdd vdd 0 {vdd}\n"
+
+
+def run(deck, outputs):
+    """Run one deck and return {name: table} for every wrdata file named in outputs (name -> columns)."""
+    with tempfile.TemporaryDirectory(prefix="herqua_cml_") as folder:
+        path = Path(folder) / "deck.sp"
+        path.write_text(deck.replace("@DIR@", folder))
+        environment = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "benches" / "spiceinit"))
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=environment,
+                                capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        tables = {}
+        for name, columns in outputs.items():
+            try:
+                tables[name] = measure.read_table(Path(folder) / name, columns)
+            except ValueError as error:
+                sys.stderr.write(log[-3000:])
+                raise SystemExit(f"ngspice gave no usable {name}: {error}")
+        return tables, log
+
+
+def value(log, name):
+    """A scalar printed by ngspice as `name = value`."""
+    for line in log.splitlines():
+        fields = line.split("=")
+        if len(fields) >= 2 and fields[0].strip().lower() == name.lower():
+            return float(fields[1].split()[0])
+    raise SystemExit(f"ngspice printed no {name}")
+
+
+def edge_times(t, v, low, high):
+    """20-80% rise and fall times of v, averaged over every full edge."""
+    span = high - low
+    lower, upper = low + 0.2 * span, low + 0.8 * span
+    rise_start = measure.crossings(t, v, lower, "rise")
+    rise_end = measure.crossings(t, v, upper, "rise")
+    fall_start = measure.crossings(t, v, upper, "fall")
+    fall_end = measure.crossings(t, v, lower, "fall")
+    rises = [end - start for start in rise_start for end in rise_end[rise_end > start][:1]]
+    falls = [end - start for start in fall_start for end in fall_end[fall_end > start][:1]]
+    if not rises or not falls:
+        raise ValueError("no full edge")
+    return float(sum(rises) / len(rises)), float(sum(falls) / len(falls))

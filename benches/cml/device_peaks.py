@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+import sys
+
+import numpy as np
+
+import cmlbench
+
+FREQUENCY = 8.8e9
+AMPLITUDE = 0.9  # largest tank swing, V peak on each side
+SETTLE = 1e-9
+STOP = 5e-9
+
+# Instance, cell and the nets on its ports, as wired at the top level.
+INSTANCES = (
+    ("xbufi", "divbuf", "ip in di_p di_n vbn vcc 0"),
+    ("xbufq", "divbuf", "qp qn dq_p dq_n vbn vcc 0"),
+    ("xouti", "outbuf", "ip in outi_p outi_n vbn vcc 0"),
+    ("xdiv1", "cmldiv", "di_p di_n d4_p d4_n vbn vcc 0"),
+    ("xdiv2", "cmldiv", "d4_p d4_n d2_p d2_n vbn vcc 0"),
+    ("xls", "cmldiv_ls", "d2_p d2_n d1 vbn vcc vdd 0"),
+    ("xsign", "qsign", "di_p di_n dq_p dq_n sign vbn vcc vdd 0"),
+)
+
+DECK = """device peaks
+{header}
+{cells}
+{supplies}
+{vbn}
+
+* I AND Q TANKS, Q LAGGING
+Vip sip 0 sin({{vcc}} {amplitude} {frequency} 0 0 0)
+Vin sin 0 sin({{vcc}} {minus} {frequency} 0 0 0)
+Vqp sqp 0 sin({{vcc}} {amplitude} {frequency} 0 0 -90)
+Vqn sqn 0 sin({{vcc}} {minus} {frequency} 0 0 -90)
+Rip sip ip 5
+Rin sin in 5
+Rqp sqp qp 5
+Rqn sqn qn 5
+
+* BLOCKS AND LOADS
+{instances}
+Couti_p outi_p 0 70f
+Couti_n outi_n 0 70f
+Xtspc d1 div vdd 0 tspc_div4
+
+.control
+tran {step} {stop} 0 {step}
+linearize {vectors}
+wrdata @DIR@/nodes.txt {vectors}
+.endc
+.end
+"""
+
+
+def devices():
+    """Every npn13G2 and MOS device as (cell, kind, top-level nets of its terminals)."""
+    found = []
+    for instance, cell, nets in INSTANCES:
+        text = (cmlbench.ROOT / "cells" / f"{cell}.sp").read_text()
+        ports = text.split("\n", 1)[0].split()[2:]
+        mapping = dict(zip(ports, nets.split()))
+        for line in text.splitlines():
+            fields = line.split()
+            if not fields or not fields[0].upper().startswith("X"):
+                continue
+            if "npn13G2" in fields:
+                kind, terminals = "npn", fields[1:4]
+            elif any(field.startswith(("sg13_hv", "sg13_lv")) for field in fields):
+                kind, terminals = ("hv" if "sg13_hv" in line else "lv"), fields[1:4]
+            else:
+                continue
+            top = [mapping.get(node, f"{instance}.{node}") for node in terminals]
+            found.append((cell, kind, ["0" if node in ("0", "gnd") else node for node in top]))
+    return found
+
+
+def figures(corner):
+    found = devices()
+    nodes = sorted({node for _, _, terminals in found for node in terminals if node != "0"})
+    vectors = " ".join(f"v({node})" for node in nodes)
+    instances = "\n".join(f"{instance} {nets} {cell}" for instance, cell, nets in INSTANCES)
+    deck = DECK.format(header=cmlbench.header(corner),
+                       cells=cmlbench.include("divbuf", "outbuf", "cmldiv", "cmldiv_ls", "qsign", "tspc_div4"),
+                       supplies=cmlbench.supplies(), vbn=cmlbench.VBN_LEG, amplitude=AMPLITUDE,
+                       minus=-AMPLITUDE, frequency=FREQUENCY, instances=instances,
+                       step=1 / FREQUENCY / 50, stop=STOP, vectors=vectors)
+    tables, _ = cmlbench.run(deck, {"nodes.txt": len(nodes)})
+    table = tables["nodes.txt"]
+    keep = table[:, 0] > SETTLE
+    voltage = {node: table[keep, index + 1] for index, node in enumerate(nodes)}
+    voltage["0"] = np.zeros(int(np.sum(keep)))
+
+    result = {}
+    for cell, kind, terminals in found:
+        first, control, last = (voltage[node] for node in terminals)
+        if kind == "npn":
+            peaks = {"vce_max": np.max(first - last), "vbc_max": np.max(control - first)}
+        else:
+            peaks = {f"{kind}_vds_max": np.max(np.abs(first - last)),
+                     f"{kind}_vgs_max": np.max(np.abs(control - last)),
+                     f"{kind}_vgd_max": np.max(np.abs(control - first))}
+        for name, peak in peaks.items():
+            key = f"{cell}_{name}"
+            result[key] = max(result.get(key, -np.inf), float(peak))
+    return result
+
+
+def main():
+    for corner in sys.argv[1:] or ("fast",):
+        for name, number in sorted(figures(corner).items()):
+            print(f"{name}_{corner} = {number:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,126 @@
+#!/usr/bin/env python3
+import argparse
+
+import numpy as np
+
+from cmos_deck import CORNERS, crossings, emit, high_intervals, includes, run, vdd_of
+
+PERIOD = 4e-9
+EDGE = 50e-12
+SOURCE_OHMS = 200
+ERRORS_PS = (0, 100, -100, 250, -250, 400, -400)
+COLUMNS = ["v(ref)", "v(div)", "v(up)", "v(upb)", "v(dn)", "v(dnb)", "v(phase_ok)", "i(vdut)"]
+
+
+def clock_pwl(edges, vdd):
+    """Rail-to-rail clock with a rising edge at each time in edges and 50% duty."""
+    points = [(0.0, 0.0)]
+    for start in edges:
+        half = PERIOD / 2
+        points += [(start, 0.0), (start + EDGE, vdd), (start + half, vdd), (start + half + EDGE, 0.0)]
+    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+
+
+def deck(ref_edges, div_edges, stop, vdd):
+    body = includes("pfd")
+    body += f"""
+vsup vdd 0 {{vdd}}
+vdut vdd_dut 0 {{vdd}}
+
+* INPUTS
+vref ref_src 0 pwl({clock_pwl(ref_edges, vdd)})
+rref ref_src ref {SOURCE_OHMS}
+vdiv div_src 0 pwl({clock_pwl(div_edges, vdd)})
+rdiv div_src div {SOURCE_OHMS}
+
+* DEVICE
+xdut ref div up upb dn dnb phase_ok vdd_dut 0 pfd
+
+* PUMP SWITCH AND LOGIC LOADS
+cup up 0 15f
+cupb upb 0 15f
+cdn dn 0 15f
+cdnb dnb 0 15f
+cok phase_ok 0 5f
+.options method=trap
+.tran 10p {stop}
+"""
+    return body
+
+
+def widths(data, vdd):
+    t = data["t"]
+    both = np.minimum(data["v(up)"], data["v(dn)"])
+    single = np.abs(data["v(up)"] - data["v(dn)"])
+    return (high_intervals(t, data["v(up)"], vdd / 2), high_intervals(t, data["v(dn)"], vdd / 2),
+            high_intervals(t, both, vdd / 2), high_intervals(t, single, vdd / 2))
+
+
+def static(name, errors=ERRORS_PS, cycles=6):
+    vdd = vdd_of(name)
+    stop = (cycles + 0.9) * PERIOD
+    for error_ps in errors:
+        ref_edges = [1e-9 + k * PERIOD for k in range(cycles + 1)]
+        div_edges = [edge + error_ps * 1e-12 for edge in ref_edges]
+        tag = f"{name}_{'p' if error_ps >= 0 else 'm'}{abs(error_ps)}"
+        data = run(f"pfd_{tag}", "* pfd static phase error bench", deck(ref_edges, div_edges, stop, vdd),
+                   name, COLUMNS)
+        t = data["t"]
+        ups, dns, boths, singles = widths(data, vdd)
+        late = lambda pairs: pairs[pairs[:, 0] > stop - 3 * PERIOD]
+        up_width = np.mean(np.diff(late(ups))) if len(late(ups)) else 0.0
+        dn_width = np.mean(np.diff(late(dns))) if len(late(dns)) else 0.0
+        reset = np.mean(np.diff(late(boths))) if len(late(boths)) else 0.0
+        tail = t > stop - 2 * PERIOD
+        ok_low = data["v(phase_ok)"][tail].min()
+        ok_high = data["v(phase_ok)"][tail].max()
+        # complement alignment at the mid-rail crossings
+        up_rise = crossings(t, data["v(up)"], vdd / 2, "rise")
+        upb_fall = crossings(t, data["v(upb)"], vdd / 2, "fall")
+        skew = [upb_fall[np.argmin(abs(upb_fall - r))] - r for r in up_rise[-3:]] if len(up_rise) else [0]
+        emit(f"pfd_up_ps_{tag}", up_width * 1e12)
+        emit(f"pfd_dn_ps_{tag}", dn_width * 1e12)
+        emit(f"pfd_reset_ps_{tag}", reset * 1e12)
+        emit(f"pfd_phase_ok_min_v_{tag}", ok_low)
+        emit(f"pfd_phase_ok_max_v_{tag}", ok_high)
+        emit(f"pfd_upb_skew_ps_{tag}", np.mean(skew) * 1e12)
+        if error_ps == 0:
+            window = t > stop - 3 * PERIOD
+            current = -np.trapezoid(data["i(vdut)"][window], t[window]) / (t[window][-1] - t[window][0])
+            emit(f"pfd_idd_ua_{name}", current * 1e6)
+
+
+def sweep(name, cycles=60):
+    """div 1% fast, so the phase error walks through every value and slips."""
+    vdd = vdd_of(name)
+    stop = (cycles + 0.9) * PERIOD
+    start = 1e-9 + 1.2e-9
+    ref_edges = [1e-9 + k * PERIOD for k in range(cycles + 1)]
+    div_edges = [start + k * PERIOD / 1.01 for k in range(int(cycles * 1.01) + 1)]
+    data = run(f"pfd_offset_{name}", "* pfd frequency offset bench", deck(ref_edges, div_edges, stop, vdd),
+               name, COLUMNS)
+    t = data["t"]
+    ups, dns, boths, singles = widths(data, vdd)
+    samples = crossings(t, data["v(ref)"], vdd / 2, "fall")
+    high_widths, low_widths = [], []
+    for sample in samples[2:]:
+        previous = singles[(singles[:, 0] < sample - 0.5e-9) & (singles[:, 0] > sample - PERIOD - 0.5e-9)]
+        longest = np.diff(previous).max() if len(previous) else 0.0
+        ok = np.interp(sample + 0.8e-9, t, data["v(phase_ok)"]) > vdd / 2
+        (high_widths if ok else low_widths).append(longest)
+    emit(f"pfd_offset_cycles_ok_{name}", len(high_widths))
+    emit(f"pfd_offset_cycles_not_ok_{name}", len(low_widths))
+    emit(f"pfd_offset_longest_ok_ps_{name}", max(high_widths, default=0.0) * 1e12)
+    emit(f"pfd_offset_shortest_not_ok_ps_{name}", min(low_widths, default=0.0) * 1e12)
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", choices=CORNERS, action="append")
+    parser.add_argument("--skip-offset", action="store_true")
+    parser.add_argument("--errors", type=int, nargs="+", default=list(ERRORS_PS), help="phase errors in ps")
+    args = parser.parse_args()
+    for name in args.corner or CORNERS:
+        static(name, args.errors)
+        if not args.skip_offset:
+            sweep(name)
