@@ -67,7 +67,7 @@ def read_table(path, columns):
     """Read a transient written by ngspice wrdata with `columns` vectors.
 
     Every line holds a time and a value for each vector, and the time columns
-    must agree. Returns an array of shape (n, columns + 1) with time in column 0
+    must agree. A line that repeats the time before it is dropped. Returns an array of shape (n, columns + 1) with time in column 0
     and the vectors after it in the order they were written.
     """
     columns = _count("columns", columns)
@@ -104,9 +104,13 @@ def read_table(path, columns):
         raise ValueError(f"{path} line {numbers[np.argmin(agree)]}: the time columns disagree")
     table = np.column_stack([times[:, 0], table[:, 1::2]])
 
+    # ngspice writes the last time point twice when the run ends on a breakpoint, so a repeat is dropped
     step = np.diff(table[:, 0])
-    if np.any(step <= 0):
-        raise ValueError(f"{path} line {numbers[np.argmax(step <= 0) + 1]}: time does not increase")
+    if np.any(step < 0):
+        raise ValueError(f"{path} line {numbers[np.argmax(step < 0) + 1]}: time does not increase")
+    table = table[np.concatenate(([True], step > 0))]
+    if len(table) < 2:
+        raise ValueError(f"{path}: fewer than 2 distinct time points")
     return table
 
 

@@ -276,3 +276,12 @@ def test_garbled_waveform(t_edit, v_edit):
     t, v = sine(20, 10)
     with pytest.raises(ValueError):
         measure.frequency(t_edit(t), v_edit(v))
+
+
+def test_read_table_repeated_last_point(tmp_path):
+    def edit(lines):
+        lines.append(lines[-1])
+    good = measure.read_table(CASES / "good.txt", 2)
+    table = measure.read_table(copy_case(tmp_path, "repeat.txt", edit), 2)
+    assert table.shape == good.shape
+    assert np.array_equal(table, good)

@@ -1,5 +1,5 @@
 .subckt lpf vctrl gnd
-r1 vctrl mid 8.1k
-c1 mid gnd 15.7p
+r1 vctrl zero 8.1k
+c1 zero gnd 15.7p
 c2 vctrl gnd 0.59p
 .ends lpf

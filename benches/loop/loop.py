@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed-loop transistor run: preset band, vctrl at vmid, and a phase error at release of hold."""
+"""Closed-loop transistor run from a preset band, vctrl at vmid and a phase error at the release of hold."""
 
 import argparse
 import os
@@ -10,19 +10,158 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from herqua import measure  # noqa: E402
 import netlists  # noqa: E402
+import oscdeck  # noqa: E402
 
 N = 32
 VMID = 0.60
 STEP = 2.5e-12              # 1/50 of an 8 GHz period
 RAMP = 2e-9                 # supplies rise from zero, so iref starts as it does at power-up
+PRESET = 30e-9              # bias, oscillator and dividers settled
+TARGET = 8.0e9
+REFERENCE = (243.75e6, 256.25e6)
 
 
-def deck(header, cells, band, icp_code, period, delay, release, stop, save, seed_ns=0.2):
+class Run:
+    """Run folder, corner files and supplies shared by every deck of the bench."""
+
+    def __init__(self, behavioural):
+        self.folder = netlists.run_folder("loop" + ("_" + "_".join(behavioural) if behavioural else ""))
+        self.header = netlists.header_file(self.folder)
+        self.cells = netlists.cells_file(self.folder, behavioural)
+        self.vdd, self.vcc = netlists.supplies()
+
+    def simulate(self, name, text, vectors=None):
+        path = self.folder / f"{name}.sp"
+        path.write_text(text)
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        if done.returncode or oscdeck.simulation_error(log):
+            raise SystemExit(f"ngspice failed in {name}; see {self.folder / (name + '.log')}")
+        if vectors:
+            table = measure.read_table(self.folder / f"{name}.txt", len(vectors))
+            return table[:, 0], {vector: table[:, k + 1] for k, vector in enumerate(vectors)}
+        return log
+
+    def head(self, title):
+        return f'* {title}\n.include "{self.header}"\n.include "{self.cells}"\n.include "{netlists.STDCELLS}"\n'
+
+
+# PRESET BAND AND GAIN
+
+def oscillator_frequency(run, band, vctrl):
+    setup = type("Setup", (), {"header": run.header, "netlist": run.cells, "stdcells": True, "folder": run.folder})
+    name = f"gain_b{band}_{int(round(vctrl * 1000))}"
+    vectors = ["ip", "in", "qp", "qn"]
+    text = oscdeck.oscillator_deck(setup, band, vctrl, 8e-9, f"{name}.txt", [f"{v}" for v in vectors])
+    t, waves = run.simulate(name, text, vectors)
+    late = t > 4e-9
+    sign, phase = oscdeck.mode_sign(t[late], {node: wave[late] for node, wave in waves.items()})
+    if sign != 1:
+        raise SystemExit(f"band {band} at {vctrl} V ran in the wrong quadrature mode ({phase:.1f} deg)")
+    return measure.frequency(t[late], waves["ip"][late] - waves["in"][late])
+
+
+def preset_band(run, first):
+    low, high = oscillator_frequency(run, first, VMID), oscillator_frequency(run, first - 4, VMID)
+    step = (high - low) / 4
+    band = int(np.clip(round(first + (low - TARGET) / step), 0, 15))
+    below = oscillator_frequency(run, band, VMID - 0.02)
+    above = oscillator_frequency(run, band, VMID + 0.02)
+    return band, (above - below) / 0.04, (above + below) / 2
+
+
+# PUMP, FILTER AND BANKS
+
+def pump_current(run, icp_code):
+    """UP and DN currents into vctrl held at vmid, after a supply ramp."""
+    bits = {0: "0", 1: "vdd"}
+    results = {}
+    for side, (up, dn) in {"up": ("vdd", "0"), "dn": ("0", "vdd")}.items():
+        inverse = {"vdd": "0", "0": "vdd"}
+        text = run.head("pump current") + f"""
+vvcc vcc 0 pwl(0 0 {RAMP} {{vcc}})
+vvdd vdd 0 pwl(0 0 {RAMP} {{vdd}})
+vsense vctrl 0 {VMID}
+xiref vbn ibcp 0 vcc vdd 0 iref
+cload_vbn vbn 0 30f
+xcp {up} {inverse[up]} {dn} {inverse[dn]} vctrl 0 {bits[icp_code & 1]} {bits[icp_code >> 1 & 1]} ibcp ampin dump ampbias vdd 0 cp
+xamp ampin dump dump ampbias vdd 0 opamp
+.options method=trap
+.control
+tran 10p 300n 0 100p uic
+meas tran current avg i(vsense) from=250n to=300n
+.endc
+.end
+"""
+        log = run.simulate(f"pump_{side}", text)
+        value = [line for line in log.splitlines() if line.strip().startswith("current")]
+        if not value:
+            raise SystemExit(f"the pump current run ({side}) gave no figure")
+        results[side] = abs(float(value[-1].split("=")[1].split()[0]))
+    return results["up"], results["dn"]
+
+
+def bank_capacitance(run, band):
+    """Capacitance that both banks put on vctrl at vmid, from an .ac run at 1 MHz."""
+    bits = " ".join(oscdeck.band_nets(band))
+    text = run.head("banks at vctrl") + f"""
+vvcc vcc 0 {{vcc}}
+vctl vctrl 0 dc {VMID} ac 1
+xcoil_i ip in vcc 0 coil
+xcoil_q qp qn vcc 0 coil
+xbank_i ip in vctrl {bits} vcc 0 bank
+xbank_q qp qn vctrl {bits} vcc 0 bank
+.control
+ac lin 3 1meg 3meg
+let cap = -imag(i(vctl))/(2*pi*frequency)
+print cap[0]
+.endc
+.end
+"""
+    log = run.simulate("bank_ac", text)
+    value = [line for line in log.splitlines() if line.strip().startswith("cap[0]")]
+    if not value:
+        raise SystemExit("the bank .ac run gave no figure")
+    return float(value[-1].split("=")[1].split(",")[0])
+
+
+def filter_values(run):
+    """R1, C1 and C2 of the lpf, fitted to its impedance from 10 kHz to 1 GHz."""
+    text = run.head("loop filter") + """
+iin 0 vctrl dc 0 ac 1
+xlpf vctrl 0 lpf
+.control
+ac dec 20 10k 1g
+wrdata filter.txt real(v(vctrl)) imag(v(vctrl))
+.endc
+.end
+"""
+    run.simulate("filter", text)
+    table = np.loadtxt(run.folder / "filter.txt")
+    frequency, impedance = table[:, 0], table[:, 1] + 1j * table[:, 3]
+    omega = 2 * np.pi * frequency
+    total = 1 / (omega[0] * abs(impedance[0]))
+    c2 = 1 / (omega[-1] * abs(impedance[-1]))
+    c1 = total - c2
+    # Z = (1 + s R1 C1) / (s Ct (1 + s R1 C1 C2 / Ct)), solved for R1 where the phase is least negative
+    s = 1j * omega
+    best = np.argmax(np.angle(impedance))
+    candidates = np.logspace(2, 6, 2000)
+    errors = [abs(np.angle((1 + s[best] * r * c1) / (s[best] * total * (1 + s[best] * r * c1 * c2 / total)))
+                  - np.angle(impedance[best])) for r in candidates]
+    return float(candidates[int(np.argmin(errors))]), c1, c2
+
+
+# CLOSED LOOP
+
+def loop_deck(run, band, icp_code, period, delay, release, stop, vectors, data):
     bits = {f"band{k}": ("vdd" if band >> k & 1 else "0") for k in range(4)}
     ports = {"ref": "ref", "outi_p": "outi_p", "outi_n": "outi_n", "outq_p": "outq_p", "outq_n": "outq_n",
              "clk": "clk", "fb_half": "fb_half", "qsign": "qsign", "phase_ok": "phase_ok", **bits,
@@ -30,11 +169,7 @@ def deck(header, cells, band, icp_code, period, delay, release, stop, save, seed
              "icp0": "vdd" if icp_code & 1 else "0", "icp1": "vdd" if icp_code & 2 else "0",
              "vcc": "vcc", "vdd": "vdd", "gnd": "0"}
     quarter = period / N / 4
-    return f"""* herqua closed loop
-.include "{header}"
-.include "{cells}"
-.include "{netlists.STDCELLS}"
-
+    return run.head("Herqua closed loop") + f"""
 {netlists.top_level(ports)}
 
 * SUPPLIES
@@ -47,7 +182,7 @@ rvdd vdd_s vdd 0.2
 .ic {' '.join(f"v({node})={VMID}" for node in netlists.filter_nodes())}
 
 * REFERENCE AND HOLD
-vref ref_s 0 pulse(0 {{vdd}} {delay:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})
+vref ref_s 0 pulse(0 {{vdd}} {delay:.12e} 30p 30p {period / 2 - 30e-12:.12e} {period:.12e})
 rref ref_s ref 100
 vhold hold_s 0 pwl(0 {{vdd}} {release:.12e} {{vdd}} {release + 50e-12:.12e} 0)
 rhold hold_s hold 1k
@@ -63,70 +198,62 @@ cl_qs qsign 0 10f
 cl_ok phase_ok 0 10f
 
 * WANTED-MODE SEED
-ikick_i in ip pulse(0 0.5m {seed_ns}n 10p 10p 30p 1)
-ikick_q qn qp pulse(0 0.5m {seed_ns * 1e-9 + quarter:.6e} 10p 10p 30p 1)
+ikick_i in ip pulse(0 0.5m 2.2n 10p 10p 30p 1)
+ikick_q qn qp pulse(0 0.5m {2.2e-9 + quarter:.12e} 10p 10p 30p 1)
 
 .options method=trap
-.save {' '.join(save)}
+.save {' '.join(f"v({vector})" for vector in vectors)} i(vvcc) i(vvdd)
 .control
-tran {STEP} {stop:.6e} 0 {STEP} uic
-wrdata loop.txt {' '.join(save)}
+tran {STEP} {stop:.12e} 0 {STEP} uic
+wrdata {data} {' '.join(f"v({vector})" for vector in vectors)} i(vvcc) i(vvdd)
 .endc
 .end
 """
 
 
-def simulate(folder, name, text, columns):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode or "error" in done.stdout.lower().replace("reltol", ""):
-        bad = [line for line in done.stdout.splitlines() if "error" in line.lower()]
-        raise SystemExit(f"ngspice failed in {name}: {bad[:3]}")
-    return measure.read_table(folder / "loop.txt", columns)
-
-
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--band", type=int, default=8)
+    parser.add_argument("--band", type=int, help="preset band; chosen nearest 8.0 GHz at vmid when not given")
     parser.add_argument("--icp", type=int, default=1, help="icp_scale code")
     parser.add_argument("--error-ps", type=float, default=50.0)
-    parser.add_argument("--run-us", type=float, default=1.0)
+    parser.add_argument("--run-us", type=float, default=float(os.environ.get("HERQUA_LOOP_US", "0.4")))
     parser.add_argument("--behavioural", default="", help="cells to swap for their bring-up models, comma separated")
     parser.add_argument("--plot", help="PNG of the lock transient")
     options = parser.parse_args()
     behavioural = [name for name in options.behavioural.split(",") if name]
+    run = Run(behavioural)
+    started = time.time()
 
-    folder = netlists.run_folder("loop" + ("_" + "_".join(behavioural) if behavioural else ""))
-    header = netlists.header_file(folder)
-    cells = netlists.cells_file(folder, behavioural)
-    vdd, vcc = netlists.supplies()
+    # WHAT THE COMPARISON NEEDS
+    if options.band is None:
+        band, kvco, fmid = preset_band(run, 8)
+        print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+        print(f"f_vmid_ghz = {fmid / 1e9:.5f}")
+    else:
+        band = options.band
+    print(f"band = {band}")
+    icp_up, icp_dn = pump_current(run, options.icp)
+    print(f"icp_up_ua = {icp_up * 1e6:.2f}")
+    print(f"icp_dn_ua = {icp_dn * 1e6:.2f}")
+    print(f"c_bank_pf = {bank_capacitance(run, band) * 1e12:.4f}")
+    r1, c1, c2 = filter_values(run)
+    print(f"r1_kohm = {r1 / 1e3:.3f}")
+    print(f"c1_pf = {c1 * 1e12:.3f}")
+    print(f"c2_pf = {c2 * 1e12:.4f}")
 
     # PRESET RUN
-    # The pump stays held, so the divider runs free at f(band, vmid) and its edges fix the reference.
-    started = time.time()
-    guess = 250e6
-    save = ["v(div)", "v(ip)", "v(in)", "v(qp)", "v(qn)", "v(vctrl)"]
-    text = deck(header, cells, options.band, options.icp, 1 / guess, 0.0, 1.0, 60e-9, save)
-    table = simulate(folder, "preset", text, len(save))
-    t = table[:, 0]
-    div, ip, in_, qp, qn = (table[:, k + 1] for k in range(5))
-    late = t > 30e-9
-    sign = measure.quadrature_phase_deg(t[late], ip[late] - in_[late], qp[late] - qn[late])
-    print(f"preset_sign_deg = {sign:.2f}")
-    if abs(sign - 90) > 45:
-        raise SystemExit(f"the oscillator ran in the wrong quadrature mode ({sign:.1f} deg)")
-    edges = measure.crossings(t, div, vdd / 2, "rise")
-    edges = edges[edges > 30e-9]
-    if len(edges) < 4:
-        raise SystemExit("the divider gave fewer than four edges in the preset run")
+    # The pump stays held, so the divider runs free at f(band, vmid) and its edges place the reference.
+    vectors = ["div", "ref", "vctrl", "phase_ok", "ip", "in", "qp", "qn"]
+    text = loop_deck(run, band, options.icp, 4e-9, 1e-6, 1.0, PRESET, vectors, "preset.txt")
+    t, waves = run.simulate("preset", text, vectors + ["ivcc", "ivdd"])
+    edges = measure.crossings(t, waves["div"], run.vdd / 2, "rise")
+    edges = edges[edges > PRESET / 2]
+    if len(edges) < 3:
+        raise SystemExit("the divider gave too few edges in the preset run")
     period = float(np.mean(np.diff(edges)))
-    fref = 1 / period
-    print(f"fref_mhz = {fref / 1e6:.4f}")
-    print(f"fosc_ghz = {fref * N / 1e9:.5f}")
-    if not 243.75e6 <= fref <= 256.25e6:
-        raise SystemExit(f"band {options.band} at vmid needs a reference of {fref / 1e6:.2f} MHz, outside the range")
+    print(f"fref_mhz = {1e-6 / period:.4f}")
+    if not REFERENCE[0] <= 1 / period <= REFERENCE[1]:
+        raise SystemExit(f"band {band} at vmid needs a reference of {1e-6 / period:.2f} MHz, outside the range")
 
     # CLOSED RUN
     # The reference leads the divider edge by the preset error, and hold falls half a period before it.
@@ -135,41 +262,50 @@ def main():
     delay = first - np.floor(first / period) * period
     release = target - period / 2
     stop = release + options.run_us * 1e-6
-    save = ["v(div)", "v(ref)", "v(vctrl)", "i(vvcc)", "i(vvdd)", "v(phase_ok)"]
-    table = simulate(folder, "closed", deck(header, cells, options.band, options.icp, period, delay, release, stop, save), len(save))
+    text = loop_deck(run, band, options.icp, period, delay, release, stop, vectors, "closed.txt")
+    t, waves = run.simulate("closed", text, vectors + ["ivcc", "ivdd"])
     wall = time.time() - started
-    t = table[:, 0]
-    div, ref, vctrl, ivcc, ivdd, ok = (table[:, k + 1] for k in range(6))
+
+    # MODE
+    late = t > stop - 5e-9
+    sign, phase = oscdeck.mode_sign(t[late], {node: waves[node][late] for node in ("ip", "in", "qp", "qn")})
+    print(f"quadrature_phase_deg = {phase:.2f}")
+    if sign != 1:
+        raise SystemExit(f"the closed loop ended in the wrong quadrature mode ({phase:.1f} deg)")
 
     # PHASE ERROR
-    ref_edges = measure.crossings(t, ref, vdd / 2, "rise")
-    div_edges = measure.crossings(t, div, vdd / 2, "rise")
+    ref_edges = measure.crossings(t, waves["ref"], run.vdd / 2, "rise")
+    div_edges = measure.crossings(t, waves["div"], run.vdd / 2, "rise")
     div_edges = div_edges[div_edges > release]
     offsets = measure.edge_offsets(ref_edges, div_edges)
-    np.savetxt(folder / "phase_error.txt", np.column_stack([div_edges, offsets]), header="t_s offset_s")
+    np.savetxt(run.folder / "phase_error.txt", np.column_stack([div_edges, offsets]), header="t_s offset_s")
     spread, mean = measure.lock_error(ref_edges, div_edges, 20)
     print(f"initial_error_ps = {offsets[0] * 1e12:.2f}")
     print(f"lock_error_ps = {spread * 1e12:.3f}")
     print(f"static_phase_error_ps = {mean * 1e12:.3f}")
+    last = t > div_edges[-21]
+    print(f"phase_ok_low_ns = {np.trapezoid(waves['phase_ok'][last] < run.vdd / 2, t[last]) * 1e9:.3f}")
 
     # POWER
     tail = t > stop - 200e-9
     span = t[tail][-1] - t[tail][0]
-    power = -(vcc * np.trapezoid(ivcc[tail], t[tail]) + vdd * np.trapezoid(ivdd[tail], t[tail])) / span
+    power = -(run.vcc * np.trapezoid(waves["ivcc"][tail], t[tail])
+              + run.vdd * np.trapezoid(waves["ivdd"][tail], t[tail])) / span
     print(f"power_mw = {power * 1e3:.2f}")
-    print(f"vctrl_final_v = {vctrl[-1]:.4f}")
-    print(f"phase_ok_final = {ok[-1] / vdd:.2f}")
+    print(f"vctrl_final_v = {waves['vctrl'][-1]:.4f}")
     print(f"loop_wall_s = {wall:.0f}")
 
     if options.plot:
-        plot(options.plot, t, vctrl, div_edges, offsets, release, os.environ.get("SIGNOFF_CORNER", "tt"))
+        label = "bring-up models for " + ", ".join(behavioural) if behavioural else "transistors (schematic)"
+        plot(options.plot, t, waves["vctrl"], div_edges, offsets, release, label)
 
 
-def plot(path, t, vctrl, div_edges, offsets, release, corner):
+def plot(path, t, vctrl, div_edges, offsets, release, label):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8))
     top.plot((div_edges - release) * 1e9, offsets * 1e12, ".-", markersize=3)
     top.set_ylabel("div - ref (ps)")
@@ -179,7 +315,7 @@ def plot(path, t, vctrl, div_edges, offsets, release, corner):
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time after release of hold (ns)")
     bottom.grid(True)
-    top.set_title(f"Closed loop on transistors, {corner}, from benches/loop/loop.py")
+    top.set_title(f"Closed loop, {label}, {corner}\nbenches/loop/loop.py", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
 
