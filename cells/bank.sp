@@ -1,0 +1,75 @@
+.subckt bank p n vctrl b0 b1 b2 b3 vcc gnd
+
+* FIXED CAPACITANCE
+xcfix p n cap_cmim w=17.65u l=17.65u  $ 467 fF across the tank places band 0 with the 0.6 nH coil
+
+* SWITCHED CAPACITORS
+* An off switch has its drain and source pulled to vcc through the inverted bit, so its junctions stay
+* reverse biased while the tank swings. An on switch sits at 0 V with its gate at vcc.
+xcp0 p sp0 cap_cmim w=4.62u l=4.62u  $ 32 fF a side, weight 1
+xcn0 n sn0 cap_cmim w=4.62u l=4.62u  $ 32 fF a side, weight 1
+xsw0 sp0 b0 sn0 gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=3.48p ad=3.48p ps=21.2u pd=21.2u  $ Ron against off capacitance, scaled with weight
+xrp0 sp0 bb0 gnd rppd w=0.5u l=19.2u  $ 10 kOhm bias, light on the tank
+xrn0 sn0 bb0 gnd rppd w=0.5u l=19.2u  $ 10 kOhm bias
+xip0 bb0 b0 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ static bias only
+xin0 bb0 b0 gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ static bias only
+
+xcp1 p sp1 cap_cmim w=6.53u l=6.53u  $ 64 fF, weight 2
+xcn1 n sn1 cap_cmim w=6.53u l=6.53u  $ 64 fF, weight 2
+xsw1 sp1 b1 sn1 gnd sg13_hv_nmos w=32u l=0.45u ng=8 as=6.52p ad=6.52p ps=37.9u pd=37.9u  $ weight 2
+xrp1 sp1 bb1 gnd rppd w=0.5u l=19.2u  $ 10 kOhm bias
+xrn1 sn1 bb1 gnd rppd w=0.5u l=19.2u  $ 10 kOhm bias
+xip1 bb1 b1 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ static bias only
+xin1 bb1 b1 gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ static bias only
+
+xcp2 p sp2 cap_cmim w=9.24u l=9.24u  $ 128 fF, weight 4
+xcn2 n sn2 cap_cmim w=9.24u l=9.24u  $ 128 fF, weight 4
+xsw2 sp2 b2 sn2 gnd sg13_hv_nmos w=64u l=0.45u ng=16 as=12.6p ad=12.6p ps=71.5u pd=71.5u  $ weight 4
+xrp2 sp2 bb2 gnd rppd w=0.5u l=19.2u  $ 10 kOhm bias
+xrn2 sn2 bb2 gnd rppd w=0.5u l=19.2u  $ 10 kOhm bias
+xip2 bb2 b2 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ static bias only
+xin2 bb2 b2 gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ static bias only
+
+xcp3 p sp3 cap_cmim w=13.1u l=13.1u  $ 256 fF, weight 8
+xcn3 n sn3 cap_cmim w=13.1u l=13.1u  $ 256 fF, weight 8
+xsw3 sp3 b3 sn3 gnd sg13_hv_nmos w=128u l=0.45u ng=32 as=24.8p ad=24.8p ps=138u pd=138u  $ weight 8
+xrp3 sp3 bb3 gnd rppd w=0.5u l=19.2u  $ 10 kOhm bias
+xrn3 sn3 bb3 gnd rppd w=0.5u l=19.2u  $ 10 kOhm bias
+xip3 bb3 b3 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ static bias only
+xin3 bb3 b3 gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ static bias only
+
+* GATE BIAS LADDER
+* The taps are spread by 0.28 V so that the three slices turn on one after another across the window.
+xrl0 vcc tap3 gnd rppd w=0.5u l=7.88u  $ 200 uA ladder, tap3 at 1.68 V
+xrl1 tap3 tap2 gnd rppd w=0.5u l=2.69u  $ tap2 at 1.40 V
+xrl2 tap2 tap1 gnd rppd w=0.5u l=2.69u  $ tap1 at 1.12 V
+xrl3 tap1 gnd gnd rppd w=0.5u l=10.8u  $ low end of the ladder
+xct1 tap1 gnd cap_cmim w=26u l=26u  $ 1 pF holds the tap against vctrl steps
+xct2 tap2 gnd cap_cmim w=26u l=26u  $ 1 pF
+xct3 tap3 gnd cap_cmim w=26u l=26u  $ 1 pF
+
+* VARACTOR SLICES
+* vctrl drives source and drain directly. The 3 kOhm gate feeds keep the pole that vctrl sees
+* above 200 MHz.
+xccp1 p gp1 cap_cmim w=18.3u l=18.3u  $ 500 fF, several times the varactor
+xvp1 vctrl gp1 vctrl gnd sg13_hv_nmos w=20u l=0.7u ng=5 as=4.24p ad=4.24p ps=25.4u pd=25.4u  $ tuning range for 75 MHz reach at slow
+xrgp1 gp1 tap1 gnd rppd w=0.5u l=5.5u  $ 3 kOhm gate feed
+xccn1 n gn1 cap_cmim w=18.3u l=18.3u  $ 500 fF
+xvn1 vctrl gn1 vctrl gnd sg13_hv_nmos w=20u l=0.7u ng=5 as=4.24p ad=4.24p ps=25.4u pd=25.4u  $ one slice a side
+xrgn1 gn1 tap1 gnd rppd w=0.5u l=5.5u  $ 3 kOhm gate feed
+
+xccp2 p gp2 cap_cmim w=18.3u l=18.3u  $ 500 fF
+xvp2 vctrl gp2 vctrl gnd sg13_hv_nmos w=20u l=0.7u ng=5 as=4.24p ad=4.24p ps=25.4u pd=25.4u  $ one slice a side
+xrgp2 gp2 tap2 gnd rppd w=0.5u l=5.5u  $ 3 kOhm gate feed
+xccn2 n gn2 cap_cmim w=18.3u l=18.3u  $ 500 fF
+xvn2 vctrl gn2 vctrl gnd sg13_hv_nmos w=20u l=0.7u ng=5 as=4.24p ad=4.24p ps=25.4u pd=25.4u  $ one slice a side
+xrgn2 gn2 tap2 gnd rppd w=0.5u l=5.5u  $ 3 kOhm gate feed
+
+xccp3 p gp3 cap_cmim w=18.3u l=18.3u  $ 500 fF
+xvp3 vctrl gp3 vctrl gnd sg13_hv_nmos w=20u l=0.7u ng=5 as=4.24p ad=4.24p ps=25.4u pd=25.4u  $ one slice a side
+xrgp3 gp3 tap3 gnd rppd w=0.5u l=5.5u  $ 3 kOhm gate feed
+xccn3 n gn3 cap_cmim w=18.3u l=18.3u  $ 500 fF
+xvn3 vctrl gn3 vctrl gnd sg13_hv_nmos w=20u l=0.7u ng=5 as=4.24p ad=4.24p ps=25.4u pd=25.4u  $ one slice a side
+xrgn3 gn3 tap3 gnd rppd w=0.5u l=5.5u  $ 3 kOhm gate feed
+
+.ends bank
