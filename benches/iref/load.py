@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "pump"))
+from common import STDCELL, cells, header, run, supplies  # noqa: E402
+
+TAILS = 10
+NODES = ("n1", "pg", "n2", "e2", "x", "c3", "e3", "cf", "nd", "s")
+
+
+def deck(corner):
+    text = header(corner)
+    vdd, vcc = supplies(text)
+    tails = "".join(f"xtail{k} tailc vbn tail{k} 0 npn13G2 Nx=10\nrtail{k} tail{k} 0 32\n" for k in range(TAILS))
+    probes = "".join(f"let node_{name} = v(xiref.{name})\necho NODE {name} $&node_{name}\n" for name in NODES)
+    off = "".join(f"alter rtail{k} 1e9\n" for k in range(TAILS))
+    return f"""* iref load and device voltages, {corner}
+{text}.include {STDCELL}
+{cells("iref", "cp", "opamp")}
+vsupply_cc vcc 0 {vcc}
+vsupply_dd vdd 0 {vdd}
+xiref vbn ibcp 0 vcc vdd 0 iref
+xcp 0 vdd 0 vdd vctrl 0 vdd 0 ibcp ampin dump ampbias vdd 0 cp
+xamp ampin dump dump ampbias vdd 0 opamp
+vctrl vctrl 0 0.6
+
+* 45 mA of tails on vbn and one 100 uA probe tail
+vtailc tailc 0 1.5
+{tails}xprobe probec vbn probee 0 npn13G2 Nx=1
+xprobere probee 0 0 rppd w=2u l=15.4u b=0
+vprobe tailc probec 0
+
+.control
+op
+let loaded = i(vprobe)
+let tails = -i(vtailc)
+let supply = -i(vsupply_cc)
+echo LOADED $&loaded $&tails $&supply
+{probes}let node_vbn = v(vbn)
+echo NODE vbn $&node_vbn
+{off}op
+let unloaded = i(vprobe)
+echo UNLOADED $&unloaded
+.endc
+.end
+"""
+
+
+def main():
+    corners = sys.argv[1:] or ["tt", "slow", "fast"]
+    for corner in corners:
+        text = header(corner)
+        _, vcc = supplies(text)
+        log, _ = run(deck(corner), f"load_{corner}")
+        loaded, tails, supply = (float(x) for x in re.search(r"LOADED (\S+) (\S+) (\S+)", log).groups())
+        unloaded = float(re.search(r"UNLOADED (\S+)", log)[1])
+        node = {name: float(value) for name, value in re.findall(r"NODE (\w+) (\S+)", log)}
+        print(f"probe_ua_{corner} = {loaded * 1e6:.2f}")
+        print(f"tails_ma_{corner} = {tails * 1e3:.2f}")
+        print(f"load_error_pct_{corner} = {100 * (loaded - unloaded) / unloaded:.3f}")
+        print(f"vcc_ua_{corner} = {supply * 1e6:.0f}")
+        print(f"vce_q2_{corner} = {node['n2'] - node['e2']:.3f}")
+        print(f"vce_q3_{corner} = {node['c3'] - node['e3']:.3f}")
+        print(f"vce_buffer_{corner} = {node['cf'] - node['vbn']:.3f}")
+        print(f"vsd_mirror_x_{corner} = {vcc - node['x']:.3f}")
+
+
+if __name__ == "__main__":
+    main()

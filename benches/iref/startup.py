@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "pump"))
+from common import STDCELL, cells, header, read_columns, run, settle_time, supplies  # noqa: E402
+
+TAILS = 10         # 10 x 4.5 mA stands for the tails on vbn
+STOP = 4e-6
+
+
+def deck(corner, case):
+    text = header(corner)
+    vdd, vcc = supplies(text)
+    if case == "ramp":
+        sources = f"""vsupply_cc vcc 0 pwl(0 0 1u {vcc})
+vsupply_dd vdd 0 pwl(0 0 1u {vdd})
+vpd pdin 0 0
+"""
+    else:
+        sources = f"""vsupply_cc vcc 0 {vcc}
+vsupply_dd vdd 0 {vdd}
+vpd pdin 0 pwl(0 {vcc} 1u {vcc} 1.0001u 0)
+"""
+    tails = "".join(f"xtail{k} tailc vbn tail{k} 0 npn13G2 Nx=10\nrtail{k} tail{k} 0 32\n" for k in range(TAILS))
+    return f"""* iref start-up, {case}, {corner}
+{text}.include {STDCELL}
+{cells("iref", "cp", "opamp")}
+{sources}rpd pdin pd 1k
+xiref vbn ibcp pd vcc vdd 0 iref
+
+* pump on ibcp, idle
+xcp 0 vdd 0 vdd vctrl 0 vdd 0 ibcp_cp ampin dump ampbias vdd 0 cp
+xamp ampin dump dump ampbias vdd 0 opamp
+vctrl vctrl 0 0.6
+vibcp ibcp_cp ibcp 0
+
+* tails on vbn, collectors held at 1.5 V
+vtailc tailc 0 1.5
+{tails}xprobe probec vbn probee 0 npn13G2 Nx=1
+xprobere probee 0 0 rppd w=2u l=15.4u b=0
+vprobe tailc probec 0
+
+.control
+option method=trap
+tran 2n {STOP}
+wrdata startup.txt i(vprobe) v(vbn) i(vibcp) i(vsupply_cc) v(ibcp)
+.endc
+.end
+"""
+
+
+def main():
+    corners = sys.argv[1:] or ["tt", "slow", "fast"]
+    for corner in corners:
+        for case, start in (("ramp", 1e-6), ("pd", 1e-6)):
+            _, folder = run(deck(corner, case), f"startup_{case}_{corner}")
+            rows = read_columns(folder / "startup.txt")
+            time_vbn, final = settle_time(rows, 1, start, 0.05 * abs(rows[-1][1]))
+            time_ibcp, ibcp = settle_time(rows, 5, start, 0.05 * abs(rows[-1][5]))
+            time = max(time_vbn, time_ibcp)
+            tag = f"{case}_{corner}"
+            if case == "ramp":
+                since_zero = max(settle_time(rows, 1, 0, 0.05 * abs(rows[-1][1]))[0],
+                                 settle_time(rows, 5, 0, 0.05 * abs(rows[-1][5]))[0])
+                print(f"start_ns_from_ramp_start_{corner} = {since_zero * 1e9:.0f}")
+            else:
+                asserted = min(rows, key=lambda row: abs(row[0] - 0.9e-6))
+                print(f"vbn_while_pd_{corner} = {asserted[3]:.4f}")
+                print(f"ibcp_ua_while_pd_{corner} = {asserted[5] * 1e6:.3f}")
+            print(f"start_ns_{tag} = {time * 1e9:.0f}")
+            print(f"probe_ua_{tag} = {final * 1e6:.2f}")
+            print(f"vbn_{tag} = {rows[-1][3]:.4f}")
+            print(f"ibcp_ua_{tag} = {ibcp * 1e6:.2f}")
+            print(f"ibcp_node_{tag} = {rows[-1][9]:.3f}")
+            print(f"vcc_ma_{tag} = {-rows[-1][7] * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,58 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+
+def header(corner):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "corner.py"), corner],
+                            capture_output=True, text=True, check=True)
+    return result.stdout
+
+
+def supplies(text):
+    values = dict(re.findall(r"^\.param\s+(vdd|vcc)\s*=\s*([\d.eE+-]+)", text, re.M))
+    return float(values["vdd"]), float(values["vcc"])
+
+
+def cells(*names):
+    return "".join(f".include {ROOT / 'cells' / (name + '.sp')}\n" for name in names)
+
+
+def run(deck, name, folder=None):
+    """Run one deck in its own folder and return the log and the folder, raising on a failed simulation."""
+    folder = Path(folder or Path(os.environ.get("SIGNOFF_DIR") or "/tmp/herqua/pump") / name)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "benches" / "spiceinit"))
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
+                            capture_output=True, text=True, timeout=3000)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"simulation\(s\) aborted|doAnalyses: |Error: .*(singular|timestep)", log):
+        raise RuntimeError(f"ngspice failed on {path}, see {folder / (name + '.log')}")
+    return log, folder
+
+
+def read_columns(path):
+    rows = [[float(x) for x in line.split()] for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(rows) < 10:
+        raise RuntimeError(f"{path} holds too few points")
+    return rows
+
+
+def settle_time(rows, column, start, tolerance, final=None):
+    """Time after start at which the column last leaves final +- tolerance."""
+    final = rows[-1][column] if final is None else final
+    last = start
+    for row in rows:
+        if row[0] >= start and abs(row[column] - final) > tolerance:
+            last = row[0]
+    if last >= rows[-1][0] - 1e-12:
+        raise RuntimeError("never settled")
+    return last - start, final

@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+import sys
+import types
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import netlists  # noqa: E402
+import oscdeck  # noqa: E402
+from herqua import measure  # noqa: E402
+
+FREF = 250e6
+DIVIDE = 32
+VMID = 0.6
+KVCO_DEFAULT = 330e6
+KVCO_BAND = 7                  # near 8.0 GHz at typical
+KVCO_POINTS = (0.55, 0.65)
+KVCO_STOP = 8e-9
+KVCO_SETTLE = 3e-9
+START_LAG = 50e-12             # div starts this far behind ref
+STOP = 2.0e-6
+MAX_STEP = 40e-12              # 100 steps a reference period
+RIPPLE_PERIODS = 100
+
+
+# OSCILLATOR GAIN
+
+def kvco(setup):
+    """Kvco (Hz/V) from qvco and both banks at two vctrl values, or None without a qvco cell."""
+    if not (ROOT / "cells" / "qvco.sp").exists() and not setup.from_signoff:
+        return None
+    vectors = ["ip", "in"]
+    decks = []
+    for index, vctrl in enumerate(KVCO_POINTS):
+        decks.append((f"kvco{index}", oscdeck.oscillator_deck(setup, KVCO_BAND, vctrl, KVCO_STOP,
+                                                                f"kvco{index}.txt", vectors)))
+    for name, text in decks:
+        oscdeck.run_decks(setup.folder, [(name, text)], 1)
+    frequencies = []
+    for index in range(len(KVCO_POINTS)):
+        t, waves = oscdeck.read_run(setup.folder / f"kvco{index}.txt", vectors, KVCO_STOP)
+        keep = t >= KVCO_SETTLE
+        frequencies.append(measure.frequency(t[keep], waves["ip"][keep] - waves["in"][keep]))
+    gain = (frequencies[1] - frequencies[0]) / (KVCO_POINTS[1] - KVCO_POINTS[0])
+    print(f"kvco_f_low_ghz = {frequencies[0] / 1e9:.4f}")
+    print(f"kvco_f_high_ghz = {frequencies[1] / 1e9:.4f}")
+    return gain
+
+
+# LOCKED LOOP
+
+def loop_deck(setup, gain):
+    period = 1 / FREF
+    phase0 = 1 - FREF * (period / 4 + START_LAG)
+    return f"""Herqua reference spur, detector, pump and filter in lock
+.include "{setup.header}"
+.include "{setup.netlist}"
+.include "{oscdeck.STDCELLS}"
+
+* SUPPLIES AND BIAS
+vsupply_dd vdd 0 {{vdd}}
+vsupply_cc vcc 0 {{vcc}}
+xiref vbn ibcp 0 vcc vdd 0 iref
+xprobe probec vbn probee 0 npn13G2 Nx=1
+xprobere probee 0 0 rppd w=2u l=15.4u b=0
+vprobe vcc probec 0
+
+* REFERENCE, 50 ps EDGES THROUGH 100 OHM
+vref refsrc 0 pulse(0 {{vdd}} {period / 4:.6g} 50p 50p {period / 2 - 50e-12:.6g} {period:.6g})
+rref refsrc ref 100
+
+* DETECTOR, PUMP, FILTER
+xpfd ref div up upb dn dnb phase_ok vdd 0 pfd
+xcp up upb dn dnb vctrl 0 vdd 0 ibcp ampin dump ampbias vdd 0 cp
+xamp ampin dump dump ampbias vdd 0 opamp
+xlpf vctrl 0 lpf
+cbanks vctrl 0 0.45p
+cwvctrl vctrl 0 20f
+
+* OSCILLATOR AND DIVIDER STAND-IN
+* The divider phase, in cycles, integrates fref + Kvco/32 * (vctrl - vmid), and div rises at each whole cycle.
+bphase 0 phase i = {FREF:.6g} + {gain / DIVIDE:.6g} * (v(vctrl) - {VMID})
+cphase phase 0 1
+bdiv divsrc 0 v = {{vdd}} / 2 * (1 + tanh(12 * sin(2 * pi * v(phase))))
+rdiv divsrc div 100
+
+.ic v(phase)={phase0:.6g} v(vctrl)={VMID} v(xlpf.zero)={VMID}
+.options method=trap
+.control
+tran 10p {STOP:.6g} 0 {MAX_STEP:.6g}
+wrdata spur.txt v(vctrl) v(ref) v(div) i(vprobe)
+.endc
+.end
+"""
+
+
+def main():
+    netlists.os.environ.setdefault("SPICE_USERINIT_DIR", str(ROOT / "benches" / "spiceinit"))
+    folder = netlists.run_folder("pump/spur")
+    setup = types.SimpleNamespace(folder=folder, header=netlists.header_file(folder),
+                                  netlist=netlists.cells_file(folder), stdcells=True,
+                                  from_signoff=bool(netlists.os.environ.get("SIGNOFF_NETLIST")))
+    gain = kvco(setup)
+    if gain is None:
+        gain = KVCO_DEFAULT
+        print("kvco_source = default, no qvco cell")
+    if gain <= 0:
+        print("kvco_sign = negative, the loop uses its magnitude")
+        gain = abs(gain)
+    print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
+
+    oscdeck.run_decks(folder, [("spur", loop_deck(setup, gain))], 1)
+    table = measure.read_table(folder / "spur.txt", 4)
+    t, vctrl, ref, div = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
+    keep = t >= STOP - RIPPLE_PERIODS / FREF
+    vdd, _ = netlists.supplies()
+    error, offset = measure.lock_error(measure.crossings(t[keep], ref[keep], vdd / 2),
+                                       measure.crossings(t[keep], div[keep], vdd / 2))
+    amplitude = measure.tone_amplitude(t[keep], vctrl[keep], FREF)
+    print(f"vctrl_locked = {vctrl[keep].mean():.4f}")
+    print(f"lock_offset_ps = {offset * 1e12:.2f}")
+    print(f"lock_wander_ps = {error * 1e12:.2f}")
+    print(f"ripple_mv = {amplitude * 1e3:.4f}")
+    print(f"ref_spur_dbc = {measure.ref_spur_dbc(t[keep], vctrl[keep], FREF, gain):.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (oscdeck.BenchError, ValueError, OSError) as failure:
+        print(f"spur bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,91 @@
+.subckt cp up upb dn dnb vctrl hold icp0 icp1 ibcp ampin dump ampbias vdd gnd
+
+* BIAS
+xmpref ibcp ibcp vdd vdd sg13_lv_pmos w=100u l=1.5u ng=5 as=18p ad=18p ps=121.8u pd=121.8u  $ 50 uA from iref, ten-microampere fingers of 20/1.5
+xmpnref nbias ibcp vdd vdd sg13_lv_pmos w=100u l=1.5u ng=5 as=18p ad=18p ps=121.8u pd=121.8u  $ 50 uA copy for the DN side
+xmncref nbias vcas nref gnd sg13_lv_nmos w=20u l=0.5u ng=5 as=3.6p ad=3.6p ps=25.8u pd=25.8u  $ reference cascode, density of the output cascode
+xmnref nref nbias gnd gnd sg13_lv_nmos w=20.4u l=1.5u ng=5 as=3.672p ad=3.672p ps=26.28u pd=26.28u  $ 2% wider to centre the DN current on UP at vmid
+xmpcas vcas ibcp vdd vdd sg13_lv_pmos w=20u l=1.5u ng=1 as=6p ad=6p ps=40.6u pd=40.6u  $ 10 uA for the cascode bias
+xrcas vcas vcasd gnd rppd w=0.5u l=39.2u b=0              $ 20 kOhm, 0.2 V across the sinks
+xmncasd vcasd vcasd gnd gnd sg13_lv_nmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ one cascode finger at its own density
+xmpamp ampbias ibcp vdd vdd sg13_lv_pmos w=120u l=1.5u ng=6 as=24p ad=18p ps=162.4u pd=121.8u  $ 60 uA to the dump buffer
+cwbias ibcp gnd 10f                                        $ 100 um from iref
+
+* CONTROL DECODE
+xinvhold holdb hold vdd gnd sg13g2_inv_1
+xinv0 icp0b icp0 vdd gnd sg13g2_inv_1
+xinv1 icp1b icp1 vdd gnd sg13g2_inv_1
+xnor0 en0 icp0b hold vdd gnd sg13g2_nor2_1
+xnor1 en1 icp1b hold vdd gnd sg13g2_nor2_1
+xinven0 en0b en0 vdd gnd sg13g2_inv_1
+xinven1 en1b en1 vdd gnd sg13g2_inv_1
+
+* GATE MUX, BASE SEGMENT
+* Segments are switched at their gates so that no switch sits in series with the sources.
+xmpgb pgb hold ibcp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ pass gate, carries no current
+xmngb pgb holdb ibcp gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmpoffb pgb holdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ source off in hold
+xmnpb ngb holdb nbias gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmppb ngb hold nbias vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmnoffb ngb hold gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* GATE MUX, SCALE BIT 0
+xmpg0 pg0 en0b ibcp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmng0 pg0 en0 ibcp gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmpoff0 pg0 en0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmnp0 ng0 en0 nbias gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmpp0 ng0 en0b nbias vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmnoff0 ng0 en0b gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* GATE MUX, SCALE BIT 1
+xmpg1 pg1 en1b ibcp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmng1 pg1 en1 ibcp gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmpoff1 pg1 en1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmnp1 ng1 en1 nbias gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmpp1 ng1 en1b nbias vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmnoff1 ng1 en1b gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* UP SOURCES
+xmupb sup pgb vdd vdd sg13_lv_pmos w=680u l=1.5u ng=34 as=108p ad=102p ps=730.8u pd=690.2u  $ 340 uA
+xmup0 sup pg0 vdd vdd sg13_lv_pmos w=120u l=1.5u ng=6 as=24p ad=18p ps=162.4u pd=121.8u  $ 60 uA
+xmup1 sup pg1 vdd vdd sg13_lv_pmos w=240u l=1.5u ng=12 as=42p ad=36p ps=284.2u pd=243.6u  $ 120 uA
+cwsup sup gnd 5f
+
+* DN SINKS
+xmdnb sc ngb gnd gnd sg13_lv_nmos w=136u l=1.5u ng=34 as=21.6p ad=20.4p ps=154.8u pd=146.2u  $ 340 uA
+xmdn0 sc ng0 gnd gnd sg13_lv_nmos w=24u l=1.5u ng=6 as=4.8p ad=3.6p ps=34.4u pd=25.8u  $ 60 uA
+xmdn1 sc ng1 gnd gnd sg13_lv_nmos w=48u l=1.5u ng=12 as=8.4p ad=7.2p ps=60.2u pd=51.6u  $ 120 uA
+xmdncas sdn vcas sc gnd sg13_lv_nmos w=160u l=0.5u ng=40 as=25.2p ad=24p ps=180.6u pd=172u  $ output cascode, the sinks alone rise 9% over the window
+cwsdn sdn gnd 5f
+
+* SWITCH DRIVERS
+* Each switch gate is driven by one inverter from the opposite phase, so the detector sees a small load
+* and all four gates move with the same delay.
+xdrvuo gupo up vdd gnd sg13g2_inv_8                        $ 0.3 pF of PMOS switch gate
+xdrvud gupd upb vdd gnd sg13g2_inv_8
+xdrvdo gdno dnb vdd gnd sg13g2_inv_8                       $ inv_8 on all four gates leaves under 1 fC a cycle
+xdrvdd gdnd dn vdd gnd sg13g2_inv_8
+
+* STEERING
+xmswuo vctrl gupo sup vdd sg13_lv_pmos w=120u l=0.13u ng=24 as=19.5p ad=18p ps=137.8u pd=127.2u  $ under 50 mV at 520 uA and slow
+xmswud dump gupd sup vdd sg13_lv_pmos w=120u l=0.13u ng=24 as=19.5p ad=18p ps=137.8u pd=127.2u
+xmswdo vctrl gdno sdn gnd sg13_lv_nmos w=64u l=0.13u ng=16 as=10.8p ad=9.6p ps=77.4u pd=68.8u  $ gate drive is only 0.5 V at the top of the window
+xmswdd dump gdnd sdn gnd sg13_lv_nmos w=64u l=0.13u ng=16 as=10.8p ad=9.6p ps=77.4u pd=68.8u
+cwvctrl vctrl gnd 10f                                      $ 100 um to the filter and banks
+
+* DUMP NODE
+xcdump dump gnd cap_cmim w=51.6u l=51.6u                  $ 4 pF keeps a 40 fC one-sided pulse near 10 mV
+cwdump dump gnd 5f
+
+* MIDPOINT AND HOLD
+xrtop vdd vmid gnd rppd w=0.5u l=118u b=0                 $ 60 kOhm each side, 10 uA
+xrbot vmid gnd gnd rppd w=0.5u l=118u b=0
+xmnin ampin holdb vctrl gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ buffer input follows vctrl, or vmid in hold
+xmpin ampin hold vctrl vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmnmid ampin hold vmid gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmpmid ampin holdb vmid vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmnhold vctrl hold dump gnd sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ pulls the filter to vmid in hold
+xmphold vctrl holdb dump vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.4p ad=1.2p ps=17.2u pd=8.6u  $ about 200 Ohm, small beside R1
+cwampin ampin gnd 3f
+
+.ends cp
