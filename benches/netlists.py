@@ -76,14 +76,39 @@ def supplies():
     return float(entry["vdd"]), float(entry["params"]["vcc"])
 
 
-def filter_nodes():
-    """vctrl and the loop filter's inner nodes, as the flattened top level names them."""
-    text = (ROOT / "cells" / "lpf.sp").read_text()
-    body = re.search(r"(?ims)^\.subckt lpf\b(.*?)^\.ends", text)[1].replace("\n+", " ").split("\n")
-    ports = body[0].split()
-    nodes = set()
-    for line in body[1:]:
-        words = line.split()
-        if words and words[0][0].lower() in "xrc":
-            nodes.update(word for word in words[1:3] if word not in ports and word != "0")
-    return ["vctrl"] + [f"xlpf.{node}" for node in sorted(nodes)]
+CELLS = ["coil", "qvco", "bank", "divbuf", "outbuf", "cmldiv", "cmldiv_ls", "tspc_div4", "tspc_div2",
+         "pfd", "cp", "opamp", "lpf", "iref", "qsign", "lsup"]
+
+
+def instances():
+    """Instance name of the top level to the cell it places."""
+    text = (ROOT / "cells" / "pll.sp").read_text()
+    body = re.search(r"(?ims)^\.subckt pll\b(.*?)^\.ends", text)[1].replace("\n+", " ")
+    found = {}
+    for line in body.split("\n"):
+        words = line.split("$")[0].split()
+        if words and words[0].lower().startswith("x"):
+            found[words[0].lower()] = [word for word in words if "=" not in word][-1]
+    return found
+
+
+def with_bringup(netlist, names):
+    """The netlist text with the named cells' definitions swapped for their bring-up models."""
+    for name in names:
+        pattern = rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*\n?"
+        netlist = re.sub(pattern, "", netlist)
+        netlist += "\n" + (ROOT / "benches" / "behavioural" / f"{name}.sp").read_text()
+    return netlist
+
+
+def net_cells():
+    """Top-level net to the cells whose instances touch it."""
+    text = (ROOT / "cells" / "pll.sp").read_text()
+    body = re.search(r"(?ims)^\.subckt pll\b(.*?)^\.ends", text)[1].replace("\n+", " ")
+    found = {}
+    for line in body.split("\n"):
+        words = [word for word in line.split("$")[0].split() if "=" not in word]
+        if words and words[0].lower().startswith("x"):
+            for node in words[1:-1]:
+                found.setdefault(node.lower(), []).append(words[-1])
+    return found

@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 import time
@@ -21,8 +22,11 @@ import oscdeck  # noqa: E402
 N = 32
 VMID = 0.60
 STEP = 2.5e-12              # 1/50 of an 8 GHz period
-RAMP = 2e-9                 # supplies rise from zero, so iref starts as it does at power-up
-PRESET = 30e-9              # bias, oscillator and dividers settled
+PRESET = 16e-9              # oscillator and dividers settled from the operating point
+# The whole loop's operating point does not converge, but these parts of it do, each with bring-up models for
+# the rest. Their node voltages together give the initial state of the transistor run.
+SUBSETS = [["cp", "opamp", "lpf", "iref"], ["tspc_div4", "tspc_div2", "pfd", "lsup"],
+           ["coil", "qvco", "bank", "divbuf", "outbuf", "iref", "cmldiv", "cmldiv_ls", "qsign"]]
 TARGET = 8.0e9
 REFERENCE = (243.75e6, 256.25e6)
 
@@ -49,8 +53,8 @@ class Run:
             return table[:, 0], {vector: table[:, k + 1] for k, vector in enumerate(vectors)}
         return log
 
-    def head(self, title):
-        return f'* {title}\n.include "{self.header}"\n.include "{self.cells}"\n.include "{netlists.STDCELLS}"\n'
+    def head(self, title, cells=None):
+        return f'* {title}\n.include "{self.header}"\n.include "{cells or self.cells}"\n.include "{netlists.STDCELLS}"\n'
 
 
 # PRESET BAND AND GAIN
@@ -86,8 +90,8 @@ def pump_current(run, icp_code):
     for side, (up, dn) in {"up": ("vdd", "0"), "dn": ("0", "vdd")}.items():
         inverse = {"vdd": "0", "0": "vdd"}
         text = run.head("pump current") + f"""
-vvcc vcc 0 pwl(0 0 {RAMP} {{vcc}})
-vvdd vdd 0 pwl(0 0 {RAMP} {{vdd}})
+vvcc vcc 0 pwl(0 0 2n {{vcc}})
+vvdd vdd 0 pwl(0 0 2n {{vdd}})
 vsense vctrl 0 {VMID}
 xiref vbn ibcp 0 vcc vdd 0 iref
 cload_vbn vbn 0 30f
@@ -159,9 +163,36 @@ wrdata filter.txt real(v(vctrl)) imag(v(vctrl))
     return float(candidates[int(np.argmin(errors))]), c1, c2
 
 
+# INITIAL STATE
+
+def initial_state(run, band, icp_code):
+    """Node voltages from the operating points of the parts in SUBSETS. A cell's inner nodes come from the part
+    where it is real, and a top-level net from the part with the most real cells on it."""
+    placed = netlists.instances()
+    touching = netlists.net_cells()
+    state, weight = {}, {}
+    for number, subset in enumerate(SUBSETS):
+        cells = run.folder / f"state{number}.spice"
+        cells.write_text(netlists.with_bringup(run.cells.read_text(), [name for name in netlists.CELLS if name not in subset]))
+        text = loop_deck(run, band, icp_code, 4e-9, 1e-6, 1.0, 0, [], "", cells=cells)
+        log = run.simulate(f"state{number}", text)
+        if "DC solution failed" in log:
+            raise SystemExit(f"the operating point of {', '.join(subset)} did not converge")
+        for name, value in re.findall(r"(?m)^([\w.]+) = (\S+)$", log):
+            if "." in name:
+                score = 1 if placed.get(name.split(".")[0]) in subset else 0
+            else:
+                score = sum(cell in subset for cell in touching.get(name, []))
+            if score and score > weight.get(name, 0):
+                state[name], weight[name] = float(value), score
+    if not state:
+        raise SystemExit("the operating points gave no node voltages")
+    return state
+
+
 # CLOSED LOOP
 
-def loop_deck(run, band, icp_code, period, delay, release, stop, vectors, data):
+def loop_deck(run, band, icp_code, period, delay, release, stop, vectors, data, state=None, cells=None):
     bits = {f"band{k}": ("vdd" if band >> k & 1 else "0") for k in range(4)}
     ports = {"ref": "ref", "outi_p": "outi_p", "outi_n": "outi_n", "outq_p": "outq_p", "outq_n": "outq_n",
              "clk": "clk", "fb_half": "fb_half", "qsign": "qsign", "phase_ok": "phase_ok", **bits,
@@ -169,17 +200,24 @@ def loop_deck(run, band, icp_code, period, delay, release, stop, vectors, data):
              "icp0": "vdd" if icp_code & 1 else "0", "icp1": "vdd" if icp_code & 2 else "0",
              "vcc": "vcc", "vdd": "vdd", "gnd": "0"}
     quarter = period / N / 4
-    return run.head("Herqua closed loop") + f"""
+    if state is None:
+        analysis = "op\nprint all"
+        saved, start = "", ""
+    else:
+        analysis = f"tran {STEP} {stop:.12e} 0 {STEP}\nwrdata {data} " + " ".join(f"v({vector})" for vector in vectors) + " i(vvcc) i(vvdd)"
+        saved = ".save " + " ".join(f"v({vector})" for vector in vectors) + " i(vvcc) i(vvdd)"
+        start = "\n".join(f".ic v({node})={value:.10g}" for node, value in sorted(state.items()))
+    return run.head("Herqua closed loop", cells) + f"""
 {netlists.top_level(ports)}
 
 * SUPPLIES
-vvcc vcc_s 0 pwl(0 0 {RAMP} {{vcc}})
+vvcc vcc_s 0 {{vcc}}
 rvcc vcc_s vcc 0.2
-vvdd vdd_s 0 pwl(0 0 {RAMP} {{vdd}})
+vvdd vdd_s 0 {{vdd}}
 rvdd vdd_s vdd 0.2
 
-* FILTER PRESET
-.ic {' '.join(f"v({node})={VMID}" for node in netlists.filter_nodes())}
+* INITIAL STATE
+{start}
 
 * REFERENCE AND HOLD
 vref ref_s 0 pulse(0 {{vdd}} {delay:.12e} 30p 30p {period / 2 - 30e-12:.12e} {period:.12e})
@@ -198,14 +236,13 @@ cl_qs qsign 0 10f
 cl_ok phase_ok 0 10f
 
 * WANTED-MODE SEED
-ikick_i in ip pulse(0 0.5m 2.2n 10p 10p 30p 1)
-ikick_q qn qp pulse(0 0.5m {2.2e-9 + quarter:.12e} 10p 10p 30p 1)
+ikick_i in ip pulse(0 0.5m 0.2n 10p 10p 30p 1)
+ikick_q qn qp pulse(0 0.5m {0.2e-9 + quarter:.12e} 10p 10p 30p 1)
 
 .options method=trap
-.save {' '.join(f"v({vector})" for vector in vectors)} i(vvcc) i(vvdd)
+{saved}
 .control
-tran {STEP} {stop:.12e} 0 {STEP} uic
-wrdata {data} {' '.join(f"v({vector})" for vector in vectors)} i(vvcc) i(vvdd)
+{analysis}
 .endc
 .end
 """
@@ -243,8 +280,9 @@ def main():
 
     # PRESET RUN
     # The pump stays held, so the divider runs free at f(band, vmid) and its edges place the reference.
+    state = initial_state(run, band, options.icp)
     vectors = ["div", "ref", "vctrl", "phase_ok", "ip", "in", "qp", "qn"]
-    text = loop_deck(run, band, options.icp, 4e-9, 1e-6, 1.0, PRESET, vectors, "preset.txt")
+    text = loop_deck(run, band, options.icp, 4e-9, 1e-6, 1.0, PRESET, vectors, "preset.txt", state)
     t, waves = run.simulate("preset", text, vectors + ["ivcc", "ivdd"])
     edges = measure.crossings(t, waves["div"], run.vdd / 2, "rise")
     edges = edges[edges > PRESET / 2]
@@ -262,7 +300,7 @@ def main():
     delay = first - np.floor(first / period) * period
     release = target - period / 2
     stop = release + options.run_us * 1e-6
-    text = loop_deck(run, band, options.icp, period, delay, release, stop, vectors, "closed.txt")
+    text = loop_deck(run, band, options.icp, period, delay, release, stop, vectors, "closed.txt", state)
     t, waves = run.simulate("closed", text, vectors + ["ivcc", "ivdd"])
     wall = time.time() - started
 

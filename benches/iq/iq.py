@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import oscdeck  # noqa: E402
+from oscdeck import BenchError, emit, measure  # noqa: E402
+
+BANDS = [15, 8, 0]
+V_MID = 0.60
+TSTOP = 12e-9
+WINDOW = 5e-9
+SETTLE = 2.5e-9
+OUTPUTS = ["outi_p", "outi_n", "outq_p", "outq_n"]
+VECTORS = oscdeck.TANK_NODES + OUTPUTS
+
+
+def analyse_band(setup, band):
+    t, waves = oscdeck.read_run(setup.folder / f"band{band:02d}.txt", VECTORS, TSTOP)
+    settled_t, settled = oscdeck.window(t, waves, SETTLE)
+    sign, phase = oscdeck.mode_sign(settled_t, settled)
+    last_t, last = oscdeck.window(t, waves, t[-1] - WINDOW)
+    error = measure.iq_error_deg(last_t, last["outi_p"] - last["outi_n"], last["outq_p"] - last["outq_n"])
+    return sign, phase, error
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
+    arguments = parser.parse_args()
+
+    setup = oscdeck.Setup("iq")
+    decks = []
+    for band in BANDS:
+        name = f"band{band:02d}"
+        decks.append((name, oscdeck.oscillator_deck(setup, band, V_MID, TSTOP, f"{name}.txt", VECTORS)))
+    try:
+        oscdeck.run_decks(setup.folder, decks, arguments.jobs)
+    except BenchError as error:
+        print(error, file=sys.stderr)
+        return 1
+
+    errors = []
+    ok = True
+    for band in BANDS:
+        try:
+            sign, phase, error = analyse_band(setup, band)
+        except (BenchError, ValueError) as problem:
+            print(f"band {band}: {problem}", file=sys.stderr)
+            ok = False
+            continue
+        if sign != 1:
+            print(f"band {band} runs in the wrong mode ({phase:.1f} deg at the tanks)", file=sys.stderr)
+            ok = False
+        emit(f"iq_error_deg_b{band}", error)
+        errors.append(error)
+    if ok:
+        emit("phase_error_deg", abs(measure.worst(errors)))
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,329 @@
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from herqua import measure  # noqa: E402
+
+STDCELLS = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+HAND_RUNS = Path("/tmp/herqua/oscbench")
+
+MAX_STEP = 2.5e-12  # 50 steps a period at 8 GHz
+VCC_SERIES = 0.5
+VCTRL_SERIES = 100.0  # about the loop filter at 8 GHz
+KICK_AMPS = 0.5e-3
+KICK_TIME = 0.2e-9
+OUTPUT_LOAD = 60e-15
+LOGIC_LOAD = 10e-15
+
+TANK_NODES = ["ip", "in", "qp", "qn"]
+PARAMETERS = {"sg13_lv_pmos": "w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u"}
+
+
+class BenchError(Exception):
+    pass
+
+
+# RUN SETUP
+
+class Setup:
+    def __init__(self, bench):
+        self.seed = os.environ.get("SIGNOFF_SEED", "")
+        self.corner = os.environ.get("SIGNOFF_CORNER") or "tt"
+        if os.environ.get("SIGNOFF_HEADER"):
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+            self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+            self.folder.mkdir(parents=True, exist_ok=True)
+        else:
+            self.by_hand(bench)
+        self.subckts = read_subckts(self.netlist)
+        self.stdcells = False
+        if uses_stdcells(self.subckts):
+            self.subckts.update(read_subckts(STDCELLS))
+            self.stdcells = STDCELLS.name not in self.netlist.read_text()
+
+    def by_hand(self, bench):
+        name = f"{bench}-{self.corner}" + (f"-{self.seed}" if self.seed else "")
+        self.folder = HAND_RUNS / name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        command = [sys.executable, str(ROOT / "benches" / "corner.py"), self.corner]
+        if self.seed:
+            command.append("--mismatch")
+        header = subprocess.run(command, check=True, capture_output=True, text=True).stdout
+        if self.seed:
+            header += f".option seed={self.seed}\n"
+        self.header = self.folder / "header.sp"
+        self.header.write_text(header)
+        cells = sorted(path for path in (ROOT / "cells").glob("*.sp") if path.name != "pll.sp")
+        self.netlist = self.folder / "netlist.sp"
+        self.netlist.write_text("".join(path.read_text() + "\n" for path in cells))
+        os.environ.setdefault("SPICE_USERINIT_DIR", str(ROOT / "benches" / "spiceinit"))
+
+
+# NETLIST PARSING
+
+def logical_lines(path):
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        text = re.split(r"\s[;$]", raw, maxsplit=1)[0].strip().lower()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:]
+        else:
+            lines.append(text)
+    return [re.sub(r"\s*=\s*", "=", line) for line in lines]
+
+
+def positional(tokens):
+    nodes = []
+    for token in tokens:
+        if "=" in token or token == "params:":
+            break
+        nodes.append(token)
+    return nodes
+
+
+def read_subckts(path):
+    subckts = {}
+    current = None
+    for line in logical_lines(path):
+        tokens = line.split()
+        if tokens[0] == ".subckt":
+            fields = positional(tokens[1:])
+            current = {"ports": fields[1:], "instances": []}
+            subckts[fields[0]] = current
+        elif tokens[0] == ".ends":
+            current = None
+        elif current is not None and tokens[0].startswith("x"):
+            fields = positional(tokens[1:])
+            current["instances"].append((tokens[0], fields[:-1], fields[-1]))
+    return subckts
+
+
+def uses_stdcells(subckts):
+    return any(model.startswith("sg13g2_") and model not in subckts
+               for body in subckts.values() for _, _, model in body["instances"])
+
+
+def device_kind(model):
+    if model.startswith("npn13g2"):
+        return "npn"
+    if model.startswith("sg13_hv_"):
+        return "hv"
+    if model.startswith("sg13_lv_"):
+        return "lv"
+    return None
+
+
+def walk_devices(subckts, instances, prefix="", nets=None):
+    """Kit devices below the given instances, as (path, kind, nodes) in ngspice's flat names."""
+    devices = []
+    for name, nodes, model in instances:
+        mapped = [net(node, prefix, nets) for node in nodes]
+        kind = device_kind(model)
+        if kind:
+            devices.append((prefix + name, kind, mapped))
+        elif model in subckts:
+            body = subckts[model]
+            if len(body["ports"]) != len(nodes):
+                ports = len(body["ports"])
+                raise BenchError(f"{prefix + name}: {len(nodes)} nodes for {model} with {ports} ports")
+            devices += walk_devices(subckts, body["instances"], prefix + name + ".",
+                                    dict(zip(body["ports"], mapped)))
+    return devices
+
+
+def net(node, prefix, nets):
+    if nets is not None and node in nets:
+        return nets[node]
+    return "0" if node == "0" else prefix + node
+
+
+# OSCILLATOR DECK
+
+def band_nets(band):
+    return ["vcc" if band >> bit & 1 else "0" for bit in range(4)]
+
+
+def quarter_period(band):
+    return 0.25 / (8.65e9 - band * 1.3e9 / 15)
+
+
+def top_instances(band):
+    bits = " ".join(band_nets(band))
+    table = [
+        ("xcoil_i", "ip in vcc 0", "coil"),
+        ("xcoil_q", "qp qn vcc 0", "coil"),
+        ("xqvco", "ip in qp qn vcc 0 vbn vcc 0", "qvco"),
+        ("xbank_i", f"ip in vctrl {bits} vcc 0", "bank"),
+        ("xbank_q", f"qp qn vctrl {bits} vcc 0", "bank"),
+        ("xdivbuf_i", "ip in di_p di_n vbn vcc 0", "divbuf"),
+        ("xdivbuf_q", "qp qn dq_p dq_n vbn vcc 0", "divbuf"),
+        ("xqsign", "di_p di_n dq_p dq_n qsign vbn vcc vdd 0", "qsign"),
+        ("xcmldiv", "di_p di_n d4_p d4_n vbn vcc 0", "cmldiv"),
+        ("xoutbuf_i", "ip in outi_p outi_n vbn vcc 0", "outbuf"),
+        ("xoutbuf_q", "qp qn outq_p outq_n vbn vcc 0", "outbuf"),
+        ("xiref", "vbn ibcp 0 vcc vdd 0", "iref"),
+        ("xpump_in", "ibcp ibcp vdd vdd", "sg13_lv_pmos"),  # pump's ibcp input
+    ]
+    return [(name, nodes.split(), model) for name, nodes, model in table]
+
+
+def oscillator_deck(setup, band, vctrl, tstop, data, vectors, peaks=None):
+    lag = quarter_period(band)
+    lines = [f"Herqua oscillator, band {band}",
+             f'.include "{setup.header}"',
+             f'.include "{setup.netlist}"']
+    if setup.stdcells:
+        lines.append(f'.include "{STDCELLS}"')
+
+    lines += ["", "* SUPPLIES",
+              "vsupply_cc vcc_source 0 {vcc}",
+              f"rsupply_cc vcc_source vcc {VCC_SERIES}",
+              "vsupply_dd vdd_source 0 {vdd}",
+              f"rsupply_dd vdd_source vdd {VCC_SERIES}",
+              f"vcontrol vctrl_source 0 {vctrl}",
+              f"rcontrol vctrl_source vctrl {VCTRL_SERIES}"]
+
+    lines += ["", "* CELLS"]
+    for name, nodes, model in top_instances(band):
+        lines.append(f"{name} {' '.join(nodes)} {model} {PARAMETERS.get(model, '')}".rstrip())
+
+    lines += ["", "* LOADS",
+              f"cload_d4p d4_p 0 {LOGIC_LOAD}",
+              f"cload_d4n d4_n 0 {LOGIC_LOAD}",
+              f"cload_qsign qsign 0 {LOGIC_LOAD}"]
+    for node in ("outi_p", "outi_n", "outq_p", "outq_n"):
+        lines.append(f"cload_{node} {node} 0 {OUTPUT_LOAD}")
+
+    # Kick I, then Q a quarter period later, so that Q starts lagging and the wanted mode wins.
+    lines += ["", "* START-UP KICKS",
+              f"ikick_i in ip pulse(0 {KICK_AMPS} {KICK_TIME} 5p 5p 40p 1)",
+              f"ikick_q qn qp pulse(0 {KICK_AMPS} {KICK_TIME + lag:.4g} 5p 5p 40p 1)"]
+
+    saved = list(vectors)
+    if peaks:
+        saved += sorted({node for _, _, nodes in peaks for node in nodes if node != "0"} - set(saved))
+    lines += ["", ".options method=trap sparse",
+              ".save " + " ".join(f"v({node})" for node in saved),
+              "", ".control",
+              "set numdgt=10",
+              f"tran {MAX_STEP} {tstop:.4g} 0 {MAX_STEP}",
+              f"wrdata {data} " + " ".join(f"v({node})" for node in vectors)]
+    for label, expression in peak_expressions(peaks or []):
+        lines += [f"let peak = vecmax({expression})", f'echo "peak {label} $&peak"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def voltage(node):
+    return "0" if node == "0" else f"v({node})"
+
+
+def difference(a, b, magnitude):
+    text = f"{voltage(a)}-{voltage(b)}"
+    return f"abs({text})" if magnitude else text
+
+
+def peak_expressions(devices):
+    for path, kind, nodes in devices:
+        first, gate, third = nodes[:3]
+        if kind == "npn":
+            pairs = [("vce", first, third, False)]
+        else:
+            pairs = [(f"{kind}_vds", first, third, True), (f"{kind}_vgd", gate, first, True)]
+        for figure, a, b, magnitude in pairs:
+            if a != b:
+                yield f"{figure} {path}", difference(a, b, magnitude)
+
+
+def read_peaks(log):
+    worst = {}
+    for match in re.finditer(r"^peak (\S+) (\S+) (\S+)\s*$", log, re.MULTILINE):
+        figure, path, value = match.group(1), match.group(2), float(match.group(3))
+        if figure not in worst or value > worst[figure][0]:
+            worst[figure] = (value, path)
+    return worst
+
+
+# NGSPICE
+
+def run_decks(folder, decks, jobs):
+    """Run each deck in its own ngspice process, at most jobs at once; return the logs by name."""
+    pending = list(decks)
+    running = {}
+    logs = {}
+    failed = []
+    while pending or running:
+        while pending and len(running) < jobs:
+            name, text = pending.pop(0)
+            (folder / f"{name}.sp").write_text(text)
+            log = open(folder / f"{name}.log", "w")
+            running[name] = (subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                              stdout=log, stderr=subprocess.STDOUT), log)
+        time.sleep(0.2)
+        for name, (process, log) in list(running.items()):
+            if process.poll() is None:
+                continue
+            log.close()
+            del running[name]
+            logs[name] = (folder / f"{name}.log").read_text(errors="replace")
+            if process.returncode != 0 or simulation_error(logs[name]):
+                failed.append(name)
+    if failed:
+        raise BenchError("ngspice failed on " + ", ".join(sorted(failed)))
+    return logs
+
+
+def simulation_error(log):
+    patterns = (r"^error", r"timestep too small", r"simulation\(s\) aborted", r"fatal", r"cannot find",
+                r"unknown subckt", r"could not find", r"no such vector")
+    return any(re.search(pattern, log, re.IGNORECASE | re.MULTILINE) for pattern in patterns)
+
+
+def read_run(path, vectors, tstop):
+    table = measure.read_table(path, len(vectors))
+    if table[-1, 0] < 0.999 * tstop:
+        raise BenchError(f"{path.name} stops at {table[-1, 0]:.4g} s of {tstop:.4g} s")
+    return table[:, 0], {node: table[:, column + 1] for column, node in enumerate(vectors)}
+
+
+# MODE CHECK
+
+def mode_sign(t, waves):
+    phase = measure.quadrature_phase_deg(t, waves["ip"] - waves["in"], waves["qp"] - waves["qn"])
+    if abs(phase - 90) <= 45:
+        return 1, phase
+    if abs(phase + 90) <= 45:
+        return -1, phase
+    return 0, phase
+
+
+def window(t, waves, start):
+    keep = t >= start
+    return t[keep], {node: wave[keep] for node, wave in waves.items()}
+
+
+def emit(name, value, digits=4):
+    if isinstance(value, int):
+        print(f"{name} = {value}")
+    else:
+        print(f"{name} = {value:.{digits}g}")
+    sys.stdout.flush()
+
+
+def window_mean(t, v, centres, spans):
+    """Mean of v over [centre - span/2, centre + span/2], by the trapezoid rule."""
+    area = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
+    low = np.interp(centres - spans / 2, t, area)
+    high = np.interp(centres + spans / 2, t, area)
+    return (high - low) / spans

@@ -1,0 +1,40 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and its fix. All runs are schematic ngspice runs.
+
+## Oscillator
+
+- **Tank frequency far too high.** The first tank ran at 19.6 GHz in band 0 and 12.1 GHz in band 15. The tank parasitics were much smaller than assumed for a 0.5 nH coil with no fixed capacitor. Fixed with a 0.6 nH coil and 467 fF of fixed cap_cmim across each tank.
+- **Banks loaded vctrl with more than C2.** With 0.5 um varactors and 250 fF coupling capacitors the two banks put 1.11 pF on vctrl, more than the whole 1.04 pF of C2, and the small coupling capacitor wasted varactor swing. Fixed with 500 fF coupling capacitors and 0.7 um varactors (0.35 to 0.88 pF across the window).
+- **Pole on vctrl too low.** 20 kOhm gate feeds from a 50 uA ladder put a pole near 24 MHz. Fixed with 3 kOhm feeds, a 200 uA ladder and 1 pF on each tap (pole at 239 MHz or more).
+- **Kvco peaked at the window centre.** Varactor taps 0.18 V apart gave 668 MHz/V at the centre of band 0 against 347 at the ends. Fixed with taps 0.28 V apart and varactors widened from 17 to 20 um to recover the reach of band 15.
+- **Boost tail over vce_max.** An always-present boost tail sat at 1.73 V Vce when off at fast. Fixed by switching a second emitter resistor into the coupling tail and adding a 0.1 V rppd in every tail collector.
+- **Unseeded start stopped at the first time point.** The bench's bias leg drew current with no supply. Fixed by ramping the leg with the supply.
+
+## CML buffers and dividers
+
+- **Buffer bias fell 0.6 V at slow.** Base current through 20 kOhm base resistors. Fixed with 5 to 10 kOhm and a larger sink current.
+- **Buffer tails over vce_max at fast.** The conducting side follows the tank peak, so the tails reached 1.83 V. Fixed by AC-coupling the tank and biasing the pair 0.6 V below vcc.
+- **Bias sinks over vce_max.** 2.11 V on the sinks and 1.63 V on the follower sinks. Fixed with an rppd in each sink's collector.
+- **Level-shift pair out of range.** 1.82 V Vce at fast, then saturated at slow after the first correction. Fixed with a resistor shared by both loads.
+- **Divider ran with no input.** cmldiv self-oscillated at 15 to 20 GHz with no tank signal, so band search could read a dead oscillator as fast. Fixed with an 80 mV rppd offset on the clkn follower (40 mV was not enough at slow).
+
+## CMOS blocks
+
+- **pfd reset pulse of 420 to 435 ps at tt.** sg13g2_dfrbp_1 takes about 250 ps from RESET_B to Q, and two inverters were added to it. Fixed by removing the inverters.
+- **phase_ok stuck low.** The clear pulse of three inverters was too short to flip the flag latch. Fixed with a kit delay gate in the clear path.
+- **phase_ok threshold under 250 ps at fast.** An rppd into cap_cmim ramp spread about 20% over corners. Fixed with rhigh into a PMOS gate capacitance (269 to 350 ps over corners).
+- **lsup hv PMOS at 3.10 V at fast.** The released drain was kicked below ground through the gate capacitance. Fixed with 10 fF of cap_cmim on each cross-coupled drain.
+
+## Pump, filter and reference
+
+- **UP source never turned on.** The gates of the base segment's pass gate were swapped. Fixed.
+- **DN current rose 9% over the window.** Poor output resistance of the lv NMOS sinks. Fixed with a wide-swing cascode whose reference device sits at the sinks' drain voltage.
+- **DN fell at high codes and at 0.35 V at slow.** Too little headroom on the sinks and 0.14 V across the switches. Fixed with a 0.2 V cascode bias and wider switches.
+- **Large vctrl ripple in the first spur run.** The pfd drove about 0.3 pF of switch gates. Fixed with an inv_8 on each switch gate, a 60 uA op amp and 4 pF on the dump node.
+- **iref buffer at 1.63 V Vce at fast.** Fixed with 1 kOhm of rppd in its collector.
+
+## Loop
+
+- **Whole-loop operating point did not converge.** With every block as transistors, ngspice's operating point failed in the oscillator's HBTs (gmin and source stepping both failed). Fixed by starting the loop bench from a 2 ns supply ramp with uic, which is how the chip powers up, with vctrl and the filter's inner node preset to vmid.
+- **ngspice repeats the last time point.** A run that ends on a breakpoint writes its last line twice, which the table reader refused as time that does not increase. Fixed in the reader, which now drops an exact repeat.
