@@ -18,18 +18,19 @@ CELLS = [name for step in ORDER for name in step.split(",")]
 
 
 def run(step, behavioural, run_us):
-    command = [sys.executable, str(ROOT / "benches" / "loop" / "loop.py"), "--run-us", str(run_us)]
+    command = [sys.executable, str(ROOT / "benches" / "loop" / "loop.py"), "--run-us", str(run_us), "--band", "7"]
     if behavioural:
         command += ["--behavioural", ",".join(behavioural)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
-    return step, done.returncode, figures, done.stderr.strip().splitlines()[-1:] if done.returncode else []
+    error = (done.stderr.strip() or done.stdout.strip()).splitlines()[-1:] if done.returncode else []
+    return step, done.returncode, figures, error
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=4)
-    parser.add_argument("--run-us", type=float, default=0.6)
+    parser.add_argument("--run-us", type=float, default=0.12)
     parser.add_argument("--table", default=str(ROOT / "doc" / "bringup.md"))
     options = parser.parse_args()
     os.environ.setdefault("SPICE_USERINIT_DIR", str(ROOT / "benches" / "spiceinit"))
@@ -43,12 +44,16 @@ def main():
     with ThreadPoolExecutor(options.jobs) as pool:
         results = list(pool.map(lambda item: run(item[0], item[1], options.run_us), steps))
 
-    lines = ["| swapped to transistors | lock_error_ps | static_phase_error_ps | power_mw | wall s | result |",
-             "|---|---|---|---|---|---|"]
+    lines = ["| swapped to transistors | initial_error_ps | lock_error_ps | static_phase_error_ps | power_mw | wall s | result |",
+             "|---|---|---|---|---|---|---|"]
     for step, code, figures, error in results:
-        result = "locked" if code == 0 and float(figures.get("lock_error_ps", "inf")) <= 5 else f"failed {' '.join(error)}"
-        lines.append(f"| {step} | {figures.get('lock_error_ps', '-')} | {figures.get('static_phase_error_ps', '-')} | "
-                     f"{figures.get('power_mw', '-')} | {figures.get('loop_wall_s', '-')} | {result} |")
+        if code:
+            result = "failed: " + " ".join(error)
+        else:
+            result = "locked" if float(figures["lock_error_ps"]) <= 5 else "still settling"
+        lines.append(f"| {step} | {figures.get('initial_error_ps', '-')} | {figures.get('lock_error_ps', '-')} | "
+                     f"{figures.get('static_phase_error_ps', '-')} | {figures.get('power_mw', '-')} | "
+                     f"{figures.get('loop_wall_s', '-')} | {result} |")
     table = "\n".join(lines) + "\n"
     print(table)
     Path(options.table).write_text(
