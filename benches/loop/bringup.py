@@ -18,7 +18,7 @@ CELLS = [name for step in ORDER for name in step.split(",")]
 
 
 def run(step, behavioural, run_us):
-    command = [sys.executable, str(ROOT / "benches" / "loop" / "loop.py"), "--run-us", str(run_us), "--band", "7"]
+    command = [sys.executable, str(ROOT / "benches" / "loop" / "loop.py"), "--run-us", str(run_us)]
     if behavioural:
         command += ["--behavioural", ",".join(behavioural)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)

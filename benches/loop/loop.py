@@ -22,7 +22,7 @@ import oscdeck  # noqa: E402
 N = 32
 VMID = 0.60
 STEP = 2.5e-12              # 1/50 of an 8 GHz period
-PRESET = 16e-9              # oscillator and dividers settled from the operating point
+PRESET = 24e-9              # four divider periods after the oscillator settles from the pinned operating point
 # The whole loop's operating point does not converge, but these parts of it do, each with bring-up models for
 # the rest. Their node voltages together give the initial state of the transistor run.
 SUBSETS = [["cp", "opamp", "lpf", "iref"], ["tspc_div4", "tspc_div2", "pfd", "lsup"],
@@ -285,7 +285,7 @@ def main():
     text = loop_deck(run, band, options.icp, 4e-9, 1e-6, 1.0, PRESET, vectors, "preset.txt", state)
     t, waves = run.simulate("preset", text, vectors + ["ivcc", "ivdd"])
     edges = measure.crossings(t, waves["div"], run.vdd / 2, "rise")
-    edges = edges[edges > PRESET / 2]
+    edges = edges[edges > PRESET / 3]
     if len(edges) < 3:
         raise SystemExit("the divider gave too few edges in the preset run")
     period = float(np.mean(np.diff(edges)))
