@@ -73,6 +73,12 @@ xmswdo vctrl gdno sdn gnd sg13_lv_nmos w=64u l=0.13u ng=16 as=10.8p ad=9.6p ps=7
 xmswdd dump gdnd sdn gnd sg13_lv_nmos w=64u l=0.13u ng=16 as=10.8p ad=9.6p ps=77.4u pd=68.8u
 cwvctrl vctrl gnd 10f                                      $ 100 um to the filter and banks
 
+* FEEDTHROUGH BALANCE
+* The PMOS output switch couples about 30 fC more gate charge into vctrl than the NMOS one at
+* each edge, which put a dipole on every reset overlap. gupd moves opposite to gupo, so a small
+* capacitor from gupd returns the difference.
+xcft vctrl gupd cap_cmim w=4.47u l=4.47u                  $ 30 fF, lowest 250 MHz content at tt
+
 * DUMP NODE
 xcdump dump gnd cap_cmim w=51.6u l=51.6u                  $ 4 pF keeps a 40 fC one-sided pulse near 10 mV
 cwdump dump gnd 5f

@@ -1,36 +1,46 @@
 .subckt pfd ref div up upb dn dnb phase_ok vdd gnd
 
 * DETECTOR FLOPS
-xfup upq upqn ref vdd rstb vdd gnd sg13g2_dfrbp_1
-xfdn dnq dnqn div vdd rstb vdd gnd sg13g2_dfrbp_1
+xfup upq ref vdd rstb vdd gnd sg13g2_dfrbpq_1
+xfdn dnq div vdd rstb vdd gnd sg13g2_dfrbpq_1
 
-* RESET PATH
-* The flops' own reset-to-output delay already makes the reset pulse 260 ps long at fast,
-* so the nand drives RESET_B directly and no delay stage is added.
-xrnand rstb upq dnq vdd gnd sg13g2_nand2_2
+* RESET
+xrnand rstb upq dnq vdd gnd sg13g2_nand2_1
 cwrst rstb gnd 2f   $ 20 um to both flops
 
-* UP DRIVERS
-* The true output passes two inverters and the complement a pass gate and one inverter,
-* so their crossings line up at the pump switches.
-xpup1 upi upq vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u   $ light load on the flop output
-xnup1 upi upq gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xpup2 up upi vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u   $ 10 fF switch gate plus wire
-xnup2 up upi gnd gnd sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xpupt upt gnd upq vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u   $ always-on pass gate
-xnupt upt vdd upq gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xpupb upb upt vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u   $ matches the true driver
-xnupb upb upt gnd gnd sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* OVERLAP TIMER
+* The flops take about 250 ps at tt to clear after RESET_B falls, which made the overlap
+* 260 to 540 ps. The outputs are gated off by rstb delayed through four inverters instead,
+* so the overlap is about 150 ps at fast and 300 ps at slow. Two inverters are too short for the
+* pump, whose PMOS switch gates then never reach ground.
+xdly1 rdly1 rstb vdd gnd sg13g2_inv_1
+xdly2 rdly2 rdly1 vdd gnd sg13g2_inv_1
+xdly3 rdly3 rdly2 vdd gnd sg13g2_inv_1
+xdly4 rstb_late rdly3 vdd gnd sg13g2_inv_1
+cwdly rstb_late gnd 2f   $ 20 um to both gates
 
-* DN DRIVERS
-xpdn1 dni dnq vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u   $ light load on the flop output
-xndn1 dni dnq gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xpdn2 dn dni vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u   $ 10 fF switch gate plus wire
-xndn2 dn dni gnd gnd sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xpdnt dnt gnd dnq vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u   $ always-on pass gate
-xndnt dnt vdd dnq gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xpdnb dnb dnt vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u   $ matches the true driver
-xndnb dnb dnt gnd gnd sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* UP GATE AND DRIVERS
+* upb passes two inverters and up a pass gate and one inverter, so both reach the pump together.
+xgup upg upq rstb_late vdd gnd sg13g2_nand2_1
+xpup1 upi upg vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u   $ light load on the gate output
+xnup1 upi upg gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xpup2 upb upi vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u   $ one inv_8 of the pump plus wire
+xnup2 upb upi gnd gnd sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xpupt upt gnd upg vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u   $ always-on pass gate
+xnupt upt vdd upg gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xpupo up upt vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u   $ matches the upb driver
+xnupo up upt gnd gnd sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* DN GATE AND DRIVERS
+xgdn dng dnq rstb_late vdd gnd sg13g2_nand2_1
+xpdn1 dni dng vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u   $ light load on the gate output
+xndn1 dni dng gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xpdn2 dnb dni vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u   $ one inv_8 of the pump plus wire
+xndn2 dnb dni gnd gnd sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xpdnt dnt gnd dng vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u   $ always-on pass gate
+xndnt dnt vdd dng gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xpdno dn dnt vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u   $ matches the dnb driver
+xndno dn dnt gnd gnd sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 cwup up gnd 2f
 cwupb upb gnd 2f
 cwdn dn gnd 2f
@@ -50,23 +60,22 @@ xpdet long_b ramp vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.09p ad=0.09p ps=1
 xndet long_b ramp gnd gnd sg13_lv_nmos w=1.0u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * CYCLE WINDOW
-* phase_ok is sampled on the falling edge of ref, away from the lock edges, and the flag
-* is cleared just after that edge.
-* The clear starts four gates after the sampling clock to hold ok_d through the capture,
-* and lasts one delay cell so that the flag latch settles.
+* phase_ok is sampled on the falling edge of ref, away from the lock edges. The flag is held
+* clear while ref is low, starting five gates after the sampling clock to hold ok_d through the
+* capture. A long DN interval always ends at a rising ref edge, and long_b stays low for the
+* flop's clock-to-output delay after that edge, which is longer than the six gates that
+* release the clear, so it is still recorded.
 xwin0 refb ref vdd gnd sg13g2_inv_1
 xwin1 ck1 refb vdd gnd sg13g2_inv_1
 xwin2 ck2 ck1 vdd gnd sg13g2_inv_1
 xwin3 ck3 ck2 vdd gnd sg13g2_inv_1
 xwin4 ck4 ck3 vdd gnd sg13g2_inv_1
-xwin5 ck5 ck4 vdd gnd sg13g2_dlygate4sd1_1
-xwin6 ck6 ck5 vdd gnd sg13g2_inv_1
-xclr clr_b ck4 ck6 vdd gnd sg13g2_nand2_1
+xwin5 clr_b ck4 vdd gnd sg13g2_inv_1
 
 * ERROR FLAG, SET DOMINANT
 xseen seen ok_d long_b vdd gnd sg13g2_nand2_1
 xokd ok_d seen clr_b vdd gnd sg13g2_nand2_1
 
 * OUTPUT FLAG
-xfok phase_ok phase_okn refb ok_d vdd vdd gnd sg13g2_dfrbp_1
+xfok phase_ok refb ok_d vdd vdd gnd sg13g2_dfrbpq_1
 .ends

@@ -36,11 +36,16 @@ rdiv div_src div {SOURCE_OHMS}
 * DEVICE
 xdut ref div up upb dn dnb phase_ok vdd_dut 0 pfd
 
-* PUMP SWITCH AND LOGIC LOADS
-cup up 0 15f
-cupb upb 0 15f
-cdn dn 0 15f
-cdnb dnb 0 15f
+* PUMP DRIVER AND LOGIC LOADS
+* Each output drives one inv_8 of the pump, which carries its switch gates.
+xlup gupo up vdd 0 sg13g2_inv_8
+xlupb gupd upb vdd 0 sg13g2_inv_8
+xldn gdnd dn vdd 0 sg13g2_inv_8
+xldnb gdno dnb vdd 0 sg13g2_inv_8
+cgupo gupo 0 0.3p
+cgupd gupd 0 0.3p
+cgdno gdno 0 0.15p
+cgdnd gdnd 0 0.15p
 cok phase_ok 0 5f
 .options method=trap
 .tran 10p {stop}
@@ -78,12 +83,16 @@ def static(name, errors=ERRORS_PS, cycles=6):
         up_rise = crossings(t, data["v(up)"], vdd / 2, "rise")
         upb_fall = crossings(t, data["v(upb)"], vdd / 2, "fall")
         skew = [upb_fall[np.argmin(abs(upb_fall - r))] - r for r in up_rise[-3:]] if len(up_rise) else [0]
+        dn_rise = crossings(t, data["v(dn)"], vdd / 2, "rise")
+        dnb_fall = crossings(t, data["v(dnb)"], vdd / 2, "fall")
+        dn_skew = [dnb_fall[np.argmin(abs(dnb_fall - r))] - r for r in dn_rise[-3:]] if len(dn_rise) else [0]
         emit(f"pfd_up_ps_{tag}", up_width * 1e12)
         emit(f"pfd_dn_ps_{tag}", dn_width * 1e12)
         emit(f"pfd_reset_ps_{tag}", reset * 1e12)
         emit(f"pfd_phase_ok_min_v_{tag}", ok_low)
         emit(f"pfd_phase_ok_max_v_{tag}", ok_high)
         emit(f"pfd_upb_skew_ps_{tag}", np.mean(skew) * 1e12)
+        emit(f"pfd_dnb_skew_ps_{tag}", np.mean(dn_skew) * 1e12)
         if error_ps == 0:
             window = t > stop - 3 * PERIOD
             current = -np.trapezoid(data["i(vdut)"][window], t[window]) / (t[window][-1] - t[window][0])
