@@ -253,9 +253,10 @@ def main():
     parser.add_argument("--band", type=int, help="preset band; chosen nearest 8.0 GHz at vmid when not given")
     parser.add_argument("--icp", type=int, default=1, help="icp_scale code")
     parser.add_argument("--error-ps", type=float, default=50.0)
-    parser.add_argument("--run-us", type=float, default=float(os.environ.get("HERQUA_LOOP_US", "0.4")))
+    parser.add_argument("--run-us", type=float, default=0.4)
     parser.add_argument("--behavioural", default="", help="cells to swap for their bring-up models, comma separated")
     parser.add_argument("--plot", help="PNG of the lock transient")
+    parser.add_argument("--full", action="store_true", help="run the whole transistor loop at any corner, however long")
     options = parser.parse_args()
     behavioural = [name for name in options.behavioural.split(",") if name]
     run = Run(behavioural)
@@ -283,7 +284,9 @@ def main():
     state = initial_state(run, band, options.icp)
     vectors = ["div", "ref", "vctrl", "phase_ok", "ip", "in", "qp", "qn"]
     text = loop_deck(run, band, options.icp, 4e-9, 1e-6, 1.0, PRESET, vectors, "preset.txt", state)
+    clock = time.time()
     t, waves = run.simulate("preset", text, vectors + ["ivcc", "ivdd"])
+    projected = (time.time() - clock) / PRESET * (PRESET + options.run_us * 1e-6) / 60
     edges = measure.crossings(t, waves["div"], run.vdd / 2, "rise")
     edges = edges[edges > PRESET / 3]
     if len(edges) < 3:
@@ -292,6 +295,14 @@ def main():
     print(f"fref_mhz = {1e-6 / period:.4f}")
     if not REFERENCE[0] <= 1 / period <= REFERENCE[1]:
         raise SystemExit(f"band {band} at vmid needs a reference of {1e-6 / period:.2f} MHz, outside the range")
+
+    # The whole transistor loop runs at typical in CI. It takes far over 20 minutes at every corner, so at slow and
+    # fast the two-run path serves instead, and the long run is the make target loop-corners.
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    print(f"projected_wall_min = {projected:.1f}")
+    if corner != "tt" and not options.full:
+        raise SystemExit(f"the whole transistor loop would take {projected:.0f} minutes at {corner}, so the two-run "
+                         "path serves here, and it is not built yet")
 
     # CLOSED RUN
     # The reference leads the divider edge by the preset error, and hold falls half a period before it.

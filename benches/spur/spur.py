@@ -14,12 +14,11 @@ from herqua import measure  # noqa: E402
 FREF = 250e6
 DIVIDE = 32
 VMID = 0.6
-KVCO_DEFAULT = 330e6
 KVCO_BAND = 7                  # near 8.0 GHz at typical
 KVCO_POINTS = (0.55, 0.65)
 KVCO_STOP = 8e-9
 KVCO_SETTLE = 3e-9
-START_LAG = 50e-12             # div starts this far behind ref
+START_LAG = 75e-12             # div crosses mid-rail 50 ps after ref, whose 50 ps edge is half done at 25 ps
 STOP = 2.0e-6
 MAX_STEP = 40e-12              # 100 steps a reference period
 RIPPLE_PERIODS = 100
@@ -28,9 +27,7 @@ RIPPLE_PERIODS = 100
 # OSCILLATOR GAIN
 
 def kvco(setup):
-    """Kvco (Hz/V) from qvco and both banks at two vctrl values, or None without a qvco cell."""
-    if not (ROOT / "cells" / "qvco.sp").exists() and not setup.from_signoff:
-        return None
+    """Kvco (Hz/V) from qvco and both banks at two vctrl values."""
     vectors = ["ip", "in"]
     decks = []
     for index, vctrl in enumerate(KVCO_POINTS):
@@ -52,6 +49,7 @@ def kvco(setup):
 # LOCKED LOOP
 
 def loop_deck(setup, gain):
+    bits = " ".join(oscdeck.band_nets(KVCO_BAND))
     period = 1 / FREF
     phase0 = 1 - FREF * (period / 4 + START_LAG)
     return f"""Herqua reference spur, detector, pump and filter in lock
@@ -76,14 +74,19 @@ xpfd ref div up upb dn dnb phase_ok vdd 0 pfd
 xcp up upb dn dnb vctrl 0 vdd 0 ibcp ampin dump ampbias vdd 0 cp
 xamp ampin dump dump ampbias vdd 0 opamp
 xlpf vctrl 0 lpf
-cbanks vctrl 0 0.45p
 cwvctrl vctrl 0 20f
+
+* BOTH BANKS ON VCTRL, TANKS HELD AT VCC BY THEIR COILS
+xcoil_i ip in vcc 0 coil
+xcoil_q qp qn vcc 0 coil
+xbank_i ip in vctrl {bits} vcc 0 bank
+xbank_q qp qn vctrl {bits} vcc 0 bank
 
 * OSCILLATOR AND DIVIDER STAND-IN
 * The divider phase, in cycles, integrates fref + Kvco/32 * (vctrl - vmid), and div rises at each whole cycle.
 bphase 0 phase i = {FREF:.6g} + {gain / DIVIDE:.6g} * (v(vctrl) - {VMID})
 cphase phase 0 1
-bdiv divsrc 0 v = {{vdd}} / 2 * (1 + tanh(12 * sin(2 * pi * v(phase))))
+bdiv divsrc 0 v = {{vdd}} / 2 * (1 + tanh(40 * sin(2 * pi * v(phase))))
 rdiv divsrc div 100
 
 .ic v(phase)={phase0:.6g} v(vctrl)={VMID} v(xlpf.zero)={VMID}
@@ -100,15 +103,10 @@ def main():
     netlists.os.environ.setdefault("SPICE_USERINIT_DIR", str(ROOT / "benches" / "spiceinit"))
     folder = netlists.run_folder("pump/spur")
     setup = types.SimpleNamespace(folder=folder, header=netlists.header_file(folder),
-                                  netlist=netlists.cells_file(folder), stdcells=True,
-                                  from_signoff=bool(netlists.os.environ.get("SIGNOFF_NETLIST")))
+                                  netlist=netlists.cells_file(folder), stdcells=True)
     gain = kvco(setup)
-    if gain is None:
-        gain = KVCO_DEFAULT
-        print("kvco_source = default, no qvco cell")
     if gain <= 0:
-        print("kvco_sign = negative, the loop uses its magnitude")
-        gain = abs(gain)
+        raise ValueError(f"the oscillator's gain is {gain / 1e6:.1f} MHz/V, not positive")
     print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
 
     oscdeck.run_decks(folder, [("spur", loop_deck(setup, gain))], 1)

@@ -1,0 +1,47 @@
+# Herqua quadrature clock PLL
+PYTHON ?= python3
+CORNER ?= tt
+export SPICE_USERINIT_DIR := $(CURDIR)/benches/spiceinit
+export SIGNOFF_CORNER := $(CORNER)
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all loop loop-corners plots tuning bringup test pytest signoff sim clean
+
+all: loop
+
+# CLOSED LOOP AT ONE CORNER
+loop:
+	$(PYTHON) benches/loop/loop.py --plot doc/lock_transient.png
+
+# PLOTS
+plots: loop tuning
+
+tuning:
+	$(PYTHON) benches/osc/osc.py
+	$(PYTHON) benches/osc/plot_tuning.py /tmp/herqua/oscbench/osc-$(CORNER) --out doc/tuning_curves.png --label "$(CORNER), schematic"
+
+# BRING-UP SEQUENCE ON BEHAVIOURAL BLOCKS
+bringup:
+	$(PYTHON) benches/loop/bringup.py
+
+# TESTS AND SIGN-OFF
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+sim:
+	signoff sim signoff/herqua.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build
+
+# WHOLE TRANSISTOR LOOP AT SLOW AND FAST, OUTSIDE CI
+loop-corners:
+	SIGNOFF_CORNER=slow $(PYTHON) benches/loop/loop.py --full --plot doc/lock_transient_slow.png
+	SIGNOFF_CORNER=fast $(PYTHON) benches/loop/loop.py --full --plot doc/lock_transient_fast.png
