@@ -16,8 +16,16 @@ XRbias ebias gnd gnd rppd w=1u l=3.59u          $ 1 kOhm for 200 uA
 XCbias bias gnd cap_cmim w=8u l=8u              $ 96 fF, holds the bias against common-mode kick
 
 * PAIR
-XQp outn basep tail gnd npn13G2 Nx=4            $ 1.25 mA per emitter when fully switched
-XQn outp basen tail gnd npn13G2 Nx=4            $ matched to XQp
+* Each side is four Nx=1 units, because the kit draws one mismatch factor per npn13G2 instance whatever its Nx,
+* and the I and Q buffers' skew adds straight to the I/Q error.
+XQp1 outn basep tail gnd npn13G2 Nx=1           $ 1.25 mA per emitter when fully switched
+XQp2 outn basep tail gnd npn13G2 Nx=1
+XQp3 outn basep tail gnd npn13G2 Nx=1
+XQp4 outn basep tail gnd npn13G2 Nx=1
+XQn1 outp basen tail gnd npn13G2 Nx=1           $ matched to XQp1 to XQp4
+XQn2 outp basen tail gnd npn13G2 Nx=1
+XQn3 outp basen tail gnd npn13G2 Nx=1
+XQn4 outp basen tail gnd npn13G2 Nx=1
 XRlp vcc outp gnd rppd w=4u l=1.0u              $ 80 Ohm, 0.4 V swing at 5 mA
 XRln vcc outn gnd rppd w=4u l=1.0u              $ matched to XRlp
 
