@@ -154,12 +154,11 @@ wrdata filter.txt real(v(vctrl)) imag(v(vctrl))
     total = 1 / (omega[0] * abs(impedance[0]))
     c2 = 1 / (omega[-1] * abs(impedance[-1]))
     c1 = total - c2
-    # Z = (1 + s R1 C1) / (s Ct (1 + s R1 C1 C2 / Ct)), solved for R1 where the phase is least negative
+    # Z = (1 + s R1 C1) / (s Ct (1 + s R1 C1 C2 / Ct)), with R1 fitted over the whole sweep
     s = 1j * omega
-    best = np.argmax(np.angle(impedance))
-    candidates = np.logspace(2, 6, 2000)
-    errors = [abs(np.angle((1 + s[best] * r * c1) / (s[best] * total * (1 + s[best] * r * c1 * c2 / total)))
-                  - np.angle(impedance[best])) for r in candidates]
+    candidates = np.logspace(3, 5, 4001)
+    errors = [np.sum(np.abs(np.log((1 + s * r * c1) / (s * total * (1 + s * r * c1 * c2 / total)) / impedance)) ** 2)
+              for r in candidates]
     return float(candidates[int(np.argmin(errors))]), c1, c2
 
 
