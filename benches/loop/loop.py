@@ -252,7 +252,7 @@ def main():
     parser.add_argument("--band", type=int, help="preset band; chosen nearest 8.0 GHz at vmid when not given")
     parser.add_argument("--icp", type=int, default=1, help="icp_scale code")
     parser.add_argument("--error-ps", type=float, default=50.0)
-    parser.add_argument("--run-us", type=float, default=0.4)
+    parser.add_argument("--run-us", type=float, default=0.25)
     parser.add_argument("--behavioural", default="", help="cells to swap for their bring-up models, comma separated")
     parser.add_argument("--plot", help="PNG of the lock transient")
     parser.add_argument("--full", action="store_true", help="run the whole transistor loop at any corner, however long")

@@ -26,6 +26,9 @@ Each entry is a failure met while designing, with its cause and its fix. All run
 - **phase_ok threshold under 250 ps at fast.** An rppd into cap_cmim ramp spread about 20% over corners. Fixed with rhigh into a PMOS gate capacitance (269 to 350 ps over corners).
 - **lsup hv PMOS at 3.10 V at fast.** The released drain was kicked below ground through the gate capacitance. Fixed with 10 fF of cap_cmim on each cross-coupled drain.
 
+- **Spur of -44.0 dBc at slow.** Each reset overlap of 360 to 540 ps carried a charge dipole of about 47 fC into vctrl, because the pump's PMOS output switch couples more gate charge than the NMOS one, and the loop settled with about 50 ps of static offset to cancel what was left. Fixed by gating the detector outputs with a delayed reset (overlap 151 to 318 ps over corners) and a 30 fF cap_cmim from the opposite switch gate to vctrl (-77 dBc at slow in the spur bench).
+- **Two delay inverters in the gating were too few.** The pump's PMOS switch gates never reached ground in a 145 ps overlap, which gave -50 fC a cycle. Fixed with four.
+
 ## Pump, filter and reference
 
 - **UP source never turned on.** The gates of the base segment's pass gate were swapped. Fixed.
@@ -34,7 +37,12 @@ Each entry is a failure met while designing, with its cause and its fix. All run
 - **Large vctrl ripple in the first spur run.** The pfd drove about 0.3 pF of switch gates. Fixed with an inv_8 on each switch gate, a 60 uA op amp and 4 pF on the dump node.
 - **iref buffer at 1.63 V Vce at fast.** Fixed with 1 kOhm of rppd in its collector.
 
+## Quadrature accuracy
+
+- **I/Q error of 3.74 deg in one mismatch sample.** The kit draws one area factor per npn13G2 instance with a 10% sigma, whatever its Nx, so an Nx=4 core device mismatches as much as a single emitter. The cores and their tails gave about 2.9 deg of sigma. First fix: every qvco HBT built from Nx=1 units, which left two of ten samples at 3.21 and 3.24 deg, about half of it from the output buffers' pairs. Second fix: the outbuf pairs built from Nx=1 units too. The ten samples are then redrawn, and two of them read 3.88 and 5.15 deg, so the row stays open (see signoff/pending). The three attempts gave 3.74 deg (first cut, two samples run), 3.24 deg and 5.15 deg as the worst sample.
+
 ## Loop
 
-- **Whole-loop operating point did not converge.** With every block as transistors, ngspice's operating point failed in the oscillator's HBTs (gmin and source stepping both failed). Fixed by starting the loop bench from a 2 ns supply ramp with uic, which is how the chip powers up, with vctrl and the filter's inner node preset to vmid.
+- **Whole-loop operating point did not converge.** With every block as transistors, ngspice's operating point failed (gmin and source stepping both failed), although each of the pump with the reference, the CMOS dividers with the detector and the oscillator with the CML chain converges with bring-up models for the rest. A start from a 2 ns supply ramp with uic was tried next, but iref took 25 ns to start, and meanwhile the unbiased op amp and the pump's internal nodes pulled the preset filter down to 0.35 V, which hold then needs R1 C1 times several to restore. Fixed by pinning every node to the three parts' operating points while ngspice finds the initial solution.
+- **Preset run too short.** A 16 ns preset gave only two divider edges to place the reference. Fixed with 24 ns.
 - **ngspice repeats the last time point.** A run that ends on a breakpoint writes its last line twice, which the table reader refused as time that does not increase. Fixed in the reader, which now drops an exact repeat.
