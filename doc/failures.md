@@ -46,3 +46,6 @@ Each entry is a failure met while designing, with its cause and its fix. All run
 - **Whole-loop operating point did not converge.** With every block as transistors, ngspice's operating point failed (gmin and source stepping both failed), although each of the pump with the reference, the CMOS dividers with the detector and the oscillator with the CML chain converges with bring-up models for the rest. A start from a 2 ns supply ramp with uic was tried next, but iref took 25 ns to start, and meanwhile the unbiased op amp and the pump's internal nodes pulled the preset filter down to 0.35 V, which hold then needs R1 C1 times several to restore. Fixed by pinning every node to the three parts' operating points while ngspice finds the initial solution.
 - **Preset run too short.** A 16 ns preset gave only two divider edges to place the reference. Fixed with 24 ns.
 - **ngspice repeats the last time point.** A run that ends on a breakpoint writes its last line twice, which the table reader refused as time that does not increase. Fixed in the reader, which now drops an exact repeat.
+- **Loop not settled 0.15 us after release at tt.** The phase error rose from 35 to 229 ps in the first 100 ns and was still 149 ps at 150 ns, while vctrl first fell from 0.60 to 0.56 V although the detector asked for UP. In hold the pump turns its sources off at their gates, and after release their bias takes about 80 ns to come back, so the loop starts with a large disturbance. The bring-up runs show the same from the first row with the transistor pump. Not fixed yet: the pump must keep its sources biased in hold and steer their current to the dump node instead.
+- **No divider edge at fast in the preset run.** With band 11 at fast, the oscillator ran at 8.006 GHz in the right mode, but div never crossed mid-rail in 24 ns from the pinned operating point. Not found yet.
+- **Spur bench missing cells.** The bench's short qvco run uses the oscillator deck, whose divbufs, outbufs, cmldiv and qsign were not in the bench's cell list, so ngspice stopped on an unknown subcircuit under sign-off. Fixed in signoff/herqua.toml.
