@@ -45,7 +45,7 @@ Other figures of the same runs:
 
 The peak Vce above 1.6 V is reached in the qvco tails (tt, fast) and an outbuf pair (slow) during the swing. The qvco tails sit at 1.50 V at their operating point with their bases on a 1 pF-decoupled node, which is the low-impedance drive that the plan asks for. The least reach at slow is 74.2 MHz in band 15, just under the 75 MHz that the plan allows for band search, while the specification's overlap row is met with wide margin.
 
-The lock transient is in doc/lock_transient.png and the tuning curves in doc/tuning_curves.png.
+The lock transient of the by-hand 0.15 us run at tt is in doc/lock_transient.png (written by `loop.py --plot`), and the tuning curves of the CI run at tt in doc/tuning_curves.png.
 
 ## Ports
 
