@@ -38,7 +38,7 @@ xr3 rei gnd gnd rppd w=10u l=1.25u  $ 39 Ohm for 3.7 mA
 * COUPLING INTO I
 * I takes Q inverted and Q takes I as it is. The coupling pair lags the core pair, which gives the
 * sequence with Q a quarter period after I the higher start-up gain, so that sign wins a start.
-xq4a ip qp ci gnd npn13G2 Nx=1  $ two units, half the core current, m = 0.5
+xq4a ip qp ci gnd npn13G2 Nx=1  $ two units, half the core current for a coupling ratio of 0.5
 xq4b ip qp ci gnd npn13G2 Nx=1  $ unit of q4
 xq5a in qn ci gnd npn13G2 Nx=1  $ two units, as q4
 xq5b in qn ci gnd npn13G2 Nx=1  $ unit of q5
