@@ -27,8 +27,8 @@ Every figure is from a schematic ngspice run, since no block is drawn yet. Unles
 | band_overlap | osc.overlap_pct | at least 20% | 168.8 | 145.3 | 191.6 |
 | iq_error | iq.phase_error_deg, worst of ten samples | at most 3 deg | 5.15 (not met, eight samples within 3) | | |
 | ref_spur | spur.ref_spur_dbc | at most -45 dBc | -85.9 | -77.8 | -83.3 |
-| power | loop.power_mw | at most 110 mW | 93.7 (by-hand loop run of 0.15 us) | | |
-| lock_typical | loop.lock_error_ps | at most 5 ps | 50.7 after 0.15 us in a by-hand run (not met) | | |
+| power | loop.power_mw | at most 110 mW | 94.4 | | |
+| lock_typical | loop.lock_error_ps | at most 5 ps | 69.4 after 0.25 us (not met) | | |
 | lock_corners | loop.lock_error_ps | at most 5 ps | as lock_typical | not run (two-run path not built) | not run (two-run path not built) |
 
 Other figures of the same runs:
@@ -41,11 +41,11 @@ Other figures of the same runs:
 | peak VGD of any sg13_hv device, V (card: 3.0) | 2.779 | 2.670 | 2.871 |
 | peak VDS of any sg13_lv device, V (card: 1.32) | 1.218 | 1.152 | 1.266 |
 | osc bench wall time, s | 1868 | 2061 | 2271 |
-| loop bench wall time | 50 minutes for 0.15 us (by hand, on a loaded machine) | stopped after its preset run, projected at 94 minutes | stopped: no divider edge in the preset run |
+| loop bench wall time | 4057 s (68 minutes) for 0.25 us | stopped after its preset run, projected at 94 minutes | stopped: no divider edge in the preset run |
 
 The peak Vce above 1.6 V is reached in the qvco tails (tt, fast) and an outbuf pair (slow) during the swing. The qvco tails sit at 1.50 V at their operating point with their bases on a 1 pF-decoupled node, which is the low-impedance drive that the plan asks for. The least reach at slow is 74.2 MHz in band 15, just under the 75 MHz that the plan allows for band search, while the specification's overlap row is met with wide margin.
 
-The lock transient of the by-hand 0.15 us run at tt is in doc/lock_transient.png (written by `loop.py --plot`), and the tuning curves of the CI run at tt in doc/tuning_curves.png.
+The whole CI run took 73.7 minutes on 8 cores, with other simulations sharing the machine for its first half. The lock transient of a by-hand 0.15 us run at tt is in doc/lock_transient.png (written by `loop.py --plot`), and the tuning curves of the CI run at tt in doc/tuning_curves.png.
 
 ## Ports
 
