@@ -36,14 +36,14 @@ Other figures of the same runs:
 | figure | tt | slow | fast |
 |---|---|---|---|
 | least reach of a band from vmid, MHz (plan: 75) | 88.6 | 74.2 | 95.8 |
-| Kvco at vmid of the preset band, MHz/V | 435.6 (band 7) | | 490.7 (band 11) |
+| Kvco at vmid of the preset band, MHz/V | 435.6 (band 7) | 448.9 (band 3) | 490.7 (band 11) |
 | peak Vce of any npn13G2, V (card: 1.6 at the operating point) | 1.689 | 1.760 | 1.801 |
 | peak VGD of any sg13_hv device, V (card: 3.0) | 2.779 | 2.670 | 2.871 |
 | peak VDS of any sg13_lv device, V (card: 1.32) | 1.218 | 1.152 | 1.266 |
 | osc bench wall time, s | 1868 | 2061 | 2271 |
 | loop bench wall time | 4057 s (68 minutes) for 0.25 us | stopped after its preset run, projected at 94 minutes | stopped: no divider edge in the preset run |
 
-The peak Vce above 1.6 V is reached in the qvco tails (tt, fast) and an outbuf pair (slow) during the swing. The qvco tails sit at 1.50 V at their operating point with their bases on a 1 pF-decoupled node, which is the low-impedance drive that the plan asks for. The least reach at slow is 74.2 MHz in band 15, just under the 75 MHz that the plan allows for band search, while the specification's overlap row is met with wide margin.
+The peak Vce above 1.6 V is reached in the qvco tails (tt, fast) and an outbuf pair (slow) during the swing. At fast the qvco tails sit at 1.50 V at their operating point (benches/qvco/stress.py, band 0), with their bases on a 1 pF-decoupled node, which is the low-impedance drive that the plan asks for. The least reach at slow is 74.2 MHz in band 15, just under the 75 MHz that the plan allows for band search, while the specification's overlap row is met with wide margin.
 
 The whole CI run took 73.7 minutes on 8 cores, with other simulations sharing the machine for its first half. The lock transient of a by-hand 0.15 us run at tt is in doc/lock_transient.png (written by `loop.py --plot`), and the tuning curves of the CI run at tt in doc/tuning_curves.png.
 
