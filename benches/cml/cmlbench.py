@@ -25,6 +25,14 @@ Cvbn vbn 0 1p
 """
 
 
+def tank(amplitude, frequency):
+    """Differential tank-like sine at vcc common mode through 5 ohm a side."""
+    return ("* TANK AND SOURCE\n"
+            f"Vtankp sp 0 sin({{vcc}} {amplitude} {frequency})\n"
+            f"Vtankn sn 0 sin({{vcc}} {-amplitude} {frequency})\n"
+            "Rtankp sp ip 5\nRtankn sn in 5\n")
+
+
 def header(corner):
     return corners.header(corner)
 

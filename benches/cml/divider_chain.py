@@ -16,12 +16,7 @@ DECK = """divider chain
 {supplies}
 {vbn}
 
-* TANK AND SOURCE
-Vtankp sp 0 sin({{vcc}} {amplitude} {frequency})
-Vtankn sn 0 sin({{vcc}} {minus} {frequency})
-Rtankp sp ip 5
-Rtankn sn in 5
-
+{tank}
 * CHAIN, WITH THE QSIGN CLOCK ON DIVBUF
 Vbuf vcc vccbuf 0
 Vdiv1 vcc vccdiv1 0
@@ -58,8 +53,7 @@ def figures(corner, frequency, amplitude=AMPLITUDE):
     step = 1 / frequency / 50
     deck = DECK.format(header=cmlbench.header(corner),
                        cells=cmlbench.include("divbuf", "cmldiv", "cmldiv_ls", "qsign", "tspc_div4"),
-                       supplies=cmlbench.supplies(), vbn=cmlbench.VBN_LEG, amplitude=amplitude,
-                       minus=-amplitude, frequency=frequency, step=step, stop=STOP, settle=SETTLE)
+                       supplies=cmlbench.supplies(), vbn=cmlbench.VBN_LEG, tank=cmlbench.tank(amplitude, frequency), step=step, stop=STOP, settle=SETTLE)
     tables, log = cmlbench.run(deck, {"chain.txt": 3})
     table = tables["chain.txt"]
     settled = table[:, 0] > SETTLE

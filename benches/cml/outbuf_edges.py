@@ -16,12 +16,7 @@ DECK = """outbuf edges
 {supplies}
 {vbn}
 
-* TANK AND SOURCE
-Vtankp sp 0 sin({{vcc}} {amplitude} {frequency})
-Vtankn sn 0 sin({{vcc}} {minus} {frequency})
-Rtankp sp ip 5
-Rtankn sn in 5
-Vsense vcc vccbuf 0
+{tank}Vsense vcc vccbuf 0
 
 * OUTBUF AND SAMPLER
 Xout ip in outp outn vbn vccbuf 0 outbuf
@@ -40,8 +35,7 @@ wrdata @DIR@/out.txt outp outn
 
 def figures(corner):
     deck = DECK.format(header=cmlbench.header(corner), cells=cmlbench.include("outbuf"),
-                       supplies=cmlbench.supplies(), vbn=cmlbench.VBN_LEG, amplitude=AMPLITUDE,
-                       minus=-AMPLITUDE, frequency=FREQUENCY, load=LOAD + WIRE)
+                       supplies=cmlbench.supplies(), vbn=cmlbench.VBN_LEG, tank=cmlbench.tank(AMPLITUDE, FREQUENCY), load=LOAD + WIRE)
     tables, log = cmlbench.run(deck, {"out.txt": 2})
     table = tables["out.txt"]
     settled = table[:, 0] > 2e-9
