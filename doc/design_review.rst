@@ -16,7 +16,7 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - A four-step binary search can stop a whole band step plus one count from the target, outside the control window.
      - blocks the loop
      - Count both edges of fb_half, compare the neighbour across the target, and give every band a reach of at least 75 MHz from vmid both ways.
-     - The osc bench prints each band's reach and reach_min_mhz at every corner (88.6, 74.2 and 95.8 MHz at tt, slow and fast, so slow misses the plan's 75 MHz by 0.8 MHz in band 15). The model sweep and the logic case are not yet covered (logic and model not built).
+     - The osc bench prints each band's reach and reach_min_mhz at every corner (88.6, 74.2 and 95.8 MHz at tt, slow and fast in the CI sign-off run on the schematic, so slow misses the plan's 75 MHz by 0.8 MHz in band 15). The model sweep and the logic case are not yet covered (logic and model not built).
    * - DR-2
      - Bands 0 and 15 were never counted, a pinned loop read as locked and a loop that never locked raised nothing.
      - blocks the loop
