@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import time
+import types
 from pathlib import Path
 
 import numpy as np
@@ -60,10 +61,10 @@ class Run:
 # PRESET BAND AND GAIN
 
 def oscillator_frequency(run, band, vctrl):
-    setup = type("Setup", (), {"header": run.header, "netlist": run.cells, "stdcells": True, "folder": run.folder})
+    setup = types.SimpleNamespace(header=run.header, netlist=run.cells, stdcells=True, folder=run.folder)
     name = f"gain_b{band}_{int(round(vctrl * 1000))}"
     vectors = ["ip", "in", "qp", "qn"]
-    text = oscdeck.oscillator_deck(setup, band, vctrl, 8e-9, f"{name}.txt", [f"{v}" for v in vectors])
+    text = oscdeck.oscillator_deck(setup, band, vctrl, 8e-9, f"{name}.txt", vectors)
     t, waves = run.simulate(name, text, vectors)
     late = t > 4e-9
     sign, phase = oscdeck.mode_sign(t[late], {node: wave[late] for node, wave in waves.items()})
