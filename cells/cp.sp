@@ -15,44 +15,33 @@ cwbias ibcp gnd 10f                                        $ 100 um from iref
 xinvhold holdb hold vdd gnd sg13g2_inv_1
 xinv0 icp0b icp0 vdd gnd sg13g2_inv_1
 xinv1 icp1b icp1 vdd gnd sg13g2_inv_1
-xnor0 en0 icp0b hold vdd gnd sg13g2_nor2_1
-xnor1 en1 icp1b hold vdd gnd sg13g2_nor2_1
-xinven0 en0b en0 vdd gnd sg13g2_inv_1
-xinven1 en1b en1 vdd gnd sg13g2_inv_1
-
-* GATE MUX, BASE SEGMENT
-* Segments are switched at their gates so that no switch sits in series with the sources.
-xmpgb pgb hold ibcp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ pass gate, carries no current
-xmngb pgb holdb ibcp gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmpoffb pgb holdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ source off in hold
-xmnpb ngb holdb nbias gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmppb ngb hold nbias vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmnoffb ngb hold gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * GATE MUX, SCALE BIT 0
-xmpg0 pg0 en0b ibcp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmng0 pg0 en0 ibcp gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmpoff0 pg0 en0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmnp0 ng0 en0 nbias gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmpp0 ng0 en0b nbias vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmnoff0 ng0 en0b gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* Only the scale bits switch source gates. In hold the detector keeps UP and DN low, so every segment stays
+* biased and runs into the dump node, and the sources need no time to recover when hold is released.
+xmpg0 pg0 icp0b ibcp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u  $ pass gate, carries no current
+xmng0 pg0 icp0 ibcp gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmpoff0 pg0 icp0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ segment off
+xmnp0 ng0 icp0 nbias gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmpp0 ng0 icp0b nbias vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmnoff0 ng0 icp0b gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * GATE MUX, SCALE BIT 1
-xmpg1 pg1 en1b ibcp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmng1 pg1 en1 ibcp gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmpoff1 pg1 en1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmnp1 ng1 en1 nbias gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xmpp1 ng1 en1b nbias vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xmnoff1 ng1 en1b gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmpg1 pg1 icp1b ibcp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmng1 pg1 icp1 ibcp gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmpoff1 pg1 icp1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmnp1 ng1 icp1 nbias gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmpp1 ng1 icp1b nbias vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmnoff1 ng1 icp1b gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * UP SOURCES
-xmupb sup pgb vdd vdd sg13_lv_pmos w=680u l=1.5u ng=34 as=108p ad=102p ps=730.8u pd=690.2u  $ 340 uA
+xmupb sup ibcp vdd vdd sg13_lv_pmos w=680u l=1.5u ng=34 as=108p ad=102p ps=730.8u pd=690.2u  $ 340 uA
 xmup0 sup pg0 vdd vdd sg13_lv_pmos w=120u l=1.5u ng=6 as=24p ad=18p ps=162.4u pd=121.8u  $ 60 uA
 xmup1 sup pg1 vdd vdd sg13_lv_pmos w=240u l=1.5u ng=12 as=42p ad=36p ps=284.2u pd=243.6u  $ 120 uA
 cwsup sup gnd 5f
 
 * DN SINKS
-xmdnb sc ngb gnd gnd sg13_lv_nmos w=136u l=1.5u ng=34 as=21.6p ad=20.4p ps=154.8u pd=146.2u  $ 340 uA
+xmdnb sc nbias gnd gnd sg13_lv_nmos w=136u l=1.5u ng=34 as=21.6p ad=20.4p ps=154.8u pd=146.2u  $ 340 uA
 xmdn0 sc ng0 gnd gnd sg13_lv_nmos w=24u l=1.5u ng=6 as=4.8p ad=3.6p ps=34.4u pd=25.8u  $ 60 uA
 xmdn1 sc ng1 gnd gnd sg13_lv_nmos w=48u l=1.5u ng=12 as=8.4p ad=7.2p ps=60.2u pd=51.6u  $ 120 uA
 xmdncas sdn vcas sc gnd sg13_lv_nmos w=160u l=0.5u ng=40 as=25.2p ad=24p ps=180.6u pd=172u  $ output cascode, the sinks alone rise 9% over the window

@@ -1,4 +1,4 @@
-.subckt pfd ref div up upb dn dnb phase_ok vdd gnd
+.subckt pfd ref div hold up upb dn dnb phase_ok vdd gnd
 
 * DETECTOR FLOPS
 xfup upq ref vdd rstb vdd gnd sg13g2_dfrbpq_1
@@ -10,13 +10,14 @@ cwrst rstb gnd 2f   $ 20 um to both flops
 
 * OVERLAP TIMER
 * The flops take about 250 ps at tt to clear after RESET_B falls, which made the overlap
-* 260 to 540 ps. The outputs are gated off by rstb delayed through four inverters instead,
-* so the overlap is about 150 ps at fast and 300 ps at slow. Two inverters are too short for the
-* pump, whose PMOS switch gates then never reach ground.
+* 260 to 540 ps. The outputs are gated off by rstb delayed through four gates instead,
+* so the overlap is about 150 ps at fast and 300 ps at slow. Two gates are too short for the
+* pump, whose PMOS switch gates then never reach ground. The last gate also takes hold, which
+* keeps both outputs low without touching the edges that start a pulse.
 xdly1 rdly1 rstb vdd gnd sg13g2_inv_1
 xdly2 rdly2 rdly1 vdd gnd sg13g2_inv_1
 xdly3 rdly3 rdly2 vdd gnd sg13g2_inv_1
-xdly4 rstb_late rdly3 vdd gnd sg13g2_inv_1
+xdly4 rstb_late rdly3 hold vdd gnd sg13g2_nor2_1
 cwdly rstb_late gnd 2f   $ 20 um to both gates
 
 * UP GATE AND DRIVERS

@@ -62,7 +62,7 @@ cw_ref ref gnd 10f
 xqsign di_p di_n dq_p dq_n qsign vbn vcc vdd gnd qsign
 
 * DETECTOR, PUMP AND FILTER
-xpfd ref div up upb dn dnb phase_ok vdd gnd pfd
+xpfd ref div hold up upb dn dnb phase_ok vdd gnd pfd
 xcp up upb dn dnb vctrl hold icp0 icp1 ibcp ampin dump ampbias vdd gnd cp
 xamp ampin dump dump ampbias vdd gnd opamp
 xlpf vctrl gnd lpf

@@ -34,7 +34,7 @@ vdiv div_src 0 pwl({clock_pwl(div_edges, vdd)})
 rdiv div_src div {SOURCE_OHMS}
 
 * DEVICE
-xdut ref div up upb dn dnb phase_ok vdd_dut 0 pfd
+xdut ref div 0 up upb dn dnb phase_ok vdd_dut 0 pfd
 
 * PUMP DRIVER AND LOGIC LOADS
 * Each output drives one inv_8 of the pump, which carries its switch gates.

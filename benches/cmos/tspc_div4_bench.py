@@ -30,7 +30,7 @@ xhalf div fb_half vdd 0 tspc_div2
 cfb fb_half 0 20f
 vref ref_src 0 pulse(0 {{vdd}} 1n 50p 50p 1.95n 4n)
 rref ref_src ref 200
-xpfd ref div up upb dn dnb phase_ok vdd 0 pfd
+xpfd ref div 0 up upb dn dnb phase_ok vdd 0 pfd
 cup up 0 10f
 cupb upb 0 10f
 cdn dn 0 10f

@@ -5,30 +5,40 @@ from common import STDCELL, cells, header, read_columns, run, settle_time, suppl
 
 HOLD_AT = 20e-9
 STOP = 2e-6
+PERIOD = 4e-9
+PULSE = 1e-9
+RELEASE = 40e-9             # half a period before a reference edge, as in the loop
+CYCLES = 12
 
 
-def deck(corner, start):
-    text = header(corner)
-    vdd, _ = supplies(text)
-    return f"""* hold pull to vmid from {start} V, {corner}
-{text}.include {STDCELL}
-{cells("cp", "opamp", "lpf")}
-vsupply vdd 0 {vdd}
-iibcp ibcp 0 50u
+def bias(vdd, vcc):
+    return f"""vsupply vdd 0 {vdd}
+vsupply_cc vcc 0 {vcc}
+xiref vbn ibcp 0 vcc vdd 0 iref
+cload_vbn vbn 0 30f
 xcp up upb dn dnb vctrl hold icp0 icp1 ibcp ampin dump ampbias vdd 0 cp
 xamp ampin dump dump ampbias vdd 0 opamp
-xlpf vctrl 0 lpf
-cbanks vctrl 0 0.45p
+ricp0 vdd icp0 1k
+ricp1 0 icp1 1k
+"""
 
-* idle detector outputs and the hold edge
+
+def pull_deck(corner, start):
+    text = header(corner)
+    vdd, vcc = supplies(text)
+    return f"""* hold pull to vmid from {start} V, {corner}
+{text}.include {STDCELL}
+{cells("iref", "cp", "opamp", "lpf")}
+{bias(vdd, vcc)}xlpf vctrl 0 lpf
+cbanks vctrl 0 0.6p
+
+* IDLE DETECTOR AND HOLD EDGE
 vlow low 0 0
 vhigh high 0 {vdd}
 rup low up 1k
 rupb high upb 1k
 rdn low dn 1k
 rdnb high dnb 1k
-ricp0 high icp0 1k
-ricp1 low icp1 1k
 vhold holdin 0 pulse(0 {vdd} {HOLD_AT} 50p 50p 1 2)
 rhold holdin hold 1k
 
@@ -42,16 +52,65 @@ wrdata hold.txt v(vctrl) v(dump)
 """
 
 
+def release_deck(corner):
+    """The detector and pump with the reference 1 ns ahead of div, through hold and after its release, into vctrl
+    held at vmid."""
+    text = header(corner)
+    vdd, vcc = supplies(text)
+    edge = 30e-12
+    return f"""* UP charge across the release of hold, {corner}
+{text}.include {STDCELL}
+{cells("iref", "pfd", "cp", "opamp")}
+{bias(vdd, vcc)}vsense vctrl 0 0.6
+xpfd ref div hold up upb dn dnb phase_ok vdd 0 pfd
+cok phase_ok 0 10f
+
+* CLOCKS AND HOLD
+vref ref_s 0 pulse(0 {vdd} 2n {edge} {edge} {PERIOD / 2} {PERIOD})
+vdiv div_s 0 pulse(0 {vdd} {2e-9 + PULSE} {edge} {edge} {PERIOD / 2} {PERIOD})
+rref ref_s ref 100
+rdiv div_s div 100
+vhold holdin 0 pwl(0 {vdd} {RELEASE} {vdd} {RELEASE + 50e-12} 0)
+rhold holdin hold 1k
+
+.control
+option method=trap
+tran 5p {RELEASE + CYCLES * PERIOD} 0 5p
+wrdata release.txt i(vsense)
+.endc
+.end
+"""
+
+
+def charges(rows):
+    """Charge that UP delivers into vctrl in each period from the release on (C)."""
+    result = []
+    for cycle in range(CYCLES):
+        start, end = RELEASE + cycle * PERIOD, RELEASE + (cycle + 1) * PERIOD
+        window = [row for row in rows if start <= row[0] < end]
+        if len(window) < 10:
+            raise RuntimeError("too few points in a reference period")
+        total = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(window, window[1:]))
+        result.append(total)
+    return result
+
+
 def main():
     corners = sys.argv[1:] or ["tt", "slow", "fast"]
     for corner in corners:
         for start in (0.3, 0.9):
-            _, folder = run(deck(corner, start), f"hold_{corner}_{start}")
+            _, folder = run(pull_deck(corner, start), f"hold_{corner}_{start}")
             rows = read_columns(folder / "hold.txt")
             time, final = settle_time(rows, 1, HOLD_AT, 10e-3)
             tag = f"{corner}_from_{start:.1f}".replace(".", "p")
             print(f"hold_settle_ns_{tag} = {time * 1e9:.0f}")
             print(f"vmid_{tag} = {final:.4f}")
+
+        _, folder = run(release_deck(corner), f"release_{corner}")
+        delivered = charges(read_columns(folder / "release.txt"))
+        print(f"first_charge_fc_{corner} = {delivered[0] * 1e15:.1f}")
+        print(f"settled_charge_fc_{corner} = {delivered[-1] * 1e15:.1f}")
+        print(f"first_to_settled_{corner} = {delivered[0] / delivered[-1]:.3f}")
 
 
 if __name__ == "__main__":

@@ -70,7 +70,7 @@ vref refsrc 0 pulse(0 {{vdd}} {period / 4:.6g} 50p 50p {period / 2 - 50e-12:.6g}
 rref refsrc ref 100
 
 * DETECTOR, PUMP, FILTER
-xpfd ref div up upb dn dnb phase_ok vdd 0 pfd
+xpfd ref div 0 up upb dn dnb phase_ok vdd 0 pfd
 xcp up upb dn dnb vctrl 0 vdd 0 ibcp ampin dump ampbias vdd 0 cp
 xamp ampin dump dump ampbias vdd 0 opamp
 xlpf vctrl 0 lpf
