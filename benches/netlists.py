@@ -112,3 +112,22 @@ def net_cells():
             for node in words[1:-1]:
                 found.setdefault(node.lower(), []).append(words[-1])
     return found
+
+
+def resistor_only_nets():
+    """Inner nets of the cells, as `instance.net` of the top level, that touch nothing but rppd terminals.
+    KLU can't take an .ic there, because such a net has no element of its own in the matrix."""
+    found = []
+    for path in sorted((ROOT / "cells").glob("*.sp")):
+        text = path.read_text().replace("\n+", " ")
+        for cell, ports, body in re.findall(r"(?ims)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends", text):
+            models = {}
+            for line in body.split("\n"):
+                words = [word for word in line.split("$")[0].split() if "=" not in word]
+                if not words or words[0].startswith("*"):
+                    continue
+                for node in words[1:-1] if words[0].lower().startswith("x") else words[1:3]:
+                    models.setdefault(node.lower(), set()).add(words[-1].lower() if words[0].lower().startswith("x") else "")
+            inner = [node for node, kinds in models.items() if kinds == {"rppd"} and node not in ports.lower().split()]
+            found += [f"{instance}.{node}" for instance, name in instances().items() if name == cell for node in inner]
+    return found

@@ -24,10 +24,15 @@ N = 32
 VMID = 0.60
 STEP = 2.5e-12              # 1/50 of an 8 GHz period
 PRESET = 24e-9              # four divider periods after the oscillator settles from the pinned operating point
+PLACE_FROM = PRESET / 3     # divider edges after this place the reference
+NOMINAL_PERIOD = 4e-9       # only rounds the count of divider periods in the preset
+REF_EDGE = 30e-12           # reference rise and fall, through 100 Ohm
 # The whole loop's operating point does not converge, but these parts of it do, each with bring-up models for
 # the rest. Their node voltages together give the initial state of the transistor run.
 SUBSETS = [["cp", "opamp", "lpf", "iref"], ["tspc_div4", "tspc_div2", "pfd", "lsup"],
            ["coil", "qvco", "bank", "divbuf", "outbuf", "iref", "cmldiv", "cmldiv_ls", "qsign"]]
+CHECKED_CYCLES = 10         # reference cycles after release judged for count and correction
+JUDGED_ERROR = 5e-12        # corrections are judged only on larger errors from the locked offset
 TARGET = 8.0e9
 REFERENCE = (243.75e6, 256.25e6)
 
@@ -174,7 +179,7 @@ def initial_state(run, band, icp_code):
     for number, subset in enumerate(SUBSETS):
         cells = run.folder / f"state{number}.spice"
         cells.write_text(netlists.with_bringup(run.cells.read_text(), [name for name in netlists.CELLS if name not in subset]))
-        text = loop_deck(run, band, icp_code, 4e-9, 1e-6, 1.0, 0, [], "", cells=cells)
+        text = loop_deck(run, band, icp_code, 0, [], "", cells=cells)
         log = run.simulate(f"state{number}", text)
         if "DC solution failed" in log:
             raise SystemExit(f"the operating point of {', '.join(subset)} did not converge")
@@ -192,23 +197,30 @@ def initial_state(run, band, icp_code):
 
 # CLOSED LOOP
 
-def loop_deck(run, band, icp_code, period, delay, release, stop, vectors, data, state=None, cells=None):
+def loop_deck(run, band, icp_code, stop, vectors, data, state=None, cells=None, error=0.0):
+    """The whole loop. With a state, the pump is held for the preset while the divider runs free, then the
+    reference is placed from the divider's own edges, hold is released, and the run goes on to stop."""
     bits = {f"band{k}": ("vdd" if band >> k & 1 else "0") for k in range(4)}
     ports = {"ref": "ref", "outi_p": "outi_p", "outi_n": "outi_n", "outq_p": "outq_p", "outq_n": "outq_n",
              "clk": "clk", "fb_half": "fb_half", "qsign": "qsign", "phase_ok": "phase_ok", **bits,
              "osc_en": "vdd", "boost": "0", "pd": "0", "hold": "hold",
              "icp0": "vdd" if icp_code & 1 else "0", "icp1": "vdd" if icp_code & 2 else "0",
              "vcc": "vcc", "vdd": "vdd", "gnd": "0"}
-    quarter = period / N / 4
+    quarter = NOMINAL_PERIOD / N / 4
+    options = ".options method=trap"
     if state is None:
+        # The bring-up pump holds vctrl only through hold, so Newton must start with hold high.
         analysis = "op\nprint all"
-        saved, start = "", ""
+        saved, start = "", f".nodeset v(hold)={run.vdd}"
     else:
-        analysis = f"tran {STEP} {stop:.12e} 0 {STEP}\nwrdata {data} " + " ".join(f"v({vector})" for vector in vectors) + " i(vvcc) i(vvdd)"
-        saved = ".save " + " ".join(f"v({vector})" for vector in vectors) + " i(vvcc) i(vvdd)"
-        start = "\n".join(f".ic v({node})={value:.10g}" for node, value in sorted(state.items()))
+        options += " klu"
+        probes = " ".join(f"v({vector})" for vector in vectors) + " i(vvcc) i(vvdd) i(vpump)"
+        saved = ".save " + probes
+        refused = set(netlists.resistor_only_nets())
+        start = "\n".join(f".ic v({node})={value:.10g}" for node, value in sorted(state.items()) if node not in refused)
+        analysis = placement(run.vdd, error, stop) + f"\nwrdata {data} {probes}"
     return run.head("Herqua closed loop", cells) + f"""
-{netlists.top_level(ports)}
+{pump_probe(netlists.top_level(ports))}
 
 * SUPPLIES
 vvcc vcc_s 0 {{vcc}}
@@ -220,9 +232,10 @@ rvdd vdd_s vdd 0.2
 {start}
 
 * REFERENCE AND HOLD
-vref ref_s 0 pulse(0 {{vdd}} {delay:.12e} 30p 30p {period / 2 - 30e-12:.12e} {period:.12e})
+* Both wait a second until the preset places them.
+vref ref_s 0 pulse(0 {{vdd}} 1 {REF_EDGE} {REF_EDGE} 1n 2n)
 rref ref_s ref 100
-vhold hold_s 0 pwl(0 {{vdd}} {release:.12e} {{vdd}} {release + 50e-12:.12e} 0)
+vhold hold_s 0 pulse({{vdd}} 0 1 50p 50p 1 2)
 rhold hold_s hold 1k
 
 * LOADS
@@ -239,7 +252,7 @@ cl_ok phase_ok 0 10f
 ikick_i in ip pulse(0 0.5m 0.2n 10p 10p 30p 1)
 ikick_q qn qp pulse(0 0.5m {0.2e-9 + quarter:.12e} 10p 10p 30p 1)
 
-.options method=trap
+{options}
 {saved}
 .control
 {analysis}
@@ -248,12 +261,65 @@ ikick_q qn qp pulse(0 0.5m {0.2e-9 + quarter:.12e} 10p 10p 30p 1)
 """
 
 
+def pump_probe(top):
+    """The top level with a zero-volt source between the pump's output and vctrl, to read the pump's charge."""
+    lines = top.split("\n")
+    for number, line in enumerate(lines):
+        words = line.split()
+        if words and words[0] == "xcp":
+            if words[5] != "vctrl":
+                raise SystemExit("the pump's fifth port is no longer vctrl")
+            words[5] = "vctrl_pump"
+            lines[number] = " ".join(words) + "\nvpump vctrl_pump vctrl 0"
+            return "\n".join(lines)
+    raise SystemExit("no pump instance in the top level")
+
+
+def placement(vdd, error, stop):
+    """Control lines that stop at the end of the preset, run the reference at the oscillator's frequency over N
+    with its mid-rail crossing `error` ahead of a divider edge, release hold before that edge, and resume.
+
+    The divider's delay still drifts by a few ps a period after the pinned start, so the reference period is taken
+    from the oscillator, and the divider's edges are carried on with its own last period. The detector holds a DN
+    from the preset, which the first reference edge clears, so the second pair leaves it idle before release."""
+    level = vdd / 2
+    return f"""let div_first = 0
+let div_last = 0
+stop when time > {PRESET:.6e}
+tran {STEP} {stop:.12e} 0 {STEP}
+meas tran div_first when v(div)={level} rise=1 td={PLACE_FROM:.6e}
+meas tran div_last when v(div)={level} rise=last
+let count = floor((div_last - div_first) / {NOMINAL_PERIOD} + 0.5)
+if count < 2
+  echo "placed none"
+  quit
+end
+let back = div_last - {1.5 * NOMINAL_PERIOD:.6e}
+meas tran div_before when v(div)={level} rise=1 td=$&back
+let tank = v(ip) - v(in)
+meas tran osc_first when tank=0 rise=1 td=$&div_first
+meas tran osc_last when tank=0 rise=1 td=$&div_last
+let period = (osc_last - osc_first) / count
+let last_period = div_last - div_before
+let now = vecmax(time)
+let pair = div_last + last_period * ceil((now + {error:.6e} + 100p - div_last) / last_period)
+let target = pair + 2 * last_period
+let delay = target - {error + REF_EDGE / 2:.6e} - 2 * period
+let release = target - period / 2
+let high = period / 2 - {REF_EDGE:.6e}
+echo "placed $&period $&target $&release"
+alter vref pulse = [ 0 {vdd} $&delay {REF_EDGE:.6e} {REF_EDGE:.6e} $&high $&period ]
+alter vhold pulse = [ {vdd} 0 $&release 50p 50p 1 2 ]
+delete all
+resume"""
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--band", type=int, help="preset band; chosen nearest 8.0 GHz at vmid when not given")
     parser.add_argument("--icp", type=int, default=1, help="icp_scale code")
     parser.add_argument("--error-ps", type=float, default=50.0)
-    parser.add_argument("--run-us", type=float, default=0.25)
+    parser.add_argument("--run-us", type=float, default=0.2)
     parser.add_argument("--behavioural", default="", help="cells to swap for their bring-up models, comma separated")
     parser.add_argument("--plot", help="PNG of the lock transient")
     parser.add_argument("--full", action="store_true", help="run the whole transistor loop at any corner, however long")
@@ -261,6 +327,13 @@ def main():
     behavioural = [name for name in options.behavioural.split(",") if name]
     run = Run(behavioural)
     started = time.time()
+
+    # The whole transistor loop runs at typical in CI. It takes far over 20 minutes at every corner, so at slow and
+    # fast the two-run path serves instead, and the long run is the make target loop-corners.
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    if corner != "tt" and not options.full:
+        raise SystemExit(f"the whole transistor loop takes over 30 minutes a corner, so the two-run path serves at "
+                         f"{corner}, and it is not built yet")
 
     # WHAT THE COMPARISON NEEDS
     if options.band is None:
@@ -279,41 +352,32 @@ def main():
     print(f"c1_pf = {c1 * 1e12:.3f}")
     print(f"c2_pf = {c2 * 1e12:.4f}")
 
-    # PRESET RUN
-    # The pump stays held, so the divider runs free at f(band, vmid) and its edges place the reference.
+    # CLOSED RUN
+    # One run: the pump is held for the preset while the divider runs free at f(band, vmid), then its edges place
+    # the reference, hold is released, and the loop runs on.
     state = initial_state(run, band, options.icp)
     vectors = ["div", "ref", "vctrl", "phase_ok", "ip", "in", "qp", "qn"]
-    text = loop_deck(run, band, options.icp, 4e-9, 1e-6, 1.0, PRESET, vectors, "preset.txt", state)
-    clock = time.time()
-    t, waves = run.simulate("preset", text, vectors + ["ivcc", "ivdd"])
-    projected = (time.time() - clock) / PRESET * (PRESET + options.run_us * 1e-6) / 60
-    edges = measure.crossings(t, waves["div"], run.vdd / 2, "rise")
-    edges = edges[edges > PRESET / 3]
-    if len(edges) < 3:
-        raise SystemExit("the divider gave too few edges in the preset run")
-    period = float(np.mean(np.diff(edges)))
+    stop = PRESET + 3 * NOMINAL_PERIOD + options.run_us * 1e-6
+    text = loop_deck(run, band, options.icp, stop, vectors, "closed.txt", state, error=options.error_ps * 1e-12)
+    t, waves = run.simulate("closed", text, vectors + ["ivcc", "ivdd", "ipump"])
+    placed = re.findall(r"(?m)^placed (\S+) (\S+) (\S+)\s*$", (run.folder / "closed.log").read_text())
+    if not placed:
+        raise SystemExit("the divider gave too few edges in the preset to place the reference")
+    period, target, release = (float(value) for value in placed[-1])
+    wall = time.time() - started
     print(f"fref_mhz = {1e-6 / period:.4f}")
     if not REFERENCE[0] <= 1 / period <= REFERENCE[1]:
         raise SystemExit(f"band {band} at vmid needs a reference of {1e-6 / period:.2f} MHz, outside the range")
 
-    # The whole transistor loop runs at typical in CI. It takes far over 20 minutes at every corner, so at slow and
-    # fast the two-run path serves instead, and the long run is the make target loop-corners.
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    print(f"projected_wall_min = {projected:.1f}")
-    if corner != "tt" and not options.full:
-        raise SystemExit(f"the whole transistor loop would take {projected:.0f} minutes at {corner}, so the two-run "
-                         "path serves here, and it is not built yet")
-
-    # CLOSED RUN
-    # The reference leads the divider edge by the preset error, and hold falls half a period before it.
-    target = edges[-1]
-    first = target - options.error_ps * 1e-12
-    delay = first - np.floor(first / period) * period
-    release = target - period / 2
-    stop = release + options.run_us * 1e-6
-    text = loop_deck(run, band, options.icp, period, delay, release, stop, vectors, "closed.txt", state)
-    t, waves = run.simulate("closed", text, vectors + ["ivcc", "ivdd"])
-    wall = time.time() - started
+    # START
+    # Frequency error of the oscillator over its last two divider periods before release, against N times fref.
+    free = measure.crossings(t, waves["div"], run.vdd / 2, "rise")
+    free = free[free < release]
+    if free.size < 3:
+        raise SystemExit("the divider gave too few edges before release")
+    tank = (t > free[-3]) & (t < free[-1])
+    start_error = measure.frequency(t[tank], waves["ip"][tank] - waves["in"][tank]) - N / period
+    print(f"start_error_mhz = {start_error / 1e6:.3f}")
 
     # MODE
     late = t > stop - 5e-9
@@ -332,6 +396,10 @@ def main():
     print(f"initial_error_ps = {offsets[0] * 1e12:.2f}")
     print(f"lock_error_ps = {spread * 1e12:.3f}")
     print(f"static_phase_error_ps = {mean * 1e12:.3f}")
+    count_errors, wrong_corrections = first_cycles(t, waves, ref_edges, div_edges, mean, target, period,
+                                                   (icp_up + icp_dn) / 2, run.vdd)
+    print(f"count_errors = {count_errors}")
+    print(f"wrong_corrections = {wrong_corrections}")
     last = t > div_edges[-21]
     print(f"phase_ok_low_ns = {np.trapezoid(waves['phase_ok'][last] < run.vdd / 2, t[last]) * 1e9:.3f}")
 
@@ -347,6 +415,29 @@ def main():
     if options.plot:
         label = "bring-up models for " + ", ".join(behavioural) if behavioural else "transistors (schematic)"
         plot(options.plot, t, waves["vctrl"], div_edges, offsets, release, label)
+
+
+def first_cycles(t, waves, ref_edges, div_edges, locked, target, period, icp, vdd):
+    """Count and correction over the first reference cycles after release. A divider period that does not hold
+    exactly N oscillator periods, or that is missing, is a count error. A cycle whose error from the locked offset
+    exceeds JUDGED_ERROR is a wrong correction when its pump charge is under half of icp times that error, which
+    also counts a charge of the wrong sign."""
+    end = target + (CHECKED_CYCLES + 0.5) * period
+    edges = div_edges[(div_edges > target - period / 2) & (div_edges < end)]
+    oscillator = measure.crossings(t, waves["ip"] - waves["in"], 0.0, "rise")
+    counts = [np.count_nonzero((oscillator >= a) & (oscillator < b)) for a, b in zip(edges, edges[1:])]
+    present = min(len(counts), CHECKED_CYCLES)
+    count_errors = (CHECKED_CYCLES - present) + sum(count != N for count in counts[:present])
+
+    wrong = CHECKED_CYCLES - min(len(edges), CHECKED_CYCLES)
+    offsets = measure.edge_offsets(ref_edges, edges[:CHECKED_CYCLES]) - locked
+    for edge, error in zip(edges, offsets):
+        window = (t >= edge - period / 2) & (t < edge + period / 2)
+        charge = np.trapezoid(waves["ipump"][window], t[window])
+        if abs(error) > JUDGED_ERROR and charge / (icp * error) < 0.5:
+            wrong += 1
+        print(f"# cycle at {edge * 1e9:.3f} ns: error {error * 1e12:.2f} ps, charge {charge * 1e15:.2f} fC")
+    return int(count_errors), int(wrong)
 
 
 def plot(path, t, vctrl, div_edges, offsets, release, label):
