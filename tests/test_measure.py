@@ -53,6 +53,40 @@ def test_frequency_track_follows_step():
     assert t_mid.size == track.size == 16
 
 
+# FINE CROSSINGS
+
+def test_fine_crossings_single_periods():
+    # A limited swing at 7.93 GHz on the 2.5 ps grid, where straight lines between samples miss single
+    # periods by 1.5 MHz.
+    frequency = 7.93e9
+    t = np.arange(4000) * 2.5e-12
+    v = np.tanh(3 * np.sin(2 * np.pi * frequency * t + 0.4))
+    fine = 1 / np.diff(measure.fine_crossings(t, v))
+    coarse = 1 / np.diff(measure.crossings(t, v))
+    assert np.max(np.abs(fine - frequency)) < 0.4e6
+    assert np.max(np.abs(coarse - frequency)) > 1.0e6
+
+
+def test_fine_crossings_edges_and_level():
+    t, v = sine(50, 12)
+    rise = measure.fine_crossings(t, 1.2 + 0.4 * v, level=1.2, edge="rise")
+    fall = measure.fine_crossings(t, 1.2 + 0.4 * v, level=1.2, edge="fall")
+    assert np.diff(rise) == pytest.approx(np.full(rise.size - 1, 1 / F_OSC), rel=1e-6)
+    first_fall = fall[fall > rise[0]][0]
+    assert first_fall - rise[0] == pytest.approx(0.5 / F_OSC, rel=1e-4)
+    assert measure.fine_crossings(t, -v, edge="fall") == pytest.approx(rise, rel=1e-9)
+
+
+def test_fine_crossings_need_samples_around():
+    t = np.arange(8) * 2.5e-12
+    v = np.array([-1.0, -0.9, -0.8, -0.7, -0.6, -0.5, -0.4, 0.4])
+    with pytest.raises(ValueError):
+        measure.fine_crossings(t, v)
+    assert measure.crossings(t, v).size == 1
+    with pytest.raises(ValueError):
+        measure.fine_crossings(t, -v, edge="up")
+
+
 # EDGES
 
 def test_fall_is_half_period_after_rise():

@@ -14,31 +14,56 @@ from oscdeck import BenchError, emit, measure  # noqa: E402
 V_LOW = 0.35
 V_MID = 0.60
 V_HIGH = 0.85
-HOLD = 4e-9
-RAMP = 40e-9  # 16 mV of vctrl takes 9 periods at 7.3 GHz
-TAIL = 3e-9
+HOLD = 2.5e-9
+SETTLE = 2.0e-9  # hold reads within 0.5 MHz of a static run
+RAMP = 2.5e-9  # 200 mV/ns, its lag is removed in Curve
+TAIL = 0.25e-9
 TSTOP = HOLD + RAMP + TAIL
-SETTLE = 2.5e-9  # the swing is full 1.5 ns after the kick
-PERIODS = 8
 STEP_LIMIT = 0.016  # widest vctrl gap between tuning points
-VECTORS = oscdeck.TANK_NODES + ["vctrl"]
+GRID = 0.005
+GATES = ["xbank_i.gp1", "xbank_i.gp2", "xbank_i.gp3"]
+VECTORS = oscdeck.TANK_NODES + ["vctrl"] + GATES
+SWEEPS = {"up": (V_LOW, V_HIGH), "down": (V_HIGH, V_LOW)}
 
 
-def vctrl_ramp():
-    points = [(0, V_LOW), (HOLD, V_LOW), (HOLD + RAMP, V_HIGH), (TSTOP, V_HIGH)]
+def vctrl_ramp(start, stop):
+    points = [(0, start), (HOLD, start), (HOLD + RAMP, stop), (TSTOP, stop)]
     return "pwl(" + " ".join(f"{t:.4g} {v}" for t, v in points) + ")"
 
 
-# TUNING CURVE
+def run_name(band, sweep):
+    return f"band{band:02d}_{sweep}"
 
-class Curve:
+
+# TUNING POINTS
+
+def period_estimates(t, waves):
+    """One period between like zero crossings of either pair, as (centre, period), in time order."""
+    centres, periods = [], []
+    for plus, minus in (("ip", "in"), ("qp", "qn")):
+        for edge in ("rise", "fall"):
+            edges = measure.fine_crossings(t, waves[plus] - waves[minus], 0.0, edge)
+            centres.append((edges[1:] + edges[:-1]) / 2)
+            periods.append(np.diff(edges))
+    centres = np.concatenate(centres)
+    periods = np.concatenate(periods)
+    order = np.argsort(centres)
+    return centres[order], periods[order]
+
+
+class Sweep:
     def __init__(self, t, waves):
-        t_mid, frequency = measure.frequency_track(t, waves["ip"] - waves["in"], 0.0, PERIODS)
-        spans = PERIODS / frequency
-        control = oscdeck.window_mean(t, waves["vctrl"], t_mid, spans)
-        keep = t_mid - spans / 2 >= SETTLE
-        self.vctrl = control[keep]
-        self.frequency = frequency[keep]
+        centres, periods = period_estimates(t, waves)
+        keep = centres - periods / 2 >= SETTLE
+        centres, periods = centres[keep], periods[keep]
+        self.vctrl = oscdeck.window_mean(t, waves["vctrl"], centres, periods)
+        self.gate = oscdeck.window_mean(t, sum(waves[node] for node in GATES), centres, periods)
+        self.frequency = 1 / periods
+        hold = centres + periods / 2 <= HOLD
+        if np.count_nonzero(hold) < 2:
+            raise ValueError("too few periods in the hold before the ramp")
+        self.hold_frequency = float(np.mean(self.frequency[hold]))
+        self.hold_gate = float(np.mean(self.gate[hold]))
         self.check_coverage()
 
     def check_coverage(self):
@@ -47,41 +72,81 @@ class Curve:
         if inside.size < 2 or np.max(np.diff(edges)) > STEP_LIMIT:
             raise ValueError("tuning curve has a gap wider than 16 mV of vctrl")
 
-    def near(self, centre, half_width):
-        select = np.abs(self.vctrl - centre) <= half_width
+    def near(self, vctrl):
+        """Frequency and summed gate voltage at vctrl, from a straight line through the points within 16 mV."""
+        select = np.abs(self.vctrl - vctrl) <= STEP_LIMIT
         if np.count_nonzero(select) < 2:
-            raise ValueError(f"too few points near vctrl = {centre} V")
-        return self.vctrl[select], self.frequency[select]
+            raise ValueError(f"too few points near vctrl = {vctrl} V")
+        control = self.vctrl[select]
+        if np.ptp(control) < 1e-3:
+            return float(np.mean(self.frequency[select])), float(np.mean(self.gate[select]))
+        return tuple(float(np.polyval(np.polyfit(control, values[select], 1), vctrl))
+                     for values in (self.frequency, self.gate))
+
+
+# TUNING CURVE
+
+class Curve:
+    """Static f(vctrl) of one band from its up and down sweeps.
+
+    A fast ramp pulls the varactor gates along through their own capacitance, and the tap
+    capacitors let them back only over tens of ns, so the up sweep reads low and the down sweep
+    high. Each sweep is weighted by the other's gate shift from the static level, which cancels
+    the error to first order. The ends come from the holds, which are static.
+    """
+
+    def __init__(self, up, down):
+        self.vctrl = np.round(np.arange(V_LOW, V_HIGH + GRID / 2, GRID), 6)
+        self.frequency = np.empty_like(self.vctrl)
+        self.spread = np.empty_like(self.vctrl)
+        for index, vctrl in enumerate(self.vctrl):
+            static = up.hold_gate + (vctrl - V_LOW) / (V_HIGH - V_LOW) * (down.hold_gate - up.hold_gate)
+            f_up, gate_up = up.near(vctrl)
+            f_down, gate_down = down.near(vctrl)
+            lead = max(gate_up - static, 0.0)
+            lag = max(static - gate_down, 0.0)
+            if lead + lag < 1e-4:
+                weight = 0.5
+            else:
+                weight = lag / (lead + lag)
+            self.frequency[index] = weight * f_up + (1 - weight) * f_down
+            self.spread[index] = f_down - f_up
+        self.frequency[0] = up.hold_frequency
+        self.frequency[-1] = down.hold_frequency
 
     def at(self, vctrl):
-        control, frequency = self.near(vctrl, STEP_LIMIT)
-        if np.ptp(control) < 1e-3:
-            return float(np.mean(frequency))
-        slope, offset = np.polyfit(control, frequency, 1)
-        return float(slope * vctrl + offset)
+        return float(np.interp(vctrl, self.vctrl, self.frequency))
 
     def slope(self, vctrl):
-        control, frequency = self.near(vctrl, 2 * STEP_LIMIT)
-        return float(np.polyfit(control, frequency, 1)[0])
+        select = np.abs(self.vctrl - vctrl) <= 2 * STEP_LIMIT
+        return float(np.polyfit(self.vctrl[select], self.frequency[select], 1)[0])
 
     def extremes(self):
-        inside = (self.vctrl >= V_LOW) & (self.vctrl <= V_HIGH)
-        values = np.concatenate((self.frequency[inside], [self.at(V_LOW), self.at(V_HIGH)]))
-        return float(values.min()), float(values.max())
+        return float(self.frequency.min()), float(self.frequency.max())
+
+
+def read_curve(folder, band):
+    sweeps = {}
+    for sweep in SWEEPS:
+        t, waves = oscdeck.read_run(folder / f"{run_name(band, sweep)}.txt", VECTORS, TSTOP)
+        sweeps[sweep] = (t, waves, Sweep(t, waves))
+    return sweeps, Curve(sweeps["up"][2], sweeps["down"][2])
 
 
 # BANDS
 
 def analyse_band(setup, band):
-    t, waves = oscdeck.read_run(setup.folder / f"band{band:02d}.txt", VECTORS, TSTOP)
-    settled_t, settled = oscdeck.window(t, waves, SETTLE)
-    sign, phase = oscdeck.mode_sign(settled_t, settled)
-    curve = Curve(t, waves)
+    sweeps, curve = read_curve(setup.folder, band)
+    signs = []
+    for t, waves, _ in sweeps.values():
+        settled_t, settled = oscdeck.window(t, waves, SETTLE)
+        signs.append(oscdeck.mode_sign(settled_t, settled))
+    sign, phase = next((item for item in signs if item[0] != 1), signs[0])
     low, high = curve.extremes()
     return {
         "sign": sign, "phase": phase, "low": low, "high": high,
         "mid": curve.at(V_MID), "bottom": curve.at(V_LOW), "top": curve.at(V_HIGH),
-        "kvco": curve.slope(V_MID),
+        "kvco": curve.slope(V_MID), "spread": float(np.max(np.abs(curve.spread))),
     }
 
 
@@ -110,6 +175,10 @@ def report_range(results):
     if len(bands) == 16:
         reaches = [min(r["top"] - r["mid"], r["mid"] - r["bottom"]) for r in results.values()]
         emit("reach_min_mhz", min(reaches) / 1e6)
+    if bands:
+        band = max(bands, key=lambda k: results[k]["spread"])
+        print(f"# up and down sweeps differ by up to {results[band]['spread'] / 1e6:.1f} MHz before the lag"
+              f" correction, in band {band}")
 
 
 # DEVICE LIMITS
@@ -119,8 +188,12 @@ PEAK_FIGURES = [("vce", "npn", "vce_peak_v"),
                 ("lv_vds", "lv", "lv_vds_peak_v"), ("lv_vgd", "lv", "lv_vgd_peak_v")]
 
 
-def report_peaks(log, devices):
-    worst = oscdeck.read_peaks(log)
+def report_peaks(logs, devices):
+    worst = {}
+    for log in logs:
+        for label, (value, path) in oscdeck.read_peaks(log).items():
+            if label not in worst or value > worst[label][0]:
+                worst[label] = (value, path)
     kinds = {kind for _, kind, _ in devices}
     ok = True
     for label, kind, figure in PEAK_FIGURES:
@@ -129,7 +202,7 @@ def report_peaks(log, devices):
             print(f"# {figure} at {path}")
             emit(figure, value)
         elif kind in kinds:
-            print(f"no {label} peak in the band 0 log", file=sys.stderr)
+            print(f"no {label} peak in the band 0 logs", file=sys.stderr)
             ok = False
     return ok
 
@@ -149,10 +222,11 @@ def main():
     devices = oscdeck.walk_devices(setup.subckts, oscdeck.top_instances(0))
     decks = []
     for band in bands:
-        name = f"band{band:02d}"
         peaks = devices if band == 0 else None
-        decks.append((name, oscdeck.oscillator_deck(setup, band, vctrl_ramp(), TSTOP, f"{name}.txt",
-                                                    VECTORS, peaks)))
+        for sweep, (low, high) in SWEEPS.items():
+            name = run_name(band, sweep)
+            decks.append((name, oscdeck.oscillator_deck(setup, band, vctrl_ramp(low, high), TSTOP,
+                                                        f"{name}.txt", VECTORS, peaks)))
     try:
         logs = oscdeck.run_decks(setup.folder, decks, arguments.jobs)
     except BenchError as error:
@@ -174,7 +248,7 @@ def main():
             ok = False
     report_range(results)
     if 0 in bands:
-        ok = report_peaks(logs["band00"], devices) and ok
+        ok = report_peaks([logs[run_name(0, sweep)] for sweep in SWEEPS], devices) and ok
     emit("osc_wall_s", round(time.time() - start))
     return 0 if ok and len(results) == len(bands) else 1
 

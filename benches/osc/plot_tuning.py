@@ -12,7 +12,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import oscdeck  # noqa: E402
 import osc  # noqa: E402
 
 
@@ -26,10 +25,8 @@ def main():
 
     figure, axes = plt.subplots(figsize=(6.4, 4.8))
     for band in range(16):
-        t, waves = oscdeck.read_run(folder / f"band{band:02d}.txt", osc.VECTORS, osc.TSTOP)
-        curve = osc.Curve(t, waves)
-        inside = (curve.vctrl >= osc.V_LOW) & (curve.vctrl <= osc.V_HIGH)
-        axes.plot(curve.vctrl[inside], curve.frequency[inside] / 1e9, linewidth=1)
+        _, curve = osc.read_curve(folder, band)
+        axes.plot(curve.vctrl, curve.frequency / 1e9, linewidth=1)
         axes.annotate(str(band), (osc.V_HIGH, curve.at(osc.V_HIGH) / 1e9), fontsize=6,
                       xytext=(2, 0), textcoords="offset points", va="center")
     axes.axhspan(7.8, 8.2, color="0.9", zorder=0)
