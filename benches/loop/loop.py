@@ -8,6 +8,7 @@ import subprocess
 import sys
 import time
 import types
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -78,13 +79,17 @@ def oscillator_frequency(run, band, vctrl):
     return measure.frequency(t[late], waves["ip"][late] - waves["in"][late])
 
 
-def preset_band(run, first):
-    low, high = oscillator_frequency(run, first, VMID), oscillator_frequency(run, first - 4, VMID)
+def nearest_band(low, high, first):
+    """Band nearest TARGET at vmid, from the frequencies of band `first` and of band `first` - 4."""
     step = (high - low) / 4
-    band = int(np.clip(round(first + (low - TARGET) / step), 0, 15))
+    return int(np.clip(round(first + (low - TARGET) / step), 0, 15))
+
+
+def band_gain(run, band):
+    """(Kvco, f at vmid) of a band, from runs 20 mV either side of vmid."""
     below = oscillator_frequency(run, band, VMID - 0.02)
     above = oscillator_frequency(run, band, VMID + 0.02)
-    return band, (above - below) / 0.04, (above + below) / 2
+    return (above - below) / 0.04, (above + below) / 2
 
 
 # PUMP, FILTER AND BANKS
@@ -335,36 +340,46 @@ def main():
         raise SystemExit(f"the whole transistor loop takes over 30 minutes a corner, so the two-run path serves at "
                          f"{corner}, and it is not built yet")
 
-    # WHAT THE COMPARISON NEEDS
-    if options.band is None:
-        band, kvco, fmid = preset_band(run, 8)
+    # PRESET BAND, THEN THE CLOSED RUN
+    # The block runs go on beside the closed run, which is the long one, so they cost it no wall time.
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        if options.band is None:
+            low, high = pool.submit(oscillator_frequency, run, 8, VMID), pool.submit(oscillator_frequency, run, 4, VMID)
+            band = nearest_band(low.result(), high.result(), 8)
+        else:
+            band = options.band
+        gain = pool.submit(band_gain, run, band)
+        pump = pool.submit(pump_current, run, options.icp)
+        bank = pool.submit(bank_capacitance, run, band)
+        lpf = pool.submit(filter_values, run)
+
+        # One run: the pump is held for the preset while the divider runs free at f(band, vmid), then the
+        # reference is placed, hold is released, and the loop runs on.
+        state = initial_state(run, band, options.icp)
+        vectors = ["div", "ref", "vctrl", "phase_ok", "ip", "in", "qp", "qn"]
+        stop = PRESET + 3 * NOMINAL_PERIOD + options.run_us * 1e-6
+        text = loop_deck(run, band, options.icp, stop, vectors, "closed.txt", state, error=options.error_ps * 1e-12)
+        t, waves = run.simulate("closed", text, vectors + ["ivcc", "ivdd", "ipump"])
+        wall = time.time() - started
+
+        # WHAT THE COMPARISON NEEDS
+        print(f"band = {band}")
+        kvco, fmid = gain.result()
         print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
         print(f"f_vmid_ghz = {fmid / 1e9:.5f}")
-    else:
-        band = options.band
-    print(f"band = {band}")
-    icp_up, icp_dn = pump_current(run, options.icp)
-    print(f"icp_up_ua = {icp_up * 1e6:.2f}")
-    print(f"icp_dn_ua = {icp_dn * 1e6:.2f}")
-    print(f"c_bank_pf = {bank_capacitance(run, band) * 1e12:.4f}")
-    r1, c1, c2 = filter_values(run)
-    print(f"r1_kohm = {r1 / 1e3:.3f}")
-    print(f"c1_pf = {c1 * 1e12:.3f}")
-    print(f"c2_pf = {c2 * 1e12:.4f}")
+        icp_up, icp_dn = pump.result()
+        print(f"icp_up_ua = {icp_up * 1e6:.2f}")
+        print(f"icp_dn_ua = {icp_dn * 1e6:.2f}")
+        print(f"c_bank_pf = {bank.result() * 1e12:.4f}")
+        r1, c1, c2 = lpf.result()
+        print(f"r1_kohm = {r1 / 1e3:.3f}")
+        print(f"c1_pf = {c1 * 1e12:.3f}")
+        print(f"c2_pf = {c2 * 1e12:.4f}")
 
-    # CLOSED RUN
-    # One run: the pump is held for the preset while the divider runs free at f(band, vmid), then its edges place
-    # the reference, hold is released, and the loop runs on.
-    state = initial_state(run, band, options.icp)
-    vectors = ["div", "ref", "vctrl", "phase_ok", "ip", "in", "qp", "qn"]
-    stop = PRESET + 3 * NOMINAL_PERIOD + options.run_us * 1e-6
-    text = loop_deck(run, band, options.icp, stop, vectors, "closed.txt", state, error=options.error_ps * 1e-12)
-    t, waves = run.simulate("closed", text, vectors + ["ivcc", "ivdd", "ipump"])
     placed = re.findall(r"(?m)^placed (\S+) (\S+) (\S+)\s*$", (run.folder / "closed.log").read_text())
     if not placed:
         raise SystemExit("the divider gave too few edges in the preset to place the reference")
     period, target, release = (float(value) for value in placed[-1])
-    wall = time.time() - started
     print(f"fref_mhz = {1e-6 / period:.4f}")
     if not REFERENCE[0] <= 1 / period <= REFERENCE[1]:
         raise SystemExit(f"band {band} at vmid needs a reference of {1e-6 / period:.2f} MHz, outside the range")
