@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -131,3 +132,9 @@ def resistor_only_nets():
             inner = [node for node, kinds in models.items() if kinds == {"rppd"} and node not in ports.lower().split()]
             found += [f"{instance}.{node}" for instance, name in instances().items() if name == cell for node in inner]
     return found
+
+
+def cpu_minutes():
+    """CPU time of this bench and of every simulation it has waited for, in minutes."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60

@@ -5,6 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import netlists  # noqa: E402
 import oscdeck  # noqa: E402
 from oscdeck import BenchError, emit, measure  # noqa: E402
 
@@ -58,6 +59,7 @@ def main():
         errors.append(error)
     if ok:
         emit("phase_error_deg", abs(measure.worst(errors)))
+    emit("cpu_min", netlists.cpu_minutes(), 3)
     return 0 if ok else 1
 
 

@@ -426,6 +426,7 @@ def main():
     print(f"power_mw = {power * 1e3:.2f}")
     print(f"vctrl_final_v = {waves['vctrl'][-1]:.4f}")
     print(f"loop_wall_s = {wall:.0f}")
+    print(f"cpu_min = {netlists.cpu_minutes():.1f}")
 
     if options.plot:
         label = "bring-up models for " + ", ".join(behavioural) if behavioural else "transistors (schematic)"

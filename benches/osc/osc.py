@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import netlists  # noqa: E402
 import oscdeck  # noqa: E402
 from oscdeck import BenchError, emit, measure  # noqa: E402
 
@@ -250,6 +251,7 @@ def main():
     if 0 in bands:
         ok = report_peaks([logs[run_name(0, sweep)] for sweep in SWEEPS], devices) and ok
     emit("osc_wall_s", round(time.time() - start))
+    emit("cpu_min", netlists.cpu_minutes(), 3)
     return 0 if ok and len(results) == len(bands) else 1
 
 

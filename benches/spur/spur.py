@@ -122,6 +122,7 @@ def main():
     print(f"lock_wander_ps = {error * 1e12:.2f}")
     print(f"ripple_mv = {amplitude * 1e3:.4f}")
     print(f"ref_spur_dbc = {measure.ref_spur_dbc(t[keep], vctrl[keep], FREF, gain):.2f}")
+    print(f"cpu_min = {netlists.cpu_minutes():.1f}")
 
 
 if __name__ == "__main__":
