@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -28,6 +29,10 @@ def analyse_band(setup, band):
 
 
 def main():
+    # The loop bench's closed run is the longest run of a sign-off, so these shorter runs yield the
+    # processor to it.
+    os.nice(10)
+
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
     arguments = parser.parse_args()

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import os
 import sys
 import time
 from pathlib import Path
@@ -211,6 +212,10 @@ def report_peaks(logs, devices):
 # MAIN
 
 def main():
+    # The loop bench's closed run is the longest run of a sign-off, so these shorter runs yield the
+    # processor to it.
+    os.nice(10)
+
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
     parser.add_argument("--bands", default="0-15")
