@@ -161,7 +161,8 @@ def fine_crossings(t, v, level=0.0, edge="rise"):
     for _ in range(4):
         value = c0 + position * (c1 + position * (c2 + position * c3))
         slope = c1 + position * (2 * c2 + 3 * position * c3)
-        position = np.clip(position - value / slope, 0.0, 1.0)
+        step = np.divide(value, slope, out=np.zeros_like(value), where=slope != 0)
+        position = np.clip(position - step, 0.0, 1.0)
     return t[index] + position * scale
 
 

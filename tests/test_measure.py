@@ -77,6 +77,16 @@ def test_fine_crossings_edges_and_level():
     assert measure.fine_crossings(t, -v, edge="fall") == pytest.approx(rise, rel=1e-9)
 
 
+def test_fine_crossings_flat_start():
+    # A run that starts from rest crosses zero by 1e-10 V on a flat line, which must not move the crossing.
+    t = np.arange(12) * 2.5e-12
+    v = np.array([0.0, -1e-10, 0.0, 0.0, 0.0, -0.5, -0.2, 0.1, 0.4, 0.5, 0.5, 0.5])
+    with np.errstate(all="raise"):
+        found = measure.fine_crossings(t, v)
+    assert found[0] == pytest.approx(t[1] + 2.5e-12, abs=1e-15)
+    assert t[6] < found[1] < t[7]
+
+
 def test_fine_crossings_need_samples_around():
     t = np.arange(8) * 2.5e-12
     v = np.array([-1.0, -0.9, -0.8, -0.7, -0.6, -0.5, -0.4, 0.4])
