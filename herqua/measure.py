@@ -116,17 +116,21 @@ def read_table(path, columns):
 
 # EDGES AND FREQUENCY
 
+def _crossing_index(v, level, edge):
+    """Index of the sample before each crossing of level."""
+    below = v < level
+    if edge == "rise":
+        return np.flatnonzero(below[:-1] & ~below[1:])
+    if edge == "fall":
+        return np.flatnonzero(~below[:-1] & below[1:])
+    raise ValueError(f'edge must be "rise" or "fall", not {edge!r}')
+
+
 def crossings(t, v, level=0.0, edge="rise"):
     """Times at which v crosses level, interpolated linearly between samples."""
     t, v = _waveform(t, v)
     level = float(level)
-    below = v < level
-    if edge == "rise":
-        index = np.flatnonzero(below[:-1] & ~below[1:])
-    elif edge == "fall":
-        index = np.flatnonzero(~below[:-1] & below[1:])
-    else:
-        raise ValueError(f'edge must be "rise" or "fall", not {edge!r}')
+    index = _crossing_index(v, level, edge)
     if index.size == 0:
         raise ValueError(f"no {edge} crossing of {level}")
 
@@ -142,13 +146,7 @@ def fine_crossings(t, v, level=0.0, edge="rise"):
     """
     t, v = _waveform(t, v)
     v = v - float(level)
-    below = v < 0
-    if edge == "rise":
-        index = np.flatnonzero(below[:-1] & ~below[1:])
-    elif edge == "fall":
-        index = np.flatnonzero(~below[:-1] & below[1:])
-    else:
-        raise ValueError(f'edge must be "rise" or "fall", not {edge!r}')
+    index = _crossing_index(v, 0.0, edge)
     index = index[(index >= 1) & (index <= v.size - 3)]
     if index.size == 0:
         raise ValueError(f"no {edge} crossing of {level} with two samples on each side")
