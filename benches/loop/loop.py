@@ -333,7 +333,7 @@ def main():
     run = Run(behavioural)
     started = time.time()
 
-    # The whole transistor loop runs at typical in CI. It takes far over 20 minutes at every corner, so at slow and
+    # The whole transistor loop runs at typical in CI. It takes over 30 minutes at every corner, so at slow and
     # fast the two-run path serves instead, and the long run is the make target loop-corners.
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     if corner != "tt" and not options.full:
