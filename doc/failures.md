@@ -46,6 +46,9 @@ Each entry is a failure met while designing, with its cause and its fix. All run
 - **Whole-loop operating point did not converge.** With every block as transistors, ngspice's operating point failed (gmin and source stepping both failed), although each of the pump with the reference, the CMOS dividers with the detector and the oscillator with the CML chain converges with bring-up models for the rest. A start from a 2 ns supply ramp with uic was tried next, but iref took 25 ns to start, and meanwhile the unbiased op amp and the pump's internal nodes pulled the preset filter down to 0.35 V, which hold then needs R1 C1 times several to restore. Fixed by pinning every node to the three parts' operating points while ngspice finds the initial solution.
 - **Preset run too short.** A 16 ns preset gave only two divider edges to place the reference. Fixed with 24 ns.
 - **ngspice repeats the last time point.** A run that ends on a breakpoint writes its last line twice, which the table reader refused as time that does not increase. Fixed in the reader, which now drops an exact repeat.
-- **Loop not settled 0.15 us after release at tt.** The phase error rose from 35 to 229 ps in the first 100 ns and was still 149 ps at 150 ns, while vctrl first fell from 0.60 to 0.56 V although the detector asked for UP. In hold the pump turns its sources off at their gates, and after release their bias takes about 80 ns to come back, so the loop starts with a large disturbance. The bring-up runs show the same from the first row with the transistor pump. Not fixed yet: the pump must keep its sources biased in hold and steer their current to the dump node instead.
-- **No divider edge at fast in the preset run.** With band 11 at fast, the oscillator ran at 8.006 GHz in the right mode, but div never crossed mid-rail in 24 ns from the pinned operating point. Not found yet.
+- **Loop not settled 0.15 us after release at tt.** The phase error rose from 35 to 229 ps in the first 100 ns and was still 149 ps at 150 ns, while vctrl first fell from 0.60 to 0.56 V although the detector asked for UP. In hold the pump turned its sources off at their gates, and after release their bias took about 80 ns to come back, so the loop started with a large disturbance. The bring-up runs showed the same from the first row with the transistor pump. Fixed by keeping every source biased through hold and holding the detector's outputs low, so both sources run into the dump node (benches/pump/hold.py: the first UP charge after release is 1.07 to 1.15 times the settled one at tt, slow and fast). The whole loop at tt then held 2.06 ps over its last 20 cycles 0.2 us after release with the first form of the fix below (by hand), and 2.46 ps with the final form and a 57 ps start (CI).
+- **Hold gating moved the pump's charge balance.** The first fix gated the pump's four switch drivers with hold through nor2 and nand2 gates, which slowed the UP switch's turn-on against DN's, so the spur bench at tt locked 16.2 ps off and read -64.4 dBc (-85.9 dBc and 11.7 ps before). Tristate inverters as drivers were worse, at -58.4 dBc and 26.9 ps. Hold on a third input of the detector's output gates gave -73.6 dBc. Fixed by taking hold into the last gate of the detector's overlap timer, which leaves every edge that starts a pulse as it was (-84.2 dBc and 12.1 ps).
+- **Operating point of the detector part failed.** With hold in the detector, the operating point of the CMOS part of the loop no longer converged, because the bring-up pump holds vctrl only while hold is high and Newton started with hold low. Fixed with a nodeset on hold in those runs.
+- **Reference placed from a drifting divider.** After the pinned start the divider's delay still shrinks by 1 to 9 ps a period for about 30 ns, so a reference placed from the mean divider period started 13 MHz off at the oscillator and the loop settled slowly. Fixed by taking the reference period from the oscillator's own crossings over the same divider periods (start error -0.07 MHz) and carrying the divider's edges on with its last period.
+- **No divider edge at fast in the preset run.** With band 11 at fast, the oscillator ran at 8.006 GHz in the right mode, but div never crossed mid-rail in 24 ns from the pinned operating point. The cause is the level shift in cmldiv_ls, whose gate drive comes from a PTAT current and is too weak at -40 C (design review R3-1). Not fixed yet.
 - **Spur bench missing cells.** The bench's short qvco run uses the oscillator deck, whose divbufs, outbufs, cmldiv and qsign were not in the bench's cell list, so ngspice stopped on an unknown subcircuit under sign-off. Fixed in signoff/herqua.toml.
