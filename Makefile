@@ -6,7 +6,7 @@ export SIGNOFF_CORNER := $(CORNER)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all loop loop-corners plots tuning bringup test pytest signoff sim clean
+.PHONY: all loop loop-corners plots tuning tables phase-noise bringup test pytest signoff sim clean
 
 all: loop
 
@@ -20,6 +20,15 @@ plots: loop tuning
 tuning:
 	$(PYTHON) benches/osc/osc.py
 	$(PYTHON) benches/osc/plot_tuning.py /tmp/herqua/oscbench/osc-$(CORNER) --out doc/tuning_curves.png --label "$(CORNER), schematic"
+
+# MODEL TABLES AND PHASE NOISE
+tables:
+	for corner in tt slow fast; do \
+		SIGNOFF_CORNER=$$corner $(PYTHON) benches/model/model.py --tables herqua/model/tables/$$corner.json || exit 1; \
+	done
+
+phase-noise:
+	$(PYTHON) benches/model/plot_noise.py herqua/model/tables/tt.json --out doc/phase_noise.png
 
 # BRING-UP SEQUENCE ON BEHAVIOURAL BLOCKS
 bringup:

@@ -1,0 +1,572 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+for folder in (ROOT, ROOT / "benches", ROOT / "benches" / "loop", ROOT / "benches" / "osc"):
+    sys.path.insert(0, str(folder))
+
+from herqua import measure  # noqa: E402
+import herqua.model as model  # noqa: E402
+import netlists  # noqa: E402
+import oscdeck  # noqa: E402
+from oscdeck import BenchError, emit  # noqa: E402
+import loop as loopbench  # noqa: E402
+import osc as oscbench  # noqa: E402
+
+N = 32
+VMID = 0.60
+WINDOW = (0.35, 0.85)
+TABLE_STEP = 0.01                   # tuning table grid, finer than the 16 mV of the sweeps
+BANK_POINTS = np.round(np.arange(0.35, 0.851, 0.05), 3)
+REF_EDGE = 30e-12
+REF_PERIOD = 4e-9
+DIVIDER_RUN = 12e-9                 # two divider edges after the chain has settled
+WRONG_MODE_RUN = 8e-9
+JITTER_STEP = 0.625e-12             # 200 steps a period at 8 GHz
+KICKS = 20
+KICK_SPACING = 7                    # whole periods between kicks, plus 1/KICKS of a period
+KICK_START = 3.5e-9
+KICK_AMPS = 1e-3
+KICK_WIDTH = 4e-12                  # with 1 ps edges, 5 fC a kick, about 1% of the tank charge
+BIAS_POINTS = 16
+RUN_BAND = 7                        # nearest 8.0 GHz at vmid at tt, for the wrong mode, divider and noise runs
+PUMP_NOISE_HZ = [1e4, 1e5, 1e6, 1e7, 1e8]
+BANDS = 16
+
+
+class BlockRun(loopbench.Run):
+    """The loop bench's run helper, in a folder of this bench's own."""
+
+    def __init__(self, setup, name):
+        self.folder = setup.folder / name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.header, self.cells = setup.header, setup.netlist
+        self.vdd, self.vcc = netlists.supplies()
+
+
+def pll_ports():
+    text = (ROOT / "cells" / "pll.sp").read_text().replace("\n+", " ")
+    return re.search(r"(?im)^\.subckt pll\s+([^\n]*)", text)[1].split()
+
+
+def top_lines(names):
+    """Lines of the flattened top level that place or load the named instances, with gnd as node 0."""
+    ports = {name: name for name in pll_ports()}
+    ports["gnd"] = "0"
+    lines = []
+    for line in netlists.top_level(ports).split("\n"):
+        words = line.split()
+        if words and words[0] in names:
+            lines.append(" ".join("0" if word == "gnd" else word for word in words))
+    missing = set(names) - {line.split()[0] for line in lines}
+    if missing:
+        raise BenchError(f"cells/pll.sp no longer places {', '.join(sorted(missing))}")
+    return "\n".join(lines)
+
+
+# TUNING
+
+def sweep_decks(setup):
+    decks = []
+    for band in range(BANDS):
+        for sweep, (low, high) in oscbench.SWEEPS.items():
+            name = oscbench.run_name(band, sweep)
+            decks.append((name, oscdeck.oscillator_deck(setup, band, oscbench.vctrl_ramp(low, high), oscbench.TSTOP,
+                                                        f"{name}.txt", oscbench.VECTORS)))
+    return decks
+
+
+def tuning_table(setup):
+    grid = np.round(np.arange(WINDOW[0], WINDOW[1] + TABLE_STEP / 2, TABLE_STEP), 4)
+    frequency = []
+    for band in range(BANDS):
+        sweeps, curve = oscbench.read_curve(setup.folder, band)
+        for sweep, (t, waves, _) in sweeps.items():
+            settled_t, settled = oscdeck.window(t, waves, oscbench.SETTLE)
+            sign, phase = oscdeck.mode_sign(settled_t, settled)
+            if sign != 1:
+                raise BenchError(f"band {band} {sweep} sweep ran in the wrong mode ({phase:.1f} deg)")
+        frequency.append([curve.at(v) for v in grid])
+    return {"vctrl_v": grid.tolist(), "frequency_hz": frequency}
+
+
+def lock_band(tuning):
+    """Band whose vmid frequency lies nearest 8.0 GHz."""
+    mid = [np.interp(VMID, tuning["vctrl_v"], row) for row in tuning["frequency_hz"]]
+    return int(np.argmin(np.abs(np.array(mid) - 8.0e9)))
+
+
+# WRONG MODE AND DIVIDER DELAY
+
+def wrong_mode_deck(setup, band):
+    # Kicking Q with the opposite polarity starts it a quarter period ahead of I, the unwanted sequence.
+    text = oscdeck.oscillator_deck(setup, band, VMID, WRONG_MODE_RUN, "wrong_mode.txt", oscdeck.TANK_NODES)
+    if "ikick_q qn qp" not in text:
+        raise BenchError("the oscillator deck no longer kicks Q as expected")
+    return text.replace("ikick_q qn qp", "ikick_q qp qn")
+
+
+def wrong_mode_offset(setup, band, tuning):
+    t, waves = oscdeck.read_run(setup.folder / "wrong_mode.txt", oscdeck.TANK_NODES, WRONG_MODE_RUN)
+    late_t, late = oscdeck.window(t, waves, WRONG_MODE_RUN / 2)
+    sign, phase = oscdeck.mode_sign(late_t, late)
+    if sign != -1:
+        raise BenchError(f"the wrong-mode start settled at {phase:.1f} deg, not in the wrong mode")
+    wrong = measure.frequency(late_t, late["ip"] - late["in"])
+    right = np.interp(VMID, tuning["vctrl_v"], tuning["frequency_hz"][band])
+    return wrong / right - 1
+
+
+DIVIDER_NODES = ["ip", "in", "di_p", "di_n", "d4_p", "d4_n"]
+LOW_SPEED_CELLS = ["xdiv2", "xdiv1", "xhalf_fb", "cw_d1", "cw_div"]
+
+
+def divider_deck(setup, band):
+    return oscdeck.oscillator_deck(setup, band, VMID, DIVIDER_RUN, "divider.txt", DIVIDER_NODES)
+
+
+def traced_delay(t, stages, outputs):
+    """Delay from the first stage's crossing to each output edge, matching every edge to the latest crossing of the
+    stage before it. That holds while each stage's delay is under half of its input period."""
+    delays = []
+    for output in outputs:
+        edge = output
+        for crossings in reversed(stages):
+            earlier = crossings[crossings < edge]
+            if earlier.size == 0:
+                raise BenchError("a divider stage has no input edge before its output edge")
+            edge = earlier[-1]
+        delays.append(output - edge)
+    return float(np.mean(delays))
+
+
+def both_edges(t, v, level):
+    return np.sort(np.concatenate([measure.crossings(t, v, level, "rise"), measure.crossings(t, v, level, "fall")]))
+
+
+def fast_divider_delay(setup):
+    """(divbuf plus cmldiv, cmldiv alone) at the carrier, from a run of the oscillator deck. divbuf does not invert,
+    so its output rises follow the tank's."""
+    t, w = oscdeck.read_run(setup.folder / "divider.txt", DIVIDER_NODES, DIVIDER_RUN)
+    tank = measure.crossings(t, w["ip"] - w["in"], 0.0, "rise")
+    buffered = w["di_p"] - w["di_n"]
+    rises = measure.crossings(t, buffered, 0.0, "rise")
+    buffer = traced_delay(t, [tank], rises[rises > DIVIDER_RUN / 2])
+    divided = measure.crossings(t, w["d4_p"] - w["d4_n"], 0.0, "rise")
+    divided = divided[divided > DIVIDER_RUN / 2]
+    if divided.size < 2:
+        raise BenchError("the first cmldiv gave too few edges in the second half of its run")
+    stage = traced_delay(t, [both_edges(t, buffered, 0.0)], divided)
+    return buffer + stage, stage
+
+
+def slow_divider_delay(setup):
+    """cmldiv_ls and tspc_div4, clocked at a quarter of the carrier through a CML source."""
+    run = BlockRun(setup, "divider_ls")
+    period = 4 / 8.0e9
+    edge = 40e-12
+    stop = 40 * period
+    clock = f"{{vcc-0.3}} {{vcc}} 1n {edge} {edge} {period / 2 - edge} {period}"
+    text = run.head("cmldiv_ls and tspc_div4") + f"""
+{top_lines(LOW_SPEED_CELLS)}
+vvcc vcc 0 {{vcc}}
+vvdd vdd 0 {{vdd}}
+xiref vbn ibcp 0 vcc vdd 0 iref
+xpump_in ibcp ibcp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+cload_vbn vbn 0 30f
+vclkp clkp_s 0 pulse({clock})
+rclkp clkp_s d2_p 214
+vclkn clkn_s 0 pulse({clock.replace("1n", f"{1e-9 + period / 2:.6e}", 1)})
+rclkn clkn_s d2_n 214
+cload_fb fb_half 0 10f
+.options method=trap
+.control
+tran 1p {stop:.6e} 0 5p
+wrdata divider_ls.txt v(d2_p) v(d2_n) v(d1) v(div)
+.endc
+.end
+"""
+    t, w = run.simulate("divider_ls", text, ["d2_p", "d2_n", "d1", "div"])
+    vdd = run.vdd
+    clock = both_edges(t, w["d2_p"] - w["d2_n"], 0.0)
+    level = both_edges(t, w["d1"], vdd / 2)
+    outputs = measure.crossings(t, w["div"], vdd / 2, "rise")
+    outputs = outputs[outputs > stop / 2]
+    if outputs.size < 2:
+        raise BenchError("cmldiv_ls and tspc_div4 gave too few output edges")
+    return traced_delay(t, [clock, level], outputs)
+
+
+# PUMP, DETECTOR, FILTER AND BANKS
+
+def pump_currents(setup):
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(lambda code: loopbench.pump_current(BlockRun(setup, f"pump{code}"), code), range(4)))
+    return results
+
+
+DETECTOR_CELLS = ["xpfd", "xcp", "xamp", "xiref", "cw_up", "cw_upb", "cw_dn", "cw_dnb", "cw_ibcp"]
+
+
+def detector_delay(setup):
+    """Reference edge to half the pump's UP current, and the reset pulse as DN's width, with the divider edge
+    1 ns behind the reference."""
+    run = BlockRun(setup, "detector")
+    start = 150e-9
+    vectors = ["ref", "dn", "isense"]
+    text = run.head("detector and pump delay") + f"""
+{top_lines(DETECTOR_CELLS)}
+vvcc vcc 0 pwl(0 0 2n {{vcc}})
+vvdd vdd 0 pwl(0 0 2n {{vdd}})
+vsense vctrl 0 {VMID}
+vhold hold 0 0
+vicp0 icp0 0 0
+vicp1 icp1 0 0
+vpd pd_h 0 0
+vref ref_s 0 pulse(0 {{vdd}} {start} {REF_EDGE} {REF_EDGE} {REF_PERIOD / 2 - REF_EDGE} {REF_PERIOD})
+rref ref_s ref 100
+vdiv div_s 0 pulse(0 {{vdd}} {start + 1e-9} {REF_EDGE} {REF_EDGE} {REF_PERIOD / 2 - REF_EDGE} {REF_PERIOD})
+rdiv div_s div 100
+cload_vbn vbn 0 30f
+cload_ok phase_ok 0 10f
+.options method=trap
+.control
+tran 2p {start + 5 * REF_PERIOD} {start - 1e-9} 100p
+let isense = i(vsense)
+wrdata detector.txt v(ref) v(dn) isense
+.endc
+.end
+"""
+    t, waves = run.simulate("detector", text, vectors)
+    vdd = run.vdd
+    refs = measure.crossings(t, waves["ref"], vdd / 2, "rise")
+    last = refs[-2]
+    cycle = (t >= last - 0.5e-9) & (t < last + REF_PERIOD - 0.5e-9)
+    current = waves["isense"][cycle]
+    base = np.median(current[t[cycle] < last])
+    high = np.max(current)
+    rising = measure.crossings(t[cycle], current, (base + high) / 2, "rise")
+    if rising.size == 0 or high - base < 50e-6:
+        raise BenchError("the pump gave no UP current after the reference edge")
+    dn_rise = measure.crossings(t[cycle], waves["dn"][cycle], vdd / 2, "rise")
+    dn_fall = measure.crossings(t[cycle], waves["dn"][cycle], vdd / 2, "fall")
+    if dn_rise.size == 0 or dn_fall.size == 0 or dn_fall[-1] < dn_rise[0]:
+        raise BenchError("the detector gave no DN pulse on the divider edge")
+    return float(rising[0] - last), float(dn_fall[dn_fall > dn_rise[0]][0] - dn_rise[0])
+
+
+def bank_capacitance(setup):
+    """Capacitance that both banks put on vctrl at each of BANK_POINTS, from .ac runs at 1 MHz."""
+    run = BlockRun(setup, "banks")
+    bits = " ".join(oscdeck.band_nets(8))
+    sweep = "\n".join(f"alter vctl dc = {v}\nac lin 1 1meg 1meg\nlet cap = -imag(i(vctl))/(2*pi*frequency)\n"
+                      f"echo \"bank {v} $&cap\"" for v in BANK_POINTS)
+    text = run.head("banks at vctrl") + f"""
+vvcc vcc 0 {{vcc}}
+vctl vctrl 0 dc {VMID} ac 1
+xcoil_i ip in vcc 0 coil
+xcoil_q qp qn vcc 0 coil
+xbank_i ip in vctrl {bits} vcc 0 bank
+xbank_q qp qn vctrl {bits} vcc 0 bank
+.control
+{sweep}
+.endc
+.end
+"""
+    log = run.simulate("banks", text)
+    found = {float(v): float(c) for v, c in re.findall(r"(?m)^bank (\S+) (\S+)\s*$", log)}
+    if sorted(found) != sorted(float(v) for v in BANK_POINTS):
+        raise BenchError("the bank .ac runs gave too few figures")
+    return {"vctrl_v": BANK_POINTS.tolist(), "capacitance_f": [found[float(v)] for v in BANK_POINTS]}
+
+
+def pump_noise(setup, code):
+    """Noise current of the pump into vctrl with UP and DN both on, as during the reset overlap."""
+    run = BlockRun(setup, "pump_noise")
+    bits = {0: "0", 1: "vdd"}
+    points = " ".join(f"{f:g}" for f in PUMP_NOISE_HZ)
+    control = "\n".join(f"noise v(vctrl) vpin lin 1 {f:g} {f:g}\nprint onoise_spectrum\nsetplot const"
+                        for f in PUMP_NOISE_HZ)
+    text = run.head("pump noise") + f"""
+vvcc vcc 0 {{vcc}}
+vvdd vdd 0 {{vdd}}
+vpin pin 0 dc {VMID} ac 1
+rpin vctrl pin 1 noisy=0
+xiref vbn ibcp 0 vcc vdd 0 iref
+cload_vbn vbn 0 30f
+xcp vdd 0 vdd 0 vctrl 0 {bits[code & 1]} {bits[code >> 1 & 1]} ibcp ampin dump ampbias vdd 0 cp
+xamp ampin dump dump ampbias vdd 0 opamp
+.options itl1=1000
+.control
+{control}
+.endc
+.end
+"""
+    log = run.simulate("pump_noise", text)
+    values = [float(v) for v in re.findall(r"(?m)^onoise_spectrum\s*=\s*(\S+)", log)]
+    if len(values) != len(PUMP_NOISE_HZ):
+        raise BenchError(f"the pump .noise run gave {len(values)} of {len(PUMP_NOISE_HZ)} figures ({points})")
+    return {"frequency_hz": PUMP_NOISE_HZ, "current_a2_per_hz": [v ** 2 for v in values]}
+
+
+# OSCILLATOR NOISE
+
+def isf_deck(setup, band, period):
+    """One transient with KICKS small charge kicks into the I tank, each a little later in the cycle."""
+    times = [KICK_START + k * (KICK_SPACING + 1 / KICKS) * period for k in range(KICKS)]
+    stop = times[-1] + (KICK_SPACING + 1) * period
+    points = ["0 0"]
+    for start in times:
+        points += [f"{start:.6e} 0", f"{start + 1e-12:.6e} {KICK_AMPS}", f"{start + 1e-12 + KICK_WIDTH:.6e} {KICK_AMPS}",
+                   f"{start + 2e-12 + KICK_WIDTH:.6e} 0"]
+    text = oscdeck.oscillator_deck(setup, band, VMID, stop, "isf.txt", oscdeck.TANK_NODES)
+    step = f"tran {oscdeck.MAX_STEP} {stop:.4g} 0 {oscdeck.MAX_STEP}"
+    if step not in text:
+        raise BenchError("the oscillator deck's transient line has changed")
+    text = text.replace(step, f"tran {JITTER_STEP} {stop:.6g} 0 {JITTER_STEP}")
+    kick = "ikick_isf in ip pwl(" + " ".join(points) + ")"
+    return text.replace("* LOADS", f"* SENSITIVITY KICKS\n{kick}\n\n* LOADS"), times, stop
+
+
+def isf_from_run(setup, times, stop):
+    t, waves = oscdeck.read_run(setup.folder / "isf.txt", oscdeck.TANK_NODES, stop)
+    charge = KICK_AMPS * (KICK_WIDTH + 1e-12)
+    shift, phase, period = model.isf_from_kicks(t, waves["ip"] - waves["in"], waves["qp"] - waves["qn"], times)
+    return shift / charge, phase, period, t, waves
+
+
+def noise_deck(setup, band, bias):
+    """The oscillator deck with the four tank nodes pinned through noiseless 1 Ohm resistors to each bias point of
+    the cycle in turn, and the differential noise of the I pins at the carrier."""
+    text = oscdeck.oscillator_deck(setup, band, VMID, 1e-9, "unused.txt", oscdeck.TANK_NODES)
+    body = text.split(".options")[0]
+    body = re.sub(r"(?m)^ikick_\w+ .*$", "", body)
+    pins = "\n".join(f"rpin_{node} {node} pin_{node} 1 noisy=0\nvpin_{node} pin_{node} 0 dc 0" for node in oscdeck.TANK_NODES)
+    control = []
+    for point in bias:
+        control += [f"alter vpin_{node} dc = {point[node]:.6f}" for node in oscdeck.TANK_NODES]
+        control += ["noise v(ip,in) vpin_ip lin 1 8g 8g", "print onoise_spectrum", "setplot const"]
+    return body + f"""
+* TANK PINS
+{pins}
+
+.options method=trap sparse
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+def bias_points(t, waves, phase_reference, period):
+    """Tank voltages at BIAS_POINTS phases of one cycle before the first kick."""
+    start = phase_reference
+    points = []
+    for k in range(BIAS_POINTS):
+        when = start + k * period / BIAS_POINTS
+        points.append({node: float(np.interp(when, t, waves[node])) for node in oscdeck.TANK_NODES})
+    return points
+
+
+def tank_noise(setup, band, bias):
+    run = BlockRun(setup, "tank_noise")
+    log = run.simulate("tank_noise", noise_deck(setup, band, bias))
+    values = [float(v) for v in re.findall(r"(?m)^onoise_spectrum\s*=\s*(\S+)", log)]
+    if len(values) != len(bias):
+        raise BenchError(f"the tank .noise run gave {len(values)} of {len(bias)} figures")
+    # v(ip, in) across 1 Ohm pins is twice the differential current that a kick into ip and out of in stands for
+    return [v ** 2 / 4 for v in values]
+
+
+# MAIN
+
+def measure_parameters(setup, corner, jitter):
+    vdd, _ = netlists.supplies()
+    decks = sweep_decks(setup)
+    band = RUN_BAND
+    decks.append(("wrong_mode", wrong_mode_deck(setup, band)))
+    decks.append(("divider", divider_deck(setup, band)))
+    if jitter:
+        isf_text, kick_times, isf_stop = isf_deck(setup, band, 1 / 8.0e9)
+        kick_times = [time + 1e-12 + KICK_WIDTH / 2 for time in kick_times]
+        decks.insert(0, ("isf", isf_text))
+    oscdeck.run_decks(setup.folder, decks, 2)
+
+    tuning = tuning_table(setup)
+    offset = wrong_mode_offset(setup, band, tuning)
+    fast, stage = fast_divider_delay(setup)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        slow = pool.submit(slow_divider_delay, setup)
+        detector = pool.submit(detector_delay, setup)
+        banks = pool.submit(bank_capacitance, setup)
+        lpf = pool.submit(loopbench.filter_values, BlockRun(setup, "filter"))
+        noise = pool.submit(pump_noise, setup, 0) if jitter else None
+        pump, reset = detector.result()
+        r1, c1, c2_lpf = lpf.result()
+        bank = banks.result()
+        pump_spectrum = noise.result() if noise else None
+        # The 4 GHz cmldiv is taken to have the delay of the 8 GHz one, because the whole chain's
+        # operating point does not converge in one deck.
+        divider = fast + stage + slow.result()
+    currents = pump_currents(setup)
+
+    print(f"# lock band {lock_band(tuning)}, wrong mode and divider runs in band {band}")
+    emit("divider_delay_ps", divider * 1e12)
+    emit("pump_delay_ps", pump * 1e12)
+    emit("reset_ps", reset * 1e12)
+    for code, (up, dn) in enumerate(currents):
+        emit(f"icp_up_ua_c{code}", up * 1e6)
+        emit(f"icp_dn_ua_c{code}", dn * 1e6)
+    emit("r1_kohm", r1 / 1e3)
+    emit("c1_pf", c1 * 1e12)
+    emit("c2_lpf_pf", c2_lpf * 1e12)
+    for v, c in zip(bank["vctrl_v"], bank["capacitance_f"]):
+        emit(f"c_bank_pf_{int(round(v * 100))}", c * 1e12)
+    emit("wrong_mode_offset_pct", offset * 100)
+
+    base_up, base_dn = currents[0]
+    base = (base_up + base_dn) / 2
+    mismatch = np.mean([(up - dn) / ((up + dn) / 2) for up, dn in currents])
+    parameters = {
+        "corner": corner,
+        "n": N,
+        "icp_a": base,
+        "icp_scale": [((up + dn) / 2) / base for up, dn in currents],
+        "icp_mismatch": float(mismatch),
+        "r1_ohm": r1,
+        "c1_f": c1,
+        "c2_f": c2_lpf + float(np.interp(VMID, bank["vctrl_v"], bank["capacitance_f"])),
+        "c2_lpf_f": c2_lpf,
+        "bank_c": bank,
+        "delay_s": divider + pump,
+        "reset_s": reset,
+        "vmid_v": VMID,
+        "window_v": list(WINDOW),
+        "tuning": tuning,
+        "wrong_mode_offset": offset,
+        "start_s": 0.2e-6,
+        "temperature_c": float(os.environ.get("SIGNOFF_TEMP") or netlists_temperature(corner)),
+        "run": "",
+    }
+
+    jitter_inputs = (band, kick_times, isf_stop, pump_spectrum) if jitter else None
+    return parameters, jitter_inputs
+
+
+def add_noise(setup, parameters, inputs):
+    band, kick_times, stop, pump_spectrum = inputs
+    sensitivity, phase, period, t, waves = isf_from_run(setup, kick_times, stop)
+    reference = model.first_rise(t, waves["ip"] - waves["in"], KICK_START - 3 * period)
+    bias = bias_points(t, waves, reference, period)
+    spectrum = tank_noise(setup, band, bias)
+    parameters["oscillator_noise"] = {
+        "band": band, "vctrl_v": VMID, "frequency_hz": 1 / period,
+        "kick_phase": phase.tolist(), "sensitivity_s_per_c": sensitivity.tolist(),
+        "bias_phase": [k / BIAS_POINTS for k in range(BIAS_POINTS)], "current_a2_per_hz": spectrum,
+        "cores": 2,
+    }
+    parameters["pump_noise"] = pump_spectrum
+
+
+def parameters_text(parameters):
+    """JSON with the run that made it on the first line, so that a committed table names its generator there."""
+    rest = {key: value for key, value in parameters.items() if key != "run"}
+    body = ",\n".join(f"{json.dumps(key)}: {json.dumps(value)}" for key, value in rest.items())
+    return "{" + f'"run": {json.dumps(parameters["run"])},\n' + body + "}\n"
+
+
+def netlists_temperature(corner):
+    import corner as corners
+    return corners.corner(corner)["temp"]
+
+
+def figures(parameters, jitter):
+    survey = model.survey(parameters)
+    emit("pm_deg", survey.pm_deg)
+    print(f"# least margin in band {survey.pm_band} at {survey.pm_vctrl:.2f} V "
+          f"({survey.pm_kvco / 1e6:.1f} MHz/V, code {model.ICP_CODE_BY_BAND[survey.pm_band]})")
+    for band, margin in enumerate(survey.pm_by_band):
+        print(f"# band {band}: margin {margin:.2f} deg, local Kvco {survey.kvco_min[band] / 1e6:.1f} to "
+              f"{survey.kvco_max[band] / 1e6:.1f} MHz/V, chord {survey.kvco_chord[band] / 1e6:.1f} MHz/V")
+    emit("crossover_min_mhz", survey.crossover_min_hz / 1e6)
+    emit("crossover_max_mhz", survey.crossover_max_hz / 1e6)
+    emit("gain_spread", survey.gain_spread)
+    print(f"# bands that lock between 7.8 and 8.2 GHz: {', '.join(str(b) for b in survey.locking_bands)}")
+    if jitter:
+        result = model.jitter(parameters)
+        emit("jitter_ps", result.total_s * 1e12)
+        for source, value in result.by_source_s.items():
+            emit(f"jitter_{source}_fs", value * 1e15)
+        print("# jitter is an estimate from sensitivity functions and device noise, not from a noisy transient")
+
+
+def lock_time(path):
+    script = ROOT / "benches" / "logic" / "coldstart.py"
+    if not script.exists():
+        print(f"{script.relative_to(ROOT)} is missing, so no lock_us is printed", file=sys.stderr)
+        return True
+    done = subprocess.run([sys.executable, str(script), str(path)], cwd=ROOT, capture_output=True, text=True)
+    sys.stderr.write(done.stderr)
+    found = re.findall(r"(?m)^lock_us\s*=\s*(\S+)\s*$", done.stdout)
+    if done.returncode or not found:
+        print(f"coldstart.py ended with code {done.returncode} and {len(found)} lock_us lines", file=sys.stderr)
+        return False
+    emit("lock_us", float(found[-1]))
+    return True
+
+
+def main():
+    # The loop bench's closed run is the longest run of a sign-off, so these runs yield to it.
+    os.nice(10)
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--tables", help="write the fitted parameters to this tuning table as well")
+    parser.add_argument("--no-jitter", action="store_true", help="skip the sensitivity and noise runs at tt")
+    arguments = parser.parse_args()
+
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    jitter = corner == "tt" and not arguments.no_jitter
+    setup = oscdeck.Setup("model")
+    started = time.time()
+    try:
+        parameters, jitter_inputs = measure_parameters(setup, corner, jitter)
+    except (BenchError, ValueError, SystemExit) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    parameters["run"] = (f"generated by benches/model/model.py at {corner} on commit {commit or 'unknown'} "
+                         f"from schematic runs")
+    path = setup.folder / "parameters.json"
+    destinations = [path] + ([Path(arguments.tables)] if arguments.tables else [])
+    for destination in destinations:
+        destination.write_text(parameters_text(parameters))
+    model.LoopParameters.load(path)
+    if jitter:
+        # The loop parameters are written first, so that a failed noise run leaves them for the tables.
+        try:
+            add_noise(setup, parameters, jitter_inputs)
+        except (BenchError, ValueError, SystemExit) as error:
+            print(f"model bench: the noise runs failed: {error}", file=sys.stderr)
+            return 1
+        for destination in destinations:
+            destination.write_text(parameters_text(parameters))
+
+    figures(parameters, jitter)
+    ok = lock_time(path)
+    emit("model_wall_s", round(time.time() - started))
+    emit("cpu_min", netlists.cpu_minutes(), 3)
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
