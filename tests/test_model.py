@@ -1,0 +1,173 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from herqua import model
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def parameters(**changes):
+    data = json.loads((CASES / "model_good.json").read_text())
+    data.update(changes)
+    return model.LoopParameters(data)
+
+
+# LOOP GAIN
+
+def test_crossover_and_margin_closed_form():
+    # With C2 = 0 and no delay, L = K (1 + s tau) / s^2 has a crossover and margin in closed form.
+    icp, kvco, n, r1, c1 = 300e-6, 440e6, 32, 8.1e3, 15.7e-12
+    gain = model.LoopGain(icp, kvco, n, r1, c1, 0.0, 0.0)
+    k, tau = icp * kvco / (n * c1), r1 * c1
+    omega = math.sqrt((k ** 2 * tau ** 2 + math.sqrt(k ** 4 * tau ** 4 + 4 * k ** 2)) / 2)
+    assert gain.crossover_hz() == pytest.approx(omega / (2 * math.pi), rel=1e-6)
+    assert gain.phase_margin_deg() == pytest.approx(math.degrees(math.atan(omega * tau)), abs=1e-6)
+
+
+def test_delay_takes_margin_only():
+    plain = model.LoopGain(300e-6, 440e6, 32, 8.1e3, 15.7e-12, 1.04e-12, 0.0)
+    delayed = model.LoopGain(300e-6, 440e6, 32, 8.1e3, 15.7e-12, 1.04e-12, 2.1e-9)
+    crossover = plain.crossover_hz()
+    assert delayed.crossover_hz() == pytest.approx(crossover, rel=1e-9)
+    assert plain.phase_margin_deg() - delayed.phase_margin_deg() == pytest.approx(
+        math.degrees(2 * math.pi * crossover * 2.1e-9), abs=1e-6)
+
+
+def test_plan_loop():
+    gain = model.LoopGain(300e-6, 440e6, 32, 8.1e3, 15.7e-12, 1.04e-12, 2.1e-9)
+    assert gain.crossover_hz() == pytest.approx(4.99e6, rel=0.01)
+    assert gain.phase_margin_deg() == pytest.approx(58.2, abs=0.2)
+    angle = math.degrees(np.angle(gain(2j * math.pi * gain.crossover_hz())))
+    assert angle == pytest.approx(gain.phase_margin_deg() - 180, abs=1e-6)
+
+
+@pytest.mark.parametrize("worst", [1, 14])
+def test_survey_finds_the_worst_band(worst):
+    data = json.loads((CASES / "model_good.json").read_text())
+    rows = np.array(data["tuning"]["frequency_hz"], dtype=float)
+    vctrl = np.array(data["tuning"]["vctrl_v"])
+    rows[worst] = rows[worst][6] + 50e6 * (vctrl - 0.6)       # a flat band has the least gain and margin
+    data["tuning"]["frequency_hz"] = rows.tolist()
+    result = model.survey(model.LoopParameters(data))
+    assert result.pm_band == worst
+    assert result.pm_deg == pytest.approx(min(result.pm_by_band))
+
+
+# PARAMETERS
+
+def test_good_parameters_load():
+    loaded = model.LoopParameters.load(CASES / "model_good.json")
+    assert loaded.icp(2) == pytest.approx(300e-6 * 1.33)
+    assert loaded.tuning.kvco(0, 0.6) > loaded.tuning.kvco(15, 0.6)
+
+
+@pytest.mark.parametrize("name", ["model_missing_icp.json", "model_bands_swapped.json", "model_short_band.json",
+                                  "model_truncated.json", "empty.txt", "absent.json"])
+def test_bad_parameters_fail(name):
+    with pytest.raises(ValueError):
+        model.LoopParameters.load(CASES / name)
+
+
+@pytest.mark.parametrize("key, value", [("icp_scale", [1.0, 1.2, 1.4]), ("n", 32.5), ("r1_ohm", "8.1k"),
+                                        ("delay_s", float("nan")), ("window_v", [0.85, 0.35]), ("run", "")])
+def test_garbled_values_fail(key, value):
+    with pytest.raises(ValueError):
+        parameters(**{key: value})
+
+
+# EVENT LOOP
+
+def test_step_response_corrects_both_signs():
+    loaded = parameters(delay_s=0.5e-9)
+    for start in (50e-12, -50e-12):
+        error = model.step_response(loaded, 8, 0.6, start, 0.0, 60)
+        assert error[0] == pytest.approx(start, abs=1e-13)
+        assert abs(error[1]) < abs(start)
+        assert abs(error[-1]) < 0.1 * abs(start)
+
+
+def test_plant_flags_a_dead_oscillator_and_a_wrong_start():
+    loaded = parameters()
+    plant = model.Plant(loaded, 250e6, phase_s=1e-9)
+    plant.band, plant.osc_en, plant.hold = 8, True, True
+    plant.start_signs = [-1, 0]
+    assert plant.advance(0.3e-6)
+    assert plant.qsign
+    assert plant.frequency_hz == pytest.approx(loaded.tuning.f(8, 0.6) * (1 - 0.045), rel=1e-9)
+    plant.osc_en = False
+    plant.advance(0.4e-6)
+    plant.osc_en, plant.boost = True, True
+    plant.advance(0.7e-6)
+    assert not plant.qsign
+    plant.dead, plant.hold = True, False
+    plant.advance(0.8e-6)
+    assert not plant.phase_ok
+
+
+# NOISE AND JITTER
+
+def test_jitter_of_known_spectra():
+    offset = np.logspace(4, 8, 200)
+    level = 1e-10
+    assert model.integrated_jitter(offset, level / offset ** 2, 8e9) == pytest.approx(
+        math.sqrt(level * (1e-4 - 1e-8)) / (2 * math.pi * 8e9), rel=1e-4)
+    assert model.integrated_jitter(offset, np.full_like(offset, 1e-17), 8e9) == pytest.approx(
+        math.sqrt(1e-17 * (1e8 - 1e4)) / (2 * math.pi * 8e9), rel=1e-4)
+
+
+@pytest.mark.parametrize("offset, density", [(np.logspace(5, 8, 50), np.ones(50)),
+                                             (np.logspace(4, 8, 50), -np.ones(50)),
+                                             (np.logspace(4, 8, 50), np.ones(49))])
+def test_jitter_rejects_bad_spectra(offset, density):
+    with pytest.raises(ValueError):
+        model.integrated_jitter(offset, density, 8e9)
+
+
+def lc_tank(kick_times, charge, capacitance=0.66e-12, amplitude=0.8, f0=8e9, points=256):
+    """An ideal LC tank that takes each kick as a step of charge on its capacitor, sampled exactly."""
+    omega = 2 * math.pi * f0
+    stop = kick_times[-1] + 6 / f0
+    t = np.arange(0, stop, 1 / (f0 * points))
+    theta0, a = 0.3, amplitude
+    steps = []
+    phase = np.full_like(t, theta0)
+    size = np.full_like(t, amplitude)
+    for kick in kick_times:
+        theta = omega * kick + theta0
+        x, y = a * math.cos(theta) + charge / capacitance, a * math.sin(theta)
+        a = math.hypot(x, y)
+        step = (math.atan2(y, x) - theta + math.pi) % (2 * math.pi) - math.pi
+        theta0 += step
+        steps.append(-step / omega)
+        later = t >= kick
+        phase[later], size[later] = theta0, a
+    i_wave = size * np.cos(omega * t + phase)
+    q_wave = size * np.cos(omega * t + phase - math.pi / 2)
+    return t, i_wave, q_wave, np.array(steps)
+
+
+def test_isf_of_an_lc_tank():
+    f0, capacitance, amplitude, charge = 8e9, 0.66e-12, 0.8, 5e-15
+    kicks = [1e-9 + k * (7 + 1 / 20) / f0 for k in range(20)]
+    t, i_wave, q_wave, steps = lc_tank(kicks, charge)
+    shift, phase, period = model.isf_from_kicks(t, i_wave, q_wave, kicks)
+    assert period == pytest.approx(1 / f0, rel=1e-6)
+    # Charge on the capacitor at the rising zero crossing of v delays it most: dt = -q cos(2 pi x) / (omega C V)
+    expected = -charge * np.cos(2 * np.pi * phase) / (2 * math.pi * f0 * capacitance * amplitude)
+    assert np.max(np.abs(shift - steps)) < 1e-3 * np.max(np.abs(steps))
+    assert np.max(np.abs(shift - expected)) < 0.05 * np.max(np.abs(expected))
+
+
+def test_phase_noise_of_a_cosine_isf():
+    # Hajimiri's result for white noise: L = Gamma_rms^2 (i^2 / df) / (2 q_max^2 domega^2), Gamma = cos(x)
+    f0, q_max, psd = 8e9, 0.5e-12, 1e-22
+    phase = np.arange(20) / 20
+    sensitivity = np.cos(2 * np.pi * phase) / (q_max * 2 * math.pi * f0)
+    diffusion = model.timing_diffusion(phase, sensitivity, np.arange(16) / 16, np.full(16, psd))
+    offset = 1e6
+    single_sideband = model.free_running_phase_noise(f0, diffusion, offset) / 2
+    assert single_sideband == pytest.approx(0.5 * psd / (2 * q_max ** 2 * (2 * math.pi * offset) ** 2), rel=1e-6)
