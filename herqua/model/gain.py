@@ -121,22 +121,20 @@ def survey(parameters, codes=ICP_CODE_BY_BAND):
                   min(crossovers), max(crossovers), max(products) / min(products), sorted(locking))
 
 
-def choose_codes(parameters, target=None):
-    """The code for each band that brings the median Icp Kvco of its locking points nearest the target, by default
-    the geometric mean over the locking bands."""
+def choose_codes(parameters, centre_hz=math.sqrt(3.5e6 * 6.5e6)):
+    """The code for each band that centres the geometric mean of its crossovers on centre_hz, over the points that
+    lock between 7.8 and 8.2 GHz, or the whole window in a band that has none. The codes are then made to rise
+    with the band, taking the lower code where a band would otherwise need a higher one than the band above it."""
     points = parameters.window_points()
-    medians = {}
-    for band in range(len(parameters.tuning.frequency)):
-        inside = [parameters.tuning.kvco(band, v) for v in points
-                  if LOCK_RANGE_HZ[0] <= parameters.tuning.f(band, v) <= LOCK_RANGE_HZ[1]]
-        if inside:
-            medians[band] = float(np.median(inside))
-    if target is None:
-        middle = parameters.icp(1) + parameters.icp(2)
-        target = math.exp(np.mean([math.log(k * middle / 2) for k in medians.values()]))
     codes = []
     for band in range(len(parameters.tuning.frequency)):
-        kvco = medians.get(band, parameters.tuning.kvco(band, parameters.vmid_v))
-        errors = [abs(math.log(parameters.icp(code) * kvco / target)) for code in range(4)]
+        chosen = [v for v in points if LOCK_RANGE_HZ[0] <= parameters.tuning.f(band, v) <= LOCK_RANGE_HZ[1]]
+        chosen = chosen or list(points)
+        errors = []
+        for code in range(len(parameters.icp_scale)):
+            crossovers = [loop_gain(parameters, parameters.tuning.kvco(band, v), code, v).crossover_hz() for v in chosen]
+            errors.append(abs(math.log(math.sqrt(min(crossovers) * max(crossovers)) / centre_hz)))
         codes.append(int(np.argmin(errors)))
+    for band in range(len(codes) - 2, -1, -1):
+        codes[band] = min(codes[band], codes[band + 1])
     return tuple(codes)

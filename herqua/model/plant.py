@@ -86,7 +86,7 @@ class Plant:
 
     @property
     def qsign(self):
-        return self._enabled and self._sign < 0
+        return self._running and self._sign < 0
 
     # OSCILLATOR AND FILTER
 
