@@ -219,11 +219,12 @@ DETECTOR_CELLS = ["xpfd", "xcp", "xamp", "xiref", "cw_up", "cw_upb", "cw_dn", "c
 
 
 def detector_delay(setup):
-    """Reference edge to half the pump's UP current, and the reset pulse as DN's width, with the divider edge
-    1 ns behind the reference."""
+    """Delay of the pump's net charge, as the centroid of its current less the midpoint of the reference and divider
+    edges, and the reset pulse as DN's width, with the divider edge 1 ns behind the reference. The centroid is taken
+    because the switches' feedthrough rings for a few hundred ps after each edge."""
     run = BlockRun(setup, "detector")
     start = 150e-9
-    vectors = ["ref", "dn", "isense"]
+    vectors = ["ref", "div", "dn", "isense"]
     text = run.head("detector and pump delay") + f"""
 {top_lines(DETECTOR_CELLS)}
 vvcc vcc 0 pwl(0 0 2n {{vcc}})
@@ -241,28 +242,34 @@ cload_vbn vbn 0 30f
 cload_ok phase_ok 0 10f
 .options method=trap
 .control
-tran 2p {start + 5 * REF_PERIOD} {start - 1e-9} 100p
+tran 2p {start + 5 * REF_PERIOD} {start - 1e-9} 20p
 let isense = i(vsense)
-wrdata detector.txt v(ref) v(dn) isense
+wrdata detector.txt v(ref) v(div) v(dn) isense
 .endc
 .end
 """
     t, waves = run.simulate("detector", text, vectors)
     vdd = run.vdd
     refs = measure.crossings(t, waves["ref"], vdd / 2, "rise")
-    last = refs[-2]
-    cycle = (t >= last - 0.5e-9) & (t < last + REF_PERIOD - 0.5e-9)
-    current = waves["isense"][cycle]
-    base = np.median(current[t[cycle] < last])
-    high = np.max(current)
-    rising = measure.crossings(t[cycle], current, (base + high) / 2, "rise")
-    if rising.size == 0 or high - base < 50e-6:
-        raise BenchError("the pump gave no UP current after the reference edge")
-    dn_rise = measure.crossings(t[cycle], waves["dn"][cycle], vdd / 2, "rise")
-    dn_fall = measure.crossings(t[cycle], waves["dn"][cycle], vdd / 2, "fall")
-    if dn_rise.size == 0 or dn_fall.size == 0 or dn_fall[-1] < dn_rise[0]:
-        raise BenchError("the detector gave no DN pulse on the divider edge")
-    return float(rising[0] - last), float(dn_fall[dn_fall > dn_rise[0]][0] - dn_rise[0])
+    divs = measure.crossings(t, waves["div"], vdd / 2, "rise")
+    delays, resets = [], []
+    for ref in refs[1:-1]:
+        div = divs[divs > ref][0]
+        cycle = (t >= ref - 0.5e-9) & (t < ref + REF_PERIOD - 0.5e-9)
+        before = t[cycle] < ref - 0.1e-9
+        current = waves["isense"][cycle] - np.median(waves["isense"][cycle][before])
+        charge = np.trapezoid(current, t[cycle])
+        if charge < 0.5 * 100e-6 * (div - ref):
+            raise BenchError(f"the pump gave {charge * 1e15:.1f} fC for a 1 ns UP pulse")
+        delays.append(np.trapezoid(current * t[cycle], t[cycle]) / charge - (ref + div) / 2)
+        dn_rise = measure.crossings(t[cycle], waves["dn"][cycle], vdd / 2, "rise")
+        dn_fall = measure.crossings(t[cycle], waves["dn"][cycle], vdd / 2, "fall")
+        if dn_rise.size == 0 or not np.any(dn_fall > dn_rise[0]):
+            raise BenchError("the detector gave no DN pulse on the divider edge")
+        resets.append(dn_fall[dn_fall > dn_rise[0]][0] - dn_rise[0])
+    if not delays:
+        raise BenchError("the detector run gave no whole reference cycle")
+    return float(np.mean(delays)), float(np.mean(resets))
 
 
 def bank_capacitance(setup):
