@@ -171,3 +171,17 @@ def test_phase_noise_of_a_cosine_isf():
     offset = 1e6
     single_sideband = model.free_running_phase_noise(f0, diffusion, offset) / 2
     assert single_sideband == pytest.approx(0.5 * psd / (2 * q_max ** 2 * (2 * math.pi * offset) ** 2), rel=1e-6)
+
+
+def test_gated_pump_noise():
+    # A white density passes with the duty, a density only near DC with the duty squared
+    data = json.loads((CASES / "model_good.json").read_text())
+    data["pump_noise"] = {"frequency_hz": [1e4, 1e9], "current_a2_per_hz": [1e-21, 1e-21]}
+    white = model.pump_psd(model.LoopParameters(data), np.array([1e6]), 0.05)
+    assert white[0] == pytest.approx(0.05 * 1e-21, rel=1e-9)
+    data["pump_noise"] = {"frequency_hz": [1e4, 1e9], "current_a2_per_hz": [1e-21, 1e-30]}
+    low = model.pump_psd(model.LoopParameters(data), np.array([1e4]), 0.05)
+    assert low[0] == pytest.approx(0.05 ** 2 * 1e-21, rel=1e-6)
+    data["pump_noise"] = {"frequency_hz": [1e4], "current_a2_per_hz": [1e-21]}
+    with pytest.raises(ValueError):
+        model.pump_psd(model.LoopParameters(data), np.array([1e6]), 0.05)

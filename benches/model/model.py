@@ -40,7 +40,7 @@ KICK_AMPS = 1e-3
 KICK_WIDTH = 4e-12                  # with 1 ps edges, 5 fC a kick, about 1% of the tank charge
 BIAS_POINTS = 16
 RUN_BAND = 7                        # nearest 8.0 GHz at vmid at tt, for the wrong mode, divider and noise runs
-PUMP_NOISE_HZ = [1e4, 1e5, 1e6, 1e7, 1e8]
+PUMP_NOISE_HZ = [1e4, 1e5, 1e6, 1e7, 1e8, 1e9]
 BANDS = 16
 
 

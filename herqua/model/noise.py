@@ -126,13 +126,22 @@ class Jitter:
     band: int
 
 
-def pump_psd(parameters, offset):
+def pump_psd(parameters, offset, duty):
+    """Pump noise current (A^2/Hz) gated by the detector's overlap for a share duty of each reference period. The
+    gate passes d^2 of the noise near the offset and d - d^2 folded down from the reference harmonics, where the
+    density is taken at the highest measured frequency."""
     spectrum = parameters.data.get("pump_noise")
     if not isinstance(spectrum, dict):
         raise ValueError("parameters have no pump_noise")
-    frequency = np.asarray(spectrum["frequency_hz"], dtype=float)
-    psd = np.asarray(spectrum["current_a2_per_hz"], dtype=float)
-    return np.exp(np.interp(np.log(offset), np.log(frequency), np.log(psd)))
+    try:
+        frequency = np.asarray(spectrum["frequency_hz"], dtype=float)
+        psd = np.asarray(spectrum["current_a2_per_hz"], dtype=float)
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"pump_noise is garbled: {error}") from None
+    if frequency.size < 2 or frequency.size != psd.size or np.any(np.diff(frequency) <= 0) or np.any(psd <= 0):
+        raise ValueError("pump_noise needs rising frequencies and a positive density at each")
+    local = np.exp(np.interp(np.log(offset), np.log(frequency), np.log(psd)))
+    return duty ** 2 * local + (duty - duty ** 2) * psd[-1]
 
 
 def oscillator_diffusion(parameters):
@@ -162,7 +171,7 @@ def phase_noise(parameters, offset):
 
     reference = 2 * 10 ** (REFERENCE_FLOOR_DBC / 10) * n ** 2 * np.abs(closed) ** 2
     duty = parameters.reset_s * f_ref
-    pump = pump_psd(parameters, offset) * duty * (2 * np.pi * n / icp) ** 2 * np.abs(closed) ** 2
+    pump = pump_psd(parameters, offset, duty) * (2 * np.pi * n / icp) ** 2 * np.abs(closed) ** 2
     thermal = 4 * BOLTZMANN * (parameters.temperature_c + 273.15) * r1
     divider = (1 / (s * c2)) / (r1 + 1 / (s * c1) + 1 / (s * c2))
     resistor = thermal * np.abs(2 * np.pi * gain.kvco / s * divider * error) ** 2
