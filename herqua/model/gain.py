@@ -4,6 +4,8 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import brentq
 
+from .parameters import LoopParameters
+
 # Pump code for each band. Kvco rises about as f^3 towards band 0, so the high bands take the low codes.
 ICP_CODE_BY_BAND = (0, 0, 0, 0, 0, 1, 1, 1, 2, 2, 2, 3, 3, 3, 3, 3)
 
@@ -121,18 +123,23 @@ def survey(parameters, codes=ICP_CODE_BY_BAND):
                   min(crossovers), max(crossovers), max(products) / min(products), sorted(locking))
 
 
-def choose_codes(parameters, centre_hz=math.sqrt(3.5e6 * 6.5e6)):
+def choose_codes(corners, centre_hz=math.sqrt(3.5e6 * 6.5e6)):
     """The code for each band that centres the geometric mean of its crossovers on centre_hz, over the points that
-    lock between 7.8 and 8.2 GHz, or the whole window in a band that has none. The codes are then made to rise
-    with the band, taking the lower code where a band would otherwise need a higher one than the band above it."""
-    points = parameters.window_points()
+    lock between 7.8 and 8.2 GHz at every corner given, or the whole window in a band that has none. The codes are
+    then made to rise with the band, taking the lower code where a band would otherwise need a higher one than the
+    band above it."""
+    if isinstance(corners, LoopParameters):
+        corners = [corners]
     codes = []
-    for band in range(len(parameters.tuning.frequency)):
-        chosen = [v for v in points if LOCK_RANGE_HZ[0] <= parameters.tuning.f(band, v) <= LOCK_RANGE_HZ[1]]
-        chosen = chosen or list(points)
+    for band in range(len(corners[0].tuning.frequency)):
         errors = []
-        for code in range(len(parameters.icp_scale)):
-            crossovers = [loop_gain(parameters, parameters.tuning.kvco(band, v), code, v).crossover_hz() for v in chosen]
+        for code in range(len(corners[0].icp_scale)):
+            crossovers = []
+            for parameters in corners:
+                points = parameters.window_points()
+                chosen = [v for v in points if LOCK_RANGE_HZ[0] <= parameters.tuning.f(band, v) <= LOCK_RANGE_HZ[1]]
+                crossovers += [loop_gain(parameters, parameters.tuning.kvco(band, v), code, v).crossover_hz()
+                               for v in chosen or points]
             errors.append(abs(math.log(math.sqrt(min(crossovers) * max(crossovers)) / centre_hz)))
         codes.append(int(np.argmin(errors)))
     for band in range(len(codes) - 2, -1, -1):
