@@ -9,18 +9,23 @@ from cocotb.utils import get_sim_time
 
 import herqua.model as model
 
-TABLES = Path(model.__file__).resolve().parent / "tables"
+TABLES = Path(os.environ.get("LOGIC_TABLES") or Path(model.__file__).resolve().parent / "tables")
 TARGET = 512
 OUTPUTS = ("band", "hold", "icp_scale", "osc_en", "boost", "pd", "locked", "cal_error", "quad_error")
 
 
 def parameters(corner):
-    return model.LoopParameters.load(TABLES / f"{corner}.json")
+    return load(TABLES / f"{corner}.json")
+
+
+def load(path):
+    params = model.LoopParameters.load(path)
+    params.table = json.loads(Path(path).read_text())["tuning"]
+    return params
 
 
 def frequency(params, band, vctrl):
-    tuning = params.tuning
-    return float(np.interp(vctrl, tuning["vctrl_v"], tuning["frequency_hz"][band]))
+    return float(np.interp(vctrl, params.table["vctrl_v"], params.table["frequency_hz"][band]))
 
 
 def vmid_frequencies(params):
@@ -255,6 +260,7 @@ CTRL, BAND, LOCK_TOL, LOCK_WINDOWS, STATUS = range(5)
 async def reset(loop, cycles=8):
     """Holds rst_n low for some clk cycles and releases it between clk edges; returns the release time."""
     dut = loop.dut
+    await Timer(1, "ns")
     dut.rst_n.value = 0
     dut.reg_we.value = 0
     dut.reg_addr.value = 0

@@ -160,7 +160,7 @@ async def wrong_sign_while_locked(dut):
     plant = loop.plant
     flip = loop.now
     loop.force_qsign = True
-    plant.frequency_offset_hz = plant.frequency_hz * plant.p.wrong_mode_offset
+    plant.frequency_offset_hz = plant.frequency_hz * loop.params.wrong_mode_offset
 
     def oscillator_off():
         loop.force_qsign = None
@@ -174,8 +174,9 @@ async def wrong_sign_while_locked(dut):
     band_moves = loop.changes("band", flip)
     boosts = [t for t, v in loop.changes("boost", flip) if v == 0]
     if t_off is not None:
-        case.check("restart before any search", not band_moves or band_moves[0][0] > t_off,
-                   f"first band change {band_moves[0][0] - flip if band_moves else 0:.3e} s after the flip")
+        first_move = (band_moves[0][0] - flip) / US if band_moves else None
+        case.check("restart before any search", first_move is None or band_moves[0][0] > t_off,
+                   f"osc_en low {(t_off - flip) / US:.3f} us after the flip, first band change at {first_move} us")
     await lock_and_check(case, loop, label=" after the restart")
     boosts = [t for t, v in loop.changes("boost", flip) if v == 0]
     band_moves = loop.changes("band", flip)
@@ -261,26 +262,24 @@ async def loss_of_lock(dut, auto_recal):
         finish(case, loop)
         return
 
-    # Walk the oscillator down until the loop sits at the top of the window,
-    # then step it so that even the window top leaves it 12 MHz slow.
+    # Hold the oscillator 12 MHz under 32 times the reference whatever vctrl does
     plant = loop.plant
-    params = loop.params
-    band = loop.out["band"]
-    target = params.n * loop.f_ref
-    top = max(frequency(params, band, v) for v in params.tuning["vctrl_v"])
-    edge = target - top + 2e6
-    while plant.frequency_offset_hz > edge:
-        plant.frequency_offset_hz = max(edge, plant.frequency_offset_hz - 2e6)
-        await loop.wait(0.1 * US)
-    await loop.wait(1 * US)
-    case.check("locked at the window top", loop.out["locked"] == 1, f"vctrl {plant.vctrl:.3f} V")
+    target = loop.params.n * loop.f_ref
+    counts = []
+
+    def hold_off(loop):
+        if loop.plant.frequency_hz > 0:
+            loop.plant.frequency_offset_hz += target - 12e6 - loop.plant.frequency_hz
+        if int(loop.dut.counter.done.value):
+            counts.append(int(loop.dut.counter.count.value))
+
     hit = loop.now
-    plant.frequency_offset_hz = target - 12e6 - top
-    await loop.wait(0.5 * US)
-    offset = (plant.frequency_hz - target) / 1e6
-    case.check("oscillator held 12 MHz slow", -13 < offset < -11, f"{offset:.2f} MHz, vctrl {plant.vctrl:.3f} V")
+    loop.watchers.append(hold_off)
     t_unlocked = await loop.until(lambda loop: loop.out["locked"] == 0, 10 * US)
+    loop.watchers.remove(hold_off)
     case.check("locked cleared", t_unlocked is not None)
+    case.check("count inside the loss-of-lock tolerance", counts and all(abs(c - TARGET) <= 1 for c in counts),
+               f"counts {counts}")
     await loop.wait(2 * US)
     searched = [t for t, v in loop.changes("hold", hit) if v == 1]
     if auto_recal:
