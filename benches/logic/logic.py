@@ -95,7 +95,8 @@ def main():
 
     if unknown is not None:
         print(f"unknown_outputs = {unknown}")
-    print(f"failures = {failures}")
+    if not broken:
+        print(f"failures = {failures}")
     print(f"cpu_min = {cpu_minutes():.2f}")
     for reason in broken:
         print(f"error: {reason}", file=sys.stderr)

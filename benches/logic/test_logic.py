@@ -173,10 +173,10 @@ async def wrong_sign_while_locked(dut):
     case.check("oscillator switched off", t_off is not None)
     band_moves = loop.changes("band", flip)
     boosts = [t for t, v in loop.changes("boost", flip) if v == 0]
-    if t_off is not None:
-        first_move = (band_moves[0][0] - flip) / US if band_moves else None
-        case.check("restart before any search", first_move is None or band_moves[0][0] > t_off,
-                   f"osc_en low {(t_off - flip) / US:.3f} us after the flip, first band change at {first_move} us")
+    first_move = (band_moves[0][0] - flip) / US if band_moves else None
+    case.check("restart before any search", t_off is not None and (first_move is None or band_moves[0][0] > t_off),
+               f"osc_en low {None if t_off is None else (t_off - flip) / US} us and first band change "
+               f"{first_move} us after the flip")
     await lock_and_check(case, loop, label=" after the restart")
     boosts = [t for t, v in loop.changes("boost", flip) if v == 0]
     band_moves = loop.changes("band", flip)
