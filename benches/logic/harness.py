@@ -20,8 +20,19 @@ def parameters(corner):
 
 def load(path):
     params = model.LoopParameters.load(path)
-    params.table = json.loads(Path(path).read_text())["tuning"]
+    params.data = json.loads(Path(path).read_text())
+    params.table = params.data["tuning"]
     return params
+
+
+def pinned(params, band, frequency_hz, folder):
+    """The same parameters with a tuning table flat in vctrl, so that band runs at frequency_hz whatever vctrl is."""
+    data = json.loads(json.dumps(params.data))
+    points = len(data["tuning"]["vctrl_v"])
+    data["tuning"]["frequency_hz"] = [[frequency_hz + (band - other) * 1e6] * points for other in range(16)]
+    path = Path(folder) / f"pinned-{band}-{frequency_hz:.0f}.json"
+    path.write_text(json.dumps(data))
+    return load(path)
 
 
 def frequency(params, band, vctrl):

@@ -51,8 +51,12 @@ def cocotb_run(work, module, extra_env=None, test_filter=None):
     except SystemExit as stop:
         raise RuntimeError(f"Icarus stopped with {stop.code}, see {work / (module + '.log')}") from None
     rows = [json.loads(line) for line in results.read_text().splitlines()] if results.exists() else []
+    try:
+        report = ElementTree.parse(xml).getroot()
+    except (OSError, ElementTree.ParseError) as error:
+        raise RuntimeError(f"cocotb wrote no results ({error}), see {work / (module + '.log')}") from None
     cases = {}
-    for case in ElementTree.parse(xml).getroot().iter("testcase"):
+    for case in report.iter("testcase"):
         broken = case.find("failure") is not None or case.find("error") is not None or case.find("skipped") is not None
         cases[case.get("name")] = not broken
     return rows, cases

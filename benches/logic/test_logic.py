@@ -1,8 +1,10 @@
+import os
+
 import cocotb
 
 import herqua.model as model
 from harness import (BAND, CTRL, LOCK_TOL, LOCK_WINDOWS, STATUS, TARGET, Case, Host, Loop, count_errors,
-                     frequency, parameters, reset, vmid_frequencies)
+                     frequency, parameters, pinned, reset, vmid_frequencies)
 
 US = 1e-6
 WINDOW_CYCLES = 256
@@ -76,13 +78,49 @@ async def lock(dut, corner, f_ref):
 
 
 @cocotb.test()
-@cocotb.parametrize(end=["band 0", "band 15"])
-async def end_band(dut, end):
-    params = parameters("tt")
-    band = 0 if end == "band 0" else 15
+@cocotb.parametrize((("band", "corner"), [(0, "tt"), (15, "tt"), (0, "slow")]))
+async def end_band(dut, band, corner):
+    params = parameters(corner)
     f_ref = vmid_frequencies(params)[band] / params.n
-    case, loop, host = await start(dut, f"end {end}", "tt", f_ref)
+    case, loop, host = await start(dut, f"band {band} at {corner}", corner, f_ref)
     await lock_and_check(case, loop, expect_bands=[band])
+    finish(case, loop)
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=["tt", "slow", "fast"])
+async def count_one_low(dut, corner):
+    params = parameters(corner)
+    f_ref = 246.875e6
+    case, loop, host = await start(dut, f"every search count one low at {corner}", corner, f_ref)
+
+    # One count is 1/512 of the oscillator, taken off while hold is high
+    one_count = params.n * f_ref / TARGET
+
+    def low_in_hold(loop):
+        loop.plant.frequency_offset_hz = -one_count if loop.out["hold"] else 0.0
+
+    loop.watchers.append(low_in_hold)
+    errors = count_errors(params, f_ref)
+    near = sorted(range(16), key=lambda band: errors[band])[:2]
+    await lock_and_check(case, loop, expect_bands=near)
+    finish(case, loop)
+
+
+@cocotb.test()
+async def pinned_loop(dut):
+    case, loop, host = await start(dut, "loop pinned under one count off")
+    target = loop.params.n * loop.f_ref
+
+    # Once hold is released, the band runs 8 MHz slow whatever vctrl is
+    def pin(loop):
+        if not loop.out["hold"] and loop.plant.parameters is loop.params:
+            loop.plant.parameters = pinned(loop.params, loop.out["band"], target - 8e6, os.getcwd())
+
+    loop.watchers.append(pin)
+    t_error = await loop.until(lambda loop: loop.out.get("cal_error") == 1, 40 * US)
+    case.check("cal_error after the lock timeout", t_error is not None)
+    case.check("never locked", not [v for t, v in loop.changes("locked") if v == 1])
     finish(case, loop)
 
 
@@ -262,21 +300,20 @@ async def loss_of_lock(dut, auto_recal):
         finish(case, loop)
         return
 
-    # Hold the oscillator 12 MHz under 32 times the reference whatever vctrl does
+    # Pin the oscillator 12 MHz under 32 times the reference with a tuning table flat in vctrl
     plant = loop.plant
     target = loop.params.n * loop.f_ref
+    plant.parameters = pinned(loop.params, loop.out["band"], target - 12e6, os.getcwd())
     counts = []
 
-    def hold_off(loop):
-        if loop.plant.frequency_hz > 0:
-            loop.plant.frequency_offset_hz += target - 12e6 - loop.plant.frequency_hz
+    def record_counts(loop):
         if int(loop.dut.counter.done.value):
             counts.append(int(loop.dut.counter.count.value))
 
     hit = loop.now
-    loop.watchers.append(hold_off)
+    loop.watchers.append(record_counts)
     t_unlocked = await loop.until(lambda loop: loop.out["locked"] == 0, 10 * US)
-    loop.watchers.remove(hold_off)
+    loop.watchers.remove(record_counts)
     case.check("locked cleared", t_unlocked is not None)
     case.check("count inside the loss-of-lock tolerance", counts and all(abs(c - TARGET) <= 1 for c in counts),
                f"counts {counts}")
