@@ -1,23 +1,129 @@
 # Control logic
 
-The control logic is not built yet. This note holds the rules that its RTL and its testbench must follow, including those that came out of the design review after the architecture was fixed. The architecture's sequencer, band search, lock detector and register block stand as planned, with the changes below.
+The control logic is synthesisable SystemVerilog in `rtl/`, one block a file. It runs on clk (ref/2, 121.9 to 128.1 MHz) and holds the start-up sequencer, band search, lock and loss-of-lock detection, the quadrature-sign check and the register block. The register port has its own clock, reg_clk, which is asynchronous to ref, and the band counter runs in the fb_half domain.
 
-## Quadrature sign
+| file | block |
+|---|---|
+| herqua_logic.sv | top level, synchronisers and the pump code table |
+| herqua_sequencer.sv | start-up, sign check and restart, band search, lock and loss of lock |
+| herqua_counter.sv | gated count of both fb_half edges over a 256-cycle window, with its watchdog |
+| herqua_regs.sv | registers on reg_clk and their transfer into clk |
+| herqua_sync.sv, herqua_reset_sync.sv | two-flop synchroniser and reset synchroniser |
 
-- A wrong sign (qsign high) seen while locked goes to the oscillator restart sequence (osc_en low, then high with boost for 1 us) with its retry limit of three and quad_error, before any band search is started.
-- locked is asserted only while the synchronised qsign is low.
-- The testbench must cover a loop that locks, is flipped into the wrong mode, and ends either in the right sign and locked, or with quad_error asserted.
+## Ports
 
-## Lock timeout
+| port | direction | domain | description |
+|---|---|---|---|
+| clk | in | clk | ref/2 from tspc_div2 |
+| rst_n | in | async | asserted asynchronously, released through a synchroniser in each domain |
+| fb_half | in | fb_half | divider output halved, counted on both edges |
+| qsign | in | async | high when the oscillator runs in the wrong quadrature sign |
+| phase_ok | in | async | high when no one-sided pfd pulse in the last reference cycle lasted over 300 ps |
+| reg_clk, reg_addr[3:0], reg_wdata[7:0], reg_we | in | reg_clk | register port, sampled on the rising edge of reg_clk |
+| reg_rdata[7:0] | out | reg_clk | read data for reg_addr, from reg_clk flops through a multiplexer |
+| locked, cal_error, quad_error | out | clk | status |
+| band[3:0] | out | clk | band code, 0 is the highest frequency |
+| osc_en, boost, pd | out | clk | oscillator tails, restart boost and power-down, through lsup |
+| hold | out | clk | vctrl held at vmid with the pump off |
+| icp_scale[1:0] | out | clk | pump current code of the present band |
 
-- The timeout after hold is released is 8 us plus LOCK_WINDOWS times the count window (256 clk cycles), so that a healthy loop is never reported as a calibration error for any LOCK_WINDOWS setting.
-- The testbench must run LOCK_WINDOWS settings above 4, and 255.
+Every output to the analog blocks comes straight from a flop, so none of them can glitch on a state change. locked is the only exception, because it is gated by the synchronised qsign.
 
-## Loss of lock
+## Registers
 
-- Loss of lock is declared when the count leaves the loss-of-lock tolerance, when qsign is high, or when phase_ok is low during a set number of consecutive count windows. Any low sample of phase_ok in a window latches that window as bad.
-- The testbench must hold a loop 12 MHz off frequency at 8 GHz (an expected count of 511.2) and see locked fall and, with auto_recal set, a new search start.
+| address | register | bits | reset |
+|---|---|---|---|
+| 0x0 | CTRL | 0 pd, 1 auto_recal, 2 start (self-clearing, reads 0) | 0x00 |
+| 0x1 | BAND | 3:0 band override value, 7 override enable | 0x00 |
+| 0x2 | LOCK_TOL | 3:0 lock tolerance in counts, 7:4 loss-of-lock tolerance | 0x42 |
+| 0x3 | LOCK_WINDOWS | 7:0 windows in tolerance before locked (0 acts as 1) | 0x02 |
+| 0x4 | STATUS (read) | 0 locked, 1 cal_error, 2 quad_error, 3 busy, 7:4 band | |
 
-## phase_ok
+The registers live on reg_clk, so a write lands there on the reg_clk edge that samples reg_we, whatever the phase of clk. After every write the register block takes a snapshot of all registers, toggles a request that crosses into clk through two flops, and waits for the acknowledge to come back the same way before it sends the next snapshot. The snapshot is held still while the request is open, so the clk side copies it whole. Writes that arrive while a transfer is open are carried by the next one. The clk side therefore always ends up with the latest value of every register, and each start write gives exactly one start pulse on clk unless several start writes fall into the same transfer. A transfer takes about two reg_clk and three clk cycles.
 
-- phase_ok comes from the pfd and is high when, in the last reference cycle, no interval in which exactly one of UP and DN was high lasted longer than 300 ps. The reset overlap is excluded, so phase_ok stays high in lock at the slow corner.
+The port leaves reset on the second reg_clk edge after rst_n is released, and writes before that are lost. STATUS bits are synchronised into reg_clk one by one. The band field can read torn only while busy is set, because band does not move otherwise.
+
+## Sequence
+
+After reset, and after pd is cleared, the logic powers the analog blocks up with hold set, enables the oscillator and waits 128 cycles. It then reads the synchronised qsign for 64 cycles. A wrong sign at any sample restarts the oscillator: osc_en is low for 32 cycles, then high with boost for 128 cycles (1.0 to 1.05 us over the reference range), and the sign is read again. After three restarts that all end in the wrong sign, quad_error is asserted and the logic stops with hold set.
+
+With the right sign, band search runs with hold set. It is a four-step binary search that keeps a trial band when its count is at least 512 (at or above the target), then counts the neighbour on the far side of the target. When no trial was kept, that neighbour is band 0, and when band 15 was kept there is none. The band with the smallest count error over every window is kept, so bands 0 and 15 are counted like any other. Each step waits 32 cycles after the band changes. If the kept band is more than 4 counts (62.5 MHz) from the target, cal_error is asserted with hold still set. With the override enabled, the search is skipped and the override band is used.
+
+Otherwise hold is released and the lock detector counts windows back to back. A window is good when its count is within LOCK_TOL, phase_ok was high at every sample and qsign stayed low. locked is asserted after LOCK_WINDOWS good windows in a row. If that has not happened after 4 + LOCK_WINDOWS windows, cal_error is asserted. A window takes 256 cycles plus about 5 to close and read, so the 4 windows give at least 8.1 us for acquisition at any LOCK_WINDOWS setting.
+
+While locked, loss of lock is declared when a count leaves the loss-of-lock tolerance or when two windows in a row had phase_ok low at some sample. locked then falls, and the logic searches again when auto_recal is set, or goes back to acquisition with a new timeout when it is not. A wrong sign while locked clears locked at once and goes to the oscillator restart with its retry limit before any search.
+
+Writing pd moves every state to standby (pd and hold high, osc_en low). Clearing pd runs the whole sequence from power-up, since ref, the clk divider and the logic stay on under pd. A start write reruns the sequence from power-up in any state but standby.
+
+| constant | value |
+|---|---|
+| power-up wait | 128 cycles |
+| sign check | 64 cycles |
+| restart | 32 cycles off, 128 cycles with boost |
+| settle before a search window | 32 cycles |
+| count window | 256 cycles, target 512 |
+| watchdog after the gate closes | 16 cycles |
+| calibration tolerance | 4 counts |
+| lock timeout | 4 + LOCK_WINDOWS windows |
+| loss of lock on phase_ok | 2 windows in a row |
+| restarts before quad_error | 3 |
+
+## Band counter
+
+Two 12-bit counters count the rising and the falling edges of fb_half. Each is gated by its own two-flop synchroniser of the window gate, clocked on its own edge, and the counters are never cleared. The clk side reads their sum before it opens the gate and again once the synchronised gate acknowledge has fallen, and the count is the difference. Both reads are made while both gates are closed, so the counter values are static when sampled. If the acknowledge never rose during the window, or has not fallen 16 cycles after the gate closed, the window reads as zero. A dead or stopped oscillator therefore reads as too slow and never holds up the sequence.
+
+The fb_half flops are reset by rst_n directly. The gate is low during reset, so no fb_half flop can change on the first edges after the release.
+
+## Pump code
+
+icp_scale follows the band through a fixed table, one copy in herqua_logic.sv, which must equal `ICP_CODE_BY_BAND` in the model. Band 0 has the highest frequency and Kvco and so the lowest code.
+
+| band | 0 to 4 | 5 to 7 | 8 to 10 | 11 to 15 |
+|---|---|---|---|---|
+| icp_scale | 0 | 1 | 2 | 3 |
+
+## Clock-domain crossings
+
+| from | to | crossing |
+|---|---|---|
+| qsign, phase_ok | clk | two flops |
+| window gate | fb_half rising and falling | two flops each |
+| gate acknowledge | clk | two flops |
+| rise and fall counters | clk | static while read, no timing path to close |
+| request | clk | two flops |
+| acknowledge | reg_clk | two flops |
+| register snapshot | clk | static while the request is open, no timing path to close |
+| STATUS bits | reg_clk | two flops each |
+| rst_n | clk, reg_clk | reset synchronisers |
+
+## Verification
+
+The reset test (`benches/logic/reset_tb.sv`) runs the RTL in Icarus with every clock running, asserts rst_n, and samples every output during reset, for 400 clk cycles after the release and while every register address is read. It prints `unknown_outputs = N`, the number of outputs that were unknown at any sample, and fails when N is not zero.
+
+The cocotb bench (`benches/logic/test_logic.py`) closes its loops around the model's Plant. clk toggles at every reference edge of the Plant, fb_half toggles at every divider edge it returns, and qsign and phase_ok are taken from it at every falling edge of clk. band, hold, icp_scale, osc_en, boost and pd go back into the Plant after every rising edge. Every case checks that icp_scale equals the model's table at every cycle and that no output is unknown. A case that fails stays in and is counted.
+
+| case | what must happen |
+|---|---|
+| lock at 243.75, 250 and 256.25 MHz, tt, slow and fast tables | locked, nearest band, vctrl inside the window, phase error under 5 ps within 20 us of reset and held |
+| band 0 and band 15 at tt, band 0 at slow | locked in that band |
+| every search count one low, 246.875 MHz, every table | locked in one of the two nearest bands |
+| reference half a count beyond band 0, and below band 15 | cal_error, never locked |
+| wrong sign at start | one restart with 1 us of boost, then locked |
+| wrong sign at every start | three restarts, quad_error, no search |
+| wrong sign while locked | locked falls, osc_en falls before any band change, search after the boost, locked again |
+| relock from standby in the wrong sign, auto_recal set | one restart after pd is cleared, locked in the right sign |
+| dead oscillator | every count reads as too slow, cal_error |
+| oscillator dies while locked | locked falls, cal_error after the timeout |
+| LOCK_WINDOWS 6 and 255 | locked only after that many windows, no cal_error |
+| loop held 12 MHz slow (count 511.2), auto_recal set and clear | locked falls while the counts stay in tolerance, a new search only with auto_recal |
+| loop pinned 8 MHz slow after hold is released | never locked, cal_error |
+| band override | no search, locked in the override band |
+| relock from standby | pd by a register write, 10 us in standby, phase error under 5 ps within 20 us of clearing pd |
+| icp_scale table | the code of each of the 16 bands under override |
+| writes over a swept reg_clk phase | at 16 phases over a reference period, each write changes exactly its own fields once |
+
+The Plant has no mode flip of its own, so the wrong sign while locked is taken as the wrong mode's frequency offset with qsign forced high until osc_en falls. The held and pinned loops swap the Plant's tuning table for one that is flat in vctrl.
+
+`benches/logic/logic.py` runs both and prints `unknown_outputs`, `failures` (failed checks) and `cpu_min`. It exits non-zero when a simulator crashes or a case does not run to its end. `benches/logic/coldstart.py PARAMETERS.json` runs the RTL from reset with band search around the Plant at those parameters for references of 243.75, 250 and 256.25 MHz, and prints the worst time from the release of reset to a phase error that stays under 5 ps as `lock_us`.
+
+The fault `logic_search_on_wrong_sign` (`faults/logic_search_on_wrong_sign.patch`) takes a wrong sign while locked as a plain loss of lock, and the wrong-sign-while-locked case fails on it.
