@@ -41,7 +41,7 @@ Every output to the analog blocks comes straight from a flop, so none of them ca
 
 The registers live on reg_clk, so a write lands there on the reg_clk edge that samples reg_we, whatever the phase of clk. After every write the register block takes a snapshot of all registers, toggles a request that crosses into clk through two flops, and waits for the acknowledge to come back the same way before it sends the next snapshot. The snapshot is held still while the request is open, so the clk side copies it whole. Writes that arrive while a transfer is open are carried by the next one. The clk side therefore always ends up with the latest value of every register, and each start write gives exactly one start pulse on clk unless several start writes fall into the same transfer. A transfer takes about two reg_clk and three clk cycles.
 
-The port leaves reset on the second reg_clk edge after rst_n is released, and writes before that are lost. STATUS bits are synchronised into reg_clk one by one. The band field can read torn only while busy is set, because band does not move otherwise.
+The port takes writes from the third rising edge of reg_clk after rst_n is released. STATUS bits are synchronised into reg_clk one by one. The band field can read torn only while busy is set, because band does not move otherwise.
 
 ## Sequence
 
