@@ -22,7 +22,7 @@ async def start(dut, name, corner="tt", f_ref=250e6, settings=(), phase_s=1e-9):
     cocotb.start_soon(host.run())
     loop.released = await reset(loop)
 
-    # The register port leaves reset on the second reg_clk edge after the release
+    # The register port takes writes from the third reg_clk edge after the release
     await loop.wait(0.2 * US)
     for address, data in settings:
         await host.write(address, data)
