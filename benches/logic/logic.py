@@ -66,6 +66,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--case", help="run only the cocotb tests matching this pattern")
     parser.add_argument("--keep", help="folder for the build and logs")
+    parser.add_argument("--tables", help="folder of tuning tables in place of the model's own")
     args = parser.parse_args()
 
     work = Path(args.keep) if args.keep else Path(tempfile.mkdtemp(prefix="logic-"))
@@ -82,7 +83,8 @@ def main():
     # COCOTB BENCH AROUND THE MODEL
     failures = 0
     try:
-        rows, cases = cocotb_run(work, "test_logic", test_filter=args.case)
+        tables = {"LOGIC_TABLES": str(Path(args.tables).resolve())} if args.tables else {}
+        rows, cases = cocotb_run(work, "test_logic", extra_env=tables, test_filter=args.case)
         finished = [row for row in rows if row.get("finished")]
         for row in rows:
             if "ok" in row and not row["ok"]:
