@@ -35,6 +35,24 @@ def pinned(params, band, frequency_hz, folder):
     return load(path)
 
 
+def narrowed(params, overlap, folder):
+    """The same parameters with each band's tuning range cut about vmid to (1 + overlap) band steps."""
+    data = json.loads(json.dumps(params.data))
+    middle = vmid_frequencies(params)
+    rows = []
+    for band, row in enumerate(data["tuning"]["frequency_hz"]):
+        neighbours = [middle[other] for other in (band - 1, band + 1) if 0 <= other < 16]
+        step = (max(neighbours) - min(neighbours)) / (len(neighbours) - 1) if len(neighbours) == 2 else \
+            abs(neighbours[0] - middle[band])
+        low, high = (frequency(params, band, v) for v in params.window_v)
+        scale = (1 + overlap) * step / (high - low)
+        rows.append([middle[band] + (f - middle[band]) * scale for f in row])
+    data["tuning"]["frequency_hz"] = rows
+    path = Path(folder) / f"narrowed-{overlap:.2f}.json"
+    path.write_text(json.dumps(data))
+    return load(path)
+
+
 def frequency(params, band, vctrl):
     return float(np.interp(vctrl, params.table["vctrl_v"], params.table["frequency_hz"][band]))
 

@@ -4,7 +4,7 @@ import cocotb
 
 import herqua.model as model
 from harness import (BAND, CTRL, LOCK_TOL, LOCK_WINDOWS, STATUS, TARGET, Case, Host, Loop, count_errors,
-                     frequency, parameters, pinned, reset, vmid_frequencies)
+                     frequency, narrowed, parameters, pinned, reset, vmid_frequencies)
 
 US = 1e-6
 WINDOW_CYCLES = 256
@@ -104,6 +104,23 @@ async def count_one_low(dut, corner):
     errors = count_errors(params, f_ref)
     near = sorted(range(16), key=lambda band: errors[band])[:2]
     await lock_and_check(case, loop, expect_bands=near)
+    finish(case, loop)
+
+
+@cocotb.test()
+async def narrow_overlap(dut):
+    f_ref = 246.875e6
+    case, loop, host = await start(dut, "bands cut to 20% overlap, every search count one low", "tt", f_ref)
+    params = narrowed(loop.params, 0.2, os.getcwd())
+    loop.params = loop.plant.parameters = params
+    one_count = params.n * f_ref / TARGET
+
+    def low_in_hold(loop):
+        loop.plant.frequency_offset_hz = -one_count if loop.out["hold"] else 0.0
+
+    loop.watchers.append(low_in_hold)
+    errors = count_errors(params, f_ref)
+    await lock_and_check(case, loop, expect_bands=sorted(range(16), key=lambda band: errors[band])[:2])
     finish(case, loop)
 
 

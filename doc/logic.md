@@ -107,6 +107,7 @@ The cocotb bench (`benches/logic/test_logic.py`) closes its loops around the mod
 | lock at 243.75, 250 and 256.25 MHz, tt, slow and fast tables | locked, nearest band, vctrl inside the window, phase error under 5 ps within 20 us of reset and held |
 | band 0 and band 15 at tt, band 0 at slow | locked in that band |
 | every search count one low, 246.875 MHz, every table | locked in one of the two nearest bands |
+| every search count one low, 246.875 MHz, tt bands cut to 20% overlap | locked in one of the two nearest bands, vctrl inside the window |
 | reference half a count beyond band 0, and below band 15 | cal_error, never locked |
 | wrong sign at start | one restart with 1 us of boost, then locked |
 | wrong sign at every start | three restarts, quad_error, no search |
@@ -122,7 +123,7 @@ The cocotb bench (`benches/logic/test_logic.py`) closes its loops around the mod
 | icp_scale table | the code of each of the 16 bands under override |
 | writes over a swept reg_clk phase | at 16 phases over a reference period, each write changes exactly its own fields once |
 
-The Plant has no mode flip of its own, so the wrong sign while locked is taken as the wrong mode's frequency offset with qsign forced high until osc_en falls. The held and pinned loops swap the Plant's tuning table for one that is flat in vctrl.
+The Plant has no mode flip of its own, so the wrong sign while locked is taken as the wrong mode's frequency offset with qsign forced high until osc_en falls. The held and pinned loops swap the Plant's tuning table for one that is flat in vctrl, and the overlap case scales each band's tuning range about its vmid frequency.
 
 `benches/logic/logic.py` runs both and prints `unknown_outputs`, `failures` (failed checks) and `cpu_min`. It exits non-zero when a simulator crashes or a case does not run to its end. `benches/logic/coldstart.py PARAMETERS.json` runs the RTL from reset with band search around the Plant at those parameters for references of 243.75, 250 and 256.25 MHz, and prints the worst time from the release of reset to a phase error that stays under 5 ps as `lock_us`.
 
