@@ -6,8 +6,9 @@ from scipy.optimize import brentq
 
 from .parameters import LoopParameters
 
-# Pump code for each band. Kvco rises about as f^3 towards band 0, so the high bands take the low codes.
-ICP_CODE_BY_BAND = (0, 0, 0, 0, 0, 1, 1, 1, 2, 2, 2, 3, 3, 3, 3, 3)
+# Pump code for each band. Kvco rises about as f^3 towards band 0, so band 0 takes the lowest code. The codes are
+# choose_codes() over the tt, slow and fast tables with the 300 uA pump's steps of 5% a code.
+ICP_CODE_BY_BAND = (0, 0, 0, 0, 1, 2, 2, 3, 3, 3, 3, 3, 3, 3, 3, 3)
 
 LOCK_RANGE_HZ = (7.8e9, 8.2e9)
 
