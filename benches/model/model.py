@@ -311,7 +311,6 @@ def pump_noise(setup, code):
     """Noise current of the pump into vctrl with UP and DN both on, as during the reset overlap."""
     run = BlockRun(setup, "pump_noise")
     bits = {0: "0", 1: "vdd"}
-    points = " ".join(f"{f:g}" for f in PUMP_NOISE_HZ)
     control = "\n".join(f"noise v(vctrl) vpin lin 1 {f:g} {f:g}\nprint onoise_spectrum\nsetplot const"
                         for f in PUMP_NOISE_HZ)
     text = run.head("pump noise") + f"""
@@ -332,7 +331,7 @@ xamp ampin dump dump ampbias vdd 0 opamp
     log = run.simulate("pump_noise", text)
     values = [float(v) for v in re.findall(r"(?m)^onoise_spectrum\s*=\s*(\S+)", log)]
     if len(values) != len(PUMP_NOISE_HZ):
-        raise BenchError(f"the pump .noise run gave {len(values)} of {len(PUMP_NOISE_HZ)} figures ({points})")
+        raise BenchError(f"the pump .noise run gave {len(values)} of {len(PUMP_NOISE_HZ)} figures")
     return {"frequency_hz": PUMP_NOISE_HZ, "current_a2_per_hz": [v ** 2 for v in values]}
 
 
@@ -408,14 +407,13 @@ def tank_noise(setup, band, bias):
 # MAIN
 
 def measure_parameters(setup, corner, jitter):
-    vdd, _ = netlists.supplies()
     decks = sweep_decks(setup)
     band = RUN_BAND
     decks.append(("wrong_mode", wrong_mode_deck(setup, band)))
     decks.append(("divider", divider_deck(setup, band)))
     if jitter:
         isf_text, kick_times, isf_stop = isf_deck(setup, band, 1 / 8.0e9)
-        kick_times = [time + 1e-12 + KICK_WIDTH / 2 for time in kick_times]
+        kick_times = [start + 1e-12 + KICK_WIDTH / 2 for start in kick_times]
         decks.insert(0, ("isf", isf_text))
     oscdeck.run_decks(setup.folder, decks, 2)
 
@@ -591,6 +589,7 @@ def main():
         # A table with a gap is kept for the logic bench, which hardly feels the delay, but no figure is printed.
         for gap in parameters["gaps"]:
             print(f"model bench: {gap}", file=sys.stderr)
+        emit("cpu_min", netlists.cpu_minutes(), 3)
         return 1
     if jitter:
         # The loop parameters are written first, so that a failed noise run leaves them for the tables.
