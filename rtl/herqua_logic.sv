@@ -25,7 +25,7 @@ module herqua_logic (
 
     // Pump code of each band, two bits a band with band 0 in the lowest bits.
     // Band 0 has the highest Kvco and so the lowest code.
-    localparam logic [31:0] ICP_CODE_BY_BAND = 32'hFFEA_5400;
+    localparam logic [31:0] ICP_CODE_BY_BAND = 32'hFFFF_E900;
 
     // RESETS AND SYNCHRONISERS
 

@@ -78,7 +78,7 @@ The fb_half flops are reset by rst_n directly. The gate is low during reset, so 
 
 icp_scale follows the band through a fixed table, one copy in herqua_logic.sv, which must equal `ICP_CODE_BY_BAND` in the model. Band 0 has the highest frequency and Kvco and so the lowest code.
 
-| band | 0 to 4 | 5 to 7 | 8 to 10 | 11 to 15 |
+| band | 0 to 3 | 4 | 5 and 6 | 7 to 15 |
 |---|---|---|---|---|
 | icp_scale | 0 | 1 | 2 | 3 |
 
