@@ -128,3 +128,21 @@ The Plant has no mode flip of its own, so the wrong sign while locked is taken a
 `benches/logic/logic.py` runs both and prints `unknown_outputs`, `failures` (failed checks) and `cpu_min`. It exits non-zero when a simulator crashes or a case does not run to its end. `benches/logic/coldstart.py PARAMETERS.json` runs the RTL from reset with band search around the Plant at those parameters for references of 243.75, 250 and 256.25 MHz, and prints the worst time from the release of reset to a phase error that stays under 5 ps as `lock_us`.
 
 The fault `logic_search_on_wrong_sign` (`faults/logic_search_on_wrong_sign.patch`) takes a wrong sign while locked as a plain loss of lock, and the wrong-sign-while-locked case fails on it.
+
+## Results
+
+These figures come from the model's Plant with its committed tuning tables, not from the schematic, on commit b9a5881. The fast table's delay leaves out cmldiv_ls and tspc_div4, because that chain does not divide at fast in the schematic (design review of the first transistor loop, R3-1).
+
+| run | figure |
+|---|---|
+| `python3 benches/logic/logic.py` | 33 cases, failures = 0, unknown_outputs = 0, cpu_min = 2.84 |
+| `signoff sim signoff/herqua.toml logic --corner tt` | failures = 0, unknown_outputs = 0, cpu_min = 1.54 |
+
+| `coldstart.py` on the table of | tt | slow | fast |
+|---|---|---|---|
+| lock_us, worst of 243.75, 250 and 256.25 MHz | 14.26 | 14.05 | 14.17 |
+| locked asserted after reset, us, at 243.75 MHz | 20.18 | 20.18 | 20.18 |
+
+The phase error settles about 6 us before locked is asserted, because the default LOCK_WINDOWS of 2 needs two good windows after the first one, which still holds the acquisition. At 243.75 MHz locked therefore comes 20.2 us after reset, while the lock time row is judged on the phase error.
+
+The fault makes the wrong-sign-while-locked case fail three checks: the oscillator is never switched off, the band moves 0.024 us after the flip, and no search follows a boost.
