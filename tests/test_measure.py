@@ -329,3 +329,65 @@ def test_read_table_repeated_last_point(tmp_path):
     table = measure.read_table(copy_case(tmp_path, "repeat.txt", edit), 2)
     assert table.shape == good.shape
     assert np.array_equal(table, good)
+
+
+# WHOLE RECORD
+
+def test_read_table_cut_inside_last_number(tmp_path):
+    def edit(lines):
+        lines[-1] = lines[-1].rstrip()[:-6]
+    path = copy_case(tmp_path, "cut.txt", edit)
+    assert len(path.read_text().splitlines()[-1].split()) == 4
+    with pytest.raises(ValueError):
+        measure.read_table(path, 2)
+
+
+def ramp_then_hold(f_start=200e6, f_end=250e6, ramp=20e-9, hold=20e-9, step=10e-12, phase=0.3):
+    """A tone whose frequency rises linearly from f_start to f_end, then stays at f_end."""
+    t = np.arange(round((ramp + hold) / step) + 1) * step
+    slope = (f_end - f_start) / ramp
+    cycles = np.where(t < ramp, f_start * t + slope * t**2 / 2,
+                      f_start * ramp + slope * ramp**2 / 2 + f_end * (t - ramp))
+    return t, np.sin(2 * np.pi * cycles + phase), (f_start, slope, ramp, f_end)
+
+
+def rising_zero_times(shape, phase, stop):
+    """Exact rising zero crossings of ramp_then_hold, from its cycle count."""
+    f_start, slope, ramp, f_end = shape
+    at_ramp_end = f_start * ramp + slope * ramp**2 / 2
+    times = []
+    whole = math.ceil(-phase / (2 * np.pi))
+    while True:
+        target = whole - phase / (2 * np.pi)
+        if target <= at_ramp_end:
+            time = (-f_start + math.sqrt(f_start**2 + 2 * slope * target)) / slope
+        else:
+            time = ramp + (target - at_ramp_end) / f_end
+        if time > stop:
+            return np.array(times)
+        if time > 0:
+            times.append(time)
+        whole += 1
+
+
+def test_frequency_of_a_chirp_needs_the_end():
+    t, v, shape = ramp_then_hold()
+    edges = rising_zero_times(shape, 0.3, t[-1])
+    whole = (edges.size - 1) / (edges[-1] - edges[0])
+    assert measure.frequency(t, v) == pytest.approx(whole, rel=1e-5)
+    assert measure.frequency(t, v, periods=4) == pytest.approx(250e6, rel=1e-5)
+    assert measure.frequency(t, v, periods=4) > 1.02 * whole
+
+
+def test_tone_amplitude_of_a_chirp_needs_the_end():
+    t, v, _ = ramp_then_hold()
+    assert measure.tone_amplitude(t, v, 250e6, periods=4) == pytest.approx(1.0, rel=1e-3)
+    assert measure.tone_amplitude(t, v, 250e6) < 0.9
+
+
+def test_lock_error_default_is_twenty_cycles():
+    ref = np.arange(45) * 4e-9
+    offsets = np.where(np.arange(45) < 25, 3e-12, np.where(np.arange(45) % 2, 1e-12, -1e-12))
+    error, mean = measure.lock_error(ref, ref + offsets)
+    assert error == pytest.approx(1e-12, rel=1e-6)
+    assert mean == pytest.approx(0.0, abs=1e-18)
