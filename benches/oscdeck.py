@@ -178,7 +178,8 @@ def top_instances(band):
     return [(name, nodes.split(), model) for name, nodes, model in table]
 
 
-def oscillator_deck(setup, band, vctrl, tstop, data, vectors, peaks=None):
+def oscillator_deck(setup, band, vctrl, tstop, data, vectors, peaks=None, mean_window=None, solver="sparse",
+                    max_step=MAX_STEP):
     lag = quarter_period(band)
     lines = [f"Herqua oscillator, band {band}",
              f'.include "{setup.header}"',
@@ -213,14 +214,20 @@ def oscillator_deck(setup, band, vctrl, tstop, data, vectors, peaks=None):
     saved = list(vectors)
     if peaks:
         saved += sorted({node for _, _, nodes in peaks for node in nodes if node != "0"} - set(saved))
-    lines += ["", ".options method=trap sparse",
+    lines += ["", f".options method=trap {solver}",
               ".save " + " ".join(f"v({node})" for node in saved),
               "", ".control",
               "set numdgt=10",
-              f"tran {MAX_STEP} {tstop:.4g} 0 {MAX_STEP}",
+              f"tran {max_step} {tstop:.4g} 0 {max_step}",
               f"wrdata {data} " + " ".join(f"v({node})" for node in vectors)]
     for label, expression in peak_expressions(peaks or []):
         lines += [f"let peak = vecmax({expression})", f'echo "peak {label} $&peak"']
+    if mean_window:
+        start, stop = mean_window
+        for label, expression in mean_expressions(peaks or []):
+            lines += [f"let operating = {expression}",
+                      f"meas tran operating_mean avg operating from={start:.4g} to={stop:.4g}",
+                      f'echo "mean {label} $&operating_mean"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -246,9 +253,15 @@ def peak_expressions(devices):
                 yield f"{figure} {path}", difference(a, b, magnitude)
 
 
-def read_peaks(log):
+def mean_expressions(devices):
+    for path, kind, nodes in devices:
+        if kind == "npn" and nodes[0] != nodes[2]:
+            yield f"vce_mean {path}", difference(nodes[0], nodes[2], False)
+
+
+def read_peaks(log, prefix="peak"):
     worst = {}
-    for match in re.finditer(r"^peak (\S+) (\S+) (\S+)\s*$", log, re.MULTILINE):
+    for match in re.finditer(rf"^{prefix} (\S+) (\S+) (\S+)\s*$", log, re.MULTILINE):
         figure, path, value = match.group(1), match.group(2), float(match.group(3))
         if figure not in worst or value > worst[figure][0]:
             worst[figure] = (value, path)

@@ -12,8 +12,10 @@ from oscdeck import BenchError, emit, measure  # noqa: E402
 
 BANDS = [15, 8, 0]
 V_MID = 0.60
-TSTOP = 12e-9
-WINDOW = 5e-9
+# The error follows the tail bias node and settles over about 4 ns. The last 2 ns of a 6.5 ns run read
+# within 0.03 deg of 7 to 12 ns in every mismatch sample, while self-heating still drifts it by 0.001 deg/ns.
+TSTOP = 6.5e-9
+WINDOW = 2e-9
 SETTLE = 2.5e-9
 OUTPUTS = ["outi_p", "outi_n", "outq_p", "outq_n"]
 VECTORS = oscdeck.TANK_NODES + OUTPUTS
@@ -41,7 +43,8 @@ def main():
     decks = []
     for band in BANDS:
         name = f"band{band:02d}"
-        decks.append((name, oscdeck.oscillator_deck(setup, band, V_MID, TSTOP, f"{name}.txt", VECTORS)))
+        decks.append((name, oscdeck.oscillator_deck(setup, band, V_MID, TSTOP, f"{name}.txt", VECTORS,
+                                                    solver="klu")))
     try:
         oscdeck.run_decks(setup.folder, decks, arguments.jobs)
     except BenchError as error:
