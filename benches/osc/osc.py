@@ -14,8 +14,10 @@ import oscdeck  # noqa: E402
 from oscdeck import BenchError, emit, measure  # noqa: E402
 
 V_LOW = 0.35
-V_MID = 0.60
+V_MID = 0.60  # vmid at the typical vdd
 V_HIGH = 0.85
+LOCK_LOW = 7.8e9
+LOCK_HIGH = 8.2e9
 HOLD = 2.5e-9
 SETTLE = 2.0e-9  # hold reads within 0.5 MHz of a static run
 RAMP = 2.5e-9  # 200 mV/ns, its lag is removed in Curve
@@ -123,6 +125,16 @@ class Curve:
         select = np.abs(self.vctrl - vctrl) <= 2 * STEP_LIMIT
         return float(np.polyfit(self.vctrl[select], self.frequency[select], 1)[0])
 
+    def kvco_spread(self):
+        """Largest over smallest local Kvco at the window points between 7.8 and 8.2 GHz, or None."""
+        inside = (self.frequency >= LOCK_LOW) & (self.frequency <= LOCK_HIGH)
+        if np.count_nonzero(inside) < 2:
+            return None
+        slopes = np.array([self.slope(vctrl) for vctrl in self.vctrl[inside]])
+        if slopes.min() <= 0:
+            raise ValueError(f"local Kvco falls to {slopes.min() / 1e6:.1f} MHz/V between 7.8 and 8.2 GHz")
+        return float(slopes.max() / slopes.min())
+
     def extremes(self):
         return float(self.frequency.min()), float(self.frequency.max())
 
@@ -137,7 +149,13 @@ def read_curve(folder, band):
 
 # BANDS
 
-def analyse_band(setup, band):
+def corner_vmid():
+    """vmid of the pump's divider, half the corner's vdd."""
+    vdd, _ = netlists.supplies()
+    return vdd / 2
+
+
+def analyse_band(setup, band, vmid=V_MID):
     sweeps, curve = read_curve(setup.folder, band)
     signs = []
     for t, waves, _ in sweeps.values():
@@ -147,8 +165,9 @@ def analyse_band(setup, band):
     low, high = curve.extremes()
     return {
         "sign": sign, "phase": phase, "low": low, "high": high,
-        "mid": curve.at(V_MID), "bottom": curve.at(V_LOW), "top": curve.at(V_HIGH),
-        "kvco": curve.slope(V_MID), "spread": float(np.max(np.abs(curve.spread))),
+        "mid": curve.at(vmid), "bottom": curve.at(V_LOW), "top": curve.at(V_HIGH),
+        "kvco": curve.slope(vmid), "spread": float(np.max(np.abs(curve.spread))),
+        "kvco_spread": curve.kvco_spread(),
     }
 
 
@@ -158,6 +177,8 @@ def report_band(band, result):
     emit(f"reach_up_mhz_b{band}", (result["top"] - result["mid"]) / 1e6)
     emit(f"reach_down_mhz_b{band}", (result["mid"] - result["bottom"]) / 1e6)
     emit(f"kvco_mhz_per_v_b{band}", result["kvco"] / 1e6)
+    if result["kvco_spread"] is not None:
+        emit(f"kvco_spread_b{band}", result["kvco_spread"])
 
 
 def report_range(results):
@@ -175,8 +196,16 @@ def report_range(results):
         print(f"# least overlap between bands {pairs[worst][0]} and {pairs[worst][1]}")
         emit("overlap_pct", min(overlaps))
     if len(bands) == 16:
-        reaches = [min(r["top"] - r["mid"], r["mid"] - r["bottom"]) for r in results.values()]
-        emit("reach_min_mhz", min(reaches) / 1e6)
+        reaches = {(k, side): reach for k, r in results.items()
+                   for side, reach in (("top", r["top"] - r["mid"]), ("bottom", r["mid"] - r["bottom"]))}
+        band, side = min(reaches, key=reaches.get)
+        print(f"# least reach from vmid in band {band} towards the window {side}")
+        emit("reach_min_mhz", reaches[band, side] / 1e6)
+    spreads = {k: r["kvco_spread"] for k, r in results.items() if r["kvco_spread"] is not None}
+    if spreads:
+        band = max(spreads, key=spreads.get)
+        print(f"# widest local Kvco spread between 7.8 and 8.2 GHz in band {band}")
+        emit("kvco_spread", spreads[band])
     if bands:
         band = max(bands, key=lambda k: results[k]["spread"])
         print(f"# up and down sweeps differ by up to {results[band]['spread'] / 1e6:.1f} MHz before the lag"
@@ -185,7 +214,7 @@ def report_range(results):
 
 # DEVICE LIMITS
 
-PEAK_FIGURES = [("vce", "npn", "vce_peak_v"),
+PEAK_FIGURES = [("vce", "npn", "vce_peak_v"), ("vce_mean", "npn", "vce_operating_v"),
                 ("hv_vds", "hv", "mos_vds_peak_v"), ("hv_vgd", "hv", "mos_vgd_peak_v"),
                 ("lv_vds", "lv", "lv_vds_peak_v"), ("lv_vgd", "lv", "lv_vgd_peak_v")]
 
@@ -193,7 +222,8 @@ PEAK_FIGURES = [("vce", "npn", "vce_peak_v"),
 def report_peaks(logs, devices):
     worst = {}
     for log in logs:
-        for label, (value, path) in oscdeck.read_peaks(log).items():
+        found = oscdeck.read_peaks(log) | oscdeck.read_peaks(log, "mean")
+        for label, (value, path) in found.items():
             if label not in worst or value > worst[label][0]:
                 worst[label] = (value, path)
     kinds = {kind for _, kind, _ in devices}
@@ -211,6 +241,16 @@ def report_peaks(logs, devices):
 
 # MAIN
 
+def band_list(text):
+    bands = set()
+    for part in text.split(","):
+        first, _, last = part.partition("-")
+        bands.update(range(int(first), int(last or first) + 1))
+    if not bands or min(bands) < 0 or max(bands) > 15:
+        raise SystemExit(f"bands {text} are not within 0 to 15")
+    return sorted(bands)
+
+
 def main():
     # The loop bench's closed run is the longest run of a sign-off, so these shorter runs yield the
     # processor to it.
@@ -218,10 +258,9 @@ def main():
 
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
-    parser.add_argument("--bands", default="0-15")
+    parser.add_argument("--bands", default="0-15", help="ranges and single bands, as in 0-3,15")
     arguments = parser.parse_args()
-    first, _, last = arguments.bands.partition("-")
-    bands = list(range(int(first), int(last or first) + 1))
+    bands = band_list(arguments.bands)
 
     start = time.time()
     setup = oscdeck.Setup("osc")
@@ -232,18 +271,20 @@ def main():
         for sweep, (low, high) in SWEEPS.items():
             name = run_name(band, sweep)
             decks.append((name, oscdeck.oscillator_deck(setup, band, vctrl_ramp(low, high), TSTOP,
-                                                        f"{name}.txt", VECTORS, peaks)))
+                                                        f"{name}.txt", VECTORS, peaks, (SETTLE, HOLD))))
     try:
         logs = oscdeck.run_decks(setup.folder, decks, arguments.jobs)
     except BenchError as error:
         print(error, file=sys.stderr)
         return 1
 
+    vmid = corner_vmid()
+    emit("vmid_v", vmid)
     results = {}
     ok = True
     for band in bands:
         try:
-            results[band] = analyse_band(setup, band)
+            results[band] = analyse_band(setup, band, vmid)
         except (BenchError, ValueError) as error:
             print(f"band {band}: {error}", file=sys.stderr)
             ok = False
