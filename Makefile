@@ -5,8 +5,9 @@ export SPICE_USERINIT_DIR := $(CURDIR)/benches/spiceinit
 export SIGNOFF_CORNER := $(CORNER)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS_OUT ?= /tmp/herqua/crossings/summary.md
 
-.PHONY: all loop loop-corners plots tuning bringup test pytest signoff sim clean
+.PHONY: all loop loop-corners crossings plots tuning bringup test pytest signoff sim clean
 
 all: loop
 
@@ -45,3 +46,7 @@ clean:
 loop-corners:
 	SIGNOFF_CORNER=slow $(PYTHON) benches/loop/loop.py --full --plot doc/lock_transient_slow.png
 	SIGNOFF_CORNER=fast $(PYTHON) benches/loop/loop.py --full --plot doc/lock_transient_fast.png
+
+# SHORTEST BENCH OF EACH BLOCK AT THE CROSSINGS, OUTSIDE CI
+crossings:
+	nice -n 5 $(PYTHON) benches/crossings.py --out $(CROSSINGS_OUT)

@@ -8,12 +8,28 @@ from pathlib import Path
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "herqua.limits.toml"
 
+# CROSSINGS OF THE SPECIFICATION'S RANGES
+# These are run once by hand, outside sign-off, so they stay out of the limits file. The passives
+# crossings keep the temperature and supplies of the sign-off corner whose transistors they take.
+CROSSINGS = [
+    {"name": "slow_cold", "process": "ss", "vdd": 1.14, "temp": -40,
+     "res": "wcs", "cap": "wcs", "hbt": "wcs", "params": {"vcc": 2.375}},
+    {"name": "fast_hot_low", "process": "ff", "vdd": 1.14, "temp": 125,
+     "res": "bcs", "cap": "bcs", "hbt": "bcs", "params": {"vcc": 2.375}},
+    {"name": "fast_hot_high", "process": "ff", "vdd": 1.26, "temp": 125,
+     "res": "bcs", "cap": "bcs", "hbt": "bcs", "params": {"vcc": 2.625}},
+    {"name": "slow_bcs", "process": "ss", "vdd": 1.14, "temp": 125,
+     "res": "bcs", "cap": "bcs", "hbt": "wcs", "params": {"vcc": 2.375}},
+    {"name": "fast_wcs", "process": "ff", "vdd": 1.26, "temp": -40,
+     "res": "wcs", "cap": "wcs", "hbt": "bcs", "params": {"vcc": 2.625}},
+]
+
 
 def corner(name):
-    for entry in tomllib.loads(LIMITS.read_text())["corner"]:
+    for entry in tomllib.loads(LIMITS.read_text())["corner"] + CROSSINGS:
         if entry["name"] == name:
             return entry
-    raise SystemExit(f"no corner {name} in {LIMITS}")
+    raise SystemExit(f"no corner or crossing {name}")
 
 
 def header(name, mismatch=False):

@@ -11,7 +11,7 @@ import corner  # noqa: E402
 
 RUN = Path(os.environ.get("HERQUA_RUN", "/tmp/herqua/cmos"))
 STDCELL = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-CORNERS = ("tt", "slow", "fast")
+CORNERS = (os.environ["SIGNOFF_CORNER"],) if os.environ.get("SIGNOFF_CORNER") else ("tt", "slow", "fast")
 
 
 def includes(*cells):
