@@ -27,9 +27,25 @@ cwvbn vbn gnd 50f                                          $ 500 um of vbn acros
 
 * NMOS MIRRORS
 xmp4 nd pg vcc vcc sg13_hv_pmos w=100u l=2u ng=4 as=22.5p ad=15p ps=151.8u pd=101.2u  $ 50 uA
-xmnd nd nd gnd gnd sg13_hv_nmos w=20u l=1u ng=1 as=6p ad=6p ps=40.6u pd=40.6u  $ wide, so ibcp stays in saturation down to 0.3 V
-xmnibcp ibcp nd gnd gnd sg13_hv_nmos w=20u l=1u ng=1 as=6p ad=6p ps=40.6u pd=40.6u  $ 50 uA sunk from the pump
+xmnd nd nd gnd gnd sg13_hv_nmos w=20u l=1u ng=1 as=6p ad=6p ps=40.6u pd=40.6u
 xmnpull vbn nd gnd gnd sg13_hv_nmos w=20u l=1u ng=1 as=6p ad=6p ps=40.6u pd=40.6u  $ 50 uA keeps the buffer on with no load
+
+* VBE OVER R
+* The pump takes the sum of a PTAT share and Vbe/R, both set by rppd, in the ratio that cancels
+* their slopes. Its current then goes as 1/R of rppd, so Icp times R1 holds over temperature and corner.
+xmpv cv pg vcc vcc sg13_hv_pmos w=25u l=2u ng=1 as=7.5p ad=7.5p ps=50.6u pd=50.6u  $ one 12.5 uA finger of the core mirror
+xqv cv bv gnd gnd npn13G2 Nx=1
+xmnf dv cv bv gnd sg13_hv_nmos w=20u l=1u ng=1 as=6p ad=6p ps=40.6u pd=40.6u  $ keeps cv under 1.9 V at slow and cold
+xrvbe bv gnd gnd rppd w=1u l=81.5u b=0                      $ 21 kOhm, 35 uA of Vbe/R at 27 C
+xmpd dv dv vcc vcc sg13_hv_pmos w=100u l=2u ng=4 as=22.5p ad=15p ps=151.8u pd=101.2u
+xccv cv gnd cap_cmim w=25.8u l=25.8u                       $ 1 pF dominant pole of the Vbe loop
+cwdv dv gnd 5f                                             $ 50 um to the output mirror
+
+* FLAT OUTPUT
+xmpvo nf dv vcc vcc sg13_hv_pmos w=100u l=2u ng=4 as=22.5p ad=15p ps=151.8u pd=101.2u  $ 1:1 copy of Vbe/R
+xmpt nf pg vcc vcc sg13_hv_pmos w=30u l=2u ng=1 as=9p ad=9p ps=60.6u pd=60.6u  $ 15 uA PTAT share, sized for the flattest Icp times R1
+xmnflat nf nf gnd gnd sg13_hv_nmos w=20u l=1u ng=1 as=6p ad=6p ps=40.6u pd=40.6u  $ wide, so ibcp stays in saturation down to 0.3 V
+xmnibcp ibcp nf gnd gnd sg13_hv_nmos w=20u l=1u ng=1 as=6p ad=6p ps=40.6u pd=40.6u  $ 50 uA at tt, sunk from the pump
 cwibcp ibcp gnd 10f
 
 * POWER-DOWN
@@ -39,6 +55,8 @@ xmpoff pg pdb vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=
 xmnoffs s pd gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmnoffd nd pd gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmnoffx x pd gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmnoffv cv pd gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmnofff nf pd gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmnoffb vbn pd gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 .ends iref
