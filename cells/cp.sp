@@ -1,10 +1,10 @@
 .subckt cp up upb dn dnb vctrl hold icp0 icp1 ibcp ampin dump ampbias vdd gnd
 
 * BIAS
-xmpref ibcp ibcp vdd vdd sg13_lv_pmos w=100u l=1.5u ng=5 as=18p ad=18p ps=121.8u pd=121.8u  $ 50 uA from iref, ten-microampere fingers of 20/1.5
-xmpnref nbias ibcp vdd vdd sg13_lv_pmos w=100u l=1.5u ng=5 as=18p ad=18p ps=121.8u pd=121.8u  $ 50 uA copy for the DN side
+xmpref ibcp ibcp vdd vdd sg13_lv_pmos w=100u l=1.5u ng=10 as=18p ad=15p ps=123.6u pd=103u  $ 50 uA from iref, 5 uA fingers of 10/1.5
+xmpnref nbias ibcp vdd vdd sg13_lv_pmos w=100u l=1.5u ng=10 as=18p ad=15p ps=123.6u pd=103u  $ 50 uA copy for the DN side
 xmncref nbias vcas nref gnd sg13_lv_nmos w=20u l=0.5u ng=5 as=3.6p ad=3.6p ps=25.8u pd=25.8u  $ reference cascode, density of the output cascode
-xmnref nref nbias gnd gnd sg13_lv_nmos w=20.4u l=1.5u ng=5 as=3.672p ad=3.672p ps=26.28u pd=26.28u  $ 2% wider to centre the DN current on UP at vmid
+xmnref nref nbias gnd gnd sg13_lv_nmos w=20.5u l=1.5u ng=10 as=3.69p ad=3.075p ps=28.1u pd=23.42u  $ 2.5% wider to centre the DN current on UP at vmid
 xmpcas vcas ibcp vdd vdd sg13_lv_pmos w=20u l=1.5u ng=1 as=6p ad=6p ps=40.6u pd=40.6u  $ 10 uA for the cascode bias
 xrcas vcas vcasd gnd rppd w=0.5u l=39.2u b=0              $ 20 kOhm, 0.2 V across the sinks
 xmncasd vcasd vcasd gnd gnd sg13_lv_nmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ one cascode finger at its own density
@@ -35,16 +35,16 @@ xmpp1 ng1 icp1b nbias vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u
 xmnoff1 ng1 icp1b gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * UP SOURCES
-xmupb sup ibcp vdd vdd sg13_lv_pmos w=680u l=1.5u ng=34 as=108p ad=102p ps=730.8u pd=690.2u  $ 340 uA
-xmup0 sup pg0 vdd vdd sg13_lv_pmos w=120u l=1.5u ng=6 as=24p ad=18p ps=162.4u pd=121.8u  $ 60 uA
-xmup1 sup pg1 vdd vdd sg13_lv_pmos w=240u l=1.5u ng=12 as=42p ad=36p ps=284.2u pd=243.6u  $ 120 uA
+xmupb sup ibcp vdd vdd sg13_lv_pmos w=570u l=1.5u ng=57 as=87p ad=87p ps=597.4u pd=597.4u  $ 285 uA
+xmup0 sup pg0 vdd vdd sg13_lv_pmos w=30u l=1.5u ng=3 as=6p ad=6p ps=41.2u pd=41.2u  $ 15 uA
+xmup1 sup pg1 vdd vdd sg13_lv_pmos w=60u l=1.5u ng=6 as=12p ad=9p ps=82.4u pd=61.8u  $ 30 uA
 cwsup sup gnd 5f
 
 * DN SINKS
-xmdnb sc nbias gnd gnd sg13_lv_nmos w=136u l=1.5u ng=34 as=21.6p ad=20.4p ps=154.8u pd=146.2u  $ 340 uA
-xmdn0 sc ng0 gnd gnd sg13_lv_nmos w=24u l=1.5u ng=6 as=4.8p ad=3.6p ps=34.4u pd=25.8u  $ 60 uA
-xmdn1 sc ng1 gnd gnd sg13_lv_nmos w=48u l=1.5u ng=12 as=8.4p ad=7.2p ps=60.2u pd=51.6u  $ 120 uA
-xmdncas sdn vcas sc gnd sg13_lv_nmos w=160u l=0.5u ng=40 as=25.2p ad=24p ps=180.6u pd=172u  $ output cascode, the sinks alone rise 9% over the window
+xmdnb sc nbias gnd gnd sg13_lv_nmos w=114u l=1.5u ng=57 as=17.4p ad=17.4p ps=133.4u pd=133.4u  $ 285 uA
+xmdn0 sc ng0 gnd gnd sg13_lv_nmos w=6u l=1.5u ng=3 as=1.2p ad=1.2p ps=9.2u pd=9.2u  $ 15 uA
+xmdn1 sc ng1 gnd gnd sg13_lv_nmos w=12u l=1.5u ng=6 as=2.4p ad=1.8p ps=18.4u pd=13.8u  $ 30 uA
+xmdncas sdn vcas sc gnd sg13_lv_nmos w=120u l=0.5u ng=30 as=19.2p ad=18p ps=137.6u pd=129u  $ output cascode at the reference's density at 300 uA, the sinks alone rise 9% over the window
 cwsdn sdn gnd 5f
 
 * SWITCH DRIVERS
