@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "pump"))
-from common import STDCELL, cells, header, run, supplies  # noqa: E402
+from common import STDCELL, cells, header, label, run, supplies  # noqa: E402
 
 TAILS = 10
 NODES = ("n1", "pg", "n2", "e2", "x", "c3", "e3", "cf", "nd", "s")
@@ -51,20 +51,21 @@ echo UNLOADED $&unloaded
 def main():
     corners = sys.argv[1:] or ["tt", "slow", "fast"]
     for corner in corners:
+        name = label(corner)
         text = header(corner)
         _, vcc = supplies(text)
-        log, _ = run(deck(corner), f"load_{corner}")
+        log, _ = run(deck(corner), f"load_{name}")
         loaded, tails, supply = (float(x) for x in re.search(r"LOADED (\S+) (\S+) (\S+)", log).groups())
         unloaded = float(re.search(r"UNLOADED (\S+)", log)[1])
         node = {name: float(value) for name, value in re.findall(r"NODE (\w+) (\S+)", log)}
-        print(f"probe_ua_{corner} = {loaded * 1e6:.2f}")
-        print(f"tails_ma_{corner} = {tails * 1e3:.2f}")
-        print(f"load_error_pct_{corner} = {100 * (loaded - unloaded) / unloaded:.3f}")
-        print(f"vcc_ua_{corner} = {supply * 1e6:.0f}")
-        print(f"vce_q2_{corner} = {node['n2'] - node['e2']:.3f}")
-        print(f"vce_q3_{corner} = {node['c3'] - node['e3']:.3f}")
-        print(f"vce_buffer_{corner} = {node['cf'] - node['vbn']:.3f}")
-        print(f"vsd_mirror_x_{corner} = {vcc - node['x']:.3f}")
+        print(f"probe_ua_{name} = {loaded * 1e6:.2f}")
+        print(f"tails_ma_{name} = {tails * 1e3:.2f}")
+        print(f"load_error_pct_{name} = {100 * (loaded - unloaded) / unloaded:.3f}")
+        print(f"vcc_ua_{name} = {supply * 1e6:.0f}")
+        print(f"vce_q2_{name} = {node['n2'] - node['e2']:.3f}")
+        print(f"vce_q3_{name} = {node['c3'] - node['e3']:.3f}")
+        print(f"vce_buffer_{name} = {node['cf'] - node['vbn']:.3f}")
+        print(f"vsd_mirror_x_{name} = {vcc - node['x']:.3f}")
 
 
 if __name__ == "__main__":

@@ -3,18 +3,21 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "pump"))
-from common import STDCELL, cells, header, read_columns, run, settle_time, supplies  # noqa: E402
+from common import STDCELL, cells, header, label, read_columns, run, settle_time, supplies  # noqa: E402
 
 TAILS = 10         # 10 x 4.5 mA stands for the tails on vbn
 STOP = 4e-6
+RAMP_START = 0.05
 
 
 def deck(corner, case):
     text = header(corner)
     vdd, vcc = supplies(text)
     if case == "ramp":
-        sources = f"""vsupply_cc vcc 0 pwl(0 0 1u {vcc})
-vsupply_dd vdd 0 pwl(0 0 1u {vdd})
+        # The ramps start at 50 mV, because at zero supply and -40 C node cv of iref conducts nothing
+        # and the initial operating point fails.
+        sources = f"""vsupply_cc vcc 0 pwl(0 {RAMP_START} 1u {vcc})
+vsupply_dd vdd 0 pwl(0 {RAMP_START} 1u {vdd})
 vpd pdin 0 0
 """
     else:
@@ -53,21 +56,22 @@ wrdata startup.txt i(vprobe) v(vbn) i(vibcp) i(vsupply_cc) v(ibcp)
 def main():
     corners = sys.argv[1:] or ["tt", "slow", "fast"]
     for corner in corners:
+        name = label(corner)
         for case, start in (("ramp", 1e-6), ("pd", 1e-6)):
-            _, folder = run(deck(corner, case), f"startup_{case}_{corner}")
+            _, folder = run(deck(corner, case), f"startup_{case}_{name}")
             rows = read_columns(folder / "startup.txt")
             time_vbn, final = settle_time(rows, 1, start, 0.05 * abs(rows[-1][1]))
             time_ibcp, ibcp = settle_time(rows, 5, start, 0.05 * abs(rows[-1][5]))
             time = max(time_vbn, time_ibcp)
-            tag = f"{case}_{corner}"
+            tag = f"{case}_{name}"
             if case == "ramp":
                 since_zero = max(settle_time(rows, 1, 0, 0.05 * abs(rows[-1][1]))[0],
                                  settle_time(rows, 5, 0, 0.05 * abs(rows[-1][5]))[0])
-                print(f"start_ns_from_ramp_start_{corner} = {since_zero * 1e9:.0f}")
+                print(f"start_ns_from_ramp_start_{name} = {since_zero * 1e9:.0f}")
             else:
                 asserted = min(rows, key=lambda row: abs(row[0] - 0.9e-6))
-                print(f"vbn_while_pd_{corner} = {asserted[3]:.4f}")
-                print(f"ibcp_ua_while_pd_{corner} = {asserted[5] * 1e6:.3f}")
+                print(f"vbn_while_pd_{name} = {asserted[3]:.4f}")
+                print(f"ibcp_ua_while_pd_{name} = {asserted[5] * 1e6:.3f}")
             print(f"start_ns_{tag} = {time * 1e9:.0f}")
             print(f"probe_ua_{tag} = {final * 1e6:.2f}")
             print(f"vbn_{tag} = {rows[-1][3]:.4f}")

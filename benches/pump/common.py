@@ -9,9 +9,21 @@ STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13
 
 
 def header(corner):
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "corner.py"), corner],
+    """Model lines of a corner, where "slow@-40" moves the corner to another temperature."""
+    name, _, temp = corner.partition("@")
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "corner.py"), name],
                             capture_output=True, text=True, check=True)
-    return result.stdout
+    if not temp:
+        return result.stdout
+    text, count = re.subn(r"^\.temp .*$", f".temp {float(temp):g}", result.stdout, flags=re.M)
+    if count != 1:
+        raise RuntimeError(f"corner {name} has no single .temp line")
+    return text
+
+
+def label(corner):
+    """Corner name as it goes into a figure or folder name (slow@-40 gives slow_m40)."""
+    return corner.replace("@", "_").replace("-", "m")
 
 
 def supplies(text):

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 import sys
 
-from common import STDCELL, cells, header, read_columns, run, settle_time, supplies
+from common import STDCELL, cells, header, label, read_columns, run, settle_time, supplies
 
 HOLD_AT = 20e-9
 STOP = 2e-6
@@ -98,19 +98,20 @@ def charges(rows):
 def main():
     corners = sys.argv[1:] or ["tt", "slow", "fast"]
     for corner in corners:
+        name = label(corner)
         for start in (0.3, 0.9):
-            _, folder = run(pull_deck(corner, start), f"hold_{corner}_{start}")
+            _, folder = run(pull_deck(corner, start), f"hold_{name}_{start}")
             rows = read_columns(folder / "hold.txt")
             time, final = settle_time(rows, 1, HOLD_AT, 10e-3)
-            tag = f"{corner}_from_{start:.1f}".replace(".", "p")
+            tag = f"{name}_from_{start:.1f}".replace(".", "p")
             print(f"hold_settle_ns_{tag} = {time * 1e9:.0f}")
             print(f"vmid_{tag} = {final:.4f}")
 
-        _, folder = run(release_deck(corner), f"release_{corner}")
+        _, folder = run(release_deck(corner), f"release_{name}")
         delivered = charges(read_columns(folder / "release.txt"))
-        print(f"first_charge_fc_{corner} = {delivered[0] * 1e15:.1f}")
-        print(f"settled_charge_fc_{corner} = {delivered[-1] * 1e15:.1f}")
-        print(f"first_to_settled_{corner} = {delivered[0] / delivered[-1]:.3f}")
+        print(f"first_charge_fc_{name} = {delivered[0] * 1e15:.1f}")
+        print(f"settled_charge_fc_{name} = {delivered[-1] * 1e15:.1f}")
+        print(f"first_to_settled_{name} = {delivered[0] / delivered[-1]:.3f}")
 
 
 if __name__ == "__main__":
