@@ -14,9 +14,9 @@ from herqua import measure  # noqa: E402
 
 FREF = 250e6
 DIVIDE = 32
-VMID = 0.6
-KVCO_BAND = 7                  # near 8.0 GHz at typical
-KVCO_POINTS = (0.55, 0.65)
+TARGET = 8.0e9
+SEARCH_BANDS = (8, 4)          # their frequencies at vmid place the preset band
+KVCO_SPAN = 0.05               # Kvco from vmid - 50 mV to vmid + 50 mV
 KVCO_STOP = 8e-9
 KVCO_SETTLE = 3e-9
 START_LAG = 75e-12             # div crosses mid-rail 50 ps after ref, whose 50 ps edge is half done at 25 ps
@@ -25,32 +25,45 @@ MAX_STEP = 40e-12              # 100 steps a reference period
 RIPPLE_PERIODS = 100
 
 
-# OSCILLATOR GAIN
+# PRESET BAND AND GAIN
 
-def kvco(setup):
-    """Kvco (Hz/V) from qvco and both banks at two vctrl values."""
-    vectors = ["ip", "in"]
-    decks = []
-    for index, vctrl in enumerate(KVCO_POINTS):
-        decks.append((f"kvco{index}", oscdeck.oscillator_deck(setup, KVCO_BAND, vctrl, KVCO_STOP,
-                                                                f"kvco{index}.txt", vectors)))
-    for name, text in decks:
-        oscdeck.run_decks(setup.folder, [(name, text)], 1)
-    frequencies = []
-    for index in range(len(KVCO_POINTS)):
-        t, waves = oscdeck.read_run(setup.folder / f"kvco{index}.txt", vectors, KVCO_STOP)
-        keep = t >= KVCO_SETTLE
-        frequencies.append(measure.frequency(t[keep], waves["ip"][keep] - waves["in"][keep]))
-    gain = (frequencies[1] - frequencies[0]) / (KVCO_POINTS[1] - KVCO_POINTS[0])
-    print(f"kvco_f_low_ghz = {frequencies[0] / 1e9:.4f}")
-    print(f"kvco_f_high_ghz = {frequencies[1] / 1e9:.4f}")
-    return gain
+def frequencies(setup, runs):
+    """Oscillator frequency of each (name, band, vctrl) run, which must run in the wanted mode."""
+    vectors = ["ip", "in", "qp", "qn"]
+    for name, band, vctrl in runs:
+        oscdeck.run_decks(setup.folder, [(name, oscdeck.oscillator_deck(setup, band, vctrl, KVCO_STOP,
+                                                                         f"{name}.txt", vectors))], 1)
+    result = []
+    for name, band, vctrl in runs:
+        t, waves = oscdeck.read_run(setup.folder / f"{name}.txt", vectors, KVCO_STOP)
+        t, waves = oscdeck.window(t, waves, KVCO_SETTLE)
+        sign, phase = oscdeck.mode_sign(t, waves)
+        if sign != 1:
+            raise ValueError(f"band {band} at {vctrl:.3f} V ran in the wrong mode ({phase:.1f} deg)")
+        result.append(measure.frequency(t, waves["ip"] - waves["in"]))
+    return result
+
+
+def preset_band(setup, vmid):
+    """Band nearest TARGET at vmid, as band search leaves it, from two bands four steps apart."""
+    low, high = frequencies(setup, [(f"search_b{band}", band, vmid) for band in SEARCH_BANDS])
+    step = (high - low) / (SEARCH_BANDS[0] - SEARCH_BANDS[1])
+    return int(min(15, max(0, round(SEARCH_BANDS[0] + (low - TARGET) / step))))
+
+
+def kvco(setup, band, vmid):
+    """Kvco (Hz/V) of qvco and both banks across vmid."""
+    points = (vmid - KVCO_SPAN, vmid + KVCO_SPAN)
+    low, high = frequencies(setup, [(f"kvco{index}", band, vctrl) for index, vctrl in enumerate(points)])
+    print(f"kvco_f_low_ghz = {low / 1e9:.4f}")
+    print(f"kvco_f_high_ghz = {high / 1e9:.4f}")
+    return (high - low) / (points[1] - points[0])
 
 
 # LOCKED LOOP
 
-def loop_deck(setup, gain):
-    bits = " ".join(oscdeck.band_nets(KVCO_BAND))
+def loop_deck(setup, band, gain, vmid):
+    bits = " ".join(oscdeck.band_nets(band))
     period = 1 / FREF
     phase0 = 1 - FREF * (period / 4 + START_LAG)
     return f"""Herqua reference spur, detector, pump and filter in lock
@@ -85,12 +98,12 @@ xbank_q qp qn vctrl {bits} vcc 0 bank
 
 * OSCILLATOR AND DIVIDER STAND-IN
 * The divider phase, in cycles, integrates fref + Kvco/32 * (vctrl - vmid), and div rises at each whole cycle.
-bphase 0 phase i = {FREF:.6g} + {gain / DIVIDE:.6g} * (v(vctrl) - {VMID})
+bphase 0 phase i = {FREF:.6g} + {gain / DIVIDE:.6g} * (v(vctrl) - {vmid:.6g})
 cphase phase 0 1
 bdiv divsrc 0 v = {{vdd}} / 2 * (1 + tanh(40 * sin(2 * pi * v(phase))))
 rdiv divsrc div 100
 
-.ic v(phase)={phase0:.6g} v(vctrl)={VMID} v(xlpf.zero)={VMID}
+.ic v(phase)={phase0:.6g} v(vctrl)={vmid:.6g} v(xlpf.zero)={vmid:.6g}
 .options method=trap
 .control
 tran 10p {STOP:.6g} 0 {MAX_STEP:.6g}
@@ -109,16 +122,19 @@ def main():
     folder = netlists.run_folder("pump/spur")
     setup = types.SimpleNamespace(folder=folder, header=netlists.header_file(folder),
                                   netlist=netlists.cells_file(folder), stdcells=True)
-    gain = kvco(setup)
+    vdd, _ = netlists.supplies()
+    vmid = vdd / 2
+    band = preset_band(setup, vmid)
+    print(f"preset_band = {band}")
+    gain = kvco(setup, band, vmid)
     if gain <= 0:
         raise ValueError(f"the oscillator's gain is {gain / 1e6:.1f} MHz/V, not positive")
     print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
 
-    oscdeck.run_decks(folder, [("spur", loop_deck(setup, gain))], 1)
+    oscdeck.run_decks(folder, [("spur", loop_deck(setup, band, gain, vmid))], 1)
     table = measure.read_table(folder / "spur.txt", 4)
     t, vctrl, ref, div = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
     keep = t >= STOP - RIPPLE_PERIODS / FREF
-    vdd, _ = netlists.supplies()
     error, offset = measure.lock_error(measure.crossings(t[keep], ref[keep], vdd / 2),
                                        measure.crossings(t[keep], div[keep], vdd / 2))
     amplitude = measure.tone_amplitude(t[keep], vctrl[keep], FREF)
