@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "pump"))
 from common import STDCELL, cells, header, label, run, supplies  # noqa: E402
 
 TAILS = 10
-NODES = ("n1", "pg", "n2", "e2", "x", "c3", "e3", "cf", "nd", "s")
+NODES = ("n1", "pg", "n2", "e2", "x", "c3", "e3", "cf", "nd", "s", "cv", "bv", "dv", "nf")
 
 
 def deck(corner):
@@ -66,6 +66,8 @@ def main():
         print(f"vce_q3_{name} = {node['c3'] - node['e3']:.3f}")
         print(f"vce_buffer_{name} = {node['cf'] - node['vbn']:.3f}")
         print(f"vsd_mirror_x_{name} = {vcc - node['x']:.3f}")
+        print(f"vsd_vbe_source_{name} = {vcc - node['cv']:.3f}")
+        print(f"vds_follower_{name} = {node['dv'] - node['bv']:.3f}")
 
 
 if __name__ == "__main__":
