@@ -36,24 +36,23 @@ def loads():
 
 
 def deck(corner, band, vctrl, tstop, maxstep=2.2e-12, osc_en="dc {vcc}", boost="dc 0",
-         supply="dc {vcc}", leg="dc 100u", kick="", save="v(ip) v(in) v(qp) v(qn)", extra=""):
-    """Both cores with coil, bank, loads, vbn leg and control sources behind their source resistance."""
+         kick="", save="v(ip) v(in) v(qp) v(qn)", extra=""):
+    """Both cores with coil, bank, loads, iref and control sources behind their source resistance."""
     bits = band_bits(band)
     text = f"""* qvco bench
 {header(corner)}
 .include {CELLS}/coil.sp
 .include {CELLS}/qvco.sp
 .include {CELLS}/bank.sp
+.include {CELLS}/iref.sp
 
-* SUPPLY
-vvcc vcc 0 {supply}
+* SUPPLIES
+vvcc vcc 0 dc {{vcc}}
+vvdd vdd 0 dc {{vdd}}
 
-* VBN LEG
-ileg vcc leg {leg}
-xqref leg vbn eref 0 npn13G2 Nx=1
-xrref eref 0 0 rppd w=1u l=7.42u
-xqhelp vcc leg vbn 0 npn13G2 Nx=1
-xrpull vbn 0 0 rppd w=0.5u l=19.2u
+* REFERENCE, WITH THE PUMP'S INPUT DEVICE ON IBCP
+xiref vbn ibcp 0 vcc vdd 0 iref
+xpump_in ibcp ibcp vdd vdd sg13_lv_pmos w=100u l=1.5u ng=10 as=18p ad=15p ps=123.6u pd=103u
 
 * CONTROLS
 vctl vctrl_src 0 {vctrl}

@@ -16,10 +16,9 @@ def wrong_seed(t0, amplitude):
 
 def cases():
     return {
-        # supply and osc_en ramp together, nothing else breaks the symmetry
-        "unseeded": dict(tstop=30e-9, supply="pwl(0 0 2n {vcc})", osc_en="pwl(0 0 2n {vcc})",
-                         leg="pwl(0 0 2n 100u)",
-                         windows=[(20e-9, 30e-9)]),
+        # osc_en ramps with iref already running, as the sequencer releases pd first, and nothing else
+        # breaks the symmetry
+        "unseeded": dict(tstop=30e-9, osc_en="pwl(0 0 2n {vcc})", windows=[(20e-9, 30e-9)]),
         # tails come on with boost at 1 ns on top of a small wrong-mode seed
         "boost_seed": dict(tstop=30e-9, osc_en="pwl(0 0 1n 0 1.1n {vcc})",
                            boost="pwl(0 0 1n 0 1.1n {vcc} 15n {vcc} 15.1n 0)",
