@@ -45,7 +45,7 @@ rhold holdin hold 1k
 .ic v(vctrl)={start} v(xlpf.zero)={start}
 .control
 option method=trap
-tran 0.5n {STOP} uic
+tran 0.5n {STOP}
 wrdata hold.txt v(vctrl) v(dump)
 .endc
 .end
