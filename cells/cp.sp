@@ -44,7 +44,7 @@ cwsup sup gnd 5f
 xmdnb sc nbias gnd gnd sg13_lv_nmos w=114u l=1.5u ng=57 as=17.4p ad=17.4p ps=133.4u pd=133.4u  $ 285 uA
 xmdn0 sc ng0 gnd gnd sg13_lv_nmos w=6u l=1.5u ng=3 as=1.2p ad=1.2p ps=9.2u pd=9.2u  $ 15 uA
 xmdn1 sc ng1 gnd gnd sg13_lv_nmos w=12u l=1.5u ng=6 as=2.4p ad=1.8p ps=18.4u pd=13.8u  $ 30 uA
-xmdncas sdn vcas sc gnd sg13_lv_nmos w=120u l=0.5u ng=30 as=19.2p ad=18p ps=137.6u pd=129u  $ output cascode at the reference's density at 300 uA, the sinks alone rise 9% over the window
+xmdncas sdn vcas sc gnd sg13_lv_nmos w=120u l=0.5u ng=30 as=19.2p ad=18p ps=137.6u pd=129u  $ output cascode, at the reference cascode's density at 300 uA
 cwsdn sdn gnd 5f
 
 * SWITCH DRIVERS
