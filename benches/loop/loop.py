@@ -2,6 +2,7 @@
 """Closed-loop transistor run from a preset band, vctrl at vmid and a phase error at the release of hold."""
 
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -22,10 +23,11 @@ import netlists  # noqa: E402
 import oscdeck  # noqa: E402
 
 N = 32
-VMID = 0.60
 STEP = 2.5e-12              # 1/50 of an 8 GHz period
-PRESET = 24e-9              # four divider periods after the oscillator settles from the pinned operating point
-PLACE_FROM = PRESET / 3     # divider edges after this place the reference
+# The oscillator is within 0.5 MHz of its final frequency 2 ns after the pinned start, so the divider edges from
+# PLACE_FROM on time the reference. PRESET less PLACE_FROM must hold at least 1.5 divider periods after the first.
+PRESET = 16e-9
+PLACE_FROM = 2e-9
 NOMINAL_PERIOD = 4e-9       # only rounds the count of divider periods in the preset
 REF_EDGE = 30e-12           # reference rise and fall, through 100 Ohm
 # The whole loop's operating point does not converge, but these parts of it do, each with bring-up models for
@@ -35,6 +37,7 @@ SUBSETS = [["cp", "opamp", "lpf", "iref"], ["tspc_div4", "tspc_div2", "pfd", "ls
 CHECKED_CYCLES = 10         # reference cycles after release judged for count and correction
 JUDGED_ERROR = 5e-12        # corrections are judged only on larger errors from the locked offset
 TARGET = 8.0e9
+VCTRL_WIRE = 30e-15         # wire to both banks and inside the pump
 REFERENCE = (243.75e6, 256.25e6)
 
 
@@ -46,14 +49,22 @@ class Run:
         self.header = netlists.header_file(self.folder)
         self.cells = netlists.cells_file(self.folder, behavioural)
         self.vdd, self.vcc = netlists.supplies()
+        self.vmid = self.vdd / 2    # the pump's own midpoint divider
+        self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        self.minutes = {}           # wall and CPU minutes of each ngspice run
 
     def simulate(self, name, text, vectors=None):
         path = self.folder / f"{name}.sp"
         path.write_text(text)
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        if done.returncode or oscdeck.simulation_error(log):
+        started = time.time()
+        with open(self.folder / f"{name}.log", "w") as output:
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.folder, stdout=output,
+                                       stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        self.minutes[name] = ((time.time() - started) / 60, (usage.ru_utime + usage.ru_stime) / 60)
+        log = (self.folder / f"{name}.log").read_text(errors="replace")
+        if process.returncode or oscdeck.simulation_error(log):
             raise SystemExit(f"ngspice failed in {name}; see {self.folder / (name + '.log')}")
         if vectors:
             table = measure.read_table(self.folder / f"{name}.txt", len(vectors))
@@ -87,8 +98,8 @@ def nearest_band(low, high, first):
 
 def band_gain(run, band):
     """(Kvco, f at vmid) of a band, from runs 20 mV either side of vmid."""
-    below = oscillator_frequency(run, band, VMID - 0.02)
-    above = oscillator_frequency(run, band, VMID + 0.02)
+    below = oscillator_frequency(run, band, run.vmid - 0.02)
+    above = oscillator_frequency(run, band, run.vmid + 0.02)
     return (above - below) / 0.04, (above + below) / 2
 
 
@@ -103,7 +114,7 @@ def pump_current(run, icp_code):
         text = run.head("pump current") + f"""
 vvcc vcc 0 pwl(0 0 2n {{vcc}})
 vvdd vdd 0 pwl(0 0 2n {{vdd}})
-vsense vctrl 0 {VMID}
+vsense vctrl 0 {run.vmid}
 xiref vbn ibcp 0 vcc vdd 0 iref
 cload_vbn vbn 0 30f
 xcp {up} {inverse[up]} {dn} {inverse[dn]} vctrl 0 {bits[icp_code & 1]} {bits[icp_code >> 1 & 1]} ibcp ampin dump ampbias vdd 0 cp
@@ -128,7 +139,7 @@ def bank_capacitance(run, band):
     bits = " ".join(oscdeck.band_nets(band))
     text = run.head("banks at vctrl") + f"""
 vvcc vcc 0 {{vcc}}
-vctl vctrl 0 dc {VMID} ac 1
+vctl vctrl 0 dc {run.vmid} ac 1
 xcoil_i ip in vcc 0 coil
 xcoil_q qp qn vcc 0 coil
 xbank_i ip in vctrl {bits} vcc 0 bank
@@ -319,6 +330,80 @@ delete all
 resume"""
 
 
+def preset_band(run, pool):
+    """Band nearest TARGET at vmid, from bands 8 and 4 run side by side."""
+    high = pool.submit(oscillator_frequency, run, 4, run.vmid)
+    low = oscillator_frequency(run, 8, run.vmid)
+    return nearest_band(low, high.result(), 8)
+
+
+def block_figures(band, gain, pump, bank, lpf):
+    """Print what the comparison needs from the block runs, and return it."""
+    figures = {"band": band}
+    figures["kvco"], figures["f_vmid"] = gain.result()
+    figures["icp_up"], figures["icp_dn"] = pump.result()
+    figures["c_bank"] = bank.result()
+    figures["r1"], figures["c1"], figures["c2"] = lpf.result()
+    print(f"band = {band}")
+    print(f"kvco_mhz_per_v = {figures['kvco'] / 1e6:.2f}")
+    print(f"f_vmid_ghz = {figures['f_vmid'] / 1e9:.5f}")
+    print(f"icp_up_ua = {figures['icp_up'] * 1e6:.2f}")
+    print(f"icp_dn_ua = {figures['icp_dn'] * 1e6:.2f}")
+    print(f"c_bank_pf = {figures['c_bank'] * 1e12:.4f}")
+    print(f"r1_kohm = {figures['r1'] / 1e3:.3f}")
+    print(f"c1_pf = {figures['c1'] * 1e12:.3f}")
+    print(f"c2_pf = {figures['c2'] * 1e12:.4f}")
+    return figures
+
+
+# STEP AGREEMENT
+
+def model_parameters(run, blocks, icp_code):
+    """The corner's committed model table with the figures this bench measured put in its place. The preset
+    band's curve becomes the straight line through the gain runs, because the step stays near vmid."""
+    table = ROOT / "herqua" / "model" / "tables" / f"{run.corner}.json"
+    parameters = json.loads(table.read_text())
+    icp = (blocks["icp_up"] + blocks["icp_dn"]) / 2
+    parameters["icp_a"] = icp / parameters["icp_scale"][icp_code]
+    parameters["icp_mismatch"] = (blocks["icp_up"] - blocks["icp_dn"]) / icp
+    parameters["r1_ohm"], parameters["c1_f"] = blocks["r1"], blocks["c1"]
+    parameters["c2_f"] = blocks["c2"] + blocks["c_bank"] + VCTRL_WIRE
+    parameters["vmid_v"] = run.vmid
+    points = np.asarray(parameters["tuning"]["vctrl_v"])
+    line = blocks["f_vmid"] + blocks["kvco"] * (points - run.vmid)
+    parameters["tuning"]["frequency_hz"][blocks["band"]] = line.tolist()
+    parameters["run"] = f"{parameters.get('run', table.name)}, with the loop bench's block figures at {run.corner}"
+    path = run.folder / "model_parameters.json"
+    path.write_text(json.dumps(parameters, indent=1))
+    return path
+
+
+def step_agreement(run, blocks, icp_code, errors, start_error, source):
+    """Print step_error_pct: the largest difference of the transistor and model phase errors (ref minus div, one
+    a reference cycle from the first divider edge after release), each taken about its own final mean, as a share
+    of the initial error about the transistors' mean. Without the model on this branch nothing is printed."""
+    try:
+        from herqua import model
+        step_response = model.step_response
+    except (ImportError, AttributeError) as missing:
+        print(f"step_error_pct not printed: the phase-domain model is not available ({missing})", file=sys.stderr)
+        return
+    parameters = model.LoopParameters.load(model_parameters(run, blocks, icp_code))
+    response = np.asarray(step_response(parameters, blocks["band"], run.vmid, float(errors[0]), float(start_error),
+                                        len(errors)), dtype=float)
+    cycles = min(len(errors), len(response))
+    if cycles < 40:
+        raise SystemExit(f"the model gave {len(response)} cycles and the {source} {len(errors)}, 40 are needed")
+    transistors = np.asarray(errors[:cycles])
+    response = response[:cycles]
+    difference = (transistors - np.mean(transistors[-20:])) - (response - np.mean(response[-20:]))
+    np.savetxt(run.folder / "step_response.txt", np.column_stack([transistors, response]),
+               header=f"ref - div (s), cycles from release: {source}, model")
+    share = np.max(np.abs(difference)) / abs(transistors[0] - np.mean(transistors[-20:]))
+    print(f"# step_error_pct from the {source} at {run.corner}", file=sys.stderr)
+    print(f"step_error_pct = {100 * share:.2f}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--band", type=int, help="preset band; chosen nearest 8.0 GHz at vmid when not given")
@@ -341,13 +426,10 @@ def main():
                          f"{corner}, and it is not built yet")
 
     # PRESET BAND, THEN THE CLOSED RUN
-    # The block runs go on beside the closed run, which is the long one, so they cost it no wall time.
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        if options.band is None:
-            low, high = pool.submit(oscillator_frequency, run, 8, VMID), pool.submit(oscillator_frequency, run, 4, VMID)
-            band = nearest_band(low.result(), high.result(), 8)
-        else:
-            band = options.band
+    # The block runs go on one at a time beside the closed run, which is the long one, so they cost it no wall
+    # time and the bench never holds more than two ngspice processes.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        band = options.band if options.band is not None else preset_band(run, pool)
         gain = pool.submit(band_gain, run, band)
         pump = pool.submit(pump_current, run, options.icp)
         bank = pool.submit(bank_capacitance, run, band)
@@ -361,20 +443,7 @@ def main():
         text = loop_deck(run, band, options.icp, stop, vectors, "closed.txt", state, error=options.error_ps * 1e-12)
         t, waves = run.simulate("closed", text, vectors + ["ivcc", "ivdd", "ipump"])
         wall = time.time() - started
-
-        # WHAT THE COMPARISON NEEDS
-        print(f"band = {band}")
-        kvco, fmid = gain.result()
-        print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-        print(f"f_vmid_ghz = {fmid / 1e9:.5f}")
-        icp_up, icp_dn = pump.result()
-        print(f"icp_up_ua = {icp_up * 1e6:.2f}")
-        print(f"icp_dn_ua = {icp_dn * 1e6:.2f}")
-        print(f"c_bank_pf = {bank.result() * 1e12:.4f}")
-        r1, c1, c2 = lpf.result()
-        print(f"r1_kohm = {r1 / 1e3:.3f}")
-        print(f"c1_pf = {c1 * 1e12:.3f}")
-        print(f"c2_pf = {c2 * 1e12:.4f}")
+        blocks = block_figures(band, gain, pump, bank, lpf)
 
     placed = re.findall(r"(?m)^placed (\S+) (\S+) (\S+)\s*$", (run.folder / "closed.log").read_text())
     if not placed:
@@ -412,7 +481,7 @@ def main():
     print(f"lock_error_ps = {spread * 1e12:.3f}")
     print(f"static_phase_error_ps = {mean * 1e12:.3f}")
     count_errors, wrong_corrections = first_cycles(t, waves, ref_edges, div_edges, mean, target, period,
-                                                   (icp_up + icp_dn) / 2, run.vdd)
+                                                   (blocks["icp_up"] + blocks["icp_dn"]) / 2, run.vdd)
     print(f"count_errors = {count_errors}")
     print(f"wrong_corrections = {wrong_corrections}")
     last = t > div_edges[-21]
@@ -426,11 +495,15 @@ def main():
     print(f"power_mw = {power * 1e3:.2f}")
     print(f"vctrl_final_v = {waves['vctrl'][-1]:.4f}")
     print(f"loop_wall_s = {wall:.0f}")
+    print(f"closed_wall_min = {run.minutes['closed'][0]:.1f}")
+    print(f"closed_cpu_min = {run.minutes['closed'][1]:.1f}")
     print(f"cpu_min = {netlists.cpu_minutes():.1f}")
 
     if options.plot:
         label = "bring-up models for " + ", ".join(behavioural) if behavioural else "transistors (schematic)"
         plot(options.plot, t, waves["vctrl"], div_edges, offsets, release, label)
+
+    step_agreement(run, blocks, options.icp, -offsets, start_error, "closed run")
 
 
 def first_cycles(t, waves, ref_edges, div_edges, locked, target, period, icp, vdd):
