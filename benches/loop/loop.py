@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
+TABLES = ROOT / "herqua" / "model" / "tables"
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
@@ -37,6 +38,18 @@ SUBSETS = [["cp", "opamp", "lpf", "iref"], ["tspc_div4", "tspc_div2", "pfd", "ls
 CHECKED_CYCLES = 10         # reference cycles after release judged for count and correction
 JUDGED_ERROR = 5e-12        # corrections are judged only on larger errors from the locked offset
 TARGET = 8.0e9
+CHAIN_NODES = ["di_p", "di_n", "d4_p", "d4_n", "d2_p", "d2_n", "d1", "div"]
+CHAIN = """xdiv4 d4_p d4_n d2_p d2_n vbn vcc 0 cmldiv
+xdiv2 d2_p d2_n d1 vbn vcc vdd 0 cmldiv_ls
+xdiv1 d1 div vdd 0 tspc_div4
+xhalf_fb div fb_half vdd 0 tspc_div2
+cw_d4_p d4_p 0 4f
+cw_d4_n d4_n 0 4f
+cw_d2_p d2_p 0 4f
+cw_d2_n d2_n 0 4f
+cw_d1 d1 0 5f
+cw_div div 0 10f
+cl_fb fb_half 0 10f"""
 VCTRL_WIRE = 30e-15         # wire to both banks and inside the pump
 REFERENCE = (243.75e6, 256.25e6)
 
@@ -77,17 +90,41 @@ class Run:
 
 # PRESET BAND AND GAIN
 
-def oscillator_frequency(run, band, vctrl):
+def oscillator_frequency(run, band, vctrl, chain=False):
+    """Frequency of a band at vctrl. With the chain, the rest of the divider follows the first stage, and the
+    delay from the tank to the divider output comes back as well (None when the divider gives no edge)."""
     setup = types.SimpleNamespace(header=run.header, netlist=run.cells, stdcells=True, folder=run.folder)
     name = f"gain_b{band}_{int(round(vctrl * 1000))}"
-    vectors = ["ip", "in", "qp", "qn"]
+    vectors = ["ip", "in", "qp", "qn"] + (CHAIN_NODES if chain else [])
     text = oscdeck.oscillator_deck(setup, band, vctrl, 8e-9, f"{name}.txt", vectors)
+    if chain:
+        text = re.sub(r"(?m)^cload_d4[pn] .*\n", "", text).replace("* LOADS\n", "* LOADS\n" + CHAIN + "\n")
     t, waves = run.simulate(name, text, vectors)
     late = t > 4e-9
-    sign, phase = oscdeck.mode_sign(t[late], {node: wave[late] for node, wave in waves.items()})
+    sign, phase = oscdeck.mode_sign(t[late], {node: waves[node][late] for node in ("ip", "in", "qp", "qn")})
     if sign != 1:
         raise SystemExit(f"band {band} at {vctrl} V ran in the wrong quadrature mode ({phase:.1f} deg)")
-    return measure.frequency(t[late], waves["ip"][late] - waves["in"][late])
+    frequency = measure.frequency(t[late], waves["ip"][late] - waves["in"][late])
+    return (frequency, chain_delay(t, waves, run.vdd)) if chain else frequency
+
+
+def chain_delay(t, waves, vdd):
+    """Tank crossing to divider output edge, traced back through each stage to the last input crossing before
+    its output edge. Every stage is faster than half its input period, so the trace can't skip an edge."""
+    edges = any_crossings(t, waves["div"] - vdd / 2, ["rise"])
+    edges = edges[edges > 3e-9]
+    if not edges.size:
+        return None
+    stages = [waves["d1"] - vdd / 2, waves["d2_p"] - waves["d2_n"], waves["d4_p"] - waves["d4_n"],
+              waves["di_p"] - waves["di_n"], waves["ip"] - waves["in"]]
+    edge = edges[0]
+    for wave in stages:
+        both = any_crossings(t, wave, ["rise", "fall"])
+        before = both[both < edge]
+        if not before.size:
+            return None
+        edge = before.max()
+    return float(edges[0] - edge)
 
 
 def nearest_band(low, high, first):
@@ -96,11 +133,30 @@ def nearest_band(low, high, first):
     return int(np.clip(round(first + (low - TARGET) / step), 0, 15))
 
 
+def any_crossings(t, wave, kinds):
+    """Zero crossings of the given kinds, none when the wave never crosses."""
+    found = []
+    for kind in kinds:
+        try:
+            found.append(measure.crossings(t, wave, 0.0, kind))
+        except ValueError:
+            pass
+    return np.sort(np.concatenate(found)) if found else np.array([])
+
+
 def band_gain(run, band):
     """(Kvco, f at vmid) of a band, from runs 20 mV either side of vmid."""
     below = oscillator_frequency(run, band, run.vmid - 0.02)
     above = oscillator_frequency(run, band, run.vmid + 0.02)
     return (above - below) / 0.04, (above + below) / 2
+
+
+def chain_gain(run, band):
+    """(Kvco, f at vmid, divider delay) of a band, from the same two runs, the upper one with the whole divider
+    chain."""
+    below = oscillator_frequency(run, band, run.vmid - 0.02)
+    above, delay = oscillator_frequency(run, band, run.vmid + 0.02, chain=True)
+    return (above - below) / 0.04, (above + below) / 2, delay
 
 
 # PUMP, FILTER AND BANKS
@@ -213,15 +269,19 @@ def initial_state(run, band, icp_code):
 
 # CLOSED LOOP
 
-def loop_deck(run, band, icp_code, stop, vectors, data, state=None, cells=None, error=0.0):
+def top_ports(band, icp_code):
+    bits = {f"band{k}": ("vdd" if band >> k & 1 else "0") for k in range(4)}
+    return {"ref": "ref", "outi_p": "outi_p", "outi_n": "outi_n", "outq_p": "outq_p", "outq_n": "outq_n",
+            "clk": "clk", "fb_half": "fb_half", "qsign": "qsign", "phase_ok": "phase_ok", **bits,
+            "osc_en": "vdd", "boost": "0", "pd": "0", "hold": "hold",
+            "icp0": "vdd" if icp_code & 1 else "0", "icp1": "vdd" if icp_code & 2 else "0",
+            "vcc": "vcc", "vdd": "vdd", "gnd": "0"}
+
+
+def loop_deck(run, band, icp_code, stop, vectors, data, state=None, cells=None, error=0.0, scale=1.0):
     """The whole loop. With a state, the pump is held for the preset while the divider runs free, then the
     reference is placed from the divider's own edges, hold is released, and the run goes on to stop."""
-    bits = {f"band{k}": ("vdd" if band >> k & 1 else "0") for k in range(4)}
-    ports = {"ref": "ref", "outi_p": "outi_p", "outi_n": "outi_n", "outq_p": "outq_p", "outq_n": "outq_n",
-             "clk": "clk", "fb_half": "fb_half", "qsign": "qsign", "phase_ok": "phase_ok", **bits,
-             "osc_en": "vdd", "boost": "0", "pd": "0", "hold": "hold",
-             "icp0": "vdd" if icp_code & 1 else "0", "icp1": "vdd" if icp_code & 2 else "0",
-             "vcc": "vcc", "vdd": "vdd", "gnd": "0"}
+    ports = top_ports(band, icp_code)
     quarter = NOMINAL_PERIOD / N / 4
     options = ".options method=trap"
     if state is None:
@@ -234,7 +294,7 @@ def loop_deck(run, band, icp_code, stop, vectors, data, state=None, cells=None, 
         saved = ".save " + probes
         refused = set(netlists.resistor_only_nets())
         start = "\n".join(f".ic v({node})={value:.10g}" for node, value in sorted(state.items()) if node not in refused)
-        analysis = placement(run.vdd, error, stop) + f"\nwrdata {data} {probes}"
+        analysis = placement(run.vdd, error, stop, scale) + f"\nwrdata {data} {probes}"
     return run.head("Herqua closed loop", cells) + f"""
 {pump_probe(netlists.top_level(ports))}
 
@@ -291,9 +351,10 @@ def pump_probe(top):
     raise SystemExit("no pump instance in the top level")
 
 
-def placement(vdd, error, stop):
+def placement(vdd, error, stop, scale=1.0):
     """Control lines that stop at the end of the preset, run the reference at the oscillator's frequency over N
-    with its mid-rail crossing `error` ahead of a divider edge, release hold before that edge, and resume.
+    with its mid-rail crossing `error` ahead of a divider edge, release hold before that edge, and resume. The
+    reference period is the held oscillator's times `scale`.
 
     The divider's delay still drifts by a few ps a period after the pinned start, so the reference period is taken
     from the oscillator, and the divider's edges are carried on with its own last period. The detector holds a DN
@@ -315,7 +376,7 @@ meas tran div_before when v(div)={level} rise=1 td=$&back
 let tank = v(ip) - v(in)
 meas tran osc_first when tank=0 rise=1 td=$&div_first
 meas tran osc_last when tank=0 rise=1 td=$&div_last
-let period = (osc_last - osc_first) / count
+let period = (osc_last - osc_first) / count * {scale:.12g}
 let last_period = div_last - div_before
 let now = vecmax(time)
 let pair = div_last + last_period * ceil((now + {error:.6e} + 100p - div_last) / last_period)
@@ -340,7 +401,7 @@ def preset_band(run, pool):
 def block_figures(band, gain, pump, bank, lpf):
     """Print what the comparison needs from the block runs, and return it."""
     figures = {"band": band}
-    figures["kvco"], figures["f_vmid"] = gain.result()
+    figures["kvco"], figures["f_vmid"] = gain.result()[:2]
     figures["icp_up"], figures["icp_dn"] = pump.result()
     figures["c_bank"] = bank.result()
     figures["r1"], figures["c1"], figures["c2"] = lpf.result()
@@ -360,48 +421,223 @@ def block_figures(band, gain, pump, bank, lpf):
 
 def model_parameters(run, blocks, icp_code):
     """The corner's committed model table with the figures this bench measured put in its place. The preset
-    band's curve becomes the straight line through the gain runs, because the step stays near vmid."""
-    table = ROOT / "herqua" / "model" / "tables" / f"{run.corner}.json"
-    parameters = json.loads(table.read_text())
+    band's curve is tilted about vmid to the gain runs' slope, and its level is left alone because the model
+    bands must keep their order and the start error sets the reference."""
+    parameters = json.loads((TABLES / f"{run.corner}.json").read_text())
     icp = (blocks["icp_up"] + blocks["icp_dn"]) / 2
     parameters["icp_a"] = icp / parameters["icp_scale"][icp_code]
     parameters["icp_mismatch"] = (blocks["icp_up"] - blocks["icp_dn"]) / icp
     parameters["r1_ohm"], parameters["c1_f"] = blocks["r1"], blocks["c1"]
     parameters["c2_f"] = blocks["c2"] + blocks["c_bank"] + VCTRL_WIRE
+    for key in ("c2_lpf_f", "bank_c"):
+        parameters.pop(key, None)
     parameters["vmid_v"] = run.vmid
     points = np.asarray(parameters["tuning"]["vctrl_v"])
-    line = blocks["f_vmid"] + blocks["kvco"] * (points - run.vmid)
-    parameters["tuning"]["frequency_hz"][blocks["band"]] = line.tolist()
-    parameters["run"] = f"{parameters.get('run', table.name)}, with the loop bench's block figures at {run.corner}"
+    curve = np.asarray(parameters["tuning"]["frequency_hz"][blocks["band"]])
+    slope = np.interp(run.vmid, points, np.gradient(curve, points))
+    parameters["tuning"]["frequency_hz"][blocks["band"]] = (curve + (blocks["kvco"] - slope) * (points - run.vmid)).tolist()
+    parameters["run"] += f", with the loop bench's block figures at {run.corner}"
     path = run.folder / "model_parameters.json"
     path.write_text(json.dumps(parameters, indent=1))
     return path
 
 
-def step_agreement(run, blocks, icp_code, errors, start_error, source):
-    """Print step_error_pct: the largest difference of the transistor and model phase errors (ref minus div, one
-    a reference cycle from the first divider edge after release), each taken about its own final mean, as a share
-    of the initial error about the transistors' mean. Without the model on this branch nothing is printed."""
+def step_agreement(run, blocks, icp_code, offsets, start_error, source):
+    """Print step_error_pct: the largest difference between the transistor and model phase errors (div minus
+    ref, a reference cycle apart from the first divider edge after release), each taken about its own final mean,
+    as a share of the initial error about the transistors' final mean. Nothing is printed without the model."""
     try:
         from herqua import model
         step_response = model.step_response
     except (ImportError, AttributeError) as missing:
         print(f"step_error_pct not printed: the phase-domain model is not available ({missing})", file=sys.stderr)
         return
+    if not (TABLES / f"{run.corner}.json").exists():
+        print(f"step_error_pct not printed: the model has no committed table for {run.corner}", file=sys.stderr)
+        return
     parameters = model.LoopParameters.load(model_parameters(run, blocks, icp_code))
-    response = np.asarray(step_response(parameters, blocks["band"], run.vmid, float(errors[0]), float(start_error),
-                                        len(errors)), dtype=float)
-    cycles = min(len(errors), len(response))
-    if cycles < 40:
-        raise SystemExit(f"the model gave {len(response)} cycles and the {source} {len(errors)}, 40 are needed")
-    transistors = np.asarray(errors[:cycles])
-    response = response[:cycles]
+    transistors = np.asarray(offsets, dtype=float)
+    response = np.asarray(step_response(parameters, blocks["band"], run.vmid, float(transistors[0]),
+                                        float(start_error), transistors.size, icp_code=icp_code), dtype=float)
+    if response.size != transistors.size:
+        raise SystemExit(f"the model gave {response.size} cycles for the {source}'s {transistors.size}")
     difference = (transistors - np.mean(transistors[-20:])) - (response - np.mean(response[-20:]))
     np.savetxt(run.folder / "step_response.txt", np.column_stack([transistors, response]),
-               header=f"ref - div (s), cycles from release: {source}, model")
+               header=f"div - ref (s) a reference cycle from release: {source}, model")
     share = np.max(np.abs(difference)) / abs(transistors[0] - np.mean(transistors[-20:]))
-    print(f"# step_error_pct from the {source} at {run.corner}", file=sys.stderr)
+    print(f"# step_error_pct from the {source} at {run.corner} against the model", file=sys.stderr)
+    print(f"model_static_phase_error_ps = {np.mean(response[-20:]) * 1e12:.3f}")
     print(f"step_error_pct = {100 * share:.2f}")
+
+
+# TWO-RUN PATH
+
+SETTLING_CELLS = {"xpfd", "xcp", "vpump", "xamp", "xlpf", "cw_up", "cw_upb", "cw_dn", "cw_dnb", "cw_vctrl", "xiref",
+                  "cw_vbn", "cw_ibcp", "xls_pd", "xhalf_fb", "xhalf_ref", "cw_div", "cw_ref"}
+SETTLING_STEP = 20e-12      # largest step of the settling run, under half the divider's edge
+FIRST_EDGE = 2e-9           # first reference crossing of the settling run
+CHECK_ERROR = 20e-12        # start of the ten-cycle transistor run
+
+
+def settling_deck(run, band, icp_code, blocks, delay, error, stop, state):
+    """Detector, pump, buffer, filter and bias on transistors, with the oscillator and divider chain as one
+    behavioural source fitted at this corner. The divider's phase is integrated from f(vctrl) as its excess over
+    the reference, in cycles, so that the node stays small and its tolerance tight."""
+    top = pump_probe(netlists.top_level(top_ports(band, icp_code)))
+    kept = [line for line in top.split("\n") if line.split() and line.split()[0] in SETTLING_CELLS]
+    nets = {word for line in kept for word in line.split()[1:]}
+    refused = set(netlists.resistor_only_nets())
+    pinned = [f".ic v({node})={value:.10g}" for node, value in sorted(state.items())
+              if node not in refused and (node.split(".")[0] in SETTLING_CELLS if "." in node else node in nets)]
+    pinned = "\n".join(pinned + [".ic v(excess)=0"])
+    fref = blocks["f_vmid"] / N
+    period = 1 / fref
+    release = FIRST_EDGE + 1.5 * period
+    phase = (-fref * (FIRST_EDGE + error - delay)) % 1
+    oscillator = f"({blocks['f_vmid']:.12g} + {blocks['kvco']:.12g}*(v(vctrl) - {run.vmid:.6g}))"
+    argument = f"6.283185307179586*({fref:.12g}*time + v(excess) - {delay:.6e}*{oscillator}/{N} + {phase:.12f})"
+    return run.head("Herqua settling run, behavioural oscillator and dividers") + f"""
+{chr(10).join(kept)}
+
+* SUPPLIES
+vvcc vcc_s 0 {{vcc}}
+rvcc vcc_s vcc 0.2
+vvdd vdd_s 0 {{vdd}}
+rvdd vdd_s vdd 0.2
+
+* OSCILLATOR AND DIVIDERS
+* The integrator is pinned to zero for the operating point, where it would otherwise hold the rounding of
+* its input times 1 TOhm.
+cexcess excess 0 1
+rexcess excess 0 1e12
+bexcess 0 excess i = {oscillator}/{N} - {fref:.12g}
+bdiv div_s 0 v = {run.vdd}*(0.5 + 0.5*tanh(sin({argument})/0.02))
+rdiv div_s div 100
+cbanks vctrl 0 {blocks['c_bank']:.6e}
+
+* REFERENCE AND HOLD
+* Two pairs clear the detector in hold, as in the closed run.
+vref ref_s 0 pulse(0 {{vdd}} {FIRST_EDGE - REF_EDGE / 2:.6e} {REF_EDGE} {REF_EDGE} {period / 2 - REF_EDGE:.12e} {period:.12e})
+rref ref_s ref 100
+vhold hold_s 0 pulse({{vdd}} 0 {release:.12e} 50p 50p 1 2)
+rhold hold_s hold 1k
+
+* LOADS
+cl_clk clk 0 10f
+cl_fb fb_half 0 10f
+cl_ok phase_ok 0 10f
+
+* INITIAL STATE
+{pinned}
+
+.options method=trap klu
+.save v(div) v(ref) v(vctrl) i(vpump)
+.control
+tran {STEP} {stop:.12e} 0 {SETTLING_STEP}
+wrdata settling.txt v(div) v(ref) v(vctrl) i(vpump)
+.endc
+.end
+""", release, period
+
+
+def settling_run(run, band, icp_code, blocks, delay, error, run_us, state):
+    """Run (a). Returns the phase errors (div minus ref) from release, the lock figure, their locked mean, the
+    settled vctrl and the oscillator's frequency error at release."""
+    stop = FIRST_EDGE + 2 * period_of(blocks) + run_us * 1e-6
+    text, release, period = settling_deck(run, band, icp_code, blocks, delay, error, stop, state)
+    t, waves = run.simulate("settling", text, ["div", "ref", "vctrl", "ipump"])
+    ref_edges = measure.crossings(t, waves["ref"], run.vdd / 2, "rise")
+    div_edges = measure.crossings(t, waves["div"], run.vdd / 2, "rise")
+    div_edges = div_edges[div_edges > release]
+    offsets = measure.edge_offsets(ref_edges, div_edges)
+    np.savetxt(run.folder / "settling_phase_error.txt", np.column_stack([div_edges, offsets]), header="t_s offset_s")
+    spread, mean = measure.lock_error(ref_edges, div_edges, 20)
+    last = t > div_edges[-21]
+    vctrl = np.trapezoid(waves["vctrl"][last], t[last]) / (t[last][-1] - t[last][0])
+    start_error = blocks["kvco"] * (np.interp(release, t, waves["vctrl"]) - run.vmid)
+    return offsets, spread, mean, float(vctrl), float(start_error)
+
+
+def period_of(blocks):
+    return N / blocks["f_vmid"]
+
+
+def check_run(run, band, icp_code, blocks, state, vctrl, locked):
+    """Run (b): the whole transistor loop from the pinned start with the filter at the settled vctrl, held for the
+    preset and released on a reference placed for lock there. Returns count_errors, wrong_corrections and the
+    first error."""
+    state = dict(state)
+    for node in state:
+        if node == "vctrl" or node.startswith("xlpf.") and not node.endswith(".dt"):
+            state[node] = vctrl
+    # In hold the oscillator runs at vmid, so the reference is scaled to the settled vctrl.
+    scale = blocks["f_vmid"] / (blocks["f_vmid"] + blocks["kvco"] * (vctrl - run.vmid))
+    vectors = ["div", "ref", "vctrl", "ip", "in", "qp", "qn"]
+    stop = PRESET + (3 + CHECKED_CYCLES + 1) * NOMINAL_PERIOD
+    text = loop_deck(run, band, icp_code, stop, vectors, "check.txt", state, error=CHECK_ERROR, scale=scale)
+    t, waves = run.simulate("check", text.replace("* Herqua closed loop", "* Herqua ten-cycle run", 1),
+                            vectors + ["ivcc", "ivdd", "ipump"])
+    placed = re.findall(r"(?m)^placed (\S+) (\S+) (\S+)\s*$", (run.folder / "check.log").read_text())
+    if not placed:
+        raise SystemExit("the divider gave too few edges in the preset of the ten-cycle run to place the reference")
+    period, target, release = (float(value) for value in placed[-1])
+    ref_edges = measure.crossings(t, waves["ref"], run.vdd / 2, "rise")
+    div_edges = measure.crossings(t, waves["div"], run.vdd / 2, "rise")
+    div_edges = div_edges[div_edges > release]
+    first = measure.edge_offsets(ref_edges, div_edges[:1])[0] if div_edges.size and ref_edges.size > 1 else None
+    icp = (blocks["icp_up"] + blocks["icp_dn"]) / 2
+    count_errors, wrong = first_cycles(t, waves, ref_edges, div_edges, locked, target, period, icp, run.vdd)
+    return count_errors, wrong, first, 1 / period
+
+
+def two_runs(run, options):
+    """Slow and fast: run (a) settles the loop with a behavioural oscillator and dividers fitted here, run (b)
+    judges ten cycles of the whole transistor loop started in lock at the vctrl where (a) settled."""
+    started = time.time()
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        band = options.band if options.band is not None else preset_band(run, pool)
+        gain = pool.submit(chain_gain, run, band)
+        pump = pool.submit(pump_current, run, options.icp)
+        bank = pool.submit(bank_capacitance, run, band)
+        lpf = pool.submit(filter_values, run)
+        state = initial_state(run, band, options.icp)
+        blocks = block_figures(band, gain, pump, bank, lpf)
+    delay = gain.result()[2]
+    if delay is None:
+        raise SystemExit(f"the transistor divider chain gave no output edge in the gain runs at {run.corner}, so "
+                         f"the divider can't be fitted and neither run of the two-run path can start")
+    print(f"divider_delay_ps = {delay * 1e12:.1f}")
+    fref = blocks["f_vmid"] / N
+    print(f"fref_mhz = {fref / 1e6:.4f}")
+    if not REFERENCE[0] <= fref <= REFERENCE[1]:
+        raise SystemExit(f"band {band} at vmid needs a reference of {fref / 1e6:.2f} MHz, outside the range")
+
+    # SETTLING RUN
+    offsets, spread, mean, vctrl, start_error = settling_run(run, band, options.icp, blocks, delay, options.error_ps * 1e-12,
+                                                options.run_us, state)
+    label = "settling run (behavioural oscillator and dividers, transistor pfd, cp, opamp, lpf and iref)"
+    print(f"# start_error_mhz, initial_error_ps, lock_error_ps, static_phase_error_ps, vctrl_settled_v and "
+          f"step_error_pct from the {label} at {run.corner}", file=sys.stderr)
+    print(f"start_error_mhz = {start_error / 1e6:.3f}")
+    print(f"initial_error_ps = {offsets[0] * 1e12:.2f}")
+    print(f"lock_error_ps = {spread * 1e12:.3f}")
+    print(f"static_phase_error_ps = {mean * 1e12:.3f}")
+    print(f"vctrl_settled_v = {vctrl:.4f}")
+    print(f"settling_wall_min = {run.minutes['settling'][0]:.1f}")
+    step_agreement(run, blocks, options.icp, offsets, start_error, "settling run")
+
+    # TEN-CYCLE TRANSISTOR RUN
+    count_errors, wrong, first, check_fref = check_run(run, band, options.icp, blocks, state, vctrl, mean)
+    print(f"# count_errors and wrong_corrections from the ten-cycle run of the whole transistor loop at "
+          f"{run.corner}, judged from the settling run's locked offset", file=sys.stderr)
+    print(f"check_fref_mhz = {check_fref / 1e6:.4f}")
+    if first is not None:
+        print(f"check_initial_error_ps = {first * 1e12:.2f}")
+    print(f"count_errors = {count_errors}")
+    print(f"wrong_corrections = {wrong}")
+    print(f"check_wall_min = {run.minutes['check'][0]:.1f}")
+    print(f"loop_wall_s = {time.time() - started:.0f}")
+    print(f"cpu_min = {netlists.cpu_minutes():.1f}")
 
 
 def main():
@@ -409,21 +645,24 @@ def main():
     parser.add_argument("--band", type=int, help="preset band; chosen nearest 8.0 GHz at vmid when not given")
     parser.add_argument("--icp", type=int, default=1, help="icp_scale code")
     parser.add_argument("--error-ps", type=float, default=50.0)
-    parser.add_argument("--run-us", type=float, default=0.2)
+    parser.add_argument("--run-us", type=float, help="time after release; 0.2 us closed, 0.4 us settling")
     parser.add_argument("--behavioural", default="", help="cells to swap for their bring-up models, comma separated")
     parser.add_argument("--plot", help="PNG of the lock transient")
     parser.add_argument("--full", action="store_true", help="run the whole transistor loop at any corner, however long")
     options = parser.parse_args()
     behavioural = [name for name in options.behavioural.split(",") if name]
     run = Run(behavioural)
+    if options.run_us is None:
+        options.run_us = 0.2 if run.corner == "tt" or options.full else 0.4
     started = time.time()
 
     # The whole transistor loop runs at typical in CI. It takes over 30 minutes at every corner, so at slow and
     # fast the two-run path serves instead, and the long run is the make target loop-corners.
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    if corner != "tt" and not options.full:
-        raise SystemExit(f"the whole transistor loop takes over 30 minutes a corner, so the two-run path serves at "
-                         f"{corner}, and it is not built yet")
+    if run.corner != "tt" and not options.full:
+        if behavioural:
+            raise SystemExit("the two-run path takes the transistor cells only")
+        two_runs(run, options)
+        return
 
     # PRESET BAND, THEN THE CLOSED RUN
     # The block runs go on one at a time beside the closed run, which is the long one, so they cost it no wall
@@ -503,7 +742,7 @@ def main():
         label = "bring-up models for " + ", ".join(behavioural) if behavioural else "transistors (schematic)"
         plot(options.plot, t, waves["vctrl"], div_edges, offsets, release, label)
 
-    step_agreement(run, blocks, options.icp, -offsets, start_error, "closed run")
+    step_agreement(run, blocks, options.icp, offsets, start_error, "closed run")
 
 
 def first_cycles(t, waves, ref_edges, div_edges, locked, target, period, icp, vdd):
