@@ -25,11 +25,10 @@ import oscdeck  # noqa: E402
 
 N = 32
 STEP = 2.5e-12              # 1/50 of an 8 GHz period
-# The oscillator is within 0.5 MHz of its final frequency 2 ns after the pinned start, so the divider edges from
-# PLACE_FROM on time the reference. PRESET less PLACE_FROM must hold at least 1.5 divider periods after the first.
-PRESET = 16e-9
-PLACE_FROM = 2e-9
-NOMINAL_PERIOD = 4e-9       # only rounds the count of divider periods in the preset
+PRESET = 16e-9              # the tank at tt is within 0.1 MHz of its final frequency by then
+CHECK_PRESET = 24e-9        # at 125 C it drifts 6 MHz over 25 ns as its amplitude grows
+OSC_WINDOW = 4e-9           # tank crossings that time the reference, just before the stop
+NOMINAL_PERIOD = 4e-9       # bounds the divider's last period in the preset and sizes the runs
 REF_EDGE = 30e-12           # reference rise and fall, through 100 Ohm
 # The whole loop's operating point does not converge, but these parts of it do, each with bring-up models for
 # the rest. Their node voltages together give the initial state of the transistor run.
@@ -278,7 +277,8 @@ def top_ports(band, icp_code):
             "vcc": "vcc", "vdd": "vdd", "gnd": "0"}
 
 
-def loop_deck(run, band, icp_code, stop, vectors, data, state=None, cells=None, error=0.0, scale=1.0):
+def loop_deck(run, band, icp_code, stop, vectors, data, state=None, cells=None, error=0.0, scale=1.0,
+              preset=PRESET):
     """The whole loop. With a state, the pump is held for the preset while the divider runs free, then the
     reference is placed from the divider's own edges, hold is released, and the run goes on to stop."""
     ports = top_ports(band, icp_code)
@@ -294,7 +294,7 @@ def loop_deck(run, band, icp_code, stop, vectors, data, state=None, cells=None, 
         saved = ".save " + probes
         refused = set(netlists.resistor_only_nets())
         start = "\n".join(f".ic v({node})={value:.10g}" for node, value in sorted(state.items()) if node not in refused)
-        analysis = placement(run.vdd, error, stop, scale) + f"\nwrdata {data} {probes}"
+        analysis = placement(run.vdd, error, stop, scale, preset) + f"\nwrdata {data} {probes}"
     return run.head("Herqua closed loop", cells) + f"""
 {pump_probe(netlists.top_level(ports))}
 
@@ -351,34 +351,39 @@ def pump_probe(top):
     raise SystemExit("no pump instance in the top level")
 
 
-def placement(vdd, error, stop, scale=1.0):
+def placement(vdd, error, stop, scale, preset):
     """Control lines that stop at the end of the preset, run the reference at the oscillator's frequency over N
     with its mid-rail crossing `error` ahead of a divider edge, release hold before that edge, and resume. The
     reference period is the held oscillator's times `scale`.
 
-    The divider's delay still drifts by a few ps a period after the pinned start, so the reference period is taken
-    from the oscillator, and the divider's edges are carried on with its own last period. The detector holds a DN
-    from the preset, which the first reference edge clears, so the second pair leaves it idle before release."""
+    The tank's frequency still drifts while its amplitude grows from the pinned start, most at 125 C, so the
+    reference period is taken from the tank's last OSC_WINDOW before the stop. The divider's delay drifts by a few
+    ps a period as well, so its edges are carried on with its own last period. The detector holds a DN from the
+    preset, which the first reference edge clears, so the second pair leaves it idle before release."""
     level = vdd / 2
-    return f"""let div_first = 0
-let div_last = 0
-stop when time > {PRESET:.6e}
+    return f"""let div_last = 0
+let div_before = 0
+stop when time > {preset:.6e}
 tran {STEP} {stop:.12e} 0 {STEP}
-meas tran div_first when v(div)={level} rise=1 td={PLACE_FROM:.6e}
 meas tran div_last when v(div)={level} rise=last
-let count = floor((div_last - div_first) / {NOMINAL_PERIOD} + 0.5)
-if count < 2
+let back = div_last - {1.5 * NOMINAL_PERIOD:.6e}
+meas tran div_before when v(div)={level} rise=1 td=$&back
+let last_period = div_last - div_before
+if last_period < {0.75 * NOMINAL_PERIOD:.6e}
   echo "placed none"
   quit
 end
-let back = div_last - {1.5 * NOMINAL_PERIOD:.6e}
-meas tran div_before when v(div)={level} rise=1 td=$&back
-let tank = v(ip) - v(in)
-meas tran osc_first when tank=0 rise=1 td=$&div_first
-meas tran osc_last when tank=0 rise=1 td=$&div_last
-let period = (osc_last - osc_first) / count * {scale:.12g}
-let last_period = div_last - div_before
+if last_period > {1.25 * NOMINAL_PERIOD:.6e}
+  echo "placed none"
+  quit
+end
 let now = vecmax(time)
+let window = now - {OSC_WINDOW:.6e}
+let tank = v(ip) - v(in)
+meas tran osc_first when tank=0 rise=1 td=$&window
+meas tran osc_last when tank=0 rise=last
+let cycles = floor((osc_last - osc_first) * {N} / last_period + 0.5)
+let period = {N} * (osc_last - osc_first) / cycles * {scale:.12g}
 let pair = div_last + last_period * ceil((now + {error:.6e} + 100p - div_last) / last_period)
 let target = pair + 2 * last_period
 let delay = target - {error + REF_EDGE / 2:.6e} - 2 * period
@@ -400,11 +405,10 @@ def preset_band(run, pool):
 
 def block_figures(band, gain, pump, bank, lpf):
     """Print what the comparison needs from the block runs, and return it."""
-    figures = {"band": band}
-    figures["kvco"], figures["f_vmid"] = gain.result()[:2]
-    figures["icp_up"], figures["icp_dn"] = pump.result()
-    figures["c_bank"] = bank.result()
-    figures["r1"], figures["c1"], figures["c2"] = lpf.result()
+    figures = {"band": band, "c_bank": bank}
+    figures["kvco"], figures["f_vmid"] = gain[:2]
+    figures["icp_up"], figures["icp_dn"] = pump
+    figures["r1"], figures["c1"], figures["c2"] = lpf
     print(f"band = {band}")
     print(f"kvco_mhz_per_v = {figures['kvco'] / 1e6:.2f}")
     print(f"f_vmid_ghz = {figures['f_vmid'] / 1e9:.5f}")
@@ -435,7 +439,8 @@ def model_parameters(run, blocks, icp_code):
     points = np.asarray(parameters["tuning"]["vctrl_v"])
     curve = np.asarray(parameters["tuning"]["frequency_hz"][blocks["band"]])
     slope = np.interp(run.vmid, points, np.gradient(curve, points))
-    parameters["tuning"]["frequency_hz"][blocks["band"]] = (curve + (blocks["kvco"] - slope) * (points - run.vmid)).tolist()
+    tilted = curve + (blocks["kvco"] - slope) * (points - run.vmid)
+    parameters["tuning"]["frequency_hz"][blocks["band"]] = tilted.tolist()
     parameters["run"] += f", with the loop bench's block figures at {run.corner}"
     path = run.folder / "model_parameters.json"
     path.write_text(json.dumps(parameters, indent=1))
@@ -455,10 +460,14 @@ def step_agreement(run, blocks, icp_code, offsets, start_error, source):
     if not (TABLES / f"{run.corner}.json").exists():
         print(f"step_error_pct not printed: the model has no committed table for {run.corner}", file=sys.stderr)
         return
-    parameters = model.LoopParameters.load(model_parameters(run, blocks, icp_code))
     transistors = np.asarray(offsets, dtype=float)
-    response = np.asarray(step_response(parameters, blocks["band"], run.vmid, float(transistors[0]),
-                                        float(start_error), transistors.size, icp_code=icp_code), dtype=float)
+    try:
+        parameters = model.LoopParameters.load(model_parameters(run, blocks, icp_code))
+        response = np.asarray(step_response(parameters, blocks["band"], run.vmid, float(transistors[0]),
+                                            float(start_error), transistors.size, icp_code=icp_code), dtype=float)
+    except (KeyError, ValueError) as error:
+        print(f"step_error_pct not printed: the model refused the {source}'s start ({error!r})", file=sys.stderr)
+        return
     if response.size != transistors.size:
         raise SystemExit(f"the model gave {response.size} cycles for the {source}'s {transistors.size}")
     difference = (transistors - np.mean(transistors[-20:])) - (response - np.mean(response[-20:]))
@@ -476,7 +485,7 @@ SETTLING_CELLS = {"xpfd", "xcp", "vpump", "xamp", "xlpf", "cw_up", "cw_upb", "cw
                   "cw_vbn", "cw_ibcp", "xls_pd", "xhalf_fb", "xhalf_ref", "cw_div", "cw_ref"}
 SETTLING_STEP = 20e-12      # largest step of the settling run, under half the divider's edge
 FIRST_EDGE = 2e-9           # first reference crossing of the settling run
-CHECK_ERROR = 20e-12        # start of the ten-cycle transistor run
+CHECK_ERROR = 20e-12        # start of the ten-cycle transistor run, from the locked offset
 
 
 def settling_deck(run, band, icp_code, blocks, delay, error, stop, state):
@@ -493,6 +502,7 @@ def settling_deck(run, band, icp_code, blocks, delay, error, stop, state):
     fref = blocks["f_vmid"] / N
     period = 1 / fref
     release = FIRST_EDGE + 1.5 * period
+    high = period / 2 - REF_EDGE
     phase = (-fref * (FIRST_EDGE + error - delay)) % 1
     oscillator = f"({blocks['f_vmid']:.12g} + {blocks['kvco']:.12g}*(v(vctrl) - {run.vmid:.6g}))"
     argument = f"6.283185307179586*({fref:.12g}*time + v(excess) - {delay:.6e}*{oscillator}/{N} + {phase:.12f})"
@@ -517,7 +527,7 @@ cbanks vctrl 0 {blocks['c_bank']:.6e}
 
 * REFERENCE AND HOLD
 * Two pairs clear the detector in hold, as in the closed run.
-vref ref_s 0 pulse(0 {{vdd}} {FIRST_EDGE - REF_EDGE / 2:.6e} {REF_EDGE} {REF_EDGE} {period / 2 - REF_EDGE:.12e} {period:.12e})
+vref ref_s 0 pulse(0 {{vdd}} {FIRST_EDGE - REF_EDGE / 2:.6e} {REF_EDGE} {REF_EDGE} {high:.12e} {period:.12e})
 rref ref_s ref 100
 vhold hold_s 0 pulse({{vdd}} 0 {release:.12e} 50p 50p 1 2)
 rhold hold_s hold 1k
@@ -543,7 +553,7 @@ wrdata settling.txt v(div) v(ref) v(vctrl) i(vpump)
 def settling_run(run, band, icp_code, blocks, delay, error, run_us, state):
     """Run (a). Returns the phase errors (div minus ref) from release, the lock figure, their locked mean, the
     settled vctrl and the oscillator's frequency error at release."""
-    stop = FIRST_EDGE + 2 * period_of(blocks) + run_us * 1e-6
+    stop = FIRST_EDGE + 2 * N / blocks["f_vmid"] + run_us * 1e-6
     text, release, period = settling_deck(run, band, icp_code, blocks, delay, error, stop, state)
     t, waves = run.simulate("settling", text, ["div", "ref", "vctrl", "ipump"])
     ref_edges = measure.crossings(t, waves["ref"], run.vdd / 2, "rise")
@@ -558,23 +568,20 @@ def settling_run(run, band, icp_code, blocks, delay, error, run_us, state):
     return offsets, spread, mean, float(vctrl), float(start_error)
 
 
-def period_of(blocks):
-    return N / blocks["f_vmid"]
-
-
 def check_run(run, band, icp_code, blocks, state, vctrl, locked):
     """Run (b): the whole transistor loop from the pinned start with the filter at the settled vctrl, held for the
     preset and released on a reference placed for lock there. Returns count_errors, wrong_corrections and the
     first error."""
     state = dict(state)
     for node in state:
-        if node == "vctrl" or node.startswith("xlpf.") and not node.endswith(".dt"):
+        if node == "vctrl" or (node.startswith("xlpf.") and not node.endswith(".dt")):
             state[node] = vctrl
     # In hold the oscillator runs at vmid, so the reference is scaled to the settled vctrl.
     scale = blocks["f_vmid"] / (blocks["f_vmid"] + blocks["kvco"] * (vctrl - run.vmid))
     vectors = ["div", "ref", "vctrl", "ip", "in", "qp", "qn"]
-    stop = PRESET + (3 + CHECKED_CYCLES + 1) * NOMINAL_PERIOD
-    text = loop_deck(run, band, icp_code, stop, vectors, "check.txt", state, error=CHECK_ERROR, scale=scale)
+    stop = CHECK_PRESET + (3 + CHECKED_CYCLES + 1) * NOMINAL_PERIOD
+    text = loop_deck(run, band, icp_code, stop, vectors, "check.txt", state, error=locked + CHECK_ERROR, scale=scale,
+                     preset=CHECK_PRESET)
     t, waves = run.simulate("check", text.replace("* Herqua closed loop", "* Herqua ten-cycle run", 1),
                             vectors + ["ivcc", "ivdd", "ipump"])
     placed = re.findall(r"(?m)^placed (\S+) (\S+) (\S+)\s*$", (run.folder / "check.log").read_text())
@@ -593,16 +600,16 @@ def check_run(run, band, icp_code, blocks, state, vctrl, locked):
 def two_runs(run, options):
     """Slow and fast: run (a) settles the loop with a behavioural oscillator and dividers fitted here, run (b)
     judges ten cycles of the whole transistor loop started in lock at the vctrl where (a) settled."""
+    # One run at a time, because these corners are off the critical path and leave the cores to the others.
     started = time.time()
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        band = options.band if options.band is not None else preset_band(run, pool)
-        gain = pool.submit(chain_gain, run, band)
-        pump = pool.submit(pump_current, run, options.icp)
-        bank = pool.submit(bank_capacitance, run, band)
-        lpf = pool.submit(filter_values, run)
-        state = initial_state(run, band, options.icp)
-        blocks = block_figures(band, gain, pump, bank, lpf)
-    delay = gain.result()[2]
+    if options.band is None:
+        band = nearest_band(oscillator_frequency(run, 8, run.vmid), oscillator_frequency(run, 4, run.vmid), 8)
+    else:
+        band = options.band
+    gain = chain_gain(run, band)
+    blocks = block_figures(band, gain, pump_current(run, options.icp), bank_capacitance(run, band), filter_values(run))
+    state = initial_state(run, band, options.icp)
+    delay = gain[2]
     if delay is None:
         raise SystemExit(f"the transistor divider chain gave no output edge in the gain runs at {run.corner}, so "
                          f"the divider can't be fitted and neither run of the two-run path can start")
@@ -613,8 +620,9 @@ def two_runs(run, options):
         raise SystemExit(f"band {band} at vmid needs a reference of {fref / 1e6:.2f} MHz, outside the range")
 
     # SETTLING RUN
-    offsets, spread, mean, vctrl, start_error = settling_run(run, band, options.icp, blocks, delay, options.error_ps * 1e-12,
-                                                options.run_us, state)
+    error = options.error_ps * 1e-12
+    offsets, spread, mean, vctrl, start_error = settling_run(run, band, options.icp, blocks, delay, error,
+                                                             options.run_us, state)
     label = "settling run (behavioural oscillator and dividers, transistor pfd, cp, opamp, lpf and iref)"
     print(f"# start_error_mhz, initial_error_ps, lock_error_ps, static_phase_error_ps, vctrl_settled_v and "
           f"step_error_pct from the {label} at {run.corner}", file=sys.stderr)
@@ -682,7 +690,7 @@ def main():
         text = loop_deck(run, band, options.icp, stop, vectors, "closed.txt", state, error=options.error_ps * 1e-12)
         t, waves = run.simulate("closed", text, vectors + ["ivcc", "ivdd", "ipump"])
         wall = time.time() - started
-        blocks = block_figures(band, gain, pump, bank, lpf)
+        blocks = block_figures(band, gain.result(), pump.result(), bank.result(), lpf.result())
 
     placed = re.findall(r"(?m)^placed (\S+) (\S+) (\S+)\s*$", (run.folder / "closed.log").read_text())
     if not placed:
