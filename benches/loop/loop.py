@@ -151,11 +151,12 @@ def band_gain(run, band):
 
 
 def chain_gain(run, band):
-    """(Kvco, f at vmid, divider delay) of a band, from the same two runs, the upper one with the whole divider
-    chain."""
-    below = oscillator_frequency(run, band, run.vmid - 0.02)
-    above, delay = oscillator_frequency(run, band, run.vmid + 0.02, chain=True)
-    return (above - below) / 0.04, (above + below) / 2, delay
+    """(Kvco, f at vmid, divider delay) of a band, from the same two runs with the whole divider chain. Both runs
+    need the chain, because its load moves the tank by about 1 MHz."""
+    (below, first), (above, second) = (oscillator_frequency(run, band, run.vmid + step, chain=True)
+                                       for step in (-0.02, 0.02))
+    delays = [delay for delay in (first, second) if delay is not None]
+    return (above - below) / 0.04, (above + below) / 2, float(np.mean(delays)) if delays else None
 
 
 # PUMP, FILTER AND BANKS
