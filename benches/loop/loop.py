@@ -450,8 +450,10 @@ def model_parameters(run, blocks, icp_code):
 
 def step_agreement(run, blocks, icp_code, offsets, start_error, source):
     """Print step_error_pct: the largest difference between the transistor and model phase errors (div minus
-    ref, a reference cycle apart from the first divider edge after release), each taken about its own final mean,
-    as a share of the initial error about the transistors' final mean. Nothing is printed without the model."""
+    ref, a reference cycle apart from the first divider edge after release), each taken about its own locked
+    offset, as a share of the initial error about the transistors' offset. The model starts with the same step
+    about its own offset, which a first model run gives, so that a difference in static error alone does not
+    count as a difference in the response. Nothing is printed without the model."""
     try:
         from herqua import model
         step_response = model.step_response
@@ -462,22 +464,31 @@ def step_agreement(run, blocks, icp_code, offsets, start_error, source):
         print(f"step_error_pct not printed: the model has no committed table for {run.corner}", file=sys.stderr)
         return
     transistors = np.asarray(offsets, dtype=float)
+    locked = np.mean(transistors[-20:])
+
+    def respond(first):
+        response = step_response(parameters, blocks["band"], run.vmid, float(first), float(start_error),
+                                 transistors.size, icp_code=icp_code)
+        return np.asarray(response, dtype=float)
+
     try:
         parameters = model.LoopParameters.load(model_parameters(run, blocks, icp_code))
-        response = np.asarray(step_response(parameters, blocks["band"], run.vmid, float(transistors[0]),
-                                            float(start_error), transistors.size, icp_code=icp_code), dtype=float)
+        same = respond(transistors[0])
+        stepped = respond(transistors[0] - locked + np.mean(same[-20:]))
     except (KeyError, ValueError) as error:
         print(f"step_error_pct not printed: the model refused the {source}'s start ({error!r})", file=sys.stderr)
         return
-    if response.size != transistors.size:
-        raise SystemExit(f"the model gave {response.size} cycles for the {source}'s {transistors.size}")
-    difference = (transistors - np.mean(transistors[-20:])) - (response - np.mean(response[-20:]))
-    np.savetxt(run.folder / "step_response.txt", np.column_stack([transistors, response]),
-               header=f"div - ref (s) a reference cycle from release: {source}, model")
-    share = np.max(np.abs(difference)) / abs(transistors[0] - np.mean(transistors[-20:]))
-    print(f"# step_error_pct from the {source} at {run.corner} against the model", file=sys.stderr)
-    print(f"model_static_phase_error_ps = {np.mean(response[-20:]) * 1e12:.3f}")
-    print(f"step_error_pct = {100 * share:.2f}")
+    if stepped.size != transistors.size:
+        raise SystemExit(f"the model gave {stepped.size} cycles for the {source}'s {transistors.size}")
+    difference = (transistors - locked) - (stepped - np.mean(stepped[-20:]))
+    np.savetxt(run.folder / "step_response.txt", np.column_stack([transistors, stepped, same]),
+               header=f"div - ref (s) a reference cycle from release: {source}, model from the same step, "
+                      f"model from the same error")
+    print(f"# step_error_pct and step_error_raw_pct from the {source} at {run.corner} against the model",
+          file=sys.stderr)
+    print(f"model_static_phase_error_ps = {np.mean(stepped[-20:]) * 1e12:.3f}")
+    print(f"step_error_raw_pct = {100 * np.max(np.abs(transistors - same)) / abs(transistors[0]):.2f}")
+    print(f"step_error_pct = {100 * np.max(np.abs(difference)) / abs(transistors[0] - locked):.2f}")
 
 
 # TWO-RUN PATH
