@@ -108,12 +108,15 @@ def oscillator_frequency(run, band, vctrl, chain=False):
 
 
 def chain_delay(t, waves, vdd):
-    """Tank crossing to divider output edge, traced back through each stage to the last input crossing before
-    its output edge. Every stage is faster than half its input period, so the trace can't skip an edge."""
+    """(delay, 10 to 90% rise time) of the divider output. The delay runs from the tank crossing, traced back
+    through each stage to the last input crossing before its output edge. Every stage is faster than half its
+    input period, so the trace can't skip an edge."""
     edges = any_crossings(t, waves["div"] - vdd / 2, ["rise"])
     edges = edges[edges > 3e-9]
     if not edges.size:
         return None
+    low, high = (any_crossings(t, waves["div"] - level * vdd, ["rise"]) for level in (0.1, 0.9))
+    rise = high[high > edges[0]].min() - low[low < edges[0]].max()
     stages = [waves["d1"] - vdd / 2, waves["d2_p"] - waves["d2_n"], waves["d4_p"] - waves["d4_n"],
               waves["di_p"] - waves["di_n"], waves["ip"] - waves["in"]]
     edge = edges[0]
@@ -123,7 +126,7 @@ def chain_delay(t, waves, vdd):
         if not before.size:
             return None
         edge = before.max()
-    return float(edges[0] - edge)
+    return float(edges[0] - edge), float(rise)
 
 
 def nearest_band(low, high, first):
@@ -151,12 +154,13 @@ def band_gain(run, band):
 
 
 def chain_gain(run, band):
-    """(Kvco, f at vmid, divider delay) of a band, from the same two runs with the whole divider chain. Both runs
+    """(Kvco, f at vmid, divider delay and rise time) of a band, from the same two runs with the whole divider
+    chain. Both runs
     need the chain, because its load moves the tank by about 1 MHz."""
     (below, first), (above, second) = (oscillator_frequency(run, band, run.vmid + step, chain=True)
                                        for step in (-0.02, 0.02))
-    delays = [delay for delay in (first, second) if delay is not None]
-    return (above - below) / 0.04, (above + below) / 2, float(np.mean(delays)) if delays else None
+    edges = [edge for edge in (first, second) if edge is not None]
+    return (above - below) / 0.04, (above + below) / 2, tuple(np.mean(edges, axis=0)) if edges else None
 
 
 # PUMP, FILTER AND BANKS
@@ -500,7 +504,7 @@ FIRST_EDGE = 2e-9           # first reference crossing of the settling run
 CHECK_ERROR = 20e-12        # start of the ten-cycle transistor run, from the locked offset
 
 
-def settling_deck(run, band, icp_code, blocks, delay, error, stop, state):
+def settling_deck(run, band, icp_code, blocks, divider, error, stop, state):
     """Detector, pump, buffer, filter and bias on transistors, with the oscillator and divider chain as one
     behavioural source fitted at this corner. The divider's phase is integrated from f(vctrl) as its excess over
     the reference, in cycles, so that the node stays small and its tolerance tight."""
@@ -511,8 +515,10 @@ def settling_deck(run, band, icp_code, blocks, delay, error, stop, state):
     pinned = [f".ic v({node})={value:.10g}" for node, value in sorted(state.items())
               if node not in refused and (node.split(".")[0] in SETTLING_CELLS if "." in node else node in nets)]
     pinned = "\n".join(pinned + [".ic v(excess)=0"])
+    delay, rise = divider
     fref = blocks["f_vmid"] / N
     period = 1 / fref
+    width = rise * fref / 0.3497    # tanh(sin(2 pi x) / width) rises from 10 to 90% in 0.3497 width / fref
     release = FIRST_EDGE + 1.5 * period
     high = period / 2 - REF_EDGE
     phase = (-fref * (FIRST_EDGE + error - delay)) % 1
@@ -533,7 +539,7 @@ rvdd vdd_s vdd 0.2
 cexcess excess 0 1
 rexcess excess 0 1e12
 bexcess 0 excess i = {oscillator}/{N} - {fref:.12g}
-bdiv div_s 0 v = {run.vdd}*(0.5 + 0.5*tanh(sin({argument})/0.02))
+bdiv div_s 0 v = {run.vdd}*(0.5 + 0.5*tanh(sin({argument})/{width:.4f}))
 rdiv div_s div 100
 cbanks vctrl 0 {blocks['c_bank']:.6e}
 
@@ -562,11 +568,11 @@ wrdata settling.txt v(div) v(ref) v(vctrl) i(vpump)
 """, release, period
 
 
-def settling_run(run, band, icp_code, blocks, delay, error, run_us, state):
+def settling_run(run, band, icp_code, blocks, divider, error, run_us, state):
     """Run (a). Returns the phase errors (div minus ref) from release, the lock figure, their locked mean, the
     settled vctrl and the oscillator's frequency error at release."""
     stop = FIRST_EDGE + 2 * N / blocks["f_vmid"] + run_us * 1e-6
-    text, release, period = settling_deck(run, band, icp_code, blocks, delay, error, stop, state)
+    text, release, period = settling_deck(run, band, icp_code, blocks, divider, error, stop, state)
     t, waves = run.simulate("settling", text, ["div", "ref", "vctrl", "ipump"])
     ref_edges = measure.crossings(t, waves["ref"], run.vdd / 2, "rise")
     div_edges = measure.crossings(t, waves["div"], run.vdd / 2, "rise")
@@ -621,11 +627,12 @@ def two_runs(run, options):
     gain = chain_gain(run, band)
     blocks = block_figures(band, gain, pump_current(run, options.icp), bank_capacitance(run, band), filter_values(run))
     state = initial_state(run, band, options.icp)
-    delay = gain[2]
-    if delay is None:
+    divider = gain[2]
+    if divider is None:
         raise SystemExit(f"the transistor divider chain gave no output edge in the gain runs at {run.corner}, so "
                          f"the divider can't be fitted and neither run of the two-run path can start")
-    print(f"divider_delay_ps = {delay * 1e12:.1f}")
+    print(f"divider_delay_ps = {divider[0] * 1e12:.1f}")
+    print(f"divider_rise_ps = {divider[1] * 1e12:.1f}")
     fref = blocks["f_vmid"] / N
     print(f"fref_mhz = {fref / 1e6:.4f}")
     if not REFERENCE[0] <= fref <= REFERENCE[1]:
@@ -633,7 +640,7 @@ def two_runs(run, options):
 
     # SETTLING RUN
     error = options.error_ps * 1e-12
-    offsets, spread, mean, vctrl, start_error = settling_run(run, band, options.icp, blocks, delay, error,
+    offsets, spread, mean, vctrl, start_error = settling_run(run, band, options.icp, blocks, divider, error,
                                                              options.run_us, state)
     label = "settling run (behavioural oscillator and dividers, transistor pfd, cp, opamp, lpf and iref)"
     print(f"# start_error_mhz, initial_error_ps, lock_error_ps, static_phase_error_ps, vctrl_settled_v and "
