@@ -2,6 +2,7 @@
 """Closed-loop transistor run from a preset band, vctrl at vmid and a phase error at the release of hold."""
 
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -14,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
+TABLES = ROOT / "herqua" / "model" / "tables"
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
@@ -22,11 +24,11 @@ import netlists  # noqa: E402
 import oscdeck  # noqa: E402
 
 N = 32
-VMID = 0.60
 STEP = 2.5e-12              # 1/50 of an 8 GHz period
-PRESET = 24e-9              # four divider periods after the oscillator settles from the pinned operating point
-PLACE_FROM = PRESET / 3     # divider edges after this place the reference
-NOMINAL_PERIOD = 4e-9       # only rounds the count of divider periods in the preset
+PRESET = 16e-9              # the tank at tt is within 0.1 MHz of its final frequency by then
+CHECK_PRESET = 24e-9        # at 125 C it drifts 6 MHz over 25 ns as its amplitude grows
+OSC_WINDOW = 4e-9           # tank crossings that time the reference, just before the stop
+NOMINAL_PERIOD = 4e-9       # bounds the divider's last period in the preset and sizes the runs
 REF_EDGE = 30e-12           # reference rise and fall, through 100 Ohm
 # The whole loop's operating point does not converge, but these parts of it do, each with bring-up models for
 # the rest. Their node voltages together give the initial state of the transistor run.
@@ -35,6 +37,19 @@ SUBSETS = [["cp", "opamp", "lpf", "iref"], ["tspc_div4", "tspc_div2", "pfd", "ls
 CHECKED_CYCLES = 10         # reference cycles after release judged for count and correction
 JUDGED_ERROR = 5e-12        # corrections are judged only on larger errors from the locked offset
 TARGET = 8.0e9
+CHAIN_NODES = ["di_p", "di_n", "d4_p", "d4_n", "d2_p", "d2_n", "d1", "div"]
+CHAIN = """xdiv4 d4_p d4_n d2_p d2_n vbn vcc 0 cmldiv
+xdiv2 d2_p d2_n d1 vbn vcc vdd 0 cmldiv_ls
+xdiv1 d1 div vdd 0 tspc_div4
+xhalf_fb div fb_half vdd 0 tspc_div2
+cw_d4_p d4_p 0 4f
+cw_d4_n d4_n 0 4f
+cw_d2_p d2_p 0 4f
+cw_d2_n d2_n 0 4f
+cw_d1 d1 0 5f
+cw_div div 0 10f
+cl_fb fb_half 0 10f"""
+VCTRL_WIRE = 30e-15         # wire to both banks and inside the pump
 REFERENCE = (243.75e6, 256.25e6)
 
 
@@ -46,14 +61,22 @@ class Run:
         self.header = netlists.header_file(self.folder)
         self.cells = netlists.cells_file(self.folder, behavioural)
         self.vdd, self.vcc = netlists.supplies()
+        self.vmid = self.vdd / 2    # the pump's own midpoint divider
+        self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        self.minutes = {}           # wall and CPU minutes of each ngspice run
 
     def simulate(self, name, text, vectors=None):
         path = self.folder / f"{name}.sp"
         path.write_text(text)
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        if done.returncode or oscdeck.simulation_error(log):
+        started = time.time()
+        with open(self.folder / f"{name}.log", "w") as output:
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.folder, stdout=output,
+                                       stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        self.minutes[name] = ((time.time() - started) / 60, (usage.ru_utime + usage.ru_stime) / 60)
+        log = (self.folder / f"{name}.log").read_text(errors="replace")
+        if process.returncode or oscdeck.simulation_error(log):
             raise SystemExit(f"ngspice failed in {name}; see {self.folder / (name + '.log')}")
         if vectors:
             table = measure.read_table(self.folder / f"{name}.txt", len(vectors))
@@ -66,17 +89,44 @@ class Run:
 
 # PRESET BAND AND GAIN
 
-def oscillator_frequency(run, band, vctrl):
+def oscillator_frequency(run, band, vctrl, chain=False):
+    """Frequency of a band at vctrl. With the chain, the rest of the divider follows the first stage, and the
+    delay from the tank to the divider output comes back as well (None when the divider gives no edge)."""
     setup = types.SimpleNamespace(header=run.header, netlist=run.cells, stdcells=True, folder=run.folder)
     name = f"gain_b{band}_{int(round(vctrl * 1000))}"
-    vectors = ["ip", "in", "qp", "qn"]
+    vectors = ["ip", "in", "qp", "qn"] + (CHAIN_NODES if chain else [])
     text = oscdeck.oscillator_deck(setup, band, vctrl, 8e-9, f"{name}.txt", vectors)
+    if chain:
+        text = re.sub(r"(?m)^cload_d4[pn] .*\n", "", text).replace("* LOADS\n", "* LOADS\n" + CHAIN + "\n")
     t, waves = run.simulate(name, text, vectors)
     late = t > 4e-9
-    sign, phase = oscdeck.mode_sign(t[late], {node: wave[late] for node, wave in waves.items()})
+    sign, phase = oscdeck.mode_sign(t[late], {node: waves[node][late] for node in ("ip", "in", "qp", "qn")})
     if sign != 1:
         raise SystemExit(f"band {band} at {vctrl} V ran in the wrong quadrature mode ({phase:.1f} deg)")
-    return measure.frequency(t[late], waves["ip"][late] - waves["in"][late])
+    frequency = measure.frequency(t[late], waves["ip"][late] - waves["in"][late])
+    return (frequency, chain_delay(t, waves, run.vdd)) if chain else frequency
+
+
+def chain_delay(t, waves, vdd):
+    """(delay, 10 to 90% rise time) of the divider output. The delay runs from the tank crossing, traced back
+    through each stage to the last input crossing before its output edge. Every stage is faster than half its
+    input period, so the trace can't skip an edge."""
+    edges = any_crossings(t, waves["div"] - vdd / 2, ["rise"])
+    edges = edges[edges > 3e-9]
+    if not edges.size:
+        return None
+    low, high = (any_crossings(t, waves["div"] - level * vdd, ["rise"]) for level in (0.1, 0.9))
+    rise = high[high > edges[0]].min() - low[low < edges[0]].max()
+    stages = [waves["d1"] - vdd / 2, waves["d2_p"] - waves["d2_n"], waves["d4_p"] - waves["d4_n"],
+              waves["di_p"] - waves["di_n"], waves["ip"] - waves["in"]]
+    edge = edges[0]
+    for wave in stages:
+        both = any_crossings(t, wave, ["rise", "fall"])
+        before = both[both < edge]
+        if not before.size:
+            return None
+        edge = before.max()
+    return float(edges[0] - edge), float(rise)
 
 
 def nearest_band(low, high, first):
@@ -85,11 +135,32 @@ def nearest_band(low, high, first):
     return int(np.clip(round(first + (low - TARGET) / step), 0, 15))
 
 
+def any_crossings(t, wave, kinds):
+    """Zero crossings of the given kinds, none when the wave never crosses."""
+    found = []
+    for kind in kinds:
+        try:
+            found.append(measure.crossings(t, wave, 0.0, kind))
+        except ValueError:
+            pass
+    return np.sort(np.concatenate(found)) if found else np.array([])
+
+
 def band_gain(run, band):
     """(Kvco, f at vmid) of a band, from runs 20 mV either side of vmid."""
-    below = oscillator_frequency(run, band, VMID - 0.02)
-    above = oscillator_frequency(run, band, VMID + 0.02)
+    below = oscillator_frequency(run, band, run.vmid - 0.02)
+    above = oscillator_frequency(run, band, run.vmid + 0.02)
     return (above - below) / 0.04, (above + below) / 2
+
+
+def chain_gain(run, band):
+    """(Kvco, f at vmid, divider delay and rise time) of a band, from the same two runs with the whole divider
+    chain. Both runs
+    need the chain, because its load moves the tank by about 1 MHz."""
+    (below, first), (above, second) = (oscillator_frequency(run, band, run.vmid + step, chain=True)
+                                       for step in (-0.02, 0.02))
+    edges = [edge for edge in (first, second) if edge is not None]
+    return (above - below) / 0.04, (above + below) / 2, tuple(np.mean(edges, axis=0)) if edges else None
 
 
 # PUMP, FILTER AND BANKS
@@ -103,7 +174,7 @@ def pump_current(run, icp_code):
         text = run.head("pump current") + f"""
 vvcc vcc 0 pwl(0 0 2n {{vcc}})
 vvdd vdd 0 pwl(0 0 2n {{vdd}})
-vsense vctrl 0 {VMID}
+vsense vctrl 0 {run.vmid}
 xiref vbn ibcp 0 vcc vdd 0 iref
 cload_vbn vbn 0 30f
 xcp {up} {inverse[up]} {dn} {inverse[dn]} vctrl 0 {bits[icp_code & 1]} {bits[icp_code >> 1 & 1]} ibcp ampin dump ampbias vdd 0 cp
@@ -128,7 +199,7 @@ def bank_capacitance(run, band):
     bits = " ".join(oscdeck.band_nets(band))
     text = run.head("banks at vctrl") + f"""
 vvcc vcc 0 {{vcc}}
-vctl vctrl 0 dc {VMID} ac 1
+vctl vctrl 0 dc {run.vmid} ac 1
 xcoil_i ip in vcc 0 coil
 xcoil_q qp qn vcc 0 coil
 xbank_i ip in vctrl {bits} vcc 0 bank
@@ -202,15 +273,20 @@ def initial_state(run, band, icp_code):
 
 # CLOSED LOOP
 
-def loop_deck(run, band, icp_code, stop, vectors, data, state=None, cells=None, error=0.0):
+def top_ports(band, icp_code):
+    bits = {f"band{k}": ("vdd" if band >> k & 1 else "0") for k in range(4)}
+    return {"ref": "ref", "outi_p": "outi_p", "outi_n": "outi_n", "outq_p": "outq_p", "outq_n": "outq_n",
+            "clk": "clk", "fb_half": "fb_half", "qsign": "qsign", "phase_ok": "phase_ok", **bits,
+            "osc_en": "vdd", "boost": "0", "pd": "0", "hold": "hold",
+            "icp0": "vdd" if icp_code & 1 else "0", "icp1": "vdd" if icp_code & 2 else "0",
+            "vcc": "vcc", "vdd": "vdd", "gnd": "0"}
+
+
+def loop_deck(run, band, icp_code, stop, vectors, data, state=None, cells=None, error=0.0, scale=1.0,
+              preset=PRESET):
     """The whole loop. With a state, the pump is held for the preset while the divider runs free, then the
     reference is placed from the divider's own edges, hold is released, and the run goes on to stop."""
-    bits = {f"band{k}": ("vdd" if band >> k & 1 else "0") for k in range(4)}
-    ports = {"ref": "ref", "outi_p": "outi_p", "outi_n": "outi_n", "outq_p": "outq_p", "outq_n": "outq_n",
-             "clk": "clk", "fb_half": "fb_half", "qsign": "qsign", "phase_ok": "phase_ok", **bits,
-             "osc_en": "vdd", "boost": "0", "pd": "0", "hold": "hold",
-             "icp0": "vdd" if icp_code & 1 else "0", "icp1": "vdd" if icp_code & 2 else "0",
-             "vcc": "vcc", "vdd": "vdd", "gnd": "0"}
+    ports = top_ports(band, icp_code)
     quarter = NOMINAL_PERIOD / N / 4
     options = ".options method=trap"
     if state is None:
@@ -223,7 +299,7 @@ def loop_deck(run, band, icp_code, stop, vectors, data, state=None, cells=None, 
         saved = ".save " + probes
         refused = set(netlists.resistor_only_nets())
         start = "\n".join(f".ic v({node})={value:.10g}" for node, value in sorted(state.items()) if node not in refused)
-        analysis = placement(run.vdd, error, stop) + f"\nwrdata {data} {probes}"
+        analysis = placement(run.vdd, error, stop, scale, preset) + f"\nwrdata {data} {probes}"
     return run.head("Herqua closed loop", cells) + f"""
 {pump_probe(netlists.top_level(ports))}
 
@@ -280,33 +356,39 @@ def pump_probe(top):
     raise SystemExit("no pump instance in the top level")
 
 
-def placement(vdd, error, stop):
+def placement(vdd, error, stop, scale, preset):
     """Control lines that stop at the end of the preset, run the reference at the oscillator's frequency over N
-    with its mid-rail crossing `error` ahead of a divider edge, release hold before that edge, and resume.
+    with its mid-rail crossing `error` ahead of a divider edge, release hold before that edge, and resume. The
+    reference period is the held oscillator's times `scale`.
 
-    The divider's delay still drifts by a few ps a period after the pinned start, so the reference period is taken
-    from the oscillator, and the divider's edges are carried on with its own last period. The detector holds a DN
-    from the preset, which the first reference edge clears, so the second pair leaves it idle before release."""
+    The tank's frequency still drifts while its amplitude grows from the pinned start, most at 125 C, so the
+    reference period is taken from the tank's last OSC_WINDOW before the stop. The divider's delay drifts by a few
+    ps a period as well, so its edges are carried on with its own last period. The detector holds a DN from the
+    preset, which the first reference edge clears, so the second pair leaves it idle before release."""
     level = vdd / 2
-    return f"""let div_first = 0
-let div_last = 0
-stop when time > {PRESET:.6e}
+    return f"""let div_last = 0
+let div_before = 0
+stop when time > {preset:.6e}
 tran {STEP} {stop:.12e} 0 {STEP}
-meas tran div_first when v(div)={level} rise=1 td={PLACE_FROM:.6e}
 meas tran div_last when v(div)={level} rise=last
-let count = floor((div_last - div_first) / {NOMINAL_PERIOD} + 0.5)
-if count < 2
+let back = div_last - {1.5 * NOMINAL_PERIOD:.6e}
+meas tran div_before when v(div)={level} rise=1 td=$&back
+let last_period = div_last - div_before
+if last_period < {0.75 * NOMINAL_PERIOD:.6e}
   echo "placed none"
   quit
 end
-let back = div_last - {1.5 * NOMINAL_PERIOD:.6e}
-meas tran div_before when v(div)={level} rise=1 td=$&back
-let tank = v(ip) - v(in)
-meas tran osc_first when tank=0 rise=1 td=$&div_first
-meas tran osc_last when tank=0 rise=1 td=$&div_last
-let period = (osc_last - osc_first) / count
-let last_period = div_last - div_before
+if last_period > {1.25 * NOMINAL_PERIOD:.6e}
+  echo "placed none"
+  quit
+end
 let now = vecmax(time)
+let window = now - {OSC_WINDOW:.6e}
+let tank = v(ip) - v(in)
+meas tran osc_first when tank=0 rise=1 td=$&window
+meas tran osc_last when tank=0 rise=last
+let cycles = floor((osc_last - osc_first) * {N} / last_period + 0.5)
+let period = {N} * (osc_last - osc_first) / cycles * {scale:.12g}
 let pair = div_last + last_period * ceil((now + {error:.6e} + 100p - div_last) / last_period)
 let target = pair + 2 * last_period
 let delay = target - {error + REF_EDGE / 2:.6e} - 2 * period
@@ -319,35 +401,301 @@ delete all
 resume"""
 
 
+def preset_band(run, pool):
+    """Band nearest TARGET at vmid, from bands 8 and 4 run side by side."""
+    high = pool.submit(oscillator_frequency, run, 4, run.vmid)
+    low = oscillator_frequency(run, 8, run.vmid)
+    return nearest_band(low, high.result(), 8)
+
+
+def block_figures(band, gain, pump, bank, lpf):
+    """Print what the comparison needs from the block runs, and return it."""
+    figures = {"band": band, "c_bank": bank}
+    figures["kvco"], figures["f_vmid"] = gain[:2]
+    figures["icp_up"], figures["icp_dn"] = pump
+    figures["r1"], figures["c1"], figures["c2"] = lpf
+    print(f"band = {band}")
+    print(f"kvco_mhz_per_v = {figures['kvco'] / 1e6:.2f}")
+    print(f"f_vmid_ghz = {figures['f_vmid'] / 1e9:.5f}")
+    print(f"icp_up_ua = {figures['icp_up'] * 1e6:.2f}")
+    print(f"icp_dn_ua = {figures['icp_dn'] * 1e6:.2f}")
+    print(f"c_bank_pf = {figures['c_bank'] * 1e12:.4f}")
+    print(f"r1_kohm = {figures['r1'] / 1e3:.3f}")
+    print(f"c1_pf = {figures['c1'] * 1e12:.3f}")
+    print(f"c2_pf = {figures['c2'] * 1e12:.4f}")
+    return figures
+
+
+# STEP AGREEMENT
+
+def model_parameters(run, blocks, icp_code):
+    """The corner's committed model table with the figures this bench measured put in its place. The preset
+    band's curve is tilted about vmid to the gain runs' slope, and its level is left alone because the model
+    bands must keep their order and the start error sets the reference."""
+    parameters = json.loads((TABLES / f"{run.corner}.json").read_text())
+    icp = (blocks["icp_up"] + blocks["icp_dn"]) / 2
+    parameters["icp_a"] = icp / parameters["icp_scale"][icp_code]
+    parameters["icp_mismatch"] = (blocks["icp_up"] - blocks["icp_dn"]) / icp
+    parameters["r1_ohm"], parameters["c1_f"] = blocks["r1"], blocks["c1"]
+    parameters["c2_f"] = blocks["c2"] + blocks["c_bank"] + VCTRL_WIRE
+    for key in ("c2_lpf_f", "bank_c"):
+        parameters.pop(key, None)
+    parameters["vmid_v"] = run.vmid
+    points = np.asarray(parameters["tuning"]["vctrl_v"])
+    curve = np.asarray(parameters["tuning"]["frequency_hz"][blocks["band"]])
+    slope = np.interp(run.vmid, points, np.gradient(curve, points))
+    tilted = curve + (blocks["kvco"] - slope) * (points - run.vmid)
+    parameters["tuning"]["frequency_hz"][blocks["band"]] = tilted.tolist()
+    parameters["run"] += f", with the loop bench's block figures at {run.corner}"
+    path = run.folder / "model_parameters.json"
+    path.write_text(json.dumps(parameters, indent=1))
+    return path
+
+
+def step_agreement(run, blocks, icp_code, offsets, start_error, source):
+    """Print step_error_pct: the largest difference between the transistor and model phase errors (div minus
+    ref, a reference cycle apart from the first divider edge after release), each taken about its own locked
+    offset, as a share of the initial error about the transistors' offset. The model starts with the same step
+    about its own offset, which a first model run gives, so that a difference in static error alone does not
+    count as a difference in the response. Nothing is printed without the model."""
+    try:
+        from herqua import model
+        step_response = model.step_response
+    except (ImportError, AttributeError) as missing:
+        print(f"step_error_pct not printed: the phase-domain model is not available ({missing})", file=sys.stderr)
+        return
+    if not (TABLES / f"{run.corner}.json").exists():
+        print(f"step_error_pct not printed: the model has no committed table for {run.corner}", file=sys.stderr)
+        return
+    transistors = np.asarray(offsets, dtype=float)
+    locked = np.mean(transistors[-20:])
+
+    def respond(first):
+        response = step_response(parameters, blocks["band"], run.vmid, float(first), float(start_error),
+                                 transistors.size, icp_code=icp_code)
+        return np.asarray(response, dtype=float)
+
+    try:
+        parameters = model.LoopParameters.load(model_parameters(run, blocks, icp_code))
+        same = respond(transistors[0])
+        stepped = respond(transistors[0] - locked + np.mean(same[-20:]))
+    except (KeyError, ValueError) as error:
+        print(f"step_error_pct not printed: the model refused the {source}'s start ({error!r})", file=sys.stderr)
+        return
+    if stepped.size != transistors.size:
+        raise SystemExit(f"the model gave {stepped.size} cycles for the {source}'s {transistors.size}")
+    difference = (transistors - locked) - (stepped - np.mean(stepped[-20:]))
+    np.savetxt(run.folder / "step_response.txt", np.column_stack([transistors, stepped, same]),
+               header=f"div - ref (s) a reference cycle from release: {source}, model from the same step, "
+                      f"model from the same error")
+    print(f"# step_error_pct and step_error_raw_pct from the {source} at {run.corner} against the model",
+          file=sys.stderr)
+    print(f"model_static_phase_error_ps = {np.mean(stepped[-20:]) * 1e12:.3f}")
+    print(f"step_error_raw_pct = {100 * np.max(np.abs(transistors - same)) / abs(transistors[0]):.2f}")
+    print(f"step_error_pct = {100 * np.max(np.abs(difference)) / abs(transistors[0] - locked):.2f}")
+
+
+# TWO-RUN PATH
+
+SETTLING_CELLS = {"xpfd", "xcp", "vpump", "xamp", "xlpf", "cw_up", "cw_upb", "cw_dn", "cw_dnb", "cw_vctrl", "xiref",
+                  "cw_vbn", "cw_ibcp", "xls_pd", "xhalf_fb", "xhalf_ref", "cw_div", "cw_ref"}
+SETTLING_STEP = 20e-12      # largest step of the settling run, under half the divider's edge
+FIRST_EDGE = 2e-9           # first reference crossing of the settling run
+CHECK_ERROR = 20e-12        # start of the ten-cycle transistor run, from the locked offset
+
+
+def settling_deck(run, band, icp_code, blocks, divider, error, stop, state):
+    """Detector, pump, buffer, filter and bias on transistors, with the oscillator and divider chain as one
+    behavioural source fitted at this corner. The divider's phase is integrated from f(vctrl) as its excess over
+    the reference, in cycles, so that the node stays small and its tolerance tight."""
+    top = pump_probe(netlists.top_level(top_ports(band, icp_code)))
+    kept = [line for line in top.split("\n") if line.split() and line.split()[0] in SETTLING_CELLS]
+    nets = {word for line in kept for word in line.split()[1:]}
+    refused = set(netlists.resistor_only_nets())
+    pinned = [f".ic v({node})={value:.10g}" for node, value in sorted(state.items())
+              if node not in refused and (node.split(".")[0] in SETTLING_CELLS if "." in node else node in nets)]
+    pinned = "\n".join(pinned + [".ic v(excess)=0"])
+    delay, rise = divider
+    fref = blocks["f_vmid"] / N
+    period = 1 / fref
+    width = rise * fref / 0.3497    # tanh(sin(2 pi x) / width) rises from 10 to 90% in 0.3497 width / fref
+    release = FIRST_EDGE + 1.5 * period
+    high = period / 2 - REF_EDGE
+    phase = (-fref * (FIRST_EDGE + error - delay)) % 1
+    oscillator = f"({blocks['f_vmid']:.12g} + {blocks['kvco']:.12g}*(v(vctrl) - {run.vmid:.6g}))"
+    argument = f"6.283185307179586*({fref:.12g}*time + v(excess) - {delay:.6e}*{oscillator}/{N} + {phase:.12f})"
+    return run.head("Herqua settling run, behavioural oscillator and dividers") + f"""
+{chr(10).join(kept)}
+
+* SUPPLIES
+vvcc vcc_s 0 {{vcc}}
+rvcc vcc_s vcc 0.2
+vvdd vdd_s 0 {{vdd}}
+rvdd vdd_s vdd 0.2
+
+* OSCILLATOR AND DIVIDERS
+* The integrator is pinned to zero for the operating point, where it would otherwise hold the rounding of
+* its input times 1 TOhm.
+cexcess excess 0 1
+rexcess excess 0 1e12
+bexcess 0 excess i = {oscillator}/{N} - {fref:.12g}
+bdiv div_s 0 v = {run.vdd}*(0.5 + 0.5*tanh(sin({argument})/{width:.4f}))
+rdiv div_s div 100
+cbanks vctrl 0 {blocks['c_bank']:.6e}
+
+* REFERENCE AND HOLD
+* Two pairs clear the detector in hold, as in the closed run.
+vref ref_s 0 pulse(0 {{vdd}} {FIRST_EDGE - REF_EDGE / 2:.6e} {REF_EDGE} {REF_EDGE} {high:.12e} {period:.12e})
+rref ref_s ref 100
+vhold hold_s 0 pulse({{vdd}} 0 {release:.12e} 50p 50p 1 2)
+rhold hold_s hold 1k
+
+* LOADS
+cl_clk clk 0 10f
+cl_fb fb_half 0 10f
+cl_ok phase_ok 0 10f
+
+* INITIAL STATE
+{pinned}
+
+.options method=trap klu
+.save v(div) v(ref) v(vctrl) i(vpump)
+.control
+tran {STEP} {stop:.12e} 0 {SETTLING_STEP}
+wrdata settling.txt v(div) v(ref) v(vctrl) i(vpump)
+.endc
+.end
+""", release, period
+
+
+def settling_run(run, band, icp_code, blocks, divider, error, run_us, state):
+    """Run (a). Returns the phase errors (div minus ref) from release, the lock figure, their locked mean, the
+    settled vctrl and the oscillator's frequency error at release."""
+    stop = FIRST_EDGE + 2 * N / blocks["f_vmid"] + run_us * 1e-6
+    text, release, period = settling_deck(run, band, icp_code, blocks, divider, error, stop, state)
+    t, waves = run.simulate("settling", text, ["div", "ref", "vctrl", "ipump"])
+    ref_edges = measure.crossings(t, waves["ref"], run.vdd / 2, "rise")
+    div_edges = measure.crossings(t, waves["div"], run.vdd / 2, "rise")
+    div_edges = div_edges[div_edges > release]
+    offsets = measure.edge_offsets(ref_edges, div_edges)
+    np.savetxt(run.folder / "settling_phase_error.txt", np.column_stack([div_edges, offsets]), header="t_s offset_s")
+    spread, mean = measure.lock_error(ref_edges, div_edges, 20)
+    last = t > div_edges[-21]
+    vctrl = np.trapezoid(waves["vctrl"][last], t[last]) / (t[last][-1] - t[last][0])
+    start_error = blocks["kvco"] * (np.interp(release, t, waves["vctrl"]) - run.vmid)
+    return offsets, spread, mean, float(vctrl), float(start_error)
+
+
+def check_run(run, band, icp_code, blocks, state, vctrl, locked):
+    """Run (b): the whole transistor loop from the pinned start with the filter at the settled vctrl, held for the
+    preset and released on a reference placed for lock there. Returns count_errors, wrong_corrections and the
+    first error."""
+    state = dict(state)
+    for node in state:
+        if node == "vctrl" or (node.startswith("xlpf.") and not node.endswith(".dt")):
+            state[node] = vctrl
+    # In hold the oscillator runs at vmid, so the reference is scaled to the settled vctrl.
+    scale = blocks["f_vmid"] / (blocks["f_vmid"] + blocks["kvco"] * (vctrl - run.vmid))
+    vectors = ["div", "ref", "vctrl", "ip", "in", "qp", "qn"]
+    stop = CHECK_PRESET + (3 + CHECKED_CYCLES + 1) * NOMINAL_PERIOD
+    text = loop_deck(run, band, icp_code, stop, vectors, "check.txt", state, error=locked + CHECK_ERROR, scale=scale,
+                     preset=CHECK_PRESET)
+    t, waves = run.simulate("check", text.replace("* Herqua closed loop", "* Herqua ten-cycle run", 1),
+                            vectors + ["ivcc", "ivdd", "ipump"])
+    placed = re.findall(r"(?m)^placed (\S+) (\S+) (\S+)\s*$", (run.folder / "check.log").read_text())
+    if not placed:
+        raise SystemExit("the divider gave too few edges in the preset of the ten-cycle run to place the reference")
+    period, target, release = (float(value) for value in placed[-1])
+    ref_edges = measure.crossings(t, waves["ref"], run.vdd / 2, "rise")
+    div_edges = measure.crossings(t, waves["div"], run.vdd / 2, "rise")
+    div_edges = div_edges[div_edges > release]
+    first = measure.edge_offsets(ref_edges, div_edges[:1])[0] if div_edges.size and ref_edges.size > 1 else None
+    icp = (blocks["icp_up"] + blocks["icp_dn"]) / 2
+    count_errors, wrong = first_cycles(t, waves, ref_edges, div_edges, locked, target, period, icp, run.vdd)
+    return count_errors, wrong, first, 1 / period
+
+
+def two_runs(run, options):
+    """Slow and fast: run (a) settles the loop with a behavioural oscillator and dividers fitted here, run (b)
+    judges ten cycles of the whole transistor loop started in lock at the vctrl where (a) settled."""
+    # One run at a time, because these corners are off the critical path and leave the cores to the others.
+    started = time.time()
+    if options.band is None:
+        band = nearest_band(oscillator_frequency(run, 8, run.vmid), oscillator_frequency(run, 4, run.vmid), 8)
+    else:
+        band = options.band
+    gain = chain_gain(run, band)
+    blocks = block_figures(band, gain, pump_current(run, options.icp), bank_capacitance(run, band), filter_values(run))
+    state = initial_state(run, band, options.icp)
+    divider = gain[2]
+    if divider is None:
+        raise SystemExit(f"the transistor divider chain gave no output edge in the gain runs at {run.corner}, so "
+                         f"the divider can't be fitted and neither run of the two-run path can start")
+    print(f"divider_delay_ps = {divider[0] * 1e12:.1f}")
+    print(f"divider_rise_ps = {divider[1] * 1e12:.1f}")
+    fref = blocks["f_vmid"] / N
+    print(f"fref_mhz = {fref / 1e6:.4f}")
+    if not REFERENCE[0] <= fref <= REFERENCE[1]:
+        raise SystemExit(f"band {band} at vmid needs a reference of {fref / 1e6:.2f} MHz, outside the range")
+
+    # SETTLING RUN
+    error = options.error_ps * 1e-12
+    offsets, spread, mean, vctrl, start_error = settling_run(run, band, options.icp, blocks, divider, error,
+                                                             options.run_us, state)
+    label = "settling run (behavioural oscillator and dividers, transistor pfd, cp, opamp, lpf and iref)"
+    print(f"# start_error_mhz, initial_error_ps, lock_error_ps, static_phase_error_ps, vctrl_settled_v and "
+          f"step_error_pct from the {label} at {run.corner}", file=sys.stderr)
+    print(f"start_error_mhz = {start_error / 1e6:.3f}")
+    print(f"initial_error_ps = {offsets[0] * 1e12:.2f}")
+    print(f"lock_error_ps = {spread * 1e12:.3f}")
+    print(f"static_phase_error_ps = {mean * 1e12:.3f}")
+    print(f"vctrl_settled_v = {vctrl:.4f}")
+    print(f"settling_wall_min = {run.minutes['settling'][0]:.1f}")
+    step_agreement(run, blocks, options.icp, offsets, start_error, "settling run")
+
+    # TEN-CYCLE TRANSISTOR RUN
+    count_errors, wrong, first, check_fref = check_run(run, band, options.icp, blocks, state, vctrl, mean)
+    print(f"# count_errors and wrong_corrections from the ten-cycle run of the whole transistor loop at "
+          f"{run.corner}, judged from the settling run's locked offset", file=sys.stderr)
+    print(f"check_fref_mhz = {check_fref / 1e6:.4f}")
+    if first is not None:
+        print(f"check_initial_error_ps = {first * 1e12:.2f}")
+    print(f"count_errors = {count_errors}")
+    print(f"wrong_corrections = {wrong}")
+    print(f"check_wall_min = {run.minutes['check'][0]:.1f}")
+    print(f"loop_wall_s = {time.time() - started:.0f}")
+    print(f"cpu_min = {netlists.cpu_minutes():.1f}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--band", type=int, help="preset band; chosen nearest 8.0 GHz at vmid when not given")
     parser.add_argument("--icp", type=int, default=1, help="icp_scale code")
     parser.add_argument("--error-ps", type=float, default=50.0)
-    parser.add_argument("--run-us", type=float, default=0.2)
+    parser.add_argument("--run-us", type=float, help="time after release; 0.2 us closed, 0.4 us settling")
     parser.add_argument("--behavioural", default="", help="cells to swap for their bring-up models, comma separated")
     parser.add_argument("--plot", help="PNG of the lock transient")
     parser.add_argument("--full", action="store_true", help="run the whole transistor loop at any corner, however long")
     options = parser.parse_args()
     behavioural = [name for name in options.behavioural.split(",") if name]
     run = Run(behavioural)
+    if options.run_us is None:
+        options.run_us = 0.2 if run.corner == "tt" or options.full else 0.4
     started = time.time()
 
     # The whole transistor loop runs at typical in CI. It takes over 30 minutes at every corner, so at slow and
     # fast the two-run path serves instead, and the long run is the make target loop-corners.
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    if corner != "tt" and not options.full:
-        raise SystemExit(f"the whole transistor loop takes over 30 minutes a corner, so the two-run path serves at "
-                         f"{corner}, and it is not built yet")
+    if run.corner != "tt" and not options.full:
+        if behavioural:
+            raise SystemExit("the two-run path takes the transistor cells only")
+        two_runs(run, options)
+        return
 
     # PRESET BAND, THEN THE CLOSED RUN
-    # The block runs go on beside the closed run, which is the long one, so they cost it no wall time.
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        if options.band is None:
-            low, high = pool.submit(oscillator_frequency, run, 8, VMID), pool.submit(oscillator_frequency, run, 4, VMID)
-            band = nearest_band(low.result(), high.result(), 8)
-        else:
-            band = options.band
+    # The block runs go on one at a time beside the closed run, which is the long one, so they cost it no wall
+    # time and the bench never holds more than two ngspice processes.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        band = options.band if options.band is not None else preset_band(run, pool)
         gain = pool.submit(band_gain, run, band)
         pump = pool.submit(pump_current, run, options.icp)
         bank = pool.submit(bank_capacitance, run, band)
@@ -361,20 +709,7 @@ def main():
         text = loop_deck(run, band, options.icp, stop, vectors, "closed.txt", state, error=options.error_ps * 1e-12)
         t, waves = run.simulate("closed", text, vectors + ["ivcc", "ivdd", "ipump"])
         wall = time.time() - started
-
-        # WHAT THE COMPARISON NEEDS
-        print(f"band = {band}")
-        kvco, fmid = gain.result()
-        print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-        print(f"f_vmid_ghz = {fmid / 1e9:.5f}")
-        icp_up, icp_dn = pump.result()
-        print(f"icp_up_ua = {icp_up * 1e6:.2f}")
-        print(f"icp_dn_ua = {icp_dn * 1e6:.2f}")
-        print(f"c_bank_pf = {bank.result() * 1e12:.4f}")
-        r1, c1, c2 = lpf.result()
-        print(f"r1_kohm = {r1 / 1e3:.3f}")
-        print(f"c1_pf = {c1 * 1e12:.3f}")
-        print(f"c2_pf = {c2 * 1e12:.4f}")
+        blocks = block_figures(band, gain.result(), pump.result(), bank.result(), lpf.result())
 
     placed = re.findall(r"(?m)^placed (\S+) (\S+) (\S+)\s*$", (run.folder / "closed.log").read_text())
     if not placed:
@@ -412,7 +747,7 @@ def main():
     print(f"lock_error_ps = {spread * 1e12:.3f}")
     print(f"static_phase_error_ps = {mean * 1e12:.3f}")
     count_errors, wrong_corrections = first_cycles(t, waves, ref_edges, div_edges, mean, target, period,
-                                                   (icp_up + icp_dn) / 2, run.vdd)
+                                                   (blocks["icp_up"] + blocks["icp_dn"]) / 2, run.vdd)
     print(f"count_errors = {count_errors}")
     print(f"wrong_corrections = {wrong_corrections}")
     last = t > div_edges[-21]
@@ -426,11 +761,15 @@ def main():
     print(f"power_mw = {power * 1e3:.2f}")
     print(f"vctrl_final_v = {waves['vctrl'][-1]:.4f}")
     print(f"loop_wall_s = {wall:.0f}")
+    print(f"closed_wall_min = {run.minutes['closed'][0]:.1f}")
+    print(f"closed_cpu_min = {run.minutes['closed'][1]:.1f}")
     print(f"cpu_min = {netlists.cpu_minutes():.1f}")
 
     if options.plot:
         label = "bring-up models for " + ", ".join(behavioural) if behavioural else "transistors (schematic)"
         plot(options.plot, t, waves["vctrl"], div_edges, offsets, release, label)
+
+    step_agreement(run, blocks, options.icp, offsets, start_error, "closed run")
 
 
 def first_cycles(t, waves, ref_edges, div_edges, locked, target, period, icp, vdd):
