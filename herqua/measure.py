@@ -274,3 +274,31 @@ def ref_spur_dbc(t, vctrl, fref, kvco):
     if amplitude == 0:
         return -math.inf
     return 20 * math.log10(amplitude * kvco / (2 * fref))
+
+
+# DIVIDER COUNT
+
+def ratio_errors(input_edges, output_edges, ratio, start, periods):
+    """Count errors of a divider over `periods` output periods after start.
+
+    The output edges are taken from a window of (periods + 1) * ratio input periods that opens at start. A period
+    between two of them that does not hold exactly `ratio` input edges is an error, and so is each of the
+    `periods` that the window does not hold. A dead divider therefore scores `periods`, and a skipped output
+    edge scores two (one long period and one missing).
+    """
+    inputs = _increasing("input_edges", _vector("input_edges", input_edges, 2))
+    outputs = _increasing("output_edges", _vector("output_edges", output_edges, 0))
+    ratio = _count("ratio", ratio)
+    periods = _count("periods", periods)
+    try:
+        start = float(start)
+    except (TypeError, ValueError):
+        raise ValueError(f"start is not a number: {start!r}") from None
+    first = np.searchsorted(inputs, start, side="left")
+    if start < inputs[0] or first + (periods + 1) * ratio >= inputs.size:
+        raise ValueError(f"the input record does not hold {periods + 1} output periods after {start}")
+    end = inputs[first + (periods + 1) * ratio]
+
+    window = outputs[(outputs >= start) & (outputs <= end)][:periods + 1]
+    held = np.searchsorted(inputs, window[1:], side="left") - np.searchsorted(inputs, window[:-1], side="left")
+    return int(np.count_nonzero(held != ratio)) + periods - held.size
