@@ -41,8 +41,6 @@ cwsp sp gnd 3f                                  $ 30 um to the master and the sh
 cwsn sn gnd 3f                                  $ matched to cwsp
 
 * SHIFTER INPUT
-* The on side drops about 1 V to turn its hv pmos on. The shared resistor holds the off side 0.32 V below vcc,
-* so the off switch keeps its Vce under 1.6 V at fast while its hv pmos stays off.
 XQlefp vcc sp lsp gnd npn13G2 Nx=1              $ 0.1 mA follower
 XQlefn vcc sn lsn gnd npn13G2 Nx=1              $ matched to XQlefp
 XRclsinkp lsp clsinkp gnd rppd w=0.5u l=3.59u   $ 2 kOhm, 0.2 V off the sink Vce
@@ -55,15 +53,20 @@ XQlp gatep lsp ltail gnd npn13G2 Nx=1           $ 0.3 mA switch
 XQln gaten lsn ltail gnd npn13G2 Nx=1           $ matched to XQlp
 XQltail ltail vbn eltail gnd npn13G2 Nx=3       $ 0.3 mA at 100 uA per emitter
 XRltail eltail gnd gnd rppd w=1u l=2.31u        $ 667 Ohm for 0.3 mA
-XRshare vcc gatecm gnd rppd w=0.5u l=1.8u       $ 1.07 kOhm, 0.32 V at 0.3 mA
-XRgp gatecm gatep gnd rppd w=0.5u l=4.23u       $ 2.33 kOhm, 0.7 V at 0.3 mA
-XRgn gatecm gaten gnd rppd w=0.5u l=4.23u       $ matched to XRgp
 
 * CURRENT FOLD
+* Each switch pulls its current from an hv pmos diode, which the fold mirrors 3:1. The gate drive is whatever
+* the pmos needs for that current, so it grows at -40 C where its threshold rises, instead of following the
+* PTAT tail current through a resistor. The off diode drifts up to about a threshold below vcc, which keeps the
+* off switch under 1.6 V of Vce at fast.
 * The hv pmos currents are folded into hv nmos diodes, so the vdd side only ever sees a gate-source voltage.
-XPfp foldp gatep vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u    $ about 80 uA at 1 V of gate drive
+XPdp gatep gatep vcc vcc sg13_hv_pmos w=24u l=0.45u ng=1 as=7.2p ad=7.2p ps=48.6u pd=48.6u  $ 3:1 with XPfp, 1.1 V at 0.3 mA
+XPdn gaten gaten vcc vcc sg13_hv_pmos w=24u l=0.45u ng=1 as=7.2p ad=7.2p ps=48.6u pd=48.6u  $ matched to XPdp
+XPfp foldp gatep vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u    $ 0.1 mA at 27 C, PTAT
 XPfn foldn gaten vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u    $ matched to XPfp
-XNdp foldp foldp gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u      $ diode near 0.95 V at 80 uA
+cwgatep gatep gnd 2f                            $ 20 um from the diode to the fold
+cwgaten gaten gnd 2f                            $ matched to cwgatep
+XNdp foldp foldp gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u      $ diode near 1 V at 0.1 mA
 XNdn foldn foldn gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u      $ matched to XNdp
 cwfoldp foldp gnd 2f                            $ 20 um to the vdd side
 cwfoldn foldn gnd 2f                            $ matched to cwfoldp
