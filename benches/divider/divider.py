@@ -61,13 +61,16 @@ cw_d1 d1 0 5f
 
 * DETECTOR INPUT AND FEEDBACK HALVER
 xdetector dnq div vdd vdd vdd 0 sg13g2_dfrbpq_1
-xhalf_fb div fb_half vdd 0 tspc_div2
+* The operating point does not converge with this flop fed from the dynamic output of tspc_div4, so its
+* supply comes up in the first 50 ps instead, long before the count starts.
+vsupply_half vdd_half 0 pwl(0 0 50p {{vdd}})
+xhalf_fb div fb_half vdd_half 0 tspc_div2
 cw_div div 0 10f
 cw_qsign qsign 0 5f
 cw_fb_half fb_half 0 10f
 
-* The operating point at -40 C converges only with a shunt on every node, so 1 TOhm is added.
-.options method=trap rshunt=1e12
+* The operating point at -40 C converges only with a shunt on every node, so 10 GOhm is added.
+.options method=trap rshunt=1e10
 .control
 tran {step} {stop} 0 {step}
 let drive = v(ip) - v(in)
