@@ -13,15 +13,15 @@ from herqua import measure  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 
-# Reference leg of the bias convention, 100 uA through an npn13G2 with 2 kOhm of rppd in its emitter.
-# A second npn13G2 supplies the tail base currents so that they do not pull on the leg.
+# The project's reference with its pump input and bias wire, so that every tail runs at the PTAT current the
+# IP gives it.
 VBN_LEG = """
-Iref vcc nref 100u
-XQref nref vbn eref 0 npn13G2 Nx=1
-XRref eref 0 0 rppd w=0.5u l=3.59u
-XQhelp vcc nref vbn 0 npn13G2 Nx=1
-XRbleed vbn 0 0 rppd w=0.5u l=38u
-Cvbn vbn 0 1p
+xiref vbn ibcp 0 vcc vdd 0 iref
+xpump_in ibcp ibcp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+cw_vbn vbn 0 30f
+cw_ibcp ibcp 0 5f
+* The operating point with the reference converges only with a shunt on every node.
+.options rshunt=1e10
 """
 
 
@@ -38,7 +38,7 @@ def header(corner):
 
 
 def include(*cells):
-    return "".join(f".include {ROOT / 'cells' / (cell + '.sp')}\n" for cell in cells)
+    return "".join(f".include {ROOT / 'cells' / (cell + '.sp')}\n" for cell in cells + ("iref",))
 
 
 def supplies():
