@@ -52,6 +52,9 @@ class BlockRun(loopbench.Run):
         self.folder.mkdir(parents=True, exist_ok=True)
         self.header, self.cells = setup.header, setup.netlist
         self.vdd, self.vcc = netlists.supplies()
+        self.vmid = self.vdd / 2
+        self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        self.minutes = {}
 
 
 def pll_ports():
