@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from herqua import measure  # noqa: E402
+from herqua.model import ICP_CODE_BY_BAND  # noqa: E402
 import netlists  # noqa: E402
 import oscdeck  # noqa: E402
 
@@ -624,6 +625,7 @@ def two_runs(run, options):
         band = nearest_band(oscillator_frequency(run, 8, run.vmid), oscillator_frequency(run, 4, run.vmid), 8)
     else:
         band = options.band
+    pump_code(options, band)
     gain = chain_gain(run, band)
     blocks = block_figures(band, gain, pump_current(run, options.icp), bank_capacitance(run, band), filter_values(run))
     state = initial_state(run, band, options.icp)
@@ -667,10 +669,16 @@ def two_runs(run, options):
     print(f"cpu_min = {netlists.cpu_minutes():.1f}")
 
 
+def pump_code(options, band):
+    if options.icp is None:
+        options.icp = ICP_CODE_BY_BAND[band]
+    print(f"icp_code = {options.icp}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--band", type=int, help="preset band; chosen nearest 8.0 GHz at vmid when not given")
-    parser.add_argument("--icp", type=int, default=1, help="icp_scale code")
+    parser.add_argument("--icp", type=int, help="icp_scale code; the logic's code for the band when not given")
     parser.add_argument("--error-ps", type=float, default=50.0)
     parser.add_argument("--run-us", type=float, help="time after release; 0.2 us closed, 0.4 us settling")
     parser.add_argument("--behavioural", default="", help="cells to swap for their bring-up models, comma separated")
@@ -696,6 +704,7 @@ def main():
     # time and the bench never holds more than two ngspice processes.
     with ThreadPoolExecutor(max_workers=1) as pool:
         band = options.band if options.band is not None else preset_band(run, pool)
+        pump_code(options, band)
         gain = pool.submit(band_gain, run, band)
         pump = pool.submit(pump_current, run, options.icp)
         bank = pool.submit(bank_capacitance, run, band)

@@ -240,8 +240,9 @@ def detector_delay(setup):
     vectors = ["ref", "div", "dn", "isense"]
     text = run.head("detector and pump delay") + f"""
 {top_lines(DETECTOR_CELLS)}
-vvcc vcc 0 pwl(0 0 2n {{vcc}})
-vvdd vdd 0 pwl(0 0 2n {{vdd}})
+* The ramps start at 50 mV, because iref's Vbe leg leaves the operating point at zero supply undecided at -40 C.
+vvcc vcc 0 pwl(0 50m 2n {{vcc}})
+vvdd vdd 0 pwl(0 50m 2n {{vdd}})
 vsense vctrl 0 {VMID}
 vhold hold 0 0
 vicp0 icp0 0 0
