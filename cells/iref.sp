@@ -34,8 +34,9 @@ xmnpull vbn nd gnd gnd sg13_hv_nmos w=20u l=1u ng=1 as=6p ad=6p ps=40.6u pd=40.6
 * The pump takes the sum of a PTAT share and Vbe/R, both set by rppd, in the ratio that cancels
 * their slopes. Its current then goes as 1/R of rppd, so Icp times R1 holds over temperature and corner.
 xmpv cv pg vcc vcc sg13_hv_pmos w=25u l=2u ng=1 as=7.5p ad=7.5p ps=50.6u pd=50.6u  $ one 12.5 uA finger of the core mirror
-xqv cv bv gnd gnd npn13G2 Nx=1
-xmnf dv cv bv gnd sg13_hv_nmos w=20u l=1u ng=1 as=6p ad=6p ps=40.6u pd=40.6u  $ keeps cv under 1.9 V at slow and cold
+xrcv cv cq gnd rppd w=0.5u l=79u b=0                        $ 41 kOhm, takes 0.4 V off the Vce of xqv at slow and cold
+xqv cq bv gnd gnd npn13G2 Nx=1                             $ Vce 1.2 V at tt, under 1.6 V at every corner
+xmnf dv cv bv gnd sg13_hv_nmos w=20u l=1u ng=1 as=6p ad=6p ps=40.6u pd=40.6u  $ sets cv 1.5 to 1.9 V over corners
 xrvbe bv gnd gnd rppd w=1u l=81.5u b=0                      $ 21 kOhm, 35 uA of Vbe/R at 27 C
 xmpd dv dv vcc vcc sg13_hv_pmos w=100u l=2u ng=4 as=22.5p ad=15p ps=151.8u pd=101.2u
 xccv cv gnd cap_cmim w=25.8u l=25.8u                       $ 1 pF dominant pole of the Vbe loop
