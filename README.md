@@ -2,7 +2,7 @@
 
 Herqua is quadrature clock IP for a two-channel I/Q sampling ADC on IHP SG13G2. An integer-N charge-pump PLL multiplies a 243.75 to 256.25 MHz reference by 32 and delivers 7.8 to 8.2 GHz I and Q clocks to the converter's track-and-hold drivers. The quadrature comes straight from the oscillator, which is two cross-coupled npn13G2 LC cores coupled through HBT pairs, each core tuned by a four-bit cap_cmim bank and MOS varactors. The loop crosses over near 5 MHz. The oscillator, the CML dividers and the buffers run from vcc (2.5 V), and the pump, detector and TSPC dividers from vdd (1.2 V).
 
-Every analog block is a hand-written SPICE subcircuit in `cells/`, and `cells/pll.sp` wires them into the top level. The control logic, the phase-domain model and the bank layout are not built yet (see [Open items](#open-items)).
+Every analog block is a hand-written SPICE subcircuit in `cells/`, and `cells/pll.sp` wires them into the top level. The control logic is SystemVerilog in `rtl/` (doc/logic.md), and the phase-domain model is the Python package `herqua/model/`, fitted per corner by the model bench. The bank layout is not drawn yet (see [Open items](#open-items)).
 
 ## Block diagram
 
@@ -18,50 +18,70 @@ iref ──► vbn (every CML tail), ibcp (pump)      lsup ×7 ──► band[3:
 
 ## Results
 
-Every figure is from a schematic ngspice run, since no block is drawn yet. Unless another run is named, it comes from `signoff run signoff/herqua.toml` in CI on a clean clone of commit 0c5e4f0 (8 cores). Rows that are not met stand in `signoff/pending`.
+Every figure is from a schematic ngspice run, or from the model fitted to schematic runs where the table says model, since no block is drawn yet. Rows that are not met stand in `signoff/pending`. The runs are:
 
-| row | figure | limit | tt | slow | fast |
-|---|---|---|---|---|---|
-| range_low | osc.f_low_ghz | at most 7.8 GHz | 7.335 | 7.061 | 7.649 |
-| range_high | osc.f_high_ghz | at least 8.2 GHz | 8.709 | 8.315 | 9.088 |
-| band_overlap | osc.overlap_pct | at least 20% | 170.8 | 146.4 | 194.5 |
-| iq_error | iq.phase_error_deg, worst of ten samples | at most 3 deg | 5.15 (not met, eight samples within 3) | | |
-| ref_spur | spur.ref_spur_dbc | at most -45 dBc | -84.2 | -76.8 | -82.5 |
-| power | loop.power_mw | at most 110 mW | 94.4 | | |
-| lock_typical | loop.lock_error_ps | at most 5 ps | 2.46, 0.2 us after release | | |
-| lock_corners | loop.lock_error_ps | at most 5 ps | 2.46 | not run (two-run path not built) | not run (two-run path not built) |
-| lock_count | loop.count_errors | 0 | 0 | not run | not run |
-| lock_correction | loop.wrong_corrections | 0 | 0 | not run | not run |
+- CI: `signoff run signoff/herqua.toml` through `.ci/run` on a clean clone of commit d40b9da with an empty HOME (8 cores). Its loop figures at tt and its model figures are not used, because that commit ran the loop at pump code 1 and its model bench stopped on a missing attribute (both mended in c30649a and 58eee13).
+- sim: `signoff sim signoff/herqua.toml BENCH --corner C` on the commit named.
+
+| row | figure | limit | tt | slow | fast | run |
+|---|---|---|---|---|---|---|
+| range_low | osc.f_low_ghz | at most 7.8 GHz | 7.335 | 7.061 | 7.649 | CI |
+| range_high | osc.f_high_ghz | at least 8.2 GHz | 8.709 | 8.315 | 9.088 | CI |
+| band_overlap | osc.overlap_pct | at least 20% | 170.8 | 147.2 | 193.1 | CI |
+| iq_error | iq.phase_error_deg, worst of ten samples | at most 3 deg | 5.16 (not met, eight samples within 3) | | | CI |
+| ref_spur | spur.ref_spur_dbc | at most -45 dBc | -74.6 | -62.3 | -78.0 | sim, 5e158ff and c2649ed |
+| power | loop.power_mw | at most 110 mW | 94.7 | | | sim, 58eee13 |
+| divider_temperature | divider.ratio_errors at -40 and 125 C | 0 | | no operating point at either temperature | 0 at -40 C, no operating point at 125 C | CI |
+| lock_typical | loop.lock_error_ps, whole transistor loop 0.2 us after release | at most 5 ps | 5.45 (not met) | | | sim, 58eee13 |
+| lock_corners | loop.lock_error_ps (settling run at slow and fast) | at most 5 ps | 5.45 (not met) | 0.115 | 0.159 | sim, 58eee13 |
+| lock_count | loop.count_errors | 0 | 0 | 0 | 0 | sim, 58eee13 |
+| lock_correction | loop.wrong_corrections | 0 | 0 | 0 | 0 | sim, 58eee13 |
+| step_agreement | loop.step_error_pct | at most 20% | 11.7 | 10.2 | 13.6 | sim, 58eee13 |
+| phase_margin | model.pm_deg | at least 50 deg | 57.2 | 58.6 | 54.7 | model, sim, c30649a (tt, slow) and 58eee13 (fast) |
+| bandwidth_low | model.crossover_min_mhz | at least 3.5 MHz | 3.91 | 3.22 (not met) | 4.21 | model, as above |
+| bandwidth_high | model.crossover_max_mhz | at most 6.5 MHz | 5.89 | 5.23 | 6.54 (not met) | model, as above |
+| lock_time | model.lock_us, from reset with the RTL | at most 20 us | 14.29 | 14.18 | 14.14 | model, as above |
+| jitter | model.jitter_ps, 10 kHz to 100 MHz | at most 1.5 ps | 0.192 (estimate) | | | model, sim, c30649a |
+| logic_bench | logic.failures | 0 | 0 of 33 cases | | | CI |
+| logic_reset | logic.unknown_outputs | 0 | 0 | | | CI |
 
 Other figures of the same runs:
 
-| figure | tt | slow | fast |
-|---|---|---|---|
-| least reach of a band from vmid, MHz (plan: 75) | 89.2 | 73.6 | 98.2 |
-| Kvco at vmid of band 7, MHz/V (osc bench) | 439.9 | 398.6 | 548.2 |
-| peak Vce of any npn13G2, V (card: 1.6 at the operating point) | 1.690 | 1.762 | 1.805 |
-| peak VGD of any sg13_hv device, V (card: 3.0) | 2.780 | 2.670 | 2.877 |
-| peak VDS of any sg13_lv device, V (card: 1.32) | 1.218 | 1.152 | 1.266 |
-| spur bench's static phase error, ps | 12.1 | 11.9 | 13.8 |
+| figure | tt | slow | fast | run |
+|---|---|---|---|---|
+| vmid, V (vdd/2) | 0.60 | 0.57 | 0.63 | CI |
+| least reach of a band from vmid, MHz (plan: 75) | 89.2 | 72.5 | 89.6 | CI |
+| worst local Kvco spread between 7.8 and 8.2 GHz (plan: 1.19) | 1.37 | 1.59 | 1.41 | CI |
+| Kvco at vmid of the loop's preset band, MHz/V (band 7, 2 and 11) | 435.6 | 462.2 | 464.8 | CI |
+| peak Vce of any npn13G2, V | 1.711 | 1.762 | 1.805 | CI |
+| peak VGD of any sg13_hv device, V (card: 3.0) | 2.780 | 2.670 | 2.877 | CI |
+| peak VDS of any sg13_lv device, V (card: 1.32) | 1.218 | 1.152 | 1.266 | CI |
+| pump current at the base code (code 1), UP, uA | 299.2 | 267.5 | 338.9 | benches/pump/static.py on 2d0df4e |
+| jitter by source, fs: reference, pump, R1, oscillator (estimate) | 96.9, 145.9, 53.7, 57.5 | | | model, sim, c30649a |
 
-The loop bench at tt chose band 7 (435.6 MHz/V between 0.58 and 0.62 V) and placed the reference at 248.644 MHz, where 32 times the reference lies 0.066 MHz above the free-running oscillator at release (start_error_mhz). The first divider edge after release came 57.1 ps after the reference, and the loop settled to a static phase error of -7.5 ps, with a lock figure of 2.46 ps over its last 20 cycles. Its pump measured 399.0 uA UP and 397.9 uA DN, and the filter fit gave R1 = 8.10 kOhm, C1 = 15.74 pF and C2 = 0.449 pF beside 0.602 pF of the banks at vctrl. The lock transient is in doc/lock_transient.png, written by `make` in a by-hand run of the same cells and placement, whose figures match CI's to the last digit. The tuning curves of the CI run at tt are in doc/tuning_curves.png.
+The peak Vce figures of the CI run include iref's Vbe transistor, which then sat at 1.71 V at tt and 1.89 V at slow and cold at its operating point. A collector rppd (commit 1e5e140) takes it to 1.21 and 1.50 V, with ibcp unchanged within 0.1%, and no bench was re-run on it except iref's own start-up bench (tt, slow at -40 C and fast at 125 C).
 
-The peak Vce above 1.6 V is reached in the qvco tails (tt, fast) and an outbuf pair (slow) during the swing. At fast the qvco tails sit at 1.50 V at their operating point (benches/qvco/stress.py, band 0), with their bases on a 1 pF-decoupled node, which is the low-impedance drive that the plan asks for. The least reach at slow is 73.6 MHz in band 15 towards the window top, under the 75 MHz that the plan allows for band search, while the specification's overlap row is met with wide margin. The earlier 40 ns ramp read 74.2 MHz there, because its lag made it 0.8 MHz optimistic.
+The loop bench at tt chose band 7 (435.6 MHz/V at vmid) and the logic's pump code 3 for it (329.0 uA UP, 326.5 uA DN), and placed the reference at 248.673 MHz, 0.094 MHz from the free-running oscillator (start_error_mhz). The first divider edge came 53.3 ps after the reference. The error overshot to -28.6 ps and crept back towards a static -14 to -16.6 ps, and over the last 20 cycles of the 0.2 us it still moved 5.45 ps about its mean, so lock_typical is not met. In the CI run of d40b9da, at pump code 1 (299 uA), it read 5.33 ps, and the 400 uA PTAT pump that met the row gave 2.46 ps. The model started from the same step settles with about half the overshoot (step_error_pct 11.7% about each one's locked offset, 33.0% from the same absolute start). At slow and fast the two-run path settles to 0.115 and 0.159 ps, and its ten-cycle transistor runs, started 25.0 and 16.2 ps off, count no wrong period and no wrong correction. The lock transient in doc/lock_transient.png is from an earlier commit with the 400 uA pump and was not redrawn.
+
+The model's figures at slow come from `SIGNOFF_CORNER=slow` under `signoff sim` in a worktree of c30649a. The crossover at slow falls to 3.22 MHz in band 0 at the window end, because the local Kvco across the window spreads 1.59:1 there (doc/failures.md). The logic asserts locked about 6 us after the phase error has settled, because it waits LOCK_WINDOWS count windows (2 by default), so the locked flag comes about 20 us after reset at 243.75 MHz.
 
 ### Run time
 
-CI on commit 0c5e4f0 took 53.6 minutes on 8 cores for `make test` (170.6 CPU minutes), which is over the 45 minutes that CI must stay under. Each bench prints its own CPU time (cpu_min, the bench's process and every simulation it waited for):
+CI on commit d40b9da took about 89 minutes on 8 cores: 58 minutes for the rows (3486 s) and 30 minutes for the three faults (1815 s), after about half a minute of set-up and pytest. That is over the 45 minutes that CI must stay under, though inside its hard limit of 120, and it stands in signoff/pending as ci_time. `signoff run` starts the benches in the order of the rows, eight at a time, so the loop bench started 4.2 minutes in, after the osc and iq runs. Its closed run then took 53 minutes with every core busy, against 43 minutes on a quieter machine, and it is the critical path of the rows. The faults run after the rows, and the phase-margin fault reruns the model bench at every corner.
+
+Each bench prints its own CPU time (cpu_min, the bench's process and every simulation it waited for). The figures are from the same CI run unless a sim run is named:
 
 | bench | tt | slow | fast | note |
 |---|---|---|---|---|
-| osc | 13.0 | 15.4 | 16.6 | 32 runs of 10.5 ns, two at a time |
-| iq | 30.7 | | | ten mismatch samples of 2.7 to 3.5 each |
-| spur | 15.6 | 14.6 | 16.4 | |
-| loop | 48.2 | stops at once | stops at once | the closed run and, beside it, the block runs |
+| osc | 15.2 | 17.5 | 19.4 | 32 runs of 10.5 ns, two at a time |
+| iq | 1.7 to 1.9 a sample | | | ten samples, three 6.5 ns runs each on KLU |
+| spur | 21.6 | 19.4 | 17.3 | sim, 5e158ff and c2649ed; in CI it passed its 30 minutes under load, now 60 |
+| divider | | | 4.2 at -40 C | two 7.2 and 9.2 GHz runs; the other three runs stop at the operating point |
+| loop | 55.7 | 26.1 | 33.0 | tt is the closed run (52.9) and its block runs; slow and fast the two-run path, one run at a time |
+| model | 27.8 | 24.1 | 29.0 | sim, c30649a and 58eee13; 32 tuning sweeps, and at tt the sensitivity and noise runs |
+| logic | 2.8 | | | no corner |
 
-The loop bench at tt is the critical path. Its closed run is one ngspice process, and the block runs it needs go on beside it. At slow and fast it stops at once, because the whole loop takes over 30 minutes a corner there and the two-run path that serves in its place is not built yet. `make` runs the same loop at tt by hand and took 53 minutes beside a CI run.
-
-CI misses its time for two reasons. In this run `signoff run` started the benches in the order of the rows, eight commands at a time, so the loop bench waited for the osc, iq and spur runs and started 7 minutes in. Its closed run then took 46 minutes for about 43 CPU minutes (the bench's 48.2 less its block runs), where the plan expected 35. The osc, iq and spur benches run at a lower priority, so they cost the closed run little once it has started. The next steps are a shorter preset, fewer time points in the iq runs, and a two-run path at slow and fast that does not add to the critical path.
+`make` runs the same loop at tt by hand and takes about 45 minutes on a quiet machine.
 
 ## Ports
 
@@ -77,7 +97,7 @@ CI misses its time for two reasons. In this run `signoff run` started the benche
 | osc_en, boost | in | vdd | oscillator tails on, coupling raised during a restart |
 | pd | in | vdd | power-down of iref and so of every biased block |
 | hold | in | vdd | vctrl forced to vmid, detector outputs held low and both pump sources run into the dump node |
-| icp0, icp1 | in | vdd | pump current 340, 400, 460 or 520 uA |
+| icp0, icp1 | in | vdd | pump current code (icp0 + 2 icp1): 285, 300, 315 or 330 uA at tt, from a bias that is flat with temperature and goes as 1/R of rppd |
 | vcc, vdd, gnd | supply | | 2.5 V, 1.2 V, ground |
 
 ## Set-up and use
@@ -91,7 +111,17 @@ make          # closed transistor loop at typical, about 50 minutes, writes doc/
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs what it uses and calls `make test`. Other targets are `make tuning` (the oscillator bench and doc/tuning_curves.png), `make bringup` (the loop re-closed after each swap of a bring-up model for its transistors, written to doc/bringup.md, which is not kept in the repository), `make loop-corners` (the whole transistor loop at slow and fast) and `make sim BENCH=osc CORNER=slow`.
+`.ci/run` installs what it uses and calls `make test`. Other targets are:
+
+| target | what it does |
+|---|---|
+| `make tuning` | the oscillator bench and doc/tuning_curves.png |
+| `make tables` | the model bench at tt, slow and fast, writing herqua/model/tables/*.json, the tuning tables and fitted parameters that the logic bench uses (each file names its run) |
+| `make phase-noise` | doc/phase_noise.png from the tt table |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.md) |
+| `make loop-corners` | the whole transistor loop at slow and fast, outside CI |
+| `make bringup` | the loop re-closed after each swap of a bring-up model for its transistors |
+| `make sim BENCH=osc CORNER=slow` | one bench at one corner |
 
 ## Benches
 
@@ -100,20 +130,34 @@ make test     # pytest, then signoff run on every configuration in signoff/
 | osc | qvco with both coils and banks, divbufs, qsign, a cmldiv and outbufs with 60 fF per side; per band an up and a down sweep of vctrl over 0.35 to 0.85 V, each held 2.5 ns at its start and ramped in 2.5 ns, f(vctrl) every 16 mV or finer; peak Vce, VDS and VGD of every device in band 0 | range_low, range_high, band_overlap |
 | iq | the same deck at bands 15, 8 and 0 at vmid, I/Q error from crossings at the outbuf outputs, ten mismatch samples | iq_error |
 | spur | pfd, cp, opamp, lpf and both banks in lock at 250 MHz with real edges, the oscillator and divider replaced by a phase integrator with Kvco from a short qvco run | ref_spur |
-| loop | the pump current, the filter, the banks' capacitance at vctrl and the gain at the preset band, then the whole transistor loop | lock_typical, lock_corners, lock_count, lock_correction, power, step_agreement |
+| divider | divbuf, two cmldiv, cmldiv_ls and tspc_div4 with iref, qsign and the detector's flip-flop as loads, driven through 25 ohm a side at 7.2 and 9.2 GHz, four output periods each | divider_temperature (slow and fast, -40 and 125 C) |
+| loop | the pump current, the filter, the banks' capacitance at vctrl and the gain at the preset band, then the whole transistor loop at tt, or the two-run path at slow and fast | lock_typical, lock_corners, lock_count, lock_correction, power, step_agreement |
+| model | the tuning table of every band at 9 points or more over the window, Icp at each code, R1, C1, C2 and the banks' capacitance, the divider and pump delays and the wrong mode's offset, then the model; at tt also the oscillator's sensitivity functions and .noise | phase_margin, bandwidth_low, bandwidth_high, lock_time, jitter |
+| logic | the reset test and 33 cocotb cases on Icarus around the model's event loop, with the tt, slow and fast tables | logic_bench, logic_reset |
 
 A fast ramp pulls the varactor gates along through their own capacitance, so the up sweep reads low and the down sweep high, by up to 20 MHz. The osc bench weights each sweep by the other's measured gate shift, which removes that lag to first order, and takes the window ends from the static holds. Against 4 ns runs at constant vctrl the result is within 0.6 MHz in frequency and 1.3% in Kvco, where the earlier 40 ns ramp read 1.6 to 4.6 MHz low.
 
 The loop bench starts from the operating points of three parts of the loop (pump and reference, CMOS dividers and detector, oscillator and CML chain), each solved with bring-up models for the rest, because the operating point of the whole loop does not converge in ngspice. Every node of the transistor loop is pinned to those voltages while ngspice finds its initial solution, and released at the first time step. The run then goes on in one ngspice process with KLU:
 
-- The pump is held for 24 ns while the divider runs free at f(band, vmid).
-- The run stops, and the reference period is taken from the oscillator's crossings over the divider periods after 8 ns. The divider's own period is not used, because its delay still drifts by a few ps a period after the pinned start.
+- The pump is held for 16 ns while the divider runs free at f(band, vmid).
+- The run stops, and the reference period is taken from the oscillator's crossings over its last 4 ns. The divider's own period is not used, because its delay still drifts by a few ps a period after the pinned start.
 - A reference with 30 ps edges through 100 ohm is placed with its mid-rail crossing 50 ps ahead of a divider edge. Hold is released half a period before that edge, after one full reference and divider pair has cleared the detector.
 - The loop runs 0.2 us after release. The lock figure is the largest phase error about its mean over the last 20 reference cycles.
 
 The first ten cycles after release give count_errors (divider periods that do not hold exactly 32 oscillator periods, and missing ones) and wrong_corrections. Each of those cycles is judged when its error from the run's static phase error exceeds 5 ps, and counts when the pump charge read through a zero-volt probe at the pump's output is under half of Icp times that error.
 
-With every block as transistors (166 npn13G2 and 447 MOS devices, counted through every subcircuit that cells/pll.sp places) ngspice takes about 10 s per ns of loop at 2.5 ps steps, so the plan's 1.0 us would take about three hours. At slow and fast the whole loop would take as long as at tt, over 30 minutes a corner, so the two-run path of the specification serves there. It is not built yet, and the loop bench stops at once at those corners. `make loop-corners` runs the whole loop at slow and fast outside CI.
+With every block as transistors (166 npn13G2 and 447 MOS devices, counted through every subcircuit that cells/pll.sp places) ngspice takes about 10 s per ns of loop at 2.5 ps steps, so the plan's 1.0 us would take about three hours. At slow and fast the whole loop would take as long as at tt, over 30 minutes a corner, so the two-run path of the specification serves there:
+
+- The settling run has a behavioural oscillator and divider fitted at that corner (f and Kvco of the preset band from two gain runs with the divider chain on the tank, and the chain's delay and output rise time) with the transistor pfd, cp, opamp, lpf and iref. It starts from the preset band at vmid with a 50 ps error and runs 0.4 us, and gives lock_error_ps and the locked offset.
+- The ten-cycle run is the whole transistor loop, held 24 ns and started at the settled vctrl with a 20 ps error. It gives count_errors and wrong_corrections, judged from the settling run's locked offset.
+
+step_error_pct compares the phase error of the closed run at tt, or of the settling run at slow and fast, with the model's event loop started from the same step about its own locked offset. The figure with both started from the same absolute error is printed beside it as step_error_raw_pct. `make loop-corners` runs the whole loop at slow and fast outside CI.
+
+## Logic and model
+
+The logic (doc/logic.md) runs the start-up sequencer, band search over a 256-cycle window of clk counting both edges of fb_half, lock and loss-of-lock detection, the quadrature-sign check with its restart and retry limit, and the register block on reg_clk. Its testbench closes the loop around the model's event loop (`herqua.model.Plant`) on the committed tuning tables of the three corners, and every case is its own cocotb test.
+
+The model reads like its equations: the loop gain of a third-order type-2 loop with the banks' capacitance in C2 and the divider and pump delay, phase margin at every band's worst local Kvco across the window, and the crossover over the points that lock between 7.8 and 8.2 GHz. The pump code for each band (`ICP_CODE_BY_BAND`, the same table in the RTL) centres the crossover over the three corners. The jitter estimate adds the reference floor of -150 dBc/Hz times N squared, the pump's and R1's noise through the loop, and the oscillator's phase noise from 20 charge kicks over one cycle (its impulse sensitivity) with .noise device noise at bias points of the cycle. It is an estimate, because ngspice has no periodic noise analysis. doc/phase_noise.png shows it by source.
 
 ## Bring-up
 
@@ -121,10 +165,12 @@ The loop was closed first on the bring-up models in benches/behavioural/ (ideal 
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with its figure and reason, and every part of the specification that is not built yet. CI prints it before the tests. The parts not built are the SystemVerilog logic (its rules from the design review are in doc/logic.md), the phase-domain model, the Magic layout of the banks, the integration package and the four faults.
+`signoff/pending` lists every row that is not met, with its figure and reason, and every part of the specification that is not built yet. CI prints it before the tests. The parts not built are the Magic layout of the banks with its fault, the logic's OpenROAD flow and the integration package. Three faults are in signoff/herqua.toml, each a patch that `signoff run` applies to a copy: C1 of the loop filter drawn at a tenth of its area (phase_margin), the level shift's gate drive taken back from the PTAT tail (divider_temperature), and a wrong sign while locked sent to a band search (logic_bench).
 
 ## Documents
 
 - doc/design_review.rst holds the design review's findings with the test or run that covers each.
 - doc/failures.md keeps each design failure met, with its cause and fix.
+- doc/crossings.md records each block's shortest bench at the crossings of the specification's ranges.
+- doc/logic.md describes the control logic, its ports and registers.
 - The coupling and mode-forcing rules follow "A 1.6-3.2GHz, High Phase Accuracy Quadrature Phase Locked Loop" (B. P. Ginsburg, MIT, 2003), section 2.3, and the band-dependent pump current follows its section 3.3.1.

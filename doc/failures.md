@@ -10,6 +10,8 @@ Each entry is a failure met while designing, with its cause and its fix. All run
 - **Kvco peaked at the window centre.** Varactor taps 0.18 V apart gave 668 MHz/V at the centre of band 0 against 347 at the ends. Fixed with taps 0.28 V apart and varactors widened from 17 to 20 um to recover the reach of band 15.
 - **Boost tail over vce_max.** An always-present boost tail sat at 1.73 V Vce when off at fast. Fixed by switching a second emitter resistor into the coupling tail and adding a 0.1 V rppd in every tail collector.
 - **Unseeded start stopped at the first time point.** The bench's bias leg drew current with no supply. Fixed by ramping the leg with the supply.
+- **Local Kvco across the window still spreads 1.37 to 1.59:1.** The staggered taps flatten the middle of the tuning curve, but Kvco still falls towards the window ends (465 MHz/V mid-window against 294 to 387 at the ends in band 2 at slow), so over the points that lock between 7.8 and 8.2 GHz the spread is 1.37, 1.59 and 1.40 at tt, slow and fast against the 1.19 that the crossover rows need. No pump code table can hold the crossover inside 3.5 to 6.5 MHz with it. Not fixed yet; the next step is more varactor slices with a wider stagger.
+- **Coupling tails over 1.6 V of Vce while oscillating at fast.** Their quiescent Vce is 1.49 V at fast and hot and 1.54 V at fast, but the core emitter node rises by about 0.17 V in oscillation, so the tails average 1.68 to 1.69 V (peaks 1.87 V) with their bases on a decoupled node. An off bank switch reaches 2.983 V of VGD at fast and hot. Not fixed yet; a larger collector rppd on the tails, checked for headroom at slow, is the candidate.
 
 ## CML buffers and dividers
 
@@ -18,6 +20,8 @@ Each entry is a failure met while designing, with its cause and its fix. All run
 - **Bias sinks over vce_max.** 2.11 V on the sinks and 1.63 V on the follower sinks. Fixed with an rppd in each sink's collector.
 - **Level-shift pair out of range.** 1.82 V Vce at fast, then saturated at slow after the first correction. Fixed with a resistor shared by both loads.
 - **Divider ran with no input.** cmldiv self-oscillated at 15 to 20 GHz with no tank signal, so band search could read a dead oscillator as fast. Fixed with an 80 mV rppd offset on the clkn follower (40 mV was not enough at slow).
+- **Level shift dead at -40 C with the real reference.** The hv PMOS fold took its gate drive from the PTAT tail through 1.07 and 2.33 kOhm, 1.02 V at 27 C but 0.8 V at -40 C, so the fold barely turned on and the divider output stuck at 1.26 V at fast (8 ratio errors in the divider bench). Fixed with hv PMOS diode loads that the fold mirrors 3:1, so the gate drive is whatever the PMOS needs to carry the tail current and rises where its threshold rises (1.10 V at fast and -40 C, 1.21 V at slow and -40 C).
+- **Divider bench without an operating point.** The kit flip-flop at the detector input and tspc_div2 fed from the dynamic output of tspc_div4 stopped ngspice's operating point at tt. Fixed by bringing the halver's supply up over the first 50 ps and a 10 GOhm shunt on every node. At fast and 125 C the operating point still fails, and removing the first cmldiv makes it converge, so a balanced input that leaves its latch undecided is the likely cause. Nodesets and .ic on its latch, a vdd ramp, KLU, gear, gmin and source stepping options, and a drive that starts at its crest were tried, and none helped. Open.
 
 ## CMOS blocks
 
@@ -36,6 +40,11 @@ Each entry is a failure met while designing, with its cause and its fix. All run
 - **DN fell at high codes and at 0.35 V at slow.** Too little headroom on the sinks and 0.14 V across the switches. Fixed with a 0.2 V cascode bias and wider switches.
 - **Large vctrl ripple in the first spur run.** The pfd drove about 0.3 pF of switch gates. Fixed with an inv_8 on each switch gate, a 60 uA op amp and 4 pF on the dump node.
 - **iref buffer at 1.63 V Vce at fast.** Fixed with 1 kOhm of rppd in its collector.
+- **Icp followed the PTAT reference.** Icp was a copy of the PTAT/R reference, 400 uA at tt, 474 at slow and 350 at fast, so Icp R1 was 1.33 times typical at slow. Fixed with a Vbe/R leg in iref mirrored into a PTAT share from the core, which gives the pump a current that is flat with temperature and goes as 1/R of rppd (ibcp 49.6, 44.5 and 55.7 uA at tt, slow and fast, within 2% over -40 to 125 C), and a 300 uA pump at its base code. Icp R1 is now 2.43, 2.44 and 2.45 V at tt, slow and fast.
+- **iref start-up from zero supply at -40 C.** The new Vbe leg's node conducts nothing at zero supply, so the start-up bench's initial operating point failed. Fixed in the bench by starting the supply ramp at 50 mV.
+- **Hold bench settle times included iref's start.** The deck used uic, so the operating point was never solved and iref started inside the run. Fixed by dropping uic, so the .ic lines seed the operating point.
+- **Spur worse with the 300 uA pump.** ref_spur went from -84.2, -76.8 and -82.5 dBc to -74.6, -62.3 and -78.0 dBc at tt, slow and fast, and slow now presets band 2 from its own vmid of 0.57 V. The larger UP and DN mismatch and dump offset at slow fit the change, which was not traced further. It still meets -45 dBc.
+- **iref's Vbe transistor over 1.6 V of Vce.** The new Vbe leg's npn13G2 had its collector on the gate node of the follower, 1.71 V at tt, 1.78 V at fast and 1.89 V at slow and cold, over the card's vce_max at its operating point (seen as the osc bench's worst operating Vce and at two crossings). Fixed with a 41 kOhm rppd in its collector (1.21, 1.39 and 1.50 V), which leaves ibcp within 0.1%.
 
 ## Quadrature accuracy
 
@@ -50,5 +59,27 @@ Each entry is a failure met while designing, with its cause and its fix. All run
 - **Hold gating moved the pump's charge balance.** The first fix gated the pump's four switch drivers with hold through nor2 and nand2 gates, which slowed the UP switch's turn-on against DN's, so the spur bench at tt locked 16.2 ps off and read -64.4 dBc (-85.9 dBc and 11.7 ps before). Tristate inverters as drivers were worse, at -58.4 dBc and 26.9 ps. Hold on a third input of the detector's output gates gave -73.6 dBc. Fixed by taking hold into the last gate of the detector's overlap timer, which leaves every edge that starts a pulse as it was (-84.2 dBc and 12.1 ps).
 - **Operating point of the detector part failed.** With hold in the detector, the operating point of the CMOS part of the loop no longer converged, because the bring-up pump holds vctrl only while hold is high and Newton started with hold low. Fixed with a nodeset on hold in those runs.
 - **Reference placed from a drifting divider.** After the pinned start the divider's delay still shrinks by 1 to 9 ps a period for about 30 ns, so a reference placed from the mean divider period started 13 MHz off at the oscillator and the loop settled slowly. Fixed by taking the reference period from the oscillator's own crossings over the same divider periods (start error -0.07 MHz) and carrying the divider's edges on with its last period.
-- **No divider edge at fast in the preset run.** With band 11 at fast, the oscillator ran at 8.006 GHz in the right mode, but div never crossed mid-rail in 24 ns from the pinned operating point. The cause is the level shift in cmldiv_ls, whose gate drive comes from a PTAT current and is too weak at -40 C (design review R3-1). Not fixed yet.
+- **No divider edge at fast in the preset run.** With band 11 at fast, the oscillator ran at 8.006 GHz in the right mode, but div never crossed mid-rail in 24 ns from the pinned operating point. The cause is the level shift in cmldiv_ls, whose gate drive came from a PTAT current and was too weak at -40 C (design review R3-1). Fixed with the level shift's PMOS diode loads above.
 - **Spur bench missing cells.** The bench's short qvco run uses the oscillator deck, whose divbufs, outbufs, cmldiv and qsign were not in the bench's cell list, so ngspice stopped on an unknown subcircuit under sign-off. Fixed in signoff/herqua.toml.
+- **Settling run's phase integrator started at 1e9.** The behavioural oscillator's phase node came out of the operating point far from zero, although its input was gated by u(time), and garbled the divider's phase. Fixed with .ic on the node and a 1 TOhm leak.
+- **Ten-cycle run not started in lock at slow.** The tank amplitude still grows through the preset and moves the frequency by 6 MHz over 25 ns, so timing the reference from 2 ns on left the loop 3.5 MHz off at release and gave two wrong corrections. Fixed by timing the reference from the tank's last 4 ns and a 24 ns preset for that run.
+- **Corner Kvco 5% high.** Only one of the two gain runs carried the divider chain, whose load moves the tank by about 0.9 MHz. Fixed by putting the chain on both.
+- **Offset of the settling run off the transistors'.** The behavioural divider's 30 ps edge against the chain's 91 ps moved the detector's balance by about 20 ps, so the judged errors of the ten-cycle run flipped sign (three wrong corrections). Fixed by fitting the behavioural edge to the chain's rise time.
+- **Lock figure of 5.33 ps at tt with the 300 uA pump.** In the CI run of commit d40b9da the loop at tt ran at pump code 1 (299 uA), while the logic's table gives code 3 (330 uA) for band 7. The error overshot from 53 to -21 ps and was still drifting back towards its static -11.7 ps over the last 20 cycles. The loop was then run at the logic's code for its preset band, which is what the product does, and read 5.45 ps, with an overshoot to -28.6 ps and a static error of -14 to -16.6 ps. Not fixed. The transistors overshoot about twice as far as the model, so an extra phase lag in the pump or the new bias is the first suspect.
+- **Spur bench timed out in CI.** With eight benches and their helper runs sharing the cores, the spur bench passed its 30 minutes at every corner. Fixed with minutes = 60 in signoff/herqua.toml.
+- **Model bench stopped in CI.** Its run helper lacked the vmid, corner and run-time attributes that the loop bench's helpers gained at the same time, and its detector deck found no operating point at fast, where iref's Vbe leg leaves the solution at zero supply undecided. Fixed by giving the helper those attributes and starting the supply ramps at 50 mV.
+
+## Model
+
+- **Oscillator deck with the whole divider chain had no operating point.** Fixed by measuring divbuf and cmldiv on the oscillator deck and cmldiv_ls with tspc_div4 in a deck of their own, clocked through a 214 Ohm CML source.
+- **Pump and tank .noise runs aborted.** The pump run found no operating point and both lacked an AC value on their input source. Fixed with itl1=1000 and ac 1.
+- **Pump delay from the time at half current was meaningless.** The UP current rings after each edge, from -219 to +555 uA. Fixed by taking the delay from the centroid of the net charge.
+- **Sensitivity kicks covered 0.83 of a cycle.** With 7 + 1/20 periods between 20 kicks and a 0.12% period error the kicks bunched. Fixed with 7 + 1/16 periods.
+- **Pump noise counted too high.** Scaling the pump's noise by the overlap fraction d at every offset counts flicker noise 1/d too high. Fixed with d squared near DC plus (d - d squared) folded down from the reference harmonics, which took the pump's share from 313 to 122 fs.
+
+## Logic
+
+- **Pump code table went stale.** The model's band-to-code table changed after the RTL copied it, and the bench's check of the two tables failed (8 checks). Fixed in the RTL.
+- **Loss-of-lock case never held the loop off.** Correcting the oscillator by 12 MHz at every clk edge was out-run by the model's loop, which drove vctrl far outside the window and kept the count at 512. Fixed by running the case on a tuning table that is flat in vctrl, so the counts read 511 and 512 and locked falls through phase_ok.
+- **Later cases re-ran earlier time.** The model's time started at zero in each case while the simulator's carried on, which slowed the bench about 15 times, and the register host replayed past edges. Fixed by starting both from each case's own start.
+- **Writes just after reset were lost.** The register port takes writes from the third reg_clk edge after rst_n is released. The bench waits 0.2 us, and doc/logic.md gives the rule.
