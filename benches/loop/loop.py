@@ -569,18 +569,25 @@ wrdata settling.txt v(div) v(ref) v(vctrl) i(vpump)
 """, release, period
 
 
+def phase_errors(run, t, waves, release, name):
+    """Reference and divider edges after release, each cycle's error (div minus ref), the lock figure over the
+    last 20 cycles and their mean. The errors are also written to NAME in the run folder."""
+    ref_edges = measure.crossings(t, waves["ref"], run.vdd / 2, "rise")
+    div_edges = measure.crossings(t, waves["div"], run.vdd / 2, "rise")
+    div_edges = div_edges[div_edges > release]
+    offsets = measure.edge_offsets(ref_edges, div_edges)
+    np.savetxt(run.folder / name, np.column_stack([div_edges, offsets]), header="t_s offset_s")
+    spread, mean = measure.lock_error(ref_edges, div_edges, 20)
+    return ref_edges, div_edges, offsets, spread, mean
+
+
 def settling_run(run, band, icp_code, blocks, divider, error, run_us, state):
     """Run (a). Returns the phase errors (div minus ref) from release, the lock figure, their locked mean, the
     settled vctrl and the oscillator's frequency error at release."""
     stop = FIRST_EDGE + 2 * N / blocks["f_vmid"] + run_us * 1e-6
     text, release, period = settling_deck(run, band, icp_code, blocks, divider, error, stop, state)
     t, waves = run.simulate("settling", text, ["div", "ref", "vctrl", "ipump"])
-    ref_edges = measure.crossings(t, waves["ref"], run.vdd / 2, "rise")
-    div_edges = measure.crossings(t, waves["div"], run.vdd / 2, "rise")
-    div_edges = div_edges[div_edges > release]
-    offsets = measure.edge_offsets(ref_edges, div_edges)
-    np.savetxt(run.folder / "settling_phase_error.txt", np.column_stack([div_edges, offsets]), header="t_s offset_s")
-    spread, mean = measure.lock_error(ref_edges, div_edges, 20)
+    _, div_edges, offsets, spread, mean = phase_errors(run, t, waves, release, "settling_phase_error.txt")
     last = t > div_edges[-21]
     vctrl = np.trapezoid(waves["vctrl"][last], t[last]) / (t[last][-1] - t[last][0])
     start_error = blocks["kvco"] * (np.interp(release, t, waves["vctrl"]) - run.vmid)
@@ -746,12 +753,7 @@ def main():
         raise SystemExit(f"the closed loop ended in the wrong quadrature mode ({phase:.1f} deg)")
 
     # PHASE ERROR
-    ref_edges = measure.crossings(t, waves["ref"], run.vdd / 2, "rise")
-    div_edges = measure.crossings(t, waves["div"], run.vdd / 2, "rise")
-    div_edges = div_edges[div_edges > release]
-    offsets = measure.edge_offsets(ref_edges, div_edges)
-    np.savetxt(run.folder / "phase_error.txt", np.column_stack([div_edges, offsets]), header="t_s offset_s")
-    spread, mean = measure.lock_error(ref_edges, div_edges, 20)
+    ref_edges, div_edges, offsets, spread, mean = phase_errors(run, t, waves, release, "phase_error.txt")
     print(f"initial_error_ps = {offsets[0] * 1e12:.2f}")
     print(f"lock_error_ps = {spread * 1e12:.3f}")
     print(f"static_phase_error_ps = {mean * 1e12:.3f}")
