@@ -69,14 +69,16 @@ cwvctrl vctrl gnd 10f                                      $ 100 um to the filte
 xcft vctrl gupd cap_cmim w=4.47u l=4.47u                  $ 30 fF, lowest 250 MHz content at tt
 
 * DUMP NODE
-xcdump dump gnd cap_cmim w=51.6u l=51.6u                  $ 4 pF keeps a 40 fC one-sided pulse near 10 mV
+* A switching source node carries its charge between dump and vctrl, so any difference between the two
+* acts as pump charge. The small capacitor lets the buffer follow vctrl's step after every pulse.
+xcdump dump gnd cap_cmim w=25.8u l=25.8u                  $ 1 pF, so the buffer puts dump back on vctrl within 1.5 ns of a pulse
 cwdump dump gnd 5f
 
 * MIDPOINT AND HOLD
 xrtop vdd vmid gnd rppd w=0.5u l=118u b=0                 $ 60 kOhm each side, 10 uA
 xrbot vmid gnd gnd rppd w=0.5u l=118u b=0
-xmnin ampin holdb vctrl gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ buffer input follows vctrl, or vmid in hold
-xmpin ampin hold vctrl vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmnin ampin holdb vctrl gnd sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ buffer input follows vctrl within a nanosecond of its pulse steps, or vmid in hold
+xmpin ampin hold vctrl vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.4p ad=1.2p ps=17.2u pd=8.6u
 xmnmid ampin hold vmid gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmpmid ampin holdb vmid vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmnhold vctrl hold dump gnd sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ pulls the filter to vmid in hold
