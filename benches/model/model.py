@@ -6,7 +6,7 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -30,8 +30,8 @@ TABLE_STEP = 0.01                   # tuning table grid, finer than the 16 mV of
 BANK_POINTS = np.round(np.arange(0.35, 0.851, 0.05), 3)
 REF_EDGE = 30e-12
 REF_PERIOD = 4e-9
-DIVIDER_RUN = 12e-9                 # two divider edges after the chain has settled
-WRONG_MODE_RUN = 8e-9
+DIVIDER_RUN = 6e-9                  # the delay moves 0.05 ps against a 12 ns run
+WRONG_MODE_RUN = 6e-9
 JITTER_STEP = 0.625e-12             # 200 steps a period at 8 GHz
 KICKS = 20
 KICK_SPACING = 7 + 1 / 16           # periods between kicks, so that 20 kicks cover a cycle with the period 0.5% off
@@ -42,6 +42,8 @@ BIAS_POINTS = 16
 RUN_BAND = 7                        # nearest 8.0 GHz at vmid at tt, for the wrong mode, divider and noise runs
 PUMP_NOISE_HZ = [1e4, 1e5, 1e6, 1e7, 1e8, 1e9]
 BANDS = 16
+WORKERS = 3                         # three corners side by side fit 8 cores
+SOLVER = "klu"                      # same waveforms as Sparse, and no .ic in these decks
 
 
 class BlockRun(loopbench.Run):
@@ -85,7 +87,7 @@ def sweep_decks(setup):
         for sweep, (low, high) in oscbench.SWEEPS.items():
             name = oscbench.run_name(band, sweep)
             decks.append((name, oscdeck.oscillator_deck(setup, band, oscbench.vctrl_ramp(low, high), oscbench.TSTOP,
-                                                        f"{name}.txt", oscbench.VECTORS)))
+                                                        f"{name}.txt", oscbench.VECTORS, solver=SOLVER)))
     return decks
 
 
@@ -113,7 +115,8 @@ def lock_band(tuning):
 
 def wrong_mode_deck(setup, band):
     # Kicking Q with the opposite polarity starts it a quarter period ahead of I, the unwanted sequence.
-    text = oscdeck.oscillator_deck(setup, band, VMID, WRONG_MODE_RUN, "wrong_mode.txt", oscdeck.TANK_NODES)
+    text = oscdeck.oscillator_deck(setup, band, VMID, WRONG_MODE_RUN, "wrong_mode.txt", oscdeck.TANK_NODES,
+                                   solver=SOLVER)
     if "ikick_q qn qp" not in text:
         raise BenchError("the oscillator deck no longer kicks Q as expected")
     return text.replace("ikick_q qn qp", "ikick_q qp qn")
@@ -135,7 +138,7 @@ LOW_SPEED_CELLS = ["xdiv2", "xdiv1", "xhalf_fb", "cw_d1", "cw_div"]
 
 
 def divider_deck(setup, band):
-    return oscdeck.oscillator_deck(setup, band, VMID, DIVIDER_RUN, "divider.txt", DIVIDER_NODES)
+    return oscdeck.oscillator_deck(setup, band, VMID, DIVIDER_RUN, "divider.txt", DIVIDER_NODES, solver=SOLVER)
 
 
 def traced_delay(t, stages, outputs):
@@ -222,10 +225,8 @@ wrdata divider_ls.txt v(d2_p) v(d2_n) v(d1) v(div)
 
 # PUMP, DETECTOR, FILTER AND BANKS
 
-def pump_currents(setup):
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda code: loopbench.pump_current(BlockRun(setup, f"pump{code}"), code), range(4)))
-    return results
+def pump_current(setup, code):
+    return loopbench.pump_current(BlockRun(setup, f"pump{code}"), code)
 
 
 DETECTOR_CELLS = ["xpfd", "xcp", "xamp", "xiref", "cw_up", "cw_upb", "cw_dn", "cw_dnb", "cw_ibcp"]
@@ -349,7 +350,7 @@ def isf_deck(setup, band, period):
     for start in times:
         points += [f"{start:.6e} 0", f"{start + 1e-12:.6e} {KICK_AMPS}", f"{start + 1e-12 + KICK_WIDTH:.6e} {KICK_AMPS}",
                    f"{start + 2e-12 + KICK_WIDTH:.6e} 0"]
-    text = oscdeck.oscillator_deck(setup, band, VMID, stop, "isf.txt", oscdeck.TANK_NODES)
+    text = oscdeck.oscillator_deck(setup, band, VMID, stop, "isf.txt", oscdeck.TANK_NODES, solver=SOLVER)
     step = f"tran {oscdeck.MAX_STEP} {stop:.4g} 0 {oscdeck.MAX_STEP}"
     if step not in text:
         raise BenchError("the oscillator deck's transient line has changed")
@@ -408,41 +409,84 @@ def tank_noise(setup, band, bias):
     return [v ** 2 / 4 for v in values]
 
 
+# RUN ORDER
+
+def run_deck(setup, name, text):
+    oscdeck.run_decks(setup.folder, [(name, text)], 1)
+
+
+def oscillator_noise(setup, band):
+    """The sensitivity run, then .noise at the tank voltages it passes through."""
+    text, kick_times, stop = isf_deck(setup, band, 1 / 8.0e9)
+    run_deck(setup, "isf", text)
+    kick_times = [start + 1e-12 + KICK_WIDTH / 2 for start in kick_times]
+    sensitivity, phase, period, t, waves = isf_from_run(setup, kick_times, stop)
+    reference = model.first_rise(t, waves["ip"] - waves["in"], KICK_START - 3 * period)
+    spectrum = tank_noise(setup, band, bias_points(t, waves, reference, period))
+    return {
+        "band": band, "vctrl_v": VMID, "frequency_hz": 1 / period,
+        "kick_phase": phase.tolist(), "sensitivity_s_per_c": sensitivity.tolist(),
+        "bias_phase": [k / BIAS_POINTS for k in range(BIAS_POINTS)], "current_a2_per_hz": spectrum,
+        "cores": 2,
+    }
+
+
+def submit_runs(pool, setup, band, jitter):
+    """Every run of the bench, the longest first, so that the short block runs fill the end."""
+    jobs = {}
+    if jitter:
+        jobs["oscillator_noise"] = pool.submit(oscillator_noise, setup, band)
+    jobs["detector"] = pool.submit(detector_delay, setup)
+    jobs["divider"] = pool.submit(run_deck, setup, "divider", divider_deck(setup, band))
+    jobs["wrong_mode"] = pool.submit(run_deck, setup, "wrong_mode", wrong_mode_deck(setup, band))
+    jobs["divider_ls"] = pool.submit(slow_divider_delay, setup)
+    for name, text in sweep_decks(setup):
+        jobs[name] = pool.submit(run_deck, setup, name, text)
+    for code in range(4):
+        jobs[f"pump{code}"] = pool.submit(pump_current, setup, code)
+    if jitter:
+        jobs["pump_noise"] = pool.submit(pump_noise, setup, 0)
+    jobs["banks"] = pool.submit(bank_capacitance, setup)
+    jobs["filter"] = pool.submit(loopbench.filter_values, BlockRun(setup, "filter"))
+    return jobs
+
+
+def wait_for_runs(pool, jobs):
+    """Wait for every run the loop parameters need, and stop the queue at the first failure. A failed
+    cmldiv_ls run leaves a gap and a failed noise run leaves the loop parameters, so neither stops it."""
+    needed = [job for name, job in jobs.items() if name not in ("divider_ls", "oscillator_noise")]
+    done, _ = wait(needed, return_when=FIRST_EXCEPTION)
+    failed = [job for job in done if job.exception() is not None]
+    if failed:
+        pool.shutdown(wait=False, cancel_futures=True)
+        raise failed[0].exception()
+
+
 # MAIN
 
-def measure_parameters(setup, corner, jitter):
-    decks = sweep_decks(setup)
+def measure_parameters(setup, corner, jitter, workers):
     band = RUN_BAND
-    decks.append(("wrong_mode", wrong_mode_deck(setup, band)))
-    decks.append(("divider", divider_deck(setup, band)))
-    if jitter:
-        isf_text, kick_times, isf_stop = isf_deck(setup, band, 1 / 8.0e9)
-        kick_times = [start + 1e-12 + KICK_WIDTH / 2 for start in kick_times]
-        decks.insert(0, ("isf", isf_text))
-    oscdeck.run_decks(setup.folder, decks, 2)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = submit_runs(pool, setup, band, jitter)
+        wait_for_runs(pool, jobs)
 
-    tuning = tuning_table(setup)
-    offset = wrong_mode_offset(setup, band, tuning)
-    fast, stage = fast_divider_delay(setup)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        slow = pool.submit(slow_divider_delay, setup)
-        detector = pool.submit(detector_delay, setup)
-        banks = pool.submit(bank_capacitance, setup)
-        lpf = pool.submit(loopbench.filter_values, BlockRun(setup, "filter"))
-        noise = pool.submit(pump_noise, setup, 0) if jitter else None
-        pump, reset = detector.result()
-        r1, c1, c2_lpf = lpf.result()
-        bank = banks.result()
-        pump_spectrum = noise.result() if noise else None
+        tuning = tuning_table(setup)
+        offset = wrong_mode_offset(setup, band, tuning)
+        fast, stage = fast_divider_delay(setup)
+        pump, reset = jobs["detector"].result()
+        r1, c1, c2_lpf = jobs["filter"].result()
+        bank = jobs["banks"].result()
+        currents = [jobs[f"pump{code}"].result() for code in range(4)]
+        pump_spectrum = jobs["pump_noise"].result() if jitter else None
         # The 4 GHz cmldiv is taken to have the delay of the 8 GHz one, because the whole chain's
         # operating point does not converge in one deck.
         problems = []
         try:
-            divider = fast + stage + slow.result()
+            divider = fast + stage + jobs["divider_ls"].result()
         except (BenchError, ValueError) as error:
             problems.append(f"no cmldiv_ls and tspc_div4 delay: {error}")
             divider = fast + stage
-    currents = pump_currents(setup)
+        noise = jobs.get("oscillator_noise")
 
     print(f"# lock band {lock_band(tuning)}, wrong mode and divider runs in band {band}")
     emit("divider_delay_ps", divider * 1e12)
@@ -485,22 +529,13 @@ def measure_parameters(setup, corner, jitter):
 
     if problems:
         parameters["gaps"] = problems
-    jitter_inputs = (band, kick_times, isf_stop, pump_spectrum) if jitter else None
+    jitter_inputs = (noise, pump_spectrum) if jitter else None
     return parameters, jitter_inputs
 
 
-def add_noise(setup, parameters, inputs):
-    band, kick_times, stop, pump_spectrum = inputs
-    sensitivity, phase, period, t, waves = isf_from_run(setup, kick_times, stop)
-    reference = model.first_rise(t, waves["ip"] - waves["in"], KICK_START - 3 * period)
-    bias = bias_points(t, waves, reference, period)
-    spectrum = tank_noise(setup, band, bias)
-    parameters["oscillator_noise"] = {
-        "band": band, "vctrl_v": VMID, "frequency_hz": 1 / period,
-        "kick_phase": phase.tolist(), "sensitivity_s_per_c": sensitivity.tolist(),
-        "bias_phase": [k / BIAS_POINTS for k in range(BIAS_POINTS)], "current_a2_per_hz": spectrum,
-        "cores": 2,
-    }
+def add_noise(parameters, inputs):
+    noise, pump_spectrum = inputs
+    parameters["oscillator_noise"] = noise.result()
     parameters["pump_noise"] = pump_spectrum
 
 
@@ -568,6 +603,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--tables", help="write the fitted parameters to this tuning table as well")
     parser.add_argument("--no-jitter", action="store_true", help="skip the sensitivity and noise runs at tt")
+    parser.add_argument("--jobs", type=int, default=WORKERS, choices=(1, 2, 3), help="ngspice runs at a time")
     arguments = parser.parse_args()
 
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
@@ -576,7 +612,7 @@ def main():
     started = time.time()
     commit = source_commit()
     try:
-        parameters, jitter_inputs = measure_parameters(setup, corner, jitter)
+        parameters, jitter_inputs = measure_parameters(setup, corner, jitter, arguments.jobs)
     except (BenchError, ValueError, SystemExit) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -598,7 +634,7 @@ def main():
     if jitter:
         # The loop parameters are written first, so that a failed noise run leaves them for the tables.
         try:
-            add_noise(setup, parameters, jitter_inputs)
+            add_noise(parameters, jitter_inputs)
         except (BenchError, ValueError, SystemExit) as error:
             print(f"model bench: the noise runs failed: {error}", file=sys.stderr)
             return 1
