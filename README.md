@@ -78,10 +78,12 @@ Each bench prints its own CPU time (cpu_min, the bench's process and every simul
 | spur | 21.6 | 19.4 | 17.3 | sim, 5e158ff and c2649ed; in CI it passed its 30 minutes under load, now 60 |
 | divider | | | 4.2 at -40 C | two 7.2 and 9.2 GHz runs; the other three runs stop at the operating point |
 | loop | 55.7 | 26.1 | 33.0 | tt is the closed run (52.9) and its block runs; slow and fast the two-run path, one run at a time |
-| model | 27.8 | 24.1 | 29.0 | sim, c30649a and 58eee13; 32 tuning sweeps, and at tt the sensitivity and noise runs |
+| model | 25.1 CPU, 8.9 wall | 15.4 CPU, 5.8 wall | 22.2 CPU, 8.9 wall | sim, fd3688b, one corner at a time with three runs each; 32 tuning sweeps, and at tt the sensitivity and noise runs (27.8, 24.1 and 29.0 CPU minutes before) |
 | logic | 2.8 | | | no corner |
 
 `make` runs the same loop at tt by hand and takes about 45 minutes on a quiet machine.
+
+The model bench runs its decks three at a time, the longest first, and the oscillator decks on KLU, whose waveforms match Sparse to a few Hz. The divider and wrong-mode runs are 6 ns, which moves the divider delay by 0.05 ps and the wrong-mode offset by under 0.003 points against the earlier 12 and 8 ns. The model bench's times above are from `signoff sim signoff/herqua.toml model --corner C` at tt, slow and fast on the code of fd3688b (tt and slow before it was committed), and its wall minutes are the bench's model_wall_s. Those runs gave the same pm_deg, crossover, lock_us and jitter_ps as the results table to its last digit. The machine was shared with other work, and fast ran under a load of about 12, which accounts for most of its excess over slow. The three corners were not run side by side. At tt the sensitivity run alone takes about 5.5 CPU minutes, so tt stays over the plan's 20 CPU minutes and 8 minutes of wall time. The tuning sweeps keep their 2.5 ns hold and ramp, because shorter ramps moved the local Kvco by 5 to 7% (doc/failures.md). Their tables from these runs lie within 0.022 MHz and 0.07% in local Kvco of the committed tables at every grid point, so the tables were not regenerated. With faults/lpf_c1_small.patch applied to a copy of the tree, the same command at slow read c1_pf = 1.762 and pm_deg = 12.16, so the fault still fails phase_margin.
 
 ## Ports
 
@@ -132,7 +134,7 @@ make test     # pytest, then signoff run on every configuration in signoff/
 | spur | pfd, cp, opamp, lpf and both banks in lock at 250 MHz with real edges, the oscillator and divider replaced by a phase integrator with Kvco from a short qvco run | ref_spur |
 | divider | divbuf, two cmldiv, cmldiv_ls and tspc_div4 with iref, qsign and the detector's flip-flop as loads, driven through 25 ohm a side at 7.2 and 9.2 GHz, four output periods each | divider_temperature (slow and fast, -40 and 125 C) |
 | loop | the pump current, the filter, the banks' capacitance at vctrl and the gain at the preset band, then the whole transistor loop at tt, or the two-run path at slow and fast | lock_typical, lock_corners, lock_count, lock_correction, power, step_agreement |
-| model | the tuning table of every band at 9 points or more over the window, Icp at each code, R1, C1, C2 and the banks' capacitance, the divider and pump delays and the wrong mode's offset, then the model; at tt also the oscillator's sensitivity functions and .noise | phase_margin, bandwidth_low, bandwidth_high, lock_time, jitter |
+| model | three runs at a time: the tuning table of every band at 9 points or more over the window, Icp at each code, R1, C1, C2 and the banks' capacitance, the divider and pump delays and the wrong mode's offset, then the model; at tt also the oscillator's sensitivity functions and .noise | phase_margin, bandwidth_low, bandwidth_high, lock_time, jitter |
 | logic | the reset test and 33 cocotb cases on Icarus around the model's event loop, with the tt, slow and fast tables | logic_bench, logic_reset |
 
 A fast ramp pulls the varactor gates along through their own capacitance, so the up sweep reads low and the down sweep high, by up to 20 MHz. The osc bench weights each sweep by the other's measured gate shift, which removes that lag to first order, and takes the window ends from the static holds. Against 4 ns runs at constant vctrl the result is within 0.6 MHz in frequency and 1.3% in Kvco, where the earlier 40 ns ramp read 1.6 to 4.6 MHz low.

@@ -76,6 +76,8 @@ Each entry is a failure met while designing, with its cause and its fix. All run
 - **Pump delay from the time at half current was meaningless.** The UP current rings after each edge, from -219 to +555 uA. Fixed by taking the delay from the centroid of the net charge.
 - **Sensitivity kicks covered 0.83 of a cycle.** With 7 + 1/20 periods between 20 kicks and a 0.12% period error the kicks bunched. Fixed with 7 + 1/16 periods.
 - **Pump noise counted too high.** Scaling the pump's noise by the overlap fraction d at every offset counts flicker noise 1/d too high. Fixed with d squared near DC plus (d - d squared) folded down from the reference harmonics, which took the pump's share from 313 to 122 fs.
+- **Faster tuning ramps moved the local Kvco.** To shorten the model bench, band 7 was swept at tt with 2.0 and 1.5 ns ramps in place of 2.5 ns. The frequency stayed within 0.20 and 0.32 MHz of the committed table, but the local Kvco moved by up to 5.2 and 7.0%, most at the window ends where the slope is smallest and a 0.1 MHz step between grid points is already 1 to 2%. The sweeps keep their 2.5 ns hold and ramp, and the bench was shortened with KLU, three runs at a time and shorter divider and wrong-mode runs instead.
+- **One sweep direction did not reproduce the table.** On the fast sweeps of commit 58eee13, a band taken from its up or down sweep alone, with the mean gate shift mapped onto vctrl, read 4 to 12 MHz off the two-sweep table, and a correction scaled from band 7's pair still left up to 2.1 MHz and 23% in local Kvco. The gates do not move together, so the lag is not one shift of vctrl. Both directions are kept.
 
 ## Logic
 
