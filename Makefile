@@ -7,13 +7,21 @@ export SIGNOFF_CORNER := $(CORNER)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS_OUT ?= /tmp/herqua/crossings/summary.md
 
-.PHONY: all loop loop-corners crossings plots tuning tables phase-noise bringup test pytest signoff sim clean
+LOOP_RUN ?= build/signoff/herqua.sim.loop/spec/loop/tt
+
+.PHONY: all loop lock-plot loop-corners crossings plots tuning tables phase-noise bringup test pytest signoff sim clean
 
 all: loop
 
 # CLOSED LOOP AT ONE CORNER
 loop:
 	$(PYTHON) benches/loop/loop.py --plot doc/lock_transient.png
+
+# LOCK TRANSIENT FROM A KEPT RUN
+# After `make sim BENCH=loop`, redraws doc/lock_transient.png without running the loop again.
+lock-plot:
+	$(PYTHON) benches/loop/loop.py --replot $(LOOP_RUN) --plot doc/lock_transient.png \
+		--label "transistors (schematic), signoff sim on $$(git rev-parse --short HEAD)"
 
 # PLOTS
 plots: loop tuning

@@ -691,7 +691,12 @@ def main():
     parser.add_argument("--behavioural", default="", help="cells to swap for their bring-up models, comma separated")
     parser.add_argument("--plot", help="PNG of the lock transient")
     parser.add_argument("--full", action="store_true", help="run the whole transistor loop at any corner, however long")
+    parser.add_argument("--replot", metavar="FOLDER", help="draw --plot from the closed run kept in FOLDER, and run nothing")
+    parser.add_argument("--label", default="transistors (schematic)", help="what made the replotted run")
     options = parser.parse_args()
+    if options.replot:
+        replot(Path(options.replot), options.plot, options.label)
+        return
     behavioural = [name for name in options.behavioural.split(",") if name]
     run = Run(behavioural)
     if options.run_us is None:
@@ -824,6 +829,25 @@ def plot(path, t, vctrl, div_edges, offsets, release, label):
     top.set_title(f"Closed loop, {label}, {corner}\nbenches/loop/loop.py", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
+
+
+def replot(folder, path, label):
+    """The lock transient of a closed run that has already been made, such as one under signoff sim."""
+    if not path:
+        raise SystemExit("--replot needs --plot")
+    vectors = ["div", "ref", "vctrl", "phase_ok", "ip", "in", "qp", "qn", "ivcc", "ivdd", "ipump"]
+    table = measure.read_table(folder / "closed.txt", len(vectors))
+    t, waves = table[:, 0], {vector: table[:, k + 1] for k, vector in enumerate(vectors)}
+    placed = re.findall(r"(?m)^placed (\S+) (\S+) (\S+)\s*$", (folder / "closed.log").read_text())
+    if not placed:
+        raise SystemExit(f"{folder / 'closed.log'} does not say where the reference was placed")
+    release = float(placed[-1][2])
+    vdd, _ = netlists.supplies()
+    ref_edges = measure.crossings(t, waves["ref"], vdd / 2, "rise")
+    div_edges = measure.crossings(t, waves["div"], vdd / 2, "rise")
+    div_edges = div_edges[div_edges > release]
+    offsets = measure.edge_offsets(ref_edges, div_edges)
+    plot(path, t, waves["vctrl"], div_edges, offsets, release, label)
 
 
 if __name__ == "__main__":
