@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -69,23 +70,48 @@ cw_div div 0 10f
 cw_qsign qsign 0 5f
 cw_fb_half fb_half 0 10f
 
+* INITIAL STATE
+{start}
+
 * The operating point at -40 C converges only with a shunt on every node, so 10 GOhm is added.
 .options method=trap rshunt=1e10
 .control
-tran {step} {stop} 0 {step}
-let drive = v(ip) - v(in)
-wrdata {data} drive v(div)
+{analysis}
 .endc
 .end
 """
 
+# Newton's first steps put watts into some npn13G2, whose self-heating node then overflows to NaN and stops the
+# operating point at slow and at fast and 125 C. The operating point is therefore solved once with the HBTs'
+# self-heating off, and every net is pinned to it while ngspice finds the initial solution of the real deck, in
+# which only the device-internal and thermal nodes are free. The pins are released at the first time step.
+NO_SELF_HEATING = re.compile(r"(?im)^(x[^\n$]*?\bnpn13g2\b)")
 
-def deck(header, netlist, frequency, stop, data):
+
+def deck(header, netlist, frequency, stop, data, state=None):
     text = Path(netlist).read_text().lower()
     stdcells = "" if ".subckt sg13g2_dfrbpq_1" in text else f'.include "{oscdeck.STDCELLS}"'
+    step = 1 / frequency / 50
+    if state is None:
+        start, analysis = "", "op\nprint all"
+    else:
+        start = "\n".join(f".ic v({node})={value:.10g}" for node, value in sorted(state.items()))
+        analysis = f"tran {step} {stop} 0 {step}\nlet drive = v(ip) - v(in)\nwrdata {data} drive v(div)"
     return DECK.format(ghz=frequency / 1e9, header=header, netlist=netlist, stdcells=stdcells, series=SUPPLY_SERIES,
                        amplitude=AMPLITUDE, minus=-AMPLITUDE, frequency=frequency, source=SOURCE,
-                       step=1 / frequency / 50, stop=stop, data=data)
+                       start=start, analysis=analysis)
+
+
+def initial_state(folder, header, netlist):
+    """Every net of the operating point without self-heating (the drive sits at its zero crossing, as at t = 0)."""
+    cool = folder / "cells_no_self_heating.spice"
+    cool.write_text(NO_SELF_HEATING.sub(r"\1 selft=0", Path(netlist).read_text()))
+    logs = oscdeck.run_decks(folder, [("state", deck(header, cool, FREQUENCIES[0], 0, ""))], 1)
+    state = {name: float(value) for name, value in re.findall(r"(?m)^([\w.]+) = (\S+)$", logs["state"])
+             if name.count(".") <= 1}
+    if "vbn" not in state:
+        raise oscdeck.BenchError("the operating point without self-heating gave no node voltages")
+    return state
 
 
 def main():
@@ -94,12 +120,16 @@ def main():
     netlist = netlists.cells_file(folder)
     vdd, _ = netlists.supplies()
 
+    try:
+        state = initial_state(folder, header, netlist)
+    except oscdeck.BenchError as error:
+        raise SystemExit(f"{error}; see {folder}")
     total = 0
     for frequency in FREQUENCIES:
         name = f"chain_{frequency / 1e6:.0f}"
         stop = START + ((PERIODS + 1) * RATIO + 3) / frequency
         try:
-            oscdeck.run_decks(folder, [(name, deck(header, netlist, frequency, stop, f"{name}.txt"))], 1)
+            oscdeck.run_decks(folder, [(name, deck(header, netlist, frequency, stop, f"{name}.txt", state))], 1)
             t, waves = oscdeck.read_run(folder / f"{name}.txt", ["drive", "div"], stop)
         except oscdeck.BenchError as error:
             raise SystemExit(f"{error}; see {folder}")
