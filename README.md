@@ -21,7 +21,7 @@ iref ──► vbn (every CML tail), ibcp (pump)      lsup ×7 ──► band[3:
 Every figure is from a schematic ngspice run, or from the model fitted to schematic runs where the table says model, since no block is drawn yet. Rows that are not met stand in `signoff/pending`. The runs are:
 
 - CI: `signoff run signoff/herqua.toml` through `.ci/run` on a clean clone of commit d40b9da with an empty HOME (8 cores). Its loop figures at tt and its model figures are not used, because that commit ran the loop at pump code 1 and its model bench stopped on a missing attribute (both mended in c30649a and 58eee13).
-- sim: `signoff sim signoff/herqua.toml BENCH --corner C` on the commit named.
+- sim: `signoff sim signoff/herqua.toml BENCH --corner C` on the commit named. The divider rows are from `signoff sim signoff/herqua.toml divider --corner C --at temp=T` (schematic), and the ptat_gate_drive fault, patched into a copy of that commit, gives 8 ratio errors at slow and at fast, both at -40 C.
 
 | row | figure | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|---|
@@ -31,7 +31,7 @@ Every figure is from a schematic ngspice run, or from the model fitted to schema
 | iq_error | iq.phase_error_deg, worst of ten samples | at most 3 deg | 5.16 (not met, eight samples within 3) | | | CI |
 | ref_spur | spur.ref_spur_dbc | at most -45 dBc | -74.6 | -62.3 | -78.0 | sim, 5e158ff and c2649ed |
 | power | loop.power_mw | at most 110 mW | 94.7 | | | sim, 58eee13 |
-| divider_temperature | divider.ratio_errors at -40 and 125 C | 0 | | no operating point at either temperature | 0 at -40 C, no operating point at 125 C | CI |
+| divider_temperature | divider.ratio_errors at -40 and 125 C | 0 | | 0 at -40 C, 0 at 125 C | 0 at -40 C, 0 at 125 C | sim, 4679458 |
 | lock_typical | loop.lock_error_ps, whole transistor loop 0.2 us after release | at most 5 ps | 5.45 (not met) | | | sim, 58eee13 |
 | lock_corners | loop.lock_error_ps (settling run at slow and fast) | at most 5 ps | 5.45 (not met) | 0.115 | 0.159 | sim, 58eee13 |
 | lock_count | loop.count_errors | 0 | 0 | 0 | 0 | sim, 58eee13 |
@@ -76,7 +76,7 @@ Each bench prints its own CPU time (cpu_min, the bench's process and every simul
 | osc | 15.2 | 17.5 | 19.4 | 32 runs of 10.5 ns, two at a time |
 | iq | 1.7 to 1.9 a sample | | | ten samples, three 6.5 ns runs each on KLU |
 | spur | 21.6 | 19.4 | 17.3 | sim, 5e158ff and c2649ed; in CI it passed its 30 minutes under load, now 60 |
-| divider | | | 4.2 at -40 C | two 7.2 and 9.2 GHz runs; the other three runs stop at the operating point |
+| divider | | 4.75 at -40 C, 3.87 at 125 C | 3.80 at -40 C, 4.70 at 125 C | sim, 4679458; an operating point without self-heating, then two 7.2 and 9.2 GHz runs pinned to it |
 | loop | 55.7 | 26.1 | 33.0 | tt is the closed run (52.9) and its block runs; slow and fast the two-run path, one run at a time |
 | model | 27.8 | 24.1 | 29.0 | sim, c30649a and 58eee13; 32 tuning sweeps, and at tt the sensitivity and noise runs |
 | logic | 2.8 | | | no corner |

@@ -21,7 +21,7 @@ Each entry is a failure met while designing, with its cause and its fix. All run
 - **Level-shift pair out of range.** 1.82 V Vce at fast, then saturated at slow after the first correction. Fixed with a resistor shared by both loads.
 - **Divider ran with no input.** cmldiv self-oscillated at 15 to 20 GHz with no tank signal, so band search could read a dead oscillator as fast. Fixed with an 80 mV rppd offset on the clkn follower (40 mV was not enough at slow).
 - **Level shift dead at -40 C with the real reference.** The hv PMOS fold took its gate drive from the PTAT tail through 1.07 and 2.33 kOhm, 1.02 V at 27 C but 0.8 V at -40 C, so the fold barely turned on and the divider output stuck at 1.26 V at fast (8 ratio errors in the divider bench). Fixed with hv PMOS diode loads that the fold mirrors 3:1, so the gate drive is whatever the PMOS needs to carry the tail current and rises where its threshold rises (1.10 V at fast and -40 C, 1.21 V at slow and -40 C).
-- **Divider bench without an operating point.** The kit flip-flop at the detector input and tspc_div2 fed from the dynamic output of tspc_div4 stopped ngspice's operating point at tt. Fixed by bringing the halver's supply up over the first 50 ps and a 10 GOhm shunt on every node. At fast and 125 C the operating point still fails, and removing the first cmldiv makes it converge, so a balanced input that leaves its latch undecided is the likely cause. Nodesets and .ic on its latch, a vdd ramp, KLU, gear, gmin and source stepping options, and a drive that starts at its crest were tried, and none helped. Open.
+- **Divider bench without an operating point.** The kit flip-flop at the detector input and tspc_div2 fed from the dynamic output of tspc_div4 stopped ngspice's operating point at tt. Fixed by bringing the halver's supply up over the first 50 ps and a 10 GOhm shunt on every node. After iref gained its Vbe/R leg, the operating point failed again at slow (-40 and 125 C) and at fast and 125 C. The cause is the HBT self-heating: Newton's first steps put watts into some npn13G2, its thermal node overflows to NaN ("The temperature limiting function received NaN"), and every node goes NaN, so gmin and source stepping fail too. With selft=0 on every npn13G2 the same deck converges in seconds at all five points. Neither suspect was the cause: a 10 MOhm leak on the Vbe leg node, load offsets that decide each CML master latch, and pins on the latch outputs all still failed, and iref alone converges at every corner. The Vbe leg only moved Newton's path. Fixed in the bench's start, as the loop bench does: the operating point is first solved with self-heating off, every net is pinned to it with .ic while ngspice finds the real deck's initial solution (only the device-internal and thermal nodes free), and the pins are released at the first time step. No cell changed. The bench then divides with 0 ratio errors at 7.2 and 9.2 GHz at slow and fast, -40 and 125 C, and the ptat_gate_drive fault gives 8 at slow and at fast, both at -40 C.
 
 ## CMOS blocks
 
