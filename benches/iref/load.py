@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "pump"))
-from common import STDCELL, cells, header, label, run, supplies  # noqa: E402
+from common import STDCELL, cells, header, label, run, supplies, tail_load  # noqa: E402
 
 TAILS = 10
 NODES = ("n1", "pg", "n2", "e2", "x", "c3", "e3", "cf", "nd", "s", "cv", "bv", "dv", "nf")
@@ -13,7 +13,6 @@ NODES = ("n1", "pg", "n2", "e2", "x", "c3", "e3", "cf", "nd", "s", "cv", "bv", "
 def deck(corner):
     text = header(corner)
     vdd, vcc = supplies(text)
-    tails = "".join(f"xtail{k} tailc vbn tail{k} 0 npn13G2 Nx=10\nrtail{k} tail{k} 0 32\n" for k in range(TAILS))
     probes = "".join(f"let node_{name} = v(xiref.{name})\necho NODE {name} $&node_{name}\n" for name in NODES)
     off = "".join(f"alter rtail{k} 1e9\n" for k in range(TAILS))
     return f"""* iref load and device voltages, {corner}
@@ -27,11 +26,7 @@ xamp ampin dump dump ampbias vdd 0 opamp
 vctrl vctrl 0 0.6
 
 * 45 mA of tails on vbn and one 100 uA probe tail
-vtailc tailc 0 1.5
-{tails}xprobe probec vbn probee 0 npn13G2 Nx=1
-xprobere probee 0 0 rppd w=2u l=15.4u b=0
-vprobe tailc probec 0
-
+{tail_load(TAILS)}
 .control
 op
 let loaded = i(vprobe)

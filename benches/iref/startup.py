@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "pump"))
-from common import STDCELL, cells, header, label, read_columns, run, settle_time, supplies  # noqa: E402
+from common import STDCELL, cells, header, label, read_columns, run, settle_time, supplies, tail_load  # noqa: E402
 
 TAILS = 10         # 10 x 4.5 mA stands for the tails on vbn
 STOP = 4e-6
@@ -25,7 +25,6 @@ vpd pdin 0 0
 vsupply_dd vdd 0 {vdd}
 vpd pdin 0 pwl(0 {vcc} 1u {vcc} 1.0001u 0)
 """
-    tails = "".join(f"xtail{k} tailc vbn tail{k} 0 npn13G2 Nx=10\nrtail{k} tail{k} 0 32\n" for k in range(TAILS))
     return f"""* iref start-up, {case}, {corner}
 {text}.include {STDCELL}
 {cells("iref", "cp", "opamp")}
@@ -39,11 +38,7 @@ vctrl vctrl 0 0.6
 vibcp ibcp_cp ibcp 0
 
 * tails on vbn, collectors held at 1.5 V
-vtailc tailc 0 1.5
-{tails}xprobe probec vbn probee 0 npn13G2 Nx=1
-xprobere probee 0 0 rppd w=2u l=15.4u b=0
-vprobe tailc probec 0
-
+{tail_load(TAILS)}
 .control
 option method=trap
 tran 2n {STOP}

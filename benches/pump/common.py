@@ -35,6 +35,16 @@ def cells(*names):
     return "".join(f".include {ROOT / 'cells' / (name + '.sp')}\n" for name in names)
 
 
+def tail_load(count):
+    """Tails of 4.5 mA each on vbn and one 100 uA probe tail read through vprobe, collectors at 1.5 V."""
+    tails = "".join(f"xtail{k} tailc vbn tail{k} 0 npn13G2 Nx=10\nrtail{k} tail{k} 0 32\n" for k in range(count))
+    return f"""vtailc tailc 0 1.5
+{tails}xprobe probec vbn probee 0 npn13G2 Nx=1
+xprobere probee 0 0 rppd w=2u l=15.4u b=0
+vprobe tailc probec 0
+"""
+
+
 def run(deck, name, folder=None):
     """Run one deck in its own folder and return the log and the folder, raising on a failed simulation."""
     folder = Path(folder or Path(os.environ.get("SIGNOFF_DIR") or "/tmp/herqua/pump") / name)
