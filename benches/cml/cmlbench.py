@@ -45,6 +45,14 @@ def supplies():
     return "Vvcc vcc 0 {vcc}\nVvdd vdd 0 {vdd}\n"
 
 
+def preamble(corner, *cells, library=None):
+    """Corner, cells, supplies and vbn leg that open every deck, with an optional library after the cells."""
+    pieces = [header(corner), include(*cells)]
+    if library:
+        pieces.append(f".include {library}")
+    return "\n".join(pieces + [supplies(), VBN_LEG])
+
+
 def run(deck, outputs):
     """Run one deck and return {name: table} for every wrdata file named in outputs (name -> columns)."""
     with tempfile.TemporaryDirectory(prefix="herqua_cml_") as folder:

@@ -10,10 +10,7 @@ SWING = 0.3      # single-ended peak-to-peak, the CML standard
 PERIODS = 40
 
 DECK = """cmldiv range
-{header}
-{cells}
-{supplies}
-{vbn}
+{preamble}
 
 * CML SOURCE, HIGH AT VCC AND LOW 0.3 V BELOW
 Vinp sp 0 sin({{vcc-{half}}} {half} {frequency})
@@ -37,8 +34,7 @@ wrdata @DIR@/out.txt out
 def divides(corner, frequency):
     period = 1 / frequency
     stop = PERIODS * period
-    deck = DECK.format(header=cmlbench.header(corner), cells=cmlbench.include("cmldiv"),
-                       supplies=cmlbench.supplies(), vbn=cmlbench.VBN_LEG, half=SWING / 2,
+    deck = DECK.format(preamble=cmlbench.preamble(corner, "cmldiv"), half=SWING / 2,
                        minus=-SWING / 2, frequency=frequency, step=period / 50, stop=stop)
     tables, _ = cmlbench.run(deck, {"out.txt": 1})
     table = tables["out.txt"]

@@ -22,10 +22,7 @@ INSTANCES = (
 )
 
 DECK = """device peaks
-{header}
-{cells}
-{supplies}
-{vbn}
+{preamble}
 
 * I AND Q TANKS, Q LAGGING
 Vip sip 0 sin({{vcc}} {amplitude} {frequency} 0 0 0)
@@ -79,9 +76,8 @@ def figures(corner):
     nodes = sorted({node for _, _, terminals in found for node in terminals if node != "0"})
     vectors = " ".join(f"v({node})" for node in nodes)
     instances = "\n".join(f"{instance} {nets} {cell}" for instance, cell, nets in INSTANCES)
-    deck = DECK.format(header=cmlbench.header(corner),
-                       cells=cmlbench.include("divbuf", "outbuf", "cmldiv", "cmldiv_ls", "qsign", "tspc_div4"),
-                       supplies=cmlbench.supplies(), vbn=cmlbench.VBN_LEG, amplitude=AMPLITUDE,
+    cells = ("divbuf", "outbuf", "cmldiv", "cmldiv_ls", "qsign", "tspc_div4")
+    deck = DECK.format(preamble=cmlbench.preamble(corner, *cells), amplitude=AMPLITUDE,
                        minus=-AMPLITUDE, frequency=FREQUENCY, instances=instances,
                        step=1 / FREQUENCY / 50, stop=STOP, vectors=vectors)
     tables, _ = cmlbench.run(deck, {"nodes.txt": len(nodes)})

@@ -11,10 +11,7 @@ SETTLE = 4e-9
 STOP = 14e-9
 
 DECK = """divider chain
-{header}
-{cells}
-{supplies}
-{vbn}
+{preamble}
 
 {tank}
 * CHAIN, WITH THE QSIGN CLOCK ON DIVBUF
@@ -51,9 +48,8 @@ wrdata @DIR@/chain.txt d4 d2 d1
 
 def figures(corner, frequency, amplitude=AMPLITUDE):
     step = 1 / frequency / 50
-    deck = DECK.format(header=cmlbench.header(corner),
-                       cells=cmlbench.include("divbuf", "cmldiv", "cmldiv_ls", "qsign", "tspc_div4"),
-                       supplies=cmlbench.supplies(), vbn=cmlbench.VBN_LEG, tank=cmlbench.tank(amplitude, frequency), step=step, stop=STOP, settle=SETTLE)
+    deck = DECK.format(preamble=cmlbench.preamble(corner, "divbuf", "cmldiv", "cmldiv_ls", "qsign", "tspc_div4"),
+                       tank=cmlbench.tank(amplitude, frequency), step=step, stop=STOP, settle=SETTLE)
     tables, log = cmlbench.run(deck, {"chain.txt": 3})
     table = tables["chain.txt"]
     settled = table[:, 0] > SETTLE

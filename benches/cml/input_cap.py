@@ -12,10 +12,7 @@ SETTLE = 2e-9
 STOP = 4e-9
 
 SMALL = """input capacitance
-{header}
-{cells}
-{supplies}
-{vbn}
+{preamble}
 
 * EACH BUFFER ON ITS OWN TANK NODES
 Vdivp divp 0 dc {{vcc}} ac 1
@@ -36,10 +33,7 @@ print gdiv bdiv gout bout
 """
 
 LARGE = """input capacitance at full swing
-{header}
-{cells}
-{supplies}
-{vbn}
+{preamble}
 
 * EACH BUFFER ON ITS OWN TANK NODES
 Vdivp divp 0 sin({{vcc}} {amplitude} {frequency})
@@ -67,8 +61,7 @@ Couti_n outi_n 0 70f"""
 
 
 def pieces(corner):
-    return dict(header=cmlbench.header(corner), cells=cmlbench.include("divbuf", "outbuf"),
-                supplies=cmlbench.supplies(), vbn=cmlbench.VBN_LEG, frequency=FREQUENCY, load=LOAD)
+    return dict(preamble=cmlbench.preamble(corner, "divbuf", "outbuf"), frequency=FREQUENCY, load=LOAD)
 
 
 def small_signal(corner):

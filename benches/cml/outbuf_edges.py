@@ -11,10 +11,7 @@ LOAD = 60e-15
 WIRE = 10e-15    # about 100 um to the sampler
 
 DECK = """outbuf edges
-{header}
-{cells}
-{supplies}
-{vbn}
+{preamble}
 
 {tank}Vsense vcc vccbuf 0
 
@@ -34,8 +31,8 @@ wrdata @DIR@/out.txt outp outn
 
 
 def figures(corner):
-    deck = DECK.format(header=cmlbench.header(corner), cells=cmlbench.include("outbuf"),
-                       supplies=cmlbench.supplies(), vbn=cmlbench.VBN_LEG, tank=cmlbench.tank(AMPLITUDE, FREQUENCY), load=LOAD + WIRE)
+    deck = DECK.format(preamble=cmlbench.preamble(corner, "outbuf"), tank=cmlbench.tank(AMPLITUDE, FREQUENCY),
+                       load=LOAD + WIRE)
     tables, log = cmlbench.run(deck, {"out.txt": 2})
     table = tables["out.txt"]
     settled = table[:, 0] > 2e-9

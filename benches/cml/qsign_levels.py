@@ -14,11 +14,7 @@ CASES = (("lag", -90.0), ("lead", 90.0))
 STDCELLS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 DECK = """qsign levels
-{header}
-{cells}
-.include {stdcells}
-{supplies}
-{vbn}
+{preamble}
 
 * TANKS AND SOURCES
 Vip sip 0 sin({{vcc}} {amplitude} {frequency} 0 0 0)
@@ -58,8 +54,7 @@ wrdata @DIR@/q.txt q
 
 
 def figures(corner, phase):
-    deck = DECK.format(header=cmlbench.header(corner), cells=cmlbench.include("divbuf", "cmldiv", "qsign"),
-                       stdcells=STDCELLS, supplies=cmlbench.supplies(), vbn=cmlbench.VBN_LEG,
+    deck = DECK.format(preamble=cmlbench.preamble(corner, "divbuf", "cmldiv", "qsign", library=STDCELLS),
                        amplitude=AMPLITUDE, minus=-AMPLITUDE, frequency=FREQUENCY, phase=phase,
                        step=1 / FREQUENCY / 50, stop=STOP, settle=SETTLE)
     tables, log = cmlbench.run(deck, {"q.txt": 1})
