@@ -119,10 +119,12 @@ module herqua_sequencer #(
             logic        good, lost;
             logic [7:0]  good_next;
             logic [1:0]  bad_next;
+            logic        new_search;
 
-            next    = state;
-            measure <= 1'b0;
-            timer   <= timer + 8'd1;
+            next       = state;
+            new_search = 1'b0;
+            measure    <= 1'b0;
+            timer      <= timer + 8'd1;
 
             // Count windows of the search and the lock detector
             if (count_ready && !pending && (state == SEARCH || state == ACQUIRE || state == LOCKED)) begin
@@ -159,11 +161,7 @@ module herqua_sequencer #(
                             band <= override_band;
                             next = ACQUIRE;
                         end else begin
-                            step       <= '0;
-                            code       <= '0;
-                            accepted   <= 1'b0;
-                            best_error <= '1;
-                            band       <= 4'd8;
+                            new_search = 1'b1;
                             next = SETTLE;
                         end
                     end
@@ -222,7 +220,8 @@ module herqua_sequencer #(
                         end
                     end
 
-                ACQUIRE:
+                // A wrong sign restarts the oscillator first, also while locked.
+                ACQUIRE, LOCKED:
                     if (qsign) begin
                         retries <= retries + 2'd1;
                         if (retries == 2'(RETRIES))
@@ -230,45 +229,41 @@ module herqua_sequencer #(
                         else
                             next = RESTART_OFF;
                     end else if (count_done && pending) begin
-                        pending   <= 1'b0;
-                        good      = error <= {8'd0, lock_tol} && !phase_bad && phase_ok;
-                        good_next = good ? good_run + 8'd1 : 8'd0;
-                        good_run  <= good_next;
-                        windows   <= windows + 9'd1;
-                        if ({1'b0, good_next} >= needed) begin
-                            retries <= '0;
-                            bad_run <= '0;
-                            next = LOCKED;
-                        end else if (windows + 9'd1 >= timeout)
-                            next = CAL_ERROR;
-                    end
-
-                // A wrong sign while locked restarts the oscillator first.
-                LOCKED:
-                    if (qsign) begin
-                        retries <= retries + 2'd1;
-                        if (retries == 2'(RETRIES))
-                            next = QUAD_ERROR;
-                        else
-                            next = RESTART_OFF;
-                    end else if (count_done && pending) begin
-                        pending  <= 1'b0;
-                        bad_next = (phase_bad || !phase_ok) ? bad_run + 2'd1 : 2'd0;
-                        bad_run  <= bad_next;
-                        lost     = error > {8'd0, loss_tol} || bad_next >= 2'(LOSS_WINDOWS);
-                        if (lost && auto_recal) begin
-                            step       <= '0;
-                            code       <= '0;
-                            accepted   <= 1'b0;
-                            best_error <= '1;
-                            band       <= 4'd8;
-                            next = SETTLE;
-                        end else if (lost)
-                            next = ACQUIRE;
+                        pending <= 1'b0;
+                        if (state == ACQUIRE) begin
+                            good      = error <= {8'd0, lock_tol} && !phase_bad && phase_ok;
+                            good_next = good ? good_run + 8'd1 : 8'd0;
+                            good_run  <= good_next;
+                            windows   <= windows + 9'd1;
+                            if ({1'b0, good_next} >= needed) begin
+                                retries <= '0;
+                                bad_run <= '0;
+                                next = LOCKED;
+                            end else if (windows + 9'd1 >= timeout)
+                                next = CAL_ERROR;
+                        end else begin
+                            bad_next = (phase_bad || !phase_ok) ? bad_run + 2'd1 : 2'd0;
+                            bad_run  <= bad_next;
+                            lost     = error > {8'd0, loss_tol} || bad_next >= 2'(LOSS_WINDOWS);
+                            if (lost && auto_recal) begin
+                                new_search = 1'b1;
+                                next = SETTLE;
+                            end else if (lost)
+                                next = ACQUIRE;
+                        end
                     end
 
                 default: ;
             endcase
+
+            // Search from the middle band
+            if (new_search) begin
+                step       <= '0;
+                code       <= '0;
+                accepted   <= 1'b0;
+                best_error <= '1;
+                band       <= 4'd8;
+            end
 
             // Power-down and start take every state
             if (pd_set)
