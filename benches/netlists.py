@@ -18,6 +18,14 @@ def run_folder(name):
     return folder
 
 
+def ngspice(deck, folder, timeout=None):
+    """Run one deck in batch mode from folder with the project's spiceinit, and return its exit code and log."""
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "benches" / "spiceinit"))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=timeout)
+    return result.returncode, result.stdout + result.stderr
+
+
 def header_file(folder):
     if os.environ.get("SIGNOFF_HEADER"):
         return Path(os.environ["SIGNOFF_HEADER"])

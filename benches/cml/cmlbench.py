@@ -1,5 +1,3 @@
-import os
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -9,6 +7,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import corner as corners  # noqa: E402
+import netlists  # noqa: E402
 from herqua import measure  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
@@ -58,10 +57,7 @@ def run(deck, outputs):
     with tempfile.TemporaryDirectory(prefix="herqua_cml_") as folder:
         path = Path(folder) / "deck.sp"
         path.write_text(deck.replace("@DIR@", folder))
-        environment = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "benches" / "spiceinit"))
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=environment,
-                                capture_output=True, text=True)
-        log = result.stdout + result.stderr
+        _, log = netlists.ngspice(path, folder)
         tables = {}
         for name, columns in outputs.items():
             try:

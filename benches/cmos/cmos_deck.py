@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -8,6 +7,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 import corner  # noqa: E402
+import netlists  # noqa: E402
 
 RUN = Path(os.environ.get("HERQUA_RUN", "/tmp/herqua/cmos"))
 STDCELL = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -37,11 +37,9 @@ def run(name, title, body, corner_name, columns):
     text += ".control\nrun\n"
     text += f"wrdata {data} " + " ".join(columns) + "\n.endc\n.end\n"
     deck.write_text(text)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "benches" / "spiceinit"))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=RUN, env=env,
-                            capture_output=True, text=True)
-    (RUN / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not data.exists():
+    code, log = netlists.ngspice(deck, RUN)
+    (RUN / f"{name}.log").write_text(log)
+    if code != 0 or not data.exists():
         raise RuntimeError(f"ngspice failed on {deck}, see {name}.log")
     table = np.loadtxt(data)
     if table.ndim != 2 or table.shape[1] != 2 * len(columns) or np.isnan(table).any():

@@ -5,6 +5,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import netlists  # noqa: E402
+
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 
@@ -51,12 +55,9 @@ def run(deck, name, folder=None):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "benches" / "spiceinit"))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
-                            capture_output=True, text=True, timeout=3000)
-    log = result.stdout + result.stderr
+    code, log = netlists.ngspice(path.name, folder, timeout=3000)
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"simulation\(s\) aborted|doAnalyses: |Error: .*(singular|timestep)", log):
+    if code != 0 or re.search(r"simulation\(s\) aborted|doAnalyses: |Error: .*(singular|timestep)", log):
         raise RuntimeError(f"ngspice failed on {path}, see {folder / (name + '.log')}")
     return log, folder
 

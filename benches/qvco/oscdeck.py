@@ -1,7 +1,6 @@
 """Deck writing and waveform reading shared by the qvco benches."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,7 +8,9 @@ ROOT = Path(__file__).resolve().parents[2]
 CELLS = ROOT / "cells"
 RUN = Path(os.environ.get("HERQUA_RUN", "/tmp/herqua/osc"))
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import netlists  # noqa: E402
 from herqua import measure  # noqa: E402
 
 
@@ -101,10 +102,8 @@ def run(text, name, columns):
     deck_path.write_text(text.replace("{out}", str(out)))
     if out.exists():
         out.unlink()
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "benches" / "spiceinit"))
-    result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=RUN, env=env,
-                            capture_output=True, text=True)
-    (RUN / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not out.exists():
+    code, log = netlists.ngspice(deck_path, RUN)
+    (RUN / f"{name}.log").write_text(log)
+    if code != 0 or not out.exists():
         raise SystemExit(f"ngspice failed on {deck_path}, see {name}.log")
     return measure.read_table(out, columns)
