@@ -5,6 +5,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import netlists  # noqa: E402
+
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 
@@ -35,18 +39,25 @@ def cells(*names):
     return "".join(f".include {ROOT / 'cells' / (name + '.sp')}\n" for name in names)
 
 
+def tail_load(count):
+    """Tails of 4.5 mA each on vbn and one 100 uA probe tail read through vprobe, collectors at 1.5 V."""
+    tails = "".join(f"xtail{k} tailc vbn tail{k} 0 npn13G2 Nx=10\nrtail{k} tail{k} 0 32\n" for k in range(count))
+    return f"""vtailc tailc 0 1.5
+{tails}xprobe probec vbn probee 0 npn13G2 Nx=1
+xprobere probee 0 0 rppd w=2u l=15.4u b=0
+vprobe tailc probec 0
+"""
+
+
 def run(deck, name, folder=None):
     """Run one deck in its own folder and return the log and the folder, raising on a failed simulation."""
     folder = Path(folder or Path(os.environ.get("SIGNOFF_DIR") or "/tmp/herqua/pump") / name)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "benches" / "spiceinit"))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
-                            capture_output=True, text=True, timeout=3000)
-    log = result.stdout + result.stderr
+    code, log = netlists.ngspice(path.name, folder, timeout=3000)
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"simulation\(s\) aborted|doAnalyses: |Error: .*(singular|timestep)", log):
+    if code != 0 or re.search(r"simulation\(s\) aborted|doAnalyses: |Error: .*(singular|timestep)", log):
         raise RuntimeError(f"ngspice failed on {path}, see {folder / (name + '.log')}")
     return log, folder
 
