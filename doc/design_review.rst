@@ -106,7 +106,7 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - Icp follows the PTAT reference, so Icp R1 grows 1.33 times at slow, and Kvco is 1.3 times the plan.
      - misses phase_margin
      - Icp of 300 uA from a temperature-flat 1/R bias, icp_scale from the measured Kvco.
-     - benches/pump/static.py gives 299.2, 267.5 and 338.9 uA UP at tt, slow and fast at the base code and within 2% over -40 to 125 C, with Icp R1 of 2.43 to 2.45 V. phase_margin, bandwidth_low and bandwidth_high from the model bench at every corner. With this pump the whole transistor loop at tt reads 5.45 ps, and lock_typical stands in signoff/pending.
+     - benches/pump/static.py gives 299.2, 267.5 and 338.9 uA UP at tt, slow and fast at the base code and within 2% over -40 to 125 C, with Icp R1 of 2.43 to 2.45 V. phase_margin, bandwidth_low and bandwidth_high from the model bench at every corner. With this pump and the 1 pF dump node the whole transistor loop at tt reads 3.54 ps (signoff sim on 8de82f8).
    * - R3-4
      - Device peaks checked only at fast and cold, where the PTAT tails carry least current.
      - degrades margin
@@ -116,7 +116,7 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - Hold turned the pump's sources off, and their bias took 80 ns to return after release.
      - blocks lock_typical
      - Every source stays biased in hold, and the detector holds UP and DN low, so both sources run into the dump node.
-     - benches/pump/hold.py at tt, slow and fast gives a first UP charge after release of 1.07 to 1.15 times the settled one. lock_typical from the loop bench at tt.
+     - benches/pump/hold.py at tt, slow and fast gives a first UP charge after release of 1.07 to 1.15 times the settled one, and 0.98 to 1.00 with the 1 pF dump node. lock_typical from the loop bench at tt.
    * - R3-6
      - The whole transistor loop costs 10 s of wall time per ns, so 1.0 us takes three hours.
      - misses the lock rows and the CI time
