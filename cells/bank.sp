@@ -1,7 +1,7 @@
 .subckt bank p n vctrl b0 b1 b2 b3 vcc gnd
 
 * FIXED CAPACITANCE
-xcfix p n cap_cmim w=17.65u l=17.65u  $ 467 fF across the tank places band 0 with the 0.6 nH coil
+xcfix p n cap_cmim w=17.21u l=17.21u  $ 444 fF across the tank places band 0 with the 0.6 nH coil and six slices
 
 * SWITCHED CAPACITORS
 * An off switch has its drain and source pulled to vcc through the inverted bit, so its junctions stay
@@ -39,37 +39,67 @@ xip3 bb3 b3 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.
 xin3 bb3 b3 gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ static bias only
 
 * GATE BIAS LADDER
-* The taps are spread by 0.28 V so that the three slices turn on one after another across the window.
-xrl0 vcc tap3 gnd rppd w=0.5u l=7.88u  $ 200 uA ladder, tap3 at 1.68 V
-xrl1 tap3 tap2 gnd rppd w=0.5u l=2.69u  $ tap2 at 1.40 V
-xrl2 tap2 tap1 gnd rppd w=0.5u l=2.69u  $ tap1 at 1.12 V
-xrl3 tap1 gnd gnd rppd w=0.5u l=10.8u  $ low end of the ladder
+* Six taps 0.19 V apart. Each slice's C-V step is about 0.35 V wide in vctrl, so steps 0.19 V apart
+* sum to a nearly straight C(vctrl), and the outer taps reach past the window by enough that it stays
+* straight when vcc moves the taps by 5% at slow and fast. Closer taps (0.15 V) keep the peak at mid-window.
+xrl0 vcc tap6 gnd rppd w=0.5u l=5.82u  $ 200 uA ladder, tap6 at 1.90 V
+xrl1 tap6 tap5 gnd rppd w=0.5u l=1.83u  $ 0.19 V step, tap5 at 1.71 V
+xrl2 tap5 tap4 gnd rppd w=0.5u l=1.83u  $ tap4 at 1.52 V
+xrl3 tap4 tap3 gnd rppd w=0.5u l=1.83u  $ tap3 at 1.33 V
+xrl4 tap3 tap2 gnd rppd w=0.5u l=1.83u  $ tap2 at 1.14 V
+xrl5 tap2 tap1 gnd rppd w=0.5u l=1.83u  $ tap1 at 0.95 V
+xrl6 tap1 gnd gnd rppd w=0.5u l=9.09u  $ low end of the ladder
 xct1 tap1 gnd cap_cmim w=26u l=26u  $ 1 pF holds the tap against vctrl steps
 xct2 tap2 gnd cap_cmim w=26u l=26u  $ 1 pF
 xct3 tap3 gnd cap_cmim w=26u l=26u  $ 1 pF
+xct4 tap4 gnd cap_cmim w=26u l=26u  $ 1 pF
+xct5 tap5 gnd cap_cmim w=26u l=26u  $ 1 pF
+xct6 tap6 gnd cap_cmim w=26u l=26u  $ 1 pF
 
 * VARACTOR SLICES
-* vctrl drives source and drain directly. The 3 kOhm gate feeds keep the pole that vctrl sees
-* above 200 MHz.
+* vctrl drives source and drain directly. The 3 kOhm gate feeds keep each slice's pole at vctrl
+* above 700 MHz. The four inner slices are equal; the two outer ones are 1.2 times wider, because
+* their steps have a neighbour on one side only.
 xccp1 p gp1 cap_cmim w=18.3u l=18.3u  $ 500 fF, several times the varactor
-xvp1 vctrl gp1 vctrl gnd sg13_hv_nmos w=20u l=0.7u ng=5 as=4.24p ad=4.24p ps=25.4u pd=25.4u  $ tuning range for 75 MHz reach at slow
+xvp1 vctrl gp1 vctrl gnd sg13_hv_nmos w=15.3u l=0.7u ng=4 as=3.24p ad=3.24p ps=19.4u pd=19.4u  $ outer slice, mostly off in the window, holds Kvco at its bottom end
 xrgp1 gp1 tap1 gnd rppd w=0.5u l=5.5u  $ 3 kOhm gate feed
 xccn1 n gn1 cap_cmim w=18.3u l=18.3u  $ 500 fF
-xvn1 vctrl gn1 vctrl gnd sg13_hv_nmos w=20u l=0.7u ng=5 as=4.24p ad=4.24p ps=25.4u pd=25.4u  $ one slice a side
+xvn1 vctrl gn1 vctrl gnd sg13_hv_nmos w=15.3u l=0.7u ng=4 as=3.24p ad=3.24p ps=19.4u pd=19.4u  $ as on p
 xrgn1 gn1 tap1 gnd rppd w=0.5u l=5.5u  $ 3 kOhm gate feed
 
 xccp2 p gp2 cap_cmim w=18.3u l=18.3u  $ 500 fF
-xvp2 vctrl gp2 vctrl gnd sg13_hv_nmos w=20u l=0.7u ng=5 as=4.24p ad=4.24p ps=25.4u pd=25.4u  $ one slice a side
+xvp2 vctrl gp2 vctrl gnd sg13_hv_nmos w=12.7u l=0.7u ng=3 as=2.69p ad=2.69p ps=16.1u pd=16.1u  $ inner slice, 0.64 of the old 20 um so that Kvco at vmid stays near 440 MHz/V
 xrgp2 gp2 tap2 gnd rppd w=0.5u l=5.5u  $ 3 kOhm gate feed
 xccn2 n gn2 cap_cmim w=18.3u l=18.3u  $ 500 fF
-xvn2 vctrl gn2 vctrl gnd sg13_hv_nmos w=20u l=0.7u ng=5 as=4.24p ad=4.24p ps=25.4u pd=25.4u  $ one slice a side
+xvn2 vctrl gn2 vctrl gnd sg13_hv_nmos w=12.7u l=0.7u ng=3 as=2.69p ad=2.69p ps=16.1u pd=16.1u  $ as on p
 xrgn2 gn2 tap2 gnd rppd w=0.5u l=5.5u  $ 3 kOhm gate feed
 
 xccp3 p gp3 cap_cmim w=18.3u l=18.3u  $ 500 fF
-xvp3 vctrl gp3 vctrl gnd sg13_hv_nmos w=20u l=0.7u ng=5 as=4.24p ad=4.24p ps=25.4u pd=25.4u  $ one slice a side
+xvp3 vctrl gp3 vctrl gnd sg13_hv_nmos w=12.7u l=0.7u ng=3 as=2.69p ad=2.69p ps=16.1u pd=16.1u  $ inner slice
 xrgp3 gp3 tap3 gnd rppd w=0.5u l=5.5u  $ 3 kOhm gate feed
 xccn3 n gn3 cap_cmim w=18.3u l=18.3u  $ 500 fF
-xvn3 vctrl gn3 vctrl gnd sg13_hv_nmos w=20u l=0.7u ng=5 as=4.24p ad=4.24p ps=25.4u pd=25.4u  $ one slice a side
+xvn3 vctrl gn3 vctrl gnd sg13_hv_nmos w=12.7u l=0.7u ng=3 as=2.69p ad=2.69p ps=16.1u pd=16.1u  $ as on p
 xrgn3 gn3 tap3 gnd rppd w=0.5u l=5.5u  $ 3 kOhm gate feed
+
+xccp4 p gp4 cap_cmim w=18.3u l=18.3u  $ 500 fF
+xvp4 vctrl gp4 vctrl gnd sg13_hv_nmos w=12.7u l=0.7u ng=3 as=2.69p ad=2.69p ps=16.1u pd=16.1u  $ inner slice
+xrgp4 gp4 tap4 gnd rppd w=0.5u l=5.5u  $ 3 kOhm gate feed
+xccn4 n gn4 cap_cmim w=18.3u l=18.3u  $ 500 fF
+xvn4 vctrl gn4 vctrl gnd sg13_hv_nmos w=12.7u l=0.7u ng=3 as=2.69p ad=2.69p ps=16.1u pd=16.1u  $ as on p
+xrgn4 gn4 tap4 gnd rppd w=0.5u l=5.5u  $ 3 kOhm gate feed
+
+xccp5 p gp5 cap_cmim w=18.3u l=18.3u  $ 500 fF
+xvp5 vctrl gp5 vctrl gnd sg13_hv_nmos w=12.7u l=0.7u ng=3 as=2.69p ad=2.69p ps=16.1u pd=16.1u  $ inner slice
+xrgp5 gp5 tap5 gnd rppd w=0.5u l=5.5u  $ 3 kOhm gate feed
+xccn5 n gn5 cap_cmim w=18.3u l=18.3u  $ 500 fF
+xvn5 vctrl gn5 vctrl gnd sg13_hv_nmos w=12.7u l=0.7u ng=3 as=2.69p ad=2.69p ps=16.1u pd=16.1u  $ as on p
+xrgn5 gn5 tap5 gnd rppd w=0.5u l=5.5u  $ 3 kOhm gate feed
+
+xccp6 p gp6 cap_cmim w=18.3u l=18.3u  $ 500 fF
+xvp6 vctrl gp6 vctrl gnd sg13_hv_nmos w=15.3u l=0.7u ng=4 as=3.24p ad=3.24p ps=19.4u pd=19.4u  $ outer slice, mostly on in the window, holds Kvco at its top end
+xrgp6 gp6 tap6 gnd rppd w=0.5u l=5.5u  $ 3 kOhm gate feed
+xccn6 n gn6 cap_cmim w=18.3u l=18.3u  $ 500 fF
+xvn6 vctrl gn6 vctrl gnd sg13_hv_nmos w=15.3u l=0.7u ng=4 as=3.24p ad=3.24p ps=19.4u pd=19.4u  $ as on p
+xrgn6 gn6 tap6 gnd rppd w=0.5u l=5.5u  $ 3 kOhm gate feed
 
 .ends bank
