@@ -17,7 +17,7 @@ HBT = {
 # drain, gate, source of the bank devices that see the tank
 MOS = {f"xsw{k}": (f"xbank_i.sp{k}", f"b{k}", f"xbank_i.sn{k}") for k in range(4)}
 MOS.update({"xsb7": ("xqvco.rbi", "boost", "gnd"), "xsb17": ("xqvco.rbq", "boost", "gnd")})
-MOS.update({f"xv{side}{j}": ("vctrl", f"xbank_i.g{side}{j}", "vctrl") for side in "pn" for j in (1, 2, 3)})
+MOS.update({f"xv{side}{j}": ("vctrl", f"xbank_i.g{side}{j}", "vctrl") for side in "pn" for j in range(1, 7)})
 
 
 def main():

@@ -22,12 +22,13 @@ Every figure is from a schematic ngspice run, or from the model fitted to schema
 
 - CI: `signoff run signoff/herqua.toml` through `.ci/run` on a clean clone of commit d40b9da with an empty HOME (8 cores). Its loop figures at tt and its model figures are not used, because that commit ran the loop at pump code 1 and its model bench stopped on a missing attribute (both mended in c30649a and 58eee13).
 - sim: `signoff sim signoff/herqua.toml BENCH --corner C` on the commit named.
+- osc 4a5a5ee: `benches/osc/osc.py --jobs 1` on commit 4a5a5ee (the six-slice bank), schematic, run outside signoff with $SIGNOFF_HEADER from `benches/corner.py C` and $SIGNOFF_NETLIST from the cells as `signoff sim` builds them, each corner in two band sets whose figures were merged by osc.py's own analyse_band and report_range.
 
 | row | figure | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|---|
-| range_low | osc.f_low_ghz | at most 7.8 GHz | 7.335 | 7.061 | 7.649 | CI |
-| range_high | osc.f_high_ghz | at least 8.2 GHz | 8.709 | 8.315 | 9.088 | CI |
-| band_overlap | osc.overlap_pct | at least 20% | 170.8 | 147.2 | 193.1 | CI |
+| range_low | osc.f_low_ghz | at most 7.8 GHz | 7.336 | 7.075 | 7.631 | osc 4a5a5ee |
+| range_high | osc.f_high_ghz | at least 8.2 GHz | 8.713 | 8.362 | 9.058 | osc 4a5a5ee |
+| band_overlap | osc.overlap_pct | at least 20% | 178.4 | 164.6 | 202.2 | osc 4a5a5ee |
 | iq_error | iq.phase_error_deg, worst of ten samples | at most 3 deg | 5.16 (not met, eight samples within 3) | | | CI |
 | ref_spur | spur.ref_spur_dbc | at most -45 dBc | -74.6 | -62.3 | -78.0 | sim, 5e158ff and c2649ed |
 | power | loop.power_mw | at most 110 mW | 94.7 | | | sim, 58eee13 |
@@ -50,12 +51,14 @@ Other figures of the same runs:
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
 | vmid, V (vdd/2) | 0.60 | 0.57 | 0.63 | CI |
-| least reach of a band from vmid, MHz (plan: 75) | 89.2 | 72.5 | 89.6 | CI |
-| worst local Kvco spread between 7.8 and 8.2 GHz (plan: 1.19) | 1.37 | 1.59 | 1.41 | CI |
-| Kvco at vmid of the loop's preset band, MHz/V (band 7, 2 and 11) | 435.6 | 462.2 | 464.8 | CI |
-| peak Vce of any npn13G2, V | 1.711 | 1.762 | 1.805 | CI |
-| peak VGD of any sg13_hv device, V (card: 3.0) | 2.780 | 2.670 | 2.877 | CI |
-| peak VDS of any sg13_lv device, V (card: 1.32) | 1.218 | 1.152 | 1.266 | CI |
+| least reach of a band from vmid, MHz (plan: 75) | 90.9 | 73.5 (band 15 towards 0.35 V, not met) | 88.3 | osc 4a5a5ee |
+| worst local Kvco spread between 7.8 and 8.2 GHz (plan: 1.19) | 1.043 (band 6) | 1.086 (band 2) | 1.118 (band 12) | osc 4a5a5ee |
+| Kvco at vmid of the loop's preset band, MHz/V (band 7, 2 and 11) | 453.7 | 472.7 | 429.2 | osc 4a5a5ee |
+| banks' load on vctrl at vmid, pF a bank (.ac at 1 MHz, band 8; was 0.301, 0.259, 0.352) | 0.408 | 0.375 | 0.466 | 4a5a5ee, the model bench's bank deck by hand |
+| peak Vce of any npn13G2, V | 1.646 | 1.744 | 1.752 | osc 4a5a5ee |
+| peak VGD of any sg13_hv device, V (card: 3.0) | 2.741 | 2.640 | 2.831 | osc 4a5a5ee |
+| peak VGD of any varactor slice, V | 1.800 | 1.734 | 1.863 | osc 4a5a5ee |
+| peak VDS of any sg13_lv device, V (card: 1.32) | 1.218 | 1.152 | 1.266 | osc 4a5a5ee |
 | pump current at the base code (code 1), UP, uA | 299.2 | 267.5 | 338.9 | benches/pump/static.py on 2d0df4e |
 | jitter by source, fs: reference, pump, R1, oscillator (estimate) | 96.9, 145.9, 53.7, 57.5 | | | model, sim, c30649a |
 
