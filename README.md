@@ -38,10 +38,10 @@ Every figure is from a schematic ngspice run, or from the model fitted to schema
 | lock_count | loop.count_errors | 0 | 0 | 0 | 0 | sim, 58eee13 |
 | lock_correction | loop.wrong_corrections | 0 | 0 | 0 | 0 | sim, 58eee13 |
 | step_agreement | loop.step_error_pct | at most 20% | 11.7 | 10.2 | 13.6 | sim, 58eee13 |
-| phase_margin | model.pm_deg | at least 50 deg | 57.2 | 58.6 | 54.7 | model, sim, c30649a (tt, slow) and 58eee13 (fast) |
-| bandwidth_low | model.crossover_min_mhz | at least 3.5 MHz | 3.91 | 3.22 (not met) | 4.21 | model, as above |
-| bandwidth_high | model.crossover_max_mhz | at most 6.5 MHz | 5.89 | 5.23 | 6.54 (not met) | model, as above |
-| lock_time | model.lock_us, from reset with the RTL | at most 20 us | 14.29 | 14.18 | 14.14 | model, as above |
+| phase_margin | model.pm_deg | at least 50 deg | 57.2 | 54.63 | 52.05 | model, sim, c30649a (tt); slow and fast on 4a5a5ee, the six-slice bank |
+| bandwidth_low | model.crossover_min_mhz | at least 3.5 MHz | 3.91 | 4.662 | 4.823 | model, as above |
+| bandwidth_high | model.crossover_max_mhz | at most 6.5 MHz | 5.89 | 5.195 | 6.09 | model, as above |
+| lock_time | model.lock_us, from reset with the RTL | at most 20 us | 14.29 | 14.32 | 14.05 | model, as above |
 | jitter | model.jitter_ps, 10 kHz to 100 MHz | at most 1.5 ps | 0.192 (estimate) | | | model, sim, c30649a |
 | logic_bench | logic.failures | 0 | 0 of 33 cases | | | CI |
 | logic_reset | logic.unknown_outputs | 0 | 0 | | | CI |
@@ -66,7 +66,7 @@ The peak Vce figures of the CI run include iref's Vbe transistor, which then sat
 
 The loop bench at tt chose band 7 (435.6 MHz/V at vmid) and the logic's pump code 3 for it (329.0 uA UP, 326.5 uA DN), and placed the reference at 248.673 MHz, 0.094 MHz from the free-running oscillator (start_error_mhz). The first divider edge came 53.3 ps after the reference. The error overshot to -28.6 ps and crept back towards a static -14 to -16.6 ps, and over the last 20 cycles of the 0.2 us it still moved 5.45 ps about its mean, so lock_typical is not met. In the CI run of d40b9da, at pump code 1 (299 uA), it read 5.33 ps, and the 400 uA PTAT pump that met the row gave 2.46 ps. The model started from the same step settles with about half the overshoot (step_error_pct 11.7% about each one's locked offset, 33.0% from the same absolute start). At slow and fast the two-run path settles to 0.115 and 0.159 ps, and its ten-cycle transistor runs, started 25.0 and 16.2 ps off, count no wrong period and no wrong correction. The lock transient in doc/lock_transient.png is from an earlier commit with the 400 uA pump and was not redrawn.
 
-The model's figures at slow come from `SIGNOFF_CORNER=slow` under `signoff sim` in a worktree of c30649a. The crossover at slow falls to 3.22 MHz in band 0 at the window end, because the local Kvco across the window spreads 1.59:1 there (doc/failures.md). The logic asserts locked about 6 us after the phase error has settled, because it waits LOCK_WINDOWS count windows (2 by default), so the locked flag comes about 20 us after reset at 243.75 MHz.
+The model's figures at tt come from `SIGNOFF_CORNER=tt` under `signoff sim` in a worktree of c30649a, before the six-slice bank, and were not re-run. At slow and fast they come from `signoff sim signoff/herqua.toml model --corner slow` (and fast) on 4a5a5ee, schematic, with the pump codes of ICP_CODE_BY_BAND unchanged. With the three-slice bank the crossover at slow fell to 3.22 MHz in band 0 at the window end, because the local Kvco across the window spread 1.59:1 there (doc/failures.md). The six slices hold it to 1.09:1, and the crossover stays within 4.66 to 5.20 MHz at slow and 4.82 to 6.09 MHz at fast. The phase margin fell from 58.6 to 54.6 deg at slow and from 54.7 to 52.1 deg at fast, least in band 0 at 0.35 V, where Kvco no longer sags at the window end and the banks add about 0.2 pF more to C2. The logic asserts locked about 6 us after the phase error has settled, because it waits LOCK_WINDOWS count windows (2 by default), so the locked flag comes about 20 us after reset at 243.75 MHz.
 
 ### Run time
 
