@@ -22,12 +22,13 @@ Every figure is from a schematic ngspice run, or from the model fitted to schema
 
 - CI: `signoff run signoff/herqua.toml` through `.ci/run` on a clean clone of commit d40b9da with an empty HOME (8 cores). Its loop figures at tt and its model figures are not used, because that commit ran the loop at pump code 1 and its model bench stopped on a missing attribute (both mended in c30649a and 58eee13).
 - sim: `signoff sim signoff/herqua.toml BENCH --corner C` on the commit named. The divider rows are from `signoff sim signoff/herqua.toml divider --corner C --at temp=T` (schematic), and the ptat_gate_drive fault, patched into a copy of that commit, gives 8 ratio errors at slow and at fast, both at -40 C.
+- osc 4a5a5ee: `benches/osc/osc.py --jobs 1` on commit 4a5a5ee (the six-slice bank), schematic, run outside signoff with $SIGNOFF_HEADER from `benches/corner.py C` and $SIGNOFF_NETLIST from the cells as `signoff sim` builds them, each corner in two band sets whose figures were merged by osc.py's own analyse_band and report_range.
 
 | row | figure | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|---|
-| range_low | osc.f_low_ghz | at most 7.8 GHz | 7.335 | 7.061 | 7.649 | CI |
-| range_high | osc.f_high_ghz | at least 8.2 GHz | 8.709 | 8.315 | 9.088 | CI |
-| band_overlap | osc.overlap_pct | at least 20% | 170.8 | 147.2 | 193.1 | CI |
+| range_low | osc.f_low_ghz | at most 7.8 GHz | 7.336 | 7.075 | 7.631 | osc 4a5a5ee |
+| range_high | osc.f_high_ghz | at least 8.2 GHz | 8.713 | 8.362 | 9.058 | osc 4a5a5ee |
+| band_overlap | osc.overlap_pct | at least 20% | 178.4 | 164.6 | 202.2 | osc 4a5a5ee |
 | iq_error | iq.phase_error_deg, worst of ten samples | at most 3 deg | 5.16 (not met, eight samples within 3) | | | CI |
 | ref_spur | spur.ref_spur_dbc | at most -45 dBc | -74.6 | -62.3 | -78.0 | sim, 5e158ff and c2649ed |
 | power | loop.power_mw | at most 110 mW | 94.7 | | | sim, 58eee13 |
@@ -37,10 +38,10 @@ Every figure is from a schematic ngspice run, or from the model fitted to schema
 | lock_count | loop.count_errors | 0 | 0 | 0 | 0 | sim, 58eee13 |
 | lock_correction | loop.wrong_corrections | 0 | 0 | 0 | 0 | sim, 58eee13 |
 | step_agreement | loop.step_error_pct | at most 20% | 11.7 | 10.2 | 13.6 | sim, 58eee13 |
-| phase_margin | model.pm_deg | at least 50 deg | 57.2 | 58.6 | 54.7 | model, sim, c30649a (tt, slow) and 58eee13 (fast) |
-| bandwidth_low | model.crossover_min_mhz | at least 3.5 MHz | 3.91 | 3.22 (not met) | 4.21 | model, as above |
-| bandwidth_high | model.crossover_max_mhz | at most 6.5 MHz | 5.89 | 5.23 | 6.54 (not met) | model, as above |
-| lock_time | model.lock_us, from reset with the RTL | at most 20 us | 14.29 | 14.18 | 14.14 | model, as above |
+| phase_margin | model.pm_deg | at least 50 deg | 57.2 | 54.63 | 52.05 | model, sim, c30649a (tt); slow and fast on 4a5a5ee, the six-slice bank |
+| bandwidth_low | model.crossover_min_mhz | at least 3.5 MHz | 3.91 | 4.662 | 4.823 | model, as above |
+| bandwidth_high | model.crossover_max_mhz | at most 6.5 MHz | 5.89 | 5.195 | 6.09 | model, as above |
+| lock_time | model.lock_us, from reset with the RTL | at most 20 us | 14.29 | 14.32 | 14.05 | model, as above |
 | jitter | model.jitter_ps, 10 kHz to 100 MHz | at most 1.5 ps | 0.192 (estimate) | | | model, sim, c30649a |
 | logic_bench | logic.failures | 0 | 0 of 33 cases | | | CI |
 | logic_reset | logic.unknown_outputs | 0 | 0 | | | CI |
@@ -50,12 +51,14 @@ Other figures of the same runs:
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
 | vmid, V (vdd/2) | 0.60 | 0.57 | 0.63 | CI |
-| least reach of a band from vmid, MHz (plan: 75) | 89.2 | 72.5 | 89.6 | CI |
-| worst local Kvco spread between 7.8 and 8.2 GHz (plan: 1.19) | 1.37 | 1.59 | 1.41 | CI |
-| Kvco at vmid of the loop's preset band, MHz/V (band 7, 2 and 11) | 435.6 | 462.2 | 464.8 | CI |
-| peak Vce of any npn13G2, V | 1.711 | 1.762 | 1.805 | CI |
-| peak VGD of any sg13_hv device, V (card: 3.0) | 2.780 | 2.670 | 2.877 | CI |
-| peak VDS of any sg13_lv device, V (card: 1.32) | 1.218 | 1.152 | 1.266 | CI |
+| least reach of a band from vmid, MHz (plan: 75) | 90.9 | 73.5 (band 15 towards 0.35 V, not met) | 88.3 | osc 4a5a5ee |
+| worst local Kvco spread between 7.8 and 8.2 GHz (plan: 1.19) | 1.043 (band 6) | 1.086 (band 2) | 1.118 (band 12) | osc 4a5a5ee |
+| Kvco at vmid of the loop's preset band, MHz/V (band 7, 2 and 11) | 453.7 | 472.7 | 429.2 | osc 4a5a5ee |
+| banks' load on vctrl at vmid, pF a bank (.ac at 1 MHz, band 8; was 0.301, 0.259, 0.352) | 0.408 | 0.375 | 0.466 | 4a5a5ee, the model bench's bank deck by hand |
+| peak Vce of any npn13G2, V | 1.646 | 1.744 | 1.752 | osc 4a5a5ee |
+| peak VGD of any sg13_hv device, V (card: 3.0) | 2.741 | 2.640 | 2.831 | osc 4a5a5ee |
+| peak VGD of any varactor slice, V | 1.800 | 1.734 | 1.863 | osc 4a5a5ee |
+| peak VDS of any sg13_lv device, V (card: 1.32) | 1.218 | 1.152 | 1.266 | osc 4a5a5ee |
 | pump current at the base code (code 1), UP, uA | 299.2 | 267.5 | 338.9 | benches/pump/static.py on 2d0df4e |
 | jitter by source, fs: reference, pump, R1, oscillator (estimate) | 96.9, 145.9, 53.7, 57.5 | | | model, sim, c30649a |
 
@@ -63,7 +66,7 @@ The peak Vce figures of the CI run include iref's Vbe transistor, which then sat
 
 The loop bench at tt chose band 7 (435.6 MHz/V at vmid) and the logic's pump code 3 for it (329.0 uA UP, 326.5 uA DN), and placed the reference at 248.673 MHz, 0.094 MHz from the free-running oscillator (start_error_mhz). The first divider edge came 53.3 ps after the reference. The error overshot to -28.6 ps and crept back towards a static -14 to -16.6 ps, and over the last 20 cycles of the 0.2 us it still moved 5.45 ps about its mean, so lock_typical is not met. In the CI run of d40b9da, at pump code 1 (299 uA), it read 5.33 ps, and the 400 uA PTAT pump that met the row gave 2.46 ps. The model started from the same step settles with about half the overshoot (step_error_pct 11.7% about each one's locked offset, 33.0% from the same absolute start). At slow and fast the two-run path settles to 0.115 and 0.159 ps, and its ten-cycle transistor runs, started 25.0 and 16.2 ps off, count no wrong period and no wrong correction. The lock transient in doc/lock_transient.png is from an earlier commit with the 400 uA pump and was not redrawn.
 
-The model's figures at slow come from `SIGNOFF_CORNER=slow` under `signoff sim` in a worktree of c30649a. The crossover at slow falls to 3.22 MHz in band 0 at the window end, because the local Kvco across the window spreads 1.59:1 there (doc/failures.md). The logic asserts locked about 6 us after the phase error has settled, because it waits LOCK_WINDOWS count windows (2 by default), so the locked flag comes about 20 us after reset at 243.75 MHz.
+The model's figures at tt come from `SIGNOFF_CORNER=tt` under `signoff sim` in a worktree of c30649a, before the six-slice bank, and were not re-run. At slow and fast they come from `signoff sim signoff/herqua.toml model --corner slow` (and fast) on 4a5a5ee, schematic, with the pump codes of ICP_CODE_BY_BAND unchanged. With the three-slice bank the crossover at slow fell to 3.22 MHz in band 0 at the window end, because the local Kvco across the window spread 1.59:1 there (doc/failures.md). The six slices hold it to 1.09:1, and the crossover stays within 4.66 to 5.20 MHz at slow and 4.82 to 6.09 MHz at fast. The phase margin fell from 58.6 to 54.6 deg at slow and from 54.7 to 52.1 deg at fast, least in band 0 at 0.35 V, where Kvco no longer sags at the window end and the banks add about 0.2 pF more to C2. The logic asserts locked about 6 us after the phase error has settled, because it waits LOCK_WINDOWS count windows (2 by default), so the locked flag comes about 20 us after reset at 243.75 MHz.
 
 ### Run time
 
