@@ -8,7 +8,7 @@ xc1c zero gnd cap_cmim w=59u l=59.1u
 cwzero zero gnd 15f                                   $ 150 um strap between R1 and the plates
 
 * RIPPLE POLE
-* C2 holds 1.04 pF less the 0.60 pF that both banks put on vctrl at vmid (bank_ac at tt).
-xc2 vctrl gnd cap_cmim w=17.1u l=17.1u                $ 0.44 pF
+* C2 holds 1.04 pF less the 0.82 pF that both banks put on vctrl at vmid (bank_ac at tt).
+xc2 vctrl gnd cap_cmim w=12.2u l=12.2u                $ 0.22 pF
 
 .ends lpf

@@ -25,7 +25,7 @@ TAIL = 0.25e-9
 TSTOP = HOLD + RAMP + TAIL
 STEP_LIMIT = 0.016  # widest vctrl gap between tuning points
 GRID = 0.005
-GATES = ["xbank_i.gp1", "xbank_i.gp2", "xbank_i.gp3"]
+GATES = [f"xbank_i.gp{slice}" for slice in range(1, 7)]
 VECTORS = oscdeck.TANK_NODES + ["vctrl"] + GATES
 SWEEPS = {"up": (V_LOW, V_HIGH), "down": (V_HIGH, V_LOW)}
 
