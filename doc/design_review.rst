@@ -156,7 +156,7 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - Kvco's corner spread leaves little of the crossover budget for the window.
      - misses bandwidth_low and bandwidth_high
      - The rows judge the bands and window points that lock between 7.8 and 8.2 GHz, and the window's local Kvco stays within 1.19:1 there.
-     - The osc bench prints each band's local Kvco spread between 7.8 and 8.2 GHz (worst 1.37, 1.59 and 1.40 at tt, slow and fast on commit 533dd7a, against 1.19), and the model bench judges the crossover over those points. bandwidth_low and bandwidth_high stay in signoff/pending.
+     - The osc bench prints each band's local Kvco spread between 7.8 and 8.2 GHz. With three varactor slices it was 1.37, 1.59 and 1.40 at tt, slow and fast (commit 533dd7a). Six slices on taps 0.19 V apart bring it to 1.043, 1.086 and 1.118 (osc.py on 4a5a5ee), and the model bench, which judges the crossover over those points, gives 5.05 to 5.77, 4.73 to 5.35 and 4.95 to 6.15 MHz at tt, slow and fast (make tables on 4c6af5a).
    * - R3-14
      - The CI budget did not add up.
      - misses the CI aim

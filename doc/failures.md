@@ -10,7 +10,7 @@ Each entry is a failure met while designing, with its cause and its fix. All run
 - **Kvco peaked at the window centre.** Varactor taps 0.18 V apart gave 668 MHz/V at the centre of band 0 against 347 at the ends. Fixed with taps 0.28 V apart and varactors widened from 17 to 20 um to recover the reach of band 15.
 - **Boost tail over vce_max.** An always-present boost tail sat at 1.73 V Vce when off at fast. Fixed by switching a second emitter resistor into the coupling tail and adding a 0.1 V rppd in every tail collector.
 - **Unseeded start stopped at the first time point.** The bench's bias leg drew current with no supply. Fixed by ramping the leg with the supply.
-- **Local Kvco across the window spread 1.37 to 1.59:1.** The staggered taps flatten the middle of the tuning curve, but Kvco still falls towards the window ends (465 MHz/V mid-window against 294 to 387 at the ends in band 2 at slow), so over the points that lock between 7.8 and 8.2 GHz the spread is 1.37, 1.59 and 1.40 at tt, slow and fast against the 1.19 that the crossover rows need. No pump code table can hold the crossover inside 3.5 to 6.5 MHz with it. Each slice's large-signal C-V step is about 0.35 V wide in vctrl at the tank's 0.22 to 0.33 V swing, and the ladder moves every tap by 5% with vcc, so the three steps 0.28 V apart left the window ends on the flanks. Six slices 0.15 V apart were estimated first from a sum of single-slice large-signal C-V curves at each corner (spread 1.23, 1.40 and 1.46 at tt, slow and fast), which still peaks mid-window. Fixed with six slices on taps 0.19 V apart (0.95 to 1.90 V), the inner four 12.7 um and the outer two 15.3 um, and 444 fF of fixed capacitance: the osc bench reads 1.043, 1.086 and 1.118 at tt, slow and fast. The banks' load on vctrl at vmid rose from 0.30 to 0.41 pF a bank at tt, because the outer slices sit fully on or off in the window and carry capacitance without gain. The lpf was not changed, so C2 with both banks is 0.21 pF over the 1.04 pF planned unless the lpf gives it back.
+- **Local Kvco across the window spread 1.37 to 1.59:1.** The staggered taps flatten the middle of the tuning curve, but Kvco still falls towards the window ends (465 MHz/V mid-window against 294 to 387 at the ends in band 2 at slow), so over the points that lock between 7.8 and 8.2 GHz the spread is 1.37, 1.59 and 1.40 at tt, slow and fast against the 1.19 that the crossover rows need. No pump code table can hold the crossover inside 3.5 to 6.5 MHz with it. Each slice's large-signal C-V step is about 0.35 V wide in vctrl at the tank's 0.22 to 0.33 V swing, and the ladder moves every tap by 5% with vcc, so the three steps 0.28 V apart left the window ends on the flanks. Six slices 0.15 V apart were estimated first from a sum of single-slice large-signal C-V curves at each corner (spread 1.23, 1.40 and 1.46 at tt, slow and fast), which still peaks mid-window. Fixed with six slices on taps 0.19 V apart (0.95 to 1.90 V), the inner four 12.7 um and the outer two 15.3 um, and 444 fF of fixed capacitance: the osc bench reads 1.043, 1.086 and 1.118 at tt, slow and fast. The banks' load on vctrl at vmid rose from 0.30 to 0.41 pF a bank at tt, because the outer slices sit fully on or off in the window and carry capacitance without gain. The lpf's own C2 went from 0.44 to 0.22 pF, so C2 with both banks stays at 1.04 pF at tt.
 - **Coupling tails over 1.6 V of Vce while oscillating at fast.** Their quiescent Vce is 1.49 V at fast and hot and 1.54 V at fast, but the core emitter node rises by about 0.17 V in oscillation, so the tails average 1.68 to 1.69 V (peaks 1.87 V) with their bases on a decoupled node. An off bank switch reaches 2.983 V of VGD at fast and hot. Not fixed yet; a larger collector rppd on the tails, checked for headroom at slow, is the candidate.
 
 ## CML buffers and dividers
