@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -19,6 +20,30 @@ WINDOW = 2e-9
 SETTLE = 2.5e-9
 OUTPUTS = ["outi_p", "outi_n", "outq_p", "outq_n"]
 VECTORS = oscdeck.TANK_NODES + OUTPUTS
+
+
+# In some mismatch samples Newton's first steps put watts into an npn13G2 and its self-heating node goes to
+# NaN, so the operating point fails. Each run therefore starts from nets pinned to the operating point solved
+# with self-heating off, and the pins are released at the first time step. Sparse, because KLU refuses an
+# .ic on a net that only rppd terminals touch.
+NO_SELF_HEATING = re.compile(r"(?im)^(x[^\n$]*?\bnpn13g2\b)")
+
+
+def pinned_deck(setup, band, name):
+    text = oscdeck.oscillator_deck(setup, band, V_MID, TSTOP, f"{name}.txt", VECTORS)
+    cool = setup.folder / "cells_no_self_heating.spice"
+    if not cool.exists():
+        cool.write_text(NO_SELF_HEATING.sub(r"\1 selft=0", setup.netlist.read_text()))
+    control = text.index(".control")
+    operating = text.replace(f'.include "{setup.netlist}"', f'.include "{cool}"')
+    operating = operating[:operating.index(".control")] + ".control\nop\nprint all\n.endc\n.end\n"
+    operating = "\n".join(line for line in operating.split("\n") if not line.startswith(".save"))
+    log = oscdeck.run_decks(setup.folder, [(f"{name}_state", operating)], 1)[f"{name}_state"]
+    state = {node: value for node, value in re.findall(r"(?m)^([\w.]+) = (\S+)$", log) if node.count(".") <= 1}
+    if "vctrl" not in state:
+        raise BenchError(f"the operating point of band {band} without self-heating gave no node voltages")
+    pins = "\n".join(f".ic v({node})={value}" for node, value in sorted(state.items()))
+    return text[:control] + "* INITIAL STATE\n" + pins + "\n\n" + text[control:]
 
 
 def analyse_band(setup, band):
@@ -40,12 +65,8 @@ def main():
     arguments = parser.parse_args()
 
     setup = oscdeck.Setup("iq")
-    decks = []
-    for band in BANDS:
-        name = f"band{band:02d}"
-        decks.append((name, oscdeck.oscillator_deck(setup, band, V_MID, TSTOP, f"{name}.txt", VECTORS,
-                                                    solver="klu")))
     try:
+        decks = [(f"band{band:02d}", pinned_deck(setup, band, f"band{band:02d}")) for band in BANDS]
         oscdeck.run_decks(setup.folder, decks, arguments.jobs)
     except BenchError as error:
         print(error, file=sys.stderr)
