@@ -136,7 +136,7 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - The osc bench takes about 65 CPU minutes a corner and CI ran 74 minutes.
      - misses the CI aim
      - The osc bench at 20 CPU minutes a corner or less, and the CI budget table in the plan.
-     - The osc bench takes 15.2, 17.5 and 19.4 CPU minutes at tt, slow and fast (cpu_min in the CI run of commit d40b9da). That CI run took about 89 minutes, which still misses the 45-minute limit (ci_time in signoff/pending), and the README gives each bench's CPU minutes and the causes.
+     - The osc bench takes 18.3, 22.5 and 23.2 CPU minutes at tt, slow and fast with the six-slice bank (cpu_min in the CI run of commit ef4cbcb), so slow and fast are over 20 again. That CI run took 61 minutes, which still misses the 45-minute limit (ci_time in signoff/pending), and the README gives each bench's CPU minutes and the causes.
    * - R3-10
      - A start at vmid carries a frequency error that 0.2 us does not settle.
      - misses lock_typical and step_agreement
@@ -161,4 +161,4 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - The CI budget did not add up.
      - misses the CI aim
      - A corrected budget of about 280 CPU minutes with the tt loop as the critical path.
-     - CI's wall time and each bench's CPU minutes are in the README. The tt loop bench took 55.7 CPU minutes against the budget's 38, the model bench 24 to 29 against 20, and the faults another 30 minutes of wall time, so CI missed 45 minutes.
+     - CI's wall time and each bench's CPU minutes are in the README. In the CI run of commit ef4cbcb the tt loop bench took 46.0 CPU minutes against the budget's 38, the model bench 14 to 20 against 20 (three runs at a time), and the faults another 11.6 minutes of wall time after the rows, so CI took 61 minutes and missed 45.

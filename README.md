@@ -20,29 +20,28 @@ iref ──► vbn (every CML tail), ibcp (pump)      lsup ×7 ──► band[3:
 
 Every figure is from a schematic ngspice run, or from the model fitted to schematic runs where the table says model, since no block is drawn yet. Rows that are not met stand in `signoff/pending`. The runs are:
 
-- CI: `signoff run signoff/herqua.toml` through `.ci/run` on a clean clone of commit d40b9da with an empty HOME (8 cores). Its loop figures at tt and its model figures are not used, because that commit ran the loop at pump code 1 and its model bench stopped on a missing attribute (both mended in c30649a and 58eee13).
-- sim: `signoff sim signoff/herqua.toml BENCH --corner C` on the commit named. The divider rows are from `signoff sim signoff/herqua.toml divider --corner C --at temp=T` (schematic), and the ptat_gate_drive fault, patched into a copy of that commit, gives 8 ratio errors at slow and at fast, both at -40 C.
-- osc 4a5a5ee: `benches/osc/osc.py --jobs 1` on commit 4a5a5ee (the six-slice bank), schematic, run outside signoff with $SIGNOFF_HEADER from `benches/corner.py C` and $SIGNOFF_NETLIST from the cells as `signoff sim` builds them, each corner in two band sets whose figures were merged by osc.py's own analyse_band and report_range.
+- CI: `signoff run signoff/herqua.toml` through `.ci/run` on a clean clone of commit ef4cbcb with an empty HOME (8 cores).
+- sim: `signoff sim signoff/herqua.toml BENCH --corner C` on the commit named. The iq row is from `signoff sim signoff/herqua.toml iq --corner tt --samples 10` on e67a7f5, because two of the ten samples in the CI run found no operating point (doc/failures.md).
 
 | row | figure | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|---|
-| range_low | osc.f_low_ghz | at most 7.8 GHz | 7.336 | 7.075 | 7.631 | osc 4a5a5ee |
-| range_high | osc.f_high_ghz | at least 8.2 GHz | 8.713 | 8.362 | 9.058 | osc 4a5a5ee |
-| band_overlap | osc.overlap_pct | at least 20% | 178.4 | 164.6 | 202.2 | osc 4a5a5ee |
-| iq_error | iq.phase_error_deg, worst of ten samples | at most 3 deg | 5.16 (not met, eight samples within 3) | | | CI |
-| ref_spur | spur.ref_spur_dbc | at most -45 dBc | -74.6 | -62.3 | -78.0 | sim, 5e158ff and c2649ed |
-| power | loop.power_mw | at most 110 mW | 94.7 | | | sim, 58eee13 |
-| divider_temperature | divider.ratio_errors at -40 and 125 C | 0 | | 0 at -40 C, 0 at 125 C | 0 at -40 C, 0 at 125 C | sim, 4679458 |
-| lock_typical | loop.lock_error_ps, whole transistor loop 0.2 us after release | at most 5 ps | 5.45 (not met) | | | sim, 58eee13 |
-| lock_corners | loop.lock_error_ps (settling run at slow and fast) | at most 5 ps | 5.45 (not met) | 0.115 | 0.159 | sim, 58eee13 |
-| lock_count | loop.count_errors | 0 | 0 | 0 | 0 | sim, 58eee13 |
-| lock_correction | loop.wrong_corrections | 0 | 0 | 0 | 0 | sim, 58eee13 |
-| step_agreement | loop.step_error_pct | at most 20% | 11.7 | 10.2 | 13.6 | sim, 58eee13 |
-| phase_margin | model.pm_deg | at least 50 deg | 57.2 | 54.63 | 52.05 | model, sim, c30649a (tt); slow and fast on 4a5a5ee, the six-slice bank |
-| bandwidth_low | model.crossover_min_mhz | at least 3.5 MHz | 3.91 | 4.662 | 4.823 | model, as above |
-| bandwidth_high | model.crossover_max_mhz | at most 6.5 MHz | 5.89 | 5.195 | 6.09 | model, as above |
-| lock_time | model.lock_us, from reset with the RTL | at most 20 us | 14.29 | 14.32 | 14.05 | model, as above |
-| jitter | model.jitter_ps, 10 kHz to 100 MHz | at most 1.5 ps | 0.192 (estimate) | | | model, sim, c30649a |
+| range_low | osc.f_low_ghz | at most 7.8 GHz | 7.336 | 7.075 | 7.631 | CI |
+| range_high | osc.f_high_ghz | at least 8.2 GHz | 8.713 | 8.362 | 9.058 | CI |
+| band_overlap | osc.overlap_pct | at least 20% | 178.5 | 164.6 | 202.3 | CI |
+| iq_error | iq.phase_error_deg, worst of ten samples | at most 3 deg | 5.44 (not met, seven samples within 3) | | | sim, e67a7f5 |
+| ref_spur | spur.ref_spur_dbc | at most -45 dBc | -70.63 | -63.01 | -78.03 | CI |
+| power | loop.power_mw | at most 110 mW | 94.65 | | | CI |
+| divider_temperature | divider.ratio_errors at -40 and 125 C | 0 | | 0 at -40 C, 0 at 125 C | 0 at -40 C, 0 at 125 C | CI |
+| lock_typical | loop.lock_error_ps, whole transistor loop 0.2 us after release | at most 5 ps | 3.109 | | | CI |
+| lock_corners | loop.lock_error_ps (settling run at slow and fast) | at most 5 ps | 3.109 | 0.094 | 0.232 | CI |
+| lock_count | loop.count_errors | 0 | 0 | 0 | 0 | CI |
+| lock_correction | loop.wrong_corrections | 0 | 0 | 0 | 0 | CI |
+| step_agreement | loop.step_error_pct | at most 20% | 13.75 | 8.58 | 13.15 | CI |
+| phase_margin | model.pm_deg | at least 50 deg | 56.33 | 57.52 | 54.32 | model, CI |
+| bandwidth_low | model.crossover_min_mhz | at least 3.5 MHz | 5.047 | 4.732 | 4.949 | model, CI |
+| bandwidth_high | model.crossover_max_mhz | at most 6.5 MHz | 5.768 | 5.348 | 6.152 | model, CI |
+| lock_time | model.lock_us, from reset with the RTL | at most 20 us | 14.15 | 14.30 | 13.99 | model, CI |
+| jitter | model.jitter_ps, 10 kHz to 100 MHz | at most 1.5 ps | 0.201 (estimate) | | | model, CI |
 | logic_bench | logic.failures | 0 | 0 of 33 cases | | | CI |
 | logic_reset | logic.unknown_outputs | 0 | 0 | | | CI |
 
@@ -51,42 +50,39 @@ Other figures of the same runs:
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
 | vmid, V (vdd/2) | 0.60 | 0.57 | 0.63 | CI |
-| least reach of a band from vmid, MHz (plan: 75) | 90.9 | 73.5 (band 15 towards 0.35 V, not met) | 88.3 | osc 4a5a5ee |
-| worst local Kvco spread between 7.8 and 8.2 GHz (plan: 1.19) | 1.043 (band 6) | 1.086 (band 2) | 1.118 (band 12) | osc 4a5a5ee |
-| Kvco at vmid of the loop's preset band, MHz/V (band 7, 2 and 11) | 453.7 | 472.7 | 429.2 | osc 4a5a5ee |
-| banks' load on vctrl at vmid, pF a bank (.ac at 1 MHz, band 8; was 0.301, 0.259, 0.352) | 0.408 | 0.375 | 0.466 | 4a5a5ee, the model bench's bank deck by hand |
-| peak Vce of any npn13G2, V | 1.646 | 1.744 | 1.752 | osc 4a5a5ee |
-| peak VGD of any sg13_hv device, V (card: 3.0) | 2.741 | 2.640 | 2.831 | osc 4a5a5ee |
-| peak VGD of any varactor slice, V | 1.800 | 1.734 | 1.863 | osc 4a5a5ee |
-| peak VDS of any sg13_lv device, V (card: 1.32) | 1.218 | 1.152 | 1.266 | osc 4a5a5ee |
-| pump current at the base code (code 1), UP, uA | 299.2 | 267.5 | 338.9 | benches/pump/static.py on 2d0df4e |
-| jitter by source, fs: reference, pump, R1, oscillator (estimate) | 96.9, 145.9, 53.7, 57.5 | | | model, sim, c30649a |
+| least reach of a band from vmid, MHz (plan: 75) | 90.5 | 73.2 (band 15, not met) | 88.9 | CI |
+| worst local Kvco spread between 7.8 and 8.2 GHz (plan: 1.19) | 1.034 | 1.082 | 1.105 | CI |
+| loop's preset band, and its Kvco at vmid, MHz/V | 7, 453.1 | 3, 458.6 | 11, 423.4 | CI |
+| pump current at the loop's code (UP, DN), uA | 329.2, 326.8 (code 3) | 254.6, 258.1 (code 0) | 372.3, 370.6 (code 3) | CI |
+| banks' load on vctrl at vmid, both banks, pF | 0.816 | 0.781 | 0.891 | CI |
+| peak Vce of any npn13G2, V | 1.646 | 1.744 | 1.752 | CI |
+| peak VGD of any sg13_hv device, V (card: 3.0) | 2.741 | 2.640 | 2.831 | CI |
+| peak VDS of any sg13_lv device, V (card: 1.32) | 1.218 | 1.152 | 1.266 | CI |
+| jitter by source, fs: reference, pump, R1, oscillator (estimate) | 98.4, 153.3, 54.7, 64.8 | | | model, CI |
 
-The peak Vce figures of the CI run include iref's Vbe transistor, which then sat at 1.71 V at tt and 1.89 V at slow and cold at its operating point. A collector rppd (commit 1e5e140) takes it to 1.21 and 1.50 V, with ibcp unchanged within 0.1%, and no bench was re-run on it except iref's own start-up bench (tt, slow at -40 C and fast at 125 C).
+The loop bench at tt chose band 7 and the logic's pump code 3 for it, and placed the reference at 248.61 MHz, 0.08 MHz from the free-running oscillator (start_error_mhz). The first divider edge came 53.1 ps after the reference. The error undershot to -28.1 ps and settled towards -15.4 ps, its mean over the last 20 cycles, and over the last 20 cycles of the 0.2 us it moved 3.11 ps about its mean. A linear loop with the same Icp, R1, C1, C2 and Kvco gives 2.1 to 2.8 ps from that start, because the zero at a quarter of the crossover leaves a slow tail. The rest comes from the charge that the pump's switching source nodes carry between the dump node and vctrl, which read 5.45 ps before the dump node was cut to 1 pF (doc/failures.md). doc/lock_transient.png shows the same run from `signoff sim` on 4c6af5a, which gave the same figures. At slow and fast the two-run path settles to 0.094 and 0.232 ps, and its ten-cycle transistor runs count no wrong period and no wrong correction.
 
-The loop bench at tt chose band 7 (435.6 MHz/V at vmid) and the logic's pump code 3 for it (329.0 uA UP, 326.5 uA DN), and placed the reference at 248.673 MHz, 0.094 MHz from the free-running oscillator (start_error_mhz). The first divider edge came 53.3 ps after the reference. The error overshot to -28.6 ps and crept back towards a static -14 to -16.6 ps, and over the last 20 cycles of the 0.2 us it still moved 5.45 ps about its mean, so lock_typical is not met. In the CI run of d40b9da, at pump code 1 (299 uA), it read 5.33 ps, and the 400 uA PTAT pump that met the row gave 2.46 ps. The model started from the same step settles with about half the overshoot (step_error_pct 11.7% about each one's locked offset, 33.0% from the same absolute start). At slow and fast the two-run path settles to 0.115 and 0.159 ps, and its ten-cycle transistor runs, started 25.0 and 16.2 ps off, count no wrong period and no wrong correction. The lock transient in doc/lock_transient.png is from an earlier commit with the 400 uA pump and was not redrawn.
-
-The model's figures at tt come from `SIGNOFF_CORNER=tt` under `signoff sim` in a worktree of c30649a, before the six-slice bank, and were not re-run. At slow and fast they come from `signoff sim signoff/herqua.toml model --corner slow` (and fast) on 4a5a5ee, schematic, with the pump codes of ICP_CODE_BY_BAND unchanged. With the three-slice bank the crossover at slow fell to 3.22 MHz in band 0 at the window end, because the local Kvco across the window spread 1.59:1 there (doc/failures.md). The six slices hold it to 1.09:1, and the crossover stays within 4.66 to 5.20 MHz at slow and 4.82 to 6.09 MHz at fast. The phase margin fell from 58.6 to 54.6 deg at slow and from 54.7 to 52.1 deg at fast, least in band 0 at 0.35 V, where Kvco no longer sags at the window end and the banks add about 0.2 pF more to C2. The logic asserts locked about 6 us after the phase error has settled, because it waits LOCK_WINDOWS count windows (2 by default), so the locked flag comes about 20 us after reset at 243.75 MHz.
+The six-slice bank holds the local Kvco across the window within 1.11:1, so the model's crossover stays within 4.7 to 6.2 MHz at every corner with the pump codes of ICP_CODE_BY_BAND. The least margin is in band 0 at 0.35 V. The logic asserts locked about 6 us after the phase error has settled, because it waits LOCK_WINDOWS count windows (2 by default), so the locked flag comes about 20 us after reset at 243.75 MHz. The model tables that the logic bench uses come from `make tables` on 4c6af5a and agree with the CI run's model figures to the last digit printed.
 
 ### Run time
 
-CI on commit d40b9da took about 89 minutes on 8 cores: 58 minutes for the rows (3486 s) and 30 minutes for the three faults (1815 s), after about half a minute of set-up and pytest. That is over the 45 minutes that CI must stay under, though inside its hard limit of 120, and it stands in signoff/pending as ci_time. `signoff run` starts the benches in the order of the rows, eight at a time, so the loop bench started 4.2 minutes in, after the osc and iq runs. Its closed run then took 53 minutes with every core busy, against 43 minutes on a quieter machine, and it is the critical path of the rows. The faults run after the rows, and the phase-margin fault reruns the model bench at every corner.
+CI on commit ef4cbcb took 3634 s (61 minutes) on 8 cores: 2916 s for the rows and 696 s for the three faults, after about half a minute of set-up and pytest. That is over the 45 minutes that CI must stay under, though inside its hard limit of 120, and it stands in signoff/pending as ci_time. `signoff run` starts the benches in the order of the rows, eight at a time, so the loop bench started about 2 minutes in, after the first osc and iq runs. Its closed run then took 42.9 minutes with every core busy, and with its block runs it is the critical path of the rows. The faults run after the rows, and the phase-margin fault reruns the model bench at every corner (about 11 minutes side by side).
 
-Each bench prints its own CPU time (cpu_min, the bench's process and every simulation it waited for). The figures are from the same CI run unless a sim run is named:
+Each bench prints its own CPU time (cpu_min, the bench's process and every simulation it waited for). The figures are from the same CI run:
 
 | bench | tt | slow | fast | note |
 |---|---|---|---|---|
-| osc | 15.2 | 17.5 | 19.4 | 32 runs of 10.5 ns, two at a time |
-| iq | 1.7 to 1.9 a sample | | | ten samples, three 6.5 ns runs each on KLU |
-| spur | 21.6 | 19.4 | 17.3 | sim, 5e158ff and c2649ed; in CI it passed its 30 minutes under load, now 60 |
-| divider | | 4.75 at -40 C, 3.87 at 125 C | 3.80 at -40 C, 4.70 at 125 C | sim, 4679458; an operating point without self-heating, then two 7.2 and 9.2 GHz runs pinned to it |
-| loop | 55.7 | 26.1 | 33.0 | tt is the closed run (52.9) and its block runs; slow and fast the two-run path, one run at a time |
-| model | 25.1 CPU, 8.9 wall | 15.4 CPU, 5.8 wall | 22.2 CPU, 8.9 wall | sim, fd3688b, one corner at a time with three runs each; 32 tuning sweeps, and at tt the sensitivity and noise runs (27.8, 24.1 and 29.0 CPU minutes before) |
-| logic | 2.8 | | | no corner |
+| osc | 18.3 | 22.5 | 23.2 | 32 runs of 10.5 ns, two at a time |
+| iq | 1.9 to 2.5 a sample | | | ten samples, three 6.5 ns runs each |
+| spur | 20.4 | 19.9 | 21.2 | |
+| divider | | 4.59 at -40 C, 4.32 at 125 C | 4.48 at -40 C, 4.31 at 125 C | an operating point without self-heating, then two 7.2 and 9.2 GHz runs pinned to it |
+| loop | 46.0 | 18.9 | 21.8 | tt is the closed run and its block runs; slow and fast the two-run path, one run at a time |
+| model | 19.6 | 14.1 | 16.1 | three runs at a time; 32 tuning sweeps, and at tt the sensitivity and noise runs |
+| logic | 1.95 | | | no corner |
 
 `make` runs the same loop at tt by hand and takes about 45 minutes on a quiet machine.
 
-The model bench runs its decks three at a time, the longest first, and the oscillator decks on KLU, whose waveforms match Sparse to a few Hz. The divider and wrong-mode runs are 6 ns, which moves the divider delay by 0.05 ps and the wrong-mode offset by under 0.003 points against the earlier 12 and 8 ns. The model bench's times above are from `signoff sim signoff/herqua.toml model --corner C` at tt, slow and fast on the code of fd3688b (tt and slow before it was committed), and its wall minutes are the bench's model_wall_s. Those runs gave the same pm_deg, crossover, lock_us and jitter_ps as the results table to its last digit. The machine was shared with other work, and fast ran under a load of about 12, which accounts for most of its excess over slow. The three corners were not run side by side. At tt the sensitivity run alone takes about 5.5 CPU minutes, so tt stays over the plan's 20 CPU minutes and 8 minutes of wall time. The tuning sweeps keep their 2.5 ns hold and ramp, because shorter ramps moved the local Kvco by 5 to 7% (doc/failures.md). Their tables from these runs lie within 0.022 MHz and 0.07% in local Kvco of the committed tables at every grid point, so the tables were not regenerated. With faults/lpf_c1_small.patch applied to a copy of the tree, the same command at slow read c1_pf = 1.762 and pm_deg = 12.16, so the fault still fails phase_margin.
+The model bench runs its decks three at a time, the longest first, and the oscillator decks on KLU, whose waveforms match Sparse to a few Hz. The tuning sweeps keep their 2.5 ns hold and ramp, because shorter ramps moved the local Kvco by 5 to 7% (doc/failures.md).
 
 ## Ports
 

@@ -49,6 +49,7 @@ Each entry is a failure met while designing, with its cause and its fix. All run
 ## Quadrature accuracy
 
 - **I/Q error of 3.74 deg in one mismatch sample.** The kit draws one area factor per npn13G2 instance with a 10% sigma, whatever its Nx, so an Nx=4 core device mismatches as much as a single emitter. The cores and their tails gave about 2.9 deg of sigma. First fix: every qvco HBT built from Nx=1 units, which left two of ten samples at 3.21 and 3.24 deg, about half of it from the output buffers' pairs. Second fix: the outbuf pairs built from Nx=1 units too. The ten samples are then redrawn, and two of them read 3.88 and 5.15 deg, so the row stays open (see signoff/pending). The three attempts gave 3.74 deg (first cut, two samples run), 3.24 deg and 5.15 deg as the worst sample.
+- **Two iq samples without an operating point.** With the six-slice bank, mismatch samples 3 and 9 of the CI run of commit ef4cbcb stopped at the operating point in all three bands, as the divider bench had: Newton's first steps drove an npn13G2's self-heating node to NaN. Fixed as in the divider bench, by solving the operating point with selft=0 on every npn13G2 and pinning every net to it while ngspice finds the real deck's initial solution, on Sparse because KLU refuses .ic on nets that touch only rppd terminals. All ten samples then run (signoff sim on e67a7f5), and the eight that ran before move by at most 0.11 deg. The worst sample is now sample 3 at 5.44 deg.
 
 ## Loop
 
@@ -65,7 +66,7 @@ Each entry is a failure met while designing, with its cause and its fix. All run
 - **Ten-cycle run not started in lock at slow.** The tank amplitude still grows through the preset and moves the frequency by 6 MHz over 25 ns, so timing the reference from 2 ns on left the loop 3.5 MHz off at release and gave two wrong corrections. Fixed by timing the reference from the tank's last 4 ns and a 24 ns preset for that run.
 - **Corner Kvco 5% high.** Only one of the two gain runs carried the divider chain, whose load moves the tank by about 0.9 MHz. Fixed by putting the chain on both.
 - **Offset of the settling run off the transistors'.** The behavioural divider's 30 ps edge against the chain's 91 ps moved the detector's balance by about 20 ps, so the judged errors of the ten-cycle run flipped sign (three wrong corrections). Fixed by fitting the behavioural edge to the chain's rise time.
-- **Lock figure of 5.33 ps at tt with the 300 uA pump.** In the CI run of commit d40b9da the loop at tt ran at pump code 1 (299 uA), and at the logic's code 3 for band 7 it read 5.45 ps. The error overshot from 53 to -28.6 ps and crept back over the whole run, about twice the model's overshoot from the same start. The settling run at tt, with a behavioural oscillator and divider, read 4.28 ps, so the cause was in the pump, buffer and filter. Each switching source node carries its charge between the dump node and vctrl, and the 4 pF dump node lagged vctrl by up to 13 mV after the large early pulses and overshot it by 7 mV later, a charge offset that drifted by about 25 ps of phase error over 100 ns. With an ideal follower on dump the settling run read 2.3 ps. Half-size output switches (4.27 ps) and a three times faster buffer at 4 pF (3.37 ps) did not reach it. Fixed with a 1 pF dump capacitor and four times wider buffer input gates (2.34 ps in the settling run), and the whole transistor loop at tt then reads 3.54 ps (signoff sim on 8de82f8). A linear loop with the same Icp, R1, C1, C2 and Kvco from the same start gives 2.1 to 2.8 ps 0.2 us after release, because the zero at a quarter of the crossover leaves a slow tail.
+- **Lock figure of 5.33 ps at tt with the 300 uA pump.** In the CI run of commit d40b9da the loop at tt ran at pump code 1 (299 uA), and at the logic's code 3 for band 7 it read 5.45 ps. The error overshot from 53 to -28.6 ps and crept back over the whole run, about twice the model's overshoot from the same start. The settling run at tt, with a behavioural oscillator and divider, read 4.28 ps, so the cause was in the pump, buffer and filter. Each switching source node carries its charge between the dump node and vctrl, and the 4 pF dump node lagged vctrl by up to 13 mV after the large early pulses and overshot it by 7 mV later, a charge offset that drifted by about 25 ps of phase error over 100 ns. With an ideal follower on dump the settling run read 2.3 ps. Half-size output switches (4.27 ps) and a three times faster buffer at 4 pF (3.37 ps) did not reach it. Fixed with a 1 pF dump capacitor and four times wider buffer input gates (2.34 ps in the settling run), and the whole transistor loop at tt then reads 3.54 ps (signoff sim on 8de82f8), and 3.11 ps with the six-slice bank (signoff sim on 4c6af5a). A linear loop with the same Icp, R1, C1, C2 and Kvco from the same start gives 2.1 to 2.8 ps 0.2 us after release, because the zero at a quarter of the crossover leaves a slow tail.
 - **Spur bench timed out in CI.** With eight benches and their helper runs sharing the cores, the spur bench passed its 30 minutes at every corner. Fixed with minutes = 60 in signoff/herqua.toml.
 - **Model bench stopped in CI.** Its run helper lacked the vmid, corner and run-time attributes that the loop bench's helpers gained at the same time, and its detector deck found no operating point at fast, where iref's Vbe leg leaves the solution at zero supply undecided. Fixed by giving the helper those attributes and starting the supply ramps at 50 mV.
 
