@@ -66,7 +66,7 @@ The six-slice bank holds the local Kvco across the window within 1.11:1, so the 
 
 ### Run time
 
-CI on commit ef4cbcb took 3634 s (61 minutes) on 8 cores: 2916 s for the rows and 696 s for the three faults, after about half a minute of set-up and pytest. That is over the 45 minutes that CI must stay under, though inside its hard limit of 120, and it stands in signoff/pending as ci_time. `signoff run` starts the benches in the order of the rows, eight at a time, so the loop bench started about 2 minutes in, after the first osc and iq runs. Its closed run then took 42.9 minutes with every core busy, and with its block runs it is the critical path of the rows. The faults run after the rows, and the phase-margin fault reruns the model bench at every corner (about 11 minutes side by side).
+CI on commit ef4cbcb took 3634 s (61 minutes) on 8 cores: 2916 s for the rows and 696 s for the three faults, after about half a minute of set-up and pytest. That is over the 45 minutes that CI must stay under, though inside its hard limit of 120, and it stands in signoff/pending as ci_time. `signoff run` starts the benches in the order of the rows, eight at a time, so the loop bench started about 4.5 minutes in, after the osc runs and the first iq samples. Its closed run started a minute later, after the block runs that place it, and took 42.9 minutes with every core busy. It is the critical path of the rows. The faults run after the rows, and the phase-margin fault reruns the model bench at every corner (about 11 minutes side by side).
 
 Each bench prints its own CPU time (cpu_min, the bench's process and every simulation it waited for). The figures are from the same CI run:
 
@@ -103,7 +103,7 @@ The model bench runs its decks three at a time, the longest first, and the oscil
 
 ## Set-up and use
 
-The project needs ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT` (CI takes /opt/pdk when it is unset), Python 3.11 with NumPy, SciPy, matplotlib, pytest and cocotb, and the sign-off command `signoff`, which is installed on the project's machines and judges every row of the specification. Only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which CI accepts.
+The project needs ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT` (CI takes /opt/pdk when it is unset), Python 3.11 with NumPy, SciPy, matplotlib, pytest and cocotb, Icarus Verilog, and the sign-off command `signoff`, which is installed on the project's machines and judges every row of the specification. Only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which CI accepts.
 
 On a fresh machine two commands do all the set-up and checking:
 
@@ -117,6 +117,7 @@ make test     # pytest, then signoff run on every configuration in signoff/
 | target | what it does |
 |---|---|
 | `make tuning` | the oscillator bench and doc/tuning_curves.png |
+| `make lock-plot` | doc/lock_transient.png again from the loop run that `make sim BENCH=loop` kept, without running it again |
 | `make tables` | the model bench at tt, slow and fast, writing herqua/model/tables/*.json, the tuning tables and fitted parameters that the logic bench uses (each file names its run) |
 | `make phase-noise` | doc/phase_noise.png from the tt table |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/crossings.md) |
@@ -129,9 +130,9 @@ make test     # pytest, then signoff run on every configuration in signoff/
 | bench | what it runs | rows |
 |---|---|---|
 | osc | qvco with both coils and banks, divbufs, qsign, a cmldiv and outbufs with 60 fF per side; per band an up and a down sweep of vctrl over 0.35 to 0.85 V, each held 2.5 ns at its start and ramped in 2.5 ns, f(vctrl) every 16 mV or finer; peak Vce, VDS and VGD of every device in band 0 | range_low, range_high, band_overlap |
-| iq | the same deck at bands 15, 8 and 0 at vmid, I/Q error from crossings at the outbuf outputs, ten mismatch samples | iq_error |
+| iq | the same deck at bands 15, 8 and 0 at vmid, each started from nets pinned to its operating point without self-heating, I/Q error from crossings at the outbuf outputs, ten mismatch samples | iq_error |
 | spur | pfd, cp, opamp, lpf and both banks in lock at 250 MHz with real edges, the oscillator and divider replaced by a phase integrator with Kvco from a short qvco run | ref_spur |
-| divider | divbuf, two cmldiv, cmldiv_ls and tspc_div4 with iref, qsign and the detector's flip-flop as loads, driven through 25 ohm a side at 7.2 and 9.2 GHz, four output periods each | divider_temperature (slow and fast, -40 and 125 C) |
+| divider | divbuf, two cmldiv, cmldiv_ls and tspc_div4 with iref, qsign and the detector's flip-flop as loads, driven through 25 ohm a side at 7.2 and 9.2 GHz, four output periods each, from nets pinned to the operating point without self-heating | divider_temperature (slow and fast, -40 and 125 C) |
 | loop | the pump current, the filter, the banks' capacitance at vctrl and the gain at the preset band, then the whole transistor loop at tt, or the two-run path at slow and fast | lock_typical, lock_corners, lock_count, lock_correction, power, step_agreement |
 | model | three runs at a time: the tuning table of every band at 9 points or more over the window, Icp at each code, R1, C1, C2 and the banks' capacitance, the divider and pump delays and the wrong mode's offset, then the model; at tt also the oscillator's sensitivity functions and .noise | phase_margin, bandwidth_low, bandwidth_high, lock_time, jitter |
 | logic | the reset test and 33 cocotb cases on Icarus around the model's event loop, with the tt, slow and fast tables | logic_bench, logic_reset |
@@ -147,7 +148,7 @@ The loop bench starts from the operating points of three parts of the loop (pump
 
 The first ten cycles after release give count_errors (divider periods that do not hold exactly 32 oscillator periods, and missing ones) and wrong_corrections. Each of those cycles is judged when its error from the run's static phase error exceeds 5 ps, and counts when the pump charge read through a zero-volt probe at the pump's output is under half of Icp times that error.
 
-With every block as transistors (166 npn13G2 and 447 MOS devices, counted through every subcircuit that cells/pll.sp places) ngspice takes about 10 s per ns of loop at 2.5 ps steps, so the plan's 1.0 us would take about three hours. At slow and fast the whole loop would take as long as at tt, over 30 minutes a corner, so the two-run path of the specification serves there:
+With every block as transistors (167 npn13G2 and 469 MOS devices, counted through every subcircuit that cells/pll.sp places) ngspice takes about 10 s per ns of loop at 2.5 ps steps, so the plan's 1.0 us would take about three hours. At slow and fast the whole loop would take as long as at tt, over 30 minutes a corner, so the two-run path of the specification serves there:
 
 - The settling run has a behavioural oscillator and divider fitted at that corner (f and Kvco of the preset band from two gain runs with the divider chain on the tank, and the chain's delay and output rise time) with the transistor pfd, cp, opamp, lpf and iref. It starts from the preset band at vmid with a 50 ps error and runs 0.4 us, and gives lock_error_ps and the locked offset.
 - The ten-cycle run is the whole transistor loop, held 24 ns and started at the settled vctrl with a 20 ps error. It gives count_errors and wrong_corrections, judged from the settling run's locked offset.
