@@ -12,41 +12,41 @@ Each block's shortest bench was run once outside CI at the crossings of the spec
 
 ## Results
 
-These come from `make crossings` on commit 58eee13 (schematic), written by benches/crossings.py at 08:03 on the day of the run. The iref in that run is the one before commit 1e5e140, whose Vbe transistor sat at 1.89 V of Vce at slow and cold.
+These come from `python3 benches/crossings.py --crossings C`, run once for each crossing side by side, on the cells and benches of commit af53fc7 (schematic). Their summary files name commit c19c53c with local changes, because a README commit and the osc bench's move to KLU landed while they ran. Every oscillator run had started before that and ran on Sparse.
 
 | block | crossing | figure | result |
 |---|---|---|---|
-| oscillator | slow_cold | 7.062 to 8.404 GHz, sign right in bands 0 and 15 | pass |
-| device peaks | slow_cold | Vce 1.886 operating, 1.886 peak; hv 2.558; lv 1.141 V (band 0) | fail |
+| oscillator | slow_cold | 7.074 to 8.444 GHz, sign right in bands 0 and 15 | pass |
+| device peaks | slow_cold | Vce 1.499 operating, 1.557 peak; hv 2.539; lv 1.141 V (band 0) | pass |
 | divider chain | slow_cold | 0 ratio errors at 7.2 and 9.2 GHz | pass |
 | pump | slow_cold | UP/DN mismatch 2.63%, largest droop at the window ends 2.3% | pass |
 | iref start-up | slow_cold | settled 0 ns after the 1 us ramp and 220 ns after pd release, tail probe 70.5 uA | pass |
 | detector | slow_cold | UP minus DN -2.1, 118.5, -120.6 ps at 0, +100, -100 ps | pass |
 | level shifter | slow_cold | out 0.000 to 2.375 V, delay 2261/1206 ps, hv 2.533 V | pass |
-| oscillator | fast_hot_low | 7.669 to 8.890 GHz, sign right in bands 0 and 15 | pass |
-| device peaks | fast_hot_low | Vce 1.460 operating, 1.639 peak; hv 2.731; lv 1.162 V (band 0) | pass |
-| divider chain | fast_hot_low | no ratio_errors in the output (exit 1, see /tmp/herqua/crossings-merged/fast_hot_low/divider_chain.err) | fail |
-| pump | fast_hot_low | UP/DN mismatch -6.44%, largest droop at the window ends 3.4% | fail |
+| oscillator | fast_hot_low | 7.653 to 8.959 GHz, sign right in bands 0 and 15 | pass |
+| device peaks | fast_hot_low | Vce 1.442 operating, 1.609 peak; hv 2.699; lv 1.162 V (band 0) | pass |
+| divider chain | fast_hot_low | 0 ratio errors at 7.2 and 9.2 GHz | pass |
+| pump | fast_hot_low | UP/DN mismatch -6.43%, largest droop at the window ends 3.5% | fail |
 | iref start-up | fast_hot_low | settled 0 ns after the 1 us ramp and 87 ns after pd release, tail probe 146.8 uA | pass |
 | detector | fast_hot_low | UP minus DN -0.8, 116.1, -117.3 ps at 0, +100, -100 ps | pass |
 | level shifter | fast_hot_low | out 0.000 to 2.375 V, delay 2262/1004 ps, hv 2.574 V | pass |
-| oscillator | fast_hot_high | 7.629 to 8.797 GHz, sign right in bands 0 and 15 | pass |
-| device peaks | fast_hot_high | Vce 1.692 operating, 1.868 peak; hv 2.983; lv 1.281 V (band 0) | fail |
-| divider chain | fast_hot_high | no ratio_errors in the output (exit 1, see /tmp/herqua/crossings-merged/fast_hot_high/divider_chain.err) | fail |
-| pump | fast_hot_high | UP/DN mismatch -6.23%, largest droop at the window ends 3.5% | fail |
+| oscillator | fast_hot_high | no f_low_ghz in the output (exit 1, see /tmp/herqua/xing/fast_hot_high/oscillator.err) | fail |
+| device peaks | fast_hot_high | no vce_operating_v in the output (exit 1, see /tmp/herqua/xing/fast_hot_high/oscillator.err) | fail |
+| divider chain | fast_hot_high | 0 ratio errors at 7.2 and 9.2 GHz | pass |
+| pump | fast_hot_high | UP/DN mismatch -6.22%, largest droop at the window ends 3.5% | fail |
 | iref start-up | fast_hot_high | settled 0 ns after the 1 us ramp and 80 ns after pd release, tail probe 147.4 uA | pass |
 | detector | fast_hot_high | UP minus DN -0.7, 113.7, -115.4 ps at 0, +100, -100 ps | pass |
 | level shifter | fast_hot_high | out 0.000 to 2.625 V, delay 1964/851 ps, hv 2.851 V | pass |
-| oscillator | slow_bcs | 7.692 to 8.966 GHz, sign right in bands 0 and 15 | pass |
-| device peaks | slow_bcs | Vce 1.598 operating, 1.764 peak; hv 2.706; lv 1.151 V (band 0) | pass |
-| divider chain | slow_bcs | no ratio_errors in the output (exit 1, see /tmp/herqua/crossings-merged/slow_bcs/divider_chain.err) | fail |
-| pump | slow_bcs | UP/DN mismatch 5.37%, largest droop at the window ends 3.4% | fail |
+| oscillator | slow_bcs | 7.687 to 9.020 GHz, sign right in bands 0 and 15 | pass |
+| device peaks | slow_bcs | Vce 1.526 operating, 1.745 peak; hv 2.673; lv 1.151 V (band 0) | pass |
+| divider chain | slow_bcs | 0 ratio errors at 7.2 and 9.2 GHz | pass |
+| pump | slow_bcs | UP/DN mismatch 5.36%, largest droop at the window ends 3.4% | fail |
 | iref start-up | slow_bcs | settled 0 ns after the 1 us ramp and 99 ns after pd release, tail probe 146.1 uA | pass |
 | detector | slow_bcs | UP minus DN -1.3, 119.6, -121.2 ps at 0, +100, -100 ps | pass |
 | level shifter | slow_bcs | out 0.000 to 2.375 V, delay 3050/1541 ps, hv 2.554 V | pass |
-| oscillator | fast_wcs | 7.008 to 8.359 GHz, sign right in bands 0 and 15 | pass |
-| device peaks | fast_wcs | Vce 1.754 operating, 1.754 peak; hv 2.823; lv 1.267 V (band 0) | fail |
-| divider chain | fast_wcs | 0 ratio errors at 7.2 and 9.2 GHz | pass |
+| oscillator | fast_wcs | 7.015 to 8.361 GHz, sign right in bands 0 and 15 | pass |
+| device peaks | fast_wcs | Vce 1.637 operating, 1.715 peak; hv 2.797; lv 1.266 V (band 0) | fail |
+| divider chain | fast_wcs | no ratio_errors in the output (exit 1, see /tmp/herqua/xing/fast_wcs/divider_chain.err) | fail |
 | pump | fast_wcs | UP/DN mismatch -2.21%, largest droop at the window ends 1.9% | pass |
 | iref start-up | fast_wcs | settled 0 ns after the 1 us ramp and 188 ns after pd release, tail probe 70.3 uA | pass |
 | detector | fast_wcs | UP minus DN -1.2, 111.5, -113.9 ps at 0, +100, -100 ps | pass |
@@ -63,8 +63,9 @@ A row passes when its bench exits cleanly and:
 
 ## What we take from it
 
-- The oscillator covers 7.8 to 8.2 GHz in the right quadrature sign at every crossing, and iref starts from a supply ramp and from pd release everywhere.
-- The divider bench finds no operating point at fast_hot_low, fast_hot_high and slow_bcs, all at 125 C. It has the same failure at the slow sign-off corner and at fast and 125 C, so divider_temperature stays in signoff/pending with it. It divides with no ratio error at slow_cold and fast_wcs.
-- The device peaks at slow_cold (1.886 V) and fast_wcs (1.754 V) are iref's Vbe transistor at its operating point, which the collector rppd of commit 1e5e140 takes to 1.50 V at slow and cold (iref alone). At fast_hot_high the qvco coupling tails average 1.69 V in oscillation (1.49 V quiescent, base on a decoupled node) and an off bank switch reaches 2.983 V of VGD, 17 mV under the card. These stand in signoff/pending as device_margins.
-- The pump's UP and DN currents differ by 5.4 to 6.4% at vctrl 0.85 V at fast_hot_low, fast_hot_high and slow_bcs, against the 5% that the crossing rule asks, while the spur bench meets -45 dBc with wide margin at the sign-off corners. This stands in signoff/pending as crossings_pump.
-- The detector and the level shifters work at every crossing.
+- The oscillator covers 7.8 to 8.2 GHz in the right quadrature sign at four crossings. At fast_hot_high both band 15 sweeps stopped at the operating point, because Newton's first steps drove an npn13G2's self-heating node to NaN, the failure that the divider and iq benches now avoid with a pinned start. The osc bench has no such start yet, so the case stands in signoff/pending as crossings_start.
+- The divider chain divides with no ratio error at four crossings, now that its bench starts from the operating point without self-heating. At fast_wcs that operating point itself does not converge (gmin and source stepping fail), which also stands in signoff/pending as crossings_start.
+- iref starts from a supply ramp and from pd release everywhere, and the detector and the level shifters work at every crossing.
+- At fast_wcs a qvco core transistor (xq3a) averages 1.637 V of Vce while oscillating, over the card's 1.6 V. The coupling tails that averaged 1.69 V at fast_hot_high in the earlier run could not be read there this time, because that oscillator run stopped. Both stand in signoff/pending as device_margins.
+- The pump's UP and DN currents differ by 5.4 to 6.4% at vctrl 0.85 V at fast_hot_low, fast_hot_high and slow_bcs, against the 5% that the crossing rule asks, while the spur bench meets -45 dBc with wide margin at the sign-off corners. The 1 pF dump node did not change these static figures. This stands in signoff/pending as crossings_pump.
+- Against the earlier run on commit 58eee13, iref's Vbe transistor sits at 1.50 V of Vce at slow_cold, under the card (1.89 V before its collector rppd), and the divider, which found no operating point at three crossings, divides at four of five.
