@@ -111,7 +111,7 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - Device peaks checked only at fast and cold, where the PTAT tails carry least current.
      - degrades margin
      - Peak check also at fast and hot, with margin.
-     - The crossing run (make crossings) at fast and hot with vcc 2.625 V: peak Vce 1.87 V and a mean of 1.69 V in oscillation on the coupling tails (1.49 V quiescent), and 2.983 V of VGD on an off bank switch. Recorded in doc/crossings.md and listed in signoff/pending (device_margins).
+     - The crossing run on commit 58eee13 at fast and hot with vcc 2.625 V gave a mean of 1.69 V in oscillation on the coupling tails (1.49 V quiescent) and 2.983 V of VGD on an off bank switch. The crossing run on the cells of af53fc7 could not read fast and hot with vcc 2.625 V, because band 15 found no operating point there, and at fast_wcs a core transistor averages 1.637 V. Recorded in doc/crossings.md and listed in signoff/pending (device_margins, crossings_start).
    * - R3-5
      - Hold turned the pump's sources off, and their bias took 80 ns to return after release.
      - blocks lock_typical

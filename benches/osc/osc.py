@@ -271,7 +271,7 @@ def main():
         for sweep, (low, high) in SWEEPS.items():
             name = run_name(band, sweep)
             decks.append((name, oscdeck.oscillator_deck(setup, band, vctrl_ramp(low, high), TSTOP,
-                                                        f"{name}.txt", VECTORS, peaks, (SETTLE, HOLD))))
+                                                        f"{name}.txt", VECTORS, peaks, (SETTLE, HOLD), solver="klu")))
     try:
         logs = oscdeck.run_decks(setup.folder, decks, arguments.jobs)
     except BenchError as error:
