@@ -72,7 +72,7 @@ Each bench prints its own CPU time (cpu_min, the bench's process and every simul
 
 | bench | tt | slow | fast | note |
 |---|---|---|---|---|
-| osc | 18.3 | 22.5 | 23.2 | 32 runs of 10.5 ns, two at a time |
+| osc | 18.3 | 22.5 | 23.2 | 32 runs of 10.5 ns, two at a time, on Sparse; on KLU 13.5, 12.3 and 15.2 (sim, after ef4cbcb) |
 | iq | 1.9 to 2.5 a sample | | | ten samples, three 6.5 ns runs each |
 | spur | 20.4 | 19.9 | 21.2 | |
 | divider | | 4.59 at -40 C, 4.32 at 125 C | 4.48 at -40 C, 4.31 at 125 C | an operating point without self-heating, then two 7.2 and 9.2 GHz runs pinned to it |
@@ -82,7 +82,7 @@ Each bench prints its own CPU time (cpu_min, the bench's process and every simul
 
 `make` runs the same loop at tt by hand and takes about 45 minutes on a quiet machine.
 
-The model bench runs its decks three at a time, the longest first, and the oscillator decks on KLU, whose waveforms match Sparse to a few Hz. The tuning sweeps keep their 2.5 ns hold and ramp, because shorter ramps moved the local Kvco by 5 to 7% (doc/failures.md).
+The model bench runs its decks three at a time, the longest first, and the oscillator decks on KLU, whose waveforms match Sparse to a few Hz. After the CI run the osc bench's sweeps moved to KLU as well. `signoff sim signoff/herqua.toml osc --corner C` then printed the same range, overlap, reach, Kvco spread and device peaks as the CI run at tt, slow and fast, in 13.5, 12.3 and 15.2 CPU minutes. The tuning sweeps keep their 2.5 ns hold and ramp, because shorter ramps moved the local Kvco by 5 to 7% (doc/failures.md).
 
 ## Ports
 
