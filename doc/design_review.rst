@@ -136,7 +136,7 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - The osc bench takes about 65 CPU minutes a corner and CI ran 74 minutes.
      - misses the CI aim
      - The osc bench at 20 CPU minutes a corner or less, and the CI budget table in the plan.
-     - The osc bench takes 18.3, 22.5 and 23.2 CPU minutes at tt, slow and fast with the six-slice bank (cpu_min in the CI run of commit ef4cbcb), so slow and fast are over 20 again. That CI run took 61 minutes, which still misses the 45-minute limit (ci_time in signoff/pending), and the README gives each bench's CPU minutes and the causes.
+     - The osc bench took 18.3, 22.5 and 23.2 CPU minutes at tt, slow and fast with the six-slice bank (cpu_min in the CI run of commit ef4cbcb), and on KLU 13.5, 12.3 and 15.2 with the same figures (signoff sim on 6062905). That CI run took 61 minutes, which still misses the 45-minute limit (ci_time in signoff/pending), and the README gives each bench's CPU minutes and the causes.
    * - R3-10
      - A start at vmid carries a frequency error that 0.2 us does not settle.
      - misses lock_typical and step_agreement
