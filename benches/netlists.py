@@ -85,6 +85,14 @@ def supplies():
     return float(entry["vdd"]), float(entry["params"]["vcc"])
 
 
+HBT_INSTANCE = re.compile(r"(?im)^(x[^\n$]*?\bnpn13g2\b)")
+
+
+def without_self_heating(text):
+    """The netlist with selft=0 on every npn13G2, for an operating point that Newton can reach."""
+    return HBT_INSTANCE.sub(r"\1 selft=0", text)
+
+
 CELLS = ["coil", "qvco", "bank", "divbuf", "outbuf", "cmldiv", "cmldiv_ls", "tspc_div4", "tspc_div2",
          "pfd", "cp", "opamp", "lpf", "iref", "qsign", "lsup"]
 

@@ -81,13 +81,6 @@ cw_fb_half fb_half 0 10f
 .end
 """
 
-# Newton's first steps put watts into some npn13G2, whose self-heating node then overflows to NaN and stops the
-# operating point at slow and at fast and 125 C. The operating point is therefore solved once with the HBTs'
-# self-heating off, and every net is pinned to it while ngspice finds the initial solution of the real deck, in
-# which only the device-internal and thermal nodes are free. The pins are released at the first time step.
-NO_SELF_HEATING = re.compile(r"(?im)^(x[^\n$]*?\bnpn13g2\b)")
-
-
 def deck(header, netlist, frequency, stop, data, state=None):
     text = Path(netlist).read_text().lower()
     stdcells = "" if ".subckt sg13g2_dfrbpq_1" in text else f'.include "{oscdeck.STDCELLS}"'
@@ -102,10 +95,14 @@ def deck(header, netlist, frequency, stop, data, state=None):
                        start=start, analysis=analysis)
 
 
+# Newton's first steps put watts into some npn13G2, whose self-heating node then overflows to NaN and stops the
+# operating point at slow and at fast and 125 C. The operating point is therefore solved once with the HBTs'
+# self-heating off, and every net is pinned to it while ngspice finds the initial solution of the real deck, in
+# which only the device-internal and thermal nodes are free. The pins are released at the first time step.
 def initial_state(folder, header, netlist):
     """Every net of the operating point without self-heating (the drive sits at its zero crossing, as at t = 0)."""
     cool = folder / "cells_no_self_heating.spice"
-    cool.write_text(NO_SELF_HEATING.sub(r"\1 selft=0", Path(netlist).read_text()))
+    cool.write_text(netlists.without_self_heating(Path(netlist).read_text()))
     logs = oscdeck.run_decks(folder, [("state", deck(header, cool, FREQUENCIES[0], 0, ""))], 1)
     state = {name: float(value) for name, value in re.findall(r"(?m)^([\w.]+) = (\S+)$", logs["state"])
              if name.count(".") <= 1}

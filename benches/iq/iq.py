@@ -26,14 +26,11 @@ VECTORS = oscdeck.TANK_NODES + OUTPUTS
 # NaN, so the operating point fails. Each run therefore starts from nets pinned to the operating point solved
 # with self-heating off, and the pins are released at the first time step. Sparse, because KLU refuses an
 # .ic on a net that only rppd terminals touch.
-NO_SELF_HEATING = re.compile(r"(?im)^(x[^\n$]*?\bnpn13g2\b)")
-
-
 def pinned_deck(setup, band, name):
     text = oscdeck.oscillator_deck(setup, band, V_MID, TSTOP, f"{name}.txt", VECTORS)
     cool = setup.folder / "cells_no_self_heating.spice"
     if not cool.exists():
-        cool.write_text(NO_SELF_HEATING.sub(r"\1 selft=0", setup.netlist.read_text()))
+        cool.write_text(netlists.without_self_heating(setup.netlist.read_text()))
     control = text.index(".control")
     operating = text.replace(f'.include "{setup.netlist}"', f'.include "{cool}"')
     operating = operating[:operating.index(".control")] + ".control\nop\nprint all\n.endc\n.end\n"
