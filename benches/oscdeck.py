@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from herqua import measure  # noqa: E402
+import netlists  # noqa: E402
 
 STDCELLS = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 HAND_RUNS = Path("/tmp/herqua/oscbench")
@@ -269,6 +270,31 @@ def read_peaks(log, prefix="peak"):
 
 
 # NGSPICE
+
+# PINNED START
+# In some decks Newton's first steps put watts into an npn13G2 and its self-heating node goes to NaN, so the
+# operating point fails. Those decks solve it once with self-heating off and pin every net to it with .ic
+# while ngspice finds the real deck's initial solution. The pins are released at the first time step.
+
+def cool_netlist(folder, netlist):
+    """A copy of the netlist with selft=0 on every npn13G2."""
+    cool = Path(folder) / "cells_no_self_heating.spice"
+    cool.write_text(netlists.without_self_heating(Path(netlist).read_text()))
+    return cool
+
+
+def operating_state(folder, name, text, required):
+    """Every net down to one level inside the cells from the operating point that the deck prints."""
+    log = run_decks(folder, [(name, text)], 1)[name]
+    state = {node: float(value) for node, value in re.findall(r"(?m)^([\w.]+) = (\S+)$", log) if node.count(".") <= 1}
+    if required not in state:
+        raise BenchError(f"the operating point of {name} without self-heating gave no node voltages")
+    return state
+
+
+def pins(state):
+    return "\n".join(f".ic v({node})={value:.10g}" for node, value in sorted(state.items()))
+
 
 def run_decks(folder, decks, jobs):
     """Run each deck in its own ngspice process, at most jobs at once; return the logs by name."""

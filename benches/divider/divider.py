@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -88,27 +87,17 @@ def deck(header, netlist, frequency, stop, data, state=None):
     if state is None:
         start, analysis = "", "op\nprint all"
     else:
-        start = "\n".join(f".ic v({node})={value:.10g}" for node, value in sorted(state.items()))
+        start = oscdeck.pins(state)
         analysis = f"tran {step} {stop} 0 {step}\nlet drive = v(ip) - v(in)\nwrdata {data} drive v(div)"
     return DECK.format(ghz=frequency / 1e9, header=header, netlist=netlist, stdcells=stdcells, series=SUPPLY_SERIES,
                        amplitude=AMPLITUDE, minus=-AMPLITUDE, frequency=frequency, source=SOURCE,
                        start=start, analysis=analysis)
 
 
-# Newton's first steps put watts into some npn13G2, whose self-heating node then overflows to NaN and stops the
-# operating point at slow and at fast and 125 C. The operating point is therefore solved once with the HBTs'
-# self-heating off, and every net is pinned to it while ngspice finds the initial solution of the real deck, in
-# which only the device-internal and thermal nodes are free. The pins are released at the first time step.
 def initial_state(folder, header, netlist):
-    """Every net of the operating point without self-heating (the drive sits at its zero crossing, as at t = 0)."""
-    cool = folder / "cells_no_self_heating.spice"
-    cool.write_text(netlists.without_self_heating(Path(netlist).read_text()))
-    logs = oscdeck.run_decks(folder, [("state", deck(header, cool, FREQUENCIES[0], 0, ""))], 1)
-    state = {name: float(value) for name, value in re.findall(r"(?m)^([\w.]+) = (\S+)$", logs["state"])
-             if name.count(".") <= 1}
-    if "vbn" not in state:
-        raise oscdeck.BenchError("the operating point without self-heating gave no node voltages")
-    return state
+    """The pinned start's nets (the drive sits at its zero crossing, as at t = 0)."""
+    cool = oscdeck.cool_netlist(folder, netlist)
+    return oscdeck.operating_state(folder, "state", deck(header, cool, FREQUENCIES[0], 0, ""), "vbn")
 
 
 def main():

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -22,25 +21,17 @@ OUTPUTS = ["outi_p", "outi_n", "outq_p", "outq_n"]
 VECTORS = oscdeck.TANK_NODES + OUTPUTS
 
 
-# In some mismatch samples Newton's first steps put watts into an npn13G2 and its self-heating node goes to
-# NaN, so the operating point fails. Each run therefore starts from nets pinned to the operating point solved
-# with self-heating off, and the pins are released at the first time step. Sparse, because KLU refuses an
-# .ic on a net that only rppd terminals touch.
+# The runs take oscdeck's pinned start, on Sparse because KLU refuses an .ic on a net that only rppd terminals
+# touch.
 def pinned_deck(setup, band, name):
     text = oscdeck.oscillator_deck(setup, band, V_MID, TSTOP, f"{name}.txt", VECTORS)
-    cool = setup.folder / "cells_no_self_heating.spice"
-    if not cool.exists():
-        cool.write_text(netlists.without_self_heating(setup.netlist.read_text()))
-    control = text.index(".control")
+    cool = oscdeck.cool_netlist(setup.folder, setup.netlist)
     operating = text.replace(f'.include "{setup.netlist}"', f'.include "{cool}"')
     operating = operating[:operating.index(".control")] + ".control\nop\nprint all\n.endc\n.end\n"
     operating = "\n".join(line for line in operating.split("\n") if not line.startswith(".save"))
-    log = oscdeck.run_decks(setup.folder, [(f"{name}_state", operating)], 1)[f"{name}_state"]
-    state = {node: value for node, value in re.findall(r"(?m)^([\w.]+) = (\S+)$", log) if node.count(".") <= 1}
-    if "vctrl" not in state:
-        raise BenchError(f"the operating point of band {band} without self-heating gave no node voltages")
-    pins = "\n".join(f".ic v({node})={value}" for node, value in sorted(state.items()))
-    return text[:control] + "* INITIAL STATE\n" + pins + "\n\n" + text[control:]
+    state = oscdeck.operating_state(setup.folder, f"{name}_state", operating, "vctrl")
+    control = text.index(".control")
+    return text[:control] + "* INITIAL STATE\n" + oscdeck.pins(state) + "\n\n" + text[control:]
 
 
 def analyse_band(setup, band):
