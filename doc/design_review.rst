@@ -96,7 +96,7 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - The level shift in cmldiv_ls takes its gate drive from a PTAT current and stops at -40 C, so the divider gives no edge at fast.
      - blocks the loop
      - A gate drive that does not shrink with temperature, and a divider chain that divides from 7.2 to 9.2 GHz at every corner and temperature end.
-     - Row divider_temperature from the divider bench (divbuf, two cmldiv, cmldiv_ls and tspc_div4 with iref, 7.2 and 9.2 GHz through 25 Ohm a side): no ratio error at slow -40 and 125 C and at fast -40 C, where the old cell gave 8. At fast and 125 C the bench's operating point does not converge, so the row stays in signoff/pending. The fault ptat_gate_drive puts the old gate drive back.
+     - Row divider_temperature from the divider bench (divbuf, two cmldiv, cmldiv_ls and tspc_div4 with iref, 7.2 and 9.2 GHz through 25 Ohm a side): no ratio error at slow and fast, -40 and 125 C, in the CI run of commit ef4cbcb (schematic), where the old cell gave 8. The fault ptat_gate_drive puts the old gate drive back and gives 8 ratio errors at slow and fast, -40 C, in the same run.
    * - R3-2
      - Block benches biased from an ideal, temperature-flat leg.
      - misses lock_corners

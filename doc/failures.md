@@ -10,7 +10,7 @@ Each entry is a failure met while designing, with its cause and its fix. All run
 - **Kvco peaked at the window centre.** Varactor taps 0.18 V apart gave 668 MHz/V at the centre of band 0 against 347 at the ends. Fixed with taps 0.28 V apart and varactors widened from 17 to 20 um to recover the reach of band 15.
 - **Boost tail over vce_max.** An always-present boost tail sat at 1.73 V Vce when off at fast. Fixed by switching a second emitter resistor into the coupling tail and adding a 0.1 V rppd in every tail collector.
 - **Unseeded start stopped at the first time point.** The bench's bias leg drew current with no supply. Fixed by ramping the leg with the supply.
-- **Local Kvco across the window spread 1.37 to 1.59:1.** The staggered taps flatten the middle of the tuning curve, but Kvco still falls towards the window ends (465 MHz/V mid-window against 294 to 387 at the ends in band 2 at slow), so over the points that lock between 7.8 and 8.2 GHz the spread is 1.37, 1.59 and 1.40 at tt, slow and fast against the 1.19 that the crossover rows need. No pump code table can hold the crossover inside 3.5 to 6.5 MHz with it. Each slice's large-signal C-V step is about 0.35 V wide in vctrl at the tank's 0.22 to 0.33 V swing, and the ladder moves every tap by 5% with vcc, so the three steps 0.28 V apart left the window ends on the flanks. Six slices 0.15 V apart were estimated first from a sum of single-slice large-signal C-V curves at each corner (spread 1.23, 1.40 and 1.46 at tt, slow and fast), which still peaks mid-window. Fixed with six slices on taps 0.19 V apart (0.95 to 1.90 V), the inner four 12.7 um and the outer two 15.3 um, and 444 fF of fixed capacitance: the osc bench reads 1.043, 1.086 and 1.118 at tt, slow and fast. The banks' load on vctrl at vmid rose from 0.30 to 0.41 pF a bank at tt, because the outer slices sit fully on or off in the window and carry capacitance without gain. The lpf's own C2 went from 0.44 to 0.22 pF, so C2 with both banks stays at 1.04 pF at tt.
+- **Local Kvco across the window spread 1.37 to 1.59:1.** The staggered taps flatten the middle of the tuning curve, but Kvco still falls towards the window ends (465 MHz/V mid-window against 294 to 387 at the ends in band 2 at slow), so over the points that lock between 7.8 and 8.2 GHz the spread is 1.37, 1.59 and 1.40 at tt, slow and fast against the 1.19 that the crossover rows need. No pump code table can hold the crossover inside 3.5 to 6.5 MHz with it. Each slice's large-signal C-V step is about 0.35 V wide in vctrl at the tank's 0.22 to 0.33 V swing, and the ladder moves every tap by 5% with vcc, so the three steps 0.28 V apart left the window ends on the flanks. Six slices 0.15 V apart were estimated first from a sum of single-slice large-signal C-V curves at each corner (spread 1.23, 1.40 and 1.46 at tt, slow and fast), which still peaks mid-window. Fixed with six slices on taps 0.19 V apart (0.95 to 1.90 V), the inner four 12.7 um and the outer two 15.3 um, and 444 fF of fixed capacitance: the osc bench reads 1.043, 1.086 and 1.118 at tt, slow and fast (osc.py on 4a5a5ee, schematic), and 1.034, 1.082 and 1.105 with the sweep correction on all six gates (CI on ef4cbcb). The banks' load on vctrl at vmid rose from 0.30 to 0.41 pF a bank at tt, because the outer slices sit fully on or off in the window and carry capacitance without gain. The lpf's own C2 went from 0.44 to 0.22 pF, so C2 with both banks stays at 1.04 pF at tt.
 - **Coupling tails over 1.6 V of Vce while oscillating at fast.** Their quiescent Vce is 1.49 V at fast and hot and 1.54 V at fast, but the core emitter node rises by about 0.17 V in oscillation, so the tails average 1.68 to 1.69 V (peaks 1.87 V) with their bases on a decoupled node. An off bank switch reaches 2.983 V of VGD at fast and hot. Not fixed yet; a larger collector rppd on the tails, checked for headroom at slow, is the candidate.
 
 ## CML buffers and dividers
@@ -50,6 +50,7 @@ Each entry is a failure met while designing, with its cause and its fix. All run
 
 - **I/Q error of 3.74 deg in one mismatch sample.** The kit draws one area factor per npn13G2 instance with a 10% sigma, whatever its Nx, so an Nx=4 core device mismatches as much as a single emitter. The cores and their tails gave about 2.9 deg of sigma. First fix: every qvco HBT built from Nx=1 units, which left two of ten samples at 3.21 and 3.24 deg, about half of it from the output buffers' pairs. Second fix: the outbuf pairs built from Nx=1 units too. The ten samples are then redrawn, and two of them read 3.88 and 5.15 deg, so the row stays open (see signoff/pending). The three attempts gave 3.74 deg (first cut, two samples run), 3.24 deg and 5.15 deg as the worst sample.
 - **Two iq samples without an operating point.** With the six-slice bank, mismatch samples 3 and 9 of the CI run of commit ef4cbcb stopped at the operating point in all three bands, as the divider bench had: Newton's first steps drove an npn13G2's self-heating node to NaN. Fixed as in the divider bench, by solving the operating point with selft=0 on every npn13G2 and pinning every net to it while ngspice finds the real deck's initial solution, on Sparse because KLU refuses .ic on nets that touch only rppd terminals. All ten samples then run (signoff sim on e67a7f5), and the eight that ran before move by at most 0.11 deg. The worst sample is now sample 3 at 5.44 deg.
+- **Crossing starts without an operating point.** In the crossing run on the cells of af53fc7 both band 15 sweeps of the osc bench stopped at the operating point at fast_hot_high, on an npn13G2 self-heating node that went to NaN, and the divider bench's operating point without self-heating did not converge at fast_wcs. The divider and iq benches already start from a pinned operating point without self-heating, and the osc bench does not yet. Open (crossings_start in signoff/pending).
 
 ## Loop
 
