@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading before any design work, and its findings DR-1 to DR-11 were fixed in the plan. A second review of the fixed plan found the cases R2-1 to R2-5, and the review of the first transistor loop and of the plan revised after it found R3-1 to R3-14. Each row gives the failing case, its severity, the fix, and the test or run that covers it. The logic cases are in the logic bench (benches/logic/test_logic.py, cocotb on Icarus around the model's event loop), and the model rows come from the model bench. Where a case is not met, it stands in signoff/pending.
+The plan was reviewed by reading before any design work, and its findings DR-1 to DR-11 were fixed in the plan. A second review of the fixed plan found the cases R2-1 to R2-5, the review of the first transistor loop and of the plan revised after it found R3-1 to R3-14, and the review of the landed loop, logic, model and corners found R4-1 to R4-11. Each row gives the failing case, its severity, the fix, and the test or run that covers it. The logic cases are in the logic bench (benches/logic/test_logic.py, cocotb on Icarus around the model's event loop), and the model rows come from the model bench. Where a case is not met, it stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,58 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - misses the CI aim
      - A corrected budget of about 280 CPU minutes with the tt loop as the critical path.
      - CI's wall time and each bench's CPU minutes are in the README. In the CI run of commit ef4cbcb the tt loop bench took 46.0 CPU minutes against the budget's 38, the model bench 14 to 20 against 20 (three runs at a time), and the faults another 11.6 minutes of wall time after the rows, so CI took 61 minutes and missed 45.
+   * - R4-1
+     - The osc bench's band 0 runs give a peak Vce of 1.646, 1.744 and 1.752 V at tt, slow and fast (the core tails xq3 and xq13, and outbuf's xqn1 at slow) against the kit's vce_max of 1.6 V.
+     - device limit
+     - Tails that need no speed built from npn13G2v, or more collector drop checked for headroom at slow and cold.
+     - device_vce (osc.vce_peak_v) at every corner. Open: the osc bench still reads 1.646, 1.744 and 1.752 V (CI on ef4cbcb), and the row stands in signoff/pending.
+   * - R4-2
+     - The logic's cold start on the committed tables settles the phase error in 14.0 to 14.3 us, but locked rises at 20.2 us at 243.75 MHz, after two 256-cycle count windows.
+     - misses the lock row as a user reads it
+     - Shorter lock detection with the loss-of-lock rules kept, and the flag's time printed beside lock_us.
+     - lock_flag (model.locked_us). Open: the model bench prints no locked_us yet, and the row stands in signoff/pending.
+   * - R4-3
+     - At slow and -40 C the fold in qsign gets 0.72 V of gate drive and resolves the right sign only 10 to 20 ns after the start.
+     - degrades margin
+     - The diode-load fold of cmldiv_ls in qsign, and qsign in the crossings with its settling time.
+     - qsign's bench at slow_cold and fast_hot in doc/crossings.md. Open: not run yet.
+   * - R4-4
+     - The dump buffer is 12.1, 34.5 and 22.6 mV below vctrl at 0.85 V at tt, slow and fast_hot_low, and the spur bench runs only at vmid, at pump code 1, and prints ref_spur_dbc whether or not the loop is locked.
+     - degrades margin, hides a fault
+     - More gain in the buffer, and a spur bench at vmid and both window ends at the logic's code that prints no figure unless the loop holds lock.
+     - ref_spur as the bench will define it. Open: the spur bench still runs at vmid alone. It prints lock_offset_ps and lock_wander_ps beside the spur but does not yet refuse a figure on them.
+   * - R4-5
+     - The model bench holds vctrl at 0.60 V and measures Icp and band 7 there at every corner, while cp.sp holds vdd/2 (0.57 V at slow, 0.63 V at fast).
+     - a model assumption the circuit breaks
+     - The corner's own vmid and preset band in the model bench, and the tables regenerated.
+     - lock_time, lock_flag and the logic bench's cases on the regenerated tables. Open: the model bench still writes vmid_v = 0.60.
+   * - R4-6
+     - The loop bench's model half loads delay_s, reset_s and the band levels from the committed tables, not from block runs of the same run.
+     - a figure not from this run
+     - The loop bench measures what the model needs in its own run.
+     - step_agreement. Open: the loop bench still reads those parameters from herqua/model/tables.
+   * - R4-7
+     - lock_error without its abs() passes every test, the logic bench's guard against a case with no checks cannot fire, the model and loop benches exit 0 without a part they need, and node names for .ic lines come from cells/*.sp in the tree.
+     - hides faults
+     - An asymmetric lock_error case, a guard on each case's own checks, a non-zero exit, and node lists from the deck that $SIGNOFF_NETLIST gives.
+     - The new pytest cases, and the extracted bank in every bench. Open: not built yet.
+   * - R4-8
+     - On KLU, band 0 at fast_hot_low stops at the operating point on a self-heating node that goes to NaN, and band 7 there reads up to 545 MHz/V against 519 at fast.
+     - degrades margin
+     - The osc bench starts from nets pinned to an operating point without self-heating, and the model's crossover is run at the fast and hot crossing.
+     - crossings_start, and the crossover at fast_hot in doc/crossings.md. Open: crossings_start stands in signoff/pending.
+   * - R4-9
+     - CI ran 61 minutes on the project's run of ef4cbcb and 44.2 minutes on a clean clone of a2be56e, because the osc and iq rows came first and the tt loop, which takes 33 to 43 minutes by itself, began after them, and the faults run after every row.
+     - misses the CI aim
+     - The locked rows open with the loop's rows, so the tt loop starts first. Each bench's CPU minutes stay in the README.
+     - CI_WALL_TIME_PLACEHOLDER
+   * - R4-10
+     - 5.44 deg in the worst of ten samples: with Q of 11 and a coupling ratio of 0.5, 0.25% of tank mismatch already costs about 3 deg, and the outbufs add as much again.
+     - misses iq_error
+     - After the layout, flow and integration: a coupling ratio near 1, buffers whose delay is short against their mismatch, and the contributor table of the extracted banks.
+     - iq_error with extracted banks. Open: the row stands in signoff/pending at 5.44 deg.
+   * - R4-11
+     - The osc, loop and model decks carry the transistor qsign and phase_ok, but no bench judges their levels, so a qsign with I and Q swapped or a phase_ok stuck low passes every row.
+     - hides a fault that blocks the loop
+     - A qsign bench started in each mode in bands 0, 8 and 15, the loop bench's phase_ok reading as rows, and a fault that swaps qsign's inputs.
+     - quadrature_sign and phase_ok_lock, and the fault. Open: the qsign bench is not built, and the loop bench prints phase_ok_low_ns only at tt (0 ns is needed); both rows stand in signoff/pending.

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import json
+import os
 import re
 import resource
 import subprocess
@@ -68,6 +69,8 @@ def main():
     parser.add_argument("--keep", help="folder for the build and logs")
     parser.add_argument("--tables", help="folder of tuning tables in place of the model's own")
     args = parser.parse_args()
+    # The whole loop at tt is the longest run of a sign-off, so this bench yields the processor to it.
+    os.nice(10)
 
     work = Path(args.keep) if args.keep else Path(tempfile.mkdtemp(prefix="logic-"))
     work.mkdir(parents=True, exist_ok=True)

@@ -65,14 +65,17 @@ class Run:
         self.vmid = self.vdd / 2    # the pump's own midpoint divider
         self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
         self.minutes = {}           # wall and CPU minutes of each ngspice run
+        self.niceness = 0           # added to the niceness of each ngspice run that does not name its own
 
-    def simulate(self, name, text, vectors=None):
+    def simulate(self, name, text, vectors=None, niceness=None):
         path = self.folder / f"{name}.sp"
         path.write_text(text)
         started = time.time()
+        niceness = self.niceness if niceness is None else niceness
+        lower = (lambda: os.nice(niceness)) if niceness else None
         with open(self.folder / f"{name}.log", "w") as output:
             process = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.folder, stdout=output,
-                                       stderr=subprocess.STDOUT)
+                                       stderr=subprocess.STDOUT, preexec_fn=lower)
             _, status, usage = os.wait4(process.pid, 0)
             process.returncode = os.waitstatus_to_exitcode(status)
         self.minutes[name] = ((time.time() - started) / 60, (usage.ru_utime + usage.ru_stime) / 60)
@@ -257,7 +260,7 @@ def initial_state(run, band, icp_code):
         cells = run.folder / f"state{number}.spice"
         cells.write_text(netlists.with_bringup(run.cells.read_text(), [name for name in netlists.CELLS if name not in subset]))
         text = loop_deck(run, band, icp_code, 0, [], "", cells=cells)
-        log = run.simulate(f"state{number}", text)
+        log = run.simulate(f"state{number}", text, niceness=0)
         if "DC solution failed" in log:
             raise SystemExit(f"the operating point of {', '.join(subset)} did not converge")
         for name, value in re.findall(r"(?m)^([\w.]+) = (\S+)$", log):
@@ -708,6 +711,8 @@ def main():
     if run.corner != "tt" and not options.full:
         if behavioural:
             raise SystemExit("the two-run path takes the transistor cells only")
+        # The whole loop at tt is the longest run of a sign-off, so the two-run path yields the processor to it.
+        os.nice(10)
         two_runs(run, options)
         return
 
@@ -717,6 +722,8 @@ def main():
     with ThreadPoolExecutor(max_workers=1) as pool:
         band = options.band if options.band is not None else preset_band(run, pool)
         pump_code(options, band)
+        # From here the block runs yield the processor to the operating points and the closed run.
+        run.niceness = 10
         gain = pool.submit(band_gain, run, band)
         pump = pool.submit(pump_current, run, options.icp)
         bank = pool.submit(bank_capacitance, run, band)
@@ -728,7 +735,7 @@ def main():
         vectors = ["div", "ref", "vctrl", "phase_ok", "ip", "in", "qp", "qn"]
         stop = PRESET + 3 * NOMINAL_PERIOD + options.run_us * 1e-6
         text = loop_deck(run, band, options.icp, stop, vectors, "closed.txt", state, error=options.error_ps * 1e-12)
-        t, waves = run.simulate("closed", text, vectors + ["ivcc", "ivdd", "ipump"])
+        t, waves = run.simulate("closed", text, vectors + ["ivcc", "ivdd", "ipump"], niceness=0)
         wall = time.time() - started
         blocks = block_figures(band, gain.result(), pump.result(), bank.result(), lpf.result())
 

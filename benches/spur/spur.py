@@ -20,7 +20,7 @@ KVCO_SPAN = 0.05               # Kvco from vmid - 50 mV to vmid + 50 mV
 KVCO_STOP = 8e-9
 KVCO_SETTLE = 3e-9
 START_LAG = 75e-12             # div crosses mid-rail 50 ps after ref, whose 50 ps edge is half done at 25 ps
-STOP = 2.0e-6
+STOP = 1.0e-6                  # at tt the last 100 cycles read the same spur, offset and wander from 0.6 us on
 MAX_STEP = 40e-12              # 100 steps a reference period
 RIPPLE_PERIODS = 100
 
@@ -105,6 +105,7 @@ rdiv divsrc div 100
 
 .ic v(phase)={phase0:.6g} v(vctrl)={vmid:.6g} v(xlpf.zero)={vmid:.6g}
 .options method=trap
+.save v(vctrl) v(ref) v(div) i(vprobe)
 .control
 tran 10p {STOP:.6g} 0 {MAX_STEP:.6g}
 wrdata spur.txt v(vctrl) v(ref) v(div) i(vprobe)
