@@ -58,9 +58,13 @@ class Run:
     """Run folder, corner files and supplies shared by every deck of the bench."""
 
     def __init__(self, behavioural):
-        self.folder = netlists.run_folder("loop" + ("_" + "_".join(behavioural) if behavioural else ""))
-        self.header = netlists.header_file(self.folder)
-        self.cells = netlists.cells_file(self.folder, behavioural)
+        folder = netlists.run_folder("loop" + ("_" + "_".join(behavioural) if behavioural else ""))
+        self.share(folder, netlists.header_file(folder), netlists.cells_file(folder, behavioural))
+
+    def share(self, folder, header, cells):
+        """Every attribute that the decks and runs read, set in one place for this bench and the model bench's
+        helpers alike."""
+        self.folder, self.header, self.cells = folder, header, cells
         self.vdd, self.vcc = netlists.supplies()
         self.vmid = self.vdd / 2    # the pump's own midpoint divider
         self.corner = os.environ.get("SIGNOFF_CORNER", "tt")

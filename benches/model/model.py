@@ -50,13 +50,9 @@ class BlockRun(loopbench.Run):
     """The loop bench's run helper, in a folder of this bench's own."""
 
     def __init__(self, setup, name):
-        self.folder = setup.folder / name
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.header, self.cells = setup.header, setup.netlist
-        self.vdd, self.vcc = netlists.supplies()
-        self.vmid = self.vdd / 2
-        self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
-        self.minutes = {}
+        folder = setup.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        self.share(folder, setup.header, setup.netlist)
 
 
 def pll_ports():
