@@ -42,7 +42,7 @@ BIAS_POINTS = 16
 RUN_BAND = 7                        # nearest 8.0 GHz at vmid at tt, for the wrong mode, divider and noise runs
 PUMP_NOISE_HZ = [1e4, 1e5, 1e6, 1e7, 1e8, 1e9]
 BANDS = 16
-WORKERS = 3                         # three corners side by side fit 8 cores
+WORKERS = 6                         # a fault reruns this bench two corners at a time, then the third alone on 8 cores
 SOLVER = "klu"                      # same waveforms as Sparse, and no .ic in these decks
 
 
@@ -599,7 +599,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--tables", help="write the fitted parameters to this tuning table as well")
     parser.add_argument("--no-jitter", action="store_true", help="skip the sensitivity and noise runs at tt")
-    parser.add_argument("--jobs", type=int, default=WORKERS, choices=(1, 2, 3), help="ngspice runs at a time")
+    parser.add_argument("--jobs", type=int, default=WORKERS, choices=range(1, 9), help="ngspice runs at a time")
     arguments = parser.parse_args()
 
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
