@@ -136,7 +136,7 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - The osc bench takes about 65 CPU minutes a corner and CI ran 74 minutes.
      - misses the CI aim
      - The osc bench at 20 CPU minutes a corner or less, and the CI budget table in the plan.
-     - The osc bench took 18.3, 22.5 and 23.2 CPU minutes at tt, slow and fast with the six-slice bank (cpu_min in the CI run of commit ef4cbcb), and on KLU 13.5, 12.3 and 15.2 with the same figures (signoff sim on 6062905). That CI run took 61 minutes, which still misses the 45-minute limit (ci_time in signoff/pending), and the README gives each bench's CPU minutes and the causes.
+     - The osc bench took 18.3, 22.5 and 23.2 CPU minutes at tt, slow and fast with the six-slice bank (cpu_min in the CI run of commit ef4cbcb), and on KLU 13.5, 12.3 and 15.2 with the same figures (signoff sim on 6062905). That CI run took 61 minutes and missed the 45-minute limit. CI on 051bf6f took 37.7 minutes, with the osc bench at 8.73, 7.64 and 9.39 CPU minutes (R4-9), and the README gives each bench's CPU minutes.
    * - R3-10
      - A start at vmid carries a frequency error that 0.2 us does not settle.
      - misses lock_typical and step_agreement
@@ -161,7 +161,7 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - The CI budget did not add up.
      - misses the CI aim
      - A corrected budget of about 280 CPU minutes with the tt loop as the critical path.
-     - CI's wall time and each bench's CPU minutes are in the README. In the CI run of commit ef4cbcb the tt loop bench took 46.0 CPU minutes against the budget's 38, the model bench 14 to 20 against 20 (three runs at a time), and the faults another 11.6 minutes of wall time after the rows, so CI took 61 minutes and missed 45.
+     - CI's wall time and each bench's CPU minutes are in the README. In the CI run of commit ef4cbcb the tt loop bench took 46.0 CPU minutes against the budget's 38, the model bench 14 to 20 against 20 (three runs at a time), and the faults another 11.6 minutes of wall time after the rows, so CI took 61 minutes and missed 45. CI on 051bf6f took 37.7 minutes, with the tt loop bench at 32.7 CPU minutes and all rows at about 178 (R4-9).
    * - R4-1
      - The osc bench's band 0 runs give a peak Vce of 1.646, 1.744 and 1.752 V at tt, slow and fast (the core tails xq3 and xq13, and outbuf's xqn1 at slow) against the kit's vce_max of 1.6 V.
      - device limit
@@ -206,7 +206,7 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - CI ran 61 minutes on the project's run of ef4cbcb and 44.2 minutes on a clean clone of a2be56e, because the osc and iq rows came first and the tt loop, which takes 33 to 43 minutes by itself, began after them, and the faults run after every row.
      - misses the CI aim
      - The locked rows open with the loop's rows, so the tt loop starts first. Each bench's CPU minutes stay in the README.
-     - CI_WALL_TIME_PLACEHOLDER
+     - CI's wall time and each bench's CPU minutes in the README. CI on 051bf6f took 37.7 minutes on 8 cores (31.2 of rows, 6.4 of faults), under 45 but over the aim of 30. The tt loop starts first with the new order, its closed run took 30.7 minutes, and every other run yields the processor to it (niceness 10). The model bench runs six ngspice processes at a time, because signoff runs a fault's row two corners at a time. The bank's and the flow's configurations are not built yet and have no time in it.
    * - R4-10
      - 5.44 deg in the worst of ten samples: with Q of 11 and a coupling ratio of 0.5, 0.25% of tank mismatch already costs about 3 deg, and the outbufs add as much again.
      - misses iq_error

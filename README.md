@@ -20,16 +20,18 @@ iref ──► vbn (every CML tail), ibcp (pump)      lsup ×7 ──► band[3:
 
 Every figure is from a schematic ngspice run, or from the model fitted to schematic runs where the table says model, since no block is drawn yet. Rows that are not met stand in `signoff/pending`. The runs are:
 
-- CI: `signoff run signoff/herqua.toml` through `.ci/run` on a clean clone of commit ef4cbcb with an empty HOME (8 cores).
-- sim: `signoff sim signoff/herqua.toml BENCH --corner C` on the commit named. The iq row is from `signoff sim signoff/herqua.toml iq --corner tt --samples 10` on e67a7f5, because two of the ten samples in the CI run found no operating point (doc/failures.md).
+- CI: `signoff run signoff/herqua.toml` through `.ci/run` on a clean clone of commit 051bf6f with an empty HOME and a read-only copy of the locked limits beside it (8 cores).
+- sim: `signoff sim signoff/herqua.toml BENCH --corner C` on the commit named.
 
 | row | figure | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|---|
 | range_low | osc.f_low_ghz | at most 7.8 GHz | 7.336 | 7.075 | 7.631 | CI |
 | range_high | osc.f_high_ghz | at least 8.2 GHz | 8.713 | 8.362 | 9.058 | CI |
 | band_overlap | osc.overlap_pct | at least 20% | 178.5 | 164.6 | 202.3 | CI |
-| iq_error | iq.phase_error_deg, worst of ten samples | at most 3 deg | 5.44 (not met, seven samples within 3) | | | sim, e67a7f5 |
-| ref_spur | spur.ref_spur_dbc | at most -45 dBc | -70.63 | -63.01 | -78.03 | CI |
+| device_vce | osc.vce_peak_v, band 0 | at most 1.6 V | 1.646 (not met) | 1.744 (not met) | 1.752 (not met) | CI |
+| quadrature_sign | qsign.sign_errors | 0 | no qsign bench yet (open) | | | |
+| iq_error | iq.phase_error_deg, worst of ten samples | at most 3 deg | 5.444 (not met, sample 3; seven samples within 3) | | | CI |
+| ref_spur | spur.ref_spur_dbc | at most -45 dBc | -70.63 | -63.02 | -77.84 | CI |
 | power | loop.power_mw | at most 110 mW | 94.65 | | | CI |
 | divider_temperature | divider.ratio_errors at -40 and 125 C | 0 | | 0 at -40 C, 0 at 125 C | 0 at -40 C, 0 at 125 C | CI |
 | lock_typical | loop.lock_error_ps, whole transistor loop 0.2 us after release | at most 5 ps | 3.109 | | | CI |
@@ -37,10 +39,12 @@ Every figure is from a schematic ngspice run, or from the model fitted to schema
 | lock_count | loop.count_errors | 0 | 0 | 0 | 0 | CI |
 | lock_correction | loop.wrong_corrections | 0 | 0 | 0 | 0 | CI |
 | step_agreement | loop.step_error_pct | at most 20% | 13.75 | 8.58 | 13.15 | CI |
+| phase_ok_lock | loop.phase_ok_low_ns over the last 20 cycles | 0 ns | 0 | not printed (open) | not printed (open) | CI |
 | phase_margin | model.pm_deg | at least 50 deg | 56.33 | 57.52 | 54.32 | model, CI |
 | bandwidth_low | model.crossover_min_mhz | at least 3.5 MHz | 5.047 | 4.732 | 4.949 | model, CI |
 | bandwidth_high | model.crossover_max_mhz | at most 6.5 MHz | 5.768 | 5.348 | 6.152 | model, CI |
 | lock_time | model.lock_us, from reset with the RTL | at most 20 us | 14.15 | 14.30 | 13.99 | model, CI |
+| lock_flag | model.locked_us, worst of three references | at most 20 us | not printed (open) | not printed (open) | not printed (open) | |
 | jitter | model.jitter_ps, 10 kHz to 100 MHz | at most 1.5 ps | 0.201 (estimate) | | | model, CI |
 | logic_bench | logic.failures | 0 | 0 of 33 cases | | | CI |
 | logic_reset | logic.unknown_outputs | 0 | 0 | | | CI |
@@ -55,7 +59,6 @@ Other figures of the same runs:
 | loop's preset band, and its Kvco at vmid, MHz/V | 7, 453.1 | 3, 458.6 | 11, 423.4 | CI |
 | pump current at the loop's code (UP, DN), uA | 329.2, 326.8 (code 3) | 254.6, 258.1 (code 0) | 372.3, 370.6 (code 3) | CI |
 | banks' load on vctrl at vmid, both banks, pF | 0.816 | 0.781 | 0.891 | CI |
-| peak Vce of any npn13G2, V | 1.646 | 1.744 | 1.752 | CI |
 | peak VGD of any sg13_hv device, V (card: 3.0) | 2.741 | 2.640 | 2.831 | CI |
 | peak VDS of any sg13_lv device, V (card: 1.32) | 1.218 | 1.152 | 1.266 | CI |
 | jitter by source, fs: reference, pump, R1, oscillator (estimate) | 98.4, 153.3, 54.7, 64.8 | | | model, CI |
@@ -66,23 +69,28 @@ The six-slice bank holds the local Kvco across the window within 1.11:1, so the 
 
 ### Run time
 
-CI on commit ef4cbcb took 3634 s (61 minutes) on 8 cores: 2916 s for the rows and 696 s for the three faults, after about half a minute of set-up and pytest. That is over the 45 minutes that CI must stay under, though inside its hard limit of 120, and it stands in signoff/pending as ci_time. `signoff run` starts the benches in the order of the rows, eight at a time, so the loop bench started about 4.5 minutes in, after the osc runs and the first iq samples. Its closed run started a minute later, after the block runs that place it, and took 42.9 minutes with every core busy. It is the critical path of the rows. The faults run after the rows, and the phase-margin fault reruns the model bench at every corner (about 11 minutes side by side).
+CI on commit 051bf6f took 2259 s (37.7 minutes) on 8 cores: 1873 s for the rows and 384 s for the three faults, after about half a minute of set-up and pytest. That is under the 45 minutes that CI must stay under, though over its aim of 30.
 
-Each bench prints its own CPU time (cpu_min, the bench's process and every simulation it waited for). The figures are from the same CI run:
+- The lock's rows open with the loop's rows, so `signoff run` starts the loop bench at tt first. Its closed run started about half a minute in, after the preset band's two oscillator runs and the three operating points, and took 30.7 minutes. It is the critical path of the rows: 26 minutes in, it was the only run left.
+- Every other bench, and the loop bench's own block runs beside the closed run, runs at niceness 10. signoff gives each command bench one of the eight cores, but the model bench runs six ngspice processes at a time and the osc bench two. In the CI run of ef4cbcb, where the divider bench, the loop's two-run path and the logic bench ran at full priority and the osc and iq rows came first, the closed run shared its core and took 42.9 minutes, and CI took 61.
+- signoff starts the faults only after every row, and runs each fault's row two runs at a time. The phase-margin fault reruns the model bench at two corners side by side and then at the third. The model bench therefore runs six ngspice processes at a time, so that a corner takes about 3 minutes of wall time on a free machine, against about 5 at three.
+- The spur bench's locked run is 1 us. At tt, the last 100 cycles of a 2 us run read the same spur, offset and wander from 0.6 us on. At slow and fast the 1 us run reads -63.02 and -77.84 dBc, against -63.01 and -78.03 dBc from 2 us (CI on ef4cbcb).
+
+Each bench prints its own CPU time (cpu_min: the bench's process and every simulation it waited for). The figures are from the same CI run:
 
 | bench | tt | slow | fast | note |
 |---|---|---|---|---|
-| osc | 18.3 | 22.5 | 23.2 | 32 runs of 10.5 ns, two at a time, on Sparse; on KLU 13.5, 12.3 and 15.2 (sim, after ef4cbcb) |
-| iq | 1.9 to 2.5 a sample | | | ten samples, three 6.5 ns runs each |
-| spur | 20.4 | 19.9 | 21.2 | |
-| divider | | 4.59 at -40 C, 4.32 at 125 C | 4.48 at -40 C, 4.31 at 125 C | an operating point without self-heating, then two 7.2 and 9.2 GHz runs pinned to it |
-| loop | 46.0 | 18.9 | 21.8 | tt is the closed run and its block runs; slow and fast the two-run path, one run at a time |
-| model | 19.6 | 14.1 | 16.1 | three runs at a time; 32 tuning sweeps, and at tt the sensitivity and noise runs |
-| logic | 1.95 | | | no corner |
+| loop | 32.7 | 15.6 | 19.1 | tt: the closed run took 30.7 CPU minutes; slow and fast: the settling run took 3.9 and 3.5 minutes of wall time, and the ten-cycle transistor run 11.7 and 14.8 |
+| osc | 8.73 | 7.64 | 9.39 | 32 runs of 5.25 ns, two at a time, on KLU |
+| model | 16.4 | 11.6 | 13.6 | six runs at a time; 488, 312 and 270 s of wall time beside the other rows |
+| spur | 7.9 | 7.8 | 8.5 | four short oscillator runs, then 1 us in lock |
+| iq | 0.74 to 0.98 a sample, 8.6 in all | | | ten samples, three 6.5 ns runs each |
+| divider | | 2.09 at -40 C, 2.08 at 125 C | 2.23 at -40 C, 2.25 at 125 C | an operating point without self-heating, then two 7.2 and 9.2 GHz runs pinned to it |
+| logic | 1.48 | | | no corner |
 
-`make` runs the same loop at tt by hand and takes about 45 minutes on a quiet machine.
+The rows add up to about 178 CPU minutes and the faults to about 52 more, so on a machine with 2 cores CI would take about two hours, close to its hard limit of 120 minutes.
 
-The model bench runs its decks three at a time, the longest first, and the oscillator decks on KLU, whose waveforms match Sparse to a few Hz. After the CI run the osc bench's sweeps moved to KLU as well. `signoff sim signoff/herqua.toml osc --corner C` then printed the same range, overlap, reach, Kvco spread and device peaks as the CI run at tt, slow and fast, in 13.5, 12.3 and 15.2 CPU minutes. The tuning sweeps keep their 2.5 ns hold and ramp, because shorter ramps moved the local Kvco by 5 to 7% (doc/failures.md).
+`make` runs the same loop at tt by hand. The loop bench of commit a2be56e took 34.6 minutes of wall time under `signoff sim`, beside the model and spur benches, and 31.2 minutes in the CI run of 051bf6f.
 
 ## Ports
 
@@ -108,7 +116,7 @@ The project needs ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT` (CI takes /opt/p
 On a fresh machine two commands do all the set-up and checking:
 
 ```
-make          # closed transistor loop at typical, about 50 minutes, writes doc/lock_transient.png
+make          # closed transistor loop at typical, about 35 minutes, writes doc/lock_transient.png
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
@@ -129,12 +137,12 @@ make test     # pytest, then signoff run on every configuration in signoff/
 
 | bench | what it runs | rows |
 |---|---|---|
-| osc | qvco with both coils and banks, divbufs, qsign, a cmldiv and outbufs with 60 fF per side; per band an up and a down sweep of vctrl over 0.35 to 0.85 V, each held 2.5 ns at its start and ramped in 2.5 ns, f(vctrl) every 16 mV or finer; peak Vce, VDS and VGD of every device in band 0 | range_low, range_high, band_overlap |
+| osc | qvco with both coils and banks, divbufs, qsign, a cmldiv and outbufs with 60 fF per side; per band an up and a down sweep of vctrl over 0.35 to 0.85 V, each held 2.5 ns at its start and ramped in 2.5 ns, f(vctrl) every 16 mV or finer; peak Vce, VDS and VGD of every device in band 0 | range_low, range_high, band_overlap, device_vce |
 | iq | the same deck at bands 15, 8 and 0 at vmid, each started from nets pinned to its operating point without self-heating, I/Q error from crossings at the outbuf outputs, ten mismatch samples | iq_error |
-| spur | pfd, cp, opamp, lpf and both banks in lock at 250 MHz with real edges, the oscillator and divider replaced by a phase integrator with Kvco from a short qvco run | ref_spur |
+| spur | pfd, cp, opamp, lpf and both banks in lock at 250 MHz with real edges for 1 us, the oscillator and divider replaced by a phase integrator with Kvco from a short qvco run; the spur, lock offset and wander come from the last 100 reference cycles | ref_spur |
 | divider | divbuf, two cmldiv, cmldiv_ls and tspc_div4 with iref, qsign and the detector's flip-flop as loads, driven through 25 ohm a side at 7.2 and 9.2 GHz, four output periods each, from nets pinned to the operating point without self-heating | divider_temperature (slow and fast, -40 and 125 C) |
-| loop | the pump current, the filter, the banks' capacitance at vctrl and the gain at the preset band, then the whole transistor loop at tt, or the two-run path at slow and fast | lock_typical, lock_corners, lock_count, lock_correction, power, step_agreement |
-| model | three runs at a time: the tuning table of every band at 9 points or more over the window, Icp at each code, R1, C1, C2 and the banks' capacitance, the divider and pump delays and the wrong mode's offset, then the model; at tt also the oscillator's sensitivity functions and .noise | phase_margin, bandwidth_low, bandwidth_high, lock_time, jitter |
+| loop | the pump current, the filter, the banks' capacitance at vctrl and the gain at the preset band, then the whole transistor loop at tt, or the two-run path at slow and fast | lock_typical, lock_corners, lock_count, lock_correction, power, step_agreement, phase_ok_lock (printed at tt only) |
+| model | six runs at a time: the tuning table of every band at 9 points or more over the window, Icp at each code, R1, C1, C2 and the banks' capacitance, the divider and pump delays and the wrong mode's offset, then the model; at tt also the oscillator's sensitivity functions and .noise | phase_margin, bandwidth_low, bandwidth_high, lock_time, jitter |
 | logic | the reset test and 33 cocotb cases on Icarus around the model's event loop, with the tt, slow and fast tables | logic_bench, logic_reset |
 
 A fast ramp pulls the varactor gates along through their own capacitance, so the up sweep reads low and the down sweep high, by up to 20 MHz. The osc bench weights each sweep by the other's measured gate shift, which removes that lag to first order, and takes the window ends from the static holds. Against 4 ns runs at constant vctrl the result is within 0.6 MHz in frequency and 1.3% in Kvco, where the earlier 40 ns ramp read 1.6 to 4.6 MHz low.
@@ -167,7 +175,7 @@ The loop was closed first on the bring-up models in benches/behavioural/ (ideal 
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with its figure and reason, and every part of the specification that is not built yet. CI prints it before the tests. The parts not built are the Magic layout of the banks with its fault, the logic's OpenROAD flow and the integration package. Three faults are in signoff/herqua.toml, each a patch that `signoff run` applies to a copy: C1 of the loop filter drawn at a tenth of its area (phase_margin), the level shift's gate drive taken back from the PTAT tail (divider_temperature), and a wrong sign while locked sent to a band search (logic_bench).
+`signoff/pending` lists every row that is not met, with its figure and reason, and every part of the specification that is not built yet. CI prints it before the tests. The parts not built are the Magic layout of the banks with its fault, the logic's OpenROAD flow and the integration package. Four rows of the lock are open too: device_vce (the core tails and, at slow, an output-buffer transistor over the kit's 1.6 V of Vce), lock_flag (the model bench prints no locked_us yet, and the flag comes about 20 us after reset), phase_ok_lock (printed at tt only, 0 ns there) and quadrature_sign (no qsign bench yet). In CI on 051bf6f the faults read a phase margin of 9.9 to 13 deg, 8 ratio errors at -40 C at slow and at fast, and 3 logic failures. Three faults are in signoff/herqua.toml, each a patch that `signoff run` applies to a copy: C1 of the loop filter drawn at a tenth of its area (phase_margin), the level shift's gate drive taken back from the PTAT tail (divider_temperature), and a wrong sign while locked sent to a band search (logic_bench).
 
 ## Documents
 
