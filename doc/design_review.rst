@@ -206,7 +206,7 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - CI ran 61 minutes on the project's run of ef4cbcb and 44.2 minutes on a clean clone of a2be56e, because the osc and iq rows came first and the tt loop, which takes 33 to 43 minutes by itself, began after them, and the faults run after every row.
      - misses the CI aim
      - The locked rows open with the loop's rows, so the tt loop starts first. Each bench's CPU minutes stay in the README.
-     - CI's wall time and each bench's CPU minutes in the README. CI on 051bf6f took 37.7 minutes on 8 cores (31.2 of rows, 6.4 of faults), under 45 but over the aim of 30. The tt loop starts first with the new order, its closed run took 30.7 minutes, and every other run yields the processor to it (niceness 10). The model bench runs six ngspice processes at a time, because signoff runs a fault's row two corners at a time. The bank's and the flow's configurations are not built yet and have no time in it.
+     - CI's wall time and each bench's CPU minutes in the README. CI on 051bf6f took 37.7 minutes on 8 cores (31.2 of rows, 6.4 of faults), and CI on a7199b9, with the same benches, 32.8 (27.6 of rows, 5.1 of faults): under 45 but over the aim of 30. The tt loop starts first with the new order, its closed run took 30.7 minutes, and every other run yields the processor to it (niceness 10). The model bench runs six ngspice processes at a time, because signoff runs a fault's row two corners at a time. The bank's and the flow's configurations are not built yet and have no time in it.
    * - R4-10
      - 5.44 deg in the worst of ten samples: with Q of 11 and a coupling ratio of 0.5, 0.25% of tank mismatch already costs about 3 deg, and the outbufs add as much again.
      - misses iq_error
