@@ -154,3 +154,15 @@ def cpu_minutes():
     """CPU time of this bench and of every simulation it has waited for, in minutes."""
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+# PRIORITY
+# The whole loop's closed run at tt is the longest run of a sign-off and sets CI's wall time, so every other bench
+# and run gives way to it.
+YIELDING = 10
+
+
+def yield_to_closed_loop():
+    """Lower this process's priority, and with it that of every simulation it starts, by YIELDING."""
+    os.nice(YIELDING)
+

@@ -101,8 +101,7 @@ def initial_state(folder, header, netlist):
 
 
 def main():
-    # The whole loop at tt is the longest run of a sign-off, so this bench yields the processor to it.
-    os.nice(10)
+    netlists.yield_to_closed_loop()
     folder = netlists.run_folder("divider")
     header = netlists.header_file(folder)
     netlist = netlists.cells_file(folder)

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -44,9 +43,7 @@ def analyse_band(setup, band):
 
 
 def main():
-    # The loop bench's closed run is the longest run of a sign-off, so these shorter runs yield the
-    # processor to it.
-    os.nice(10)
+    netlists.yield_to_closed_loop()
 
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))

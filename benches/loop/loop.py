@@ -715,8 +715,7 @@ def main():
     if run.corner != "tt" and not options.full:
         if behavioural:
             raise SystemExit("the two-run path takes the transistor cells only")
-        # The whole loop at tt is the longest run of a sign-off, so the two-run path yields the processor to it.
-        os.nice(10)
+        netlists.yield_to_closed_loop()
         two_runs(run, options)
         return
 
@@ -727,7 +726,7 @@ def main():
         band = options.band if options.band is not None else preset_band(run, pool)
         pump_code(options, band)
         # From here the block runs yield the processor to the operating points and the closed run.
-        run.niceness = 10
+        run.niceness = netlists.YIELDING
         gain = pool.submit(band_gain, run, band)
         pump = pool.submit(pump_current, run, options.icp)
         bank = pool.submit(bank_capacitance, run, band)

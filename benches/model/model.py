@@ -594,8 +594,7 @@ def lock_time(path):
 
 
 def main():
-    # The loop bench's closed run is the longest run of a sign-off, so these runs yield to it.
-    os.nice(10)
+    netlists.yield_to_closed_loop()
     parser = argparse.ArgumentParser()
     parser.add_argument("--tables", help="write the fitted parameters to this tuning table as well")
     parser.add_argument("--no-jitter", action="store_true", help="skip the sensitivity and noise runs at tt")

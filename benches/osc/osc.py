@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import sys
 import time
 from pathlib import Path
@@ -252,9 +251,7 @@ def band_list(text):
 
 
 def main():
-    # The loop bench's closed run is the longest run of a sign-off, so these shorter runs yield the
-    # processor to it.
-    os.nice(10)
+    netlists.yield_to_closed_loop()
 
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))

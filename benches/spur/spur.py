@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import sys
 import types
 from pathlib import Path
@@ -115,9 +114,7 @@ wrdata spur.txt v(vctrl) v(ref) v(div) i(vprobe)
 
 
 def main():
-    # The loop bench's closed run is the longest run of a sign-off, so these shorter runs yield the
-    # processor to it.
-    os.nice(10)
+    netlists.yield_to_closed_loop()
 
     netlists.os.environ.setdefault("SPICE_USERINIT_DIR", str(ROOT / "benches" / "spiceinit"))
     folder = netlists.run_folder("pump/spur")
