@@ -166,7 +166,7 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - The osc bench's band 0 runs give a peak Vce of 1.646, 1.744 and 1.752 V at tt, slow and fast (the core tails xq3 and xq13, and outbuf's xqn1 at slow) against the kit's vce_max of 1.6 V.
      - device limit
      - Tails that need no speed built from npn13G2v, or more collector drop checked for headroom at slow and cold.
-     - device_vce (osc.vce_peak_v) at every corner. Open: the osc bench still reads 1.646, 1.744 and 1.752 V (CI on ef4cbcb), and the row stands in signoff/pending.
+     - device_vce (osc.vce_peak_v) at every corner. Open: the osc bench still reads 1.646, 1.744 and 1.752 V (CI on 051bf6f, schematic), and the row stands in signoff/pending.
    * - R4-2
      - The logic's cold start on the committed tables settles the phase error in 14.0 to 14.3 us, but locked rises at 20.2 us at 243.75 MHz, after two 256-cycle count windows.
      - misses the lock row as a user reads it

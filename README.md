@@ -74,7 +74,7 @@ CI on commit 051bf6f took 2259 s (37.7 minutes) on 8 cores: 1873 s for the rows 
 - The lock's rows open with the loop's rows, so `signoff run` starts the loop bench at tt first. Its closed run started about half a minute in, after the preset band's two oscillator runs and the three operating points, and took 30.7 minutes. It is the critical path of the rows: 26 minutes in, it was the only run left.
 - Every other bench, and the loop bench's own block runs beside the closed run, runs at niceness 10. signoff gives each command bench one of the eight cores, but the model bench runs six ngspice processes at a time and the osc bench two. In the CI run of ef4cbcb, where the divider bench, the loop's two-run path and the logic bench ran at full priority and the osc and iq rows came first, the closed run shared its core and took 42.9 minutes, and CI took 61.
 - signoff starts the faults only after every row, and runs each fault's row two runs at a time. The phase-margin fault reruns the model bench at two corners side by side and then at the third. The model bench therefore runs six ngspice processes at a time, so that a corner takes about 3 minutes of wall time on a free machine, against about 5 at three.
-- The spur bench's locked run is 1 us. At tt, the last 100 cycles of a 2 us run read the same spur, offset and wander from 0.6 us on. At slow and fast the 1 us run reads -63.02 and -77.84 dBc, against -63.01 and -78.03 dBc from 2 us (CI on ef4cbcb).
+- The spur bench's locked run is 1 us. At tt, the last 100 cycles of a 2 us run (`signoff sim` of the spur bench of a2be56e, schematic) read the same spur, offset and wander from 0.6 us on. At slow and fast the 1 us run reads -63.02 and -77.84 dBc (CI on 051bf6f, schematic), against -63.01 and -78.03 dBc from 2 us (CI on ef4cbcb, schematic).
 
 Each bench prints its own CPU time (cpu_min: the bench's process and every simulation it waited for). The figures are from the same CI run:
 
