@@ -70,7 +70,7 @@ Each entry is a failure met while designing, with its cause and its fix. All run
 - **Lock figure of 5.33 ps at tt with the 300 uA pump.** In the CI run of commit d40b9da the loop at tt ran at pump code 1 (299 uA), and at the logic's code 3 for band 7 it read 5.45 ps. The error overshot from 53 to -28.6 ps and crept back over the whole run, about twice the model's overshoot from the same start. The settling run at tt, with a behavioural oscillator and divider, read 4.28 ps, so the cause was in the pump, buffer and filter. Each switching source node carries its charge between the dump node and vctrl, and the 4 pF dump node lagged vctrl by up to 13 mV after the large early pulses and overshot it by 7 mV later, a charge offset that drifted by about 25 ps of phase error over 100 ns. With an ideal follower on dump the settling run read 2.3 ps. Half-size output switches (4.27 ps) and a three times faster buffer at 4 pF (3.37 ps) did not reach it. Fixed with a 1 pF dump capacitor and four times wider buffer input gates (2.34 ps in the settling run), and the whole transistor loop at tt then reads 3.54 ps (signoff sim on 8de82f8), and 3.11 ps with the six-slice bank (signoff sim on 4c6af5a). A linear loop with the same Icp, R1, C1, C2 and Kvco from the same start gives 2.1 to 2.8 ps 0.2 us after release, because the zero at a quarter of the crossover leaves a slow tail.
 - **Spur bench timed out in CI.** With eight benches and their helper runs sharing the cores, the spur bench passed its 30 minutes at every corner. Fixed with minutes = 60 in signoff/herqua.toml.
 - **Model bench stopped in CI.** Its run helper lacked the vmid, corner and run-time attributes that the loop bench's helpers gained at the same time, and its detector deck found no operating point at fast, where iref's Vbe leg leaves the solution at zero supply undecided. Fixed by giving the helper those attributes and starting the supply ramps at 50 mV.
-- **CI over 45 minutes.** CI on ef4cbcb took 61 minutes: 49 of rows, then 12 of faults. The whole loop's closed run at tt took 42.9 minutes there, and it started 5.5 minutes in, after the osc runs and the first iq samples. signoff gives each command bench one core, but the model and osc benches run several ngspice processes each, and the divider bench, the loop's two-run path and the logic bench ran at full priority beside the closed run. Beside niced runs the closed run takes 30.6 to 34.2 minutes (CI on 12bd8a6, and `signoff sim` of the loop bench of a2be56e beside the niced model and spur benches). Fixed in three steps. The lock's new row order starts the tt loop first. Every bench and block run but the closed run and the operating points before it runs at niceness 10. The spur bench's locked run went from 2 to 1 us. CI on c7ab8b8 then took 41.6 minutes, with 7.2 of faults. signoff runs a fault's row two runs at a time, so the phase-margin fault ran the model bench at two corners and then the third, each three ngspice processes wide on an otherwise idle machine. With six at a time, CI on 051bf6f took 37.7 minutes, with 6.4 of faults.
+- **CI over 45 minutes.** CI on ef4cbcb took 61 minutes: 49 of rows, then 12 of faults. The whole loop's closed run at tt took 42.9 minutes there, and it started 5.5 minutes in, after the osc runs and the first iq samples. signoff gives each command bench one core, but the model and osc benches run several ngspice processes each, and the divider bench, the loop's two-run path and the logic bench ran at full priority beside the closed run. Beside niced runs the closed run takes 30.6 to 34.2 minutes (CI on 12bd8a6, and `signoff sim` of the loop bench of a2be56e beside the niced model and spur benches). Fixed in three steps. The lock's new row order starts the tt loop first. Every bench and block run but the closed run and the operating points before it runs at niceness 10. The spur bench's locked run went from 2 to 1 us. CI on c7ab8b8 then took 41.6 minutes, with 7.2 of faults. signoff runs a fault's row two runs at a time, so the phase-margin fault ran the model bench at two corners and then the third, each three ngspice processes wide on an otherwise idle machine. With six at a time, CI on 051bf6f took 37.7 minutes, with 6.4 of faults, and CI on a7199b9, with the same benches, 32.8 minutes.
 - **Model bench stopped in the first CI run of the niceness change.** The model bench's run helper sets its own attributes and had not gained the new niceness, so every model row gave no value (CI on 12bd8a6). This is the same slip as the one above. Fixed by setting every attribute of the loop bench's run helper in one method, which the model bench's helper calls.
 
 ## Model
