@@ -69,7 +69,7 @@ The six-slice bank holds the local Kvco across the window within 1.11:1, so the 
 
 ### Run time
 
-CI on commit 051bf6f took 2259 s (37.7 minutes) on 8 cores: 1873 s for the rows and 384 s for the three faults, after about half a minute of set-up and pytest. That is under the 45 minutes that CI must stay under, though over its aim of 30. CI on a7199b9 took 1967 s (32.8 minutes): 1657 s of rows and 307 s of faults, with its closed run at 27.2 minutes. That commit changed only documents and the open rows, and every figure was the same, so the spread between the two runs shows how much the machine itself varies.
+CI on commit 051bf6f took 2259 s (37.7 minutes) on 8 cores: 1873 s for the rows and 384 s for the three faults, after about half a minute of set-up and pytest. That is under the 45 minutes that CI must stay under, though over its aim of 30. CI on a7199b9 took 1967 s (32.8 minutes): 1657 s of rows and 307 s of faults, with its closed run at 27.2 minutes. That commit changed only documents and the open rows, and every figure was the same, so the spread between the two runs shows how much the machine itself varies. A clean clone of 8a4172e with an empty HOME and nothing beside it (so signoff's lock check had nothing to compare, N/A) took 1339 s (22.3 minutes): 1114 s of rows and 223 s of faults, with its closed run at 18.2 minutes and every figure the same. The CPU table below is from the slower run of 051bf6f.
 
 - The lock's rows open with the loop's rows, so `signoff run` starts the loop bench at tt first. Its closed run started about half a minute in, after the preset band's two oscillator runs and the three operating points, and took 30.7 minutes. It is the critical path of the rows: 26 minutes in, it was the only run left.
 - Every other bench, and the loop bench's own block runs beside the closed run, runs at niceness 10. signoff gives each command bench one of the eight cores, but the model bench runs six ngspice processes at a time and the osc bench two. In the CI run of ef4cbcb, where the divider bench, the loop's two-run path and the logic bench ran at full priority and the osc and iq rows came first, the closed run shared its core and took 42.9 minutes, and CI took 61.
