@@ -8,8 +8,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS_OUT ?= /tmp/herqua/crossings/summary.md
 
 LOOP_RUN ?= build/signoff/herqua.sim.loop/spec/loop/tt
+IQ_RUN ?= build/signoff/herqua.sim.iq/spec/iq/tt_sample_3
 
-.PHONY: all loop lock-plot loop-corners crossings plots tuning tables phase-noise bringup test pytest signoff sim clean
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all loop lock-plot loop-corners crossings iq-contributors plots tuning tables phase-noise bringup layout layout-plot test pytest signoff sim clean
 
 all: loop
 
@@ -43,13 +47,27 @@ phase-noise:
 bringup:
 	$(PYTHON) benches/loop/bringup.py
 
+# BANK LAYOUT
+# Magic writes the GDS from the script; a script that stops early leaves no GDS, so make fails.
+layout: build/layout/bank.gds
+
+build/layout/bank.gds: layout/bank.tcl layout/extblock.py
+	rm -f $@
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bank.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON) layout/extblock.py $@
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/layout/bank.gds --out doc/bank_layout.png
+
 # TESTS AND SIGN-OFF
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
@@ -67,3 +85,9 @@ loop-corners:
 # SHORTEST BENCH OF EACH BLOCK AT THE CROSSINGS, OUTSIDE CI
 crossings:
 	nice -n 5 $(PYTHON) benches/crossings.py --out $(CROSSINGS_OUT)
+
+# I/Q ERROR CONTRIBUTORS OF ONE MISMATCH SAMPLE, OUTSIDE CI
+# After `signoff sim signoff/herqua.toml iq --samples 10`, reruns the sample kept in IQ_RUN with one mismatch
+# group at a time and writes doc/iq_contributors.md.
+iq-contributors:
+	$(PYTHON) benches/iq/contributors.py $(IQ_RUN) --out doc/iq_contributors.md

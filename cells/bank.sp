@@ -1,37 +1,40 @@
 .subckt bank p n vctrl b0 b1 b2 b3 vcc gnd
 
 * FIXED CAPACITANCE
-xcfix p n cap_cmim w=17.21u l=17.21u  $ 444 fF across the tank places band 0 with the 0.6 nH coil and six slices
+xcfixp p n cap_cmim w=11.22u l=11.22u  $ half of 395 fF, which with the drawn wiring's 63 fF places band 0 with the 0.6 nH coil
+xcfixn n p cap_cmim w=11.22u l=11.22u  $ drawn the other way round, so each port has one top and one bottom plate
 
 * SWITCHED CAPACITORS
+* Each plate's far side carries about 9 fF of wiring to ground in the drawn bank besides the switch, which
+* shrinks an off slice's step, so the capacitors are sized up from binary to keep the steps equal.
 * An off switch has its drain and source pulled to vcc through the inverted bit, so its junctions stay
 * reverse biased while the tank swings. An on switch sits at 0 V with its gate at vcc.
-xcp0 p sp0 cap_cmim w=4.62u l=4.62u  $ 32 fF a side, weight 1
-xcn0 n sn0 cap_cmim w=4.62u l=4.62u  $ 32 fF a side, weight 1
+xcp0 p sp0 cap_cmim w=5.08u l=5.08u  $ 39 fF a side, weight 1
+xcn0 n sn0 cap_cmim w=5.08u l=5.08u  $ 39 fF a side, weight 1
 xsw0 sp0 b0 sn0 gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=3.48p ad=3.48p ps=21.2u pd=21.2u  $ Ron against off capacitance, scaled with weight
 xrp0 sp0 bb0 gnd rppd w=0.5u l=19.2u  $ 10 kOhm bias, light on the tank
 xrn0 sn0 bb0 gnd rppd w=0.5u l=19.2u  $ 10 kOhm bias
 xip0 bb0 b0 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ static bias only
 xin0 bb0 b0 gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ static bias only
 
-xcp1 p sp1 cap_cmim w=6.53u l=6.53u  $ 64 fF, weight 2
-xcn1 n sn1 cap_cmim w=6.53u l=6.53u  $ 64 fF, weight 2
+xcp1 p sp1 cap_cmim w=6.95u l=6.95u  $ 72 fF, weight 2
+xcn1 n sn1 cap_cmim w=6.95u l=6.95u  $ 72 fF, weight 2
 xsw1 sp1 b1 sn1 gnd sg13_hv_nmos w=32u l=0.45u ng=8 as=6.52p ad=6.52p ps=37.9u pd=37.9u  $ weight 2
 xrp1 sp1 bb1 gnd rppd w=0.5u l=19.2u  $ 10 kOhm bias
 xrn1 sn1 bb1 gnd rppd w=0.5u l=19.2u  $ 10 kOhm bias
 xip1 bb1 b1 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ static bias only
 xin1 bb1 b1 gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ static bias only
 
-xcp2 p sp2 cap_cmim w=9.24u l=9.24u  $ 128 fF, weight 4
-xcn2 n sn2 cap_cmim w=9.24u l=9.24u  $ 128 fF, weight 4
+xcp2 p sp2 cap_cmim w=9.6u l=9.6u  $ 138 fF, weight 4
+xcn2 n sn2 cap_cmim w=9.6u l=9.6u  $ 138 fF, weight 4
 xsw2 sp2 b2 sn2 gnd sg13_hv_nmos w=64u l=0.45u ng=16 as=12.6p ad=12.6p ps=71.5u pd=71.5u  $ weight 4
 xrp2 sp2 bb2 gnd rppd w=0.5u l=19.2u  $ 10 kOhm bias
 xrn2 sn2 bb2 gnd rppd w=0.5u l=19.2u  $ 10 kOhm bias
 xip2 bb2 b2 vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  $ static bias only
 xin2 bb2 b2 gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u  $ static bias only
 
-xcp3 p sp3 cap_cmim w=13.1u l=13.1u  $ 256 fF, weight 8
-xcn3 n sn3 cap_cmim w=13.1u l=13.1u  $ 256 fF, weight 8
+xcp3 p sp3 cap_cmim w=13.65u l=13.65u  $ 280 fF, weight 8
+xcn3 n sn3 cap_cmim w=13.65u l=13.65u  $ 280 fF, weight 8
 xsw3 sp3 b3 sn3 gnd sg13_hv_nmos w=128u l=0.45u ng=32 as=24.8p ad=24.8p ps=138u pd=138u  $ weight 8
 xrp3 sp3 bb3 gnd rppd w=0.5u l=19.2u  $ 10 kOhm bias
 xrn3 sn3 bb3 gnd rppd w=0.5u l=19.2u  $ 10 kOhm bias

@@ -1,0 +1,102 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "iq"))
+
+import contributors  # noqa: E402
+from oscdeck import BenchError  # noqa: E402
+
+KIT = {"npn13g2", "rppd", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_pmos"}
+
+NETLIST = """* cells
+.subckt qvco ip in qp qn osc_en boost vbn vcc gnd
+xpass vbn osc_en vbt gnd sg13_hv_nmos w=20u l=0.45u ng=4
+xq1a ip in ei gnd npn13G2 Nx=1  $ core unit
+xq11a qp qn eq gnd npn13G2 Nx=1
+xq13a tq vbt req gnd npn13G2 Nx=1
+xrc3 ei ti gnd rppd w=10u l=0.77u
+xq4a ip qp ci gnd npn13G2 Nx=1 ; coupling unit
+cwvbt vbt gnd 10f
+.ends qvco
+
+.subckt bank p n vctrl b0 b1 b2 b3 vcc gnd
+X0 p sp0 cap_cmim w=4.62u
++ l=4.62u
+* between the continuation lines
++ mm_ok=1
+X1 sp0 b0 sn0 gnd sg13_hv_nmos w=16u l=0.45u ng=4
+C0 p gnd 1.2f
+R0 sp0 bb0 12.5
+.ends bank
+
+.subckt divbuf inp inn outp outn vbn vcc gnd
+XQp outn basep tail gnd npn13G2 Nx=2
+.ends divbuf
+"""
+
+
+def lines_of(text):
+    return {line.split()[0]: line for line in text.splitlines() if line.strip() and not line.startswith(("*", "+"))}
+
+
+def test_groups_by_cell_and_name():
+    assert contributors.group_of("qvco", "xq1a") == "core pairs"
+    assert contributors.group_of("qvco", "xq11a") == "core pairs"
+    assert contributors.group_of("qvco", "xq13a") == "tails"
+    assert contributors.group_of("qvco", "xrc3") == "tails"
+    assert contributors.group_of("qvco", "xq4a") == "coupling pairs"
+    assert contributors.group_of("qvco", "xpass") == contributors.OTHER
+    assert contributors.group_of("bank", "x0") == "banks"
+    assert contributors.group_of(None, "xpump_in") == contributors.OTHER
+
+
+def test_all_on_leaves_the_netlist_alone():
+    assert contributors.switch_off(NETLIST, KIT, set(contributors.NAMES)) == NETLIST
+
+
+def test_one_group_on():
+    text = contributors.switch_off(NETLIST, KIT, {"core pairs"})
+    lines = lines_of(text)
+    assert lines["xq1a"] == "xq1a ip in ei gnd npn13G2 Nx=1  $ core unit"
+    assert lines["xq11a"] == "xq11a qp qn eq gnd npn13G2 Nx=1"
+    assert lines["xq13a"].endswith("Nx=1 mm_ok=0")
+    assert lines["xrc3"].endswith("l=0.77u mm_ok=0")
+    assert lines["xq4a"] == "xq4a ip qp ci gnd npn13G2 Nx=1 mm_ok=0 ; coupling unit"
+    assert lines["xpass"].endswith("ng=4 mm_ok=0")
+    assert lines["X1"].endswith("ng=4 mm_ok=0")
+    assert lines["XQp"].endswith("Nx=2 mm_ok=0")
+    assert "+ mm_ok=0" in text.splitlines()
+    assert "+ l=4.62u" in text.splitlines()
+    for name in ("cwvbt", "C0", "R0"):
+        assert lines[name] == lines_of(NETLIST)[name]
+
+
+def test_bank_alone():
+    text = contributors.switch_off(NETLIST, KIT, {"banks"})
+    lines = lines_of(text)
+    assert lines["X1"] == lines_of(NETLIST)["X1"]
+    assert "+ mm_ok=1" in text.splitlines()
+    assert lines["xq1a"] == "xq1a ip in ei gnd npn13G2 Nx=1 mm_ok=0 $ core unit"
+    assert all(lines[name].endswith("mm_ok=0") for name in ("xq13a", "xrc3", "xpass", "XQp"))
+
+
+def test_nested_cell_fails():
+    nested = NETLIST + ".subckt pair a b\nxq a b e gnd npn13G2 Nx=1\n.ends pair\n.subckt wrap a b\nx1 a b pair\n.ends\n"
+    with pytest.raises(BenchError):
+        contributors.devices(nested, KIT)
+
+
+def test_bank_source():
+    assert contributors.bank_source(NETLIST) == "extracted"
+    assert contributors.bank_source(NETLIST.replace("C0 p gnd 1.2f\n", "")) == "schematic"
+
+
+def test_draws_kept_with_the_switch():
+    text = ".param qarea='agauss(1, 0.1, (mm_ok != 1 ? 0 : 1))'\n+ delvto='agauss(0, d/sqrt(m*l*w*1e12), (mm_ok != 1 ? 0 : 1))'"
+    kept = contributors.keep_draws(text)
+    assert "agauss(1, 0.1, 1)*(mm_ok != 1 ? 0 : 1) + (1)*(1-(mm_ok != 1 ? 0 : 1))" in kept
+    assert "agauss(0, d/sqrt(m*l*w*1e12), 1)*(mm_ok != 1 ? 0 : 1)" in kept
+    with pytest.raises(BenchError):
+        contributors.keep_draws(".param x='gauss(1, 0.1, 3)'")

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and its fix. All runs are schematic ngspice runs.
+Each entry is a failure met while designing, with its cause and its fix. Runs are schematic ngspice runs except under Bank layout.
 
 ## Oscillator
 
@@ -52,6 +52,8 @@ Each entry is a failure met while designing, with its cause and its fix. All run
 - **Two iq samples without an operating point.** With the six-slice bank, mismatch samples 3 and 9 of the CI run of commit ef4cbcb stopped at the operating point in all three bands, as the divider bench had: Newton's first steps drove an npn13G2's self-heating node to NaN. Fixed as in the divider bench, by solving the operating point with selft=0 on every npn13G2 and pinning every net to it while ngspice finds the real deck's initial solution, on Sparse because KLU refuses .ic on nets that touch only rppd terminals. All ten samples then run (signoff sim on e67a7f5), and the eight that ran before move by at most 0.11 deg. The worst sample is now sample 3 at 5.44 deg.
 - **Crossing starts without an operating point.** In the crossing run on the cells of af53fc7 both band 15 sweeps of the osc bench stopped at the operating point at fast_hot_high, on an npn13G2 self-heating node that went to NaN, and the divider bench's operating point without self-heating did not converge at fast_wcs. The divider and iq benches already start from a pinned operating point without self-heating, and the osc bench does not yet. Open (crossings_start in signoff/pending).
 
+- **Per-group mismatch runs moved every other device's draw.** To split one sample's I/Q error by group, the contributor script first set mm_ok=0 on the devices of every group but one. ngspice then skips those instances' agauss draws, and every later instance takes the draw meant for the one before it: with mm_ok=0 on one core transistor alone, 412 of the sample's 417 devices changed. Fixed by running the contributor table on a copy of the kit's mismatch models in which every draw is made and mm_ok only chooses between the draw and the nominal value. Each run's device parameters are checked against the sample and the nominal run (benches/iq/contributors.py).
+
 ## Loop
 
 - **Whole-loop operating point did not converge.** With every block as transistors, ngspice's operating point failed (gmin and source stepping both failed), although each of the pump with the reference, the CMOS dividers with the detector and the oscillator with the CML chain converges with bring-up models for the rest. A start from a 2 ns supply ramp with uic was tried next, but iref took 25 ns to start, and meanwhile the unbiased op amp and the pump's internal nodes pulled the preset filter down to 0.35 V, which hold then needs R1 C1 times several to restore. Fixed by pinning every node to the three parts' operating points while ngspice finds the initial solution.
@@ -89,3 +91,17 @@ Each entry is a failure met while designing, with its cause and its fix. All run
 - **Loss-of-lock case never held the loop off.** Correcting the oscillator by 12 MHz at every clk edge was out-run by the model's loop, which drove vctrl far outside the window and kept the count at 512. Fixed by running the case on a tuning table that is flat in vctrl, so the counts read 511 and 512 and locked falls through phase_ok.
 - **Later cases re-ran earlier time.** The model's time started at zero in each case while the simulator's carried on, which slowed the bench about 15 times, and the register host replayed past edges. Fixed by starting both from each case's own start.
 - **Writes just after reset were lost.** The register port takes writes from the third reg_clk edge after rst_n is released. The bench waits 0.2 us, and doc/logic.md gives the rule.
+
+## Bank layout
+
+These are failures of the drawn bank (layout/bank.tcl), found by `signoff run signoff/bank.toml` and by its extracted netlist in the bank and osc benches.
+
+- **pSD too close to the gates.** With a gate contact at one end only, the kit's generator brings the guard ring's p+ within 0.3 to 0.4 um of the other gate end, and 104 nmos gates and four pmos gates failed pSD.j and pSD.i. Fixed with gate contacts at both ends.
+- **Metal2 0.15 um from the strips.** The generator's via on each gate contact puts metal2 0.15 um from the source and drain strips (M2.b, 140 errors). Fixed by drawing the gate contacts without vias and leaving the top side of each guard ring without metal, so that the gate bar leaves the ring on metal1 and takes its via outside.
+- **Metal2 pieces under 0.144 um².** The inverters' single-finger transistors and one unused resistor head left metal2 pieces of 0.09 to 0.13 um² (M2.d). Fixed by drawing the inverters without source and drain vias and extending the resistor head's metal2.
+- **No resistor in the layout.** Magic writes rppd without the EXTBlock layer that the kit's LVS needs, so the 27 resistors were no devices. Fixed by layout/extblock.py, which adds EXTBlock over each resistor's poly when the GDS is written.
+- **Tap capacitors off ground, ladder foot on the substrate only.** The ground via stack landed in the gap between two tap capacitors, and the ladder's bottom resistor reached ground only through its guard ring. Fixed with a metal5 strap onto the plates' bridge and a metal5 line from the ladder foot to the tap capacitors' ground plates.
+- **p plate loaded more than n.** The tap buses stopped short of the n plate strap and one fixed capacitor crossing ran over a tap bus, so p coupled 2.7 fF more than n to the taps. Fixed by running every tap bus on under the n strap and the crossings below the buses: p and n carry 44.6 and 43.6 fF of wiring. The I and Q tanks use the same cell, so the rest of this difference is no I/Q error.
+- **19.5 fF across the largest switch.** The generator's full-length metal2 strips and metal3 buses over both kinds of strip coupled bit 3's two plates by 19.5 fF, which an off switch adds to its branch. Fixed with one via at the end of each metal1 strip and a metal2 bus on each side of the device: 7.7 fF.
+- **Wiring pulled the tuning range down.** At the schematic's sizes the extracted bank read 62 to 72 fF more than the schematic from band 0 to band 15, and its coarse range was 10% short, because about 9 fF of wiring on each switched plate shrinks an off slice's step. The osc bench on the extracted bank read 6.93 to 7.91 GHz at slow, missing range_high. Fixed by sizing the switched capacitors 7 to 21% above binary and the fixed capacitance down from 457 to 395 fF: the bank bench's capacitance table of the extracted bank matches the old schematic's within 3 fF at every code and window end, and the osc bench reads 7.11 to 8.39 GHz at slow and 7.35 to 8.72 GHz at tt.
+
