@@ -13,12 +13,12 @@ IQ_RUN ?= build/signoff/herqua.sim.iq/spec/iq/tt_sample_3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all loop lock-plot loop-corners crossings iq-contributors plots tuning tables phase-noise bringup layout layout-plot test pytest signoff sim clean
+.PHONY: all loop lock-plot loop-corners crossings iq-contributors plots tuning tables phase-noise bringup layout extracted layout-plot test pytest signoff sim clean
 
 all: loop
 
 # CLOSED LOOP AT ONE CORNER
-loop:
+loop: extracted
 	$(PYTHON) benches/loop/loop.py --plot doc/lock_transient.png
 
 # LOCK TRANSIENT FROM A KEPT RUN
@@ -30,12 +30,12 @@ lock-plot:
 # PLOTS
 plots: loop tuning
 
-tuning:
+tuning: extracted
 	$(PYTHON) benches/osc/osc.py
 	$(PYTHON) benches/osc/plot_tuning.py /tmp/herqua/oscbench/osc-$(CORNER) --out doc/tuning_curves.png --label "$(CORNER), schematic"
 
 # MODEL TABLES AND PHASE NOISE
-tables:
+tables: extracted
 	for corner in tt slow fast; do \
 		SIGNOFF_CORNER=$$corner $(PYTHON) benches/model/model.py --tables herqua/model/tables/$$corner.json || exit 1; \
 	done
@@ -44,7 +44,7 @@ phase-noise:
 	$(PYTHON) benches/model/plot_noise.py herqua/model/tables/tt.json --out doc/phase_noise.png
 
 # BRING-UP SEQUENCE ON BEHAVIOURAL BLOCKS
-bringup:
+bringup: extracted
 	$(PYTHON) benches/loop/bringup.py
 
 # BANK LAYOUT
@@ -57,6 +57,12 @@ build/layout/bank.gds: layout/bank.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bank.tcl < /dev/null > build/layout/magic.log 2>&1
 	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON) layout/extblock.py $@
+
+# Benches run outside sign-off simulate the drawn bank as signoff does, from its extraction.
+extracted: build/extracted/bank.spice
+
+build/extracted/bank.spice: build/layout/bank.gds cells/bank.sp
+	signoff extract signoff/bank.toml bank
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py build/layout/bank.gds --out doc/bank_layout.png
@@ -78,12 +84,12 @@ clean:
 	rm -rf build
 
 # WHOLE TRANSISTOR LOOP AT SLOW AND FAST, OUTSIDE CI
-loop-corners:
+loop-corners: extracted
 	SIGNOFF_CORNER=slow $(PYTHON) benches/loop/loop.py --full --plot doc/lock_transient_slow.png
 	SIGNOFF_CORNER=fast $(PYTHON) benches/loop/loop.py --full --plot doc/lock_transient_fast.png
 
 # SHORTEST BENCH OF EACH BLOCK AT THE CROSSINGS, OUTSIDE CI
-crossings:
+crossings: extracted
 	nice -n 5 $(PYTHON) benches/crossings.py --out $(CROSSINGS_OUT)
 
 # I/Q ERROR CONTRIBUTORS OF ONE MISMATCH SAMPLE, OUTSIDE CI

@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+DRAWN = ["bank"]  # cells with a layout; their schematics are sized for the drawn wiring
 
 
 def run_folder(name):
@@ -38,7 +39,8 @@ def header_file(folder):
 
 
 def cells_file(folder, behavioural=()):
-    """The sign-off netlist, or every cell file with the named cells swapped for their bring-up models."""
+    """The sign-off netlist, or every cell file with the named cells swapped for their bring-up models and each
+    drawn cell taken from its extraction, as sign-off simulates it."""
     if os.environ.get("SIGNOFF_NETLIST"):
         if behavioural:
             raise SystemExit("behavioural cells are for bring-up runs outside sign-off")
@@ -48,6 +50,10 @@ def cells_file(folder, behavioural=()):
         if path.stem == "pll":
             continue
         source = ROOT / "benches" / "behavioural" / path.name if path.stem in behavioural else path
+        if path.stem in DRAWN and path.stem not in behavioural:
+            source = ROOT / "build" / "extracted" / f"{path.stem}.spice"
+            if not source.exists():
+                raise SystemExit(f"{source} is missing: `make extracted` writes it from the layout")
         texts.append(source.read_text())
     for name in behavioural:
         if not (ROOT / "cells" / f"{name}.sp").exists():

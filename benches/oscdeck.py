@@ -63,9 +63,7 @@ class Setup:
             header += f".option seed={self.seed}\n"
         self.header = self.folder / "header.sp"
         self.header.write_text(header)
-        cells = sorted(path for path in (ROOT / "cells").glob("*.sp") if path.name != "pll.sp")
-        self.netlist = self.folder / "netlist.sp"
-        self.netlist.write_text("".join(path.read_text() + "\n" for path in cells))
+        self.netlist = netlists.cells_file(self.folder)
         os.environ.setdefault("SPICE_USERINIT_DIR", str(ROOT / "benches" / "spiceinit"))
 
 

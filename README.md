@@ -2,7 +2,7 @@
 
 Herqua is quadrature clock IP for a two-channel I/Q sampling ADC on IHP SG13G2. An integer-N charge-pump PLL multiplies a 243.75 to 256.25 MHz reference by 32 and delivers 7.8 to 8.2 GHz I and Q clocks to the converter's track-and-hold drivers. The quadrature comes straight from the oscillator, which is two cross-coupled npn13G2 LC cores coupled through HBT pairs, each core tuned by a four-bit cap_cmim bank and MOS varactors. The loop crosses over near 5 MHz. The oscillator, the CML dividers and the buffers run from vcc (2.5 V), and the pump, detector and TSPC dividers from vdd (1.2 V).
 
-Every analog block is a hand-written SPICE subcircuit in `cells/`, and `cells/pll.sp` wires them into the top level. The control logic is SystemVerilog in `rtl/` (doc/logic.md), and the phase-domain model is the Python package `herqua/model/`, fitted per corner by the model bench. The bank layout is not drawn yet (see [Open items](#open-items)).
+Every analog block is a hand-written SPICE subcircuit in `cells/`, and `cells/pll.sp` wires them into the top level. The control logic is SystemVerilog in `rtl/` (doc/logic.md), and the phase-domain model is the Python package `herqua/model/`, fitted per corner by the model bench. The bank is drawn in Magic (see [Bank layout](#bank-layout)), and every bench simulates its extracted netlist.
 
 ## Block diagram
 
@@ -18,34 +18,34 @@ iref ──► vbn (every CML tail), ibcp (pump)      lsup ×7 ──► band[3:
 
 ## Results
 
-Every figure is from a schematic ngspice run, or from the model fitted to schematic runs where the table says model, since no block is drawn yet. Rows that are not met stand in `signoff/pending`. The runs are:
+Every figure is from an ngspice run of the schematic cells with both banks extracted from their layout, or from the model fitted to such runs where the table says model. Rows that are not met stand in `signoff/pending`. The runs are:
 
-- CI: `signoff run signoff/herqua.toml` through `.ci/run` on a clean clone of commit 051bf6f with an empty HOME and a read-only copy of the locked limits beside it (8 cores).
+- CI: `signoff run signoff/herqua.toml` through `.ci/run` on a clean clone of commit 25883d2 with an empty HOME and a read-only copy of the locked limits beside it (8 cores).
 - sim: `signoff sim signoff/herqua.toml BENCH --corner C` on the commit named.
 
 | row | figure | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|---|
-| range_low | osc.f_low_ghz | at most 7.8 GHz | 7.336 | 7.075 | 7.631 | CI |
-| range_high | osc.f_high_ghz | at least 8.2 GHz | 8.713 | 8.362 | 9.058 | CI |
-| band_overlap | osc.overlap_pct | at least 20% | 178.5 | 164.6 | 202.3 | CI |
-| device_vce | osc.vce_peak_v, band 0 | at most 1.6 V | 1.646 (not met) | 1.744 (not met) | 1.752 (not met) | CI |
+| range_low | osc.f_low_ghz | at most 7.8 GHz | 7.345 | 7.110 | 7.617 | CI |
+| range_high | osc.f_high_ghz | at least 8.2 GHz | 8.715 | 8.392 | 9.015 | CI |
+| band_overlap | osc.overlap_pct | at least 20% | 142.5 | 125.5 | 163.8 | CI |
+| device_vce | osc.vce_peak_v, band 0 | at most 1.6 V | 1.650 (not met) | 1.755 (not met) | 1.765 (not met) | CI |
 | quadrature_sign | qsign.sign_errors | 0 | no qsign bench yet (open) | | | |
-| iq_error | iq.phase_error_deg, worst of ten samples | at most 3 deg | 5.444 (not met, sample 3; seven samples within 3) | | | CI |
-| ref_spur | spur.ref_spur_dbc | at most -45 dBc | -70.63 | -63.02 | -77.84 | CI |
-| power | loop.power_mw | at most 110 mW | 94.65 | | | CI |
+| iq_error | iq.phase_error_deg, worst of ten samples | at most 3 deg | 4.615 (not met, sample 9; eight samples within 3, rms 2.78 over the ten) | | | CI |
+| ref_spur | spur.ref_spur_dbc | at most -45 dBc | -72.36 | -64.76 | -78.97 | CI |
+| power | loop.power_mw | at most 110 mW | 94.66 | | | CI |
 | divider_temperature | divider.ratio_errors at -40 and 125 C | 0 | | 0 at -40 C, 0 at 125 C | 0 at -40 C, 0 at 125 C | CI |
-| lock_typical | loop.lock_error_ps, whole transistor loop 0.2 us after release | at most 5 ps | 3.109 | | | CI |
-| lock_corners | loop.lock_error_ps (settling run at slow and fast) | at most 5 ps | 3.109 | 0.094 | 0.232 | CI |
+| lock_typical | loop.lock_error_ps, whole transistor loop 0.2 us after release | at most 5 ps | 4.332 | | | CI |
+| lock_corners | loop.lock_error_ps (settling run at slow and fast) | at most 5 ps | 4.332 | 0.142 | 0.240 | CI |
 | lock_count | loop.count_errors | 0 | 0 | 0 | 0 | CI |
 | lock_correction | loop.wrong_corrections | 0 | 0 | 0 | 0 | CI |
-| step_agreement | loop.step_error_pct | at most 20% | 13.75 | 8.58 | 13.15 | CI |
+| step_agreement | loop.step_error_pct | at most 20% | 14.66 | 8.60 | 14.12 | CI |
 | phase_ok_lock | loop.phase_ok_low_ns over the last 20 cycles | 0 ns | 0 | not printed (open) | not printed (open) | CI |
-| phase_margin | model.pm_deg | at least 50 deg | 56.33 | 57.52 | 54.32 | model, CI |
-| bandwidth_low | model.crossover_min_mhz | at least 3.5 MHz | 5.047 | 4.732 | 4.949 | model, CI |
-| bandwidth_high | model.crossover_max_mhz | at most 6.5 MHz | 5.768 | 5.348 | 6.152 | model, CI |
-| lock_time | model.lock_us, from reset with the RTL | at most 20 us | 14.15 | 14.30 | 13.99 | model, CI |
+| phase_margin | model.pm_deg | at least 50 deg | 53.95 | 54.72 | 52.34 | model, CI |
+| bandwidth_low | model.crossover_min_mhz | at least 3.5 MHz | 4.812 | 4.444 | 4.713 | model, CI |
+| bandwidth_high | model.crossover_max_mhz | at most 6.5 MHz | 5.408 | 4.932 | 5.706 | model, CI |
+| lock_time | model.lock_us, from reset with the RTL | at most 20 us | 14.10 | 14.21 | 13.95 | model, CI |
 | lock_flag | model.locked_us, worst of three references | at most 20 us | not printed (open) | not printed (open) | not printed (open) | |
-| jitter | model.jitter_ps, 10 kHz to 100 MHz | at most 1.5 ps | 0.201 (estimate) | | | model, CI |
+| jitter | model.jitter_ps, 10 kHz to 100 MHz | at most 1.5 ps | 0.198 (estimate) | | | model, CI |
 | logic_bench | logic.failures | 0 | 0 of 33 cases | | | CI |
 | logic_reset | logic.unknown_outputs | 0 | 0 | | | CI |
 
@@ -54,43 +54,45 @@ Other figures of the same runs:
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
 | vmid, V (vdd/2) | 0.60 | 0.57 | 0.63 | CI |
-| least reach of a band from vmid, MHz (plan: 75) | 90.5 | 73.2 (band 15, not met) | 88.9 | CI |
-| worst local Kvco spread between 7.8 and 8.2 GHz (plan: 1.19) | 1.034 | 1.082 | 1.105 | CI |
-| loop's preset band, and its Kvco at vmid, MHz/V | 7, 453.1 | 3, 458.6 | 11, 423.4 | CI |
+| least reach of a band from vmid, MHz (plan: 75) | 86.9 | 70.8 (band 15, not met) | 85.1 | CI |
+| worst local Kvco spread between 7.8 and 8.2 GHz (plan: 1.19) | 1.037 | 1.070 | 1.102 | CI |
+| loop's preset band, and its Kvco at vmid, MHz/V | 7, 432.8 | 3, 440.9 | 10, 416.7 | CI |
 | pump current at the loop's code (UP, DN), uA | 329.2, 326.8 (code 3) | 254.6, 258.1 (code 0) | 372.3, 370.6 (code 3) | CI |
-| banks' load on vctrl at vmid, both banks, pF | 0.816 | 0.781 | 0.891 | CI |
-| peak VGD of any sg13_hv device, V (card: 3.0) | 2.741 | 2.640 | 2.831 | CI |
+| banks' load on vctrl at vmid, both banks, pF | 1.065 | 1.053 | 1.119 | CI |
+| peak VGD of any sg13_hv device, V (card: 3.0) | 2.728 | 2.622 | 2.825 | CI |
 | peak VDS of any sg13_lv device, V (card: 1.32) | 1.218 | 1.152 | 1.266 | CI |
-| jitter by source, fs: reference, pump, R1, oscillator (estimate) | 98.4, 153.3, 54.7, 64.8 | | | model, CI |
+| jitter by source, fs: reference, pump, R1, oscillator (estimate) | 96.5, 150.7, 53.4, 64.3 | | | model, CI |
 
-The loop bench at tt chose band 7 and the logic's pump code 3 for it, and placed the reference at 248.61 MHz, 0.08 MHz from the free-running oscillator (start_error_mhz). The first divider edge came 53.1 ps after the reference. The error undershot to -28.1 ps and settled towards -15.4 ps, its mean over the last 20 cycles, and over the last 20 cycles of the 0.2 us it moved 3.11 ps about its mean. A linear loop with the same Icp, R1, C1, C2 and Kvco gives 2.1 to 2.8 ps from that start, because the zero at a quarter of the crossover leaves a slow tail. The rest comes from the charge that the pump's switching source nodes carry between the dump node and vctrl, which read 5.45 ps before the dump node was cut to 1 pF (doc/failures.md). doc/lock_transient.png shows the same run from `signoff sim` on 4c6af5a, which gave the same figures. At slow and fast the two-run path settles to 0.094 and 0.232 ps, and its ten-cycle transistor runs count no wrong period and no wrong correction.
+The loop bench at tt chose band 7 and the logic's pump code 3 for it, and placed the reference at 248.94 MHz, within 0.001 MHz of the free-running oscillator (start_error_mhz). The first divider edge came 53.2 ps after the reference, and the error settled towards -16.2 ps, its mean over the last 20 cycles, about which it moved 4.33 ps over the last 20 cycles of the 0.2 us. With the schematic bank (CI on 051bf6f) the same run read 3.11 ps. The extracted banks put 1.065 pF on vctrl at vmid against the schematic's 0.816 pF, about half of it from the vctrl wiring (59 fF a bank in the extraction). The rest was not traced further, and Magic's extraction gives the whole vctrl diffusion of a bank as one area and perimeter on one varactor finger. The loop's C2 rose from 1.08 to 1.33 pF and its zero's slow tail grew. The lpf's own 0.22 pF of C2 was sized for the schematic banks, and the same change took the phase margin down by about 2.5 deg at every corner. doc/lock_transient.png shows the schematic bank's run from `signoff sim` on 4c6af5a. At slow and fast the two-run path settles to 0.142 and 0.240 ps, and its ten-cycle transistor runs count no wrong period and no wrong correction.
 
-The six-slice bank holds the local Kvco across the window within 1.11:1, so the model's crossover stays within 4.7 to 6.2 MHz at every corner with the pump codes of ICP_CODE_BY_BAND. The least margin is in band 0 at 0.35 V. The logic asserts locked about 6 us after the phase error has settled, because it waits LOCK_WINDOWS count windows (2 by default), so the locked flag comes about 20 us after reset at 243.75 MHz. The model tables that the logic bench uses come from `make tables` on 4c6af5a and agree with the CI run's model figures to the last digit printed.
+The six-slice bank holds the local Kvco across the window within 1.11:1, so the model's crossover stays within 4.4 to 5.8 MHz at every corner with the pump codes of ICP_CODE_BY_BAND. The logic asserts locked about 6 us after the phase error has settled, because it waits LOCK_WINDOWS count windows (2 by default), so the locked flag comes about 20 us after reset at 243.75 MHz. The model tables that the logic bench uses come from `make tables` on 4c6af5a, with the schematic bank, and have not been made again with the extracted one. The model bench in CI fits the extracted bank at each corner.
 
 ### Run time
 
-CI on commit 051bf6f took 2259 s (37.7 minutes) on 8 cores: 1873 s for the rows and 384 s for the three faults, after about half a minute of set-up and pytest. That is under the 45 minutes that CI must stay under, though over its aim of 30. CI on a7199b9 took 1967 s (32.8 minutes): 1657 s of rows and 307 s of faults, with its closed run at 27.2 minutes. That commit changed only documents and the open rows, and every figure was the same, so the spread between the two runs shows how much the machine itself varies. A clean clone of 8a4172e with an empty HOME and nothing beside it (so signoff's lock check had nothing to compare, N/A) took 1339 s (22.3 minutes): 1114 s of rows and 223 s of faults, with its closed run at 18.2 minutes and every figure the same. The CPU table below is from the slower run of 051bf6f.
+CI on commit 25883d2 took 1924 s (32.1 minutes) on 8 cores: about 20 s for signoff/bank.toml (layout, DRC, LVS, extraction, the bank bench at three corners and its fault), 1509 s for the rows of signoff/herqua.toml and 398 s for its three faults, after the set-up, the Magic run and pytest. That is under the 45 minutes that CI must stay under, though just over its aim of 30. Earlier runs with the schematic bank took 22.3 to 37.7 minutes with the same figures from run to run, so the machine itself varies by about 1.6 times.
 
-- The lock's rows open with the loop's rows, so `signoff run` starts the loop bench at tt first. Its closed run started about half a minute in, after the preset band's two oscillator runs and the three operating points, and took 30.7 minutes. It is the critical path of the rows: 26 minutes in, it was the only run left.
+- The lock's rows open with the loop's rows, so `signoff run` starts the loop bench at tt first. Its closed run took 24.5 minutes and is the critical path of the rows.
 - Every other bench, and the loop bench's own block runs beside the closed run, runs at niceness 10. signoff gives each command bench one of the eight cores, but the model bench runs six ngspice processes at a time and the osc bench two. In the CI run of ef4cbcb, where the divider bench, the loop's two-run path and the logic bench ran at full priority and the osc and iq rows came first, the closed run shared its core and took 42.9 minutes, and CI took 61.
 - signoff starts the faults only after every row, and runs each fault's row two runs at a time. The phase-margin fault reruns the model bench at two corners side by side and then at the third. The model bench therefore runs six ngspice processes at a time, so that a corner takes about 3 minutes of wall time on a free machine, against about 5 at three.
-- The spur bench's locked run is 1 us. At tt, the last 100 cycles of a 2 us run (`signoff sim` of the spur bench of a2be56e, schematic) read the same spur, offset and wander from 0.6 us on. At slow and fast the 1 us run reads -63.02 and -77.84 dBc (CI on 051bf6f, schematic), against -63.01 and -78.03 dBc from 2 us (CI on ef4cbcb, schematic).
+- The spur bench's locked run is 1 us. At tt, the last 100 cycles of a 2 us run (`signoff sim` of the spur bench of a2be56e, schematic bank) read the same spur, offset and wander from 0.6 us on.
+- Every bench extracts the bank from its GDS through signoff, which takes about a second.
 
 Each bench prints its own CPU time (cpu_min: the bench's process and every simulation it waited for). The figures are from the same CI run:
 
 | bench | tt | slow | fast | note |
 |---|---|---|---|---|
-| loop | 32.7 | 15.6 | 19.1 | tt: the closed run took 30.7 CPU minutes; slow and fast: the settling run took 3.9 and 3.5 minutes of wall time, and the ten-cycle transistor run 11.7 and 14.8 |
-| osc | 8.73 | 7.64 | 9.39 | 32 runs of 5.25 ns, two at a time, on KLU |
-| model | 16.4 | 11.6 | 13.6 | six runs at a time; 488, 312 and 270 s of wall time beside the other rows |
-| spur | 7.9 | 7.8 | 8.5 | four short oscillator runs, then 1 us in lock |
-| iq | 0.74 to 0.98 a sample, 8.6 in all | | | ten samples, three 6.5 ns runs each |
-| divider | | 2.09 at -40 C, 2.08 at 125 C | 2.23 at -40 C, 2.25 at 125 C | an operating point without self-heating, then two 7.2 and 9.2 GHz runs pinned to it |
-| logic | 1.48 | | | no corner |
+| loop | 26.8 | 14.1 | 17.5 | tt: the closed run took 24.5 CPU minutes; slow and fast: the settling run took 2.6 and 2.0 minutes of wall time, and the ten-cycle transistor run 11.6 and 13.7 |
+| osc | 9.43 | 8.81 | 11.8 | 32 runs of 5.25 ns, two at a time, on KLU |
+| model | 16.3 | 11.5 | 15.1 | six runs at a time; 515, 306 and 292 s of wall time beside the other rows |
+| spur | 9.9 | 9.8 | 11.9 | four short oscillator runs, then 1 us in lock |
+| iq | 1.20 to 1.41 a sample, 12.8 in all | | | ten samples, three 6.5 ns runs each |
+| divider | | 1.37 at -40 C, 1.36 at 125 C | 1.35 at -40 C, 1.42 at 125 C | an operating point without self-heating, then two 7.2 and 9.2 GHz runs pinned to it |
+| logic | 0.97 | | | no corner |
+| bank (signoff/bank.toml) | | | | about 20 s of wall time in all, with the Magic run before it |
 
-The rows add up to about 178 CPU minutes and the faults to about 52 more, so on a machine with 2 cores CI would take about two hours, close to its hard limit of 120 minutes.
+The rows add up to about 182 CPU minutes and the faults to about 50 more, so on a machine with 2 cores CI would take about two hours, close to its hard limit of 120 minutes.
 
-`make` runs the same loop at tt by hand. The loop bench of commit a2be56e took 34.6 minutes of wall time under `signoff sim`, beside the model and spur benches, and 31.2 minutes in the CI run of 051bf6f.
+`make` runs the same loop at tt by hand. The loop bench of commit a2be56e took 34.6 minutes of wall time under `signoff sim`, beside the model and spur benches.
 
 ## Ports
 
@@ -111,7 +113,7 @@ The rows add up to about 178 CPU minutes and the faults to about 52 more, so on 
 
 ## Set-up and use
 
-The project needs ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT` (CI takes /opt/pdk when it is unset), Python 3.11 with NumPy, SciPy, matplotlib, pytest and cocotb, Icarus Verilog, and the sign-off command `signoff`, which is installed on the project's machines and judges every row of the specification. Only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which CI accepts.
+The project needs ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT` (CI takes /opt/pdk when it is unset), Magic, Python 3.11 with NumPy, SciPy, matplotlib, pytest, cocotb and KLayout's Python module, Icarus Verilog, and the sign-off command `signoff`, which is installed on the project's machines and judges every row of the specification. Only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which CI accepts.
 
 On a fresh machine two commands do all the set-up and checking:
 
@@ -124,6 +126,9 @@ make test     # pytest, then signoff run on every configuration in signoff/
 
 | target | what it does |
 |---|---|
+| `make layout` | build/layout/bank.gds from layout/bank.tcl |
+| `make layout-plot` | doc/bank_layout.png |
+| `make extracted` | build/extracted/bank.spice from `signoff extract`, which the benches run outside sign-off take in place of cells/bank.sp |
 | `make tuning` | the oscillator bench and doc/tuning_curves.png |
 | `make lock-plot` | doc/lock_transient.png again from the loop run that `make sim BENCH=loop` kept, without running it again |
 | `make tables` | the model bench at tt, slow and fast, writing herqua/model/tables/*.json, the tuning tables and fitted parameters that the logic bench uses (each file names its run) |
@@ -132,6 +137,7 @@ make test     # pytest, then signoff run on every configuration in signoff/
 | `make loop-corners` | the whole transistor loop at slow and fast, outside CI |
 | `make bringup` | the loop re-closed after each swap of a bring-up model for its transistors |
 | `make sim BENCH=osc CORNER=slow` | one bench at one corner |
+| `make iq-contributors IQ_RUN=folder` | doc/iq_contributors.md from a kept iq sample run |
 
 ## Benches
 
@@ -139,6 +145,7 @@ make test     # pytest, then signoff run on every configuration in signoff/
 |---|---|---|
 | osc | qvco with both coils and banks, divbufs, qsign, a cmldiv and outbufs with 60 fF per side; per band an up and a down sweep of vctrl over 0.35 to 0.85 V, each held 2.5 ns at its start and ramped in 2.5 ns, f(vctrl) every 16 mV or finer; peak Vce, VDS and VGD of every device in band 0 | range_low, range_high, band_overlap, device_vce |
 | iq | the same deck at bands 15, 8 and 0 at vmid, each started from nets pinned to its operating point without self-heating, I/Q error from crossings at the outbuf outputs, ten mismatch samples | iq_error |
+| bank (signoff/bank.toml) | the extracted bank alone, its band code through four lsup level shifters, .ac at 8 GHz at every code and both window ends | bank_span |
 | spur | pfd, cp, opamp, lpf and both banks in lock at 250 MHz with real edges for 1 us, the oscillator and divider replaced by a phase integrator with Kvco from a short qvco run; the spur, lock offset and wander come from the last 100 reference cycles | ref_spur |
 | divider | divbuf, two cmldiv, cmldiv_ls and tspc_div4 with iref, qsign and the detector's flip-flop as loads, driven through 25 ohm a side at 7.2 and 9.2 GHz, four output periods each, from nets pinned to the operating point without self-heating | divider_temperature (slow and fast, -40 and 125 C) |
 | loop | the pump current, the filter, the banks' capacitance at vctrl and the gain at the preset band, then the whole transistor loop at tt, or the two-run path at slow and fast | lock_typical, lock_corners, lock_count, lock_correction, power, step_agreement, phase_ok_lock (printed at tt only) |
@@ -163,6 +170,33 @@ With every block as transistors (167 npn13G2 and 469 MOS devices, counted throug
 
 step_error_pct compares the phase error of the closed run at tt, or of the settling run at slow and fast, with the model's event loop started from the same step about its own locked offset. The figure with both started from the same absolute error is printed beside it as step_error_raw_pct. `make loop-corners` runs the whole loop at slow and fast outside CI.
 
+## Bank layout
+
+The bank is the one block drawn, and both tanks place the same cell, so I and Q see the same wiring. `make layout` runs layout/bank.tcl in Magic, which places the kit's own generators for cap_cmim, sg13_hv_nmos, sg13_hv_pmos and rppd and wires them on hand-chosen coordinates. layout/extblock.py then adds the EXTBlock layer that Magic leaves off the resistors, which the kit's LVS needs. The GDS is written to build/layout/ and is not committed. doc/bank_layout.png shows it.
+
+![Drawn bank](doc/bank_layout.png)
+
+- The p side is drawn at x < 0 and the n side as its mirror image, so each tank port sees the same wiring.
+- The twelve varactor slices sit at the top in two rows of three a side. Each slice has its 500 fF coupling capacitor above its varactor and 3 kOhm gate feed, each row has a vctrl bus on metal3, and each column has a tap bus on metal4.
+- Below them are the fixed capacitor, in two halves drawn in opposite directions so that each port has one top and one bottom plate, and the four switched capacitors a side.
+- The switches are stacked on the axis under the capacitors, the widest on top. Sources leave each switch downwards and drains upwards to a metal2 bus of their own, and each bit's plate runs on metal4 at its capacitor's centre, down to its 10 kOhm bias resistor.
+- The inverters that bias the off switches, the tap ladder and the six 1 pF tap capacitors are at the bottom, and the tap trunks run up the left edge.
+- The tank ports p and n are on TopMetal1, the controls on metal3 and metal4, vcc on metal2 and gnd on metal1.
+
+The bank measures 141.2 by 241.8 um, 34137 um² (bank.area_um2), so both banks take 0.068 mm². `signoff run signoff/bank.toml` checks it alone at tt, slow and fast, and in CI on 25883d2 it gave SIGNOFF PASS:
+
+| check | result |
+|---|---|
+| drc, the kit's KLayout deck | 0 errors |
+| lvs, Magic's extraction against cells/bank.sp in netgen | match |
+| pex, capacitance only | 739 fF of wiring in all, 44.4 fF on p and 43.4 fF on n |
+| bank_span, extracted bank at 8 GHz (at least 1.2) | 2.364, 2.177 and 2.647 at tt, slow and fast: a varactor span of 36.9 to 37.3 fF against the largest code step of 14.0 to 17.1 fF |
+| fault bank_switch_strip | caught by lvs |
+
+The bank bench (benches/bank/bank.sp) drives the band code through four lsup level shifters from vdd, as the loop does, and reads the tank's differential capacitance at 8 GHz at every code and at 0.35 and 0.85 V of vctrl. span_step_ratio is the least varactor span over the largest step between adjacent codes.
+
+The drawn wiring adds about 63 fF across the tank, and about 9 fF to ground on each switched plate, which shrinks an off slice's step. cells/bank.sp is therefore sized for the drawn bank: the switched capacitors are 7 to 21% above binary and the fixed capacitance is 395 fF. The extracted bank's capacitance at every code and window end is within 3 fF of the schematic bank before the layout, and the oscillator's range is as before (see doc/failures.md). The schematic alone now has about 60 fF less capacitance than the drawn bank, so the make targets that run benches outside sign-off take the bank from `signoff extract` too (`make extracted`).
+
 ## Logic and model
 
 The logic (doc/logic.md) runs the start-up sequencer, band search over a 256-cycle window of clk counting both edges of fb_half, lock and loss-of-lock detection, the quadrature-sign check with its restart and retry limit, and the register block on reg_clk. Its testbench closes the loop around the model's event loop (`herqua.model.Plant`) on the committed tuning tables of the three corners, and every case is its own cocotb test.
@@ -175,12 +209,14 @@ The loop was closed first on the bring-up models in benches/behavioural/ (ideal 
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with its figure and reason, and every part of the specification that is not built yet. CI prints it before the tests. The parts not built are the Magic layout of the banks with its fault, the logic's OpenROAD flow and the integration package. Four rows of the lock are open too: device_vce (the core tails and, at slow, an output-buffer transistor over the kit's 1.6 V of Vce), lock_flag (the model bench prints no locked_us yet, and the flag comes about 20 us after reset), phase_ok_lock (printed at tt only, 0 ns there) and quadrature_sign (no qsign bench yet). In CI on 051bf6f the faults read a phase margin of 9.9 to 13 deg, 8 ratio errors at -40 C at slow and at fast, and 3 logic failures. Three faults are in signoff/herqua.toml, each a patch that `signoff run` applies to a copy: C1 of the loop filter drawn at a tenth of its area (phase_margin), the level shift's gate drive taken back from the PTAT tail (divider_temperature), and a wrong sign while locked sent to a band search (logic_bench).
+`signoff/pending` lists every row that is not met, with its figure and reason, and every part of the specification that is not built yet. CI prints it before the tests. The parts not built are the logic's OpenROAD flow and the integration package. Five rows of the lock are open besides the flow's: iq_error (4.615 deg in the worst of ten samples with extracted banks), device_vce (the core tails and, at slow, an output-buffer transistor over the kit's 1.6 V of Vce), lock_flag (the model bench prints no locked_us yet, and the flag comes about 20 us after reset), phase_ok_lock (printed at tt only, 0 ns there) and quadrature_sign (no qsign bench yet). Four faults are in the configurations, each a patch that `signoff run` applies to a copy. In signoff/herqua.toml: C1 of the loop filter drawn at a tenth of its area (phase_margin, 8.4 to 11.2 deg in CI on 25883d2), the level shift's gate drive taken back from the PTAT tail (divider_temperature, 8 ratio errors at -40 C) and a wrong sign while locked sent to a band search (logic_bench, 3 failures). In signoff/bank.toml: the switches' strip loop stopping one short, which leaves the last drain finger of every switch floating (caught by lvs).
 
 ## Documents
 
 - doc/design_review.rst holds the design review's findings with the test or run that covers each.
 - doc/failures.md keeps each design failure met, with its cause and fix.
 - doc/crossings.md records each block's shortest bench at the crossings of the specification's ranges.
+- doc/iq_contributors.md splits the worst iq sample's error by mismatch group (generated by benches/iq/contributors.py).
+- doc/bank_layout.png is the drawn bank (`make layout-plot`).
 - doc/logic.md describes the control logic, its ports and registers.
 - The coupling and mode-forcing rules follow "A 1.6-3.2GHz, High Phase Accuracy Quadrature Phase Locked Loop" (B. P. Ginsburg, MIT, 2003), section 2.3, and the band-dependent pump current follows its section 3.3.1.
