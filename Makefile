@@ -13,7 +13,7 @@ IQ_RUN ?= build/signoff/herqua.sim.iq/spec/iq/tt_sample_3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all loop lock-plot loop-corners crossings iq-contributors plots tuning tables phase-noise bringup layout extracted layout-plot test pytest signoff sim clean
+.PHONY: all loop lock-plot loop-corners crossings iq-contributors plots tuning tables phase-noise bringup flow power area layout extracted layout-plot test pytest signoff sim clean
 
 all: loop
 
@@ -25,14 +25,14 @@ loop: extracted
 # After `make sim BENCH=loop`, redraws doc/lock_transient.png without running the loop again.
 lock-plot:
 	$(PYTHON) benches/loop/loop.py --replot $(LOOP_RUN) --plot doc/lock_transient.png \
-		--label "transistors (schematic), signoff sim on $$(git rev-parse --short HEAD)"
+		--label "transistors with extracted banks, signoff sim on $$(git rev-parse --short HEAD)"
 
 # PLOTS
 plots: loop tuning
 
 tuning: extracted
 	$(PYTHON) benches/osc/osc.py
-	$(PYTHON) benches/osc/plot_tuning.py /tmp/herqua/oscbench/osc-$(CORNER) --out doc/tuning_curves.png --label "$(CORNER), schematic"
+	$(PYTHON) benches/osc/plot_tuning.py /tmp/herqua/oscbench/osc-$(CORNER) --out doc/tuning_curves.png --label "$(CORNER), schematic cells with extracted banks, osc.py on $$(git rev-parse --short HEAD)"
 
 # MODEL TABLES AND PHASE NOISE
 tables: extracted
@@ -46,6 +46,17 @@ phase-noise:
 # BRING-UP SEQUENCE ON BEHAVIOURAL BLOCKS
 bringup: extracted
 	$(PYTHON) benches/loop/bringup.py
+
+# ROUTED LOGIC FROM THE STOCK FLOW
+flow:
+	$(PYTHON) benches/flow/flow.py
+
+# POWER BY BLOCK AND AREA ESTIMATE, FOR THE DATASHEET
+power: extracted
+	$(PYTHON) benches/power/power.py
+
+area:
+	$(PYTHON) benches/area/estimate.py
 
 # BANK LAYOUT
 # Magic writes the GDS from the script; a script that stops early leaves no GDS, so make fails.

@@ -2,7 +2,7 @@
 
 Herqua is quadrature clock IP for a two-channel I/Q sampling ADC on IHP SG13G2. An integer-N charge-pump PLL multiplies a 243.75 to 256.25 MHz reference by 32 and delivers 7.8 to 8.2 GHz I and Q clocks to the converter's track-and-hold drivers. The quadrature comes straight from the oscillator, which is two cross-coupled npn13G2 LC cores coupled through HBT pairs, each core tuned by a four-bit cap_cmim bank and MOS varactors. The loop crosses over near 5 MHz. The oscillator, the CML dividers and the buffers run from vcc (2.5 V), and the pump, detector and TSPC dividers from vdd (1.2 V).
 
-Every analog block is a hand-written SPICE subcircuit in `cells/`, and `cells/pll.sp` wires them into the top level. The control logic is SystemVerilog in `rtl/` (doc/logic.md), and the phase-domain model is the Python package `herqua/model/`, fitted per corner by the model bench. The bank is drawn in Magic (see [Bank layout](#bank-layout)), and every bench simulates its extracted netlist.
+Every analog block is a hand-written SPICE subcircuit in `cells/`, and `cells/pll.sp` wires them into the top level. The control logic is SystemVerilog in `rtl/` (doc/logic.md), and the phase-domain model is the Python package `herqua/model/`, fitted per corner by the model bench. `herqua.ip` closes the logic's sequence and register map around that model (doc/model.md), and doc/datasheet.md is the IP's datasheet. The bank is drawn in Magic (see [Bank layout](#bank-layout)), and every bench simulates its extracted netlist.
 
 ## Block diagram
 
@@ -48,6 +48,9 @@ Every figure is from an ngspice run of the schematic cells with both banks extra
 | jitter | model.jitter_ps, 10 kHz to 100 MHz | at most 1.5 ps | 0.198 (estimate) | | | model, CI |
 | logic_bench | logic.failures | 0 | 0 of 33 cases | | | CI |
 | logic_reset | logic.unknown_outputs | 0 | 0 | | | CI |
+| flow_setup_slack | flow.setup_slack_ns, worst of slow and fast | at least 0 ns | 2.218 | | | flow, CI |
+| flow_hold_slack | flow.hold_slack_ns, worst of slow and fast | at least 0 ns | 0.090 | | | flow, CI |
+| flow_violations | flow.route_violations | 0 | 0 | | | flow, CI |
 
 Other figures of the same runs:
 
@@ -113,7 +116,7 @@ The rows add up to about 182 CPU minutes and the faults to about 50 more, so on 
 
 ## Set-up and use
 
-The project needs ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT` (CI takes /opt/pdk when it is unset), Magic, Python 3.11 with NumPy, SciPy, matplotlib, pytest, cocotb and KLayout's Python module, Icarus Verilog, and the sign-off command `signoff`, which is installed on the project's machines and judges every row of the specification. Only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which CI accepts.
+The project needs ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT` (CI takes /opt/pdk when it is unset), Magic, OpenROAD-flow-scripts with its ihp-sg13g2 platform in `$FLOW_HOME` (CI takes /opt/orfs/flow when it is unset), Python 3.11 with NumPy, SciPy, matplotlib, pytest, cocotb and KLayout's Python module, Icarus Verilog, and the sign-off command `signoff`, which is installed on the project's machines and judges every row of the specification. Only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which CI accepts.
 
 On a fresh machine two commands do all the set-up and checking:
 
@@ -137,6 +140,9 @@ make test     # pytest, then signoff run on every configuration in signoff/
 | `make loop-corners` | the whole transistor loop at slow and fast, outside CI |
 | `make bringup` | the loop re-closed after each swap of a bring-up model for its transistors |
 | `make sim BENCH=osc CORNER=slow` | one bench at one corner |
+| `make flow` | the logic through the kit's stock OpenROAD flow into build/flow |
+| `make power` | power by block of the oscillator deck at tt, for the datasheet |
+| `make area` | the area estimate of the undrawn cells, for the datasheet |
 | `make iq-contributors IQ_RUN=folder` | doc/iq_contributors.md from a kept iq sample run |
 
 ## Benches
@@ -151,6 +157,7 @@ make test     # pytest, then signoff run on every configuration in signoff/
 | loop | the pump current, the filter, the banks' capacitance at vctrl and the gain at the preset band, then the whole transistor loop at tt, or the two-run path at slow and fast | lock_typical, lock_corners, lock_count, lock_correction, power, step_agreement, phase_ok_lock (printed at tt only) |
 | model | six runs at a time: the tuning table of every band at 9 points or more over the window, Icp at each code, R1, C1, C2 and the banks' capacitance, the divider and pump delays and the wrong mode's offset, then the model; at tt also the oscillator's sensitivity functions and .noise | phase_margin, bandwidth_low, bandwidth_high, lock_time, jitter |
 | logic | the reset test and 33 cocotb cases on Icarus around the model's event loop, with the tt, slow and fast tables | logic_bench, logic_reset |
+| flow | the RTL through the kit's stock OpenROAD flow to a routed block, then OpenSTA on the final database at the slow and fast Liberty, one corner at a time (doc/logic.md) | flow_setup_slack, flow_hold_slack, flow_violations |
 
 A fast ramp pulls the varactor gates along through their own capacitance, so the up sweep reads low and the down sweep high, by up to 20 MHz. The osc bench weights each sweep by the other's measured gate shift, which removes that lag to first order, and takes the window ends from the static holds. Against 4 ns runs at constant vctrl the result is within 0.6 MHz in frequency and 1.3% in Kvco, where the earlier 40 ns ramp read 1.6 to 4.6 MHz low.
 
@@ -201,6 +208,8 @@ The drawn wiring adds about 63 fF across the tank, and about 9 fF to ground on e
 
 The logic (doc/logic.md) runs the start-up sequencer, band search over a 256-cycle window of clk counting both edges of fb_half, lock and loss-of-lock detection, the quadrature-sign check with its restart and retry limit, and the register block on reg_clk. Its testbench closes the loop around the model's event loop (`herqua.model.Plant`) on the committed tuning tables of the three corners, and every case is its own cocotb test.
 
+The importable model `herqua.ip.Herqua` holds one corner's fitted parameters and the logic's register map, and runs the logic's sequence one clk edge a step around the Plant. Its reads and writes are compared with the RTL's, read for read, by tests/test_registers.py, and tests/test_ip.py runs a cold start, a band override, a power-down and a relock from standby on it. At 250 MHz the relock from standby holds the phase error under 5 ps 13.96, 14.09 and 13.73 us after pd is cleared at tt, slow and fast, and asserts locked after 19.74 us (doc/model.md, on the committed tables).
+
 The model reads like its equations: the loop gain of a third-order type-2 loop with the banks' capacitance in C2 and the divider and pump delay, phase margin at every band's worst local Kvco across the window, and the crossover over the points that lock between 7.8 and 8.2 GHz. The pump code for each band (`ICP_CODE_BY_BAND`, the same table in the RTL) centres the crossover over the three corners. The jitter estimate adds the reference floor of -150 dBc/Hz times N squared, the pump's and R1's noise through the loop, and the oscillator's phase noise from 20 charge kicks over one cycle (its impulse sensitivity) with .noise device noise at bias points of the cycle. It is an estimate, because ngspice has no periodic noise analysis. doc/phase_noise.png shows it by source.
 
 ## Bring-up
@@ -209,10 +218,12 @@ The loop was closed first on the bring-up models in benches/behavioural/ (ideal 
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with its figure and reason, and every part of the specification that is not built yet. CI prints it before the tests. The parts not built are the logic's OpenROAD flow and the integration package. Five rows of the lock are open besides the flow's: iq_error (4.615 deg in the worst of ten samples with extracted banks), device_vce (the core tails and, at slow, an output-buffer transistor over the kit's 1.6 V of Vce), lock_flag (the model bench prints no locked_us yet, and the flag comes about 20 us after reset), phase_ok_lock (printed at tt only, 0 ns there) and quadrature_sign (no qsign bench yet). Four faults are in the configurations, each a patch that `signoff run` applies to a copy. In signoff/herqua.toml: C1 of the loop filter drawn at a tenth of its area (phase_margin, 8.4 to 11.2 deg in CI on 25883d2), the level shift's gate drive taken back from the PTAT tail (divider_temperature, 8 ratio errors at -40 C) and a wrong sign while locked sent to a band search (logic_bench, 3 failures). In signoff/bank.toml: the switches' strip loop stopping one short, which leaves the last drain finger of every switch floating (caught by lvs).
+`signoff/pending` lists every row that is not met, with its figure and reason, and every part of the specification that is not built yet. CI prints it before the tests. Every part of the specification is built. Five rows of the lock are open: iq_error (4.615 deg in the worst of ten samples with extracted banks), device_vce (the core tails and, at slow, an output-buffer transistor over the kit's 1.6 V of Vce), lock_flag (the model bench prints no locked_us yet, and the flag comes about 20 us after reset), phase_ok_lock (printed at tt only, 0 ns there) and quadrature_sign (no qsign bench yet). Four faults are in the configurations, each a patch that `signoff run` applies to a copy. In signoff/herqua.toml: C1 of the loop filter drawn at a tenth of its area (phase_margin, 8.4 to 11.2 deg in CI on 25883d2), the level shift's gate drive taken back from the PTAT tail (divider_temperature, 8 ratio errors at -40 C) and a wrong sign while locked sent to a band search (logic_bench, 3 failures). In signoff/bank.toml: the switches' strip loop stopping one short, which leaves the last drain finger of every switch floating (caught by lvs).
 
 ## Documents
 
+- doc/datasheet.md is the IP's datasheet.
+- doc/model.md describes the importable model, its register semantics and where its timing differs from the RTL's.
 - doc/design_review.rst holds the design review's findings with the test or run that covers each.
 - doc/failures.md keeps each design failure met, with its cause and fix.
 - doc/crossings.md records each block's shortest bench at the crossings of the specification's ranges.

@@ -74,6 +74,20 @@ Two 12-bit counters count the rising and the falling edges of fb_half. Each is g
 
 The fb_half flops are reset by rst_n directly. The gate is low during reset, so no fb_half flop can change on the first edges after the release.
 
+## Flow
+
+benches/flow/flow.py runs the RTL through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2, configuration in flow/) to a routed block and stops before the flow's `make lvs`, which fails as installed. Synthesis reads the SystemVerilog through slang. The constraints (flow/constraint.sdc) give clk and fb_half 7.805 ns, from the highest reference of 256.25 MHz, and reg_clk 10 ns. No host frequency is specified, so 100 MHz is an assumption of this block, and a faster host needs the register port timed again. Every crossing and asynchronous input is bounded by set_max_delay of one clk period, and cells and nets carry a 5% early and late derate. The routed block is timed at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, one corner at a time, with the flow's extracted wiring capacitance scaled by 1.12 and 0.88.
+
+| figure | value |
+|---|---|
+| worst setup slack, slow corner | 2.218 ns |
+| worst hold slack, fast corner | 0.090 ns |
+| detailed router violations | 0 |
+| core area | 45113 um² (die 61804 um²) |
+| standard cells, fill excluded | 1710 |
+
+These are from `python3 benches/flow/flow.py` on 381fc84 with the flow files of this commit, and three runs gave the same figures. The worst setup path runs inside the clk domain from the band counter's count register into the sequencer, and the worst hold path from reg_wdata[7] to the LOCK_WINDOWS register. Note that the kit's Liberty corners are 1.08 and 1.32 V, wider than the project's 1.14 and 1.26 V.
+
 ## Pump code
 
 icp_scale follows the band through a fixed table, one copy in herqua_logic.sv, which must equal `ICP_CODE_BY_BAND` in the model. Band 0 has the highest frequency and Kvco and so the lowest code.
@@ -138,10 +152,12 @@ These figures come from the model's Plant with its committed tuning tables, not 
 | `python3 benches/logic/logic.py` | 33 cases, failures = 0, unknown_outputs = 0, cpu_min = 2.84 |
 | `signoff sim signoff/herqua.toml logic --corner tt` | failures = 0, unknown_outputs = 0, cpu_min = 1.54 |
 
+The tuning tables were made again after b9a5881. On the tables committed at 381fc84, `coldstart.py` gives:
+
 | `coldstart.py` on the table of | tt | slow | fast |
 |---|---|---|---|
-| lock_us, worst of 243.75, 250 and 256.25 MHz | 14.26 | 14.05 | 14.17 |
-| locked asserted after reset, us, at 243.75 MHz | 20.18 | 20.18 | 20.18 |
+| lock_us, worst of 243.75, 250 and 256.25 MHz | 14.15 | 14.30 | 13.99 |
+| locked asserted after reset, us, at 243.75 MHz | 20.20 | 20.20 | 20.19 |
 
 The phase error settles about 6 us before locked is asserted, because the default LOCK_WINDOWS of 2 needs two good windows after the first one, which still holds the acquisition. At 243.75 MHz locked therefore comes 20.2 us after reset, while the lock time row is judged on the phase error.
 

@@ -1,0 +1,165 @@
+# Herqua datasheet
+
+Herqua is quadrature clock IP for a two-channel I/Q sampling ADC on IHP SG13G2. An integer-N charge-pump PLL multiplies a 243.75 to 256.25 MHz reference by 32 and delivers 7.8 to 8.2 GHz I and Q clocks, 90 degrees apart, to the converter's track-and-hold drivers. The quadrature comes straight from the oscillator, two cross-coupled npn13G2 LC cores coupled through HBT pairs, each tuned by a four-bit cap_cmim bank and six MOS varactor slices. Control logic on half the reference clock powers the loop up, checks the quadrature sign, searches the band, and reports lock. A register port on a host clock sets power-down, band override and lock thresholds.
+
+The IP has two parts. The analog macro (cells/pll.sp) holds the oscillator, its banks and buffers, the divider chain, detector, pump, filter, bias and level shifters. The logic (rtl/, top herqua_logic) connects to it through the band, oscillator, pump and status ports below.
+
+## Figures and their sources
+
+Every figure below names its run and says where it comes from. The sources are:
+
+- schematic, an ngspice run of the schematic cells with both banks extracted from their layout (the bank is the one drawn block),
+- model, the phase-domain model (herqua.model) fitted at the same corner to block runs of the same kind,
+- extracted, the drawn bank alone from its Magic extraction,
+- flow, the logic through the kit's OpenROAD flow.
+
+CI is `.ci/run` on a clean clone with an empty HOME (8 cores). Rows that are not met stand in signoff/pending and are marked open here.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| vcc (oscillator, CML dividers, buffers) | 2.375 | 2.5 | 2.625 | V |
+| vdd (pump, detector, TSPC dividers, logic) | 1.14 | 1.2 | 1.26 | V |
+| junction temperature | -40 | 27 | 125 | C |
+| reference frequency | 243.75 | 250 | 256.25 | MHz |
+| output frequency (32 times the reference) | 7.8 | 8.0 | 8.2 | GHz |
+| load on each output pin | | 60 | | fF |
+| clk (ref/2, the logic clock) | 121.9 | 125 | 128.1 | MHz |
+
+The sign-off corners are tt (27 C, typical supplies), slow (ss, wcs resistors, capacitors and HBTs, 125 C, vdd 1.14 V, vcc 2.375 V) and fast (ff, bcs, -40 C, vdd 1.26 V, vcc 2.625 V).
+
+## Analog macro ports
+
+| port | direction | domain | description |
+|---|---|---|---|
+| ref | in | vdd | reference clock, CMOS |
+| outi_p, outi_n, outq_p, outq_n | out | vcc | I and Q clocks, CML; Q rises a quarter period after I |
+| clk | out | vdd | ref/2, the logic clock |
+| fb_half | out | vdd | divider output halved, counted during band search |
+| qsign | out | vdd | high when the oscillator runs in the wrong quadrature sign |
+| phase_ok | out | vdd | high when no one-sided detector pulse in the last reference cycle lasted longer than 300 ps |
+| band0 to band3 | in | vdd | band code, 0 is the highest frequency |
+| osc_en, boost | in | vdd | oscillator tails on, coupling raised during a restart |
+| pd | in | vdd | power-down of iref and so of every biased block |
+| hold | in | vdd | vctrl held at vmid, detector outputs held low |
+| icp0, icp1 | in | vdd | pump current code, 285, 300, 315 or 330 uA at tt |
+| vcc, vdd, gnd | supply | | 2.5 V, 1.2 V, ground |
+
+## Logic ports
+
+| port | direction | domain | description |
+|---|---|---|---|
+| clk | in | clk | ref/2 from the macro |
+| rst_n | in | async | asserted asynchronously, released through a synchroniser in each domain |
+| fb_half, qsign, phase_ok | in | from the macro | counted and synchronised inside |
+| reg_clk, reg_addr[3:0], reg_wdata[7:0], reg_we | in | reg_clk | register port, sampled on the rising edge of reg_clk |
+| reg_rdata[7:0] | out | reg_clk | read data |
+| locked, cal_error, quad_error | out | clk | status |
+| band[3:0], osc_en, boost, pd, hold, icp_scale[1:0] | out | clk | to the macro, each straight from a flop |
+
+## Registers
+
+| address | register | bits | reset |
+|---|---|---|---|
+| 0x0 | CTRL | 0 pd, 1 auto_recal, 2 start (self-clearing, reads 0) | 0x00 |
+| 0x1 | BAND | 3:0 band override value, 7 override enable | 0x00 |
+| 0x2 | LOCK_TOL | 3:0 lock tolerance in counts, 7:4 loss-of-lock tolerance | 0x42 |
+| 0x3 | LOCK_WINDOWS | 7:0 windows in tolerance before locked (0 acts as 1) | 0x02 |
+| 0x4 | STATUS (read only) | 0 locked, 1 cal_error, 2 quad_error, 3 busy, 7:4 band | |
+
+A write lands on the reg_clk edge that samples reg_we and reaches the clk domain through a request and acknowledge transfer of about two reg_clk and three clk cycles. doc/logic.md gives the sequence and its constants, and doc/model.md the same register map on the model.
+
+## Results
+
+From CI on d083aa6 unless the row says otherwise.
+
+| row | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| lowest frequency in the window | at most 7.8 GHz | 7.345 | 7.110 | 7.617 | schematic |
+| highest frequency in the window | at least 8.2 GHz | 8.715 | 8.392 | 9.015 | schematic |
+| overlap of adjacent bands | at least 20% | 142.5 | 125.5 | 163.8 | schematic |
+| I/Q phase error, worst of ten mismatch samples | at most 3 deg | 4.615 (open) | | | schematic |
+| reference spur | at most -45 dBc | -72.36 | -64.76 | -78.97 | schematic |
+| power | at most 110 mW | 94.66 | | | schematic |
+| lock error, whole transistor loop at tt, settling run at slow and fast | at most 5 ps | 4.332 | 0.142 | 0.240 | schematic |
+| wrong counts and corrections in the first ten cycles | 0 | 0, 0 | 0, 0 | 0, 0 | schematic |
+| model against transistors on the step response | at most 20% | 14.66 | 8.60 | 14.12 | schematic and model |
+| phase margin | at least 50 deg | 53.95 | 54.72 | 52.34 | model |
+| loop crossover | 3.5 to 6.5 MHz | 4.81 to 5.41 | 4.44 to 4.93 | 4.71 to 5.71 | model |
+| lock time from reset, RTL around the model | at most 20 us | 14.10 | 14.21 | 13.95 | model |
+| locked flag from reset | at most 20 us | open, about 20 | | | model |
+| integrated jitter, 10 kHz to 100 MHz | at most 1.5 ps | 0.198 (estimate) | | | model |
+| peak Vce of any npn13G2 | at most 1.6 V | 1.650 (open) | 1.755 (open) | 1.765 (open) | schematic |
+| divider ratio at -40 and 125 C | 0 errors | | 0, 0 | 0, 0 | schematic |
+| quadrature sign read by the transistor qsign | 0 errors | open, no bench yet | | | |
+| bank span over its largest code step | at least 1.2 | 2.364 | 2.177 | 2.647 | extracted |
+| setup slack of the routed logic, slow and fast | at least 0 ns | 2.218 | | | flow |
+| hold slack of the routed logic, slow and fast | at least 0 ns | 0.090 | | | flow |
+| router violations | 0 | 0 | | | flow |
+
+Open rows and their reasons are listed in signoff/pending: iq_error, device_vce, lock_flag, phase_ok_lock (the loop's phase_ok reading, 0 ns at tt and not printed at slow and fast) and quadrature_sign.
+
+## Power
+
+The loop draws 94.66 mW at tt over the last 200 ns of the whole transistor loop in lock (CI on d083aa6, schematic). The oscillator deck's blocks were split by giving each its own supply source, in a 6.5 ns run in band 7 at vmid with the mean current over its last 2 ns (`make power`, benches/power/power.py on 381fc84, schematic at tt):
+
+| block | power, mW |
+|---|---|
+| oscillator cores and coupling pairs (qvco and coils) | 28.85 |
+| output buffers, I and Q | 26.73 |
+| divider buffers, I and Q | 10.48 |
+| first CML divider | 9.04 |
+| quadrature sign flop | 3.10 |
+| bias reference (iref) | 1.16 |
+| banks, both tap ladders | 0.94 |
+| sum of the above | 80.29 |
+| rest of the loop: second CML divider, level-shifting divider, TSPC dividers, detector, pump, buffer amplifier, level shifters (the loop's total less the sum) | 14.37 |
+
+## Lock
+
+After reset the logic waits 128 clk cycles, checks the quadrature sign for 64, searches the band with 256-cycle count windows, releases hold and counts LOCK_WINDOWS good windows before it asserts locked. With the RTL around the model (benches/logic/coldstart.py in the model bench, CI on d083aa6) the phase error stays under 5 ps from 14.10, 14.21 and 13.95 us after reset at tt, slow and fast, the worst of references at 243.75, 250 and 256.25 MHz. The locked flag follows about 6 us later, because it waits for two count windows after the settling (lock_flag, open).
+
+On the importable model (herqua.ip, doc/model.md) a relock from standby at 250 MHz holds the phase error under 5 ps 13.96, 14.09 and 13.73 us after pd is cleared at tt, slow and fast, and locked asserts 19.74 us after it (tests/test_ip.py on the committed model tables, which were fitted with the schematic bank). The model follows the RTL's sequence cycle for cycle, and its cold-start lock times agree with the RTL bench's within 0.04 us at every corner and reference.
+
+![Lock transient](lock_transient.png)
+
+The transient above is the whole transistor loop at tt, released from hold with a 53 ps phase error (CI on d083aa6, schematic with extracted banks).
+
+## Jitter
+
+The integrated jitter from 10 kHz to 100 MHz is an estimate, because ngspice has no periodic noise analysis. The oscillator's phase noise comes from 20 charge kicks over one cycle (its impulse sensitivity) and .noise device noise at bias points of the cycle, and the loop shapes each source (model bench at tt, CI on d083aa6):
+
+| source | jitter, fs rms |
+|---|---|
+| reference, -150 dBc/Hz floor times N squared | 96.5 |
+| pump | 150.7 |
+| R1 of the filter | 53.4 |
+| oscillator | 64.3 |
+| total | 198 |
+
+![Phase noise by source](phase_noise.png)
+
+## Tuning
+
+Sixteen bands cover 7.11 to 8.39 GHz at slow and 7.62 to 9.01 GHz at fast inside the 0.35 to 0.85 V control window, with adjacent bands overlapping by at least 125% of their step. The six varactor slices hold the local Kvco within 1.11:1 across the window between 7.8 and 8.2 GHz.
+
+![Tuning curves](tuning_curves.png)
+
+## Drawn bank
+
+The bank is drawn in Magic from the kit's own generators (layout/bank.tcl) and used by both tanks. It passes the kit's DRC deck and netgen LVS, and every bench simulates its extraction (README, Bank layout).
+
+![Drawn bank](bank_layout.png)
+
+## Area
+
+| block | count | area each, um² | area, mm² | how |
+|---|---|---|---|---|
+| bank | 2 | 34137 | 0.068 | drawn, bank.area_um2 |
+| logic | 1 | 45113 | 0.045 | routed by the flow, core area (die 0.062 mm²), 1710 cells |
+| every other cell of the macro | | | 0.123 | estimate |
+| coils | 2 | | 0.08 | estimate |
+| total | | | 0.33 | 0.13 mm² of it measured |
+
+The estimate for the undrawn cells is the sum of their device footprints, as the kit's generators draw them, times 2.96, the ratio of the drawn bank's area to its own device footprints (benches/area/estimate.py on 381fc84). The lpf (0.033 mm², mostly the 15.7 pF of C1), iref (0.018 mm²) and the pump (0.015 mm²) are the largest. The coils are outside every block and are not drawn. We take 0.04 mm² for each 0.6 nH centre-tapped coil, about a 200 um square, as an assumption of this datasheet and not a measurement.

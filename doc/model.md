@@ -1,0 +1,91 @@
+# Behavioural model of the IP
+
+`herqua.ip.Herqua` is the control logic of doc/logic.md written as a Python model and closed around the model's Plant. It holds one corner's fitted LoopParameters, loaded from the committed tables in herqua/model/tables, and the logic's register map. The sequence runs one clk edge a step, so its waits, windows and timeouts come out in the same cycles as in the RTL, while the Plant supplies the divider edges, qsign and phase_ok. The model needs no simulator and runs a cold start in about 0.3 s of CPU time.
+
+We use it to answer questions about the register interface and the start-up sequence without the cocotb bench, and the tests in tests/ hold it to the RTL.
+
+## Use
+
+```python
+from herqua.ip import BAND, CTRL, STATUS, Herqua
+
+pll = Herqua.corner("tt", f_ref_hz=250e6)   # reset is released at time zero
+pll.write(BAND, 0x85)                       # override to band 5
+pll.run(3e-6)
+print(hex(pll.read(STATUS)))                # 0x58, acquiring in band 5
+
+result = pll.relock_from_standby()
+print(result.lock_s, result.locked_flag_s, result.band, hex(result.status))
+```
+
+`Herqua(parameters, f_ref_hz)` takes any LoopParameters, for example a table from the model bench. `run(seconds)`, `run_cycles(n)` and `run_until(condition, limit_s)` advance the model, and `time`, `state`, `band`, `locked` and `outputs` show where it stands. The Plant is reachable as `pll.plant`, so its fault hooks (`start_signs`, `dead`, `frequency_offset_hz`) can be set between runs.
+
+## Registers
+
+`write` and `read` take an address from 0x0 to 0xF and data from 0x00 to 0xFF, and raise ValueError outside that range, since the port is four address bits and eight data bits wide.
+
+| address | register | written bits | read back | reset |
+|---|---|---|---|---|
+| 0x0 | CTRL | 0 pd, 1 auto_recal, 2 start | bits 1:0, start reads 0 | 0x00 |
+| 0x1 | BAND | 3:0 override band, 7 override enable | bits 7 and 3:0, bits 6:4 read 0 | 0x00 |
+| 0x2 | LOCK_TOL | 3:0 lock tolerance in counts, 7:4 loss-of-lock tolerance | all | 0x42 |
+| 0x3 | LOCK_WINDOWS | 7:0 good windows before locked, 0 acts as 1 | all | 0x02 |
+| 0x4 | STATUS | none, a write is dropped | 0 locked, 1 cal_error, 2 quad_error, 3 busy, 7:4 band | |
+| 0x5 to 0xF | unmapped | none, a write is dropped | 0x00 | |
+
+A write to CTRL with bit 2 set asks for one start pulse, which reruns the sequence from power-up in any state but standby and is dropped in standby. busy is set in every state except standby, locked, cal_error and quad_error, so in standby STATUS holds the band in bits 7:4 and zeros below. locked is gated by the synchronised qsign, as at the RTL's output.
+
+## Scenarios
+
+Each scenario starts a new Plant and releases reset at time zero. The lock time is judged as benches/logic/coldstart.py judges it. The model runs until locked is asserted and then until the phase error has stayed under 5 ps for 2 us, within 40 us. It is then held for 0.5 us more with over 100 divider edges. The result gives the time of the last divider edge 5 ps or more from its reference edge (`lock_s`), whether the error was held (`held`), the time locked was asserted (`locked_flag_s`), and band and STATUS at the end.
+
+| method | what is run | times count from |
+|---|---|---|
+| `cold_start(f_ref_hz)` | reset, band search and lock | reset |
+| `band_override(band, f_ref_hz)` | BAND written to 0x80 + band 0.2 us after reset, at band's vmid frequency over N unless a reference is given | reset |
+| `power_down(f_ref_hz)` | cold start, then pd written and 10 us in standby, STATUS read in standby | reset |
+| `relock_from_standby(f_ref_hz)` | cold start, pd written while locked, 10 us in standby, pd cleared | the write that clears pd |
+
+## Timing against the RTL
+
+The sequence, its constants and the band search follow herqua_sequencer.sv cycle for cycle. The crossings are modelled as listed below.
+
+- qsign and phase_ok are taken from the Plant at the falling edge of clk and pass two flops, as in the logic bench.
+- The sequencer starts on the third clk edge after reset is released, behind the reset synchroniser. The register port takes writes at once after reset, where the RTL takes them from the third reg_clk edge.
+- A write call stands for the reg_clk edge that samples the write. The transfer is sent one reg_clk period (`reg_period_s`, 40 ns by default) later, and the sequencer uses the registers from the fourth clk edge after that. The model copies the registers when the transfer lands, so a write made while a transfer is open goes with it. In the RTL that write waits for the acknowledge and goes in the next transfer a few reg_clk cycles later, and two start writes in that span give two start pulses where the model gives one.
+- STATUS is read from the clk-side state at the moment of the call. In the RTL each bit passes two reg_clk flops, so a read lags by up to two reg_clk periods, and the band field can read torn while busy is set.
+- A window counts the divider edges between the clk edges on which the gate opens and closes. The RTL counts over the gate as synchronised into fb_half, which has the same length and is shifted by two fb_half edges. The count is read three clk edges after the fourth divider edge that follows the gate's closing, as the acknowledge falls, or as zero after the 16-cycle watchdog. A window without any divider edge is read as zero two cycles after it closes. The RTL does the same only when the acknowledge never rose, so an oscillator that stops within the first few edges of a window is read by the watchdog in the model and at once in the RTL.
+- A divider edge within 1 ps of a clk edge is taken to miss that clk edge on both sides. In lock the divider edges fall on the reference edges, and Icarus orders such coincident edges in this way in the bench. A window in lock therefore takes 264 cycles, one more than in the search. In silicon either order can occur.
+
+## Results
+
+These come from the committed tables of commit 381fc84, with the RTL figures from `python3 benches/logic/coldstart.py TABLE` on the same tables.
+
+| corner | reference, MHz | model lock_s, us | RTL lock_us, us | model locked flag, us | RTL locked flag, us | band |
+|---|---|---|---|---|---|---|
+| tt | 243.75 | 14.15 | 14.15 | 20.20 | 20.20 | 9 |
+| tt | 250 | 13.84 | 13.88 | 19.69 | 19.69 | 7 |
+| tt | 256.25 | 13.51 | 13.51 | 19.22 | 19.21 | 4 |
+| slow | 243.75 | 14.30 | 14.30 | 20.20 | 20.20 | 5 |
+| slow | 250 | 14.00 | 14.00 | 19.70 | 19.70 | 3 |
+| slow | 256.25 | 13.63 | 13.63 | 19.21 | 19.21 | 1 |
+| fast | 243.75 | 13.99 | 13.99 | 20.20 | 20.19 | 14 |
+| fast | 250 | 13.64 | 13.64 | 19.69 | 19.70 | 11 |
+| fast | 256.25 | 13.46 | 13.46 | 19.22 | 19.21 | 8 |
+
+coldstart.py runs its three references one after another in one simulation. Run alone, or after 256.25 MHz, its 250 MHz reference at tt gives 13.84 us. In a fresh simulation at that reference the bench's phase error at each divider edge, and the time of its last edge 5 ps or more off, equal the model's to the picosecond. The locked flags differ by at most 0.01 us, about one clk cycle.
+
+| scenario at 250 MHz | tt | slow | fast |
+|---|---|---|---|
+| relock from standby, phase error under 5 ps, us after pd is cleared | 13.96 | 14.09 | 13.73 |
+| relock from standby, locked flag, us after pd is cleared | 19.74 | 19.74 | 19.74 |
+| STATUS after the relock | 0x71 | 0x31 | 0xb1 |
+
+The logic bench's relock case gives 14.01 us at tt, counted from just before its register host starts the write, which lands up to two reg_clk periods later.
+
+## Verification
+
+`python3 -m pytest -q tests` runs the model's tests with the rest of the suite.
+
+- test_registers.py runs each sequence in tests/cases/registers through the RTL in Icarus (tests/register_tb.sv, herqua_logic with fb_half held low) and through the model with a dead oscillator, and compares them read for read. The sequences cover every address after reset, each register written and read back, start reading 0, writes to STATUS and to unmapped addresses, and STATUS in standby, power-up, acquisition under override, the lock timeout at LOCK_WINDOWS 2 and 0, and cal_error after a search. The test fails when iverilog or vvp is missing.
+- test_ip.py runs a cold start and a band override at tt, a power-down, the relock from standby at tt, slow and fast against the specification's 20 us, and checks that LOCK_WINDOWS 0 locks as 1 does. The relock times are printed at the end of the run.
