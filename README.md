@@ -48,9 +48,9 @@ Every figure is from an ngspice run of the schematic cells with both banks extra
 | jitter | model.jitter_ps, 10 kHz to 100 MHz | at most 1.5 ps | 0.198 (estimate) | | | model, CI |
 | logic_bench | logic.failures | 0 | 0 of 33 cases | | | CI |
 | logic_reset | logic.unknown_outputs | 0 | 0 | | | CI |
-| flow_setup_slack | flow.setup_slack_ns, worst of slow and fast | at least 0 ns | 2.218 | | | flow, CI |
-| flow_hold_slack | flow.hold_slack_ns, worst of slow and fast | at least 0 ns | 0.090 | | | flow, CI |
-| flow_violations | flow.route_violations | 0 | 0 | | | flow, CI |
+| flow_setup_slack | flow.setup_slack_ns, worst of slow and fast | at least 0 ns | 2.218 (slow) | | | flow, CI on 78cffb8 |
+| flow_hold_slack | flow.hold_slack_ns, worst of slow and fast | at least 0 ns | 0.090 (fast) | | | flow, CI on 78cffb8 |
+| flow_violations | flow.route_violations | 0 | 0 | | | flow, CI on 78cffb8 |
 
 Other figures of the same runs:
 
@@ -72,7 +72,7 @@ The six-slice bank holds the local Kvco across the window within 1.11:1, so the 
 
 ### Run time
 
-CI on commit 25883d2 took 1924 s (32.1 minutes) on 8 cores: about 20 s for signoff/bank.toml (layout, DRC, LVS, extraction, the bank bench at three corners and its fault), 1509 s for the rows of signoff/herqua.toml and 398 s for its three faults, after the set-up, the Magic run and pytest. That is under the 45 minutes that CI must stay under, though just over its aim of 30. CI on d083aa6, which changed only the benches' runs outside sign-off and the documents, took 1884 s (31.4 minutes) with every figure the same. Earlier runs with the schematic bank took 22.3 to 37.7 minutes with the same figures from run to run, so the machine itself varies by about 1.6 times.
+CI on commit 25883d2 took 1924 s (32.1 minutes) on 8 cores: about 20 s for signoff/bank.toml (layout, DRC, LVS, extraction, the bank bench at three corners and its fault), 1509 s for the rows of signoff/herqua.toml and 398 s for its three faults, after the set-up, the Magic run and pytest. That is under the 45 minutes that CI must stay under, though just over its aim of 30. CI on d083aa6, which changed only the benches' runs outside sign-off and the documents, took 1884 s (31.4 minutes) with every figure the same. CI on 78cffb8, which added the flow bench, took 1940 s (32.3 minutes): 1555 s of rows and 364 s of faults, with the same analog figures and the flow rows met. Earlier runs with the schematic bank took 22.3 to 37.7 minutes with the same figures from run to run, so the machine itself varies by about 1.6 times.
 
 - The lock's rows open with the loop's rows, so `signoff run` starts the loop bench at tt first. Its closed run took 24.5 minutes and is the critical path of the rows.
 - Every other bench, and the loop bench's own block runs beside the closed run, runs at niceness 10. signoff gives each command bench one of the eight cores, but the model bench runs six ngspice processes at a time and the osc bench two. In the CI run of ef4cbcb, where the divider bench, the loop's two-run path and the logic bench ran at full priority and the osc and iq rows came first, the closed run shared its core and took 42.9 minutes, and CI took 61.
@@ -91,9 +91,10 @@ Each bench prints its own CPU time (cpu_min: the bench's process and every simul
 | iq | 1.20 to 1.41 a sample, 12.8 in all | | | ten samples, three 6.5 ns runs each |
 | divider | | 1.37 at -40 C, 1.36 at 125 C | 1.35 at -40 C, 1.42 at 125 C | an operating point without self-heating, then two 7.2 and 9.2 GHz runs pinned to it |
 | logic | 0.97 | | | no corner |
+| flow | 5.82 | | | no corner; CI on 78cffb8, one core at niceness 10, about 5.5 minutes of wall time |
 | bank (signoff/bank.toml) | | | | about 20 s of wall time in all, with the Magic run before it |
 
-The rows add up to about 182 CPU minutes and the faults to about 50 more, so on a machine with 2 cores CI would take about two hours, close to its hard limit of 120 minutes.
+The rows add up to about 188 CPU minutes and the faults to about 50 more, so on a machine with 2 cores CI would take about two hours, close to its hard limit of 120 minutes.
 
 `make` runs the same loop at tt by hand. The loop bench of commit a2be56e took 34.6 minutes of wall time under `signoff sim`, beside the model and spur benches.
 

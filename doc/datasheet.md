@@ -72,7 +72,7 @@ A write lands on the reg_clk edge that samples reg_we and reaches the clk domain
 
 ## Results
 
-From CI on d083aa6 unless the row says otherwise.
+From CI on d083aa6, except the flow rows, which are from CI on 78cffb8. CI on 78cffb8 gave every other figure of the table the same.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -98,7 +98,7 @@ From CI on d083aa6 unless the row says otherwise.
 | hold slack of the routed logic, slow and fast | at least 0 ns | 0.090 | | | flow |
 | router violations | 0 | 0 | | | flow |
 
-Open rows and their reasons are listed in signoff/pending: iq_error, device_vce, lock_flag, phase_ok_lock (the loop's phase_ok reading, 0 ns at tt and not printed at slow and fast) and quadrature_sign.
+Open rows and their reasons are listed in signoff/pending: iq_error, device_vce, lock_flag, phase_ok_lock (the loop's phase_ok reading, 0 ns at tt and not printed at slow and fast) and quadrature_sign. The same list keeps the project's own open items. A core tail averages 1.637 V of Vce at the fast_wcs crossing (device_margins), the pump's UP and DN currents differ by 5.4 to 6.4% at 0.85 V at three crossings (crossings_pump), two crossing runs have no operating point (crossings_start), the model bench passes when the cold-start script is missing (model_missing_part), and the cold-start bench's 250 MHz case depends on the order of its cases by 0.04 us (coldstart_order).
 
 ## Power
 
@@ -157,7 +157,7 @@ The bank is drawn in Magic from the kit's own generators (layout/bank.tcl) and u
 | block | count | area each, um² | area, mm² | how |
 |---|---|---|---|---|
 | bank | 2 | 34137 | 0.068 | drawn, bank.area_um2 |
-| logic | 1 | 45113 | 0.045 | routed by the flow, core area (die 0.062 mm²), 1710 cells |
+| logic | 1 | 61804 | 0.062 | routed by the flow in CI on 78cffb8, die area (core 45113 um²), 1710 cells |
 | every other cell of the macro | | | 0.123 | estimate |
 | coils | 2 | | 0.08 | estimate |
 | total | | | 0.33 | 0.13 mm² of it measured |

@@ -86,7 +86,7 @@ benches/flow/flow.py runs the RTL through the kit's stock OpenROAD flow (OpenROA
 | core area | 45113 um² (die 61804 um²) |
 | standard cells, fill excluded | 1710 |
 
-These are from `python3 benches/flow/flow.py` on 381fc84 with the flow files of this commit, and three runs gave the same figures. The worst setup path runs inside the clk domain from the band counter's count register into the sequencer, and the worst hold path from reg_wdata[7] to the LOCK_WINDOWS register. Note that the kit's Liberty corners are 1.08 and 1.32 V, wider than the project's 1.14 and 1.26 V.
+These are from the flow bench in CI on 78cffb8, and three runs by hand before it gave the same figures. The worst setup path runs inside the clk domain from the band counter's count register into the sequencer, and the worst hold path from reg_wdata[7] to the LOCK_WINDOWS register. Note that the kit's Liberty corners are 1.08 and 1.32 V, wider than the project's 1.14 and 1.26 V.
 
 ## Pump code
 
