@@ -102,7 +102,7 @@ Open rows and their reasons are listed in signoff/pending: iq_error, device_vce,
 
 ## Power
 
-The loop draws 94.66 mW at tt over the last 200 ns of the whole transistor loop in lock (CI on d083aa6, schematic). The oscillator deck's blocks were split by giving each its own supply source, in a 6.5 ns run in band 7 at vmid with the mean current over its last 2 ns (`make power`, benches/power/power.py on 381fc84, schematic at tt):
+The loop draws 94.66 mW at tt over the last 200 ns of the whole transistor loop in lock (CI on d083aa6, schematic). The oscillator deck's blocks were split by giving each its own supply source, in a 6.5 ns run in band 7 at vmid with the mean current over its last 2 ns (`make power`, benches/power/power.py on 098b1f9, schematic at tt):
 
 | block | power, mW |
 |---|---|
@@ -162,4 +162,4 @@ The bank is drawn in Magic from the kit's own generators (layout/bank.tcl) and u
 | coils | 2 | | 0.08 | estimate |
 | total | | | 0.33 | 0.13 mm² of it measured |
 
-The estimate for the undrawn cells is the sum of their device footprints, as the kit's generators draw them, times 2.96, the ratio of the drawn bank's area to its own device footprints (benches/area/estimate.py on 381fc84). The lpf (0.033 mm², mostly the 15.7 pF of C1), iref (0.018 mm²) and the pump (0.015 mm²) are the largest. The coils are outside every block and are not drawn. We take 0.04 mm² for each 0.6 nH centre-tapped coil, about a 200 um square, as an assumption of this datasheet and not a measurement.
+The estimate for the undrawn cells is the sum of their device footprints, as the kit's generators draw them, times 2.96, the ratio of the drawn bank's area to its own device footprints (benches/area/estimate.py on 098b1f9). The lpf (0.033 mm², mostly the 15.7 pF of C1), iref (0.018 mm²) and the pump (0.015 mm²) are the largest. The coils are outside every block and are not drawn. We take 0.04 mm² for each 0.6 nH centre-tapped coil, about a 200 um square, as an assumption of this datasheet and not a measurement.
