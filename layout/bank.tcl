@@ -279,21 +279,16 @@ foreach {index length bottom} $LADDER {
     set bottom_pad($index) [expr {$bottom + 0.745}]
     set top_pad($index) [expr {$bottom + $length + 1.225}]
 }
-foreach {first tap line} {0 6 -106.6 2 4 -107.8 4 2 -109.0} {
+# Pairs joined at their bottom heads drop to their tap line, pairs joined at their top heads rise to it.
+foreach {first tap line end} {0 6 -106.6 bottom 2 4 -107.8 bottom 4 2 -109.0 bottom 1 5 -99.4 top 3 3 -98.2 top 5 1 -97.0 top} {
     set second [expr {$first + 1}]
-    set y $bottom_pad($first)
+    set y [expr {$end eq "top" ? $top_pad($first) : $bottom_pad($first)}]
     rect metal2 $pad($first) $y [expr {$pad($second) + 0.36}] [expr {$y + 0.37}]
-    rect metal2 $pad($first) $line [expr {$pad($first) + 0.36}] [expr {$y + 0.37}]
-    stack 2 4 [expr {$pad($first) - 0.02}] $line [expr {$pad($first) + 0.38}] [expr {$line + 0.6}]
-    set trunk [expr {-66.0 - 1.2 * ($tap - 1)}]
-    rect metal4 [expr {$trunk - 0.6}] $line [expr {$pad($first) + 0.38}] [expr {$line + 0.6}]
-    stack 3 4 [expr {$trunk - 0.6}] $line $trunk [expr {$line + 0.6}]
-}
-foreach {first tap line} {1 5 -99.4 3 3 -98.2 5 1 -97.0} {
-    set second [expr {$first + 1}]
-    set y $top_pad($first)
-    rect metal2 $pad($first) $y [expr {$pad($second) + 0.36}] [expr {$y + 0.37}]
-    rect metal2 $pad($first) $y [expr {$pad($first) + 0.36}] [expr {$line + 0.6}]
+    if {$end eq "top"} {
+        rect metal2 $pad($first) $y [expr {$pad($first) + 0.36}] [expr {$line + 0.6}]
+    } else {
+        rect metal2 $pad($first) $line [expr {$pad($first) + 0.36}] [expr {$y + 0.37}]
+    }
     stack 2 4 [expr {$pad($first) - 0.02}] $line [expr {$pad($first) + 0.38}] [expr {$line + 0.6}]
     set trunk [expr {-66.0 - 1.2 * ($tap - 1)}]
     rect metal4 [expr {$trunk - 0.6}] $line [expr {$pad($first) + 0.38}] [expr {$line + 0.6}]

@@ -25,9 +25,8 @@ def footprint(model, values):
 
 
 def number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    match = re.fullmatch(r"([-+\d.eE]+)([fpnum]?)", text.lower())
-    return float(match[1]) * scale.get(match[2], 1.0) * 1e6 if match[2] == "u" else float(match[1])
+    """A parameter's value in the unit the cells write it in (um for sizes)."""
+    return float(re.match(r"[-+\d.eE]+", text)[0])
 
 
 def device_area(cell):

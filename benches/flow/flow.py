@@ -2,13 +2,16 @@
 import json
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+
+import netlists  # noqa: E402
+
 ROOT = HERE.parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "constraint.sdc"
@@ -19,12 +22,6 @@ PLATFORM = "ihp-sg13g2"
 # The flow's extraction rules are nominal, so the wiring capacitance takes 12% more at slow and 12% less at fast
 # as the RC corners.
 CAPACITANCE_SCALE = {"slow": 1.12, "fast": 0.88}
-
-
-def cpu_minutes():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 class FlowError(Exception):
@@ -122,8 +119,7 @@ def block_size(logs):
 
 
 def main():
-    # The whole loop at tt is the longest run of a sign-off, so the flow yields the processor to it.
-    os.nice(10)
+    netlists.yield_to_closed_loop()
     if "SIGNOFF_DIR" in os.environ:
         work = Path(os.environ["SIGNOFF_DIR"]).resolve() / "flow"
     else:
@@ -174,7 +170,7 @@ def main():
 
     for name, value in figures:
         print(f"{name} = {value}")
-    print(f"cpu_min = {cpu_minutes():.2f}")
+    print(f"cpu_min = {netlists.cpu_minutes():.2f}")
     for reason in broken:
         print(f"error: {reason}", file=sys.stderr)
     return 1 if broken else 0

@@ -152,7 +152,7 @@ make test     # pytest, then signoff run on every configuration in signoff/
 |---|---|---|
 | osc | qvco with both coils and banks, divbufs, qsign, a cmldiv and outbufs with 60 fF per side; per band an up and a down sweep of vctrl over 0.35 to 0.85 V, each held 2.5 ns at its start and ramped in 2.5 ns, f(vctrl) every 16 mV or finer; peak Vce, VDS and VGD of every device in band 0 | range_low, range_high, band_overlap, device_vce |
 | iq | the same deck at bands 15, 8 and 0 at vmid, each started from nets pinned to its operating point without self-heating, I/Q error from crossings at the outbuf outputs, ten mismatch samples | iq_error |
-| bank (signoff/bank.toml) | the extracted bank alone, its band code through four lsup level shifters, .ac at 8 GHz at every code and both window ends | bank_span |
+| bank (signoff/bank.toml) | the extracted bank alone, its band code through four lsup level shifters from vdd, .ac at 8 GHz at every code and both window ends; the bank takes no bias current, so no iref, and its ports are driven as the tank drives them | bank_span |
 | spur | pfd, cp, opamp, lpf and both banks in lock at 250 MHz with real edges for 1 us, the oscillator and divider replaced by a phase integrator with Kvco from a short qvco run; the spur, lock offset and wander come from the last 100 reference cycles | ref_spur |
 | divider | divbuf, two cmldiv, cmldiv_ls and tspc_div4 with iref, qsign and the detector's flip-flop as loads, driven through 25 ohm a side at 7.2 and 9.2 GHz, four output periods each, from nets pinned to the operating point without self-heating | divider_temperature (slow and fast, -40 and 125 C) |
 | loop | the pump current, the filter, the banks' capacitance at vctrl and the gain at the preset band, then the whole transistor loop at tt, or the two-run path at slow and fast | lock_typical, lock_corners, lock_count, lock_correction, power, step_agreement, phase_ok_lock (printed at tt only) |

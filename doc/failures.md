@@ -105,3 +105,9 @@ These are failures of the drawn bank (layout/bank.tcl), found by `signoff run si
 - **19.5 fF across the largest switch.** The generator's full-length metal2 strips and metal3 buses over both kinds of strip coupled bit 3's two plates by 19.5 fF, which an off switch adds to its branch. Fixed with one via at the end of each metal1 strip and a metal2 bus on each side of the device: 7.7 fF.
 - **Wiring pulled the tuning range down.** At the schematic's sizes the extracted bank read 62 to 72 fF more than the schematic from band 0 to band 15, and its coarse range was 10% short, because about 9 fF of wiring on each switched plate shrinks an off slice's step. The osc bench on the extracted bank read 6.93 to 7.91 GHz at slow, missing range_high. Fixed by sizing the switched capacitors 7 to 21% above binary and the fixed capacitance down from 457 to 395 fF: the bank bench's capacitance table of the extracted bank matches the old schematic's within 3 fF at every code and window end, and the osc bench reads 7.11 to 8.39 GHz at slow and 7.35 to 8.72 GHz at tt.
 - **Banks load vctrl with 0.25 pF more.** The extracted banks put 1.065 pF on vctrl at vmid at tt against the schematic's 0.816 pF, about half of it from the vctrl wiring (59 fF a bank). The loop's C2 rose from 1.08 to 1.33 pF, lock_typical went from 3.11 to 4.33 ps against its 5 ps and the phase margin fell by about 2.5 deg at every corner (CI on 25883d2, against CI on 051bf6f). Not fixed yet: the lpf's own 0.22 pF of C2 was sized for the schematic banks and can come out, with the model tables made again.
+
+## Flow and behavioural model
+
+- **Clock root over its fanout limit.** With 100 um between the tree's buffers, the root of reg_clk drove 16 buffers, twice the IHP Liberty's fanout limit of 8. Fixed with CTS_BUF_DISTANCE of 50 um and leaf clusters of 8 (flow/config.mk).
+- **Locked flag three cycles early on the model.** The first behavioural model counted a divider edge that falls on a clk edge inside the window, and a window in lock took 263 cycles where the RTL bench takes 264. Icarus orders such coincident edges after the clk edge. Fixed by taking an edge within 1 ps of a clk edge to miss it (herqua/ip.py), after which the locked flag agrees with the RTL bench within 0.01 us.
+- **Register bench with unknown counts.** tests/register_tb.sv first held rst_n low from time zero with fb_half idle, and herqua_counter's fb_half flops, which reset only on a falling rst_n, stayed unknown, so the band went unknown after a search. Fixed in the bench by releasing rst_n high at first and asserting it 1 ns in, so every reset sees a falling edge.
