@@ -72,7 +72,7 @@ The six-slice bank holds the local Kvco across the window within 1.11:1, so the 
 
 ### Run time
 
-CI on commit 25883d2 took 1924 s (32.1 minutes) on 8 cores: about 20 s for signoff/bank.toml (layout, DRC, LVS, extraction, the bank bench at three corners and its fault), 1509 s for the rows of signoff/herqua.toml and 398 s for its three faults, after the set-up, the Magic run and pytest. That is under the 45 minutes that CI must stay under, though just over its aim of 30. CI on d083aa6, which changed only the benches' runs outside sign-off and the documents, took 1884 s (31.4 minutes) with every figure the same. CI on 78cffb8, which added the flow bench, took 1940 s (32.3 minutes): 1555 s of rows and 364 s of faults, with the same analog figures and the flow rows met. Earlier runs with the schematic bank took 22.3 to 37.7 minutes with the same figures from run to run, so the machine itself varies by about 1.6 times.
+CI on commit 25883d2 took 1924 s (32.1 minutes) on 8 cores: about 20 s for signoff/bank.toml (layout, DRC, LVS, extraction, the bank bench at three corners and its fault), 1509 s for the rows of signoff/herqua.toml and 398 s for its three faults, after the set-up, the Magic run and pytest. That is under the 45 minutes that CI must stay under, though just over its aim of 30. CI on d083aa6, which changed only the benches' runs outside sign-off and the documents, took 1884 s (31.4 minutes) with every figure the same. CI on 78cffb8, which added the flow bench, took 1940 s (32.3 minutes): 1555 s of rows and 364 s of faults, with the same analog figures and the flow rows met. A clean clone of ee35be0 run as `git clone . /tmp/clean && cd /tmp/clean && HOME=$(mktemp -d) bash .ci/run`, with nothing beside it so that signoff's lock check had nothing to compare (N/A), took 1895 s (31.6 minutes) with every figure the same. Earlier runs with the schematic bank took 22.3 to 37.7 minutes with the same figures from run to run, so the machine itself varies by about 1.6 times.
 
 - The lock's rows open with the loop's rows, so `signoff run` starts the loop bench at tt first. Its closed run took 24.5 minutes and is the critical path of the rows.
 - Every other bench, and the loop bench's own block runs beside the closed run, runs at niceness 10. signoff gives each command bench one of the eight cores, but the model bench runs six ngspice processes at a time and the osc bench two. In the CI run of ef4cbcb, where the divider bench, the loop's two-run path and the logic bench ran at full priority and the osc and iq rows came first, the closed run shared its core and took 42.9 minutes, and CI took 61.
