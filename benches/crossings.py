@@ -217,7 +217,8 @@ def main():
             if chosen is None or block in chosen:
                 rows += run_block(crossing, block, command, judges, arguments.out.parent / crossing)
 
-    lines = [f"Written by benches/crossings.py on commit {commit()}, schematic, {time.strftime('%Y-%m-%d %H:%M')}.",
+    lines = [f"Written by benches/crossings.py on commit {commit()}, schematic with the extracted bank,"
+             f" {time.strftime('%Y-%m-%d %H:%M')}.",
              "", "| block | crossing | figure | result |", "|---|---|---|---|"]
     lines += [f"| {block} | {crossing} | {text} | {'pass' if ok else 'fail'} |" for block, crossing, text, ok in rows]
     lines += ["", "A row passes when its bench exits cleanly and:"] + [f"- {rule}" for rule in RULES]

@@ -10,6 +10,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 DRAWN = ["bank"]  # cells with a layout; their schematics are sized for the drawn wiring
+SPICEINIT = ROOT / "benches" / "spiceinit"
+
+# Every bench imports this module, so a bench run from a plain shell loads the kit's OSDI models too.
+os.environ.setdefault("SPICE_USERINIT_DIR", str(SPICEINIT))
 
 
 def run_folder(name):
@@ -137,22 +141,63 @@ def net_cells():
     return found
 
 
-def resistor_only_nets():
-    """Inner nets of the cells, as `instance.net` of the top level, that touch nothing but rppd terminals.
+def subckt_bodies(netlist):
+    """Subcircuits of a netlist file as name to (ports, element lines), lower case, continuations joined."""
+    lines = []
+    for raw in Path(netlist).read_text().splitlines():
+        text = re.split(r"\s[$;]", raw, maxsplit=1)[0].strip().lower()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:]
+        else:
+            lines.append(text)
+    bodies, current = {}, None
+    for line in lines:
+        words = [word for word in re.sub(r"\s*=\s*", "=", line).split() if "=" not in word]
+        if words[0] == ".subckt":
+            ports = words[2:words.index("params:")] if "params:" in words else words[2:]
+            current = bodies[words[1]] = (ports, [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and not words[0].startswith("."):
+            current[1].append(words)
+    return bodies
+
+
+def resistor_only_nets(netlist, placed=None):
+    """Inner nets, as `instance.net`, of the cells placed in a deck (instance to cell, the top level of cells/pll.sp
+    when not given) that touch nothing but rppd terminals, read from the netlist file that the deck includes.
     KLU can't take an .ic there, because such a net has no element of its own in the matrix."""
+    bodies = subckt_bodies(netlist)
+    kinds = {}
+
+    def touches(cell):
+        """Net of a cell to the kinds of terminal it touches, down through the cells it places."""
+        if cell not in kinds:
+            found = kinds[cell] = {}
+            for words in bodies[cell][1]:
+                if words[0].startswith("x"):
+                    model = words[-1]
+                    if model in bodies and model != cell:
+                        inside = touches(model)
+                        for port, node in zip(bodies[model][0], words[1:-1]):
+                            found.setdefault(node, set()).update(inside.get(port, set()))
+                        continue
+                    nodes, kind = words[1:-1], model
+                else:
+                    nodes, kind = words[1:], words[0][0]
+                for node in nodes:
+                    found.setdefault(node, set()).add(kind)
+        return kinds[cell]
+
     found = []
-    for path in sorted((ROOT / "cells").glob("*.sp")):
-        text = path.read_text().replace("\n+", " ")
-        for cell, ports, body in re.findall(r"(?ims)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends", text):
-            models = {}
-            for line in body.split("\n"):
-                words = [word for word in line.split("$")[0].split() if "=" not in word]
-                if not words or words[0].startswith("*"):
-                    continue
-                for node in words[1:-1] if words[0].lower().startswith("x") else words[1:3]:
-                    models.setdefault(node.lower(), set()).add(words[-1].lower() if words[0].lower().startswith("x") else "")
-            inner = [node for node, kinds in models.items() if kinds == {"rppd"} and node not in ports.lower().split()]
-            found += [f"{instance}.{node}" for instance, name in instances().items() if name == cell for node in inner]
+    for instance, cell in sorted((placed if placed is not None else instances()).items()):
+        if cell.lower() not in bodies:
+            continue
+        ports = set(bodies[cell.lower()][0])
+        found += [f"{instance.lower()}.{node}" for node, terminals in sorted(touches(cell.lower()).items())
+                  if terminals == {"rppd"} and node not in ports and node != "0"]
     return found
 
 

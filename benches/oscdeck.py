@@ -32,6 +32,34 @@ class BenchError(Exception):
     pass
 
 
+# PRESET BAND
+
+def nearest_band(frequencies, known, target=8.0e9, bands=16):
+    """Band whose frequency at vmid lies nearest target, as band search leaves it. known maps bands already run
+    to their frequencies, at least two of them, and frequencies(bands) runs a list of bands side by side and
+    returns their frequencies. Band 0 is the highest, so the bands either side of target are found by placing
+    target between the known ones and stepping on while every band run lies on one side of it."""
+    found = dict(known)
+    (first, low), (second, high) = sorted(found.items())[-1], sorted(found.items())[0]
+    position = first + (low - target) * (first - second) / (high - low)
+    wanted = {int(np.clip(np.floor(position), 0, bands - 1)), int(np.clip(np.ceil(position), 0, bands - 1))}
+    for _ in range(bands):
+        wanted -= set(found)
+        if wanted:
+            found.update(zip(sorted(wanted), frequencies(sorted(wanted))))
+        above = [band for band, frequency in found.items() if frequency > target]
+        below = [band for band, frequency in found.items() if frequency <= target]
+        if above and below and min(below) == max(above) + 1:
+            return min((max(above), min(below)), key=lambda band: abs(found[band] - target))
+        if not below and max(found) == bands - 1:
+            return bands - 1
+        if not above and min(found) == 0:
+            return 0
+        wanted = {max(above) + 1} if above else set()
+        wanted |= {min(below) - 1} if below else set()
+    raise BenchError("band search did not close on the target")
+
+
 # RUN SETUP
 
 class Setup:
@@ -53,7 +81,7 @@ class Setup:
 
     def by_hand(self, bench):
         name = f"{bench}-{self.corner}" + (f"-{self.seed}" if self.seed else "")
-        self.folder = HAND_RUNS / name
+        self.folder = Path(os.environ.get("HERQUA_RUN") or HAND_RUNS) / name
         self.folder.mkdir(parents=True, exist_ok=True)
         command = [sys.executable, str(ROOT / "benches" / "corner.py"), self.corner]
         if self.seed:
@@ -283,15 +311,60 @@ def cool_netlist(folder, netlist):
 
 def operating_state(folder, name, text, required):
     """Every net down to one level inside the cells from the operating point that the deck prints."""
-    log = run_decks(folder, [(name, text)], 1)[name]
+    return printed_state(run_decks(folder, [(name, text)], 1)[name], name, required)
+
+
+def printed_state(log, name, required):
     state = {node: float(value) for node, value in re.findall(r"(?m)^([\w.]+) = (\S+)$", log) if node.count(".") <= 1}
     if required not in state:
         raise BenchError(f"the operating point of {name} without self-heating gave no node voltages")
     return state
 
 
-def pins(state):
-    return "\n".join(f".ic v({node})={value:.10g}" for node, value in sorted(state.items()))
+def pins(state, refused=(), card=".ic"):
+    return "\n".join(f"{card} v({node})={value:.10g}" for node, value in sorted(state.items()) if node not in refused)
+
+
+def placed_cells(text):
+    """Instance to cell of the x lines at the deck's top level."""
+    placed, depth = {}, 0
+    for line in text.lower().split("\n"):
+        words = [word for word in line.split("$")[0].split() if "=" not in word]
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            depth += 1
+        elif words[0] == ".ends":
+            depth -= 1
+        elif depth == 0 and words[0].startswith("x"):
+            placed[words[0]] = words[-1]
+    return placed
+
+
+def operating_deck(text, netlist, cool):
+    """The deck on the netlist without self-heating, printing its operating point."""
+    text = text.replace(f'.include "{netlist}"', f'.include "{cool}"')
+    text = text[:text.index(".control")] + ".control\nop\nprint all\n.endc\n.end\n"
+    return "\n".join(line for line in text.split("\n") if not line.startswith(".save"))
+
+
+# A seeded deck holds its nets only for Newton's first pass (.nodeset), so that its run starts from the true
+# operating point with self-heating and reads as a free start would. An .ic start begins from the cool nets,
+# and the sweeps had not forgotten them after 5 ns: their Vce peak read up to 10 mV high.
+def seeded_decks(setup, decks, jobs):
+    """Each deck seeded with its own operating point without self-heating, jobs operating points at once. The
+    nets that only rppd terminals touch, as the deck's netlist has them, are left out for KLU."""
+    cool = cool_netlist(setup.folder, setup.netlist)
+    operating = [(f"{name}_state", operating_deck(text, setup.netlist, cool)) for name, text in decks]
+    logs = run_decks(setup.folder, operating, jobs)
+    seeded = []
+    for name, text in decks:
+        state = printed_state(logs[f"{name}_state"], f"{name}_state", "vctrl")
+        refused = netlists.resistor_only_nets(setup.netlist, placed_cells(text))
+        control = text.index(".control")
+        seeded.append((name, text[:control] + "* OPERATING POINT SEED\n" + pins(state, set(refused), ".nodeset")
+                       + "\n\n" + text[control:]))
+    return seeded
 
 
 def run_decks(folder, decks, jobs):

@@ -8,7 +8,7 @@ xmnref nref nbias gnd gnd sg13_lv_nmos w=20.5u l=1.5u ng=10 as=3.69p ad=3.075p p
 xmpcas vcas ibcp vdd vdd sg13_lv_pmos w=20u l=1.5u ng=1 as=6p ad=6p ps=40.6u pd=40.6u  $ 10 uA for the cascode bias
 xrcas vcas vcasd gnd rppd w=0.5u l=39.2u b=0              $ 20 kOhm, 0.2 V across the sinks
 xmncasd vcasd vcasd gnd gnd sg13_lv_nmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ one cascode finger at its own density
-xmpamp ampbias ibcp vdd vdd sg13_lv_pmos w=120u l=1.5u ng=6 as=24p ad=18p ps=162.4u pd=121.8u  $ 60 uA to the dump buffer
+xmpamp ampbias ibcp vdd vdd sg13_lv_pmos w=40u l=1.5u ng=2 as=12p ad=6p ps=81.2u pd=40.6u  $ 20 uA, the dump buffer's bias
 cwbias ibcp gnd 10f                                        $ 100 um from iref
 
 * CONTROL DECODE
@@ -71,7 +71,7 @@ xcft vctrl gupd cap_cmim w=4.47u l=4.47u                  $ 30 fF, lowest 250 MH
 * DUMP NODE
 * A switching source node carries its charge between dump and vctrl, so any difference between the two
 * acts as pump charge. The small capacitor lets the buffer follow vctrl's step after every pulse.
-xcdump dump gnd cap_cmim w=25.8u l=25.8u                  $ 1 pF, so the buffer puts dump back on vctrl within 1.5 ns of a pulse
+xcdump dump gnd cap_cmim w=25.8u l=25.8u                  $ 1 pF, a 200 ps pulse dips dump by 60 to 100 mV
 cwdump dump gnd 5f
 
 * MIDPOINT AND HOLD

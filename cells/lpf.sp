@@ -8,7 +8,7 @@ xc1c zero gnd cap_cmim w=59u l=59.1u
 cwzero zero gnd 15f                                   $ 150 um strap between R1 and the plates
 
 * RIPPLE POLE
-* C2 holds 1.04 pF less the 0.82 pF that both banks put on vctrl at vmid (bank_ac at tt).
-xc2 vctrl gnd cap_cmim w=12.2u l=12.2u                $ 0.22 pF
+* The two extracted banks put 1.05 to 1.12 pF on vctrl at vmid, which is the whole of C2, so the filter has no
+* C2 plate of its own.
 
 .ends lpf

@@ -197,6 +197,16 @@ def test_lock_error_ramp_uses_last_cycles():
     assert mean == pytest.approx(29.5e-12, rel=1e-6)
 
 
+def test_lock_error_one_sided_excursion():
+    # One late cycle below a flat run: the spread about the mean is set by the excursion, not the flat part.
+    ref = np.arange(30) * 4e-9
+    offsets = np.zeros(30)
+    offsets[20] = -10e-12
+    error, mean = measure.lock_error(ref, ref + offsets, cycles=20)
+    assert mean == pytest.approx(-0.5e-12, rel=1e-6)
+    assert error == pytest.approx(9.5e-12, rel=1e-6)
+
+
 def test_lock_error_too_few_pairs():
     ref = np.arange(19) * 4e-9
     with pytest.raises(ValueError):

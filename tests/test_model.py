@@ -79,6 +79,62 @@ def test_garbled_values_fail(key, value):
         parameters(**{key: value})
 
 
+def partial(bands):
+    data = json.loads((CASES / "model_good.json").read_text())
+    full = data["tuning"]["frequency_hz"]
+    data["tuning"]["frequency_hz"] = [full[band] for band in bands]
+    data["tuning"]["bands"] = bands
+    return data
+
+
+def test_partial_tuning_table_holds_its_bands_only():
+    complete = parameters()
+    loaded = model.LoopParameters(partial([6, 7]))
+    assert loaded.tuning.bands == (6, 7)
+    assert not loaded.tuning.complete
+    assert loaded.tuning.f(7, 0.6) == pytest.approx(complete.tuning.f(7, 0.6), rel=1e-12)
+    assert loaded.tuning.kvco(6, 0.5) == pytest.approx(complete.tuning.kvco(6, 0.5), rel=1e-12)
+    assert loaded.tuning.as_dict()["bands"] == [6, 7]
+    for band in (0, 5, 8, -1):
+        with pytest.raises(ValueError):
+            loaded.tuning.f(band, 0.6)
+        with pytest.raises(ValueError):
+            loaded.tuning.kvco(band, 0.6)
+    with pytest.raises(ValueError):
+        model.survey(loaded)
+    with pytest.raises(ValueError):
+        model.choose_codes(loaded)
+
+
+def test_partial_tuning_table_steps_like_the_whole_one():
+    whole = model.step_response(parameters(delay_s=0.5e-9), 7, 0.6, 50e-12, 0.0, 40)
+    part = model.step_response(model.LoopParameters(dict(partial([7]), delay_s=0.5e-9)), 7, 0.6, 50e-12, 0.0, 40)
+    assert np.allclose(part, whole, rtol=0, atol=1e-18)
+
+
+@pytest.mark.parametrize("bands, rows", [([7, 6], [7, 6]), ([6, 7], [7, 6]), ([6, 7], [6]), ([15, 16], [14, 15]),
+                                         ([], []), ([True, 2], [1, 2]), ("6", [6]), ([6, 6], [6, 6])])
+def test_bad_partial_tuning_tables_fail(bands, rows):
+    data = json.loads((CASES / "model_good.json").read_text())
+    full = data["tuning"]["frequency_hz"]
+    data["tuning"]["frequency_hz"] = [full[row] for row in rows]
+    data["tuning"]["bands"] = bands
+    with pytest.raises(ValueError):
+        model.LoopParameters(data)
+
+
+def test_wrong_start_needs_the_wrong_mode_offset():
+    data = json.loads((CASES / "model_good.json").read_text())
+    del data["wrong_mode_offset"]
+    loaded = model.LoopParameters(data)
+    assert loaded.wrong_mode_offset is None
+    plant = model.Plant(loaded, 250e6)
+    plant.band, plant.osc_en = 8, True
+    plant.start_signs = [-1]
+    with pytest.raises(ValueError):
+        plant.advance(0.3e-6)
+
+
 # EVENT LOOP
 
 def test_step_response_corrects_both_signs():

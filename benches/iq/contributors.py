@@ -396,7 +396,6 @@ def main():
     parser.add_argument("--work", type=Path)
     parser.add_argument("--jobs", type=int, default=3, choices=(1, 2, 3))
     arguments = parser.parse_args()
-    os.environ.setdefault("SPICE_USERINIT_DIR", str(ROOT / "benches" / "spiceinit"))
 
     try:
         run = read_run(arguments.run.resolve())

@@ -76,6 +76,11 @@ class Case:
         self.dut = dut
         self.name = name
         self.results = []
+        self.own_checks = None
+
+    def close_own_checks(self):
+        """Marks the end of the case's own checks, ahead of the checks that every case shares."""
+        self.own_checks = len(self.results)
 
     def check(self, label, ok, detail=""):
         ok = bool(ok)
@@ -92,7 +97,8 @@ class Case:
             with open(path, "a") as handle:
                 for row in self.results:
                     handle.write(json.dumps(row) + "\n")
-                handle.write(json.dumps({"case": self.name, "finished": True, "checks": len(self.results)}) + "\n")
+                handle.write(json.dumps({"case": self.name, "finished": True, "checks": len(self.results),
+                                         "own_checks": self.own_checks}) + "\n")
 
 
 # CLOSED LOOP AROUND THE PLANT

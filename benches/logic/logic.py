@@ -63,6 +63,25 @@ def cocotb_run(work, module, extra_env=None, test_filter=None):
     return rows, cases
 
 
+def judge(rows, cases):
+    """(failed checks, reasons the run can't be judged) from the check rows and the testcases. A case that made
+    none of its own checks before the shared ones can't be judged."""
+    failures, broken = [], []
+    finished = [row for row in rows if row.get("finished")]
+    for row in rows:
+        if "ok" in row and not row["ok"]:
+            failures.append(f"{row['case']}: {row['check']} {row['detail']}")
+    for name, ran in cases.items():
+        if not ran:
+            broken.append(f"case {name} stopped with an exception")
+    if not cases or len(finished) != len(cases):
+        broken.append(f"{len(finished)} of {len(cases)} cases ran to their end")
+    for row in finished:
+        if not isinstance(row.get("own_checks"), int) or row["own_checks"] < 1:
+            broken.append(f"case {row['case']} made no check of its own")
+    return failures, broken
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--case", help="run only the cocotb tests matching this pattern")
@@ -88,16 +107,11 @@ def main():
     try:
         tables = {"LOGIC_TABLES": str(Path(args.tables).resolve())} if args.tables else {}
         rows, cases = cocotb_run(work, "test_logic", extra_env=tables, test_filter=args.case)
-        finished = [row for row in rows if row.get("finished")]
-        for row in rows:
-            if "ok" in row and not row["ok"]:
-                failures += 1
-                print(f"failed: {row['case']}: {row['check']} {row['detail']}")
-        for name, ran in cases.items():
-            if not ran:
-                broken.append(f"case {name} stopped with an exception")
-        if not cases or len(finished) != len(cases) or any(row["checks"] == 0 for row in finished):
-            broken.append(f"{len(finished)} of {len(cases)} cases ran to their end")
+        failed, unjudged = judge(rows, cases)
+        for line in failed:
+            print(f"failed: {line}")
+        failures = len(failed)
+        broken += unjudged
         print(f"cases = {len(cases)}")
     except RuntimeError as error:
         broken.append(str(error))

@@ -34,6 +34,7 @@ def clk_period(loop):
 
 
 def finish(case, loop):
+    case.close_own_checks()
     case.check("icp_scale follows ICP_CODE_BY_BAND", loop.icp_mismatches == 0, f"{loop.icp_mismatches} mismatched cycles")
     case.check("outputs known after reset", loop.unknown == 0, f"{loop.unknown} cycles with an unknown output")
     case.save()

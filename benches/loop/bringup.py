@@ -2,7 +2,6 @@
 """Re-close the loop after each swap of a bring-up model for its transistor cell."""
 
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -33,7 +32,6 @@ def main():
     parser.add_argument("--run-us", type=float, default=0.12)
     parser.add_argument("--table", default=str(ROOT / "doc" / "bringup.md"))
     options = parser.parse_args()
-    os.environ.setdefault("SPICE_USERINIT_DIR", str(ROOT / "benches" / "spiceinit"))
 
     steps = [("all bring-up models", CELLS)]
     swapped = []

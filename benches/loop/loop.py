@@ -15,7 +15,6 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
-TABLES = ROOT / "herqua" / "model" / "tables"
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
@@ -137,10 +136,17 @@ def chain_delay(t, waves, vdd):
     return float(edges[0] - edge), float(rise)
 
 
-def nearest_band(low, high, first):
-    """Band nearest TARGET at vmid, from the frequencies of band `first` and of band `first` - 4."""
-    step = (high - low) / 4
-    return int(np.clip(round(first + (low - TARGET) / step), 0, 15))
+def nearest_band(run, pool=None):
+    """Band nearest TARGET at vmid, as band search leaves it: bands 8 and 4, then the bands either side of
+    TARGET, each pair side by side when a pool is given."""
+    def frequencies(bands):
+        later = [pool.submit(oscillator_frequency, run, band, run.vmid) for band in bands[1:]] if pool else []
+        first = oscillator_frequency(run, bands[0], run.vmid)
+        rest = [job.result() for job in later] if pool else [oscillator_frequency(run, band, run.vmid)
+                                                              for band in bands[1:]]
+        return [first] + rest
+
+    return oscdeck.nearest_band(frequencies, dict(zip((8, 4), frequencies([8, 4]))), TARGET)
 
 
 def any_crossings(t, wave, kinds):
@@ -241,15 +247,23 @@ wrdata filter.txt real(v(vctrl)) imag(v(vctrl))
     table = np.loadtxt(run.folder / "filter.txt")
     frequency, impedance = table[:, 0], table[:, 1] + 1j * table[:, 3]
     omega = 2 * np.pi * frequency
-    total = 1 / (omega[0] * abs(impedance[0]))
-    c2 = 1 / (omega[-1] * abs(impedance[-1]))
-    c1 = total - c2
-    # Z = (1 + s R1 C1) / (s Ct (1 + s R1 C1 C2 / Ct)), with R1 fitted over the whole sweep
     s = 1j * omega
+    total = 1 / (omega[0] * abs(impedance[0]))
     candidates = np.logspace(3, 5, 4001)
-    errors = [np.sum(np.abs(np.log((1 + s * r * c1) / (s * total * (1 + s * r * c1 * c2 / total)) / impedance)) ** 2)
-              for r in candidates]
-    return float(candidates[int(np.argmin(errors))]), c1, c2
+    top = frequency >= frequency[-1] / 3
+
+    # C2 is the susceptance over the top half decade less that of the R1-C1 branch. The filter has no C2 plate,
+    # so |Z| there is R1's own, and C2 taken from it would read 1 / (w R1) however small the wiring is.
+    c2 = 0.0
+    for _ in range(3):
+        c1 = total - c2
+        # Z = (1 + s R1 C1) / (s Ct (1 + s R1 C1 C2 / Ct)), with R1 fitted over the whole sweep
+        errors = [np.sum(np.abs(np.log((1 + s * r * c1) / (s * total * (1 + s * r * c1 * c2 / total)) / impedance)) ** 2)
+                  for r in candidates]
+        r1 = float(candidates[int(np.argmin(errors))])
+        branch = s[top] * c1 / (1 + s[top] * r1 * c1)
+        c2 = float(np.mean((1 / impedance[top] - branch).imag / omega[top]))
+    return r1, float(total - c2), c2
 
 
 # INITIAL STATE
@@ -305,7 +319,7 @@ def loop_deck(run, band, icp_code, stop, vectors, data, state=None, cells=None, 
         options += " klu"
         probes = " ".join(f"v({vector})" for vector in vectors) + " i(vvcc) i(vvdd) i(vpump)"
         saved = ".save " + probes
-        refused = set(netlists.resistor_only_nets())
+        refused = set(netlists.resistor_only_nets(cells or run.cells))
         start = "\n".join(f".ic v({node})={value:.10g}" for node, value in sorted(state.items()) if node not in refused)
         analysis = placement(run.vdd, error, stop, scale, preset) + f"\nwrdata {data} {probes}"
     return run.head("Herqua closed loop", cells) + f"""
@@ -409,13 +423,6 @@ delete all
 resume"""
 
 
-def preset_band(run, pool):
-    """Band nearest TARGET at vmid, from bands 8 and 4 run side by side."""
-    high = pool.submit(oscillator_frequency, run, 4, run.vmid)
-    low = oscillator_frequency(run, 8, run.vmid)
-    return nearest_band(low, high.result(), 8)
-
-
 def block_figures(band, gain, pump, bank, lpf):
     """Print what the comparison needs from the block runs, and return it."""
     figures = {"band": band, "c_bank": bank}
@@ -436,11 +443,37 @@ def block_figures(band, gain, pump, bank, lpf):
 
 # STEP AGREEMENT
 
-def model_parameters(run, blocks, icp_code):
-    """The corner's committed model table with the figures this bench measured put in its place. The preset
-    band's curve is tilted about vmid to the gain runs' slope, and its level is left alone because the model
-    bands must keep their order and the start error sets the reference."""
-    parameters = json.loads((TABLES / f"{run.corner}.json").read_text())
+def model_bench():
+    """benches/model/model.py, whose block runs the step comparison repeats in this run."""
+    sys.path.insert(0, str(ROOT / "benches" / "model"))
+    try:
+        import model as modelbench
+    except ImportError as missing:
+        raise SystemExit(f"the model bench can't be loaded, so step_error_pct can't be measured ({missing})")
+    return modelbench
+
+
+def model_blocks(run, band, divider=None):
+    """The model bench's block runs at this corner, one at a time, with the preset band's two sweeps only and
+    without the wrong-mode and noise runs. With divider (s), the chain's delay from the gain runs stands in for
+    the divider runs."""
+    modelbench = model_bench()
+    setup = types.SimpleNamespace(header=run.header, netlist=run.cells, stdcells=True, folder=run.folder / "model",
+                                  vmid=run.vmid, niceness=run.niceness)
+    setup.folder.mkdir(exist_ok=True)
+    try:
+        parameters, figures, _ = modelbench.measure_parameters(setup, run.corner, False, 1, bands=[band],
+                                                               wrong_mode=False, divider_s=divider)
+    except (modelbench.BenchError, ValueError) as error:
+        raise SystemExit(f"the model bench's block runs failed: {error}")
+    return parameters, figures
+
+
+def model_parameters(run, blocks, icp_code, measured):
+    """The model bench's parameters from this run's block runs, with the figures this bench measured itself put in
+    their place. The preset band's curve is tilted about vmid to the gain runs' slope, and its level is left alone,
+    because the start error sets the reference."""
+    parameters = json.loads(json.dumps(measured))
     icp = (blocks["icp_up"] + blocks["icp_dn"]) / 2
     parameters["icp_a"] = icp / parameters["icp_scale"][icp_code]
     parameters["icp_mismatch"] = (blocks["icp_up"] - blocks["icp_dn"]) / icp
@@ -449,32 +482,36 @@ def model_parameters(run, blocks, icp_code):
     for key in ("c2_lpf_f", "bank_c"):
         parameters.pop(key, None)
     parameters["vmid_v"] = run.vmid
-    points = np.asarray(parameters["tuning"]["vctrl_v"])
-    curve = np.asarray(parameters["tuning"]["frequency_hz"][blocks["band"]])
+    tuning = parameters["tuning"]
+    row = tuning["bands"].index(blocks["band"])
+    points = np.asarray(tuning["vctrl_v"])
+    curve = np.asarray(tuning["frequency_hz"][row])
     slope = np.interp(run.vmid, points, np.gradient(curve, points))
-    tilted = curve + (blocks["kvco"] - slope) * (points - run.vmid)
-    parameters["tuning"]["frequency_hz"][blocks["band"]] = tilted.tolist()
-    parameters["run"] += f", with the loop bench's block figures at {run.corner}"
+    tuning["frequency_hz"][row] = (curve + (blocks["kvco"] - slope) * (points - run.vmid)).tolist()
+    parameters["run"] = (f"block runs of benches/model/model.py with the block figures of benches/loop/loop.py, "
+                         f"all from the loop bench's own run at {run.corner}")
     path = run.folder / "model_parameters.json"
     path.write_text(json.dumps(parameters, indent=1))
     return path
 
 
-def step_agreement(run, blocks, icp_code, offsets, start_error, source):
+def step_agreement(run, blocks, icp_code, offsets, start_error, source, measured):
     """Print step_error_pct: the largest difference between the transistor and model phase errors (div minus
     ref, a reference cycle apart from the first divider edge after release), each taken about its own locked
     offset, as a share of the initial error about the transistors' offset. The model starts with the same step
     about its own offset, which a first model run gives, so that a difference in static error alone does not
-    count as a difference in the response. Nothing is printed without the model."""
+    count as a difference in the response. The model's parameters come from the block runs of this same run."""
     try:
         from herqua import model
         step_response = model.step_response
     except (ImportError, AttributeError) as missing:
-        print(f"step_error_pct not printed: the phase-domain model is not available ({missing})", file=sys.stderr)
-        return
-    if not (TABLES / f"{run.corner}.json").exists():
-        print(f"step_error_pct not printed: the model has no committed table for {run.corner}", file=sys.stderr)
-        return
+        raise SystemExit(f"step_error_pct can't be measured: the phase-domain model is not available ({missing})")
+    table, figures = measured
+    print(f"# pump_delay_ps, reset_ps and model_delay_ps from the model bench's block runs at {run.corner}, "
+          f"model_delay_ps with the divider's delay as well", file=sys.stderr)
+    print(f"pump_delay_ps = {figures['pump_delay_ps']:.1f}")
+    print(f"reset_ps = {figures['reset_ps']:.1f}")
+    print(f"model_delay_ps = {table['delay_s'] * 1e12:.1f}")
     transistors = np.asarray(offsets, dtype=float)
     locked = np.mean(transistors[-20:])
 
@@ -484,12 +521,11 @@ def step_agreement(run, blocks, icp_code, offsets, start_error, source):
         return np.asarray(response, dtype=float)
 
     try:
-        parameters = model.LoopParameters.load(model_parameters(run, blocks, icp_code))
+        parameters = model.LoopParameters.load(model_parameters(run, blocks, icp_code, table))
         same = respond(transistors[0])
         stepped = respond(transistors[0] - locked + np.mean(same[-20:]))
     except (KeyError, ValueError) as error:
-        print(f"step_error_pct not printed: the model refused the {source}'s start ({error!r})", file=sys.stderr)
-        return
+        raise SystemExit(f"step_error_pct can't be measured: the model refused the {source}'s start ({error!r})")
     if stepped.size != transistors.size:
         raise SystemExit(f"the model gave {stepped.size} cycles for the {source}'s {transistors.size}")
     difference = (transistors - locked) - (stepped - np.mean(stepped[-20:]))
@@ -519,7 +555,7 @@ def settling_deck(run, band, icp_code, blocks, divider, error, stop, state):
     top = pump_probe(netlists.top_level(top_ports(band, icp_code)))
     kept = [line for line in top.split("\n") if line.split() and line.split()[0] in SETTLING_CELLS]
     nets = {word for line in kept for word in line.split()[1:]}
-    refused = set(netlists.resistor_only_nets())
+    refused = set(netlists.resistor_only_nets(run.cells))
     pinned = [f".ic v({node})={value:.10g}" for node, value in sorted(state.items())
               if node not in refused and (node.split(".")[0] in SETTLING_CELLS if "." in node else node in nets)]
     pinned = "\n".join(pinned + [".ic v(excess)=0"])
@@ -633,20 +669,33 @@ def check_run(run, band, icp_code, blocks, state, vctrl, locked):
 def two_runs(run, options):
     """Slow and fast: run (a) settles the loop with a behavioural oscillator and dividers fitted here, run (b)
     judges ten cycles of the whole transistor loop started in lock at the vctrl where (a) settled."""
-    # One run at a time, because these corners are off the critical path and leave the cores to the others.
+    # These corners are off the critical path and leave the cores to the others, so the loop's own runs go one
+    # at a time, and the model bench's block runs one at a time beside them.
     started = time.time()
     if options.band is None:
-        band = nearest_band(oscillator_frequency(run, 8, run.vmid), oscillator_frequency(run, 4, run.vmid), 8)
+        band = nearest_band(run)
     else:
         band = options.band
     pump_code(options, band)
     gain = chain_gain(run, band)
-    blocks = block_figures(band, gain, pump_current(run, options.icp), bank_capacitance(run, band), filter_values(run))
-    state = initial_state(run, band, options.icp)
     divider = gain[2]
     if divider is None:
         raise SystemExit(f"the transistor divider chain gave no output edge in the gain runs at {run.corner}, so "
                          f"the divider can't be fitted and neither run of the two-run path can start")
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        measured = pool.submit(model_blocks, run, band, divider[0])
+        offsets, start_error, blocks = settle_and_check(run, options, band, gain, divider)
+        measured = measured.result()
+    step_agreement(run, blocks, options.icp, offsets, start_error, "settling run", measured)
+    print(f"loop_wall_s = {time.time() - started:.0f}")
+    print(f"cpu_min = {netlists.cpu_minutes():.1f}")
+
+
+def settle_and_check(run, options, band, gain, divider):
+    """The block runs, run (a) and run (b), printing their figures. Returns the phase errors of run (a), its
+    start error and the block figures."""
+    blocks = block_figures(band, gain, pump_current(run, options.icp), bank_capacitance(run, band), filter_values(run))
+    state = initial_state(run, band, options.icp)
     print(f"divider_delay_ps = {divider[0] * 1e12:.1f}")
     print(f"divider_rise_ps = {divider[1] * 1e12:.1f}")
     fref = blocks["f_vmid"] / N
@@ -667,7 +716,6 @@ def two_runs(run, options):
     print(f"static_phase_error_ps = {mean * 1e12:.3f}")
     print(f"vctrl_settled_v = {vctrl:.4f}")
     print(f"settling_wall_min = {run.minutes['settling'][0]:.1f}")
-    step_agreement(run, blocks, options.icp, offsets, start_error, "settling run")
 
     # TEN-CYCLE TRANSISTOR RUN
     count_errors, wrong, first, check_fref = check_run(run, band, options.icp, blocks, state, vctrl, mean)
@@ -679,8 +727,7 @@ def two_runs(run, options):
     print(f"count_errors = {count_errors}")
     print(f"wrong_corrections = {wrong}")
     print(f"check_wall_min = {run.minutes['check'][0]:.1f}")
-    print(f"loop_wall_s = {time.time() - started:.0f}")
-    print(f"cpu_min = {netlists.cpu_minutes():.1f}")
+    return offsets, start_error, blocks
 
 
 def pump_code(options, band):
@@ -723,7 +770,7 @@ def main():
     # The block runs go on one at a time beside the closed run, which is the long one, so they cost it no wall
     # time and the bench never holds more than two ngspice processes.
     with ThreadPoolExecutor(max_workers=1) as pool:
-        band = options.band if options.band is not None else preset_band(run, pool)
+        band = options.band if options.band is not None else nearest_band(run, pool)
         pump_code(options, band)
         # From here the block runs yield the processor to the operating points and the closed run.
         run.niceness = netlists.YIELDING
@@ -731,6 +778,7 @@ def main():
         pump = pool.submit(pump_current, run, options.icp)
         bank = pool.submit(bank_capacitance, run, band)
         lpf = pool.submit(filter_values, run)
+        measured = pool.submit(model_blocks, run, band) if not behavioural else None
 
         # One run: the pump is held for the preset while the divider runs free at f(band, vmid), then the
         # reference is placed, hold is released, and the loop runs on.
@@ -795,7 +843,11 @@ def main():
         label = "bring-up models for " + ", ".join(behavioural) if behavioural else "transistors (schematic)"
         plot(options.plot, t, waves["vctrl"], div_edges, offsets, release, label)
 
-    step_agreement(run, blocks, options.icp, offsets, start_error, "closed run")
+    if measured is None:
+        print("step_error_pct not measured: the model bench's block runs take the transistor cells only",
+              file=sys.stderr)
+        return
+    step_agreement(run, blocks, options.icp, offsets, start_error, "closed run", measured.result())
 
 
 def first_cycles(t, waves, ref_edges, div_edges, locked, target, period, icp, vdd):

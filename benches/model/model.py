@@ -1,12 +1,15 @@
 #!/usr/bin/env python3
 import argparse
+import heapq
+import itertools
 import json
 import os
 import re
 import subprocess
 import sys
+import threading
 import time
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from concurrent.futures import FIRST_COMPLETED, FIRST_EXCEPTION, Future, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -24,8 +27,8 @@ import loop as loopbench  # noqa: E402
 import osc as oscbench  # noqa: E402
 
 N = 32
-VMID = 0.60
 WINDOW = (0.35, 0.85)
+TARGET = 8.0e9                      # the preset band is the one nearest this at vmid
 TABLE_STEP = 0.01                   # tuning table grid, finer than the 16 mV of the sweeps
 BANK_POINTS = np.round(np.arange(0.35, 0.851, 0.05), 3)
 REF_EDGE = 30e-12
@@ -39,7 +42,6 @@ KICK_START = 3.5e-9
 KICK_AMPS = 1e-3
 KICK_WIDTH = 4e-12                  # with 1 ps edges, 5 fC a kick, about 1% of the tank charge
 BIAS_POINTS = 16
-RUN_BAND = 7                        # nearest 8.0 GHz at vmid at tt, for the wrong mode, divider and noise runs
 PUMP_NOISE_HZ = [1e4, 1e5, 1e6, 1e7, 1e8, 1e9]
 BANDS = 16
 WORKERS = 6                         # a fault reruns this bench two corners at a time, then the third alone on 8 cores
@@ -47,12 +49,13 @@ SOLVER = "klu"                      # same waveforms as Sparse, and no .ic in th
 
 
 class BlockRun(loopbench.Run):
-    """The loop bench's run helper, in a folder of this bench's own."""
+    """The loop bench's run helper, in the bench's folder or a folder of its own there."""
 
-    def __init__(self, setup, name):
-        folder = setup.folder / name
+    def __init__(self, setup, name=None):
+        folder = setup.folder / name if name else setup.folder
         folder.mkdir(parents=True, exist_ok=True)
         self.share(folder, setup.header, setup.netlist)
+        self.niceness = setup.niceness
 
 
 def pll_ports():
@@ -78,19 +81,24 @@ def top_lines(names):
 # TUNING
 
 def sweep_decks(setup):
-    decks = []
-    for band in range(BANDS):
-        for sweep, (low, high) in oscbench.SWEEPS.items():
-            name = oscbench.run_name(band, sweep)
-            decks.append((name, oscdeck.oscillator_deck(setup, band, oscbench.vctrl_ramp(low, high), oscbench.TSTOP,
-                                                        f"{name}.txt", oscbench.VECTORS, solver=SOLVER)))
-    return decks
+    return oscbench.sweep_decks(setup, range(BANDS), solver=SOLVER)
 
 
-def tuning_table(setup):
-    grid = np.round(np.arange(WINDOW[0], WINDOW[1] + TABLE_STEP / 2, TABLE_STEP), 4)
+def band_sweeps(setup, bands):
+    """The sweep decks of the bands given, as sweep_decks makes them for every band."""
+    if list(bands) == list(range(BANDS)):
+        return sweep_decks(setup)
+    return oscbench.sweep_decks(setup, bands, solver=SOLVER)
+
+
+def table_grid():
+    return np.round(np.arange(WINDOW[0], WINDOW[1] + TABLE_STEP / 2, TABLE_STEP), 4)
+
+
+def tuning_table(setup, bands):
+    grid = table_grid()
     frequency = []
-    for band in range(BANDS):
+    for band in bands:
         sweeps, curve = oscbench.read_curve(setup.folder, band)
         for sweep, (t, waves, _) in sweeps.items():
             settled_t, settled = oscdeck.window(t, waves, oscbench.SETTLE)
@@ -98,20 +106,51 @@ def tuning_table(setup):
             if sign != 1:
                 raise BenchError(f"band {band} {sweep} sweep ran in the wrong mode ({phase:.1f} deg)")
         frequency.append([curve.at(v) for v in grid])
-    return {"vctrl_v": grid.tolist(), "frequency_hz": frequency}
+    table = {"vctrl_v": grid.tolist(), "frequency_hz": frequency}
+    if list(bands) != list(range(BANDS)):
+        table["bands"] = list(bands)
+    return table
 
 
-def lock_band(tuning):
+def table_bands(tuning):
+    return tuning.get("bands", list(range(BANDS)))
+
+
+def lock_band(tuning, vmid):
     """Band whose vmid frequency lies nearest 8.0 GHz."""
-    mid = [np.interp(VMID, tuning["vctrl_v"], row) for row in tuning["frequency_hz"]]
-    return int(np.argmin(np.abs(np.array(mid) - 8.0e9)))
+    mid = [np.interp(vmid, tuning["vctrl_v"], row) for row in tuning["frequency_hz"]]
+    return table_bands(tuning)[int(np.argmin(np.abs(np.array(mid) - TARGET)))]
+
+
+def band_middle(setup, band):
+    """f(vmid) of one band, read as the tuning table will read it."""
+    _, curve = oscbench.read_curve(setup.folder, band)
+    grid = table_grid()
+    return float(np.interp(setup.vmid, grid, [curve.at(v) for v in grid]))
+
+
+def settled_band(middle, bands):
+    """The band nearest 8.0 GHz at vmid once the bands swept so far settle it, else None. The bands fall in
+    frequency from band 0, so two neighbours either side of 8.0 GHz settle it, and so does an end band beyond it.
+    The tuning table checks that order once every sweep is in."""
+    if len(middle) == len(bands):
+        return min(sorted(middle), key=lambda band: abs(middle[band] - TARGET))
+    first, last = min(bands), max(bands)
+    if first in middle and middle[first] <= TARGET:
+        return first
+    if last in middle and middle[last] >= TARGET:
+        return last
+    for band in sorted(middle):
+        if band + 1 in middle and middle[band] >= TARGET >= middle[band + 1]:
+            return min((band, band + 1), key=lambda near: abs(middle[near] - TARGET))
+    return None
 
 
 # WRONG MODE AND DIVIDER DELAY
 
 def wrong_mode_deck(setup, band):
     # Kicking Q with the opposite polarity starts it a quarter period ahead of I, the unwanted sequence.
-    text = oscdeck.oscillator_deck(setup, band, VMID, WRONG_MODE_RUN, "wrong_mode.txt", oscdeck.TANK_NODES,
+    text = oscdeck.oscillator_deck(setup, band, setup.vmid, WRONG_MODE_RUN, "wrong_mode.txt", oscdeck.TANK_NODES,
                                    solver=SOLVER)
     if "ikick_q qn qp" not in text:
         raise BenchError("the oscillator deck no longer kicks Q as expected")
@@ -125,7 +164,7 @@ def wrong_mode_offset(setup, band, tuning):
     if sign != -1:
         raise BenchError(f"the wrong-mode start settled at {phase:.1f} deg, not in the wrong mode")
     wrong = measure.frequency(late_t, late["ip"] - late["in"])
-    right = np.interp(VMID, tuning["vctrl_v"], tuning["frequency_hz"][band])
+    right = np.interp(setup.vmid, tuning["vctrl_v"], tuning["frequency_hz"][table_bands(tuning).index(band)])
     return wrong / right - 1
 
 
@@ -134,7 +173,7 @@ LOW_SPEED_CELLS = ["xdiv2", "xdiv1", "xhalf_fb", "cw_d1", "cw_div"]
 
 
 def divider_deck(setup, band):
-    return oscdeck.oscillator_deck(setup, band, VMID, DIVIDER_RUN, "divider.txt", DIVIDER_NODES, solver=SOLVER)
+    return oscdeck.oscillator_deck(setup, band, setup.vmid, DIVIDER_RUN, "divider.txt", DIVIDER_NODES, solver=SOLVER)
 
 
 def traced_delay(t, stages, outputs):
@@ -240,7 +279,7 @@ def detector_delay(setup):
 * The ramps start at 50 mV, because iref's Vbe leg leaves the operating point at zero supply undecided at -40 C.
 vvcc vcc 0 pwl(0 50m 2n {{vcc}})
 vvdd vdd 0 pwl(0 50m 2n {{vdd}})
-vsense vctrl 0 {VMID}
+vsense vctrl 0 {setup.vmid}
 vhold hold 0 0
 vicp0 icp0 0 0
 vicp1 icp1 0 0
@@ -291,7 +330,7 @@ def bank_capacitance(setup):
                       f"echo \"bank {v} $&cap\"" for v in BANK_POINTS)
     text = run.head("banks at vctrl") + f"""
 vvcc vcc 0 {{vcc}}
-vctl vctrl 0 dc {VMID} ac 1
+vctl vctrl 0 dc {setup.vmid} ac 1
 xcoil_i ip in vcc 0 coil
 xcoil_q qp qn vcc 0 coil
 xbank_i ip in vctrl {bits} vcc 0 bank
@@ -317,7 +356,7 @@ def pump_noise(setup, code):
     text = run.head("pump noise") + f"""
 vvcc vcc 0 {{vcc}}
 vvdd vdd 0 {{vdd}}
-vpin pin 0 dc {VMID} ac 1
+vpin pin 0 dc {setup.vmid} ac 1
 rpin vctrl pin 1 noisy=0
 xiref vbn ibcp 0 vcc vdd 0 iref
 cload_vbn vbn 0 30f
@@ -346,7 +385,7 @@ def isf_deck(setup, band, period):
     for start in times:
         points += [f"{start:.6e} 0", f"{start + 1e-12:.6e} {KICK_AMPS}", f"{start + 1e-12 + KICK_WIDTH:.6e} {KICK_AMPS}",
                    f"{start + 2e-12 + KICK_WIDTH:.6e} 0"]
-    text = oscdeck.oscillator_deck(setup, band, VMID, stop, "isf.txt", oscdeck.TANK_NODES, solver=SOLVER)
+    text = oscdeck.oscillator_deck(setup, band, setup.vmid, stop, "isf.txt", oscdeck.TANK_NODES, solver=SOLVER)
     step = f"tran {oscdeck.MAX_STEP} {stop:.4g} 0 {oscdeck.MAX_STEP}"
     if step not in text:
         raise BenchError("the oscillator deck's transient line has changed")
@@ -365,7 +404,7 @@ def isf_from_run(setup, times, stop):
 def noise_deck(setup, band, bias):
     """The oscillator deck with the four tank nodes pinned through noiseless 1 Ohm resistors to each bias point of
     the cycle in turn, and the differential noise of the I pins at the carrier."""
-    text = oscdeck.oscillator_deck(setup, band, VMID, 1e-9, "unused.txt", oscdeck.TANK_NODES)
+    text = oscdeck.oscillator_deck(setup, band, setup.vmid, 1e-9, "unused.txt", oscdeck.TANK_NODES)
     body = text.split(".options")[0]
     body = re.sub(r"(?m)^ikick_\w+ .*$", "", body)
     pins = "\n".join(f"rpin_{node} {node} pin_{node} 1 noisy=0\nvpin_{node} pin_{node} 0 dc 0 ac 1" for node in oscdeck.TANK_NODES)
@@ -408,7 +447,7 @@ def tank_noise(setup, band, bias):
 # RUN ORDER
 
 def run_deck(setup, name, text):
-    oscdeck.run_decks(setup.folder, [(name, text)], 1)
+    BlockRun(setup).simulate(name, text)
 
 
 def oscillator_noise(setup, band):
@@ -420,83 +459,173 @@ def oscillator_noise(setup, band):
     reference = model.first_rise(t, waves["ip"] - waves["in"], KICK_START - 3 * period)
     spectrum = tank_noise(setup, band, bias_points(t, waves, reference, period))
     return {
-        "band": band, "vctrl_v": VMID, "frequency_hz": 1 / period,
+        "band": band, "vctrl_v": setup.vmid, "frequency_hz": 1 / period,
         "kick_phase": phase.tolist(), "sensitivity_s_per_c": sensitivity.tolist(),
         "bias_phase": [k / BIAS_POINTS for k in range(BIAS_POINTS)], "current_a2_per_hz": spectrum,
         "cores": 2,
     }
 
 
-def submit_runs(pool, setup, band, jitter):
-    """Every run of the bench, the longest first, so that the short block runs fill the end."""
-    jobs = {}
-    if jitter:
-        jobs["oscillator_noise"] = pool.submit(oscillator_noise, setup, band)
-    jobs["detector"] = pool.submit(detector_delay, setup)
-    jobs["divider"] = pool.submit(run_deck, setup, "divider", divider_deck(setup, band))
-    jobs["wrong_mode"] = pool.submit(run_deck, setup, "wrong_mode", wrong_mode_deck(setup, band))
-    jobs["divider_ls"] = pool.submit(slow_divider_delay, setup)
-    for name, text in sweep_decks(setup):
-        jobs[name] = pool.submit(run_deck, setup, name, text)
+class RunQueue:
+    """Worker pool that starts the waiting run of lowest rank whenever a worker comes free, so that runs known only
+    later, such as those in the preset band, can go ahead of runs already waiting."""
+
+    def __init__(self, workers):
+        self.pool = ThreadPoolExecutor(max_workers=workers)
+        self.waiting = []
+        self.lock = threading.Lock()
+        self.order = itertools.count()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if kind is not None:
+            self.cancel()
+        self.pool.shutdown(wait=True)
+
+    def submit(self, rank, function, *arguments):
+        job = Future()
+        with self.lock:
+            heapq.heappush(self.waiting, (rank, next(self.order), job, function, arguments))
+        self.pool.submit(self.start_next)
+        return job
+
+    def start_next(self):
+        with self.lock:
+            _, _, job, function, arguments = heapq.heappop(self.waiting)
+        if not job.set_running_or_notify_cancel():
+            return
+        try:
+            job.set_result(function(*arguments))
+        except BaseException as error:
+            job.set_exception(error)
+
+    def cancel(self):
+        """Cancel every run still waiting. Those already running go on to their end."""
+        with self.lock:
+            for entry in self.waiting:
+                entry[2].cancel()
+
+
+def submit_runs(queue, setup, bands, jitter, divider):
+    """The runs that need no band: the sweep decks' own operating points first, then the detector as the longest
+    run, then the short block runs to fill the time until the sweeps can start."""
+    jobs = {"decks": queue.submit(1, band_sweeps, setup, bands), "detector": queue.submit(1, detector_delay, setup)}
+    if divider:
+        jobs["divider_ls"] = queue.submit(2, slow_divider_delay, setup)
     for code in range(4):
-        jobs[f"pump{code}"] = pool.submit(pump_current, setup, code)
+        jobs[f"pump{code}"] = queue.submit(2, pump_current, setup, code)
     if jitter:
-        jobs["pump_noise"] = pool.submit(pump_noise, setup, 0)
-    jobs["banks"] = pool.submit(bank_capacitance, setup)
-    jobs["filter"] = pool.submit(loopbench.filter_values, BlockRun(setup, "filter"))
+        jobs["pump_noise"] = queue.submit(2, pump_noise, setup, 0)
+    jobs["banks"] = queue.submit(2, bank_capacitance, setup)
+    jobs["filter"] = queue.submit(2, loopbench.filter_values, BlockRun(setup, "filter"))
     return jobs
 
 
-def wait_for_runs(pool, jobs):
+def submit_sweeps(queue, setup, bands, decks):
+    """Both sweeps of each band, outward from the middle band so that the preset band is known early, ahead of the
+    short block runs still waiting. Returns each band's sweeps."""
+    decks = dict(decks)
+    sweeps = {}
+    for band in sorted(bands, key=lambda band: abs(band - (BANDS - 1) / 2)):
+        sweeps[band] = []
+        for sweep in oscbench.SWEEPS:
+            name = oscbench.run_name(band, sweep)
+            if name not in decks:
+                raise BenchError(f"the sweep decks hold no {name}")
+            sweeps[band].append(queue.submit(1, run_deck, setup, name, decks[name]))
+    return sweeps
+
+
+def preset_band(setup, sweeps, bands):
+    """Band nearest 8.0 GHz at vmid, taken as soon as the bands swept so far settle it."""
+    middle = {}
+    while True:
+        for band, jobs in sweeps.items():
+            if band not in middle and all(job.done() for job in jobs):
+                for job in jobs:
+                    job.result()
+                middle[band] = band_middle(setup, band)
+        band = settled_band(middle, bands)
+        if band is not None:
+            return band
+        wait([job for band, jobs in sweeps.items() if band not in middle for job in jobs], return_when=FIRST_COMPLETED)
+
+
+def submit_band_runs(queue, setup, band, jitter, wrong_mode, divider):
+    """The runs in the preset band, ahead of every run still waiting, the sensitivity run first as the longest."""
+    jobs = {}
+    if jitter:
+        jobs["oscillator_noise"] = queue.submit(0, oscillator_noise, setup, band)
+    if divider:
+        jobs["divider"] = queue.submit(0, run_deck, setup, "divider", divider_deck(setup, band))
+    if wrong_mode:
+        jobs["wrong_mode"] = queue.submit(0, run_deck, setup, "wrong_mode", wrong_mode_deck(setup, band))
+    return jobs
+
+
+def wait_for_runs(queue, jobs):
     """Wait for every run the loop parameters need, and stop the queue at the first failure. A failed
     cmldiv_ls run leaves a gap and a failed noise run leaves the loop parameters, so neither stops it."""
-    needed = [job for name, job in jobs.items() if name not in ("divider_ls", "oscillator_noise")]
+    needed = [job for name, job in jobs.items() if name not in ("divider_ls", "oscillator_noise", "decks")]
     done, _ = wait(needed, return_when=FIRST_EXCEPTION)
-    failed = [job for job in done if job.exception() is not None]
+    failed = [job for job in done if not job.cancelled() and job.exception() is not None]
     if failed:
-        pool.shutdown(wait=False, cancel_futures=True)
+        queue.cancel()
         raise failed[0].exception()
 
 
 # MAIN
 
-def measure_parameters(setup, corner, jitter, workers):
-    band = RUN_BAND
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = submit_runs(pool, setup, band, jitter)
-        wait_for_runs(pool, jobs)
+def measure_parameters(setup, corner, jitter, workers, bands=tuple(range(BANDS)), wrong_mode=True, divider_s=None):
+    """The block runs at setup.vmid, and the loop parameters fitted to them with the figures to print. With fewer
+    bands the preset band is the nearest of those, and with divider_s the divider runs are left out and that
+    delay (s) is taken for the whole chain."""
+    bands = list(bands)
+    with RunQueue(workers) as queue:
+        jobs = submit_runs(queue, setup, bands, jitter, divider_s is None)
+        sweeps = submit_sweeps(queue, setup, bands, jobs["decks"].result())
+        jobs.update({oscbench.run_name(band, sweep): job for band, pair in sweeps.items()
+                     for sweep, job in zip(oscbench.SWEEPS, pair)})
+        band = preset_band(setup, sweeps, bands)
+        jobs.update(submit_band_runs(queue, setup, band, jitter, wrong_mode, divider_s is None))
+        wait_for_runs(queue, jobs)
 
-        tuning = tuning_table(setup)
-        offset = wrong_mode_offset(setup, band, tuning)
-        fast, stage = fast_divider_delay(setup)
+        tuning = tuning_table(setup, bands)
+        if lock_band(tuning, setup.vmid) != band:
+            raise BenchError(f"band {band} was preset from the first sweeps, but the whole table gives band "
+                             f"{lock_band(tuning, setup.vmid)}")
+        offset = wrong_mode_offset(setup, band, tuning) if wrong_mode else None
         pump, reset = jobs["detector"].result()
         r1, c1, c2_lpf = jobs["filter"].result()
         bank = jobs["banks"].result()
         currents = [jobs[f"pump{code}"].result() for code in range(4)]
         pump_spectrum = jobs["pump_noise"].result() if jitter else None
-        # The 4 GHz cmldiv is taken to have the delay of the 8 GHz one, because the whole chain's
-        # operating point does not converge in one deck.
         problems = []
-        try:
-            divider = fast + stage + jobs["divider_ls"].result()
-        except (BenchError, ValueError) as error:
-            problems.append(f"no cmldiv_ls and tspc_div4 delay: {error}")
-            divider = fast + stage
+        if divider_s is None:
+            fast, stage = fast_divider_delay(setup)
+            # The 4 GHz cmldiv is taken to have the delay of the 8 GHz one, because the whole chain's
+            # operating point does not converge in one deck.
+            try:
+                divider = fast + stage + jobs["divider_ls"].result()
+            except (BenchError, ValueError) as error:
+                problems.append(f"no cmldiv_ls and tspc_div4 delay: {error}")
+                divider = fast + stage
+        else:
+            divider = divider_s
         noise = jobs.get("oscillator_noise")
 
-    print(f"# lock band {lock_band(tuning)}, wrong mode and divider runs in band {band}")
-    emit("divider_delay_ps", divider * 1e12)
-    emit("pump_delay_ps", pump * 1e12)
-    emit("reset_ps", reset * 1e12)
+    readings = {"preset_band": band, "divider_delay_ps": divider * 1e12, "pump_delay_ps": pump * 1e12,
+               "reset_ps": reset * 1e12}
     for code, (up, dn) in enumerate(currents):
-        emit(f"icp_up_ua_c{code}", up * 1e6)
-        emit(f"icp_dn_ua_c{code}", dn * 1e6)
-    emit("r1_kohm", r1 / 1e3)
-    emit("c1_pf", c1 * 1e12)
-    emit("c2_lpf_pf", c2_lpf * 1e12)
+        readings[f"icp_up_ua_c{code}"] = up * 1e6
+        readings[f"icp_dn_ua_c{code}"] = dn * 1e6
+    readings.update({"r1_kohm": r1 / 1e3, "c1_pf": c1 * 1e12, "c2_lpf_pf": c2_lpf * 1e12})
     for v, c in zip(bank["vctrl_v"], bank["capacitance_f"]):
-        emit(f"c_bank_pf_{int(round(v * 100))}", c * 1e12)
-    emit("wrong_mode_offset_pct", offset * 100)
+        readings[f"c_bank_pf_{int(round(v * 100))}"] = c * 1e12
+    if offset is not None:
+        readings["wrong_mode_offset_pct"] = offset * 100
 
     base_up, base_dn = currents[0]
     base = (base_up + base_dn) / 2
@@ -509,24 +638,25 @@ def measure_parameters(setup, corner, jitter, workers):
         "icp_mismatch": float(mismatch),
         "r1_ohm": r1,
         "c1_f": c1,
-        "c2_f": c2_lpf + float(np.interp(VMID, bank["vctrl_v"], bank["capacitance_f"])),
+        "c2_f": c2_lpf + float(np.interp(setup.vmid, bank["vctrl_v"], bank["capacitance_f"])),
         "c2_lpf_f": c2_lpf,
         "bank_c": bank,
         "delay_s": divider + pump,
         "reset_s": reset,
-        "vmid_v": VMID,
+        "vmid_v": setup.vmid,
         "window_v": list(WINDOW),
         "tuning": tuning,
-        "wrong_mode_offset": offset,
         "start_s": 0.2e-6,
         "temperature_c": float(os.environ.get("SIGNOFF_TEMP") or netlists_temperature(corner)),
         "run": "",
     }
+    if offset is not None:
+        parameters["wrong_mode_offset"] = offset
 
     if problems:
         parameters["gaps"] = problems
     jitter_inputs = (noise, pump_spectrum) if jitter else None
-    return parameters, jitter_inputs
+    return parameters, readings, jitter_inputs
 
 
 def add_noise(parameters, inputs):
@@ -581,8 +711,8 @@ def figures(parameters, jitter):
 def lock_time(path):
     script = ROOT / "benches" / "logic" / "coldstart.py"
     if not script.exists():
-        print(f"{script.relative_to(ROOT)} is missing, so no lock_us is printed", file=sys.stderr)
-        return True
+        print(f"model bench: {script.relative_to(ROOT)} is missing, so lock_us can't be measured", file=sys.stderr)
+        return False
     done = subprocess.run([sys.executable, str(script), str(path)], cwd=ROOT, capture_output=True, text=True)
     sys.stderr.write(done.stderr)
     found = re.findall(r"(?m)^lock_us\s*=\s*(\S+)\s*$", done.stdout)
@@ -604,13 +734,18 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     jitter = corner == "tt" and not arguments.no_jitter
     setup = oscdeck.Setup("model")
+    setup.vmid = oscbench.corner_vmid()
+    setup.niceness = 0
     started = time.time()
     commit = source_commit()
     try:
-        parameters, jitter_inputs = measure_parameters(setup, corner, jitter, arguments.jobs)
+        parameters, measured, jitter_inputs = measure_parameters(setup, corner, jitter, arguments.jobs)
     except (BenchError, ValueError, SystemExit) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
+    emit("vmid_v", setup.vmid)
+    for name, value in measured.items():
+        emit(name, value)
 
     parameters["run"] = f"generated by benches/model/model.py at {corner} on {commit} from schematic runs"
     if parameters.get("gaps"):

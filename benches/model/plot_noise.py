@@ -9,6 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from herqua import model  # noqa: E402
 
+FLICKER_CORNER_HZ = 10e6
+
 
 def main():
     parser = argparse.ArgumentParser()
@@ -29,6 +31,16 @@ def main():
     total = sum(result.spectra.values())
     axes.semilogx(result.offset_hz, 10 * np.log10(total / 2), "k", linewidth=2,
                   label=f"total, {result.total_s * 1e15:.0f} fs rms")
+
+    # FLICKER BOUND
+    # The oscillator's share holds white device noise only. Its flicker part is not measured, so it is drawn
+    # with a 1/f^3 corner put high on purpose, to show how little of it passes the loop.
+    oscillator = result.spectra["oscillator"]
+    flicker = oscillator * (1 + FLICKER_CORNER_HZ / result.offset_hz)
+    bounded = model.integrated_jitter(result.offset_hz, total - oscillator + flicker, result.f0_hz)
+    axes.semilogx(result.offset_hz, 10 * np.log10(flicker / 2), ":", color="grey",
+                  label=f"oscillator with a {FLICKER_CORNER_HZ / 1e6:.0f} MHz flicker corner (not measured), "
+                        f"total {bounded * 1e15:.0f} fs")
     axes.set_xlabel("offset from the carrier (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_ylim(-170, -70)

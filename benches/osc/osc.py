@@ -38,6 +38,20 @@ def run_name(band, sweep):
     return f"band{band:02d}_{sweep}"
 
 
+# Every sweep is seeded, because at fast_hot_low and fast_hot_high the operating point of bands 0 and 15 on
+# KLU otherwise drives an npn13G2's self-heating node to NaN.
+def sweep_decks(setup, bands, devices=None, jobs=1, solver="klu"):
+    """Both sweeps of every band, band 0's with the device peaks when devices are given."""
+    decks = []
+    for band in bands:
+        peaks = devices if band == 0 else None
+        for sweep, (low, high) in SWEEPS.items():
+            name = run_name(band, sweep)
+            decks.append((name, oscdeck.oscillator_deck(setup, band, vctrl_ramp(low, high), TSTOP, f"{name}.txt",
+                                                        VECTORS, peaks, (SETTLE, HOLD), solver=solver)))
+    return oscdeck.seeded_decks(setup, decks, jobs)
+
+
 # TUNING POINTS
 
 def period_estimates(t, waves):
@@ -262,14 +276,8 @@ def main():
     start = time.time()
     setup = oscdeck.Setup("osc")
     devices = oscdeck.walk_devices(setup.subckts, oscdeck.top_instances(0))
-    decks = []
-    for band in bands:
-        peaks = devices if band == 0 else None
-        for sweep, (low, high) in SWEEPS.items():
-            name = run_name(band, sweep)
-            decks.append((name, oscdeck.oscillator_deck(setup, band, vctrl_ramp(low, high), TSTOP,
-                                                        f"{name}.txt", VECTORS, peaks, (SETTLE, HOLD), solver="klu")))
     try:
+        decks = sweep_decks(setup, bands, devices, arguments.jobs)
         logs = oscdeck.run_decks(setup.folder, decks, arguments.jobs)
     except BenchError as error:
         print(error, file=sys.stderr)

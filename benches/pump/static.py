@@ -5,6 +5,7 @@ import sys
 from common import ROOT, STDCELL, cells, header, label, run, supplies
 
 LEVELS = (0.35, 0.60, 0.85)
+SWEEP = tuple(round(0.35 + 0.05 * k, 2) for k in range(11))   # dump follows vctrl over the whole window
 CODES = (0, 1, 2, 3)
 TAILS = 10         # 10 x 4.5 mA stands for the tails on vbn
 
@@ -52,13 +53,16 @@ vtailc tailc 0 1.5
     lines += [f"alter v{net} dc={value}\n" for net, value in idle.items()]
     lines.append("op\nlet supply = -i(vsupply)\nlet offset = v(dump) - v(vctrl)\necho IDLE $&supply $&offset\n")
     lines.append("let reference = i(vibcp)\nlet conductance = i(vr1probe)\necho BIAS $&reference $&conductance\n")
+    for level in SWEEP:
+        lines.append(f"alter vctrl dc={level}\nop\nlet supply = -i(vsupply)\nlet offset = v(dump) - v(vctrl)\n"
+                     f"echo SWEEP {level} $&offset $&supply\n")
     lines.append(".endc\n.end\n")
     return "".join(lines)
 
 
 def main():
     corners = sys.argv[1:] or ["tt", "slow", "fast"]
-    worst = 0.0
+    worst = dump_worst = 0.0
     for corner in corners:
         tag_corner = label(corner)
         log, _ = run(deck(corner), f"static_{tag_corner}")
@@ -86,7 +90,19 @@ def main():
         supply, offset = (float(x) for x in re.search(r"IDLE (\S+) (\S+)", log).groups())
         print(f"vdd_ua_idle_{tag_corner} = {supply * 1e6:.0f}")
         print(f"dump_offset_mv_{tag_corner} = {offset * 1e3:.2f}")
+        sweep = {float(level): (float(value), float(current))
+                 for level, value, current in re.findall(r"SWEEP ([\d.]+) (\S+) (\S+)", log)}
+        if len(sweep) != len(SWEEP):
+            raise SystemExit(f"missing dump offsets at {corner}")
+        for level, (value, current) in sorted(sweep.items()):
+            tag = f"{tag_corner}_v{level:.2f}".replace(".", "p")
+            print(f"dump_offset_mv_{tag} = {value * 1e3:.2f}")
+        largest = max((value for value, _ in sweep.values()), key=abs)
+        print(f"dump_offset_mv_max_{tag_corner} = {largest * 1e3:.2f}")
+        print(f"vdd_ua_idle_max_{tag_corner} = {max(current for _, current in sweep.values()) * 1e6:.0f}")
+        dump_worst = largest if abs(largest) > abs(dump_worst) else dump_worst
     print(f"mismatch_pct_worst = {worst:.2f}")
+    print(f"dump_offset_mv_max = {dump_worst * 1e3:.2f}")
 
 
 if __name__ == "__main__":

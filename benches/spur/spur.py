@@ -1,41 +1,57 @@
 #!/usr/bin/env python3
+import argparse
 import sys
 import types
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "osc"))
 
 import netlists  # noqa: E402
 import oscdeck  # noqa: E402
+import osc as oscbench  # noqa: E402
 from herqua import measure  # noqa: E402
+from herqua.model import ICP_CODE_BY_BAND  # noqa: E402
 
-FREF = 250e6
 DIVIDE = 32
 TARGET = 8.0e9
-SEARCH_BANDS = (8, 4)          # their frequencies at vmid place the preset band
-KVCO_SPAN = 0.05               # Kvco from vmid - 50 mV to vmid + 50 mV
-KVCO_STOP = 8e-9
-KVCO_SETTLE = 3e-9
-START_LAG = 75e-12             # div crosses mid-rail 50 ps after ref, whose 50 ps edge is half done at 25 ps
-STOP = 1.0e-6                  # at tt the last 100 cycles read the same spur, offset and wander from 0.6 us on
+SEARCH_BANDS = (8, 4)          # their frequencies at vmid place the bands either side of TARGET
+SEARCH_STOP = 8e-9
+SEARCH_SETTLE = 3e-9
+WINDOW = (0.35, 0.85)
+
+# LOCKED RUNS
+START_ERROR = 100e-12          # first div edge after ref; a dead pump keeps it, over three times LOCK_OFFSET
+REF_EDGE = 50e-12
+STOP = 0.7e-6                  # at tt and fast each point's spur reads within 0.4 dB of a 1.5 us run
 MAX_STEP = 40e-12              # 100 steps a reference period
-RIPPLE_PERIODS = 100
+PERIODS = 20                   # last reference cycles for the spur and the lock figures
+
+# LOCK CHECK
+# A locked loop's static offset is what its blocks allow by their own rules: 10 ps from the detector, 16 ps from
+# 5% of pump mismatch over a reset overlap of up to 320 ps, and 2.4 ps from 5 mV of dump error at 0.47 ps/mV.
+LOCK_OFFSET = 30e-12
+LOCK_WANDER = 5e-12            # the lock rows' limit over the same 20 cycles
+VCTRL_ERROR = 2e-3             # a steady 2 mV drifts div by 8 ps over the 20 cycles at 400 MHz/V
+PULL_IN = 100e-9               # a loop of 3.5 MHz crossover, the least allowed, halves a phase step in about 32 ns
 
 
-# PRESET BAND AND GAIN
+# PRESET BAND
 
 def frequencies(setup, runs):
     """Oscillator frequency of each (name, band, vctrl) run, which must run in the wanted mode."""
     vectors = ["ip", "in", "qp", "qn"]
-    for name, band, vctrl in runs:
-        oscdeck.run_decks(setup.folder, [(name, oscdeck.oscillator_deck(setup, band, vctrl, KVCO_STOP,
-                                                                         f"{name}.txt", vectors))], 1)
+    decks = [(name, oscdeck.oscillator_deck(setup, band, vctrl, SEARCH_STOP, f"{name}.txt", vectors))
+             for name, band, vctrl in runs]
+    oscdeck.run_decks(setup.folder, decks, 2)
     result = []
     for name, band, vctrl in runs:
-        t, waves = oscdeck.read_run(setup.folder / f"{name}.txt", vectors, KVCO_STOP)
-        t, waves = oscdeck.window(t, waves, KVCO_SETTLE)
+        t, waves = oscdeck.read_run(setup.folder / f"{name}.txt", vectors, SEARCH_STOP)
+        t, waves = oscdeck.window(t, waves, SEARCH_SETTLE)
         sign, phase = oscdeck.mode_sign(t, waves)
         if sign != 1:
             raise ValueError(f"band {band} at {vctrl:.3f} V ran in the wrong mode ({phase:.1f} deg)")
@@ -44,28 +60,51 @@ def frequencies(setup, runs):
 
 
 def preset_band(setup, vmid):
-    """Band nearest TARGET at vmid, as band search leaves it, from two bands four steps apart."""
-    low, high = frequencies(setup, [(f"search_b{band}", band, vmid) for band in SEARCH_BANDS])
-    step = (high - low) / (SEARCH_BANDS[0] - SEARCH_BANDS[1])
-    return int(min(15, max(0, round(SEARCH_BANDS[0] + (low - TARGET) / step))))
+    """Band nearest TARGET at vmid, as band search leaves it."""
+    def search(bands):
+        return frequencies(setup, [(f"search_b{band}", band, vmid) for band in bands])
+
+    return oscdeck.nearest_band(search, dict(zip(SEARCH_BANDS, search(list(SEARCH_BANDS)))), TARGET)
 
 
-def kvco(setup, band, vmid):
-    """Kvco (Hz/V) of qvco and both banks across vmid."""
-    points = (vmid - KVCO_SPAN, vmid + KVCO_SPAN)
-    low, high = frequencies(setup, [(f"kvco{index}", band, vctrl) for index, vctrl in enumerate(points)])
-    print(f"kvco_f_low_ghz = {low / 1e9:.4f}")
-    print(f"kvco_f_high_ghz = {high / 1e9:.4f}")
-    return (high - low) / (points[1] - points[0])
+# TUNING CURVE
+
+def tuning_curve(setup, band):
+    """f(vctrl) of the band over the window, from the osc bench's up and down ramps."""
+    decks = []
+    for sweep, (low, high) in oscbench.SWEEPS.items():
+        name = oscbench.run_name(band, sweep)
+        decks.append((name, oscdeck.oscillator_deck(setup, band, oscbench.vctrl_ramp(low, high), oscbench.TSTOP,
+                                                    f"{name}.txt", oscbench.VECTORS)))
+    oscdeck.run_decks(setup.folder, decks, 2)
+    sweeps, curve = oscbench.read_curve(setup.folder, band)
+    for sweep, (t, waves, _) in sweeps.items():
+        settled_t, settled = oscdeck.window(t, waves, oscbench.SETTLE)
+        sign, phase = oscdeck.mode_sign(settled_t, settled)
+        if sign != 1:
+            raise ValueError(f"band {band} {sweep} ramp ran in the wrong mode ({phase:.1f} deg)")
+    return curve
+
+
+def lock_points(curve, vmid):
+    points = []
+    for name, vctrl in (("v35", WINDOW[0]), ("vmid", vmid), ("v85", WINDOW[1])):
+        kvco = curve.slope(vctrl)
+        if kvco <= 0:
+            raise ValueError(f"the oscillator's gain at {vctrl:.3f} V is {kvco / 1e6:.1f} MHz/V, not positive")
+        points.append(types.SimpleNamespace(name=name, vctrl=vctrl, kvco=kvco, fref=curve.at(vctrl) / DIVIDE))
+    return points
 
 
 # LOCKED LOOP
 
-def loop_deck(setup, band, gain, vmid):
+def loop_deck(setup, band, code, point, stop):
     bits = " ".join(oscdeck.band_nets(band))
-    period = 1 / FREF
-    phase0 = 1 - FREF * (period / 4 + START_LAG)
-    return f"""Herqua reference spur, detector, pump and filter in lock
+    level = {0: "0", 1: "vdd"}
+    period = 1 / point.fref
+    delay = period / 4
+    phase = (-point.fref * (delay + REF_EDGE / 2 + START_ERROR)) % 1
+    return f"""Herqua reference spur at {point.vctrl:.3f} V, detector, pump and filter in lock
 .include "{setup.header}"
 .include "{setup.netlist}"
 .include "{oscdeck.STDCELLS}"
@@ -79,74 +118,146 @@ xprobere probee 0 0 rppd w=2u l=15.4u b=0
 vprobe vcc probec 0
 
 * REFERENCE, 50 ps EDGES THROUGH 100 OHM
-vref refsrc 0 pulse(0 {{vdd}} {period / 4:.6g} 50p 50p {period / 2 - 50e-12:.6g} {period:.6g})
+vref refsrc 0 pulse(0 {{vdd}} {delay:.12g} {REF_EDGE:.6g} {REF_EDGE:.6g} {period / 2 - REF_EDGE:.12g} {period:.12g})
 rref refsrc ref 100
 
 * DETECTOR, PUMP, FILTER
 xpfd ref div 0 up upb dn dnb phase_ok vdd 0 pfd
-xcp up upb dn dnb vctrl 0 vdd 0 ibcp ampin dump ampbias vdd 0 cp
+xcp up upb dn dnb vctrl 0 {level[code & 1]} {level[code >> 1]} ibcp ampin dump ampbias vdd 0 cp
 xamp ampin dump dump ampbias vdd 0 opamp
 xlpf vctrl 0 lpf
 cwvctrl vctrl 0 20f
 
 * BOTH BANKS ON VCTRL, TANKS HELD AT VCC BY THEIR COILS
+* The I and Q banks see the same vctrl, band code and tank bias, so only the I bank is simulated and its vctrl
+* current is drawn a second time for the Q bank. That halves the banks' cost with the same waveforms.
 xcoil_i ip in vcc 0 coil
-xcoil_q qp qn vcc 0 coil
-xbank_i ip in vctrl {bits} vcc 0 bank
-xbank_q qp qn vctrl {bits} vcc 0 bank
+vbank_i vctrl bankctrl 0
+xbank_i ip in bankctrl {bits} vcc 0 bank
+fbank_q vctrl 0 vbank_i 1
 
 * OSCILLATOR AND DIVIDER STAND-IN
-* The divider phase, in cycles, integrates fref + Kvco/32 * (vctrl - vmid), and div rises at each whole cycle.
-bphase 0 phase i = {FREF:.6g} + {gain / DIVIDE:.6g} * (v(vctrl) - {vmid:.6g})
-cphase phase 0 1
-bdiv divsrc 0 v = {{vdd}} / 2 * (1 + tanh(40 * sin(2 * pi * v(phase))))
+* The integrator holds only the divider's phase over the reference's, in cycles, so that it stays small and its
+* tolerance tight. The reference runs at f(vctrl) / 32 of this point, so the loop locks where it starts.
+cexcess excess 0 1
+rexcess excess 0 1e12
+bexcess 0 excess i = {point.kvco / DIVIDE:.8g} * (v(vctrl) - {point.vctrl:.6g})
+bdiv divsrc 0 v = {{vdd}} / 2 * (1 + tanh(40 * sin(2 * pi * ({point.fref:.12g} * time + v(excess) + {phase:.12f}))))
 rdiv divsrc div 100
 
-.ic v(phase)={phase0:.6g} v(vctrl)={vmid:.6g} v(xlpf.zero)={vmid:.6g}
-.options method=trap
-.save v(vctrl) v(ref) v(div) i(vprobe)
+.ic v(excess)=0 v(vctrl)={point.vctrl:.6g} v(xlpf.zero)={point.vctrl:.6g}
+.options method=trap klu
+.save v(vctrl) v(ref) v(div) v(dump)
 .control
-tran 10p {STOP:.6g} 0 {MAX_STEP:.6g}
-wrdata spur.txt v(vctrl) v(ref) v(div) i(vprobe)
+tran 10p {stop:.6g} 0 {MAX_STEP:.6g}
+wrdata {point.name}.txt v(vctrl) v(ref) v(div) v(dump)
 .endc
 .end
 """
 
 
-def main():
-    netlists.yield_to_closed_loop()
+def time_mean(t, v):
+    return float(np.trapezoid(v, t) / (t[-1] - t[0]))
 
+
+def locked_figures(folder, point, vdd, stop):
+    table = measure.read_table(folder / f"{point.name}.txt", 4)
+    t, vctrl, ref, div, dump = table.T
+    if t[-1] < 0.999 * stop:
+        raise oscdeck.BenchError(f"{point.name} stops at {t[-1]:.4g} s of {stop:.4g} s")
+    ref_edges = measure.crossings(t, ref, vdd / 2)
+    div_edges = measure.crossings(t, div, vdd / 2)
+
+    # The window opens on the sample before PERIODS whole periods, so that it holds all of them.
+    first = max(0, int(np.searchsorted(t, t[-1] - PERIODS / point.fref, side="right")) - 1)
+    t, vctrl, dump = t[first:], vctrl[first:], dump[first:]
+    wander, offset = measure.lock_error(ref_edges, div_edges, PERIODS)
+    offsets = measure.edge_offsets(ref_edges, div_edges)
+    halved = np.flatnonzero(np.abs(offsets) <= START_ERROR / 2)
+    return {
+        "kvco_mhz_per_v": point.kvco / 1e6,
+        "fref_mhz": point.fref / 1e6,
+        "start_offset_ps": offsets[0] * 1e12,
+        "pull_in_ns": (div_edges[halved[0]] - div_edges[0]) * 1e9 if halved.size else np.inf,
+        "vctrl_locked": time_mean(t, vctrl),
+        "dump_error_mv": time_mean(t, dump - vctrl) * 1e3,
+        "lock_offset_ps": offset * 1e12,
+        "lock_wander_ps": wander * 1e12,
+        "ripple_mv": measure.tone_amplitude(t, vctrl, point.fref) * 1e3,
+        "ref_spur_dbc": measure.ref_spur_dbc(t, vctrl, point.fref, point.kvco),
+    }
+
+
+def lock_problems(point, figures):
+    """Reasons why the run is not a pull-in to lock at its point, none if it is."""
+    problems = []
+    if figures["start_offset_ps"] < 2 * LOCK_OFFSET * 1e12:
+        problems.append(f"it started {figures['start_offset_ps']:.1f} ps from lock, too close to tell")
+    if not np.isfinite(figures["pull_in_ns"]):
+        problems.append("the start error never halved")
+    elif figures["pull_in_ns"] > PULL_IN * 1e9:
+        problems.append(f"the start error took {figures['pull_in_ns']:.0f} ns to halve, over {PULL_IN * 1e9:.0f} ns")
+    if abs(figures["lock_offset_ps"]) > LOCK_OFFSET * 1e12:
+        problems.append(f"offset {figures['lock_offset_ps']:.2f} ps, over {LOCK_OFFSET * 1e12:.0f} ps")
+    if figures["lock_wander_ps"] > LOCK_WANDER * 1e12:
+        problems.append(f"wander {figures['lock_wander_ps']:.2f} ps, over {LOCK_WANDER * 1e12:.0f} ps")
+    error = figures["vctrl_locked"] - point.vctrl
+    if abs(error) > VCTRL_ERROR:
+        problems.append(f"vctrl {error * 1e3:+.1f} mV from {point.vctrl:.3f} V, over {VCTRL_ERROR * 1e3:.0f} mV")
+    return problems
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--stop-us", type=float, default=STOP * 1e6, help="length of the locked runs")
+    stop = parser.parse_args().stop_us * 1e-6
+
+    netlists.yield_to_closed_loop()
     netlists.os.environ.setdefault("SPICE_USERINIT_DIR", str(ROOT / "benches" / "spiceinit"))
     folder = netlists.run_folder("pump/spur")
     setup = types.SimpleNamespace(folder=folder, header=netlists.header_file(folder),
                                   netlist=netlists.cells_file(folder), stdcells=True)
     vdd, _ = netlists.supplies()
     vmid = vdd / 2
-    band = preset_band(setup, vmid)
-    print(f"preset_band = {band}")
-    gain = kvco(setup, band, vmid)
-    if gain <= 0:
-        raise ValueError(f"the oscillator's gain is {gain / 1e6:.1f} MHz/V, not positive")
-    print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
 
-    oscdeck.run_decks(folder, [("spur", loop_deck(setup, band, gain, vmid))], 1)
-    table = measure.read_table(folder / "spur.txt", 4)
-    t, vctrl, ref, div = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
-    keep = t >= STOP - RIPPLE_PERIODS / FREF
-    error, offset = measure.lock_error(measure.crossings(t[keep], ref[keep], vdd / 2),
-                                       measure.crossings(t[keep], div[keep], vdd / 2))
-    amplitude = measure.tone_amplitude(t[keep], vctrl[keep], FREF)
-    print(f"vctrl_locked = {vctrl[keep].mean():.4f}")
-    print(f"lock_offset_ps = {offset * 1e12:.2f}")
-    print(f"lock_wander_ps = {error * 1e12:.2f}")
-    print(f"ripple_mv = {amplitude * 1e3:.4f}")
-    print(f"ref_spur_dbc = {measure.ref_spur_dbc(t[keep], vctrl[keep], FREF, gain):.2f}")
+    band = preset_band(setup, vmid)
+    code = ICP_CODE_BY_BAND[band]
+    print(f"preset_band = {band}")
+    print(f"icp_code = {code}")
+    points = lock_points(tuning_curve(setup, band), vmid)
+    oscdeck.run_decks(folder, [(point.name, loop_deck(setup, band, code, point, stop)) for point in points], 3)
+
+    # LOCK CHECK
+    failures = []
+    spurs = []
+    for point in points:
+        try:
+            figures = locked_figures(folder, point, vdd, stop)
+        except ValueError as error:
+            failures.append(f"{point.name}: {error}")
+            continue
+        problems = lock_problems(point, figures)
+        if problems:
+            failures.append(f"{point.name} at {point.vctrl:.3f} V is not locked: " + ", ".join(problems))
+            listed = ", ".join(f"{name} {value:.4f}" for name, value in figures.items())
+            print(f"# {point.name}, not locked: {listed}", file=sys.stderr)
+            continue
+        for name, value in figures.items():
+            print(f"{name}_{point.name} = {value:.4f}")
+        spurs.append(figures["ref_spur_dbc"])
+    if failures:
+        for failure in failures:
+            print(failure, file=sys.stderr)
+        print(f"cpu_min = {netlists.cpu_minutes():.1f}")
+        return 1
+    print(f"ref_spur_dbc = {max(spurs):.2f}")
     print(f"cpu_min = {netlists.cpu_minutes():.1f}")
+    return 0
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (oscdeck.BenchError, ValueError, OSError) as failure:
         print(f"spur bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

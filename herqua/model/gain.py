@@ -89,6 +89,8 @@ class Survey:
 def survey(parameters, codes=ICP_CODE_BY_BAND):
     """Margin of every band at every window point, and crossover and Icp Kvco spread over the points that lock
     between 7.8 and 8.2 GHz."""
+    if not parameters.tuning.complete:
+        raise ValueError(f"the survey needs every band, and the tuning table holds {list(parameters.tuning.bands)}")
     if len(codes) != len(parameters.tuning.frequency):
         raise ValueError("one pump code is needed for every band")
     points = parameters.window_points()
@@ -131,6 +133,8 @@ def choose_codes(corners, centre_hz=math.sqrt(3.5e6 * 6.5e6)):
     band above it."""
     if isinstance(corners, LoopParameters):
         corners = [corners]
+    if not all(parameters.tuning.complete for parameters in corners):
+        raise ValueError("choosing the codes needs every band in every corner's tuning table")
     codes = []
     for band in range(len(corners[0].tuning.frequency)):
         errors = []

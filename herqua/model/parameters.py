@@ -45,12 +45,17 @@ def _numbers(data, key, length=None, minimum=1, positive=False):
 
 
 class TuningTable:
-    """f(band, vctrl) on a common vctrl grid, with its local slope."""
+    """f(band, vctrl) on a common vctrl grid, with its local slope. A table can hold some bands only, listed in
+    bands, and any other band is refused."""
 
-    def __init__(self, vctrl_v, frequency_hz):
+    def __init__(self, vctrl_v, frequency_hz, bands=None):
         self.vctrl = np.asarray(vctrl_v, dtype=float)
         self.frequency = np.asarray(frequency_hz, dtype=float)
+        self.bands = tuple(range(len(self.frequency))) if bands is None else tuple(int(band) for band in bands)
+        if len(self.bands) != len(self.frequency):
+            raise ValueError(f"tuning lists {len(self.bands)} bands for {len(self.frequency)} rows")
         self.slope = np.gradient(self.frequency, self.vctrl, axis=1)
+        self._rows = {band: row for row, band in enumerate(self.bands)}
 
     @classmethod
     def from_dict(cls, data, window):
@@ -64,18 +69,33 @@ class TuningTable:
         inside = (vctrl >= window[0] - 1e-9) & (vctrl <= window[1] + 1e-9)
         if np.count_nonzero(inside) < 9:
             raise ValueError("tuning has fewer than 9 points inside the control window")
+        bands = data.get("bands", list(range(BANDS)))
+        if (not isinstance(bands, list) or not bands
+                or any(isinstance(band, bool) or not isinstance(band, int) for band in bands)):
+            raise ValueError("tuning bands is not a list of band numbers")
+        if any(band not in range(BANDS) for band in bands) or any(b <= a for a, b in zip(bands, bands[1:])):
+            raise ValueError(f"tuning bands must rise within 0 to {BANDS - 1}, not {bands}")
         rows = data.get("frequency_hz")
-        if not isinstance(rows, list) or len(rows) != BANDS:
-            raise ValueError(f"tuning frequency_hz must hold {BANDS} lists, one a band")
+        if not isinstance(rows, list) or len(rows) != len(bands):
+            raise ValueError(f"tuning frequency_hz must hold {len(bands)} lists, one a band")
         frequency = np.array([_numbers({"row": row}, "row", length=vctrl.size, positive=True) for row in rows])
         middle = frequency[:, vctrl.size // 2]
         if np.any(np.diff(middle) >= 0):
             raise ValueError("tuning bands are not in falling frequency order from band 0")
-        return cls(vctrl, frequency)
+        return cls(vctrl, frequency, bands)
+
+    @property
+    def complete(self):
+        return self.bands == tuple(range(BANDS))
+
+    def _row(self, band):
+        if band not in self._rows:
+            raise ValueError(f"band {band} is not in the tuning table, which holds bands {list(self.bands)}")
+        return self._rows[band]
 
     def f(self, band, vctrl):
         """Frequency (Hz), extended beyond the table along its end slopes."""
-        row, grid = self.frequency[band], self.vctrl
+        row, grid = self.frequency[self._row(band)], self.vctrl
         if vctrl < grid[0]:
             return float(row[0] + (vctrl - grid[0]) * (row[1] - row[0]) / (grid[1] - grid[0]))
         if vctrl > grid[-1]:
@@ -84,10 +104,13 @@ class TuningTable:
 
     def kvco(self, band, vctrl):
         """Local slope df/dvctrl (Hz/V)."""
-        return float(np.interp(vctrl, self.vctrl, self.slope[band]))
+        return float(np.interp(vctrl, self.vctrl, self.slope[self._row(band)]))
 
     def as_dict(self):
-        return {"vctrl_v": self.vctrl.tolist(), "frequency_hz": self.frequency.tolist()}
+        table = {"vctrl_v": self.vctrl.tolist(), "frequency_hz": self.frequency.tolist()}
+        if not self.complete:
+            table["bands"] = list(self.bands)
+        return table
 
 
 class LoopParameters:
@@ -118,7 +141,6 @@ class LoopParameters:
             raise ValueError("window_v must rise and hold vmid_v")
         self.window_v = (float(window[0]), float(window[1]))
         self.tuning = TuningTable.from_dict(data.get("tuning"), self.window_v)
-        self.wrong_mode_offset = _number(data, "wrong_mode_offset", low=-0.5, high=0.5)
         self.start_s = _number(data, "start_s", low=-1e-15, default=0.2e-6)
         run = data.get("run")
         if not isinstance(run, str) or not run.strip():
@@ -128,9 +150,13 @@ class LoopParameters:
         # Optional keys
         self.reset_s = _number(data, "reset_s", low=0, default=100e-12)
         self.temperature_c = _number(data, "temperature_c", low=-274, default=27.0)
+        self.wrong_mode_offset = None
+        if "wrong_mode_offset" in data:
+            self.wrong_mode_offset = _number(data, "wrong_mode_offset", low=-0.5, high=0.5)
         self.bank_c = None
         if "bank_c" in data or "c2_lpf_f" in data:
-            self.c2_lpf_f = _number(data, "c2_lpf_f", low=0)
+            # The filter has no C2 plate of its own, so its own share is its wiring alone and can fit to zero.
+            self.c2_lpf_f = _number(data, "c2_lpf_f", low=-1e-15)
             bank = data.get("bank_c")
             if not isinstance(bank, dict):
                 raise ValueError("bank_c is not an object")

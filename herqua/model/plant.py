@@ -198,6 +198,8 @@ class Plant:
         if entry == 0:
             entry = 1 if self.boost else -1
         self._sign = 1 if entry > 0 else -1
+        if self._sign < 0 and self.parameters.wrong_mode_offset is None:
+            raise ValueError("the parameters hold no wrong-mode offset, so a start in the wrong sign can't be run")
         self._running = True
         self._start_at = None
         self._next_count = (math.floor(self._cycles / self.parameters.n) + 1) * self.parameters.n
