@@ -666,12 +666,13 @@ def add_noise(parameters, inputs):
 
 
 def source_commit():
-    """The commit being run, marked when tracked files differ from it."""
+    """The commit being run, marked when tracked files differ from it. The tables are this bench's own output, which
+    it never reads, so `make tables` writing one corner does not mark the next."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if head.returncode:
         return "a tree outside git"
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                             text=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                              ":(exclude)herqua/model/tables"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     return f"commit {head.stdout.strip()}" + (" with local changes" if changed else "")
 
 

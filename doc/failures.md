@@ -45,12 +45,18 @@ Each entry is a failure met while designing, with its cause and its fix. Runs ar
 - **Hold bench settle times included iref's start.** The deck used uic, so the operating point was never solved and iref started inside the run. Fixed by dropping uic, so the .ic lines seed the operating point.
 - **Spur worse with the 300 uA pump.** ref_spur went from -84.2, -76.8 and -82.5 dBc to -74.6, -62.3 and -78.0 dBc at tt, slow and fast, and slow now presets band 2 from its own vmid of 0.57 V. The larger UP and DN mismatch and dump offset at slow fit the change, which was not traced further. It still meets -45 dBc.
 - **iref's Vbe transistor over 1.6 V of Vce.** The new Vbe leg's npn13G2 had its collector on the gate node of the follower, 1.71 V at tt, 1.78 V at fast and 1.89 V at slow and cold, over the card's vce_max at its operating point (seen as the osc bench's worst operating Vce and at two crossings). Fixed with a 41 kOhm rppd in its collector (1.21, 1.39 and 1.50 V), which leaves ibcp within 0.1%.
+- **Dump node 13 to 52 mV off vctrl at the window ends.** With the pump idle, the single-stage follower held dump 12.6 to 22.7 mV above vctrl at 0.35 V and 12.6 to 52.0 mV below it at 0.85 V over the corners and crossings (benches/pump/static.py). The pump's idle UP-DN difference, up to 18.7 uA at fast_hot_low, flows through the buffer, whose transconductance was 0.6 to 0.9 mS, and its 28 dB of gain left its mirror's balance point 10 to 15 mV away at the window ends. In the spur bench at slow this left the loop locked 65 ps off at 0.85 V. Three two-stage attempts came first:
+  - simple mirrors into one internal node and a Miller-compensated PMOS output gave 55 dB, but that node's level could not suit both input pairs (+23 mV at 0.35 V at fast_hot_low);
+  - diode-loaded pairs mirrored into the internal node with a 5% trim held 3 mV, but the phase margin was 2 to 28 deg at fast and the output PMOS ran out of headroom at 0.85 V at slow (-7.4 mV);
+  - a folded cascode with its mirror at the bottom sat at 2.5 to 4.6 mV at fast_hot_high, because the mirror's gate was 0.3 to 0.5 V from the output gate, and with 1 um devices its phase margin was 36 to 47 deg.
+
+  Fixed with a rail-to-rail folded cascode whose mirror sits on top at the output transistor's length and density, a current switch that hands the PMOS pair's tail to the NMOS pair above mid-window, and a PMOS output stage of 155 to 225 uA with a 0.49 pF Miller capacitor and a 1.56 kOhm nulling resistor, biased from 20 uA. Dump now sits within 0.75 mV of vctrl at every corner and crossing, the buffer's loop gain is 55 to 76 dB with at least 54.8 deg of phase margin (benches/pump/buffer_loop.py, fast at 0.60 V), and the idle vdd current rose by 128 uA at tt. After a 200 ps pulse dump is back within 2 mV of vctrl 7 to 18 ns later at tt, slow and fast, where the old buffer never came within 2 mV in the 30 ns that follow (benches/pump/hold.py --pulse, on a0a2b52 and on a copy with the old buffer). The cp.sp comment that claimed 1.5 ns was wrong and is gone.
 
 ## Quadrature accuracy
 
 - **I/Q error of 3.74 deg in one mismatch sample.** The kit draws one area factor per npn13G2 instance with a 10% sigma, whatever its Nx, so an Nx=4 core device mismatches as much as a single emitter. The cores and their tails gave about 2.9 deg of sigma. First fix: every qvco HBT built from Nx=1 units, which left two of ten samples at 3.21 and 3.24 deg, about half of it from the output buffers' pairs. Second fix: the outbuf pairs built from Nx=1 units too. The ten samples are then redrawn, and two of them read 3.88 and 5.15 deg, so the row stays open (see signoff/pending). The three attempts gave 3.74 deg (first cut, two samples run), 3.24 deg and 5.15 deg as the worst sample.
 - **Two iq samples without an operating point.** With the six-slice bank, mismatch samples 3 and 9 of the CI run of commit ef4cbcb stopped at the operating point in all three bands, as the divider bench had: Newton's first steps drove an npn13G2's self-heating node to NaN. Fixed as in the divider bench, by solving the operating point with selft=0 on every npn13G2 and pinning every net to it while ngspice finds the real deck's initial solution, on Sparse because KLU refuses .ic on nets that touch only rppd terminals. All ten samples then run (signoff sim on e67a7f5), and the eight that ran before move by at most 0.11 deg. The worst sample is now sample 3 at 5.44 deg.
-- **Crossing starts without an operating point.** In the crossing run on the cells of af53fc7 both band 15 sweeps of the osc bench stopped at the operating point at fast_hot_high, on an npn13G2 self-heating node that went to NaN, and the divider bench's operating point without self-heating did not converge at fast_wcs. The divider and iq benches already start from a pinned operating point without self-heating, and the osc bench does not yet. Open (crossings_start in signoff/pending).
+- **Crossing starts without an operating point.** In the crossing run on the cells of af53fc7 both band 15 sweeps of the osc bench stopped at the operating point at fast_hot_high, on an npn13G2 self-heating node that went to NaN, and band 0 did the same at fast_hot_low on KLU. The divider bench's operating point without self-heating did not converge at fast_wcs. The osc bench now seeds each sweep with its own operating point without self-heating, as .nodeset lines that leave out the nets only rppd terminals touch, and every sweep starts at both crossings. A pinned .ic start from the same state read the band 0 Vce peak up to 10 mV high at slow, because the sweeps had not forgotten the cool nets after 5 ns, while .nodeset holds the nets for Newton's first pass only and gives the unseeded figures. The divider at fast_wcs is still open (crossings_start in signoff/pending).
 
 - **Per-group mismatch runs moved every other device's draw.** To split one sample's I/Q error by group, the contributor script first set mm_ok=0 on the devices of every group but one. ngspice then skips those instances' agauss draws, and every later instance takes the draw meant for the one before it: with mm_ok=0 on one core transistor alone, 412 of the sample's 417 devices changed. Fixed by running the contributor table on a copy of the kit's mismatch models in which every draw is made and mm_ok only chooses between the draw and the nominal value. Each run's device parameters are checked against the sample and the nominal run (benches/iq/contributors.py).
 
@@ -74,6 +80,11 @@ Each entry is a failure met while designing, with its cause and its fix. Runs ar
 - **Model bench stopped in CI.** Its run helper lacked the vmid, corner and run-time attributes that the loop bench's helpers gained at the same time, and its detector deck found no operating point at fast, where iref's Vbe leg leaves the solution at zero supply undecided. Fixed by giving the helper those attributes and starting the supply ramps at 50 mV.
 - **CI over 45 minutes.** CI on ef4cbcb took 61 minutes: 49 of rows, then 12 of faults. The whole loop's closed run at tt took 42.9 minutes there, and it started 5.5 minutes in, after the osc runs and the first iq samples. signoff gives each command bench one core, but the model and osc benches run several ngspice processes each, and the divider bench, the loop's two-run path and the logic bench ran at full priority beside the closed run. Beside niced runs the closed run takes 30.6 to 34.2 minutes (CI on 12bd8a6, and `signoff sim` of the loop bench of a2be56e beside the niced model and spur benches). Fixed in three steps. The lock's new row order starts the tt loop first. Every bench and block run but the closed run and the operating points before it runs at niceness 10. The spur bench's locked run went from 2 to 1 us. CI on c7ab8b8 then took 41.6 minutes, with 7.2 of faults. signoff runs a fault's row two runs at a time, so the phase-margin fault ran the model bench at two corners and then the third, each three ngspice processes wide on an otherwise idle machine. With six at a time, CI on 051bf6f took 37.7 minutes, with 6.4 of faults, and CI on a7199b9, with the same benches, 32.8 minutes.
 - **Model bench stopped in the first CI run of the niceness change.** The model bench's run helper sets its own attributes and had not gained the new niceness, so every model row gave no value (CI on 12bd8a6). This is the same slip as the one above. Fixed by setting every attribute of the loop bench's run helper in one method, which the model bench's helper calls.
+- **Spur bench read a dead pump as a good spur.** It locked at vmid alone, at pump code 1, and printed ref_spur_dbc whether or not the loop held lock, so a pump with no ripple read as a good figure. Fixed: the bench locks at 0.35 V, vmid and 0.85 V at the logic's pump code for the preset band, starts each run 100 ps off lock, and prints no figure unless the loop halves that error within 100 ns and then holds its offset within 30 ps, its wander within 5 ps and vctrl within 2 mV of the aimed voltage. On copies by hand at tt, UP held low and a cut pump bias both gave no figure and exit 1, where the old bench would have read -50 to -53 dBc. The cut bias first slipped through at 0.35 V, where the dead loop drifted into the offset bound, and the pull-in check was added for it.
+- **Banks as a capacitor in the spur bench.** Replacing the extracted banks by their .ac capacitance made the locked runs 2.6 times faster, but moved the 0.35 V spur by 1.4 dB and the locked offsets by 5 to 7 ps at tt, so the banks' nonlinear load matters. The bench simulates the I bank and draws its vctrl current a second time for the Q bank, which sees the same voltages.
+- **Preset band off by one at fast.** The loop and spur benches placed the preset band by a straight line through bands 8 and 4 and chose band 10 at fast (8.050 GHz at 0.63 V), where band 11 (7.982 GHz) is nearer and is what band search and the model bench choose. Fixed by running the two bands either side of 8.0 GHz as well (oscdeck.nearest_band).
+- **C2 plate sized for the schematic banks.** With the extracted banks' 1.065 pF the loop's C2 was 1.33 pF (entry under Bank layout). The lpf's own 0.22 pF plate is gone, so C2 is the banks, the rppd's own 7 fF and the wiring, about 1.10 pF at tt. The loop bench at tt read 2.447 ps against 4.332 (signoff sim on a0a2b52 with the new dump buffer), and the model's phase margin rose by 2 to 2.5 deg at every corner.
+- **C2 fit read R1.** The loop bench took C2 as 1/(w|Z|) at 1 GHz. With no C2 plate |Z| there is R1, so it read 1/(w R1), about 20 fF. C2 now comes from the susceptance over the top half decade less the R1-C1 branch's (7.3 fF).
 
 ## Model
 
@@ -84,6 +95,10 @@ Each entry is a failure met while designing, with its cause and its fix. Runs ar
 - **Pump noise counted too high.** Scaling the pump's noise by the overlap fraction d at every offset counts flicker noise 1/d too high. Fixed with d squared near DC plus (d - d squared) folded down from the reference harmonics, which took the pump's share from 313 to 122 fs.
 - **Faster tuning ramps moved the local Kvco.** To shorten the model bench, band 7 was swept at tt with 2.0 and 1.5 ns ramps in place of 2.5 ns. The frequency stayed within 0.20 and 0.32 MHz of the committed table, but the local Kvco moved by up to 5.2 and 7.0%, most at the window ends where the slope is smallest and a 0.1 MHz step between grid points is already 1 to 2%. The sweeps keep their 2.5 ns hold and ramp, and the bench was shortened with KLU, three runs at a time (six since commit 051bf6f) and shorter divider and wrong-mode runs instead.
 - **One sweep direction did not reproduce the table.** On the fast sweeps of commit 58eee13, a band taken from its up or down sweep alone, with the mean gate shift mapped onto vctrl, read 4 to 12 MHz off the two-sweep table, and a correction scaled from band 7's pair still left up to 2.1 MHz and 23% in local Kvco. The gates do not move together, so the lag is not one shift of vctrl. Both directions are kept.
+- **Model bench at tt's vmid and band everywhere.** VMID = 0.60 and RUN_BAND = 7 held tt's values at every corner, while the pump holds vctrl at vdd/2 (0.57 V at slow, 0.63 V at fast) and the band nearest 8.0 GHz moves to 3 at slow and 11 at fast, so at fast the searched frequency in band 0 was about one count off. Every block run now takes vdd/2 from the corner's supplies, and the band-dependent runs take the band nearest 8.0 GHz at that vmid.
+- **Step comparison against a stale table.** The loop bench's model took delay_s, reset_s and the band levels from tables made on 4c6af5a with the schematic bank. The loop bench now runs the model bench's block runs in its own run, with the preset band's two sweeps only, and reads no table. Replaying the tt closed run of a0a2b52 against the old table's delay and reset gives 17.35% against 17.28%, so the rise from 14.66% comes from the circuit changes, not from the method.
+- **Missing parts passed.** Without benches/logic/coldstart.py the model bench printed a note and exited 0, and without the model the loop bench exited 0 with no step_error_pct. Both now exit non-zero.
+- **No wrong mode at fast_hot_low.** In band 11 the oscillator kicked into the unwanted sequence left it for the wanted one within 2 ns, so the model bench's wrong-mode run, which needs a lasting wrong mode to measure its offset, stops the bench there. The crossover at that crossing was read without that run (doc/crossings.md). Open, outside the sign-off corners.
 
 ## Logic
 
@@ -104,7 +119,7 @@ These are failures of the drawn bank (layout/bank.tcl), found by `signoff run si
 - **p plate loaded more than n.** The tap buses stopped short of the n plate strap and one fixed capacitor crossing ran over a tap bus, so p coupled 2.7 fF more than n to the taps. Fixed by running every tap bus on under the n strap and the crossings below the buses: p and n carry 44.4 and 43.4 fF of wiring. The I and Q tanks use the same cell, so the rest of this difference is no I/Q error.
 - **19.5 fF across the largest switch.** The generator's full-length metal2 strips and metal3 buses over both kinds of strip coupled bit 3's two plates by 19.5 fF, which an off switch adds to its branch. Fixed with one via at the end of each metal1 strip and a metal2 bus on each side of the device: 7.7 fF.
 - **Wiring pulled the tuning range down.** At the schematic's sizes the extracted bank read 62 to 72 fF more than the schematic from band 0 to band 15, and its coarse range was 10% short, because about 9 fF of wiring on each switched plate shrinks an off slice's step. The osc bench on the extracted bank read 6.93 to 7.91 GHz at slow, missing range_high. Fixed by sizing the switched capacitors 7 to 21% above binary and the fixed capacitance down from 457 to 395 fF: the bank bench's capacitance table of the extracted bank matches the old schematic's within 3 fF at every code and window end, and the osc bench reads 7.11 to 8.39 GHz at slow and 7.35 to 8.72 GHz at tt.
-- **Banks load vctrl with 0.25 pF more.** The extracted banks put 1.065 pF on vctrl at vmid at tt against the schematic's 0.816 pF, about half of it from the vctrl wiring (59 fF a bank). The loop's C2 rose from 1.08 to 1.33 pF, lock_typical went from 3.11 to 4.33 ps against its 5 ps and the phase margin fell by about 2.5 deg at every corner (CI on 25883d2, against CI on 051bf6f). Not fixed yet: the lpf's own 0.22 pF of C2 was sized for the schematic banks and can come out, with the model tables made again.
+- **Banks load vctrl with 0.25 pF more.** The extracted banks put 1.065 pF on vctrl at vmid at tt against the schematic's 0.816 pF, about half of it from the vctrl wiring (59 fF a bank). The loop's C2 rose from 1.08 to 1.33 pF, lock_typical went from 3.11 to 4.33 ps against its 5 ps and the phase margin fell by about 2.5 deg at every corner (CI on 25883d2, against CI on 051bf6f). The lpf's own 0.22 pF of C2 was sized for the schematic banks, and taking it out fixed this (the entry under Loop).
 
 ## Flow and behavioural model
 
