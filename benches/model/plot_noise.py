@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -10,6 +11,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from herqua import model  # noqa: E402
 
 FLICKER_CORNER_HZ = 10e6
+
+
+def made_on(run):
+    """The commit that a table's run label names."""
+    found = re.search(r"commit \w+( with local changes)?", run)
+    return found[0] if found else run
 
 
 def main():
@@ -47,7 +54,8 @@ def main():
     axes.grid(True, which="both", alpha=0.4)
     axes.legend(fontsize=8)
     axes.set_title(f"Phase noise by source at {parameters.corner}, band {result.band}, model estimate\n"
-                   f"benches/model/plot_noise.py from {Path(arguments.parameters).name}", fontsize=9)
+                   f"benches/model/plot_noise.py from {Path(arguments.parameters).name} ({made_on(parameters.run)})",
+                   fontsize=9)
     figure.tight_layout()
     figure.savefig(arguments.out, dpi=80)
 

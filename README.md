@@ -213,6 +213,8 @@ The importable model `herqua.ip.Herqua` holds one corner's fitted parameters and
 
 The model reads like its equations: the loop gain of a third-order type-2 loop with the banks' capacitance in C2 and the divider and pump delay, phase margin at every band's worst local Kvco across the window, and the crossover over the points that lock between 7.8 and 8.2 GHz. The pump code for each band (`ICP_CODE_BY_BAND`, the same table in the RTL) centres the crossover over the three corners. The jitter estimate adds the reference floor of -150 dBc/Hz times N squared, the pump's and R1's noise through the loop, and the oscillator's phase noise from 20 charge kicks over one cycle (its impulse sensitivity) with .noise device noise at bias points of the cycle. It is an estimate, because ngspice has no periodic noise analysis. doc/phase_noise.png shows it by source.
 
+The oscillator's share holds the devices' white noise at the carrier only, so it falls as 1/f² and leaves out the flicker part, which would rise as 1/f³ below its corner. We left it out because the loop takes the oscillator's noise down by its loop gain inside the 5 MHz crossover, where flicker lives, and the model shows how little passes. With the oscillator's share raised by a 1/f³ part whose corner is put at 1 MHz, the whole estimate goes from 192 to 194 fs, and with a corner at 10 MHz to 214 fs, against the specification's 1.5 ps (benches/model/plot_noise.py on the tt table of 0a32165, drawn dotted in doc/phase_noise.png). The corner itself is not measured.
+
 ## Bring-up
 
 The loop was closed first on the bring-up models in benches/behavioural/ (ideal tanh transconductors, XSPICE dividers and detector, B-source pump), where it settled within about 70 ns of a 50 ps start and held 1.9 ps about its mean over the last 20 cycles of a 0.4 us run (`loop.py --behavioural` with every cell). The blocks were then swapped for their transistors one at a time by `make bringup`, which re-closes the loop for 0.12 us after each swap. In that run (on commit 8f56066, before the detector and pump were revised) every row up to the pfd converged on a mean phase error of -3 to -28 ps, with lock_error figures of 7.8 to 12.1 ps over its last 20 cycles, which still hold the end of the settling. From the transistor pump on, the static error grew to 71 to 143 ps, because the pump then lost its bias in hold (see doc/failures.md). The rows that swap the bank and the qvco were stopped before their end to free the machine for CI, and the whole transistor loop is the loop bench itself. `make bringup` has not been run again since the pump keeps its bias through hold and the loop bench became one run.
