@@ -20,7 +20,7 @@ iref ──► vbn (every CML tail), ibcp (pump)      lsup ×7 ──► band[3:
 
 Every figure is from an ngspice run of the schematic cells with both banks extracted from their layout, or from the model fitted to such runs where the table says model. Rows that are not met stand in `signoff/pending`. The runs are:
 
-- CI: `signoff run signoff/herqua.toml` through `.ci/run` on a clean clone of commit 25883d2 with an empty HOME and a read-only copy of the locked limits beside it (8 cores).
+- CI: `signoff run signoff/herqua.toml` through `.ci/run`, run as `git clone . /tmp/clean && cd /tmp/clean && HOME=$(mktemp -d) bash .ci/run` on commit c7a0423 (8 cores). Nothing stood beside the clone, so signoff's lock check had nothing to compare (N/A).
 - sim: `signoff sim signoff/herqua.toml BENCH --corner C` on the commit named.
 
 | row | figure | limit | tt | slow | fast | run |
@@ -31,21 +31,21 @@ Every figure is from an ngspice run of the schematic cells with both banks extra
 | device_vce | osc.vce_peak_v, band 0 | at most 1.6 V | 1.650 (not met) | 1.755 (not met) | 1.765 (not met) | CI |
 | quadrature_sign | qsign.sign_errors | 0 | no qsign bench yet (open) | | | |
 | iq_error | iq.phase_error_deg, worst of ten samples | at most 3 deg | 4.615 (not met, sample 9; eight samples within 3, rms 2.78 over the ten) | | | CI |
-| ref_spur | spur.ref_spur_dbc | at most -45 dBc | -72.36 | -64.76 | -78.97 | CI |
-| power | loop.power_mw | at most 110 mW | 94.66 | | | CI |
+| ref_spur | spur.ref_spur_dbc, worst of 0.35 V, vmid and 0.85 V in lock | at most -45 dBc | -60.77 (0.85 V) | -57.65 (0.35 V) | -61.85 (0.85 V) | CI |
+| power | loop.power_mw | at most 110 mW | 94.75 | | | CI |
 | divider_temperature | divider.ratio_errors at -40 and 125 C | 0 | | 0 at -40 C, 0 at 125 C | 0 at -40 C, 0 at 125 C | CI |
-| lock_typical | loop.lock_error_ps, whole transistor loop 0.2 us after release | at most 5 ps | 4.332 | | | CI |
-| lock_corners | loop.lock_error_ps (settling run at slow and fast) | at most 5 ps | 4.332 | 0.142 | 0.240 | CI |
+| lock_typical | loop.lock_error_ps, whole transistor loop 0.2 us after release | at most 5 ps | 2.447 | | | CI |
+| lock_corners | loop.lock_error_ps (settling run at slow and fast) | at most 5 ps | 2.447 | 0.368 | 0.253 | CI |
 | lock_count | loop.count_errors | 0 | 0 | 0 | 0 | CI |
 | lock_correction | loop.wrong_corrections | 0 | 0 | 0 | 0 | CI |
-| step_agreement | loop.step_error_pct | at most 20% | 14.66 | 8.60 | 14.12 | CI |
+| step_agreement | loop.step_error_pct, model from the same run's block runs | at most 20% | 17.28 | 14.99 | 14.19 | CI |
 | phase_ok_lock | loop.phase_ok_low_ns over the last 20 cycles | 0 ns | 0 | not printed (open) | not printed (open) | CI |
-| phase_margin | model.pm_deg | at least 50 deg | 53.95 | 54.72 | 52.34 | model, CI |
-| bandwidth_low | model.crossover_min_mhz | at least 3.5 MHz | 4.812 | 4.444 | 4.713 | model, CI |
-| bandwidth_high | model.crossover_max_mhz | at most 6.5 MHz | 5.408 | 4.932 | 5.706 | model, CI |
-| lock_time | model.lock_us, from reset with the RTL | at most 20 us | 14.10 | 14.21 | 13.95 | model, CI |
+| phase_margin | model.pm_deg | at least 50 deg | 56.20 | 57.38 | 54.24 | model, CI |
+| bandwidth_low | model.crossover_min_mhz | at least 3.5 MHz | 4.920 | 4.548 | 4.802 | model, CI |
+| bandwidth_high | model.crossover_max_mhz | at most 6.5 MHz | 5.546 | 5.073 | 5.833 | model, CI |
+| lock_time | model.lock_us, from reset with the RTL | at most 20 us | 14.26 | 14.21 | 13.98 | model, CI |
 | lock_flag | model.locked_us, worst of three references | at most 20 us | not printed (open) | not printed (open) | not printed (open) | |
-| jitter | model.jitter_ps, 10 kHz to 100 MHz | at most 1.5 ps | 0.198 (estimate) | | | model, CI |
+| jitter | model.jitter_ps, 10 kHz to 100 MHz | at most 1.5 ps | 0.192 (estimate, white oscillator noise only) | | | model, CI |
 | logic_bench | logic.failures | 0 | 0 of 33 cases | | | CI |
 | logic_reset | logic.unknown_outputs | 0 | 0 | | | CI |
 | flow_setup_slack | flow.setup_slack_ns, worst of slow and fast | at least 0 ns | 2.218 (slow) | | | flow, CI on 78cffb8 |
@@ -56,45 +56,53 @@ Other figures of the same runs:
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| vmid, V (vdd/2) | 0.60 | 0.57 | 0.63 | CI |
+| vmid, V (vdd/2), where the model bench and the loop run | 0.60 | 0.57 | 0.63 | CI |
 | least reach of a band from vmid, MHz (plan: 75) | 86.9 | 70.8 (band 15, not met) | 85.1 | CI |
 | worst local Kvco spread between 7.8 and 8.2 GHz (plan: 1.19) | 1.037 | 1.070 | 1.102 | CI |
-| loop's preset band, and its Kvco at vmid, MHz/V | 7, 432.8 | 3, 440.9 | 10, 416.7 | CI |
-| pump current at the loop's code (UP, DN), uA | 329.2, 326.8 (code 3) | 254.6, 258.1 (code 0) | 372.3, 370.6 (code 3) | CI |
-| banks' load on vctrl at vmid, both banks, pF | 1.065 | 1.053 | 1.119 | CI |
+| preset band (nearest 8.0 GHz at vmid), and its Kvco at vmid, MHz/V | 7, 432.8 | 3, 440.9 | 11, 404.8 | CI |
+| pump current at the loop's code (UP, DN), uA | 329.3, 327.1 (code 3) | 254.7, 258.5 (code 0) | 372.3, 370.6 (code 3) | CI |
+| banks' load on vctrl at vmid, both banks, pF (the whole of C2 with 7 fF of the filter's own) | 1.065 | 1.053 | 1.119 | CI |
 | peak VGD of any sg13_hv device, V (card: 3.0) | 2.728 | 2.622 | 2.825 | CI |
 | peak VDS of any sg13_lv device, V (card: 1.32) | 1.218 | 1.152 | 1.266 | CI |
-| jitter by source, fs: reference, pump, R1, oscillator (estimate) | 96.5, 150.7, 53.4, 64.3 | | | model, CI |
+| jitter by source, fs: reference, pump, R1, oscillator (estimate) | 96.6, 144.6, 53.4, 62.3 | | | model, CI |
+| spur at 0.35 V, vmid, 0.85 V, dBc | -61.75, -73.57, -60.77 | -57.65, -62.43, -61.77 | -65.35, -79.65, -61.85 | CI |
+| locked offset at 0.35 V, vmid, 0.85 V, ps | -0.94, 6.83, -17.32 | 12.26, 15.29, -12.37 | 6.50, 12.70, -12.07 | CI |
+| dump minus vctrl with the pump idle, worst over 0.35 to 0.85 V, mV | 0.29 | 0.56 | 0.21 | benches/pump/static.py on the cells of a0a2b52 |
+| pump and detector delay, reset pulse, ps (model bench's block runs in the loop bench) | 523.5, 226.6 | 620.5, 319.4 | 450.8, 165.4 | CI |
 
-The loop bench at tt chose band 7 and the logic's pump code 3 for it, and placed the reference at 248.94 MHz, within 0.001 MHz of the free-running oscillator (start_error_mhz). The first divider edge came 53.2 ps after the reference, and the error settled towards -16.2 ps, its mean over the last 20 cycles, about which it moved 4.33 ps over the last 20 cycles of the 0.2 us. With the schematic bank (CI on 051bf6f) the same run read 3.11 ps. The extracted banks put 1.065 pF on vctrl at vmid against the schematic's 0.816 pF, about half of it from the vctrl wiring (59 fF a bank in the extraction). The rest was not traced further, and Magic's extraction gives the whole vctrl diffusion of a bank as one area and perimeter on one varactor finger. The loop's C2 rose from 1.08 to 1.33 pF and its zero's slow tail grew. The lpf's own 0.22 pF of C2 was sized for the schematic banks, and the same change took the phase margin down by about 2.5 deg at every corner. doc/lock_transient.png shows the schematic bank's run from `signoff sim` on 4c6af5a. At slow and fast the two-run path settles to 0.142 and 0.240 ps, and its ten-cycle transistor runs count no wrong period and no wrong correction.
+The loop bench at tt chose band 7 and the logic's pump code 3 for it, and placed the reference at 248.92 MHz, within 0.062 MHz of the free-running oscillator (start_error_mhz). The first divider edge came 53.3 ps after the reference, and the error settled towards -14.4 ps, its mean over the last 20 cycles, about which it moved 2.447 ps over the last 20 cycles of the 0.2 us. With the filter's own 0.22 pF of C2 still in place the same run read 4.33 ps (CI on 25883d2): the extracted banks put 1.065 pF on vctrl at vmid against the schematic bank's 0.816 pF, so C2 had grown to 1.33 pF and the zero's slow tail with it. That plate is now gone, C2 is the banks' own load, and the phase margin rose by 2 to 2.5 deg at every corner. doc/lock_transient.png shows this run (CI on c7a0423). At slow and fast the two-run path settles to 0.368 and 0.253 ps, and its ten-cycle transistor runs count no wrong period and no wrong correction.
 
-The six-slice bank holds the local Kvco across the window within 1.11:1, so the model's crossover stays within 4.4 to 5.8 MHz at every corner with the pump codes of ICP_CODE_BY_BAND. The logic asserts locked about 6 us after the phase error has settled, because it waits LOCK_WINDOWS count windows (2 by default), so the locked flag comes about 20 us after reset at 243.75 MHz. The model tables that the logic bench uses come from `make tables` on 4c6af5a, with the schematic bank, and have not been made again with the extracted one. The model bench in CI fits the extracted bank at each corner.
+step_agreement compares the transistors with the model fitted to the model bench's block runs, which the loop bench repeats in its own run at its own corner for the preset band. At tt it reads 17.28%: the transistor loop responds faster than the model, and a replay of the same run against the old tables' delay and reset gives 17.35%, so the rise from 14.66% comes from the circuit changes (the filter without its C2 plate and the new dump buffer) and not from the method.
+
+The spur bench locks at 0.35 V, vmid and 0.85 V, each run started 100 ps off lock, and prints no figure unless every point pulls in within 100 ns and then holds its offset within 30 ps, its wander within 5 ps and vctrl within 2 mV. The worst point is a window end at every corner, where the band's Kvco and the dump node's charge sharing are largest. The dump buffer is a folded-cascode two-stage amplifier that holds dump within 0.75 mV of vctrl over the window at every corner and crossing, against 13 to 52 mV for the single stage before it, which at slow left the loop locked 65 ps off at 0.85 V.
+
+The six-slice bank holds the local Kvco across the window within 1.11:1, so the model's crossover stays within 4.5 to 5.9 MHz at every corner with the pump codes of ICP_CODE_BY_BAND. The logic asserts locked about 6 us after the phase error has settled, because it waits LOCK_WINDOWS count windows (2 by default), so the locked flag comes about 20 us after reset at 243.75 MHz. The model tables that the logic bench uses were made by the model bench on 0a32165, at each corner's own vmid and preset band with the extracted banks, and each names that run on its first line.
 
 ### Run time
 
-CI on commit 25883d2 took 1924 s (32.1 minutes) on 8 cores: about 20 s for signoff/bank.toml (layout, DRC, LVS, extraction, the bank bench at three corners and its fault), 1509 s for the rows of signoff/herqua.toml and 398 s for its three faults, after the set-up, the Magic run and pytest. That is under the 45 minutes that CI must stay under, though just over its aim of 30. CI on d083aa6, which changed only the benches' runs outside sign-off and the documents, took 1884 s (31.4 minutes) with every figure the same. CI on 78cffb8, which added the flow bench, took 1940 s (32.3 minutes): 1555 s of rows and 364 s of faults, with the same analog figures and the flow rows met. A clean clone of ee35be0 run as `git clone . /tmp/clean && cd /tmp/clean && HOME=$(mktemp -d) bash .ci/run`, with nothing beside it so that signoff's lock check had nothing to compare (N/A), took 1895 s (31.6 minutes) with every figure the same. Earlier runs with the schematic bank took 22.3 to 37.7 minutes with the same figures from run to run, so the machine itself varies by about 1.6 times.
+CI on commit c7a0423 took 2165 s (36.1 minutes) on 8 cores: about 20 s for signoff/bank.toml, 1749 s for the rows of signoff/herqua.toml and 394 s for its three faults, after the set-up, the Magic run and pytest. That is under the 45 minutes that CI must stay under and over its aim of 30. The rows grew by about 4 minutes against CI on 78cffb8 (1555 s), because the spur bench now runs three locked runs side by side and the loop bench repeats the model bench's block runs. Earlier runs took 22.3 to 37.7 minutes with the same figures from run to run, so the machine itself varies by about 1.6 times.
 
-- The lock's rows open with the loop's rows, so `signoff run` starts the loop bench at tt first. Its closed run took 24.5 minutes and is the critical path of the rows.
+- The lock's rows open with the loop's rows, so `signoff run` starts the loop bench at tt first. Its closed run took 22.7 minutes and is the critical path of the rows, with the model bench's block runs beside it at niceness 10.
 - Every other bench, and the loop bench's own block runs beside the closed run, runs at niceness 10. signoff gives each command bench one of the eight cores, but the model bench runs six ngspice processes at a time and the osc bench two. In the CI run of ef4cbcb, where the divider bench, the loop's two-run path and the logic bench ran at full priority and the osc and iq rows came first, the closed run shared its core and took 42.9 minutes, and CI took 61.
 - signoff starts the faults only after every row, and runs each fault's row two runs at a time. The phase-margin fault reruns the model bench at two corners side by side and then at the third. The model bench therefore runs six ngspice processes at a time, so that a corner takes about 3 minutes of wall time on a free machine, against about 5 at three.
-- The spur bench's locked run is 1 us. At tt, the last 100 cycles of a 2 us run (`signoff sim` of the spur bench of a2be56e, schematic bank) read the same spur, offset and wander from 0.6 us on.
+- The spur bench's three locked runs are 0.7 us each and read the last 20 reference cycles. At tt a 1.5 us run with both banks as transistors read the same spur within 0.05 dB at every point (`signoff sim` of a copy of the spur bench on bde38d0 with local changes).
 - Every bench extracts the bank from its GDS through signoff, which takes about a second.
 
 Each bench prints its own CPU time (cpu_min: the bench's process and every simulation it waited for). The figures are from the same CI run:
 
 | bench | tt | slow | fast | note |
 |---|---|---|---|---|
-| loop | 26.8 | 14.1 | 17.5 | tt: the closed run took 24.5 CPU minutes; slow and fast: the settling run took 2.6 and 2.0 minutes of wall time, and the ten-cycle transistor run 11.6 and 13.7 |
-| osc | 9.43 | 8.81 | 11.8 | 32 runs of 5.25 ns, two at a time, on KLU |
-| model | 16.3 | 11.5 | 15.1 | six runs at a time; 515, 306 and 292 s of wall time beside the other rows |
-| spur | 9.9 | 9.8 | 11.9 | four short oscillator runs, then 1 us in lock |
-| iq | 1.20 to 1.41 a sample, 12.8 in all | | | ten samples, three 6.5 ns runs each |
-| divider | | 1.37 at -40 C, 1.36 at 125 C | 1.35 at -40 C, 1.42 at 125 C | an operating point without self-heating, then two 7.2 and 9.2 GHz runs pinned to it |
-| logic | 0.97 | | | no corner |
-| flow | 5.82 | | | no corner; CI on 78cffb8, one core at niceness 10, about 5.5 minutes of wall time |
+| loop | 28.6 | 15.4 | 19.6 | tt: the closed run took 22.7 CPU minutes, and the model bench's block runs beside it about 2.5; slow and fast: the settling run, the ten-cycle transistor run and the model bench's block runs, 1493 and 1747 s of wall time |
+| osc | 8.57 | 9.66 | 10.6 | 32 operating points without self-heating (about 1.7 s each), then 32 runs of 5.25 ns, two at a time, on KLU |
+| model | 14.3 | 12.2 | 13.8 | six runs at a time; 737, 493 and 407 s of wall time beside the other rows |
+| spur | 12.6 | 11.5 | 14.2 | the band search and the preset band's two sweeps two at a time, then three 0.7 us locked runs side by side |
+| iq | 1.08 to 1.26 a sample, 11.8 in all | | | ten samples, three 6.5 ns runs each |
+| divider | | 1.25 at -40 C, 1.23 at 125 C | 1.26 at -40 C, 1.31 at 125 C | an operating point without self-heating, then two 7.2 and 9.2 GHz runs pinned to it |
+| logic | 0.96 | | | no corner |
+| flow | 5.66 | | | no corner, one core at niceness 10 |
 | bank (signoff/bank.toml) | | | | about 20 s of wall time in all, with the Magic run before it |
 
-The rows add up to about 188 CPU minutes and the faults to about 50 more, so on a machine with 2 cores CI would take about two hours, close to its hard limit of 120 minutes.
+The rows add up to about 194 CPU minutes and the faults to about 50 more, so on a machine with 2 cores CI would take about two hours, close to its hard limit of 120 minutes.
 
 `make` runs the same loop at tt by hand. The loop bench of commit a2be56e took 34.6 minutes of wall time under `signoff sim`, beside the model and spur benches.
 
@@ -159,6 +167,8 @@ make test     # pytest, then signoff run on every configuration in signoff/
 | model | six runs at a time at the corner's own vmid (vdd/2): the tuning table of every band at 9 points or more over the window, Icp at each code, R1, C1, C2 and the banks' capacitance, and in the preset band (nearest 8.0 GHz at vmid) the divider and pump delays and the wrong mode's offset, then the model; at tt also the oscillator's sensitivity functions and .noise | phase_margin, bandwidth_low, bandwidth_high, lock_time, jitter |
 | logic | the reset test and 33 cocotb cases on Icarus around the model's event loop, with the tt, slow and fast tables | logic_bench, logic_reset |
 | flow | the RTL through the kit's stock OpenROAD flow to a routed block, then OpenSTA on the final database at the slow and fast Liberty, one corner at a time (doc/logic.md) | flow_setup_slack, flow_hold_slack, flow_violations |
+
+The pump has benches of its own outside sign-off, each taking corner and crossing names: benches/pump/static.py (UP and DN currents at every code at 0.35, 0.60 and 0.85 V, and dump against vctrl with the pump idle every 50 mV over the window), benches/pump/hold.py (hold and its release, and with --pulse dump's recovery after one 200 ps pulse of each sign) and benches/pump/buffer_loop.py (the dump buffer's loop gain in the pump, broken at its feedback input, with its phase and gain margins). With the dump buffer of a0a2b52 the phase margin is at least 54.8 deg, at fast and 0.60 V.
 
 A fast ramp pulls the varactor gates along through their own capacitance, so the up sweep reads low and the down sweep high, by up to 20 MHz. The osc bench weights each sweep by the other's measured gate shift, which removes that lag to first order, and takes the window ends from the static holds. Against 4 ns runs at constant vctrl the result is within 0.6 MHz in frequency and 1.3% in Kvco, where the earlier 40 ns ramp read 1.6 to 4.6 MHz low.
 

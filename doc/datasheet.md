@@ -72,7 +72,7 @@ A write lands on the reg_clk edge that samples reg_we and reaches the clk domain
 
 ## Results
 
-From CI on d083aa6, except the flow rows, which are from CI on 78cffb8. CI on 78cffb8 gave every other figure of the table the same.
+From CI on c7a0423 (a clean clone with an empty HOME), except the bank span, which is from CI on d083aa6. The flow rows read the same as in CI on 78cffb8.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -80,16 +80,16 @@ From CI on d083aa6, except the flow rows, which are from CI on 78cffb8. CI on 78
 | highest frequency in the window | at least 8.2 GHz | 8.715 | 8.392 | 9.015 | schematic |
 | overlap of adjacent bands | at least 20% | 142.5 | 125.5 | 163.8 | schematic |
 | I/Q phase error, worst of ten mismatch samples | at most 3 deg | 4.615 (open) | | | schematic |
-| reference spur | at most -45 dBc | -72.36 | -64.76 | -78.97 | schematic |
-| power | at most 110 mW | 94.66 | | | schematic |
-| lock error, whole transistor loop at tt, settling run at slow and fast | at most 5 ps | 4.332 | 0.142 | 0.240 | schematic |
+| reference spur, worst of lock at 0.35 V, vmid and 0.85 V | at most -45 dBc | -60.77 | -57.65 | -61.85 | schematic |
+| power | at most 110 mW | 94.75 | | | schematic |
+| lock error, whole transistor loop at tt, settling run at slow and fast | at most 5 ps | 2.447 | 0.368 | 0.253 | schematic |
 | wrong counts and corrections in the first ten cycles | 0 | 0, 0 | 0, 0 | 0, 0 | schematic |
-| model against transistors on the step response | at most 20% | 14.66 | 8.60 | 14.12 | schematic and model |
-| phase margin | at least 50 deg | 53.95 | 54.72 | 52.34 | model |
-| loop crossover | 3.5 to 6.5 MHz | 4.81 to 5.41 | 4.44 to 4.93 | 4.71 to 5.71 | model |
-| lock time from reset, RTL around the model | at most 20 us | 14.10 | 14.21 | 13.95 | model |
+| model against transistors on the step response | at most 20% | 17.28 | 14.99 | 14.19 | schematic and model |
+| phase margin | at least 50 deg | 56.20 | 57.38 | 54.24 | model |
+| loop crossover | 3.5 to 6.5 MHz | 4.92 to 5.55 | 4.55 to 5.07 | 4.80 to 5.83 | model |
+| lock time from reset, RTL around the model | at most 20 us | 14.26 | 14.21 | 13.98 | model |
 | locked flag from reset | at most 20 us | open, about 20 | | | model |
-| integrated jitter, 10 kHz to 100 MHz | at most 1.5 ps | 0.198 (estimate) | | | model |
+| integrated jitter, 10 kHz to 100 MHz | at most 1.5 ps | 0.192 (estimate) | | | model |
 | peak Vce of any npn13G2 | at most 1.6 V | 1.650 (open) | 1.755 (open) | 1.765 (open) | schematic |
 | divider ratio at -40 and 125 C | 0 errors | | 0, 0 | 0, 0 | schematic |
 | quadrature sign read by the transistor qsign | 0 errors | open, no bench yet | | | |
@@ -98,11 +98,11 @@ From CI on d083aa6, except the flow rows, which are from CI on 78cffb8. CI on 78
 | hold slack of the routed logic, slow and fast | at least 0 ns | 0.090 | | | flow |
 | router violations | 0 | 0 | | | flow |
 
-Open rows and their reasons are listed in signoff/pending: iq_error, device_vce, lock_flag, phase_ok_lock (the loop's phase_ok reading, 0 ns at tt and not printed at slow and fast) and quadrature_sign. The same list keeps the project's own open items. A core tail averages 1.637 V of Vce at the fast_wcs crossing (device_margins), the pump's UP and DN currents differ by 5.4 to 6.4% at 0.85 V at three crossings (crossings_pump), two crossing runs have no operating point (crossings_start), the model bench passes when the cold-start script is missing (model_missing_part), and the cold-start bench's 250 MHz case depends on the order of its cases by 0.04 us (coldstart_order).
+Open rows and their reasons are listed in signoff/pending: iq_error, device_vce, lock_flag, phase_ok_lock (the loop's phase_ok reading, 0 ns at tt and not printed at slow and fast) and quadrature_sign. The same list keeps the project's own open items. A core transistor averages 1.637 V of Vce at the fast_wcs crossing and a coupling tail 1.690 V at fast_hot_high (device_margins), the pump's UP and DN currents differ by 5.4 to 6.4% at 0.85 V at three crossings (crossings_pump), the divider bench has no operating point at the fast_wcs crossing (crossings_start), the model bench stops at fast_hot_low because the wrong mode dies out there (crossings_model), and the cold-start bench's 250 MHz case depends on the order of its cases by up to 0.23 us (coldstart_order).
 
 ## Power
 
-The loop draws 94.66 mW at tt over the last 200 ns of the whole transistor loop in lock (CI on d083aa6, schematic). The oscillator deck's blocks were split by giving each its own supply source, in a 6.5 ns run in band 7 at vmid with the mean current over its last 2 ns (`make power`, benches/power/power.py on 098b1f9, schematic at tt):
+The loop draws 94.75 mW at tt over the last 200 ns of the whole transistor loop in lock (CI on c7a0423, schematic). The oscillator deck's blocks were split by giving each its own supply source, in a 6.5 ns run in band 7 at vmid with the mean current over its last 2 ns (`make power`, benches/power/power.py on 098b1f9, schematic at tt):
 
 | block | power, mW |
 |---|---|
@@ -114,29 +114,29 @@ The loop draws 94.66 mW at tt over the last 200 ns of the whole transistor loop 
 | bias reference (iref) | 1.16 |
 | banks, both tap ladders | 0.94 |
 | sum of the above | 80.29 |
-| rest of the loop: second CML divider, level-shifting divider, TSPC dividers, detector, pump, buffer amplifier, level shifters (the loop's total less the sum) | 14.37 |
+| rest of the loop: second CML divider, level-shifting divider, TSPC dividers, detector, pump, buffer amplifier, level shifters (the loop's total less the sum) | 14.46 |
 
 ## Lock
 
-After reset the logic waits 128 clk cycles, checks the quadrature sign for 64, searches the band with 256-cycle count windows, releases hold and counts LOCK_WINDOWS good windows before it asserts locked. With the RTL around the model (benches/logic/coldstart.py in the model bench, CI on d083aa6) the phase error stays under 5 ps from 14.10, 14.21 and 13.95 us after reset at tt, slow and fast, the worst of references at 243.75, 250 and 256.25 MHz. The locked flag follows about 6 us later, because it waits for two count windows after the settling (lock_flag, open).
+After reset the logic waits 128 clk cycles, checks the quadrature sign for 64, searches the band with 256-cycle count windows, releases hold and counts LOCK_WINDOWS good windows before it asserts locked. With the RTL around the model (benches/logic/coldstart.py in the model bench, CI on c7a0423) the phase error stays under 5 ps from 14.26, 14.21 and 13.98 us after reset at tt, slow and fast, the worst of references at 243.75, 250 and 256.25 MHz. The locked flag follows about 6 us later, because it waits for two count windows after the settling, and comes 20.18 us after reset at 243.75 MHz at tt and slow (lock_flag, open).
 
-On the importable model (herqua.ip, doc/model.md) a relock from standby at 250 MHz holds the phase error under 5 ps 13.96, 14.09 and 13.73 us after pd is cleared at tt, slow and fast, and locked asserts 19.74 us after it (tests/test_ip.py on the committed model tables, which were fitted with the schematic bank). The model follows the RTL's sequence cycle for cycle, and its cold-start lock times agree with the RTL bench's within 0.04 us at every corner and reference.
+On the importable model (herqua.ip, doc/model.md) a relock from standby at 250 MHz holds the phase error under 5 ps 13.96, 14.00 and 13.84 us after pd is cleared at tt, slow and fast, and locked asserts 19.74 to 19.75 us after it (tests/test_ip.py on the model tables committed on c7a0423, fitted with the extracted banks). The model follows the RTL's sequence cycle for cycle, and its cold-start lock times agree with the RTL bench's run one reference at a time (doc/model.md).
 
 ![Lock transient](lock_transient.png)
 
-The transient above is the whole transistor loop at tt, released from hold with a 53 ps phase error (CI on d083aa6, schematic with extracted banks).
+The transient above is the whole transistor loop at tt, released from hold with a 53 ps phase error (CI on c7a0423, schematic with extracted banks).
 
 ## Jitter
 
-The integrated jitter from 10 kHz to 100 MHz is an estimate, because ngspice has no periodic noise analysis. The oscillator's phase noise comes from 20 charge kicks over one cycle (its impulse sensitivity) and .noise device noise at bias points of the cycle, and the loop shapes each source (model bench at tt, CI on d083aa6):
+The integrated jitter from 10 kHz to 100 MHz is an estimate, because ngspice has no periodic noise analysis. The oscillator's phase noise comes from 20 charge kicks over one cycle (its impulse sensitivity) and .noise device noise at bias points of the cycle, and the loop shapes each source (model bench at tt, CI on c7a0423). The oscillator's share holds white device noise only. A flicker part with its 1/f³ corner put at 10 MHz, above what the loop's crossover lets through, would raise the total to 214 fs (README, Logic and model):
 
 | source | jitter, fs rms |
 |---|---|
-| reference, -150 dBc/Hz floor times N squared | 96.5 |
-| pump | 150.7 |
+| reference, -150 dBc/Hz floor times N squared | 96.6 |
+| pump | 144.6 |
 | R1 of the filter | 53.4 |
-| oscillator | 64.3 |
-| total | 198 |
+| oscillator | 62.3 |
+| total | 192 |
 
 ![Phase noise by source](phase_noise.png)
 
@@ -158,8 +158,8 @@ The bank is drawn in Magic from the kit's own generators (layout/bank.tcl) and u
 |---|---|---|---|---|
 | bank | 2 | 34137 | 0.068 | drawn, bank.area_um2 |
 | logic | 1 | 61804 | 0.062 | routed by the flow in CI on 78cffb8, die area (core 45113 um²), 1710 cells |
-| every other cell of the macro | | | 0.123 | estimate |
+| every other cell of the macro | | | 0.125 | estimate |
 | coils | 2 | | 0.08 | estimate |
-| total | | | 0.33 | 0.13 mm² of it measured |
+| total | | | 0.34 | 0.13 mm² of it measured |
 
-The estimate for the undrawn cells is the sum of their device footprints, as the kit's generators draw them, times 2.96, the ratio of the drawn bank's area to its own device footprints (benches/area/estimate.py on 098b1f9). The lpf (0.033 mm², mostly the 15.7 pF of C1), iref (0.018 mm²) and the pump (0.015 mm²) are the largest. The coils are outside every block and are not drawn. We take 0.04 mm² for each 0.6 nH centre-tapped coil, about a 200 um square, as an assumption of this datasheet and not a measurement.
+The estimate for the undrawn cells is the sum of their device footprints, as the kit's generators draw them, times 2.96, the ratio of the drawn bank's area to its own device footprints (benches/area/estimate.py on c7a0423). The lpf (0.033 mm², the 15.7 pF of C1), iref (0.018 mm²) and the pump (0.014 mm²) are the largest, and the dump buffer takes 0.006 mm². The coils are outside every block and are not drawn. We take 0.04 mm² for each 0.6 nH centre-tapped coil, about a 200 um square, as an assumption of this datasheet and not a measurement.

@@ -152,13 +152,13 @@ These figures come from the model's Plant with its committed tuning tables, not 
 | `python3 benches/logic/logic.py` | 33 cases, failures = 0, unknown_outputs = 0, cpu_min = 2.84 |
 | `signoff sim signoff/herqua.toml logic --corner tt` | failures = 0, unknown_outputs = 0, cpu_min = 1.54 |
 
-The tuning tables were made again after b9a5881. On the tables committed at 381fc84, `coldstart.py` gives:
+The tuning tables were made again on 0a32165, at each corner's own vmid and preset band, and committed on c7a0423. On them `coldstart.py` gives:
 
 | `coldstart.py` on the table of | tt | slow | fast |
 |---|---|---|---|
-| lock_us, worst of 243.75, 250 and 256.25 MHz | 14.15 | 14.30 | 13.99 |
-| locked asserted after reset, us, at 243.75 MHz | 20.20 | 20.20 | 20.19 |
+| lock_us, worst of 243.75, 250 and 256.25 MHz | 14.26 | 14.21 | 13.98 |
+| locked asserted after reset, us, at 243.75 MHz | 20.18 | 20.18 | 18.03 |
 
-The phase error settles about 6 us before locked is asserted, because the default LOCK_WINDOWS of 2 needs two good windows after the first one, which still holds the acquisition. At 243.75 MHz locked therefore comes 20.2 us after reset, while the lock time row is judged on the phase error.
+The phase error settles about 6 us before locked is asserted, because the default LOCK_WINDOWS of 2 needs two good windows after the first one, which still holds the acquisition. At 243.75 MHz locked therefore comes 20.2 us after reset at tt and slow, while the lock time row is judged on the phase error.
 
 The fault makes the wrong-sign-while-locked case fail three checks: the oscillator is never switched off, the band moves 0.024 us after the flip, and no search follows a boost.

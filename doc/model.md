@@ -59,26 +59,26 @@ The sequence, its constants and the band search follow herqua_sequencer.sv cycle
 
 ## Results
 
-These come from the committed tables of commit 381fc84, with the RTL figures from `python3 benches/logic/coldstart.py TABLE` on the same tables.
+These come from the tables committed on c7a0423 (made by the model bench on 0a32165), with the RTL figures from `python3 benches/logic/coldstart.py TABLE` on the same tables.
 
 | corner | reference, MHz | model lock_s, us | RTL lock_us, us | model locked flag, us | RTL locked flag, us | band |
 |---|---|---|---|---|---|---|
-| tt | 243.75 | 14.15 | 14.15 | 20.20 | 20.20 | 9 |
-| tt | 250 | 13.84 | 13.88 | 19.69 | 19.69 | 7 |
-| tt | 256.25 | 13.51 | 13.51 | 19.22 | 19.21 | 4 |
-| slow | 243.75 | 14.30 | 14.30 | 20.20 | 20.20 | 5 |
-| slow | 250 | 14.00 | 14.00 | 19.70 | 19.70 | 3 |
-| slow | 256.25 | 13.63 | 13.63 | 19.21 | 19.21 | 1 |
-| fast | 243.75 | 13.99 | 13.99 | 20.20 | 20.19 | 14 |
-| fast | 250 | 13.64 | 13.64 | 19.69 | 19.70 | 11 |
-| fast | 256.25 | 13.46 | 13.46 | 19.22 | 19.21 | 8 |
+| tt | 243.75 | 14.26 | 14.26 | 20.21 | 20.18 | 9 |
+| tt | 250 | 13.92 | 13.69 | 19.70 | 19.68 | 7 |
+| tt | 256.25 | 13.43 | 13.44 | 19.21 | 19.19 | 4 |
+| slow | 243.75 | 14.21 | 14.21 | 20.20 | 20.18 | 6 |
+| slow | 250 | 14.06 | 14.06 | 19.70 | 19.68 | 3 |
+| slow | 256.25 | 13.72 | 13.72 | 19.21 | 19.19 | 1 |
+| fast | 243.75 | 13.98 | 13.98 | 18.03 | 18.03 | 14 |
+| fast | 250 | 13.78 | 13.67 | 19.69 | 19.69 | 11 |
+| fast | 256.25 | 13.42 | 13.42 | 19.21 | 19.21 | 8 |
 
-coldstart.py runs its three references one after another in one simulation. Run alone, or after 256.25 MHz, its 250 MHz reference at tt gives 13.84 us. In a fresh simulation at that reference the bench's phase error at each divider edge, and the time of its last edge 5 ps or more off, equal the model's to the picosecond. The locked flags differ by at most 0.01 us, about one clk cycle.
+coldstart.py runs its three references one after another in one simulation. Run alone (`--ref-mhz 250`), its 250 MHz reference gives 13.92 us at tt and 13.78 us at fast, the model's figures, so the differences at 250 MHz come from the order of the cases in one simulation (coldstart_order in signoff/pending). The locked flags differ by at most 0.03 us, a few clk cycles.
 
 | scenario at 250 MHz | tt | slow | fast |
 |---|---|---|---|
-| relock from standby, phase error under 5 ps, us after pd is cleared | 13.96 | 14.09 | 13.73 |
-| relock from standby, locked flag, us after pd is cleared | 19.74 | 19.74 | 19.74 |
+| relock from standby, phase error under 5 ps, us after pd is cleared | 13.96 | 14.00 | 13.84 |
+| relock from standby, locked flag, us after pd is cleared | 19.74 | 19.74 | 19.75 |
 | STATUS after the relock | 0x71 | 0x31 | 0xb1 |
 
 The logic bench's relock case gives 14.01 us at tt, counted from just before its register host starts the write, which lands up to two reg_clk periods later.
