@@ -141,20 +141,26 @@ def net_cells():
     return found
 
 
-def subckt_bodies(netlist):
-    """Subcircuits of a netlist file as name to (ports, element lines), lower case, continuations joined."""
+def logical_lines(path):
+    """Lines of a netlist file in lower case, with comments and blank lines dropped, continuations joined and no
+    spaces around "="."""
     lines = []
-    for raw in Path(netlist).read_text().splitlines():
-        text = re.split(r"\s[$;]", raw, maxsplit=1)[0].strip().lower()
+    for raw in Path(path).read_text().splitlines():
+        text = re.split(r"\s[;$]", raw, maxsplit=1)[0].strip().lower()
         if not text or text.startswith("*"):
             continue
         if text.startswith("+") and lines:
             lines[-1] += " " + text[1:]
         else:
             lines.append(text)
+    return [re.sub(r"\s*=\s*", "=", line) for line in lines]
+
+
+def subckt_bodies(netlist):
+    """Subcircuits of a netlist file as name to (ports, element lines), lower case, continuations joined."""
     bodies, current = {}, None
-    for line in lines:
-        words = [word for word in re.sub(r"\s*=\s*", "=", line).split() if "=" not in word]
+    for line in logical_lines(netlist):
+        words = [word for word in line.split() if "=" not in word]
         if words[0] == ".subckt":
             ports = words[2:words.index("params:")] if "params:" in words else words[2:]
             current = bodies[words[1]] = (ports, [])

@@ -97,19 +97,6 @@ class Setup:
 
 # NETLIST PARSING
 
-def logical_lines(path):
-    lines = []
-    for raw in Path(path).read_text().splitlines():
-        text = re.split(r"\s[;$]", raw, maxsplit=1)[0].strip().lower()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+") and lines:
-            lines[-1] += " " + text[1:]
-        else:
-            lines.append(text)
-    return [re.sub(r"\s*=\s*", "=", line) for line in lines]
-
-
 def positional(tokens):
     nodes = []
     for token in tokens:
@@ -122,7 +109,7 @@ def positional(tokens):
 def read_subckts(path):
     subckts = {}
     current = None
-    for line in logical_lines(path):
+    for line in netlists.logical_lines(path):
         tokens = line.split()
         if tokens[0] == ".subckt":
             fields = positional(tokens[1:])

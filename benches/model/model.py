@@ -99,12 +99,7 @@ def tuning_table(setup, bands):
     grid = table_grid()
     frequency = []
     for band in bands:
-        sweeps, curve = oscbench.read_curve(setup.folder, band)
-        for sweep, (t, waves, _) in sweeps.items():
-            settled_t, settled = oscdeck.window(t, waves, oscbench.SETTLE)
-            sign, phase = oscdeck.mode_sign(settled_t, settled)
-            if sign != 1:
-                raise BenchError(f"band {band} {sweep} sweep ran in the wrong mode ({phase:.1f} deg)")
+        curve = oscbench.wanted_curve(setup.folder, band)
         frequency.append([curve.at(v) for v in grid])
     table = {"vctrl_v": grid.tolist(), "frequency_hz": frequency}
     if list(bands) != list(range(BANDS)):

@@ -160,6 +160,17 @@ def read_curve(folder, band):
     return sweeps, Curve(sweeps["up"][2], sweeps["down"][2])
 
 
+def wanted_curve(folder, band):
+    """The band's curve, refused when either sweep ran in the wrong mode."""
+    sweeps, curve = read_curve(folder, band)
+    for sweep, (t, waves, _) in sweeps.items():
+        settled_t, settled = oscdeck.window(t, waves, SETTLE)
+        sign, phase = oscdeck.mode_sign(settled_t, settled)
+        if sign != 1:
+            raise BenchError(f"band {band} {sweep} sweep ran in the wrong mode ({phase:.1f} deg)")
+    return curve
+
+
 # BANDS
 
 def corner_vmid():
