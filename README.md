@@ -74,13 +74,13 @@ The loop bench at tt chose band 7 and the logic's pump code 3 for it, and placed
 
 step_agreement compares the transistors with the model fitted to the model bench's block runs, which the loop bench repeats in its own run at its own corner for the preset band. At tt it reads 17.28%: the transistor loop responds faster than the model, and a replay of the same run against the old tables' delay and reset gives 17.35%, so the rise from 14.66% comes from the circuit changes (the filter without its C2 plate and the new dump buffer) and not from the method.
 
-The spur bench locks at 0.35 V, vmid and 0.85 V, each run started 100 ps off lock, and prints no figure unless every point pulls in within 100 ns and then holds its offset within 30 ps, its wander within 5 ps and vctrl within 2 mV. The worst point is a window end at every corner, where the band's Kvco and the dump node's charge sharing are largest. The dump buffer is a folded-cascode two-stage amplifier that holds dump within 0.75 mV of vctrl over the window at every corner and crossing, against 13 to 52 mV for the single stage before it, which at slow left the loop locked 65 ps off at 0.85 V.
+The spur bench locks at 0.35 V, vmid and 0.85 V, each run started 100 ps off lock, and prints no figure unless every point pulls in within 100 ns and then holds its offset within 30 ps, its wander within 5 ps and vctrl within 2 mV. The worst point is a window end at every corner, the point with the largest ripple on vctrl (1.07, 1.47 and 0.96 mV at tt, slow and fast). Why the ripple grows at the window ends was not traced further. The dump buffer is a folded-cascode two-stage amplifier that holds dump within 0.75 mV of vctrl over the window at every corner and crossing, against 13 to 52 mV for the single stage before it, which at slow left the loop locked 65 ps off at 0.85 V.
 
 The six-slice bank holds the local Kvco across the window within 1.11:1, so the model's crossover stays within 4.5 to 5.9 MHz at every corner with the pump codes of ICP_CODE_BY_BAND. The logic asserts locked about 6 us after the phase error has settled, because it waits LOCK_WINDOWS count windows (2 by default), so the locked flag comes about 20 us after reset at 243.75 MHz. The model tables that the logic bench uses were made by the model bench on 0a32165, at each corner's own vmid and preset band with the extracted banks, and each names that run on its first line.
 
 ### Run time
 
-CI on commit c7a0423 took 2165 s (36.1 minutes) on 8 cores: about 20 s for signoff/bank.toml, 1749 s for the rows of signoff/herqua.toml and 394 s for its three faults, after the set-up, the Magic run and pytest. That is under the 45 minutes that CI must stay under and over its aim of 30. The rows grew by about 4 minutes against CI on 78cffb8 (1555 s), because the spur bench now runs three locked runs side by side and the loop bench repeats the model bench's block runs. Earlier runs took 22.3 to 37.7 minutes with the same figures from run to run, so the machine itself varies by about 1.6 times.
+CI on commit c7a0423 took 2165 s (36.1 minutes) on 8 cores: about 20 s for signoff/bank.toml, 1749 s for the rows of signoff/herqua.toml and 394 s for its three faults, after the set-up, the Magic run and pytest. That is under the 45 minutes that CI must stay under and over its aim of 30. The rows grew by about 4 minutes against CI on 78cffb8 (1555 s), because the spur bench now runs three locked runs side by side and the loop bench repeats the model bench's block runs. CI on 50fb51e, which shares two helpers between benches with their behaviour unchanged, took 2114 s (35.2 minutes), 1710 s of rows and 382 s of faults, with every figure the same. Earlier runs took 22.3 to 37.7 minutes with the same figures from run to run, so the machine itself varies by about 1.6 times.
 
 - The lock's rows open with the loop's rows, so `signoff run` starts the loop bench at tt first. Its closed run took 22.7 minutes and is the critical path of the rows, with the model bench's block runs beside it at niceness 10.
 - Every other bench, and the loop bench's own block runs beside the closed run, runs at niceness 10. signoff gives each command bench one of the eight cores, but the model bench runs six ngspice processes at a time and the osc bench two. In the CI run of ef4cbcb, where the divider bench, the loop's two-run path and the logic bench ran at full priority and the osc and iq rows came first, the closed run shared its core and took 42.9 minutes, and CI took 61.
