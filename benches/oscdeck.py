@@ -92,7 +92,6 @@ class Setup:
         self.header = self.folder / "header.sp"
         self.header.write_text(header)
         self.netlist = netlists.cells_file(self.folder)
-        os.environ.setdefault("SPICE_USERINIT_DIR", str(ROOT / "benches" / "spiceinit"))
 
 
 # NETLIST PARSING

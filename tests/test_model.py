@@ -79,6 +79,13 @@ def test_garbled_values_fail(key, value):
         parameters(**{key: value})
 
 
+def test_filter_c2_may_be_zero_but_not_negative():
+    bank = {"vctrl_v": [0.35, 0.85], "capacitance_f": [1.0e-12, 1.1e-12]}
+    assert parameters(c2_lpf_f=0.0, bank_c=bank).c2(0.35) == pytest.approx(1.0e-12)
+    with pytest.raises(ValueError):
+        parameters(c2_lpf_f=-1e-16, bank_c=bank)
+
+
 def partial(bands):
     data = json.loads((CASES / "model_good.json").read_text())
     full = data["tuning"]["frequency_hz"]

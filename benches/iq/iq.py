@@ -25,9 +25,7 @@ VECTORS = oscdeck.TANK_NODES + OUTPUTS
 def pinned_deck(setup, band, name):
     text = oscdeck.oscillator_deck(setup, band, V_MID, TSTOP, f"{name}.txt", VECTORS)
     cool = oscdeck.cool_netlist(setup.folder, setup.netlist)
-    operating = text.replace(f'.include "{setup.netlist}"', f'.include "{cool}"')
-    operating = operating[:operating.index(".control")] + ".control\nop\nprint all\n.endc\n.end\n"
-    operating = "\n".join(line for line in operating.split("\n") if not line.startswith(".save"))
+    operating = oscdeck.operating_deck(text, setup.netlist, cool)
     state = oscdeck.operating_state(setup.folder, f"{name}_state", operating, "vctrl")
     control = text.index(".control")
     return text[:control] + "* INITIAL STATE\n" + oscdeck.pins(state) + "\n\n" + text[control:]

@@ -207,7 +207,6 @@ def main():
     stop = parser.parse_args().stop_us * 1e-6
 
     netlists.yield_to_closed_loop()
-    netlists.os.environ.setdefault("SPICE_USERINIT_DIR", str(ROOT / "benches" / "spiceinit"))
     folder = netlists.run_folder("pump/spur")
     setup = types.SimpleNamespace(folder=folder, header=netlists.header_file(folder),
                                   netlist=netlists.cells_file(folder), stdcells=True)

@@ -156,7 +156,9 @@ class LoopParameters:
         self.bank_c = None
         if "bank_c" in data or "c2_lpf_f" in data:
             # The filter has no C2 plate of its own, so its own share is its wiring alone and can fit to zero.
-            self.c2_lpf_f = _number(data, "c2_lpf_f", low=-1e-15)
+            self.c2_lpf_f = _number(data, "c2_lpf_f")
+            if self.c2_lpf_f < 0:
+                raise ValueError(f"c2_lpf_f must not be negative, not {self.c2_lpf_f}")
             bank = data.get("bank_c")
             if not isinstance(bank, dict):
                 raise ValueError("bank_c is not an object")

@@ -168,7 +168,7 @@ make test     # pytest, then signoff run on every configuration in signoff/
 | logic | the reset test and 33 cocotb cases on Icarus around the model's event loop, with the tt, slow and fast tables | logic_bench, logic_reset |
 | flow | the RTL through the kit's stock OpenROAD flow to a routed block, then OpenSTA on the final database at the slow and fast Liberty, one corner at a time (doc/logic.md) | flow_setup_slack, flow_hold_slack, flow_violations |
 
-The pump has benches of its own outside sign-off, each taking corner and crossing names: benches/pump/static.py (UP and DN currents at every code at 0.35, 0.60 and 0.85 V, and dump against vctrl with the pump idle every 50 mV over the window), benches/pump/hold.py (hold and its release, and with --pulse dump's recovery after one 200 ps pulse of each sign) and benches/pump/buffer_loop.py (the dump buffer's loop gain in the pump, broken at its feedback input, with its phase and gain margins). With the dump buffer of a0a2b52 the phase margin is at least 54.8 deg, at fast and 0.60 V.
+The pump has benches of its own outside sign-off, each taking corner and crossing names: benches/pump/static.py (UP and DN currents at every code at 0.35, 0.60 and 0.85 V, and dump against vctrl with the pump idle every 50 mV over the window), benches/pump/hold.py (hold and its release, and with --pulse dump's recovery after one 200 ps pulse of each sign) and benches/pump/buffer_loop.py (the dump buffer's loop gain in the pump, broken at its feedback input, with its phase and gain margins). `python3 benches/pump/buffer_loop.py` at tt, slow, fast and the five crossings, on the cells of a0a2b52, gives at least 54.8 deg of phase margin, at fast and 0.60 V.
 
 A fast ramp pulls the varactor gates along through their own capacitance, so the up sweep reads low and the down sweep high, by up to 20 MHz. The osc bench weights each sweep by the other's measured gate shift, which removes that lag to first order, and takes the window ends from the static holds. Against 4 ns runs at constant vctrl the result is within 0.6 MHz in frequency and 1.3% in Kvco, where the earlier 40 ns ramp read 1.6 to 4.6 MHz low.
 
