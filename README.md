@@ -80,7 +80,7 @@ The six-slice bank holds the local Kvco across the window within 1.11:1, so the 
 
 ### Run time
 
-CI on commit c7a0423 took 2165 s (36.1 minutes) on 8 cores: about 20 s for signoff/bank.toml, 1749 s for the rows of signoff/herqua.toml and 394 s for its three faults, after the set-up, the Magic run and pytest. That is under the 45 minutes that CI must stay under and over its aim of 30. The rows grew by about 4 minutes against CI on 78cffb8 (1555 s), because the spur bench now runs three locked runs side by side and the loop bench repeats the model bench's block runs. CI on 50fb51e, which shares two helpers between benches with their behaviour unchanged, took 2114 s (35.2 minutes), 1710 s of rows and 382 s of faults, with every figure the same. Earlier runs took 22.3 to 37.7 minutes with the same figures from run to run, so the machine itself varies by about 1.6 times.
+CI on commit c7a0423 took 2165 s (36.1 minutes) on 8 cores: about 20 s for signoff/bank.toml, 1749 s for the rows of signoff/herqua.toml and 394 s for its three faults, after the set-up, the Magic run and pytest. That is under the 45 minutes that CI must stay under and over its aim of 30. The rows grew by about 4 minutes against CI on 78cffb8 (1555 s), because the spur bench now runs three locked runs side by side and the loop bench repeats the model bench's block runs. CI on 50fb51e, which shares two helpers between benches with their behaviour unchanged, took 2114 s (35.2 minutes), 1710 s of rows and 382 s of faults, with every figure the same. CI on 3d41f48, after the review's mends, took 2186 s (36.4 minutes), 1767 s of rows and 397 s of faults, with every figure the same again. Earlier runs took 22.3 to 37.7 minutes with the same figures from run to run, so the machine itself varies by about 1.6 times.
 
 - The lock's rows open with the loop's rows, so `signoff run` starts the loop bench at tt first. Its closed run took 22.7 minutes and is the critical path of the rows, with the model bench's block runs beside it at niceness 10.
 - Every other bench, and the loop bench's own block runs beside the closed run, runs at niceness 10. signoff gives each command bench one of the eight cores, but the model bench runs six ngspice processes at a time and the osc bench two. In the CI run of ef4cbcb, where the divider bench, the loop's two-run path and the logic bench ran at full priority and the osc and iq rows came first, the closed run shared its core and took 42.9 minutes, and CI took 61.
