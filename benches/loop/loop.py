@@ -639,15 +639,15 @@ def settling_run(run, band, icp_code, blocks, divider, error, run_us, state):
 
 def check_run(run, band, icp_code, blocks, state, vctrl, locked):
     """Run (b): the whole transistor loop from the pinned start with the filter at the settled vctrl, held for the
-    preset and released on a reference placed for lock there. Returns count_errors, wrong_corrections and the
-    first error."""
+    preset and released on a reference placed for lock there. Returns count_errors, wrong_corrections, the
+    first error, the reference frequency and the time that phase_ok is low over the judged cycles."""
     state = dict(state)
     for node in state:
         if node == "vctrl" or (node.startswith("xlpf.") and not node.endswith(".dt")):
             state[node] = vctrl
     # In hold the oscillator runs at vmid, so the reference is scaled to the settled vctrl.
     scale = blocks["f_vmid"] / (blocks["f_vmid"] + blocks["kvco"] * (vctrl - run.vmid))
-    vectors = ["div", "ref", "vctrl", "ip", "in", "qp", "qn"]
+    vectors = ["div", "ref", "vctrl", "phase_ok", "ip", "in", "qp", "qn"]
     stop = CHECK_PRESET + (3 + CHECKED_CYCLES + 1) * NOMINAL_PERIOD
     text = loop_deck(run, band, icp_code, stop, vectors, "check.txt", state, error=locked + CHECK_ERROR, scale=scale,
                      preset=CHECK_PRESET)
@@ -663,7 +663,11 @@ def check_run(run, band, icp_code, blocks, state, vctrl, locked):
     first = measure.edge_offsets(ref_edges, div_edges[:1])[0] if div_edges.size and ref_edges.size > 1 else None
     icp = (blocks["icp_up"] + blocks["icp_dn"]) / 2
     count_errors, wrong = first_cycles(t, waves, ref_edges, div_edges, locked, target, period, icp, run.vdd)
-    return count_errors, wrong, first, 1 / period
+    judged = (t >= target - period / 2) & (t <= target + (CHECKED_CYCLES + 0.5) * period)
+    if t[judged].size < 2 or t[judged][-1] < target + (CHECKED_CYCLES - 0.5) * period:
+        raise SystemExit("the ten-cycle run ended before its judged cycles, so phase_ok can't be read")
+    phase_ok_low = np.trapezoid(waves["phase_ok"][judged] < run.vdd / 2, t[judged])
+    return count_errors, wrong, first, 1 / period, phase_ok_low
 
 
 def two_runs(run, options):
@@ -718,14 +722,16 @@ def settle_and_check(run, options, band, gain, divider):
     print(f"settling_wall_min = {run.minutes['settling'][0]:.1f}")
 
     # TEN-CYCLE TRANSISTOR RUN
-    count_errors, wrong, first, check_fref = check_run(run, band, options.icp, blocks, state, vctrl, mean)
-    print(f"# count_errors and wrong_corrections from the ten-cycle run of the whole transistor loop at "
-          f"{run.corner}, judged from the settling run's locked offset", file=sys.stderr)
+    count_errors, wrong, first, check_fref, phase_ok_low = check_run(run, band, options.icp, blocks, state, vctrl,
+                                                                     mean)
+    print(f"# count_errors, wrong_corrections and phase_ok_low_ns from the ten-cycle run of the whole transistor "
+          f"loop at {run.corner}, judged from the settling run's locked offset", file=sys.stderr)
     print(f"check_fref_mhz = {check_fref / 1e6:.4f}")
     if first is not None:
         print(f"check_initial_error_ps = {first * 1e12:.2f}")
     print(f"count_errors = {count_errors}")
     print(f"wrong_corrections = {wrong}")
+    print(f"phase_ok_low_ns = {phase_ok_low * 1e9:.3f}")
     print(f"check_wall_min = {run.minutes['check'][0]:.1f}")
     return offsets, start_error, blocks
 
