@@ -25,7 +25,7 @@ REGISTERS = (
     Register("CTRL", CTRL, 0x00, 0x03),
     Register("BAND", BAND, 0x00, 0x8F),
     Register("LOCK_TOL", LOCK_TOL, 0x42, 0xFF),
-    Register("LOCK_WINDOWS", LOCK_WINDOWS, 0x02, 0xFF),
+    Register("LOCK_WINDOWS", LOCK_WINDOWS, 0x01, 0xFF),
 )
 
 # SEQUENCE CONSTANTS

@@ -31,7 +31,7 @@ module herqua_regs (
     localparam logic [1:0] CTRL_RESET    = 2'b00;
     localparam logic [4:0] BAND_RESET    = 5'h00;   // {override enable, band}
     localparam logic [7:0] TOL_RESET     = 8'h42;   // loss 4, lock 2 counts
-    localparam logic [7:0] WINDOWS_RESET = 8'd2;
+    localparam logic [7:0] WINDOWS_RESET = 8'd1;   // one good window before locked
 
     // REGISTERS ON REG_CLK
 

@@ -28,6 +28,15 @@ def test_cold_start():
     assert result.status == result.band << 4 | 0x01
 
 
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_locked_flag_from_reset(corner, record_property):
+    herqua = ip.Herqua.corner(corner)
+    flags = [herqua.cold_start(f_ref).locked_flag_s for f_ref in (243.75e6, 250e6, 256.25e6)]
+    assert None not in flags
+    record_property("locked_us", f"{max(flags) * 1e6:.2f}")
+    assert max(flags) < SPEC_LOCK_S
+
+
 def test_band_override():
     result = ip.Herqua.corner("tt").band_override(5)
     assert result.held and result.lock_s < SPEC_LOCK_S

@@ -114,7 +114,7 @@ def test_reads_match_rtl(bench, path):
 def test_reset_values():
     herqua = ip.Herqua.corner("tt")
     assert [herqua.read(address) for address in range(ip.ADDRESSES) if address != ip.STATUS] == \
-        [0x00, 0x00, 0x42, 0x02] + [0x00] * 11
+        [0x00, 0x00, 0x42, 0x01] + [0x00] * 11
 
 
 def test_standby_status():
