@@ -36,11 +36,18 @@ def main():
         state = "held" if row["held"] else "not held"
         flag = "no locked flag" if row["locked_flag_us"] is None else f"locked flag at {row['locked_flag_us']:.2f} us"
         print(f"reference {row['f_ref_hz'] / 1e6:.3f} MHz: under 5 ps from {row['lock_us']:.2f} us ({state}), {flag}")
-    if not all(row["held"] for row in rows):
+    failed = False
+    if all(row["held"] for row in rows):
+        print(f"lock_us = {max(row['lock_us'] for row in rows):.2f}")
+    else:
         print("error: the phase error did not stay under 5 ps within the run", file=sys.stderr)
-        return 1
-    print(f"lock_us = {max(row['lock_us'] for row in rows):.2f}")
-    return 0
+        failed = True
+    if all(row["locked_flag_us"] is not None for row in rows):
+        print(f"locked_us = {max(row['locked_flag_us'] for row in rows):.2f}")
+    else:
+        print("error: locked was never asserted at some reference", file=sys.stderr)
+        failed = True
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -707,15 +707,22 @@ def figures(parameters, jitter):
 def lock_time(path):
     script = ROOT / "benches" / "logic" / "coldstart.py"
     if not script.exists():
-        print(f"model bench: {script.relative_to(ROOT)} is missing, so lock_us can't be measured", file=sys.stderr)
+        print(f"model bench: {script.relative_to(ROOT)} is missing, so lock_us and locked_us can't be measured",
+              file=sys.stderr)
         return False
     done = subprocess.run([sys.executable, str(script), str(path)], cwd=ROOT, capture_output=True, text=True)
     sys.stderr.write(done.stderr)
-    found = re.findall(r"(?m)^lock_us\s*=\s*(\S+)\s*$", done.stdout)
-    if done.returncode or not found:
-        print(f"coldstart.py ended with code {done.returncode} and {len(found)} lock_us lines", file=sys.stderr)
+    for line in done.stdout.splitlines():
+        if line.startswith("reference "):
+            print(f"# cold start at {line}")
+    found = {name: re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", done.stdout) for name in ("lock_us", "locked_us")}
+    for name, values in found.items():
+        if values:
+            emit(name, float(values[-1]))
+    if done.returncode or not all(found.values()):
+        counts = ", ".join(f"{len(values)} {name} lines" for name, values in found.items())
+        print(f"coldstart.py ended with code {done.returncode} and {counts}", file=sys.stderr)
         return False
-    emit("lock_us", float(found[-1]))
     return True
 
 
