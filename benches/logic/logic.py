@@ -91,7 +91,7 @@ def main():
     # The whole loop at tt is the longest run of a sign-off, so this bench yields the processor to it.
     os.nice(10)
 
-    work = Path(args.keep) if args.keep else Path(tempfile.mkdtemp(prefix="logic-"))
+    work = Path(args.keep).resolve() if args.keep else Path(tempfile.mkdtemp(prefix="logic-"))
     work.mkdir(parents=True, exist_ok=True)
     broken = []
 

@@ -1,4 +1,5 @@
 import os
+from types import SimpleNamespace
 
 import cocotb
 
@@ -292,6 +293,33 @@ async def dead_while_locked(dut):
 
 
 # LOCK WINDOWS
+
+@cocotb.test()
+async def locked_flag_from_reset(dut):
+    case = Case(dut, "locked within 20 us of reset at 243.75 MHz")
+    f_ref = 243.75e6
+    shared = SimpleNamespace(icp_mismatches=0, unknown=0)
+
+    # The lowest reference has the longest windows, so its flag comes last
+    for corner in ("tt", "slow", "fast"):
+        loop = Loop(dut, parameters(corner), f_ref)
+        host = Host(dut, start_s=loop.origin + 3e-9)
+        tasks = [cocotb.start_soon(loop.run()), cocotb.start_soon(host.run())]
+        released = await reset(loop)
+        t_locked = await loop.until(lambda loop: loop.out.get("locked") == 1, 20 * US)
+        flag = "not within 20 us" if t_locked is None else f"{(t_locked - released) / US:.2f} us"
+        case.check(f"locked within 20 us of reset at {corner}", t_locked is not None, flag)
+        releases = [t for t, v in loop.changes("hold") if v == 0]
+        if t_locked is not None:
+            windows_seen = (t_locked - releases[-1]) / (WINDOW_CYCLES * clk_period(loop)) if releases else 0
+            case.check(f"locked after a full window at {corner}", windows_seen >= 1, f"{windows_seen:.2f} windows")
+            case.check(f"no error flag at lock at {corner}", loop.out["cal_error"] == 0 and loop.out["quad_error"] == 0)
+        shared.icp_mismatches += loop.icp_mismatches
+        shared.unknown += loop.unknown
+        for task in tasks:
+            task.cancel()
+    finish(case, shared)
+
 
 @cocotb.test()
 @cocotb.parametrize(windows=[6, 255])
