@@ -39,12 +39,12 @@ Every figure is from an ngspice run of the schematic cells with both banks extra
 | lock_count | loop.count_errors | 0 | 0 | 0 | 0 | CI |
 | lock_correction | loop.wrong_corrections | 0 | 0 | 0 | 0 | CI |
 | step_agreement | loop.step_error_pct, model from the same run's block runs | at most 20% | 17.28 | 14.99 | 14.19 | CI |
-| phase_ok_lock | loop.phase_ok_low_ns over the last 20 cycles | 0 ns | 0 | not printed (open) | not printed (open) | CI |
+| phase_ok_lock | loop.phase_ok_low_ns, last 20 cycles at tt, the ten judged cycles of the transistor run at slow and fast | 0 ns | 0 (CI) | 0.149 (not met, signoff sim on bf9d2e7) | not run yet | |
 | phase_margin | model.pm_deg | at least 50 deg | 56.20 | 57.38 | 54.24 | model, CI |
 | bandwidth_low | model.crossover_min_mhz | at least 3.5 MHz | 4.920 | 4.548 | 4.802 | model, CI |
 | bandwidth_high | model.crossover_max_mhz | at most 6.5 MHz | 5.546 | 5.073 | 5.833 | model, CI |
 | lock_time | model.lock_us, from reset with the RTL | at most 20 us | 14.26 | 14.21 | 13.98 | model, CI |
-| lock_flag | model.locked_us, worst of three references | at most 20 us | not printed (open) | not printed (open) | not printed (open) | |
+| lock_flag | model.locked_us, worst of three references | at most 20 us | 18.03 | 18.02 | 17.58 | coldstart.py on the tables of c7a0423 with LOCK_WINDOWS reset to 1 (model with the RTL) |
 | jitter | model.jitter_ps, 10 kHz to 100 MHz | at most 1.5 ps | 0.192 (estimate, white oscillator noise only) | | | model, CI |
 | logic_bench | logic.failures | 0 | 0 of 33 cases | | | CI |
 | logic_reset | logic.unknown_outputs | 0 | 0 | | | CI |
@@ -163,7 +163,7 @@ make test     # pytest, then signoff run on every configuration in signoff/
 | bank (signoff/bank.toml) | the extracted bank alone, its band code through four lsup level shifters from vdd, .ac at 8 GHz at every code and both window ends; the bank takes no bias current, so no iref, and its ports are driven as the tank drives them | bank_span |
 | spur | the preset band's f(vctrl) from the osc bench's two sweeps, then pfd, cp at the logic's pump code for the band, opamp, lpf and the extracted banks locked at 0.35 V, vmid and 0.85 V, three 0.7 us runs side by side, each started 100 ps off lock, with the oscillator and divider replaced by a phase integrator of the local Kvco; the spur, lock offset and wander come from the last 20 reference cycles, and no figure is printed unless every point pulls in and holds lock within the bench's bounds | ref_spur (worst of the three points) |
 | divider | divbuf, two cmldiv, cmldiv_ls and tspc_div4 with iref, qsign and the detector's flip-flop as loads, driven through 25 ohm a side at 7.2 and 9.2 GHz, four output periods each, from nets pinned to the operating point without self-heating | divider_temperature (slow and fast, -40 and 125 C) |
-| loop | the pump current, the filter, the banks' capacitance at vctrl and the gain at the preset band, and the model bench's block runs for that band, then the whole transistor loop at tt, or the two-run path at slow and fast, and the model from this run's block runs for the step comparison | lock_typical, lock_corners, lock_count, lock_correction, power, step_agreement, phase_ok_lock (printed at tt only) |
+| loop | the pump current, the filter, the banks' capacitance at vctrl and the gain at the preset band, and the model bench's block runs for that band, then the whole transistor loop at tt, or the two-run path at slow and fast, and the model from this run's block runs for the step comparison | lock_typical, lock_corners, lock_count, lock_correction, power, step_agreement, phase_ok_lock (tt from the closed run, slow and fast from the ten-cycle run) |
 | model | six runs at a time at the corner's own vmid (vdd/2): the tuning table of every band at 9 points or more over the window, Icp at each code, R1, C1, C2 and the banks' capacitance, and in the preset band (nearest 8.0 GHz at vmid) the divider and pump delays and the wrong mode's offset, then the model; at tt also the oscillator's sensitivity functions and .noise | phase_margin, bandwidth_low, bandwidth_high, lock_time, jitter |
 | logic | the reset test and 33 cocotb cases on Icarus around the model's event loop, with the tt, slow and fast tables | logic_bench, logic_reset |
 | flow | the RTL through the kit's stock OpenROAD flow to a routed block, then OpenSTA on the final database at the slow and fast Liberty, one corner at a time (doc/logic.md) | flow_setup_slack, flow_hold_slack, flow_violations |
@@ -231,7 +231,7 @@ The loop was closed first on the bring-up models in benches/behavioural/ (ideal 
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with its figure and reason, and every part of the specification that is not built yet. CI prints it before the tests. Every part of the specification is built. Five rows of the lock are open: iq_error (4.615 deg in the worst of ten samples with extracted banks), device_vce (the core tails and, at slow, an output-buffer transistor over the kit's 1.6 V of Vce), lock_flag (the model bench prints no locked_us yet, and the flag comes about 20 us after reset), phase_ok_lock (printed at tt only, 0 ns there) and quadrature_sign (no qsign bench yet). Four faults are in the configurations, each a patch that `signoff run` applies to a copy. In signoff/herqua.toml: C1 of the loop filter drawn at a tenth of its area (phase_margin, 8.4 to 11.2 deg in CI on 25883d2), the level shift's gate drive taken back from the PTAT tail (divider_temperature, 8 ratio errors at -40 C) and a wrong sign while locked sent to a band search (logic_bench, 3 failures). In signoff/bank.toml: the switches' strip loop stopping one short, which leaves the last drain finger of every switch floating (caught by lvs).
+`signoff/pending` lists every row that is not met, with its figure and reason, and every part of the specification that is not built yet. CI prints it before the tests. Every part of the specification is built. Four rows of the lock are open: iq_error (4.615 deg in the worst of ten samples with extracted banks), device_vce (the core tails and, at slow, an output-buffer transistor over the kit's 1.6 V of Vce), phase_ok_lock (0 ns at tt, 0.149 ns at slow in the ten-cycle run) and quadrature_sign (no qsign bench yet). Four faults are in the configurations, each a patch that `signoff run` applies to a copy. In signoff/herqua.toml: C1 of the loop filter drawn at a tenth of its area (phase_margin, 8.4 to 11.2 deg in CI on 25883d2), the level shift's gate drive taken back from the PTAT tail (divider_temperature, 8 ratio errors at -40 C) and a wrong sign while locked sent to a band search (logic_bench, 3 failures). In signoff/bank.toml: the switches' strip loop stopping one short, which leaves the last drain finger of every switch floating (caught by lvs).
 
 ## Documents
 

@@ -65,7 +65,7 @@ The sign-off corners are tt (27 C, typical supplies), slow (ss, wcs resistors, c
 | 0x0 | CTRL | 0 pd, 1 auto_recal, 2 start (self-clearing, reads 0) | 0x00 |
 | 0x1 | BAND | 3:0 band override value, 7 override enable | 0x00 |
 | 0x2 | LOCK_TOL | 3:0 lock tolerance in counts, 7:4 loss-of-lock tolerance | 0x42 |
-| 0x3 | LOCK_WINDOWS | 7:0 windows in tolerance before locked (0 acts as 1) | 0x02 |
+| 0x3 | LOCK_WINDOWS | 7:0 windows in tolerance before locked (0 acts as 1) | 0x01 |
 | 0x4 | STATUS (read only) | 0 locked, 1 cal_error, 2 quad_error, 3 busy, 7:4 band | |
 
 A write lands on the reg_clk edge that samples reg_we and reaches the clk domain through a request and acknowledge transfer of about two reg_clk and three clk cycles. doc/logic.md gives the sequence and its constants, and doc/model.md the same register map on the model.

@@ -102,6 +102,9 @@ Each entry is a failure met while designing, with its cause and its fix. Runs ar
 
 ## Logic
 
+- **Locked flag after 20 us.** The default of two good count windows after the first one, which still holds the acquisition, put locked at 20.2 us after reset at 243.75 MHz. Fixed by resetting LOCK_WINDOWS to 1: coldstart.py on the tables of c7a0423 reads 18.03, 18.02 and 17.58 us at tt, slow and fast.
+- **Core tails over the kit's vce_max.** A first attempt built the qvco's core and coupling tails from npn13G2v units with longer emitter rppd (48, 96 and 110 Ohm) to hold their currents within 1%. The osc bench at tt read 1.485 V peak on any npn13G2 (1.61 V on the npn13G2v tails) with the range kept, but slow and fast were not run and the outbuf pair stays over 1.6 V at slow, because its base bias is the PTAT current through a resistor from vcc (0.92 V below vcc at slow). Not landed.
+
 - **Pump code table went stale.** The model's band-to-code table changed after the RTL copied it, and the bench's check of the two tables failed (8 checks). Fixed in the RTL.
 - **Loss-of-lock case never held the loop off.** Correcting the oscillator by 12 MHz at every clk edge was out-run by the model's loop, which drove vctrl far outside the window and kept the count at 512. Fixed by running the case on a tuning table that is flat in vctrl, so the counts read 511 and 512 and locked falls through phase_ok.
 - **Later cases re-ran earlier time.** The model's time started at zero in each case while the simulator's carried on, which slowed the bench about 15 times, and the register host replayed past edges. Fixed by starting both from each case's own start.

@@ -36,7 +36,7 @@ Every output to the analog blocks comes straight from a flop, so none of them ca
 | 0x0 | CTRL | 0 pd, 1 auto_recal, 2 start (self-clearing, reads 0) | 0x00 |
 | 0x1 | BAND | 3:0 band override value, 7 override enable | 0x00 |
 | 0x2 | LOCK_TOL | 3:0 lock tolerance in counts, 7:4 loss-of-lock tolerance | 0x42 |
-| 0x3 | LOCK_WINDOWS | 7:0 windows in tolerance before locked (0 acts as 1) | 0x02 |
+| 0x3 | LOCK_WINDOWS | 7:0 windows in tolerance before locked (0 acts as 1) | 0x01 |
 | 0x4 | STATUS (read) | 0 locked, 1 cal_error, 2 quad_error, 3 busy, 7:4 band | |
 
 The registers live on reg_clk, so a write lands there on the reg_clk edge that samples reg_we, whatever the phase of clk. After every write the register block takes a snapshot of all registers, toggles a request that crosses into clk through two flops, and waits for the acknowledge to come back the same way before it sends the next snapshot. The snapshot is held still while the request is open, so the clk side copies it whole. Writes that arrive while a transfer is open are carried by the next one. The clk side therefore always ends up with the latest value of every register, and each start write gives exactly one start pulse on clk unless several start writes fall into the same transfer. A transfer takes about two reg_clk and three clk cycles.

@@ -29,7 +29,7 @@ print(result.lock_s, result.locked_flag_s, result.band, hex(result.status))
 | 0x0 | CTRL | 0 pd, 1 auto_recal, 2 start | bits 1:0, start reads 0 | 0x00 |
 | 0x1 | BAND | 3:0 override band, 7 override enable | bits 7 and 3:0, bits 6:4 read 0 | 0x00 |
 | 0x2 | LOCK_TOL | 3:0 lock tolerance in counts, 7:4 loss-of-lock tolerance | all | 0x42 |
-| 0x3 | LOCK_WINDOWS | 7:0 good windows before locked, 0 acts as 1 | all | 0x02 |
+| 0x3 | LOCK_WINDOWS | 7:0 good windows before locked, 0 acts as 1 | all | 0x01 |
 | 0x4 | STATUS | none, a write is dropped | 0 locked, 1 cal_error, 2 quad_error, 3 busy, 7:4 band | |
 | 0x5 to 0xF | unmapped | none, a write is dropped | 0x00 | |
 
