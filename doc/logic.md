@@ -157,8 +157,8 @@ The tuning tables were made again on 0a32165, at each corner's own vmid and pres
 | `coldstart.py` on the table of | tt | slow | fast |
 |---|---|---|---|
 | lock_us, worst of 243.75, 250 and 256.25 MHz | 14.26 | 14.21 | 13.98 |
-| locked asserted after reset, us, at 243.75 MHz | 20.18 | 20.18 | 18.03 |
+| locked asserted after reset, us, worst of the three references | 18.03 | 18.02 | 17.58 |
 
-The phase error settles about 6 us before locked is asserted, because the default LOCK_WINDOWS of 2 needs two good windows after the first one, which still holds the acquisition. At 243.75 MHz locked therefore comes 20.2 us after reset at tt and slow, while the lock time row is judged on the phase error.
+Locked is asserted about 4 us after the phase error settles, because the default LOCK_WINDOWS of 1 needs one good window after the first one, which still holds the acquisition. With the earlier default of 2 it came 20.2 us after reset at 243.75 MHz.
 
 The fault makes the wrong-sign-while-locked case fail three checks: the oscillator is never switched off, the band moves 0.024 us after the flip, and no search follows a boost.
