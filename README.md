@@ -76,7 +76,7 @@ step_agreement compares the transistors with the model fitted to the model bench
 
 The spur bench locks at 0.35 V, vmid and 0.85 V, each run started 100 ps off lock, and prints no figure unless every point pulls in within 100 ns and then holds its offset within 30 ps, its wander within 5 ps and vctrl within 2 mV. The worst point is a window end at every corner, the point with the largest ripple on vctrl (1.07, 1.47 and 0.96 mV at tt, slow and fast). Why the ripple grows at the window ends was not traced further. The dump buffer is a folded-cascode two-stage amplifier that holds dump within 0.75 mV of vctrl over the window at every corner and crossing, against 13 to 52 mV for the single stage before it, which at slow left the loop locked 65 ps off at 0.85 V.
 
-The six-slice bank holds the local Kvco across the window within 1.11:1, so the model's crossover stays within 4.5 to 5.9 MHz at every corner with the pump codes of ICP_CODE_BY_BAND. The logic asserts locked about 6 us after the phase error has settled, because it waits LOCK_WINDOWS count windows (2 by default), so the locked flag comes about 20 us after reset at 243.75 MHz. The model tables that the logic bench uses were made by the model bench on 0a32165, at each corner's own vmid and preset band with the extracted banks, and each names that run on its first line.
+The six-slice bank holds the local Kvco across the window within 1.11:1, so the model's crossover stays within 4.5 to 5.9 MHz at every corner with the pump codes of ICP_CODE_BY_BAND. The logic asserts locked about 4 us after the phase error has settled, because it waits LOCK_WINDOWS good count windows (1 by default), so the locked flag comes 18.03 us after reset at 243.75 MHz at tt, the worst reference. The model tables that the logic bench uses were made by the model bench on 0a32165, at each corner's own vmid and preset band with the extracted banks, and each names that run on its first line.
 
 ### Run time
 
@@ -219,7 +219,7 @@ The drawn wiring adds about 63 fF across the tank, and about 9 fF to ground on e
 
 The logic (doc/logic.md) runs the start-up sequencer, band search over a 256-cycle window of clk counting both edges of fb_half, lock and loss-of-lock detection, the quadrature-sign check with its restart and retry limit, and the register block on reg_clk. Its testbench closes the loop around the model's event loop (`herqua.model.Plant`) on the committed tuning tables of the three corners, and every case is its own cocotb test.
 
-The importable model `herqua.ip.Herqua` holds one corner's fitted parameters and the logic's register map, and runs the logic's sequence one clk edge a step around the Plant. Its reads and writes are compared with the RTL's, read for read, by tests/test_registers.py, and tests/test_ip.py runs a cold start, a band override, a power-down and a relock from standby on it. At 250 MHz the relock from standby holds the phase error under 5 ps 13.96, 14.09 and 13.73 us after pd is cleared at tt, slow and fast, and asserts locked after 19.74 us (doc/model.md, on the committed tables).
+The importable model `herqua.ip.Herqua` holds one corner's fitted parameters and the logic's register map, and runs the logic's sequence one clk edge a step around the Plant. Its reads and writes are compared with the RTL's, read for read, by tests/test_registers.py, and tests/test_ip.py runs a cold start, a band override, a power-down and a relock from standby on it. At 250 MHz the relock from standby holds the phase error under 5 ps 13.96, 14.00 and 13.84 us after pd is cleared at tt, slow and fast, and asserts locked 17.63 to 17.64 us after it (doc/model.md, herqua.ip on e276f15 with the committed tables).
 
 The model reads like its equations: the loop gain of a third-order type-2 loop with the banks' capacitance in C2 and the divider and pump delay, phase margin at every band's worst local Kvco across the window, and the crossover over the points that lock between 7.8 and 8.2 GHz. The pump code for each band (`ICP_CODE_BY_BAND`, the same table in the RTL) centres the crossover over the three corners. The jitter estimate adds the reference floor of -150 dBc/Hz times N squared, the pump's and R1's noise through the loop, and the oscillator's phase noise from 20 charge kicks over one cycle (its impulse sensitivity) with .noise device noise at bias points of the cycle. It is an estimate, because ngspice has no periodic noise analysis. doc/phase_noise.png shows it by source.
 

@@ -88,7 +88,7 @@ From CI on c7a0423 (a clean clone with an empty HOME), except the bank span, whi
 | phase margin | at least 50 deg | 56.20 | 57.38 | 54.24 | model |
 | loop crossover | 3.5 to 6.5 MHz | 4.92 to 5.55 | 4.55 to 5.07 | 4.80 to 5.83 | model |
 | lock time from reset, RTL around the model | at most 20 us | 14.26 | 14.21 | 13.98 | model |
-| locked flag from reset | at most 20 us | open, about 20 | | | model |
+| locked flag from reset, worst of 243.75, 250 and 256.25 MHz | at most 20 us | 18.03 | 18.02 | 17.58 | model |
 | integrated jitter, 10 kHz to 100 MHz | at most 1.5 ps | 0.192 (estimate) | | | model |
 | peak Vce of any npn13G2 | at most 1.6 V | 1.650 (open) | 1.755 (open) | 1.765 (open) | schematic |
 | divider ratio at -40 and 125 C | 0 errors | | 0, 0 | 0, 0 | schematic |
@@ -118,9 +118,9 @@ The loop draws 94.75 mW at tt over the last 200 ns of the whole transistor loop 
 
 ## Lock
 
-After reset the logic waits 128 clk cycles, checks the quadrature sign for 64, searches the band with 256-cycle count windows, releases hold and counts LOCK_WINDOWS good windows before it asserts locked. With the RTL around the model (benches/logic/coldstart.py in the model bench, CI on c7a0423) the phase error stays under 5 ps from 14.26, 14.21 and 13.98 us after reset at tt, slow and fast, the worst of references at 243.75, 250 and 256.25 MHz. The locked flag follows about 6 us later, because it waits for two count windows after the settling, and comes 20.18 us after reset at 243.75 MHz at tt and slow (lock_flag, open).
+After reset the logic waits 128 clk cycles, checks the quadrature sign for 64, searches the band with 256-cycle count windows, releases hold and counts LOCK_WINDOWS good windows before it asserts locked. With the RTL around the model (benches/logic/coldstart.py in the model bench, CI on c7a0423) the phase error stays under 5 ps from 14.26, 14.21 and 13.98 us after reset at tt, slow and fast, the worst of references at 243.75, 250 and 256.25 MHz. The locked flag follows about 4 us later, after one good count window, and comes 18.03, 18.02 and 17.58 us after reset at tt, slow and fast, the worst of the three references (coldstart.py on e276f15 with the same tables).
 
-On the importable model (herqua.ip, doc/model.md) a relock from standby at 250 MHz holds the phase error under 5 ps 13.96, 14.00 and 13.84 us after pd is cleared at tt, slow and fast, and locked asserts 19.74 to 19.75 us after it (tests/test_ip.py on the model tables committed on c7a0423, fitted with the extracted banks). The model follows the RTL's sequence cycle for cycle, and its cold-start lock times agree with the RTL bench's run one reference at a time (doc/model.md).
+On the importable model (herqua.ip, doc/model.md) a relock from standby at 250 MHz holds the phase error under 5 ps 13.96, 14.00 and 13.84 us after pd is cleared at tt, slow and fast, and locked asserts 17.63 to 17.64 us after it (herqua.ip on e276f15 with the model tables committed on c7a0423, fitted with the extracted banks). The model follows the RTL's sequence cycle for cycle, and its cold-start lock times agree with the RTL bench's run one reference at a time (doc/model.md).
 
 ![Lock transient](lock_transient.png)
 

@@ -59,26 +59,26 @@ The sequence, its constants and the band search follow herqua_sequencer.sv cycle
 
 ## Results
 
-These come from the tables committed on c7a0423 (made by the model bench on 0a32165), with the RTL figures from `python3 benches/logic/coldstart.py TABLE` on the same tables.
+These come from the tables committed on c7a0423 (made by the model bench on 0a32165), with the RTL figures from `python3 benches/logic/coldstart.py TABLE` on the same tables, both run on e276f15 with one lock window (LOCK_WINDOWS reset 0x01).
 
 | corner | reference, MHz | model lock_s, us | RTL lock_us, us | model locked flag, us | RTL locked flag, us | band |
 |---|---|---|---|---|---|---|
-| tt | 243.75 | 14.26 | 14.26 | 20.21 | 20.18 | 9 |
-| tt | 250 | 13.92 | 13.69 | 19.70 | 19.68 | 7 |
-| tt | 256.25 | 13.43 | 13.44 | 19.21 | 19.19 | 4 |
-| slow | 243.75 | 14.21 | 14.21 | 20.20 | 20.18 | 6 |
-| slow | 250 | 14.06 | 14.06 | 19.70 | 19.68 | 3 |
-| slow | 256.25 | 13.72 | 13.72 | 19.21 | 19.19 | 1 |
-| fast | 243.75 | 13.98 | 13.98 | 18.03 | 18.03 | 14 |
-| fast | 250 | 13.78 | 13.67 | 19.69 | 19.69 | 11 |
-| fast | 256.25 | 13.42 | 13.42 | 19.21 | 19.21 | 8 |
+| tt | 243.75 | 14.26 | 14.26 | 18.04 | 18.03 | 9 |
+| tt | 250 | 13.92 | 13.92 | 17.59 | 17.58 | 7 |
+| tt | 256.25 | 13.43 | 13.44 | 17.15 | 17.14 | 4 |
+| slow | 243.75 | 14.21 | 14.21 | 18.03 | 18.02 | 6 |
+| slow | 250 | 14.06 | 13.83 | 17.59 | 17.58 | 3 |
+| slow | 256.25 | 13.72 | 13.72 | 17.15 | 17.14 | 1 |
+| fast | 243.75 | 13.98 | 13.98 | 15.87 | 15.87 | 14 |
+| fast | 250 | 13.78 | 13.78 | 17.58 | 17.58 | 11 |
+| fast | 256.25 | 13.42 | 13.42 | 17.15 | 17.15 | 8 |
 
-coldstart.py runs its three references one after another in one simulation. Run alone (`--ref-mhz 250`), its 250 MHz reference gives 13.92 us at tt and 13.78 us at fast, the model's figures, so the differences at 250 MHz come from the order of the cases in one simulation (coldstart_order in signoff/pending). The locked flags differ by at most 0.03 us, a few clk cycles.
+coldstart.py runs its three references one after another in one simulation. On e276f15 its 250 MHz case at slow gives 13.83 us against the model's 14.06 us, and 14.06 us run alone (`--ref-mhz 250`), while every other case agrees within 0.01 us. On c7a0423 the same order gave 13.69 us at tt and 13.67 us at fast instead, and 13.92 and 13.78 us when run alone (`--ref-mhz 250`), so the differences at 250 MHz come from the order of the cases in one simulation (coldstart_order in signoff/pending). The locked flags differ by at most 0.01 us.
 
 | scenario at 250 MHz | tt | slow | fast |
 |---|---|---|---|
 | relock from standby, phase error under 5 ps, us after pd is cleared | 13.96 | 14.00 | 13.84 |
-| relock from standby, locked flag, us after pd is cleared | 19.74 | 19.74 | 19.75 |
+| relock from standby, locked flag, us after pd is cleared | 17.63 | 17.63 | 17.64 |
 | STATUS after the relock | 0x71 | 0x31 | 0xb1 |
 
 The logic bench's relock case gives 14.01 us at tt, counted from just before its register host starts the write, which lands up to two reg_clk periods later.
