@@ -663,11 +663,23 @@ def check_run(run, band, icp_code, blocks, state, vctrl, locked):
     first = measure.edge_offsets(ref_edges, div_edges[:1])[0] if div_edges.size and ref_edges.size > 1 else None
     icp = (blocks["icp_up"] + blocks["icp_dn"]) / 2
     count_errors, wrong = first_cycles(t, waves, ref_edges, div_edges, locked, target, period, icp, run.vdd)
-    judged = (t >= target - period / 2) & (t <= target + (CHECKED_CYCLES + 0.5) * period)
-    if t[judged].size < 2 or t[judged][-1] < target + (CHECKED_CYCLES - 0.5) * period:
+    # phase_ok shows the flag of the cycle before until its flop takes the first judged cycle's flag at the falling
+    # reference edge after target, and that earlier cycle holds the preset's long DN, so reading starts a quarter
+    # period after that edge.
+    end = judged_end(target, period)
+    falls = measure.crossings(t, waves["ref"], run.vdd / 2, "fall")
+    falls = falls[falls > target]
+    if not falls.size or t[-1] < end - period:
         raise SystemExit("the ten-cycle run ended before its judged cycles, so phase_ok can't be read")
-    phase_ok_low = np.trapezoid(waves["phase_ok"][judged] < run.vdd / 2, t[judged])
-    return count_errors, wrong, first, 1 / period, phase_ok_low
+    return count_errors, wrong, first, 1 / period, phase_ok_low(t, waves, falls[0] + period / 4, end, run.vdd)
+
+
+def phase_ok_low(t, waves, start, stop, vdd):
+    """Time that phase_ok is below mid-rail from start to stop."""
+    span = (t >= start) & (t <= stop)
+    if np.count_nonzero(span) < 2:
+        raise SystemExit("no time points in the span where phase_ok is read")
+    return float(np.trapezoid(waves["phase_ok"][span] < vdd / 2, t[span]))
 
 
 def two_runs(run, options):
@@ -830,8 +842,7 @@ def main():
                                                    (blocks["icp_up"] + blocks["icp_dn"]) / 2, run.vdd)
     print(f"count_errors = {count_errors}")
     print(f"wrong_corrections = {wrong_corrections}")
-    last = t > div_edges[-21]
-    print(f"phase_ok_low_ns = {np.trapezoid(waves['phase_ok'][last] < run.vdd / 2, t[last]) * 1e9:.3f}")
+    print(f"phase_ok_low_ns = {phase_ok_low(t, waves, div_edges[-21], t[-1], run.vdd) * 1e9:.3f}")
 
     # POWER
     tail = t > stop - 200e-9
@@ -856,12 +867,16 @@ def main():
     step_agreement(run, blocks, options.icp, offsets, start_error, "closed run", measured.result())
 
 
+def judged_end(target, period):
+    return target + (CHECKED_CYCLES + 0.5) * period
+
+
 def first_cycles(t, waves, ref_edges, div_edges, locked, target, period, icp, vdd):
     """Count and correction over the first reference cycles after release. A divider period that does not hold
     exactly N oscillator periods, or that is missing, is a count error. A cycle whose error from the locked offset
     exceeds JUDGED_ERROR is a wrong correction when its pump charge is under half of icp times that error, which
     also counts a charge of the wrong sign."""
-    end = target + (CHECKED_CYCLES + 0.5) * period
+    end = judged_end(target, period)
     edges = div_edges[(div_edges > target - period / 2) & (div_edges < end)]
     oscillator = measure.crossings(t, waves["ip"] - waves["in"], 0.0, "rise")
     counts = [np.count_nonzero((oscillator >= a) & (oscillator < b)) for a, b in zip(edges, edges[1:])]
