@@ -19,7 +19,8 @@ all: loop
 
 # CLOSED LOOP AT ONE CORNER
 loop: extracted
-	$(PYTHON) benches/loop/loop.py --plot doc/lock_transient.png
+	$(PYTHON) benches/loop/loop.py --plot doc/lock_transient.png \
+		--label "transistors with extracted banks, loop.py on $$(git rev-parse --short HEAD)"
 
 # LOCK TRANSIENT FROM A KEPT RUN
 # After `make sim BENCH=loop`, redraws doc/lock_transient.png without running the loop again.
@@ -96,8 +97,10 @@ clean:
 
 # WHOLE TRANSISTOR LOOP AT SLOW AND FAST, OUTSIDE CI
 loop-corners: extracted
-	SIGNOFF_CORNER=slow $(PYTHON) benches/loop/loop.py --full --plot doc/lock_transient_slow.png
-	SIGNOFF_CORNER=fast $(PYTHON) benches/loop/loop.py --full --plot doc/lock_transient_fast.png
+	SIGNOFF_CORNER=slow $(PYTHON) benches/loop/loop.py --full --plot doc/lock_transient_slow.png \
+		--label "transistors with extracted banks, make loop-corners on $$(git rev-parse --short HEAD)"
+	SIGNOFF_CORNER=fast $(PYTHON) benches/loop/loop.py --full --plot doc/lock_transient_fast.png \
+		--label "transistors with extracted banks, make loop-corners on $$(git rev-parse --short HEAD)"
 
 # SHORTEST BENCH OF EACH BLOCK AT THE CROSSINGS, OUTSIDE CI
 crossings: extracted

@@ -764,7 +764,7 @@ def main():
     parser.add_argument("--plot", help="PNG of the lock transient")
     parser.add_argument("--full", action="store_true", help="run the whole transistor loop at any corner, however long")
     parser.add_argument("--replot", metavar="FOLDER", help="draw --plot from the closed run kept in FOLDER, and run nothing")
-    parser.add_argument("--label", default="transistors (schematic)", help="what made the replotted run")
+    parser.add_argument("--label", default="transistors with extracted banks", help="what made the plotted run")
     options = parser.parse_args()
     if options.replot:
         replot(Path(options.replot), options.plot, options.label)
@@ -857,7 +857,7 @@ def main():
     print(f"cpu_min = {netlists.cpu_minutes():.1f}")
 
     if options.plot:
-        label = "bring-up models for " + ", ".join(behavioural) if behavioural else "transistors (schematic)"
+        label = "bring-up models for " + ", ".join(behavioural) if behavioural else options.label
         plot(options.plot, t, waves["vctrl"], div_edges, offsets, release, label)
 
     if measured is None:
