@@ -186,7 +186,22 @@ With every block as transistors (167 npn13G2 and 469 MOS devices, counted throug
 - The settling run has a behavioural oscillator and divider fitted at that corner (f and Kvco of the preset band from two gain runs with the divider chain on the tank, and the chain's delay and output rise time) with the transistor pfd, cp, opamp, lpf and iref. It starts from the preset band at vmid with a 50 ps error and runs 0.4 us, and gives lock_error_ps and the locked offset.
 - The ten-cycle run is the whole transistor loop, held 24 ns and started at the settled vctrl with a 20 ps error. It gives count_errors and wrong_corrections, judged from the settling run's locked offset.
 
-step_error_pct compares the phase error of the closed run at tt, or of the settling run at slow and fast, with the model's event loop started from the same step about its own locked offset. The figure with both started from the same absolute error is printed beside it as step_error_raw_pct. `make loop-corners` runs the whole loop at slow and fast outside CI.
+step_error_pct compares the phase error of the closed run at tt, or of the settling run at slow and fast, with the model's event loop started from the same step about its own locked offset. The figure with both started from the same absolute error is printed beside it as step_error_raw_pct.
+
+`make loop-corners` runs the whole transistor loop at slow and fast outside CI, as the loop bench runs it at tt. Its two commands were run side by side on a7d81f8, beside other benches on the same machine, with the tails of the oscillator still npn13G2 (doc/lock_transient_slow.png and doc/lock_transient_fast.png):
+
+| figure | slow | fast |
+|---|---|---|
+| lock_error_ps, last 20 cycles of 0.2 us | 3.105 | 2.882 |
+| static phase error, ps | -13.70 | -9.48 |
+| count_errors, wrong_corrections | 0, 0 | 0, 0 |
+| phase_ok_low_ns, last 20 cycles | 0 | 0 |
+| step_error_pct (raw) | 14.55 (39.29) | 18.21 (25.16) |
+| power, mW | 107.17 | 84.76 |
+| wall time, minutes (closed run) | 30.2 (28.5) | 42.0 (39.9) |
+| CPU minutes | 36.2 | 48.2 |
+
+Power is 94.75 mW at tt (CI), 107.17 mW at slow and 84.76 mW at fast, against the specification's 110 mW at typical, so slow keeps only 2.8 mW of that room. A run on a2be56e read 3.22 and 3.00 ps, no count error or wrong correction, a step agreement of 6.0 and 17.4% and 107.1 and 84.7 mW.
 
 ## Bank layout
 
