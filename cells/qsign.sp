@@ -40,8 +40,7 @@ XRsp vcc sp gnd rppd w=1u l=2.63u               $ 750 Ohm, 0.3 V swing at 0.4 mA
 XRsn vcc sn gnd rppd w=1u l=2.63u               $ matched to XRsp
 
 * SHIFTER INPUT
-* The output is static, so the shifter runs on about 0.2 mA. The shared resistor holds the off side
-* 0.25 V below vcc, so the off switch keeps its Vce under 1.6 V at fast while its hv pmos stays off.
+* The output is static, so the shifter runs on about 0.2 mA.
 XQlefp vcc sn lsp gnd npn13G2 Nx=1              $ 50 uA follower
 XQlefn vcc sp lsn gnd npn13G2 Nx=1              $ matched to XQlefp
 XRclsinkp lsp clsinkp gnd rppd w=0.5u l=8.13u   $ 4.4 kOhm, 0.2 V off the sink Vce
@@ -54,14 +53,18 @@ XQlp gatep lsp ltail gnd npn13G2 Nx=1           $ 0.1 mA switch
 XQln gaten lsn ltail gnd npn13G2 Nx=1           $ matched to XQlp
 XQltail ltail vbn eltail gnd npn13G2 Nx=1       $ 0.1 mA, same density as the reference leg
 XRltail eltail gnd gnd rppd w=0.5u l=3.59u      $ 2 kOhm for 0.1 mA
-XRshare vcc gatecm gnd rppd w=0.5u l=4.55u      $ 2.5 kOhm, 0.25 V at 0.1 mA
-XRgp gatecm gatep gnd rppd w=0.5u l=13.2u       $ 7 kOhm, 0.7 V at 0.1 mA
-XRgn gatecm gaten gnd rppd w=0.5u l=13.2u       $ matched to XRgp
 
 * CURRENT FOLD
-XPfp foldp gatep vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u        $ about 15 uA at 1 V of gate drive
-XPfn foldn gaten vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u        $ matched to XPfp
-XNdp foldp foldp gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u        $ diode near 0.9 V at 15 uA
+* As in cmldiv_ls, each switch pulls its current from an hv pmos diode that the fold mirrors, so the gate drive is
+* whatever the pmos needs and rises with its threshold at -40 C. The off diode drifts up to about a threshold below
+* vcc, which keeps the off switch under 1.6 V of Vce at fast.
+XPdp gatep gatep vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u    $ 4:1 with XPfp, cmldiv_ls's diode density
+XPdn gaten gaten vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u    $ matched to XPdp
+XPfp foldp gatep vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u      $ 25 uA at 27 C, PTAT
+XPfn foldn gaten vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u      $ matched to XPfp
+cwgatep gatep gnd 1f                            $ 10 um from the diode to the fold
+cwgaten gaten gnd 1f                            $ matched to cwgatep
+XNdp foldp foldp gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u        $ diode near 1 V at 25 uA
 XNdn foldn foldn gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u        $ matched to XNdp
 
 * VDD SIDE
