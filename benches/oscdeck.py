@@ -20,6 +20,7 @@ MAX_STEP = 2.5e-12  # 50 steps a period at 8 GHz
 VCC_SERIES = 0.5
 VCTRL_SERIES = 100.0  # about the loop filter at 8 GHz
 KICK_AMPS = 0.5e-3
+WRONG_KICK_AMPS = 3e-3  # holds the unwanted sequence through the start without boost
 KICK_TIME = 0.2e-9
 OUTPUT_LOAD = 60e-15
 LOGIC_LOAD = 10e-15
@@ -192,7 +193,7 @@ def top_instances(band):
 
 
 def oscillator_deck(setup, band, vctrl, tstop, data, vectors, peaks=None, mean_window=None, solver="sparse",
-                    max_step=MAX_STEP):
+                    max_step=MAX_STEP, seed="wanted"):
     lag = quarter_period(band)
     lines = [f"Herqua oscillator, band {band}",
              f'.include "{setup.header}"',
@@ -219,10 +220,16 @@ def oscillator_deck(setup, band, vctrl, tstop, data, vectors, peaks=None, mean_w
     for node in ("outi_p", "outi_n", "outq_p", "outq_n"):
         lines.append(f"cload_{node} {node} 0 {OUTPUT_LOAD}")
 
-    # Kick I, then Q a quarter period later, so that Q starts lagging and the wanted mode wins.
-    lines += ["", "* START-UP KICKS",
-              f"ikick_i in ip pulse(0 {KICK_AMPS} {KICK_TIME} 5p 5p 40p 1)",
-              f"ikick_q qn qp pulse(0 {KICK_AMPS} {KICK_TIME + lag:.4g} 5p 5p 40p 1)"]
+    # Kick I, then Q a quarter period later, so that Q starts lagging and the wanted mode wins. The wrong seed
+    # kicks Q first and I a quarter period later.
+    if seed == "wanted":
+        kicks = [("i", "in ip", KICK_AMPS, KICK_TIME), ("q", "qn qp", KICK_AMPS, KICK_TIME + lag)]
+    elif seed == "wrong":
+        kicks = [("q", "qn qp", WRONG_KICK_AMPS, KICK_TIME), ("i", "in ip", WRONG_KICK_AMPS, KICK_TIME + lag)]
+    else:
+        raise BenchError(f"no seed {seed!r}, only wanted or wrong")
+    lines += ["", "* START-UP KICKS"]
+    lines += [f"ikick_{core} {nodes} pulse(0 {amps} {start:.4g} 5p 5p 40p 1)" for core, nodes, amps, start in kicks]
 
     saved = list(vectors)
     if peaks:

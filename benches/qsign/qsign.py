@@ -1,0 +1,173 @@
+#!/usr/bin/env python3
+import argparse
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import netlists  # noqa: E402
+import oscdeck  # noqa: E402
+from oscdeck import BenchError, emit  # noqa: E402
+
+BANDS = (0, 8, 15)
+SEEDS = {"wanted": 1, "wrong": -1}  # mode sign that each seed starts
+TSTOP = 10e-9
+JUDGED = 6e-9  # the judged window runs from here to the end
+SEGMENT = 1e-9  # the mode is read over every ns of the judged window
+LOW = 0.1  # q levels as shares of vdd
+HIGH = 0.9
+VECTORS = oscdeck.TANK_NODES + ["qsign"]
+SYNCHRONISER = "sg13g2_dfrbp_1"
+
+PEAK_FIGURES = [("vce", "vce_peak_v"), ("hv_vds", "mos_vds_peak_v"), ("hv_vgd", "mos_vgd_peak_v"),
+                ("lv_vds", "lv_vds_peak_v"), ("lv_vgd", "lv_vgd_peak_v")]
+
+
+def run_name(band, seed):
+    return f"band{band:02d}_{seed}"
+
+
+# DECKS
+
+def with_synchroniser(setup, text):
+    """The deck with the logic's synchroniser flop on q, its clock held low."""
+    library = ""
+    if f".subckt {SYNCHRONISER}" not in setup.netlist.read_text().lower() and str(oscdeck.STDCELLS) not in text:
+        library = f'.include "{oscdeck.STDCELLS}"\n'
+    flop = f"* SYNCHRONISER\nxsync sync sync_n 0 qsign vdd vdd 0 {SYNCHRONISER}\n\n"
+    options = text.index(".options")
+    return text[:options] + library + flop + text[options:]
+
+
+def decks(setup, vmid, devices):
+    found = []
+    for band in BANDS:
+        for seed in SEEDS:
+            name = run_name(band, seed)
+            text = oscdeck.oscillator_deck(setup, band, vmid, TSTOP, f"{name}.txt", VECTORS, devices,
+                                           solver="klu", seed=seed)
+            found.append((name, with_synchroniser(setup, text)))
+    return found
+
+
+# JUDGEMENT
+
+def held_mode(t, waves, sign):
+    """Phases over each segment of the judged window, and whether every one holds the given mode."""
+    phases, held = [], True
+    for start in np.arange(JUDGED, TSTOP - SEGMENT / 2, SEGMENT):
+        keep = (t >= start) & (t <= start + SEGMENT)
+        segment = {node: wave[keep] for node, wave in waves.items()}
+        try:
+            found, phase = oscdeck.mode_sign(t[keep], segment)
+        except ValueError:
+            found, phase = 0, float("nan")
+        phases.append(phase)
+        held = held and found == sign
+    return phases, held
+
+
+def settling_time(t, q, vdd, sign):
+    """Time after which q stays at its level for the mode, or None when it is not there at the end."""
+    level = q <= LOW * vdd if sign == 1 else q >= HIGH * vdd
+    if not level[-1]:
+        return None
+    away = np.flatnonzero(~level)
+    return float(t[0] if away.size == 0 else t[away[-1] + 1])
+
+
+def judge(setup, band, seed, vdd):
+    sign = SEEDS[seed]
+    t, waves = oscdeck.read_run(setup.folder / f"{run_name(band, seed)}.txt", VECTORS, TSTOP)
+    phases, held = held_mode(t, waves, sign)
+    settled = settling_time(t, waves["qsign"], vdd, sign)
+    judged = t >= JUDGED
+    q_low, q_high = float(np.min(waves["qsign"][judged])), float(np.max(waves["qsign"][judged]))
+
+    phase_text = f"{min(phases):.1f} to {max(phases):.1f} deg"
+    window = f"{JUDGED * 1e9:.0f} to {TSTOP * 1e9:.0f} ns"
+    text = f"# band {band} {seed} seed: phase {phase_text} over {window}, q {q_low:.3f} to {q_high:.3f} V"
+    if not held:
+        text += f", the oscillator did not hold the {seed} mode over {window}, so the run is not judged (error)"
+        error = True
+    elif settled is None:
+        text += f", q never reached its {'low' if sign == 1 else 'high'} level (error)"
+        error = True
+    else:
+        text += f", settled at {settled * 1e9:.3f} ns"
+        error = settled > JUDGED
+        if error:
+            text += f", after the judged window began (error)"
+    print(text)
+    return error, settled
+
+
+def report_peaks(logs):
+    worst, switches = {}, []
+    for log in logs:
+        for label, (value, path) in oscdeck.read_peaks(log).items():
+            if label not in worst or value > worst[label][0]:
+                worst[label] = (value, path)
+        switches += [float(value) for value in re.findall(r"(?im)^peak vce xqsign\.xql[pn] (\S+)\s*$", log)]
+    if switches:
+        print(f"# shifter switches xqlp and xqln: {max(switches):.3f} V of Vce at most")
+    for label, figure in PEAK_FIGURES:
+        if label in worst:
+            value, path = worst[label]
+            print(f"# {figure} at {path}")
+            emit(figure, value)
+
+
+# MAIN
+
+def main():
+    netlists.yield_to_closed_loop()
+
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
+    arguments = parser.parse_args()
+
+    start = time.time()
+    setup = oscdeck.Setup("qsign")
+    vdd, _ = netlists.supplies()
+    vmid = vdd / 2
+    qsign = [instance for instance in oscdeck.top_instances(0) if instance[0] == "xqsign"]
+    devices = oscdeck.walk_devices(setup.subckts, qsign)
+    try:
+        seeded = oscdeck.seeded_decks(setup, decks(setup, vmid, devices), arguments.jobs)
+        logs = oscdeck.run_decks(setup.folder, seeded, arguments.jobs)
+    except BenchError as error:
+        print(error, file=sys.stderr)
+        return 1
+
+    emit("vmid_v", vmid)
+    errors, settling, failed = 0, [], False
+    for band in BANDS:
+        for seed in SEEDS:
+            try:
+                error, settled = judge(setup, band, seed, vdd)
+            except BenchError as error:
+                print(f"band {band} {seed}: {error}", file=sys.stderr)
+                failed = True
+                continue
+            errors += error
+            if settled is not None:
+                settling.append(settled)
+    report_peaks(logs.values())
+    emit("sign_errors", errors)
+    if settling:
+        unsettled = len(BANDS) * len(SEEDS) - len(settling)
+        if unsettled:
+            print(f"# settling_ns is the worst of the runs that settled, {unsettled} did not")
+        emit("settling_ns", max(settling) * 1e9)
+    emit("qsign_wall_s", round(time.time() - start))
+    emit("cpu_min", netlists.cpu_minutes(), 3)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
