@@ -38,6 +38,9 @@ RULES = [
     f" {DETECTOR_GAIN_ERROR:.0%} of a 100 ps error of either sign",
     f"level shifter: the output reaches within 10% of both rails, and both delays are under"
     f" {SHIFTER_DELAY_PS / 1000:.0f} ns with every device under its card's voltage",
+    "quadrature sign: in bands 0, 8 and 15, each started once in the wanted and once in the wrong mode, the"
+    " oscillator holds its mode and qsign reads low and high for them over the judged window (sign_errors = 0"
+    " from the qsign bench)",
 ]
 
 
@@ -139,6 +142,14 @@ def level_shifter(values, crossing):
     return f"out {low:.3f} to {high:.3f} V, delay {delays[0]:.0f}/{delays[1]:.0f} ps, hv {hv:.3f} V", ok
 
 
+def quadrature_sign(values, crossing):
+    errors = need(values, "sign_errors")
+    text = f"{errors:g} sign errors"
+    if "settling_ns" in values:
+        text += f", q settled {values['settling_ns']:.3f} ns after the start at the latest"
+    return text, errors == 0
+
+
 def blocks(crossing):
     """(block, command, judges) for every block's shortest bench."""
     python = sys.executable
@@ -156,6 +167,7 @@ def blocks(crossing):
         ("detector", [python, "benches/cmos/pfd_bench.py", "--corner", crossing, "--skip-offset",
                       "--errors", "0", "100", "-100"], [("detector", detector)]),
         ("level shifter", [python, "benches/cmos/lsup_bench.py"], [("level shifter", level_shifter)]),
+        ("qsign", [python, "benches/qsign/qsign.py", "--jobs", "1"], [("quadrature sign", quadrature_sign)]),
     ]
 
 
