@@ -38,7 +38,11 @@ def with_synchroniser(setup, text):
     library = ""
     if f".subckt {SYNCHRONISER}" not in setup.netlist.read_text().lower() and str(oscdeck.STDCELLS) not in text:
         library = f'.include "{oscdeck.STDCELLS}"\n'
-    flop = f"* SYNCHRONISER\nxsync sync sync_n 0 qsign vdd vdd 0 {SYNCHRONISER}\n\n"
+    # The operating point without self-heating fails at slow_bcs with the flop on vdd, so the flop's supply comes up
+    # in the first 50 ps instead, as in the divider bench.
+    flop = ("* SYNCHRONISER\n"
+            "vsupply_sync vdd_sync 0 pwl(0 0 50p {vdd})\n"
+            f"xsync sync sync_n 0 qsign vdd_sync vdd_sync 0 {SYNCHRONISER}\n\n")
     options = text.index(".options")
     return text[:options] + library + flop + text[options:]
 
