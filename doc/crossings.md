@@ -15,6 +15,7 @@ Each block's shortest bench was run once outside CI at the crossings of the spec
 These come from two runs of `benches/crossings.py`, each crossing run once:
 
 - af53fc7: `python3 benches/crossings.py --crossings C` for each crossing side by side, on the cells and benches of commit af53fc7 with the schematic bank. Their summary files name commit c19c53c with local changes, because a README commit and the osc bench's move to KLU landed while they ran. Every oscillator run had started before that and ran on Sparse.
+- 859aeb2: `python3 benches/crossings.py --crossings C --blocks qsign` for each crossing, three side by side, on commit 859aeb2 with the extracted bank. The qsign bench ran one ngspice process at a time there.
 - bde38d0: `python3 benches/crossings.py --crossings C --blocks oscillator` at slow_cold, fast_hot_low and fast_hot_high, and `--blocks "divider chain"` at fast_wcs, on commit bde38d0 with local changes, with the extracted bank. The osc bench ran on KLU, with every sweep seeded from its own operating point without self-heating.
 
 | block | crossing | figure | result | run |
@@ -26,6 +27,7 @@ These come from two runs of `benches/crossings.py`, each crossing run once:
 | iref start-up | slow_cold | settled 0 ns after the 1 us ramp and 220 ns after pd release, tail probe 70.5 uA | pass | af53fc7 |
 | detector | slow_cold | UP minus DN -2.1, 118.5, -120.6 ps at 0, +100, -100 ps | pass | af53fc7 |
 | level shifter | slow_cold | out 0.000 to 2.375 V, delay 2261/1206 ps, hv 2.533 V | pass | af53fc7 |
+| quadrature sign | slow_cold | 0 sign errors, q settled 0.685 ns after the start at the latest | pass | 859aeb2 |
 | oscillator | fast_hot_low | 7.646 to 8.867 GHz, sign right in bands 0 and 15 | pass | bde38d0 |
 | device peaks | fast_hot_low | Vce 1.456 operating, 1.624 peak; hv 2.660; lv 1.160 V (band 0) | pass | bde38d0 |
 | divider chain | fast_hot_low | 0 ratio errors at 7.2 and 9.2 GHz | pass | af53fc7 |
@@ -33,6 +35,7 @@ These come from two runs of `benches/crossings.py`, each crossing run once:
 | iref start-up | fast_hot_low | settled 0 ns after the 1 us ramp and 87 ns after pd release, tail probe 146.8 uA | pass | af53fc7 |
 | detector | fast_hot_low | UP minus DN -0.8, 116.1, -117.3 ps at 0, +100, -100 ps | pass | af53fc7 |
 | level shifter | fast_hot_low | out 0.000 to 2.375 V, delay 2262/1004 ps, hv 2.574 V | pass | af53fc7 |
+| quadrature sign | fast_hot_low | 1 sign errors, q settled 0.625 ns after the start at the latest | fail | 859aeb2 |
 | oscillator | fast_hot_high | 7.601 to 8.768 GHz, sign right in bands 0 and 15 | pass | bde38d0 |
 | device peaks | fast_hot_high | Vce 1.690 operating, 1.825 peak; hv 2.919; lv 1.281 V (band 0) | fail | bde38d0 |
 | divider chain | fast_hot_high | 0 ratio errors at 7.2 and 9.2 GHz | pass | af53fc7 |
@@ -40,6 +43,7 @@ These come from two runs of `benches/crossings.py`, each crossing run once:
 | iref start-up | fast_hot_high | settled 0 ns after the 1 us ramp and 80 ns after pd release, tail probe 147.4 uA | pass | af53fc7 |
 | detector | fast_hot_high | UP minus DN -0.7, 113.7, -115.4 ps at 0, +100, -100 ps | pass | af53fc7 |
 | level shifter | fast_hot_high | out 0.000 to 2.625 V, delay 1964/851 ps, hv 2.851 V | pass | af53fc7 |
+| quadrature sign | fast_hot_high | 1 sign errors, q settled 0.668 ns after the start at the latest | fail | 859aeb2 |
 | oscillator | slow_bcs | 7.687 to 9.020 GHz, sign right in bands 0 and 15 | pass | af53fc7 |
 | device peaks | slow_bcs | Vce 1.526 operating, 1.745 peak; hv 2.673; lv 1.151 V (band 0) | pass | af53fc7 |
 | divider chain | slow_bcs | 0 ratio errors at 7.2 and 9.2 GHz | pass | af53fc7 |
@@ -47,6 +51,7 @@ These come from two runs of `benches/crossings.py`, each crossing run once:
 | iref start-up | slow_bcs | settled 0 ns after the 1 us ramp and 99 ns after pd release, tail probe 146.1 uA | pass | af53fc7 |
 | detector | slow_bcs | UP minus DN -1.3, 119.6, -121.2 ps at 0, +100, -100 ps | pass | af53fc7 |
 | level shifter | slow_bcs | out 0.000 to 2.375 V, delay 3050/1541 ps, hv 2.554 V | pass | af53fc7 |
+| quadrature sign | slow_bcs | 0 sign errors, q settled 0.650 ns after the start at the latest | pass | 859aeb2 |
 | oscillator | fast_wcs | 7.015 to 8.361 GHz, sign right in bands 0 and 15 | pass | af53fc7 |
 | device peaks | fast_wcs | Vce 1.637 operating, 1.715 peak; hv 2.797; lv 1.266 V (band 0) | fail | af53fc7 |
 | divider chain | fast_wcs | no ratio_errors in the output (exit 1, its operating point without self-heating fails) | fail | bde38d0 |
@@ -54,6 +59,7 @@ These come from two runs of `benches/crossings.py`, each crossing run once:
 | iref start-up | fast_wcs | settled 0 ns after the 1 us ramp and 188 ns after pd release, tail probe 70.3 uA | pass | af53fc7 |
 | detector | fast_wcs | UP minus DN -1.2, 111.5, -113.9 ps at 0, +100, -100 ps | pass | af53fc7 |
 | level shifter | fast_wcs | out 0.000 to 2.625 V, delay 1372/631 ps, hv 2.809 V | pass | af53fc7 |
+| quadrature sign | fast_wcs | 0 sign errors, q settled 0.695 ns after the start at the latest | pass | 859aeb2 |
 
 A row passes when its bench exits cleanly and:
 - oscillator: band 15 reaches 7.8 GHz or lower and band 0 reaches 8.2 GHz or higher inside the window, both in the right quadrature sign
@@ -63,16 +69,32 @@ A row passes when its bench exits cleanly and:
 - iref start-up: it settles within 2 us of a supply ramp and of pd release, with a live tail current
 - detector: UP minus DN is within 10 ps of zero at zero error and within 25% of a 100 ps error of either sign
 - level shifter: the output reaches within 10% of both rails, and both delays are under 10 ns with every device under its card's voltage
+- quadrature sign: in bands 0, 8 and 15, each started once in the wanted and once in the wrong mode, the oscillator holds its mode and qsign reads low and high for them over the judged window (sign_errors = 0 from the qsign bench)
 
 ## What we take from it
 
 - The oscillator covers 7.8 to 8.2 GHz in the right quadrature sign at every crossing. On KLU, band 0 at fast_hot_low and band 15 at fast_hot_high stopped at the operating point, because Newton's first steps drove an npn13G2's self-heating node to NaN. Every sweep of the osc bench is now seeded with its own operating point without self-heating as a .nodeset, which holds the nets for Newton's first pass only, and with it all 32 sweeps at fast_hot_low start (model run below).
 - The seed leaves the figures at the sign-off corners exactly as CI on 25883d2 read them, because the run still starts from the operating point with self-heating. `signoff sim signoff/herqua.toml osc --corner C` on bde38d0 with local changes read 7.345 to 8.715 GHz, 7.110 to 8.392 GHz and 7.617 to 9.015 GHz, 142.5, 125.5 and 163.8% of overlap, and a Vce peak of 1.650, 1.755 and 1.765 V at tt, slow and fast. The bench took 8.36, 8.71 and 10.1 CPU minutes there, of which the 32 operating points take about 1. An .ic start from the same state, as in the divider and iq benches, read the Vce peak up to 10 mV higher, because the sweeps had not forgotten the cool nets after 5 ns.
 - The divider chain divides with no ratio error at four crossings, now that its bench starts from the operating point without self-heating. At fast_wcs that operating point itself does not converge (gmin and source stepping fail), again on bde38d0, which also stands in signoff/pending as crossings_start.
+- qsign reads the right sign in every run that the bench can judge, and settles within 0.70 ns of the start at every crossing (table below). At fast_hot_low and fast_hot_high the band 0 run seeded in the wrong mode does not stay there: the I/Q phase turns through 180 deg between about 1 and 3 ns and the oscillator runs in the wanted mode after that. q is high while the wrong mode lasts and low from 2.9 and 2.5 ns, as it should be for the mode the oscillator is in, but the bench cannot judge a run that leaves its seeded mode and counts it as a sign error, so those two crossings read 1.
 - iref starts from a supply ramp and from pd release everywhere, and the detector and the level shifters work at every crossing.
 - At fast_hot_high a qvco coupling tail (xq16a) averages 1.690 V of Vce while oscillating, and at fast_wcs a core transistor (xq3a) 1.637 V, both over the card's 1.6 V. Both stand in signoff/pending as device_margins.
 - The pump's UP and DN currents differ by 5.4 to 6.4% at vctrl 0.85 V at fast_hot_low, fast_hot_high and slow_bcs, against the 5% that the crossing rule asks, while the spur bench meets -45 dBc with wide margin at the sign-off corners. The 1 pF dump node did not change these static figures. This stands in signoff/pending as crossings_pump.
 - Against the earlier run on commit 58eee13, iref's Vbe transistor sits at 1.50 V of Vce at slow_cold, under the card (1.89 V before its collector rppd), and the divider, which found no operating point at three crossings, divides at four of five.
+
+## Quadrature sign
+
+The qsign bench starts the oscillator, its divbufs and the transistor qsign in bands 0, 8 and 15, once kicked into the wanted mode and once from a wrong-mode seed (Q kicked with 3 mA a quarter period before I, boost off), each for 10 ns at the crossing's vmid. The mode is read from the tank phases over every ns from 6 to 10 ns, and the settling time is the last time q was away from its level for that mode (under 10% of vdd in the wanted mode, over 90% in the wrong one). The figures are from the crossing runs on 859aeb2 (schematic with the extracted bank).
+
+| crossing | sign errors | settling, ns | runs where q had to move |
+|---|---|---|---|
+| slow_cold | 0 | 0.685 | wrong mode, 0.683 to 0.685 |
+| fast_hot_low | 1 | 0.625 | wanted mode 0.558 to 0.625, wrong mode 0.540 |
+| fast_hot_high | 1 | 0.668 | wanted mode 0.630 to 0.668, wrong mode 0.503 |
+| slow_bcs | 0 | 0.650 | wrong mode, 0.648 to 0.650 |
+| fast_wcs | 0 | 0.695 | wanted mode 0.660 to 0.695, wrong mode 0.463 |
+
+q sits at one level or the other at the operating point, before the oscillator starts, so in one mode at a crossing it reads 0 ns. At slow_cold and slow_bcs q starts low and the wrong-mode runs carry the figure, and at fast_wcs it starts high. The fast_hot_low and fast_hot_high settling times leave out the band 0 wrong-mode run, which was not judged. With the fold before its diode loads (cells of e276f15) the bench's first form, with a 12 ns run judged from 8 ns, read q low only 9.07 to 9.16 ns after the start at slow_cold, and 3 sign errors.
 
 ## Loop model at fast_hot_low
 

@@ -72,7 +72,7 @@ A write lands on the reg_clk edge that samples reg_we and reaches the clk domain
 
 ## Results
 
-From CI on c7a0423 (a clean clone with an empty HOME), except the bank span, which is from CI on d083aa6. The flow rows read the same as in CI on 78cffb8.
+From CI on c7a0423 (a clean clone with an empty HOME), except the bank span, which is from CI on d083aa6, and the quadrature sign, which is from `signoff sim` of the qsign bench on 859aeb2. The flow rows read the same as in CI on 78cffb8.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -92,13 +92,13 @@ From CI on c7a0423 (a clean clone with an empty HOME), except the bank span, whi
 | integrated jitter, 10 kHz to 100 MHz | at most 1.5 ps | 0.192 (estimate) | | | model |
 | peak Vce of any npn13G2 | at most 1.6 V | 1.650 (open) | 1.755 (open) | 1.765 (open) | schematic |
 | divider ratio at -40 and 125 C | 0 errors | | 0, 0 | 0, 0 | schematic |
-| quadrature sign read by the transistor qsign | 0 errors | open, no bench yet | | | |
+| quadrature sign read by the transistor qsign, bands 0, 8 and 15 started in each mode | 0 errors | 0 | 0 | 0 | schematic |
 | bank span over its largest code step | at least 1.2 | 2.364 | 2.177 | 2.647 | extracted |
 | setup slack of the routed logic, slow and fast | at least 0 ns | 2.218 | | | flow |
 | hold slack of the routed logic, slow and fast | at least 0 ns | 0.090 | | | flow |
 | router violations | 0 | 0 | | | flow |
 
-Open rows and their reasons are listed in signoff/pending: iq_error, device_vce, lock_flag, phase_ok_lock (the loop's phase_ok reading, 0 ns at tt and not printed at slow and fast) and quadrature_sign. The same list keeps the project's own open items. A core transistor averages 1.637 V of Vce at the fast_wcs crossing and a coupling tail 1.690 V at fast_hot_high (device_margins), the pump's UP and DN currents differ by 5.4 to 6.4% at 0.85 V at three crossings (crossings_pump), the divider bench has no operating point at the fast_wcs crossing (crossings_start), the model bench stops at fast_hot_low because the wrong mode dies out there (crossings_model), and the cold-start bench's 250 MHz case depends on the order of its cases by up to 0.23 us (coldstart_order).
+Open rows and their reasons are listed in signoff/pending: iq_error, device_vce, lock_flag and phase_ok_lock (the loop's phase_ok reading, 0 ns at tt and not printed at slow and fast). The same list keeps the project's own open items. A core transistor averages 1.637 V of Vce at the fast_wcs crossing and a coupling tail 1.690 V at fast_hot_high (device_margins), the pump's UP and DN currents differ by 5.4 to 6.4% at 0.85 V at three crossings (crossings_pump), the divider bench has no operating point at the fast_wcs crossing (crossings_start), the model bench stops at fast_hot_low because the wrong mode dies out there (crossings_model), and the cold-start bench's 250 MHz case depends on the order of its cases by up to 0.23 us (coldstart_order).
 
 ## Power
 
@@ -118,7 +118,7 @@ The loop draws 94.75 mW at tt over the last 200 ns of the whole transistor loop 
 
 ## Lock
 
-After reset the logic waits 128 clk cycles, checks the quadrature sign for 64, searches the band with 256-cycle count windows, releases hold and counts LOCK_WINDOWS good windows before it asserts locked. With the RTL around the model (benches/logic/coldstart.py in the model bench, CI on c7a0423) the phase error stays under 5 ps from 14.26, 14.21 and 13.98 us after reset at tt, slow and fast, the worst of references at 243.75, 250 and 256.25 MHz. The locked flag follows about 6 us later, because it waits for two count windows after the settling, and comes 20.18 us after reset at 243.75 MHz at tt and slow (lock_flag, open).
+After reset the logic waits 128 clk cycles, checks the quadrature sign for 64, searches the band with 256-cycle count windows, releases hold and counts LOCK_WINDOWS good windows before it asserts locked. The transistor qsign settles to the sign 0.60, 0.66 and 0.68 ns after the oscillator starts at tt, slow and fast (qsign bench, signoff sim on 859aeb2, schematic with the extracted banks), far inside the 128-cycle wait. At the crossings it settles within 0.70 ns in every run that the bench could judge. At fast_hot_low and fast_hot_high band 0 leaves the wrong mode within about 3 ns of a wrong-mode start, so that run is not judged and counts as a sign error (Crossings, section Quadrature sign). With the RTL around the model (benches/logic/coldstart.py in the model bench, CI on c7a0423) the phase error stays under 5 ps from 14.26, 14.21 and 13.98 us after reset at tt, slow and fast, the worst of references at 243.75, 250 and 256.25 MHz. The locked flag follows about 6 us later, because it waits for two count windows after the settling, and comes 20.18 us after reset at 243.75 MHz at tt and slow (lock_flag, open).
 
 On the importable model (herqua.ip, doc/model.md) a relock from standby at 250 MHz holds the phase error under 5 ps 13.96, 14.00 and 13.84 us after pd is cleared at tt, slow and fast, and locked asserts 19.74 to 19.75 us after it (tests/test_ip.py on the model tables committed on c7a0423, fitted with the extracted banks). The model follows the RTL's sequence cycle for cycle, and its cold-start lock times agree with the RTL bench's run one reference at a time (doc/model.md).
 

@@ -12,6 +12,7 @@ Each entry is a failure met while designing, with its cause and its fix. Runs ar
 - **Unseeded start stopped at the first time point.** The bench's bias leg drew current with no supply. Fixed by ramping the leg with the supply.
 - **Local Kvco across the window spread 1.37 to 1.59:1.** The staggered taps flatten the middle of the tuning curve, but Kvco still falls towards the window ends (465 MHz/V mid-window against 294 to 387 at the ends in band 2 at slow), so over the points that lock between 7.8 and 8.2 GHz the spread is 1.37, 1.59 and 1.40 at tt, slow and fast against the 1.19 that the crossover rows need. No pump code table can hold the crossover inside 3.5 to 6.5 MHz with it. Each slice's large-signal C-V step is about 0.35 V wide in vctrl at the tank's 0.22 to 0.33 V swing, and the ladder moves every tap by 5% with vcc, so the three steps 0.28 V apart left the window ends on the flanks. Six slices 0.15 V apart were estimated first from a sum of single-slice large-signal C-V curves at each corner (spread 1.23, 1.40 and 1.46 at tt, slow and fast), which still peaks mid-window. Fixed with six slices on taps 0.19 V apart (0.95 to 1.90 V), the inner four 12.7 um and the outer two 15.3 um, and 444 fF of fixed capacitance: the osc bench reads 1.043, 1.086 and 1.118 at tt, slow and fast (osc.py on 4a5a5ee, schematic), and 1.034, 1.082 and 1.105 with the sweep correction on all six gates (CI on ef4cbcb). The banks' load on vctrl at vmid rose from 0.30 to 0.41 pF a bank at tt, because the outer slices sit fully on or off in the window and carry capacitance without gain. The lpf's own C2 went from 0.44 to 0.22 pF, so C2 with both banks stays at 1.04 pF at tt.
 - **Coupling tails over 1.6 V of Vce while oscillating at fast.** Their quiescent Vce is 1.49 V at fast and hot and 1.54 V at fast, but the core emitter node rises by about 0.17 V in oscillation, so the tails average 1.68 to 1.69 V (peaks 1.87 V) with their bases on a decoupled node. An off bank switch reaches 2.983 V of VGD at fast and hot. Not fixed yet; a larger collector rppd on the tails, checked for headroom at slow, is the candidate.
+- **No lasting wrong mode in band 0 at fast and hot.** Kicked into the wrong mode with 3 mA, six times the wanted-mode kick, and without boost, band 0 turned to the wanted mode within about 3 ns at fast_hot_low and fast_hot_high, as band 11 does in the model bench. qsign followed the mode it was in, high and then low, but the qsign bench cannot judge a run that leaves its seeded mode and counts it as a sign error, so it reads 1 at both crossings (Crossings, section Quadrature sign). Not fixed, outside the sign-off corners.
 
 ## CML buffers and dividers
 
@@ -21,8 +22,8 @@ Each entry is a failure met while designing, with its cause and its fix. Runs ar
 - **Level-shift pair out of range.** 1.82 V Vce at fast, then saturated at slow after the first correction. Fixed with a resistor shared by both loads.
 - **Divider ran with no input.** cmldiv self-oscillated at 15 to 20 GHz with no tank signal, so band search could read a dead oscillator as fast. Fixed with an 80 mV rppd offset on the clkn follower (40 mV was not enough at slow).
 - **Level shift dead at -40 C with the real reference.** The hv PMOS fold took its gate drive from the PTAT tail through 1.07 and 2.33 kOhm, 1.02 V at 27 C but 0.8 V at -40 C, so the fold barely turned on and the divider output stuck at 1.26 V at fast (8 ratio errors in the divider bench). Fixed with hv PMOS diode loads that the fold mirrors 3:1, so the gate drive is whatever the PMOS needs to carry the tail current and rises where its threshold rises (1.10 V at fast and -40 C, 1.21 V at slow and -40 C).
-- **qsign slow to resolve at slow and -40 C.** qsign's hv PMOS fold took its gate drive from the PTAT tail current (0.1 mA) through a shared 2.5 kOhm and a 7 kOhm rppd a side, which gave the on side 0.73 V at the slow_cold crossing, so the fold ran in subthreshold. With q high at the operating point, the wanted-mode runs of the qsign bench brought q low only 9.07 to 9.16 ns after the start, in bands 0, 8 and 15 (3 sign errors in a 12 ns run judged from 8 ns, qsign.py by hand at slow_cold on the cells of e276f15, schematic with the extracted bank). Fixed with the diode-load fold of cmldiv_ls: each switch pulls its current from an 8 um hv PMOS diode that the 2 um fold mirrors 4:1, so the gate drive is whatever the PMOS needs and is 1.20 V on the on side at slow_cold (a 3 ns run of the same band 0 deck on 7042eb6). The bench then reads 0 sign errors at slow_cold with q settled within 0.680 ns (doc/crossings.md). The off diode floats up towards vcc. An operating point of qsign alone with its inputs held (cells of 7042eb6) puts it 0.40 V below vcc at fast and 0.08 V below at fast_hot_high, which leaves the off switch at 1.28 and 1.29 V of Vce, and the bench reads at most 1.19 V on the shifter switches in its 10 ns runs at fast (signoff sim on da884a8).
-- **qsign fold PMOS drain over the junction limit.** The fold PMOS (XPfp, XPfn) has its body at vcc and its drain on an hv NMOS diode, so its drain-to-body voltage equals its VDS, 1.96 and 2.11 V at tt and fast in the qsign bench (signoff sim on 63d819d and da884a8), over the card's VDB_MAX of 1.6 V. The fold before the diode loads read 2.01 V at tt (qsign.py by hand on the cells of e276f15), and cmldiv_ls's fold is built the same way. The osc bench reads VDS and VGD only, against the card's 3.0 V. Not fixed.
+- **qsign slow to resolve at slow and -40 C.** qsign's hv PMOS fold took its gate drive from the PTAT tail current (0.1 mA) through a shared 2.5 kOhm and a 7 kOhm rppd a side, which gave the on side 0.73 V at the slow_cold crossing, so the fold ran in subthreshold. With q high at the operating point, the wanted-mode runs of the qsign bench brought q low only 9.07 to 9.16 ns after the start, in bands 0, 8 and 15 (3 sign errors in the bench's first form, a 12 ns run judged from 8 ns, qsign.py by hand at slow_cold on the cells of e276f15, schematic with the extracted bank). Fixed with the diode-load fold of cmldiv_ls: each switch pulls its current from an 8 um hv PMOS diode that the 2 um fold mirrors 4:1, so the gate drive is whatever the PMOS needs and is 1.20 V on the on side at slow_cold (a 3 ns run of the same band 0 deck on 7042eb6). The bench then reads 0 sign errors at slow_cold with q settled within 0.685 ns (Crossings, section Quadrature sign). The off diode floats up towards vcc. An operating point of qsign alone with its inputs held (cells of 7042eb6) puts it 0.40 V below vcc at fast and 0.08 V below at fast_hot_high, which leaves the off switch at 1.28 and 1.29 V of Vce, and the bench reads at most 1.19 V on the shifter switches in its 10 ns runs at fast (signoff sim on 859aeb2).
+- **qsign fold PMOS drain over the junction limit.** The fold PMOS (XPfp, XPfn) has its body at vcc and its drain on an hv NMOS diode, so its drain-to-body voltage equals its VDS, 1.96 and 2.11 V at tt and fast in the qsign bench (signoff sim on 859aeb2), over the card's VDB_MAX of 1.6 V. The fold before the diode loads read 2.01 V at tt (qsign.py by hand on the cells of e276f15), and cmldiv_ls's fold is built the same way. The osc bench reads VDS and VGD only, against the card's 3.0 V. Not fixed.
 - **Divider bench without an operating point.** The kit flip-flop at the detector input and tspc_div2 fed from the dynamic output of tspc_div4 stopped ngspice's operating point at tt. Fixed by bringing the halver's supply up over the first 50 ps and a 10 GOhm shunt on every node. After iref gained its Vbe/R leg, the operating point failed again at slow (-40 and 125 C) and at fast and 125 C. The cause is the HBT self-heating: Newton's first steps put watts into some npn13G2, its thermal node overflows to NaN ("The temperature limiting function received NaN"), and every node goes NaN, so gmin and source stepping fail too. With selft=0 on every npn13G2 the same deck converges in seconds at all five points. Neither suspect was the cause: a 10 MOhm leak on the Vbe leg node, load offsets that decide each CML master latch, and pins on the latch outputs all still failed, and iref alone converges at every corner. The Vbe leg only moved Newton's path. Fixed in the bench's start, as the loop bench does: the operating point is first solved with self-heating off, every net is pinned to it with .ic while ngspice finds the real deck's initial solution (only the device-internal and thermal nodes free), and the pins are released at the first time step. No cell changed. The bench then divides with 0 ratio errors at 7.2 and 9.2 GHz at slow and fast, -40 and 125 C, and the ptat_gate_drive fault gives 8 at slow and at fast, both at -40 C.
 
 ## CMOS blocks
