@@ -176,7 +176,7 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - At slow and -40 C the fold in qsign gets 0.72 V of gate drive and resolves the right sign only 10 to 20 ns after the start.
      - degrades margin
      - The diode-load fold of cmldiv_ls in qsign, and qsign in the crossings with its settling time.
-     - qsign's bench at slow_cold and fast_hot in doc/crossings.md. Open: not run yet.
+     - The qsign bench at tt, slow and fast reads 0 sign errors with q settled within 0.60, 0.66 and 0.68 ns (signoff sim on 859aeb2), and at slow_cold within 0.685 ns (crossing run on 859aeb2), against 9.07 to 9.16 ns and 3 sign errors with the fold before its diode loads. At fast_hot_low and fast_hot_high it reads 1 sign error, because band 0 leaves its wrong-mode start for the wanted mode and that run is not judged.
    * - R4-4
      - The dump buffer is 12.1, 34.5 and 22.6 mV below vctrl at 0.85 V at tt, slow and fast_hot_low, and the spur bench runs only at vmid, at pump code 1, and prints ref_spur_dbc whether or not the loop is locked.
      - degrades margin, hides a fault
@@ -216,4 +216,4 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - The osc, loop and model decks carry the transistor qsign and phase_ok, but no bench judges their levels, so a qsign with I and Q swapped or a phase_ok stuck low passes every row.
      - hides a fault that blocks the loop
      - A qsign bench started in each mode in bands 0, 8 and 15, the loop bench's phase_ok reading as rows, and a fault that swaps qsign's inputs.
-     - quadrature_sign and phase_ok_lock, and the fault. Open: the qsign bench is not built, and the loop bench prints phase_ok_low_ns only at tt (0 ns is needed); both rows stand in signoff/pending.
+     - quadrature_sign from the qsign bench (0 sign errors at tt, slow and fast, signoff sim on 859aeb2), phase_ok_lock, and the fault qsign_inputs_swapped, with which the bench reads 6 sign errors at tt (qsign.py on a copy of 859aeb2 with the patch applied). Open: phase_ok_lock stands in signoff/pending.
