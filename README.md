@@ -29,7 +29,7 @@ Every figure is from an ngspice run of the schematic cells with both banks extra
 | range_high | osc.f_high_ghz | at least 8.2 GHz | 8.715 | 8.392 | 9.015 | CI |
 | band_overlap | osc.overlap_pct | at least 20% | 142.5 | 125.5 | 163.8 | CI |
 | device_vce | osc.vce_peak_v, band 0 | at most 1.6 V | 1.650 (not met) | 1.755 (not met) | 1.765 (not met) | CI |
-| quadrature_sign | qsign.sign_errors | 0 | no qsign bench yet (open) | | | |
+| quadrature_sign | qsign.sign_errors, bands 0, 8 and 15 started in each mode | 0 | 0 | 0 | 0 | sim on 859aeb2 |
 | iq_error | iq.phase_error_deg, worst of ten samples | at most 3 deg | 4.615 (not met, sample 9; eight samples within 3, rms 2.78 over the ten) | | | CI |
 | ref_spur | spur.ref_spur_dbc, worst of 0.35 V, vmid and 0.85 V in lock | at most -45 dBc | -60.77 (0.85 V) | -57.65 (0.35 V) | -61.85 (0.85 V) | CI |
 | power | loop.power_mw | at most 110 mW | 94.75 | | | CI |
@@ -39,7 +39,7 @@ Every figure is from an ngspice run of the schematic cells with both banks extra
 | lock_count | loop.count_errors | 0 | 0 | 0 | 0 | CI |
 | lock_correction | loop.wrong_corrections | 0 | 0 | 0 | 0 | CI |
 | step_agreement | loop.step_error_pct, model from the same run's block runs | at most 20% | 17.28 | 14.99 | 14.19 | CI |
-| phase_ok_lock | loop.phase_ok_low_ns, last 20 cycles at tt, the ten judged cycles of the transistor run at slow and fast | 0 ns | 0 (CI) | 0.149 (not met, signoff sim on bf9d2e7) | not run yet | |
+| phase_ok_lock | loop.phase_ok_low_ns, last 20 cycles at tt, the ten judged cycles of the transistor run at slow and fast | 0 ns | 0 (CI) | 0 (the kept run of bf9d2e7 read from its first judged flag) | 0 (sim on a7d81f8) | |
 | phase_margin | model.pm_deg | at least 50 deg | 56.20 | 57.38 | 54.24 | model, CI |
 | bandwidth_low | model.crossover_min_mhz | at least 3.5 MHz | 4.920 | 4.548 | 4.802 | model, CI |
 | bandwidth_high | model.crossover_max_mhz | at most 6.5 MHz | 5.546 | 5.073 | 5.833 | model, CI |
@@ -98,6 +98,7 @@ Each bench prints its own CPU time (cpu_min: the bench's process and every simul
 | spur | 12.6 | 11.5 | 14.2 | the band search and the preset band's two sweeps two at a time, then three 0.7 us locked runs side by side |
 | iq | 1.08 to 1.26 a sample, 11.8 in all | | | ten samples, three 6.5 ns runs each |
 | divider | | 1.25 at -40 C, 1.23 at 125 C | 1.26 at -40 C, 1.31 at 125 C | an operating point without self-heating, then two 7.2 and 9.2 GHz runs pinned to it |
+| qsign | 3.39 | 3.91 | 4.36 | six 10 ns runs, two at a time (signoff sim on 859aeb2) |
 | logic | 0.96 | | | no corner |
 | flow | 5.66 | | | no corner, one core at niceness 10 |
 | bank (signoff/bank.toml) | | | | about 20 s of wall time in all, with the Magic run before it |
@@ -162,6 +163,7 @@ make test     # pytest, then signoff run on every configuration in signoff/
 | iq | the same deck at bands 15, 8 and 0 at vmid, each started from nets pinned to its operating point without self-heating, I/Q error from crossings at the outbuf outputs, ten mismatch samples | iq_error |
 | bank (signoff/bank.toml) | the extracted bank alone, its band code through four lsup level shifters from vdd, .ac at 8 GHz at every code and both window ends; the bank takes no bias current, so no iref, and its ports are driven as the tank drives them | bank_span |
 | spur | the preset band's f(vctrl) from the osc bench's two sweeps, then pfd, cp at the logic's pump code for the band, opamp, lpf and the extracted banks locked at 0.35 V, vmid and 0.85 V, three 0.7 us runs side by side, each started 100 ps off lock, with the oscillator and divider replaced by a phase integrator of the local Kvco; the spur, lock offset and wander come from the last 20 reference cycles, and no figure is printed unless every point pulls in and holds lock within the bench's bounds | ref_spur (worst of the three points) |
+| qsign | qvco with both coils and banks, divbufs, outbufs, a cmldiv and the transistor qsign loaded by the logic's synchroniser flop, at the corner's vmid in bands 0, 8 and 15, each started once in the wanted mode and once from a 3 mA wrong-mode kick without boost; 10 ns a run, the mode read from the tank phases over every ns from 6 to 10 ns, and q judged against it (under 10% of vdd in the wanted mode, over 90% in the wrong one); a run that leaves its seeded mode is not judged and counts as an error | quadrature_sign |
 | divider | divbuf, two cmldiv, cmldiv_ls and tspc_div4 with iref, qsign and the detector's flip-flop as loads, driven through 25 ohm a side at 7.2 and 9.2 GHz, four output periods each, from nets pinned to the operating point without self-heating | divider_temperature (slow and fast, -40 and 125 C) |
 | loop | the pump current, the filter, the banks' capacitance at vctrl and the gain at the preset band, and the model bench's block runs for that band, then the whole transistor loop at tt, or the two-run path at slow and fast, and the model from this run's block runs for the step comparison | lock_typical, lock_corners, lock_count, lock_correction, power, step_agreement, phase_ok_lock (tt from the closed run, slow and fast from the ten-cycle run) |
 | model | six runs at a time at the corner's own vmid (vdd/2): the tuning table of every band at 9 points or more over the window, Icp at each code, R1, C1, C2 and the banks' capacitance, and in the preset band (nearest 8.0 GHz at vmid) the divider and pump delays and the wrong mode's offset, then the model; at tt also the oscillator's sensitivity functions and .noise | phase_margin, bandwidth_low, bandwidth_high, lock_time, jitter |
