@@ -171,7 +171,7 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - The logic's cold start on the committed tables settles the phase error in 14.0 to 14.3 us, but locked rises at 20.2 us at 243.75 MHz, after two 256-cycle count windows.
      - misses the lock row as a user reads it
      - Shorter lock detection with the loss-of-lock rules kept, and the flag's time printed beside lock_us.
-     - lock_flag (model.locked_us). Open: the model bench prints no locked_us yet, and the row stands in signoff/pending.
+     - lock_flag (model.locked_us, the worst of 243.75, 250 and 256.25 MHz beside lock_us). LOCK_WINDOWS now resets to one window, and coldstart.py on the tables of c7a0423 reads 18.03, 18.02 and 17.58 us at tt, slow and fast. The logic bench's case locked_flag_from_reset checks the flag within 20 us of reset, and every loss-of-lock case still passes (34 cases, 0 failures).
    * - R4-3
      - At slow and -40 C the fold in qsign gets 0.72 V of gate drive and resolves the right sign only 10 to 20 ns after the start.
      - degrades margin
@@ -216,4 +216,4 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - The osc, loop and model decks carry the transistor qsign and phase_ok, but no bench judges their levels, so a qsign with I and Q swapped or a phase_ok stuck low passes every row.
      - hides a fault that blocks the loop
      - A qsign bench started in each mode in bands 0, 8 and 15, the loop bench's phase_ok reading as rows, and a fault that swaps qsign's inputs.
-     - quadrature_sign from the qsign bench (0 sign errors at tt, slow and fast, signoff sim on 859aeb2), phase_ok_lock, and the fault qsign_inputs_swapped, with which the bench reads 6 sign errors at tt (qsign.py on a copy of 859aeb2 with the patch applied). Open: phase_ok_lock stands in signoff/pending.
+     - quadrature_sign from the qsign bench (0 sign errors at tt, slow and fast, signoff sim on 859aeb2), phase_ok_lock, and the fault qsign_inputs_swapped, with which the bench reads 6 sign errors at tt (qsign.py on a copy of 859aeb2 with the patch applied). phase_ok_lock reads phase_ok from the closed run's last 20 cycles at tt, and at slow and fast from the ten-cycle transistor run, from a quarter period after the falling reference edge at which its flop takes the first judged cycle's flag: 0 ns at fast (signoff sim on a7d81f8). Read from the release of hold, the slow run of bf9d2e7 gave 0.149 ns, the flag of the last cycle of the preset, whose long DN the first reference edge cleared, until the flop's 0.3 ns clock-to-output delay after the next falling edge. Read from the first judged flag, the same kept run gives 0 ns.
