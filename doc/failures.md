@@ -89,6 +89,8 @@ Each entry is a failure met while designing, with its cause and its fix. Runs ar
 - **C2 plate sized for the schematic banks.** With the extracted banks' 1.065 pF the loop's C2 was 1.33 pF (entry under Bank layout). The lpf's own 0.22 pF plate is gone, so C2 is the banks, the rppd's own 7 fF and the wiring, about 1.10 pF at tt. The loop bench at tt read 2.447 ps against 4.332 (signoff sim on a0a2b52 with the new dump buffer), and the model's phase margin rose by 2 to 2.5 deg at every corner.
 - **C2 fit read R1.** The loop bench took C2 as 1/(w|Z|) at 1 GHz. With no C2 plate |Z| there is R1, so it read 1/(w R1), about 20 fF. C2 now comes from the susceptance over the top half decade less the R1-C1 branch's (7.3 fF).
 
+- **phase_ok read low at slow in the ten-cycle run.** The run read 0.149 ns of phase_ok low from the release of hold (signoff sim of the loop bench at slow on bf9d2e7). The flag was that of the last preset cycle, in which the pump held a long DN, and it stayed low until 0.3 ns after the next falling reference edge, the flop's clock-to-output delay at slow, just inside the window. Fixed in the bench: phase_ok is read from a quarter period after the falling edge at which the flop takes the first judged cycle's flag, which gives 0 ns on the same kept run and at fast (signoff sim on a7d81f8).
+
 ## Model
 
 - **Oscillator deck with the whole divider chain had no operating point.** Fixed by measuring divbuf and cmldiv on the oscillator deck and cmldiv_ls with tspc_div4 in a deck of their own, clocked through a 214 Ohm CML source.
