@@ -22,18 +22,17 @@ xq2a in ip ei gnd npn13G2 Nx=1  $ four units, as q1
 xq2b in ip ei gnd npn13G2 Nx=1  $ unit of q2
 xq2c in ip ei gnd npn13G2 Nx=1  $ unit of q2
 xq2d in ip ei gnd npn13G2 Nx=1  $ unit of q2
-* Each tail collector has a small rppd in series that takes 0.1 V off the tail's Vce, which would
-* otherwise sit at 1.6 V at the fast corner.
-xrc3 ei ti gnd rppd w=10u l=0.77u  $ 27 Ohm, 0.1 V
-xq3a ti vbt rei gnd npn13G2 Nx=1  $ eight units at 0.46 mA, as in every tail
-xq3b ti vbt rei gnd npn13G2 Nx=1  $ unit of q3
-xq3c ti vbt rei gnd npn13G2 Nx=1  $ unit of q3
-xq3d ti vbt rei gnd npn13G2 Nx=1  $ unit of q3
-xq3e ti vbt rei gnd npn13G2 Nx=1  $ unit of q3
-xq3f ti vbt rei gnd npn13G2 Nx=1  $ unit of q3
-xq3g ti vbt rei gnd npn13G2 Nx=1  $ unit of q3
-xq3h ti vbt rei gnd npn13G2 Nx=1  $ unit of q3
-xr3 rei gnd gnd rppd w=10u l=1.25u  $ 39 Ohm for 3.7 mA
+* The tails are npn13G2v, whose card allows 2.2 V of Vce. A tail needs no speed, and the core's emitter
+* node rises by about 0.17 V in oscillation, which put npn13G2 tails over 1.6 V at fast.
+xq3a ei vbt rei gnd npn13G2v Nx=1  $ eight units at 0.47 mA, as in every tail
+xq3b ei vbt rei gnd npn13G2v Nx=1  $ unit of q3
+xq3c ei vbt rei gnd npn13G2v Nx=1  $ unit of q3
+xq3d ei vbt rei gnd npn13G2v Nx=1  $ unit of q3
+xq3e ei vbt rei gnd npn13G2v Nx=1  $ unit of q3
+xq3f ei vbt rei gnd npn13G2v Nx=1  $ unit of q3
+xq3g ei vbt rei gnd npn13G2v Nx=1  $ unit of q3
+xq3h ei vbt rei gnd npn13G2v Nx=1  $ unit of q3
+xr3 rei gnd gnd rppd w=10u l=1.59u  $ 48 Ohm for 3.78 mA, longer than for npn13G2 for its lower Vbe
 
 * COUPLING INTO I
 * I takes Q inverted and Q takes I as it is. The coupling pair lags the core pair, which gives the
@@ -42,14 +41,13 @@ xq4a ip qp ci gnd npn13G2 Nx=1  $ two units, half the core current for a couplin
 xq4b ip qp ci gnd npn13G2 Nx=1  $ unit of q4
 xq5a in qn ci gnd npn13G2 Nx=1  $ two units, as q4
 xq5b in qn ci gnd npn13G2 Nx=1  $ unit of q5
-xrc6 ci tci gnd rppd w=5u l=0.77u  $ 54 Ohm, 0.1 V
-xq6a tci vbt rci gnd npn13G2 Nx=1  $ four units at 0.46 mA, 0.9 mA boosted
-xq6b tci vbt rci gnd npn13G2 Nx=1  $ unit of q6
-xq6c tci vbt rci gnd npn13G2 Nx=1  $ unit of q6
-xq6d tci vbt rci gnd npn13G2 Nx=1  $ unit of q6
-xr6 rci gnd gnd rppd w=5u l=1.25u  $ 79 Ohm for 1.85 mA
-xr7 rci rbi gnd rppd w=5u l=1.25u  $ second 79 Ohm, switched in by boost
-xsb7 rbi boost gnd gnd sg13_hv_nmos w=100u l=0.45u ng=20 as=19.5p ad=19.5p ps=109u pd=109u  $ wide, so its Ron is small against 79 Ohm
+xq6a ci vbt rci gnd npn13G2v Nx=1  $ four units at 0.47 mA, 0.75 mA boosted
+xq6b ci vbt rci gnd npn13G2v Nx=1  $ unit of q6
+xq6c ci vbt rci gnd npn13G2v Nx=1  $ unit of q6
+xq6d ci vbt rci gnd npn13G2v Nx=1  $ unit of q6
+xr6 rci gnd gnd rppd w=5u l=1.59u  $ 96 Ohm for 1.89 mA
+xr7 rci rbi gnd rppd w=5u l=1.98u  $ 116 Ohm, switched in by boost for 2.98 mA
+xsb7 rbi boost gnd gnd sg13_hv_nmos w=100u l=0.45u ng=20 as=19.5p ad=19.5p ps=109u pd=109u  $ wide, so its Ron is small against 116 Ohm
 
 * CORE Q
 xq11a qp qn eq gnd npn13G2 Nx=1  $ four units, as q1
@@ -60,29 +58,27 @@ xq12a qn qp eq gnd npn13G2 Nx=1  $ four units, as q1
 xq12b qn qp eq gnd npn13G2 Nx=1  $ unit of q12
 xq12c qn qp eq gnd npn13G2 Nx=1  $ unit of q12
 xq12d qn qp eq gnd npn13G2 Nx=1  $ unit of q12
-xrc13 eq tq gnd rppd w=10u l=0.77u  $ 27 Ohm, 0.1 V
-xq13a tq vbt req gnd npn13G2 Nx=1  $ eight units, as q3
-xq13b tq vbt req gnd npn13G2 Nx=1  $ unit of q13
-xq13c tq vbt req gnd npn13G2 Nx=1  $ unit of q13
-xq13d tq vbt req gnd npn13G2 Nx=1  $ unit of q13
-xq13e tq vbt req gnd npn13G2 Nx=1  $ unit of q13
-xq13f tq vbt req gnd npn13G2 Nx=1  $ unit of q13
-xq13g tq vbt req gnd npn13G2 Nx=1  $ unit of q13
-xq13h tq vbt req gnd npn13G2 Nx=1  $ unit of q13
-xr13 req gnd gnd rppd w=10u l=1.25u  $ 39 Ohm for 3.7 mA
+xq13a eq vbt req gnd npn13G2v Nx=1  $ eight units, as q3
+xq13b eq vbt req gnd npn13G2v Nx=1  $ unit of q13
+xq13c eq vbt req gnd npn13G2v Nx=1  $ unit of q13
+xq13d eq vbt req gnd npn13G2v Nx=1  $ unit of q13
+xq13e eq vbt req gnd npn13G2v Nx=1  $ unit of q13
+xq13f eq vbt req gnd npn13G2v Nx=1  $ unit of q13
+xq13g eq vbt req gnd npn13G2v Nx=1  $ unit of q13
+xq13h eq vbt req gnd npn13G2v Nx=1  $ unit of q13
+xr13 req gnd gnd rppd w=10u l=1.59u  $ 48 Ohm, as xr3
 
 * COUPLING INTO Q
 xq14a qp in cq gnd npn13G2 Nx=1  $ two units, as q4
 xq14b qp in cq gnd npn13G2 Nx=1  $ unit of q14
 xq15a qn ip cq gnd npn13G2 Nx=1  $ two units, as q4
 xq15b qn ip cq gnd npn13G2 Nx=1  $ unit of q15
-xrc16 cq tcq gnd rppd w=5u l=0.77u  $ 54 Ohm, 0.1 V
-xq16a tcq vbt rcq gnd npn13G2 Nx=1  $ four units, as q6
-xq16b tcq vbt rcq gnd npn13G2 Nx=1  $ unit of q16
-xq16c tcq vbt rcq gnd npn13G2 Nx=1  $ unit of q16
-xq16d tcq vbt rcq gnd npn13G2 Nx=1  $ unit of q16
-xr16 rcq gnd gnd rppd w=5u l=1.25u  $ 79 Ohm for 1.85 mA
-xr17 rcq rbq gnd rppd w=5u l=1.25u  $ second 79 Ohm, switched in by boost
-xsb17 rbq boost gnd gnd sg13_hv_nmos w=100u l=0.45u ng=20 as=19.5p ad=19.5p ps=109u pd=109u  $ wide, so its Ron is small against 79 Ohm
+xq16a cq vbt rcq gnd npn13G2v Nx=1  $ four units, as q6
+xq16b cq vbt rcq gnd npn13G2v Nx=1  $ unit of q16
+xq16c cq vbt rcq gnd npn13G2v Nx=1  $ unit of q16
+xq16d cq vbt rcq gnd npn13G2v Nx=1  $ unit of q16
+xr16 rcq gnd gnd rppd w=5u l=1.59u  $ 96 Ohm, as xr6
+xr17 rcq rbq gnd rppd w=5u l=1.98u  $ 116 Ohm, as xr7
+xsb17 rbq boost gnd gnd sg13_hv_nmos w=100u l=0.45u ng=20 as=19.5p ad=19.5p ps=109u pd=109u  $ wide, so its Ron is small against 116 Ohm
 
 .ends qvco
