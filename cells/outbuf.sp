@@ -1,18 +1,18 @@
 .subckt outbuf inp inn outp outn vbn vcc gnd
 
 * INPUT COUPLING
-* The tank sits at vcc, so the pair is AC-coupled and biased 0.6 V below vcc. The conducting side follows the
-* tank peak almost fully, and the lower bias keeps the tail Vce under 1.6 V at 0.9 V of tank swing.
+* The tank sits at vcc, so the pair is AC-coupled and biased 0.55 V below vcc. The conducting side follows the
+* tank peak almost fully, and the bias sets how far the tail node sits below the off side's collector.
 XCp inp basep cap_cmim w=4u l=4u                $ 24 fF against the larger pair
 XCn inn basen cap_cmim w=4u l=4u                $ matched to XCp
 XRbp bias basep gnd rppd w=0.5u l=9.36u         $ 5 kOhm, keeps the base current drop near 60 mV at slow
 XRbn bias basen gnd rppd w=0.5u l=9.36u         $ matched to XRbp
 
 * BASE BIAS
-XRdrop vcc bias gnd rppd w=1u l=11.28u          $ 3 kOhm, 0.6 V at 200 uA
-XRcol bias cbias gnd rppd w=1u l=9.36u          $ 2.5 kOhm takes 0.5 V off the sink Vce
-XQbias cbias vbn ebias gnd npn13G2 Nx=2         $ 200 uA sink, same density as the reference leg
-XRbias ebias gnd gnd rppd w=1u l=3.59u          $ 1 kOhm for 200 uA
+* A divider from vcc holds the bias a fixed share of vcc below it at every corner. A PTAT sink through a
+* resistor from vcc let the bias fall to 0.92 V below vcc at slow, which put the off side over 1.6 V of Vce.
+XRdrop vcc bias gnd rppd w=1u l=10.3u           $ 2.75 kOhm, 0.58 V below vcc at tt with the base current
+XRfoot bias gnd gnd rppd w=1u l=37.2u           $ 9.75 kOhm, 0.2 mA in the divider
 XCbias bias gnd cap_cmim w=8u l=8u              $ 96 fF, holds the bias against common-mode kick
 
 * PAIR
@@ -30,8 +30,19 @@ XRlp vcc outp gnd rppd w=4u l=1.0u              $ 80 Ohm, 0.4 V swing at 5 mA
 XRln vcc outn gnd rppd w=4u l=1.0u              $ matched to XRlp
 
 * TAIL
-XQtail tail vbn etail gnd npn13G2 Nx=10         $ 5 mA at 500 uA per emitter
-XRtail etail gnd gnd rppd w=10u l=0.85u         $ 29 Ohm for 5 mA
+* The units are npn13G2v for the card's 2.2 V of Vce, with the shortest emitter the kit draws. With the default
+* 2.5 um emitter the rising output edge took 17.4 ps at fast, against 13.7 ps with npn13G2 units.
+XQtail1 tail vbn etail gnd npn13G2v Nx=1 le=1u  $ ten single units at 0.5 mA, one mismatch draw each
+XQtail2 tail vbn etail gnd npn13G2v Nx=1 le=1u
+XQtail3 tail vbn etail gnd npn13G2v Nx=1 le=1u
+XQtail4 tail vbn etail gnd npn13G2v Nx=1 le=1u
+XQtail5 tail vbn etail gnd npn13G2v Nx=1 le=1u
+XQtail6 tail vbn etail gnd npn13G2v Nx=1 le=1u
+XQtail7 tail vbn etail gnd npn13G2v Nx=1 le=1u
+XQtail8 tail vbn etail gnd npn13G2v Nx=1 le=1u
+XQtail9 tail vbn etail gnd npn13G2v Nx=1 le=1u
+XQtail10 tail vbn etail gnd npn13G2v Nx=1 le=1u
+XRtail etail gnd gnd rppd w=10u l=0.89u         $ 30 Ohm for 5.1 mA
 cwtail tail gnd 2f                              $ 20 um of wire to the pair
 
 .ends outbuf
