@@ -14,6 +14,7 @@ import corner  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 VCE_OPERATING = 1.6  # npn13G2 vce_max
+VCEV_MAX = 2.2  # npn13G2v vce_max
 HV_LIMIT = 3.0
 LV_LIMIT = 1.32
 PUMP_MISMATCH_PCT = 5
@@ -28,6 +29,7 @@ RULES = [
     "oscillator: band 15 reaches 7.8 GHz or lower and band 0 reaches 8.2 GHz or higher inside the window,"
     " both in the right quadrature sign",
     f"device peaks: the mean Vce of every npn13G2 over a held part of the run is at most {VCE_OPERATING} V,"
+    f" the Vce of every npn13G2v stays at or under {VCEV_MAX} V,"
     f" and every sg13_hv and sg13_lv VDS and VGD stays under {HV_LIMIT} and {LV_LIMIT} V",
     f"divider chain: the chain divides by 8 within {DIVIDER_RATIO_SLACK} at every input frequency and stays"
     " still without input (ratio_errors = 0 from the divider bench)",
@@ -76,10 +78,13 @@ def oscillator(values, crossing):
 def device_peaks(values, crossing):
     operating = need(values, "vce_operating_v")
     peak = need(values, "vce_peak_v")
+    tail_operating = need(values, "vcev_operating_v")
+    tail_peak = need(values, "vcev_peak_v")
     hv = max(need(values, "mos_vds_peak_v"), need(values, "mos_vgd_peak_v"))
     lv = max(need(values, "lv_vds_peak_v"), need(values, "lv_vgd_peak_v"))
-    ok = operating <= VCE_OPERATING and hv < HV_LIMIT and lv < LV_LIMIT
-    text = f"Vce {operating:.3f} operating, {peak:.3f} peak; hv {hv:.3f}; lv {lv:.3f} V (band 0)"
+    ok = operating <= VCE_OPERATING and tail_peak <= VCEV_MAX and hv < HV_LIMIT and lv < LV_LIMIT
+    text = (f"Vce {operating:.3f} operating, {peak:.3f} peak; npn13G2v {tail_operating:.3f} operating,"
+            f" {tail_peak:.3f} peak; hv {hv:.3f}; lv {lv:.3f} V (band 0)")
     return text, ok
 
 

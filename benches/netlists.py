@@ -95,11 +95,12 @@ def supplies():
     return float(entry["vdd"]), float(entry["params"]["vcc"])
 
 
-HBT_INSTANCE = re.compile(r"(?im)^(x[^\n$]*?\bnpn13g2\b)")
+HBT_INSTANCE = re.compile(r"(?im)^(x[^\n$]*?\bnpn13g2[lv]?\b)")
 
 
 def without_self_heating(text):
-    """The netlist with selft=0 on every npn13G2, for an operating point that Newton can reach."""
+    """The netlist with selft=0 on every npn13G2, npn13G2l and npn13G2v, for an operating point that Newton can
+    reach."""
     return HBT_INSTANCE.sub(r"\1 selft=0", text)
 
 

@@ -127,8 +127,11 @@ def uses_stdcells(subckts):
                for body in subckts.values() for _, _, model in body["instances"])
 
 
+# npn13G2v is read apart from npn13G2 and npn13G2l, because its card allows 2.2 V of Vce against their 1.6 V.
 def device_kind(model):
-    if model.startswith("npn13g2"):
+    if re.fullmatch(r"npn13g2v(_5t)?", model):
+        return "npnv"
+    if re.fullmatch(r"npn13g2l?(_5t)?", model):
         return "npn"
     if model.startswith("sg13_hv_"):
         return "hv"
@@ -254,11 +257,14 @@ def difference(a, b, magnitude):
     return f"abs({text})" if magnitude else text
 
 
+VCE_LABELS = {"npn": "vce", "npnv": "vcev"}
+
+
 def peak_expressions(devices):
     for path, kind, nodes in devices:
         first, gate, third = nodes[:3]
-        if kind == "npn":
-            pairs = [("vce", first, third, False)]
+        if kind in VCE_LABELS:
+            pairs = [(VCE_LABELS[kind], first, third, False)]
         else:
             pairs = [(f"{kind}_vds", first, third, True), (f"{kind}_vgd", gate, first, True)]
         for figure, a, b, magnitude in pairs:
@@ -268,8 +274,8 @@ def peak_expressions(devices):
 
 def mean_expressions(devices):
     for path, kind, nodes in devices:
-        if kind == "npn" and nodes[0] != nodes[2]:
-            yield f"vce_mean {path}", difference(nodes[0], nodes[2], False)
+        if kind in VCE_LABELS and nodes[0] != nodes[2]:
+            yield f"{VCE_LABELS[kind]}_mean {path}", difference(nodes[0], nodes[2], False)
 
 
 def read_peaks(log, prefix="peak"):

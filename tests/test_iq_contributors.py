@@ -100,3 +100,8 @@ def test_draws_kept_with_the_switch():
     assert "agauss(0, d/sqrt(m*l*w*1e12), 1)*(mm_ok != 1 ? 0 : 1)" in kept
     with pytest.raises(BenchError):
         contributors.keep_draws(".param x='gauss(1, 0.1, 3)'")
+
+
+def test_draws_of_every_hbt_kind():
+    for model in ("npn13g2", "npn13g2l", "npn13g2v"):
+        assert contributors.DRAWS[model] == ("q", f"q{model}", ["area"])

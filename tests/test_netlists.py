@@ -39,3 +39,15 @@ def test_unplaced_cells_give_no_nets(tmp_path):
     path = write(tmp_path)
     assert netlists.resistor_only_nets(path, {"xstack": "stack"}) == ["xstack.split"]
     assert netlists.resistor_only_nets(path, {"xother": "missing"}) == []
+
+
+def test_self_heating_off_on_every_hbt_kind():
+    text = ("xq1 c b e gnd npn13G2 Nx=1  $ core\n"
+            "XQtail1 tail vbn etail gnd npn13G2v Nx=1 le=1u\n"
+            "xq2 c b e gnd npn13G2l Nx=1\n"
+            "xr1 a b gnd rppd w=1u l=2u  $ not an npn13G2\n")
+    lines = netlists.without_self_heating(text).splitlines()
+    assert lines[0] == "xq1 c b e gnd npn13G2 selft=0 Nx=1  $ core"
+    assert lines[1] == "XQtail1 tail vbn etail gnd npn13G2v selft=0 Nx=1 le=1u"
+    assert lines[2] == "xq2 c b e gnd npn13G2l selft=0 Nx=1"
+    assert lines[3] == "xr1 a b gnd rppd w=1u l=2u  $ not an npn13G2"

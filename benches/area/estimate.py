@@ -5,7 +5,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 BANK_DRAWN_UM2 = 34137  # bank.area_um2 of signoff/bank.toml
-HBT_UNIT_UM2 = 6.70 * 7.11  # the kit's npn13G2 cell in sg13g2_pr.gds
+HBT_UNIT_UM2 = {"npn13g2": 6.70 * 7.11, "npn13g2l": 7.80 * 7.20, "npn13g2v": 7.74 * 7.20}  # cells in sg13g2_pr.gds
 
 
 # DEVICE FOOTPRINTS
@@ -19,8 +19,8 @@ def footprint(model, values):
     if model.startswith("sg13_"):
         fingers = max(1, int(values.get("ng", 1)))
         return (fingers * (length + 0.38) + 1.3) * (width / fingers + 2.0)
-    if model.startswith("npn13g2"):
-        return HBT_UNIT_UM2 * values.get("nx", 1.0)
+    if model in HBT_UNIT_UM2:
+        return HBT_UNIT_UM2[model] * values.get("nx", 1.0)
     return 0.0
 
 

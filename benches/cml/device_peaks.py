@@ -1,9 +1,14 @@
 #!/usr/bin/env python3
+import re
 import sys
+import tempfile
+from pathlib import Path
 
 import numpy as np
 
 import cmlbench
+import netlists
+import oscdeck
 
 FREQUENCY = 8.8e9
 AMPLITUDE = 0.9  # largest tank swing, V peak on each side
@@ -50,7 +55,7 @@ wrdata @DIR@/nodes.txt {vectors}
 
 
 def devices():
-    """Every npn13G2 and MOS device as (cell, kind, top-level nets of its terminals)."""
+    """Every HBT and MOS device as (cell, kind, top-level nets of its terminals), with npn13G2v a kind of its own."""
     found = []
     for instance, cell, nets in INSTANCES:
         text = (cmlbench.ROOT / "cells" / f"{cell}.sp").read_text()
@@ -60,7 +65,9 @@ def devices():
             fields = line.split()
             if not fields or not fields[0].upper().startswith("X"):
                 continue
-            if "npn13G2" in fields:
+            if "npn13G2v" in fields:
+                kind, terminals = "npnv", fields[1:4]
+            elif "npn13G2" in fields or "npn13G2l" in fields:
                 kind, terminals = "npn", fields[1:4]
             elif any(field.startswith(("sg13_hv", "sg13_lv")) for field in fields):
                 kind, terminals = ("hv" if "sg13_hv" in line else "lv"), fields[1:4]
@@ -69,6 +76,23 @@ def devices():
             top = [mapping.get(node, f"{instance}.{node}") for node in terminals]
             found.append((cell, kind, ["0" if node in ("0", "gnd") else node for node in top]))
     return found
+
+
+# With the npn13G2v tail in outbuf, Newton's first steps at slow drive an HBT's self-heating node to NaN and the
+# operating point fails. The deck is therefore seeded with its operating point without self-heating, as a .nodeset
+# that holds the nets for Newton's first pass only.
+def seeded(deck):
+    control = deck.index(".control")
+    with tempfile.TemporaryDirectory(prefix="herqua_cml_") as folder:
+        cool = deck[:control] + ".control\nop\nprint all\n.endc\n.end\n"
+        for index, path in enumerate(re.findall(r"(?m)^\.include (\S+/cells/\S+\.sp)$", deck)):
+            copy = Path(folder) / f"cool{index}.sp"
+            copy.write_text(netlists.without_self_heating(Path(path).read_text()))
+            cool = cool.replace(f".include {path}\n", f".include {copy}\n")
+        (Path(folder) / "state.sp").write_text(cool)
+        _, log = netlists.ngspice(Path(folder) / "state.sp", folder)
+    state = oscdeck.printed_state(log, "the device peak deck", "vbn")
+    return deck[:control] + "* OPERATING POINT SEED\n" + oscdeck.pins(state, card=".nodeset") + "\n\n" + deck[control:]
 
 
 def figures(corner):
@@ -80,7 +104,7 @@ def figures(corner):
     deck = DECK.format(preamble=cmlbench.preamble(corner, *cells), amplitude=AMPLITUDE,
                        minus=-AMPLITUDE, frequency=FREQUENCY, instances=instances,
                        step=1 / FREQUENCY / 50, stop=STOP, vectors=vectors)
-    tables, _ = cmlbench.run(deck, {"nodes.txt": len(nodes)})
+    tables, _ = cmlbench.run(seeded(deck), {"nodes.txt": len(nodes)})
     table = tables["nodes.txt"]
     keep = table[:, 0] > SETTLE
     voltage = {node: table[keep, index + 1] for index, node in enumerate(nodes)}
@@ -89,8 +113,9 @@ def figures(corner):
     result = {}
     for cell, kind, terminals in found:
         first, control, last = (voltage[node] for node in terminals)
-        if kind == "npn":
-            peaks = {"vce_max": np.max(first - last), "vbc_max": np.max(control - first)}
+        if kind in ("npn", "npnv"):
+            suffix = "v" if kind == "npnv" else ""
+            peaks = {f"vce{suffix}_max": np.max(first - last), f"vbc{suffix}_max": np.max(control - first)}
         else:
             peaks = {f"{kind}_vds_max": np.max(np.abs(first - last)),
                      f"{kind}_vgs_max": np.max(np.abs(control - last)),

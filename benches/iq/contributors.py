@@ -23,7 +23,7 @@ DOCUMENT = ROOT / "doc" / "iq_contributors.md"
 # Instance names are those of the schematic cells. A bank from layout is one group whatever Magic calls its devices.
 GROUPS = [
     ("core pairs", "qvco", r"xq(1|2|11|12)[a-z]*", "xq1, xq2, xq11, xq12"),
-    ("tails", "qvco", r"xq(3|13|6|16)[a-z]*|xrc?\d+", "xq3, xq13, xq6, xq16 and their resistors xr, xrc"),
+    ("tails", "qvco", r"xq(3|13|6|16)[a-z]*|xrc?\d+", "xq3, xq13, xq6, xq16 and their emitter resistors xr"),
     ("coupling pairs", "qvco", r"xq(4|5|14|15)[a-z]*", "xq4, xq5, xq14, xq15"),
     ("banks", "bank", r".*", "every device"),
     ("divbufs", "divbuf", r".*", "every device"),
@@ -39,6 +39,8 @@ NAMES = [name for name, _, _, _ in GROUPS] + [OTHER]
 # Element inside each kit device that carries its draws, as ngspice names it in the flat circuit.
 DRAWS = {
     "npn13g2": ("q", "qnpn13g2", ["area"]),
+    "npn13g2l": ("q", "qnpn13g2l", ["area"]),
+    "npn13g2v": ("q", "qnpn13g2v", ["area"]),
     "cap_cmim": ("c", "c1", ["scale"]),
     "rppd": ("n", "nr1", ["nsmm_rsh", "nsmm_w", "nsmm_l"]),
     "sg13_hv_nmos": ("n", "nsg13_hv_nmos", ["w", "l", "delvto", "factuo"]),
