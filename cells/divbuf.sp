@@ -1,18 +1,18 @@
 .subckt divbuf inp inn outp outn vbn vcc gnd
 
 * INPUT COUPLING
-* The tank sits at vcc, so the pair is AC-coupled and biased 0.6 V below vcc. The conducting side follows the
-* tank peak almost fully, and the lower bias keeps the tail Vce under 1.6 V at 0.9 V of tank swing.
+* The tank sits at vcc, so the pair is AC-coupled and biased 0.58 V below vcc. The conducting side follows the
+* tank peak almost fully, and the bias sets how far the tail node sits below the off side's collector.
 XCp inp basep cap_cmim w=2.83u l=2.83u          $ 12 fF, sets the input capacitance
 XCn inn basen cap_cmim w=2.83u l=2.83u          $ matched to XCp
 XRbp bias basep gnd rppd w=0.5u l=19u           $ 10 kOhm, corner near 800 MHz
 XRbn bias basen gnd rppd w=0.5u l=19u           $ matched to XRbp
 
 * BASE BIAS
-XRdrop vcc bias gnd rppd w=0.5u l=11.28u        $ 6 kOhm, 0.6 V at 100 uA
-XRcol bias cbias gnd rppd w=0.5u l=9.36u        $ 5 kOhm takes 0.5 V off the sink Vce
-XQbias cbias vbn ebias gnd npn13G2 Nx=1         $ 100 uA sink, same density as the reference leg
-XRbias ebias gnd gnd rppd w=0.5u l=3.59u        $ 2 kOhm for 100 uA
+* A divider from vcc, as in outbuf. A PTAT sink through a resistor from vcc let the bias fall about 0.9 V
+* below vcc at slow, which put the off side of the pair at 1.70 V of Vce in the osc bench.
+XRdrop vcc bias gnd rppd w=0.5u l=10.3u         $ 5.5 kOhm, 0.58 V below vcc at tt with the base current
+XRfoot bias gnd gnd rppd w=0.5u l=37.2u         $ 19.5 kOhm, 0.1 mA in the divider
 XCbias bias gnd cap_cmim w=8u l=8u              $ 96 fF, holds the bias against common-mode kick
 
 * PAIR
