@@ -12,44 +12,45 @@ Each block's shortest bench was run once outside CI at the crossings of the spec
 
 ## Results
 
-These come from two runs of `benches/crossings.py`, each crossing run once:
+These come from three runs of `benches/crossings.py`:
 
 - af53fc7: `python3 benches/crossings.py --crossings C` for each crossing side by side, on the cells and benches of commit af53fc7 with the schematic bank. Their summary files name commit c19c53c with local changes, because a README commit and the osc bench's move to KLU landed while they ran. Every oscillator run had started before that and ran on Sparse.
-- bde38d0: `python3 benches/crossings.py --crossings C --blocks oscillator` at slow_cold, fast_hot_low and fast_hot_high, and `--blocks "divider chain"` at fast_wcs, on commit bde38d0 with local changes, with the extracted bank. The osc bench ran on KLU, with every sweep seeded from its own operating point without self-heating.
+- bde38d0: `python3 benches/crossings.py --crossings C --blocks oscillator` at slow_cold, fast_hot_low and fast_hot_high, and `--blocks "divider chain"` at fast_wcs, on commit bde38d0 with local changes, with the extracted bank. The osc bench ran on KLU, with every sweep seeded from its own operating point without self-heating. These rows have since been run again.
+- dbe0710: `python3 benches/crossings.py --blocks oscillator` and then `--blocks "divider chain"`, at all five crossings, on commit dbe0710 with the extracted bank, after the qvco tails and outbuf's tail became npn13G2v and the outbuf and divbuf pairs took their bias from a divider. The divider chain's summary names dbe0710 with local changes, which were to this document and doc/failures.md only.
 
 | block | crossing | figure | result | run |
 |---|---|---|---|---|
-| oscillator | slow_cold | 7.097 to 8.485 GHz, sign right in bands 0 and 15 | pass | bde38d0 |
-| device peaks | slow_cold | Vce 1.499 operating, 1.557 peak; hv 2.539; lv 1.141 V (band 0) | pass | bde38d0 |
-| divider chain | slow_cold | 0 ratio errors at 7.2 and 9.2 GHz | pass | af53fc7 |
+| oscillator | slow_cold | 7.114 to 8.515 GHz, sign right in bands 0 and 15 | pass | dbe0710 |
+| device peaks | slow_cold | Vce 1.499 operating, 1.557 peak; npn13G2v 1.432 operating, 1.508 peak; hv 2.540; lv 1.141 V (band 0) | pass | dbe0710 |
+| divider chain | slow_cold | 0 ratio errors at 7.2 and 9.2 GHz | pass | dbe0710 |
 | pump | slow_cold | UP/DN mismatch 2.63%, largest droop at the window ends 2.3% | pass | af53fc7 |
 | iref start-up | slow_cold | settled 0 ns after the 1 us ramp and 220 ns after pd release, tail probe 70.5 uA | pass | af53fc7 |
 | detector | slow_cold | UP minus DN -2.1, 118.5, -120.6 ps at 0, +100, -100 ps | pass | af53fc7 |
 | level shifter | slow_cold | out 0.000 to 2.375 V, delay 2261/1206 ps, hv 2.533 V | pass | af53fc7 |
-| oscillator | fast_hot_low | 7.646 to 8.867 GHz, sign right in bands 0 and 15 | pass | bde38d0 |
-| device peaks | fast_hot_low | Vce 1.456 operating, 1.624 peak; hv 2.660; lv 1.160 V (band 0) | pass | bde38d0 |
-| divider chain | fast_hot_low | 0 ratio errors at 7.2 and 9.2 GHz | pass | af53fc7 |
+| oscillator | fast_hot_low | 7.667 to 8.914 GHz, sign right in bands 0 and 15 | pass | dbe0710 |
+| device peaks | fast_hot_low | Vce 1.223 operating, 1.304 peak; npn13G2v 1.556 operating, 1.681 peak; hv 2.656; lv 1.158 V (band 0) | pass | dbe0710 |
+| divider chain | fast_hot_low | 0 ratio errors at 7.2 and 9.2 GHz | pass | dbe0710 |
 | pump | fast_hot_low | UP/DN mismatch -6.43%, largest droop at the window ends 3.5% | fail | af53fc7 |
 | iref start-up | fast_hot_low | settled 0 ns after the 1 us ramp and 87 ns after pd release, tail probe 146.8 uA | pass | af53fc7 |
 | detector | fast_hot_low | UP minus DN -0.8, 116.1, -117.3 ps at 0, +100, -100 ps | pass | af53fc7 |
 | level shifter | fast_hot_low | out 0.000 to 2.375 V, delay 2262/1004 ps, hv 2.574 V | pass | af53fc7 |
-| oscillator | fast_hot_high | 7.601 to 8.768 GHz, sign right in bands 0 and 15 | pass | bde38d0 |
-| device peaks | fast_hot_high | Vce 1.690 operating, 1.825 peak; hv 2.919; lv 1.281 V (band 0) | fail | bde38d0 |
-| divider chain | fast_hot_high | 0 ratio errors at 7.2 and 9.2 GHz | pass | af53fc7 |
+| oscillator | fast_hot_high | 7.626 to 8.839 GHz, sign right in bands 0 and 15 | pass | dbe0710 |
+| device peaks | fast_hot_high | Vce 1.491 operating, 1.513 peak; npn13G2v 1.802 operating, 1.933 peak; hv 2.912; lv 1.281 V (band 0) | pass | dbe0710 |
+| divider chain | fast_hot_high | 0 ratio errors at 7.2 and 9.2 GHz | pass | dbe0710 |
 | pump | fast_hot_high | UP/DN mismatch -6.22%, largest droop at the window ends 3.5% | fail | af53fc7 |
 | iref start-up | fast_hot_high | settled 0 ns after the 1 us ramp and 80 ns after pd release, tail probe 147.4 uA | pass | af53fc7 |
 | detector | fast_hot_high | UP minus DN -0.7, 113.7, -115.4 ps at 0, +100, -100 ps | pass | af53fc7 |
 | level shifter | fast_hot_high | out 0.000 to 2.625 V, delay 1964/851 ps, hv 2.851 V | pass | af53fc7 |
-| oscillator | slow_bcs | 7.687 to 9.020 GHz, sign right in bands 0 and 15 | pass | af53fc7 |
-| device peaks | slow_bcs | Vce 1.526 operating, 1.745 peak; hv 2.673; lv 1.151 V (band 0) | pass | af53fc7 |
-| divider chain | slow_bcs | 0 ratio errors at 7.2 and 9.2 GHz | pass | af53fc7 |
+| oscillator | slow_bcs | 7.703 to 8.978 GHz, sign right in bands 0 and 15 | pass | dbe0710 |
+| device peaks | slow_bcs | Vce 1.212 operating, 1.428 peak; npn13G2v 1.531 operating, 1.651 peak; hv 2.639; lv 1.150 V (band 0) | pass | dbe0710 |
+| divider chain | slow_bcs | 0 ratio errors at 7.2 and 9.2 GHz | pass | dbe0710 |
 | pump | slow_bcs | UP/DN mismatch 5.36%, largest droop at the window ends 3.4% | fail | af53fc7 |
 | iref start-up | slow_bcs | settled 0 ns after the 1 us ramp and 99 ns after pd release, tail probe 146.1 uA | pass | af53fc7 |
 | detector | slow_bcs | UP minus DN -1.3, 119.6, -121.2 ps at 0, +100, -100 ps | pass | af53fc7 |
 | level shifter | slow_bcs | out 0.000 to 2.375 V, delay 3050/1541 ps, hv 2.554 V | pass | af53fc7 |
-| oscillator | fast_wcs | 7.015 to 8.361 GHz, sign right in bands 0 and 15 | pass | af53fc7 |
-| device peaks | fast_wcs | Vce 1.637 operating, 1.715 peak; hv 2.797; lv 1.266 V (band 0) | fail | af53fc7 |
-| divider chain | fast_wcs | no ratio_errors in the output (exit 1, its operating point without self-heating fails) | fail | bde38d0 |
+| oscillator | fast_wcs | 7.053 to 8.431 GHz, sign right in bands 0 and 15 | pass | dbe0710 |
+| device peaks | fast_wcs | Vce 1.573 operating, 1.579 peak; npn13G2v 1.702 operating, 1.776 peak; hv 2.790; lv 1.267 V (band 0) | pass | dbe0710 |
+| divider chain | fast_wcs | 0 ratio errors at 7.2 and 9.2 GHz | pass | dbe0710 |
 | pump | fast_wcs | UP/DN mismatch -2.21%, largest droop at the window ends 1.9% | pass | af53fc7 |
 | iref start-up | fast_wcs | settled 0 ns after the 1 us ramp and 188 ns after pd release, tail probe 70.3 uA | pass | af53fc7 |
 | detector | fast_wcs | UP minus DN -1.2, 111.5, -113.9 ps at 0, +100, -100 ps | pass | af53fc7 |
@@ -57,7 +58,7 @@ These come from two runs of `benches/crossings.py`, each crossing run once:
 
 A row passes when its bench exits cleanly and:
 - oscillator: band 15 reaches 7.8 GHz or lower and band 0 reaches 8.2 GHz or higher inside the window, both in the right quadrature sign
-- device peaks: the mean Vce of every npn13G2 over a held part of the run is at most 1.6 V, and every sg13_hv and sg13_lv VDS and VGD stays under 3.0 and 1.32 V
+- device peaks: the mean Vce of every npn13G2 over a held part of the run is at most 1.6 V, the Vce of every npn13G2v stays at or under 2.2 V, and every sg13_hv and sg13_lv VDS and VGD stays under 3.0 and 1.32 V
 - divider chain: the chain divides by 8 within 0.05 at every input frequency and stays still without input (ratio_errors = 0 from the divider bench)
 - pump: UP and DN match within 5% and lose at most 10% of their vmid current at the window ends, at every code
 - iref start-up: it settles within 2 us of a supply ramp and of pd release, with a live tail current
@@ -68,9 +69,9 @@ A row passes when its bench exits cleanly and:
 
 - The oscillator covers 7.8 to 8.2 GHz in the right quadrature sign at every crossing. On KLU, band 0 at fast_hot_low and band 15 at fast_hot_high stopped at the operating point, because Newton's first steps drove an npn13G2's self-heating node to NaN. Every sweep of the osc bench is now seeded with its own operating point without self-heating as a .nodeset, which holds the nets for Newton's first pass only, and with it all 32 sweeps at fast_hot_low start (model run below).
 - The seed leaves the figures at the sign-off corners exactly as CI on 25883d2 read them, because the run still starts from the operating point with self-heating. `signoff sim signoff/herqua.toml osc --corner C` on bde38d0 with local changes read 7.345 to 8.715 GHz, 7.110 to 8.392 GHz and 7.617 to 9.015 GHz, 142.5, 125.5 and 163.8% of overlap, and a Vce peak of 1.650, 1.755 and 1.765 V at tt, slow and fast. The bench took 8.36, 8.71 and 10.1 CPU minutes there, of which the 32 operating points take about 1. An .ic start from the same state, as in the divider and iq benches, read the Vce peak up to 10 mV higher, because the sweeps had not forgotten the cool nets after 5 ns.
-- The divider chain divides with no ratio error at four crossings, now that its bench starts from the operating point without self-heating. At fast_wcs that operating point itself does not converge (gmin and source stepping fail), again on bde38d0, which also stands in signoff/pending as crossings_start.
+- The divider chain divides with no ratio error at every crossing on dbe0710. On bde38d0 its operating point without self-heating did not converge at fast_wcs (gmin and source stepping failed). Why it converges there now was not traced.
 - iref starts from a supply ramp and from pd release everywhere, and the detector and the level shifters work at every crossing.
-- At fast_hot_high a qvco coupling tail (xq16a) averages 1.690 V of Vce while oscillating, and at fast_wcs a core transistor (xq3a) 1.637 V, both over the card's 1.6 V. Both stand in signoff/pending as device_margins.
+- On bde38d0 a qvco coupling tail (xq16a) averaged 1.690 V of Vce at fast_hot_high and a core tail (xq3a) 1.637 V at fast_wcs, both npn13G2 and over the card's 1.6 V. With npn13G2v tails every npn13G2 stays at or under 1.573 V of operating Vce and 1.579 V of peak, both on iref's buffer xqf at fast_wcs. The tails reach at most 1.802 V of operating Vce (xq16a) and 1.933 V of peak (xq6a), at fast_hot_high, against the npn13G2v card's 2.2 V.
 - The pump's UP and DN currents differ by 5.4 to 6.4% at vctrl 0.85 V at fast_hot_low, fast_hot_high and slow_bcs, against the 5% that the crossing rule asks, while the spur bench meets -45 dBc with wide margin at the sign-off corners. The 1 pF dump node did not change these static figures. This stands in signoff/pending as crossings_pump.
 - Against the earlier run on commit 58eee13, iref's Vbe transistor sits at 1.50 V of Vce at slow_cold, under the card (1.89 V before its collector rppd), and the divider, which found no operating point at three crossings, divides at four of five.
 

@@ -11,13 +11,44 @@ Each entry is a failure met while designing, with its cause and its fix. Runs ar
 - **Boost tail over vce_max.** An always-present boost tail sat at 1.73 V Vce when off at fast. Fixed by switching a second emitter resistor into the coupling tail and adding a 0.1 V rppd in every tail collector.
 - **Unseeded start stopped at the first time point.** The bench's bias leg drew current with no supply. Fixed by ramping the leg with the supply.
 - **Local Kvco across the window spread 1.37 to 1.59:1.** The staggered taps flatten the middle of the tuning curve, but Kvco still falls towards the window ends (465 MHz/V mid-window against 294 to 387 at the ends in band 2 at slow), so over the points that lock between 7.8 and 8.2 GHz the spread is 1.37, 1.59 and 1.40 at tt, slow and fast against the 1.19 that the crossover rows need. No pump code table can hold the crossover inside 3.5 to 6.5 MHz with it. Each slice's large-signal C-V step is about 0.35 V wide in vctrl at the tank's 0.22 to 0.33 V swing, and the ladder moves every tap by 5% with vcc, so the three steps 0.28 V apart left the window ends on the flanks. Six slices 0.15 V apart were estimated first from a sum of single-slice large-signal C-V curves at each corner (spread 1.23, 1.40 and 1.46 at tt, slow and fast), which still peaks mid-window. Fixed with six slices on taps 0.19 V apart (0.95 to 1.90 V), the inner four 12.7 um and the outer two 15.3 um, and 444 fF of fixed capacitance: the osc bench reads 1.043, 1.086 and 1.118 at tt, slow and fast (osc.py on 4a5a5ee, schematic), and 1.034, 1.082 and 1.105 with the sweep correction on all six gates (CI on ef4cbcb). The banks' load on vctrl at vmid rose from 0.30 to 0.41 pF a bank at tt, because the outer slices sit fully on or off in the window and carry capacitance without gain. The lpf's own C2 went from 0.44 to 0.22 pF, so C2 with both banks stays at 1.04 pF at tt.
-- **Coupling tails over 1.6 V of Vce while oscillating at fast.** Their quiescent Vce is 1.49 V at fast and hot and 1.54 V at fast, but the core emitter node rises by about 0.17 V in oscillation, so the tails average 1.68 to 1.69 V (peaks 1.87 V) with their bases on a decoupled node. An off bank switch reaches 2.983 V of VGD at fast and hot. Not fixed yet; a larger collector rppd on the tails, checked for headroom at slow, is the candidate.
+- **Coupling tails over 1.6 V of Vce while oscillating at fast.** Their quiescent Vce is 1.49 V at fast and hot and 1.54 V at fast, but the core emitter node rises by about 0.17 V in oscillation, so the tails average 1.68 to 1.69 V (peaks 1.87 V) with their bases on a decoupled node. An off bank switch reaches 2.983 V of VGD at fast and hot. Fixed with npn13G2v tails (next entry).
+- **Core tails over the kit's vce_max.** The osc bench's band 0 runs read 1.650, 1.755 and 1.765 V of peak Vce at tt, slow and fast (CI on c7a0423), on the core tails at tt and fast and on outbuf's pair device XQn1 at slow. At the crossings a core tail averaged 1.637 V at fast_wcs and a coupling tail 1.690 V at fast_hot_high. A first attempt built the core and coupling tails from npn13G2v units, whose card allows 2.2 V of Vce, over 48, 96 and 110 Ohm of emitter rppd. It read 1.485 V at tt on the npn13G2 devices, but slow and fast were not run and the outbuf pair stayed over 1.6 V at slow, so it was not kept. Fixed in three steps:
+  - the four qvco tails are npn13G2v units over 48 Ohm (core), 96 Ohm (coupling) and 116 Ohm (boost resistor), which hold the operating-point tail currents at tt within 0.05% of the npn13G2 tails (3.782 and 1.893 mA, 2.986 mA with boost). At slow and fast the core tails carry 1.2% less and 1.4% more than before. The 0.1 V collector rppd are gone, so the tails have that much more headroom at slow and cold;
+  - outbuf's pair is biased from an rppd divider and its tail is npn13G2v (entries under CML buffers and dividers);
+  - divbuf's pair is biased from a divider too, because with outbuf fixed its xqn read 1.696 V at slow (signoff sim on 26a2451).
+
+  `signoff sim signoff/herqua.toml osc --corner C` on dbe0710 (schematic cells with the extracted bank) then reads:
+
+  | figure | tt | slow | fast |
+  |---|---|---|---|
+  | range, GHz | 7.363 to 8.745 | 7.125 to 8.417 | 7.638 to 9.048 |
+  | least band overlap, % | 141.8 | 124.3 | 163.6 |
+  | worst local Kvco spread between 7.8 and 8.2 GHz | 1.034 | 1.080 | 1.109 |
+  | vce_peak_v, npn13G2, V | 1.417 (xiref.xqf) | 1.422 (xoutbuf_i.xqn1) | 1.573 (xiref.xqf) |
+  | vce_operating_v, npn13G2, V | 1.400 (xiref.xqf) | 1.191 (xdivbuf_i.xqn) | 1.567 (xiref.xqf) |
+  | vcev_peak_v, npn13G2v, V | 1.714 (xqvco.xq3a) | 1.616 (xqvco.xq16a) | 1.818 (xqvco.xq3a) |
+  | vcev_operating_v, npn13G2v, V | 1.615 (xqvco.xq13a) | 1.513 (xqvco.xq16a) | 1.725 (xqvco.xq3a) |
+
+  The crossings read at most 1.573 V of operating and 1.579 V of peak Vce on an npn13G2 (iref's buffer xqf at fast_wcs), and at most 1.802 and 1.933 V on an npn13G2v (coupling tails at fast_hot_high), in doc/crossings.md. The highest npn13G2 is now iref's buffer, which no change here touched, with 21 mV to spare at fast_wcs.
 
 ## CML buffers and dividers
 
 - **Buffer bias fell 0.6 V at slow.** Base current through 20 kOhm base resistors. Fixed with 5 to 10 kOhm and a larger sink current.
 - **Buffer tails over vce_max at fast.** The conducting side follows the tank peak, so the tails reached 1.83 V. Fixed by AC-coupling the tank and biasing the pair 0.6 V below vcc.
 - **Bias sinks over vce_max.** 2.11 V on the sinks and 1.63 V on the follower sinks. Fixed with an rppd in each sink's collector.
+- **outbuf pair over vce_max at slow.** The pair's base bias was the PTAT sink current through 3 kOhm from vcc, which at slow (125 C, wcs rppd) put it 0.92 V below vcc, so the tail node sat low and the off side's XQn1 reached 1.755 V in the osc bench (CI on c7a0423) and outbuf's npn13G2 devices reached 1.833 V in device_peaks.py at 0.9 V of tank swing. Fixed with a divider of 2.75 and 9.75 kOhm rppd from vcc, 0.58 V below vcc at tt, which gives 1.422 V at slow in the osc bench (signoff sim on dbe0710). device_peaks.py reads at most 1.519 V on outbuf's npn13G2 devices at tt, slow, fast and the five crossings (at fast_hot_low and fast_hot_high with outbuf alone in the deck, see below).
+- **divbuf pair over vce_max at slow.** divbuf had the same PTAT bias, and with outbuf fixed its xqn set the osc bench's peak at slow, 1.696 V (signoff sim on 26a2451). Fixed with a divider of 5.5 and 19.5 kOhm rppd from vcc, 0.57 V below vcc at tt: 1.191 V of operating Vce at slow in the osc bench (signoff sim on dbe0710), and at most 1.597 V on divbuf's npn13G2 devices in device_peaks.py at tt, slow, fast, slow_cold, slow_bcs and fast_wcs (0.9 V of tank swing, above the oscillator's own). The divider chain divides by 8 at 7.2, 8.0 and 8.8 GHz at tt and stays still without input (divider_chain.py on dbe0710).
+- **npn13G2v tail slowed outbuf's rising edge.** Ten npn13G2v units with the kit's default 2.5 um emitter over 35 Ohm gave a 20-80% rise of 17.47 ps at tt and 17.41 ps at fast, against 15.65 and 13.66 ps with the npn13G2 tail. With the divider bias and npn13G2 units the rise was 15.91 and 14.29 ps, so the tail device set it (outbuf_edges.py on copies of the cells). Fixed with 1 um emitters, the shortest the kit draws, over 30 Ohm for 5.09 mA at tt. outbuf_edges.py on dbe0710 (schematic, 60 fF and 10 fF of wire a side) reads:
+
+  | figure | tt | slow | fast |
+  |---|---|---|---|
+  | rise and fall, 20-80%, ps | 15.75, 13.84 | 19.04, 17.24 | 13.63, 11.60 |
+  | the same before, ps | 15.65, 14.02 | 19.28, 17.53 | 13.66, 11.97 |
+  | swing per side, V | 0.445 | 0.537 | 0.364 |
+  | the same before, V | 0.444 | 0.563 | 0.358 |
+
+  The swing at slow is 5% smaller because the new tail carries 5.84 mA there against 6.17 mA.
+- **Device peak bench without an operating point.** With the npn13G2v tail in outbuf, device_peaks.py stopped at slow: Newton's first steps drove an HBT's self-heating node to NaN. Fixed as in the osc bench, by seeding the deck with its operating point without self-heating as a .nodeset. At fast_hot_low the whole deck still finds no operating point, as it did on the cells and script of e276f15, and outbuf was run there in a deck of its own. Not fixed.
 - **Level-shift pair out of range.** 1.82 V Vce at fast, then saturated at slow after the first correction. Fixed with a resistor shared by both loads.
 - **Divider ran with no input.** cmldiv self-oscillated at 15 to 20 GHz with no tank signal, so band search could read a dead oscillator as fast. Fixed with an 80 mV rppd offset on the clkn follower (40 mV was not enough at slow).
 - **Level shift dead at -40 C with the real reference.** The hv PMOS fold took its gate drive from the PTAT tail through 1.07 and 2.33 kOhm, 1.02 V at 27 C but 0.8 V at -40 C, so the fold barely turned on and the divider output stuck at 1.26 V at fast (8 ratio errors in the divider bench). Fixed with hv PMOS diode loads that the fold mirrors 3:1, so the gate drive is whatever the PMOS needs to carry the tail current and rises where its threshold rises (1.10 V at fast and -40 C, 1.21 V at slow and -40 C).
@@ -103,7 +134,6 @@ Each entry is a failure met while designing, with its cause and its fix. Runs ar
 ## Logic
 
 - **Locked flag after 20 us.** The default of two good count windows after the first one, which still holds the acquisition, put locked at 20.2 us after reset at 243.75 MHz. Fixed by resetting LOCK_WINDOWS to 1: coldstart.py on the tables of c7a0423 reads 18.03, 18.02 and 17.58 us at tt, slow and fast.
-- **Core tails over the kit's vce_max.** A first attempt built the qvco's core and coupling tails from npn13G2v units with longer emitter rppd (48, 96 and 110 Ohm) to hold their currents within 1%. The osc bench at tt read 1.485 V peak on any npn13G2 (1.61 V on the npn13G2v tails) with the range kept, but slow and fast were not run and the outbuf pair stays over 1.6 V at slow, because its base bias is the PTAT current through a resistor from vcc (0.92 V below vcc at slow). Not landed.
 
 - **Pump code table went stale.** The model's band-to-code table changed after the RTL copied it, and the bench's check of the two tables failed (8 checks). Fixed in the RTL.
 - **Loss-of-lock case never held the loop off.** Correcting the oscillator by 12 MHz at every clk edge was out-run by the model's loop, which drove vctrl far outside the window and kept the count at 512. Fixed by running the case on a tuning table that is flat in vctrl, so the counts read 511 and 512 and locked falls through phase_ok.

@@ -1,6 +1,6 @@
 # CML blocks
 
-The HBT CML blocks run from vcc with rppd loads and npn13G2 tails biased from vbn. Every tail has 0.2 V across its
+The HBT CML blocks run from vcc with rppd loads and tails biased from vbn, npn13G2 but for outbuf's npn13G2v tail. Every tail has 0.2 V across its
 emitter rppd, so the currents scale with 1/R of rppd and the swings (current times an rppd load) hold over the
 resistor corners.
 
@@ -11,9 +11,9 @@ differential swing is 0.6 V peak to peak. outbuf is the exception, with 0.4 V pe
 A CML input must accept this level directly. The dividers and qsign take their clock through an emitter follower,
 which puts the clock pair one Vbe lower, and qsign takes its data straight onto the master track pair.
 
-The buffers are AC-coupled to the tanks through cap_cmim and biased 0.6 V below vcc, because the tank nodes sit at
-vcc and swing up to 0.9 V peak. The conducting side of the pair follows the tank peak almost fully, so this bias is
-what keeps the tail Vce under 1.6 V at fast.
+The buffers are AC-coupled to the tanks through cap_cmim and biased from an rppd divider about 0.58 V below vcc,
+because the tank nodes sit at vcc and swing up to 0.9 V peak. The conducting side of the pair follows the tank peak
+almost fully, so this bias sets the Vce of the pair's off side and of the tail.
 
 ## Cells
 
@@ -42,7 +42,7 @@ lines. The vbn leg of the bias convention is built in every deck.
 | qsign_levels.py | divbuf I and Q into qsign at 8 GHz with Q lagging and then leading, q level and ripple |
 | input_cap.py | capacitance each buffer puts on a tank node, small-signal and at 0.4 and 0.9 V of swing |
 | cmldiv_range.py | cmldiv input range around 8 GHz with a 0.3 V CML sine through 150 Ohm |
-| device_peaks.py | every block at 8.8 GHz and 0.9 V of tank swing, peak npn13G2 Vce and Vbc and peak MOS voltages (fast only by default) |
+| device_peaks.py | every block at 8.8 GHz and 0.9 V of tank swing, peak npn13G2 and npn13G2v Vce and Vbc and peak MOS voltages (fast only by default) |
 
 ## Results (schematic)
 
