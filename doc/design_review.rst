@@ -166,7 +166,7 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - The osc bench's band 0 runs give a peak Vce of 1.646, 1.744 and 1.752 V at tt, slow and fast (the core tails xq3 and xq13, and outbuf's xqn1 at slow) against the kit's vce_max of 1.6 V.
      - device limit
      - Tails that need no speed built from npn13G2v, or more collector drop checked for headroom at slow and cold.
-     - device_vce (osc.vce_peak_v) at every corner. Open: the osc bench still reads 1.646, 1.744 and 1.752 V (CI on 051bf6f, schematic), and the row stands in signoff/pending.
+     - device_vce (osc.vce_peak_v) at every corner. The qvco's core and coupling tails and outbuf's tail are npn13G2v units, read by the osc bench against their own 2.2 V (vcev_peak_v), and the outbuf and divbuf pairs take their bias from an rppd divider from vcc in place of the PTAT current through a resistor. The osc bench reads 1.417, 1.422 and 1.573 V on any npn13G2 at tt, slow and fast, and at most 1.818 V on an npn13G2v, with the range and overlap kept (signoff sim on dbe0710, schematic with the extracted banks). At the crossings every npn13G2 stays at or under 1.579 V of peak Vce and every npn13G2v under 1.933 V (doc/crossings.md, on dbe0710).
    * - R4-2
      - The logic's cold start on the committed tables settles the phase error in 14.0 to 14.3 us, but locked rises at 20.2 us at 243.75 MHz, after two 256-cycle count windows.
      - misses the lock row as a user reads it
