@@ -183,7 +183,7 @@ The loop bench starts from the operating points of three parts of the loop (pump
 
 The first ten cycles after release give count_errors (divider periods that do not hold exactly 32 oscillator periods, and missing ones) and wrong_corrections. Each of those cycles is judged when its error from the run's static phase error exceeds 5 ps, and counts when the pump charge read through a zero-volt probe at the pump's output is under half of Icp times that error.
 
-With every block as transistors (167 npn13G2 and 469 MOS devices, counted through every subcircuit that cells/pll.sp places) ngspice takes about 10 s per ns of loop at 2.5 ps steps, so the plan's 1.0 us would take about three hours. At slow and fast the whole loop would take as long as at tt, over 30 minutes a corner, so the two-run path of the specification serves there:
+With every block as transistors (137 npn13G2, 44 npn13G2v and 471 MOS devices, counted through every subcircuit that cells/pll.sp places) ngspice takes about 10 s per ns of loop at 2.5 ps steps, so the plan's 1.0 us would take about three hours. At slow and fast the whole loop would take as long as at tt, over 30 minutes a corner, so the two-run path of the specification serves there:
 
 - The settling run has a behavioural oscillator and divider fitted at that corner (f and Kvco of the preset band from two gain runs with the divider chain on the tank, and the chain's delay and output rise time) with the transistor pfd, cp, opamp, lpf and iref. It starts from the preset band at vmid with a 50 ps error and runs 0.4 us, and gives lock_error_ps and the locked offset.
 - The ten-cycle run is the whole transistor loop, held 24 ns and started at the settled vctrl with a 20 ps error. It gives count_errors and wrong_corrections, judged from the settling run's locked offset.
