@@ -98,22 +98,22 @@ From CI on c7a0423 (a clean clone with an empty HOME), except the bank span, whi
 | hold slack of the routed logic, slow and fast | at least 0 ns | 0.090 | | | flow |
 | router violations | 0 | 0 | | | flow |
 
-Open rows and their reasons are listed in signoff/pending: iq_error, device_vce, lock_flag and phase_ok_lock (the loop's phase_ok reading, 0 ns at tt and not printed at slow and fast). The same list keeps the project's own open items. A core transistor averages 1.637 V of Vce at the fast_wcs crossing and a coupling tail 1.690 V at fast_hot_high (device_margins), the pump's UP and DN currents differ by 5.4 to 6.4% at 0.85 V at three crossings (crossings_pump), the divider bench has no operating point at the fast_wcs crossing (crossings_start), the model bench stops at fast_hot_low because the wrong mode dies out there (crossings_model), and the cold-start bench's 250 MHz case depends on the order of its cases by up to 0.23 us (coldstart_order).
+Open rows and their reasons are listed in signoff/pending, where iq_error is the one row of the specification still open. The same list keeps the project's own open items. The pump's UP and DN currents differ by 5.4 to 6.4% at 0.85 V at three crossings (crossings_pump), the model bench stops at fast_hot_low because the wrong mode dies out there (crossings_model), the qsign bench cannot judge band 0's wrong-mode start at fast_hot_low and fast_hot_high because the oscillator leaves that mode within about 3 ns (crossings_qsign), and the cold-start bench's 250 MHz case depends on the order of its cases by up to 0.23 us (coldstart_order). The hv PMOS folds of qsign and cmldiv_ls have their body at vcc, so their drain-to-body voltage equals their VDS, 1.96 and 2.11 V at tt and fast in qsign (qsign bench, signoff sim on 859aeb2). That is within the card's VDS_MAX of 3.0 V but over its junction limit VDB_MAX of 1.6 V (fold_junction).
 
 ## Power
 
-The loop draws 94.75 mW at tt over the last 200 ns of the whole transistor loop in lock (CI on c7a0423, schematic). The oscillator deck's blocks were split by giving each its own supply source, in a 6.5 ns run in band 7 at vmid with the mean current over its last 2 ns (`make power`, benches/power/power.py on 098b1f9, schematic at tt):
+The loop draws 94.75 mW at tt over the last 200 ns of the whole transistor loop in lock (CI on c7a0423, schematic). The oscillator deck's blocks were split by giving each its own supply source, in a 6.5 ns run in band 7 at vmid with the mean current over its last 2 ns (`make power`, benches/power/power.py on e5bcf31, schematic with the extracted banks at tt):
 
 | block | power, mW |
 |---|---|
-| oscillator cores and coupling pairs (qvco and coils) | 28.85 |
-| output buffers, I and Q | 26.73 |
-| divider buffers, I and Q | 10.48 |
-| first CML divider | 9.04 |
-| quadrature sign flop | 3.10 |
-| bias reference (iref) | 1.16 |
+| oscillator cores and coupling pairs (qvco and coils) | 28.53 |
+| output buffers, I and Q | 26.61 |
+| divider buffers, I and Q | 10.42 |
+| first CML divider | 8.99 |
+| quadrature sign flop | 3.13 |
+| bias reference (iref) | 1.17 |
 | banks, both tap ladders | 0.94 |
-| sum of the above | 80.29 |
+| sum of the above | 79.79 |
 | rest of the loop: second CML divider, level-shifting divider, TSPC dividers, detector, pump, buffer amplifier, level shifters (the loop's total less the sum) | 14.46 |
 
 ## Lock
