@@ -122,6 +122,7 @@ Each entry is a failure met while designing, with its cause and its fix. Runs ar
 - **C2 fit read R1.** The loop bench took C2 as 1/(w|Z|) at 1 GHz. With no C2 plate |Z| there is R1, so it read 1/(w R1), about 20 fF. C2 now comes from the susceptance over the top half decade less the R1-C1 branch's (7.3 fF).
 
 - **phase_ok read low at slow in the ten-cycle run.** The run read 0.149 ns of phase_ok low from the release of hold (signoff sim of the loop bench at slow on bf9d2e7). The flag was that of the last preset cycle, in which the pump held a long DN, and it stayed low until 0.3 ns after the next falling reference edge, the flop's clock-to-output delay at slow, just inside the window. Fixed in the bench: phase_ok is read from a quarter period after the falling edge at which the flop takes the first judged cycle's flag, which gives 0 ns on the same kept run and at fast (signoff sim on a7d81f8).
+- **Loop bench's gain run without a start at fast.** With the npn13G2v tails, the loop bench's band 11 run at 0.61 V with the divider chain stopped at its first time point at fast ("timestep too small" on a core HBT, CI on 52db396), because Newton's first steps drove a self-heating node to NaN. The same deck, unseeded, fails the same way by hand. Fixed as in the osc bench: each gain run starts from its own operating point without self-heating as a .nodeset, after which the run gives 7.9988 GHz.
 
 ## Model
 
