@@ -20,61 +20,62 @@ iref ──► vbn (every CML tail), ibcp (pump)      lsup ×7 ──► band[3:
 
 Every figure is from an ngspice run of the schematic cells with both banks extracted from their layout, or from the model fitted to such runs where the table says model. Rows that are not met stand in `signoff/pending`. The runs are:
 
-- CI: `signoff run signoff/herqua.toml` through `.ci/run`, run as `git clone . /tmp/clean && cd /tmp/clean && HOME=$(mktemp -d) bash .ci/run` on commit c7a0423 (8 cores). Nothing stood beside the clone, so signoff's lock check had nothing to compare (N/A).
+- CI: `signoff run signoff/herqua.toml` through `.ci/run`, run as `git clone . /tmp/clean && cd /tmp/clean && HOME=$(mktemp -d) bash .ci/run` on commit ead93be (8 cores). Nothing stood beside the clone, so signoff's lock check had nothing to compare (N/A).
 - sim: `signoff sim signoff/herqua.toml BENCH --corner C` on the commit named.
 
 | row | figure | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|---|
-| range_low | osc.f_low_ghz | at most 7.8 GHz | 7.345 | 7.110 | 7.617 | CI |
-| range_high | osc.f_high_ghz | at least 8.2 GHz | 8.715 | 8.392 | 9.015 | CI |
-| band_overlap | osc.overlap_pct | at least 20% | 142.5 | 125.5 | 163.8 | CI |
-| device_vce | osc.vce_peak_v, band 0 | at most 1.6 V | 1.650 (not met) | 1.755 (not met) | 1.765 (not met) | CI |
-| quadrature_sign | qsign.sign_errors, bands 0, 8 and 15 started in each mode | 0 | 0 | 0 | 0 | sim on 859aeb2 |
-| iq_error | iq.phase_error_deg, worst of ten samples | at most 3 deg | 4.615 (not met, sample 9; eight samples within 3, rms 2.78 over the ten) | | | CI |
-| ref_spur | spur.ref_spur_dbc, worst of 0.35 V, vmid and 0.85 V in lock | at most -45 dBc | -60.77 (0.85 V) | -57.65 (0.35 V) | -61.85 (0.85 V) | CI |
-| power | loop.power_mw | at most 110 mW | 94.75 | | | CI |
+| range_low | osc.f_low_ghz | at most 7.8 GHz | 7.363 | 7.125 | 7.638 | CI |
+| range_high | osc.f_high_ghz | at least 8.2 GHz | 8.745 | 8.417 | 9.048 | CI |
+| band_overlap | osc.overlap_pct | at least 20% | 141.8 | 124.3 | 163.6 | CI |
+| device_vce | osc.vce_peak_v, any npn13G2 in band 0 | at most 1.6 V | 1.417 | 1.422 | 1.573 | CI |
+| quadrature_sign | qsign.sign_errors, bands 0, 8 and 15 started in each mode | 0 | 0 | 0 | 0 | CI |
+| iq_error | iq.phase_error_deg, worst of ten samples | at most 3 deg | 3.993 (not met, sample 9; seven samples within 3, rms 2.45 over the ten) | | | CI |
+| ref_spur | spur.ref_spur_dbc, worst of 0.35 V, vmid and 0.85 V in lock | at most -45 dBc | -60.77 (0.85 V) | -57.84 (0.35 V) | -61.80 (0.85 V) | CI |
+| power | loop.power_mw | at most 110 mW | 94.76 | 107.17 (make loop-corners on a7d81f8) | 84.76 (make loop-corners on a7d81f8) | CI at tt |
 | divider_temperature | divider.ratio_errors at -40 and 125 C | 0 | | 0 at -40 C, 0 at 125 C | 0 at -40 C, 0 at 125 C | CI |
-| lock_typical | loop.lock_error_ps, whole transistor loop 0.2 us after release | at most 5 ps | 2.447 | | | CI |
-| lock_corners | loop.lock_error_ps (settling run at slow and fast) | at most 5 ps | 2.447 | 0.368 | 0.253 | CI |
+| lock_typical | loop.lock_error_ps, whole transistor loop 0.2 us after release | at most 5 ps | 2.416 | | | CI |
+| lock_corners | loop.lock_error_ps (settling run at slow and fast) | at most 5 ps | 2.416 | 0.347 | 0.276 | CI |
 | lock_count | loop.count_errors | 0 | 0 | 0 | 0 | CI |
 | lock_correction | loop.wrong_corrections | 0 | 0 | 0 | 0 | CI |
-| step_agreement | loop.step_error_pct, model from the same run's block runs | at most 20% | 17.28 | 14.99 | 14.19 | CI |
-| phase_ok_lock | loop.phase_ok_low_ns, last 20 cycles at tt, the ten judged cycles of the transistor run at slow and fast | 0 ns | 0 (CI) | 0 (the kept run of bf9d2e7 read from its first judged flag) | 0 (sim on a7d81f8) | |
-| phase_margin | model.pm_deg | at least 50 deg | 56.20 | 57.38 | 54.24 | model, CI |
-| bandwidth_low | model.crossover_min_mhz | at least 3.5 MHz | 4.920 | 4.548 | 4.802 | model, CI |
-| bandwidth_high | model.crossover_max_mhz | at most 6.5 MHz | 5.546 | 5.073 | 5.833 | model, CI |
-| lock_time | model.lock_us, from reset with the RTL | at most 20 us | 14.26 | 14.21 | 13.98 | model, CI |
-| lock_flag | model.locked_us, worst of three references | at most 20 us | 18.03 | 18.02 | 17.58 | coldstart.py on the tables of c7a0423 with LOCK_WINDOWS reset to 1 (model with the RTL) |
+| step_agreement | loop.step_error_pct, model from the same run's block runs | at most 20% | 17.26 | 14.54 | 14.01 | CI |
+| phase_ok_lock | loop.phase_ok_low_ns, last 20 cycles at tt, the ten judged cycles of the transistor run at slow and fast | 0 ns | 0 | 0 | 0 | CI |
+| phase_margin | model.pm_deg | at least 50 deg | 56.01 | 57.13 | 53.95 | model, CI |
+| bandwidth_low | model.crossover_min_mhz | at least 3.5 MHz | 4.854 | 4.500 | 4.725 | model, CI |
+| bandwidth_high | model.crossover_max_mhz | at most 6.5 MHz | 5.489 | 5.059 | 5.979 | model, CI |
+| lock_time | model.lock_us, from reset with the RTL | at most 20 us | 14.14 | 14.35 | 14.07 | model, CI |
+| lock_flag | model.locked_us, worst of three references | at most 20 us | 18.02 | 18.02 | 18.03 | model, CI |
 | jitter | model.jitter_ps, 10 kHz to 100 MHz | at most 1.5 ps | 0.192 (estimate, white oscillator noise only) | | | model, CI |
-| logic_bench | logic.failures | 0 | 0 of 33 cases | | | CI |
+| logic_bench | logic.failures | 0 | 0 of 34 cases | | | CI |
 | logic_reset | logic.unknown_outputs | 0 | 0 | | | CI |
-| flow_setup_slack | flow.setup_slack_ns, worst of slow and fast | at least 0 ns | 2.218 (slow) | | | flow, CI on 78cffb8 |
-| flow_hold_slack | flow.hold_slack_ns, worst of slow and fast | at least 0 ns | 0.090 (fast) | | | flow, CI on 78cffb8 |
-| flow_violations | flow.route_violations | 0 | 0 | | | flow, CI on 78cffb8 |
+| flow_setup_slack | flow.setup_slack_ns, worst of slow and fast | at least 0 ns | 1.946 (slow) | | | flow, CI |
+| flow_hold_slack | flow.hold_slack_ns, worst of slow and fast | at least 0 ns | 0.098 (fast) | | | flow, CI |
+| flow_violations | flow.route_violations | 0 | 0 | | | flow, CI |
 
 Other figures of the same runs:
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
 | vmid, V (vdd/2), where the model bench and the loop run | 0.60 | 0.57 | 0.63 | CI |
-| least reach of a band from vmid, MHz (plan: 75) | 86.9 | 70.8 (band 15, not met) | 85.1 | CI |
-| worst local Kvco spread between 7.8 and 8.2 GHz (plan: 1.19) | 1.037 | 1.070 | 1.102 | CI |
-| preset band (nearest 8.0 GHz at vmid), and its Kvco at vmid, MHz/V | 7, 432.8 | 3, 440.9 | 11, 404.8 | CI |
-| pump current at the loop's code (UP, DN), uA | 329.3, 327.1 (code 3) | 254.7, 258.5 (code 0) | 372.3, 370.6 (code 3) | CI |
+| least reach of a band from vmid, MHz (plan: 75) | 87.4 | 71.1 (band 15, not met) | 85.3 | CI |
+| worst local Kvco spread between 7.8 and 8.2 GHz (plan: 1.19) | 1.034 | 1.080 | 1.109 | CI |
+| loop bench's preset band (nearest 8.0 GHz at vmid), and its Kvco at vmid, MHz/V | 7, 434.0 | 4, 428.2 | 11, 408.3 | CI |
+| pump current at the loop's code (UP, DN), uA | 329.3, 327.1 (code 3) | 268.0, 269.6 (code 1) | 372.3, 370.6 (code 3) | CI |
 | banks' load on vctrl at vmid, both banks, pF (the whole of C2 with 7 fF of the filter's own) | 1.065 | 1.053 | 1.119 | CI |
-| peak VGD of any sg13_hv device, V (card: 3.0) | 2.728 | 2.622 | 2.825 | CI |
-| peak VDS of any sg13_lv device, V (card: 1.32) | 1.218 | 1.152 | 1.266 | CI |
-| jitter by source, fs: reference, pump, R1, oscillator (estimate) | 96.6, 144.6, 53.4, 62.3 | | | model, CI |
-| spur at 0.35 V, vmid, 0.85 V, dBc | -61.75, -73.57, -60.77 | -57.65, -62.43, -61.77 | -65.35, -79.65, -61.85 | CI |
-| locked offset at 0.35 V, vmid, 0.85 V, ps | -0.94, 6.83, -17.32 | 12.26, 15.29, -12.37 | 6.50, 12.70, -12.07 | CI |
+| peak VGD of any sg13_hv device, V (card: 3.0) | 2.722 | 2.614 | 2.822 | CI |
+| peak VDS of any sg13_lv device, V (card: 1.32) | 1.200 | 1.145 | 1.281 | CI |
+| peak Vce of any npn13G2v (card: 2.2 V), and its operating mean, V | 1.714, 1.615 | 1.616, 1.513 | 1.818, 1.725 | CI |
+| jitter by source, fs: reference, pump, R1, oscillator (estimate) | 96.5, 144.7, 53.4, 60.9 | | | model, CI |
+| spur at 0.35 V, vmid, 0.85 V, dBc | -61.57, -73.45, -60.77 | -57.84, -63.36, -61.55 | -65.05, -79.98, -61.80 | CI |
+| locked offset at 0.35 V, vmid, 0.85 V, ps | -0.62, 6.88, -15.31 | 9.40, 13.42, -15.18 | 6.54, 12.73, -10.94 | CI |
 | dump minus vctrl with the pump idle, worst over 0.35 to 0.85 V, mV | 0.29 | 0.56 | 0.21 | benches/pump/static.py on the cells of a0a2b52 |
 | pump and detector delay, reset pulse, ps (model bench's block runs in the loop bench) | 523.5, 226.6 | 620.5, 319.4 | 450.8, 165.4 | CI |
 
-The loop bench at tt chose band 7 and the logic's pump code 3 for it, and placed the reference at 248.92 MHz, within 0.062 MHz of the free-running oscillator (start_error_mhz). The first divider edge came 53.3 ps after the reference, and the error settled towards -14.4 ps, its mean over the last 20 cycles, about which it moved 2.447 ps over the last 20 cycles of the 0.2 us. With the filter's own 0.22 pF of C2 still in place the same run read 4.33 ps (CI on 25883d2): the extracted banks put 1.065 pF on vctrl at vmid against the schematic bank's 0.816 pF, so C2 had grown to 1.33 pF and the zero's slow tail with it. That plate is now gone, C2 is the banks' own load, and the phase margin rose by 2 to 2.5 deg at every corner. doc/lock_transient.png shows this run (CI on c7a0423). At slow and fast the two-run path settles to 0.368 and 0.253 ps, and its ten-cycle transistor runs count no wrong period and no wrong correction.
+The loop bench at tt chose band 7 and the logic's pump code 3 for it, and placed the reference at 249.65 MHz, within 0.067 MHz of the free-running oscillator (start_error_mhz). The first divider edge came 53.6 ps after the reference, and the error settled towards -14.4 ps, its mean over the last 20 cycles, about which it moved 2.416 ps over the last 20 cycles of the 0.2 us. With the filter's own 0.22 pF of C2 still in place the same run read 4.33 ps (CI on 25883d2): the extracted banks put 1.065 pF on vctrl at vmid against the schematic bank's 0.816 pF, so C2 had grown to 1.33 pF and the zero's slow tail with it. That plate is now gone, C2 is the banks' own load, and the phase margin rose by 2 to 2.5 deg at every corner. doc/lock_transient.png shows this run (CI on ead93be). At slow and fast the two-run path settles to 0.347 and 0.276 ps, and its ten-cycle transistor runs count no wrong period and no wrong correction and read phase_ok high over their judged cycles. At slow the loop bench now takes band 4 at code 1 (7.961 GHz at vmid), because with the npn13G2v tails band 3 moved to 8.040 GHz and band 4 lies 0.5 MHz nearer 8.0 GHz. The model bench, with its own runs, still takes band 3 there.
 
-step_agreement compares the transistors with the model fitted to the model bench's block runs, which the loop bench repeats in its own run at its own corner for the preset band. At tt it reads 17.28%: the transistor loop responds faster than the model, and a replay of the same run against the old tables' delay and reset gives 17.35%, so the rise from 14.66% comes from the circuit changes (the filter without its C2 plate and the new dump buffer) and not from the method.
+step_agreement compares the transistors with the model fitted to the model bench's block runs, which the loop bench repeats in its own run at its own corner for the preset band. At tt it reads 17.26%: the transistor loop responds faster than the model, and a replay of the same run against the old tables' delay and reset gives 17.35%, so the rise from 14.66% comes from the circuit changes (the filter without its C2 plate and the new dump buffer) and not from the method.
 
-The spur bench locks at 0.35 V, vmid and 0.85 V, each run started 100 ps off lock, and prints no figure unless every point pulls in within 100 ns and then holds its offset within 30 ps, its wander within 5 ps and vctrl within 2 mV. The worst point is a window end at every corner, the point with the largest ripple on vctrl (1.07, 1.47 and 0.96 mV at tt, slow and fast). Why the ripple grows at the window ends was not traced further. The dump buffer is a folded-cascode two-stage amplifier that holds dump within 0.75 mV of vctrl over the window at every corner and crossing, against 13 to 52 mV for the single stage before it, which at slow left the loop locked 65 ps off at 0.85 V.
+The spur bench locks at 0.35 V, vmid and 0.85 V, each run started 100 ps off lock, and prints no figure unless every point pulls in within 100 ns and then holds its offset within 30 ps, its wander within 5 ps and vctrl within 2 mV. The worst point is a window end at every corner, the point with the largest ripple on vctrl (1.07, 1.44 and 0.97 mV at tt, slow and fast, CI on ead93be). Why the ripple grows at the window ends was not traced further. The dump buffer is a folded-cascode two-stage amplifier that holds dump within 0.75 mV of vctrl over the window at every corner and crossing, against 13 to 52 mV for the single stage before it, which at slow left the loop locked 65 ps off at 0.85 V.
 
 The six-slice bank holds the local Kvco across the window within 1.11:1, so the model's crossover stays within 4.5 to 5.9 MHz at every corner with the pump codes of ICP_CODE_BY_BAND. The logic asserts locked about 4 us after the phase error has settled, because it waits LOCK_WINDOWS good count windows (1 by default), so the locked flag comes 18.03 us after reset at 243.75 MHz at tt, the worst reference. The model tables that the logic bench uses were made by the model bench on 0a32165, at each corner's own vmid and preset band with the extracted banks, and each names that run on its first line.
 
@@ -248,7 +249,7 @@ The loop was closed first on the bring-up models in benches/behavioural/ (ideal 
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with its figure and reason, and every part of the specification that is not built yet. CI prints it before the tests. Every part of the specification is built. Four rows of the lock are open: iq_error (4.615 deg in the worst of ten samples with extracted banks), device_vce (the core tails and, at slow, an output-buffer transistor over the kit's 1.6 V of Vce), phase_ok_lock (0 ns at tt, 0.149 ns at slow in the ten-cycle run) and quadrature_sign (no qsign bench yet). Four faults are in the configurations, each a patch that `signoff run` applies to a copy. In signoff/herqua.toml: C1 of the loop filter drawn at a tenth of its area (phase_margin, 8.4 to 11.2 deg in CI on 25883d2), the level shift's gate drive taken back from the PTAT tail (divider_temperature, 8 ratio errors at -40 C) and a wrong sign while locked sent to a band search (logic_bench, 3 failures). In signoff/bank.toml: the switches' strip loop stopping one short, which leaves the last drain finger of every switch floating (caught by lvs).
+`signoff/pending` lists every row that is not met, with its figure and reason, and every part of the specification that is not built yet. CI prints it before the tests. Every part of the specification is built. One row of the lock is open: iq_error (3.993 deg in the worst of ten samples with extracted banks). The project's own items cover figures at the crossings outside the sign-off corners, the hv PMOS folds' drain-to-body voltage, an order effect in the cold-start bench, and CI's wall time. Five faults are in the configurations, each a patch that `signoff run` applies to a copy. In signoff/herqua.toml: qsign's I and Q inputs swapped (quadrature_sign, 6 sign errors at tt on a copy of 859aeb2), C1 of the loop filter drawn at a tenth of its area (phase_margin, 8.4 to 11.2 deg in CI on 25883d2), the level shift's gate drive taken back from the PTAT tail (divider_temperature, 8 ratio errors at -40 C) and a wrong sign while locked sent to a band search (logic_bench, 3 failures). In signoff/bank.toml: the switches' strip loop stopping one short, which leaves the last drain finger of every switch floating (caught by lvs).
 
 ## Documents
 

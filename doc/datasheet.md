@@ -72,37 +72,38 @@ A write lands on the reg_clk edge that samples reg_we and reaches the clk domain
 
 ## Results
 
-From CI on c7a0423 (a clean clone with an empty HOME), except the bank span, which is from CI on d083aa6, and the quadrature sign, which is from `signoff sim` of the qsign bench on 859aeb2. The flow rows read the same as in CI on 78cffb8.
+From CI on ead93be (a clean clone with an empty HOME), with power at slow and fast from `make loop-corners` on a7d81f8, before the oscillator's tails became npn13G2v.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| lowest frequency in the window | at most 7.8 GHz | 7.345 | 7.110 | 7.617 | schematic |
-| highest frequency in the window | at least 8.2 GHz | 8.715 | 8.392 | 9.015 | schematic |
-| overlap of adjacent bands | at least 20% | 142.5 | 125.5 | 163.8 | schematic |
-| I/Q phase error, worst of ten mismatch samples | at most 3 deg | 4.615 (open) | | | schematic |
-| reference spur, worst of lock at 0.35 V, vmid and 0.85 V | at most -45 dBc | -60.77 | -57.65 | -61.85 | schematic |
-| power | at most 110 mW | 94.75 | | | schematic |
-| lock error, whole transistor loop at tt, settling run at slow and fast | at most 5 ps | 2.447 | 0.368 | 0.253 | schematic |
+| lowest frequency in the window | at most 7.8 GHz | 7.363 | 7.125 | 7.638 | schematic |
+| highest frequency in the window | at least 8.2 GHz | 8.745 | 8.417 | 9.048 | schematic |
+| overlap of adjacent bands | at least 20% | 141.8 | 124.3 | 163.6 | schematic |
+| I/Q phase error, worst of ten mismatch samples | at most 3 deg | 3.993 (open) | | | schematic |
+| reference spur, worst of lock at 0.35 V, vmid and 0.85 V | at most -45 dBc | -60.77 | -57.84 | -61.80 | schematic |
+| power, whole transistor loop in lock | at most 110 mW at typical | 94.76 | 107.17 | 84.76 | schematic |
+| lock error, whole transistor loop at tt, settling run at slow and fast | at most 5 ps | 2.416 | 0.347 | 0.276 | schematic |
 | wrong counts and corrections in the first ten cycles | 0 | 0, 0 | 0, 0 | 0, 0 | schematic |
-| model against transistors on the step response | at most 20% | 17.28 | 14.99 | 14.19 | schematic and model |
-| phase margin | at least 50 deg | 56.20 | 57.38 | 54.24 | model |
-| loop crossover | 3.5 to 6.5 MHz | 4.92 to 5.55 | 4.55 to 5.07 | 4.80 to 5.83 | model |
-| lock time from reset, RTL around the model | at most 20 us | 14.26 | 14.21 | 13.98 | model |
-| locked flag from reset, worst of 243.75, 250 and 256.25 MHz | at most 20 us | 18.03 | 18.02 | 17.58 | model |
+| model against transistors on the step response | at most 20% | 17.26 | 14.54 | 14.01 | schematic and model |
+| phase margin | at least 50 deg | 56.01 | 57.13 | 53.95 | model |
+| loop crossover | 3.5 to 6.5 MHz | 4.85 to 5.49 | 4.50 to 5.06 | 4.73 to 5.98 | model |
+| lock time from reset, RTL around the model | at most 20 us | 14.14 | 14.35 | 14.07 | model |
+| locked flag from reset, worst of 243.75, 250 and 256.25 MHz | at most 20 us | 18.02 | 18.02 | 18.03 | model |
 | integrated jitter, 10 kHz to 100 MHz | at most 1.5 ps | 0.192 (estimate) | | | model |
-| peak Vce of any npn13G2 | at most 1.6 V | 1.650 (open) | 1.755 (open) | 1.765 (open) | schematic |
+| peak Vce of any npn13G2 | at most 1.6 V | 1.417 | 1.422 | 1.573 | schematic |
+| peak Vce of any npn13G2v (tails) | at most 2.2 V | 1.714 | 1.616 | 1.818 | schematic |
 | divider ratio at -40 and 125 C | 0 errors | | 0, 0 | 0, 0 | schematic |
 | quadrature sign read by the transistor qsign, bands 0, 8 and 15 started in each mode | 0 errors | 0 | 0 | 0 | schematic |
 | bank span over its largest code step | at least 1.2 | 2.364 | 2.177 | 2.647 | extracted |
-| setup slack of the routed logic, slow and fast | at least 0 ns | 2.218 | | | flow |
-| hold slack of the routed logic, slow and fast | at least 0 ns | 0.090 | | | flow |
+| setup slack of the routed logic, slow and fast | at least 0 ns | 1.946 | | | flow |
+| hold slack of the routed logic, slow and fast | at least 0 ns | 0.098 | | | flow |
 | router violations | 0 | 0 | | | flow |
 
 Open rows and their reasons are listed in signoff/pending, where iq_error is the one row of the specification still open. The same list keeps the project's own open items. The pump's UP and DN currents differ by 5.4 to 6.4% at 0.85 V at three crossings (crossings_pump), the model bench stops at fast_hot_low because the wrong mode dies out there (crossings_model), the qsign bench cannot judge band 0's wrong-mode start at fast_hot_low and fast_hot_high because the oscillator leaves that mode within about 3 ns (crossings_qsign), and the cold-start bench's 250 MHz case depends on the order of its cases by up to 0.23 us (coldstart_order). The hv PMOS folds of qsign and cmldiv_ls have their body at vcc, so their drain-to-body voltage equals their VDS, 1.96 and 2.11 V at tt and fast in qsign (qsign bench, signoff sim on 859aeb2). That is within the card's VDS_MAX of 3.0 V but over its junction limit VDB_MAX of 1.6 V (fold_junction).
 
 ## Power
 
-The loop draws 94.75 mW at tt over the last 200 ns of the whole transistor loop in lock (CI on c7a0423, schematic). The oscillator deck's blocks were split by giving each its own supply source, in a 6.5 ns run in band 7 at vmid with the mean current over its last 2 ns (`make power`, benches/power/power.py on e5bcf31, schematic with the extracted banks at tt):
+The loop draws 94.76 mW at tt over the last 200 ns of the whole transistor loop in lock (CI on ead93be, schematic with the extracted banks), 107.17 mW at slow and 84.76 mW at fast (`make loop-corners` on a7d81f8). Slow keeps only 2.8 mW of the 110 mW that the specification states at typical. The oscillator deck's blocks were split by giving each its own supply source, in a 6.5 ns run in band 7 at vmid with the mean current over its last 2 ns (`make power`, benches/power/power.py on e5bcf31, schematic with the extracted banks at tt):
 
 | block | power, mW |
 |---|---|
@@ -114,7 +115,7 @@ The loop draws 94.75 mW at tt over the last 200 ns of the whole transistor loop 
 | bias reference (iref) | 1.17 |
 | banks, both tap ladders | 0.94 |
 | sum of the above | 79.79 |
-| rest of the loop: second CML divider, level-shifting divider, TSPC dividers, detector, pump, buffer amplifier, level shifters (the loop's total less the sum) | 14.46 |
+| rest of the loop: second CML divider, level-shifting divider, TSPC dividers, detector, pump, buffer amplifier, level shifters (the loop's total less the sum) | 14.97 |
 
 ## Lock
 
@@ -124,18 +125,18 @@ On the importable model (herqua.ip, doc/model.md) a relock from standby at 250 M
 
 ![Lock transient](lock_transient.png)
 
-The transient above is the whole transistor loop at tt, released from hold with a 53 ps phase error (CI on c7a0423, schematic with extracted banks).
+The transient above is the whole transistor loop at tt, released from hold with a 54 ps phase error (CI on ead93be, schematic with extracted banks).
 
 ## Jitter
 
-The integrated jitter from 10 kHz to 100 MHz is an estimate, because ngspice has no periodic noise analysis. The oscillator's phase noise comes from 20 charge kicks over one cycle (its impulse sensitivity) and .noise device noise at bias points of the cycle, and the loop shapes each source (model bench at tt, CI on c7a0423). The oscillator's share holds white device noise only. A flicker part with its 1/f³ corner put at 10 MHz, above what the loop's crossover lets through, would raise the total to 214 fs (README, Logic and model):
+The integrated jitter from 10 kHz to 100 MHz is an estimate, because ngspice has no periodic noise analysis. The oscillator's phase noise comes from 20 charge kicks over one cycle (its impulse sensitivity) and .noise device noise at bias points of the cycle, and the loop shapes each source (model bench at tt, CI on ead93be). The oscillator's share holds white device noise only. A flicker part with its 1/f³ corner put at 10 MHz, above what the loop's crossover lets through, would raise the total to 214 fs (README, Logic and model):
 
 | source | jitter, fs rms |
 |---|---|
-| reference, -150 dBc/Hz floor times N squared | 96.6 |
-| pump | 144.6 |
+| reference, -150 dBc/Hz floor times N squared | 96.5 |
+| pump | 144.7 |
 | R1 of the filter | 53.4 |
-| oscillator | 62.3 |
+| oscillator | 60.9 |
 | total | 192 |
 
 ![Phase noise by source](phase_noise.png)
