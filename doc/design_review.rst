@@ -166,7 +166,7 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - The osc bench's band 0 runs give a peak Vce of 1.646, 1.744 and 1.752 V at tt, slow and fast (the core tails xq3 and xq13, and outbuf's xqn1 at slow) against the kit's vce_max of 1.6 V.
      - device limit
      - Tails that need no speed built from npn13G2v, or more collector drop checked for headroom at slow and cold.
-     - device_vce (osc.vce_peak_v) at every corner. The qvco's core and coupling tails and outbuf's tail are npn13G2v units, read by the osc bench against their own 2.2 V (vcev_peak_v), and the outbuf and divbuf pairs take their bias from an rppd divider from vcc in place of the PTAT current through a resistor. The osc bench reads 1.417, 1.422 and 1.573 V on any npn13G2 at tt, slow and fast, and at most 1.818 V on an npn13G2v, with the range and overlap kept (signoff sim on dbe0710, schematic with the extracted banks). At the crossings every npn13G2 stays at or under 1.579 V of peak Vce and every npn13G2v under 1.933 V (doc/crossings.md, on dbe0710).
+     - device_vce (osc.vce_peak_v) at every corner. The qvco's core and coupling tails and outbuf's tail are npn13G2v units, read by the osc bench against their own 2.2 V (vcev_peak_v), and the outbuf and divbuf pairs take their bias from an rppd divider from vcc in place of the PTAT current through a resistor. The osc bench reads 1.417, 1.422 and 1.573 V on any npn13G2 at tt, slow and fast, and at most 1.818 V on an npn13G2v, with the range and overlap kept (signoff sim on dbe0710 and CI on ead93be, schematic with the extracted banks). At the crossings every npn13G2 stays at or under 1.579 V of peak Vce and every npn13G2v under 1.933 V (doc/crossings.md, on dbe0710).
    * - R4-2
      - The logic's cold start on the committed tables settles the phase error in 14.0 to 14.3 us, but locked rises at 20.2 us at 243.75 MHz, after two 256-cycle count windows.
      - misses the lock row as a user reads it
@@ -206,7 +206,7 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - CI ran 61 minutes on the project's run of ef4cbcb and 44.2 minutes on a clean clone of a2be56e, because the osc and iq rows came first and the tt loop, which takes 33 to 43 minutes by itself, began after them, and the faults run after every row.
      - misses the CI aim
      - The locked rows open with the loop's rows, so the tt loop starts first. Each bench's CPU minutes stay in the README.
-     - CI's wall time and each bench's CPU minutes in the README. CI on 051bf6f took 37.7 minutes on 8 cores (31.2 of rows, 6.4 of faults), and CI on a7199b9, with the same benches, 32.8 (27.6 of rows, 5.1 of faults): under 45 but over the aim of 30. The tt loop starts first with the new order, its closed run took 30.7 minutes, and every other run yields the processor to it (niceness 10). The model bench runs six ngspice processes at a time, because signoff runs a fault's row two corners at a time. CI on c7a0423, with the bank's configuration, the flow, the spur bench's three points and the loop bench's own model runs, took 36.1 minutes (29.2 of rows, 6.6 of faults).
+     - CI's wall time and each bench's CPU minutes in the README. CI on 051bf6f took 37.7 minutes on 8 cores (31.2 of rows, 6.4 of faults), and CI on a7199b9, with the same benches, 32.8 (27.6 of rows, 5.1 of faults): under 45 but over the aim of 30. The tt loop starts first with the new order, its closed run took 30.7 minutes, and every other run yields the processor to it (niceness 10). The model bench runs six ngspice processes at a time, because signoff runs a fault's row two corners at a time. CI on c7a0423, with the bank's configuration, the flow, the spur bench's three points and the loop bench's own model runs, took 36.1 minutes (29.2 of rows, 6.6 of faults). CI on ead93be, with the qsign bench and its fault added, took 48.8 minutes (37.8 of rows, 10.4 of four faults), over 45 and inside the hard limit of 120, so ci_time stands in signoff/pending with each bench's CPU minutes in the README.
    * - R4-10
      - 5.44 deg in the worst of ten samples: with Q of 11 and a coupling ratio of 0.5, 0.25% of tank mismatch already costs about 3 deg, and the outbufs add as much again.
      - misses iq_error
@@ -216,4 +216,4 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - The osc, loop and model decks carry the transistor qsign and phase_ok, but no bench judges their levels, so a qsign with I and Q swapped or a phase_ok stuck low passes every row.
      - hides a fault that blocks the loop
      - A qsign bench started in each mode in bands 0, 8 and 15, the loop bench's phase_ok reading as rows, and a fault that swaps qsign's inputs.
-     - quadrature_sign from the qsign bench (0 sign errors at tt, slow and fast, signoff sim on 859aeb2), phase_ok_lock, and the fault qsign_inputs_swapped, with which the bench reads 6 sign errors at tt (qsign.py on a copy of 859aeb2 with the patch applied). phase_ok_lock reads phase_ok from the closed run's last 20 cycles at tt, and at slow and fast from the ten-cycle transistor run, from a quarter period after the falling reference edge at which its flop takes the first judged cycle's flag: 0 ns at fast (signoff sim on a7d81f8). Read from the release of hold, the slow run of bf9d2e7 gave 0.149 ns, the flag of the last cycle of the preset, whose long DN the first reference edge cleared, until the flop's 0.3 ns clock-to-output delay after the next falling edge. Read from the first judged flag, the same kept run gives 0 ns.
+     - quadrature_sign from the qsign bench (0 sign errors at tt, slow and fast, signoff sim on 859aeb2 and CI on ead93be), phase_ok_lock, and the fault qsign_inputs_swapped, with which the bench reads 6 sign errors at tt (qsign.py on a copy of 859aeb2 with the patch applied), caught by `signoff run` in CI on ead93be. phase_ok_lock reads phase_ok from the closed run's last 20 cycles at tt, and at slow and fast from the ten-cycle transistor run, from a quarter period after the falling reference edge at which its flop takes the first judged cycle's flag: 0 ns at fast (signoff sim on a7d81f8), and 0 ns at tt, slow and fast in CI on ead93be. Read from the release of hold, the slow run of bf9d2e7 gave 0.149 ns, the flag of the last cycle of the preset, whose long DN the first reference edge cleared, until the flop's 0.3 ns clock-to-output delay after the next falling edge. Read from the first judged flag, the same kept run gives 0 ns.

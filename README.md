@@ -81,11 +81,17 @@ The six-slice bank holds the local Kvco across the window within 1.11:1, so the 
 
 ### Run time
 
-CI on commit c7a0423 took 2165 s (36.1 minutes) on 8 cores: about 20 s for signoff/bank.toml, 1749 s for the rows of signoff/herqua.toml and 394 s for its three faults, after the set-up, the Magic run and pytest. That is under the 45 minutes that CI must stay under and over its aim of 30. The rows grew by about 4 minutes against CI on 78cffb8 (1555 s), because the spur bench now runs three locked runs side by side and the loop bench repeats the model bench's block runs. CI on 50fb51e, which shares two helpers between benches with their behaviour unchanged, took 2114 s (35.2 minutes), 1710 s of rows and 382 s of faults, with every figure the same. CI on 3d41f48, after the review's mends, took 2186 s (36.4 minutes), 1767 s of rows and 397 s of faults, with every figure the same again. Earlier runs took 22.3 to 37.7 minutes with the same figures from run to run, so the machine itself varies by about 1.6 times.
+CI on commit ead93be took 2929 s (48.8 minutes) on 8 cores: 16 s for signoff/bank.toml, 2267 s for the rows of signoff/herqua.toml and 625 s for its four faults, after the set-up, the Magic run and pytest. That is over the 45 minutes that CI must stay under, so ci_time stands in signoff/pending, and well inside the hard limit of 120 minutes. CI on 3d41f48 took 2186 s (36.4 minutes), 1767 s of rows and 397 s of three faults. Against it the rows grew by 500 s and the faults by 228 s:
 
-- The lock's rows open with the loop's rows, so `signoff run` starts the loop bench at tt first. Its closed run took 22.7 minutes and is the critical path of the rows, with the model bench's block runs beside it at niceness 10.
-- Every other bench, and the loop bench's own block runs beside the closed run, runs at niceness 10. signoff gives each command bench one of the eight cores, but the model bench runs six ngspice processes at a time and the osc bench two. In the CI run of ef4cbcb, where the divider bench, the loop's two-run path and the logic bench ran at full priority and the osc and iq rows came first, the closed run shared its core and took 42.9 minutes, and CI took 61.
-- signoff starts the faults only after every row, and runs each fault's row two runs at a time. The phase-margin fault reruns the model bench at two corners side by side and then at the third. The model bench therefore runs six ngspice processes at a time, so that a corner takes about 3 minutes of wall time on a free machine, against about 5 at three.
+- The qsign bench and its fault add about 13 CPU minutes each, and the osc bench's runs took 11.6 to 12.7 CPU minutes against 8.6 to 10.6.
+- With about 20 ngspice processes on 8 cores early in the rows, every bench takes more CPU minutes than it does on a free machine (the qsign bench 4.14 at tt in CI against 3.49 by itself), so the CPU figures below are those of a loaded machine.
+- The tt loop's closed run took 27.9 minutes against 22.7. The loop bench at fast, whose ten-cycle transistor run starts after its gain and settling runs, took 2150 s and was among the last rows to end.
+
+Earlier runs of the same benches took 22.3 to 45 minutes with the same figures, so the machine itself varies by about 1.6 times.
+
+- The lock's rows open with the loop's rows, so `signoff run` starts the loop bench at tt first, with the model bench's block runs beside its closed run at niceness 10.
+- Every other bench, and the loop bench's own block runs beside the closed run, runs at niceness 10. signoff gives each command bench one of the eight cores, but the model bench runs six ngspice processes at a time and the osc, spur and qsign benches two or three. In the CI run of ef4cbcb, where the divider bench, the loop's two-run path and the logic bench ran at full priority and the osc and iq rows came first, the closed run shared its core and took 42.9 minutes, and CI took 61.
+- signoff starts the faults only after every row, and runs each fault's row two runs at a time. The phase-margin fault reruns the model bench at two corners side by side and then at the third, and the qsign fault reruns the qsign bench at every corner.
 - The spur bench's three locked runs are 0.7 us each and read the last 20 reference cycles. At tt a 1.5 us run with both banks as transistors read the same spur within 0.05 dB at every point (`signoff sim` of a copy of the spur bench on bde38d0 with local changes).
 - Every bench extracts the bank from its GDS through signoff, which takes about a second.
 
@@ -93,18 +99,18 @@ Each bench prints its own CPU time (cpu_min: the bench's process and every simul
 
 | bench | tt | slow | fast | note |
 |---|---|---|---|---|
-| loop | 28.6 | 15.4 | 19.6 | tt: the closed run took 22.7 CPU minutes, and the model bench's block runs beside it about 2.5; slow and fast: the settling run, the ten-cycle transistor run and the model bench's block runs, 1493 and 1747 s of wall time |
-| osc | 8.57 | 9.66 | 10.6 | 32 operating points without self-heating (about 1.7 s each), then 32 runs of 5.25 ns, two at a time, on KLU |
-| model | 14.3 | 12.2 | 13.8 | six runs at a time; 737, 493 and 407 s of wall time beside the other rows |
-| spur | 12.6 | 11.5 | 14.2 | the band search and the preset band's two sweeps two at a time, then three 0.7 us locked runs side by side |
-| iq | 1.08 to 1.26 a sample, 11.8 in all | | | ten samples, three 6.5 ns runs each |
-| divider | | 1.25 at -40 C, 1.23 at 125 C | 1.26 at -40 C, 1.31 at 125 C | an operating point without self-heating, then two 7.2 and 9.2 GHz runs pinned to it |
-| qsign | 3.39 | 3.91 | 4.36 | six 10 ns runs, two at a time (signoff sim on 859aeb2) |
-| logic | 0.96 | | | no corner |
-| flow | 5.66 | | | no corner, one core at niceness 10 |
-| bank (signoff/bank.toml) | | | | about 20 s of wall time in all, with the Magic run before it |
+| loop | 35.0 | 19.5 | 23.0 | tt: the closed run took 27.8 CPU minutes, and the model bench's block runs beside it the rest; slow and fast: the gain runs, the settling run, the ten-cycle transistor run and the model bench's block runs, 1946 and 2150 s of wall time |
+| osc | 11.6 | 11.8 | 12.7 | 32 operating points without self-heating (about 1.7 s each), then 32 runs of 5.25 ns, two at a time, on KLU |
+| model | 19.9 | 15.6 | 16.6 | six runs at a time; 935, 580 and 496 s of wall time beside the other rows |
+| spur | 15.3 | 14.1 | 18.5 | the band search and the preset band's two sweeps two at a time, then three 0.7 us locked runs side by side |
+| iq | 1.51 to 1.77 a sample, 16.1 in all | | | ten samples, three 6.5 ns runs each |
+| qsign | 4.14 | 3.88 | 4.71 | six operating points without self-heating, then six 10 ns runs, two at a time |
+| divider | | 1.39 at -40 C, 1.48 at 125 C | 1.51 at -40 C, 1.49 at 125 C | an operating point without self-heating, then two 7.2 and 9.2 GHz runs pinned to it |
+| logic | 1.18 | | | no corner |
+| flow | 8.35 | | | no corner, one core at niceness 10 |
+| bank (signoff/bank.toml) | | | | 16 s of wall time in all, with the Magic run before it |
 
-The rows add up to about 194 CPU minutes and the faults to about 50 more, so on a machine with 2 cores CI would take about two hours, close to its hard limit of 120 minutes.
+The rows add up to about 258 CPU minutes and the faults to about 70 more, so on a machine with 2 cores CI would take close to three hours, over its hard limit of 120 minutes.
 
 `make` runs the same loop at tt by hand. The loop bench of commit a2be56e took 34.6 minutes of wall time under `signoff sim`, beside the model and spur benches.
 
@@ -249,7 +255,7 @@ The loop was closed first on the bring-up models in benches/behavioural/ (ideal 
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with its figure and reason, and every part of the specification that is not built yet. CI prints it before the tests. Every part of the specification is built. One row of the lock is open: iq_error (3.993 deg in the worst of ten samples with extracted banks). The project's own items cover figures at the crossings outside the sign-off corners, the hv PMOS folds' drain-to-body voltage, an order effect in the cold-start bench, and CI's wall time. Five faults are in the configurations, each a patch that `signoff run` applies to a copy. In signoff/herqua.toml: qsign's I and Q inputs swapped (quadrature_sign, 6 sign errors at tt on a copy of 859aeb2), C1 of the loop filter drawn at a tenth of its area (phase_margin, 8.4 to 11.2 deg in CI on 25883d2), the level shift's gate drive taken back from the PTAT tail (divider_temperature, 8 ratio errors at -40 C) and a wrong sign while locked sent to a band search (logic_bench, 3 failures). In signoff/bank.toml: the switches' strip loop stopping one short, which leaves the last drain finger of every switch floating (caught by lvs).
+`signoff/pending` lists every row that is not met, with its figure and reason, and every part of the specification that is not built yet. CI prints it before the tests. Every part of the specification is built. One row of the lock is open: iq_error (3.993 deg in the worst of ten samples with extracted banks). The project's own items cover figures at the crossings outside the sign-off corners, the hv PMOS folds' drain-to-body voltage, an order effect in the cold-start bench, and CI's wall time. Five faults are in the configurations, each a patch that `signoff run` applies to a copy. In signoff/herqua.toml: qsign's I and Q inputs swapped (quadrature_sign, 6 sign errors at tt on a copy of 859aeb2, caught in CI on ead93be), C1 of the loop filter drawn at a tenth of its area (phase_margin, 8.4 to 11.2 deg in CI on 25883d2), the level shift's gate drive taken back from the PTAT tail (divider_temperature, 8 ratio errors at -40 C) and a wrong sign while locked sent to a band search (logic_bench, 3 failures). In signoff/bank.toml: the switches' strip loop stopping one short, which leaves the last drain finger of every switch floating (caught by lvs).
 
 ## Documents
 
