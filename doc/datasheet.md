@@ -119,7 +119,7 @@ The loop draws 94.76 mW at tt over the last 200 ns of the whole transistor loop 
 
 ## Lock
 
-After reset the logic waits 128 clk cycles, checks the quadrature sign for 64, searches the band with 256-cycle count windows, releases hold and counts LOCK_WINDOWS good windows before it asserts locked. The transistor qsign settles to the sign 0.60, 0.66 and 0.68 ns after the oscillator starts at tt, slow and fast (qsign bench, signoff sim on 859aeb2, schematic with the extracted banks), far inside the 128-cycle wait. At the crossings it settles within 0.70 ns in every run that the bench could judge. At fast_hot_low and fast_hot_high band 0 leaves the wrong mode within about 3 ns of a wrong-mode start, so that run is not judged and counts as a sign error (Crossings, section Quadrature sign). With the RTL around the model (benches/logic/coldstart.py in the model bench, CI on c7a0423) the phase error stays under 5 ps from 14.26, 14.21 and 13.98 us after reset at tt, slow and fast, the worst of references at 243.75, 250 and 256.25 MHz. The locked flag follows about 4 us later, after one good count window, and comes 18.03, 18.02 and 17.58 us after reset at tt, slow and fast, the worst of the three references (coldstart.py on e276f15 with the same tables).
+After reset the logic waits 128 clk cycles, checks the quadrature sign for 64, searches the band with 256-cycle count windows, releases hold and counts LOCK_WINDOWS good windows before it asserts locked. The transistor qsign settles to the sign 0.60, 0.66 and 0.68 ns after the oscillator starts at tt, slow and fast (qsign bench, signoff sim on 859aeb2, schematic with the extracted banks), far inside the 128-cycle wait. At the crossings it settles within 0.70 ns in every run that the bench could judge. At fast_hot_low and fast_hot_high band 0 leaves the wrong mode within about 3 ns of a wrong-mode start, so that run is not judged and counts as a sign error (Crossings, section Quadrature sign). With the RTL around the model (benches/logic/coldstart.py in the model bench, CI on ead93be) the phase error stays under 5 ps from 14.14, 14.35 and 14.07 us after reset at tt, slow and fast, the worst of references at 243.75, 250 and 256.25 MHz. The locked flag follows about 4 us later, after one good count window, and comes 18.02, 18.02 and 18.03 us after reset at tt, slow and fast, the worst of the three references.
 
 On the importable model (herqua.ip, doc/model.md) a relock from standby at 250 MHz holds the phase error under 5 ps 13.96, 14.00 and 13.84 us after pd is cleared at tt, slow and fast, and locked asserts 17.63 to 17.64 us after it (herqua.ip on e276f15 with the model tables committed on c7a0423, fitted with the extracted banks). The model follows the RTL's sequence cycle for cycle, and its cold-start lock times agree with the RTL bench's run one reference at a time (doc/model.md).
 
@@ -163,4 +163,4 @@ The bank is drawn in Magic from the kit's own generators (layout/bank.tcl) and u
 | coils | 2 | | 0.08 | estimate |
 | total | | | 0.34 | 0.13 mm² of it measured |
 
-The estimate for the undrawn cells is the sum of their device footprints, as the kit's generators draw them, times 2.96, the ratio of the drawn bank's area to its own device footprints (benches/area/estimate.py on c7a0423). The lpf (0.033 mm², the 15.7 pF of C1), iref (0.018 mm²) and the pump (0.014 mm²) are the largest, and the dump buffer takes 0.006 mm². The coils are outside every block and are not drawn. We take 0.04 mm² for each 0.6 nH centre-tapped coil, about a 200 um square, as an assumption of this datasheet and not a measurement.
+The estimate for the undrawn cells is the sum of their device footprints, as the kit's generators draw them, times 2.96, the ratio of the drawn bank's area to its own device footprints (benches/area/estimate.py on bb4e30f). The lpf (0.033 mm², the 15.7 pF of C1), iref (0.018 mm²) and the pump (0.014 mm²) are the largest, and the dump buffer takes 0.006 mm². The coils are outside every block and are not drawn. We take 0.04 mm² for each 0.6 nH centre-tapped coil, about a 200 um square, as an assumption of this datasheet and not a measurement.
