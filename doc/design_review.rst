@@ -211,7 +211,7 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - 5.44 deg in the worst of ten samples: with Q of 11 and a coupling ratio of 0.5, 0.25% of tank mismatch already costs about 3 deg, and the outbufs add as much again.
      - misses iq_error
      - After the layout, flow and integration: a coupling ratio near 1, buffers whose delay is short against their mismatch, and the contributor table of the extracted banks.
-     - iq_error with extracted banks: the iq bench runs on the banks extracted from layout/bank.tcl, and doc/iq_contributors.md splits the worst sample by mismatch group (outbufs +2.83 deg, core tails +1.66 deg and banks +0.28 deg at band 15 in sample 9). Open: the row stands in signoff/pending at 4.615 deg (CI on 25883d2).
+     - iq_error with extracted banks: the iq bench runs on the banks extracted from layout/bank.tcl, and doc/iq_contributors.md splits the worst sample by mismatch group. On 25883d2 the outbufs (+2.83 deg) and the core tails (+1.66 deg) set sample 9 at band 15. With the npn13G2v tails and qsign's new fold the draws moved, and CI on ead93be reads 3.993 deg in sample 9, which the tails (-2.30 deg) and core pairs (-1.48 deg) set at band 0 (rerun on 9061d60). Open: the row stands in signoff/pending.
    * - R4-11
      - The osc, loop and model decks carry the transistor qsign and phase_ok, but no bench judges their levels, so a qsign with I and Q swapped or a phase_ok stuck low passes every row.
      - hides a fault that blocks the loop

@@ -89,7 +89,7 @@ Each entry is a failure met while designing, with its cause and its fix. Runs ar
 ## Quadrature accuracy
 
 - **I/Q error of 3.74 deg in one mismatch sample.** The kit draws one area factor per npn13G2 instance with a 10% sigma, whatever its Nx, so an Nx=4 core device mismatches as much as a single emitter. The cores and their tails gave about 2.9 deg of sigma. First fix: every qvco HBT built from Nx=1 units, which left two of ten samples at 3.21 and 3.24 deg, about half of it from the output buffers' pairs. Second fix: the outbuf pairs built from Nx=1 units too. The ten samples are then redrawn, and two of them read 3.88 and 5.15 deg, so the row stays open (see signoff/pending). The three attempts gave 3.74 deg (first cut, two samples run), 3.24 deg and 5.15 deg as the worst sample.
-- **I/Q error rose with the npn13G2v tails.** After the qvco and outbuf tails became npn13G2v and the buffer pairs took their bias from dividers, the ten samples read 4.978 deg at worst (sample 9), six of them within 3 deg and 2.98 deg rms, against 4.615 deg, eight within 3 and 2.78 rms before (signoff sim on 415eb76, against CI on c7a0423). The kit draws in instance order, and instances were added to and removed from qvco, divbuf and outbuf, so most devices of a sample now take other draws. Whether the rise comes from the draws or from the circuit was not traced. After qsign's fold gained two devices, CI on 52db396 read 3.993 deg at worst (sample 9), seven within 3 deg and 2.45 deg rms, so ten samples move by about a degree with the draws alone. Not fixed, and the row was already open.
+- **I/Q error rose with the npn13G2v tails.** After the qvco and outbuf tails became npn13G2v and the buffer pairs took their bias from dividers, the ten samples read 4.978 deg at worst (sample 9), six of them within 3 deg and 2.98 deg rms, against 4.615 deg, eight within 3 and 2.78 rms before (signoff sim on 415eb76, against CI on c7a0423). The kit draws in instance order, and instances were added to and removed from qvco, divbuf and outbuf, so most devices of a sample now take other draws. Whether the rise comes from the draws or from the circuit was not traced. After qsign's fold gained two devices, CI on 52db396 read 3.993 deg at worst (sample 9), seven within 3 deg and 2.45 deg rms, so ten samples move by about a degree with the draws alone. In that sample 9 the qvco tails (-2.30 deg) and core pairs (-1.48 deg) set the error at band 0 and the outbufs only -0.48 deg (doc/iq_contributors.md), where on 25883d2 the outbufs led. Not fixed, and the row was already open.
 - **Two iq samples without an operating point.** With the six-slice bank, mismatch samples 3 and 9 of the CI run of commit ef4cbcb stopped at the operating point in all three bands, as the divider bench had: Newton's first steps drove an npn13G2's self-heating node to NaN. Fixed as in the divider bench, by solving the operating point with selft=0 on every npn13G2 and pinning every net to it while ngspice finds the real deck's initial solution, on Sparse because KLU refuses .ic on nets that touch only rppd terminals. All ten samples then run (signoff sim on e67a7f5), and the eight that ran before move by at most 0.11 deg. The worst sample is now sample 3 at 5.44 deg.
 - **Crossing starts without an operating point.** In the crossing run on the cells of af53fc7 both band 15 sweeps of the osc bench stopped at the operating point at fast_hot_high, on an npn13G2 self-heating node that went to NaN, and band 0 did the same at fast_hot_low on KLU. The divider bench's operating point without self-heating did not converge at fast_wcs. The osc bench now seeds each sweep with its own operating point without self-heating, as .nodeset lines that leave out the nets only rppd terminals touch, and every sweep starts at both crossings. A pinned .ic start from the same state read the band 0 Vce peak up to 10 mV high at slow, because the sweeps had not forgotten the cool nets after 5 ns, while .nodeset holds the nets for Newton's first pass only and gives the unseeded figures. The divider at fast_wcs is still open (crossings_start in signoff/pending).
 
