@@ -11,10 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import corner  # noqa: E402
+from oscdeck import VCEV_MAX  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 VCE_OPERATING = 1.6  # npn13G2 vce_max
-VCEV_MAX = 2.2  # npn13G2v vce_max
 HV_LIMIT = 3.0
 LV_LIMIT = 1.32
 PUMP_MISMATCH_PCT = 5

@@ -129,6 +129,9 @@ def uses_stdcells(subckts):
 
 
 # npn13G2v is read apart from npn13G2 and npn13G2l, because its card allows 2.2 V of Vce against their 1.6 V.
+VCEV_MAX = 2.2
+
+
 def device_kind(model):
     if re.fullmatch(r"npn13g2v(_5t)?", model):
         return "npnv"
@@ -360,10 +363,14 @@ def seeded_decks(setup, decks, jobs):
     for name, text in decks:
         state = printed_state(logs[f"{name}_state"], f"{name}_state", "vctrl")
         refused = netlists.resistor_only_nets(setup.netlist, placed_cells(text))
-        control = text.index(".control")
-        seeded.append((name, text[:control] + "* OPERATING POINT SEED\n" + pins(state, set(refused), ".nodeset")
-                       + "\n\n" + text[control:]))
+        seeded.append((name, with_seed(text, state, set(refused))))
     return seeded
+
+
+def with_seed(text, state, refused=()):
+    """The deck with its nets held at state for Newton's first pass only."""
+    control = text.index(".control")
+    return text[:control] + "* OPERATING POINT SEED\n" + pins(state, refused, ".nodeset") + "\n\n" + text[control:]
 
 
 def run_decks(folder, decks, jobs):

@@ -1,7 +1,7 @@
 .subckt outbuf inp inn outp outn vbn vcc gnd
 
 * INPUT COUPLING
-* The tank sits at vcc, so the pair is AC-coupled and biased 0.55 V below vcc. The conducting side follows the
+* The tank sits at vcc, so the pair is AC-coupled and biased 0.58 V below vcc. The conducting side follows the
 * tank peak almost fully, and the bias sets how far the tail node sits below the off side's collector.
 XCp inp basep cap_cmim w=4u l=4u                $ 24 fF against the larger pair
 XCn inn basen cap_cmim w=4u l=4u                $ matched to XCp

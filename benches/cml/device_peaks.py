@@ -92,7 +92,7 @@ def seeded(deck):
         (Path(folder) / "state.sp").write_text(cool)
         _, log = netlists.ngspice(Path(folder) / "state.sp", folder)
     state = oscdeck.printed_state(log, "the device peak deck", "vbn")
-    return deck[:control] + "* OPERATING POINT SEED\n" + oscdeck.pins(state, card=".nodeset") + "\n\n" + deck[control:]
+    return oscdeck.with_seed(deck, state)
 
 
 def figures(corner):

@@ -242,7 +242,6 @@ PEAK_FIGURES = [("vce", "npn", "vce_peak_v"), ("vce_mean", "npn", "vce_operating
                 ("vcev", "npnv", "vcev_peak_v"), ("vcev_mean", "npnv", "vcev_operating_v"),
                 ("hv_vds", "hv", "mos_vds_peak_v"), ("hv_vgd", "hv", "mos_vgd_peak_v"),
                 ("lv_vds", "lv", "lv_vds_peak_v"), ("lv_vgd", "lv", "lv_vgd_peak_v")]
-VCEV_MAX = 2.2  # npn13G2v vce_max; no row reads vcev_peak_v, so the bench fails on it
 
 
 def report_peaks(logs, devices):
@@ -262,9 +261,10 @@ def report_peaks(logs, devices):
         elif kind in kinds:
             print(f"no {label} peak in the band 0 logs", file=sys.stderr)
             ok = False
-    if "vcev" in worst and worst["vcev"][0] > VCEV_MAX:
+    # No row reads vcev_peak_v, so the bench itself fails on it.
+    if "vcev" in worst and worst["vcev"][0] > oscdeck.VCEV_MAX:
         value, path = worst["vcev"]
-        print(f"{path} reaches {value:.3f} V of Vce, over the npn13G2v card's {VCEV_MAX} V", file=sys.stderr)
+        print(f"{path} reaches {value:.3f} V of Vce, over the npn13G2v card's {oscdeck.VCEV_MAX} V", file=sys.stderr)
         ok = False
     return ok
 
