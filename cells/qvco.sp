@@ -37,16 +37,24 @@ xr3 rei gnd gnd rppd w=10u l=1.59u  $ 48 Ohm for 3.78 mA, longer than for npn13G
 * COUPLING INTO I
 * I takes Q inverted and Q takes I as it is. The coupling pair lags the core pair, which gives the
 * sequence with Q a quarter period after I the higher start-up gain, so that sign wins a start.
-xq4a ip qp ci gnd npn13G2 Nx=1  $ two units, half the core current for a coupling ratio of 0.5
+xq4a ip qp ci gnd npn13G2 Nx=1  $ four units, the core current for a coupling ratio of 1
 xq4b ip qp ci gnd npn13G2 Nx=1  $ unit of q4
-xq5a in qn ci gnd npn13G2 Nx=1  $ two units, as q4
+xq4c ip qp ci gnd npn13G2 Nx=1  $ unit of q4
+xq4d ip qp ci gnd npn13G2 Nx=1  $ unit of q4
+xq5a in qn ci gnd npn13G2 Nx=1  $ four units, as q4
 xq5b in qn ci gnd npn13G2 Nx=1  $ unit of q5
-xq6a ci vbt rci gnd npn13G2v Nx=1  $ four units at 0.47 mA, 0.75 mA boosted
+xq5c in qn ci gnd npn13G2 Nx=1  $ unit of q5
+xq5d in qn ci gnd npn13G2 Nx=1  $ unit of q5
+xq6a ci vbt rci gnd npn13G2v Nx=1  $ eight units at 0.47 mA, 0.6 mA boosted
 xq6b ci vbt rci gnd npn13G2v Nx=1  $ unit of q6
 xq6c ci vbt rci gnd npn13G2v Nx=1  $ unit of q6
 xq6d ci vbt rci gnd npn13G2v Nx=1  $ unit of q6
-xr6 rci gnd gnd rppd w=5u l=1.59u  $ 96 Ohm for 1.89 mA
-xr7 rci rbi gnd rppd w=5u l=1.98u  $ 116 Ohm, switched in by boost for 2.98 mA
+xq6e ci vbt rci gnd npn13G2v Nx=1  $ unit of q6
+xq6f ci vbt rci gnd npn13G2v Nx=1  $ unit of q6
+xq6g ci vbt rci gnd npn13G2v Nx=1  $ unit of q6
+xq6h ci vbt rci gnd npn13G2v Nx=1  $ unit of q6
+xr6 rci gnd gnd rppd w=10u l=1.59u  $ 48 Ohm for 3.78 mA, as xr3
+xr7 rci rbi gnd rppd w=5u l=3.3u  $ 190 Ohm, switched in by boost for about 4.8 mA
 xsb7 rbi boost gnd gnd sg13_hv_nmos w=100u l=0.45u ng=20 as=19.5p ad=19.5p ps=109u pd=109u  $ wide, so its Ron is small against 116 Ohm
 
 * CORE Q
@@ -69,16 +77,24 @@ xq13h eq vbt req gnd npn13G2v Nx=1  $ unit of q13
 xr13 req gnd gnd rppd w=10u l=1.59u  $ 48 Ohm, as xr3
 
 * COUPLING INTO Q
-xq14a qp in cq gnd npn13G2 Nx=1  $ two units, as q4
+xq14a qp in cq gnd npn13G2 Nx=1  $ four units, as q4
 xq14b qp in cq gnd npn13G2 Nx=1  $ unit of q14
-xq15a qn ip cq gnd npn13G2 Nx=1  $ two units, as q4
+xq14c qp in cq gnd npn13G2 Nx=1  $ unit of q14
+xq14d qp in cq gnd npn13G2 Nx=1  $ unit of q14
+xq15a qn ip cq gnd npn13G2 Nx=1  $ four units, as q4
 xq15b qn ip cq gnd npn13G2 Nx=1  $ unit of q15
-xq16a cq vbt rcq gnd npn13G2v Nx=1  $ four units, as q6
+xq15c qn ip cq gnd npn13G2 Nx=1  $ unit of q15
+xq15d qn ip cq gnd npn13G2 Nx=1  $ unit of q15
+xq16a cq vbt rcq gnd npn13G2v Nx=1  $ eight units, as q6
 xq16b cq vbt rcq gnd npn13G2v Nx=1  $ unit of q16
 xq16c cq vbt rcq gnd npn13G2v Nx=1  $ unit of q16
 xq16d cq vbt rcq gnd npn13G2v Nx=1  $ unit of q16
-xr16 rcq gnd gnd rppd w=5u l=1.59u  $ 96 Ohm, as xr6
-xr17 rcq rbq gnd rppd w=5u l=1.98u  $ 116 Ohm, as xr7
+xq16e cq vbt rcq gnd npn13G2v Nx=1  $ unit of q16
+xq16f cq vbt rcq gnd npn13G2v Nx=1  $ unit of q16
+xq16g cq vbt rcq gnd npn13G2v Nx=1  $ unit of q16
+xq16h cq vbt rcq gnd npn13G2v Nx=1  $ unit of q16
+xr16 rcq gnd gnd rppd w=10u l=1.59u  $ 48 Ohm, as xr6
+xr17 rcq rbq gnd rppd w=5u l=3.3u  $ 190 Ohm, as xr7
 xsb17 rbq boost gnd gnd sg13_hv_nmos w=100u l=0.45u ng=20 as=19.5p ad=19.5p ps=109u pd=109u  $ wide, so its Ron is small against 116 Ohm
 
 .ends qvco

@@ -211,7 +211,12 @@ def quadrature_phase_deg(t, i, q):
     return degrees + 360.0 if degrees <= -180.0 else degrees
 
 
-def iq_error_deg(t, i, q):
+def iq_error_deg(t, i, q, edge="rise"):
+    """I/Q error (degrees) from the rising or the falling zero crossings of i and q."""
+    if edge == "fall":
+        i, q = -np.asarray(i), -np.asarray(q)
+    elif edge != "rise":
+        raise ValueError(f"edge must be rise or fall, not {edge!r}")
     return quadrature_phase_deg(t, i, q) - 90.0
 
 

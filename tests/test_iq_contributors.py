@@ -45,7 +45,7 @@ def test_groups_by_cell_and_name():
     assert contributors.group_of("qvco", "xq1a") == "core pairs"
     assert contributors.group_of("qvco", "xq11a") == "core pairs"
     assert contributors.group_of("qvco", "xq13a") == "tails"
-    assert contributors.group_of("qvco", "xrc3") == "tails"
+    assert contributors.group_of("qvco", "xr3") == "tails"
     assert contributors.group_of("qvco", "xq4a") == "coupling pairs"
     assert contributors.group_of("qvco", "xpass") == contributors.OTHER
     assert contributors.group_of("bank", "x0") == "banks"

@@ -140,6 +140,22 @@ def test_iq_error_skew(q_lag, error):
     assert measure.iq_error_deg(t, i, q) == pytest.approx(error, abs=0.05)
 
 
+@pytest.mark.parametrize("offset", [0.05, -0.05])
+def test_iq_error_edges_split_by_offset(offset):
+    # An offset on i moves its rising crossings earlier and its falling ones later by asin(offset).
+    t, i = sine(97.3, 40)
+    _, q = sine(97.3, 40, phase_deg=90.0)
+    skew = np.degrees(np.arcsin(offset))
+    assert measure.iq_error_deg(t, i + offset, q, "rise") == pytest.approx(skew, abs=0.05)
+    assert measure.iq_error_deg(t, i + offset, q, "fall") == pytest.approx(-skew, abs=0.05)
+
+
+def test_iq_error_rejects_unknown_edge():
+    t, i = sine(97.3, 40)
+    with pytest.raises(ValueError):
+        measure.iq_error_deg(t, i, i, "both")
+
+
 def test_quadrature_right_sign_and_swapped():
     t, i = sine(97.3, 40)
     _, q = sine(97.3, 40, phase_deg=90.0)

@@ -17,6 +17,8 @@ TSTOP = 6.5e-9
 WINDOW = 2e-9
 SETTLE = 2.5e-9
 OUTPUTS = ["outi_p", "outi_n", "outq_p", "outq_n"]
+# The converter's track-and-hold may sample on either edge of the differential clock, so both are judged.
+EDGES = ["rise", "fall"]
 VECTORS = oscdeck.TANK_NODES + OUTPUTS
 
 
@@ -36,8 +38,10 @@ def analyse_band(setup, band):
     settled_t, settled = oscdeck.window(t, waves, SETTLE)
     sign, phase = oscdeck.mode_sign(settled_t, settled)
     last_t, last = oscdeck.window(t, waves, t[-1] - WINDOW)
-    error = measure.iq_error_deg(last_t, last["outi_p"] - last["outi_n"], last["outq_p"] - last["outq_n"])
-    return sign, phase, error
+    i = last["outi_p"] - last["outi_n"]
+    q = last["outq_p"] - last["outq_n"]
+    errors = {edge: measure.iq_error_deg(last_t, i, q, edge) for edge in EDGES}
+    return sign, phase, errors
 
 
 def main():
@@ -59,7 +63,7 @@ def main():
     ok = True
     for band in BANDS:
         try:
-            sign, phase, error = analyse_band(setup, band)
+            sign, phase, band_errors = analyse_band(setup, band)
         except (BenchError, ValueError) as problem:
             print(f"band {band}: {problem}", file=sys.stderr)
             ok = False
@@ -67,8 +71,9 @@ def main():
         if sign != 1:
             print(f"band {band} runs in the wrong mode ({phase:.1f} deg at the tanks)", file=sys.stderr)
             ok = False
-        emit(f"iq_error_deg_b{band}", error)
-        errors.append(error)
+        for edge in EDGES:
+            emit(f"iq_error_{edge}_deg_b{band}", band_errors[edge])
+            errors.append(band_errors[edge])
     if ok:
         emit("phase_error_deg", abs(measure.worst(errors)))
     emit("cpu_min", netlists.cpu_minutes(), 3)
