@@ -1,11 +1,34 @@
 .subckt outbuf inp inn outp outn vbn vcc gnd
 
-* INPUT COUPLING
-* The tank sits at vcc, so the pair is AC-coupled and biased 0.58 V below vcc. The conducting side follows the
-* tank peak almost fully, and the bias sets how far the tail node sits below the off side's collector.
-XCp inp basep cap_cmim w=4u l=4u                $ 24 fF against the larger pair
-XCn inn basen cap_cmim w=4u l=4u                $ matched to XCp
-XRbp bias basep gnd rppd w=0.5u l=9.36u         $ 5 kOhm, keeps the base current drop near 60 mV at slow
+* INPUT FOLLOWERS
+* The tank drives the follower bases directly, and each follower drives its side of the pair through a large
+* coupling capacitor. With the tank AC-coupled straight onto the pair, the bases kept 0.36 of the tank's swing at tt
+* and one pair unit's 1-sigma area draw moved the crossing by about 0.1 ps. The follower bases sit at vcc with the
+* tank, so a follower sees the tank's peak as forward Vbc. Lifting the collectors 0.3 V above vcc moved the input
+* capacitance by at most 1 fF at tt and slow, so that costs nothing visible.
+XEp1 vcc inp efp gnd npn13G2 Nx=1               $ six single units a side, about 2.5 fF each on the tank
+XEp2 vcc inp efp gnd npn13G2 Nx=1
+XEp3 vcc inp efp gnd npn13G2 Nx=1
+XEp4 vcc inp efp gnd npn13G2 Nx=1
+XEp5 vcc inp efp gnd npn13G2 Nx=1
+XEp6 vcc inp efp gnd npn13G2 Nx=1
+XEn1 vcc inn efn gnd npn13G2 Nx=1               $ matched to XEp1 to XEp6
+XEn2 vcc inn efn gnd npn13G2 Nx=1
+XEn3 vcc inn efn gnd npn13G2 Nx=1
+XEn4 vcc inn efn gnd npn13G2 Nx=1
+XEn5 vcc inn efn gnd npn13G2 Nx=1
+XEn6 vcc inn efn gnd npn13G2 Nx=1
+
+* FOLLOWER LOADS
+* Plain resistors, because a single npn13G2v sink from vbn a side moved the crossing about as much as all the
+* followers did.
+XRsp efp gnd gnd rppd w=2u l=27.3u              $ 3.6 kOhm, 0.48 mA at tt, wide for matching
+XRsn efn gnd gnd rppd w=2u l=27.3u              $ matched to XRsp
+
+* PAIR COUPLING
+XCp efp basep cap_cmim w=10u l=10u              $ 150 fF, the bases keep 0.57 of the tank's swing at tt
+XCn efn basen cap_cmim w=10u l=10u              $ matched to XCp
+XRbp bias basep gnd rppd w=0.5u l=9.36u         $ 5 kOhm, corner near 150 MHz with XCp
 XRbn bias basen gnd rppd w=0.5u l=9.36u         $ matched to XRbp
 
 * BASE BIAS
@@ -16,23 +39,39 @@ XRfoot bias gnd gnd rppd w=1u l=37.2u           $ 9.75 kOhm, 0.2 mA in the divid
 XCbias bias gnd cap_cmim w=8u l=8u              $ 96 fF, holds the bias against common-mode kick
 
 * PAIR
-* Each side is four Nx=1 units, because the kit draws one mismatch factor per npn13G2 instance whatever its Nx,
+* Each side is twelve Nx=1 units, because the kit draws one mismatch factor per npn13G2 instance whatever its Nx,
 * and the I and Q buffers' skew adds straight to the I/Q error.
-XQp1 outn basep tail gnd npn13G2 Nx=1           $ 1.25 mA per emitter when fully switched
+XQp1 outn basep tail gnd npn13G2 Nx=1           $ 0.33 mA per emitter when fully switched
 XQp2 outn basep tail gnd npn13G2 Nx=1
 XQp3 outn basep tail gnd npn13G2 Nx=1
 XQp4 outn basep tail gnd npn13G2 Nx=1
-XQn1 outp basen tail gnd npn13G2 Nx=1           $ matched to XQp1 to XQp4
+XQp5 outn basep tail gnd npn13G2 Nx=1
+XQp6 outn basep tail gnd npn13G2 Nx=1
+XQp7 outn basep tail gnd npn13G2 Nx=1
+XQp8 outn basep tail gnd npn13G2 Nx=1
+XQp9 outn basep tail gnd npn13G2 Nx=1
+XQp10 outn basep tail gnd npn13G2 Nx=1
+XQp11 outn basep tail gnd npn13G2 Nx=1
+XQp12 outn basep tail gnd npn13G2 Nx=1
+XQn1 outp basen tail gnd npn13G2 Nx=1           $ matched to XQp1 to XQp12
 XQn2 outp basen tail gnd npn13G2 Nx=1
 XQn3 outp basen tail gnd npn13G2 Nx=1
 XQn4 outp basen tail gnd npn13G2 Nx=1
-XRlp vcc outp gnd rppd w=4u l=1.0u              $ 80 Ohm, 0.4 V swing at 5 mA
-XRln vcc outn gnd rppd w=4u l=1.0u              $ matched to XRlp
+XQn5 outp basen tail gnd npn13G2 Nx=1
+XQn6 outp basen tail gnd npn13G2 Nx=1
+XQn7 outp basen tail gnd npn13G2 Nx=1
+XQn8 outp basen tail gnd npn13G2 Nx=1
+XQn9 outp basen tail gnd npn13G2 Nx=1
+XQn10 outp basen tail gnd npn13G2 Nx=1
+XQn11 outp basen tail gnd npn13G2 Nx=1
+XQn12 outp basen tail gnd npn13G2 Nx=1
+XRlp vcc outp gnd rppd w=12u l=4.35u            $ 100 Ohm, 0.4 V swing at 4 mA, wide for matching
+XRln vcc outn gnd rppd w=12u l=4.35u            $ matched to XRlp
 
 * TAIL
 * The units are npn13G2v for the card's 2.2 V of Vce, with the shortest emitter the kit draws. With the default
 * 2.5 um emitter the rising output edge took 17.4 ps at fast, against 13.7 ps with npn13G2 units.
-XQtail1 tail vbn etail gnd npn13G2v Nx=1 le=1u  $ ten single units at 0.5 mA, one mismatch draw each
+XQtail1 tail vbn etail gnd npn13G2v Nx=1 le=1u  $ eight single units near 0.5 mA
 XQtail2 tail vbn etail gnd npn13G2v Nx=1 le=1u
 XQtail3 tail vbn etail gnd npn13G2v Nx=1 le=1u
 XQtail4 tail vbn etail gnd npn13G2v Nx=1 le=1u
@@ -40,9 +79,7 @@ XQtail5 tail vbn etail gnd npn13G2v Nx=1 le=1u
 XQtail6 tail vbn etail gnd npn13G2v Nx=1 le=1u
 XQtail7 tail vbn etail gnd npn13G2v Nx=1 le=1u
 XQtail8 tail vbn etail gnd npn13G2v Nx=1 le=1u
-XQtail9 tail vbn etail gnd npn13G2v Nx=1 le=1u
-XQtail10 tail vbn etail gnd npn13G2v Nx=1 le=1u
-XRtail etail gnd gnd rppd w=10u l=0.89u         $ 30 Ohm for 5.1 mA
+XRtail etail gnd gnd rppd w=6u l=0.68u          $ 41 Ohm for 4 mA
 cwtail tail gnd 2f                              $ 20 um of wire to the pair
 
 .ends outbuf
