@@ -11,8 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import outbuf  # noqa: E402
 from outbuf import BenchError, emit, measure  # noqa: E402
 
-SPAN = 4e-9  # last part of the oscillator run replayed
+SPAN = 4.5e-9  # last part of the oscillator run replayed
 STEP = 0.5e-12  # replay grid
+RAMP = 1e-9
 TANKS = ["ip", "in", "qp", "qn"]
 
 
@@ -55,7 +56,15 @@ def cases(t, waves, period):
         "differential": {"ip": common_i + differential_i / 2, "in": common_i - differential_i / 2,
                          "qp": common_q + differential_q / 2, "qn": common_q - differential_q / 2},
     }
-    return grid - grid[0], found
+    return grid - grid[0], {name: ramped(grid - grid[0], case) for name, case in found.items()}
+
+
+# Each replay starts from the tanks' mean and ramps its swing in. Started at full swing, the operating point caught I
+# and Q at different phases, and the pair's self-heating still held the difference 2 ns later (0.05 deg of I/Q
+# error of opposite sign on the two edges, with I's own waves on both buffers).
+def ramped(t, case):
+    envelope = np.where(t < RAMP, (1 - np.cos(np.pi * np.minimum(t, RAMP) / RAMP)) / 2, 1.0)
+    return {node: np.mean(wave) + (wave - np.mean(wave)) * envelope for node, wave in case.items()}
 
 
 def deck(corner, cell, devices, grid, waves):
