@@ -68,17 +68,24 @@ XQn12 outp basen tail gnd npn13G2 Nx=1
 XRlp vcc outp gnd rppd w=12u l=4.35u            $ 100 Ohm, 0.4 V swing at 4 mA, wide for matching
 XRln vcc outn gnd rppd w=12u l=4.35u            $ matched to XRlp
 
+* TAIL BIAS FILTER
+* The tails take vbn through a low-pass. vbn is shared with the cores, divbufs, cmldiv and qsign, and its ripple moved
+* the outputs' crossings. Without the filter the iq bench's nominal run at tt read -0.59 deg of I/Q error at band 8
+* with this buffer, against -0.03 deg with it.
+XRvbn vbn vbnf gnd rppd w=2u l=3.6u             $ 500 Ohm, about 1% off the tail current
+XCvbn vbnf gnd cap_cmim w=18u l=18u             $ 0.49 pF, corner near 650 MHz
+
 * TAIL
 * The units are npn13G2v for the card's 2.2 V of Vce, with the shortest emitter the kit draws. With the default
 * 2.5 um emitter the rising output edge took 17.4 ps at fast, against 13.7 ps with npn13G2 units.
-XQtail1 tail vbn etail gnd npn13G2v Nx=1 le=1u  $ eight single units near 0.5 mA
-XQtail2 tail vbn etail gnd npn13G2v Nx=1 le=1u
-XQtail3 tail vbn etail gnd npn13G2v Nx=1 le=1u
-XQtail4 tail vbn etail gnd npn13G2v Nx=1 le=1u
-XQtail5 tail vbn etail gnd npn13G2v Nx=1 le=1u
-XQtail6 tail vbn etail gnd npn13G2v Nx=1 le=1u
-XQtail7 tail vbn etail gnd npn13G2v Nx=1 le=1u
-XQtail8 tail vbn etail gnd npn13G2v Nx=1 le=1u
+XQtail1 tail vbnf etail gnd npn13G2v Nx=1 le=1u  $ eight single units near 0.5 mA
+XQtail2 tail vbnf etail gnd npn13G2v Nx=1 le=1u
+XQtail3 tail vbnf etail gnd npn13G2v Nx=1 le=1u
+XQtail4 tail vbnf etail gnd npn13G2v Nx=1 le=1u
+XQtail5 tail vbnf etail gnd npn13G2v Nx=1 le=1u
+XQtail6 tail vbnf etail gnd npn13G2v Nx=1 le=1u
+XQtail7 tail vbnf etail gnd npn13G2v Nx=1 le=1u
+XQtail8 tail vbnf etail gnd npn13G2v Nx=1 le=1u
 XRtail etail gnd gnd rppd w=6u l=0.68u          $ 41 Ohm for 4 mA
 cwtail tail gnd 2f                              $ 20 um of wire to the pair
 
