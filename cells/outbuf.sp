@@ -4,8 +4,8 @@
 * The tank drives the follower bases directly, and each follower drives its side of the pair through a large
 * coupling capacitor. With the tank AC-coupled straight onto the pair, the bases kept 0.36 of the tank's swing at tt
 * and one pair unit's 1-sigma area draw moved the crossing by about 0.1 ps. The follower bases sit at vcc with the
-* tank, so a follower sees the tank's peak as forward Vbc. Lifting the collectors 0.3 V above vcc moved the input
-* capacitance by at most 1 fF at tt and slow, so that costs nothing visible.
+* tank, so a follower sees the tank's peak as forward Vbc. With eight followers a side, lifting their collectors 0.3 V
+* above vcc moved the input capacitance by at most 1 fF at tt and slow, so that costs nothing visible.
 XEp1 vcc inp efp gnd npn13G2 Nx=1               $ six single units a side, about 2.5 fF each on the tank
 XEp2 vcc inp efp gnd npn13G2 Nx=1
 XEp3 vcc inp efp gnd npn13G2 Nx=1

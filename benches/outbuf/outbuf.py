@@ -80,7 +80,7 @@ def degrees(seconds, frequency=FREQUENCY):
 
 # DECKS
 
-def cell_ports(cell):
+def read_cell(cell):
     subckts = oscdeck.read_subckts(cell)
     if "outbuf" not in subckts:
         raise BenchError(f"{cell} holds no outbuf")
@@ -288,7 +288,7 @@ def main():
     drive = arguments.drive * 1e-3
     base = RUNS / arguments.label
     try:
-        subckts = cell_ports(cell)
+        subckts = read_cell(cell)
         subckts.update(oscdeck.read_subckts(ROOT / "cells" / "iref.sp"))
         devices = hbts(subckts)
         decks = []

@@ -103,7 +103,7 @@ def main():
     cell = arguments.cell.resolve()
     base = outbuf.RUNS / arguments.label
     try:
-        subckts = outbuf.cell_ports(cell)
+        subckts = outbuf.read_cell(cell)
         subckts.update(outbuf.oscdeck.read_subckts(outbuf.ROOT / "cells" / "iref.sp"))
         devices = outbuf.hbts(subckts)
         t, waves = read_tanks(arguments.tanks)
