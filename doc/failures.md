@@ -100,7 +100,7 @@ Each entry is a failure met while designing, with its cause and its fix. Runs ar
 - **AC-coupled followers lost the skew.** Coupling the tank to the follower bases through 100 fF, with the bases 0.2 V below vcc, held the input capacitance at 17.6 fF at tt and 22.7 fF at slow, but the skew rose to 0.178 and 0.216 ps rms. Not kept.
 - **New outbuf's I/Q error in the oscillator.** With the follower outbuf, the iq bench's nominal run at tt (no mismatch, iq.py by hand on the cells of f48e8db, schematic with the extracted bank) read -0.491, -0.591 and -0.643 deg in bands 15, 8 and 0, against -0.025, +0.030 and +0.137 deg with the old outbuf. At band 8 the tanks read -0.02 and -0.05 deg on rising and falling edges and the outputs -0.59 and -1.26 deg. The buffer bench, replaying that run's tank voltages into the outbufs (tank_drive.py), shows no such error, and with the outbufs' vbn held by an ideal source at its operating point in the oscillator deck the three bands read +0.005, +0.050 and +0.144 deg, so the error comes in through the shared vbn. Fixed with a 500 Ohm and 0.49 pF low-pass between vbn and the tails: -0.070, -0.026 and +0.075 deg (iq.py by hand on af62d12).
 - **Falling edges read 0.25 deg off the rising edges without mismatch.** In the iq bench's nominal run at tt with the old outbuf, band 8 reads +0.031 deg on the rising output edges and -0.221 deg on the falling ones, while the tanks read +0.011 and -0.020 deg (iq.py by hand on the cells of 2280c16, schematic with the extracted bank). In the contributor script's nominal run of tt sample 9, which reads the same -0.228 deg, a 1 ps or 0.5 ps step instead of 2.5 ps moves it by 0.002 deg. Replaying that run's band 8 tank voltages into the old outbufs in the buffer bench gives +0.007 and -0.020 deg (tank_drive.py on 2b6b102), so neither the buffers nor the tank waveforms that the asymmetric divbuf loads leave make the difference. With the outbufs' vbn held by an ideal source at its operating point in the oscillator deck, band 8 reads +0.025 and -0.006 deg (iq.py by hand with that one change, cells of 2280c16), and with their vcc held instead the falling edges still read -0.237 deg (the contributor script's deck). The ripple on the shared vbn makes it. Fixed by the tail filter of the new outbuf, with which band 8 reads -0.018 and -0.009 deg (iq.py by hand on af62d12).
-- **The buffer bench's gain does not show in four oscillator samples.** The iq bench run by hand at tt with seeds 1 to 4 reads 1.784, 0.806, 1.574 and 0.154 deg at worst with the old outbuf (cells of 2280c16) and 1.012, 1.520, 3.112 and 1.228 deg with the new one (af62d12), schematic with the extracted bank. The kit draws in instance order and the new outbuf has other instances, so the qvco and bank devices take other draws and the two sets are not paired. At band 8 the outputs minus the tanks, which is the buffers' share, read +0.22, +0.37, -0.55 and +0.29 deg on rising edges with the old outbuf (-0.41, -0.52, +0.25 and -0.31 deg on falling ones) and +0.50, -0.29, +0.80 and -0.17 deg with the new one (+0.44, -0.27, +0.84 and +0.14 deg). The old outbuf's share is an offset, as in the buffer bench, and the new one's is a delay, as in the buffer bench too (0.11 ps rms of delay against 0.03 ps of offset), but it is larger than there. Replaying the band 8 tanks of seed 3 into the new outbufs without mismatch gives the tanks' own error within 0.05 deg (tank_drive.py on af62d12), so the tank waveforms do not make it. Not fixed.
+- **The buffer bench's gain does not show in the oscillator.** The iq bench run by hand at tt with seeds 1 to 8 (schematic with the extracted bank) reads 1.784, 0.806, 1.574, 0.154, 0.826, 1.410, 3.882 and 3.539 deg at worst with the old outbuf (cells of 2280c16), and 1.012, 1.520, 3.112, 1.228, 1.294, 0.387, 2.608 and 3.661 deg with the new one (af62d12), 2.14 deg rms in both. The kit draws in instance order and the new outbuf has other instances, so the qvco and bank devices take other draws and the two sets are not paired. The buffers' share, the outputs minus the tanks at band 8, is 0.47 deg rms on rising and 0.54 deg rms on falling edges with the old outbuf, and 0.49 and 0.45 deg rms with the new one, where the buffer bench reads 1.24 and 1.10 deg against 0.31 and 0.35 deg. The old outbuf's share has opposite signs on the two edges, an offset as in the buffer bench, and the new one's has the same sign on both, a delay as in the buffer bench (0.11 ps rms of delay against 0.03 ps of offset there), but larger. Replaying the band 8 tanks of seed 3 (+0.80 deg of share) into the new outbufs without mismatch gives the tanks' own error within 0.05 deg (tank_drive.py on af62d12), so the tank waveforms do not make it. What the buffer bench leaves out that sets the share in the oscillator is not found. Not fixed.
 - **The follower outbuf turns tank amplitude into delay.** From the tank's zero crossing to the output's, the new outbuf takes 10.1 ps at tt and 0.25 V peak, and 9.8 ps at 0.32 V, against 2.7 ps for the old one. Its delay therefore moves 0.0125 ps (0.036 deg) for each 1% of tank amplitude, against 0.0033 ps for the old outbuf, so the 2 to 3% amplitude difference between the I and Q tanks of a mismatch sample is worth about 0.1 deg (outbuf.py at 1.45 and 1.85 mA of drive, af62d12). More follower current (0.8 mA a side, with the tail cut to 3.35 mA) left it at 0.0138 ps for each 1%. Not fixed.
 
 ## Loop
