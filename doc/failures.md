@@ -94,13 +94,13 @@ Each entry is a failure met while designing, with its cause and its fix. Runs ar
 - **Crossing starts without an operating point.** In the crossing run on the cells of af53fc7 both band 15 sweeps of the osc bench stopped at the operating point at fast_hot_high, on an npn13G2 self-heating node that went to NaN, and band 0 did the same at fast_hot_low on KLU. The divider bench's operating point without self-heating did not converge at fast_wcs. The osc bench now seeds each sweep with its own operating point without self-heating, as .nodeset lines that leave out the nets only rppd terminals touch, and every sweep starts at both crossings. A pinned .ic start from the same state read the band 0 Vce peak up to 10 mV high at slow, because the sweeps had not forgotten the cool nets after 5 ns, while .nodeset holds the nets for Newton's first pass only and gives the unseeded figures. The divider at fast_wcs is still open (crossings_start in signoff/pending).
 
 - **Per-group mismatch runs moved every other device's draw.** To split one sample's I/Q error by group, the contributor script first set mm_ok=0 on the devices of every group but one. ngspice then skips those instances' agauss draws, and every later instance takes the draw meant for the one before it: with mm_ok=0 on one core transistor alone, 412 of the sample's 417 devices changed. Fixed by running the contributor table on a copy of the kit's mismatch models in which every draw is made and mm_ok only chooses between the draw and the nominal value. Each run's device parameters are checked against the sample and the nominal run (benches/iq/contributors.py).
-- **outbuf skew under mismatch, 1.2 deg rms.** The buffer bench (benches/outbuf) drives the I and Q outbufs from two tank models a quarter period apart at 8 GHz, 0.24 V peak a side, and reads the I-to-Q skew of the output crossings over seeds 1 to 20 of the kit's mismatch at tt. The old outbuf read 0.431 ps rms on rising and 0.383 ps rms on falling edges (1.24 and 1.10 deg), worst 0.78 ps (outbuf.py on af62d12, schematic). The skew of one seed has opposite signs on the two edges, so it is an offset. With mismatch on one group at a time (12 seeds each), the pair gave 0.42 ps rms, the 4 by 1 um loads 0.15 ps, the base bias 0.04 ps and the coupling capacitors 0.01 ps. The pair's bases kept only 0.36 of the tank's swing, because the pair's own base capacitance is close to twice the 24 fF coupling capacitor. Fixed with six follower units a side on the tank, which drive the pair through 150 fF, twelve pair units a side and 12 by 4.35 um loads: 0.108 and 0.122 ps rms (0.31 and 0.35 deg), worst 0.25 ps, with 0.57 of the tank's swing at the bases (outbuf.py on af62d12, schematic). The pair alone still gives 0.11 to 0.13 ps rms and the followers 0.06 ps (20 seeds each on the cell of f48e8db).
+- **outbuf skew under mismatch, 1.2 deg rms.** The buffer bench (benches/outbuf) drives the I and Q outbufs from two tank models a quarter period apart at 8 GHz, 0.24 V peak a side, and reads the I-to-Q skew of the output crossings over seeds 1 to 20 of the kit's mismatch at tt. The old outbuf read 0.431 ps rms on rising and 0.383 ps rms on falling edges (1.24 and 1.10 deg), worst 0.78 ps (outbuf.py on af62d12, schematic). The skew of one seed has opposite signs on the two edges, so it is an offset. With mismatch on one group at a time (12 seeds each), the pair gave 0.42 ps rms, the 4 by 1 um loads 0.15 ps, the base bias 0.04 ps and the coupling capacitors 0.01 ps. The pair's bases kept only 0.36 of the tank's swing, because the pair's own base capacitance is close to twice the 24 fF coupling capacitor. Fixed with six follower units a side on the tank, which drive the pair through 150 fF, twelve pair units a side and 12 by 4.35 um loads: 0.108 and 0.122 ps rms (0.31 and 0.35 deg), worst 0.25 ps, with 0.57 of the tank's swing at the bases (outbuf.py on af62d12, schematic). Of these, the bench's tank models carry 0.098 ps rms, which the followers' input capacitance mismatch pulls (0.051 ps with the old outbuf), and the outputs minus the tanks read 0.102 and 0.106 ps rms (1.20 and 1.14 deg with the old outbuf). The pair alone still gives 0.11 to 0.13 ps rms and the followers 0.06 ps (20 seeds each on the cell of f48e8db).
 - **Follower sinks from vbn moved the crossing.** The first follower cut sank 0.48 mA from each side with a single npn13G2v from vbn. With eight followers and eight pair units a side it read 0.155 and 0.168 ps rms over 20 seeds, and its sinks alone gave 0.07 to 0.09 ps rms (12 seeds), about as much as all the followers. Fixed with 3.6 kOhm rppd sinks 2 um wide, 0.02 ps rms alone.
 - **Eight followers a side loaded the tank.** With eight followers and twelve pair units the skew was 0.121 and 0.133 ps rms, but the input capacitance at the tank's swing was 20.6 fF at tt and 27.9 fF at slow, against 16.2 and 18.5 fF with the old outbuf. Lifting the follower collectors 0.3 V above vcc moved it by at most 1 fF, so the forward Vbc at the tank's peak is not the cause. Fixed with six followers a side at the same skew: 15.8 fF at tt. At slow it is 21.6 fF, 3.1 fF above the old outbuf, and at fast 11.9 fF against 13.7 fF. Not fixed.
 - **AC-coupled followers lost the skew.** Coupling the tank to the follower bases through 100 fF, with the bases 0.2 V below vcc, held the input capacitance at 17.6 fF at tt and 22.7 fF at slow, but the skew rose to 0.178 and 0.216 ps rms. Not kept.
 - **New outbuf's I/Q error in the oscillator.** With the follower outbuf, the iq bench's nominal run at tt (no mismatch, iq.py by hand on the cells of f48e8db, schematic with the extracted bank) read -0.491, -0.591 and -0.643 deg in bands 15, 8 and 0, against -0.025, +0.030 and +0.137 deg with the old outbuf. At band 8 the tanks read -0.02 and -0.05 deg on rising and falling edges and the outputs -0.59 and -1.26 deg. The buffer bench, replaying that run's tank voltages into the outbufs (tank_drive.py), shows no such error, and with the outbufs' vbn held by an ideal source at its operating point in the oscillator deck the three bands read +0.005, +0.050 and +0.144 deg, so the error comes in through the shared vbn. Fixed with a 500 Ohm and 0.49 pF low-pass between vbn and the tails: -0.070, -0.026 and +0.075 deg (iq.py by hand on af62d12).
 - **Falling edges read 0.25 deg off the rising edges without mismatch.** In the iq bench's nominal run at tt with the old outbuf, band 8 reads +0.031 deg on the rising output edges and -0.221 deg on the falling ones, while the tanks read +0.011 and -0.020 deg (iq.py by hand on the cells of 2280c16, schematic with the extracted bank). In the contributor script's nominal run of tt sample 9, which reads the same -0.228 deg, a 1 ps or 0.5 ps step instead of 2.5 ps moves it by 0.002 deg. Replaying that run's band 8 tank voltages into the old outbufs in the buffer bench gives +0.007 and -0.020 deg (tank_drive.py on 2b6b102), so neither the buffers nor the tank waveforms that the asymmetric divbuf loads leave make the difference. With the outbufs' vbn held by an ideal source at its operating point in the oscillator deck, band 8 reads +0.025 and -0.006 deg (iq.py by hand with that one change, cells of 2280c16), and with their vcc held instead the falling edges still read -0.237 deg (the contributor script's deck). The ripple on the shared vbn makes it. Fixed by the tail filter of the new outbuf, with which band 8 reads -0.018 and -0.009 deg (iq.py by hand on af62d12).
-- **The buffer bench's gain does not show in the oscillator.** The iq bench run by hand at tt with seeds 1 to 8 (schematic with the extracted bank) reads 1.784, 0.806, 1.574, 0.154, 0.826, 1.410, 3.882 and 3.539 deg at worst with the old outbuf (cells of 2280c16), and 1.012, 1.520, 3.112, 1.228, 1.294, 0.387, 2.608 and 3.661 deg with the new one (af62d12), 2.14 deg rms in both. The kit draws in instance order and the new outbuf has other instances, so the qvco and bank devices take other draws and the two sets are not paired. The buffers' share, the outputs minus the tanks at band 8, is 0.47 deg rms on rising and 0.54 deg rms on falling edges with the old outbuf, and 0.49 and 0.45 deg rms with the new one, where the buffer bench reads 1.24 and 1.10 deg against 0.31 and 0.35 deg. The old outbuf's share has opposite signs on the two edges, an offset as in the buffer bench, and the new one's has the same sign on both, a delay as in the buffer bench (0.11 ps rms of delay against 0.03 ps of offset there), but larger. Replaying the band 8 tanks of seed 3 (+0.80 deg of share) into the new outbufs without mismatch gives the tanks' own error within 0.05 deg (tank_drive.py on af62d12), so the tank waveforms do not make it. What the buffer bench leaves out that sets the share in the oscillator is not found. Not fixed.
+- **The buffer bench's gain does not show in the oscillator.** The iq bench run by hand at tt with seeds 1 to 8 (schematic with the extracted bank) reads 1.784, 0.806, 1.574, 0.154, 0.826, 1.410, 3.882 and 3.539 deg at worst with the old outbuf (cells of 2280c16), and 1.012, 1.520, 3.112, 1.228, 1.294, 0.387, 2.608 and 3.661 deg with the new one (af62d12), 2.14 deg rms in both. The kit draws in instance order and the new outbuf has other instances, so the qvco and bank devices take other draws and the two sets are not paired. The buffers' share, the outputs minus the tanks at band 8, is 0.47 deg rms on rising and 0.54 deg rms on falling edges with the old outbuf, and 0.49 and 0.45 deg rms with the new one, where the same share in the buffer bench reads 1.20 and 1.14 deg against 0.29 and 0.31 deg. With eight samples the old outbuf's share is well below the bench's, and the new one's above it. The old outbuf's share has opposite signs on the two edges, an offset as in the buffer bench, and the new one's has the same sign on both, a delay as in the buffer bench (0.11 ps rms of delay against 0.03 ps of offset there), but larger. Replaying the band 8 tanks of seed 3 (+0.80 deg of share) into the new outbufs without mismatch gives the tanks' own error within 0.05 deg (tank_drive.py on af62d12), so the tank waveforms do not make it. What the buffer bench leaves out that sets the share in the oscillator is not found. Not fixed.
 - **The follower outbuf turns tank amplitude into delay.** From the tank's zero crossing to the output's, the new outbuf takes 10.1 ps at tt and 0.25 V peak, and 9.8 ps at 0.32 V, against 2.7 ps for the old one. Its delay therefore moves 0.0125 ps (0.036 deg) for each 1% of tank amplitude, against 0.0033 ps for the old outbuf, so the 2 to 3% amplitude difference between the I and Q tanks of a mismatch sample is worth about 0.1 deg (outbuf.py at 1.45 and 1.85 mA of drive, af62d12). More follower current (0.8 mA a side, with the tail cut to 3.35 mA) left it at 0.0138 ps for each 1%. Not fixed.
 
 ## Loop
