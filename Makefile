@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS_OUT ?= /tmp/herqua/crossings/summary.md
 
 LOOP_RUN ?= build/signoff/herqua.sim.loop/spec/loop/tt
-IQ_RUN ?= build/signoff/herqua.sim.iq/spec/iq/tt_sample_9
+IQ_RUN ?= build/signoff/herqua.sim.iq/spec/iq/tt_sample_7
 
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -144,12 +144,10 @@ def settled_band(middle, bands):
 # WRONG MODE AND DIVIDER DELAY
 
 def wrong_mode_deck(setup, band):
-    # Kicking Q with the opposite polarity starts it a quarter period ahead of I, the unwanted sequence.
-    text = oscdeck.oscillator_deck(setup, band, setup.vmid, WRONG_MODE_RUN, "wrong_mode.txt", oscdeck.TANK_NODES,
-                                   solver=SOLVER)
-    if "ikick_q qn qp" not in text:
-        raise BenchError("the oscillator deck no longer kicks Q as expected")
-    return text.replace("ikick_q qn qp", "ikick_q qp qn")
+    # At a coupling ratio of 1 the wanted kick with Q's polarity flipped no longer holds the unwanted sequence, so the
+    # run takes the qsign bench's 3 mA wrong seed.
+    return oscdeck.oscillator_deck(setup, band, setup.vmid, WRONG_MODE_RUN, "wrong_mode.txt", oscdeck.TANK_NODES,
+                                   solver=SOLVER, seed="wrong")
 
 
 def wrong_mode_offset(setup, band, tuning):
