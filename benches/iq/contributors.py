@@ -307,7 +307,8 @@ def ranking(results):
     ranked = sorted(shifts(results, column).items(), key=lambda item: -abs(item[1]))
     listed = [f"{name} ({degrees(shift)} deg)" for name, shift in ranked]
     band, edge = column
-    return (f"At band {band} on {edge} edges, where the sample's error is largest, the groups shift the error from "
+    edges = {"rise": "rising", "fall": "falling"}[edge]
+    return (f"At band {band} on {edges} edges, where the sample's error is largest, the groups shift the error from "
             f"the nominal run "
             f"in this order: {', '.join(listed[:-1])} and {listed[-1]}.")
 

@@ -23,7 +23,7 @@ The errors are the iq bench's iq_error_rise_deg and iq_error_fall_deg figures fo
 
 The last row is the nominal run plus the sum of every group's shift from it. Where it falls near the sample's row, the groups act independently and their shifts rank them.
 
-At band 0 on rise edges, where the sample's error is largest, the groups shift the error from the nominal run in this order: tails (-0.785 deg), outbufs (-0.575 deg), banks (-0.445 deg), core pairs (+0.061 deg), coupling pairs (+0.012 deg), divbufs (+0.004 deg) and other devices (-0.002 deg).
+At band 0 on rising edges, where the sample's error is largest, the groups shift the error from the nominal run in this order: tails (-0.785 deg), outbufs (-0.575 deg), banks (-0.445 deg), core pairs (+0.061 deg), coupling pairs (+0.012 deg), divbufs (+0.004 deg) and other devices (-0.002 deg).
 
 ## Groups
 
