@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading before any design work, and its findings DR-1 to DR-11 were fixed in the plan. A second review of the fixed plan found the cases R2-1 to R2-5, the review of the first transistor loop and of the plan revised after it found R3-1 to R3-14, and the review of the landed loop, logic, model and corners found R4-1 to R4-11. Each row gives the failing case, its severity, the fix, and the test or run that covers it. The logic cases are in the logic bench (benches/logic/test_logic.py, cocotb on Icarus around the model's event loop), and the model rows come from the model bench. Where a case is not met, it stands in signoff/pending.
+The plan was reviewed by reading before any design work, and its findings DR-1 to DR-11 were fixed in the plan. A second review of the fixed plan found the cases R2-1 to R2-5, the review of the first transistor loop and of the plan revised after it found R3-1 to R3-14, the review of the landed loop, logic, model and corners found R4-1 to R4-11, and the review of the drawn bank, the flow, the integration package and the bench repairs found R5-1 to R5-9. The rows below reach R5-2, and R5-3 to R5-9 are still to be built (R5-4, a part of the specification, stands in signoff/pending as pump_replica_bias). Each row gives the failing case, its severity, the fix, and the test or run that covers it. The logic cases are in the logic bench (benches/logic/test_logic.py, cocotb on Icarus around the model's event loop), and the model rows come from the model bench. Where a case is not met, it stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,13 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - hides a fault that blocks the loop
      - A qsign bench started in each mode in bands 0, 8 and 15, the loop bench's phase_ok reading as rows, and a fault that swaps qsign's inputs.
      - quadrature_sign from the qsign bench (0 sign errors at tt, slow and fast, signoff sim on 859aeb2 and CI on ead93be), phase_ok_lock, and the fault qsign_inputs_swapped, with which the bench reads 6 sign errors at tt (qsign.py on a copy of 859aeb2 with the patch applied), caught by `signoff run` in CI on ead93be. phase_ok_lock reads phase_ok from the closed run's last 20 cycles at tt, and at slow and fast from the ten-cycle transistor run, from a quarter period after the falling reference edge at which its flop takes the first judged cycle's flag: 0 ns at fast (signoff sim on a7d81f8), and 0 ns at tt, slow and fast in CI on ead93be. Read from the release of hold, the slow run of bf9d2e7 gave 0.149 ns, the flag of the last cycle of the preset, whose long DN the first reference edge cleared, until the flop's 0.3 ns clock-to-output delay after the next falling edge. Read from the first judged flag, the same kept run gives 0 ns.
+   * - R5-1
+     - With mismatch off, a tank capacitance mismatch of 1% gives 10.5 deg at a coupling ratio of 0.5 and 3.5 deg at 1, and one outbuf pair unit at a 1-sigma area draw moves its edge by 0.10 ps, because the 24 fF coupling capacitors leave about 11 mV/ps of slew at the pair's bases.
+     - misses iq_error
+     - A coupling ratio near 1, and outbufs with more pair units or more slew at their bases, chosen from the contributor table, with the rms beside the worst sample.
+     - iq_error. The coupling tails and pairs now match the core's (m = 1, 3.78 mA), with a 0.64 nH coil that keeps the band (doc/failures.md, Quadrature accuracy). outbuf drives a pair of twelve units a side from six followers a side through 150 fF, and its tails take vbn through a low-pass. The buffer bench (benches/outbuf/outbuf.py) reads 0.108 and 0.122 ps rms of I-to-Q skew on rising and falling edges over 20 seeds, against 0.431 and 0.383 ps before. `signoff sim` of the iq bench on b0e029b reads 1.696 deg at worst (sample 7) and 0.86 deg rms over the ten, and doc/iq_contributors.md splits sample 7: the qvco tails (-0.79 deg), the outbufs (-0.58 deg) and the banks (-0.45 deg).
+   * - R5-2
+     - The iq bench read rising edges only. With no mismatch the outbufs' falling edges read -0.45 deg and their rising edges -0.08 deg, while the tanks differ by 0.04 deg.
+     - hides an error
+     - The iq bench reads both edges and reports the worst, and the datasheet names the edge the converter samples on.
+     - iq_error. The iq bench prints iq_error_rise_deg and iq_error_fall_deg for each band and takes the worst of both edges and every band (tests/test_measure.py holds an offset that splits the edges). The falling-edge error came from ripple on the shared vbn (doc/failures.md), and the outbufs' tail filter removes it: with no mismatch the three bands read within 0.02 deg on both edges (iq.py by hand on ec41baf with the outbuf of 824d774). The datasheet states that both edges are judged, so the converter may sample on either.
