@@ -13,7 +13,7 @@ IQ_RUN ?= build/signoff/herqua.sim.iq/spec/iq/tt_sample_7
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all loop lock-plot loop-corners crossings iq-contributors plots tuning tables phase-noise bringup flow power area layout extracted layout-plot test pytest signoff sim clean
+.PHONY: all loop lock-plot loop-corners crossings iq-contributors outbuf-skew plots tuning tables phase-noise bringup flow power area layout extracted layout-plot test pytest signoff sim clean
 
 all: loop
 
@@ -107,6 +107,11 @@ crossings: extracted
 	nice -n 5 $(PYTHON) benches/crossings.py --out $(CROSSINGS_OUT)
 
 # I/Q ERROR CONTRIBUTORS OF ONE MISMATCH SAMPLE, OUTSIDE CI
+# The I and Q output buffers alone from two tank models a quarter period apart, 20 mismatch seeds at tt and the
+# edges, swing, input capacitance and peak Vce at each corner.
+outbuf-skew:
+	$(PYTHON) benches/outbuf/outbuf.py
+
 # After `signoff sim signoff/herqua.toml iq --samples 10`, reruns the sample kept in IQ_RUN with one mismatch
 # group at a time and writes doc/iq_contributors.md.
 iq-contributors:

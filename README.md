@@ -161,6 +161,7 @@ make test     # pytest, then signoff run on every configuration in signoff/
 | `make power` | power by block of the oscillator deck at tt, for the datasheet |
 | `make area` | the area estimate of the undrawn cells, for the datasheet |
 | `make iq-contributors IQ_RUN=folder` | doc/iq_contributors.md from a kept iq sample run |
+| `make outbuf-skew` | the output buffers alone: I-to-Q skew over 20 mismatch seeds, edges, swing and input capacitance at each corner |
 
 ## Benches
 
