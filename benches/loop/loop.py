@@ -279,9 +279,19 @@ def initial_state(run, band, icp_code):
     touching = netlists.net_cells()
     state, weight = {}, {}
     for number, subset in enumerate(SUBSETS):
+        part = netlists.with_bringup(run.cells.read_text(), [name for name in netlists.CELLS if name not in subset])
         cells = run.folder / f"state{number}.spice"
-        cells.write_text(netlists.with_bringup(run.cells.read_text(), [name for name in netlists.CELLS if name not in subset]))
-        text = loop_deck(run, band, icp_code, 0, [], "", cells=cells)
+        cells.write_text(part)
+
+        # Newton starts from the part's operating point without self-heating, as in the oscillator benches. With
+        # the follower outbuf, the oscillator part's own operating point failed at tt and slow.
+        cool = run.folder / f"state{number}_no_self_heating.spice"
+        cool.write_text(netlists.without_self_heating(part))
+        cool_log = run.simulate(f"state{number}_cool", loop_deck(run, band, icp_code, 0, [], "", cells=cool), niceness=0)
+        seed = oscdeck.printed_state(cool_log, f"state{number}_cool", "vctrl")
+        seed.pop("hold", None)
+
+        text = oscdeck.with_seed(loop_deck(run, band, icp_code, 0, [], "", cells=cells), seed)
         log = run.simulate(f"state{number}", text, niceness=0)
         if "DC solution failed" in log:
             raise SystemExit(f"the operating point of {', '.join(subset)} did not converge")

@@ -107,6 +107,7 @@ Each entry is a failure met while designing, with its cause and its fix. Runs ar
 
 ## Loop
 
+- **The oscillator part's operating point failed with the follower outbuf.** CI on f954faf stopped the loop bench at tt and slow in its initial state: the operating point of the oscillator part (the qvco with its coils, banks, buffers, dividers and qsign, bring-up models for the rest) went through dynamic and true gmin stepping and source stepping and failed with NaN node voltages, while fast converged. Fixed as in the oscillator benches: each part's operating point first runs without self-heating, and its node voltages seed the real operating point for Newton's first pass (.nodeset). Both then converge at tt and slow (loop.initial_state by hand on the cells of f954faf), slow after true gmin stepping.
 - **Whole-loop operating point did not converge.** With every block as transistors, ngspice's operating point failed (gmin and source stepping both failed), although each of the pump with the reference, the CMOS dividers with the detector and the oscillator with the CML chain converges with bring-up models for the rest. A start from a 2 ns supply ramp with uic was tried next, but iref took 25 ns to start, and meanwhile the unbiased op amp and the pump's internal nodes pulled the preset filter down to 0.35 V, which hold then needs R1 C1 times several to restore. Fixed by pinning every node to the three parts' operating points while ngspice finds the initial solution.
 - **Preset run too short.** A 16 ns preset gave only two divider edges to place the reference. Fixed with 24 ns.
 - **ngspice repeats the last time point.** A run that ends on a breakpoint writes its last line twice, which the table reader refused as time that does not increase. Fixed in the reader, which now drops an exact repeat.
