@@ -211,7 +211,7 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - 5.44 deg in the worst of ten samples: with Q of 11 and a coupling ratio of 0.5, 0.25% of tank mismatch already costs about 3 deg, and the outbufs add as much again.
      - misses iq_error
      - After the layout, flow and integration: a coupling ratio near 1, buffers whose delay is short against their mismatch, and the contributor table of the extracted banks.
-     - iq_error with extracted banks: the iq bench runs on the banks extracted from layout/bank.tcl, and doc/iq_contributors.md splits the worst sample by mismatch group. On 25883d2 the outbufs (+2.83 deg) and the core tails (+1.66 deg) set sample 9 at band 15. With the npn13G2v tails and qsign's new fold the draws moved, and CI on ead93be reads 3.993 deg in sample 9, which the tails (-2.30 deg) and core pairs (-1.48 deg) set at band 0 (rerun on 9061d60). Open: the row stands in signoff/pending.
+     - iq_error with extracted banks: the iq bench runs on the banks extracted from layout/bank.tcl, and doc/iq_contributors.md splits the worst sample by mismatch group. On 25883d2 the outbufs (+2.83 deg) and the core tails (+1.66 deg) set sample 9 at band 15. With the npn13G2v tails and qsign's new fold the draws moved, and CI on ead93be reads 3.993 deg in sample 9, which the tails (-2.30 deg) and core pairs (-1.48 deg) set at band 0 (rerun on 9061d60). With a coupling ratio of 1 and the follower outbuf (R5-1), CI on 33d341a reads 1.696 deg at worst (sample 7) and 0.858 deg rms over the ten, so the row is met.
    * - R4-11
      - The osc, loop and model decks carry the transistor qsign and phase_ok, but no bench judges their levels, so a qsign with I and Q swapped or a phase_ok stuck low passes every row.
      - hides a fault that blocks the loop
@@ -221,7 +221,7 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - With mismatch off, a tank capacitance mismatch of 1% gives 10.5 deg at a coupling ratio of 0.5 and 3.5 deg at 1, and one outbuf pair unit at a 1-sigma area draw moves its edge by 0.10 ps, because the 24 fF coupling capacitors leave about 11 mV/ps of slew at the pair's bases.
      - misses iq_error
      - A coupling ratio near 1, and outbufs with more pair units or more slew at their bases, chosen from the contributor table, with the rms beside the worst sample.
-     - iq_error. The coupling tails and pairs now match the core's (m = 1, 3.78 mA), with a 0.64 nH coil that keeps the band (doc/failures.md, Quadrature accuracy). outbuf drives a pair of twelve units a side from six followers a side through 150 fF, and its tails take vbn through a low-pass. The buffer bench (benches/outbuf/outbuf.py) reads 0.108 and 0.122 ps rms of I-to-Q skew on rising and falling edges over 20 seeds, against 0.431 and 0.383 ps before. `signoff sim` of the iq bench on b0e029b reads 1.696 deg at worst (sample 7) and 0.86 deg rms over the ten, and doc/iq_contributors.md splits sample 7: the qvco tails (-0.79 deg), the outbufs (-0.58 deg) and the banks (-0.45 deg).
+     - iq_error. The coupling tails and pairs now match the core's (m = 1, 3.78 mA), with a 0.64 nH coil that keeps the band (doc/failures.md, Quadrature accuracy). outbuf drives a pair of twelve units a side from six followers a side through 150 fF, and its tails take vbn through a low-pass. The buffer bench (benches/outbuf/outbuf.py) reads 0.108 and 0.122 ps rms of I-to-Q skew on rising and falling edges over 20 seeds, against 0.431 and 0.383 ps before. `signoff sim` of the iq bench on b0e029b reads 1.696 deg at worst (sample 7) and 0.86 deg rms over the ten, and doc/iq_contributors.md splits sample 7: the qvco tails (-0.79 deg), the outbufs (-0.58 deg) and the banks (-0.45 deg). CI on 33d341a reads the same ten figures, and iq_error is met. iq_error_stretch (1.5 deg) is not: nine of the ten samples are within it.
    * - R5-2
      - The iq bench read rising edges only. With no mismatch the outbufs' falling edges read -0.45 deg and their rising edges -0.08 deg, while the tanks differ by 0.04 deg.
      - hides an error

@@ -20,32 +20,33 @@ iref ──► vbn (every CML tail), ibcp (pump)      lsup ×7 ──► band[3:
 
 Every figure is from an ngspice run of the schematic cells with both banks extracted from their layout, or from the model fitted to such runs where the table says model. Rows that are not met stand in `signoff/pending`. The runs are:
 
-- CI: `signoff run signoff/herqua.toml` through `.ci/run`, run as `git clone . /tmp/clean && cd /tmp/clean && HOME=$(mktemp -d) bash .ci/run` on commit ead93be (8 cores). Nothing stood beside the clone, so signoff's lock check had nothing to compare (N/A).
+- CI: `signoff run signoff/herqua.toml` through `.ci/run`, run as `git clone . /tmp/clean && cd /tmp/clean && HOME=$(mktemp -d) bash .ci/run` on commit 33d341a (8 cores). Nothing stood beside the clone, so signoff's lock check had nothing to compare (N/A).
 - sim: `signoff sim signoff/herqua.toml BENCH --corner C` on the commit named.
 
 | row | figure | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|---|
-| range_low | osc.f_low_ghz | at most 7.8 GHz | 7.363 | 7.125 | 7.638 | CI |
-| range_high | osc.f_high_ghz | at least 8.2 GHz | 8.745 | 8.417 | 9.048 | CI |
-| band_overlap | osc.overlap_pct | at least 20% | 141.8 | 124.3 | 163.6 | CI |
-| device_vce | osc.vce_peak_v, any npn13G2 in band 0 | at most 1.6 V | 1.417 | 1.422 | 1.573 | CI |
+| range_low | osc.f_low_ghz | at most 7.8 GHz | 7.387 | 7.166 | 7.653 | CI |
+| range_high | osc.f_high_ghz | at least 8.2 GHz | 8.709 | 8.373 | 9.027 | CI |
+| band_overlap | osc.overlap_pct | at least 20% | 161.4 | 149.5 | 182.2 | CI |
+| device_vce | osc.vce_peak_v, any npn13G2 in band 0 | at most 1.6 V | 1.419 | 1.382 | 1.573 | CI |
 | quadrature_sign | qsign.sign_errors, bands 0, 8 and 15 started in each mode | 0 | 0 | 0 | 0 | CI |
-| iq_error | iq.phase_error_deg, worst of ten samples | at most 3 deg | 3.993 (not met, sample 9; seven samples within 3, rms 2.45 over the ten) | | | CI |
-| ref_spur | spur.ref_spur_dbc, worst of 0.35 V, vmid and 0.85 V in lock | at most -45 dBc | -60.77 (0.85 V) | -57.84 (0.35 V) | -61.80 (0.85 V) | CI |
-| power | loop.power_mw | at most 110 mW | 94.76 | 107.17 (make loop-corners on a7d81f8) | 84.76 (make loop-corners on a7d81f8) | CI at tt |
+| iq_error | iq.phase_error_deg, worst of ten samples, both edges, bands 0, 8 and 15 | at most 3 deg | 1.696 (sample 7; rms 0.858 over the ten) | | | CI |
+| iq_error_stretch | the same figure | at most 1.5 deg (stretch, gates nothing) | 1.696 (not met; nine of ten samples within 1.5) | | | CI |
+| ref_spur | spur.ref_spur_dbc, worst of 0.35 V, vmid and 0.85 V in lock | at most -45 dBc | -60.96 (0.85 V) | -57.26 (0.35 V) | -62.10 (0.85 V) | CI |
+| power | loop.power_mw | at most 110 mW | 102.27 | 107.17 (make loop-corners on a7d81f8, coupling ratio 0.5, not rerun) | 84.76 (make loop-corners on a7d81f8, coupling ratio 0.5, not rerun) | CI at tt |
 | divider_temperature | divider.ratio_errors at -40 and 125 C | 0 | | 0 at -40 C, 0 at 125 C | 0 at -40 C, 0 at 125 C | CI |
-| lock_typical | loop.lock_error_ps, whole transistor loop 0.2 us after release | at most 5 ps | 2.416 | | | CI |
-| lock_corners | loop.lock_error_ps (settling run at slow and fast) | at most 5 ps | 2.416 | 0.347 | 0.276 | CI |
+| lock_typical | loop.lock_error_ps, whole transistor loop 0.2 us after release | at most 5 ps | 2.066 | | | CI |
+| lock_corners | loop.lock_error_ps (settling run at slow and fast) | at most 5 ps | 2.066 | 0.355 | 0.153 | CI |
 | lock_count | loop.count_errors | 0 | 0 | 0 | 0 | CI |
 | lock_correction | loop.wrong_corrections | 0 | 0 | 0 | 0 | CI |
-| step_agreement | loop.step_error_pct, model from the same run's block runs | at most 20% | 17.26 | 14.54 | 14.01 | CI |
+| step_agreement | loop.step_error_pct, model from the same run's block runs | at most 20% | 16.07 | 15.14 | 13.91 | CI |
 | phase_ok_lock | loop.phase_ok_low_ns, last 20 cycles at tt, the ten judged cycles of the transistor run at slow and fast | 0 ns | 0 | 0 | 0 | CI |
-| phase_margin | model.pm_deg | at least 50 deg | 56.01 | 57.13 | 53.95 | model, CI |
-| bandwidth_low | model.crossover_min_mhz | at least 3.5 MHz | 4.854 | 4.500 | 4.725 | model, CI |
-| bandwidth_high | model.crossover_max_mhz | at most 6.5 MHz | 5.489 | 5.059 | 5.979 | model, CI |
-| lock_time | model.lock_us, from reset with the RTL | at most 20 us | 14.14 | 14.35 | 14.07 | model, CI |
-| lock_flag | model.locked_us, worst of three references | at most 20 us | 18.02 | 18.02 | 18.03 | model, CI |
-| jitter | model.jitter_ps, 10 kHz to 100 MHz | at most 1.5 ps | 0.192 (estimate, white oscillator noise only) | | | model, CI |
+| phase_margin | model.pm_deg | at least 50 deg | 55.60 | 56.99 | 53.85 | model, CI |
+| bandwidth_low | model.crossover_min_mhz | at least 3.5 MHz | 4.603 | 4.460 | 4.609 | model, CI |
+| bandwidth_high | model.crossover_max_mhz | at most 6.5 MHz | 5.701 | 5.280 | 6.022 | model, CI |
+| lock_time | model.lock_us, from reset with the RTL | at most 20 us | 14.06 | 14.31 | 14.05 | model, CI |
+| lock_flag | model.locked_us, worst of three references | at most 20 us | 17.57 | 18.03 | 18.03 | model, CI |
+| jitter | model.jitter_ps, 10 kHz to 100 MHz | at most 1.5 ps | 0.197 (estimate, white oscillator noise only) | | | model, CI |
 | logic_bench | logic.failures | 0 | 0 of 34 cases | | | CI |
 | logic_reset | logic.unknown_outputs | 0 | 0 | | | CI |
 | flow_setup_slack | flow.setup_slack_ns, worst of slow and fast | at least 0 ns | 1.946 (slow) | | | flow, CI |
@@ -57,35 +58,34 @@ Other figures of the same runs:
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
 | vmid, V (vdd/2), where the model bench and the loop run | 0.60 | 0.57 | 0.63 | CI |
-| least reach of a band from vmid, MHz (plan: 75) | 87.4 | 71.1 (band 15, not met) | 85.3 | CI |
-| worst local Kvco spread between 7.8 and 8.2 GHz (plan: 1.19) | 1.034 | 1.080 | 1.109 | CI |
-| loop bench's preset band (nearest 8.0 GHz at vmid), and its Kvco at vmid, MHz/V | 7, 434.0 | 4, 428.2 | 11, 408.3 | CI |
-| pump current at the loop's code (UP, DN), uA | 329.3, 327.1 (code 3) | 268.0, 269.6 (code 1) | 372.3, 370.6 (code 3) | CI |
+| least reach of a band from vmid, MHz (plan: 75) | 90.4 | 74.5 (band 15, not met) | 86.3 | CI |
+| worst local Kvco spread between 7.8 and 8.2 GHz (plan: 1.19) | 1.075 | 1.105 | 1.129 | CI |
+| loop bench's preset band (nearest 8.0 GHz at vmid), and its Kvco at vmid, MHz/V | 7, 444.5 | 3, 455.4 | 11, 416.6 | CI |
+| pump current at the loop's code (UP, DN), uA | 329.3, 327.1 (code 3) | 254.7, 258.5 (code 0) | 372.3, 370.6 (code 3) | CI |
 | banks' load on vctrl at vmid, both banks, pF (the whole of C2 with 7 fF of the filter's own) | 1.065 | 1.053 | 1.119 | CI |
-| peak VGD of any sg13_hv device, V (card: 3.0) | 2.722 | 2.614 | 2.822 | CI |
-| peak VDS of any sg13_lv device, V (card: 1.32) | 1.200 | 1.145 | 1.281 | CI |
-| peak Vce of any npn13G2v (card: 2.2 V), and its operating mean, V | 1.714, 1.615 | 1.616, 1.513 | 1.818, 1.725 | CI |
-| jitter by source, fs: reference, pump, R1, oscillator (estimate) | 96.5, 144.7, 53.4, 60.9 | | | model, CI |
-| spur at 0.35 V, vmid, 0.85 V, dBc | -61.57, -73.45, -60.77 | -57.84, -63.36, -61.55 | -65.05, -79.98, -61.80 | CI |
-| locked offset at 0.35 V, vmid, 0.85 V, ps | -0.62, 6.88, -15.31 | 9.40, 13.42, -15.18 | 6.54, 12.73, -10.94 | CI |
+| peak VGD of any sg13_hv device, V (card: 3.0) | 2.746 | 2.644 | 2.837 | CI |
+| peak VDS of any sg13_lv device, V (card: 1.32) | 1.211 | 1.145 | 1.260 | CI |
+| peak Vce of any npn13G2v (card: 2.2 V), and its operating mean, V | 1.740, 1.610 | 1.654, 1.516 | 1.833, 1.719 | CI |
+| jitter by source, fs: reference, pump, R1, oscillator (estimate) | 97.6, 146.4, 54.2, 69.6 | | | model, CI |
+| spur at 0.35 V, vmid, 0.85 V, dBc | -61.52, -73.13, -60.96 | -57.26, -62.09, -61.74 | -64.92, -79.81, -62.10 | CI |
+| locked offset at 0.35 V, vmid, 0.85 V, ps | -1.22, 6.86, -15.20 | 12.64, 15.26, -12.04 | 7.11, 12.68, -10.68 | CI |
 | dump minus vctrl with the pump idle, worst over 0.35 to 0.85 V, mV | 0.29 | 0.56 | 0.21 | benches/pump/static.py on the cells of a0a2b52 |
 | pump and detector delay, reset pulse, ps (model bench's block runs in the loop bench) | 523.5, 226.6 | 620.5, 319.4 | 450.8, 165.4 | CI |
 
-The loop bench at tt chose band 7 and the logic's pump code 3 for it, and placed the reference at 249.65 MHz, within 0.067 MHz of the free-running oscillator (start_error_mhz). The first divider edge came 53.6 ps after the reference, and the error settled towards -14.4 ps, its mean over the last 20 cycles, about which it moved 2.416 ps over the last 20 cycles of the 0.2 us. With the filter's own 0.22 pF of C2 still in place the same run read 4.33 ps (CI on 25883d2): the extracted banks put 1.065 pF on vctrl at vmid against the schematic bank's 0.816 pF, so C2 had grown to 1.33 pF and the zero's slow tail with it. That plate is now gone, C2 is the banks' own load, and the phase margin rose by 2 to 2.5 deg at every corner. doc/lock_transient.png shows this run (CI on ead93be). At slow and fast the two-run path settles to 0.347 and 0.276 ps, and its ten-cycle transistor runs count no wrong period and no wrong correction and read phase_ok high over their judged cycles. At slow the loop bench now takes band 4 at code 1 (7.961 GHz at vmid), because with the npn13G2v tails band 3 moved to 8.040 GHz and band 4 lies 0.5 MHz nearer 8.0 GHz. The model bench, with its own runs, still takes band 3 there.
+The loop bench at tt chose band 7 and the logic's pump code 3 for it, and placed the reference at 249.68 MHz, within 0.18 MHz of the free-running oscillator (start_error_mhz). The first divider edge came 54.1 ps after the reference, and the error settled towards -14.0 ps, its mean over the last 20 cycles, about which it moved 2.066 ps over the last 20 cycles of the 0.2 us. With the filter's own 0.22 pF of C2 still in place the same run read 4.33 ps (CI on 25883d2): the extracted banks put 1.065 pF on vctrl at vmid against the schematic bank's 0.816 pF, so C2 had grown to 1.33 pF and the zero's slow tail with it. That plate is now gone, C2 is the banks' own load, and the phase margin rose by 2 to 2.5 deg at every corner. doc/lock_transient.png shows this run (CI on 33d341a). At slow and fast the two-run path settles to 0.355 and 0.153 ps, and its ten-cycle transistor runs count no wrong period and no wrong correction and read phase_ok high over their judged cycles. At slow the loop bench takes band 3 at code 0, as the model bench does.
 
-step_agreement compares the transistors with the model fitted to the model bench's block runs, which the loop bench repeats in its own run at its own corner for the preset band. At tt it reads 17.26%: the transistor loop responds faster than the model, and a replay of the same run against the old tables' delay and reset gives 17.35%, so the rise from 14.66% comes from the circuit changes (the filter without its C2 plate and the new dump buffer) and not from the method.
+step_agreement compares the transistors with the model fitted to the model bench's block runs, which the loop bench repeats in its own run at its own corner for the preset band. At tt it reads 16.07% (CI on 33d341a), and the transistor loop responds faster than the model. On ead93be it read 17.26%, and a replay of that run against the old tables' delay and reset gave 17.35%, so the rise from 14.66% before it came from the circuit changes (the filter without its C2 plate and the new dump buffer) and not from the method.
 
-The spur bench locks at 0.35 V, vmid and 0.85 V, each run started 100 ps off lock, and prints no figure unless every point pulls in within 100 ns and then holds its offset within 30 ps, its wander within 5 ps and vctrl within 2 mV. The worst point is a window end at every corner, the point with the largest ripple on vctrl (1.07, 1.44 and 0.97 mV at tt, slow and fast, CI on ead93be). Why the ripple grows at the window ends was not traced further. The dump buffer is a folded-cascode two-stage amplifier that holds dump within 0.75 mV of vctrl over the window at every corner and crossing, against 13 to 52 mV for the single stage before it, which at slow left the loop locked 65 ps off at 0.85 V.
+The spur bench locks at 0.35 V, vmid and 0.85 V, each run started 100 ps off lock, and prints no figure unless every point pulls in within 100 ns and then holds its offset within 30 ps, its wander within 5 ps and vctrl within 2 mV. The worst point is a window end at every corner, the point with the largest ripple on vctrl (1.07, 1.49 and 0.96 mV at tt, slow and fast, CI on 33d341a). Why the ripple grows at the window ends was not traced further. The dump buffer is a folded-cascode two-stage amplifier that holds dump within 0.75 mV of vctrl over the window at every corner and crossing, against 13 to 52 mV for the single stage before it, which at slow left the loop locked 65 ps off at 0.85 V.
 
-The six-slice bank holds the local Kvco across the window within 1.11:1, so the model's crossover stays within 4.5 to 5.9 MHz at every corner with the pump codes of ICP_CODE_BY_BAND. The logic asserts locked about 4 us after the phase error has settled, because it waits LOCK_WINDOWS good count windows (1 by default), so the locked flag comes 18.03 us after reset at 243.75 MHz at tt, the worst reference. The model tables that the logic bench uses were made by the model bench on 0a32165, at each corner's own vmid and preset band with the extracted banks, and each names that run on its first line.
+The six-slice bank holds the local Kvco across the window between 7.8 and 8.2 GHz within 1.13:1, so the model's crossover stays within 4.46 to 6.02 MHz at every corner with the pump codes of ICP_CODE_BY_BAND. The logic asserts locked about 4 us after the phase error has settled, because it waits LOCK_WINDOWS good count windows (1 by default), so the locked flag comes 17.57 us after reset at 250 MHz at tt, the worst reference. The model tables that the logic bench uses were made by the model bench on e63a187, at each corner's own vmid and preset band with the extracted banks, and each names that run on its first line.
 
 ### Run time
 
-CI on commit ead93be took 2929 s (48.8 minutes) on 8 cores: 16 s for signoff/bank.toml, 2267 s for the rows of signoff/herqua.toml and 625 s for its four faults, after the set-up, the Magic run and pytest. That is over the 45 minutes that CI must stay under, so ci_time stands in signoff/pending, and well inside the hard limit of 120 minutes. CI on 3d41f48 took 2186 s (36.4 minutes), 1767 s of rows and 397 s of three faults. Against it the rows grew by 500 s and the faults by 228 s:
+CI on commit 33d341a took 2759 s (46.0 minutes) on 8 cores: about 26 s for signoff/bank.toml, 2161 s for the rows of signoff/herqua.toml and 569 s for its four faults, after the set-up, the Magic run and pytest. That is over the 45 minutes that CI must stay under, so ci_time stands in signoff/pending. CI on ead93be, before the coupling ratio of 1 and the follower outbuf, took 2929 s.
 
-- The qsign bench and its fault add about 13 CPU minutes each, and the osc bench's runs took 11.6 to 12.7 CPU minutes against 8.6 to 10.6.
-- With about 20 ngspice processes on 8 cores early in the rows, every bench takes more CPU minutes than it does on a free machine (the qsign bench 4.14 at tt in CI against 3.49 by itself), so the CPU figures below are those of a loaded machine.
-- The tt loop's closed run took 27.9 minutes against 22.7. The loop bench at fast, whose ten-cycle transistor run starts after its gain and settling runs, took 2150 s and was among the last rows to end.
+- The loop bench at fast, whose ten-cycle transistor run starts after its gain and settling runs, took 2100 s and was among the last rows to end. The tt loop took 1651 s, its closed run 26.2 CPU minutes.
+- With about 20 ngspice processes on 8 cores early in the rows, every bench takes more CPU minutes than it does on a free machine, so the CPU figures below are those of a loaded machine.
 
 Earlier runs of the same benches took 22.3 to 45 minutes with the same figures, so the machine itself varies by about 1.6 times.
 
@@ -99,18 +99,18 @@ Each bench prints its own CPU time (cpu_min: the bench's process and every simul
 
 | bench | tt | slow | fast | note |
 |---|---|---|---|---|
-| loop | 35.0 | 19.5 | 23.0 | tt: the closed run took 27.8 CPU minutes, and the model bench's block runs beside it the rest; slow and fast: the gain runs, the settling run, the ten-cycle transistor run and the model bench's block runs, 1946 and 2150 s of wall time |
-| osc | 11.6 | 11.8 | 12.7 | 32 operating points without self-heating (about 1.7 s each), then 32 runs of 5.25 ns, two at a time, on KLU |
-| model | 19.9 | 15.6 | 16.6 | six runs at a time; 935, 580 and 496 s of wall time beside the other rows |
-| spur | 15.3 | 14.1 | 18.5 | the band search and the preset band's two sweeps two at a time, then three 0.7 us locked runs side by side |
-| iq | 1.51 to 1.77 a sample, 16.1 in all | | | ten samples, three 6.5 ns runs each |
-| qsign | 4.14 | 3.88 | 4.71 | six operating points without self-heating, then six 10 ns runs, two at a time |
-| divider | | 1.39 at -40 C, 1.48 at 125 C | 1.51 at -40 C, 1.49 at 125 C | an operating point without self-heating, then two 7.2 and 9.2 GHz runs pinned to it |
-| logic | 1.18 | | | no corner |
-| flow | 8.35 | | | no corner, one core at niceness 10 |
+| loop | 32.7 | 20.1 | 22.9 | tt: the closed run took 26.2 CPU minutes, and the model bench's block runs beside it the rest; slow and fast: the gain runs, the settling run, the ten-cycle transistor run and the model bench's block runs, 1950 and 2100 s of wall time |
+| osc | 10.6 | 12.2 | 13.4 | 32 operating points without self-heating (about 1.7 s each), then 32 runs of 5.25 ns, two at a time, on KLU |
+| model | 17.5 | 15.5 | 16.7 | six runs at a time; 881, 551 and 482 s of wall time beside the other rows |
+| spur | 13.5 | 13.2 | 16.8 | the band search and the preset band's two sweeps two at a time, then three 0.7 us locked runs side by side |
+| iq | 1.62 to 1.71 a sample, 16.6 in all | | | ten samples, three 6.5 ns runs each |
+| qsign | 3.93 | 4.20 | 4.74 | six operating points without self-heating, then six 10 ns runs, two at a time |
+| divider | | 1.29 at -40 C, 1.27 at 125 C | 1.27 at -40 C, 1.33 at 125 C | an operating point without self-heating, then two 7.2 and 9.2 GHz runs pinned to it |
+| logic | 0.98 | | | no corner |
+| flow | 7.52 | | | no corner, one core at niceness 10 |
 | bank (signoff/bank.toml) | | | | 16 s of wall time in all, with the Magic run before it |
 
-The rows add up to about 258 CPU minutes and the faults to about 70 more, so on a machine with 2 cores CI would take close to three hours, over its hard limit of 120 minutes.
+The rows add up to about 248 CPU minutes and the faults to about 70 more, so on a machine with 2 cores CI would take close to three hours, over its hard limit of 120 minutes.
 
 `make` runs the same loop at tt by hand. The loop bench of commit a2be56e took 34.6 minutes of wall time under `signoff sim`, beside the model and spur benches.
 
@@ -168,7 +168,7 @@ make test     # pytest, then signoff run on every configuration in signoff/
 | bench | what it runs | rows |
 |---|---|---|
 | osc | qvco with both coils and banks, divbufs, qsign, a cmldiv and outbufs with 60 fF per side; per band an up and a down sweep of vctrl over 0.35 to 0.85 V, each held 2.5 ns at its start and ramped in 2.5 ns, f(vctrl) every 16 mV or finer; peak Vce, VDS and VGD of every device in band 0; each sweep seeded by .nodeset from its own operating point without self-heating | range_low, range_high, band_overlap, device_vce |
-| iq | the same deck at bands 15, 8 and 0 at vmid, each started from nets pinned to its operating point without self-heating, I/Q error from crossings at the outbuf outputs, ten mismatch samples | iq_error |
+| iq | the same deck at bands 15, 8 and 0 at vmid, each started from nets pinned to its operating point without self-heating, I/Q error from the rising and from the falling crossings of the differential outbuf outputs, the worst of both edges and three bands, ten mismatch samples | iq_error, iq_error_stretch |
 | bank (signoff/bank.toml) | the extracted bank alone, its band code through four lsup level shifters from vdd, .ac at 8 GHz at every code and both window ends; the bank takes no bias current, so no iref, and its ports are driven as the tank drives them | bank_span |
 | spur | the preset band's f(vctrl) from the osc bench's two sweeps, then pfd, cp at the logic's pump code for the band, opamp, lpf and the extracted banks locked at 0.35 V, vmid and 0.85 V, three 0.7 us runs side by side, each started 100 ps off lock, with the oscillator and divider replaced by a phase integrator of the local Kvco; the spur, lock offset and wander come from the last 20 reference cycles, and no figure is printed unless every point pulls in and holds lock within the bench's bounds | ref_spur (worst of the three points) |
 | qsign | qvco with both coils and banks, divbufs, outbufs, a cmldiv and the transistor qsign loaded by the logic's synchroniser flop, at the corner's vmid in bands 0, 8 and 15, each started once in the wanted mode and once from a 3 mA wrong-mode kick without boost; 10 ns a run, the mode read from the tank phases over every ns from 6 to 10 ns, and q judged against it (under 10% of vdd in the wanted mode, over 90% in the wrong one); a run that leaves its seeded mode is not judged and counts as an error | quadrature_sign |
@@ -256,7 +256,7 @@ The loop was closed first on the bring-up models in benches/behavioural/ (ideal 
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with its figure and reason, and every part of the specification that is not built yet. CI prints it before the tests. Every part of the specification is built. One row of the lock is open: iq_error (3.993 deg in the worst of ten samples with extracted banks). The project's own items cover figures at the crossings outside the sign-off corners, the hv PMOS folds' drain-to-body voltage, an order effect in the cold-start bench, and CI's wall time. Five faults are in the configurations, each a patch that `signoff run` applies to a copy. In signoff/herqua.toml: qsign's I and Q inputs swapped (quadrature_sign, 6 sign errors at tt on a copy of 859aeb2, caught in CI on ead93be), C1 of the loop filter drawn at a tenth of its area (phase_margin, 8.4 to 11.2 deg in CI on 25883d2), the level shift's gate drive taken back from the PTAT tail (divider_temperature, 8 ratio errors at -40 C) and a wrong sign while locked sent to a band search (logic_bench, 3 failures). In signoff/bank.toml: the switches' strip loop stopping one short, which leaves the last drain finger of every switch floating (caught by lvs).
+`signoff/pending` lists every row that is not met, with its figure and reason, and every part of the specification that is not built yet. CI prints it before the tests. Every row of the lock is met. One part of the specification is not built: the pump's replica-bias op amp (pump_replica_bias). The project's own items cover figures at the crossings outside the sign-off corners, the hv PMOS folds' drain-to-body voltage, an order effect in the cold-start bench, and CI's wall time. Five faults are in the configurations, each a patch that `signoff run` applies to a copy. In signoff/herqua.toml: qsign's I and Q inputs swapped (quadrature_sign, 6 sign errors at tt on a copy of 859aeb2, caught in CI on ead93be and on 33d341a), C1 of the loop filter drawn at a tenth of its area (phase_margin, 8.4 to 11.2 deg in CI on 25883d2), the level shift's gate drive taken back from the PTAT tail (divider_temperature, 8 ratio errors at -40 C) and a wrong sign while locked sent to a band search (logic_bench, 3 failures). In signoff/bank.toml: the switches' strip loop stopping one short, which leaves the last drain finger of every switch floating (caught by lvs).
 
 ## Documents
 

@@ -152,12 +152,12 @@ These figures come from the model's Plant with its committed tuning tables, not 
 | `python3 benches/logic/logic.py` | 33 cases, failures = 0, unknown_outputs = 0, cpu_min = 2.84 |
 | `signoff sim signoff/herqua.toml logic --corner tt` | failures = 0, unknown_outputs = 0, cpu_min = 1.54 |
 
-The tuning tables were made again on 0a32165, at each corner's own vmid and preset band, and committed on c7a0423. On them `coldstart.py` gives:
+The tuning tables were made again on e63a187 by the model bench (`make tables`), at each corner's own vmid and preset band. The model bench's cold-start runs of the RTL in CI on 33d341a, on the same parameters, give:
 
-| `coldstart.py` on the table of | tt | slow | fast |
+| coldstart.py in the model bench at | tt | slow | fast |
 |---|---|---|---|
-| lock_us, worst of 243.75, 250 and 256.25 MHz | 14.26 | 14.21 | 13.98 |
-| locked asserted after reset, us, worst of the three references | 18.03 | 18.02 | 17.58 |
+| lock_us, worst of 243.75, 250 and 256.25 MHz | 14.06 | 14.31 | 14.05 |
+| locked asserted after reset, us, worst of the three references | 17.57 | 18.03 | 18.03 |
 
 Locked is asserted about 4 us after the phase error settles, because the default LOCK_WINDOWS of 1 needs one good window after the first one, which still holds the acquisition. With the earlier default of 2 it came 20.2 us after reset at 243.75 MHz.
 

@@ -59,26 +59,26 @@ The sequence, its constants and the band search follow herqua_sequencer.sv cycle
 
 ## Results
 
-These come from the tables committed on c7a0423 (made by the model bench on 0a32165), with the RTL figures from `python3 benches/logic/coldstart.py TABLE` on the same tables, both run on e276f15 with one lock window (LOCK_WINDOWS reset 0x01).
+These come from the tables made by the model bench on e63a187 (`make tables`), with the RTL figures from the cold-start runs of the model bench in CI on 33d341a, which measures the same parameters that the tables hold, with one lock window (LOCK_WINDOWS reset 0x01). The model figures are herqua.ip's cold_start on the same commit.
 
-| corner | reference, MHz | model lock_s, us | RTL lock_us, us | model locked flag, us | RTL locked flag, us | band |
+| corner | reference, MHz | model lock_s, us | RTL lock_us, us | model locked flag, us | RTL locked flag, us | band (model) |
 |---|---|---|---|---|---|---|
-| tt | 243.75 | 14.26 | 14.26 | 18.04 | 18.03 | 9 |
-| tt | 250 | 13.92 | 13.92 | 17.59 | 17.58 | 7 |
-| tt | 256.25 | 13.43 | 13.44 | 17.15 | 17.14 | 4 |
-| slow | 243.75 | 14.21 | 14.21 | 18.03 | 18.02 | 6 |
-| slow | 250 | 14.06 | 13.83 | 17.59 | 17.58 | 3 |
-| slow | 256.25 | 13.72 | 13.72 | 17.15 | 17.14 | 1 |
-| fast | 243.75 | 13.98 | 13.98 | 15.87 | 15.87 | 14 |
-| fast | 250 | 13.78 | 13.78 | 17.58 | 17.58 | 11 |
-| fast | 256.25 | 13.42 | 13.42 | 17.15 | 17.15 | 8 |
+| tt | 243.75 | 14.06 | 14.06 | 15.87 | 15.86 | 10 |
+| tt | 250 | 13.90 | 13.90 | 17.58 | 17.57 | 7 |
+| tt | 256.25 | 13.55 | 13.56 | 17.16 | 17.15 | 5 |
+| slow | 243.75 | 14.31 | 14.31 | 18.04 | 18.03 | 6 |
+| slow | 250 | 14.03 | 13.91 | 17.58 | 17.57 | 3 |
+| slow | 256.25 | 13.62 | 13.63 | 17.15 | 17.14 | 1 |
+| fast | 243.75 | 14.05 | 14.05 | 18.03 | 18.03 | 14 |
+| fast | 250 | 13.73 | 13.76 | 17.58 | 17.58 | 11 |
+| fast | 256.25 | 13.30 | 13.30 | 17.15 | 17.15 | 8 |
 
-coldstart.py runs its three references one after another in one simulation. On e276f15 its 250 MHz case at slow gives 13.83 us against the model's 14.06 us, and 14.06 us run alone (`--ref-mhz 250`), while every other case agrees within 0.01 us. On c7a0423 the same order gave 13.69 us at tt and 13.67 us at fast instead, and 13.92 and 13.78 us when run alone (`--ref-mhz 250`), so the differences at 250 MHz come from the order of the cases in one simulation (coldstart_order in signoff/pending). The locked flags differ by at most 0.01 us.
+coldstart.py runs its three references one after another in one simulation. Its 250 MHz case at slow gives 13.91 us against the model's 14.03 us, where every other case agrees within 0.03 us. On e276f15 the same case gave 13.83 us against 14.06 us, and 14.06 us run alone (`--ref-mhz 250`), so the difference comes from the order of the cases in one simulation (coldstart_order in signoff/pending). The locked flags differ by at most 0.01 us.
 
 | scenario at 250 MHz | tt | slow | fast |
 |---|---|---|---|
-| relock from standby, phase error under 5 ps, us after pd is cleared | 13.96 | 14.00 | 13.84 |
-| relock from standby, locked flag, us after pd is cleared | 17.63 | 17.63 | 17.64 |
+| relock from standby, phase error under 5 ps, us after pd is cleared | 13.90 | 14.11 | 13.80 |
+| relock from standby, locked flag, us after pd is cleared | 17.63 | 17.64 | 17.63 |
 | STATUS after the relock | 0x71 | 0x31 | 0xb1 |
 
 The logic bench's relock case gives 14.01 us at tt, counted from just before its register host starts the write, which lands up to two reg_clk periods later.
