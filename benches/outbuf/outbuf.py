@@ -1,11 +1,8 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import os
 import re
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -134,7 +131,7 @@ def common(corner, seed, cell):
     return lines
 
 
-def transient_deck(corner, seed, cell, devices, drive=DRIVE):
+def transient_deck(corner, seed, cell, devices, drive=DRIVE, data="wave.txt"):
     lines = common(corner, seed, cell)
     lines += [""] + tank("i", "ip", "in", 0, drive) + tank("q", "qp", "qn", -90, drive)
     nodes = sorted({node for _, _, device in devices for node in device[:3] if node != "0"})
@@ -142,7 +139,7 @@ def transient_deck(corner, seed, cell, devices, drive=DRIVE):
                "i(vin_ip)", "i(vsense_i)", "i(vsense_q)"] + [f"v({node})" for node in nodes]
     lines += [".options method=trap", "", ".control", "set num_threads=1", "set numdgt=10",
               f"tran {MAX_STEP} {TSTOP} 0 {MAX_STEP}",
-              "linearize", "wrdata wave.txt " + " ".join(vectors), ".endc", ".end", ""]
+              "linearize", f"wrdata {data} " + " ".join(vectors), ".endc", ".end", ""]
     return "\n".join(lines), vectors
 
 
@@ -160,41 +157,10 @@ def admittance_deck(corner, cell):
 
 # RUNS
 
-def run_all(decks, jobs):
-    """Run each (folder, text) deck in its own folder, at most jobs at once."""
-    pending = list(decks)
-    running = []
-    failed = []
-    logs = {}
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(netlists.SPICEINIT))
-    while pending or running:
-        while pending and len(running) < jobs:
-            folder, text = pending.pop(0)
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / "deck.sp").write_text(text)
-            log = open(folder / "deck.log", "w")
-            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                       stdout=log, stderr=subprocess.STDOUT)
-            running.append((folder, process, log))
-        time.sleep(0.2)
-        for entry in list(running):
-            folder, process, log = entry
-            if process.poll() is None:
-                continue
-            log.close()
-            running.remove(entry)
-            logs[folder] = (folder / "deck.log").read_text(errors="replace")
-            if process.returncode != 0 or oscdeck.simulation_error(logs[folder]):
-                failed.append(str(folder))
-    if failed:
-        raise BenchError("ngspice failed in " + ", ".join(sorted(failed)))
-    return logs
-
-
-def read_wave(folder, vectors):
-    table = measure.read_table(folder / "wave.txt", len(vectors))
+def read_wave(path, vectors):
+    table = measure.read_table(path, len(vectors))
     if table[-1, 0] < 0.999 * TSTOP:
-        raise BenchError(f"{folder} stops at {table[-1, 0]:.4g} s")
+        raise BenchError(f"{path} stops at {table[-1, 0]:.4g} s")
     keep = table[:, 0] >= TSTOP - WINDOW
     return table[keep, 0], {vector: table[keep, column + 1] for column, vector in enumerate(vectors)}
 
@@ -293,19 +259,21 @@ def main():
         devices = hbts(subckts)
         decks = []
         for corner in arguments.corners:
-            decks.append((base / corner / "nominal", transient_deck(corner, None, cell, devices, drive)[0]))
-            decks.append((base / corner / "admittance", admittance_deck(corner, cell)))
+            decks.append((f"{corner}_nominal", transient_deck(corner, None, cell, devices, drive,
+                                                              f"{corner}_nominal.txt")[0]))
+            decks.append((f"{corner}_admittance", admittance_deck(corner, cell)))
         vectors = transient_deck("tt", None, cell, devices)[1]
         seeds = list(range(1, arguments.count + 1))
-        decks += [(base / "tt" / f"seed{seed:02d}", transient_deck("tt", seed, cell, devices, drive)[0])
+        decks += [(f"tt_seed{seed:02d}", transient_deck("tt", seed, cell, devices, drive, f"tt_seed{seed:02d}.txt")[0])
                   for seed in seeds]
-        logs = run_all(decks, arguments.jobs)
+        base.mkdir(parents=True, exist_ok=True)
+        logs = oscdeck.run_decks(base, decks, arguments.jobs)
         broken = []
 
         for corner in arguments.corners:
-            t, waves = read_wave(base / corner / "nominal", vectors)
+            t, waves = read_wave(base / f"{corner}_nominal.txt", vectors)
             figures = analyse(t, waves, devices)
-            susceptance = float(re.search(r"(?m)^susceptance\s*=\s*(\S+)", logs[base / corner / "admittance"])[1])
+            susceptance = float(re.search(r"(?m)^susceptance\s*=\s*(\S+)", logs[f"{corner}_admittance"])[1])
             figures["cin_small_ff"] = susceptance / (2 * math.pi * FREQUENCY) * 1e15
             for name, value in figures.items():
                 emit(f"{name}_{corner}", value)
@@ -313,7 +281,7 @@ def main():
 
         skews = {"rise": [], "fall": []}
         for seed in seeds:
-            t, waves = read_wave(base / "tt" / f"seed{seed:02d}", vectors)
+            t, waves = read_wave(base / f"tt_seed{seed:02d}.txt", vectors)
             figures = analyse(t, waves, devices)
             for edge in skews:
                 skews[edge].append(figures[f"skew_{edge}_ps"])

@@ -67,8 +67,8 @@ def ramped(t, case):
     return {node: np.mean(wave) + (wave - np.mean(wave)) * envelope for node, wave in case.items()}
 
 
-def deck(corner, cell, devices, grid, waves):
-    text, vectors = outbuf.transient_deck(corner, None, cell, devices)
+def deck(corner, cell, devices, grid, waves, data):
+    text, vectors = outbuf.transient_deck(corner, None, cell, devices, data=data)
     lines = []
     skip = False
     for line in text.split("\n"):
@@ -111,12 +111,13 @@ def main():
         grid, found = cases(t, waves, period)
         decks = {}
         for name, case in found.items():
-            text, vectors, stop = deck(arguments.corner, cell, devices, grid, case)
-            decks[name] = (base / name, text)
-        outbuf.run_all(decks.values(), arguments.jobs)
+            text, vectors, stop = deck(arguments.corner, cell, devices, grid, case, f"{name}.txt")
+            decks[name] = text
+        base.mkdir(parents=True, exist_ok=True)
+        outbuf.oscdeck.run_decks(base, list(decks.items()), arguments.jobs)
         emit("frequency_ghz", 1e-9 / period)
         for name in found:
-            table = measure.read_table(base / name / "wave.txt", len(vectors))
+            table = measure.read_table(base / f"{name}.txt", len(vectors))
             keep = table[:, 0] >= stop - outbuf.WINDOW
             wave = {vector: table[keep, column + 1] for column, vector in enumerate(vectors)}
             time = table[keep, 0]
