@@ -256,7 +256,7 @@ The loop was closed first on the bring-up models in benches/behavioural/ (ideal 
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with its figure and reason, and every part of the specification that is not built yet. CI prints it before the tests. Every row of the lock is met. One part of the specification is not built: the pump's replica-bias op amp (pump_replica_bias). The project's own items cover figures at the crossings outside the sign-off corners, the hv PMOS folds' drain-to-body voltage, an order effect in the cold-start bench, and CI's wall time. Five faults are in the configurations, each a patch that `signoff run` applies to a copy. In signoff/herqua.toml: qsign's I and Q inputs swapped (quadrature_sign, 6 sign errors at tt on a copy of 859aeb2, caught in CI on ead93be and on 33d341a), C1 of the loop filter drawn at a tenth of its area (phase_margin, 8.4 to 11.2 deg in CI on 25883d2), the level shift's gate drive taken back from the PTAT tail (divider_temperature, 8 ratio errors at -40 C) and a wrong sign while locked sent to a band search (logic_bench, 3 failures). In signoff/bank.toml: the switches' strip loop stopping one short, which leaves the last drain finger of every switch floating (caught by lvs).
+`signoff/pending` lists every row that is not met, with its figure and reason, and every part of the specification that is not built yet. CI prints it before the tests. Every row of the lock is met, and the I/Q stretch goal of 1.5 deg is not (iq_stretch_goal, 1.696 deg). One part of the specification is not built: the pump's replica-bias op amp (pump_replica_bias). The project's own items cover figures at the crossings outside the sign-off corners, the hv PMOS folds' drain-to-body voltage, an order effect in the cold-start bench, and CI's wall time. Five faults are in the configurations, each a patch that `signoff run` applies to a copy. In signoff/herqua.toml: qsign's I and Q inputs swapped (quadrature_sign, 6 sign errors at tt on a copy of 859aeb2, caught in CI on ead93be and on 33d341a), C1 of the loop filter drawn at a tenth of its area (phase_margin, 8.4 to 11.2 deg in CI on 25883d2), the level shift's gate drive taken back from the PTAT tail (divider_temperature, 8 ratio errors at -40 C) and a wrong sign while locked sent to a band search (logic_bench, 3 failures). In signoff/bank.toml: the switches' strip loop stopping one short, which leaves the last drain finger of every switch floating (caught by lvs).
 
 ## Documents
 

@@ -95,6 +95,7 @@ Each entry is a failure met while designing, with its cause and its fix. Runs ar
 
 - **Per-group mismatch runs moved every other device's draw.** To split one sample's I/Q error by group, the contributor script first set mm_ok=0 on the devices of every group but one. ngspice then skips those instances' agauss draws, and every later instance takes the draw meant for the one before it: with mm_ok=0 on one core transistor alone, 412 of the sample's 417 devices changed. Fixed by running the contributor table on a copy of the kit's mismatch models in which every draw is made and mm_ok only chooses between the draw and the nominal value. Each run's device parameters are checked against the sample and the nominal run (benches/iq/contributors.py).
 - **A coupling ratio of 0.5 left the tank's share near 2 deg.** With mismatch off, a tank capacitance mismatch costs about Q·(ΔC/C)/(2m²) of quadrature error, so at m = 0.5 the tails and core pairs of CI's sample 9 gave -2.30 and -1.48 deg (doc/iq_contributors.md on 9061d60). The coupling pairs became four units a side and the coupling tails eight npn13G2v units over 48 Ohm, the core's own 3.78 mA, for m = 1. That moved the band up by about 3.5%, to 7.627 to 9.002 GHz over bands 15 and 0 at tt, so the coil went from 0.6 to 0.64 nH at the same Q of 11. The osc bench then reads 7.392 to 8.729, 7.180 to 8.402 and 7.653 to 9.038 GHz at tt, slow and fast, with at least 148% of overlap, and unseeded starts, boosted seeds and restarts end in the wanted sign in bands 0 and 15 at all three (osc.py and start.py by hand on ec41baf). With the old outbuf, seeds 1 to 20 of the iq bench at tt read 4.431 deg at worst (seed 12) and 2.03 deg rms over the per-seed worst figures, 3.321 at worst in seeds 1 to 10 (iq.py by hand on ec41baf). The tank's share, the mean of the rising and falling errors, fell to 0.61 deg rms. The rest was the outbufs' offset, which moves the rising edges one way and the falling edges the other: half their difference is 1.29 deg rms at band 15. In seed 6 the outbufs alone give +2.73 deg on rising and -2.94 deg on falling edges at band 15, and no qvco group more than 0.63 deg (contributors.py by hand on that seed). Fixed with the follower outbuf below, with which seeds 1 to 10 read 1.696 deg at worst and 0.86 deg rms (iq.py by hand on ec41baf with the outbuf of 824d774).
+- **The model bench's wrong-mode start held the wanted mode at a coupling ratio of 1.** Its run kicked Q with the wanted seed's 0.5 mA at the opposite polarity, and at m = 1 the oscillator was back in the wanted mode within 1 ns at tt (`make tables` on the cells of b0e029b stopped with "the wrong-mode start settled at 90.0 deg"). Fixed by starting that run from the qsign bench's 3 mA wrong seed, which holds the unwanted mode over 10 ns in bands 0, 3, 7, 11 and 15 at tt, slow and fast (oscdeck's wrong seed run by hand on the same cells). The wrong mode now runs 13.4 to 14.0% below the wanted one, against 7.2% at m = 0.5.
 - **A dummy divider load on the Q divbuf.** With no mismatch at m = 1 and the old outbuf, the falling edges read -0.17 to -0.21 deg and the rising edges +0.04 to +0.10 deg (iq.py by hand on ec41baf). A second cmldiv on the Q divbuf, placed last so that no other device's draw moved, brought the nominal run within 0.06 deg on both edges, but seeds 3 and 6 moved by under 0.17 deg, because the outbufs' offset set them. Not kept, since it costs a divider's current. The shared vbn turned out to carry the nominal error (the note on falling edges below).
 - **outbuf skew under mismatch, 1.2 deg rms.** The buffer bench (benches/outbuf) drives the I and Q outbufs from two tank models a quarter period apart at 8 GHz, 0.24 V peak a side, and reads the I-to-Q skew of the output crossings over seeds 1 to 20 of the kit's mismatch at tt. The old outbuf read 0.431 ps rms on rising and 0.383 ps rms on falling edges (1.24 and 1.10 deg), worst 0.78 ps (outbuf.py on af62d12, schematic). The skew of one seed has opposite signs on the two edges, so it is an offset. With mismatch on one group at a time (12 seeds each), the pair gave 0.42 ps rms, the 4 by 1 um loads 0.15 ps, the base bias 0.04 ps and the coupling capacitors 0.01 ps. The pair's bases kept only 0.36 of the tank's swing, because the pair's own base capacitance is close to twice the 24 fF coupling capacitor. Fixed with six follower units a side on the tank, which drive the pair through 150 fF, twelve pair units a side and 12 by 4.35 um loads: 0.108 and 0.122 ps rms (0.31 and 0.35 deg), worst 0.25 ps, with 0.57 of the tank's swing at the bases (outbuf.py on af62d12, schematic). Of these, the bench's tank models carry 0.098 ps rms, which the followers' input capacitance mismatch pulls (0.051 ps with the old outbuf), and the outputs minus the tanks read 0.102 and 0.106 ps rms (1.20 and 1.14 deg with the old outbuf). The pair alone still gives 0.11 to 0.13 ps rms and the followers 0.06 ps (20 seeds each on the cell of f48e8db).
 - **Follower sinks from vbn moved the crossing.** The first follower cut sank 0.48 mA from each side with a single npn13G2v from vbn. With eight followers and eight pair units a side it read 0.155 and 0.168 ps rms over 20 seeds, and its sinks alone gave 0.07 to 0.09 ps rms (12 seeds), about as much as all the followers. Fixed with 3.6 kOhm rppd sinks 2 um wide, 0.02 ps rms alone.
