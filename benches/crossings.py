@@ -11,10 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import corner  # noqa: E402
-from oscdeck import VCEV_MAX  # noqa: E402
+from oscdeck import VCE_MAX, VCEV_MAX  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-VCE_OPERATING = 1.6  # npn13G2 vce_max
+VCE_OPERATING = VCE_MAX  # the mean, judged against the card's vce_max
 HV_LIMIT = 3.0
 LV_LIMIT = 1.32
 PUMP_MISMATCH_PCT = 5

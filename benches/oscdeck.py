@@ -129,6 +129,7 @@ def uses_stdcells(subckts):
 
 
 # npn13G2v is read apart from npn13G2 and npn13G2l, because its card allows 2.2 V of Vce against their 1.6 V.
+VCE_MAX = 1.6
 VCEV_MAX = 2.2
 
 

@@ -35,7 +35,7 @@ COIL_LOSS = 1.371
 TANK_CAP = 1.306e-12
 DRIVE = 1.45e-3
 
-VCE_MAX = 1.6
+VCE_MAX = oscdeck.VCE_MAX
 VCEV_MAX = oscdeck.VCEV_MAX
 EDGE_MAX = 25.0  # ps, 20-80% into the load at every corner
 SUPPLY_MAX = 5.1  # mA from vcc a buffer at tt
