@@ -105,7 +105,7 @@ def without_self_heating(text):
 
 
 CELLS = ["coil", "qvco", "bank", "divbuf", "outbuf", "cmldiv", "cmldiv_ls", "tspc_div4", "tspc_div2",
-         "pfd", "cp", "opamp", "lpf", "iref", "qsign", "lsup"]
+         "pfd", "cp", "opamp", "rbamp", "lpf", "iref", "qsign", "lsup"]
 
 
 def instances():

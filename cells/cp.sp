@@ -1,14 +1,15 @@
-.subckt cp up upb dn dnb vctrl hold icp0 icp1 ibcp ampin dump ampbias vdd gnd
+.subckt cp up upb dn dnb vctrl hold icp0 icp1 ibcp ampin dump ampbias rep nbias rbbias vdd gnd
 
 * BIAS
 xmpref ibcp ibcp vdd vdd sg13_lv_pmos w=100u l=1.5u ng=10 as=18p ad=15p ps=123.6u pd=103u  $ 50 uA from iref, 5 uA fingers of 10/1.5
 xmpnref nbias ibcp vdd vdd sg13_lv_pmos w=100u l=1.5u ng=10 as=18p ad=15p ps=123.6u pd=103u  $ 50 uA copy for the DN side
 xmncref nbias vcas nref gnd sg13_lv_nmos w=20u l=0.5u ng=5 as=3.6p ad=3.6p ps=25.8u pd=25.8u  $ reference cascode, density of the output cascode
-xmnref nref nbias gnd gnd sg13_lv_nmos w=20.5u l=1.5u ng=10 as=3.69p ad=3.075p ps=28.1u pd=23.42u  $ 2.5% wider to centre the DN current on UP at vmid
+xmnref nref nbias gnd gnd sg13_lv_nmos w=20u l=1.5u ng=10 as=3.6p ad=3p ps=27.6u pd=23u  $ the sinks' density, rbamp trims its current
 xmpcas vcas ibcp vdd vdd sg13_lv_pmos w=20u l=1.5u ng=1 as=6p ad=6p ps=40.6u pd=40.6u  $ 10 uA for the cascode bias
 xrcas vcas vcasd gnd rppd w=0.5u l=39.2u b=0              $ 20 kOhm, 0.2 V across the sinks
 xmncasd vcasd vcasd gnd gnd sg13_lv_nmos w=4u l=0.5u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ one cascode finger at its own density
 xmpamp ampbias ibcp vdd vdd sg13_lv_pmos w=40u l=1.5u ng=2 as=12p ad=6p ps=81.2u pd=40.6u  $ 20 uA, the dump buffer's bias
+xmprb rbbias ibcp vdd vdd sg13_lv_pmos w=10u l=1.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ 5 uA, rbamp's bias
 cwbias ibcp gnd 10f                                        $ 100 um from iref
 
 * CONTROL DECODE
@@ -41,10 +42,14 @@ xmup1 sup pg1 vdd vdd sg13_lv_pmos w=60u l=1.5u ng=6 as=12p ad=9p ps=82.4u pd=61
 cwsup sup gnd 5f
 
 * DN SINKS
+* Each group has its own cascode of 5.5 um fingers at 15 uA, so every sink sees the same Vds whatever the
+* code. With one shared cascode the sinks' Vds fell with the code, and the replica matched one code only.
 xmdnb sc nbias gnd gnd sg13_lv_nmos w=114u l=1.5u ng=57 as=17.4p ad=17.4p ps=133.4u pd=133.4u  $ 285 uA
-xmdn0 sc ng0 gnd gnd sg13_lv_nmos w=6u l=1.5u ng=3 as=1.2p ad=1.2p ps=9.2u pd=9.2u  $ 15 uA
-xmdn1 sc ng1 gnd gnd sg13_lv_nmos w=12u l=1.5u ng=6 as=2.4p ad=1.8p ps=18.4u pd=13.8u  $ 30 uA
-xmdncas sdn vcas sc gnd sg13_lv_nmos w=120u l=0.5u ng=30 as=19.2p ad=18p ps=137.6u pd=129u  $ output cascode, at the reference cascode's density at 300 uA
+xmdn0 sc0 ng0 gnd gnd sg13_lv_nmos w=6u l=1.5u ng=3 as=1.2p ad=1.2p ps=9.2u pd=9.2u  $ 15 uA
+xmdn1 sc1 ng1 gnd gnd sg13_lv_nmos w=12u l=1.5u ng=6 as=2.4p ad=1.8p ps=18.4u pd=13.8u  $ 30 uA
+xmdncas sdn vcas sc gnd sg13_lv_nmos w=104.5u l=0.5u ng=19 as=18.7p ad=17.6p ps=124.3u pd=118.8u  $ output cascode, 19 fingers
+xmdncas0 sdn vcas sc0 gnd sg13_lv_nmos w=5.5u l=0.5u ng=1 as=1.87p ad=1.87p ps=11.68u pd=11.68u  $ one finger
+xmdncas1 sdn vcas sc1 gnd sg13_lv_nmos w=11u l=0.5u ng=2 as=2.2p ad=1.65p ps=15.8u pd=11.6u  $ two fingers
 cwsdn sdn gnd 5f
 
 * SWITCH DRIVERS
@@ -73,6 +78,22 @@ xcft vctrl gupd cap_cmim w=4.47u l=4.47u                  $ 30 fF, lowest 250 MH
 * acts as pump charge. The small capacitor lets the buffer follow vctrl's step after every pulse.
 xcdump dump gnd cap_cmim w=25.8u l=25.8u                  $ 1 pF, a 200 ps pulse dips dump by 60 to 100 mV
 cwdump dump gnd 5f
+
+* REPLICA
+* Three fingers of each side at their own density, with an on switch each, so rep sits where the output
+* switches do during a pulse. rbamp holds rep at vctrl by trimming nbias, which sets every DN sink, so the
+* currents are equal at whatever vctrl the loop settles on. rep's capacitor is the loop's dominant pole.
+xmuprep uprep ibcp vdd vdd sg13_lv_pmos w=30u l=1.5u ng=3 as=6p ad=6p ps=41.2u pd=41.2u  $ 15 uA, 3 of the 10 um UP fingers
+xmswurep rep gnd uprep vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ output switch at its density
+xmswdrep rep vdd dnrep gnd sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmcasrep dnrep vcas screp gnd sg13_lv_nmos w=5.5u l=0.5u ng=1 as=1.87p ad=1.87p ps=11.68u pd=11.68u  $ output cascode at its density
+xmdnrep screp nbias gnd gnd sg13_lv_nmos w=6u l=1.5u ng=3 as=1.2p ad=1.2p ps=9.2u pd=9.2u  $ 3 of the 2 um DN fingers
+xcrep rep gnd cap_cmim w=25.8u l=25.8u                    $ 1 pF, crossover near 4 MHz
+cwrep rep gnd 5f
+* In hold rep is tied to dump, which sits at vmid with vctrl, so the loop closes at release from rep at
+* vctrl. Left free, rep started near ground and slewed on the replica's few uA of imbalance for 0.4 us.
+xmnrep rep hold dump gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmprep rep holdb dump vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * MIDPOINT AND HOLD
 xrtop vdd vmid gnd rppd w=0.5u l=118u b=0                 $ 60 kOhm each side, 10 uA

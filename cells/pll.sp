@@ -10,6 +10,7 @@
 .include pfd.sp
 .include cp.sp
 .include opamp.sp
+.include rbamp.sp
 .include lpf.sp
 .include iref.sp
 .include qsign.sp
@@ -63,8 +64,9 @@ xqsign di_p di_n dq_p dq_n qsign vbn vcc vdd gnd qsign
 
 * DETECTOR, PUMP AND FILTER
 xpfd ref div hold up upb dn dnb phase_ok vdd gnd pfd
-xcp up upb dn dnb vctrl hold icp0 icp1 ibcp ampin dump ampbias vdd gnd cp
+xcp up upb dn dnb vctrl hold icp0 icp1 ibcp ampin dump ampbias rep nbias rbbias vdd gnd cp
 xamp ampin dump dump ampbias vdd gnd opamp
+xrb vctrl rep nbias rbbias vdd gnd rbamp
 xlpf vctrl gnd lpf
 cw_up up gnd 3f
 cw_upb upb gnd 3f

@@ -17,12 +17,13 @@ def deck(corner):
     off = "".join(f"alter rtail{k} 1e9\n" for k in range(TAILS))
     return f"""* iref load and device voltages, {corner}
 {text}.include {STDCELL}
-{cells("iref", "cp", "opamp")}
+{cells("iref", "cp", "opamp", "rbamp")}
 vsupply_cc vcc 0 {vcc}
 vsupply_dd vdd 0 {vdd}
 xiref vbn ibcp 0 vcc vdd 0 iref
-xcp 0 vdd 0 vdd vctrl 0 vdd 0 ibcp ampin dump ampbias vdd 0 cp
+xcp 0 vdd 0 vdd vctrl 0 vdd 0 ibcp ampin dump ampbias rep nbias rbbias vdd 0 cp
 xamp ampin dump dump ampbias vdd 0 opamp
+xrb vctrl rep nbias rbbias vdd 0 rbamp
 vctrl vctrl 0 0.6
 
 * 45 mA of tails on vbn and one 100 uA probe tail

@@ -32,7 +32,7 @@ NOMINAL_PERIOD = 4e-9       # bounds the divider's last period in the preset and
 REF_EDGE = 30e-12           # reference rise and fall, through 100 Ohm
 # The whole loop's operating point does not converge, but these parts of it do, each with bring-up models for
 # the rest. Their node voltages together give the initial state of the transistor run.
-SUBSETS = [["cp", "opamp", "lpf", "iref"], ["tspc_div4", "tspc_div2", "pfd", "lsup"],
+SUBSETS = [["cp", "opamp", "rbamp", "lpf", "iref"], ["tspc_div4", "tspc_div2", "pfd", "lsup"],
            ["coil", "qvco", "bank", "divbuf", "outbuf", "iref", "cmldiv", "cmldiv_ls", "qsign"]]
 CHECKED_CYCLES = 10         # reference cycles after release judged for count and correction
 JUDGED_ERROR = 5e-12        # corrections are judged only on larger errors from the locked offset
@@ -195,8 +195,9 @@ vvdd vdd 0 pwl(0 0 2n {{vdd}})
 vsense vctrl 0 {run.vmid}
 xiref vbn ibcp 0 vcc vdd 0 iref
 cload_vbn vbn 0 30f
-xcp {up} {inverse[up]} {dn} {inverse[dn]} vctrl 0 {bits[icp_code & 1]} {bits[icp_code >> 1 & 1]} ibcp ampin dump ampbias vdd 0 cp
+xcp {up} {inverse[up]} {dn} {inverse[dn]} vctrl 0 {bits[icp_code & 1]} {bits[icp_code >> 1 & 1]} ibcp ampin dump ampbias rep nbias rbbias vdd 0 cp
 xamp ampin dump dump ampbias vdd 0 opamp
+xrb vctrl rep nbias rbbias vdd 0 rbamp
 .options method=trap
 .control
 tran 10p 300n 0 100p uic

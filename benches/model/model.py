@@ -353,8 +353,9 @@ vpin pin 0 dc {setup.vmid} ac 1
 rpin vctrl pin 1 noisy=0
 xiref vbn ibcp 0 vcc vdd 0 iref
 cload_vbn vbn 0 30f
-xcp vdd 0 vdd 0 vctrl 0 {bits[code & 1]} {bits[code >> 1 & 1]} ibcp ampin dump ampbias vdd 0 cp
+xcp vdd 0 vdd 0 vctrl 0 {bits[code & 1]} {bits[code >> 1 & 1]} ibcp ampin dump ampbias rep nbias rbbias vdd 0 cp
 xamp ampin dump dump ampbias vdd 0 opamp
+xrb vctrl rep nbias rbbias vdd 0 rbamp
 .options itl1=1000
 .control
 {control}

@@ -23,8 +23,9 @@ def bias(vdd, vcc):
 vsupply_cc vcc 0 {vcc}
 xiref vbn ibcp 0 vcc vdd 0 iref
 cload_vbn vbn 0 30f
-xcp up upb dn dnb vctrl hold icp0 icp1 ibcp ampin dump ampbias vdd 0 cp
+xcp up upb dn dnb vctrl hold icp0 icp1 ibcp ampin dump ampbias rep nbias rbbias vdd 0 cp
 xamp ampin dump dump ampbias vdd 0 opamp
+xrb vctrl rep nbias rbbias vdd 0 rbamp
 ricp0 vdd icp0 1k
 ricp1 0 icp1 1k
 """
@@ -35,7 +36,7 @@ def pull_deck(corner, start):
     vdd, vcc = supplies(text)
     return f"""* hold pull to vmid from {start} V, {corner}
 {text}.include {STDCELL}
-{cells("iref", "cp", "opamp", "lpf")}
+{cells("iref", "cp", "opamp", "rbamp", "lpf")}
 {bias(vdd, vcc)}xlpf vctrl 0 lpf
 cbanks vctrl 0 0.6p
 
@@ -67,7 +68,7 @@ def release_deck(corner):
     edge = 30e-12
     return f"""* UP charge across the release of hold, {corner}
 {text}.include {STDCELL}
-{cells("iref", "pfd", "cp", "opamp")}
+{cells("iref", "pfd", "cp", "opamp", "rbamp")}
 {bias(vdd, vcc)}vsense vctrl 0 0.6
 xpfd ref div hold up upb dn dnb phase_ok vdd 0 pfd
 cok phase_ok 0 10f
@@ -103,7 +104,7 @@ def pulse_deck(corner, level):
         return f"pwl(0 {vdd} {at} {vdd} {at + edge} 0 {at + PULSE_WIDTH} 0 {at + PULSE_WIDTH + edge} {vdd})"
     return f"""* one pump pulse of each sign and the dump node's recovery, {corner}, vctrl from {level} V
 {text}.include {STDCELL}
-{cells("iref", "cp", "opamp", "lpf")}
+{cells("iref", "cp", "opamp", "rbamp", "lpf")}
 {bias(vdd, vcc)}xlpf vctrl 0 lpf
 cbanks vctrl 0 {C2_BANKS}
 

@@ -22,14 +22,15 @@ def deck(corner):
     text = header(corner)
     vdd, vcc = supplies(text)
     tails = "".join(f"xtail{k} tailc vbn tail{k} 0 npn13G2 Nx=10\nrtail{k} tail{k} 0 32\n" for k in range(TAILS))
-    lines = [f"* pump static currents, {corner}\n", text, f".include {STDCELL}\n", cells("iref", "cp", "opamp"), f"""
+    lines = [f"* pump static currents, {corner}\n", text, f".include {STDCELL}\n", cells("iref", "cp", "opamp", "rbamp"), f"""
 vsupply vdd 0 {vdd}
 vsupply_cc vcc 0 {vcc}
 xiref vbn ibcp_ref 0 vcc vdd 0 iref
 vibcp ibcp ibcp_ref 0
 vctrl vctrl 0 0.6
-xcp up upb dn dnb vctrl hold icp0 icp1 ibcp ampin dump ampbias vdd 0 cp
+xcp up upb dn dnb vctrl hold icp0 icp1 ibcp ampin dump ampbias rep nbias rbbias vdd 0 cp
 xamp ampin dump dump ampbias vdd 0 opamp
+xrb vctrl rep nbias rbbias vdd 0 rbamp
 
 * TAILS ON VBN
 vtailc tailc 0 1.5

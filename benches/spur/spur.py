@@ -117,8 +117,9 @@ rref refsrc ref 100
 
 * DETECTOR, PUMP, FILTER
 xpfd ref div 0 up upb dn dnb phase_ok vdd 0 pfd
-xcp up upb dn dnb vctrl 0 {level[code & 1]} {level[code >> 1]} ibcp ampin dump ampbias vdd 0 cp
+xcp up upb dn dnb vctrl 0 {level[code & 1]} {level[code >> 1]} ibcp ampin dump ampbias rep nbias rbbias vdd 0 cp
 xamp ampin dump dump ampbias vdd 0 opamp
+xrb vctrl rep nbias rbbias vdd 0 rbamp
 xlpf vctrl 0 lpf
 cwvctrl vctrl 0 20f
 
