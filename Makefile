@@ -13,7 +13,7 @@ IQ_RUN ?= build/signoff/herqua.sim.iq/spec/iq/tt_sample_7
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all loop lock-plot loop-corners crossings iq-contributors outbuf-skew plots tuning tables phase-noise bringup flow power area layout extracted layout-plot test pytest signoff sim clean
+.PHONY: all loop lock-plot loop-corners crossings pump iq-contributors outbuf-skew plots tuning tables phase-noise bringup flow power area layout extracted layout-plot test pytest signoff sim clean
 
 all: loop
 
@@ -101,6 +101,16 @@ loop-corners: extracted
 		--label "transistors with extracted banks, make loop-corners on $$(git rev-parse --short HEAD)"
 	SIGNOFF_CORNER=fast $(PYTHON) benches/loop/loop.py --full --plot doc/lock_transient_fast.png \
 		--label "transistors with extracted banks, make loop-corners on $$(git rev-parse --short HEAD)"
+
+# PUMP ALONE AT TT, SLOW AND FAST, OUTSIDE CI
+# Static currents and dump offset, hold and its release, both amplifier loops broken for .ac, and the
+# net-charge null with the detector. PUMP_CORNERS takes crossing names too.
+PUMP_CORNERS ?= tt slow fast
+pump:
+	cd benches/pump && $(PYTHON) static.py $(PUMP_CORNERS)
+	cd benches/pump && $(PYTHON) hold.py $(PUMP_CORNERS)
+	cd benches/pump && $(PYTHON) buffer_loop.py $(PUMP_CORNERS)
+	cd benches/pump && $(PYTHON) null.py $(PUMP_CORNERS)
 
 # SHORTEST BENCH OF EACH BLOCK AT THE CROSSINGS, OUTSIDE CI
 crossings: extracted

@@ -19,6 +19,7 @@ HV_LIMIT = 3.0
 LV_LIMIT = 1.32
 PUMP_MISMATCH_PCT = 5
 PUMP_DROOP = 0.1  # share of the vmid current lost at a window end
+PUMP_NULL_PS = 2  # the pump's own aim, not a limit of the specification
 DETECTOR_OFFSET_PS = 10
 DETECTOR_GAIN_ERROR = 0.25  # UP minus DN already reads 1.17 times the phase error at tt
 DIVIDER_RATIO_SLACK = 0.05  # one slipped input period in the window moves the ratio by 0.09
@@ -35,6 +36,8 @@ RULES = [
     " still without input (ratio_errors = 0 from the divider bench)",
     f"pump: UP and DN match within {PUMP_MISMATCH_PCT}% and lose at most {PUMP_DROOP:.0%} of their vmid"
     " current at the window ends, at every code",
+    f"pump null: with the detector, the offset of zero net charge is within {PUMP_NULL_PS} ps at 0.35 V, vmid"
+    " and 0.85 V, at the preset band's code of the crossing's process",
     "iref start-up: it settles within 2 us of a supply ramp and of pd release, with a live tail current",
     f"detector: UP minus DN is within {DETECTOR_OFFSET_PS} ps of zero at zero error and within"
     f" {DETECTOR_GAIN_ERROR:.0%} of a 100 ps error of either sign",
@@ -118,6 +121,12 @@ def pump(values, crossing):
     return f"UP/DN mismatch {worst:.2f}%, largest droop at the window ends {100 * droop:.1f}%", ok
 
 
+def pump_null(values, crossing):
+    worst = need(values, "null_ps_worst")
+    swing = need(values, "dump_swing_mv_worst")
+    return f"null {worst:+.2f} ps at worst, dump {swing:+.1f} mV from vctrl in lock", abs(worst) <= PUMP_NULL_PS
+
+
 def reference(values, crossing):
     starts = [need(values, f"start_ns_{case}_{crossing}") for case in ("ramp", "pd")]
     probes = [need(values, f"probe_ua_{case}_{crossing}") for case in ("ramp", "pd")]
@@ -168,6 +177,7 @@ def blocks(crossing):
          [("oscillator", oscillator), ("device peaks", device_peaks)]),
         chain,
         ("pump", [python, "benches/pump/static.py", crossing], [("pump", pump)]),
+        ("pump null", [python, "benches/pump/null.py", crossing, "--jobs", "1"], [("pump null", pump_null)]),
         ("iref", [python, "benches/iref/startup.py", crossing], [("iref start-up", reference)]),
         ("detector", [python, "benches/cmos/pfd_bench.py", "--corner", crossing, "--skip-offset",
                       "--errors", "0", "100", "-100"], [("detector", detector)]),

@@ -55,23 +55,30 @@ cwsdn sdn gnd 5f
 * SWITCH DRIVERS
 * Each switch gate is driven by one inverter from the opposite phase, so the detector sees a small load
 * and all four gates move with the same delay.
-xdrvuo gupo up vdd gnd sg13g2_inv_8                        $ 0.3 pF of PMOS switch gate
+xdrvuo gupo up vdd gnd sg13g2_inv_8                        $ about 75 fF of PMOS switch gate
 xdrvud gupd upb vdd gnd sg13g2_inv_8
-xdrvdo gdno dnb vdd gnd sg13g2_inv_8                       $ inv_8 on all four gates leaves under 1 fC a cycle
+xdrvdo gdno dnb vdd gnd sg13g2_inv_8
 xdrvdd gdnd dn vdd gnd sg13g2_inv_8
 
 * STEERING
-xmswuo vctrl gupo sup vdd sg13_lv_pmos w=120u l=0.13u ng=24 as=19.5p ad=18p ps=137.8u pd=127.2u  $ under 50 mV at 520 uA and slow
-xmswud dump gupd sup vdd sg13_lv_pmos w=120u l=0.13u ng=24 as=19.5p ad=18p ps=137.8u pd=127.2u
-xmswdo vctrl gdno sdn gnd sg13_lv_nmos w=64u l=0.13u ng=16 as=10.8p ad=9.6p ps=77.4u pd=68.8u  $ gate drive is only 0.5 V at the top of the window
-xmswdd dump gdnd sdn gnd sg13_lv_nmos w=64u l=0.13u ng=16 as=10.8p ad=9.6p ps=77.4u pd=68.8u
+* The switches are small. At the window ends one polarity has little gate drive, and the charge that its
+* gate and junctions trade with vctrl at each edge moves with vctrl. Four times wider switches moved the
+* net charge by 9 fC a cycle over the window at tt. The dump-side PMOS is 13% narrower than its vctrl
+* twin, so sup sits a little higher in idle and gives back at each pulse what the UP edges lose.
+xmswuo vctrl gupo sup vdd sg13_lv_pmos w=30u l=0.13u ng=6 as=4.9p ad=4.5p ps=34.5u pd=31.8u
+xmswud dump gupd sup vdd sg13_lv_pmos w=26u l=0.13u ng=6 as=4.2p ad=3.9p ps=29.9u pd=27.6u  $ puts the null within 1 ps at tt
+xmswdo vctrl gdno sdn gnd sg13_lv_nmos w=16u l=0.13u ng=4 as=2.7p ad=2.4p ps=19.4u pd=17.2u  $ least gate drive at the top of the window
+xmswdd dump gdnd sdn gnd sg13_lv_nmos w=16u l=0.13u ng=4 as=2.7p ad=2.4p ps=19.4u pd=17.2u
 cwvctrl vctrl gnd 10f                                      $ 100 um to the filter and banks
 
 * FEEDTHROUGH BALANCE
-* The PMOS output switch couples about 30 fC more gate charge into vctrl than the NMOS one at
-* each edge, which put a dipole on every reset overlap. gupd moves opposite to gupo, so a small
-* capacitor from gupd returns the difference.
-xcft vctrl gupd cap_cmim w=4.47u l=4.47u                  $ 30 fF, lowest 250 MHz content at tt
+* The PMOS output switch couples more gate charge into vctrl than the NMOS one at each edge, which
+* put a dipole on every reset overlap. gupd moves opposite to gupo, so a small capacitor from gupd
+* returns the difference.
+xcft vctrl gupd cap_cmim w=2.24u l=2.24u                  $ 7.5 fF, scaled with the switches
+* The dump-side switches differ the same way, and their kick moved dump 13 to 15 mV from vctrl through
+* every pulse at tt. gupo moves opposite to gupd, so the same capacitor from gupo halves that.
+xcfd dump gupo cap_cmim w=2.24u l=2.24u                   $ 7.5 fF
 
 * DUMP NODE
 * A switching source node carries its charge between dump and vctrl, so any difference between the two
