@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading before any design work, and its findings DR-1 to DR-11 were fixed in the plan. A second review of the fixed plan found the cases R2-1 to R2-5, the review of the first transistor loop and of the plan revised after it found R3-1 to R3-14, the review of the landed loop, logic, model and corners found R4-1 to R4-11, and the review of the drawn bank, the flow, the integration package and the bench repairs found R5-1 to R5-9. The rows below reach R5-2, and R5-3 to R5-9 are still to be built (R5-4, a part of the specification, stands in signoff/pending as pump_replica_bias). Each row gives the failing case, its severity, the fix, and the test or run that covers it. The logic cases are in the logic bench (benches/logic/test_logic.py, cocotb on Icarus around the model's event loop), and the model rows come from the model bench. Where a case is not met, it stands in signoff/pending.
+The plan was reviewed by reading before any design work, and its findings DR-1 to DR-11 were fixed in the plan. A second review of the fixed plan found the cases R2-1 to R2-5, the review of the first transistor loop and of the plan revised after it found R3-1 to R3-14, the review of the landed loop, logic, model and corners found R4-1 to R4-11, and the review of the drawn bank, the flow, the integration package and the bench repairs found R5-1 to R5-9. The rows below reach R5-4, and R5-5 to R5-9 are still to be built. Each row gives the failing case, its severity, the fix, and the test or run that covers it. The logic cases are in the logic bench (benches/logic/test_logic.py, cocotb on Icarus around the model's event loop), and the model rows come from the model bench. Where a case is not met, it stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +227,13 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - hides an error
      - The iq bench reads both edges and reports the worst, and the datasheet names the edge the converter samples on.
      - iq_error. The iq bench prints iq_error_rise_deg and iq_error_fall_deg for each band and takes the worst of both edges and every band (tests/test_measure.py holds an offset that splits the edges). The falling-edge error came from ripple on the shared vbn (doc/failures.md), and the outbufs' tail filter removes it: with no mismatch the three bands read within 0.02 deg on both edges (iq.py by hand on ec41baf with the outbuf of 824d774). The datasheet states that both edges are judged, so the converter may sample on either.
+   * - R5-3
+     - With the pump, detector and dump buffer alone and vctrl held, the offset of zero net charge sat at +4.2 ps at 0.35 V and -8.7 ps at 0.85 V at tt, and dump moved 20 to 34 mV from vctrl within every cycle, while the README gave a DC figure of 0.75 mV. The loop locked 17.3 ps off at 0.85 V at tt, and the spur was worst at a window end at every corner.
+     - degrades margin
+     - A dump node that holds vctrl through the pulses, and a transient check in the pump bench at 0.35 V, vmid and 0.85 V.
+     - benches/pump/null.py (`make pump`, and a block of `make crossings`) drives the pump from the detector with div 30 ps early, on time and 30 ps late, fits the charge a cycle against the offset and prints the null, its slope and dump's excursion in lock. tests/test_pump_null.py checks its analysis on synthetic traces. The switches are a quarter as wide, the dump-side PMOS is trimmed and a 7.5 fF capacitor balances the dump switches' feedthrough (doc/failures.md, Pump). On d8697c7 the null reads -0.87 to +0.82 ps at tt, -2.56 to -2.04 ps at slow and +1.09 to +3.01 ps at fast, and -5.23 to +4.57 ps over the five crossings, against the aim of 2 ps (pump_null in signoff/pending), with dump within 2.6 to 9.4 mV of vctrl in lock. ref_spur at its three points at every corner comes from CI.
+   * - R5-4
+     - The specification's pump has a replica-bias op amp, and the plan read it as the dump buffer, so no loop set UP equal to DN at vctrl. The mismatch ran from +3.2% at 0.35 V to -1.6% at 0.85 V at tt, -4.3% at slow and 0.85 V, and 5.4 to 6.4% at three crossings.
+     - a part of the specification missing
+     - A scaled replica of the UP source and DN sink held at vctrl by an op amp that sets the DN bias, beside the dump buffer.
+     - cells/rbamp.sp trims nbias until the replica's output (rep) sits at vctrl, and each sink group has its own cascode. benches/pump/static.py reads UP and DN within 0.62% at every code at 0.35, 0.60 and 0.85 V at tt, slow, fast and the five crossings on d8697c7. benches/pump/buffer_loop.py breaks the replica loop for .ac at tt, slow and fast, and benches/iref/startup.py times nbias after the release of hold, with hold released 1 us after pd as the sequencer does. ref_spur and the loop rows come from CI.

@@ -69,7 +69,9 @@ Other figures of the same runs:
 | jitter by source, fs: reference, pump, R1, oscillator (estimate) | 97.6, 146.4, 54.2, 69.6 | | | model, CI |
 | spur at 0.35 V, vmid, 0.85 V, dBc | -61.52, -73.13, -60.96 | -57.26, -62.09, -61.74 | -64.92, -79.81, -62.10 | CI |
 | locked offset at 0.35 V, vmid, 0.85 V, ps | -1.22, 6.86, -15.20 | 12.64, 15.26, -12.04 | 7.11, 12.68, -10.68 | CI |
-| dump minus vctrl with the pump idle, worst over 0.35 to 0.85 V, mV | 0.29 | 0.56 | 0.21 | benches/pump/static.py on the cells of a0a2b52 |
+| dump minus vctrl with the pump idle, worst over 0.35 to 0.85 V, mV | 0.31 | 0.59 | 0.22 | benches/pump/static.py on d8697c7 |
+| UP minus DN over every code at 0.35, 0.60 and 0.85 V, % | -0.36 to -0.09 | +0.02 to +0.43 | -0.47 to -0.19 | benches/pump/static.py on d8697c7 |
+| offset of zero net charge at 0.35 V, vmid, 0.85 V, ps | +0.82, -0.22, -0.87 | -2.04, -2.09, -2.56 | +3.01, +1.76, +1.09 | benches/pump/null.py on d8697c7 |
 | pump and detector delay, reset pulse, ps (model bench's block runs in the loop bench) | 523.5, 226.6 | 620.5, 319.4 | 450.8, 165.4 | CI |
 
 The loop bench at tt chose band 7 and the logic's pump code 3 for it, and placed the reference at 249.68 MHz, within 0.18 MHz of the free-running oscillator (start_error_mhz). The first divider edge came 54.1 ps after the reference, and the error settled towards -14.0 ps, its mean over the last 20 cycles, about which it moved 2.066 ps over the last 20 cycles of the 0.2 us. With the filter's own 0.22 pF of C2 still in place the same run read 4.33 ps (CI on 25883d2): the extracted banks put 1.065 pF on vctrl at vmid against the schematic bank's 0.816 pF, so C2 had grown to 1.33 pF and the zero's slow tail with it. That plate is now gone, C2 is the banks' own load, and the phase margin rose by 2 to 2.5 deg at every corner. doc/lock_transient.png shows this run (CI on 33d341a). At slow and fast the two-run path settles to 0.355 and 0.153 ps, and its ten-cycle transistor runs count no wrong period and no wrong correction and read phase_ok high over their judged cycles. At slow the loop bench takes band 3 at code 0, as the model bench does.
@@ -178,7 +180,7 @@ make test     # pytest, then signoff run on every configuration in signoff/
 | logic | the reset test and 33 cocotb cases on Icarus around the model's event loop, with the tt, slow and fast tables | logic_bench, logic_reset |
 | flow | the RTL through the kit's stock OpenROAD flow to a routed block, then OpenSTA on the final database at the slow and fast Liberty, one corner at a time (doc/logic.md) | flow_setup_slack, flow_hold_slack, flow_violations |
 
-The pump has benches of its own outside sign-off, each taking corner and crossing names: benches/pump/static.py (UP and DN currents at every code at 0.35, 0.60 and 0.85 V, and dump against vctrl with the pump idle every 50 mV over the window), benches/pump/hold.py (hold and its release, and with --pulse dump's recovery after one 200 ps pulse of each sign) and benches/pump/buffer_loop.py (the dump buffer's loop gain in the pump, broken at its feedback input, with its phase and gain margins). `python3 benches/pump/buffer_loop.py` at tt, slow, fast and the five crossings, on the cells of a0a2b52, gives at least 54.8 deg of phase margin, at fast and 0.60 V.
+The pump has benches of its own outside sign-off, each taking corner and crossing names, and `make pump` runs them all at tt, slow and fast (PUMP_CORNERS takes crossings too): benches/pump/static.py (UP and DN currents at every code at 0.35, 0.60 and 0.85 V, and dump against vctrl with the pump idle every 50 mV over the window), benches/pump/hold.py (hold and its release, and with --pulse dump's recovery after one 200 ps pulse of each sign), benches/pump/buffer_loop.py (the loop gain of the dump buffer and of the replica bias, each broken at its sensing input, with phase and gain margins) and benches/pump/null.py (the detector driving the pump with vctrl held at 0.35 V, vmid and 0.85 V, div 30 ps early, on time and 30 ps late, and the offset of zero net charge a cycle with dump's excursion from vctrl in lock). On d8697c7 UP and DN agree within 0.62% at every code and level at tt, slow, fast and the five crossings, the replica loop has at least 80.2 deg of phase margin and the dump buffer at least 58.5 deg at tt, slow and fast, and the null reads -0.87 to +0.82 ps at tt, -2.56 to -2.04 ps at slow and +1.09 to +3.01 ps at fast, with dump within 4.1 to 7.7 mV of vctrl in lock (schematic, run by hand). The null misses its aim of 2 ps at slow, fast and four crossings (pump_null in signoff/pending). null.py takes 5.3 to 5.5 CPU minutes a corner.
 
 A fast ramp pulls the varactor gates along through their own capacitance, so the up sweep reads low and the down sweep high, by up to 20 MHz. The osc bench weights each sweep by the other's measured gate shift, which removes that lag to first order, and takes the window ends from the static holds. Against 4 ns runs at constant vctrl the result is within 0.6 MHz in frequency and 1.3% in Kvco, where the earlier 40 ns ramp read 1.6 to 4.6 MHz low.
 

@@ -67,6 +67,7 @@ A row passes when its bench exits cleanly and:
 - device peaks: the mean Vce of every npn13G2 over a held part of the run is at most 1.6 V, the Vce of every npn13G2v stays at or under 2.2 V, and every sg13_hv and sg13_lv VDS and VGD stays under 3.0 and 1.32 V
 - divider chain: the chain divides by 8 within 0.05 at every input frequency and stays still without input (ratio_errors = 0 from the divider bench)
 - pump: UP and DN match within 5% and lose at most 10% of their vmid current at the window ends, at every code
+- pump null: with the detector, the offset of zero net charge is within 2 ps at 0.35 V, vmid and 0.85 V, at the preset band's code of the crossing's process
 - iref start-up: it settles within 2 us of a supply ramp and of pd release, with a live tail current
 - detector: UP minus DN is within 10 ps of zero at zero error and within 25% of a 100 ps error of either sign
 - level shifter: the output reaches within 10% of both rails, and both delays are under 10 ns with every device under its card's voltage
@@ -80,7 +81,7 @@ A row passes when its bench exits cleanly and:
 - qsign reads the right sign in every run that the bench can judge, and settles within 0.70 ns of the start at every crossing (table below). At fast_hot_low and fast_hot_high the band 0 run seeded in the wrong mode does not stay there: the I/Q phase turns through 180 deg between about 1 and 3 ns and the oscillator runs in the wanted mode after that. q is high while the wrong mode lasts and low from 2.9 and 2.5 ns, as it should be for the mode the oscillator is in, but the bench cannot judge a run that leaves its seeded mode and counts it as a sign error, so those two crossings read 1.
 - iref starts from a supply ramp and from pd release everywhere, and the detector and the level shifters work at every crossing.
 - On bde38d0 a qvco coupling tail (xq16a) averaged 1.690 V of Vce at fast_hot_high and a core tail (xq3a) 1.637 V at fast_wcs, both npn13G2 and over the card's 1.6 V. With npn13G2v tails every npn13G2 stays at or under 1.573 V of operating Vce and 1.579 V of peak, both on iref's buffer xqf at fast_wcs. The tails reach at most 1.802 V of operating Vce (xq16a) and 1.933 V of peak (xq6a), at fast_hot_high, against the npn13G2v card's 2.2 V.
-- The pump's UP and DN currents differ by 5.4 to 6.4% at vctrl 0.85 V at fast_hot_low, fast_hot_high and slow_bcs, against the 5% that the crossing rule asks, while the spur bench meets -45 dBc with wide margin at the sign-off corners. The 1 pF dump node did not change these static figures. This stands in signoff/pending as crossings_pump.
+- The pump's UP and DN currents differed by 5.4 to 6.4% at vctrl 0.85 V at fast_hot_low, fast_hot_high and slow_bcs in the table above (af53fc7). With replica bias they agree within 0.62% at every code and level at all five crossings (benches/pump/static.py on d8697c7, by hand), and the crossing rule's 5% is met. The pump null block, new since this run, reads the offset of zero net charge with the detector at -2.45 to +2.16 ps at slow_cold, -3.44 to +1.68 ps at fast_hot_low, -1.60 to +4.17 ps at fast_hot_high, -5.23 to -4.56 ps at slow_bcs and +2.67 to +4.57 ps at fast_wcs (benches/pump/null.py on d8697c7, by hand), against its aim of 2 ps, so it stands in signoff/pending as pump_null.
 - Against the earlier run on commit 58eee13, iref's Vbe transistor sits at 1.50 V of Vce at slow_cold, under the card (1.89 V before its collector rppd), and the divider, which found no operating point at three crossings, divides at four of five.
 
 ## Quadrature sign

@@ -85,6 +85,19 @@ Each entry is a failure met while designing, with its cause and its fix. Runs ar
   - a folded cascode with its mirror at the bottom sat at 2.5 to 4.6 mV at fast_hot_high, because the mirror's gate was 0.3 to 0.5 V from the output gate, and with 1 um devices its phase margin was 36 to 47 deg.
 
   Fixed with a rail-to-rail folded cascode whose mirror sits on top at the output transistor's length and density, a current switch that hands the PMOS pair's tail to the NMOS pair above mid-window, and a PMOS output stage of 155 to 225 uA with a 0.49 pF Miller capacitor and a 1.56 kOhm nulling resistor, biased from 20 uA. Dump now sits within 0.75 mV of vctrl at every corner and crossing, the buffer's loop gain is 55 to 76 dB with at least 54.8 deg of phase margin (benches/pump/buffer_loop.py, fast at 0.60 V), and the idle vdd current rose by 128 uA at tt. After a 200 ps pulse dump is back within 2 mV of vctrl 7 to 18 ns later at tt, slow and fast, where the old buffer never came within 2 mV in the 30 ns that follow (benches/pump/hold.py --pulse, on a0a2b52 and on a copy with the old buffer). The cp.sp comment that claimed 1.5 ns was wrong and is gone.
+- **No loop matched UP to DN at vctrl.** The DN sinks were centred on UP at vmid by a reference device 2.5% wider than their density, so at tt and code 3 UP ran 3.16% above DN at 0.35 V, 0.67% at 0.60 V and 1.63% below it at 0.85 V (benches/pump/static.py on 5857f0c), 4.3% at slow and 0.85 V, and 5.4 to 6.4% at three crossings. Fixed with replica bias: three UP fingers and three DN fingers, each with an on switch and the DN one with its cascode, meet at rep with 1 pF, and rbamp, a quarter-scale copy of the dump buffer's folded-cascode first stage, trims nbias until rep sits at vctrl. The first form kept one cascode for every sink. Code 0 then matched within 0.54% at tt, but code 3 read +1.38% at 0.35 V at tt and +2.19% at slow, because the sinks' common drain fell as the code added current through that cascode and the replica holds one drain voltage. A cascode for each sink group, at the replica's density, fixed that: UP and DN now agree within 0.62% at every code and level at tt, slow, fast and the five crossings (static.py on d8697c7). The replica loop has at least 80.2 deg of phase margin and 20 to 34 dB of gain at tt, slow and fast, and the dump buffer keeps at least 58.5 deg with the smaller switches (benches/pump/buffer_loop.py on d8697c7).
+- **Replica slow to start.** After pd release rep started near ground and slewed on the replica's few microamperes of imbalance into its 1 pF, so nbias came within 2 mV of its final value 457 ns after the release at tt and 642 ns at slow_cold (benches/iref/startup.py with hold low). Fixed by tying rep to dump in hold, which the sequencer keeps high from pd until the loop is released. nbias now settles 0 to 28 ns after the release of hold at tt, slow, fast, slow_cold and fast_hot_high (startup.py on d8697c7, with hold released 1 us after pd as the sequencer does).
+- **Net-charge null moved 20 ps over the window.** With the detector driving the pump and vctrl held by a source, the offset of zero net charge read +9.07, +2.23 and -10.94 ps at 0.35, 0.60 and 0.85 V at tt (benches/pump/null.py on 8484e98), and dump moved 18 to 31 mV from vctrl through each pulse at zero offset. With dump held by an ideal source the charge at zero offset still ran from -4.2 fC at 0.35 V to +2.5 fC at 0.85 V, so the switches made most of it. At each window end one switch polarity has little gate drive, and how much charge its gate and junctions trade with vctrl at each edge moves with vctrl. Attempts on copies of the cell at tt, given as the charge at zero offset at 0.35, 0.60 and 0.85 V against -4.6, -1.2 and +4.4 fC:
+  - PMOS switch drivers with a quarter-strength pull-up, so that each PMOS switch turns off late: -25.3 fC at 0.35 V and -24.8 fC at 0.85 V;
+  - cross-coupled NOR and NAND drivers in which no switch turns off before its twin is on: -38.5, -27.2 and -9.3 fC;
+  - inv_16 drivers for faster gate edges: -8.6, -5.1 and +6.2 fC;
+  - switches twice as wide: -41.8 fC at 0.35 V;
+  - NMOS switch drivers with a quarter-strength pull-down: +0.7 and +4.5 fC at 0.35 and 0.85 V;
+  - switches half and a quarter as wide: -2.6, -1.4 and +1.2 fC, and -3.0, -2.5 and -0.5 fC;
+  - with quarter-width switches, the dump-side PMOS at 25 um against the output switch's 30 um: +0.2, +0.3 and -0.1 fC.
+
+  Fixed with switches a quarter as wide (30 and 16 um), the dump-side PMOS at 26 um and the feedthrough capacitor scaled to 7.5 fF. The null now reads +0.82, -0.22 and -0.87 ps at tt, -2.04, -2.09 and -2.56 ps at slow, and +3.01, +1.76 and +1.09 ps at fast (null.py on d8697c7), so the aim of 2 ps is missed by 1.01 ps at fast and 0.35 V and by 0.56 ps at slow. The dump-side width moves the null by 2.7 ps a micrometre at slow and 1.2 at fast (24 and 26 um), which leaves no width that holds both within 2 ps. Four times wider switches moved the charge by 9 fC a cycle over the window at tt, these by under 2 fC.
+- **Dump 13 to 15 mV off vctrl through every pulse with the small switches.** The dump-side switches kick dump by the same gate charge difference that xcft returns on the vctrl side. A 7.5 fF cap_cmim from gupo to dump halved it at zero offset at tt (-7.5, -5.1 and +3.9 mV at 0.35, 0.60 and 0.85 V against -14.8, -12.9 and +14.6 mV). A 2 pF dump capacitor gave -5.4, -3.7 and +4.6 mV, 1.5 pF with the 7.5 fF gave -6.0, -3.9 and +3.0 mV, and 10 fF gave -8.7 mV at 0.35 V. Kept the 7.5 fF with 1 pF. In lock (the run nearest the null) dump now stays within 4.1 to 7.7 mV of vctrl at tt, slow and fast (null.py on d8697c7).
 
 ## Quadrature accuracy
 
