@@ -179,14 +179,15 @@ def quarter_period(band):
     return 0.25 / (8.65e9 - band * 1.3e9 / 15)
 
 
-def top_instances(band):
+def top_instances(band, bank_supply="vcc"):
+    """Cells of the oscillator deck. bank_supply is the net that feeds the banks' supply pins."""
     bits = " ".join(band_nets(band))
     table = [
         ("xcoil_i", "ip in vcc 0", "coil"),
         ("xcoil_q", "qp qn vcc 0", "coil"),
         ("xqvco", "ip in qp qn vcc 0 vbn vcc 0", "qvco"),
-        ("xbank_i", f"ip in vctrl {bits} vcc 0", "bank"),
-        ("xbank_q", f"qp qn vctrl {bits} vcc 0", "bank"),
+        ("xbank_i", f"ip in vctrl {bits} {bank_supply} 0", "bank"),
+        ("xbank_q", f"qp qn vctrl {bits} {bank_supply} 0", "bank"),
         ("xdivbuf_i", "ip in di_p di_n vbn vcc 0", "divbuf"),
         ("xdivbuf_q", "qp qn dq_p dq_n vbn vcc 0", "divbuf"),
         ("xqsign", "di_p di_n dq_p dq_n qsign vbn vcc vdd 0", "qsign"),
@@ -200,7 +201,9 @@ def top_instances(band):
 
 
 def oscillator_deck(setup, band, vctrl, tstop, data, vectors, peaks=None, mean_window=None, solver="sparse",
-                    max_step=MAX_STEP, seed="wanted"):
+                    max_step=MAX_STEP, seed="wanted", vcc="{vcc}", bank_vcc=None):
+    """vcc is the main supply's source value. bank_vcc, when given, is the value of a separate source that feeds
+    the banks' supply pins, so that a step or ripple on vcc reaches the cores alone."""
     lag = quarter_period(band)
     lines = [f"Herqua oscillator, band {band}",
              f'.include "{setup.header}"',
@@ -209,15 +212,18 @@ def oscillator_deck(setup, band, vctrl, tstop, data, vectors, peaks=None, mean_w
         lines.append(f'.include "{STDCELLS}"')
 
     lines += ["", "* SUPPLIES",
-              "vsupply_cc vcc_source 0 {vcc}",
+              f"vsupply_cc vcc_source 0 {vcc}",
               f"rsupply_cc vcc_source vcc {VCC_SERIES}",
               "vsupply_dd vdd_source 0 {vdd}",
               f"rsupply_dd vdd_source vdd {VCC_SERIES}",
               f"vcontrol vctrl_source 0 {vctrl}",
               f"rcontrol vctrl_source vctrl {VCTRL_SERIES}"]
+    if bank_vcc is not None:
+        lines += [f"vsupply_bank vcc_bank_source 0 {bank_vcc}",
+                  f"rsupply_bank vcc_bank_source vcc_bank {VCC_SERIES}"]
 
     lines += ["", "* CELLS"]
-    for name, nodes, model in top_instances(band):
+    for name, nodes, model in top_instances(band, "vcc" if bank_vcc is None else "vcc_bank"):
         lines.append(f"{name} {' '.join(nodes)} {model} {PARAMETERS.get(model, '')}".rstrip())
 
     lines += ["", "* LOADS",

@@ -269,6 +269,112 @@ def report_peaks(logs, devices):
     return ok
 
 
+# SUPPLY PUSHING
+# Static pushing comes from separate runs at vcc plus and minus PUSH_STEP, so every run starts from its own
+# operating point and the supply filter needs no time to settle. The ripple run adds RIPPLE at RIPPLE_HZ, outside
+# the loop's bandwidth, and fits one full period of the measured frequency. Each is run twice, once with every
+# cell on vcc and once with the banks' supply held on a steady source of its own, so the second run is the cores'
+# share and the difference is the share that reaches the tank through the varactor taps.
+
+PUSH_STEP = 0.025
+STATIC_STOP = 4.0e-9
+RIPPLE = 0.010
+RIPPLE_HZ = 20e6
+RIPPLE_START = 2.5e-9
+RIPPLE_STOP = RIPPLE_START + 1 / RIPPLE_HZ
+PATHS = {"all": None, "core": "{vcc}"}
+
+
+def frequency_track(t, waves, start):
+    centres, periods = period_estimates(t, waves)
+    keep = centres - periods / 2 >= start
+    if np.count_nonzero(keep) < 8:
+        raise BenchError("too few periods after the oscillator settled")
+    return centres[keep], 1 / periods[keep]
+
+
+def static_frequency(folder, name, tstop=STATIC_STOP):
+    t, waves = oscdeck.read_run(folder / f"{name}.txt", oscdeck.TANK_NODES, tstop)
+    settled_t, settled = oscdeck.window(t, waves, SETTLE)
+    sign, phase = oscdeck.mode_sign(settled_t, settled)
+    if sign != 1:
+        raise BenchError(f"{name} ran in the wrong mode ({phase:.1f} deg)")
+    return float(np.mean(frequency_track(t, waves, SETTLE)[1]))
+
+
+def ripple_fit(folder, name):
+    """Peak deviation and phase of the frequency at RIPPLE_HZ over one period of the ripple, with a drift term."""
+    t, waves = oscdeck.read_run(folder / f"{name}.txt", oscdeck.TANK_NODES, RIPPLE_STOP)
+    settled_t, settled = oscdeck.window(t, waves, SETTLE)
+    sign, phase = oscdeck.mode_sign(settled_t, settled)
+    if sign != 1:
+        raise BenchError(f"{name} ran in the wrong mode ({phase:.1f} deg)")
+    centres, frequency = frequency_track(t, waves, RIPPLE_START)
+    span = centres - RIPPLE_START
+    angle = 2 * np.pi * RIPPLE_HZ * span
+    basis = np.column_stack([np.ones_like(span), span, np.sin(angle), np.cos(angle)])
+    coefficients = np.linalg.lstsq(basis, frequency, rcond=None)[0]
+    if span.max() < 0.98 / RIPPLE_HZ:
+        raise BenchError(f"{name} covers {span.max() * 1e9:.1f} ns of the ripple period")
+    return complex(coefficients[2], coefficients[3])
+
+
+def preset_band(setup, vmid, jobs):
+    """Band nearest 8.0 GHz at vmid, as band search leaves it, with the frequencies of the bands run."""
+    found = {}
+
+    def frequencies(bands):
+        decks = [(f"preset_b{band:02d}", oscdeck.oscillator_deck(setup, band, vmid, STATIC_STOP,
+                                                                f"preset_b{band:02d}.txt", oscdeck.TANK_NODES,
+                                                                solver="klu")) for band in bands]
+        oscdeck.run_decks(setup.folder, oscdeck.seeded_decks(setup, decks, jobs), jobs)
+        values = [static_frequency(setup.folder, f"preset_b{band:02d}") for band in bands]
+        found.update(zip(bands, values))
+        return values
+
+    known = dict(zip((3, 11), frequencies([3, 11])))
+    return oscdeck.nearest_band(frequencies, known), found
+
+
+def pushing_decks(setup, band, vmid):
+    decks = []
+    for path, bank_vcc in PATHS.items():
+        for sign, label in ((1, "up"), (-1, "down")):
+            name = f"push_{path}_{label}"
+            vcc = f"{{vcc{'+' if sign > 0 else '-'}{PUSH_STEP}}}"
+            decks.append((name, oscdeck.oscillator_deck(setup, band, vmid, STATIC_STOP, f"{name}.txt",
+                                                        oscdeck.TANK_NODES, solver="klu", vcc=vcc,
+                                                        bank_vcc=bank_vcc)))
+        name = f"ripple_{path}"
+        vcc = f"dc {{vcc}} sin({{vcc}} {RIPPLE} {RIPPLE_HZ:.6g} {RIPPLE_START:.6g})"
+        decks.append((name, oscdeck.oscillator_deck(setup, band, vmid, RIPPLE_STOP, f"{name}.txt",
+                                                    oscdeck.TANK_NODES, solver="klu", vcc=vcc, bank_vcc=bank_vcc)))
+    return decks
+
+
+def measure_pushing(setup, vmid, jobs):
+    band, found = preset_band(setup, vmid, jobs)
+    emit("preset_band", band)
+    emit("f_preset_ghz", found[band] / 1e9, 6)
+    decks = pushing_decks(setup, band, vmid)
+    oscdeck.run_decks(setup.folder, oscdeck.seeded_decks(setup, decks, jobs), jobs)
+
+    static, ripple = {}, {}
+    for path in PATHS:
+        rise = static_frequency(setup.folder, f"push_{path}_up") - static_frequency(setup.folder, f"push_{path}_down")
+        static[path] = rise / (2 * PUSH_STEP)
+        ripple[path] = ripple_fit(setup.folder, f"ripple_{path}") / RIPPLE
+    static["taps"] = static["all"] - static["core"]
+    ripple["taps"] = ripple["all"] - ripple["core"]
+
+    for path in ("all", "core", "taps"):
+        emit(f"pushing_dc_mhz_per_v_{path}", static[path] / 1e6)
+        emit(f"pushing_20mhz_mhz_per_v_{path}", abs(ripple[path]) / 1e6)
+    deviation = abs(ripple["all"]) * RIPPLE
+    emit("ripple_deviation_mhz", deviation / 1e6)
+    emit("ripple_sideband_dbc", 20 * np.log10(deviation / (2 * RIPPLE_HZ)))
+
+
 # MAIN
 
 def band_list(text):
@@ -285,13 +391,24 @@ def main():
     netlists.yield_to_closed_loop()
 
     parser = argparse.ArgumentParser()
-    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
-    parser.add_argument("--bands", default="0-15", help="ranges and single bands, as in 0-3,15")
+    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2, 3))
+    parser.add_argument("--bands", default="0-15", help="ranges and single bands, as in 0-3,15, or none")
+    parser.add_argument("--pushing", choices=("yes", "no"), default="yes", help="vcc pushing in the preset band")
     arguments = parser.parse_args()
-    bands = band_list(arguments.bands)
+    bands = [] if arguments.bands == "none" else band_list(arguments.bands)
 
     start = time.time()
     setup = oscdeck.Setup("osc")
+    vmid = corner_vmid()
+    emit("vmid_v", vmid)
+    ok = True
+    if arguments.pushing == "yes":
+        try:
+            measure_pushing(setup, vmid, arguments.jobs)
+        except (BenchError, ValueError) as error:
+            print(f"pushing: {error}", file=sys.stderr)
+            ok = False
+
     devices = oscdeck.walk_devices(setup.subckts, oscdeck.top_instances(0))
     try:
         decks = sweep_decks(setup, bands, devices, arguments.jobs)
@@ -300,10 +417,7 @@ def main():
         print(error, file=sys.stderr)
         return 1
 
-    vmid = corner_vmid()
-    emit("vmid_v", vmid)
     results = {}
-    ok = True
     for band in bands:
         try:
             results[band] = analyse_band(setup, band, vmid)
