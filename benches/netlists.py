@@ -104,8 +104,8 @@ def without_self_heating(text):
     return HBT_INSTANCE.sub(r"\1 selft=0", text)
 
 
-CELLS = ["coil", "qvco", "bank", "divbuf", "outbuf", "cmldiv", "cmldiv_ls", "tspc_div4", "tspc_div2",
-         "pfd", "cp", "opamp", "rbamp", "lpf", "iref", "qsign", "lsup"]
+CELLS = ["coil", "qvco", "bank", "banksupply", "divbuf", "outbuf", "cmldiv", "cmldiv_ls", "tspc_div4",
+         "tspc_div2", "pfd", "cp", "opamp", "rbamp", "lpf", "iref", "qsign", "lsup"]
 
 
 def instances():

@@ -180,14 +180,15 @@ def quarter_period(band):
 
 
 def top_instances(band, bank_supply="vcc"):
-    """Cells of the oscillator deck. bank_supply is the net that feeds the banks' supply pins."""
+    """Cells of the oscillator deck. bank_supply is the net that feeds banksupply, which feeds the banks."""
     bits = " ".join(band_nets(band))
     table = [
         ("xcoil_i", "ip in vcc 0", "coil"),
         ("xcoil_q", "qp qn vcc 0", "coil"),
         ("xqvco", "ip in qp qn vcc 0 vbn vcc 0", "qvco"),
-        ("xbank_i", f"ip in vctrl {bits} {bank_supply} 0", "bank"),
-        ("xbank_q", f"qp qn vctrl {bits} {bank_supply} 0", "bank"),
+        ("xbanksupply", f"vccb vbn 0 {bank_supply} 0", "banksupply"),
+        ("xbank_i", f"ip in vctrl {bits} vccb 0", "bank"),
+        ("xbank_q", f"qp qn vctrl {bits} vccb 0", "bank"),
         ("xdivbuf_i", "ip in di_p di_n vbn vcc 0", "divbuf"),
         ("xdivbuf_q", "qp qn dq_p dq_n vbn vcc 0", "divbuf"),
         ("xqsign", "di_p di_n dq_p dq_n qsign vbn vcc vdd 0", "qsign"),
@@ -203,7 +204,7 @@ def top_instances(band, bank_supply="vcc"):
 def oscillator_deck(setup, band, vctrl, tstop, data, vectors, peaks=None, mean_window=None, solver="sparse",
                     max_step=MAX_STEP, seed="wanted", vcc="{vcc}", bank_vcc=None):
     """vcc is the main supply's source value. bank_vcc, when given, is the value of a separate source that feeds
-    the banks' supply pins, so that a step or ripple on vcc reaches the cores alone."""
+    banksupply, so that a step or ripple on vcc reaches the banks' gate taps only through its bias."""
     lag = quarter_period(band)
     lines = [f"Herqua oscillator, band {band}",
              f'.include "{setup.header}"',

@@ -7,8 +7,9 @@ xcfixn n p cap_cmim w=11.22u l=11.22u  $ drawn the other way round, so each port
 * SWITCHED CAPACITORS
 * Each plate's far side carries about 9 fF of wiring to ground in the drawn bank besides the switch, which
 * shrinks an off slice's step, so the capacitors are sized up from binary to keep the steps equal.
-* An off switch has its drain and source pulled to vcc through the inverted bit, so its junctions stay
-* reverse biased while the tank swings. An on switch sits at 0 V with its gate at vcc.
+* An off switch has its drain and source pulled to the supply pin (0.82 vcc from banksupply) through the
+* inverted bit, so its junctions stay reverse biased while the tank swings. An on switch sits at 0 V with its
+* gate at vcc.
 xcp0 p sp0 cap_cmim w=5.08u l=5.08u  $ 39 fF a side, weight 1
 xcn0 n sn0 cap_cmim w=5.08u l=5.08u  $ 39 fF a side, weight 1
 xsw0 sp0 b0 sn0 gnd sg13_hv_nmos w=16u l=0.45u ng=4 as=3.48p ad=3.48p ps=21.2u pd=21.2u  $ Ron against off capacitance, scaled with weight
@@ -45,7 +46,7 @@ xin3 bb3 b3 gnd gnd sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u p
 * Six taps 0.19 V apart. Each slice's C-V step is about 0.35 V wide in vctrl, so steps 0.19 V apart
 * sum to a nearly straight C(vctrl), and the outer taps reach past the window by enough that it stays
 * straight when vcc moves the taps by 5% at slow and fast. Closer taps (0.15 V) keep the peak at mid-window.
-xrl0 vcc tap6 gnd rppd w=0.5u l=5.82u  $ 200 uA ladder, tap6 at 1.90 V
+xrl0 vcc tap6 gnd rppd w=0.5u l=1.17u  $ 200 uA ladder from the 0.82 vcc of banksupply, tap6 at 1.90 V
 xrl1 tap6 tap5 gnd rppd w=0.5u l=1.83u  $ 0.19 V step, tap5 at 1.71 V
 xrl2 tap5 tap4 gnd rppd w=0.5u l=1.83u  $ tap4 at 1.52 V
 xrl3 tap4 tap3 gnd rppd w=0.5u l=1.83u  $ tap3 at 1.33 V

@@ -1,6 +1,7 @@
 .include coil.sp
 .include qvco.sp
 .include bank.sp
+.include banksupply.sp
 .include divbuf.sp
 .include outbuf.sp
 .include cmldiv.sp
@@ -23,8 +24,10 @@
 xcoil_i ip in vcc gnd coil
 xcoil_q qp qn vcc gnd coil
 xqvco ip in qp qn osc_en_h boost_h vbn vcc gnd qvco
-xbank_i ip in vctrl b0 b1 b2 b3 vcc gnd bank
-xbank_q qp qn vctrl b0 b1 b2 b3 vcc gnd bank
+xbanksupply vccb vbn pd_h vcc gnd banksupply
+xbank_i ip in vctrl b0 b1 b2 b3 vccb gnd bank
+xbank_q qp qn vctrl b0 b1 b2 b3 vccb gnd bank
+cw_vccb vccb gnd 10f    $ 100 um to both banks
 cw_ip ip gnd 8f         $ 80 um tank to buffers
 cw_in in gnd 8f
 cw_qp qp gnd 8f

@@ -271,7 +271,7 @@ rect metal5 -1.3 -56.0 -0.7 -34.5
 stack 1 5 -1.3 -35.0 -0.7 -34.5
 
 # ladder: 200 uA from vcc, with the taps at alternate ends of the resistors
-set LADDER {0 5.82 -105.0 1 1.83 -105.0 2 1.83 -105.0 3 1.83 -105.0 4 1.83 -105.0 5 1.83 -105.0 6 9.09 -112.26}
+set LADDER {0 1.17 -105.0 1 1.83 -105.0 2 1.83 -105.0 3 1.83 -105.0 4 1.83 -105.0 5 1.83 -105.0 6 9.09 -112.26}
 foreach {index length bottom} $LADDER {
     set left [expr {-61.0 + 3.5 * $index}]
     device rppd xrl$index $left $bottom $RES_OFFSET w 0.5 l $length bar 0

@@ -3,11 +3,19 @@ Herqua bank, tank capacitance at 8 GHz over the band codes and the control windo
 .param code=0 control=0.35
 
 .include "$ROOT/cells/lsup.sp"
+.include "$ROOT/cells/iref.sp"
+.include "$ROOT/cells/banksupply.sp"
 
 * SUPPLIES AND CONTROLS
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 vctrl vctrl 0 {control}
+
+* BANK SUPPLY
+* The ladder is sized for the 0.82 vcc of banksupply, biased from the reference as in the loop.
+xiref vbn ibcp 0 vcc vdd 0 iref
+xpump_in ibcp ibcp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xbanksupply vccb vbn 0 vcc 0 banksupply
 
 * BAND CODE
 * The logic's band bits reach the bank through the level shifters, as in the loop.
@@ -26,7 +34,7 @@ xls3 band3 b3 vdd vcc 0 lsup
 vp p 0 dc {vcc} ac 0.5
 vn n 0 dc {vcc} ac 0.5 180
 
-xbank p n vctrl b0 b1 b2 b3 vcc 0 bank
+xbank p n vctrl b0 b1 b2 b3 vccb 0 bank
 
 .control
 setplot const

@@ -31,9 +31,9 @@ GROUPS = [
     ("outbufs", "outbuf", r".*", "every device"),
 ]
 OTHER = "other devices"
-OTHER_ROW = ("qvco, iref, qsign, cmldiv, top level",
-             "the qvco's enable, tail base and boost switches, the references, the quadrature sign, "
-             "the divider and the bench's pump input device")
+OTHER_ROW = ("qvco, iref, banksupply, qsign, cmldiv, top level",
+             "the qvco's enable, tail base and boost switches, the references, the banks' supply, the quadrature "
+             "sign, the divider and the bench's pump input device")
 NAMES = [name for name, _, _, _ in GROUPS] + [OTHER]
 
 # DRAWN PARAMETERS

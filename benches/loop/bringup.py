@@ -11,8 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 
 # Cheap blocks first, the oscillator last
-ORDER = ["lpf", "coil", "lsup", "iref", "qsign", "tspc_div2", "tspc_div4", "pfd", "cp,opamp,rbamp", "cmldiv_ls",
-         "cmldiv", "divbuf", "outbuf", "bank", "qvco"]
+ORDER = ["lpf", "coil", "lsup", "iref", "banksupply", "qsign", "tspc_div2", "tspc_div4", "pfd", "cp,opamp,rbamp",
+         "cmldiv_ls", "cmldiv", "divbuf", "outbuf", "bank", "qvco"]
 CELLS = [name for step in ORDER for name in step.split(",")]
 
 

@@ -33,7 +33,7 @@ REF_EDGE = 30e-12           # reference rise and fall, through 100 Ohm
 # The whole loop's operating point does not converge, but these parts of it do, each with bring-up models for
 # the rest. Their node voltages together give the initial state of the transistor run.
 SUBSETS = [["cp", "opamp", "rbamp", "lpf", "iref"], ["tspc_div4", "tspc_div2", "pfd", "lsup"],
-           ["coil", "qvco", "bank", "divbuf", "outbuf", "iref", "cmldiv", "cmldiv_ls", "qsign"]]
+           ["coil", "qvco", "bank", "banksupply", "divbuf", "outbuf", "iref", "cmldiv", "cmldiv_ls", "qsign"]]
 CHECKED_CYCLES = 10         # reference cycles after release judged for count and correction
 JUDGED_ERROR = 5e-12        # corrections are judged only on larger errors from the locked offset
 TARGET = 8.0e9
@@ -218,11 +218,15 @@ def bank_capacitance(run, band):
     bits = " ".join(oscdeck.band_nets(band))
     text = run.head("banks at vctrl") + f"""
 vvcc vcc 0 {{vcc}}
+vvdd vdd 0 {{vdd}}
 vctl vctrl 0 dc {run.vmid} ac 1
+xiref vbn ibcp 0 vcc vdd 0 iref
+xpump_in ibcp ibcp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xcoil_i ip in vcc 0 coil
 xcoil_q qp qn vcc 0 coil
-xbank_i ip in vctrl {bits} vcc 0 bank
-xbank_q qp qn vctrl {bits} vcc 0 bank
+xbanksupply vccb vbn 0 vcc 0 banksupply
+xbank_i ip in vctrl {bits} vccb 0 bank
+xbank_q qp qn vctrl {bits} vccb 0 bank
 .control
 ac lin 3 1meg 3meg
 let cap = -imag(i(vctl))/(2*pi*frequency)

@@ -323,11 +323,15 @@ def bank_capacitance(setup):
                       f"echo \"bank {v} $&cap\"" for v in BANK_POINTS)
     text = run.head("banks at vctrl") + f"""
 vvcc vcc 0 {{vcc}}
+vvdd vdd 0 {{vdd}}
 vctl vctrl 0 dc {setup.vmid} ac 1
+xiref vbn ibcp 0 vcc vdd 0 iref
+xpump_in ibcp ibcp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xcoil_i ip in vcc 0 coil
 xcoil_q qp qn vcc 0 coil
-xbank_i ip in vctrl {bits} vcc 0 bank
-xbank_q qp qn vctrl {bits} vcc 0 bank
+xbanksupply vccb vbn 0 vcc 0 banksupply
+xbank_i ip in vctrl {bits} vccb 0 bank
+xbank_q qp qn vctrl {bits} vccb 0 bank
 .control
 {sweep}
 .endc

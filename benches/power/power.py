@@ -15,8 +15,9 @@ BAND = 7
 SUPPLIES = ("vcc", "vdd")
 # The cores' collector current comes in through the coils' centre taps.
 GROUPS = {"xcoil_i": "oscillator", "xcoil_q": "oscillator", "xqvco": "oscillator", "xbank_i": "banks",
-          "xbank_q": "banks", "xdivbuf_i": "divbufs", "xdivbuf_q": "divbufs", "xoutbuf_i": "outbufs",
-          "xoutbuf_q": "outbufs", "xqsign": "qsign", "xcmldiv": "cmldiv", "xiref": "iref", "xpump_in": "iref"}
+          "xbank_q": "banks", "xbanksupply": "banks", "xdivbuf_i": "divbufs", "xdivbuf_q": "divbufs",
+          "xoutbuf_i": "outbufs", "xoutbuf_q": "outbufs", "xqsign": "qsign", "xcmldiv": "cmldiv", "xiref": "iref",
+          "xpump_in": "iref"}
 
 
 # PER-BLOCK SUPPLIES

@@ -15,15 +15,21 @@ def deck(corner, band, vctrl):
 {oscdeck.header(corner)}
 .include {oscdeck.CELLS}/coil.sp
 .include {oscdeck.CELLS}/bank.sp
+.include {oscdeck.CELLS}/banksupply.sp
+.include {oscdeck.CELLS}/iref.sp
 
 vvcc vcc 0 dc {{vcc}}
+vvdd vdd 0 dc {{vdd}}
+xiref vbn ibcp 0 vcc vdd 0 iref
+xpump_in ibcp ibcp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 {sources}
 vctl vctrl 0 dc {vctrl} ac 1
 
 xcoil_i ip in vcc 0 coil
 xcoil_q qp qn vcc 0 coil
-xbank_i ip in vctrl b0 b1 b2 b3 vcc 0 bank
-xbank_q qp qn vctrl b0 b1 b2 b3 vcc 0 bank
+xbanksupply vccb vbn 0 vcc 0 banksupply
+xbank_i ip in vctrl b0 b1 b2 b3 vccb 0 bank
+xbank_q qp qn vctrl b0 b1 b2 b3 vccb 0 bank
 
 .ac dec 20 1meg 50meg
 .control

@@ -45,6 +45,7 @@ def deck(corner, band, vctrl, tstop, maxstep=2.2e-12, osc_en="dc {vcc}", boost="
 .include {CELLS}/coil.sp
 .include {CELLS}/qvco.sp
 .include {CELLS}/bank.sp
+.include {CELLS}/banksupply.sp
 .include {CELLS}/iref.sp
 
 * SUPPLIES
@@ -70,8 +71,9 @@ rbs bs_src boost 1k
 xcoil_i ip in vcc 0 coil
 xcoil_q qp qn vcc 0 coil
 xqvco ip in qp qn osc_en boost vbn vcc 0 qvco
-xbank_i ip in vctrl b0 b1 b2 b3 vcc 0 bank
-xbank_q qp qn vctrl b0 b1 b2 b3 vcc 0 bank
+xbanksupply vccb vbn 0 vcc 0 banksupply
+xbank_i ip in vctrl b0 b1 b2 b3 vccb 0 bank
+xbank_q qp qn vctrl b0 b1 b2 b3 vccb 0 bank
 cw_ip ip 0 8f
 cw_in in 0 8f
 cw_qp qp 0 8f

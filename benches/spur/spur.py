@@ -128,7 +128,8 @@ cwvctrl vctrl 0 20f
 * current is drawn a second time for the Q bank. That halves the banks' cost with the same waveforms.
 xcoil_i ip in vcc 0 coil
 vbank_i vctrl bankctrl 0
-xbank_i ip in bankctrl {bits} vcc 0 bank
+xbanksupply vccb vbn 0 vcc 0 banksupply
+xbank_i ip in bankctrl {bits} vccb 0 bank
 fbank_q vctrl 0 vbank_i 1
 
 * OSCILLATOR AND DIVIDER STAND-IN
