@@ -1,10 +1,17 @@
 .subckt banksupply out vbn pd vcc gnd
 
 * FILTERED REFERENCE
-* The divider stays on in power-down, so the reference is settled whenever pd is released.
 xrra vcc ref gnd rppd w=0.5u l=1099u  $ 571 kOhm, 1.3 uA
 xrrb ref gnd gnd rppd w=0.5u l=2564u  $ 1.33 MOhm, ref at 0.7 vcc keeps the tail npn out of saturation
 xcref gnd ref gnd gnd sg13_hv_nmos w=229u l=10u ng=23 as=68.7p ad=68.7p ps=504u pd=504u  $ 10 pF gate in inversion, 40 kHz with 400 kOhm
+
+* REFERENCE PRECHARGE
+* The filter takes about 17 us to settle after a supply ramp. While pd is high, as it is through reset, a divider
+* of the same ratio and 20 times less resistance holds ref, so ref is settled when pd is released.
+xrpa vcc pre gnd rppd w=0.5u l=56u  $ 28.6 kOhm
+xrpb pre pfoot gnd rppd w=0.5u l=131u  $ 66.7 kOhm, 26 uA in power-down only
+xmpfoot pfoot pd gnd gnd sg13_hv_nmos w=20u l=0.45u ng=2 as=4.35p ad=2.9p ps=26.2u pd=12.5u  $ 0.2% of xrpb
+xmpre ref pdb pre vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u  $ 0.2 us with xcref through the divider
 
 * FEEDBACK DIVIDER
 xrfa out fb gnd rppd w=0.5u l=112.5u  $ 58.5 kOhm

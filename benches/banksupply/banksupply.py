@@ -19,7 +19,8 @@ REJECTED_FROM = 1e6
 GATES = [f"xbank_i.g{side}{tap}" for side in "pn" for tap in range(1, 7)]
 PD_RELEASE = 1e-6
 RAMP = 1e-6
-STOPS = {"pd": 8e-6, "ramp": 30e-6}  # the reference's 40 kHz filter sets the start from a vcc ramp
+RESET_HOLD = 2e-6
+STOPS = {"pd": 8e-6, "ramp": 10e-6}
 SETTLED = 0.01  # out within 1% of its final value
 LOAD_TAILS = 10  # 10 x 4.5 mA stands for the tails on vbn
 
@@ -148,7 +149,8 @@ def gate_response(folder, header, netlist, name, feed, temperature):
 
 def tap_rejection(folder, header, netlist, temperature):
     """Ripple that reaches the gates through the banks' pins, with banksupply against today's direct feed, in dB.
-    Each is the response less that with the pins on a steady source, summed over the gates."""
+    Each is the response less that with the pins on a steady source, summed over the gates. Also the mean gate
+    ripple with the pins steady, which comes from the tanks' common mode through the coupling capacitors."""
     direct = gate_response(folder, header, netlist, "direct", DIRECT, temperature)
     steady = gate_response(folder, header, netlist, "steady", STEADY, temperature)
     cell = gate_response(folder, header, netlist, "cell", CELL, temperature)
@@ -156,7 +158,7 @@ def tap_rejection(folder, header, netlist, temperature):
     now = np.abs((cell - steady).sum(axis=1))
     if np.any(today <= 0):
         raise BenchError("no ripple reaches the gates through the direct feed")
-    return 20 * np.log10(now / today)
+    return 20 * np.log10(now / today), np.abs(steady).mean(axis=1)
 
 
 # START-UP
@@ -167,7 +169,11 @@ def startup(folder, header, netlist, case, temperature):
     if case == "pd":
         supply, pd, start = "{vcc}", f"pwl(0 {vcc} {PD_RELEASE:.4g} {vcc} {PD_RELEASE + 1e-10:.5g} 0)", PD_RELEASE
     else:
-        supply, pd, start = f"pwl(0 0.05 {RAMP:.4g} {{vcc}})", "0", RAMP
+        # pd follows the supply up and is released RESET_HOLD after it, as the sequencer holds it through reset.
+        release = RAMP + RESET_HOLD
+        supply = f"pwl(0 0.05 {RAMP:.4g} {{vcc}})"
+        pd = f"pwl(0 0.05 {RAMP:.4g} {vcc} {release:.4g} {vcc} {release + 1e-10:.5g} 0)"
+        start = release
     stop = STOPS[case]
     body = "\n".join([".options method=trap", ".control", f"tran 5n {stop:.4g}",
                       f"wrdata startup_{case}.txt v(vccb) v(vcc)", ".endc"])
@@ -203,7 +209,7 @@ def main():
     try:
         point = operating_point(folder, header, netlist, arguments.temp)
         crossover, margin, low_gain = loop_gain(folder, header, netlist, arguments.temp)
-        rejection = tap_rejection(folder, header, netlist, arguments.temp)
+        rejection, steady = tap_rejection(folder, header, netlist, arguments.temp)
         starts = {case: startup(folder, header, netlist, case, arguments.temp) for case in ("pd", "ramp")}
     except BenchError as error:
         print(error, file=sys.stderr)
@@ -221,6 +227,9 @@ def main():
         emit(f"tap_rejection_db_{frequency / 1e6:g}mhz".replace(".", "p"), value)
     above = [value for frequency, value in zip(FREQUENCIES, rejection) if frequency >= REJECTED_FROM]
     emit("tap_rejection_db", max(above))
+    for frequency, value in zip(FREQUENCIES, steady):
+        if frequency in (1e6, 20e6):
+            emit(f"gate_ripple_steady_{frequency / 1e6:g}mhz", value)
     emit("startup_pd_us", starts["pd"] * 1e6)
     emit("startup_ramp_us", starts["ramp"] * 1e6)
     ok = max(above) <= -20 and margin >= 45
