@@ -175,7 +175,7 @@ def startup(folder, header, netlist, case, temperature):
         pd = f"pwl(0 0.05 {RAMP:.4g} {vcc} {release:.4g} {vcc} {release + 1e-10:.5g} 0)"
         start = release
     stop = STOPS[case]
-    body = "\n".join([".options method=trap", ".control", f"tran 5n {stop:.4g}",
+    body = "\n".join([".options method=trap", ".control", f"tran 1n {stop:.4g}",
                       f"wrdata startup_{case}.txt v(vccb) v(vcc)", ".endc"])
     simulate(folder, f"startup_{case}", deck(header, netlist, f"banksupply start from {case}", CELL, body,
                                              supply=supply, pd=pd, temperature=temperature))
