@@ -173,6 +173,19 @@ These are failures of the drawn bank (layout/bank.tcl), found by `signoff run si
 - **Wiring pulled the tuning range down.** At the schematic's sizes the extracted bank read 62 to 72 fF more than the schematic from band 0 to band 15, and its coarse range was 10% short, because about 9 fF of wiring on each switched plate shrinks an off slice's step. The osc bench on the extracted bank read 6.93 to 7.91 GHz at slow, missing range_high. Fixed by sizing the switched capacitors 7 to 21% above binary and the fixed capacitance down from 457 to 395 fF: the bank bench's capacitance table of the extracted bank matches the old schematic's within 3 fF at every code and window end, and the osc bench reads 7.11 to 8.39 GHz at slow and 7.35 to 8.72 GHz at tt.
 - **Banks load vctrl with 0.25 pF more.** The extracted banks put 1.065 pF on vctrl at vmid at tt against the schematic's 0.816 pF, about half of it from the vctrl wiring (59 fF a bank). The loop's C2 rose from 1.08 to 1.33 pF, lock_typical went from 3.11 to 4.33 ps against its 5 ps and the phase margin fell by about 2.5 deg at every corner (CI on 25883d2, against CI on 051bf6f). The lpf's own 0.22 pF of C2 was sized for the schematic banks, and taking it out fixed this (the entry under Loop).
 
+## Bank supply
+
+These are failures met while designing banksupply, the filtered supply of the banks' gate ladders, in its own bench (benches/banksupply/banksupply.py) and in hand decks of the same cells with the extracted bank.
+
+- **Tail npn saturated.** The first cell ran a 40 uA tail into 0.5/4 um input devices at a 1.25 V common mode. The pair needed more Vgs than the common mode left, the tail's collector fell to 0.1 V and the loop stayed open, so the pins followed vcc to within 9 dB at 1 MHz. Fixed with the reference at 0.7 vcc and a wider pair.
+- **Supply pins of high impedance.** The second cell fed the pins from its pass device as a current source with 4 pF on them and a loop crossing over near 1 MHz. The tanks' common mode rides on vcc and drives up to 0.45 mA/V into the ladders through the varactor gates' coupling capacitors, so the pins moved with vcc and the ripple reaching the gates through them fell by only 6 to 12 dB from 1 to 20 MHz. Fixed with 134 pF on the pins and a zero in the loop (11 kOhm in series with the 12 pF gate capacitor), which crosses over at 4.8 to 6.2 MHz.
+- **Capacitors wired with the gate on ground.** The reference and output MOS capacitors were first placed with their gate on ground, so the reference was unfiltered and the ripple at the gates fell by 2.1 dB at 100 kHz. Fixed in the netlist.
+- **Loop gain lost at 125 C.** With 4/2 um mirror loads the mirror needed 1.6 V of Vsg at slow_bcs, which put the input pair in triode. The loop gain fell to 27 dB at fast_hot_low, and at slow_bcs the loop opened and the pins sat at 2.26 V against 1.95 V. Fixed with 80/2 um mirrors, 56 to 60 dB at every corner and crossing.
+- **Left on in power-down.** Without a pd input the first start-up run read 0.09 us from pd release, because with vbn at 0 the pass gate kept its operating point and the pins never fell. Fixed with a pd input that holds the pass gate at vcc.
+- **Start-up run stopped at slow.** A 1 ns pd edge at 0.5 us stopped ngspice with a time step too small in iref's xq1. Fixed in the bench by releasing pd at 1 us with a 100 ps edge, as iref's own start-up bench does.
+- **Slow start after a supply ramp.** The reference's 40 kHz filter settled to 1% 14 to 19 us after a 1 us vcc ramp with pd low. Fixed with a precharge divider of the same ratio while pd is high: 0.5 us from pd release.
+- **The 20 MHz sideband did not fall.** Filtering the taps took their share of the 20 MHz pushing from 36.6 to 49.2 MHz/V down to 0.59 to 1.5 MHz/V, but 10 mV of vcc ripple at 20 MHz still gives -26.2 to -27.7 dBc at tt, slow and fast. The cores' share is 160 to 200 MHz/V there, against 11 to 34 MHz/V static, because the varactor gates follow the tanks' common mode through their coupling capacitors (0.47 V/V at 20 MHz with the pins held steady). Open.
+
 ## Flow and behavioural model
 
 - **Clock root over its fanout limit.** With 100 um between the tree's buffers, the root of reg_clk drove 16 buffers, twice the IHP Liberty's fanout limit of 8. Fixed with CTS_BUF_DISTANCE of 50 um and leaf clusters of 8 (flow/config.mk).
