@@ -59,13 +59,14 @@ def deck(header, netlist, title, feed, body, supply="{vcc}", pd="0", temperature
 
 
 CELL = "xbanksupply vccb vbn pd vcc_cell 0 banksupply\nvcell vcc vcc_cell 0"
-# Today's feed: the pins follow vcc in the ratio that the ladder used to take from it.
+# The old feed: the pins follow vcc in the ratio that the ladder used to take from it.
 DIRECT = f"efeed vccb 0 vcc 0 {RATIO}"
 STEADY = f"vfeed vccb 0 {{{RATIO}*vcc}}"
 
 
 def loop_netlist(folder, netlist):
-    """The netlist with banksupply's feedback broken at the error amplifier's gate: DC through 1 GH, AC from vinj."""
+    """The netlist with banksupply's feedback broken at the error amplifier's gate, DC through 1 GH and AC from
+    vinject."""
     text = Path(netlist).read_text()
     body = re.search(r"(?ims)^\.subckt banksupply\b.*?^\.ends\b[^\n]*", text)
     if not body:
