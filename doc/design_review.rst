@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading before any design work, and its findings DR-1 to DR-11 were fixed in the plan. A second review of the fixed plan found the cases R2-1 to R2-5, the review of the first transistor loop and of the plan revised after it found R3-1 to R3-14, the review of the landed loop, logic, model and corners found R4-1 to R4-11, and the review of the drawn bank, the flow, the integration package and the bench repairs found R5-1 to R5-9. The rows below reach R5-4, and R5-5 to R5-9 are still to be built. Each row gives the failing case, its severity, the fix, and the test or run that covers it. The logic cases are in the logic bench (benches/logic/test_logic.py, cocotb on Icarus around the model's event loop), and the model rows come from the model bench. Where a case is not met, it stands in signoff/pending.
+The plan was reviewed by reading before any design work, and its findings DR-1 to DR-11 were fixed in the plan. A second review of the fixed plan found the cases R2-1 to R2-5, the review of the first transistor loop and of the plan revised after it found R3-1 to R3-14, the review of the landed loop, logic, model and corners found R4-1 to R4-11, and the review of the drawn bank, the flow, the integration package and the bench repairs found R5-1 to R5-9. The rows below reach R5-5, and R5-6 to R5-9 are still to be built. Each row gives the failing case, its severity, the fix, and the test or run that covers it. The logic cases are in the logic bench (benches/logic/test_logic.py, cocotb on Icarus around the model's event loop), and the model rows come from the model bench. Where a case is not met, it stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -237,3 +237,8 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - a part of the specification missing
      - A scaled replica of the UP source and DN sink held at vctrl by an op amp that sets the DN bias, beside the dump buffer.
      - cells/rbamp.sp trims nbias until the replica's output (rep) sits at vctrl, and each sink group has its own cascode. benches/pump/static.py reads UP and DN within 0.62% at every code at 0.35, 0.60 and 0.85 V at tt, slow, fast and the five crossings on d8697c7. benches/pump/buffer_loop.py breaks the replica loop for .ac at tt, slow and fast, and benches/iref/startup.py times nbias after the release of hold, with hold released 1 us after pd as the sequencer does. ref_spur and the loop rows come from CI.
+   * - R5-5
+     - The six varactor taps sit at 0.38 to 0.76 of vcc through 2 to 3 kOhm into 1 pF each, poles at 55 to 80 MHz, so vcc reaches the tank at about half of Kvco. 10 mV of vcc ripple at 20 MHz gives sidebands near -25 dBc (calculation).
+     - degrades supply rejection
+     - Taps filtered well below the loop's bandwidth or taken from a filtered reference, and vcc pushing in the osc bench and the datasheet.
+     - The osc bench prints static pushing and pushing at 20 MHz in the preset band at every corner, once with the banks' feed on a steady source of its own, so the taps' share is shown apart from the cores'. banksupply (cells/banksupply.sp) feeds both ladders at 0.82 vcc from a reference filtered at 40 kHz, and benches/banksupply/banksupply.py gives its loop, start-up and the ripple that reaches the gates at every corner and crossing (doc/supply_notes.md). The taps' share at 20 MHz fell by 37.3, 35.8 and 30.3 dB at tt, slow and fast, but the sideband for 10 mV at 20 MHz stays at -26.2 to -27.7 dBc, because the gates also follow the tanks' common mode through their coupling capacitors (supply_sideband in signoff/pending). The datasheet gives pushing and the sideband.

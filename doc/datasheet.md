@@ -147,6 +147,19 @@ Sixteen bands cover 7.17 to 8.37 GHz at slow and 7.65 to 9.03 GHz at fast inside
 
 ![Tuning curves](tuning_curves.png)
 
+## Supply rejection
+
+Both banks take their gate ladders from banksupply, which holds them at 0.82 vcc from a reference filtered at 40 kHz, so the varactor taps follow vcc at DC and not above the loop's bandwidth (doc/supply_notes.md). The osc bench measures vcc pushing in the preset band before its sweeps: static pushing from two runs at vcc ±25 mV, and pushing at 20 MHz from a run with 10 mV of vcc ripple at 20 MHz. Each is repeated with the banks' feed on a steady source of its own, which gives the cores' share, and the taps' share is the difference. The figures are from `signoff sim signoff/herqua.toml osc` at tt and fast and osc.py at slow on the supply branch's commits 874724c and 4b34f2e, whose cells are those of this datasheet (schematic with the extracted banks).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| static pushing, MHz/V (cores' share, taps' share) | -212.8 (-17.1, -195.7) | -226.9 (-34.1, -192.8) | -194.7 (-10.6, -184.1) |
+| pushing at 20 MHz, MHz/V (cores' share, taps' share) | 180.8 (180.3, 0.61) | 196.8 (196.3, 0.59) | 164.7 (163.2, 1.50) |
+| deviation for 10 mV of vcc ripple at 20 MHz, MHz | 1.808 | 1.968 | 1.647 |
+| sideband for 10 mV of vcc ripple at 20 MHz, dBc | -26.90 | -26.16 | -27.71 |
+
+The loop removes static pushing inside its bandwidth. At 20 MHz the taps' share fell by 37.3, 35.8 and 30.3 dB against the ladders on vcc, but the sideband did not fall, because the varactor gates also follow the tanks' common mode through their coupling capacitors, and that path is counted with the cores. The supply must carry under about 1 mV of ripple near 20 MHz for a sideband under -46 dBc. This stands in signoff/pending as supply_sideband.
+
 ## Quadrature accuracy
 
 The I/Q phase error is judged on both edges of the differential outputs (outi_p - outi_n against outq_p - outq_n), so the converter's track-and-hold may sample on the rising or the falling edge. Over ten mismatch samples at tt in bands 0, 8 and 15 the worst error is 1.696 deg (sample 7), with 0.858 deg rms over the ten and nine samples within the stretch goal of 1.5 deg (CI on 33d341a, schematic with the extracted banks). Without mismatch both edges read within 0.02 deg. The cores are coupled at a ratio of 1, which cuts the tank's share of the error by about three against a ratio of 0.5, and the output buffers drive their pairs from emitter followers so that an offset moves their crossings less (doc/failures.md, Quadrature accuracy).
@@ -173,8 +186,8 @@ The bank is drawn in Magic from the kit's own generators (layout/bank.tcl) and u
 |---|---|---|---|---|
 | bank | 2 | 34137 | 0.068 | drawn, bank.area_um2 |
 | logic | 1 | 61804 | 0.062 | routed by the flow in CI on 78cffb8, die area (core 45113 um²), 1710 cells |
-| every other cell of the macro | | | 0.141 | estimate |
+| every other cell of the macro | | | 0.354 | estimate |
 | coils | 2 | | 0.08 | estimate |
-| total | | | 0.35 | 0.13 mm² of it measured |
+| total | | | 0.56 | 0.13 mm² of it measured |
 
-The estimate for the undrawn cells is the sum of their device footprints, as the kit's generators draw them, times 2.96, the ratio of the drawn bank's area to its own device footprints (benches/area/estimate.py on the cells of f954faf). The lpf (0.033 mm², the 15.7 pF of C1), the two outbufs (0.021 mm²), iref (0.018 mm²) and the pump (0.014 mm²) are the largest, and the dump buffer takes 0.006 mm². The coils are outside every block and are not drawn. We take 0.04 mm² for each 0.64 nH centre-tapped coil, about a 200 um square, as an assumption of this datasheet and not a measurement.
+The estimate for the undrawn cells is the sum of their device footprints, as the kit's generators draw them, times 2.96, the ratio of the drawn bank's area to its own device footprints (benches/area/estimate.py on 0125485). banksupply is by far the largest (0.208 mm²), for its 100 pF MOS output capacitor and the megaohm rppd divider of its reference. The estimate counts the 34 pF cap_cmim that is stacked over that MOS capacitor as a device of its own, about 0.068 mm² of it, so it reads high by about that much. The lpf (0.033 mm², the 15.7 pF of C1), the two outbufs (0.021 mm²), iref (0.018 mm²) and the pump (0.016 mm²) follow. The coils are outside every block and are not drawn. We take 0.04 mm² for each 0.64 nH centre-tapped coil, about a 200 um square, as an assumption of this datasheet and not a measurement.
