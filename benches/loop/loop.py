@@ -183,8 +183,12 @@ def chain_gain(run, band):
 
 # PUMP, FILTER AND BANKS
 
+HOLD_RELEASE = 100e-9      # hold from the supply ramp, as the sequencer holds it after pd
+
+
 def pump_current(run, icp_code):
-    """UP and DN currents into vctrl held at vmid, after a supply ramp."""
+    """UP and DN currents into vctrl held at vmid, after a supply ramp and the release of hold. Hold starts the
+    replica bias at vctrl, from which it settles in tens of ns, where from ground it took about 0.4 us."""
     bits = {0: "0", 1: "vdd"}
     results = {}
     for side, (up, dn) in {"up": ("vdd", "0"), "dn": ("0", "vdd")}.items():
@@ -193,9 +197,10 @@ def pump_current(run, icp_code):
 vvcc vcc 0 pwl(0 0 2n {{vcc}})
 vvdd vdd 0 pwl(0 0 2n {{vdd}})
 vsense vctrl 0 {run.vmid}
+vhold hold 0 pwl(0 0 2n {{vdd}} {HOLD_RELEASE} {{vdd}} {HOLD_RELEASE + 100e-12} 0)
 xiref vbn ibcp 0 vcc vdd 0 iref
 cload_vbn vbn 0 30f
-xcp {up} {inverse[up]} {dn} {inverse[dn]} vctrl 0 {bits[icp_code & 1]} {bits[icp_code >> 1 & 1]} ibcp ampin dump ampbias rep nbias rbbias vdd 0 cp
+xcp {up} {inverse[up]} {dn} {inverse[dn]} vctrl hold {bits[icp_code & 1]} {bits[icp_code >> 1 & 1]} ibcp ampin dump ampbias rep nbias rbbias vdd 0 cp
 xamp ampin dump dump ampbias vdd 0 opamp
 xrb vctrl rep nbias rbbias vdd 0 rbamp
 .options method=trap
@@ -560,8 +565,8 @@ def step_agreement(run, blocks, icp_code, offsets, start_error, source, measured
 
 # TWO-RUN PATH
 
-SETTLING_CELLS = {"xpfd", "xcp", "vpump", "xamp", "xlpf", "cw_up", "cw_upb", "cw_dn", "cw_dnb", "cw_vctrl", "xiref",
-                  "cw_vbn", "cw_ibcp", "xls_pd", "xhalf_fb", "xhalf_ref", "cw_div", "cw_ref"}
+SETTLING_CELLS = {"xpfd", "xcp", "vpump", "xamp", "xrb", "xlpf", "cw_up", "cw_upb", "cw_dn", "cw_dnb", "cw_vctrl",
+                  "xiref", "cw_vbn", "cw_ibcp", "xls_pd", "xhalf_fb", "xhalf_ref", "cw_div", "cw_ref"}
 SETTLING_STEP = 20e-12      # largest step of the settling run, under half the divider's edge
 FIRST_EDGE = 2e-9           # first reference crossing of the settling run
 CHECK_ERROR = 20e-12        # start of the ten-cycle transistor run, from the locked offset

@@ -257,7 +257,7 @@ def pump_current(setup, code):
     return loopbench.pump_current(BlockRun(setup, f"pump{code}"), code)
 
 
-DETECTOR_CELLS = ["xpfd", "xcp", "xamp", "xiref", "cw_up", "cw_upb", "cw_dn", "cw_dnb", "cw_ibcp"]
+DETECTOR_CELLS = ["xpfd", "xcp", "xamp", "xrb", "xiref", "cw_up", "cw_upb", "cw_dn", "cw_dnb", "cw_ibcp"]
 
 
 def detector_delay(setup):
@@ -273,7 +273,7 @@ def detector_delay(setup):
 vvcc vcc 0 pwl(0 50m 2n {{vcc}})
 vvdd vdd 0 pwl(0 50m 2n {{vdd}})
 vsense vctrl 0 {setup.vmid}
-vhold hold 0 0
+vhold hold 0 pwl(0 50m 2n {{vdd}} {loopbench.HOLD_RELEASE} {{vdd}} {loopbench.HOLD_RELEASE + 100e-12} 0)
 vicp0 icp0 0 0
 vicp1 icp1 0 0
 vpd pd_h 0 0
