@@ -66,7 +66,7 @@ The sideband does not fall. At 20 MHz the cores' share is 160 to 200 MHz/V, agai
 
 The worst tap rejection above 1 MHz is 22.7 dB, at 10 MHz at slow and slow_bcs, where the loop has run out and the output capacitance carries the tanks' common-mode current alone. From 1 to 2 MHz it is 27 to 38 dB. At 100 kHz it is only 8 to 10 dB, which the loop's gain below its 5 MHz bandwidth removes.
 
-The cell draws 0.158 mW at tt, against the 0.3 mW allowed, so the whole loop would draw about 102.43 mW at tt against 110 mW (the loop's 102.27 mW from the datasheet plus this figure, not a run).
+The cell draws 0.158 mW at tt, against the 0.3 mW allowed. The oscillator deck's banks with banksupply draw 1.099 mW (`SIGNOFF_CORNER=tt python3 benches/power/power.py` on 18c3b07), against 0.94 mW for the banks alone in the datasheet. The whole transistor loop at tt draws 102.48 mW against 110 mW (`signoff sim signoff/herqua.toml loop --corner tt` on 18c3b07).
 
 ## Taps and tuning
 
@@ -86,6 +86,7 @@ The datasheet's figures from CI on 33d341a read 7.387, 7.166 and 7.653 GHz, 8.70
 
 ## What was not run
 
-- The closed loop, the model bench, iq, spur, qsign and divider were not rerun with banksupply, so the power, lock, phase margin, spur and I/Q rows of the datasheet come from the cells before it.
+- The whole transistor loop ran once at tt with banksupply (`signoff sim signoff/herqua.toml loop --corner tt` on 18c3b07). It locks to 2.577 ps with no wrong count or correction, but step_agreement reads 26.91% against its 20%. The loop had not been run since the pump's replica-bias loop (8484e98) landed just before banksupply, so the cause is not yet split between the two. The banks' capacitance at vctrl is 1.063 pF at vmid as before and the preset band's Kvco 444.7 MHz/V, and the pins stay stiff against the ladders at the loop's frequencies, so banksupply is not the likely cause. A loop run on 8484e98 would settle it.
+- The model bench, iq, spur, qsign and divider were not rerun with banksupply, so the phase margin, spur and I/Q rows of the datasheet come from the cells before it.
 - banksupply has no mismatch run. Its input pair is 80/2 um, and an offset moves out, and every tap with it, by 1.17 times the offset.
 - Its area is not drawn. The project's estimate (`python3 benches/area/estimate.py`) gives 206878 um2, because it counts the stacked MIM capacitor apart from the MOS capacitor under it and the 3.7 mm of rppd in the dividers at the bank's ratio of drawn to device area. Drawn, the output capacitance would take about 23000 um2, and high-resistance poly would shorten the dividers.
