@@ -14,6 +14,7 @@ ref ──┬─► pfd ──► cp + opamp ──► lpf ──► vctrl ─�
       └─► tspc_div2 ──► clk (logic)                 divbuf Q ──► qsign ◄── divbuf I
                          div ──► tspc_div2 ──► fb_half (logic)
 iref ──► vbn (every CML tail), ibcp (pump)      lsup ×7 ──► band[3:0], osc_en, boost, pd at vcc levels
+vcc ──► banksupply (0.82 vcc, filtered at 40 kHz) ──► both banks' varactor tap ladders
 ```
 
 ## Results
@@ -169,7 +170,7 @@ make test     # pytest, then signoff run on every configuration in signoff/
 
 | bench | what it runs | rows |
 |---|---|---|
-| osc | qvco with both coils and banks, divbufs, qsign, a cmldiv and outbufs with 60 fF per side; per band an up and a down sweep of vctrl over 0.35 to 0.85 V, each held 2.5 ns at its start and ramped in 2.5 ns, f(vctrl) every 16 mV or finer; peak Vce, VDS and VGD of every device in band 0; each sweep seeded by .nodeset from its own operating point without self-heating | range_low, range_high, band_overlap, device_vce |
+| osc | qvco with both coils and banks, divbufs, qsign, a cmldiv and outbufs with 60 fF per side; per band an up and a down sweep of vctrl over 0.35 to 0.85 V, each held 2.5 ns at its start and ramped in 2.5 ns, f(vctrl) every 16 mV or finer; peak Vce, VDS and VGD of every device in band 0; each sweep seeded by .nodeset from its own operating point without self-heating; before the sweeps, vcc pushing in the preset band, static from vcc ±25 mV and at 20 MHz from 10 mV of ripple, each repeated with the banks' feed on its own steady source to split the cores' share from the taps' | range_low, range_high, band_overlap, device_vce |
 | iq | the same deck at bands 15, 8 and 0 at vmid, each started from nets pinned to its operating point without self-heating, I/Q error from the rising and from the falling crossings of the differential outbuf outputs, the worst of both edges and three bands, ten mismatch samples | iq_error, iq_error_stretch |
 | bank (signoff/bank.toml) | the extracted bank alone, its band code through four lsup level shifters from vdd, .ac at 8 GHz at every code and both window ends; the bank takes no bias current, so no iref, and its ports are driven as the tank drives them | bank_span |
 | spur | the preset band's f(vctrl) from the osc bench's two sweeps, then pfd, cp at the logic's pump code for the band, opamp, lpf and the extracted banks locked at 0.35 V, vmid and 0.85 V, three 0.7 us runs side by side, each started 100 ps off lock, with the oscillator and divider replaced by a phase integrator of the local Kvco; the spur, lock offset and wander come from the last 20 reference cycles, and no figure is printed unless every point pulls in and holds lock within the bench's bounds | ref_spur (worst of the three points) |
@@ -177,6 +178,7 @@ make test     # pytest, then signoff run on every configuration in signoff/
 | divider | divbuf, two cmldiv, cmldiv_ls and tspc_div4 with iref, qsign and the detector's flip-flop as loads, driven through 25 ohm a side at 7.2 and 9.2 GHz, four output periods each, from nets pinned to the operating point without self-heating | divider_temperature (slow and fast, -40 and 125 C) |
 | loop | the pump current, the filter, the banks' capacitance at vctrl and the gain at the preset band, and the model bench's block runs for that band, then the whole transistor loop at tt, or the two-run path at slow and fast, and the model from this run's block runs for the step comparison | lock_typical, lock_corners, lock_count, lock_correction, power, step_agreement, phase_ok_lock (tt from the closed run, slow and fast from the ten-cycle run) |
 | model | six runs at a time at the corner's own vmid (vdd/2): the tuning table of every band at 9 points or more over the window, Icp at each code, R1, C1, C2 and the banks' capacitance, and in the preset band (nearest 8.0 GHz at vmid) the divider and pump delays and the wrong mode's offset, then the model; at tt also the oscillator's sensitivity functions and .noise | phase_margin, bandwidth_low, bandwidth_high, lock_time, jitter |
+| banksupply | banksupply with iref and both extracted banks with their coils as its load, band 8 at vmid: its loop gain broken at the error amplifier, the ripple that reaches the varactor gates against the ladders on vcc, its start from pd and from a supply ramp, and its power (doc/supply_notes.md) | none |
 | logic | the reset test and 33 cocotb cases on Icarus around the model's event loop, with the tt, slow and fast tables | logic_bench, logic_reset |
 | flow | the RTL through the kit's stock OpenROAD flow to a routed block, then OpenSTA on the final database at the slow and fast Liberty, one corner at a time (doc/logic.md) | flow_setup_slack, flow_hold_slack, flow_violations |
 

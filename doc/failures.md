@@ -98,6 +98,7 @@ Each entry is a failure met while designing, with its cause and its fix. Runs ar
 
   Fixed with switches a quarter as wide (30 and 16 um), the dump-side PMOS at 26 um and the feedthrough capacitor scaled to 7.5 fF. The null now reads +0.82, -0.22 and -0.87 ps at tt, -2.04, -2.09 and -2.56 ps at slow, and +3.01, +1.76 and +1.09 ps at fast (null.py on d8697c7), so the aim of 2 ps is missed by 1.01 ps at fast and 0.35 V and by 0.56 ps at slow. The dump-side width moves the null by 2.7 ps a micrometre at slow and 1.2 at fast (24 and 26 um), which leaves no width that holds both within 2 ps. Four times wider switches moved the charge by 9 fC a cycle over the window at tt, these by under 2 fC.
 - **Dump 13 to 15 mV off vctrl through every pulse with the small switches.** The dump-side switches kick dump by the same gate charge difference that xcft returns on the vctrl side. A 7.5 fF cap_cmim from gupo to dump halved it at zero offset at tt (-7.5, -5.1 and +3.9 mV at 0.35, 0.60 and 0.85 V against -14.8, -12.9 and +14.6 mV). A 2 pF dump capacitor gave -5.4, -3.7 and +4.6 mV, 1.5 pF with the 7.5 fF gave -6.0, -3.9 and +3.0 mV, and 10 fF gave -8.7 mV at 0.35 V. Kept the 7.5 fF with 1 pF. In lock (the run nearest the null) dump now stays within 4.1 to 7.7 mV of vctrl at tt, slow and fast (null.py on d8697c7).
+- **Block runs read DN 9% low with replica bias.** The loop and model benches read the pump's currents from a supply ramp with hold low, so the replica started from ground and had not settled at 250 ns: DN read 298.81 uA against UP's 329.33 uA at code 3, the model took a 9% mismatch, and step_agreement read 26.91% at tt against 20% (`signoff sim signoff/herqua.toml loop --corner tt` on 18c3b07). Fixed by holding the pump through the first 100 ns, as the sequencer holds it after pd: 327.54 and 328.24 uA (the loop bench's pump_current at tt by hand on b9fda98). The detector's delay run starts the same way, and the settling run now keeps rbamp.
 
 ## Quadrature accuracy
 
