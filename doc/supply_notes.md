@@ -86,7 +86,7 @@ The datasheet's figures from CI on 33d341a read 7.387, 7.166 and 7.653 GHz, 8.70
 
 ## What was not run
 
-- The whole transistor loop ran once at tt with banksupply (`signoff sim signoff/herqua.toml loop --corner tt` on 18c3b07). It locks to 2.577 ps with no wrong count or correction, but step_agreement reads 26.91% against its 20%. The loop had not been run since the pump's replica-bias loop (8484e98) landed just before banksupply, so the cause is not yet split between the two. The banks' capacitance at vctrl is 1.063 pF at vmid as before and the preset band's Kvco 444.7 MHz/V, and the pins stay stiff against the ladders at the loop's frequencies, so banksupply is not the likely cause. A loop run on 8484e98 would settle it.
+- The whole transistor loop ran once at tt with banksupply (`signoff sim signoff/herqua.toml loop --corner tt` on 18c3b07). It locked to 2.577 ps with no wrong count or correction, but step_agreement read 26.91% against its 20%. The cause was the pump's block run, not banksupply: it started from a supply ramp with hold low, so the replica bias had not settled when the currents were read and the model took DN 9% below UP (doc/failures.md, Pump). The banks' capacitance at vctrl was 1.063 pF at vmid as before and the preset band's Kvco 444.7 MHz/V.
 - The model bench, iq, spur, qsign and divider were not rerun with banksupply, so the phase margin, spur and I/Q rows of the datasheet come from the cells before it.
 - banksupply has no mismatch run. Its input pair is 80/2 um, and an offset moves out, and every tap with it, by 1.17 times the offset.
 - Its area is not drawn. The project's estimate (`python3 benches/area/estimate.py`) gives 206878 um2, because it counts the stacked MIM capacitor apart from the MOS capacitor under it and the 3.7 mm of rppd in the dividers at the bank's ratio of drawn to device area. Drawn, the output capacitance would take about 23000 um2, and high-resistance poly would shorten the dividers.
