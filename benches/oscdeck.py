@@ -354,7 +354,10 @@ def placed_cells(text):
 def operating_deck(text, netlist, cool):
     """The deck on the netlist without self-heating, printing its operating point."""
     text = text.replace(f'.include "{netlist}"', f'.include "{cool}"')
-    text = text[:text.index(".control")] + ".control\nop\nprint all\n.endc\n.end\n"
+    # Newton lost the core at fast in band 11 and in one iq sample unless the banks' supply starts near its
+    # design value of 0.82 vcc.
+    seed = ".nodeset v(vccb)={0.82*vcc}\n" if "xbanksupply vccb " in text else ""
+    text = text[:text.index(".control")] + seed + ".control\nop\nprint all\n.endc\n.end\n"
     return "\n".join(line for line in text.split("\n") if not line.startswith(".save"))
 
 
