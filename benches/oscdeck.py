@@ -319,9 +319,46 @@ def cool_netlist(folder, netlist):
     return cool
 
 
+# Newton's path to the operating point without self-heating is chaotic on these decks: a last-digit change of
+# a seed or a mismatch sample can turn a converged deck into a NaN in an npn13G2, and each of the first three
+# solver settings below lost a few of 31 decks of one CI run's mismatch samples and loop (a different few each
+# time, none lost by all three). A deck that fails is run again on the next setting; the state is a seed for
+# the real run's first Newton pass, so how it was reached does not change that run.
+OPERATING_SETTINGS = [
+    "",
+    ".options gmin=1e-11",
+    ".options pivrel=1e-2",
+    ".options itl1=1000",
+]
+
+
+def with_setting(text, setting):
+    if not setting:
+        return text
+    control = text.index(".control")
+    return text[:control] + setting + "\n" + text[control:]
+
+
+def operating_logs(folder, decks, jobs):
+    """The logs of operating-point decks, each on the first solver setting on which it converges."""
+    logs = {}
+    pending = list(decks)
+    for setting in OPERATING_SETTINGS:
+        found, failed = run_each(folder, [(name, with_setting(text, setting)) for name, text in pending], jobs)
+        for name in found:
+            if name not in failed:
+                logs[name] = found[name]
+                if setting:
+                    print(f"# {name}: operating point on '{setting}'")
+        pending = [(name, text) for name, text in pending if name in failed]
+        if not pending:
+            return logs
+    raise BenchError("no operating point on any solver setting for " + ", ".join(name for name, _ in pending))
+
+
 def operating_state(folder, name, text, required):
     """Every net down to one level inside the cells from the operating point that the deck prints."""
-    return printed_state(run_decks(folder, [(name, text)], 1)[name], name, required)
+    return printed_state(operating_logs(folder, [(name, text)], 1)[name], name, required)
 
 
 def printed_state(log, name, required):
@@ -354,8 +391,8 @@ def placed_cells(text):
 def operating_deck(text, netlist, cool):
     """The deck on the netlist without self-heating, printing its operating point."""
     text = text.replace(f'.include "{netlist}"', f'.include "{cool}"')
-    # Newton lost the core at fast in band 11 and in one iq sample unless the banks' supply starts near its
-    # design value of 0.82 vcc.
+    # The banks' supply starts at its design value of 0.82 vcc; without it Newton lost the core at fast in band
+    # 11 and in one iq sample on the first solver setting.
     seed = ".nodeset v(vccb)={0.82*vcc}\n" if "xbanksupply vccb " in text else ""
     text = text[:text.index(".control")] + seed + ".control\nop\nprint all\n.endc\n.end\n"
     return "\n".join(line for line in text.split("\n") if not line.startswith(".save"))
@@ -369,7 +406,7 @@ def seeded_decks(setup, decks, jobs):
     nets that only rppd terminals touch, as the deck's netlist has them, are left out for KLU."""
     cool = cool_netlist(setup.folder, setup.netlist)
     operating = [(f"{name}_state", operating_deck(text, setup.netlist, cool)) for name, text in decks]
-    logs = run_decks(setup.folder, operating, jobs)
+    logs = operating_logs(setup.folder, operating, jobs)
     seeded = []
     for name, text in decks:
         state = printed_state(logs[f"{name}_state"], f"{name}_state", "vctrl")
@@ -386,6 +423,15 @@ def with_seed(text, state, refused=()):
 
 def run_decks(folder, decks, jobs):
     """Run each deck in its own ngspice process, at most jobs at once; return the logs by name."""
+    logs, failed = run_each(folder, decks, jobs)
+    if failed:
+        raise BenchError("ngspice failed on " + ", ".join(sorted(failed)))
+    return logs
+
+
+def run_each(folder, decks, jobs):
+    """Run each deck in its own ngspice process, at most jobs at once; return the logs by name and the names
+    of the decks that failed."""
     pending = list(decks)
     running = {}
     logs = {}
@@ -406,14 +452,12 @@ def run_decks(folder, decks, jobs):
             logs[name] = (folder / f"{name}.log").read_text(errors="replace")
             if process.returncode != 0 or simulation_error(logs[name]):
                 failed.append(name)
-    if failed:
-        raise BenchError("ngspice failed on " + ", ".join(sorted(failed)))
-    return logs
+    return logs, failed
 
 
 def simulation_error(log):
     patterns = (r"^error", r"timestep too small", r"simulation\(s\) aborted", r"fatal", r"cannot find",
-                r"unknown subckt", r"could not find", r"no such vector")
+                r"unknown subckt", r"could not find", r"no such vector", r"^[\w.#]+ = -?nan$")
     return any(re.search(pattern, log, re.IGNORECASE | re.MULTILINE) for pattern in patterns)
 
 
