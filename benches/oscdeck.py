@@ -201,6 +201,20 @@ def top_instances(band, bank_supply="vcc"):
     return [(name, nodes.split(), model) for name, nodes, model in table]
 
 
+# The banks on vctrl with what sets their DC state (coils, banksupply and its bias) and no core, for the .ac runs
+# that read the capacitance on vctrl.
+BANK_CELLS = ("xcoil_i", "xcoil_q", "xbanksupply", "xbank_i", "xbank_q", "xiref", "xpump_in")
+
+# banksupply holds vccb at 0.82 vcc; Newton's first pass of an operating point starts it there.
+BANK_SUPPLY_SEED = ".nodeset v(vccb)={0.82*vcc}"
+
+
+def instance_lines(band, names=None, bank_supply="vcc"):
+    """The lines that place the named cells of top_instances (all of them when names is None)."""
+    return [f"{name} {' '.join(nodes)} {model} {PARAMETERS.get(model, '')}".rstrip()
+            for name, nodes, model in top_instances(band, bank_supply) if names is None or name in names]
+
+
 def oscillator_deck(setup, band, vctrl, tstop, data, vectors, peaks=None, mean_window=None, solver="sparse",
                     max_step=MAX_STEP, seed="wanted", vcc="{vcc}", bank_vcc=None):
     """vcc is the main supply's source value. bank_vcc, when given, is the value of a separate source that feeds
@@ -224,8 +238,7 @@ def oscillator_deck(setup, band, vctrl, tstop, data, vectors, peaks=None, mean_w
                   f"rsupply_bank vcc_bank_source vcc_bank {VCC_SERIES}"]
 
     lines += ["", "* CELLS"]
-    for name, nodes, model in top_instances(band, "vcc" if bank_vcc is None else "vcc_bank"):
-        lines.append(f"{name} {' '.join(nodes)} {model} {PARAMETERS.get(model, '')}".rstrip())
+    lines += instance_lines(band, bank_supply="vcc" if bank_vcc is None else "vcc_bank")
 
     lines += ["", "* LOADS",
               f"cload_d4p d4_p 0 {LOGIC_LOAD}",
@@ -391,9 +404,9 @@ def placed_cells(text):
 def operating_deck(text, netlist, cool):
     """The deck on the netlist without self-heating, printing its operating point."""
     text = text.replace(f'.include "{netlist}"', f'.include "{cool}"')
-    # The banks' supply starts at its design value of 0.82 vcc; without it Newton lost the core at fast in band
-    # 11 and in one iq sample on the first solver setting.
-    seed = ".nodeset v(vccb)={0.82*vcc}\n" if "xbanksupply vccb " in text else ""
+    # Without the banks' supply seed Newton lost the core at fast in band 11 and in one iq sample on the first
+    # solver setting.
+    seed = BANK_SUPPLY_SEED + "\n" if "xbanksupply vccb " in text else ""
     text = text[:text.index(".control")] + seed + ".control\nop\nprint all\n.endc\n.end\n"
     return "\n".join(line for line in text.split("\n") if not line.startswith(".save"))
 

@@ -1,4 +1,6 @@
 import enum
+import math
+import operator
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -47,7 +49,6 @@ FIRST_BAND = 8
 
 RESET_SYNC_CYCLES = 2
 SYNC_FLOPS = 2
-TRANSFER_CYCLES = 4         # request seen, settings copied, then used
 GATE_EDGES = 4              # fb_half edges that close both gate synchronisers
 ACK_CYCLES = 3              # acknowledge synchroniser, done, count read
 EMPTY_CLOSE_CYCLES = 2      # no fb_half edge in the window, so no acknowledge
@@ -63,6 +64,10 @@ CONFIRM_EDGES = 100
 LIMIT_S = 40e-6
 STANDBY_S = 10e-6
 PORT_READY_S = 0.2e-6
+
+
+class ScenarioError(RuntimeError):
+    """A scenario did not pass through a state that it needs, so its figures would not mean what they say."""
 
 
 class State(enum.Enum):
@@ -128,18 +133,20 @@ class Herqua:
 
     clk rises at every second reference edge of the Plant, phase_s after time zero. The logic's outputs go to the
     Plant after every rising edge, the Plant's divider edges are counted as both edges of fb_half, and qsign and
-    phase_ok are taken at every falling edge and pass two flops, as in the logic bench. Scenarios run at
-    default_f_ref_hz unless they are given a reference.
+    phase_ok are taken at every falling edge and pass two flops, as in the logic bench. reg_clk rises reg_phase_s
+    after time zero and every reg_period_s after that. Scenarios run at default_f_ref_hz unless they are given a
+    reference.
     """
 
-    def __init__(self, parameters, f_ref_hz=250e6, phase_s=1e-9, reg_period_s=40e-9):
+    def __init__(self, parameters, f_ref_hz=250e6, phase_s=1e-9, reg_period_s=40e-9, reg_phase_s=20e-9):
         self.parameters = parameters
         self.corner_name = parameters.corner
-        self.phase_s = float(phase_s)
-        self.default_f_ref_hz = float(f_ref_hz)
-        self.reg_period_s = float(reg_period_s)
+        self.phase_s = _finite("clk phase", phase_s, least=0.0)
+        self.default_f_ref_hz = _reference(f_ref_hz)
+        self.reg_period_s = _finite("reg_clk period", reg_period_s, above=0.0)
+        self.reg_phase_s = _finite("reg_clk phase", reg_phase_s, least=0.0)
         self._register_map = {register.address: register for register in REGISTERS}
-        self._restart_plant(f_ref_hz)
+        self._restart_plant(self.default_f_ref_hz)
         self.reset()
 
     @classmethod
@@ -150,11 +157,12 @@ class Herqua:
     # TIME AND RESET
 
     def _restart_plant(self, f_ref_hz):
-        self.f_ref_hz = float(f_ref_hz)
+        self.f_ref_hz = _reference(f_ref_hz)
         self.plant = Plant(self.parameters, self.f_ref_hz, self.phase_s)
         self._now = 0.0
         self._edge_time = 0.0
         self._cycles = 0
+        self._register_edges = 0
         self._divider_edges = 0
         self._recent_edges = []
         self._last_big_error = 0.0
@@ -170,13 +178,29 @@ class Herqua:
         return 2 / self.f_ref_hz
 
     def reset(self):
-        """Releases rst_n at the present time: registers to their reset values and the logic to standby."""
+        """Releases rst_n at the present time: registers to their reset values and the logic to standby.
+
+        Writes still waiting for a reg_clk edge are dropped, as the port takes none while rst_n is low.
+        """
+        # Register port on reg_clk
         self._registers = {register.address: register.reset for register in REGISTERS}
-        self._settings = Settings.decode(self._registers)
+        self._writes = []
+        self._dirty = False
         self._start_pending = False
+        self._snapshot = dict(self._registers)
+        self._snapshot_start = False
+        self._request = False
+        self._acknowledge_meta = self._acknowledge_seen = False
+        self._status_meta = self._status_seen = 0
+        self._port_reset_edges = RESET_SYNC_CYCLES
+
+        # Settings on clk
+        self._request_meta = self._request_seen = False
+        self._acknowledge = False
+        self._settings = Settings.decode(self._snapshot)
         self._start = False
-        self._transfer_s = None
-        self._transfer_at = None
+
+        # Sequencer
         self._band = FIRST_BAND
         self._retries = 0
         self._qsign_flops = [False] * SYNC_FLOPS
@@ -187,21 +211,30 @@ class Herqua:
         self._drive_plant()
 
     def run(self, seconds):
-        """Runs every clk edge in the next seconds."""
-        if seconds < 0:
+        """Runs every clk and reg_clk edge in the next seconds."""
+        seconds = float(seconds)
+        if not (math.isfinite(seconds) and seconds >= 0):
             raise ValueError(f"cannot run for {seconds} s")
         self._now += seconds
-        while self._next_edge() <= self._now:
-            self._clock()
+        self._advance(self._now)
 
     def run_cycles(self, cycles):
         """Runs the given number of clk edges and stops at the last."""
+        cycles = operator.index(cycles)
+        if cycles < 0:
+            raise ValueError(f"cannot run {cycles} clk edges")
         for _ in range(cycles):
             self._clock()
         self._now = max(self._now, self._edge_time)
 
     def run_until(self, condition, limit_s):
-        """Runs clk edges until condition() holds after one, and returns that edge's time, or None after limit_s."""
+        """Runs clk edges until condition() holds after one, and returns that edge's time, or None after limit_s.
+
+        A negative limit_s runs nothing.
+        """
+        limit_s = float(limit_s)
+        if math.isnan(limit_s) or limit_s == math.inf:
+            raise ValueError(f"cannot run for up to {limit_s} s")
         deadline = self._now + max(0.0, limit_s)
         while self._next_edge() <= deadline:
             self._clock()
@@ -209,33 +242,34 @@ class Herqua:
             if condition():
                 return self._now
         self._now = deadline
+        self._advance(deadline)
         return None
+
+    def _advance(self, until):
+        while self._next_edge() <= until:
+            self._clock()
+        while self._next_register_edge() <= until and self._next_register_edge() < self._next_edge() - COINCIDENT_S:
+            self._register_edge(self.status, self._acknowledge)
 
     # REGISTER PORT
 
     def write(self, address, data):
         """Writes data to address as the register port does.
 
-        The stored bits of CTRL, BAND, LOCK_TOL and LOCK_WINDOWS take the data at once and read back at once. CTRL bit
+        The write is taken at the next rising edge of reg_clk that has not run yet, and writes made before that
+        edge wait for the ones after it, one write an edge. The port drops writes until the third edge after reset.
+        The stored bits of CTRL, BAND, LOCK_TOL and LOCK_WINDOWS read back from the edge that takes them. CTRL bit
         2 (start) is not stored and asks for one start pulse. Writes to STATUS and to the unmapped addresses 0x5 to
-        0xF are dropped. The call stands for the reg_clk edge that samples the write. One reg_clk period later the
-        transfer is sent, and the sequencer uses every register from the TRANSFER_CYCLES-th clk edge after that.
+        0xF are dropped. The registers reach the sequencer by the RTL's request and acknowledge transfer.
         """
         self._check_port(address, data)
-        register = self._register_map.get(address)
-        if register is None:
-            return
-        self._registers[address] = data & register.kept
-        if address == CTRL and data & START:
-            self._start_pending = True
-        if self._transfer_s is None and self._transfer_at is None:
-            self._transfer_s = self._now + self.reg_period_s
+        self._writes.append((address, data))
 
     def read(self, address):
-        """Reads address as the register port does: stored bits, STATUS from the present state, 0 where unmapped."""
+        """Reads address as the register port does: stored bits, STATUS through two reg_clk flops, 0 where unmapped."""
         self._check_port(address, 0)
         if address == STATUS:
-            return self.status
+            return self._status_seen
         return self._registers.get(address, 0)
 
     @staticmethod
@@ -244,6 +278,42 @@ class Herqua:
             raise ValueError(f"register address {address!r} is not 0x0 to 0xF")
         if not isinstance(data, int) or not 0 <= data <= 0xFF:
             raise ValueError(f"register data {data!r} is not 0x00 to 0xFF")
+
+    def _next_register_edge(self):
+        return self.reg_phase_s + self._register_edges * self.reg_period_s
+
+    def _register_edge(self, status, acknowledge):
+        """One rising edge of reg_clk, given STATUS and the acknowledge as they stood just before it."""
+        self._register_edges += 1
+        address, data = self._writes.pop(0) if self._writes else (None, 0)
+        if self._port_reset_edges:
+            self._port_reset_edges -= 1
+            return
+
+        # A write in the cycle of a send goes in the next transfer
+        send = self._request == self._acknowledge_seen and (self._dirty or self._start_pending)
+        if send:
+            self._snapshot = dict(self._registers)
+            self._snapshot_start = self._start_pending
+            self._request = not self._request
+        register = self._register_map.get(address)
+        self._dirty = (self._dirty and not send) or register is not None
+        self._start_pending = (self._start_pending and not send) or (address == CTRL and bool(data & START))
+        if register is not None:
+            self._registers[address] = data & register.kept
+
+        self._acknowledge_meta, self._acknowledge_seen = acknowledge, self._acknowledge_meta
+        self._status_meta, self._status_seen = status, self._status_meta
+
+    def _take_transfer(self, request):
+        """The clk side of the transfer at one clk edge, given the request as it stood just before it."""
+        start = False
+        if self._request_seen != self._acknowledge:
+            self._acknowledge = self._request_seen
+            self._settings = Settings.decode(self._snapshot)
+            start = self._snapshot_start
+        self._start = start
+        self._request_meta, self._request_seen = request, self._request_meta
 
     # STATUS AND OUTPUTS
 
@@ -264,7 +334,10 @@ class Herqua:
 
     @property
     def status(self):
-        """STATUS: 0 locked, 1 cal_error, 2 quad_error, 3 busy, 7:4 band."""
+        """STATUS as the clk side drives it: 0 locked, 1 cal_error, 2 quad_error, 3 busy, 7:4 band.
+
+        read(STATUS) gives it as the port sees it, two reg_clk edges later.
+        """
         busy = self._state not in IDLE
         return (self._band << 4 | busy << 3 | (self._state is State.QUAD_ERROR) << 2
                 | (self._state is State.CAL_ERROR) << 1 | self.locked)
@@ -290,8 +363,16 @@ class Herqua:
         return self._phase_ok_flops[-1]
 
     def _clock(self):
-        # Flags taken from the Plant at the falling edge of clk
         t = self._next_edge()
+        while self._next_register_edge() < t - COINCIDENT_S:
+            self._register_edge(self.status, self._acknowledge)
+
+        # A reg_clk edge within 1 ps of this edge is taken as the same instant. Each side then samples the other's
+        # flops from before the edge, as in the simulator.
+        shared = self._next_register_edge() <= t + COINCIDENT_S
+        status, acknowledge, request = self.status, self._acknowledge, self._request
+
+        # Flags taken from the Plant at the falling edge of clk
         for edge in self.plant.advance(t - 1 / self.f_ref_hz):
             self._divider_edge(edge)
         qsign, phase_ok = self.plant.qsign, self.plant.phase_ok
@@ -300,23 +381,17 @@ class Herqua:
         self._cycles += 1
         self._edge_time = t
 
-        # Register transfer
-        if self._transfer_s is not None and t > self._transfer_s:
-            self._transfer_at = self._cycles + TRANSFER_CYCLES - 1
-            self._transfer_s = None
-        if self._transfer_at == self._cycles:
-            self._settings = Settings.decode(self._registers)
-            self._start, self._start_pending = self._start_pending, False
-            self._transfer_at = None
-
         if self._reset_cycles:
             self._reset_cycles -= 1
         else:
             self._step()
             self._qsign_flops = [qsign] + self._qsign_flops[:-1]
             self._phase_ok_flops = [phase_ok] + self._phase_ok_flops[:-1]
-        self._start = False
+            self._take_transfer(request)
         self._drive_plant()
+
+        if shared:
+            self._register_edge(status, acknowledge)
 
     def _divider_edge(self, t):
         self._divider_edges += 1
@@ -514,23 +589,27 @@ class Herqua:
 
     def reference_for_band(self, band):
         """Reference (Hz) that puts the target at band's frequency at vmid."""
+        _check_band(band)
         return self.parameters.tuning.f(band, self.parameters.vmid_v) / self.parameters.n
 
     def cold_start(self, f_ref_hz=None):
         """Resets a new Plant at time zero and runs until the phase error has held under 5 ps."""
-        self._restart_plant(f_ref_hz or self.default_f_ref_hz)
+        self._restart_plant(self.default_f_ref_hz if f_ref_hz is None else f_ref_hz)
         self.reset()
         return self._judge("cold start", 0.0)
 
     def band_override(self, band, f_ref_hz=None):
         """Cold start with BAND written to override enable and band, at band's own reference unless one is given."""
-        if band not in range(16):
-            raise ValueError(f"band {band!r} is not 0 to 15")
-        self._restart_plant(f_ref_hz or self.reference_for_band(band))
+        _check_band(band)
+        self._restart_plant(self.reference_for_band(band) if f_ref_hz is None else f_ref_hz)
         self.reset()
         self.run(PORT_READY_S)
         self.write(BAND, 0x80 | band)
-        return self._judge("band override", 0.0)
+        result = self._judge("band override", 0.0)
+        if self.read(BAND) != 0x80 | band or self._band != band:
+            raise ScenarioError(f"band override: BAND reads 0x{self.read(BAND):02x} and the band is {self._band} "
+                                f"after writing 0x{0x80 | band:02x}")
+        return result
 
     def power_down(self, f_ref_hz=None):
         """Cold start, then pd written while locked and STANDBY_S in standby.
@@ -538,19 +617,31 @@ class Herqua:
         The lock times are those of the cold start, and band and status are read in standby.
         """
         start = self.cold_start(f_ref_hz)
+        self._expect("power-down", State.LOCKED, "before pd is written")
         self.write(CTRL, 0x01)
         self.run(STANDBY_S)
+        self._expect("power-down", State.STANDBY, f"{STANDBY_S * 1e6:g} us after pd is written")
         return Scenario("power-down", self.corner_name, self.f_ref_hz, start.event_s, start.lock_s, start.held,
-                        start.locked_flag_s, self._band, self.status)
+                        start.locked_flag_s, self._band, self.read(STATUS))
 
     def relock_from_standby(self, f_ref_hz=None):
-        """Cold start, pd written while locked, STANDBY_S in standby, and pd cleared. Times count from the clear."""
+        """Cold start, pd written while locked, STANDBY_S in standby, and pd cleared.
+
+        Times count from the call that clears pd, which the port takes at the next reg_clk edge.
+        """
         self.cold_start(f_ref_hz)
+        self._expect("relock from standby", State.LOCKED, "before pd is written")
         self.write(CTRL, 0x01)
         self.run(STANDBY_S)
+        self._expect("relock from standby", State.STANDBY, f"{STANDBY_S * 1e6:g} us after pd is written")
         wake = self.time
         self.write(CTRL, 0x00)
         return self._judge("relock from standby", wake)
+
+    def _expect(self, name, state, when):
+        if self._state is not state or self._pd != (state is State.STANDBY):
+            raise ScenarioError(f"{name}: {self._state.name} with pd {int(self._pd)} {when}, where the scenario "
+                                f"needs {state.name}")
 
     def _judge(self, name, event_s):
         """Runs until locked, then until the phase error has stayed under 5 ps for HELD_S, within LIMIT_S."""
@@ -559,7 +650,29 @@ class Herqua:
         self.run_until(lambda: self.time - self._last_big_error >= HELD_S, event_s + LIMIT_S - self.time)
         edges = self._divider_edges
         self.run(CONFIRM_S)
+        if self._state is State.STANDBY:
+            raise ScenarioError(f"{name}: still in STANDBY {(self.time - event_s) * 1e6:.1f} us after the scenario "
+                                f"started its sequence")
         held = (flag is not None and self.time - self._last_big_error >= HELD_S
                 and self._divider_edges - edges > CONFIRM_EDGES)
         return Scenario(name, self.corner_name, self.f_ref_hz, event_s, self._last_big_error - event_s, held,
-                        None if flag is None else flag - event_s, self._band, self.status)
+                        None if flag is None else flag - event_s, self._band, self.read(STATUS))
+
+
+# INPUT CHECKS
+
+def _finite(name, value, least=None, above=None):
+    value = float(value)
+    if not math.isfinite(value) or (least is not None and value < least) or (above is not None and value <= above):
+        bound = f" of at least {least:g}" if least is not None else f" over {above:g}" if above is not None else ""
+        raise ValueError(f"{name} of {value!r} is not a finite number{bound}")
+    return value
+
+
+def _reference(f_ref_hz):
+    return _finite("reference (Hz)", f_ref_hz, above=0.0)
+
+
+def _check_band(band):
+    if not isinstance(band, int) or band not in range(16):
+        raise ValueError(f"band {band!r} is not 0 to 15")

@@ -21,18 +21,24 @@ module register_tb;
     );
 
     // CLOCKS
-    // clk is ref/2 at a 250 MHz reference, and reg_clk is the 25 MHz host clock.
-    always #4.0 clk = !clk;
+    // clk is ref/2 at a 250 MHz reference with its first reference edge at 1 ns, as in herqua.ip, and reg_clk is
+    // the 25 MHz host clock. clk rises at 5 ns and reg_clk at 20 ns, so the two never share an edge.
+    initial begin
+        #1.0;
+        forever #4.0 clk = !clk;
+    end
     always #20.0 reg_clk = !reg_clk;
 
     // REGISTER PORT
 
+    // The port is driven at the next falling edge of reg_clk, found from the time rather than by waiting on the
+    // edge. A command that ends on a falling edge would otherwise race the clock for it.
     task automatic access(input logic write, input logic [3:0] address, input logic [7:0] data);
-        @(negedge reg_clk);
+        #(40 - $time % 40);
         reg_addr  = address;
         reg_wdata = data;
         reg_we    = write;
-        @(negedge reg_clk);
+        #40;
         reg_we = 1'b0;
         if (!write)
             $display("read %h %h", address, reg_rdata);
@@ -57,8 +63,9 @@ module register_tb;
             if (command[0] == "#")
                 fields = $fgets(rest, file);
             else if (command == "reset") begin
+                // 110 ns puts the release after an access between the edges of both clocks.
                 rst_n = 1'b0;
-                #100 rst_n = 1'b1;
+                #110 rst_n = 1'b1;
             end else if (command == "wait") begin
                 if ($fscanf(file, "%d", delay) != 1)
                     $fatal(1, "error: wait without a time in ns");

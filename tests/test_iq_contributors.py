@@ -105,3 +105,30 @@ def test_draws_kept_with_the_switch():
 def test_draws_of_every_hbt_kind():
     for model in ("npn13g2", "npn13g2l", "npn13g2v"):
         assert contributors.DRAWS[model] == ("q", f"q{model}", ["area"])
+
+
+# WORST SAMPLE OF A RUN
+
+def write_sample(folder, name, text):
+    sample = folder / name
+    sample.mkdir()
+    (sample / "command.log").write_text(text)
+    return sample
+
+
+def test_worst_sample_is_the_largest_error(tmp_path):
+    write_sample(tmp_path, "tt_sample_1", "phase_error_deg = 0.8\ncpu_min = 2\n")
+    worst = write_sample(tmp_path, "tt_sample_2", "phase_error_deg = 1.7\n")
+    write_sample(tmp_path, "tt_sample_3", "phase_error_deg = 1.2\n")
+    assert contributors.worst_sample(tmp_path) == worst
+
+
+def test_one_sample_folder_is_taken_as_it_is(tmp_path):
+    assert contributors.worst_sample(tmp_path) == tmp_path
+
+
+def test_a_sample_without_its_error_fails(tmp_path):
+    write_sample(tmp_path, "tt_sample_1", "phase_error_deg = 0.8\n")
+    write_sample(tmp_path, "tt_sample_2", "ngspice failed on band00_state\n")
+    with pytest.raises(contributors.BenchError, match="tt_sample_2"):
+        contributors.worst_sample(tmp_path)

@@ -393,6 +393,22 @@ def check_sample(run, errors):
 
 # MAIN
 
+def worst_sample(folder):
+    """The sample folder under a signoff iq run whose command log prints the largest phase_error_deg, or folder
+    itself when it is one sample's."""
+    samples = sorted(folder.glob("*_sample_*"))
+    if not samples:
+        return folder
+    errors = {}
+    for sample in samples:
+        log = sample / "command.log"
+        found = re.findall(r"(?m)^phase_error_deg = (\S+)$", log.read_text()) if log.exists() else []
+        if not found:
+            raise BenchError(f"{sample.name} printed no phase_error_deg, so the worst sample is unknown")
+        errors[sample] = float(found[-1])
+    return max(errors, key=errors.get)
+
+
 def main():
     netlists.yield_to_closed_loop()
 
@@ -404,7 +420,8 @@ def main():
     arguments = parser.parse_args()
 
     try:
-        run = read_run(arguments.run.resolve())
+        folder = worst_sample(arguments.run.resolve())
+        run = read_run(folder)
         work = arguments.work or WORK / f"{run['corner']}_sample_{run['sample']}"
         work.mkdir(parents=True, exist_ok=True)
         header, kit = kit_models(run["header"], work)
@@ -435,7 +452,7 @@ def main():
         print(error, file=sys.stderr)
         return 1
 
-    arguments.out.write_text(document(run, arguments.run, commit, source, results))
+    arguments.out.write_text(document(run, folder, commit, source, results))
     print(f"wrote {arguments.out}")
     oscdeck.emit("cpu_min", netlists.cpu_minutes(), 3)
     return 0

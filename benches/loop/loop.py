@@ -186,6 +186,13 @@ def chain_gain(run, band):
 HOLD_RELEASE = 100e-9      # hold from the supply ramp, as the sequencer holds it after pd
 
 
+def start_sources(low="0"):
+    """Supplies ramped from low in 2 ns, and hold high from the ramp until HOLD_RELEASE."""
+    return (f"vvcc vcc 0 pwl(0 {low} 2n {{vcc}})\n"
+            f"vvdd vdd 0 pwl(0 {low} 2n {{vdd}})\n"
+            f"vhold hold 0 pwl(0 {low} 2n {{vdd}} {HOLD_RELEASE} {{vdd}} {HOLD_RELEASE + 100e-12} 0)")
+
+
 def pump_current(run, icp_code):
     """UP and DN currents into vctrl held at vmid, after a supply ramp and the release of hold. Hold starts the
     replica bias at vctrl, from which it settles in tens of ns, where from ground it took about 0.4 us."""
@@ -194,10 +201,8 @@ def pump_current(run, icp_code):
     for side, (up, dn) in {"up": ("vdd", "0"), "dn": ("0", "vdd")}.items():
         inverse = {"vdd": "0", "0": "vdd"}
         text = run.head("pump current") + f"""
-vvcc vcc 0 pwl(0 0 2n {{vcc}})
-vvdd vdd 0 pwl(0 0 2n {{vdd}})
+{start_sources()}
 vsense vctrl 0 {run.vmid}
-vhold hold 0 pwl(0 0 2n {{vdd}} {HOLD_RELEASE} {{vdd}} {HOLD_RELEASE + 100e-12} 0)
 xiref vbn ibcp 0 vcc vdd 0 iref
 cload_vbn vbn 0 30f
 xcp {up} {inverse[up]} {dn} {inverse[dn]} vctrl hold {bits[icp_code & 1]} {bits[icp_code >> 1 & 1]} ibcp ampin dump ampbias rep nbias rbbias vdd 0 cp
@@ -220,18 +225,12 @@ meas tran current avg i(vsense) from=250n to=300n
 
 def bank_capacitance(run, band):
     """Capacitance that both banks put on vctrl at vmid, from an .ac run at 1 MHz."""
-    bits = " ".join(oscdeck.band_nets(band))
+    bank_cells = "\n".join(oscdeck.instance_lines(band, oscdeck.BANK_CELLS))
     text = run.head("banks at vctrl") + f"""
 vvcc vcc 0 {{vcc}}
 vvdd vdd 0 {{vdd}}
 vctl vctrl 0 dc {run.vmid} ac 1
-xiref vbn ibcp 0 vcc vdd 0 iref
-xpump_in ibcp ibcp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xcoil_i ip in vcc 0 coil
-xcoil_q qp qn vcc 0 coil
-xbanksupply vccb vbn 0 vcc 0 banksupply
-xbank_i ip in vctrl {bits} vccb 0 bank
-xbank_q qp qn vctrl {bits} vccb 0 bank
+{bank_cells}
 .control
 ac lin 3 1meg 3meg
 let cap = -imag(i(vctl))/(2*pi*frequency)

@@ -270,10 +270,8 @@ def detector_delay(setup):
     text = run.head("detector and pump delay") + f"""
 {top_lines(DETECTOR_CELLS)}
 * The ramps start at 50 mV, because iref's Vbe leg leaves the operating point at zero supply undecided at -40 C.
-vvcc vcc 0 pwl(0 50m 2n {{vcc}})
-vvdd vdd 0 pwl(0 50m 2n {{vdd}})
+{loopbench.start_sources("50m")}
 vsense vctrl 0 {setup.vmid}
-vhold hold 0 pwl(0 50m 2n {{vdd}} {loopbench.HOLD_RELEASE} {{vdd}} {loopbench.HOLD_RELEASE + 100e-12} 0)
 vicp0 icp0 0 0
 vicp1 icp1 0 0
 vpd pd_h 0 0
@@ -318,20 +316,14 @@ wrdata detector.txt v(ref) v(div) v(dn) isense
 def bank_capacitance(setup):
     """Capacitance that both banks put on vctrl at each of BANK_POINTS, from .ac runs at 1 MHz."""
     run = BlockRun(setup, "banks")
-    bits = " ".join(oscdeck.band_nets(8))
+    bank_cells = "\n".join(oscdeck.instance_lines(8, oscdeck.BANK_CELLS))
     sweep = "\n".join(f"alter vctl dc = {v}\nac lin 1 1meg 1meg\nlet cap = -imag(i(vctl))/(2*pi*frequency)\n"
                       f"echo \"bank {v} $&cap\"" for v in BANK_POINTS)
     text = run.head("banks at vctrl") + f"""
 vvcc vcc 0 {{vcc}}
 vvdd vdd 0 {{vdd}}
 vctl vctrl 0 dc {setup.vmid} ac 1
-xiref vbn ibcp 0 vcc vdd 0 iref
-xpump_in ibcp ibcp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xcoil_i ip in vcc 0 coil
-xcoil_q qp qn vcc 0 coil
-xbanksupply vccb vbn 0 vcc 0 banksupply
-xbank_i ip in vctrl {bits} vccb 0 bank
-xbank_q qp qn vctrl {bits} vccb 0 bank
+{bank_cells}
 .control
 {sweep}
 .endc

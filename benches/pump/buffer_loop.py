@@ -44,7 +44,7 @@ def margins(rows, loop="buffer"):
     unity = crossings[0]
     phase = math.degrees(cmath.phase(gain[unity]))
     margin = 180 + phase if phase <= 0 else phase - 180
-    reversal = [k for k in range(unity, len(gain)) if gain[k].real < 0 and gain[k - 1].imag * gain[k].imag < 0]
+    reversal = [k for k in range(1, len(gain)) if gain[k].real < 0 and gain[k - 1].imag * gain[k].imag < 0]
     gain_margin = -20 * math.log10(abs(gain[reversal[0]])) if reversal else math.inf
     return 20 * math.log10(abs(gain[0])), frequency[unity], margin, gain_margin, len(crossings)
 

@@ -69,13 +69,21 @@ def read_columns(path):
     return rows
 
 
+HELD_SHARE = 0.1   # a trace's own last value counts as final only if it held there over this share of the run
+
+
 def settle_time(rows, column, start, tolerance, final=None):
     """Time after start at which the column last leaves final +- tolerance."""
-    final = rows[-1][column] if final is None else final
+    end = rows[-1][0]
+    held = 1e-12
+    if final is None:
+        # The last sample always lies within its own band, so a trace still moving must show a held stretch.
+        final = rows[-1][column]
+        held = HELD_SHARE * (end - start)
     last = start
     for row in rows:
         if row[0] >= start and abs(row[column] - final) > tolerance:
             last = row[0]
-    if last >= rows[-1][0] - 1e-12:
+    if last >= end - held:
         raise RuntimeError("never settled")
     return last - start, final

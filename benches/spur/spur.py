@@ -185,20 +185,23 @@ def locked_figures(folder, point, vdd, stop):
 
 
 def lock_problems(point, figures):
-    """Reasons why the run is not a pull-in to lock at its point, none if it is."""
+    """Reasons why the run is not a pull-in to lock at its point, none if it is.
+
+    Each check is written as the condition that passes, so that a NaN figure fails it.
+    """
     problems = []
-    if figures["start_offset_ps"] < 2 * LOCK_OFFSET * 1e12:
+    if not figures["start_offset_ps"] >= 2 * LOCK_OFFSET * 1e12:
         problems.append(f"it started {figures['start_offset_ps']:.1f} ps from lock, too close to tell")
-    if not np.isfinite(figures["pull_in_ns"]):
+    if figures["pull_in_ns"] == np.inf:
         problems.append("the start error never halved")
-    elif figures["pull_in_ns"] > PULL_IN * 1e9:
+    elif not figures["pull_in_ns"] <= PULL_IN * 1e9:
         problems.append(f"the start error took {figures['pull_in_ns']:.0f} ns to halve, over {PULL_IN * 1e9:.0f} ns")
-    if abs(figures["lock_offset_ps"]) > LOCK_OFFSET * 1e12:
+    if not abs(figures["lock_offset_ps"]) <= LOCK_OFFSET * 1e12:
         problems.append(f"offset {figures['lock_offset_ps']:.2f} ps, over {LOCK_OFFSET * 1e12:.0f} ps")
-    if figures["lock_wander_ps"] > LOCK_WANDER * 1e12:
+    if not figures["lock_wander_ps"] <= LOCK_WANDER * 1e12:
         problems.append(f"wander {figures['lock_wander_ps']:.2f} ps, over {LOCK_WANDER * 1e12:.0f} ps")
     error = figures["vctrl_locked"] - point.vctrl
-    if abs(error) > VCTRL_ERROR:
+    if not abs(error) <= VCTRL_ERROR:
         problems.append(f"vctrl {error * 1e3:+.1f} mV from {point.vctrl:.3f} V, over {VCTRL_ERROR * 1e3:.0f} mV")
     return problems
 

@@ -21,33 +21,33 @@ vcc ──► banksupply (0.82 vcc, filtered at 40 kHz) ──► both banks' va
 
 Every figure is from an ngspice run of the schematic cells with both banks extracted from their layout, or from the model fitted to such runs where the table says model. Rows that are not met stand in `signoff/pending`. The runs are:
 
-- CI: `signoff run signoff/herqua.toml` through `.ci/run`, run as `git clone . /tmp/clean && cd /tmp/clean && HOME=$(mktemp -d) bash .ci/run` on commit 33d341a (8 cores). Nothing stood beside the clone, so signoff's lock check had nothing to compare (N/A).
+- CI: `signoff run signoff/herqua.toml` through `.ci/run`, run as `git clone . /tmp/clean && cd /tmp/clean && HOME=$(mktemp -d) bash .ci/run` on commit d3c6e05 (8 cores). Nothing stood beside the clone, so signoff's lock check had nothing to compare (N/A).
 - sim: `signoff sim signoff/herqua.toml BENCH --corner C` on the commit named.
 
 | row | figure | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|---|
-| range_low | osc.f_low_ghz | at most 7.8 GHz | 7.387 | 7.166 | 7.653 | CI |
-| range_high | osc.f_high_ghz | at least 8.2 GHz | 8.709 | 8.373 | 9.027 | CI |
-| band_overlap | osc.overlap_pct | at least 20% | 161.4 | 149.5 | 182.2 | CI |
+| range_low | osc.f_low_ghz | at most 7.8 GHz | 7.387 | 7.166 | 7.655 | CI |
+| range_high | osc.f_high_ghz | at least 8.2 GHz | 8.703 | 8.365 | 9.023 | CI |
+| band_overlap | osc.overlap_pct | at least 20% | 163.5 | 150.8 | 185.2 | CI |
 | device_vce | osc.vce_peak_v, any npn13G2 in band 0 | at most 1.6 V | 1.419 | 1.382 | 1.573 | CI |
 | quadrature_sign | qsign.sign_errors, bands 0, 8 and 15 started in each mode | 0 | 0 | 0 | 0 | CI |
-| iq_error | iq.phase_error_deg, worst of ten samples, both edges, bands 0, 8 and 15 | at most 3 deg | 1.696 (sample 7; rms 0.858 over the ten) | | | CI |
-| iq_error_stretch | the same figure | at most 1.5 deg (stretch, gates nothing) | 1.696 (not met; nine of ten samples within 1.5) | | | CI |
-| ref_spur | spur.ref_spur_dbc, worst of 0.35 V, vmid and 0.85 V in lock | at most -45 dBc | -60.96 (0.85 V) | -57.26 (0.35 V) | -62.10 (0.85 V) | CI |
+| iq_error | iq.phase_error_deg, worst of ten samples, both edges, bands 0, 8 and 15 | at most 3 deg | 1.108 (sample 6; rms 0.684 over the ten) | | | CI |
+| iq_error_stretch | the same figure | at most 1.5 deg (stretch, gates nothing) | 1.108 (all ten samples within 1.5) | | | CI |
+| ref_spur | spur.ref_spur_dbc, worst of 0.35 V, vmid and 0.85 V in lock | at most -45 dBc | -70.30 (0.85 V) | -67.71 (0.85 V) | -72.68 (0.85 V) | CI |
 | power | loop.power_mw | at most 110 mW | 102.27 | 107.17 (make loop-corners on a7d81f8, coupling ratio 0.5, not rerun) | 84.76 (make loop-corners on a7d81f8, coupling ratio 0.5, not rerun) | CI at tt |
 | divider_temperature | divider.ratio_errors at -40 and 125 C | 0 | | 0 at -40 C, 0 at 125 C | 0 at -40 C, 0 at 125 C | CI |
-| lock_typical | loop.lock_error_ps, whole transistor loop 0.2 us after release | at most 5 ps | 2.066 | | | CI |
-| lock_corners | loop.lock_error_ps (settling run at slow and fast) | at most 5 ps | 2.066 | 0.355 | 0.153 | CI |
+| lock_typical | loop.lock_error_ps, whole transistor loop 0.2 us after release | at most 5 ps | 2.154 | | | CI |
+| lock_corners | loop.lock_error_ps (settling run at slow and fast) | at most 5 ps | 2.154 | 0.863 | 0.301 | CI |
 | lock_count | loop.count_errors | 0 | 0 | 0 | 0 | CI |
 | lock_correction | loop.wrong_corrections | 0 | 0 | 0 | 0 | CI |
-| step_agreement | loop.step_error_pct, model from the same run's block runs | at most 20% | 16.07 | 15.14 | 13.91 | CI |
+| step_agreement | loop.step_error_pct, model from the same run's block runs | at most 20% | 17.36 | 18.88 | 15.02 | CI |
 | phase_ok_lock | loop.phase_ok_low_ns, last 20 cycles at tt, the ten judged cycles of the transistor run at slow and fast | 0 ns | 0 | 0 | 0 | CI |
-| phase_margin | model.pm_deg | at least 50 deg | 55.60 | 56.99 | 53.85 | model, CI |
-| bandwidth_low | model.crossover_min_mhz | at least 3.5 MHz | 4.603 | 4.460 | 4.609 | model, CI |
-| bandwidth_high | model.crossover_max_mhz | at most 6.5 MHz | 5.701 | 5.280 | 6.022 | model, CI |
-| lock_time | model.lock_us, from reset with the RTL | at most 20 us | 14.06 | 14.31 | 14.05 | model, CI |
-| lock_flag | model.locked_us, worst of three references | at most 20 us | 17.57 | 18.03 | 18.03 | model, CI |
-| jitter | model.jitter_ps, 10 kHz to 100 MHz | at most 1.5 ps | 0.197 (estimate, white oscillator noise only) | | | model, CI |
+| phase_margin | model.pm_deg | at least 50 deg | 56.21 | 57.17 | 54.23 | model, CI |
+| bandwidth_low | model.crossover_min_mhz | at least 3.5 MHz | 4.612 | 4.453 | 4.670 | model, CI |
+| bandwidth_high | model.crossover_max_mhz | at most 6.5 MHz | 5.716 | 5.233 | 6.032 | model, CI |
+| lock_time | model.lock_us, from reset with the RTL | at most 20 us | 14.22 | 14.44 | 14.10 | model, CI |
+| lock_flag | model.locked_us, worst of three references | at most 20 us | 18.02 | 18.02 | 18.02 | model, CI |
+| jitter | model.jitter_ps, 10 kHz to 100 MHz | at most 1.5 ps | 0.212 (estimate, white oscillator noise only) | | | model, CI |
 | logic_bench | logic.failures | 0 | 0 of 34 cases | | | CI |
 | logic_reset | logic.unknown_outputs | 0 | 0 | | | CI |
 | flow_setup_slack | flow.setup_slack_ns, worst of slow and fast | at least 0 ns | 1.946 (slow) | | | flow, CI |
@@ -59,61 +59,63 @@ Other figures of the same runs:
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
 | vmid, V (vdd/2), where the model bench and the loop run | 0.60 | 0.57 | 0.63 | CI |
-| least reach of a band from vmid, MHz (plan: 75) | 90.4 | 74.5 (band 15, not met) | 86.3 | CI |
-| worst local Kvco spread between 7.8 and 8.2 GHz (plan: 1.19) | 1.075 | 1.105 | 1.129 | CI |
-| loop bench's preset band (nearest 8.0 GHz at vmid), and its Kvco at vmid, MHz/V | 7, 444.5 | 3, 455.4 | 11, 416.6 | CI |
-| pump current at the loop's code (UP, DN), uA | 329.3, 327.1 (code 3) | 254.7, 258.5 (code 0) | 372.3, 370.6 (code 3) | CI |
-| banks' load on vctrl at vmid, both banks, pF (the whole of C2 with 7 fF of the filter's own) | 1.065 | 1.053 | 1.119 | CI |
-| peak VGD of any sg13_hv device, V (card: 3.0) | 2.746 | 2.644 | 2.837 | CI |
-| peak VDS of any sg13_lv device, V (card: 1.32) | 1.211 | 1.145 | 1.260 | CI |
-| peak Vce of any npn13G2v (card: 2.2 V), and its operating mean, V | 1.740, 1.610 | 1.654, 1.516 | 1.833, 1.719 | CI |
-| jitter by source, fs: reference, pump, R1, oscillator (estimate) | 97.6, 146.4, 54.2, 69.6 | | | model, CI |
-| spur at 0.35 V, vmid, 0.85 V, dBc | -61.52, -73.13, -60.96 | -57.26, -62.09, -61.74 | -64.92, -79.81, -62.10 | CI |
-| locked offset at 0.35 V, vmid, 0.85 V, ps | -1.22, 6.86, -15.20 | 12.64, 15.26, -12.04 | 7.11, 12.68, -10.68 | CI |
+| least reach of a band from vmid, MHz (plan: 75) | 90.5 | 74.4 (band 15, not met) | 86.7 | CI |
+| worst local Kvco spread between 7.8 and 8.2 GHz (plan: 1.19) | 1.075 | 1.102 | 1.113 | CI |
+| loop bench's preset band (nearest 8.0 GHz at vmid), and its Kvco at vmid, MHz/V | 7, 444.7 | 3, 453.9 | 11, 421.2 | CI |
+| pump current at the loop's code (UP, DN), uA | 327.5, 328.2 (code 3) | 253.4, 254.7 (code 0) | 370.6, 371.9 (code 3) | CI |
+| banks' load on vctrl at vmid, both banks, pF (the whole of C2 with 7 fF of the filter's own) | 1.063 | 1.056 | 1.112 | CI |
+| peak VGD of any sg13_hv device in the osc bench, V (card: 3.0) | 2.483 | 2.356 | 2.610 | CI |
+| peak VDS of any sg13_lv device in the osc bench, V (card: 1.32) | 1.211 | 1.145 | 1.279 | CI |
+| peak Vce of any npn13G2v (card: 2.2 V), and its operating mean, V | 1.739, 1.610 | 1.653, 1.516 | 1.833, 1.719 | CI |
+| jitter by source, fs: reference, pump, R1, oscillator (estimate) | 97.4, 166.3, 54.1, 70.1 | | | model, CI |
+| spur at 0.35 V, vmid, 0.85 V, dBc | -76.31, -87.20, -70.30 | -75.11, -82.90, -67.71 | -75.58, -89.14, -72.68 | CI |
+| locked offset at 0.35 V, vmid, 0.85 V, ps | -5.85, -2.76, -4.16 | -6.20, -2.71, -5.97 | 15.86, -0.65, -6.57 | CI |
+| ripple on vctrl in lock at 0.35 V, vmid, 0.85 V, mV | 0.17, 0.05, 0.37 | 0.19, 0.08, 0.50 | 0.18, 0.04, 0.28 | CI |
+| vcc pushing in the preset band, static and at 20 MHz, MHz/V | -212.8, 180.8 | -226.9, 196.9 | -194.7, 164.7 | CI |
+| the varactor taps' share of the pushing at 20 MHz, MHz/V | 0.66 | 0.62 | 1.50 | CI |
+| sideband for 10 mV of vcc ripple at 20 MHz, dBc | -26.9 | -26.2 | -27.7 | CI |
 | dump minus vctrl with the pump idle, worst over 0.35 to 0.85 V, mV | 0.31 | 0.59 | 0.22 | benches/pump/static.py on d8697c7 |
 | UP minus DN over every code at 0.35, 0.60 and 0.85 V, % | -0.36 to -0.09 | +0.02 to +0.43 | -0.47 to -0.19 | benches/pump/static.py on d8697c7 |
 | offset of zero net charge at 0.35 V, vmid, 0.85 V, ps | +0.82, -0.22, -0.87 | -2.04, -2.09, -2.56 | +3.01, +1.76, +1.09 | benches/pump/null.py on d8697c7 |
-| pump and detector delay, reset pulse, ps (model bench's block runs in the loop bench) | 523.5, 226.6 | 620.5, 319.4 | 450.8, 165.4 | CI |
+| pump and detector delay, reset pulse, ps (model bench's block runs in the loop bench) | 411.7, 229.0 | 530.2, 322.5 | 305.3, 166.6 | CI |
 
-The loop bench at tt chose band 7 and the logic's pump code 3 for it, and placed the reference at 249.68 MHz, within 0.18 MHz of the free-running oscillator (start_error_mhz). The first divider edge came 54.1 ps after the reference, and the error settled towards -14.0 ps, its mean over the last 20 cycles, about which it moved 2.066 ps over the last 20 cycles of the 0.2 us. With the filter's own 0.22 pF of C2 still in place the same run read 4.33 ps (CI on 25883d2): the extracted banks put 1.065 pF on vctrl at vmid against the schematic bank's 0.816 pF, so C2 had grown to 1.33 pF and the zero's slow tail with it. That plate is now gone, C2 is the banks' own load, and the phase margin rose by 2 to 2.5 deg at every corner. doc/lock_transient.png shows this run (CI on 33d341a). At slow and fast the two-run path settles to 0.355 and 0.153 ps, and its ten-cycle transistor runs count no wrong period and no wrong correction and read phase_ok high over their judged cycles. At slow the loop bench takes band 3 at code 0, as the model bench does.
+The loop bench at tt chose band 7 and the logic's pump code 3 for it, and placed the reference at 249.61 MHz, within 0.15 MHz of the free-running oscillator (start_error_mhz). The first divider edge came 54.1 ps after the reference, and the error settled towards -21.8 ps, its mean over the last 20 cycles, about which it moved 2.154 ps over the last 20 cycles of the 0.2 us. The pump now starts from hold with its replica bias, as the sequencer releases it, and the block runs that fit the model start the same way. C2 is the banks' own load (1.063 pF at vmid) with 7 fF of the filter's own. doc/lock_transient.png shows this run (CI on d3c6e05). At slow and fast the two-run path settles to 0.863 and 0.301 ps, and its ten-cycle transistor runs count no wrong period and no wrong correction and read phase_ok high over their judged cycles. At slow the loop bench takes band 3 at code 0, as the model bench does.
 
-step_agreement compares the transistors with the model fitted to the model bench's block runs, which the loop bench repeats in its own run at its own corner for the preset band. At tt it reads 16.07% (CI on 33d341a), and the transistor loop responds faster than the model. On ead93be it read 17.26%, and a replay of that run against the old tables' delay and reset gave 17.35%, so the rise from 14.66% before it came from the circuit changes (the filter without its C2 plate and the new dump buffer) and not from the method.
+step_agreement compares the transistors with the model fitted to the model bench's block runs, which the loop bench repeats in its own run at its own corner for the preset band. It reads 17.36, 18.88 and 15.02% at tt, slow and fast (CI on d3c6e05), and the transistor loop responds faster than the model. Before the block runs started from hold, their replica bias had not settled when the currents were read, DN read 9% low and tt gave 26.91% (doc/failures.md, Pump).
 
-The spur bench locks at 0.35 V, vmid and 0.85 V, each run started 100 ps off lock, and prints no figure unless every point pulls in within 100 ns and then holds its offset within 30 ps, its wander within 5 ps and vctrl within 2 mV. The worst point is a window end at every corner, the point with the largest ripple on vctrl (1.07, 1.49 and 0.96 mV at tt, slow and fast, CI on 33d341a). Why the ripple grows at the window ends was not traced further. The dump buffer is a folded-cascode two-stage amplifier that holds dump within 0.75 mV of vctrl over the window at every corner and crossing, against 13 to 52 mV for the single stage before it, which at slow left the loop locked 65 ps off at 0.85 V.
+The spur bench locks at 0.35 V, vmid and 0.85 V, each run started 100 ps off lock, and prints no figure unless every point pulls in within 100 ns and then holds its offset within 30 ps, its wander within 5 ps and vctrl within 2 mV. The worst point is 0.85 V at every corner, where the ripple on vctrl is largest (0.37, 0.50 and 0.28 mV at tt, slow and fast, CI on d3c6e05). The ripple at the window ends follows the pump's net-charge null, which the pump bench reads at +0.82 and -0.87 ps at tt and down to -2.56 ps at slow and 0.85 V, where the spur is -67.71 dBc against the pump's aim of -70 (spur_aim and pump_null in signoff/pending). The replica bias matches UP to DN within 0.62% and the smaller switches cut the feedthrough, so the window ends now read -67.7 to -76.3 dBc, against -57.3 to -64.9 dBc before (CI on 33d341a). The dump buffer is a folded-cascode two-stage amplifier that holds dump within 0.75 mV of vctrl over the window at every corner and crossing with the pump idle.
 
-The six-slice bank holds the local Kvco across the window between 7.8 and 8.2 GHz within 1.13:1, so the model's crossover stays within 4.46 to 6.02 MHz at every corner with the pump codes of ICP_CODE_BY_BAND. The logic asserts locked about 4 us after the phase error has settled, because it waits LOCK_WINDOWS good count windows (1 by default), so the locked flag comes 17.57 us after reset at 250 MHz at tt, the worst reference. The model tables that the logic bench uses were made by the model bench on e63a187, at each corner's own vmid and preset band with the extracted banks, and each names that run on its first line.
+The six-slice bank holds the local Kvco across the window between 7.8 and 8.2 GHz within 1.13:1, so the model's crossover stays within 4.45 to 6.03 MHz at every corner with the pump codes of ICP_CODE_BY_BAND. The logic asserts locked about 4 us after the phase error has settled, because it waits LOCK_WINDOWS good count windows (1 by default), so the locked flag comes 18.02 us after reset at every corner, the worst of the three references. The model tables that the logic bench uses were made by the model bench on e63a187, at each corner's own vmid and preset band with the extracted banks, and each names that run on its first line.
 
 ### Run time
 
-CI on commit 33d341a took 2759 s (46.0 minutes) on 8 cores: about 26 s for signoff/bank.toml, 2161 s for the rows of signoff/herqua.toml and 569 s for its four faults, after the set-up, the Magic run and pytest. That is over the 45 minutes that CI must stay under, so ci_time stands in signoff/pending. CI on ead93be, before the coupling ratio of 1 and the follower outbuf, took 2929 s.
+CI on commit d3c6e05 took 4060 s (67.7 minutes) on 8 cores: 3311 s for the rows of signoff/herqua.toml and 698 s for its four faults, after the set-up, pytest, the Magic run and signoff/bank.toml (about 50 s together). That is over the 45 minutes that CI must stay under, so ci_time stands in signoff/pending. CI on 33d341a took 2759 s, before the replica bias, banksupply and the loop's start from hold.
 
-- The loop bench at fast, whose ten-cycle transistor run starts after its gain and settling runs, took 2100 s and was among the last rows to end. The tt loop took 1651 s, its closed run 26.2 CPU minutes.
+- The loop bench at fast, whose ten-cycle transistor run (22.2 minutes of wall time) starts after its gain and settling runs, took 3022 s and ended the rows. At slow it took 2752 s, and the tt loop 2115 s, its closed run 33.5 CPU minutes.
+- An operating point without self-heating that Newton loses is run again on the next solver setting, and the lost attempt costs about 2 minutes. In this run three iq samples lost one or two band starts each, which took them from about 2 to about 4.8 CPU minutes.
 - With about 20 ngspice processes on 8 cores early in the rows, every bench takes more CPU minutes than it does on a free machine, so the CPU figures below are those of a loaded machine.
-
-Earlier runs of the same benches took 22.3 to 45 minutes with the same figures, so the machine itself varies by about 1.6 times.
-
 - The lock's rows open with the loop's rows, so `signoff run` starts the loop bench at tt first, with the model bench's block runs beside its closed run at niceness 10.
-- Every other bench, and the loop bench's own block runs beside the closed run, runs at niceness 10. signoff gives each command bench one of the eight cores, but the model bench runs six ngspice processes at a time and the osc, spur and qsign benches two or three. In the CI run of ef4cbcb, where the divider bench, the loop's two-run path and the logic bench ran at full priority and the osc and iq rows came first, the closed run shared its core and took 42.9 minutes, and CI took 61.
+- Every other bench, and the loop bench's own block runs beside the closed run, runs at niceness 10. signoff gives each command bench one of the eight cores, but the model bench runs six ngspice processes at a time and the osc, spur and qsign benches two or three.
 - signoff starts the faults only after every row, and runs each fault's row two runs at a time. The phase-margin fault reruns the model bench at two corners side by side and then at the third, and the qsign fault reruns the qsign bench at every corner.
-- The spur bench's three locked runs are 0.7 us each and read the last 20 reference cycles. At tt a 1.5 us run with both banks as transistors read the same spur within 0.05 dB at every point (`signoff sim` of a copy of the spur bench on bde38d0 with local changes).
+- The spur bench's three locked runs are 0.7 us each and read the last 20 reference cycles.
 - Every bench extracts the bank from its GDS through signoff, which takes about a second.
 
 Each bench prints its own CPU time (cpu_min: the bench's process and every simulation it waited for). The figures are from the same CI run:
 
 | bench | tt | slow | fast | note |
 |---|---|---|---|---|
-| loop | 32.7 | 20.1 | 22.9 | tt: the closed run took 26.2 CPU minutes, and the model bench's block runs beside it the rest; slow and fast: the gain runs, the settling run, the ten-cycle transistor run and the model bench's block runs, 1950 and 2100 s of wall time |
-| osc | 10.6 | 12.2 | 13.4 | 32 operating points without self-heating (about 1.7 s each), then 32 runs of 5.25 ns, two at a time, on KLU |
-| model | 17.5 | 15.5 | 16.7 | six runs at a time; 881, 551 and 482 s of wall time beside the other rows |
-| spur | 13.5 | 13.2 | 16.8 | the band search and the preset band's two sweeps two at a time, then three 0.7 us locked runs side by side |
-| iq | 1.62 to 1.71 a sample, 16.6 in all | | | ten samples, three 6.5 ns runs each |
-| qsign | 3.93 | 4.20 | 4.74 | six operating points without self-heating, then six 10 ns runs, two at a time |
-| divider | | 1.29 at -40 C, 1.27 at 125 C | 1.27 at -40 C, 1.33 at 125 C | an operating point without self-heating, then two 7.2 and 9.2 GHz runs pinned to it |
-| logic | 0.98 | | | no corner |
-| flow | 7.52 | | | no corner, one core at niceness 10 |
-| bank (signoff/bank.toml) | | | | 16 s of wall time in all, with the Magic run before it |
+| loop | 42.2 | 26.4 | 30.5 | tt: the closed run took 33.5 CPU minutes, and the model bench's block runs beside it the rest; slow and fast: the gain runs, the settling run, the ten-cycle transistor run and the model bench's block runs |
+| osc | 22.9 | 25.9 | 29.0 | operating points without self-heating, the sweeps of every band two at a time on KLU, then the preset band's pushing and 20 MHz ripple runs |
+| model | 22.9 | 20.2 | 21.3 | six runs at a time; 1251, 742 and 696 s of wall time beside the other rows |
+| spur | 17.6 | 16.8 | 21.9 | the band search and the preset band's two sweeps two at a time, then three 0.7 us locked runs side by side |
+| iq | 1.87 to 4.85 a sample, 30.0 in all | | | ten samples, three 6.5 ns runs each |
+| qsign | 5.23 | 5.58 | 5.78 | six operating points without self-heating, then six 10 ns runs, two at a time |
+| divider | | 1.48 at -40 C, 1.47 at 125 C | 1.50 at -40 C, 1.58 at 125 C | an operating point without self-heating, then two 7.2 and 9.2 GHz runs pinned to it |
+| logic | 1.20 | | | no corner |
+| flow | 10.05 | | | no corner, one core at niceness 10 |
+| banksupply | | | | no row uses it, so CI does not run it (benches/banksupply/banksupply.py by hand takes about 3 CPU minutes a corner) |
 
-The rows add up to about 248 CPU minutes and the faults to about 70 more, so on a machine with 2 cores CI would take close to three hours, over its hard limit of 120 minutes.
+The rows add up to about 361 CPU minutes and the faults to about 84 more (lpf_c1_small 59.1, qsign_inputs_swapped 16.4, ptat_gate_drive 6.9, logic_search_on_wrong_sign 1.2), so on a machine with 2 cores CI would take close to four hours, over its hard limit of 120 minutes.
 
 `make` runs the same loop at tt by hand. The loop bench of commit a2be56e took 34.6 minutes of wall time under `signoff sim`, beside the model and spur benches.
 
@@ -136,7 +138,7 @@ The rows add up to about 248 CPU minutes and the faults to about 70 more, so on 
 
 ## Set-up and use
 
-The project needs ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT` (CI takes /opt/pdk when it is unset), Magic, OpenROAD-flow-scripts with its ihp-sg13g2 platform in `$FLOW_HOME` (CI takes /opt/orfs/flow when it is unset), Python 3.11 with NumPy, SciPy, matplotlib, pytest, cocotb and KLayout's Python module, Icarus Verilog, and the sign-off command `signoff`, which is installed on the project's machines and judges every row of the specification. Only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which CI accepts.
+The project needs ngspice 45, the IHP SG13G2 kit in `$PDK_ROOT` (CI takes /opt/pdk when it is unset), Magic, OpenROAD-flow-scripts with its ihp-sg13g2 platform in `$FLOW_HOME` (CI takes /opt/orfs/flow when it is unset), Python 3.11 or newer with its venv module (Debian's python3-venv), Icarus Verilog, and the sign-off command `signoff`, which is installed on the project's machines and judges every row of the specification. Only a last line of `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which CI accepts.
 
 On a fresh machine two commands do all the set-up and checking:
 
@@ -145,7 +147,7 @@ make          # closed transistor loop at typical, about 35 minutes, writes doc/
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs what it uses and calls `make test`. Other targets are:
+Every target first makes `.venv`, a venv of the repository's own, and installs into it the pinned NumPy, SciPy, matplotlib, pytest, cocotb and KLayout of requirements.txt, so an externally managed system Python (Debian's) is left alone. The Makefile puts `.venv/bin` first on PATH, so the benches that signoff starts as `python3` take the same packages. `.ci/run` installs its apt packages, makes the same venv with `make setup` and calls `make test`. `make help` lists the targets, and `make sim` without BENCH stops with a message. Other targets are:
 
 | target | what it does |
 |---|---|
@@ -163,7 +165,7 @@ make test     # pytest, then signoff run on every configuration in signoff/
 | `make flow` | the logic through the kit's stock OpenROAD flow into build/flow |
 | `make power` | power by block of the oscillator deck at tt, for the datasheet |
 | `make area` | the area estimate of the undrawn cells, for the datasheet |
-| `make iq-contributors IQ_RUN=folder` | doc/iq_contributors.md from a kept iq sample run |
+| `make iq-contributors` | doc/iq_contributors.md from the worst sample of the iq run that `signoff sim signoff/herqua.toml iq --samples 10` kept (IQ_RUN names another run or one sample) |
 | `make outbuf-skew` | the output buffers alone: I-to-Q skew over 20 mismatch seeds, edges, swing and input capacitance at each corner |
 
 ## Benches
