@@ -231,14 +231,34 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - With the pump, detector and dump buffer alone and vctrl held, the offset of zero net charge sat at +4.2 ps at 0.35 V and -8.7 ps at 0.85 V at tt, and dump moved 20 to 34 mV from vctrl within every cycle, while the README gave a DC figure of 0.75 mV. The loop locked 17.3 ps off at 0.85 V at tt, and the spur was worst at a window end at every corner.
      - degrades margin
      - A dump node that holds vctrl through the pulses, and a transient check in the pump bench at 0.35 V, vmid and 0.85 V.
-     - benches/pump/null.py (`make pump`, and a block of `make crossings`) drives the pump from the detector with div 30 ps early, on time and 30 ps late, fits the charge a cycle against the offset and prints the null, its slope and dump's excursion in lock. tests/test_pump_null.py checks its analysis on synthetic traces. The switches are a quarter as wide, the dump-side PMOS is trimmed and a 7.5 fF capacitor balances the dump switches' feedthrough (doc/failures.md, Pump). On d8697c7 the null reads -0.87 to +0.82 ps at tt, -2.56 to -2.04 ps at slow and +1.09 to +3.01 ps at fast, and -5.23 to +4.57 ps over the five crossings, against the aim of 2 ps (pump_null in signoff/pending), with dump within 2.6 to 9.4 mV of vctrl in lock. ref_spur at its three points at every corner comes from CI.
+     - benches/pump/null.py (`make pump`, and a block of `make crossings`) drives the pump from the detector with div 30 ps early, on time and 30 ps late, fits the charge a cycle against the offset and prints the null, its slope and dump's excursion in lock. tests/test_pump_null.py checks its analysis on synthetic traces. The switches are a quarter as wide, the dump-side PMOS is trimmed and a 7.5 fF capacitor balances the dump switches' feedthrough (doc/failures.md, Pump). On d8697c7 the null reads -0.87 to +0.82 ps at tt, -2.56 to -2.04 ps at slow and +1.09 to +3.01 ps at fast, and -5.23 to +4.57 ps over the five crossings, against the aim of 2 ps (pump_null in signoff/pending), with dump within 2.6 to 9.4 mV of vctrl in lock. In CI on d3c6e05 ref_spur reads -76.31 to -70.30 dBc at tt, -75.11 to -67.71 at slow and -75.58 to -72.68 at fast over its three points, worst at 0.85 V, against -57.26 at worst on 33d341a, so the aim of -70 dBc is missed at slow (spur_aim in signoff/pending).
    * - R5-4
      - The specification's pump has a replica-bias op amp, and the plan read it as the dump buffer, so no loop set UP equal to DN at vctrl. The mismatch ran from +3.2% at 0.35 V to -1.6% at 0.85 V at tt, -4.3% at slow and 0.85 V, and 5.4 to 6.4% at three crossings.
      - a part of the specification missing
      - A scaled replica of the UP source and DN sink held at vctrl by an op amp that sets the DN bias, beside the dump buffer.
-     - cells/rbamp.sp trims nbias until the replica's output (rep) sits at vctrl, and each sink group has its own cascode. benches/pump/static.py reads UP and DN within 0.62% at every code at 0.35, 0.60 and 0.85 V at tt, slow, fast and the five crossings on d8697c7. benches/pump/buffer_loop.py breaks the replica loop for .ac at tt, slow and fast, and benches/iref/startup.py times nbias after the release of hold, with hold released 1 us after pd as the sequencer does. ref_spur and the loop rows come from CI.
+     - cells/rbamp.sp trims nbias until the replica's output (rep) sits at vctrl, and each sink group has its own cascode. benches/pump/static.py reads UP and DN within 0.62% at every code at 0.35, 0.60 and 0.85 V at tt, slow, fast and the five crossings on d8697c7. benches/pump/buffer_loop.py breaks the replica loop for .ac at tt, slow and fast, and benches/iref/startup.py times nbias after the release of hold, with hold released 1 us after pd as the sequencer does. In CI on d3c6e05 every loop row is met, the loop bench's block runs read 327.5 uA UP and 328.2 uA DN at tt and code 3, and step_agreement reads 17.36, 18.88 and 15.02% at tt, slow and fast.
    * - R5-5
      - The six varactor taps sit at 0.38 to 0.76 of vcc through 2 to 3 kOhm into 1 pF each, poles at 55 to 80 MHz, so vcc reaches the tank at about half of Kvco. 10 mV of vcc ripple at 20 MHz gives sidebands near -25 dBc (calculation).
      - degrades supply rejection
      - Taps filtered well below the loop's bandwidth or taken from a filtered reference, and vcc pushing in the osc bench and the datasheet.
      - The osc bench prints static pushing and pushing at 20 MHz in the preset band at every corner, once with the banks' feed on a steady source of its own, so the taps' share is shown apart from the cores'. banksupply (cells/banksupply.sp) feeds both ladders at 0.82 vcc from a reference filtered at 40 kHz, and benches/banksupply/banksupply.py gives its loop, start-up and the ripple that reaches the gates at every corner and crossing (doc/supply_notes.md). The taps' share at 20 MHz fell by 37.3, 35.8 and 30.3 dB at tt, slow and fast, but the sideband for 10 mV at 20 MHz stays at -26.2 to -27.7 dBc, because the gates also follow the tanks' common mode through their coupling capacitors (supply_sideband in signoff/pending). The datasheet gives pushing and the sideband.
+   * - R5-6
+     - The model package's tests passed with its register semantics broken: a relock that never asserted pd, LOCK_TOL's fields swapped, auto_recal from the wrong bit and loss of lock removed. A reference of 0 Hz ran at 250 MHz, a NaN reference or run time gave a result, and the spur bench's lock check passed a NaN.
+     - hides a fault
+     - Scenarios that check the states they pass through, tests for loss of lock, auto_recal and both LOCK_TOL fields, bad inputs that raise, and lock checks that fail on NaN.
+     - tests/test_ip.py (relock needs LOCKED before the pd write and STANDBY after it, loss of lock with and without auto_recal, both LOCK_TOL fields, and a zero, negative, NaN or infinite reference or run time raise), tests/test_ip_faults.py, which applies each planted bug of tests/cases/faults to a copy of herqua and checks that those tests fail on it and pass on an unpatched copy, and tests/test_spur_lock.py for the spur bench's lock check with NaN figures. All pass on cf2ca18.
+   * - R5-7
+     - The datasheet's logic die area was printed by no bench, the area estimate typed in the bank's area and counted unknown models as zero, and the flow bench passed unindented unannotated drivers and VIOLATED slew, capacitance and fanout rows.
+     - untrue figures
+     - The flow prints the die area and fails on any VIOLATED row or unannotated driver, the estimate raises on an unknown model and reads the bank's area from a run, and the figures are rerun.
+     - benches/flow/flow.py prints die_area_um2 and fails on a VIOLATED row, an unannotated driver that is not a clock-tree dummy load, or a missing section (tests/test_flow_report.py with garbled reports in tests/cases/flow). benches/area/estimate.py raises on an unknown model, takes standard cells from the kit's LEF and the bank's area from its GDS (tests/test_area_estimate.py). The datasheet's logic area (62325 um²) and the README's relock figures are those of CI on d3c6e05 and tests/test_ip.py on cf2ca18.
+   * - R5-8
+     - `make` installed nothing, the pip line of .ci/run fails on Debian's externally managed Python 3.13, and `make sim` without BENCH ran signoff with an empty bench name.
+     - newcomer blocked
+     - A requirements file that `make` and .ci/run both install from, in a way that works on the system Python, a `make help`, and a clear error for a missing BENCH.
+     - requirements.txt is installed into the repository's own venv (.venv) by `make setup`, which every target needs and .ci/run calls. `make help` lists the targets, `make sim` without BENCH stops with a message, and `make iq-contributors` takes the worst sample of the kept iq run. `make` and `make test` were run in clean clones with an empty HOME (README, Set-up and use).
+   * - R5-9
+     - The model's register port lagged the RTL by up to two reg_clk periods: 13 of 60 seeded random register sequences read differently through the model and the RTL.
+     - an integration hazard
+     - The model takes writes from the third reg_clk edge after reset, reads STATUS through the same two flops and sends a write made during an open transfer in the next transfer, as the RTL does.
+     - tests/test_registers.py runs 60 seeded random sequences of writes, reads and waits over every address through the RTL in Icarus and herqua.ip and compares them read for read. On cf2ca18 all 60 sequences and all 796 reads agree, against 15 of 60 sequences before, and no difference is listed.

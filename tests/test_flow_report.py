@@ -66,27 +66,19 @@ def test_unindented_clock_loads_alone_pass(tmp_path):
     assert flow_bench.read_timing(report(tmp_path, text), "slow")[1] == []
 
 
-def test_count_without_its_list_fails(tmp_path):
-    text = GOOD.replace("Found 2 unannotated drivers.", "Found 3 unannotated drivers.")
-    with pytest.raises(flow_bench.FlowError, match="counts 3 unannotated drivers and lists 2"):
-        flow_bench.read_timing(report(tmp_path, text), "slow")
+GARBLED = [
+    ("Found 2 unannotated drivers.", "Found 3 unannotated drivers.", "counts 3 unannotated drivers and lists 2"),
+    ("Found 0 partially unannotated drivers.", "Found 1 partially unannotated drivers.\n _0388_/Y", "first _0388_/Y"),
+    ("Found 0 partially unannotated drivers.\n", "", "no count of partially unannotated drivers"),
+    (" clkload1/Y\n", " clkload1/Y\nWarning: net clk_root has 2 drivers\n", "unparsed line"),
+]
 
 
-def test_partial_drivers_count_too(tmp_path):
-    text = GOOD.replace("Found 0 partially unannotated drivers.", "Found 1 partially unannotated drivers.\n _0388_/Y")
-    with pytest.raises(flow_bench.FlowError, match="first _0388_/Y"):
-        flow_bench.read_timing(report(tmp_path, text), "slow")
-
-
-def test_missing_partial_count_fails(tmp_path):
-    text = GOOD.replace("Found 0 partially unannotated drivers.\n", "")
-    with pytest.raises(flow_bench.FlowError, match="no count of partially unannotated drivers"):
-        flow_bench.read_timing(report(tmp_path, text), "slow")
-
-
-def test_unparsed_line_among_drivers_fails(tmp_path):
-    text = GOOD.replace(" clkload1/Y\n", " clkload1/Y\nWarning: net clk_root has 2 drivers\n")
-    with pytest.raises(flow_bench.FlowError, match="unparsed line"):
+@pytest.mark.parametrize("old, new, message", GARBLED)
+def test_garbled_driver_list_fails(tmp_path, old, new, message):
+    text = GOOD.replace(old, new)
+    assert text != GOOD
+    with pytest.raises(flow_bench.FlowError, match=message):
         flow_bench.read_timing(report(tmp_path, text), "slow")
 
 

@@ -233,6 +233,7 @@ def main():
             emit(f"gate_ripple_steady_{frequency / 1e6:g}mhz", value)
     emit("startup_pd_us", starts["pd"] * 1e6)
     emit("startup_ramp_us", starts["ramp"] * 1e6)
+    emit("cpu_min", netlists.cpu_minutes(), 3)
     ok = max(above) <= -20 and margin >= 45
     if not ok:
         print("banksupply misses 20 dB of tap rejection above 1 MHz or 45 deg of phase margin", file=sys.stderr)

@@ -113,7 +113,7 @@ Each bench prints its own CPU time (cpu_min: the bench's process and every simul
 | divider | | 1.48 at -40 C, 1.47 at 125 C | 1.50 at -40 C, 1.58 at 125 C | an operating point without self-heating, then two 7.2 and 9.2 GHz runs pinned to it |
 | logic | 1.20 | | | no corner |
 | flow | 10.05 | | | no corner, one core at niceness 10 |
-| banksupply | | | | no row uses it, so CI does not run it (benches/banksupply/banksupply.py by hand takes about 3 CPU minutes a corner) |
+| banksupply | 1.48 | | | no row uses it, so CI does not run it; the tt figure is from `signoff sim` on cf2ca18 with the bench's own cpu_min added, 84 s of wall time |
 
 The rows add up to about 361 CPU minutes and the faults to about 84 more (lpf_c1_small 59.1, qsign_inputs_swapped 16.4, ptat_gate_drive 6.9, logic_search_on_wrong_sign 1.2), so on a machine with 2 cores CI would take close to four hours, over its hard limit of 120 minutes.
 
@@ -164,7 +164,7 @@ Every target first makes `.venv`, a venv of the repository's own, and installs i
 | `make sim BENCH=osc CORNER=slow` | one bench at one corner |
 | `make flow` | the logic through the kit's stock OpenROAD flow into build/flow |
 | `make power` | power by block of the oscillator deck at tt, for the datasheet |
-| `make area` | the area estimate of the undrawn cells, for the datasheet |
+| `make area` | the area estimate of the undrawn cells, for the datasheet, with the bank's area from its GDS (it fails on a model it does not know) |
 | `make iq-contributors` | doc/iq_contributors.md from the worst sample of the iq run that `signoff sim signoff/herqua.toml iq --samples 10` kept (IQ_RUN names another run or one sample) |
 | `make outbuf-skew` | the output buffers alone: I-to-Q skew over 20 mismatch seeds, edges, swing and input capacitance at each corner |
 
@@ -182,7 +182,7 @@ Every target first makes `.venv`, a venv of the repository's own, and installs i
 | model | six runs at a time at the corner's own vmid (vdd/2): the tuning table of every band at 9 points or more over the window, Icp at each code, R1, C1, C2 and the banks' capacitance, and in the preset band (nearest 8.0 GHz at vmid) the divider and pump delays and the wrong mode's offset, then the model; at tt also the oscillator's sensitivity functions and .noise | phase_margin, bandwidth_low, bandwidth_high, lock_time, jitter |
 | banksupply | banksupply with iref and both extracted banks with their coils as its load, band 8 at vmid: its loop gain broken at the error amplifier, the ripple that reaches the varactor gates against the ladders on vcc, its start from pd and from a supply ramp, and its power (doc/supply_notes.md) | none |
 | logic | the reset test and 33 cocotb cases on Icarus around the model's event loop, with the tt, slow and fast tables | logic_bench, logic_reset |
-| flow | the RTL through the kit's stock OpenROAD flow to a routed block, then OpenSTA on the final database at the slow and fast Liberty, one corner at a time (doc/logic.md) | flow_setup_slack, flow_hold_slack, flow_violations |
+| flow | the RTL through the kit's stock OpenROAD flow to a routed block, then OpenSTA on the final database at the slow and fast Liberty, one corner at a time; prints the die area and fails on any VIOLATED row or unannotated driver that is not a clock-tree dummy load (doc/logic.md) | flow_setup_slack, flow_hold_slack, flow_violations |
 
 The pump has benches of its own outside sign-off, each taking corner and crossing names, and `make pump` runs them all at tt, slow and fast (PUMP_CORNERS takes crossings too): benches/pump/static.py (UP and DN currents at every code at 0.35, 0.60 and 0.85 V, and dump against vctrl with the pump idle every 50 mV over the window), benches/pump/hold.py (hold and its release, and with --pulse dump's recovery after one 200 ps pulse of each sign), benches/pump/buffer_loop.py (the loop gain of the dump buffer and of the replica bias, each broken at its sensing input, with phase and gain margins) and benches/pump/null.py (the detector driving the pump with vctrl held at 0.35 V, vmid and 0.85 V, div 30 ps early, on time and 30 ps late, and the offset of zero net charge a cycle with dump's excursion from vctrl in lock). On d8697c7 UP and DN agree within 0.62% at every code and level at tt, slow, fast and the five crossings, the replica loop has at least 80.2 deg of phase margin and the dump buffer at least 58.5 deg at tt, slow and fast, and the null reads -0.87 to +0.82 ps at tt, -2.56 to -2.04 ps at slow and +1.09 to +3.01 ps at fast, with dump within 4.1 to 7.7 mV of vctrl in lock (schematic, run by hand). The null misses its aim of 2 ps at slow, fast and four crossings (pump_null in signoff/pending). null.py takes 5.3 to 5.5 CPU minutes a corner.
 
@@ -250,7 +250,7 @@ The drawn wiring adds about 63 fF across the tank, and about 9 fF to ground on e
 
 The logic (doc/logic.md) runs the start-up sequencer, band search over a 256-cycle window of clk counting both edges of fb_half, lock and loss-of-lock detection, the quadrature-sign check with its restart and retry limit, and the register block on reg_clk. Its testbench closes the loop around the model's event loop (`herqua.model.Plant`) on the committed tuning tables of the three corners, and every case is its own cocotb test.
 
-The importable model `herqua.ip.Herqua` holds one corner's fitted parameters and the logic's register map, and runs the logic's sequence one clk edge a step around the Plant. Its reads and writes are compared with the RTL's, read for read, by tests/test_registers.py, and tests/test_ip.py runs a cold start, a band override, a power-down and a relock from standby on it. At 250 MHz the relock from standby holds the phase error under 5 ps 13.96, 14.00 and 13.84 us after pd is cleared at tt, slow and fast, and asserts locked 17.63 to 17.64 us after it (doc/model.md, herqua.ip on e276f15 with the committed tables).
+The importable model `herqua.ip.Herqua` holds one corner's fitted parameters and the logic's register map, and runs the logic's sequence one clk edge a step around the Plant. Its register port takes writes from the third reg_clk edge after reset, reads STATUS through the RTL's two flops and sends a write made during an open transfer in the next one, and tests/test_registers.py runs 60 seeded random sequences of writes, reads and waits through the RTL in Icarus and through the model and compares them read for read (all 796 reads agree on cf2ca18). tests/test_ip.py runs a cold start, a band override, a power-down, a relock from standby, loss of lock with and without auto_recal and both fields of LOCK_TOL on it, and each scenario raises if it does not pass through the states it needs. tests/test_ip_faults.py applies five planted bugs to a copy of the package and checks that these tests fail on each. At 250 MHz the relock from standby holds the phase error under 5 ps 13.91, 14.12 and 13.81 us after pd is cleared at tt, slow and fast, and asserts locked 17.64 to 17.65 us after it (doc/model.md, tests/test_ip.py on cf2ca18 with the committed tables).
 
 The model reads like its equations: the loop gain of a third-order type-2 loop with the banks' capacitance in C2 and the divider and pump delay, phase margin at every band's worst local Kvco across the window, and the crossover over the points that lock between 7.8 and 8.2 GHz. The pump code for each band (`ICP_CODE_BY_BAND`, the same table in the RTL) centres the crossover over the three corners. The jitter estimate adds the reference floor of -150 dBc/Hz times N squared, the pump's and R1's noise through the loop, and the oscillator's phase noise from 20 charge kicks over one cycle (its impulse sensitivity) with .noise device noise at bias points of the cycle. It is an estimate, because ngspice has no periodic noise analysis. doc/phase_noise.png shows it by source.
 
@@ -262,7 +262,7 @@ The loop was closed first on the bring-up models in benches/behavioural/ (ideal 
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with its figure and reason, and every part of the specification that is not built yet. CI prints it before the tests. Every row of the lock is met, and the I/Q stretch goal of 1.5 deg is not (iq_stretch_goal, 1.696 deg). One part of the specification is not built: the pump's replica-bias op amp (pump_replica_bias). The project's own items cover figures at the crossings outside the sign-off corners, the hv PMOS folds' drain-to-body voltage, an order effect in the cold-start bench, and CI's wall time. Five faults are in the configurations, each a patch that `signoff run` applies to a copy. In signoff/herqua.toml: qsign's I and Q inputs swapped (quadrature_sign, 6 sign errors at tt on a copy of 859aeb2, caught in CI on ead93be and on 33d341a), C1 of the loop filter drawn at a tenth of its area (phase_margin, 8.4 to 11.2 deg in CI on 25883d2), the level shift's gate drive taken back from the PTAT tail (divider_temperature, 8 ratio errors at -40 C) and a wrong sign while locked sent to a band search (logic_bench, 3 failures). In signoff/bank.toml: the switches' strip loop stopping one short, which leaves the last drain finger of every switch floating (caught by lvs).
+`signoff/pending` lists every row that is not met, with its figure and reason, and every part of the specification that is not built yet. CI prints it before the tests. Every row of the lock is met, the I/Q stretch goal too (1.108 deg in CI on d3c6e05), and every part of the specification is built. The project's own items cover the pump's net-charge null and the spur aim it sets at slow, the sideband from vcc ripple, figures at the crossings outside the sign-off corners, the hv PMOS folds' drain-to-body voltage, an order effect in the cold-start bench, and CI's wall time. Five faults are in the configurations, each a patch that `signoff run` applies to a copy. In signoff/herqua.toml: qsign's I and Q inputs swapped (quadrature_sign, 6 sign errors at tt on a copy of 859aeb2, caught in CI on ead93be, 33d341a and d3c6e05), C1 of the loop filter drawn at a tenth of its area (phase_margin, 8.4 to 11.2 deg in CI on 25883d2), the level shift's gate drive taken back from the PTAT tail (divider_temperature, 8 ratio errors at -40 C) and a wrong sign while locked sent to a band search (logic_bench, 3 failures). In signoff/bank.toml: the switches' strip loop stopping one short, which leaves the last drain finger of every switch floating (caught by lvs).
 
 ## Documents
 

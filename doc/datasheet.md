@@ -72,26 +72,26 @@ A write lands on the reg_clk edge that samples reg_we and reaches the clk domain
 
 ## Results
 
-From CI on 33d341a (a clean clone with an empty HOME), with power at slow and fast from `make loop-corners` on a7d81f8, before the oscillator's tails became npn13G2v and before the coupling ratio of 1.
+From CI on d3c6e05 (a clean clone with an empty HOME), with power at slow and fast from `make loop-corners` on a7d81f8, before the oscillator's tails became npn13G2v and before the coupling ratio of 1.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| lowest frequency in the window | at most 7.8 GHz | 7.387 | 7.166 | 7.653 | schematic |
-| highest frequency in the window | at least 8.2 GHz | 8.709 | 8.373 | 9.027 | schematic |
-| overlap of adjacent bands | at least 20% | 161.4 | 149.5 | 182.2 | schematic |
-| I/Q phase error, worst of ten mismatch samples and of both edges | at most 3 deg | 1.696 | | | schematic |
-| reference spur, worst of lock at 0.35 V, vmid and 0.85 V | at most -45 dBc | -60.96 | -57.26 | -62.10 | schematic |
-| power, whole transistor loop in lock | at most 110 mW at typical | 102.27 | 107.17 (not rerun) | 84.76 (not rerun) | schematic |
-| lock error, whole transistor loop at tt, settling run at slow and fast | at most 5 ps | 2.066 | 0.355 | 0.153 | schematic |
+| lowest frequency in the window | at most 7.8 GHz | 7.387 | 7.166 | 7.655 | schematic |
+| highest frequency in the window | at least 8.2 GHz | 8.703 | 8.365 | 9.023 | schematic |
+| overlap of adjacent bands | at least 20% | 163.5 | 150.8 | 185.2 | schematic |
+| I/Q phase error, worst of ten mismatch samples and of both edges | at most 3 deg | 1.108 | | | schematic |
+| reference spur, worst of lock at 0.35 V, vmid and 0.85 V | at most -45 dBc | -70.30 | -67.71 | -72.68 | schematic |
+| power, whole transistor loop in lock | at most 110 mW at typical | 102.38 | 107.17 (not rerun) | 84.76 (not rerun) | schematic |
+| lock error, whole transistor loop at tt, settling run at slow and fast | at most 5 ps | 2.154 | 0.863 | 0.301 | schematic |
 | wrong counts and corrections in the first ten cycles | 0 | 0, 0 | 0, 0 | 0, 0 | schematic |
-| model against transistors on the step response | at most 20% | 16.07 | 15.14 | 13.91 | schematic and model |
-| phase margin | at least 50 deg | 55.60 | 56.99 | 53.85 | model |
-| loop crossover | 3.5 to 6.5 MHz | 4.60 to 5.70 | 4.46 to 5.28 | 4.61 to 6.02 | model |
-| lock time from reset, RTL around the model | at most 20 us | 14.06 | 14.31 | 14.05 | model |
-| locked flag from reset, worst of 243.75, 250 and 256.25 MHz | at most 20 us | 17.57 | 18.03 | 18.03 | model |
-| integrated jitter, 10 kHz to 100 MHz | at most 1.5 ps | 0.197 (estimate) | | | model |
+| model against transistors on the step response | at most 20% | 17.36 | 18.88 | 15.02 | schematic and model |
+| phase margin | at least 50 deg | 56.21 | 57.17 | 54.23 | model |
+| loop crossover | 3.5 to 6.5 MHz | 4.61 to 5.72 | 4.45 to 5.23 | 4.67 to 6.03 | model |
+| lock time from reset, RTL around the model | at most 20 us | 14.22 | 14.44 | 14.10 | model |
+| locked flag from reset, worst of 243.75, 250 and 256.25 MHz | at most 20 us | 18.02 | 18.02 | 18.02 | model |
+| integrated jitter, 10 kHz to 100 MHz | at most 1.5 ps | 0.212 (estimate) | | | model |
 | peak Vce of any npn13G2 | at most 1.6 V | 1.419 | 1.382 | 1.573 | schematic |
-| peak Vce of any npn13G2v (tails) | at most 2.2 V | 1.740 | 1.654 | 1.833 | schematic |
+| peak Vce of any npn13G2v (tails) | at most 2.2 V | 1.739 | 1.653 | 1.833 | schematic |
 | divider ratio at -40 and 125 C | 0 errors | | 0, 0 | 0, 0 | schematic |
 | quadrature sign read by the transistor qsign, bands 0, 8 and 15 started in each mode | 0 errors | 0 | 0 | 0 | schematic |
 | bank span over its largest code step | at least 1.2 | 2.364 | 2.177 | 2.647 | extracted |
@@ -99,70 +99,70 @@ From CI on 33d341a (a clean clone with an empty HOME), with power at slow and fa
 | hold slack of the routed logic, slow and fast | at least 0 ns | 0.098 | | | flow |
 | router violations | 0 | 0 | | | flow |
 
-Open items and their reasons are listed in signoff/pending. Every row of the specification is met, and one part of it is not built yet, the pump's replica-bias op amp (pump_replica_bias). The same list keeps the project's own open items. The pump's UP and DN currents differ by 5.4 to 6.4% at 0.85 V at three crossings (crossings_pump), the model bench stopped at fast_hot_low because the wrong mode died out there (crossings_model), the qsign bench could not judge band 0's wrong-mode start at fast_hot_low and fast_hot_high because the oscillator left that mode within about 3 ns (crossings_qsign), both in crossing runs made before the coupling ratio of 1 and not repeated since, and the cold-start bench's 250 MHz case depends on the order of its cases by up to 0.23 us (coldstart_order). The hv PMOS folds of qsign and cmldiv_ls have their body at vcc, so their drain-to-body voltage equals their VDS, 1.96 and 2.11 V at tt and fast in qsign (qsign bench, signoff sim on 859aeb2). That is within the card's VDS_MAX of 3.0 V but over its junction limit VDB_MAX of 1.6 V (fold_junction).
+Open items and their reasons are listed in signoff/pending. Every row of the specification is met and every part of it is built. The same list keeps the project's own open items. The pump's net-charge null misses its aim of 2 ps at slow, fast and the crossings (pump_null), and with it the spur misses the pump's aim of -70 dBc at slow and 0.85 V (spur_aim). 10 mV of vcc ripple at 20 MHz gives a sideband near -27 dBc (supply_sideband, section Supply rejection). The model bench stopped at fast_hot_low because the wrong mode died out there (crossings_model), the qsign bench could not judge band 0's wrong-mode start at fast_hot_low and fast_hot_high because the oscillator left that mode within about 3 ns (crossings_qsign), both in crossing runs made before the coupling ratio of 1 and not repeated since, and the cold-start bench's 250 MHz case depends on the order of its cases by up to 0.23 us (coldstart_order). The hv PMOS folds of qsign and cmldiv_ls have their body at vcc, so their drain-to-body voltage equals their VDS, 1.96 and 2.11 V at tt and fast in qsign (qsign bench, signoff sim on 859aeb2). That is within the card's VDS_MAX of 3.0 V but over its junction limit VDB_MAX of 1.6 V (fold_junction). CI takes longer than the 45 minutes it must stay under (ci_time).
 
 ## Power
 
-The loop draws 102.27 mW at tt over the last 200 ns of the whole transistor loop in lock (CI on 33d341a, schematic with the extracted banks). At slow and fast it drew 107.17 and 84.76 mW before the npn13G2v tails and the coupling ratio of 1 (`make loop-corners` on a7d81f8), and those runs were not repeated. The coupling ratio added 7.5 mW at tt, so slow likely exceeds the 110 mW that the specification states at typical. The oscillator deck's blocks were split by giving each its own supply source, in a 6.5 ns run in band 7 at vmid with the mean current over its last 2 ns (`make power`, benches/power/power.py on the cells of f954faf, schematic with the extracted banks at tt):
+The loop draws 102.38 mW at tt over the last 200 ns of the whole transistor loop in lock (CI on d3c6e05, schematic with the extracted banks). At slow and fast it drew 107.17 and 84.76 mW before the npn13G2v tails and the coupling ratio of 1 (`make loop-corners` on a7d81f8), and those runs were not repeated. The coupling ratio added 7.5 mW at tt, so slow likely exceeds the 110 mW that the specification states at typical. The oscillator deck's blocks were split by giving each its own supply source, in a 6.5 ns run in band 7 at vmid with the mean current over its last 2 ns (`make power`, benches/power/power.py on cf2ca18, schematic with the extracted banks at tt):
 
 | block | power, mW |
 |---|---|
-| oscillator cores and coupling pairs (qvco and coils) | 37.86 |
-| output buffers, I and Q | 24.83 |
-| divider buffers, I and Q | 10.42 |
-| first CML divider | 8.99 |
-| quadrature sign flop | 3.13 |
-| bias reference (iref) | 1.17 |
-| banks, both tap ladders | 0.94 |
-| sum of the above | 87.35 |
-| rest of the loop: second CML divider, level-shifting divider, TSPC dividers, detector, pump, buffer amplifier, level shifters (the loop's total in CI on 33d341a less the sum) | 14.92 |
+| oscillator cores and coupling pairs (qvco and coils) | 38.00 |
+| output buffers, I and Q | 24.91 |
+| divider buffers, I and Q | 10.46 |
+| first CML divider | 9.02 |
+| quadrature sign flop | 3.14 |
+| bias reference (iref) | 1.18 |
+| banks, both tap ladders and banksupply | 0.93 |
+| sum of the above | 87.63 |
+| rest of the loop: second CML divider, level-shifting divider, TSPC dividers, detector, pump, replica bias, buffer amplifier, level shifters (the loop's total in CI on d3c6e05 less the sum) | 14.75 |
 
 ## Lock
 
-After reset the logic waits 128 clk cycles, checks the quadrature sign for 64, searches the band with 256-cycle count windows, releases hold and counts LOCK_WINDOWS good windows before it asserts locked. The transistor qsign settles to the sign 0.60, 0.66 and 0.64 ns after the oscillator starts at tt, slow and fast (qsign bench, CI on 33d341a, schematic with the extracted banks), far inside the 128-cycle wait. At the crossings it settled within 0.70 ns in every run that the bench could judge (crossing runs on 859aeb2, before the coupling ratio of 1). At fast_hot_low and fast_hot_high band 0 leaves the wrong mode within about 3 ns of a wrong-mode start, so that run is not judged and counts as a sign error (Crossings, section Quadrature sign). With the RTL around the model (benches/logic/coldstart.py in the model bench, CI on 33d341a) the phase error stays under 5 ps from 14.06, 14.31 and 14.05 us after reset at tt, slow and fast, the worst of references at 243.75, 250 and 256.25 MHz. The locked flag follows about 4 us later, after one good count window, and comes 17.57, 18.03 and 18.03 us after reset at tt, slow and fast, the worst of the three references.
+After reset the logic waits 128 clk cycles, checks the quadrature sign for 64, searches the band with 256-cycle count windows, releases hold and counts LOCK_WINDOWS good windows before it asserts locked. The transistor qsign settles to the sign 0.60 ns after the oscillator starts at tt (qsign bench, CI on d3c6e05, schematic with the extracted banks), far inside the 128-cycle wait. At the crossings it settled within 0.70 ns in every run that the bench could judge (crossing runs on 859aeb2, before the coupling ratio of 1). At fast_hot_low and fast_hot_high band 0 leaves the wrong mode within about 3 ns of a wrong-mode start, so that run is not judged and counts as a sign error (Crossings, section Quadrature sign). With the RTL around the model (benches/logic/coldstart.py in the model bench, CI on d3c6e05) the phase error stays under 5 ps from 14.22, 14.44 and 14.10 us after reset at tt, slow and fast, the worst of references at 243.75, 250 and 256.25 MHz. The locked flag follows about 4 us later, after one good count window, and comes 18.02 us after reset at tt, slow and fast, the worst of the three references.
 
-On the importable model (herqua.ip, doc/model.md) a relock from standby at 250 MHz holds the phase error under 5 ps 13.90, 14.11 and 13.80 us after pd is cleared at tt, slow and fast, and locked asserts 17.63 to 17.64 us after it (herqua.ip on 33d341a with the model tables committed on a068c4f, fitted with the extracted banks). The model follows the RTL's sequence cycle for cycle, and its cold-start lock times agree with the RTL bench's run one reference at a time (doc/model.md).
+On the importable model (herqua.ip, doc/model.md) a relock from standby at 250 MHz holds the phase error under 5 ps 13.91, 14.12 and 13.81 us after pd is cleared at tt, slow and fast, and locked asserts 17.64 to 17.65 us after it (tests/test_ip.py on cf2ca18 with the model tables committed on a068c4f, fitted with the extracted banks). The model follows the RTL's sequence cycle for cycle, its register port takes writes and reads STATUS with the RTL's timing, and 60 seeded random register sequences read the same from both (tests/test_registers.py), and its cold-start lock times agree with the RTL bench's run one reference at a time (doc/model.md).
 
 ![Lock transient](lock_transient.png)
 
-The transient above is the whole transistor loop at tt, released from hold with a 54 ps phase error (CI on 33d341a, schematic with extracted banks).
+The transient above is the whole transistor loop at tt, released from hold with a 54 ps phase error (CI on d3c6e05, schematic with extracted banks).
 
 ## Jitter
 
-The integrated jitter from 10 kHz to 100 MHz is an estimate, because ngspice has no periodic noise analysis. The oscillator's phase noise comes from 20 charge kicks over one cycle (its impulse sensitivity) and .noise device noise at bias points of the cycle, and the loop shapes each source (model bench at tt, CI on 33d341a). The oscillator's share holds white device noise only. A flicker part with its 1/f³ corner put at 10 MHz, above what the loop's crossover lets through, would raise the total to 214 fs (README, Logic and model):
+The integrated jitter from 10 kHz to 100 MHz is an estimate, because ngspice has no periodic noise analysis. The oscillator's phase noise comes from 20 charge kicks over one cycle (its impulse sensitivity) and .noise device noise at bias points of the cycle, and the loop shapes each source (model bench at tt, CI on d3c6e05). The oscillator's share holds white device noise only. A flicker part with its 1/f³ corner put at 10 MHz, above what the loop's crossover lets through, would raise the total to 214 fs (README, Logic and model):
 
 | source | jitter, fs rms |
 |---|---|
-| reference, -150 dBc/Hz floor times N squared | 97.6 |
-| pump | 146.4 |
-| R1 of the filter | 54.2 |
-| oscillator | 69.6 |
-| total | 197 |
+| reference, -150 dBc/Hz floor times N squared | 97.4 |
+| pump | 166.3 |
+| R1 of the filter | 54.1 |
+| oscillator | 70.1 |
+| total | 212 |
 
 ![Phase noise by source](phase_noise.png)
 
 ## Tuning
 
-Sixteen bands cover 7.17 to 8.37 GHz at slow and 7.65 to 9.03 GHz at fast inside the 0.35 to 0.85 V control window, with adjacent bands overlapping by at least 149% of their step. The six varactor slices hold the local Kvco within 1.13:1 across the window between 7.8 and 8.2 GHz.
+Sixteen bands cover 7.17 to 8.37 GHz at slow and 7.65 to 9.02 GHz at fast inside the 0.35 to 0.85 V control window, with adjacent bands overlapping by at least 150% of their step (CI on d3c6e05). The six varactor slices hold the local Kvco within 1.12:1 across the window between 7.8 and 8.2 GHz.
 
 ![Tuning curves](tuning_curves.png)
 
 ## Supply rejection
 
-Both banks take their gate ladders from banksupply, which holds them at 0.82 vcc from a reference filtered at 40 kHz, so the varactor taps follow vcc at DC and not above the loop's bandwidth (doc/supply_notes.md). The osc bench measures vcc pushing in the preset band before its sweeps: static pushing from two runs at vcc ±25 mV, and pushing at 20 MHz from a run with 10 mV of vcc ripple at 20 MHz. Each is repeated with the banks' feed on a steady source of its own, which gives the cores' share, and the taps' share is the difference. The figures are from `signoff sim signoff/herqua.toml osc` at tt and fast and osc.py at slow on the supply branch's commits 874724c and 4b34f2e, whose cells are those of this datasheet (schematic with the extracted banks).
+Both banks take their gate ladders from banksupply, which holds them at 0.82 vcc from a reference filtered at 40 kHz, so the varactor taps follow vcc at DC and not above the loop's bandwidth (doc/supply_notes.md). The osc bench measures vcc pushing in the preset band before its sweeps: static pushing from two runs at vcc ±25 mV, and pushing at 20 MHz from a run with 10 mV of vcc ripple at 20 MHz. Each is repeated with the banks' feed on a steady source of its own, which gives the cores' share, and the taps' share is the difference. The figures are from the osc bench in CI on d3c6e05 (schematic with the extracted banks).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | static pushing, MHz/V (cores' share, taps' share) | -212.8 (-17.1, -195.7) | -226.9 (-34.1, -192.8) | -194.7 (-10.6, -184.1) |
-| pushing at 20 MHz, MHz/V (cores' share, taps' share) | 180.8 (180.3, 0.61) | 196.8 (196.3, 0.59) | 164.7 (163.2, 1.50) |
-| deviation for 10 mV of vcc ripple at 20 MHz, MHz | 1.808 | 1.968 | 1.647 |
+| pushing at 20 MHz, MHz/V (cores' share, taps' share) | 180.8 (180.3, 0.66) | 196.9 (196.3, 0.62) | 164.7 (163.2, 1.50) |
+| deviation for 10 mV of vcc ripple at 20 MHz, MHz | 1.808 | 1.969 | 1.647 |
 | sideband for 10 mV of vcc ripple at 20 MHz, dBc | -26.90 | -26.16 | -27.71 |
 
 The loop removes static pushing inside its bandwidth. At 20 MHz the taps' share fell by 37.3, 35.8 and 30.3 dB against the ladders on vcc, but the sideband did not fall, because the varactor gates also follow the tanks' common mode through their coupling capacitors, and that path is counted with the cores. The supply must carry under about 1 mV of ripple near 20 MHz for a sideband under -46 dBc. This stands in signoff/pending as supply_sideband.
 
 ## Quadrature accuracy
 
-The I/Q phase error is judged on both edges of the differential outputs (outi_p - outi_n against outq_p - outq_n), so the converter's track-and-hold may sample on the rising or the falling edge. Over ten mismatch samples at tt in bands 0, 8 and 15 the worst error is 1.696 deg (sample 7), with 0.858 deg rms over the ten and nine samples within the stretch goal of 1.5 deg (CI on 33d341a, schematic with the extracted banks). Without mismatch both edges read within 0.02 deg. The cores are coupled at a ratio of 1, which cuts the tank's share of the error by about three against a ratio of 0.5, and the output buffers drive their pairs from emitter followers so that an offset moves their crossings less (doc/failures.md, Quadrature accuracy).
+The I/Q phase error is judged on both edges of the differential outputs (outi_p - outi_n against outq_p - outq_n), so the converter's track-and-hold may sample on the rising or the falling edge. Over ten mismatch samples at tt in bands 0, 8 and 15 the worst error is 1.108 deg (sample 6), with 0.684 deg rms over the ten, and every sample is within the stretch goal of 1.5 deg (CI on d3c6e05, schematic with the extracted banks). The kit draws mismatch in instance order, and banksupply added devices, so these samples are not the draws of earlier runs. On 33d341a, before banksupply, the same bench read 1.696 deg at worst (sample 7) and 0.858 deg rms. Without mismatch both edges read within 0.02 deg. The cores are coupled at a ratio of 1, which cuts the tank's share of the error by about three against a ratio of 0.5, and the output buffers drive their pairs from emitter followers so that an offset moves their crossings less (doc/failures.md, Quadrature accuracy).
 
 | mismatch on, sample 7 at band 0, rising edges | I/Q error, deg |
 |---|---|
@@ -172,7 +172,7 @@ The I/Q phase error is judged on both edges of the differential outputs (outi_p 
 | banks | -0.438 |
 | every other group | under 0.07 each |
 
-The split reruns the sample with the kit's mismatch on in one group at a time (doc/iq_contributors.md, benches/iq/contributors.py on b0e029b).
+The split reruns that sample 7 of 33d341a's draws with the kit's mismatch on in one group at a time (doc/iq_contributors.md, benches/iq/contributors.py on b0e029b). It was not rerun on the new draws.
 
 ## Drawn bank
 
@@ -185,9 +185,9 @@ The bank is drawn in Magic from the kit's own generators (layout/bank.tcl) and u
 | block | count | area each, um² | area, mm² | how |
 |---|---|---|---|---|
 | bank | 2 | 34137 | 0.068 | drawn, bank.area_um2 |
-| logic | 1 | 61804 | 0.062 | routed by the flow in CI on 78cffb8, die area (core 45113 um²), 1710 cells |
-| every other cell of the macro | | | 0.354 | estimate |
+| logic | 1 | 62325 | 0.062 | routed by the flow in CI on d3c6e05, die area (core 45317 um²), 1733 cells |
+| every other cell of the macro | | | 0.355 | estimate |
 | coils | 2 | | 0.08 | estimate |
-| total | | | 0.56 | 0.13 mm² of it measured |
+| total | | | 0.57 | 0.13 mm² of it measured |
 
-The estimate for the undrawn cells is the sum of their device footprints, as the kit's generators draw them, times 2.96, the ratio of the drawn bank's area to its own device footprints (benches/area/estimate.py on 0125485). banksupply is by far the largest (0.208 mm²), for its 100 pF MOS output capacitor and the megaohm rppd divider of its reference. The estimate counts the 34 pF cap_cmim that is stacked over that MOS capacitor as a device of its own, about 0.068 mm² of it, so it reads high by about that much. The lpf (0.033 mm², the 15.7 pF of C1), the two outbufs (0.021 mm²), iref (0.018 mm²) and the pump (0.016 mm²) follow. The coils are outside every block and are not drawn. We take 0.04 mm² for each 0.64 nH centre-tapped coil, about a 200 um square, as an assumption of this datasheet and not a measurement.
+The estimate for the undrawn cells is the sum of their device footprints, as the kit's generators draw them, times 2.96, the ratio of the drawn bank's area to its own device footprints (benches/area/estimate.py on cf2ca18, with the bank's area read from its GDS and the standard cells' from the kit's LEF). banksupply is by far the largest (0.208 mm²), for its 100 pF MOS output capacitor and the megaohm rppd divider of its reference. The estimate counts the 34 pF cap_cmim that is stacked over that MOS capacitor as a device of its own, about 0.068 mm² of it, so it reads high by about that much. The lpf (0.033 mm², the 15.7 pF of C1), the two outbufs (0.021 mm²), iref (0.018 mm²) and the pump (0.017 mm²) follow. The coils are outside every block and are not drawn. We take 0.04 mm² for each 0.64 nH centre-tapped coil, about a 200 um square, as an assumption of this datasheet and not a measurement.

@@ -198,7 +198,7 @@ These are failures met while designing banksupply, the filtered supply of the ba
 - **Left on in power-down.** Without a pd input the first start-up run read 0.09 us from pd release, because with vbn at 0 the pass gate kept its operating point and the pins never fell. Fixed with a pd input that holds the pass gate at vcc.
 - **Start-up run stopped at slow.** A 1 ns pd edge at 0.5 us stopped ngspice with a time step too small in iref's xq1. Fixed in the bench by releasing pd at 1 us with a 100 ps edge, as iref's own start-up bench does.
 - **Slow start after a supply ramp.** The reference's 40 kHz filter settled to 1% 14 to 19 us after a 1 us vcc ramp with pd low. Fixed with a precharge divider of the same ratio while pd is high: 0.5 us from pd release.
-- **Oscillator operating points lost after banksupply.** CI on a clean clone of 3063717 stopped the loop bench at fast on the operating point without self-heating of its gain run in band 11 at vctrl 0.61 V (gmin stepping, source stepping and the transient op all failed, with NaN from the core's xq1a on), and iq sample 2 at tt on its band 0 start in the same way. By hand the fast deck found its operating point with `.nodeset v(vccb)=2.1525` (0.82 vcc) and not with vccb on an ideal 2.1525 V source, so the start is fragile rather than banksupply's loop wrong. The iq deck converged with the same seed. oscdeck's operating decks then seeded vccb at 0.82 vcc, and CI on 456277f lost three iq samples' starts instead (sample 4 band 15 among them), which had converged without the seed. By hand on 31 operating decks of that CI's mismatch samples and the fast loop, the seeded deck lost 2, and the same deck with `.options gmin=1e-11` lost 2 others, with `.options pivrel=1e-2` 4 others; no deck was lost by all three, so the cause is Newton's chaotic path on these decks, not one setting. Fixed by running a lost operating deck again on the next of four solver settings (oscdeck, OPERATING_SETTINGS); each run prints the setting on which a deck converged when it was not the first.
+- **Oscillator operating points lost after banksupply.** CI on a clean clone of 3063717 stopped the loop bench at fast on the operating point without self-heating of its gain run in band 11 at vctrl 0.61 V (gmin stepping, source stepping and the transient op all failed, with NaN from the core's xq1a on), and iq sample 2 at tt on its band 0 start in the same way. By hand the fast deck found its operating point with `.nodeset v(vccb)=2.1525` (0.82 vcc) and not with vccb on an ideal 2.1525 V source, so the start is fragile rather than banksupply's loop wrong. The iq deck converged with the same seed. oscdeck's operating decks then seeded vccb at 0.82 vcc, and CI on 456277f lost three iq samples' starts instead (sample 4 band 15 among them), which had converged without the seed. By hand on 31 operating decks of that CI's mismatch samples and the fast loop, the seeded deck lost 2, and the same deck with `.options gmin=1e-11` lost 2 others, with `.options pivrel=1e-2` 4 others; no deck was lost by all three, so the cause is Newton's chaotic path on these decks, not one setting. Fixed by running a lost operating deck again on the next of four solver settings (oscdeck, OPERATING_SETTINGS); each run prints the setting on which a deck converged when it was not the first. CI on d3c6e05 passed with it, where three iq samples' band starts converged on the second setting.
 - **The 20 MHz sideband did not fall.** Filtering the taps took their share of the 20 MHz pushing from 36.6 to 49.2 MHz/V down to 0.59 to 1.5 MHz/V, but 10 mV of vcc ripple at 20 MHz still gives -26.2 to -27.7 dBc at tt, slow and fast. The cores' share is 160 to 200 MHz/V there, against 11 to 34 MHz/V static, because the varactor gates follow the tanks' common mode through their coupling capacitors (0.47 V/V at 20 MHz with the pins held steady). Open.
 
 ## Flow and behavioural model

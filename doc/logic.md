@@ -80,13 +80,14 @@ benches/flow/flow.py runs the RTL through the kit's stock OpenROAD flow (OpenROA
 
 | figure | value |
 |---|---|
-| worst setup slack, slow corner | 2.218 ns |
-| worst hold slack, fast corner | 0.090 ns |
+| worst setup slack, slow corner | 1.946 ns |
+| worst hold slack, fast corner | 0.098 ns |
 | detailed router violations | 0 |
-| core area | 45113 um² (die 61804 um²) |
-| standard cells, fill excluded | 1710 |
+| core area | 45317 um² (die 62325 um²) |
+| standard cells, fill excluded | 1733 |
+| unannotated drivers | 26, every one a clkload dummy load of the clock tree |
 
-These are from the flow bench in CI on 78cffb8, and three runs by hand before it gave the same figures. The worst setup path runs inside the clk domain from the band counter's count register into the sequencer, and the worst hold path from reg_wdata[7] to the LOCK_WINDOWS register. Note that the kit's Liberty corners are 1.08 and 1.32 V, wider than the project's 1.14 and 1.26 V.
+These are from the flow bench in CI on d3c6e05, read again from that run's reports by `flow.py --reread`. The bench fails on any VIOLATED row of the reports (setup, hold, slew, capacitance or fanout), on an unannotated driver that is not a dummy load, and on a report section it cannot find. The worst setup path runs inside the clk domain from the band counter's count register into the sequencer, and the worst hold path from reg_wdata[7] to the LOCK_WINDOWS register. Note that the kit's Liberty corners are 1.08 and 1.32 V, wider than the project's 1.14 and 1.26 V.
 
 ## Pump code
 
