@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import sys
 
 import numpy as np
 
@@ -10,6 +11,8 @@ EDGE = 50e-12
 SOURCE_OHMS = 200
 ERRORS_PS = (0, 100, -100, 250, -250, 400, -400)
 COLUMNS = ["v(ref)", "v(div)", "v(up)", "v(upb)", "v(dn)", "v(dnb)", "v(phase_ok)", "i(vdut)"]
+# div minus ref in each cycle of the flag check, and whether the flag must drop for it
+FLAG_CYCLES_PS = ((0, False), (100, False), (-100, False), (-1500, True), (0, False), (1500, True), (0, False))
 
 
 def clock_pwl(edges, vdd):
@@ -123,12 +126,47 @@ def sweep(name, cycles=60):
     emit(f"pfd_offset_shortest_not_ok_ps_{name}", min(low_widths, default=0.0) * 1e12)
 
 
+def flag_check(name):
+    """One short run: phase_ok must drop for a cycle with a 1.5 ns DN or UP pulse and stay high for the
+    others. Returns phase_ok_stuck (1 when a long pulse left the flag high) and the short cycles flagged."""
+    vdd = vdd_of(name)
+    ref_edges = [1e-9 + k * PERIOD for k in range(len(FLAG_CYCLES_PS))]
+    div_edges = [edge + error_ps * 1e-12 for edge, (error_ps, _) in zip(ref_edges, FLAG_CYCLES_PS)]
+    stop = ref_edges[-1] + PERIOD / 4
+    data = run(f"pfd_flag_{name}", "* pfd phase_ok flag check", deck(ref_edges, div_edges, stop, vdd), name, COLUMNS)
+    t = data["t"]
+
+    # The flop takes a cycle's flag at the falling ref edge inside it and holds it to the next, so each cycle is
+    # read at the following rising ref edge. The first cycle is left out, as it starts from the flop's own state.
+    missed, false_alarms = 0, 0
+    for edge, (error_ps, long_pulse) in zip(ref_edges[1:-1], FLAG_CYCLES_PS[1:-1]):
+        ok = np.interp(edge + PERIOD, t, data["v(phase_ok)"]) > vdd / 2
+        print(f"# cycle at {edge * 1e9:.1f} ns, div {error_ps:+d} ps from ref: phase_ok {'high' if ok else 'low'}")
+        missed += long_pulse and ok
+        false_alarms += not long_pulse and not ok
+    return int(missed > 0), false_alarms
+
+
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", choices=CORNERS, action="append")
     parser.add_argument("--skip-offset", action="store_true")
     parser.add_argument("--errors", type=int, nargs="+", default=list(ERRORS_PS), help="phase errors in ps")
+    parser.add_argument("--flag-check", action="store_true",
+                        help="only the short check that phase_ok drops on a long one-sided pulse")
     args = parser.parse_args()
+    if args.flag_check:
+        failed = []
+        for name in args.corner or CORNERS:
+            stuck, false_alarms = flag_check(name)
+            print(f"# phase_ok flag check at {name}")
+            print(f"phase_ok_stuck = {stuck}")
+            print(f"phase_ok_false_alarms = {false_alarms}")
+            if stuck or false_alarms:
+                failed.append(name)
+        if failed:
+            sys.exit(f"phase_ok does not follow the one-sided pulse width at {', '.join(failed)}")
+        sys.exit(0)
     for name in args.corner or CORNERS:
         static(name, args.errors)
         if not args.skip_offset:

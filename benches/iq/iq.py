@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -33,15 +35,54 @@ def pinned_deck(setup, band, name):
     return text[:control] + "* INITIAL STATE\n" + oscdeck.pins(state) + "\n\n" + text[control:]
 
 
-def analyse_band(setup, band):
-    t, waves = oscdeck.read_run(setup.folder / f"band{band:02d}.txt", VECTORS, TSTOP)
+class Band(NamedTuple):
+    sign: int
+    phase: float
+    errors: dict
+    start: float
+    stop: float
+
+
+def analyse_band(folder, band):
+    t, waves = oscdeck.read_run(Path(folder) / f"band{band:02d}.txt", VECTORS, TSTOP)
     settled_t, settled = oscdeck.window(t, waves, SETTLE)
     sign, phase = oscdeck.mode_sign(settled_t, settled)
     last_t, last = oscdeck.window(t, waves, t[-1] - WINDOW)
     i = last["outi_p"] - last["outi_n"]
     q = last["outq_p"] - last["outq_n"]
     errors = {edge: measure.iq_error_deg(last_t, i, q, edge) for edge in EDGES}
-    return sign, phase, errors
+    return Band(sign, phase, errors, float(last_t[0]), float(t[-1]))
+
+
+# JUDGEMENT
+
+def judged_figures(bands):
+    """The figures to print, by name, from the analyses of every band in BANDS."""
+    if sorted(bands) != sorted(BANDS):
+        raise BenchError(f"bands {sorted(bands)} analysed, {sorted(BANDS)} are judged")
+
+    figures = {}
+    for band in BANDS:
+        found = bands[band]
+        if found.sign != 1:
+            raise BenchError(f"band {band} runs in the wrong mode ({found.phase:.1f} deg at the tanks)")
+        if found.stop < 0.999 * TSTOP:
+            raise BenchError(f"band {band} stops at {found.stop:.4g} s of {TSTOP:.4g} s")
+
+        # A sample step of slack lets the window open on the first sample at or after stop - WINDOW
+        opened = found.start - (found.stop - WINDOW)
+        if not 0 <= opened <= 0.01 * WINDOW:
+            raise BenchError(f"band {band} is read from {found.start:.4g} s, not the last {WINDOW:.4g} s "
+                             f"before {found.stop:.4g} s")
+        if list(found.errors) != EDGES:
+            raise BenchError(f"band {band} holds edges {list(found.errors)}, not {EDGES}")
+        for edge in EDGES:
+            if not math.isfinite(found.errors[edge]):
+                raise BenchError(f"band {band} has no {edge} error")
+            figures[f"iq_error_{edge}_deg_b{band}"] = found.errors[edge]
+
+    figures["phase_error_deg"] = abs(measure.worst(list(figures.values())))
+    return figures
 
 
 def main():
@@ -59,25 +100,23 @@ def main():
         print(error, file=sys.stderr)
         return 1
 
-    errors = []
-    ok = True
+    bands = {}
     for band in BANDS:
         try:
-            sign, phase, band_errors = analyse_band(setup, band)
+            bands[band] = analyse_band(setup.folder, band)
         except (BenchError, ValueError) as problem:
             print(f"band {band}: {problem}", file=sys.stderr)
-            ok = False
-            continue
-        if sign != 1:
-            print(f"band {band} runs in the wrong mode ({phase:.1f} deg at the tanks)", file=sys.stderr)
-            ok = False
-        for edge in EDGES:
-            emit(f"iq_error_{edge}_deg_b{band}", band_errors[edge])
-            errors.append(band_errors[edge])
-    if ok:
-        emit("phase_error_deg", abs(measure.worst(errors)))
+
+    try:
+        figures = judged_figures(bands)
+    except BenchError as error:
+        print(error, file=sys.stderr)
+        emit("cpu_min", netlists.cpu_minutes(), 3)
+        return 1
+    for name, value in figures.items():
+        emit(name, value)
     emit("cpu_min", netlists.cpu_minutes(), 3)
-    return 0 if ok else 1
+    return 0
 
 
 if __name__ == "__main__":

@@ -36,6 +36,7 @@ SUBSETS = [["cp", "opamp", "rbamp", "lpf", "iref"], ["tspc_div4", "tspc_div2", "
            ["coil", "qvco", "bank", "banksupply", "divbuf", "outbuf", "iref", "cmldiv", "cmldiv_ls", "qsign"]]
 CHECKED_CYCLES = 10         # reference cycles after release judged for count and correction
 JUDGED_ERROR = 5e-12        # corrections are judged only on larger errors from the locked offset
+LONG_DN_LOW = 0.5           # share of a reference period that phase_ok must be low after the preset's long DN
 TARGET = 8.0e9
 CHAIN_NODES = ["di_p", "di_n", "d4_p", "d4_n", "d2_p", "d2_n", "d1", "div"]
 CHAIN = """xdiv4 d4_p d4_n d2_p d2_n vbn vcc 0 cmldiv
@@ -686,9 +687,10 @@ def check_run(run, band, icp_code, blocks, state, vctrl, locked):
     first = measure.edge_offsets(ref_edges, div_edges[:1])[0] if div_edges.size and ref_edges.size > 1 else None
     icp = (blocks["icp_up"] + blocks["icp_dn"]) / 2
     count_errors, wrong = first_cycles(t, waves, ref_edges, div_edges, locked, target, period, icp, run.vdd)
-    # phase_ok shows the flag of the cycle before until its flop takes the first judged cycle's flag at the falling
-    # reference edge after target, and that earlier cycle holds the preset's long DN, so reading starts a quarter
-    # period after that edge.
+    # The flag's flop shows each cycle's flag from the falling reference edge inside it until the next one, so the
+    # judged cycles are read from a quarter period after the first fall after target.
+    long_dn = long_dn_flag(t, waves, period, run.vdd)
+    print(f"# phase_ok low for {long_dn * 1e9:.4f} ns in the reference cycle that clears the preset's long DN")
     end = judged_end(target, period)
     falls = measure.crossings(t, waves["ref"], run.vdd / 2, "fall")
     falls = falls[falls > target]
@@ -702,7 +704,35 @@ def phase_ok_low(t, waves, start, stop, vdd):
     span = (t >= start) & (t <= stop)
     if np.count_nonzero(span) < 2:
         raise SystemExit("no time points in the span where phase_ok is read")
-    return float(np.trapezoid(waves["phase_ok"][span] < vdd / 2, t[span]))
+    # The trapezoid of a boolean array adds neighbouring samples as a logical OR, so the flag is cast to float.
+    low = (waves["phase_ok"][span] < vdd / 2).astype(float)
+    return float(np.trapezoid(low, t[span]))
+
+
+def long_dn_flag(t, waves, period, vdd):
+    """Time that phase_ok is low while it shows the flag of the reference cycle that clears the preset's long DN.
+    Stops the bench when that is under LONG_DN_LOW of a period, as a flag that never drops reads 0 in lock too.
+
+    The reference waits low through the preset while the divider runs free, so DN is held from the divider's
+    first edge until the first reference edge. The flop shows that cycle's flag from the next falling reference
+    edge until the one after, and a quarter period is left after each edge for its clock-to-output delay."""
+    try:
+        first = measure.crossings(t, waves["ref"], vdd / 2, "rise")[0]
+    except ValueError:
+        raise SystemExit("the reference never rose, so phase_ok can't be read in the cycle of the preset's long DN") from None
+    try:
+        falls = measure.crossings(t, waves["ref"], vdd / 2, "fall")
+    except ValueError:
+        falls = np.array([])
+    falls = falls[falls > first]
+    if falls.size < 2:
+        raise SystemExit("the run ended before phase_ok showed the flag of the cycle that holds the preset's long DN")
+    low = phase_ok_low(t, waves, falls[0] + period / 4, falls[1] + period / 4, vdd)
+    if low < LONG_DN_LOW * period:
+        raise SystemExit(f"phase_ok was low for {low * 1e9:.4f} ns in the reference cycle that clears the preset's "
+                         f"long DN, so the detector's flag does not drop and its low time over the judged cycles "
+                         f"can't show lock")
+    return low
 
 
 def two_runs(run, options):
@@ -766,7 +796,7 @@ def settle_and_check(run, options, band, gain, divider):
         print(f"check_initial_error_ps = {first * 1e12:.2f}")
     print(f"count_errors = {count_errors}")
     print(f"wrong_corrections = {wrong}")
-    print(f"phase_ok_low_ns = {phase_ok_low * 1e9:.3f}")
+    print(f"phase_ok_low_ns = {phase_ok_low * 1e9:.4f}")
     print(f"check_wall_min = {run.minutes['check'][0]:.1f}")
     return offsets, start_error, blocks
 
@@ -865,7 +895,9 @@ def main():
                                                    (blocks["icp_up"] + blocks["icp_dn"]) / 2, run.vdd)
     print(f"count_errors = {count_errors}")
     print(f"wrong_corrections = {wrong_corrections}")
-    print(f"phase_ok_low_ns = {phase_ok_low(t, waves, div_edges[-21], t[-1], run.vdd) * 1e9:.3f}")
+    long_dn = long_dn_flag(t, waves, period, run.vdd)
+    print(f"# phase_ok low for {long_dn * 1e9:.4f} ns in the reference cycle that clears the preset's long DN")
+    print(f"phase_ok_low_ns = {phase_ok_low(t, waves, div_edges[-21], t[-1], run.vdd) * 1e9:.4f}")
 
     # POWER
     tail = t > stop - 200e-9

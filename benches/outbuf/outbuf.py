@@ -157,11 +157,17 @@ def admittance_deck(corner, cell):
 
 # RUNS
 
-def read_wave(path, vectors):
+# A data file left by an earlier run would be read as this run's, so each deck's goes before the decks run.
+def clear_data(base, names):
+    for name in names:
+        (Path(base) / f"{name}.txt").unlink(missing_ok=True)
+
+
+def read_wave(path, vectors, stop=TSTOP):
     table = measure.read_table(path, len(vectors))
-    if table[-1, 0] < 0.999 * TSTOP:
-        raise BenchError(f"{path} stops at {table[-1, 0]:.4g} s")
-    keep = table[:, 0] >= TSTOP - WINDOW
+    if table[-1, 0] < 0.999 * stop:
+        raise BenchError(f"{path} stops at {table[-1, 0]:.4g} s of {stop:.4g} s")
+    keep = table[:, 0] >= stop - WINDOW
     return table[keep, 0], {vector: table[keep, column + 1] for column, vector in enumerate(vectors)}
 
 
@@ -223,6 +229,28 @@ def analyse(t, waves, devices):
     return figures
 
 
+def seed_skews(seed_figures):
+    """Output skew figures by name from the analyses of the mismatch seeds, by seed."""
+    if not seed_figures:
+        raise BenchError("no mismatch seeds")
+    figures = {}
+    for seed, found in seed_figures.items():
+        for edge in ("rise", "fall"):
+            figures[f"skew_{edge}_ps_s{seed}"] = found[f"skew_{edge}_ps"]
+            figures[f"tank_skew_{edge}_ps_s{seed}"] = found[f"tank_skew_{edge}_ps"]
+
+    for edge in ("rise", "fall"):
+        values = np.array([found[f"skew_{edge}_ps"] for found in seed_figures.values()])
+        if np.unique(values).size < values.size:
+            raise BenchError(f"two mismatch seeds gave the same {edge} skew")
+        rms = float(np.sqrt(np.mean(values ** 2)))
+        figures[f"skew_{edge}_rms_ps"] = rms
+        figures[f"skew_{edge}_worst_ps"] = measure.worst(values)
+        figures[f"skew_{edge}_rms_deg"] = degrees(rms * 1e-12)
+        figures[f"skew_{edge}_worst_deg"] = degrees(measure.worst(values) * 1e-12)
+    return figures
+
+
 def limits_broken(corner, figures):
     broken = []
     for label in ("vce_peak_v", "iref_vce_peak_v"):
@@ -267,6 +295,7 @@ def main():
         decks += [(f"tt_seed{seed:02d}", transient_deck("tt", seed, cell, devices, drive, f"tt_seed{seed:02d}.txt")[0])
                   for seed in seeds]
         base.mkdir(parents=True, exist_ok=True)
+        clear_data(base, [name for name, _ in decks])
         logs = oscdeck.run_decks(base, decks, arguments.jobs)
         broken = []
 
@@ -279,26 +308,17 @@ def main():
                 emit(f"{name}_{corner}", value)
             broken += limits_broken(corner, figures)
 
-        skews = {"rise": [], "fall": []}
+        seed_figures = {}
         for seed in seeds:
             t, waves = read_wave(base / f"tt_seed{seed:02d}.txt", vectors)
-            figures = analyse(t, waves, devices)
-            for edge in skews:
-                skews[edge].append(figures[f"skew_{edge}_ps"])
-                emit(f"skew_{edge}_ps_s{seed}", figures[f"skew_{edge}_ps"])
-                emit(f"tank_skew_{edge}_ps_s{seed}", figures[f"tank_skew_{edge}_ps"])
-        if len(set(skews["rise"])) < len(seeds):
-            raise BenchError("two mismatch seeds gave the same skew")
+            seed_figures[seed] = analyse(t, waves, devices)
+        skews = seed_skews(seed_figures)
     except (BenchError, ValueError) as error:
         print(error, file=sys.stderr)
         return 1
 
-    for edge, values in skews.items():
-        values = np.array(values)
-        emit(f"skew_{edge}_rms_ps", float(np.sqrt(np.mean(values ** 2))))
-        emit(f"skew_{edge}_worst_ps", measure.worst(values))
-        emit(f"skew_{edge}_rms_deg", degrees(float(np.sqrt(np.mean(values ** 2))) * 1e-12))
-        emit(f"skew_{edge}_worst_deg", degrees(measure.worst(values) * 1e-12))
+    for name, value in skews.items():
+        emit(name, value)
 
     for problem in broken:
         print(problem, file=sys.stderr)

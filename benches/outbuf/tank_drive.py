@@ -114,13 +114,11 @@ def main():
             text, vectors, stop = deck(arguments.corner, cell, devices, grid, case, f"{name}.txt")
             decks[name] = text
         base.mkdir(parents=True, exist_ok=True)
+        outbuf.clear_data(base, decks)
         outbuf.oscdeck.run_decks(base, list(decks.items()), arguments.jobs)
         emit("frequency_ghz", 1e-9 / period)
         for name in found:
-            table = measure.read_table(base / f"{name}.txt", len(vectors))
-            keep = table[:, 0] >= stop - outbuf.WINDOW
-            wave = {vector: table[keep, column + 1] for column, vector in enumerate(vectors)}
-            time = table[keep, 0]
+            time, wave = outbuf.read_wave(base / f"{name}.txt", vectors, stop)
             for label, (i, q) in {"tank": (("v(ip)", "v(in)"), ("v(qp)", "v(qn)")),
                                   "out": (("v(outi_p)", "v(outi_n)"), ("v(outq_p)", "v(outq_n)"))}.items():
                 skews = outbuf.edge_skews(time, wave[i[0]] - wave[i[1]], wave[q[0]] - wave[q[1]], 1 / period)

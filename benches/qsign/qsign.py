@@ -4,6 +4,7 @@ import re
 import sys
 import time
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -84,20 +85,34 @@ def settling_time(t, q, vdd, sign):
     return float(t[0] if away.size == 0 else t[away[-1] + 1])
 
 
-def judge(setup, band, seed, vdd):
+class Verdict(NamedTuple):
+    read: bool
+    sign_error: bool
+    settled: float | None  # only for a run that held its mode
+
+
+def judge(folder, band, seed, vdd):
     sign = SEEDS[seed]
-    t, waves = oscdeck.read_run(setup.folder / f"{run_name(band, seed)}.txt", VECTORS, TSTOP)
+    try:
+        t, waves = oscdeck.read_run(folder / f"{run_name(band, seed)}.txt", VECTORS, TSTOP)
+        if not all(np.all(np.isfinite(wave)) for wave in [t, *waves.values()]):
+            raise ValueError(f"{run_name(band, seed)}.txt holds a value that is not finite")
+    except (BenchError, ValueError) as error:
+        print(f"band {band} {seed}: {error}, so the run is not judged (error)", file=sys.stderr)
+        return Verdict(read=False, sign_error=True, settled=None)
+
     phases, held = held_mode(t, waves, sign)
     settled = settling_time(t, waves["qsign"], vdd, sign)
     judged = t >= JUDGED
     q_low, q_high = float(np.min(waves["qsign"][judged])), float(np.max(waves["qsign"][judged]))
 
-    phase_text = f"{min(phases):.1f} to {max(phases):.1f} deg"
+    phase_text = f"{np.nanmin(phases):.1f} to {np.nanmax(phases):.1f} deg" if np.any(np.isfinite(phases)) \
+        else "not read"
     window = f"{JUDGED * 1e9:.0f} to {TSTOP * 1e9:.0f} ns"
     text = f"# band {band} {seed} seed: phase {phase_text} over {window}, q {q_low:.3f} to {q_high:.3f} V"
     if not held:
         text += f", the oscillator did not hold the {seed} mode over {window}, so the run is not judged (error)"
-        error = True
+        error, settled = True, None
     elif settled is None:
         text += f", q never reached its {'low' if sign == 1 else 'high'} level (error)"
         error = True
@@ -105,9 +120,20 @@ def judge(setup, band, seed, vdd):
         text += f", settled at {settled * 1e9:.3f} ns"
         error = settled > JUDGED
         if error:
-            text += f", after the judged window began (error)"
+            text += ", after the judged window began (error)"
     print(text)
-    return error, settled
+    return Verdict(read=True, sign_error=error, settled=settled)
+
+
+def figures(verdicts):
+    """sign_errors and settling_ns of the runs, or None when a run could not be read."""
+    if not all(verdict.read for verdict in verdicts):
+        return None
+    found = {"sign_errors": sum(int(verdict.sign_error) for verdict in verdicts)}
+    settling = [verdict.settled for verdict in verdicts if verdict.settled is not None]
+    if settling:
+        found["settling_ns"] = max(settling) * 1e9
+    return found
 
 
 def report_peaks(logs):
@@ -148,29 +174,24 @@ def main():
         print(error, file=sys.stderr)
         return 1
 
+    verdicts = [judge(setup.folder, band, seed, vdd) for band in BANDS for seed in SEEDS]
+    found = figures(verdicts)
+    if found is None:
+        unread = sum(not verdict.read for verdict in verdicts)
+        print(f"{unread} of {len(verdicts)} runs could not be read, so the bench gives no figures", file=sys.stderr)
+        return 1
+
     emit("vmid_v", vmid)
-    errors, settling, failed = 0, [], False
-    for band in BANDS:
-        for seed in SEEDS:
-            try:
-                error, settled = judge(setup, band, seed, vdd)
-            except BenchError as error:
-                print(f"band {band} {seed}: {error}", file=sys.stderr)
-                failed = True
-                continue
-            errors += error
-            if settled is not None:
-                settling.append(settled)
     report_peaks(logs.values())
-    emit("sign_errors", errors)
-    if settling:
-        unsettled = len(BANDS) * len(SEEDS) - len(settling)
+    emit("sign_errors", found["sign_errors"])
+    if "settling_ns" in found:
+        unsettled = sum(verdict.settled is None for verdict in verdicts)
         if unsettled:
-            print(f"# settling_ns is the worst of the runs that settled, {unsettled} did not")
-        emit("settling_ns", max(settling) * 1e9)
+            print(f"# settling_ns is the worst of the runs that held their mode and settled, {unsettled} did not")
+        emit("settling_ns", found["settling_ns"])
     emit("qsign_wall_s", round(time.time() - start))
     emit("cpu_min", netlists.cpu_minutes(), 3)
-    return 1 if failed else 0
+    return 0
 
 
 if __name__ == "__main__":
