@@ -262,3 +262,28 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - an integration hazard
      - The model takes writes from the third reg_clk edge after reset, reads STATUS through the same two flops and sends a write made during an open transfer in the next transfer, as the RTL does.
      - tests/test_registers.py runs 60 seeded random sequences of writes, reads and waits over every address through the RTL in Icarus and herqua.ip and compares them read for read. On cf2ca18 all 60 sequences and all 796 reads agree, against 15 of 60 sequences before, and no difference is listed.
+   * - R6-1
+     - phase_ok_lock asks for 0 ns of phase_ok low over the judged cycles, so a detector flag stuck high reads 0 at every corner, and nothing in sign-off showed that the flag can go low.
+     - hides a fault
+     - The loop bench reads the flag in the cycle that holds the preset's long DN pulse and prints no phase_ok figure when it stays high there, and a fault ties the flag's flop input high.
+     - loop.py's long_dn_flag reads the flag from a quarter period after the first falling reference edge that follows the long DN until the next, and stops the bench when it is low for under half a period (tests/test_loop_phase_ok.py). On the kept waveforms of CI on d3c6e05 it reads 3.23, 3.31 and 3.16 ns low at tt, slow and fast. benches/cmos/pfd_bench.py --flag-check runs the detector alone for seven 4 ns cycles and prints phase_ok_stuck (0 on the cell, 1 with faults/phase_ok_stuck_high.patch), and signoff/herqua.toml's fault phase_ok_stuck_high runs that check through `command` and `says`, so the fault does not rerun the loop bench.
+   * - R6-2
+     - phase_ok_low_ns integrated a boolean array, whose neighbouring samples add as a logical OR, so every low interval read half its length.
+     - untrue figure
+     - Integrate a float and print enough digits that 1 ps of low time is not 0.
+     - loop.py's phase_ok_low casts the flag to float and the bench prints phase_ok_low_ns to 0.1 ps. tests/test_loop_phase_ok.py holds flags low for 4 ns, 40 ns and about 1 ps, and never.
+   * - R6-3
+     - The qsign bench printed sign_errors = 0 and a settling time from the runs it could read when a run stopped early, and seven slips in judge() passed every test.
+     - untrue figure
+     - An unread run counts as a sign error, no figure is printed when a run fails, and settling is read only from runs that held their mode.
+     - qsign.py's judge() counts a missing, short, garbled or NaN run as a sign error, and figures() prints nothing when any run was unread. tests/test_qsign_judge.py covers a late settle, a mode that flips and a segment without oscillation, and tests/test_qsign_slips.py applies each of the seven slips (tests/cases/qsign) to a copy and checks that a judge test fails on it. On the kept runs of CI on d3c6e05 the figures are unchanged (0 sign errors, 0.603, 0.658 and 0.635 ns at tt, slow and fast).
+   * - R6-4
+     - Reading rising edges only, dropping band 0, counting the rising edge twice or reading from t = 0 each passed every test and still gave phase_error_deg.
+     - hides an error
+     - The iq bench prints nothing unless it holds exactly three bands and two edges of values from the judged window.
+     - iq.py's judged_figures refuses any other set of bands or edges, a run that did not reach its stop time or left its mode, and a window that is not the run's last 2 ns. tests/test_iq_judgement.py runs the analysis on tests/cases/iq/quadrature.txt, a table written by tests/cases/iq/quadrature_table.py with known rising and falling errors that differ inside and before the judged window. Sample 6 of CI on d3c6e05 reads 1.108 deg again from its kept files.
+   * - R6-5
+     - The buffer bench's analysis was untested, a replay was read without checking that it reached its stop time, and old data files could be read.
+     - untrue figure
+     - analyse() tested on synthetic waves with a known skew, the stop-time check in read_wave, and each deck's data file removed before its run.
+     - tests/test_outbuf_analysis.py gives analyse() output skews that differ from the tanks' and between rising and falling edges, and tests read_wave on a cut table and seed_skews on both edges. outbuf.py and tank_drive.py clear their data files before their runs. CI's wall time, the other half of this finding, is still open (ci_time in signoff/pending).

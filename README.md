@@ -173,12 +173,12 @@ In a clean clone of cf2ca18 with an empty HOME, `make` made the venv, drew and e
 | bench | what it runs | rows |
 |---|---|---|
 | osc | qvco with both coils and banks, divbufs, qsign, a cmldiv and outbufs with 60 fF per side; per band an up and a down sweep of vctrl over 0.35 to 0.85 V, each held 2.5 ns at its start and ramped in 2.5 ns, f(vctrl) every 16 mV or finer; peak Vce, VDS and VGD of every device in band 0; each sweep seeded by .nodeset from its own operating point without self-heating; before the sweeps, vcc pushing in the preset band, static from vcc ±25 mV and at 20 MHz from 10 mV of ripple, each repeated with the banks' feed on its own steady source to split the cores' share from the taps' | range_low, range_high, band_overlap, device_vce |
-| iq | the same deck at bands 15, 8 and 0 at vmid, each started from nets pinned to its operating point without self-heating, I/Q error from the rising and from the falling crossings of the differential outbuf outputs, the worst of both edges and three bands, ten mismatch samples | iq_error, iq_error_stretch |
+| iq | the same deck at bands 15, 8 and 0 at vmid, each started from nets pinned to its operating point without self-heating, I/Q error from the rising and from the falling crossings of the differential outbuf outputs, the worst of both edges and three bands, ten mismatch samples; no figure unless every band gave both edges from its last 2 ns | iq_error, iq_error_stretch |
 | bank (signoff/bank.toml) | the extracted bank alone, its band code through four lsup level shifters from vdd, .ac at 8 GHz at every code and both window ends; the bank takes no bias current, so no iref, and its ports are driven as the tank drives them | bank_span |
 | spur | the preset band's f(vctrl) from the osc bench's two sweeps, then pfd, cp at the logic's pump code for the band, opamp, lpf and the extracted banks locked at 0.35 V, vmid and 0.85 V, three 0.7 us runs side by side, each started 100 ps off lock, with the oscillator and divider replaced by a phase integrator of the local Kvco; the spur, lock offset and wander come from the last 20 reference cycles, and no figure is printed unless every point pulls in and holds lock within the bench's bounds | ref_spur (worst of the three points) |
-| qsign | qvco with both coils and banks, divbufs, outbufs, a cmldiv and the transistor qsign loaded by the logic's synchroniser flop, at the corner's vmid in bands 0, 8 and 15, each started once in the wanted mode and once from a 3 mA wrong-mode kick without boost; 10 ns a run, the mode read from the tank phases over every ns from 6 to 10 ns, and q judged against it (under 10% of vdd in the wanted mode, over 90% in the wrong one); a run that leaves its seeded mode is not judged and counts as an error | quadrature_sign |
+| qsign | qvco with both coils and banks, divbufs, outbufs, a cmldiv and the transistor qsign loaded by the logic's synchroniser flop, at the corner's vmid in bands 0, 8 and 15, each started once in the wanted mode and once from a 3 mA wrong-mode kick without boost; 10 ns a run, the mode read from the tank phases over every ns from 6 to 10 ns, and q judged against it (under 10% of vdd in the wanted mode, over 90% in the wrong one); a run that leaves its seeded mode, or stops early or cannot be read, counts as an error, and no figure is printed when a run cannot be read | quadrature_sign |
 | divider | divbuf, two cmldiv, cmldiv_ls and tspc_div4 with iref, qsign and the detector's flip-flop as loads, driven through 25 ohm a side at 7.2 and 9.2 GHz, four output periods each, from nets pinned to the operating point without self-heating | divider_temperature (slow and fast, -40 and 125 C) |
-| loop | the pump current, the filter, the banks' capacitance at vctrl and the gain at the preset band, and the model bench's block runs for that band, then the whole transistor loop at tt, or the two-run path at slow and fast, and the model from this run's block runs for the step comparison | lock_typical, lock_corners, lock_count, lock_correction, power, step_agreement, phase_ok_lock (tt from the closed run, slow and fast from the ten-cycle run) |
+| loop | the pump current, the filter, the banks' capacitance at vctrl and the gain at the preset band, and the model bench's block runs for that band, then the whole transistor loop at tt, or the two-run path at slow and fast, and the model from this run's block runs for the step comparison | lock_typical, lock_corners, lock_count, lock_correction, power, step_agreement, phase_ok_lock (tt from the closed run, slow and fast from the ten-cycle run; no figure unless the flag drops in the cycle that clears the preset's long DN) |
 | model | six runs at a time at the corner's own vmid (vdd/2): the tuning table of every band at 9 points or more over the window, Icp at each code, R1, C1, C2 and the banks' capacitance, and in the preset band (nearest 8.0 GHz at vmid) the divider and pump delays and the wrong mode's offset, then the model; at tt also the oscillator's sensitivity functions and .noise | phase_margin, bandwidth_low, bandwidth_high, lock_time, jitter |
 | banksupply | banksupply with iref and both extracted banks with their coils as its load, band 8 at vmid: its loop gain broken at the error amplifier, the ripple that reaches the varactor gates against the ladders on vcc, its start from pd and from a supply ramp, and its power (doc/supply_notes.md) | none |
 | logic | the reset test and 33 cocotb cases on Icarus around the model's event loop, with the tt, slow and fast tables | logic_bench, logic_reset |
@@ -262,7 +262,7 @@ The loop was closed first on the bring-up models in benches/behavioural/ (ideal 
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with its figure and reason, and every part of the specification that is not built yet. CI prints it before the tests. Every row of the lock is met, the I/Q stretch goal too (1.108 deg in CI on d3c6e05), and every part of the specification is built. The project's own items cover the pump's net-charge null and the spur aim it sets at slow, the sideband from vcc ripple, figures at the crossings outside the sign-off corners, the hv PMOS folds' drain-to-body voltage, an order effect in the cold-start bench, and CI's wall time. Five faults are in the configurations, each a patch that `signoff run` applies to a copy. In signoff/herqua.toml: qsign's I and Q inputs swapped (quadrature_sign, 6 sign errors at tt on a copy of 859aeb2, caught in CI on ead93be, 33d341a and d3c6e05), C1 of the loop filter drawn at a tenth of its area (phase_margin, 8.4 to 11.2 deg in CI on 25883d2), the level shift's gate drive taken back from the PTAT tail (divider_temperature, 8 ratio errors at -40 C) and a wrong sign while locked sent to a band search (logic_bench, 3 failures). In signoff/bank.toml: the switches' strip loop stopping one short, which leaves the last drain finger of every switch floating (caught by lvs).
+`signoff/pending` lists every row that is not met, with its figure and reason, and every part of the specification that is not built yet. CI prints it before the tests. Every row of the lock is met, the I/Q stretch goal too (1.108 deg in CI on d3c6e05), and every part of the specification is built. The project's own items cover the pump's net-charge null and the spur aim it sets at slow, the sideband from vcc ripple, figures at the crossings outside the sign-off corners, the hv PMOS folds' drain-to-body voltage, an order effect in the cold-start bench, and CI's wall time. Six faults are in the configurations, each a patch that `signoff run` applies to a copy. In signoff/herqua.toml: the detector's phase_ok flop tied high (phase_ok_stuck = 1 from benches/cmos/pfd_bench.py --flag-check, through `command` and `says`), qsign's I and Q inputs swapped (quadrature_sign, 6 sign errors at tt on a copy of 859aeb2, caught in CI on ead93be, 33d341a and d3c6e05), C1 of the loop filter drawn at a tenth of its area (phase_margin, 8.4 to 11.2 deg in CI on 25883d2), the level shift's gate drive taken back from the PTAT tail (divider_temperature, 8 ratio errors at -40 C) and a wrong sign while locked sent to a band search (logic_bench, 3 failures). In signoff/bank.toml: the switches' strip loop stopping one short, which leaves the last drain finger of every switch floating (caught by lvs).
 
 ## Documents
 
