@@ -21,7 +21,7 @@ vcc ──► banksupply (0.82 vcc, filtered at 40 kHz) ──► both banks' va
 
 Every figure is from an ngspice run of the schematic cells with both banks extracted from their layout, or from the model fitted to such runs where the table says model. Rows that are not met stand in `signoff/pending`. The runs are:
 
-- CI: `signoff run signoff/herqua.toml` through `.ci/run`, run as `git clone . /tmp/clean && cd /tmp/clean && HOME=$(mktemp -d) bash .ci/run` on commit d3c6e05 (8 cores). Nothing stood beside the clone, so signoff's lock check had nothing to compare (N/A).
+- CI: `signoff run signoff/herqua.toml` through `.ci/run`, run as `git clone . /tmp/clean && cd /tmp/clean && HOME=$(mktemp -d) bash .ci/run` on commit d3c6e05 (8 cores), and again on 4f55b88 with the same figures. Nothing stood beside the clone, so signoff's lock check had nothing to compare (N/A).
 - sim: `signoff sim signoff/herqua.toml BENCH --corner C` on the commit named.
 
 | row | figure | limit | tt | slow | fast | run |
@@ -89,10 +89,10 @@ The six-slice bank holds the local Kvco across the window between 7.8 and 8.2 GH
 
 ### Run time
 
-CI on commit d3c6e05 took 4060 s (67.7 minutes) on 8 cores: 3311 s for the rows of signoff/herqua.toml and 698 s for its four faults, after the set-up, pytest, the Magic run and signoff/bank.toml (about 50 s together). That is over the 45 minutes that CI must stay under, so ci_time stands in signoff/pending. CI on 33d341a took 2759 s, before the replica bias, banksupply and the loop's start from hold.
+CI on commit 4f55b88 took 4358 s (72.6 minutes) on 8 cores: 3341 s for the rows of signoff/herqua.toml and 929 s for its five faults, after the set-up with its venv, pytest, the Magic run and signoff/bank.toml (about 90 s together). Every figure of the Results tables read the same as in CI on d3c6e05, which took 4060 s with four faults. That is over the 45 minutes that CI must stay under, so ci_time stands in signoff/pending. CI on 33d341a took 2759 s, before the replica bias, banksupply and the loop's start from hold.
 
-- The loop bench at fast, whose ten-cycle transistor run (22.2 minutes of wall time) starts after its gain and settling runs, took 3022 s and ended the rows. At slow it took 2752 s, and the tt loop 2115 s, its closed run 33.5 CPU minutes.
-- An operating point without self-heating that Newton loses is run again on the next solver setting, and the lost attempt costs about 2 minutes. In this run three iq samples lost one or two band starts each, which took them from about 2 to about 4.8 CPU minutes.
+- The loop bench at fast, whose ten-cycle transistor run (21.8 minutes of wall time) starts after its gain and settling runs, took 3013 s and ended the rows. At slow it took 2781 s, and the tt loop 2340 s, its closed run 37.4 CPU minutes.
+- An operating point without self-heating that Newton loses is run again on the next solver setting, and the lost attempt costs about 2 minutes. In both runs iq samples 4, 6 and 7 lost one or two band starts each, which took them from about 2 to about 4.9 CPU minutes.
 - With about 20 ngspice processes on 8 cores early in the rows, every bench takes more CPU minutes than it does on a free machine, so the CPU figures below are those of a loaded machine.
 - The lock's rows open with the loop's rows, so `signoff run` starts the loop bench at tt first, with the model bench's block runs beside its closed run at niceness 10.
 - Every other bench, and the loop bench's own block runs beside the closed run, runs at niceness 10. signoff gives each command bench one of the eight cores, but the model bench runs six ngspice processes at a time and the osc, spur and qsign benches two or three.
@@ -100,22 +100,22 @@ CI on commit d3c6e05 took 4060 s (67.7 minutes) on 8 cores: 3311 s for the rows 
 - The spur bench's three locked runs are 0.7 us each and read the last 20 reference cycles.
 - Every bench extracts the bank from its GDS through signoff, which takes about a second.
 
-Each bench prints its own CPU time (cpu_min: the bench's process and every simulation it waited for). The figures are from the same CI run:
+Each bench prints its own CPU time (cpu_min: the bench's process and every simulation it waited for). The figures are from CI on 4f55b88:
 
 | bench | tt | slow | fast | note |
 |---|---|---|---|---|
-| loop | 42.2 | 26.4 | 30.5 | tt: the closed run took 33.5 CPU minutes, and the model bench's block runs beside it the rest; slow and fast: the gain runs, the settling run, the ten-cycle transistor run and the model bench's block runs |
-| osc | 22.9 | 25.9 | 29.0 | operating points without self-heating, the sweeps of every band two at a time on KLU, then the preset band's pushing and 20 MHz ripple runs |
-| model | 22.9 | 20.2 | 21.3 | six runs at a time; 1251, 742 and 696 s of wall time beside the other rows |
-| spur | 17.6 | 16.8 | 21.9 | the band search and the preset band's two sweeps two at a time, then three 0.7 us locked runs side by side |
-| iq | 1.87 to 4.85 a sample, 30.0 in all | | | ten samples, three 6.5 ns runs each |
-| qsign | 5.23 | 5.58 | 5.78 | six operating points without self-heating, then six 10 ns runs, two at a time |
-| divider | | 1.48 at -40 C, 1.47 at 125 C | 1.50 at -40 C, 1.58 at 125 C | an operating point without self-heating, then two 7.2 and 9.2 GHz runs pinned to it |
-| logic | 1.20 | | | no corner |
-| flow | 10.05 | | | no corner, one core at niceness 10 |
+| loop | 46.1 | 27.6 | 31.4 | tt: the closed run took 37.4 CPU minutes, and the model bench's block runs beside it the rest; slow and fast: the gain runs, the settling run, the ten-cycle transistor run and the model bench's block runs |
+| osc | 24.8 | 27.5 | 30.3 | operating points without self-heating, the sweeps of every band two at a time on KLU, then the preset band's pushing and 20 MHz ripple runs |
+| model | 23.9 | 20.6 | 25.2 | six runs at a time; 1270, 754 and 710 s of wall time beside the other rows |
+| spur | 19.4 | 18.4 | 24.5 | the band search and the preset band's two sweeps two at a time, then three 0.7 us locked runs side by side |
+| iq | 1.96 to 4.97 a sample, 31.5 in all | | | ten samples, three 6.5 ns runs each |
+| qsign | 5.70 | 6.07 | 6.43 | six operating points without self-heating, then six 10 ns runs, two at a time |
+| divider | | 1.45 at -40 C, 1.43 at 125 C | 1.39 at -40 C, 1.52 at 125 C | an operating point without self-heating, then two 7.2 and 9.2 GHz runs pinned to it |
+| logic | 1.09 | | | no corner |
+| flow | 9.49 | | | no corner, one core at niceness 10 |
 | banksupply | 1.48 | | | no row uses it, so CI does not run it; the tt figure is from `signoff sim` on cf2ca18 with the bench's own cpu_min added, 84 s of wall time |
 
-The rows add up to about 361 CPU minutes and the faults to about 84 more (lpf_c1_small 59.1, qsign_inputs_swapped 16.4, ptat_gate_drive 6.9, logic_search_on_wrong_sign 1.2), so on a machine with 2 cores CI would take close to four hours, over its hard limit of 120 minutes.
+The rows add up to about 384 CPU minutes and the faults to about 82 more (lpf_c1_small 57.6, qsign_inputs_swapped 16.4, ptat_gate_drive 6.7, logic_search_on_wrong_sign 1.3, and phase_ok_stuck_high, the detector's own check of about 10 s, which prints no cpu_min), so on a machine with 2 cores CI would take close to four hours, over its hard limit of 120 minutes.
 
 `make` runs the same loop at tt by hand. The loop bench of commit a2be56e took 34.6 minutes of wall time under `signoff sim`, beside the model and spur benches.
 
