@@ -1,10 +1,10 @@
-import shutil
 import subprocess
 import sys
-import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 import pytest
+
+from planted import case_results, check_caught, check_patches, copy_with_patch, failed_cases, function_name
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
@@ -36,12 +36,7 @@ sys.exit(pytest.main(["-q", "-p", "no:cacheprovider", f"--junitxml={report}", *t
 
 
 def copy_package(folder, patch=None):
-    shutil.copytree(ROOT / "herqua", folder / "herqua", ignore=shutil.ignore_patterns("__pycache__"))
-    if patch is not None:
-        applied = subprocess.run(["git", "apply", "--verbose", str(patch)], cwd=folder, capture_output=True,
-                                 text=True)
-        if applied.returncode != 0:
-            pytest.fail(f"{patch.name} does not apply to herqua/:\n{applied.stderr}")
+    copy_with_patch("herqua", folder, patch)
     return folder
 
 
@@ -51,43 +46,21 @@ def run_tests(folder, tests):
     run = subprocess.run([sys.executable, "-c", RUNNER, str(folder), str(report),
                           *[f"tests/{test}" for test in tests]],
                          cwd=ROOT, capture_output=True, text=True, timeout=900)
-    if run.returncode not in (0, 1) or not report.exists():
-        pytest.fail(f"pytest on the copy in {folder} stopped (exit {run.returncode}):\n{run.stdout}{run.stderr}")
-
-    results = {}
-    for case in ElementTree.parse(report).iter("testcase"):
-        if case.find("error") is not None or case.find("skipped") is not None:
-            pytest.fail(f"{case.get('name')} did not run on the copy in {folder}:\n{run.stdout}")
-        failure = case.find("failure")
-        module = case.get("classname").rsplit(".", 1)[-1]
-        function = case.get("name").split("[", 1)[0]
-        message = None if failure is None else failure.get("message", "")
-        results.setdefault(f"{module}.py::{function}", []).append((case.get("name"), message))
-    missing = set(tests) - results.keys()
-    if missing:
-        pytest.fail(f"no cases of {sorted(missing)} ran on the copy in {folder}:\n{run.stdout}")
-    return results
+    return case_results(run, report, f"in {folder}", tests,
+                        lambda case: f"{case.get('classname').rsplit('.', 1)[-1]}.py::{function_name(case)}")
 
 
 def test_faults_found():
-    assert sorted(path.stem for path in FAULTS.glob("*.patch")) == sorted(CAUGHT_BY)
-    for path in FAULTS.glob("*.patch"):
-        assert path.read_text().startswith("Deliberate test bug"), f"{path.name} does not say it is a planted bug"
+    check_patches(FAULTS, CAUGHT_BY)
 
 
 def test_clean_copy_passes(tmp_path):
     tests = sorted({test for listed in CAUGHT_BY.values() for test in listed})
-    results = run_tests(copy_package(tmp_path), tests)
-    failed = [name for cases in results.values() for name, message in cases if message is not None]
+    failed = failed_cases(run_tests(copy_package(tmp_path), tests))
     assert not failed, f"the unpatched copy fails {failed}"
 
 
 @pytest.mark.parametrize("fault", sorted(CAUGHT_BY))
 def test_fault_is_caught(fault, tmp_path):
     results = run_tests(copy_package(tmp_path, FAULTS / f"{fault}.patch"), CAUGHT_BY[fault])
-    for test, cases in results.items():
-        messages = [message for _, message in cases if message is not None]
-        assert messages, f"{fault}: every case of {test} passes"
-        for message in messages:
-            assert message.startswith("assert") or "AssertionError" in message or "ScenarioError" in message, \
-                f"{fault}: {test} fails for another reason: {message}"
+    check_caught(fault, results, ("AssertionError", "ScenarioError"))

@@ -132,3 +132,41 @@ def test_a_sample_without_its_error_fails(tmp_path):
     write_sample(tmp_path, "tt_sample_2", "ngspice failed on band00_state\n")
     with pytest.raises(contributors.BenchError, match="tt_sample_2"):
         contributors.worst_sample(tmp_path)
+
+
+# ERRORS OF A RERUN
+
+def test_band_errors_read_the_judged_figures(tmp_path, monkeypatch):
+    table = Path(__file__).resolve().parent / "cases" / "iq" / "quadrature.txt"
+    body = table.read_text().split("\n", 1)[1]
+    for band in contributors.iq.BANDS:
+        (tmp_path / f"band{band:02d}.txt").write_text(body)
+    monkeypatch.setattr(contributors.iq, "pinned_deck", lambda setup, band, name: "")
+    monkeypatch.setattr(contributors.oscdeck, "run_decks", lambda folder, decks, jobs: {})
+
+    class Setup:
+        folder = tmp_path
+
+    errors = contributors.band_errors(Setup(), 1)
+    figures = contributors.iq.judged_figures({band: contributors.iq.analyse_band(tmp_path, band)
+                                              for band in contributors.iq.BANDS})
+    assert sorted(errors) == sorted((band, edge) for band in contributors.iq.BANDS for edge in contributors.iq.EDGES)
+    for (band, edge), value in errors.items():
+        assert value == figures[f"iq_error_{edge}_deg_b{band}"]
+    assert errors[(0, "rise")] != errors[(0, "fall")]
+
+
+def test_band_errors_refuse_a_short_run(tmp_path, monkeypatch):
+    table = Path(__file__).resolve().parent / "cases" / "iq" / "quadrature.txt"
+    rows = table.read_text().split("\n")[1:]
+    for band in contributors.iq.BANDS:
+        kept = rows if band else rows[: len(rows) // 2]
+        (tmp_path / f"band{band:02d}.txt").write_text("\n".join(kept).rstrip("\n") + "\n")
+    monkeypatch.setattr(contributors.iq, "pinned_deck", lambda setup, band, name: "")
+    monkeypatch.setattr(contributors.oscdeck, "run_decks", lambda folder, decks, jobs: {})
+
+    class Setup:
+        folder = tmp_path
+
+    with pytest.raises(BenchError, match="stops at"):
+        contributors.band_errors(Setup(), 1)

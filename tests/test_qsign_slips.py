@@ -1,10 +1,10 @@
-import shutil
 import subprocess
 import sys
-import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 import pytest
+
+from planted import case_results, check_caught, check_patches, copy_with_patch, failed_cases, function_name
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
@@ -45,13 +45,7 @@ sys.exit(code)
 
 
 def copy_bench(folder, patch=None):
-    shutil.copytree(ROOT / "benches" / "qsign", folder / "benches" / "qsign",
-                    ignore=shutil.ignore_patterns("__pycache__"))
-    if patch is not None:
-        applied = subprocess.run(["git", "apply", "--verbose", str(patch)], cwd=folder, capture_output=True,
-                                 text=True)
-        if applied.returncode != 0:
-            pytest.fail(f"{patch.name} does not apply to benches/qsign/:\n{applied.stderr}")
+    copy_with_patch("benches/qsign", folder, patch)
     return folder / "benches" / "qsign" / "qsign.py"
 
 
@@ -61,42 +55,20 @@ def run_tests(bench, tests):
     run = subprocess.run([sys.executable, "-c", RUNNER, str(ROOT / "benches"), str(bench), str(report),
                           *[f"{JUDGE_TESTS}::{test}" for test in tests]],
                          cwd=ROOT, capture_output=True, text=True, timeout=120)
-    if run.returncode not in (0, 1) or not report.exists():
-        pytest.fail(f"pytest on the copy {bench} stopped (exit {run.returncode}):\n{run.stdout}{run.stderr}")
-
-    results = {}
-    for case in ElementTree.parse(report).iter("testcase"):
-        if case.find("error") is not None or case.find("skipped") is not None:
-            pytest.fail(f"{case.get('name')} did not run on the copy {bench}:\n{run.stdout}")
-        failure = case.find("failure")
-        function = case.get("name").split("[", 1)[0]
-        results.setdefault(function, []).append((case.get("name"), None if failure is None else
-                                                 failure.get("message", "")))
-    missing = set(tests) - results.keys()
-    if missing:
-        pytest.fail(f"no cases of {sorted(missing)} ran on the copy {bench}:\n{run.stdout}")
-    return results
+    return case_results(run, report, str(bench), tests, function_name)
 
 
 def test_slips_found():
-    assert sorted(path.stem for path in SLIPS.glob("*.patch")) == sorted(CAUGHT_BY)
-    for path in SLIPS.glob("*.patch"):
-        assert path.read_text().startswith("Deliberate test bug"), f"{path.name} does not say it is a planted bug"
+    check_patches(SLIPS, CAUGHT_BY)
 
 
 def test_clean_copy_passes(tmp_path):
     tests = sorted({test for listed in CAUGHT_BY.values() for test in listed})
-    results = run_tests(copy_bench(tmp_path), tests)
-    failed = [name for cases in results.values() for name, message in cases if message is not None]
+    failed = failed_cases(run_tests(copy_bench(tmp_path), tests))
     assert not failed, f"the unpatched copy fails {failed}"
 
 
 @pytest.mark.parametrize("slip", sorted(CAUGHT_BY))
 def test_slip_is_caught(slip, tmp_path):
     results = run_tests(copy_bench(tmp_path, SLIPS / f"{slip}.patch"), CAUGHT_BY[slip])
-    for test, cases in results.items():
-        messages = [message for _, message in cases if message is not None]
-        assert messages, f"{slip}: every case of {test} passes"
-        for message in messages:
-            assert message.startswith("assert") or "AssertionError" in message, \
-                f"{slip}: {test} fails for another reason: {message}"
+    check_caught(slip, results, ("AssertionError",))

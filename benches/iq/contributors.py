@@ -265,13 +265,12 @@ def drawn(setup, kit, name):
 def band_errors(setup, jobs):
     decks = [(f"band{band:02d}", iq.pinned_deck(setup, band, f"band{band:02d}")) for band in iq.BANDS]
     oscdeck.run_decks(setup.folder, decks, jobs)
-    errors = {}
-    for band in iq.BANDS:
-        sign, phase, edges = iq.analyse_band(setup, band)
-        if sign != 1:
-            raise BenchError(f"{setup.folder.name}: band {band} runs in the wrong mode ({phase:.1f} deg at the tanks)")
-        errors.update({(band, edge): edges[edge] for edge in iq.EDGES})
-    return errors
+    bands = {band: iq.analyse_band(setup.folder, band) for band in iq.BANDS}
+    try:
+        figures = iq.judged_figures(bands)
+    except BenchError as error:
+        raise BenchError(f"{setup.folder.name}: {error}") from None
+    return {(band, edge): figures[f"iq_error_{edge}_deg_b{band}"] for band in iq.BANDS for edge in iq.EDGES}
 
 
 # TABLE
