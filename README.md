@@ -147,7 +147,7 @@ make          # closed transistor loop at typical, about 35 minutes, writes doc/
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
-In a clean clone of cf2ca18 with an empty HOME, `make` made the venv, drew and extracted the bank and ran the closed loop at tt in 1824 s (loop_error_ps 2.154, step_error_pct 17.36), and `make test` is what `.ci/run` runs on a clean clone with an empty HOME (README, Results). Every target first makes `.venv`, a venv of the repository's own, and installs into it the pinned NumPy, SciPy, matplotlib, pytest, cocotb and KLayout of requirements.txt, so an externally managed system Python (Debian's) is left alone. The Makefile puts `.venv/bin` first on PATH, so the benches that signoff starts as `python3` take the same packages. `.ci/run` installs its apt packages, makes the same venv with `make setup` and calls `make test`. `make help` lists the targets, and `make sim` without BENCH stops with a message. Other targets are:
+In a clean clone of cf2ca18 with an empty HOME, `make` made the venv, drew and extracted the bank and ran the closed loop at tt in 1824 s (schematic with the extracted banks: loop_error_ps 2.154, step_error_pct 17.36), and `make test` is what `.ci/run` runs on a clean clone with an empty HOME (README, Results). Every target first makes `.venv`, a venv of the repository's own, and installs into it the pinned NumPy, SciPy, matplotlib, pytest, cocotb and KLayout of requirements.txt, so an externally managed system Python (Debian's) is left alone. The Makefile puts `.venv/bin` first on PATH, so the benches that signoff starts as `python3` take the same packages. `.ci/run` installs its apt packages, makes the same venv with `make setup` and calls `make test`. `make help` lists the targets, and `make sim` without BENCH stops with a message. Other targets are:
 
 | target | what it does |
 |---|---|
