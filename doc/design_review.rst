@@ -216,7 +216,7 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - The osc, loop and model decks carry the transistor qsign and phase_ok, but no bench judges their levels, so a qsign with I and Q swapped or a phase_ok stuck low passes every row.
      - hides a fault that blocks the loop
      - A qsign bench started in each mode in bands 0, 8 and 15, the loop bench's phase_ok reading as rows, and a fault that swaps qsign's inputs.
-     - quadrature_sign from the qsign bench (0 sign errors at tt, slow and fast, signoff sim on 859aeb2 and CI on ead93be), phase_ok_lock, and the fault qsign_inputs_swapped, with which the bench reads 6 sign errors at tt (qsign.py on a copy of 859aeb2 with the patch applied), caught by `signoff run` in CI on ead93be. phase_ok_lock reads phase_ok from the closed run's last 20 cycles at tt, and at slow and fast from the ten-cycle transistor run, from a quarter period after the falling reference edge at which its flop takes the first judged cycle's flag: 0 ns at fast (signoff sim on a7d81f8), and 0 ns at tt, slow and fast in CI on ead93be. Read from the release of hold, the slow run of bf9d2e7 gave 0.149 ns, the flag of the last cycle of the preset, whose long DN the first reference edge cleared, until the flop's 0.3 ns clock-to-output delay after the next falling edge. Read from the first judged flag, the same kept run gives 0 ns.
+     - quadrature_sign from the qsign bench (0 sign errors at tt, slow and fast, signoff sim on 859aeb2 and CI on ead93be), phase_ok_lock, and the fault qsign_inputs_swapped, with which the bench reads 6 sign errors at tt (qsign.py on a copy of 859aeb2 with the patch applied), caught by `signoff run` in CI on ead93be. The fault is now caught by the bench's short check in band 8 at tt (`qsign.py --check`), which reads 2 sign errors in 2 runs on a copy with the patch and none without it. phase_ok_lock reads phase_ok from the closed run's last 20 cycles at tt, and at slow and fast from the ten-cycle transistor run, from a quarter period after the falling reference edge at which its flop takes the first judged cycle's flag: 0 ns at fast (signoff sim on a7d81f8), and 0 ns at tt, slow and fast in CI on ead93be. Read from the release of hold, the slow run of bf9d2e7 gave 0.149 ns, the flag of the last cycle of the preset, whose long DN the first reference edge cleared, until the flop's 0.3 ns clock-to-output delay after the next falling edge. Read from the first judged flag, the same kept run gives 0 ns.
    * - R5-1
      - With mismatch off, a tank capacitance mismatch of 1% gives 10.5 deg at a coupling ratio of 0.5 and 3.5 deg at 1, and one outbuf pair unit at a 1-sigma area draw moves its edge by 0.10 ps, because the 24 fF coupling capacitors leave about 11 mV/ps of slew at the pair's bases.
      - misses iq_error

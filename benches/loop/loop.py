@@ -328,8 +328,7 @@ def top_ports(band, icp_code):
             "vcc": "vcc", "vdd": "vdd", "gnd": "0"}
 
 
-def loop_deck(run, band, icp_code, stop, vectors, data, state=None, cells=None, error=0.0, scale=1.0,
-              preset=PRESET):
+def loop_deck(run, band, icp_code, stop, vectors, data, state=None, cells=None, error=0.0, preset=PRESET):
     """The whole loop. With a state, the pump is held for the preset while the divider runs free, then the
     reference is placed from the divider's own edges, hold is released, and the run goes on to stop."""
     ports = top_ports(band, icp_code)
@@ -345,7 +344,7 @@ def loop_deck(run, band, icp_code, stop, vectors, data, state=None, cells=None, 
         saved = ".save " + probes
         refused = set(netlists.resistor_only_nets(cells or run.cells))
         start = "\n".join(f".ic v({node})={value:.10g}" for node, value in sorted(state.items()) if node not in refused)
-        analysis = placement(run.vdd, error, stop, scale, preset) + f"\nwrdata {data} {probes}"
+        analysis = placement(run.vdd, error, stop, preset) + f"\nwrdata {data} {probes}"
     return run.head("Herqua closed loop", cells) + f"""
 {pump_probe(netlists.top_level(ports))}
 
@@ -402,10 +401,9 @@ def pump_probe(top):
     raise SystemExit("no pump instance in the top level")
 
 
-def placement(vdd, error, stop, scale, preset):
+def placement(vdd, error, stop, preset):
     """Control lines that stop at the end of the preset, run the reference at the oscillator's frequency over N
-    with its mid-rail crossing `error` ahead of a divider edge, release hold before that edge, and resume. The
-    reference period is the held oscillator's times `scale`.
+    with its mid-rail crossing `error` ahead of a divider edge, release hold before that edge, and resume.
 
     The tank's frequency still drifts while its amplitude grows from the pinned start, most at 125 C, so the
     reference period is taken from the tank's last OSC_WINDOW before the stop. The divider's delay drifts by a few
@@ -434,7 +432,7 @@ let tank = v(ip) - v(in)
 meas tran osc_first when tank=0 rise=1 td=$&window
 meas tran osc_last when tank=0 rise=last
 let cycles = floor((osc_last - osc_first) * {N} / last_period + 0.5)
-let period = {N} * (osc_last - osc_first) / cycles * {scale:.12g}
+let period = {N} * (osc_last - osc_first) / cycles
 let pair = div_last + last_period * ceil((now + {error:.6e} + 100p - div_last) / last_period)
 let target = pair + 2 * last_period
 let delay = target - {error + REF_EDGE / 2:.6e} - 2 * period
@@ -569,7 +567,8 @@ SETTLING_CELLS = {"xpfd", "xcp", "vpump", "xamp", "xrb", "xlpf", "cw_up", "cw_up
                   "xiref", "cw_vbn", "cw_ibcp", "xls_pd", "xhalf_fb", "xhalf_ref", "cw_div", "cw_ref"}
 SETTLING_STEP = 20e-12      # largest step of the settling run, under half the divider's edge
 FIRST_EDGE = 2e-9           # first reference crossing of the settling run
-CHECK_ERROR = 20e-12        # start of the ten-cycle transistor run, from the locked offset
+CHECK_ERROR = 20e-12        # start of the ten-cycle transistor run, from a zero offset
+COUNT_SHARE = 1 / 512       # one count of the band search, whose window counts 512 at the target
 
 
 def settling_deck(run, band, icp_code, blocks, divider, error, stop, state):
@@ -661,31 +660,33 @@ def settling_run(run, band, icp_code, blocks, divider, error, run_us, state):
     return offsets, spread, mean, float(vctrl), float(start_error)
 
 
-def check_run(run, band, icp_code, blocks, state, vctrl, locked):
-    """Run (b): the whole transistor loop from the pinned start with the filter at the settled vctrl, held for the
-    preset and released on a reference placed for lock there. Returns count_errors, wrong_corrections, the
-    first error, the reference frequency and the time that phase_ok is low over the judged cycles."""
-    state = dict(state)
-    for node in state:
-        if node == "vctrl" or (node.startswith("xlpf.") and not node.endswith(".dt")):
-            state[node] = vctrl
-    # In hold the oscillator runs at vmid, so the reference is scaled to the settled vctrl.
-    scale = blocks["f_vmid"] / (blocks["f_vmid"] + blocks["kvco"] * (vctrl - run.vmid))
+def check_run(run, band, icp_code, state):
+    """Run (b): the whole transistor loop from the pinned start at vmid, held for the preset and released on a
+    reference placed from the held oscillator's own frequency, CHECK_ERROR ahead of a divider edge. Returns the
+    run's time, waves and placement (period, target and release).
+
+    It starts at vmid rather than at the vctrl where run (a) settles, so that it needs nothing from run (a) and
+    runs beside it. Run (a)'s reference is its fitted oscillator's frequency at vmid over N, so a type-II loop
+    settles there at vmid, and two_runs checks that the settled vctrl lies within a count of it."""
     vectors = ["div", "ref", "vctrl", "phase_ok", "ip", "in", "qp", "qn"]
     stop = CHECK_PRESET + (3 + CHECKED_CYCLES + 1) * NOMINAL_PERIOD
-    text = loop_deck(run, band, icp_code, stop, vectors, "check.txt", state, error=locked + CHECK_ERROR, scale=scale,
-                     preset=CHECK_PRESET)
+    text = loop_deck(run, band, icp_code, stop, vectors, "check.txt", state, error=CHECK_ERROR, preset=CHECK_PRESET)
     t, waves = run.simulate("check", text.replace("* Herqua closed loop", "* Herqua ten-cycle run", 1),
-                            vectors + ["ivcc", "ivdd", "ipump"])
+                            vectors + ["ivcc", "ivdd", "ipump"], niceness=0)
     placed = re.findall(r"(?m)^placed (\S+) (\S+) (\S+)\s*$", (run.folder / "check.log").read_text())
     if not placed:
         raise SystemExit("the divider gave too few edges in the preset of the ten-cycle run to place the reference")
-    period, target, release = (float(value) for value in placed[-1])
+    return t, waves, tuple(float(value) for value in placed[-1])
+
+
+def judge_check(run, t, waves, placed, icp, locked):
+    """count_errors, wrong_corrections, the first error, the reference frequency and the time that phase_ok is
+    low over the judged cycles of run (b), with the errors taken from run (a)'s locked offset."""
+    period, target, release = placed
     ref_edges = measure.crossings(t, waves["ref"], run.vdd / 2, "rise")
     div_edges = measure.crossings(t, waves["div"], run.vdd / 2, "rise")
     div_edges = div_edges[div_edges > release]
     first = measure.edge_offsets(ref_edges, div_edges[:1])[0] if div_edges.size and ref_edges.size > 1 else None
-    icp = (blocks["icp_up"] + blocks["icp_dn"]) / 2
     count_errors, wrong = first_cycles(t, waves, ref_edges, div_edges, locked, target, period, icp, run.vdd)
     # The flag's flop shows each cycle's flag from the falling reference edge inside it until the next one, so the
     # judged cycles are read from a quarter period after the first fall after target.
@@ -697,6 +698,18 @@ def check_run(run, band, icp_code, blocks, state, vctrl, locked):
     if not falls.size or t[-1] < end - period:
         raise SystemExit("the ten-cycle run ended before its judged cycles, so phase_ok can't be read")
     return count_errors, wrong, first, 1 / period, phase_ok_low(t, waves, falls[0] + period / 4, end, run.vdd)
+
+
+def start_offset(blocks, vctrl, vmid):
+    """Frequency (Hz) by which the oscillator at run (a)'s settled vctrl differs from vmid, where run (b) starts.
+    Stops the bench when that exceeds one count of the band search (COUNT_SHARE of the frequency), as run (b)
+    would then not have started in lock."""
+    offset = blocks["kvco"] * (vctrl - vmid)
+    if abs(offset) > COUNT_SHARE * blocks["f_vmid"]:
+        raise SystemExit(f"run (a) settled at {vctrl:.4f} V, {offset / 1e6:.2f} MHz from vmid, over one count "
+                         f"({COUNT_SHARE * blocks['f_vmid'] / 1e6:.1f} MHz), so the ten-cycle run at vmid did not "
+                         f"start in lock")
+    return offset
 
 
 def phase_ok_low(t, waves, start, stop, vdd):
@@ -737,34 +750,39 @@ def long_dn_flag(t, waves, period, vdd):
 
 def two_runs(run, options):
     """Slow and fast: run (a) settles the loop with a behavioural oscillator and dividers fitted here, run (b)
-    judges ten cycles of the whole transistor loop started in lock at the vctrl where (a) settled."""
-    # These corners are off the critical path and leave the cores to the others, so the loop's own runs go one
-    # at a time, and the model bench's block runs one at a time beside them.
+    judges ten cycles of the whole transistor loop started in lock at vmid, with a reference placed from its own
+    held oscillator. Run (b) is the long one and needs only the preset band and the initial state, so it starts
+    first, and the gain runs, run (a) and the model bench's block runs go on beside it, one at a time."""
     started = time.time()
     if options.band is None:
-        band = nearest_band(run)
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            band = nearest_band(run, pool)
     else:
         band = options.band
     pump_code(options, band)
-    gain = chain_gain(run, band)
-    divider = gain[2]
-    if divider is None:
-        raise SystemExit(f"the transistor divider chain gave no output edge in the gain runs at {run.corner}, so "
-                         f"the divider can't be fitted and neither run of the two-run path can start")
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    state = initial_state(run, band, options.icp)
+    # From here every run but run (b) yields the processor to run (b) and the tt closed run, the long ones.
+    run.niceness = netlists.YIELDING
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        check = pool.submit(check_run, run, band, options.icp, state)
+        gain = chain_gain(run, band)
+        divider = gain[2]
+        if divider is None:
+            raise SystemExit(f"the transistor divider chain gave no output edge in the gain runs at {run.corner}, "
+                             f"so the divider can't be fitted and run (a) can't start")
         measured = pool.submit(model_blocks, run, band, divider[0])
-        offsets, start_error, blocks = settle_and_check(run, options, band, gain, divider)
+        offsets, start_error, blocks, locked = settle(run, options, band, gain, divider, state)
+        print_check(run, check.result(), blocks, locked)
         measured = measured.result()
     step_agreement(run, blocks, options.icp, offsets, start_error, "settling run", measured)
     print(f"loop_wall_s = {time.time() - started:.0f}")
     print(f"cpu_min = {netlists.cpu_minutes():.1f}")
 
 
-def settle_and_check(run, options, band, gain, divider):
-    """The block runs, run (a) and run (b), printing their figures. Returns the phase errors of run (a), its
-    start error and the block figures."""
+def settle(run, options, band, gain, divider, state):
+    """The block runs and run (a), printing their figures. Returns the phase errors of run (a), its start error,
+    the block figures and its locked offset."""
     blocks = block_figures(band, gain, pump_current(run, options.icp), bank_capacitance(run, band), filter_values(run))
-    state = initial_state(run, band, options.icp)
     print(f"divider_delay_ps = {divider[0] * 1e12:.1f}")
     print(f"divider_rise_ps = {divider[1] * 1e12:.1f}")
     fref = blocks["f_vmid"] / N
@@ -772,7 +790,6 @@ def settle_and_check(run, options, band, gain, divider):
     if not REFERENCE[0] <= fref <= REFERENCE[1]:
         raise SystemExit(f"band {band} at vmid needs a reference of {fref / 1e6:.2f} MHz, outside the range")
 
-    # SETTLING RUN
     error = options.error_ps * 1e-12
     offsets, spread, mean, vctrl, start_error = settling_run(run, band, options.icp, blocks, divider, error,
                                                              options.run_us, state)
@@ -785,20 +802,26 @@ def settle_and_check(run, options, band, gain, divider):
     print(f"static_phase_error_ps = {mean * 1e12:.3f}")
     print(f"vctrl_settled_v = {vctrl:.4f}")
     print(f"settling_wall_min = {run.minutes['settling'][0]:.1f}")
+    offset = start_offset(blocks, vctrl, run.vmid)
+    print(f"# the ten-cycle run starts at vmid, {offset / 1e6:.3f} MHz from the settled vctrl, within one count "
+          f"({COUNT_SHARE * blocks['f_vmid'] / 1e6:.1f} MHz)")
+    return offsets, start_error, blocks, mean
 
-    # TEN-CYCLE TRANSISTOR RUN
-    count_errors, wrong, first, check_fref, phase_ok_low = check_run(run, band, options.icp, blocks, state, vctrl,
-                                                                     mean)
+
+def print_check(run, simulated, blocks, locked):
+    """The figures of run (b), judged from run (a)'s locked offset."""
+    icp = (blocks["icp_up"] + blocks["icp_dn"]) / 2
+    count_errors, wrong, first, check_fref, low = judge_check(run, *simulated, icp, locked)
     print(f"# count_errors, wrong_corrections and phase_ok_low_ns from the ten-cycle run of the whole transistor "
           f"loop at {run.corner}, judged from the settling run's locked offset", file=sys.stderr)
     print(f"check_fref_mhz = {check_fref / 1e6:.4f}")
     if first is not None:
         print(f"check_initial_error_ps = {first * 1e12:.2f}")
+        print(f"# the ten-cycle run started {(first - locked) * 1e12:.2f} ps from the settling run's locked offset")
     print(f"count_errors = {count_errors}")
     print(f"wrong_corrections = {wrong}")
-    print(f"phase_ok_low_ns = {phase_ok_low * 1e9:.4f}")
+    print(f"phase_ok_low_ns = {low * 1e9:.4f}")
     print(f"check_wall_min = {run.minutes['check'][0]:.1f}")
-    return offsets, start_error, blocks
 
 
 def pump_code(options, band):
@@ -833,7 +856,6 @@ def main():
     if run.corner != "tt" and not options.full:
         if behavioural:
             raise SystemExit("the two-run path takes the transistor cells only")
-        netlists.yield_to_closed_loop()
         two_runs(run, options)
         return
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import os
 import re
 import sys
 import time
@@ -8,13 +9,15 @@ from typing import NamedTuple
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
 
 import netlists  # noqa: E402
 import oscdeck  # noqa: E402
 from oscdeck import BenchError, emit  # noqa: E402
 
 BANDS = (0, 8, 15)
+CHECK_BAND = 8  # the short check's band, the middle one
 SEEDS = {"wanted": 1, "wrong": -1}  # mode sign that each seed starts
 TSTOP = 10e-9
 JUDGED = 6e-9  # the judged window runs from here to the end
@@ -48,9 +51,9 @@ def with_synchroniser(setup, text):
     return text[:options] + library + flop + text[options:]
 
 
-def decks(setup, vmid, devices):
+def decks(setup, vmid, devices, bands=BANDS):
     found = []
-    for band in BANDS:
+    for band in bands:
         for seed in SEEDS:
             name = run_name(band, seed)
             text = oscdeck.oscillator_deck(setup, band, vmid, TSTOP, f"{name}.txt", VECTORS, devices,
@@ -159,7 +162,12 @@ def main():
 
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
+    parser.add_argument("--check", action="store_true",
+                        help=f"only band {CHECK_BAND} in both modes, at SIGNOFF_CORNER or tt, failing on a sign error")
     arguments = parser.parse_args()
+    bands = (CHECK_BAND,) if arguments.check else BANDS
+    if arguments.check:
+        os.environ.setdefault("HERQUA_RUN", str(ROOT / "build" / "checks"))
 
     start = time.time()
     setup = oscdeck.Setup("qsign")
@@ -168,13 +176,13 @@ def main():
     qsign = [instance for instance in oscdeck.top_instances(0) if instance[0] == "xqsign"]
     devices = oscdeck.walk_devices(setup.subckts, qsign)
     try:
-        seeded = oscdeck.seeded_decks(setup, decks(setup, vmid, devices), arguments.jobs)
+        seeded = oscdeck.seeded_decks(setup, decks(setup, vmid, devices, bands), arguments.jobs)
         logs = oscdeck.run_decks(setup.folder, seeded, arguments.jobs)
     except BenchError as error:
         print(error, file=sys.stderr)
         return 1
 
-    verdicts = [judge(setup.folder, band, seed, vdd) for band in BANDS for seed in SEEDS]
+    verdicts = [judge(setup.folder, band, seed, vdd) for band in bands for seed in SEEDS]
     found = figures(verdicts)
     if found is None:
         unread = sum(not verdict.read for verdict in verdicts)
@@ -191,6 +199,9 @@ def main():
         emit("settling_ns", found["settling_ns"])
     emit("qsign_wall_s", round(time.time() - start))
     emit("cpu_min", netlists.cpu_minutes(), 3)
+    if arguments.check and found["sign_errors"]:
+        print(f"qsign read the wrong sign in {found['sign_errors']} of {len(verdicts)} runs of band {CHECK_BAND}")
+        return 1
     return 0
 
 

@@ -43,6 +43,7 @@ Every figure is from an ngspice run of the schematic cells with both banks extra
 | step_agreement | loop.step_error_pct, model from the same run's block runs | at most 20% | 17.36 | 18.88 | 15.02 | CI |
 | phase_ok_lock | loop.phase_ok_low_ns, last 20 cycles at tt, the ten judged cycles of the transistor run at slow and fast | 0 ns | 0 | 0 | 0 | CI |
 | phase_margin | model.pm_deg | at least 50 deg | 56.21 | 57.17 | 54.23 | model, CI |
+| filter_margin | margin.margin_check_pm_deg, the drawn filter in the loop of each corner's committed table | at least 50 deg | 55.60 | 56.99 | 53.85 | model, sim on 59bac0d with this change |
 | bandwidth_low | model.crossover_min_mhz | at least 3.5 MHz | 4.612 | 4.453 | 4.670 | model, CI |
 | bandwidth_high | model.crossover_max_mhz | at most 6.5 MHz | 5.716 | 5.233 | 6.032 | model, CI |
 | lock_time | model.lock_us, from reset with the RTL | at most 20 us | 14.22 | 14.44 | 14.10 | model, CI |
@@ -96,7 +97,7 @@ CI on commit 4f55b88 took 4358 s (72.6 minutes) on 8 cores: 3341 s for the rows 
 - With about 20 ngspice processes on 8 cores early in the rows, every bench takes more CPU minutes than it does on a free machine, so the CPU figures below are those of a loaded machine.
 - The lock's rows open with the loop's rows, so `signoff run` starts the loop bench at tt first, with the model bench's block runs beside its closed run at niceness 10.
 - Every other bench, and the loop bench's own block runs beside the closed run, runs at niceness 10. signoff gives each command bench one of the eight cores, but the model bench runs six ngspice processes at a time and the osc, spur and qsign benches two or three.
-- signoff starts the faults only after every row, and runs each fault's row two runs at a time. The phase-margin fault reruns the model bench at two corners side by side and then at the third, and the qsign fault reruns the qsign bench at every corner.
+- signoff starts the faults only after every row, and runs each fault's row two runs at a time. Each fault is caught by the shortest check that sees it. The filter fault reruns the filter_margin row, the drawn filter's impedance run in the model with each corner's committed table (seconds a corner), and the qsign fault runs the qsign bench in band 8 alone at tt (`qsign.py --check`, under a minute), where each reran the model or qsign bench at every corner before.
 - The spur bench's three locked runs are 0.7 us each and read the last 20 reference cycles.
 - Every bench extracts the bank from its GDS through signoff, which takes about a second.
 
@@ -180,6 +181,7 @@ In a clean clone of cf2ca18 with an empty HOME, `make` made the venv, drew and e
 | divider | divbuf, two cmldiv, cmldiv_ls and tspc_div4 with iref, qsign and the detector's flip-flop as loads, driven through 25 ohm a side at 7.2 and 9.2 GHz, four output periods each, from nets pinned to the operating point without self-heating | divider_temperature (slow and fast, -40 and 125 C) |
 | loop | the pump current, the filter, the banks' capacitance at vctrl and the gain at the preset band, and the model bench's block runs for that band, then the whole transistor loop at tt, or the two-run path at slow and fast, and the model from this run's block runs for the step comparison | lock_typical, lock_corners, lock_count, lock_correction, power, step_agreement, phase_ok_lock (tt from the closed run, slow and fast from the ten-cycle run; no figure unless the flag drops in the cycle that clears the preset's long DN) |
 | model | six runs at a time at the corner's own vmid (vdd/2): the tuning table of every band at 9 points or more over the window, Icp at each code, R1, C1, C2 and the banks' capacitance, and in the preset band (nearest 8.0 GHz at vmid) the divider and pump delays and the wrong mode's offset, then the model; at tt also the oscillator's sensitivity functions and .noise | phase_margin, bandwidth_low, bandwidth_high, lock_time, jitter |
+| margin | the lpf's impedance run, R1, C1 and C2 fitted to it, in the model with the pump, delay, banks and tuning of the corner's committed table (herqua/model/tables) | filter_margin |
 | banksupply | banksupply with iref and both extracted banks with their coils as its load, band 8 at vmid: its loop gain broken at the error amplifier, the ripple that reaches the varactor gates against the ladders on vcc, its start from pd and from a supply ramp, and its power (doc/supply_notes.md) | none |
 | logic | the reset test and 33 cocotb cases on Icarus around the model's event loop, with the tt, slow and fast tables | logic_bench, logic_reset |
 | flow | the RTL through the kit's stock OpenROAD flow to a routed block, then OpenSTA on the final database at the slow and fast Liberty, one corner at a time; prints the die area and fails on any VIOLATED row or unannotated driver that is not a clock-tree dummy load (doc/logic.md) | flow_setup_slack, flow_hold_slack, flow_violations |
@@ -200,7 +202,8 @@ The first ten cycles after release give count_errors (divider periods that do no
 With every block as transistors (137 npn13G2, 44 npn13G2v and 471 MOS devices, counted through every subcircuit that cells/pll.sp places) ngspice takes about 10 s per ns of loop at 2.5 ps steps, so the plan's 1.0 us would take about three hours. At slow and fast the whole loop would take as long as at tt, over 30 minutes a corner, so the two-run path of the specification serves there:
 
 - The settling run has a behavioural oscillator and divider fitted at that corner (f and Kvco of the preset band from two gain runs with the divider chain on the tank, and the chain's delay and output rise time) with the transistor pfd, cp, opamp, lpf and iref. It starts from the preset band at vmid with a 50 ps error and runs 0.4 us, and gives lock_error_ps and the locked offset.
-- The ten-cycle run is the whole transistor loop, held 24 ns and started at the settled vctrl with a 20 ps error. It gives count_errors and wrong_corrections, judged from the settling run's locked offset.
+- The ten-cycle run is the whole transistor loop, held 24 ns at vmid and released on a reference placed from its own held oscillator, with its mid-rail crossing 20 ps ahead of a divider edge. It gives count_errors and wrong_corrections, judged from the settling run's locked offset, so it starts 20 ps less that offset from lock in phase (about 30 ps).
+- The ten-cycle run needs only the preset band and the initial state, so it starts before the gain runs and runs beside them and the settling run. It starts at vmid rather than at the settled vctrl, because the settling run's reference is its fitted oscillator's frequency at vmid over 32, where a loop with an integrator settles at vmid. The bench prints how far the settled vctrl lies from vmid in frequency and stops when that is over one count of the band search (1/512 of the frequency, 15.6 MHz), as the ten-cycle run would then not have started in lock.
 
 step_error_pct compares the phase error of the closed run at tt, or of the settling run at slow and fast, with the model's event loop started from the same step about its own locked offset. The figure with both started from the same absolute error is printed beside it as step_error_raw_pct.
 
