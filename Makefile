@@ -110,7 +110,7 @@ test: pytest signoff
 pytest: | setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout | setup
+signoff: extracted | setup
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 

@@ -1,4 +1,4 @@
-"""Where the ten-cycle transistor run starts, and the filter margin check's limit."""
+"""Where the ten-cycle transistor run starts."""
 import sys
 from pathlib import Path
 
@@ -6,7 +6,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "loop"))
-sys.path.insert(0, str(ROOT / "benches" / "model"))
 
 import loop  # noqa: E402
 
@@ -28,8 +27,3 @@ def test_a_settled_vctrl_over_a_count_from_vmid_stops_the_bench(step):
 def test_the_count_is_the_band_search_one():
     # 512 counts a window, so one count is 0.2% of the frequency
     assert loop.COUNT_SHARE == 1 / 512
-
-
-def test_margin_check_takes_the_specifications_limit():
-    import model as modelbench
-    assert modelbench.margin_limit() == 50

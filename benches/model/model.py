@@ -721,21 +721,11 @@ def lock_time(path):
     return True
 
 
-def margin_limit():
-    """The specification's least phase margin, from the locked limits."""
-    import tomllib
-    limits = tomllib.loads((ROOT / "signoff" / "herqua.limits.toml").read_text())
-    for row in limits.get("spec", []):
-        if row.get("name") == "phase_margin":
-            return float(row["min"])
-    raise BenchError("signoff/herqua.limits.toml has no phase_margin row")
-
-
 def margin_check():
     """The filter as drawn, fitted from its own impedance run at this corner, in the loop of the committed tuning
     table of the same corner (pump, delay, banks and oscillator gain of the run that the table names). Prints
-    the least phase margin over every band and the window, and fails under the specification's limit. It takes
-    seconds, so a slip in the filter is caught without the whole model bench."""
+    the least phase margin over every band and the window. It takes seconds, so the row filter_margin catches a
+    slip in the filter without the whole model bench."""
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     os.environ.setdefault("HERQUA_RUN", str(ROOT / "build" / "checks"))
     setup = oscdeck.Setup("margin")
@@ -747,14 +737,10 @@ def margin_check():
     data.update({"r1_ohm": r1, "c1_f": c1, "c2_lpf_f": c2_lpf,
                  "c2_f": c2_lpf + float(np.interp(data["vmid_v"], bank["vctrl_v"], bank["capacitance_f"]))})
     survey = model.survey(model.LoopParameters(data))
-    limit = margin_limit()
     print(f"# filter fitted at {corner}: R1 {r1 / 1e3:.3f} kOhm, C1 {c1 * 1e12:.3f} pF, C2 {c2_lpf * 1e15:.1f} fF of "
           f"its own; the rest of the loop from {table.relative_to(ROOT)} ({data['run']})")
+    print(f"# least margin in band {survey.pm_band} at {survey.pm_vctrl:.2f} V")
     emit("margin_check_pm_deg", survey.pm_deg)
-    if survey.pm_deg < limit:
-        print(f"phase margin under its limit: {survey.pm_deg:.2f} deg against {limit:g} deg, least in band "
-              f"{survey.pm_band} at {survey.pm_vctrl:.2f} V")
-        return 1
     return 0
 
 
