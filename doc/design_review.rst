@@ -286,4 +286,4 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - The buffer bench's analysis was untested, a replay was read without checking that it reached its stop time, and old data files could be read.
      - untrue figure
      - analyse() tested on synthetic waves with a known skew, the stop-time check in read_wave, and each deck's data file removed before its run.
-     - tests/test_outbuf_analysis.py gives analyse() output skews that differ from the tanks' and between rising and falling edges, and tests read_wave on a cut table and seed_skews on both edges. outbuf.py and tank_drive.py clear their data files before their runs. CI's wall time, the other half of this finding, is still open (ci_time in signoff/pending).
+     - tests/test_outbuf_analysis.py gives analyse() output skews that differ from the tanks' and between rising and falling edges, and tests read_wave on a cut table and seed_skews on both edges. outbuf.py and tank_drive.py clear their data files before their runs. CI's wall time, the other half of this finding, is still open: CI on 8f5dbbe took 64.2 minutes, 56 of them rows, after the ten-cycle transistor runs at slow and fast started beside the gain and settling runs and the filter, qsign and detector faults went to short checks, because the rows need 407 CPU minutes (ci_time in signoff/pending, README Run time).
