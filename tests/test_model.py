@@ -248,3 +248,119 @@ def test_gated_pump_noise():
     data["pump_noise"] = {"frequency_hz": [1e4], "current_a2_per_hz": [1e-21]}
     with pytest.raises(ValueError):
         model.pump_psd(model.LoopParameters(data), np.array([1e6]), 0.05)
+
+
+# OSCILLATOR FLICKER
+
+F0, WHITE, AMPLITUDE = 8e9, 4e-22, 37.0
+KICKS = np.arange(20) / 20 + 0.013
+BIAS = np.arange(16) / 16
+SLOW_HZ = np.logspace(4, 8, 13)
+
+
+def noisy(isf, slow_rows, **changes):
+    """model_good.json with an oscillator of sensitivity isf(phase) (s/C), white pin noise WHITE and the slow table
+    slow_rows (bias points by SLOW_HZ), and a quiet pump."""
+    data = json.loads((CASES / "model_good.json").read_text())
+    data["oscillator_noise"] = {
+        "band": 8, "vctrl_v": 0.6, "frequency_hz": F0, "kick_phase": KICKS.tolist(),
+        "sensitivity_s_per_c": isf(KICKS).tolist(), "bias_phase": BIAS.tolist(),
+        "current_a2_per_hz": [WHITE] * 16, "cores": 2,
+        "flicker": {"frequency_hz": SLOW_HZ.tolist(), "current_a2_per_hz": np.asarray(slow_rows).tolist()}}
+    data["oscillator_noise"].update(changes)
+    data["pump_noise"] = {"frequency_hz": [1e4, 1e9], "current_a2_per_hz": [1e-30, 1e-30]}
+    return model.LoopParameters(data)
+
+
+def flat_flicker(corner):
+    """Slow pin noise WHITE corner / f at every bias point."""
+    return np.tile(WHITE * corner / SLOW_HZ, (16, 1))
+
+
+@pytest.mark.parametrize("mean", [3.0, -6.0])
+def test_flicker_of_a_known_isf_mean(mean):
+    # Hajimiri and Lee: a 1/f corner fc gives a 1/f^3 corner of fc (Gamma_dc / Gamma_rms)^2, at a level of
+    # f0^2 c0^2 S fc / f^3 for each core.
+    corner = 2e6
+    loaded = noisy(lambda x: mean + AMPLITUDE * np.cos(2 * np.pi * x), flat_flicker(corner))
+    level = model.flicker_phase_noise(loaded, np.array([1e5]))[0]
+    assert level == pytest.approx(2 * F0 ** 2 * mean ** 2 * WHITE * corner / 1e5 ** 3, rel=1e-6)
+    expected = corner * mean ** 2 / (mean ** 2 + AMPLITUDE ** 2 / 2)
+    result = model.jitter(loaded)
+    assert result.flicker_corner_hz == pytest.approx(expected, rel=1e-3)
+    assert model.pin_flicker_corner(loaded) == pytest.approx(corner, rel=1e-9)
+    plain = model.jitter(loaded, flicker="none")
+    assert "flicker" not in plain.by_source_s and plain.flicker_corner_hz == 0
+    assert result.total_s ** 2 == pytest.approx(plain.total_s ** 2 + result.by_source_s["flicker"] ** 2, rel=1e-3)
+
+
+def test_flicker_follows_the_noise_over_the_cycle():
+    # Noise whose amplitude goes as 1 + cos carries A/2 through a zero-mean cosine sensitivity, and its density
+    # (1 + cos)^2 would give 3A/4 instead.
+    shape = (1 + np.cos(2 * np.pi * BIAS)) ** 2
+    loaded = noisy(lambda x: AMPLITUDE * np.cos(2 * np.pi * x), shape[:, None] * flat_flicker(1e6))
+    mean = model.slow_sensitivity(KICKS, AMPLITUDE * np.cos(2 * np.pi * KICKS), BIAS, shape[:, None] * flat_flicker(1e6))
+    assert mean[0] == pytest.approx(AMPLITUDE / 2 * math.sqrt(WHITE * 1e6 / 1e4), rel=1e-6)
+    assert model.flicker_phase_noise(loaded, np.array([1e4]))[0] == pytest.approx(
+        2 * F0 ** 2 * (AMPLITUDE / 2) ** 2 * WHITE * 1e6 / 1e4 ** 3, rel=1e-6)
+
+
+def test_a_zero_isf_mean_gives_no_flicker():
+    cosine = noisy(lambda x: AMPLITUDE * np.cos(2 * np.pi * x), flat_flicker(1e7))
+    result = model.jitter(cosine)
+    assert result.by_source_s["flicker"] < 1e-9 * result.by_source_s["oscillator"]
+    assert result.flicker_corner_hz < 1e-6
+    # The bound takes |h|, whose mean over the bias points is known
+    bound = model.jitter(cosine, flicker="aligned")
+    aligned = np.mean(np.abs(AMPLITUDE * np.cos(2 * np.pi * BIAS)))
+    assert bound.flicker_corner_hz == pytest.approx(1e7 * aligned ** 2 / (AMPLITUDE ** 2 / 2), rel=1e-3)
+
+
+@pytest.mark.parametrize("ratio, expected", [
+    (lambda f: 3e5 / f, 3e5),           # crossing inside the offsets
+    (lambda f: 3e3 / f, 3e3),           # below them, carried on as 1/f
+    (lambda f: 4e9 / f, 4e9),           # above them
+    (lambda f: 0 * f, 0.0)])
+def test_corner_frequency(ratio, expected):
+    offset = np.logspace(4, 8, 41)
+    white = 1e-10 / offset ** 2
+    assert model.corner_frequency(offset, white * ratio(offset), white) == pytest.approx(expected, rel=1e-6)
+
+
+def test_corner_frequency_rejects_bad_densities():
+    offset = np.logspace(4, 8, 5)
+    for flicker, white in ((-np.ones(5), np.ones(5)), (np.ones(5), np.zeros(5)), (np.ones(4), np.ones(5))):
+        with pytest.raises(ValueError):
+            model.corner_frequency(offset, flicker, white)
+
+
+def garbled(table):
+    rows = flat_flicker(1e6)
+    return {
+        "missing": None,
+        "no_rows": {"frequency_hz": SLOW_HZ.tolist()},
+        "short_row": {"frequency_hz": SLOW_HZ.tolist(), "current_a2_per_hz": rows[:, :-1].tolist()},
+        "fifteen_rows": {"frequency_hz": SLOW_HZ.tolist(), "current_a2_per_hz": rows[:15].tolist()},
+        "negative": {"frequency_hz": SLOW_HZ.tolist(), "current_a2_per_hz": (-rows).tolist()},
+        "nan": {"frequency_hz": SLOW_HZ.tolist(), "current_a2_per_hz": np.where(rows > rows[0, 5], np.nan, rows).tolist()},
+        "falling": {"frequency_hz": SLOW_HZ[::-1].tolist(), "current_a2_per_hz": rows.tolist()},
+        "narrow": {"frequency_hz": (SLOW_HZ * 2).tolist(), "current_a2_per_hz": rows.tolist()},
+        "text": {"frequency_hz": SLOW_HZ.tolist(), "current_a2_per_hz": "4e-22"},
+        "not_a_table": [1, 2, 3],
+    }[table]
+
+
+@pytest.mark.parametrize("table", ["missing", "no_rows", "short_row", "fifteen_rows", "negative", "nan", "falling",
+                                   "narrow", "text", "not_a_table"])
+def test_a_missing_or_garbled_flicker_table_fails(table):
+    loaded = noisy(lambda x: 3.0 + AMPLITUDE * np.cos(2 * np.pi * x), flat_flicker(1e6), flicker=garbled(table))
+    with pytest.raises(ValueError):
+        model.jitter(loaded)
+    with pytest.raises(ValueError):
+        model.pin_flicker_corner(loaded)
+    assert model.jitter(loaded, flicker="none").total_s > 0
+
+
+def test_an_unknown_flicker_mode_fails():
+    with pytest.raises(ValueError):
+        model.jitter(noisy(lambda x: AMPLITUDE * np.cos(2 * np.pi * x), flat_flicker(1e6)), flicker="bound")

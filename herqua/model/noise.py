@@ -96,6 +96,50 @@ def free_running_phase_noise(f0, diffusion, offset):
     return 2 * f0 ** 2 * diffusion / np.asarray(offset, dtype=float) ** 2
 
 
+# SLOW NOISE
+
+def slow_sensitivity(sensitivity_phase, sensitivity, bias_phase, current_psd, aligned=False):
+    """Cycle mean of h sqrt(S) (1/sqrt(Hz)) at each frequency, for a sensitivity h (s/C) and a slow one-sided
+    current noise S (A^2/Hz, one row a bias point, one column a frequency) whose size follows the cycle. This is
+    the DC coefficient of the effective sensitivity, the only part that carries noise near DC into the timing.
+    With aligned, |h| stands for h, so the noise's transfer takes the sign of h at every bias point. That is the
+    most that any transfer of these magnitudes can give."""
+    psd = np.asarray(current_psd, dtype=float)
+    h = fourier_value(fourier_fit(sensitivity_phase, sensitivity), bias_phase)
+    if psd.ndim != 2 or psd.shape[0] != h.size:
+        raise ValueError(f"the slow noise needs one row for each of the {h.size} bias points")
+    if aligned:
+        h = np.abs(h)
+    return np.mean(h[:, None] * np.sqrt(psd), axis=0)
+
+
+def upconverted_phase_noise(f0, slow_mean, offset):
+    """S_phi (rad^2/Hz) of slow noise carried by the sensitivity's mean m. The timing drifts at m times the noise,
+    so S_phi = f0^2 m^2 / f^2, and a 1/f noise gives the 1/f^3 region. For stationary noise m^2 / mean(h^2 S) is
+    (Gamma_dc / Gamma_rms)^2, so the 1/f^3 corner is the noise's own 1/f corner times that ratio."""
+    return f0 ** 2 * np.asarray(slow_mean, dtype=float) ** 2 / np.asarray(offset, dtype=float) ** 2
+
+
+def corner_frequency(offset, flicker, white):
+    """Offset (Hz) where a 1/f^3 density meets a 1/f^2 one. Outside the offsets given, the end ratio is carried on
+    as 1/f. Zero when there is no flicker."""
+    offset, flicker, white = (np.asarray(values, dtype=float) for values in (offset, flicker, white))
+    if offset.size < 2 or flicker.shape != offset.shape or white.shape != offset.shape or np.any(np.diff(offset) <= 0):
+        raise ValueError("the corner needs rising offsets and one density of each kind for each")
+    if not (np.all(np.isfinite(flicker)) and np.all(np.isfinite(white))) or np.any(flicker < 0) or np.any(white <= 0):
+        raise ValueError("the flicker density is negative, the white one not positive, or one is not finite")
+    ratio = flicker / white
+    if np.all(ratio == 0):
+        return 0.0
+    if ratio[0] <= 1:
+        return float(offset[0] * ratio[0])
+    if ratio[-1] >= 1:
+        return float(offset[-1] * ratio[-1])
+    k = int(np.argmax(ratio < 1))
+    slope = math.log(ratio[k] / ratio[k - 1]) / math.log(offset[k] / offset[k - 1])
+    return float(offset[k - 1] * math.exp(-math.log(ratio[k - 1]) / slope))
+
+
 # INTEGRATION
 
 def integrated_jitter(offset, s_phi, f0, limits=BAND_LIMITS_HZ):
@@ -116,6 +160,9 @@ def integrated_jitter(offset, s_phi, f0, limits=BAND_LIMITS_HZ):
 
 # LOOP NOISE
 
+FLICKER_MODES = ("mean", "aligned", "none")
+
+
 @dataclass
 class Jitter:
     total_s: float
@@ -124,6 +171,7 @@ class Jitter:
     spectra: dict
     f0_hz: float
     band: int
+    flicker_corner_hz: float
 
 
 def pump_psd(parameters, offset, duty):
@@ -156,8 +204,54 @@ def oscillator_diffusion(parameters):
         raise ValueError(f"oscillator_noise is garbled: {error}") from None
 
 
-def phase_noise(parameters, offset):
-    """One-sided output phase density (rad^2/Hz) of each source, closed loop."""
+def oscillator_flicker(parameters):
+    """The slow noise table of oscillator_noise: its frequencies and each bias point's density (A^2/Hz)."""
+    noise = parameters.data.get("oscillator_noise")
+    if not isinstance(noise, dict):
+        raise ValueError("parameters have no oscillator_noise")
+    table = noise.get("flicker")
+    if not isinstance(table, dict):
+        raise ValueError("oscillator_noise has no flicker table")
+    try:
+        frequency = np.asarray(table["frequency_hz"], dtype=float)
+        psd = np.asarray(table["current_a2_per_hz"], dtype=float)
+        bias = np.asarray(noise["bias_phase"], dtype=float)
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"the flicker table is garbled: {error}") from None
+    if frequency.ndim != 1 or frequency.size < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise ValueError("the flicker table needs rising positive frequencies")
+    if psd.shape != (bias.size, frequency.size):
+        raise ValueError(f"the flicker table must hold {bias.size} rows of {frequency.size} densities")
+    if not np.all(np.isfinite(psd)) or np.any(psd < 0):
+        raise ValueError("the flicker table holds a negative or non-finite density")
+    if frequency[0] > BAND_LIMITS_HZ[0] * (1 + 1e-9) or frequency[-1] < BAND_LIMITS_HZ[1] * (1 - 1e-9):
+        raise ValueError("the flicker table does not cover the integration band")
+    return frequency, psd
+
+
+def flicker_phase_noise(parameters, offset, aligned=False):
+    """Free-running S_phi (rad^2/Hz) of both cores' slow noise carried by the sensitivity's mean, from the flicker
+    table's frequencies onto the offsets given."""
+    noise = parameters.data["oscillator_noise"]
+    frequency, psd = oscillator_flicker(parameters)
+    try:
+        mean = slow_sensitivity(noise["kick_phase"], noise["sensitivity_s_per_c"], noise["bias_phase"], psd, aligned)
+        cores, f0 = int(noise["cores"]), float(noise["frequency_hz"])
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"oscillator_noise is garbled: {error}") from None
+    # Each core carries its own slow noise, so their densities add.
+    density = cores * upconverted_phase_noise(f0, mean, frequency)
+    if np.all(density == 0):
+        return np.zeros_like(np.asarray(offset, dtype=float))
+    floor = np.max(density) * 1e-30
+    return np.exp(np.interp(np.log(offset), np.log(frequency), np.log(np.maximum(density, floor))))
+
+
+def phase_noise(parameters, offset, flicker="mean"):
+    """One-sided output phase density (rad^2/Hz) of each source, closed loop. flicker is one of FLICKER_MODES:
+    the oscillator's slow noise through the sensitivity's mean, through its magnitude (aligned), or left out."""
+    if flicker not in FLICKER_MODES:
+        raise ValueError(f"flicker must be one of {', '.join(FLICKER_MODES)}, not {flicker!r}")
     diffusion, f0, band, vctrl = oscillator_diffusion(parameters)
     code = ICP_CODE_BY_BAND[band]
     gain = loop_gain(parameters, parameters.tuning.kvco(band, vctrl), code, vctrl)
@@ -176,12 +270,30 @@ def phase_noise(parameters, offset):
     divider = (1 / (s * c2)) / (r1 + 1 / (s * c1) + 1 / (s * c2))
     resistor = thermal * np.abs(2 * np.pi * gain.kvco / s * divider * error) ** 2
     oscillator = free_running_phase_noise(f0, diffusion, offset) * np.abs(error) ** 2
-    return {"reference": reference, "pump": pump, "resistor": resistor, "oscillator": oscillator}, f0, band
+    spectra = {"reference": reference, "pump": pump, "resistor": resistor, "oscillator": oscillator}
+    if flicker != "none":
+        spectra["flicker"] = flicker_phase_noise(parameters, offset, flicker == "aligned") * np.abs(error) ** 2
+    return spectra, f0, band
 
 
-def jitter(parameters, points=400):
+def jitter(parameters, points=400, flicker="mean"):
     offset = np.logspace(math.log10(BAND_LIMITS_HZ[0]), math.log10(BAND_LIMITS_HZ[1]), points)
-    spectra, f0, band = phase_noise(parameters, offset)
+    spectra, f0, band = phase_noise(parameters, offset, flicker)
     by_source = {name: integrated_jitter(offset, density, f0) for name, density in spectra.items()}
     total = integrated_jitter(offset, sum(spectra.values()), f0)
-    return Jitter(total, by_source, offset, spectra, f0, band)
+    # The loop shapes both oscillator sources alike, so their ratio is that of the free-running oscillator.
+    corner = corner_frequency(offset, spectra["flicker"], spectra["oscillator"]) if "flicker" in spectra else 0.0
+    return Jitter(total, by_source, offset, spectra, f0, band, corner)
+
+
+def pin_flicker_corner(parameters):
+    """Offset (Hz) where the cycle mean of the tank pins' slow noise meets their mean white noise at the carrier,
+    carried on as 1/f from the lowest frequency of the flicker table."""
+    frequency, psd = oscillator_flicker(parameters)
+    try:
+        white = float(np.mean(np.asarray(parameters.data["oscillator_noise"]["current_a2_per_hz"], dtype=float)))
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"oscillator_noise is garbled: {error}") from None
+    if not white > 0:
+        raise ValueError("the tank pins' white noise is not positive")
+    return float(frequency[0] * np.mean(psd[:, 0]) / white)
