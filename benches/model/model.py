@@ -42,6 +42,9 @@ KICK_START = 3.5e-9
 KICK_AMPS = 1e-3
 KICK_WIDTH = 4e-12                  # with 1 ps edges, 5 fC a kick, about 1% of the tank charge
 BIAS_POINTS = 16
+PIN_OHMS = 1e-3                     # against the coil's 1.46 Ohm half windings, which pull a 1 Ohm pin towards vcc
+SLOW_NOISE = (1e4, 1e8, 3)          # the jitter band, three points a decade
+FLICKER_GENERATORS = ("1overf", "flicker")
 PUMP_NOISE_HZ = [1e4, 1e5, 1e6, 1e7, 1e8, 1e9]
 BANDS = 16
 WORKERS = 6                         # a fault reruns this bench two corners at a time, then the third alone on 8 cores
@@ -392,16 +395,22 @@ def isf_from_run(setup, times, stop):
 
 
 def noise_deck(setup, band, bias):
-    """The oscillator deck with the four tank nodes pinned through noiseless 1 Ohm resistors to each bias point of
-    the cycle in turn, and the differential noise of the I pins at the carrier."""
+    """The oscillator deck with the four tank nodes pinned through noiseless PIN_OHMS resistors to each bias point
+    of the cycle in turn. At each point the differential noise of the I pins at the carrier, then over SLOW_NOISE
+    with every generator's share written to tank_slow_NN.raw."""
     text = oscdeck.oscillator_deck(setup, band, setup.vmid, 1e-9, "unused.txt", oscdeck.TANK_NODES)
     body = text.split(".options")[0]
     body = re.sub(r"(?m)^ikick_\w+ .*$", "", body)
-    pins = "\n".join(f"rpin_{node} {node} pin_{node} 1 noisy=0\nvpin_{node} pin_{node} 0 dc 0 ac 1" for node in oscdeck.TANK_NODES)
-    control = []
-    for point in bias:
+    pins = "\n".join(f"rpin_{node} {node} pin_{node} {PIN_OHMS:g} noisy=0\nvpin_{node} pin_{node} 0 dc 0 ac 1"
+                     for node in oscdeck.TANK_NODES)
+    low, high, points = SLOW_NOISE
+    # Densities come squared (V^2/Hz), and a sweep ends on its integrated plot, so the spectrum is the one before.
+    control = ["set filetype=ascii", "set sqrnoise"]
+    for k, point in enumerate(bias):
         control += [f"alter vpin_{node} dc = {point[node]:.6f}" for node in oscdeck.TANK_NODES]
-        control += ["noise v(ip,in) vpin_ip lin 1 8g 8g", "print onoise_spectrum", "setplot const"]
+        control += ["noise v(ip,in) vpin_ip lin 1 8g 8g", "print onoise_spectrum", "setplot const",
+                    f"noise v(ip,in) vpin_ip dec {points} {low:g} {high:g} 1", "setplot previous",
+                    f"write {slow_file(k)}", "setplot const"]
     return body + f"""
 * TANK PINS
 {pins}
@@ -414,24 +423,84 @@ def noise_deck(setup, band, bias):
 """
 
 
-def bias_points(t, waves, phase_reference, period):
-    """Tank voltages at BIAS_POINTS phases of one cycle before the first kick."""
-    start = phase_reference
-    points = []
-    for k in range(BIAS_POINTS):
-        when = start + k * period / BIAS_POINTS
-        points.append({node: float(np.interp(when, t, waves[node])) for node in oscdeck.TANK_NODES})
-    return points
+def slow_file(k):
+    return f"tank_slow_{k:02d}.raw"
+
+
+def read_raw(path):
+    """(name, values) of every vector of an ascii rawfile with real values, in its order. A name can come twice,
+    because PSP names both of its flicker sources flicker."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    header = {}
+    for number, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            break
+        key, _, value = line.partition(":")
+        header[key.strip()] = value.strip()
+    else:
+        raise BenchError(f"{path} has no Variables section")
+    if header.get("Flags") != "real":
+        raise BenchError(f"{path} does not hold real values")
+    if not header.get("Plotname", "").startswith("Noise Spectral Density Curves - (V^2"):
+        raise BenchError(f"{path} is not a squared noise spectrum but {header.get('Plotname')!r}")
+    try:
+        count, length = int(header["No. Variables"]), int(header["No. Points"])
+        names = [lines[number + 1 + k].split()[1] for k in range(count)]
+        if lines[number + 1 + count].strip() != "Values:":
+            raise ValueError("no Values section after the variables")
+        words = " ".join(lines[number + 2 + count:]).split()
+        if len(words) != length * (count + 1):
+            raise ValueError(f"{len(words)} values for {length} points of {count} vectors")
+        table = np.array(words, dtype=float).reshape(length, count + 1)
+    except (KeyError, IndexError, ValueError) as error:
+        raise BenchError(f"{path} is garbled: {error}") from None
+    if not np.array_equal(table[:, 0], np.arange(length)):
+        raise BenchError(f"{path} has its points out of order")
+    return [(name, table[:, k + 1]) for k, name in enumerate(names)]
+
+
+def slow_pin_noise(path):
+    """(frequencies, flicker density of the differential pin current in A^2/Hz, number of flicker generators) from
+    one bias point's summary. Every generator named in FLICKER_GENERATORS counts."""
+    vectors = read_raw(path)
+    single = {name: values for name, values in vectors}
+    if [name for name, _ in vectors].count("onoise_spectrum") != 1 or "frequency" not in single:
+        raise BenchError(f"{path} holds no single noise spectrum")
+    generators = [values for name, values in vectors if name.startswith("onoise_")
+                  and any(kind in name.lower() for kind in FLICKER_GENERATORS)]
+    if not generators:
+        raise BenchError(f"{path} names no flicker generator, so the summary was not written")
+    flicker = np.sum(generators, axis=0)
+    total = single["onoise_spectrum"]
+    if np.any(flicker > total * (1 + 1e-6)):
+        raise BenchError(f"{path} has more flicker than total noise, so its vectors are misread")
+    # v(ip, in) across the pins is twice the differential current times PIN_OHMS
+    return single["frequency"], flicker / (2 * PIN_OHMS) ** 2, len(generators)
 
 
 def tank_noise(setup, band, bias):
+    """(white density at the carrier of each bias point, flicker table, flicker generators found) of the I pins."""
     run = BlockRun(setup, "tank_noise")
     log = run.simulate("tank_noise", noise_deck(setup, band, bias))
     values = [float(v) for v in re.findall(r"(?m)^onoise_spectrum\s*=\s*(\S+)", log)]
     if len(values) != len(bias):
         raise BenchError(f"the tank .noise run gave {len(values)} of {len(bias)} figures")
-    # v(ip, in) across 1 Ohm pins is twice the differential current that a kick into ip and out of in stands for
-    return [v ** 2 / 4 for v in values]
+    rows, counts = [], set()
+    frequency = None
+    for k in range(len(bias)):
+        found, density, count = slow_pin_noise(run.folder / slow_file(k))
+        if frequency is not None and not np.allclose(found, frequency, rtol=1e-9):
+            raise BenchError(f"{slow_file(k)} has other frequencies than the first bias point")
+        frequency = found
+        rows.append(density.tolist())
+        counts.add(count)
+    if len(counts) != 1:
+        raise BenchError(f"the bias points name different numbers of flicker generators: {sorted(counts)}")
+    white = [v / (2 * PIN_OHMS) ** 2 for v in values]
+    return white, {"frequency_hz": frequency.tolist(), "current_a2_per_hz": rows}, counts.pop()
 
 
 # RUN ORDER
@@ -447,12 +516,12 @@ def oscillator_noise(setup, band):
     kick_times = [start + 1e-12 + KICK_WIDTH / 2 for start in kick_times]
     sensitivity, phase, period, t, waves = isf_from_run(setup, kick_times, stop)
     reference = model.first_rise(t, waves["ip"] - waves["in"], KICK_START - 3 * period)
-    spectrum = tank_noise(setup, band, bias_points(t, waves, reference, period))
+    spectrum, flicker, generators = tank_noise(setup, band, bias_points(t, waves, reference, period))
     return {
         "band": band, "vctrl_v": setup.vmid, "frequency_hz": 1 / period,
         "kick_phase": phase.tolist(), "sensitivity_s_per_c": sensitivity.tolist(),
         "bias_phase": [k / BIAS_POINTS for k in range(BIAS_POINTS)], "current_a2_per_hz": spectrum,
-        "cores": 2,
+        "flicker": dict(flicker, generators=generators), "cores": 2,
     }
 
 
@@ -696,7 +765,17 @@ def figures(parameters, jitter):
         emit("jitter_ps", result.total_s * 1e12)
         for source, value in result.by_source_s.items():
             emit(f"jitter_{source}_fs", value * 1e15)
+        emit("jitter_without_flicker_ps", model.jitter(parameters, flicker="none").total_s * 1e12)
+        emit("flicker_corner_khz", result.flicker_corner_hz / 1e3)
+        emit("pin_flicker_corner_khz", model.pin_flicker_corner(parameters) / 1e3)
+        # The sensitivity's mean of a symmetric differential tank is near zero, and the noise's sign over the cycle
+        # is lost in a density, so the same noise is also carried through |h| as a bound.
+        bound = model.jitter(parameters, flicker="aligned")
+        emit("flicker_bound_corner_khz", bound.flicker_corner_hz / 1e3)
+        emit("jitter_flicker_bound_ps", bound.total_s * 1e12)
         print("# jitter is an estimate from sensitivity functions and device noise, not from a noisy transient")
+        print("# it leaves out noise that moves the tank's capacitance (varactor taps, bank bias, amplitude through "
+              "the junctions), supply noise and the reference's own noise above its floor")
 
 
 def lock_time(path):

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from herqua import model  # noqa: E402
 
-FLICKER_CORNER_HZ = 10e6
+LEFT_OUT = "not in it: noise that moves the tank's capacitance, supply noise, the reference above its floor"
 
 
 def made_on(run):
@@ -34,28 +34,26 @@ def main():
     figure, axes = plt.subplots(figsize=(6.4, 4.4))
     for name, density in result.spectra.items():
         label = f"{name}, {result.by_source_s[name] * 1e15:.0f} fs"
-        axes.semilogx(result.offset_hz, 10 * np.log10(density / 2), label=label)
+        axes.semilogx(result.offset_hz, 10 * np.log10(np.maximum(density, 1e-300) / 2), label=label)
     total = sum(result.spectra.values())
     axes.semilogx(result.offset_hz, 10 * np.log10(total / 2), "k", linewidth=2,
                   label=f"total, {result.total_s * 1e15:.0f} fs rms")
 
     # FLICKER BOUND
-    # The oscillator's share holds white device noise only. Its flicker part is not measured, so it is drawn
-    # with a 1/f^3 corner put high on purpose, to show how little of it passes the loop.
-    oscillator = result.spectra["oscillator"]
-    flicker = oscillator * (1 + FLICKER_CORNER_HZ / result.offset_hz)
-    bounded = model.integrated_jitter(result.offset_hz, total - oscillator + flicker, result.f0_hz)
-    axes.semilogx(result.offset_hz, 10 * np.log10(flicker / 2), ":", color="grey",
-                  label=f"oscillator with a {FLICKER_CORNER_HZ / 1e6:.0f} MHz flicker corner (not measured), "
-                        f"total {bounded * 1e15:.0f} fs")
+    # The density keeps no sign of the noise's transfer over the cycle, so the same slow noise is also drawn
+    # carried through |h|, the most that any sign could give.
+    bound = model.jitter(parameters, flicker="aligned")
+    axes.semilogx(result.offset_hz, 10 * np.log10(np.maximum(bound.spectra["flicker"], 1e-300) / 2), ":", color="grey",
+                  label=f"flicker through |ISF|, corner {bound.flicker_corner_hz / 1e3:.0f} kHz, "
+                        f"total {bound.total_s * 1e15:.0f} fs")
     axes.set_xlabel("offset from the carrier (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_ylim(-170, -70)
     axes.grid(True, which="both", alpha=0.4)
     axes.legend(fontsize=8)
-    axes.set_title(f"Phase noise by source at {parameters.corner}, band {result.band}, model estimate\n"
-                   f"benches/model/plot_noise.py from {Path(arguments.parameters).name} ({made_on(parameters.run)})",
-                   fontsize=9)
+    axes.set_title(f"Phase noise by source at {parameters.corner}, band {result.band}, model estimate, {LEFT_OUT}\n"
+                   f"flicker corner {result.flicker_corner_hz / 1e3:.1f} kHz through the ISF mean; "
+                   f"{Path(arguments.parameters).name} ({made_on(parameters.run)})", fontsize=8, wrap=True)
     figure.tight_layout()
     figure.savefig(arguments.out, dpi=80)
 

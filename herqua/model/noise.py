@@ -115,8 +115,9 @@ def slow_sensitivity(sensitivity_phase, sensitivity, bias_phase, current_psd, al
 
 def upconverted_phase_noise(f0, slow_mean, offset):
     """S_phi (rad^2/Hz) of slow noise carried by the sensitivity's mean m. The timing drifts at m times the noise,
-    so S_phi = f0^2 m^2 / f^2, and a 1/f noise gives the 1/f^3 region. For stationary noise m^2 / mean(h^2 S) is
-    (Gamma_dc / Gamma_rms)^2, so the 1/f^3 corner is the noise's own 1/f corner times that ratio."""
+    so S_phi = f0^2 m^2 / f^2, and a 1/f noise gives the 1/f^3 region. For stationary noise S_w (1 + f_c / f), m is
+    c0 sqrt(S_w f_c / f) against the white 2 f0^2 D / f^2 with D = mean(h^2) S_w / 2, so the 1/f^3 corner is
+    f_c (Gamma_dc / Gamma_rms)^2."""
     return f0 ** 2 * np.asarray(slow_mean, dtype=float) ** 2 / np.asarray(offset, dtype=float) ** 2
 
 
