@@ -92,3 +92,16 @@ def test_a_garbled_summary_fails(tmp_path, fault):
 def test_a_missing_summary_fails(tmp_path):
     with pytest.raises(BenchError):
         modelbench.slow_pin_noise(tmp_path / "absent.raw")
+
+
+def test_bias_points_follow_the_cycle():
+    period = 125e-12
+    t = np.linspace(0, 4 * period, 4001)
+    waves = {node: 2.5 + 0.5 * np.cos(2 * np.pi * t / period - shift)
+             for node, shift in zip(("ip", "in", "qp", "qn"), (0, np.pi, np.pi / 2, 3 * np.pi / 2))}
+    points = modelbench.bias_points(t, waves, period, period)
+    assert len(points) == modelbench.BIAS_POINTS
+    for k, point in enumerate(points):
+        phase = 2 * np.pi * k / modelbench.BIAS_POINTS
+        assert point["ip"] == pytest.approx(2.5 + 0.5 * np.cos(phase), abs=1e-4)
+        assert point["qp"] == pytest.approx(2.5 + 0.5 * np.sin(phase), abs=1e-4)

@@ -481,6 +481,16 @@ def slow_pin_noise(path):
     return single["frequency"], flicker / (2 * PIN_OHMS) ** 2, len(generators)
 
 
+def bias_points(t, waves, phase_reference, period):
+    """Tank voltages at BIAS_POINTS phases of one cycle before the first kick."""
+    start = phase_reference
+    points = []
+    for k in range(BIAS_POINTS):
+        when = start + k * period / BIAS_POINTS
+        points.append({node: float(np.interp(when, t, waves[node])) for node in oscdeck.TANK_NODES})
+    return points
+
+
 def tank_noise(setup, band, bias):
     """(white density at the carrier of each bias point, flicker table, flicker generators found) of the I pins."""
     run = BlockRun(setup, "tank_noise")
