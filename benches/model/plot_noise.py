@@ -10,13 +10,22 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from herqua import model  # noqa: E402
 
-LEFT_OUT = "not in it: noise that moves the tank's capacitance, supply noise, the reference above its floor"
+LEFT_OUT = "Not in it: noise that moves the tank's capacitance, supply noise, the reference above its floor"
 
 
 def made_on(run):
-    """The commit that a table's run label names."""
-    found = re.search(r"commit \w+( with local changes)?", run)
-    return found[0] if found else run
+    """The commits that a table's run label names."""
+    found = list(dict.fromkeys(match[1] for match in re.finditer(r"commit (\w+( with local changes)?)", run)))
+    if not found:
+        return run
+    return ("commit " if len(found) == 1 else "commits ") + " and ".join(found)
+
+
+def frequency_text(hertz):
+    for scale, unit in ((1e6, "MHz"), (1e3, "kHz")):
+        if hertz >= scale:
+            return f"{hertz / scale:.3g} {unit}"
+    return f"{hertz:.2g} Hz"
 
 
 def main():
@@ -34,6 +43,9 @@ def main():
     figure, axes = plt.subplots(figsize=(6.4, 4.4))
     for name, density in result.spectra.items():
         label = f"{name}, {result.by_source_s[name] * 1e15:.0f} fs"
+        if name == "flicker":
+            label = (f"flicker through the ISF mean, {result.by_source_s[name] * 1e15:.2g} fs, "
+                     f"corner {frequency_text(result.flicker_corner_hz)}")
         axes.semilogx(result.offset_hz, 10 * np.log10(np.maximum(density, 1e-300) / 2), label=label)
     total = sum(result.spectra.values())
     axes.semilogx(result.offset_hz, 10 * np.log10(total / 2), "k", linewidth=2,
@@ -44,16 +56,15 @@ def main():
     # carried through |h|, the most that any sign could give.
     bound = model.jitter(parameters, flicker="aligned")
     axes.semilogx(result.offset_hz, 10 * np.log10(np.maximum(bound.spectra["flicker"], 1e-300) / 2), ":", color="grey",
-                  label=f"flicker through |ISF|, corner {bound.flicker_corner_hz / 1e3:.0f} kHz, "
-                        f"total {bound.total_s * 1e15:.0f} fs")
+                  label=f"flicker through |ISF|, {bound.by_source_s['flicker'] * 1e15:.0f} fs, corner "
+                        f"{frequency_text(bound.flicker_corner_hz)}, total {bound.total_s * 1e15:.0f} fs")
     axes.set_xlabel("offset from the carrier (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_ylim(-170, -70)
     axes.grid(True, which="both", alpha=0.4)
     axes.legend(fontsize=8)
-    axes.set_title(f"Phase noise by source at {parameters.corner}, band {result.band}, model estimate, {LEFT_OUT}\n"
-                   f"flicker corner {result.flicker_corner_hz / 1e3:.1f} kHz through the ISF mean; "
-                   f"{Path(arguments.parameters).name} ({made_on(parameters.run)})", fontsize=8, wrap=True)
+    axes.set_title(f"Phase noise by source at {parameters.corner}, band {result.band}, model estimate from "
+                   f"{Path(arguments.parameters).name} ({made_on(parameters.run)})\n{LEFT_OUT}", fontsize=7.5)
     figure.tight_layout()
     figure.savefig(arguments.out, dpi=80)
 
