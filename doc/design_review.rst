@@ -287,3 +287,8 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - untrue figure
      - analyse() tested on synthetic waves with a known skew, the stop-time check in read_wave, and each deck's data file removed before its run.
      - tests/test_outbuf_analysis.py gives analyse() output skews that differ from the tanks' and between rising and falling edges, and tests read_wave on a cut table and seed_skews on both edges. outbuf.py and tank_drive.py clear their data files before their runs. CI's wall time, the other half of this finding, is still open: CI on 8f5dbbe took 64.2 minutes, 56 of them rows, after the ten-cycle transistor runs at slow and fast started beside the gain and settling runs and the filter, qsign and detector faults went to short checks, because the rows need 407 CPU minutes (ci_time in signoff/pending, README Run time).
+   * - R6-7
+     - The jitter estimate carried the oscillator's white device noise only, with no path for tail or core flicker through the sensitivity's mean, and did not say what it left out.
+     - incomplete estimate
+     - .noise of the pinned tank from 10 kHz to 100 MHz at every bias point, carried into phase by the sensitivity's mean, as a source of its own.
+     - The model bench at tt on 27472b0 prints the flicker corner (0.26 Hz through the mean, 344 kHz with every bias point given the sign of the sensitivity), jitter_flicker_fs (0.006) and the jitter with and without it (0.2111 ps both). doc/phase_noise.png draws the flicker source and names what the estimate leaves out. tests/test_model.py and tests/test_tank_noise.py give the upconversion known 1/f³ levels and corners and refuse garbled flicker tables.

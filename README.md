@@ -48,7 +48,7 @@ Every figure is from an ngspice run of the schematic cells with both banks extra
 | bandwidth_high | model.crossover_max_mhz | at most 6.5 MHz | 5.716 | 5.233 | 6.032 | model, CI |
 | lock_time | model.lock_us, from reset with the RTL | at most 20 us | 14.22 | 14.44 | 14.10 | model, CI |
 | lock_flag | model.locked_us, worst of three references | at most 20 us | 18.02 | 18.02 | 18.02 | model, CI |
-| jitter | model.jitter_ps, 10 kHz to 100 MHz | at most 1.5 ps | 0.212 (estimate, white oscillator noise only) | | | model, CI |
+| jitter | model.jitter_ps, 10 kHz to 100 MHz | at most 1.5 ps | 0.211 (estimate with the oscillator's flicker, model bench at tt on 27472b0; 0.212 in CI on 8f5dbbe before the flicker source and the 1 mOhm pins) | | | model |
 | logic_bench | logic.failures | 0 | 0 of 34 cases | | | CI |
 | logic_reset | logic.unknown_outputs | 0 | 0 | | | CI |
 | flow_setup_slack | flow.setup_slack_ns, worst of slow and fast | at least 0 ns | 1.946 (slow) | | | flow, CI |
@@ -68,7 +68,7 @@ Other figures of the same runs:
 | peak VGD of any sg13_hv device in the osc bench, V (card: 3.0) | 2.483 | 2.356 | 2.610 | CI |
 | peak VDS of any sg13_lv device in the osc bench, V (card: 1.32) | 1.211 | 1.145 | 1.279 | CI |
 | peak Vce of any npn13G2v (card: 2.2 V), and its operating mean, V | 1.739, 1.610 | 1.653, 1.516 | 1.833, 1.719 | CI |
-| jitter by source, fs: reference, pump, R1, oscillator (estimate) | 97.4, 166.3, 54.1, 70.1 | | | model, CI |
+| jitter by source, fs: reference, pump, R1, oscillator white, oscillator flicker (estimate) | 97.4, 166.3, 54.1, 67.1, 0.006 (at most 15 with every bias point's flicker given the sign of the sensitivity there) | | | model bench at tt on 27472b0 |
 | spur at 0.35 V, vmid, 0.85 V, dBc | -76.31, -87.20, -70.30 | -75.11, -82.90, -67.71 | -75.58, -89.14, -72.68 | CI |
 | locked offset at 0.35 V, vmid, 0.85 V, ps | -5.85, -2.76, -4.16 | -6.20, -2.71, -5.97 | 15.86, -0.65, -6.57 | CI |
 | ripple on vctrl in lock at 0.35 V, vmid, 0.85 V, mV | 0.17, 0.05, 0.37 | 0.19, 0.08, 0.50 | 0.18, 0.04, 0.28 | CI |
@@ -260,7 +260,7 @@ The importable model `herqua.ip.Herqua` holds one corner's fitted parameters and
 
 The model reads like its equations: the loop gain of a third-order type-2 loop with the banks' capacitance in C2 and the divider and pump delay, phase margin at every band's worst local Kvco across the window, and the crossover over the points that lock between 7.8 and 8.2 GHz. The pump code for each band (`ICP_CODE_BY_BAND`, the same table in the RTL) centres the crossover over the three corners. The jitter estimate adds the reference floor of -150 dBc/Hz times N squared, the pump's and R1's noise through the loop, and the oscillator's phase noise from 20 charge kicks over one cycle (its impulse sensitivity) with .noise device noise at bias points of the cycle. It is an estimate, because ngspice has no periodic noise analysis. doc/phase_noise.png shows it by source.
 
-The oscillator's share holds the devices' white noise at the carrier only, so it falls as 1/f² and leaves out the flicker part, which would rise as 1/f³ below its corner. We left it out because the loop takes the oscillator's noise down by its loop gain inside the 5 MHz crossover, where flicker lives, and the model shows how little passes. With the oscillator's share raised by a 1/f³ part whose corner is put at 1 MHz, the whole estimate goes from 192 to 194 fs, and with a corner at 10 MHz to 214 fs, against the specification's 1.5 ps (benches/model/plot_noise.py on the tt table of 0a32165, drawn dotted in doc/phase_noise.png). The corner itself is not measured.
+The oscillator's flicker comes from .noise of the pinned tank from 10 kHz to 100 MHz at each bias point, carried into phase by the mean of the impulse sensitivity, so its 1/f³ corner is the pins' own 1/f corner times the square of the sensitivity's mean over its rms. That mean is 1% of the rms, because the differential tank looks the same half a cycle on, and the pins' flicker is largest where the sensitivity is smallest. The 1/f³ corner is therefore 0.26 Hz against a 3.2 MHz corner at the pins, and the flicker adds 0.006 fs. With each bias point's flicker given the sign of the sensitivity there, as a tail's switched noise could be, the corner is 344 kHz and the total 0.2117 ps (model bench at tt on 27472b0). The estimate leaves out noise that moves the tank's capacitance (the varactor taps, the bank bias, and amplitude turned into frequency through the junctions), which a pinned bias point cannot see, common-mode kicks, supply noise and the reference above its floor.
 
 ## Bring-up
 

@@ -89,7 +89,7 @@ From CI on d3c6e05 (a clean clone with an empty HOME), with power at slow and fa
 | loop crossover | 3.5 to 6.5 MHz | 4.61 to 5.72 | 4.45 to 5.23 | 4.67 to 6.03 | model |
 | lock time from reset, RTL around the model | at most 20 us | 14.22 | 14.44 | 14.10 | model |
 | locked flag from reset, worst of 243.75, 250 and 256.25 MHz | at most 20 us | 18.02 | 18.02 | 18.02 | model |
-| integrated jitter, 10 kHz to 100 MHz | at most 1.5 ps | 0.212 (estimate) | | | model |
+| integrated jitter, 10 kHz to 100 MHz | at most 1.5 ps | 0.211 (estimate) | | | model |
 | peak Vce of any npn13G2 | at most 1.6 V | 1.419 | 1.382 | 1.573 | schematic |
 | peak Vce of any npn13G2v (tails) | at most 2.2 V | 1.739 | 1.653 | 1.833 | schematic |
 | divider ratio at -40 and 125 C | 0 errors | | 0, 0 | 0, 0 | schematic |
@@ -129,15 +129,16 @@ The transient above is the whole transistor loop at tt, released from hold with 
 
 ## Jitter
 
-The integrated jitter from 10 kHz to 100 MHz is an estimate, because ngspice has no periodic noise analysis. The oscillator's phase noise comes from 20 charge kicks over one cycle (its impulse sensitivity) and .noise device noise at bias points of the cycle, and the loop shapes each source (model bench at tt, CI on d3c6e05). The oscillator's share holds white device noise only. A flicker part with its 1/f³ corner put at 10 MHz, above what the loop's crossover lets through, would raise the total to 214 fs (README, Logic and model):
+The integrated jitter from 10 kHz to 100 MHz is an estimate, because ngspice has no periodic noise analysis. The oscillator's phase noise comes from 20 charge kicks over one cycle (its impulse sensitivity) and .noise device noise at bias points of the cycle, at the carrier for the white part and from 10 kHz to 100 MHz for the flicker, which the sensitivity's mean carries into phase. The loop shapes each source (model bench at tt on 27472b0). The sensitivity's mean is 1% of its rms, so the flicker's 1/f³ corner lies at 0.26 Hz. Given the sign of the sensitivity at every bias point, as switched tail noise could be, it would lie at 344 kHz and the total would be 211.7 fs. Noise that moves the tank's capacitance, supply noise and the reference above its floor are not in the estimate (README, Logic and model).
 
 | source | jitter, fs rms |
 |---|---|
 | reference, -150 dBc/Hz floor times N squared | 97.4 |
 | pump | 166.3 |
 | R1 of the filter | 54.1 |
-| oscillator | 70.1 |
-| total | 212 |
+| oscillator, white | 67.1 |
+| oscillator, flicker | 0.006 |
+| total | 211 |
 
 ![Phase noise by source](phase_noise.png)
 
