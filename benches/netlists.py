@@ -16,9 +16,17 @@ SPICEINIT = ROOT / "benches" / "spiceinit"
 os.environ.setdefault("SPICE_USERINIT_DIR", str(SPICEINIT))
 
 
+HAND_RUNS = Path("/tmp/herqua")
+
+
 def run_folder(name):
-    """SIGNOFF_DIR under the sign-off tool, else a scratch folder of this bench's own."""
-    folder = Path(os.environ.get("SIGNOFF_DIR") or Path("/tmp/herqua") / name / os.environ.get("SIGNOFF_CORNER", "tt"))
+    """SIGNOFF_DIR under the sign-off tool, else name/corner below HERQUA_RUN, or below /tmp/herqua when that is
+    not set either."""
+    if os.environ.get("SIGNOFF_DIR"):
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        base = Path(os.environ.get("HERQUA_RUN") or HAND_RUNS)
+        folder = base / name / (os.environ.get("SIGNOFF_CORNER") or "tt")
     folder.mkdir(parents=True, exist_ok=True)
     return folder
 
