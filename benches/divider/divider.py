@@ -79,12 +79,14 @@ cw_fb_half fb_half 0 10f
 .end
 """
 
-def deck(header, netlist, frequency, stop, data, state=None):
+def deck(header, netlist, frequency, stop, data, state=None, seed=None):
+    """The transient pinned to state, or without state the operating point, with seed holding its nets for
+    Newton's first pass."""
     text = Path(netlist).read_text().lower()
     stdcells = "" if ".subckt sg13g2_dfrbpq_1" in text else f'.include "{oscdeck.STDCELLS}"'
     step = 1 / frequency / 50
     if state is None:
-        start, analysis = "", "op\nprint all"
+        start, analysis = oscdeck.pins(seed or {}, card=".nodeset"), "op\nprint all"
     else:
         start = oscdeck.pins(state)
         analysis = f"tran {step} {stop} 0 {step}\nlet drive = v(ip) - v(in)\nwrdata {data} drive v(div)"
@@ -93,10 +95,35 @@ def deck(header, netlist, frequency, stop, data, state=None):
                        start=start, analysis=analysis)
 
 
+REFERENCE = ("xiref", "xpump_in")
+
+
+def reference_deck(text):
+    """The deck with every instance but the reference and its pump input left out."""
+    lines = []
+    for line in text.split("\n"):
+        words = line.split()
+        chain = words and words[0].lower().startswith("x") and words[0].lower() not in REFERENCE
+        lines.append("* left out: " + line if chain else line)
+    return "\n".join(lines)
+
+
+def reference_seed(state):
+    return {node: value for node, value in state.items() if node.startswith("xiref.") or node in ("vbn", "ibcp")}
+
+
+# REFERENCE FIRST
+# From zero, gmin and source stepping must bring iref's self-biased core up to its running state with the
+# whole chain hanging on vbn. At fast_wcs that path was lost (every node NaN), and a 10 GOhm against an 11 GOhm
+# node shunt decided it, although the deck has a plain operating point. So iref is solved alone first and its
+# nets seed Newton's first pass of the whole deck, which then needs no start-up on the way.
 def initial_state(folder, header, netlist):
     """The pinned start's nets (the drive sits at its zero crossing, as at t = 0)."""
     cool = oscdeck.cool_netlist(folder, netlist)
-    return oscdeck.operating_state(folder, "state", deck(header, cool, FREQUENCIES[0], 0, ""), "vbn")
+    whole = deck(header, cool, FREQUENCIES[0], 0, "")
+    reference = oscdeck.operating_state(folder, "state_reference", reference_deck(whole), "vbn")
+    seeded = deck(header, cool, FREQUENCIES[0], 0, "", seed=reference_seed(reference))
+    return oscdeck.operating_state(folder, "state", seeded, "vbn")
 
 
 def main():
