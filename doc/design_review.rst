@@ -292,3 +292,8 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - incomplete estimate
      - .noise of the pinned tank from 10 kHz to 100 MHz at every bias point, carried into phase by the sensitivity's mean, as a source of its own.
      - The model bench at tt on 27472b0 prints the flicker corner (0.26 Hz through the mean, 344 kHz with every bias point given the sign of the sensitivity), jitter_flicker_fs (0.006) and the jitter with and without it (0.2111 ps both). doc/phase_noise.png draws the flicker source and names what the estimate leaves out. tests/test_model.py and tests/test_tank_noise.py give the upconversion known 1/f³ levels and corners and refuse garbled flicker tables.
+   * - R6-10
+     - The divider bench found no operating point at fast_wcs on two commits, no pending row said so, and the bench wrote to one folder a corner whatever HERQUA_RUN said.
+     - a check that cannot run
+     - Trace the operating point and make it converge for a written reason, and take the run folder from HERQUA_RUN.
+     - The solver's route through iref's start-up was the cause (doc/failures.md, CML buffers and dividers). The bench solves iref alone and seeds the whole deck from it, and converges on the first solver setting with 0 ratio errors at tt, slow, fast and the five crossings (d586643). netlists.run_folder takes SIGNOFF_DIR, then HERQUA_RUN (tests/test_netlists.py). `make crossings` has not been rerun on the final cells, so crossings_model and crossings_qsign stay in signoff/pending.

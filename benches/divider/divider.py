@@ -1,4 +1,6 @@
 #!/usr/bin/env python3
+import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -127,6 +129,13 @@ def initial_state(folder, header, netlist):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--check", action="store_true",
+                        help="fail when the chain miscounts, for a run outside sign-off such as SIGNOFF_CORNER=slow_cold")
+    arguments = parser.parse_args()
+    if arguments.check:
+        os.environ.setdefault("HERQUA_RUN", str(ROOT / "build" / "checks"))
+
     netlists.yield_to_closed_loop()
     folder = netlists.run_folder("divider")
     header = netlists.header_file(folder)
@@ -159,6 +168,9 @@ def main():
 
     print(f"ratio_errors = {total}")
     print(f"cpu_min = {netlists.cpu_minutes():.2f}")
+    if arguments.check and total:
+        print(f"the divider chain miscounted {total} output periods")
+        sys.exit(1)
 
 
 if __name__ == "__main__":

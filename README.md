@@ -99,7 +99,7 @@ signoff starts at most eight command runs at once, in the order of the rows, and
 - The rows add up to 407 CPU minutes, 51 minutes of 8 cores however they are packed, so the rows alone can't end inside 45 minutes until their CPU time falls. The largest share is the band sweeps. The osc and model benches each sweep all 16 bands up and down at every corner (about 86 and 71 CPU minutes with the rest of each bench), and the spur bench sweeps the preset band again.
 - An operating point without self-heating that Newton loses is run again on the next solver setting, and the lost attempt costs about 2 minutes. iq samples 4, 6 and 7 lost one or two band starts each, which took them from about 2.5 to about 5.6 CPU minutes.
 - Every bench and block run but the closed run at tt, the ten-cycle runs and the operating points before them runs at niceness 10. The model bench runs six ngspice processes at a time and the osc, spur and qsign benches two or three.
-- signoff starts the faults only after every row, and runs each fault's row two runs at a time. Each fault is caught by the shortest check that sees it. The filter fault reruns the filter_margin row, the drawn filter's impedance run in the model with each corner's committed table (seconds a corner), the qsign fault runs the qsign bench in band 8 alone at tt (`qsign.py --check`, under a minute), and the detector fault the detector's own flag check (about 10 s). The divider fault reruns the divider bench at slow and fast, -40 and 125 C.
+- signoff starts the faults only after every row, and runs each fault's row two runs at a time. Each fault is caught by the shortest check that sees it. The filter fault reruns the filter_margin row, the drawn filter's impedance run in the model with each corner's committed table (seconds a corner), the qsign fault runs the qsign bench in band 8 alone at tt (`qsign.py --check`, under a minute), and the detector fault the detector's own flag check (about 10 s). The divider fault runs the divider bench once at slow_cold, the slow corner at -40 C where the fault shows (`SIGNOFF_CORNER=slow_cold divider.py --check`, about 2 minutes).
 - The spur bench's three locked runs are 0.7 us each and read the last 20 reference cycles.
 - Every bench extracts the bank from its GDS through signoff, which takes about a second.
 
@@ -113,7 +113,7 @@ Each bench prints its own CPU time (cpu_min: the bench's process and every simul
 | spur | 20.0 | 19.4 | 24.5 | the band search and the preset band's two sweeps two at a time, then three 0.7 us locked runs side by side |
 | iq | 2.01 to 5.72 a sample, 34.6 in all | | | ten samples, three 6.5 ns runs each |
 | qsign | 5.42 | 6.25 | 7.22 | six operating points without self-heating, then six 10 ns runs, two at a time |
-| divider | | 2.02 at -40 C, 1.87 at 125 C | 1.85 at -40 C, 2.01 at 125 C | an operating point without self-heating, then two 7.2 and 9.2 GHz runs pinned to it |
+| divider | | 2.02 at -40 C, 1.87 at 125 C | 1.85 at -40 C, 2.01 at 125 C | iref's operating point alone, then the chain's without self-heating seeded from it, then two 7.2 and 9.2 GHz runs pinned to it |
 | logic | 1.35 | | | no corner |
 | flow | 9.15 | | | no corner, one core at niceness 10 |
 | margin | about 2 s of wall time a corner | | | one .ac run of the filter; prints no cpu_min |

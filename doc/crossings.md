@@ -77,7 +77,7 @@ A row passes when its bench exits cleanly and:
 
 - The oscillator covers 7.8 to 8.2 GHz in the right quadrature sign at every crossing. On KLU, band 0 at fast_hot_low and band 15 at fast_hot_high stopped at the operating point, because Newton's first steps drove an npn13G2's self-heating node to NaN. Every sweep of the osc bench is now seeded with its own operating point without self-heating as a .nodeset, which holds the nets for Newton's first pass only, and with it all 32 sweeps at fast_hot_low start (model run below).
 - The seed leaves the figures at the sign-off corners exactly as CI on 25883d2 read them, because the run still starts from the operating point with self-heating. `signoff sim signoff/herqua.toml osc --corner C` on bde38d0 with local changes read 7.345 to 8.715 GHz, 7.110 to 8.392 GHz and 7.617 to 9.015 GHz, 142.5, 125.5 and 163.8% of overlap, and a Vce peak of 1.650, 1.755 and 1.765 V at tt, slow and fast. The bench took 8.36, 8.71 and 10.1 CPU minutes there, of which the 32 operating points take about 1. An .ic start from the same state, as in the divider and iq benches, read the Vce peak up to 10 mV higher, because the sweeps had not forgotten the cool nets after 5 ns.
-- The divider chain divides with no ratio error at every crossing on dbe0710. On bde38d0 its operating point without self-heating did not converge at fast_wcs (gmin and source stepping failed). Why it converges there now was not traced.
+- The divider chain divides with no ratio error at every crossing on dbe0710. On bde38d0, 5857f0c and ead93be its operating point without self-heating did not converge at fast_wcs (gmin and source stepping failed), and from d3c6e05 on it converged only on the second solver setting. The cause was the solver's route through iref's start-up, and the bench now solves iref alone first and seeds the whole deck with it (doc/failures.md, CML buffers and dividers). With that, the divider bench gives 0 ratio errors at 7.2 and 9.2 GHz at all five crossings, each on the first solver setting (divider.py by hand on d586643, schematic cells). The rest of the crossings were not rerun on d586643.
 - qsign reads the right sign in every run that the bench can judge, and settles within 0.70 ns of the start at every crossing (table below). At fast_hot_low and fast_hot_high the band 0 run seeded in the wrong mode does not stay there: the I/Q phase turns through 180 deg between about 1 and 3 ns and the oscillator runs in the wanted mode after that. q is high while the wrong mode lasts and low from 2.9 and 2.5 ns, as it should be for the mode the oscillator is in, but the bench cannot judge a run that leaves its seeded mode and counts it as a sign error, so those two crossings read 1.
 - iref starts from a supply ramp and from pd release everywhere, and the detector and the level shifters work at every crossing.
 - On bde38d0 a qvco coupling tail (xq16a) averaged 1.690 V of Vce at fast_hot_high and a core tail (xq3a) 1.637 V at fast_wcs, both npn13G2 and over the card's 1.6 V. With npn13G2v tails every npn13G2 stays at or under 1.573 V of operating Vce and 1.579 V of peak, both on iref's buffer xqf at fast_wcs. The tails reach at most 1.802 V of operating Vce (xq16a) and 1.933 V of peak (xq6a), at fast_hot_high, against the npn13G2v card's 2.2 V.
