@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import corner  # noqa: E402
-from oscdeck import VCE_MAX, VCEV_MAX  # noqa: E402
+from oscdeck import JUNCTION_FIGURES, JUNCTION_MAX, VCE_MAX, VCEV_MAX  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 VCE_OPERATING = VCE_MAX  # the mean, judged against the card's vce_max
@@ -31,7 +31,9 @@ RULES = [
     " both in the right quadrature sign",
     f"device peaks: the mean Vce of every npn13G2 over a held part of the run is at most {VCE_OPERATING} V,"
     f" the Vce of every npn13G2v stays at or under {VCEV_MAX} V,"
-    f" and every sg13_hv and sg13_lv VDS and VGD stays under {HV_LIMIT} and {LV_LIMIT} V",
+    f" every sg13_hv and sg13_lv VDS and VGD stays under {HV_LIMIT} and {LV_LIMIT} V, and every drain and source"
+    f" stays within {JUNCTION_MAX['hv']} V (sg13_hv, the kit's I/O supply) and {JUNCTION_MAX['lv']} V (sg13_lv)"
+    " of its body",
     f"divider chain: the chain divides by 8 within {DIVIDER_RATIO_SLACK} at every input frequency and stays"
     " still without input (ratio_errors = 0 from the divider bench)",
     f"pump: UP and DN match within {PUMP_MISMATCH_PCT}% and lose at most {PUMP_DROOP:.0%} of their vmid"
@@ -88,9 +90,13 @@ def device_peaks(values, crossing):
     tail_peak = need(values, "vcev_peak_v")
     hv = max(need(values, "mos_vds_peak_v"), need(values, "mos_vgd_peak_v"))
     lv = max(need(values, "lv_vds_peak_v"), need(values, "lv_vgd_peak_v"))
-    ok = operating <= VCE_OPERATING and tail_peak <= VCEV_MAX and hv < HV_LIMIT and lv < LV_LIMIT
+    junctions = {kind: max(need(values, figure) for (each, _), figure in JUNCTION_FIGURES.items() if each == kind)
+                 for kind in JUNCTION_MAX}
+    ok = operating <= VCE_OPERATING and tail_peak <= VCEV_MAX and hv < HV_LIMIT and lv < LV_LIMIT \
+        and all(junctions[kind] <= JUNCTION_MAX[kind] for kind in JUNCTION_MAX)
     text = (f"Vce {operating:.3f} operating, {peak:.3f} peak; npn13G2v {tail_operating:.3f} operating,"
-            f" {tail_peak:.3f} peak; hv {hv:.3f}; lv {lv:.3f} V (band 0)")
+            f" {tail_peak:.3f} peak; hv {hv:.3f}; lv {lv:.3f}; junctions hv {junctions['hv']:.3f},"
+            f" lv {junctions['lv']:.3f} V (band 0)")
     return text, ok
 
 

@@ -132,6 +132,14 @@ def uses_stdcells(subckts):
 VCE_MAX = 1.6
 VCEV_MAX = 2.2
 
+# Drain and source junctions to the body. The hv MOS card repeats the lv card's VDB_MAX and VSB_MAX of 1.6 V,
+# but the kit's own I/O level shifter (sg13g2_LevelUp) runs sg13_hv_pmos with its body on the 3.3 V I/O supply
+# and its drain pulled to ground, so hv junctions are judged against that supply and lv junctions against the card.
+CARD_JUNCTION_MAX = 1.6
+JUNCTION_MAX = {"hv": 3.3, "lv": CARD_JUNCTION_MAX}
+JUNCTION_FIGURES = {("hv", "vdb"): "mos_vdb_peak_v", ("hv", "vsb"): "mos_vsb_peak_v",
+                    ("lv", "vdb"): "lv_vdb_peak_v", ("lv", "vsb"): "lv_vsb_peak_v"}
+
 
 def device_kind(model):
     if re.fullmatch(r"npn13g2v(_5t)?", model):
@@ -298,6 +306,9 @@ def peak_expressions(devices):
             pairs = [(VCE_LABELS[kind], first, third, False)]
         else:
             pairs = [(f"{kind}_vds", first, third, True), (f"{kind}_vgd", gate, first, True)]
+            if kind in JUNCTION_MAX:
+                body = mos_body(path, nodes)
+                pairs += [(f"{kind}_vdb", first, body, True), (f"{kind}_vsb", third, body, True)]
         for figure, a, b, magnitude in pairs:
             if a != b:
                 yield f"{figure} {path}", difference(a, b, magnitude)
@@ -316,6 +327,71 @@ def read_peaks(log, prefix="peak"):
         if figure not in worst or value > worst[figure][0]:
             worst[figure] = (value, path)
     return worst
+
+
+# JUNCTIONS
+
+def mos_body(path, nodes):
+    if len(nodes) < 4:
+        raise BenchError(f"{path}: {len(nodes)} nodes, so the MOS device has no body terminal")
+    return nodes[3]
+
+
+def junction_peaks(logs, devices):
+    """{path: (kind, drain peak, source peak)} for every MOS device, the worst over the logs. A terminal wired to
+    the body reads 0, and any other junction without a peak line in the logs is an error."""
+    logs = list(logs)
+    found = {}
+    for log in logs:
+        for match in re.finditer(r"^peak (hv|lv)_(vdb|vsb) (\S+) (\S+)\s*$", log, re.MULTILINE):
+            key = (match.group(1), match.group(2), match.group(3))
+            found[key] = max(found.get(key, -np.inf), float(match.group(4)))
+
+    peaks = {}
+    for path, kind, nodes in devices:
+        if kind not in JUNCTION_MAX:
+            continue
+        body = mos_body(path, nodes)
+        values = []
+        for junction, terminal in (("vdb", nodes[0]), ("vsb", nodes[2])):
+            if terminal == body:
+                values.append(0.0)
+            elif (kind, junction, path) in found and np.isfinite(found[kind, junction, path]):
+                values.append(found[kind, junction, path])
+            else:
+                raise BenchError(f"no {kind}_{junction} peak of {path} in the logs")
+        peaks[path] = (kind, *values)
+    return peaks
+
+
+def junction_faults(peaks):
+    """A line for every junction over its kind's limit."""
+    faults = []
+    for path, (kind, drain, source) in sorted(peaks.items()):
+        for terminal, value in (("drain", drain), ("source", source)):
+            if value > JUNCTION_MAX[kind]:
+                faults.append(f"{path} has {value:.3f} V from {terminal} to body, over the {JUNCTION_MAX[kind]} V"
+                              f" allowed for sg13_{kind}")
+    return faults
+
+
+def report_junctions(peaks, listed=0.0):
+    """Print the hv devices' junction peaks at or over listed volts and the worst figure of each kind and
+    junction, and return the faults."""
+    for path, (kind, drain, source) in sorted(peaks.items()):
+        if kind == "hv" and max(drain, source) >= listed:
+            print(f"# {path} junctions to body: drain {drain:.3f} V, source {source:.3f} V")
+    for (kind, junction), figure in JUNCTION_FIGURES.items():
+        column = 1 if junction == "vdb" else 2
+        candidates = [(values[column], path) for path, values in peaks.items() if values[0] == kind]
+        if candidates:
+            value, path = max(candidates)
+            print(f"# {figure} at {path}, limit {JUNCTION_MAX[kind]} V")
+            emit(figure, value)
+    faults = junction_faults(peaks)
+    for fault in faults:
+        print(fault, file=sys.stderr)
+    return faults
 
 
 # NGSPICE

@@ -55,7 +55,8 @@ wrdata @DIR@/nodes.txt {vectors}
 
 
 def devices():
-    """Every HBT and MOS device as (cell, kind, top-level nets of its terminals), with npn13G2v a kind of its own."""
+    """Every HBT and MOS device as (cell, path, kind, top-level nets of its terminals), with npn13G2v a kind of its
+    own. A MOS device has its body as a fourth terminal."""
     found = []
     for instance, cell, nets in INSTANCES:
         text = (cmlbench.ROOT / "cells" / f"{cell}.sp").read_text()
@@ -70,12 +71,35 @@ def devices():
             elif "npn13G2" in fields or "npn13G2l" in fields:
                 kind, terminals = "npn", fields[1:4]
             elif any(field.startswith(("sg13_hv", "sg13_lv")) for field in fields):
-                kind, terminals = ("hv" if "sg13_hv" in line else "lv"), fields[1:4]
+                kind, terminals = ("hv" if "sg13_hv" in line else "lv"), fields[1:5]
             else:
                 continue
             top = [mapping.get(node, f"{instance}.{node}") for node in terminals]
-            found.append((cell, kind, ["0" if node in ("0", "gnd") else node for node in top]))
+            found.append((cell, f"{instance}.{fields[0].lower()}", kind,
+                          ["0" if node in ("0", "gnd") else node for node in top]))
     return found
+
+
+def device_figures(found, voltage):
+    """Worst figures of each cell, {cell_figure: volts}, and the MOS junction peaks, {path: (kind, drain, source)}."""
+    result, junctions = {}, {}
+    for cell, path, kind, terminals in found:
+        first, control, last = (voltage[node] for node in terminals[:3])
+        if kind in ("npn", "npnv"):
+            suffix = "v" if kind == "npnv" else ""
+            peaks = {f"vce{suffix}_max": np.max(first - last), f"vbc{suffix}_max": np.max(control - first)}
+        else:
+            body = voltage[oscdeck.mos_body(path, terminals)]
+            drain, source = float(np.max(np.abs(first - body))), float(np.max(np.abs(last - body)))
+            junctions[path] = (kind, drain, source)
+            peaks = {f"{kind}_vds_max": np.max(np.abs(first - last)),
+                     f"{kind}_vgs_max": np.max(np.abs(control - last)),
+                     f"{kind}_vgd_max": np.max(np.abs(control - first)),
+                     f"{kind}_vdb_max": drain, f"{kind}_vsb_max": source}
+        for name, peak in peaks.items():
+            key = f"{cell}_{name}"
+            result[key] = max(result.get(key, -np.inf), float(peak))
+    return result, junctions
 
 
 # With the npn13G2v tail in outbuf, Newton's first steps at slow drive an HBT's self-heating node to NaN and the
@@ -97,7 +121,7 @@ def seeded(deck):
 
 def figures(corner):
     found = devices()
-    nodes = sorted({node for _, _, terminals in found for node in terminals if node != "0"})
+    nodes = sorted({node for *_, terminals in found for node in terminals if node != "0"})
     vectors = " ".join(f"v({node})" for node in nodes)
     instances = "\n".join(f"{instance} {nets} {cell}" for instance, cell, nets in INSTANCES)
     cells = ("divbuf", "outbuf", "cmldiv", "cmldiv_ls", "qsign", "tspc_div4")
@@ -109,28 +133,23 @@ def figures(corner):
     keep = table[:, 0] > SETTLE
     voltage = {node: table[keep, index + 1] for index, node in enumerate(nodes)}
     voltage["0"] = np.zeros(int(np.sum(keep)))
-
-    result = {}
-    for cell, kind, terminals in found:
-        first, control, last = (voltage[node] for node in terminals)
-        if kind in ("npn", "npnv"):
-            suffix = "v" if kind == "npnv" else ""
-            peaks = {f"vce{suffix}_max": np.max(first - last), f"vbc{suffix}_max": np.max(control - first)}
-        else:
-            peaks = {f"{kind}_vds_max": np.max(np.abs(first - last)),
-                     f"{kind}_vgs_max": np.max(np.abs(control - last)),
-                     f"{kind}_vgd_max": np.max(np.abs(control - first))}
-        for name, peak in peaks.items():
-            key = f"{cell}_{name}"
-            result[key] = max(result.get(key, -np.inf), float(peak))
-    return result
+    return device_figures(found, voltage)
 
 
 def main():
+    faults = []
     for corner in sys.argv[1:] or ("fast",):
-        for name, number in sorted(figures(corner).items()):
+        result, junctions = figures(corner)
+        for path, (kind, drain, source) in sorted(junctions.items()):
+            if kind == "hv":
+                print(f"# {corner} {path} junctions to body: drain {drain:.3f} V, source {source:.3f} V")
+        for name, number in sorted(result.items()):
             print(f"{name}_{corner} = {number:.4g}")
+        faults += [f"{corner}: {fault}" for fault in oscdeck.junction_faults(junctions)]
+    for fault in faults:
+        print(fault, file=sys.stderr)
+    return 1 if faults else 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -261,12 +261,19 @@ def report_peaks(logs, devices):
         elif kind in kinds:
             print(f"no {label} peak in the band 0 logs", file=sys.stderr)
             ok = False
-    # No row reads vcev_peak_v, so the bench itself fails on it.
+    # No row reads vcev_peak_v or the junction peaks, so the bench itself fails on them.
     if "vcev" in worst and worst["vcev"][0] > oscdeck.VCEV_MAX:
         value, path = worst["vcev"]
         print(f"{path} reaches {value:.3f} V of Vce, over the npn13G2v card's {oscdeck.VCEV_MAX} V", file=sys.stderr)
         ok = False
-    return ok
+
+    # Only the hv devices over the card's junction figure are listed, because the deck holds about a hundred.
+    try:
+        peaks = oscdeck.junction_peaks(logs, devices)
+    except BenchError as error:
+        print(error, file=sys.stderr)
+        return False
+    return not oscdeck.report_junctions(peaks, listed=oscdeck.CARD_JUNCTION_MAX) and ok
 
 
 # SUPPLY PUSHING

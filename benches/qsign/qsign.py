@@ -139,7 +139,9 @@ def figures(verdicts):
     return found
 
 
-def report_peaks(logs):
+def report_peaks(logs, devices):
+    """Print the peaks, and return the junction faults."""
+    logs = list(logs)
     worst, switches = {}, []
     for log in logs:
         for label, (value, path) in oscdeck.read_peaks(log).items():
@@ -153,6 +155,7 @@ def report_peaks(logs):
             value, path = worst[label]
             print(f"# {figure} at {path}")
             emit(figure, value)
+    return oscdeck.report_junctions(oscdeck.junction_peaks(logs, devices))
 
 
 # MAIN
@@ -190,7 +193,11 @@ def main():
         return 1
 
     emit("vmid_v", vmid)
-    report_peaks(logs.values())
+    try:
+        junction_faults = report_peaks(logs.values(), devices)
+    except BenchError as error:
+        print(error, file=sys.stderr)
+        return 1
     emit("sign_errors", found["sign_errors"])
     if "settling_ns" in found:
         unsettled = sum(verdict.settled is None for verdict in verdicts)
@@ -202,7 +209,7 @@ def main():
     if arguments.check and found["sign_errors"]:
         print(f"qsign read the wrong sign in {found['sign_errors']} of {len(verdicts)} runs of band {CHECK_BAND}")
         return 1
-    return 0
+    return 1 if junction_faults else 0
 
 
 if __name__ == "__main__":
