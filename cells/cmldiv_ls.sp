@@ -60,6 +60,8 @@ XRltail eltail gnd gnd rppd w=1u l=2.31u        $ 667 Ohm for 0.3 mA
 * PTAT tail current through a resistor. The off diode drifts up to about a threshold below vcc, which keeps the
 * off switch under 1.6 V of Vce at fast.
 * The hv pmos currents are folded into hv nmos diodes, so the vdd side only ever sees a gate-source voltage.
+* Up to vcc lies across the fold drains' junctions, as in the kit's own I/O level shifter (sg13g2_LevelUp) at its
+* 3.3 V I/O supply.
 XPdp gatep gatep vcc vcc sg13_hv_pmos w=24u l=0.45u ng=1 as=7.2p ad=7.2p ps=48.6u pd=48.6u  $ 3:1 with XPfp, 1.1 V at 0.3 mA
 XPdn gaten gaten vcc vcc sg13_hv_pmos w=24u l=0.45u ng=1 as=7.2p ad=7.2p ps=48.6u pd=48.6u  $ matched to XPdp
 XPfp foldp gatep vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u    $ 0.1 mA at 27 C, PTAT

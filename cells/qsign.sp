@@ -58,6 +58,8 @@ XRltail eltail gnd gnd rppd w=0.5u l=3.59u      $ 2 kOhm for 0.1 mA
 * As in cmldiv_ls, each switch pulls its current from an hv pmos diode that the fold mirrors, so the gate drive is
 * whatever the pmos needs and rises with its threshold at -40 C. The off diode drifts up to about a threshold below
 * vcc, which keeps the off switch under 1.6 V of Vce at fast.
+* The fold drains sit on the nmos diodes, so up to vcc lies across their drain junctions. The kit's own I/O level
+* shifter (sg13g2_LevelUp) uses sg13_hv_pmos the same way at its 3.3 V I/O supply.
 XPdp gatep gatep vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u    $ 4:1 with XPfp, cmldiv_ls's diode density
 XPdn gaten gaten vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u    $ matched to XPdp
 XPfp foldp gatep vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u      $ 25 uA at 27 C, PTAT

@@ -44,7 +44,7 @@ lines. The vbn leg of the bias convention is built in every deck.
 | qsign_levels.py | divbuf I and Q into qsign at 8 GHz with Q lagging and then leading, q level and ripple |
 | input_cap.py | capacitance each buffer puts on a tank node, small-signal and at 0.4 and 0.9 V of swing |
 | cmldiv_range.py | cmldiv input range around 8 GHz with a 0.3 V CML sine through 150 Ohm |
-| device_peaks.py | every block at 8.8 GHz and 0.9 V of tank swing, peak npn13G2 and npn13G2v Vce and Vbc and peak MOS voltages (fast only by default) |
+| device_peaks.py | every block at 8.8 GHz and 0.9 V of tank swing, peak npn13G2 and npn13G2v Vce and Vbc and peak MOS voltages, with each sg13_hv device's drain and source to its body listed; it fails when a junction passes 3.3 V (sg13_hv) or 1.6 V (sg13_lv) (fast only by default) |
 
 ## Results (schematic)
 
