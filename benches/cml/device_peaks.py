@@ -103,8 +103,9 @@ def device_figures(found, voltage):
 
 
 # With the npn13G2v tail in outbuf, Newton's first steps at slow drive an HBT's self-heating node to NaN and the
-# operating point fails. The deck is therefore seeded with its operating point without self-heating, as a .nodeset
-# that holds the nets for Newton's first pass only.
+# operating point fails. The deck is therefore started from its operating point without self-heating, every net
+# pinned with .ic while ngspice finds the initial solution and released at the first time step. A .nodeset seed
+# was not enough at fast_hot_high, where Newton still lost iref's xq1 ("timestep too small").
 def seeded(deck):
     control = deck.index(".control")
     with tempfile.TemporaryDirectory(prefix="herqua_cml_") as folder:
@@ -116,7 +117,8 @@ def seeded(deck):
         (Path(folder) / "state.sp").write_text(cool)
         _, log = netlists.ngspice(Path(folder) / "state.sp", folder)
     state = oscdeck.printed_state(log, "the device peak deck", "vbn")
-    return oscdeck.with_seed(deck, state)
+    control = deck.index(".control")
+    return deck[:control] + "* OPERATING POINT PINS\n" + oscdeck.pins(state) + "\n\n" + deck[control:]
 
 
 def figures(corner):
