@@ -267,7 +267,7 @@ def report_peaks(logs, devices):
         print(f"{path} reaches {value:.3f} V of Vce, over the npn13G2v card's {oscdeck.VCEV_MAX} V", file=sys.stderr)
         ok = False
 
-    # Only the hv devices over the card's junction figure are listed, because the deck holds about a hundred.
+    # Only the hv devices over the card's junction figure are listed, because the deck holds about 270.
     try:
         peaks = oscdeck.junction_peaks(logs, devices)
     except BenchError as error:
