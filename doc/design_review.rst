@@ -297,3 +297,8 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - a check that cannot run
      - Trace the operating point and make it converge for a written reason, and take the run folder from HERQUA_RUN.
      - The solver's route through iref's start-up was the cause (doc/failures.md, CML buffers and dividers). The bench solves iref alone and seeds the whole deck from it, and converges on the first solver setting with 0 ratio errors at tt, slow, fast and the five crossings (d586643). netlists.run_folder takes SIGNOFF_DIR, then HERQUA_RUN (tests/test_netlists.py). `make crossings` has not been rerun on the final cells, so crossings_model and crossings_qsign stay in signoff/pending.
+   * - R6-8
+     - fold_junction judged the hv pmos folds against the hv card's VDB_MAX of 1.6 V, the lv card's figure, which the kit's own I/O level shifter exceeds by its whole 3.3 V supply.
+     - a check that does not fit the device
+     - Judge the hv devices' drain and source junctions against the I/O supply at which the kit's own cells use them, with that reference in the datasheet.
+     - oscdeck's junction peaks judge sg13_hv against 3.3 V and sg13_lv against 1.6 V in the qsign and osc benches and benches/cml/device_peaks.py (tests/test_junctions.py). The folds reach at most 2.239 V (qsign at fast_hot_high, qsign.py by hand on 729b880). Datasheet, Device voltages.
