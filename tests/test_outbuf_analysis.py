@@ -20,6 +20,8 @@ SPLIT = math.asin(OFFSET) / OMEGA
 
 VECTORS = ["v(ip)", "v(in)", "v(qp)", "v(qn)", "v(outi_p)", "v(outi_n)", "v(outq_p)", "v(outq_n)",
            "i(vin_ip)", "i(vsense_i)", "i(vsense_q)"]
+FOLLOWER_I = "@q.xoutbuf_i.xep1.qnpn13g2[ic]"
+FOLLOWER_Q = "@q.xoutbuf_q.xen1.qnpn13g2[ic]"
 
 
 def synthetic_waves(t=T):
@@ -34,6 +36,8 @@ def synthetic_waves(t=T):
         "v(outq_p)": 2.2 + out_q / 2, "v(outq_n)": 2.2 - out_q / 2,
         "i(vin_ip)": 1e-4 * np.cos(OMEGA * t),
         "i(vsense_i)": np.full(t.size, 4.5e-3), "i(vsense_q)": np.full(t.size, 4.6e-3),
+        FOLLOWER_I: 80e-6 * (1 + 0.5 * np.sin(OMEGA * t)),
+        FOLLOWER_Q: 80e-6 * (1 + 0.5 * np.sin(OMEGA * t)),
     }
 
 
@@ -67,6 +71,92 @@ def test_other_figures():
     assert figures["supply_i_ma"] == pytest.approx(4.5)
     assert figures["supply_q_ma"] == pytest.approx(4.6)
     assert figures["vce_peak_v"] == 0.0
+
+
+# FOLLOWER CURRENTS
+# One follower dips to 4 uA of its 80 uA mean; the other never falls below 30 uA but swings harder against its
+# 200 uA mean, so the least current and the least share come from different followers.
+
+def dipping(t=T):
+    return 80e-6 * (1 + 0.95 * np.cos(OMEGA * t))
+
+
+def swinging(t=T):
+    return 30e-6 + 170e-6 * (1 + np.sin(OMEGA * t))
+
+
+def test_follower_currents_of_one_dipping_follower():
+    waves = synthetic_waves()
+    waves[FOLLOWER_I] = dipping()
+    figures = outbuf.analyse(T, waves, [])
+    assert figures["follower_least_ua"] == pytest.approx(4.0, abs=0.05)
+    assert figures["follower_mean_ua"] == pytest.approx(80.0, rel=1e-3)
+    assert figures["follower_least_share"] == pytest.approx(0.05, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [(FOLLOWER_I, FOLLOWER_Q), (FOLLOWER_Q, FOLLOWER_I)])
+def test_least_current_and_least_share_in_both_orders(order):
+    waves = synthetic_waves()
+    waves[order[0]] = np.full(T.size, 20e-6)
+    waves[order[1]] = swinging()
+    figures = outbuf.analyse(T, waves, [])
+    assert figures["follower_least_ua"] == pytest.approx(20.0, abs=1e-6)
+    assert figures["follower_mean_ua"] == pytest.approx(110.0, rel=1e-3)
+    assert figures["follower_least_share"] == pytest.approx(30 / 200, rel=1e-3)
+
+
+def test_run_without_follower_current_is_refused():
+    waves = synthetic_waves()
+    del waves[FOLLOWER_I], waves[FOLLOWER_Q]
+    with pytest.raises(BenchError, match="no follower"):
+        outbuf.analyse(T, waves, [])
+
+
+def test_garbled_follower_current_is_refused():
+    waves = synthetic_waves()
+    waves[FOLLOWER_Q] = waves[FOLLOWER_Q].copy()
+    waves[FOLLOWER_Q][100] = np.nan
+    with pytest.raises(BenchError, match="not finite"):
+        outbuf.analyse(T, waves, [])
+
+
+def test_follower_without_current_is_refused():
+    waves = synthetic_waves()
+    waves[FOLLOWER_I] = np.zeros(T.size)
+    with pytest.raises(BenchError, match="no mean current"):
+        outbuf.analyse(T, waves, [])
+
+
+def judged(share):
+    figures = {"vce_peak_v": 1.0, "iref_vce_peak_v": 1.0, "vcev_peak_v": 1.0, "rise_20_80_ps": 15.0,
+               "fall_20_80_ps": 15.0, "supply_i_ma": 5.0, "supply_q_ma": 5.0, "follower_least_share": share}
+    return outbuf.limits_broken("slow", figures)
+
+
+def test_follower_cut_off_breaks_the_bench():
+    assert judged(0.099) == ["slow: a follower falls to 0.099 of its mean current"]
+    assert judged(0.101) == []
+
+
+def test_deck_reads_every_input_follower():
+    subckts = outbuf.read_cell(outbuf.ROOT / "cells" / "outbuf.sp")
+    found = outbuf.followers(subckts)
+    inputs = subckts["outbuf"]["ports"][:2]
+    bases = {name: nodes[1] for name, nodes, _ in subckts["outbuf"]["instances"]}
+    assert found and len(found) % 4 == 0
+    assert {path.split(".")[0] for path in found} == {"xoutbuf_i", "xoutbuf_q"}
+    assert all(bases[path.split(".")[1]] in inputs for path in found)
+    assert all(vector.startswith(f"@q.{path}.qnpn13g2") and vector.endswith("[ic]") for path, vector in found.items())
+    text, vectors = outbuf.transient_deck("tt", None, outbuf.ROOT / "cells" / "outbuf.sp", [])
+    assert set(found.values()) <= set(vectors)
+    assert "save all " + " ".join(found.values()) in text
+
+
+def test_cell_without_followers_is_refused(tmp_path):
+    cell = tmp_path / "outbuf.sp"
+    cell.write_text(".subckt outbuf inp inn outp outn vbn vcc gnd\nXR1 inp gnd gnd rppd w=1u l=1u\n.ends outbuf\n")
+    with pytest.raises(BenchError, match="no input follower"):
+        outbuf.followers(outbuf.read_cell(cell))
 
 
 def test_device_peaks():

@@ -40,6 +40,7 @@ VCEV_MAX = oscdeck.VCEV_MAX
 EDGE_MAX = 25.0  # ps, 20-80% into the load at every corner
 SUPPLY_MAX = 5.1  # mA from vcc a buffer at tt
 SPREAD_LIMIT = 0.5e-12  # largest spread of one run's edge skews before the run is judged garbled
+FOLLOWER_SHARE_MIN = 0.1  # least collector current of a follower against its own mean
 
 
 # SKEW MEASURE
@@ -93,6 +94,24 @@ def instances():
     return [(name, nodes.split(), model) for name, nodes, model in table]
 
 
+# The input followers are the buffer's HBTs whose base is one of its two inputs. Their collector current is read
+# from the kit's VBIC instance inside each npn13G2, so it carries no junction charging current.
+def followers(subckts):
+    """Collector-current vectors of the input followers of both buffers, by device path."""
+    body = subckts["outbuf"]
+    inputs = body["ports"][:2]
+    found = {}
+    for buffer, _, model in instances():
+        if model != "outbuf":
+            continue
+        for name, nodes, kind in body["instances"]:
+            if oscdeck.device_kind(kind) in ("npn", "npnv") and nodes[1] in inputs:
+                found[f"{buffer}.{name}"] = f"@q.{buffer}.{name}.q{kind}[ic]"
+    if not found:
+        raise BenchError("outbuf has no input follower")
+    return found
+
+
 def hbts(subckts):
     return [(path, kind, nodes) for path, kind, nodes in oscdeck.walk_devices(subckts, instances())
             if kind in ("npn", "npnv")]
@@ -135,10 +154,11 @@ def transient_deck(corner, seed, cell, devices, drive=DRIVE, data="wave.txt"):
     lines = common(corner, seed, cell)
     lines += [""] + tank("i", "ip", "in", 0, drive) + tank("q", "qp", "qn", -90, drive)
     nodes = sorted({node for _, _, device in devices for node in device[:3] if node != "0"})
+    currents = list(followers(read_cell(cell)).values())
     vectors = ["v(ip)", "v(in)", "v(qp)", "v(qn)", "v(outi_p)", "v(outi_n)", "v(outq_p)", "v(outq_n)",
-               "i(vin_ip)", "i(vsense_i)", "i(vsense_q)"] + [f"v({node})" for node in nodes]
+               "i(vin_ip)", "i(vsense_i)", "i(vsense_q)"] + [f"v({node})" for node in nodes] + currents
     lines += [".options method=trap", "", ".control", "set num_threads=1", "set numdgt=10",
-              f"tran {MAX_STEP} {TSTOP} 0 {MAX_STEP}",
+              "save all " + " ".join(currents), f"tran {MAX_STEP} {TSTOP} 0 {MAX_STEP}",
               "linearize", f"wrdata {data} " + " ".join(vectors), ".endc", ".end", ""]
     return "\n".join(lines), vectors
 
@@ -190,6 +210,25 @@ def fundamental(t, v):
     return 2 * np.trapezoid(v * phasor, t) / (t[-1] - t[0])
 
 
+def follower_currents(t, waves):
+    """Least collector current of any follower (A), the followers' mean (A), and the least ratio of a follower's
+    least current to its own mean."""
+    currents = {name: wave for name, wave in waves.items() if name.startswith("@q.") and name.endswith("[ic]")}
+    if not currents:
+        raise BenchError("no follower collector current in the run")
+    least, means, shares = [], [], []
+    for name, wave in currents.items():
+        if not np.all(np.isfinite(wave)):
+            raise BenchError(f"{name} is not finite")
+        mean = float(np.trapezoid(wave, t) / (t[-1] - t[0]))
+        if mean <= 0:
+            raise BenchError(f"{name} carries no mean current")
+        least.append(float(np.min(wave)))
+        means.append(mean)
+        shares.append(float(np.min(wave)) / mean)
+    return min(least), float(np.mean(means)), min(shares)
+
+
 def node_voltage(waves, node):
     return 0.0 if node == "0" else waves[f"v({node})"]
 
@@ -218,6 +257,10 @@ def analyse(t, waves, devices):
         "supply_q_ma": float(np.mean(waves["i(vsense_q)"])) * 1e3,
         "cin_large_ff": float((current / voltage).imag / (2 * math.pi * FREQUENCY)) * 1e15,
     }
+    least, mean, share = follower_currents(t, waves)
+    figures["follower_least_ua"] = least * 1e6
+    figures["follower_mean_ua"] = mean * 1e6
+    figures["follower_least_share"] = share
     if "v(xoutbuf_i.basep)" in waves:
         figures["base_share"] = float(np.ptp(waves["v(xoutbuf_i.basep)"]) / np.ptp(waves["v(ip)"]))
     groups = (("npn", "xoutbuf", "vce_peak_v"), ("npnv", "xoutbuf", "vcev_peak_v"),
@@ -261,6 +304,8 @@ def limits_broken(corner, figures):
     for edge in ("rise", "fall"):
         if figures[f"{edge}_20_80_ps"] >= EDGE_MAX:
             broken.append(f"{corner}: {edge} takes {figures[f'{edge}_20_80_ps']:.1f} ps")
+    if figures["follower_least_share"] < FOLLOWER_SHARE_MIN:
+        broken.append(f"{corner}: a follower falls to {figures['follower_least_share']:.3f} of its mean current")
     if corner == "tt" and max(figures["supply_i_ma"], figures["supply_q_ma"]) > SUPPLY_MAX:
         broken.append(f"tt: a buffer draws {max(figures['supply_i_ma'], figures['supply_q_ma']):.2f} mA")
     return broken
