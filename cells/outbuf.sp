@@ -38,7 +38,7 @@ XRbn bias basen gnd rppd w=0.5u l=9.36u         $ matched to XRbp
 * BASE BIAS
 * A divider from vcc holds the bias a fixed share of vcc below it at every corner. A PTAT sink through a
 * resistor from vcc let the bias fall to 0.92 V below vcc at slow, which put the off side over 1.6 V of Vce.
-XRdrop vcc bias gnd rppd w=1u l=20.9u           $ 5.5 kOhm, about 0.6 V below vcc at tt with the base current
+XRdrop vcc bias gnd rppd w=1u l=20.9u           $ 5.5 kOhm, 0.58 V below vcc at tt with the base current
 XRfoot bias gnd gnd rppd w=1u l=74.7u           $ 19.5 kOhm, 0.1 mA in the divider
 XCbias bias gnd cap_cmim w=8u l=8u              $ 96 fF, holds the bias against common-mode kick
 
