@@ -302,3 +302,8 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - a check that does not fit the device
      - Judge the hv devices' drain and source junctions against the I/O supply at which the kit's own cells use them, with that reference in the datasheet.
      - oscdeck's junction peaks judge sg13_hv against 3.3 V and sg13_lv against 1.6 V in the qsign and osc benches and benches/cml/device_peaks.py (tests/test_junctions.py). The folds reach at most 2.239 V (qsign at fast_hot_high, qsign.py by hand on 729b880). Datasheet, Device voltages.
+   * - R6-6
+     - The outbuf's followers cut off on every falling tank edge (least collector current 1.2 uA at tt, 0.1 uA at slow), because the 0.48 mA sink could not slew the 150 fF coupling capacitor and the pair's bases.
+     - degrades margin
+     - 75 fF coupling with 2 kOhm sinks, paid for by a 3.1 mA tail, 114 Ohm loads and a 0.1 mA bias divider.
+     - The buffer bench prints the followers' least and mean collector current at every corner and fails under a tenth (tests/test_outbuf_analysis.py). Before and after (outbuf.py on dc39392 and 39bad86): least over mean 0.009 to 0.291 at tt and -0.023 to 0.146 at slow_cold, the worst; rising and falling edges 20.55 and 15.49 ps at tt, 23.63 and 19.03 ps at slow. The oscillator deck draws 87.83 mW at tt (87.90 before). The iq row's worst of ten went from 1.108 to 1.389 deg (signoff sim of iq on 39bad86), inside both its limit and the stretch goal. doc/failures.md, Quadrature accuracy.

@@ -170,7 +170,7 @@ In a clean clone of cf2ca18 with an empty HOME, `make` made the venv, drew and e
 | `make power` | power by block of the oscillator deck at tt, for the datasheet |
 | `make area` | the area estimate of the undrawn cells, for the datasheet, with the bank's area from its GDS (it fails on a model it does not know) |
 | `make iq-contributors` | doc/iq_contributors.md from the worst sample of the iq run that `signoff sim signoff/herqua.toml iq --samples 10` kept (IQ_RUN names another run or one sample) |
-| `make outbuf-skew` | the output buffers alone: I-to-Q skew over 20 mismatch seeds, edges, swing and input capacitance at each corner |
+| `make outbuf-skew` | the output buffers alone: I-to-Q skew over 20 mismatch seeds on each edge, the followers' least and mean collector current (a corner fails under a tenth), edges, swing and input capacitance at each corner |
 
 ## Benches
 
