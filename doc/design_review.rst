@@ -305,5 +305,5 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
    * - R6-6
      - The outbuf's followers cut off on every falling tank edge (least collector current 1.2 uA at tt, 0.1 uA at slow), because the 0.48 mA sink could not slew the 150 fF coupling capacitor and the pair's bases.
      - degrades margin
-     - 75 fF coupling with 2 kOhm sinks, paid for by a 3.1 mA tail, 114 Ohm loads and a 0.1 mA bias divider.
-     - The buffer bench prints the followers' least and mean collector current at every corner and fails under a tenth (tests/test_outbuf_analysis.py). Before and after (outbuf.py on dc39392 and 39bad86): least over mean 0.009 to 0.291 at tt and -0.023 to 0.146 at slow_cold, the worst; rising and falling edges 20.55 and 15.49 ps at tt, 23.63 and 19.03 ps at slow. The oscillator deck draws 87.83 mW at tt (87.90 before). The iq row's worst of ten went from 1.108 to 1.389 deg (signoff sim of iq on 39bad86), inside both its limit and the stretch goal. doc/failures.md, Quadrature accuracy.
+     - Open. 75 fF coupling with 2 kOhm sinks kept the followers on at every corner in the buffer bench but lost the oscillator's operating point at slow in CI on 058bcdf, so the cell went back (doc/failures.md, Quadrature accuracy).
+     - The buffer bench prints the followers' least and mean collector current at every corner and fails under a tenth (tests/test_outbuf_analysis.py); it fails at every corner on the current cell (outbuf_followers in signoff/pending).

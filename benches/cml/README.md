@@ -7,23 +7,22 @@ resistor corners.
 ## CML level between blocks
 
 Every CML output sits at vcc when high and 0.3 V below vcc when low, so the common mode is vcc - 0.15 V and the
-differential swing is 0.6 V peak to peak. outbuf is the exception, with about 0.35 V per side at tt for the sampler.
+differential swing is 0.6 V peak to peak. outbuf is the exception, with 0.4 V per side for the sampler.
 A CML input must accept this level directly. The dividers and qsign take their clock through an emitter follower,
 which puts the clock pair one Vbe lower, and qsign takes its data straight onto the master track pair.
 
 The buffers are AC-coupled to the tanks through cap_cmim and biased from an rppd divider about 0.58 V below vcc,
 because the tank nodes sit at vcc and swing up to 0.9 V peak. The conducting side of the pair follows the tank peak
 almost fully, so this bias sets the Vce of the pair's off side and of the tail. outbuf puts emitter followers on the
-tank and couples them to its pair through 75 fF, so that its bases keep more of the tank's slew and its offset moves
-the output crossings less (benches/outbuf, doc/failures.md). Each follower side sinks 0.86 mA at tt, enough to slew
-the coupling capacitor and the pair's bases on the falling tank edge, so the followers never cut off.
+tank and couples them to its pair through 150 fF, so that its bases keep more of the tank's slew and its offset moves
+the output crossings less (benches/outbuf, doc/failures.md).
 
 ## Cells
 
 | cell | ports | vcc current (tt) | notes |
 |---|---|---|---|
 | divbuf | inp inn outp outn vbn vcc gnd | 2.0 mA | about 6.5 fF on each tank node |
-| outbuf | inp inn outp outn vbn vcc gnd | 4.9 mA | about 12 fF on each tank node, 60 fF per output |
+| outbuf | inp inn outp outn vbn vcc gnd | 5.0 mA | about 13 fF on each tank node, 60 fF per output |
 | cmldiv | inp inn outp outn vbn vcc gnd | 3.5 mA | one cell for the 8 GHz and 4 GHz stages |
 | cmldiv_ls | inp inn out vbn vcc vdd gnd | 1.9 mA | out is vdd CMOS, 0.07 mA from vdd |
 | qsign | clkp clkn dp dn q vbn vcc vdd gnd | 1.2 mA | q low for the right sign |
@@ -45,7 +44,7 @@ lines. The vbn leg of the bias convention is built in every deck.
 | qsign_levels.py | divbuf I and Q into qsign at 8 GHz with Q lagging and then leading, q level and ripple |
 | input_cap.py | capacitance each buffer puts on a tank node, small-signal and at 0.4 and 0.9 V of swing |
 | cmldiv_range.py | cmldiv input range around 8 GHz with a 0.3 V CML sine through 150 Ohm |
-| device_peaks.py | every block at 8.8 GHz and 0.9 V of tank swing, peak npn13G2 and npn13G2v Vce and Vbc and peak MOS voltages, with each sg13_hv device's drain and source to its body listed; it fails when a junction passes 3.3 V (sg13_hv) or 1.6 V (sg13_lv) (fast only by default) |
+| device_peaks.py | every block at 8.8 GHz and 0.9 V of tank swing, peak npn13G2 and npn13G2v Vce and Vbc and peak MOS voltages (fast only by default) |
 
 ## Results (schematic)
 
