@@ -19,6 +19,12 @@ os.environ.setdefault("SPICE_USERINIT_DIR", str(SPICEINIT))
 HAND_RUNS = Path("/tmp/herqua")
 
 
+def check_runs():
+    """Keep a short check's run folders inside the project, so that a clean copy and a copy with a planted bug,
+    run side by side, never share one."""
+    os.environ.setdefault("HERQUA_RUN", str(ROOT / "build" / "checks"))
+
+
 def run_folder(name):
     """SIGNOFF_DIR under the sign-off tool, else name/corner below HERQUA_RUN, or below /tmp/herqua when that is
     not set either."""

@@ -6,6 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 
 import oscdeck  # noqa: E402
+from conftest import walk_cells  # noqa: E402
 
 CELLS = """.subckt tail c b e gnd
 xq1 c b e gnd npn13G2 Nx=1
@@ -18,9 +19,7 @@ xm1 c b e gnd sg13_hv_nmos w=1u l=0.45u
 
 
 def walked(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(CELLS)
-    return oscdeck.walk_devices(oscdeck.read_subckts(path), [("xtail", ["vcc", "vbn", "0", "0"], "tail")])
+    return walk_cells(tmp_path, CELLS, ("xtail", ["vcc", "vbn", "0", "0"], "tail"))
 
 
 def test_npn13g2v_is_a_kind_of_its_own(tmp_path):

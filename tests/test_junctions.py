@@ -13,6 +13,7 @@ os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 import crossings  # noqa: E402
 import device_peaks  # noqa: E402
 import oscdeck  # noqa: E402
+from conftest import walk_cells  # noqa: E402
 
 CELLS = """.subckt fold in out vcc gnd
 xpd gate gate vcc vcc sg13_hv_pmos w=8u l=0.45u
@@ -24,9 +25,7 @@ xpo out fold vcc vcc sg13_lv_pmos w=1u l=0.13u
 
 
 def walked(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(CELLS)
-    return oscdeck.walk_devices(oscdeck.read_subckts(path), [("xfold", ["in", "out", "vcc", "0"], "fold")])
+    return walk_cells(tmp_path, CELLS, ("xfold", ["in", "out", "vcc", "0"], "fold"))
 
 
 # DECK EXPRESSIONS

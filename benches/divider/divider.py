@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -134,7 +133,7 @@ def main():
                         help="fail when the chain miscounts, for a run outside sign-off such as SIGNOFF_CORNER=slow_cold")
     arguments = parser.parse_args()
     if arguments.check:
-        os.environ.setdefault("HERQUA_RUN", str(ROOT / "build" / "checks"))
+        netlists.check_runs()
 
     netlists.yield_to_closed_loop()
     folder = netlists.run_folder("divider")

@@ -816,7 +816,7 @@ def margin_check():
     the least phase margin over every band and the window. It takes seconds, so the row filter_margin catches a
     slip in the filter without the whole model bench."""
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    os.environ.setdefault("HERQUA_RUN", str(ROOT / "build" / "checks"))
+    netlists.check_runs()
     setup = oscdeck.Setup("margin")
     setup.niceness = 0
     table = ROOT / "herqua" / "model" / "tables" / f"{corner}.json"

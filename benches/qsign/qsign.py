@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import re
 import sys
 import time
@@ -170,7 +169,7 @@ def main():
     arguments = parser.parse_args()
     bands = (CHECK_BAND,) if arguments.check else BANDS
     if arguments.check:
-        os.environ.setdefault("HERQUA_RUN", str(ROOT / "build" / "checks"))
+        netlists.check_runs()
 
     start = time.time()
     setup = oscdeck.Setup("qsign")
