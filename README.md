@@ -90,7 +90,7 @@ The six-slice bank holds the local Kvco across the window between 7.8 and 8.2 GH
 
 ### Run time
 
-CI on commit 8f5dbbe took 3850 s (64.2 minutes) on 8 cores: 3360 s for the rows of signoff/herqua.toml, all 27 met, and 376 s for its faults, after the set-up with its venv, pytest, the Magic run and signoff/bank.toml (about 90 s together). Two faults failed there for a slip in their wiring, not in the design: the margin bench exited non-zero under the limit, so its row read no value, and the qsign check found no extracted bank in the copy. Both are mended in d1f256a (the bench prints its figure and exits 0, and `make test` extracts the bank before signoff), so those two checks' own run time, under a minute together, is not in the 376 s. CI on 4f55b88 took 4358 s, and ci_time stays in signoff/pending.
+CI on commit 502338b, a clean clone with an empty HOME, passed in 3237 s (54.0 minutes) on 8 cores, with every row met and every fault caught; its output was not kept, so the split between rows and faults is not known for that run. Against the run below, the faults there were the short checks of the last item of this list, and the cells and benches were those of 8f5dbbe but for the mended fault wiring. CI on commit 8f5dbbe took 3850 s (64.2 minutes) on 8 cores: 3360 s for the rows of signoff/herqua.toml, all 27 met, and 376 s for its faults, after the set-up with its venv, pytest, the Magic run and signoff/bank.toml (about 90 s together). Two faults failed there for a slip in their wiring, not in the design: the margin bench exited non-zero under the limit, so its row read no value, and the qsign check found no extracted bank in the copy. Both are mended in d1f256a (the bench prints its figure and exits 0, and `make test` extracts the bank before signoff), so those two checks' own run time, under a minute together, is not in the 376 s. CI on 4f55b88 took 4358 s. Both are over 45 minutes, and ci_time stays in signoff/pending.
 
 signoff starts at most eight command runs at once, in the order of the rows, and starts the next as one ends. The first eight were the loop, spur and model runs, so the osc runs started 26 to 28 minutes in and the flow run 46 minutes in.
 
