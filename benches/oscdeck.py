@@ -411,10 +411,15 @@ def cool_netlist(folder, netlist):
 # Newton's path to the operating point without self-heating is chaotic on these decks: a last-digit change of
 # a seed or a mismatch sample can turn a converged deck into a NaN in an npn13G2, and each of the first three
 # solver settings below lost a few of 31 decks of one CI run's mismatch samples and loop (a different few each
-# time, none lost by all three). A deck that fails is run again on the next setting; the state is a seed for
-# the real run's first Newton pass, so how it was reached does not change that run.
+# time, none lost by all three). With the 75 fF outbuf, 22 of the osc bench's 32 decks at slow were lost on the
+# bank supply's seed and on every other setting, and all 32 converged without that seed. A deck that fails is
+# run again on the next setting, and a deck that every setting lost is seeded, for Newton's first pass, with the
+# operating point of a deck of the same call that converged (the same circuit at another band or vctrl). The
+# state is a seed for the real run's first Newton pass, so how it was reached does not change that run.
+WITHOUT_BANK_SUPPLY_SEED = "without the bank supply's seed"
 OPERATING_SETTINGS = [
     "",
+    WITHOUT_BANK_SUPPLY_SEED,
     ".options gmin=1e-11",
     ".options pivrel=1e-2",
     ".options itl1=1000",
@@ -424,21 +429,41 @@ OPERATING_SETTINGS = [
 def with_setting(text, setting):
     if not setting:
         return text
+    if setting == WITHOUT_BANK_SUPPLY_SEED:
+        return text.replace(BANK_SUPPLY_SEED + "\n", "")
     control = text.index(".control")
     return text[:control] + setting + "\n" + text[control:]
 
 
-def operating_logs(folder, decks, jobs):
-    """The logs of operating-point decks, each on the first solver setting on which it converges."""
+def operating_logs(folder, decks, jobs, neighbour_seed=None):
+    """The logs of operating-point decks, each on the first solver setting on which it converges. With
+    neighbour_seed (deck name, deck text, printed state -> seeded text), a deck lost on every setting runs once
+    more from the state of the deck of the call that converged nearest it in the call's order."""
     logs = {}
     pending = list(decks)
     for setting in OPERATING_SETTINGS:
+        if setting == WITHOUT_BANK_SUPPLY_SEED and not any(BANK_SUPPLY_SEED in text for _, text in pending):
+            continue
         found, failed = run_each(folder, [(name, with_setting(text, setting)) for name, text in pending], jobs)
         for name in found:
             if name not in failed:
                 logs[name] = found[name]
                 if setting:
                     print(f"# {name}: operating point on '{setting}'")
+        pending = [(name, text) for name, text in pending if name in failed]
+        if not pending:
+            return logs
+    if neighbour_seed and logs:
+        order = [name for name, _ in decks]
+        seeded = []
+        for name, text in pending:
+            donor = min(logs, key=lambda other: abs(order.index(other) - order.index(name)))
+            seeded.append((name, neighbour_seed(name, text, printed_state(logs[donor], donor, "vctrl")), donor))
+        found, failed = run_each(folder, [(name, text) for name, text, _ in seeded], jobs)
+        for name, _, donor in seeded:
+            if name not in failed:
+                logs[name] = found[name]
+                print(f"# {name}: operating point from the seed of {donor}")
         pending = [(name, text) for name, text in pending if name in failed]
         if not pending:
             return logs
@@ -495,7 +520,12 @@ def seeded_decks(setup, decks, jobs):
     nets that only rppd terminals touch, as the deck's netlist has them, are left out for KLU."""
     cool = cool_netlist(setup.folder, setup.netlist)
     operating = [(f"{name}_state", operating_deck(text, setup.netlist, cool)) for name, text in decks]
-    logs = operating_logs(setup.folder, operating, jobs)
+
+    def neighbour_seed(name, text, state):
+        refused = netlists.resistor_only_nets(setup.netlist, placed_cells(text))
+        return with_seed(text, {node: value for node, value in state.items() if node != "vctrl"}, set(refused))
+
+    logs = operating_logs(setup.folder, operating, jobs, neighbour_seed)
     seeded = []
     for name, text in decks:
         state = printed_state(logs[f"{name}_state"], f"{name}_state", "vctrl")

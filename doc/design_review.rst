@@ -305,5 +305,5 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
    * - R6-6
      - The outbuf's followers cut off on every falling tank edge (least collector current 1.2 uA at tt, 0.1 uA at slow), because the 0.48 mA sink could not slew the 150 fF coupling capacitor and the pair's bases.
      - degrades margin
-     - Open. 75 fF coupling with 2 kOhm sinks kept the followers on at every corner in the buffer bench but lost the oscillator's operating point at slow in CI on 058bcdf, so the cell went back (doc/failures.md, Quadrature accuracy).
-     - The buffer bench prints the followers' least and mean collector current at every corner and fails under a tenth (tests/test_outbuf_analysis.py); it fails at every corner on the current cell (outbuf_followers in signoff/pending).
+     - 75 fF coupling with 2 kOhm sinks, paid for by a 3.1 mA tail, 114 Ohm loads and a 0.1 mA bias divider. Its first landing lost the oscillator decks' operating points at slow in CI on 058bcdf, which Newton's path on the bank supply's seed caused; the operating-point settings gained a run without that seed and a neighbour's seed (doc/failures.md, Quadrature accuracy).
+     - The buffer bench prints the followers' least and mean collector current at every corner and fails under a tenth (tests/test_outbuf_analysis.py). Before and after (`make outbuf-skew` on 502338b with each cell): least over mean 0.009 to 0.291 at tt, -0.011 to 0.197 at slow and -0.023 to 0.146 at slow_cold, the worst; at most 0.047 before and at least 0.146 after at all six corners (table in benches/cml/README.md); rising and falling edges 20.55 and 15.49 ps at tt and 23.63 and 19.03 ps at slow after. The iq row's worst of ten went from 1.108 to 1.389 deg (CI on 058bcdf, the same cell), inside both its limit and the stretch goal. At slow the osc, model, qsign and loop benches meet every row with the cell (`signoff sim` on 502338b with it as a local change); power at tt is in the README.

@@ -99,7 +99,7 @@ From CI on d3c6e05 (a clean clone with an empty HOME), with power at slow and fa
 | hold slack of the routed logic, slow and fast | at least 0 ns | 0.098 | | | flow |
 | router violations | 0 | 0 | | | flow |
 
-Open items and their reasons are listed in signoff/pending. Every row of the specification is met and every part of it is built. The same list keeps the project's own open items. The pump's net-charge null misses its aim of 2 ps at slow, fast and the crossings (pump_null), and with it the spur misses the pump's aim of -70 dBc at slow and 0.85 V (spur_aim). 10 mV of vcc ripple at 20 MHz gives a sideband near -27 dBc (supply_sideband, section Supply rejection). The model bench stopped at fast_hot_low because the wrong mode died out there (crossings_model), the qsign bench could not judge band 0's wrong-mode start at fast_hot_low and fast_hot_high because the oscillator left that mode within about 3 ns (crossings_qsign), both in crossing runs made before the coupling ratio of 1 and not repeated since, and the cold-start bench's 250 MHz case depends on the order of its cases by up to 0.23 us (coldstart_order). The hv PMOS folds of qsign and cmldiv_ls put up to 2.24 V across their drain junctions, which is judged against the kit's 3.3 V I/O supply (section Device voltages). The output buffers' emitter followers cut off on the falling tank edge, where the buffer bench asks for at least a tenth of their mean current (outbuf_followers). CI takes longer than the 45 minutes it must stay under (ci_time).
+Open items and their reasons are listed in signoff/pending. Every row of the specification is met and every part of it is built. The same list keeps the project's own open items. The pump's net-charge null misses its aim of 2 ps at slow, fast and the crossings (pump_null), and with it the spur misses the pump's aim of -70 dBc at slow and 0.85 V (spur_aim). 10 mV of vcc ripple at 20 MHz gives a sideband near -27 dBc (supply_sideband, section Supply rejection). The model bench stopped at fast_hot_low because the wrong mode died out there (crossings_model), the qsign bench could not judge band 0's wrong-mode start at fast_hot_low and fast_hot_high because the oscillator left that mode within about 3 ns (crossings_qsign), both in crossing runs made before the coupling ratio of 1 and not repeated since, and the cold-start bench's 250 MHz case depends on the order of its cases by up to 0.23 us (coldstart_order). The hv PMOS folds of qsign and cmldiv_ls put up to 2.24 V across their drain junctions, which is judged against the kit's 3.3 V I/O supply (section Device voltages). CI takes longer than the 45 minutes it must stay under (ci_time).
 
 ## Power
 

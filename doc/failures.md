@@ -121,8 +121,8 @@ Each entry is a failure met while designing, with its cause and its fix. Runs ar
 - **Falling edges read 0.25 deg off the rising edges without mismatch.** In the iq bench's nominal run at tt with the old outbuf, band 8 reads +0.031 deg on the rising output edges and -0.221 deg on the falling ones, while the tanks read +0.011 and -0.020 deg (iq.py by hand on the cells of 2280c16, schematic with the extracted bank). In the contributor script's nominal run of tt sample 9, which reads the same -0.228 deg, a 1 ps or 0.5 ps step instead of 2.5 ps moves it by 0.002 deg. Replaying that run's band 8 tank voltages into the old outbufs in the buffer bench gives +0.007 and -0.020 deg (tank_drive.py on 2b6b102), so neither the buffers nor the tank waveforms that the asymmetric divbuf loads leave make the difference. With the outbufs' vbn held by an ideal source at its operating point in the oscillator deck, band 8 reads +0.025 and -0.006 deg (iq.py by hand with that one change, cells of 2280c16), and with their vcc held instead the falling edges still read -0.237 deg (the contributor script's deck). The ripple on the shared vbn makes it. Fixed by the tail filter of the new outbuf, with which band 8 reads -0.018 and -0.009 deg (iq.py by hand on af62d12).
 - **The buffer bench's gain does not show in the oscillator.** The iq bench run by hand at tt with seeds 1 to 8 (schematic with the extracted bank) reads 1.784, 0.806, 1.574, 0.154, 0.826, 1.410, 3.882 and 3.539 deg at worst with the old outbuf (cells of 2280c16), and 1.012, 1.520, 3.112, 1.228, 1.294, 0.387, 2.608 and 3.661 deg with the new one (af62d12), 2.14 deg rms in both. The kit draws in instance order and the new outbuf has other instances, so the qvco and bank devices take other draws and the two sets are not paired. The buffers' share, the outputs minus the tanks at band 8, is 0.47 deg rms on rising and 0.54 deg rms on falling edges with the old outbuf, and 0.49 and 0.45 deg rms with the new one, where the same share in the buffer bench reads 1.20 and 1.14 deg against 0.29 and 0.31 deg. With eight samples the old outbuf's share is well below the bench's, and the new one's above it. The old outbuf's share has opposite signs on the two edges, an offset as in the buffer bench, and the new one's has the same sign on both, a delay as in the buffer bench (0.11 ps rms of delay against 0.03 ps of offset there), but larger. Replaying the band 8 tanks of seed 3 (+0.80 deg of share) into the new outbufs without mismatch gives the tanks' own error within 0.05 deg (tank_drive.py on af62d12), so the tank waveforms do not make it. What the buffer bench leaves out that sets the share in the oscillator is not found. Not fixed.
 - **The follower outbuf turns tank amplitude into delay.** From the tank's zero crossing to the output's, the new outbuf takes 10.1 ps at tt and 0.25 V peak, and 9.8 ps at 0.32 V, against 2.7 ps for the old one. Its delay therefore moves 0.0125 ps (0.036 deg) for each 1% of tank amplitude, against 0.0033 ps for the old outbuf, so the 2 to 3% amplitude difference between the I and Q tanks of a mismatch sample is worth about 0.1 deg (outbuf.py at 1.45 and 1.85 mA of drive, af62d12). More follower current (0.8 mA a side, with the tail cut to 3.35 mA) left it at 0.0138 ps for each 1%. Not fixed.
-- **Followers cut off on every falling tank edge.** The 0.48 mA sinks cannot slew the 150 fF coupling capacitors and the pair's bases, so the falling edge follows the sink. The followers' least collector current is 0.77 uA at tt and below zero at slow and slow_cold (outbuf.py on dc39392). With a 1.2 kOhm sink as a diagnostic, the peak charging current was about 0.9 mA a side at tt, slow and slow_cold and 0.82 mA at fast, with 0.63 of the swing at the bases. Not fixed yet: the buffer bench now reads the followers' current and fails every corner on it (outbuf_followers in signoff/pending).
-- **75 fF coupling with 2 kOhm sinks lost the oscillator's operating point at slow.** With 75 fF coupling and 2 kOhm sinks, paid for by a 52 Ohm tail (3.1 mA), 114 Ohm loads and a 0.1 mA bias divider, the followers kept at least 0.146 of their mean current at every corner and crossing in the buffer bench, and the tt buffer current fell from 4.957 to 4.928 mA (outbuf.py on 39bad86). At tt the osc bench and the iq row passed (1.389 deg worst of ten). In CI on 058bcdf the operating points without self-heating of the osc, model and qsign decks failed at slow in bands 2, 3, 5, 6, 12 and 15 on every solver setting, every node NaN, and the same band 2 deck with the old outbuf values converged. The cell went back to 150 fF and 3.6 kOhm sinks. A next attempt must run the osc bench's operating points at slow before it lands.
+- **Followers cut off on every falling tank edge.** The 0.48 mA sinks cannot slew the 150 fF coupling capacitors and the pair's bases, so the falling edge follows the sink. The followers' least collector current is 0.77 uA at tt and below zero at slow and slow_cold (outbuf.py on dc39392). With a 1.2 kOhm sink as a diagnostic, the peak charging current was about 0.9 mA a side at tt, slow and slow_cold and 0.82 mA at fast, with 0.63 of the swing at the bases. The buffer bench now reads the followers' current and fails a corner under a tenth of the mean. Fixed with 75 fF coupling and 2 kOhm sinks (the next two entries).
+- **75 fF coupling with 2 kOhm sinks lost the oscillator's operating point at slow.** With 75 fF coupling and 2 kOhm sinks, paid for by a 52 Ohm tail (3.1 mA), 114 Ohm loads and a 0.1 mA bias divider, the followers kept at least 0.146 of their mean current at every corner and crossing in the buffer bench, and the tt buffer current fell from 4.957 to 4.928 mA (outbuf.py on 39bad86). At tt the osc bench and the iq row passed (1.389 deg worst of ten). In CI on 058bcdf the operating points without self-heating of the osc, model and qsign decks failed at slow in bands 2, 3, 5, 6, 12 and 15 on every solver setting, every node NaN, and the same band 2 deck with the old outbuf values converged. The cell went back to 150 fF and 3.6 kOhm sinks for a commit. The lost decks converged by hand without the bank supply's seed (`.nodeset` of vccb at 0.82 vcc), all 32 of the osc bench's at slow, and also when seeded with band 0's operating point, which had converged; with the bank supply's seed they failed on every setting, a different set of bands with each setting. So the oscillator deck's Newton path, not the cell, lost them. The solver settings gained a run without that seed after the first, and a deck lost on every setting now runs once more seeded with the operating point of a deck of the same call that converged (benches/oscdeck.py, tests/test_oscdeck_operating.py). With these the 75 fF cell came back, and `signoff sim` at slow of the osc, model, qsign and loop benches met every row they hold there, the decks that the bank supply's seed lost (27 in the osc bench, 22 in the model bench, 4 in qsign's and 2 in the loop's) converging on the second setting (on 502338b with this cell and these settings as local changes, schematic with the extracted bank).
 - **150 fF kept with a 1.8 kOhm sink.** With a 3.2 mA tail and 125 Ohm loads the followers kept only 0.095 of their mean at slow and 0.065 at slow_cold, and the rising edge took 26.9 ps at slow_cold (one seed, five corners). A resistor sink carries least at slow_cold, so it is sized there.
 - **75 fF with a 2.4 kOhm sink.** With a 3.5 mA tail the followers kept 0.074 of their mean at slow_cold (one seed).
 - **75 or 60 fF with 2.0 or 2.2 kOhm sinks and a 3.3 to 3.4 mA tail.** The followers stayed on everywhere (at least 0.142 and 0.157 of their mean), but the buffer drew 5.062 and 4.985 mA at tt against 4.957 before, so the tail went down to 52 Ohm.
