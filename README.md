@@ -21,34 +21,35 @@ vcc ──► banksupply (0.82 vcc, filtered at 40 kHz) ──► both banks' va
 
 Every figure is from an ngspice run of the schematic cells with both banks extracted from their layout, or from the model fitted to such runs where the table says model. Rows that are not met stand in `signoff/pending`. The runs are:
 
-- CI: `signoff run signoff/herqua.toml` through `.ci/run`, run as `git clone . /tmp/clean && cd /tmp/clean && HOME=$(mktemp -d) bash .ci/run` on commit d3c6e05 (8 cores), and again on 4f55b88 and 8f5dbbe with the same figures. Nothing stood beside the clone, so signoff's lock check had nothing to compare (N/A).
+- CI: `signoff run signoff/herqua.toml` through `.ci/run`, run as `git clone . /tmp/clean && cd /tmp/clean && HOME=$(mktemp -d) bash .ci/run` on commit 058bcdf (8 cores). Its cells are exactly those of 9164853, and its benches differ from 9164853 only in the handling of run folders and in the operating-point solver settings. Every figure that it printed at tt and fast meets its limit, and it caught the filter, qsign, detector and logic faults, but it ended in SIGNOFF FAIL. At slow the osc, model and qsign benches and the loop bench's step comparison lost their operating points, so the rows that take those benches' slow figures gave none, and the cold level-shift fault's patch no longer applied to cmldiv_ls. That patch has been rebased since, and no CI run has applied the rebased one. Nothing stood beside the clone, so signoff's lock check had nothing to compare (N/A).
+- slow sim: `signoff sim signoff/herqua.toml BENCH --corner slow` for osc, model, qsign and loop, run on 502338b with the output buffer cell and the operating-point settings of 9164853 as local changes, that is signoff sim at slow on the cells of 9164853. Each bench printed every figure of its rows, and every figure meets its limit.
 - sim: `signoff sim signoff/herqua.toml BENCH --corner C` on the commit named.
 
 | row | figure | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|---|
-| range_low | osc.f_low_ghz | at most 7.8 GHz | 7.387 | 7.166 | 7.655 | CI |
-| range_high | osc.f_high_ghz | at least 8.2 GHz | 8.703 | 8.365 | 9.023 | CI |
-| band_overlap | osc.overlap_pct | at least 20% | 163.5 | 150.8 | 185.2 | CI |
-| device_vce | osc.vce_peak_v, any npn13G2 in band 0 | at most 1.6 V | 1.419 | 1.382 | 1.573 | CI |
-| quadrature_sign | qsign.sign_errors, bands 0, 8 and 15 started in each mode | 0 | 0 | 0 | 0 | CI |
-| iq_error | iq.phase_error_deg, worst of ten samples, both edges, bands 0, 8 and 15 | at most 3 deg | 1.108 (sample 6; rms 0.684 over the ten) | | | CI |
-| iq_error_stretch | the same figure | at most 1.5 deg (stretch, gates nothing) | 1.108 (all ten samples within 1.5) | | | CI |
-| ref_spur | spur.ref_spur_dbc, worst of 0.35 V, vmid and 0.85 V in lock | at most -45 dBc | -70.30 (0.85 V) | -67.71 (0.85 V) | -72.68 (0.85 V) | CI |
-| power | loop.power_mw | at most 110 mW | 102.38 | 107.17 (make loop-corners on a7d81f8, coupling ratio 0.5, not rerun) | 84.76 (make loop-corners on a7d81f8, coupling ratio 0.5, not rerun) | CI at tt |
+| range_low | osc.f_low_ghz | at most 7.8 GHz | 7.396 | 7.179 | 7.659 | CI, slow sim at slow |
+| range_high | osc.f_high_ghz | at least 8.2 GHz | 8.720 | 8.382 | 9.035 | CI, slow sim at slow |
+| band_overlap | osc.overlap_pct | at least 20% | 162.7 | 149.5 | 184.8 | CI, slow sim at slow |
+| device_vce | osc.vce_peak_v, any npn13G2 in band 0 | at most 1.6 V | 1.420 | 1.381 | 1.573 | CI, slow sim at slow |
+| quadrature_sign | qsign.sign_errors, bands 0, 8 and 15 started in each mode | 0 | 0 | 0 | 0 | CI, slow sim at slow |
+| iq_error | iq.phase_error_deg, worst of ten samples, both edges, bands 0, 8 and 15 | at most 3 deg | 1.389 (sample 6; rms 0.913 over the ten) | | | CI |
+| iq_error_stretch | the same figure | at most 1.5 deg (stretch, gates nothing) | 1.389 (all ten samples within 1.5) | | | CI |
+| ref_spur | spur.ref_spur_dbc, worst of 0.35 V, vmid and 0.85 V in lock | at most -45 dBc | -70.13 (0.85 V) | -67.60 (0.85 V) | -72.15 (0.85 V) | CI |
+| power | loop.power_mw | at most 110 mW | 102.21 | 107.17 (make loop-corners on a7d81f8, coupling ratio 0.5, not rerun) | 84.76 (make loop-corners on a7d81f8, coupling ratio 0.5, not rerun) | CI at tt |
 | divider_temperature | divider.ratio_errors at -40 and 125 C | 0 | | 0 at -40 C, 0 at 125 C | 0 at -40 C, 0 at 125 C | CI |
-| lock_typical | loop.lock_error_ps, whole transistor loop 0.2 us after release | at most 5 ps | 2.154 | | | CI |
-| lock_corners | loop.lock_error_ps (settling run at slow and fast) | at most 5 ps | 2.154 | 0.863 | 0.301 | CI |
-| lock_count | loop.count_errors | 0 | 0 | 0 | 0 | CI |
-| lock_correction | loop.wrong_corrections | 0 | 0 | 0 | 0 | CI |
-| step_agreement | loop.step_error_pct, model from the same run's block runs | at most 20% | 17.36 | 18.88 | 15.02 | CI |
-| phase_ok_lock | loop.phase_ok_low_ns, last 20 cycles at tt, the ten judged cycles of the transistor run at slow and fast | 0 ns | 0 | 0 | 0 | CI |
-| phase_margin | model.pm_deg | at least 50 deg | 56.21 | 57.17 | 54.23 | model, CI |
-| filter_margin | margin.margin_check_pm_deg, the drawn filter in the loop of each corner's committed table | at least 50 deg | 55.60 | 56.99 | 53.85 | model, CI |
-| bandwidth_low | model.crossover_min_mhz | at least 3.5 MHz | 4.612 | 4.453 | 4.670 | model, CI |
-| bandwidth_high | model.crossover_max_mhz | at most 6.5 MHz | 5.716 | 5.233 | 6.032 | model, CI |
-| lock_time | model.lock_us, from reset with the RTL | at most 20 us | 14.22 | 14.44 | 14.10 | model, CI |
-| lock_flag | model.locked_us, worst of three references | at most 20 us | 18.02 | 18.02 | 18.02 | model, CI |
-| jitter | model.jitter_ps, 10 kHz to 100 MHz | at most 1.5 ps | 0.211 (estimate with the oscillator's flicker, model bench at tt on 27472b0; 0.212 in CI on 8f5dbbe before the flicker source and the 1 mOhm pins) | | | model |
+| lock_typical | loop.lock_error_ps, whole transistor loop 0.2 us after release | at most 5 ps | 2.301 | | | CI |
+| lock_corners | loop.lock_error_ps (settling run at slow and fast) | at most 5 ps | 2.301 | 0.886 | 0.291 | CI, slow sim at slow |
+| lock_count | loop.count_errors | 0 | 0 | 0 | 0 | CI, slow sim at slow |
+| lock_correction | loop.wrong_corrections | 0 | 0 | 0 | 0 | CI, slow sim at slow |
+| step_agreement | loop.step_error_pct, model from the same run's block runs | at most 20% | 17.96 | 18.60 | 15.77 | CI, slow sim at slow |
+| phase_ok_lock | loop.phase_ok_low_ns, last 20 cycles at tt, the ten judged cycles of the transistor run at slow and fast | 0 ns | 0 | 0 | 0 | CI, slow sim at slow |
+| phase_margin | model.pm_deg | at least 50 deg | 56.12 | 57.20 | 54.29 | model, CI, slow sim at slow |
+| filter_margin | margin.margin_check_pm_deg, the drawn filter in the loop of each corner's committed table (made on e63a187) | at least 50 deg | 55.60 | 56.99 | 53.85 | model, CI |
+| bandwidth_low | model.crossover_min_mhz | at least 3.5 MHz | 4.663 | 4.466 | 4.815 | model, CI, slow sim at slow |
+| bandwidth_high | model.crossover_max_mhz | at most 6.5 MHz | 5.715 | 5.219 | 6.002 | model, CI, slow sim at slow |
+| lock_time | model.lock_us, from reset with the RTL | at most 20 us | 14.08 | 14.39 | 14.05 | model, CI, slow sim at slow |
+| lock_flag | model.locked_us, worst of three references | at most 20 us | 18.02 | 18.02 | 18.02 | model, CI, slow sim at slow |
+| jitter | model.jitter_ps, 10 kHz to 100 MHz | at most 1.5 ps | 0.211 (estimate with the oscillator's flicker) | | | model, CI |
 | logic_bench | logic.failures | 0 | 0 of 34 cases | | | CI |
 | logic_reset | logic.unknown_outputs | 0 | 0 | | | CI |
 | flow_setup_slack | flow.setup_slack_ns, worst of slow and fast | at least 0 ns | 1.946 (slow) | | | flow, CI |
@@ -59,34 +60,36 @@ Other figures of the same runs:
 
 | figure | tt | slow | fast | run |
 |---|---|---|---|---|
-| vmid, V (vdd/2), where the model bench and the loop run | 0.60 | 0.57 | 0.63 | CI |
-| least reach of a band from vmid, MHz (plan: 75) | 90.5 | 74.4 (band 15, not met) | 86.7 | CI |
-| worst local Kvco spread between 7.8 and 8.2 GHz (plan: 1.19) | 1.075 | 1.102 | 1.113 | CI |
-| loop bench's preset band (nearest 8.0 GHz at vmid), and its Kvco at vmid, MHz/V | 7, 444.7 | 3, 453.9 | 11, 421.2 | CI |
-| pump current at the loop's code (UP, DN), uA | 327.5, 328.2 (code 3) | 253.4, 254.7 (code 0) | 370.6, 371.9 (code 3) | CI |
-| banks' load on vctrl at vmid, both banks, pF (the whole of C2 with 7 fF of the filter's own) | 1.063 | 1.056 | 1.112 | CI |
-| peak VGD of any sg13_hv device in the osc bench, V (card: 3.0) | 2.483 | 2.356 | 2.610 | CI |
-| peak VDS of any sg13_lv device in the osc bench, V (card: 1.32) | 1.211 | 1.145 | 1.279 | CI |
-| peak Vce of any npn13G2v (card: 2.2 V), and its operating mean, V | 1.739, 1.610 | 1.653, 1.516 | 1.833, 1.719 | CI |
-| jitter by source, fs: reference, pump, R1, oscillator white, oscillator flicker (estimate) | 97.4, 166.3, 54.1, 67.1, 0.006 (at most 15 with every bias point's flicker given the sign of the sensitivity there) | | | model bench at tt on 27472b0 |
-| spur at 0.35 V, vmid, 0.85 V, dBc | -76.31, -87.20, -70.30 | -75.11, -82.90, -67.71 | -75.58, -89.14, -72.68 | CI |
-| locked offset at 0.35 V, vmid, 0.85 V, ps | -5.85, -2.76, -4.16 | -6.20, -2.71, -5.97 | 15.86, -0.65, -6.57 | CI |
-| ripple on vctrl in lock at 0.35 V, vmid, 0.85 V, mV | 0.17, 0.05, 0.37 | 0.19, 0.08, 0.50 | 0.18, 0.04, 0.28 | CI |
-| vcc pushing in the preset band, static and at 20 MHz, MHz/V | -212.8, 180.8 | -226.9, 196.9 | -194.7, 164.7 | CI |
-| the varactor taps' share of the pushing at 20 MHz, MHz/V | 0.66 | 0.62 | 1.50 | CI |
-| sideband for 10 mV of vcc ripple at 20 MHz, dBc | -26.9 | -26.2 | -27.7 | CI |
+| vmid, V (vdd/2), where the model bench and the loop run | 0.60 | 0.57 | 0.63 | CI, slow sim at slow |
+| least reach of a band from vmid, MHz (plan: 75) | 90.92 | 74.65 (band 15, not met) | 87.28 | CI, slow sim at slow |
+| worst local Kvco spread between 7.8 and 8.2 GHz (plan: 1.19) | 1.065 | 1.099 | 1.104 | CI, slow sim at slow |
+| loop bench's preset band (nearest 8.0 GHz at vmid), and its Kvco at vmid, MHz/V | 7, 446.1 | 3, 452.8 | 11, 423.2 | CI, slow sim at slow |
+| pump current at the loop's code (UP, DN), uA | 327.5, 328.2 (code 3) | 253.4, 254.7 (code 0) | 370.6, 371.9 (code 3) | CI, slow sim at slow |
+| banks' load on vctrl at vmid, both banks, pF (the whole of C2 with 7 fF of the filter's own) | 1.063 | 1.056 | 1.112 | CI, slow sim at slow |
+| peak VGD of any sg13_hv device in the osc bench, V (card: 3.0) | 2.483 | 2.356 | 2.610 | CI, slow sim at slow |
+| peak VDS of any sg13_lv device in the osc bench, V (card: 1.32) | 1.211 | 1.145 | 1.275 | CI, slow sim at slow |
+| peak Vce of any npn13G2v (card: 2.2 V), and its operating mean, V | 1.733, 1.610 | 1.645, 1.516 | 1.830, 1.718 | CI, slow sim at slow |
+| jitter by source, fs: reference, pump, R1, oscillator white, oscillator flicker (estimate) | 97.3, 166.4, 54.1, 67.4, 0.205 (211.8 in all with every bias point's flicker given the sign of the sensitivity there) | | | model bench in CI |
+| spur at 0.35 V, vmid, 0.85 V, dBc | -75.88, -86.99, -70.13 | -75.00, -82.79, -67.60 | -75.52, -90.33, -72.15 | CI |
+| locked offset at 0.35 V, vmid, 0.85 V, ps | -5.84, -2.75, -4.15 | -6.16, -2.69, -5.95 | 15.87, -0.84, -6.57 | CI |
+| ripple on vctrl in lock at 0.35 V, vmid, 0.85 V, mV | 0.18, 0.05, 0.37 | 0.19, 0.08, 0.51 | 0.18, 0.04, 0.30 | CI |
+| vcc pushing in the preset band, static and at 20 MHz, MHz/V | -220.2, 184.8 | -226.8, 196.4 | -201.0, 167.8 | CI, slow sim at slow |
+| the varactor taps' share of the pushing at 20 MHz, MHz/V | 0.72 | 0.61 | 1.56 | CI, slow sim at slow |
+| sideband for 10 mV of vcc ripple at 20 MHz, dBc | -26.7 | -26.2 | -27.5 | CI, slow sim at slow |
 | dump minus vctrl with the pump idle, worst over 0.35 to 0.85 V, mV | 0.31 | 0.59 | 0.22 | benches/pump/static.py on d8697c7 |
 | UP minus DN over every code at 0.35, 0.60 and 0.85 V, % | -0.36 to -0.09 | +0.02 to +0.43 | -0.47 to -0.19 | benches/pump/static.py on d8697c7 |
 | offset of zero net charge at 0.35 V, vmid, 0.85 V, ps | +0.82, -0.22, -0.87 | -2.04, -2.09, -2.56 | +3.01, +1.76, +1.09 | benches/pump/null.py on d8697c7 |
-| pump and detector delay, reset pulse, ps (model bench's block runs in the loop bench) | 411.7, 229.0 | 530.2, 322.5 | 305.3, 166.6 | CI |
+| pump and detector delay, reset pulse, ps (model bench's block runs in the loop bench) | 411.7, 229.0 | 530.2, 322.5 | 305.3, 166.6 | CI, slow sim at slow |
 
-The loop bench at tt chose band 7 and the logic's pump code 3 for it, and placed the reference at 249.61 MHz, within 0.15 MHz of the free-running oscillator (start_error_mhz). The first divider edge came 54.1 ps after the reference, and the error settled towards -21.8 ps, its mean over the last 20 cycles, about which it moved 2.154 ps over the last 20 cycles of the 0.2 us. The pump now starts from hold with its replica bias, as the sequencer releases it, and the block runs that fit the model start the same way. C2 is the banks' own load (1.063 pF at vmid) with 7 fF of the filter's own. doc/lock_transient.png shows this run (CI on d3c6e05). At slow and fast the two-run path settles to 0.863 and 0.301 ps, and its ten-cycle transistor runs count no wrong period and no wrong correction and read phase_ok high over their judged cycles. At slow the loop bench takes band 3 at code 0, as the model bench does.
+The pump benches of d8697c7 place iref, pfd, cp, opamp, rbamp and lpf, which have not changed since, so their figures stand for the current cells.
 
-step_agreement compares the transistors with the model fitted to the model bench's block runs, which the loop bench repeats in its own run at its own corner for the preset band. It reads 17.36, 18.88 and 15.02% at tt, slow and fast (CI on d3c6e05), and the transistor loop responds faster than the model. Before the block runs started from hold, their replica bias had not settled when the currents were read, DN read 9% low and tt gave 26.91% (doc/failures.md, Pump).
+The loop bench at tt chose band 7 and the logic's pump code 3 for it, and placed the reference at 249.98 MHz, so that 32 times it lay within 0.042 MHz of the free-running oscillator (start_error_mhz). The first divider edge came 53.8 ps after the reference, and the error settled towards -22.08 ps, its mean over the last 20 cycles, about which it moved 2.301 ps over the last 20 cycles of the 0.2 us. The pump starts from hold with its replica bias, as the sequencer releases it, and the block runs that fit the model start the same way. C2 is the banks' own load (1.063 pF at vmid) with 7 fF of the filter's own (CI on 058bcdf). doc/lock_transient.png shows the same bench in CI on d3c6e05, with the earlier output buffer (150 fF coupling and 3.6 kOhm sinks), and was not redrawn. At slow and fast the two-run path settles to 0.886 and 0.291 ps, and its ten-cycle transistor runs count no wrong period and no wrong correction and read phase_ok high over their judged cycles. At slow the loop bench takes band 3 at code 0, as the model bench does.
 
-The spur bench locks at 0.35 V, vmid and 0.85 V, each run started 100 ps off lock, and prints no figure unless every point pulls in within 100 ns and then holds its offset within 30 ps, its wander within 5 ps and vctrl within 2 mV. The worst point is 0.85 V at every corner, where the ripple on vctrl is largest (0.37, 0.50 and 0.28 mV at tt, slow and fast, CI on d3c6e05). The ripple at the window ends follows the pump's net-charge null, which the pump bench reads at +0.82 and -0.87 ps at tt and down to -2.56 ps at slow and 0.85 V, where the spur is -67.71 dBc against the pump's aim of -70 (spur_aim and pump_null in signoff/pending). The replica bias matches UP to DN within 0.62% and the smaller switches cut the feedthrough, so the window ends now read -67.7 to -76.3 dBc, against -57.3 to -64.9 dBc before (CI on 33d341a). The dump buffer is a folded-cascode two-stage amplifier that holds dump within 0.75 mV of vctrl over the window at every corner and crossing with the pump idle.
+step_agreement compares the transistors with the model fitted to the model bench's block runs, which the loop bench repeats in its own run at its own corner for the preset band. It reads 17.96, 18.60 and 15.77% at tt, slow and fast (CI on 058bcdf, slow sim at slow). In CI on d3c6e05, with the earlier output buffer, the transistor loop responded faster than the model. Before the block runs started from hold, their replica bias had not settled when the currents were read, DN read 9% low and tt gave 26.91% (Design failures, section Pump, filter and reference).
 
-The six-slice bank holds the local Kvco across the window between 7.8 and 8.2 GHz within 1.13:1, so the model's crossover stays within 4.45 to 6.03 MHz at every corner with the pump codes of ICP_CODE_BY_BAND. The logic asserts locked about 4 us after the phase error has settled, because it waits LOCK_WINDOWS good count windows (1 by default), so the locked flag comes 18.02 us after reset at every corner, the worst of the three references. The model tables that the logic bench uses were made by the model bench on e63a187, at each corner's own vmid and preset band with the extracted banks, and each names that run on its first line.
+The spur bench locks at 0.35 V, vmid and 0.85 V, each run started 100 ps off lock, and prints no figure unless every point pulls in within 100 ns and then holds its offset within 30 ps, its wander within 5 ps and vctrl within 2 mV. The worst point is 0.85 V at every corner, where the ripple on vctrl is largest (0.37, 0.51 and 0.30 mV at tt, slow and fast, CI on 058bcdf). The ripple at the window ends follows the pump's net-charge null, which the pump bench reads at +0.82 and -0.87 ps at tt and down to -2.56 ps at slow and 0.85 V, where the spur is -67.60 dBc against the pump's aim of -70 (spur_aim and pump_null in signoff/pending). The replica bias matches UP to DN within 0.62% and the smaller switches cut the feedthrough, so the window ends now read -67.60 to -75.88 dBc, against -57.3 to -64.9 dBc before (CI on 33d341a). The dump buffer is a folded-cascode two-stage amplifier that holds dump within 0.75 mV of vctrl over the window at every corner and crossing with the pump idle (pump benches on d8697c7).
+
+The six-slice bank holds the local Kvco across the window between 7.8 and 8.2 GHz within 1.104:1, so the model's crossover stays within 4.466 to 6.002 MHz at every corner with the pump codes of ICP_CODE_BY_BAND (CI on 058bcdf, slow sim at slow). The logic asserts locked about 4 us after the phase error has settled, because it waits LOCK_WINDOWS good count windows (1 by default), so the locked flag comes 18.02 us after reset at every corner, the worst of the three references. The model tables that the logic bench uses were made by the model bench on e63a187, at each corner's own vmid and preset band with the extracted banks, and each names that run on its first line. The pump's switches, the bank supply and the output buffer have changed since e63a187, so the logic bench, the filter_margin row and the importable model run on tables of older cells.
 
 ### Run time
 
@@ -151,7 +154,7 @@ make          # closed transistor loop at typical, about 35 minutes, writes doc/
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
-In a clean clone of cf2ca18 with an empty HOME, `make` made the venv, drew and extracted the bank and ran the closed loop at tt in 1824 s (schematic with the extracted banks: loop_error_ps 2.154, step_error_pct 17.36), and `make test` is what `.ci/run` runs on a clean clone with an empty HOME (README, Results). Every target first makes `.venv`, a venv of the repository's own, and installs into it the pinned NumPy, SciPy, matplotlib, pytest, cocotb and KLayout of requirements.txt, so an externally managed system Python (Debian's) is left alone. The Makefile puts `.venv/bin` first on PATH, so the benches that signoff starts as `python3` take the same packages. `.ci/run` installs its apt packages, makes the same venv with `make setup` and calls `make test`. `make help` lists the targets, and `make sim` without BENCH stops with a message. Other targets are:
+In a clean clone of cf2ca18 with an empty HOME, `make` made the venv, drew and extracted the bank and ran the closed loop at tt in 1824 s (schematic with the extracted banks and the earlier output buffer of 150 fF coupling and 3.6 kOhm sinks: loop_error_ps 2.154, step_error_pct 17.36), and `make test` is what `.ci/run` runs on a clean clone with an empty HOME (README, Results). Every target first makes `.venv`, a venv of the repository's own, and installs into it the pinned NumPy, SciPy, matplotlib, pytest, cocotb and KLayout of requirements.txt, so an externally managed system Python (Debian's) is left alone. The Makefile puts `.venv/bin` first on PATH, so the benches that signoff starts as `python3` take the same packages. `.ci/run` installs its apt packages, makes the same venv with `make setup` and calls `make test`. `make help` lists the targets, and `make sim` without BENCH stops with a message. Other targets are:
 
 | target | what it does |
 |---|---|
@@ -191,7 +194,7 @@ In a clean clone of cf2ca18 with an empty HOME, `make` made the venv, drew and e
 
 The pump has benches of its own outside sign-off, each taking corner and crossing names, and `make pump` runs them all at tt, slow and fast (PUMP_CORNERS takes crossings too): benches/pump/static.py (UP and DN currents at every code at 0.35, 0.60 and 0.85 V, and dump against vctrl with the pump idle every 50 mV over the window), benches/pump/hold.py (hold and its release, and with --pulse dump's recovery after one 200 ps pulse of each sign), benches/pump/buffer_loop.py (the loop gain of the dump buffer and of the replica bias, each broken at its sensing input, with phase and gain margins) and benches/pump/null.py (the detector driving the pump with vctrl held at 0.35 V, vmid and 0.85 V, div 30 ps early, on time and 30 ps late, and the offset of zero net charge a cycle with dump's excursion from vctrl in lock). On d8697c7 UP and DN agree within 0.62% at every code and level at tt, slow, fast and the five crossings, the replica loop has at least 80.2 deg of phase margin and the dump buffer at least 58.5 deg at tt, slow and fast, and the null reads -0.87 to +0.82 ps at tt, -2.56 to -2.04 ps at slow and +1.09 to +3.01 ps at fast, with dump within 4.1 to 7.7 mV of vctrl in lock (schematic, run by hand). The null misses its aim of 2 ps at slow, fast and four crossings (pump_null in signoff/pending). null.py takes 5.3 to 5.5 CPU minutes a corner.
 
-A fast ramp pulls the varactor gates along through their own capacitance, so the up sweep reads low and the down sweep high, by up to 20 MHz. The osc bench weights each sweep by the other's measured gate shift, which removes that lag to first order, and takes the window ends from the static holds. Against 4 ns runs at constant vctrl the result is within 0.6 MHz in frequency and 1.3% in Kvco, where the earlier 40 ns ramp read 1.6 to 4.6 MHz low.
+A fast ramp pulls the varactor gates along through their own capacitance, so the up sweep reads low and the down sweep high. The two sweeps of band 0 differ by up to 10.4, 8.7 and 12.5 MHz at tt, slow and fast before the correction (CI on 058bcdf, slow sim at slow). The osc bench weights each sweep by the other's measured gate shift, which removes that lag to first order, and takes the window ends from the static holds. Against 4 ns runs at constant vctrl the result was within 0.6 MHz in frequency and 1.3% in Kvco, where the earlier 40 ns ramp read 1.6 to 4.6 MHz low. That comparison was recorded on 69fb170, with the oscillator and output buffer of that time, and was not repeated on the current cells.
 
 The loop bench starts from the operating points of three parts of the loop (pump and reference, CMOS dividers and detector, oscillator and CML chain), each solved with bring-up models for the rest, because the operating point of the whole loop does not converge in ngspice. Every node of the transistor loop is pinned to those voltages while ngspice finds its initial solution, and released at the first time step. The run then goes on in one ngspice process with KLU:
 
@@ -238,7 +241,7 @@ The bank is the one block drawn, and both tanks place the same cell, so I and Q 
 - The inverters that bias the off switches, the tap ladder and the six 1 pF tap capacitors are at the bottom, and the tap trunks run up the left edge.
 - The tank ports p and n are on TopMetal1, the controls on metal3 and metal4, vcc on metal2 and gnd on metal1.
 
-The bank measures 141.2 by 241.8 um, 34137 um² (bank.area_um2), so both banks take 0.068 mm². `signoff run signoff/bank.toml` checks it alone at tt, slow and fast, and in CI on 25883d2 it gave SIGNOFF PASS:
+The bank measures 141.2 by 241.8 um, 34137 um² (bank.area_um2), so both banks take 0.068 mm². `signoff run signoff/bank.toml` checks it alone at tt, slow and fast. The figures below are from CI on 25883d2, which gave SIGNOFF PASS. Since then the ladder's top resistor has been shortened for banksupply and the ladder's tap loops joined in the layout script. CI on 058bcdf gave SIGNOFF PASS again on the current bank (34137 um²), but its span and capacitance figures were not kept, so the table is from the older bank:
 
 | check | result |
 |---|---|
@@ -256,11 +259,11 @@ The drawn wiring adds about 63 fF across the tank, and about 9 fF to ground on e
 
 The logic (doc/logic.md) runs the start-up sequencer, band search over a 256-cycle window of clk counting both edges of fb_half, lock and loss-of-lock detection, the quadrature-sign check with its restart and retry limit, and the register block on reg_clk. Its testbench closes the loop around the model's event loop (`herqua.model.Plant`) on the committed tuning tables of the three corners, and every case is its own cocotb test.
 
-The importable model `herqua.ip.Herqua` holds one corner's fitted parameters and the logic's register map, and runs the logic's sequence one clk edge a step around the Plant. Its register port takes writes from the third reg_clk edge after reset, reads STATUS through the RTL's two flops and sends a write made during an open transfer in the next one, and tests/test_registers.py runs 60 seeded random sequences of writes, reads and waits through the RTL in Icarus and through the model and compares them read for read (all 796 reads agree on cf2ca18). tests/test_ip.py runs a cold start, a band override, a power-down, a relock from standby, loss of lock with and without auto_recal and both fields of LOCK_TOL on it, and each scenario raises if it does not pass through the states it needs. tests/test_ip_faults.py applies five planted bugs to a copy of the package and checks that these tests fail on each. At 250 MHz the relock from standby holds the phase error under 5 ps 13.91, 14.12 and 13.81 us after pd is cleared at tt, slow and fast, and asserts locked 17.64 to 17.65 us after it (doc/model.md, tests/test_ip.py on cf2ca18 with the committed tables).
+The importable model `herqua.ip.Herqua` holds one corner's fitted parameters and the logic's register map, and runs the logic's sequence one clk edge a step around the Plant. Its register port takes writes from the third reg_clk edge after reset, reads STATUS through the RTL's two flops and sends a write made during an open transfer in the next one, and tests/test_registers.py runs 60 seeded random sequences of writes, reads and waits through the RTL in Icarus and through the model and compares them read for read (all 796 reads agree on cf2ca18). tests/test_ip.py runs a cold start, a band override, a power-down, a relock from standby, loss of lock with and without auto_recal and both fields of LOCK_TOL on it, and each scenario raises if it does not pass through the states it needs. tests/test_ip_faults.py applies five planted bugs to a copy of the package and checks that these tests fail on each. At 250 MHz the relock from standby holds the phase error under 5 ps 13.91, 14.12 and 13.81 us after pd is cleared at tt, slow and fast, and asserts locked 17.64 to 17.65 us after it (tests/test_ip.py in CI on 058bcdf, with the committed tables of e63a187's older cells).
 
 The model reads like its equations: the loop gain of a third-order type-2 loop with the banks' capacitance in C2 and the divider and pump delay, phase margin at every band's worst local Kvco across the window, and the crossover over the points that lock between 7.8 and 8.2 GHz. The pump code for each band (`ICP_CODE_BY_BAND`, the same table in the RTL) centres the crossover over the three corners. The jitter estimate adds the reference floor of -150 dBc/Hz times N squared, the pump's and R1's noise through the loop, and the oscillator's phase noise from 20 charge kicks over one cycle (its impulse sensitivity) with .noise device noise at bias points of the cycle. It is an estimate, because ngspice has no periodic noise analysis. doc/phase_noise.png shows it by source.
 
-The oscillator's flicker comes from .noise of the pinned tank from 10 kHz to 100 MHz at each bias point, carried into phase by the mean of the impulse sensitivity, so its 1/f³ corner is the pins' own 1/f corner times the square of the sensitivity's mean over its rms. That mean is 1% of the rms, because the differential tank looks the same half a cycle on, and the pins' flicker is largest where the sensitivity is smallest. The 1/f³ corner is therefore 0.26 Hz against a 3.2 MHz corner at the pins, and the flicker adds 0.006 fs. With each bias point's flicker given the sign of the sensitivity there, as a tail's switched noise could be, the corner is 344 kHz and the total 0.2117 ps (model bench at tt on 27472b0). The estimate leaves out noise that moves the tank's capacitance (the varactor taps, the bank bias, and amplitude turned into frequency through the junctions), which a pinned bias point cannot see, common-mode kicks, supply noise and the reference above its floor.
+The oscillator's flicker comes from .noise of the pinned tank from 10 kHz to 100 MHz at each bias point, carried into phase by the mean of the impulse sensitivity. That mean is small against the sensitivity's rms, because the differential tank looks the same half a cycle on, and the pins' flicker is largest where the sensitivity is smallest. The 1/f³ corner is therefore 108 Hz against a 3.2 MHz corner at the pins, and the flicker adds 0.205 fs. With each bias point's flicker given the sign of the sensitivity there, as a tail's switched noise could be, the corner is 335 kHz and the total 0.2118 ps (model bench in CI on 058bcdf). The estimate leaves out noise that moves the tank's capacitance (the varactor taps, the bank bias, and amplitude turned into frequency through the junctions), which a pinned bias point cannot see, common-mode kicks, supply noise and the reference above its floor.
 
 ## Bring-up
 
@@ -268,7 +271,7 @@ The loop was closed first on the bring-up models in benches/behavioural/ (ideal 
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with its figure and reason, and every part of the specification that is not built yet. CI prints it before the tests. Every row of the lock is met, the I/Q stretch goal too (1.108 deg in CI on d3c6e05), and every part of the specification is built. The project's own items cover the pump's net-charge null and the spur aim it sets at slow, the sideband from vcc ripple, figures at the crossings outside the sign-off corners, an order effect in the cold-start bench, and CI's wall time. Six faults are in the configurations, each a patch that `signoff run` applies to a copy. In signoff/herqua.toml: the detector's phase_ok flop tied high (phase_ok_stuck = 1 from benches/cmos/pfd_bench.py --flag-check, through `command` and `says`), qsign's I and Q inputs swapped (quadrature_sign, 6 sign errors at tt on a copy of 859aeb2, caught in CI on ead93be, 33d341a and d3c6e05), C1 of the loop filter drawn at a tenth of its area (phase_margin, 8.4 to 11.2 deg in CI on 25883d2), the level shift's gate drive taken back from the PTAT tail (divider_temperature, 8 ratio errors at -40 C) and a wrong sign while locked sent to a band search (logic_bench, 3 failures). In signoff/bank.toml: the switches' strip loop stopping one short, which leaves the last drain finger of every switch floating (caught by lvs).
+`signoff/pending` lists every row that is not met, with its figure and reason, and every part of the specification that is not built yet. CI prints it before the tests. Every row of the lock is met, the I/Q stretch goal too (1.389 deg in CI on 058bcdf), and every part of the specification is built. The project's own items cover the pump's net-charge null and the spur aim it sets at slow, the sideband from vcc ripple, figures at the crossings outside the sign-off corners, an order effect in the cold-start bench, and CI's wall time. Six faults are in the configurations, each a patch that `signoff run` applies to a copy. In signoff/herqua.toml: the detector's phase_ok flop tied high (phase_ok_stuck = 1 from benches/cmos/pfd_bench.py --flag-check, through `command` and `says`), qsign's I and Q inputs swapped (quadrature_sign, 6 sign errors at tt on a copy of 859aeb2, caught in CI on ead93be, 33d341a, d3c6e05 and 058bcdf), C1 of the loop filter drawn at a tenth of its area (filter_margin, 9.351 to 12.69 deg in CI on 058bcdf), the level shift's gate drive taken back from the PTAT tail (divider_temperature, 8 ratio errors at -40 C) and a wrong sign while locked sent to a band search (logic_bench, 4 failures in CI on 058bcdf). In signoff/bank.toml: the switches' strip loop stopping one short, which leaves the last drain finger of every switch floating (caught by lvs).
 
 ## Documents
 
