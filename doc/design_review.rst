@@ -291,7 +291,7 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - The jitter estimate carried the oscillator's white device noise only, with no path for tail or core flicker through the sensitivity's mean, and did not say what it left out.
      - incomplete estimate
      - .noise of the pinned tank from 10 kHz to 100 MHz at every bias point, carried into phase by the sensitivity's mean, as a source of its own.
-     - The model bench at tt on 27472b0 prints the flicker corner (0.26 Hz through the mean, 344 kHz with every bias point given the sign of the sensitivity), jitter_flicker_fs (0.006) and the jitter with and without it (0.2111 ps both). doc/phase_noise.png draws the flicker source and names what the estimate leaves out. tests/test_model.py and tests/test_tank_noise.py give the upconversion known 1/f³ levels and corners and refuse garbled flicker tables.
+     - The model bench at tt on 27472b0 prints the flicker corner (0.26 Hz through the mean, 344 kHz with every bias point given the sign of the sensitivity), jitter_flicker_fs (0.006) and the jitter with and without it (0.2111 ps both). doc/phase_noise.png draws the flicker source and names what the estimate leaves out. tests/test_model.py and tests/test_tank_noise.py give the upconversion known 1/f³ levels and corners and refuse garbled flicker tables. With the 75 fF output buffer, the model bench in CI on 058bcdf gives a 1/f³ corner of 108 Hz (335 kHz with every bias point's worst sign) and 0.2113 ps with and without the flicker (0.2118 ps at that bound).
    * - R6-10
      - The divider bench found no operating point at fast_wcs on two commits, no pending row said so, and the bench wrote to one folder a corner whatever HERQUA_RUN said.
      - a check that cannot run
