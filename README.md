@@ -83,7 +83,7 @@ Other figures of the same runs:
 
 The pump benches of d8697c7 place iref, pfd, cp, opamp, rbamp and lpf, which have not changed since, so their figures stand for the current cells.
 
-The loop bench at tt chose band 7 and the logic's pump code 3 for it, and placed the reference at 249.98 MHz, so that 32 times it lay within 0.042 MHz of the free-running oscillator (start_error_mhz). The first divider edge came 53.8 ps after the reference, and the error settled towards -22.08 ps, its mean over the last 20 cycles, about which it moved 2.301 ps over the last 20 cycles of the 0.2 us. The pump starts from hold with its replica bias, as the sequencer releases it, and the block runs that fit the model start the same way. C2 is the banks' own load (1.063 pF at vmid) with 7 fF of the filter's own (CI on 058bcdf). doc/lock_transient.png shows the same bench in CI on d3c6e05, with the earlier output buffer (150 fF coupling and 3.6 kOhm sinks), and was not redrawn. At slow and fast the two-run path settles to 0.886 and 0.291 ps, and its ten-cycle transistor runs count no wrong period and no wrong correction and read phase_ok high over their judged cycles. At slow the loop bench takes band 3 at code 0, as the model bench does.
+The loop bench at tt chose band 7 and the logic's pump code 3 for it, and placed the reference at 249.98 MHz, so that 32 times it lay within 0.042 MHz of the free-running oscillator (start_error_mhz). The first divider edge came 53.8 ps after the reference, and the error settled towards -22.08 ps, its mean over the last 20 cycles, about which it moved 2.301 ps over the last 20 cycles of the 0.2 us. The pump starts from hold with its replica bias, as the sequencer releases it, and the block runs that fit the model start the same way. C2 is the banks' own load (1.063 pF at vmid) with 7 fF of the filter's own (CI on 058bcdf). doc/lock_transient.png shows this run, redrawn from the run folder that CI on 058bcdf left (`loop.py --replot`). At slow and fast the two-run path settles to 0.886 and 0.291 ps, and its ten-cycle transistor runs count no wrong period and no wrong correction and read phase_ok high over their judged cycles. At slow the loop bench takes band 3 at code 0, as the model bench does.
 
 step_agreement compares the transistors with the model fitted to the model bench's block runs, which the loop bench repeats in its own run at its own corner for the preset band. It reads 17.96, 18.60 and 15.77% at tt, slow and fast (CI on 058bcdf, slow sim at slow). In CI on d3c6e05, with the earlier output buffer, the transistor loop responded faster than the model. Before the block runs started from hold, their replica bias had not settled when the currents were read, DN read 9% low and tt gave 26.91% (Design failures, section Pump, filter and reference).
 

@@ -125,7 +125,7 @@ On the importable model (herqua.ip, doc/model.md) a relock from standby at 250 M
 
 ![Lock transient](lock_transient.png)
 
-The transient above is the whole transistor loop at tt, released from hold with a 54 ps phase error (CI on d3c6e05, schematic with extracted banks). That run had the earlier output buffer (150 fF coupling and 3.6 kOhm sinks), and the plot was not redrawn from CI on 058bcdf, where the same run locked to 2.301 ps.
+The transient above is the whole transistor loop at tt, released from hold with a 53.8 ps phase error, which settles to within 2.301 ps of its mean over the last 20 reference cycles (CI on 058bcdf, whose cells are those of 9164853, schematic with extracted banks).
 
 ## Jitter
 
