@@ -519,6 +519,13 @@ def run_deck(setup, name, text):
     BlockRun(setup).simulate(name, text)
 
 
+# At fast_hot_low the divider run's own operating point went to NaN, as the sweeps' did before they were seeded.
+def run_seeded(setup, name, text):
+    """The deck seeded with its own operating point without self-heating, as the sweeps are."""
+    (_, seeded), = oscdeck.seeded_decks(setup, [(name, text)], 1)
+    run_deck(setup, name, seeded)
+
+
 def oscillator_noise(setup, band):
     """The sensitivity run, then .noise at the tank voltages it passes through."""
     text, kick_times, stop = isf_deck(setup, band, 1 / 8.0e9)
@@ -628,9 +635,9 @@ def submit_band_runs(queue, setup, band, jitter, wrong_mode, divider):
     if jitter:
         jobs["oscillator_noise"] = queue.submit(0, oscillator_noise, setup, band)
     if divider:
-        jobs["divider"] = queue.submit(0, run_deck, setup, "divider", divider_deck(setup, band))
+        jobs["divider"] = queue.submit(0, run_seeded, setup, "divider", divider_deck(setup, band))
     if wrong_mode:
-        jobs["wrong_mode"] = queue.submit(0, run_deck, setup, "wrong_mode", wrong_mode_deck(setup, band))
+        jobs["wrong_mode"] = queue.submit(0, run_seeded, setup, "wrong_mode", wrong_mode_deck(setup, band))
     return jobs
 
 
