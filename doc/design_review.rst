@@ -296,7 +296,7 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - The divider bench found no operating point at fast_wcs on two commits, no pending row said so, and the bench wrote to one folder a corner whatever HERQUA_RUN said.
      - a check that cannot run
      - Trace the operating point and make it converge for a written reason, and take the run folder from HERQUA_RUN.
-     - The solver's route through iref's start-up was the cause (doc/failures.md, CML buffers and dividers). The bench solves iref alone and seeds the whole deck from it, and converges on the first solver setting with 0 ratio errors at tt, slow, fast and the five crossings (d586643). netlists.run_folder takes SIGNOFF_DIR, then HERQUA_RUN (tests/test_netlists.py). `make crossings` has not been rerun on the final cells, so crossings_model and crossings_qsign stay in signoff/pending.
+     - The solver's route through iref's start-up was the cause (doc/failures.md, CML buffers and dividers). The bench solves iref alone and seeds the whole deck from it, and converges on the first solver setting with 0 ratio errors at tt, slow, fast and the five crossings (d586643). netlists.run_folder takes SIGNOFF_DIR, then HERQUA_RUN (tests/test_netlists.py). `benches/crossings.py` at all five crossings on 9164853 (doc/crossings.md) passes every block at every crossing but the pump null, which pump_null keeps in signoff/pending, with 0 ratio errors and 0 sign errors everywhere, so crossings_qsign left signoff/pending. The model bench at fast_hot_low on the same cells, with its divider and wrong-mode runs seeded (a126b4a), runs to the end with the wrong mode held, so crossings_model left it too.
    * - R6-8
      - fold_junction judged the hv pmos folds against the hv card's VDB_MAX of 1.6 V, the lv card's figure, which the kit's own I/O level shifter exceeds by its whole 3.3 V supply.
      - a check that does not fit the device

@@ -99,7 +99,7 @@ From CI on 058bcdf (a clean clone with an empty HOME), whose cells are exactly t
 | hold slack of the routed logic, slow and fast | at least 0 ns | 0.098 | | | flow, CI |
 | router violations | 0 | 0 | | | flow, CI |
 
-Open items and their reasons are listed in signoff/pending. Every row of the specification is met and every part of it is built. The same list keeps the project's own open items. The pump's net-charge null misses its aim of 2 ps at slow, fast and the crossings (pump_null), and with it the spur misses the pump's aim of -70 dBc at slow and 0.85 V (spur_aim). 10 mV of vcc ripple at 20 MHz gives a sideband near -27 dBc (supply_sideband, section Supply rejection). The model bench stopped at fast_hot_low because the wrong mode died out there (crossings_model), the qsign bench could not judge band 0's wrong-mode start at fast_hot_low and fast_hot_high because the oscillator left that mode within about 3 ns (crossings_qsign), both in crossing runs made before the coupling ratio of 1 and not repeated since, and the cold-start bench's 250 MHz case depends on the order of its cases by up to 0.23 us (coldstart_order). The hv PMOS folds of qsign and cmldiv_ls put up to 2.106 V across their drain junctions at fast, and 2.239 V at fast_hot_high in a run with the earlier output buffer, which is judged against the kit's 3.3 V I/O supply (section Device voltages). CI takes longer than the 45 minutes it must stay under (ci_time).
+Open items and their reasons are listed in signoff/pending. Every row of the specification is met and every part of it is built. The same list keeps the project's own open items. The pump's net-charge null misses its aim of 2 ps at slow, fast and the crossings (pump_null), and with it the spur misses the pump's aim of -70 dBc at slow and 0.85 V (spur_aim). 10 mV of vcc ripple at 20 MHz gives a sideband near -27 dBc (supply_sideband, section Supply rejection). The cold-start bench's 250 MHz case depends on the order of its cases by up to 0.23 us (coldstart_order). At the five crossings of the specification's ranges every block's bench passes on the current cells but the pump null (doc/crossings.md). The hv PMOS folds of qsign and cmldiv_ls put up to 2.106 V across their drain junctions at fast and 2.239 V at fast_hot_high, which is judged against the kit's 3.3 V I/O supply (section Device voltages). CI takes longer than the 45 minutes it must stay under (ci_time).
 
 ## Power
 
@@ -193,7 +193,7 @@ The hv pmos folds of qsign and cmldiv_ls, whose drains sit on hv nmos diodes wit
 | cmldiv_ls xpfn | 1.819 | 1.642 | 2.001 | 1.609 | 2.040 |
 | worst lv, qsign / cmldiv_ls | 1.20 / 1.24 | 1.14 / 1.185 | 1.26 / 1.29 | 1.14 / 1.207 | 1.26 / 1.285 |
 
-In the qsign bench with the oscillator the hv drain junction reaches 1.959, 1.851 and 2.106 V at tt, slow and fast (CI on 058bcdf, slow sim at slow). With the earlier output buffer it reached 2.239 V at fast_hot_high (qsign.py by hand on 729b880), and that crossing was not rerun.
+In the qsign bench with the oscillator the hv drain junction reaches 1.959, 1.851 and 2.106 V at tt, slow and fast (CI on 058bcdf, slow sim at slow). At the five crossings it reaches at most 2.239 V, at fast_hot_high, and the largest hv junction of the whole oscillator deck is the qvco's enable switch xpen, at 2.612 V at fast_wcs (the qsign and osc benches in the crossing run on 9164853, doc/crossings.md).
 
 ## Drawn bank
 

@@ -170,7 +170,8 @@ Each entry is a failure met while designing, with its cause and its fix. Runs ar
 - **Model bench at tt's vmid and band everywhere.** VMID = 0.60 and RUN_BAND = 7 held tt's values at every corner, while the pump holds vctrl at vdd/2 (0.57 V at slow, 0.63 V at fast) and the band nearest 8.0 GHz moves to 3 at slow and 11 at fast, so at fast the searched frequency in band 0 was about one count off. Every block run now takes vdd/2 from the corner's supplies, and the band-dependent runs take the band nearest 8.0 GHz at that vmid.
 - **Step comparison against a stale table.** The loop bench's model took delay_s, reset_s and the band levels from tables made on 4c6af5a with the schematic bank. The loop bench now runs the model bench's block runs in its own run, with the preset band's two sweeps only, and reads no table. Replaying the tt closed run of a0a2b52 against the old table's delay and reset gives 17.35% against 17.28%, so the rise from 14.66% comes from the circuit changes, not from the method.
 - **Missing parts passed.** Without benches/logic/coldstart.py the model bench printed a note and exited 0, and without the model the loop bench exited 0 with no step_error_pct. Both now exit non-zero.
-- **No wrong mode at fast_hot_low.** In band 11 the oscillator kicked into the unwanted sequence left it for the wanted one within 2 ns, so the model bench's wrong-mode run, which needs a lasting wrong mode to measure its offset, stops the bench there. The crossover at that crossing was read without that run (doc/crossings.md). Open, outside the sign-off corners.
+- **No wrong mode at fast_hot_low.** In band 11 the oscillator kicked into the unwanted sequence left it for the wanted one within 2 ns, so the model bench's wrong-mode run, which needs a lasting wrong mode to measure its offset, stops the bench there. The crossover at that crossing was read without that run (bde38d0, coupling ratio 0.5). With the coupling ratio of 1 and the qsign bench's 3 mA wrong seed the wrong mode holds there, at -15.37% from the wanted one (doc/crossings.md, model bench at fast_hot_low on the cells of 9164853).
+- **Model bench's divider run without an operating point at fast_hot_low.** On 9164853 the divider run's operating point went through gmin and source stepping to NaN, the failure that the sweeps had shown before they were seeded. Fixed by seeding the divider and wrong-mode runs with their own operating points without self-heating, as the sweeps are (a126b4a), after which the bench ran to the end there.
 - **Tank noise pins did not hold the bias points.** Each half of the coil is 1.46 Ohm to vcc, so a 1 Ohm pin was pulled towards vcc and held the tank at 59.6% of the intended swing. Fixed with 1 mOhm pins, which took the white oscillator share at tt from 70.1 to 67.1 fs.
 - **PSP's two flicker sources share one name.** Reading the .noise summary by name would have dropped one of them. The reader keeps every column.
 - **Model bench stopped after its noise runs.** An edit dropped bias_points, so the first run with the flicker source ended in a NameError after 21.4 CPU minutes. Restored, and a test covers the bias points.
