@@ -409,8 +409,8 @@ def cool_netlist(folder, netlist):
 
 
 # Newton's path to the operating point without self-heating is chaotic on these decks: a last-digit change of
-# a seed or a mismatch sample can turn a converged deck into a NaN in an npn13G2, and each of the first three
-# solver settings below lost a few of 31 decks of one CI run's mismatch samples and loop (a different few each
+# a seed or a mismatch sample can turn a converged deck into a NaN in an npn13G2, and the plain, gmin and pivrel
+# settings below each lost a few of 31 decks of one CI run's mismatch samples and loop (a different few each
 # time, none lost by all three). With the 75 fF outbuf, 22 of the osc bench's 32 decks at slow were lost on the
 # bank supply's seed and on every other setting, and all 32 converged without that seed. A deck that fails is
 # run again on the next setting, and a deck that every setting lost is seeded, for Newton's first pass, with the
