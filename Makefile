@@ -122,8 +122,9 @@ clean:
 	rm -rf build
 
 # WHOLE TRANSISTOR LOOP AT SLOW AND FAST, OUTSIDE CI
+# At slow the loop is still settling 0.2 us after release, so that run takes 0.4 us, as the settling run does.
 loop-corners: extracted | setup
-	SIGNOFF_CORNER=slow $(PYTHON) benches/loop/loop.py --full --plot doc/lock_transient_slow.png \
+	SIGNOFF_CORNER=slow $(PYTHON) benches/loop/loop.py --full --run-us 0.4 --plot doc/lock_transient_slow.png \
 		--label "transistors with extracted banks, make loop-corners on $$(git rev-parse --short HEAD)"
 	SIGNOFF_CORNER=fast $(PYTHON) benches/loop/loop.py --full --plot doc/lock_transient_fast.png \
 		--label "transistors with extracted banks, make loop-corners on $$(git rev-parse --short HEAD)"
