@@ -301,9 +301,14 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - fold_junction judged the hv pmos folds against the hv card's VDB_MAX of 1.6 V, the lv card's figure, which the kit's own I/O level shifter exceeds by its whole 3.3 V supply.
      - a check that does not fit the device
      - Judge the hv devices' drain and source junctions against the I/O supply at which the kit's own cells use them, with that reference in the datasheet.
-     - oscdeck's junction peaks judge sg13_hv against 3.3 V and sg13_lv against 1.6 V in the qsign and osc benches and benches/cml/device_peaks.py (tests/test_junctions.py). The folds reach at most 2.239 V (qsign at fast_hot_high, qsign.py by hand on 729b880). Datasheet, Device voltages.
+     - oscdeck's junction peaks judge sg13_hv against 3.3 V and sg13_lv against 1.6 V in the qsign and osc benches and benches/cml/device_peaks.py (tests/test_junctions.py). The folds reach at most 2.239 V (qsign at fast_hot_high, qsign.py by hand on 729b880, and again in the crossing run on 9164853). Datasheet, Device voltages.
    * - R6-6
      - The outbuf's followers cut off on every falling tank edge (least collector current 1.2 uA at tt, 0.1 uA at slow), because the 0.48 mA sink could not slew the 150 fF coupling capacitor and the pair's bases.
      - degrades margin
      - 75 fF coupling with 2 kOhm sinks, paid for by a 3.1 mA tail, 114 Ohm loads and a 0.1 mA bias divider. Its first landing lost the oscillator decks' operating points at slow in CI on 058bcdf, which Newton's path on the bank supply's seed caused; the operating-point settings gained a run without that seed and a neighbour's seed (doc/failures.md, Quadrature accuracy).
      - The buffer bench prints the followers' least and mean collector current at every corner and fails under a tenth (tests/test_outbuf_analysis.py). Before and after (`make outbuf-skew` on 502338b with each cell): least over mean 0.009 to 0.291 at tt, -0.011 to 0.197 at slow and -0.023 to 0.146 at slow_cold, the worst; at most 0.047 before and at least 0.146 after at all six corners (table in benches/cml/README.md); rising and falling edges 20.55 and 15.49 ps at tt and 23.63 and 19.03 ps at slow after. The iq row's worst of ten went from 1.108 to 1.389 deg (CI on 058bcdf, the same cell), inside both its limit and the stretch goal. At slow the osc, model, qsign and loop benches meet every row with the cell (`signoff sim` on 502338b with it as a local change); power at tt is in the README.
+   * - R6-9
+     - Power at slow had not been run since the coupling ratio of 1 and the follower output buffer, and the README and datasheet gave slow and fast figures of older cells, one of them as current.
+     - an untrue figure in the documents
+     - `make loop-corners` on the current cells, and the README and datasheet give power, the lock figure, counts, step agreement and wall time at every corner from that run.
+     - `make loop-corners` on 9164853 (the cells of CI on 058bcdf): 110.27 and 95.61 mW at slow and fast, 1.306 and 2.209 ps, no count error or wrong correction, step agreement 18.16 and 14.10%, 59.0 and 45.7 minutes. At slow a first run of 0.2 us read 5.902 ps while the loop was still settling, so the target now runs slow for 0.4 us (doc/failures.md, Loop). Power at tt is 102.21 mW (CI on 058bcdf). README, section Benches, and datasheet, section Power. The README and datasheet name the older cells behind every figure that was not rerun.

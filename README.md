@@ -35,7 +35,7 @@ Every figure is from an ngspice run of the schematic cells with both banks extra
 | iq_error | iq.phase_error_deg, worst of ten samples, both edges, bands 0, 8 and 15 | at most 3 deg | 1.389 (sample 6; rms 0.913 over the ten) | | | CI |
 | iq_error_stretch | the same figure | at most 1.5 deg (stretch, gates nothing) | 1.389 (all ten samples within 1.5) | | | CI |
 | ref_spur | spur.ref_spur_dbc, worst of 0.35 V, vmid and 0.85 V in lock | at most -45 dBc | -70.13 (0.85 V) | -67.60 (0.85 V) | -72.15 (0.85 V) | CI |
-| power | loop.power_mw | at most 110 mW | 102.21 | 107.17 (make loop-corners on a7d81f8, coupling ratio 0.5, not rerun) | 84.76 (make loop-corners on a7d81f8, coupling ratio 0.5, not rerun) | CI at tt |
+| power | loop.power_mw | at most 110 mW at typical | 102.21 | 110.27 (whole loop, make loop-corners on 9164853) | 95.61 (whole loop, make loop-corners on 9164853) | CI at tt, make loop-corners at slow and fast |
 | divider_temperature | divider.ratio_errors at -40 and 125 C | 0 | | 0 at -40 C, 0 at 125 C | 0 at -40 C, 0 at 125 C | CI |
 | lock_typical | loop.lock_error_ps, whole transistor loop 0.2 us after release | at most 5 ps | 2.301 | | | CI |
 | lock_corners | loop.lock_error_ps (settling run at slow and fast) | at most 5 ps | 2.301 | 0.886 | 0.291 | CI, slow sim at slow |
@@ -213,20 +213,23 @@ With every block as transistors (137 npn13G2, 44 npn13G2v and 471 MOS devices, c
 
 step_error_pct compares the phase error of the closed run at tt, or of the settling run at slow and fast, with the model's event loop started from the same step about its own locked offset. The figure with both started from the same absolute error is printed beside it as step_error_raw_pct.
 
-`make loop-corners` runs the whole transistor loop at slow and fast outside CI, as the loop bench runs it at tt. Its two commands were run side by side on a7d81f8, beside other benches on the same machine, with the tails of the oscillator still npn13G2 (doc/lock_transient_slow.png and doc/lock_transient_fast.png):
+`make loop-corners` runs the whole transistor loop at slow and fast outside CI, as the loop bench runs it at tt. At slow it runs for 0.4 us after release and at fast for 0.2 us. Its two commands were run side by side on 9164853, beside the crossing runs at first and then alone, with the cells of CI on 058bcdf (doc/lock_transient_slow.png and doc/lock_transient_fast.png). The slow run was first made for 0.2 us, as at fast, and is in the middle column:
 
-| figure | slow | fast |
-|---|---|---|
-| lock_error_ps, last 20 cycles of 0.2 us | 3.105 | 2.882 |
-| static phase error, ps | -13.70 | -9.48 |
-| count_errors, wrong_corrections | 0, 0 | 0, 0 |
-| phase_ok_low_ns, last 20 cycles | 0 | 0 |
-| step_error_pct (raw) | 14.55 (39.29) | 18.21 (25.16) |
-| power, mW | 107.17 | 84.76 |
-| wall time, minutes (closed run) | 30.2 (28.5) | 42.0 (39.9) |
-| CPU minutes | 36.2 | 48.2 |
+| figure | slow, 0.4 us | slow, 0.2 us | fast, 0.2 us |
+|---|---|---|---|
+| lock_error_ps, last 20 cycles | 1.306 | 5.902 | 2.209 |
+| static phase error, ps | -30.28 | -30.64 | -12.88 |
+| start error at the oscillator, MHz | -0.429 | -0.429 | -0.031 |
+| count_errors, wrong_corrections | 0, 0 | 0, 0 | 0, 0 |
+| phase_ok_low_ns, last 20 cycles | 0 | 0 | 0 |
+| step_error_pct (raw) | 18.16 (76.70) | 22.92 (76.70) | 14.10 (30.35) |
+| power, mW | 110.27 | 110.16 | 95.61 |
+| wall time, minutes (closed run) | 59.0 (56.7) | 33.9 (31.4) | 45.7 (42.9) |
+| CPU minutes | 64.5 | 39.8 | 52.4 |
 
-Power is 94.75 mW at tt (CI), 107.17 mW at slow and 84.76 mW at fast, against the specification's 110 mW at typical, so slow keeps only 2.8 mW of that room. A run on a2be56e read 3.22 and 3.00 ps, no count error or wrong correction, a step agreement of 6.0 and 17.4% and 107.1 and 84.7 mW.
+At slow the whole loop was still settling 0.2 us after release. Its reference was placed 0.43 MHz from the free-running oscillator, against 0.03 MHz at fast, and the error was still drifting by about 10 ps over the last 20 cycles, so that run read 5.902 ps against the 5 ps of lock_corners. Run for 0.4 us, as the two-run path's settling run is, it holds 1.306 ps. CI judges lock_corners at slow and fast on the two-run path, which reads 0.886 and 0.291 ps on these cells (the Results table above).
+
+Power is 102.21 mW at tt (CI on 058bcdf), 110.27 mW at slow and 95.61 mW at fast. The specification states its 110 mW at typical, and slow exceeds that figure by 0.27 mW. With the output buffer's larger sinks paid for by its smaller tail, tt reads 102.21 mW, against 102.38 mW with the cell before it (CI on 8f5dbbe).
 
 ## Bank layout
 

@@ -72,7 +72,7 @@ A write lands on the reg_clk edge that samples reg_we and reaches the clk domain
 
 ## Results
 
-From CI on 058bcdf (a clean clone with an empty HOME), whose cells are exactly those of 9164853. In that run the osc, qsign and model benches and the loop bench's step comparison lost their operating points at slow, so the slow figures of their rows are from signoff sim at slow on the cells of 9164853 (`signoff sim signoff/herqua.toml BENCH --corner slow` on 502338b with the output buffer and operating-point settings of 9164853 as local changes), named slow sim below. Power at slow and fast is from `make loop-corners` on a7d81f8, before the oscillator's tails became npn13G2v and before the coupling ratio of 1.
+From CI on 058bcdf (a clean clone with an empty HOME), whose cells are exactly those of 9164853. In that run the osc, qsign and model benches and the loop bench's step comparison lost their operating points at slow, so the slow figures of their rows are from signoff sim at slow on the cells of 9164853 (`signoff sim signoff/herqua.toml BENCH --corner slow` on 502338b with the output buffer and operating-point settings of 9164853 as local changes), named slow sim below. Power at slow and fast is from `make loop-corners` on 9164853, the whole transistor loop in lock.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -81,7 +81,7 @@ From CI on 058bcdf (a clean clone with an empty HOME), whose cells are exactly t
 | overlap of adjacent bands | at least 20% | 162.7 | 149.5 | 184.8 | schematic, CI, slow sim at slow |
 | I/Q phase error, worst of ten mismatch samples and of both edges | at most 3 deg | 1.389 | | | schematic, CI |
 | reference spur, worst of lock at 0.35 V, vmid and 0.85 V | at most -45 dBc | -70.13 | -67.60 | -72.15 | schematic, CI |
-| power, whole transistor loop in lock | at most 110 mW at typical | 102.21 | 107.17 (not rerun) | 84.76 (not rerun) | schematic, CI at tt, make loop-corners on a7d81f8 at slow and fast |
+| power, whole transistor loop in lock | at most 110 mW at typical | 102.21 | 110.27 | 95.61 | schematic, CI at tt, make loop-corners on 9164853 at slow and fast |
 | lock error, whole transistor loop at tt, settling run at slow and fast | at most 5 ps | 2.301 | 0.886 | 0.291 | schematic, CI, slow sim at slow |
 | wrong counts and corrections in the first ten cycles | 0 | 0, 0 | 0, 0 | 0, 0 | schematic, CI, slow sim at slow |
 | model against transistors on the step response | at most 20% | 17.96 | 18.60 | 15.77 | schematic and model, CI, slow sim at slow |
@@ -103,7 +103,7 @@ Open items and their reasons are listed in signoff/pending. Every row of the spe
 
 ## Power
 
-The loop draws 102.21 mW at tt over the last 200 ns of the whole transistor loop in lock (CI on 058bcdf, schematic with the extracted banks). At slow and fast it drew 107.17 and 84.76 mW before the npn13G2v tails and the coupling ratio of 1 (`make loop-corners` on a7d81f8), and those runs were not repeated. The coupling ratio added 7.5 mW at tt, so slow likely exceeds the 110 mW that the specification states at typical. The oscillator deck's blocks were split by giving each its own supply source, in a 6.5 ns run in band 7 at vmid with the mean current over its last 2 ns (`make power`, benches/power/power.py on 9164853, schematic with the extracted banks at tt):
+The loop draws 102.21 mW at tt over the last 200 ns of the whole transistor loop in lock (CI on 058bcdf, schematic with the extracted banks). At slow and fast it draws 110.27 and 95.61 mW (`make loop-corners` on 9164853, the same cells). The specification states its 110 mW at typical, and slow exceeds that figure by 0.27 mW. The coupling ratio of 1 and the follower output buffer took tt from 94.75 to about 102.3 mW, and slow from 107.17 mW (`make loop-corners` on a7d81f8) to 110.27 mW. The oscillator deck's blocks were split by giving each its own supply source, in a 6.5 ns run in band 7 at vmid with the mean current over its last 2 ns (`make power`, benches/power/power.py on 9164853, schematic with the extracted banks at tt):
 
 | block | power, mW |
 |---|---|
