@@ -22,6 +22,7 @@ vcc ──► banksupply (0.82 vcc, filtered at 40 kHz) ──► both banks' va
 Every figure is from an ngspice run of the schematic cells with both banks extracted from their layout, or from the model fitted to such runs where the table says model. Rows that are not met stand in `signoff/pending`. The runs are:
 
 - CI: `signoff run signoff/herqua.toml` through `.ci/run`, run as `git clone . /tmp/clean && cd /tmp/clean && HOME=$(mktemp -d) bash .ci/run` on commit 058bcdf (8 cores). Its cells are exactly those of 9164853, and its benches differ from 9164853 only in the handling of run folders and in the operating-point solver settings. Every figure that it printed at tt and fast meets its limit, and it caught the filter, qsign, detector and logic faults, but it ended in SIGNOFF FAIL. At slow the osc, model and qsign benches and the loop bench's step comparison lost their operating points, so the rows that take those benches' slow figures gave none, and the cold level-shift fault's patch no longer applied to cmldiv_ls. That patch has been rebased since, and no CI run has applied the rebased one. Nothing stood beside the clone, so signoff's lock check had nothing to compare (N/A).
+- CI on 30e88ae: the same command on the cells of 9164853 with the current benches. It passed (SIGNOFF PASS, every row met and every fault caught), and every figure that its benches printed at tt, slow and fast is the same to the last digit as in the CI and slow sim runs that these tables name.
 - slow sim: `signoff sim signoff/herqua.toml BENCH --corner slow` for osc, model, qsign and loop, run on 502338b with the output buffer cell and the operating-point settings of 9164853 as local changes, that is signoff sim at slow on the cells of 9164853. Each bench printed every figure of its rows, and every figure meets its limit.
 - sim: `signoff sim signoff/herqua.toml BENCH --corner C` on the commit named.
 
@@ -93,36 +94,36 @@ The six-slice bank holds the local Kvco across the window between 7.8 and 8.2 GH
 
 ### Run time
 
-CI on commit 502338b, a clean clone with an empty HOME, passed in 3237 s (54.0 minutes) on 8 cores, with every row met and every fault caught; its output was not kept, so the split between rows and faults is not known for that run. Against the run below, the faults there were the short checks of the last item of this list, and the cells and benches were those of 8f5dbbe but for the mended fault wiring. CI on commit 8f5dbbe took 3850 s (64.2 minutes) on 8 cores: 3360 s for the rows of signoff/herqua.toml, all 27 met, and 376 s for its faults, after the set-up with its venv, pytest, the Magic run and signoff/bank.toml (about 90 s together). Two faults failed there for a slip in their wiring, not in the design: the margin bench exited non-zero under the limit, so its row read no value, and the qsign check found no extracted bank in the copy. Both are mended in d1f256a (the bench prints its figure and exits 0, and `make test` extracts the bank before signoff), so those two checks' own run time, under a minute together, is not in the 376 s. CI on 4f55b88 took 4358 s. Both are over 45 minutes, and ci_time stays in signoff/pending.
+CI on commit 30e88ae, a clean clone with an empty HOME, passed in 3476 s (57.9 minutes) on 8 cores: 3197 s for the rows of signoff/herqua.toml, all 27 met, and 186 s for its five faults, after the set-up with its venv, pytest, the Magic run and signoff/bank.toml (about 90 s together). Its figures are those of the Results tables, the same to the last digit at every corner. CI on 502338b passed in 3237 s and CI on 8f5dbbe took 3850 s, with the output buffer of 150 fF coupling. All are over 45 minutes, and ci_time stays in signoff/pending.
 
-signoff starts at most eight command runs at once, in the order of the rows, and starts the next as one ends. The first eight were the loop, spur and model runs, so the osc runs started 26 to 28 minutes in and the flow run 46 minutes in.
+signoff starts at most eight command runs at once, in the order of the rows, and starts the next as one ends. The first eight were the loop, spur and model runs, so the osc runs started 20 to 23 minutes in and the flow run 42 minutes in.
 
-- The loop bench's ten-cycle transistor run at slow and fast now starts before the gain and settling runs, and the loop bench took 1708 and 1555 s there, where the fast one took 3013 s and ended the rows on 4f55b88. The tt loop took 2383 s, its closed run 37.5 CPU minutes.
-- The osc runs took 23 to 24 minutes beside the rest and ended 53 minutes in. The flow run, one core for 9 minutes, ended the rows.
-- The rows add up to 407 CPU minutes, 51 minutes of 8 cores however they are packed, so the rows alone can't end inside 45 minutes until their CPU time falls. The largest share is the band sweeps. The osc and model benches each sweep all 16 bands up and down at every corner (about 86 and 71 CPU minutes with the rest of each bench), and the spur bench sweeps the preset band again.
-- An operating point without self-heating that Newton loses is run again on the next solver setting, and the lost attempt costs about 2 minutes. iq samples 4, 6 and 7 lost one or two band starts each, which took them from about 2.5 to about 5.6 CPU minutes.
+- The loop bench's ten-cycle transistor run at slow and fast starts before the gain and settling runs, and the loop bench took 1135 and 1387 s there. The tt loop took 2223 s and ended 37 minutes in.
+- The osc runs took 25 to 30 minutes beside the rest and ended 46 to 52 minutes in. The flow run, one core for 11 minutes, ended the rows 53 minutes in.
+- The rows add up to 392 CPU minutes, 49 minutes of 8 cores however they are packed, so the rows alone can't end inside 45 minutes until their CPU time falls. The largest share is the band sweeps. The osc and model benches each sweep all 16 bands up and down at every corner (94 and 75 CPU minutes with the rest of each bench), and the spur bench sweeps the preset band again.
+- An operating point without self-heating that Newton loses is run again on the next solver setting, and the lost attempt costs about 2 minutes. At slow most of the oscillator decks converge only on the second setting, without the bank supply's seed (27 in the osc bench, 24 in the model bench), which is much of the osc bench's 34.7 CPU minutes there against 25.6 at tt. iq sample 5 lost a band start, which took it from about 2.3 to 5.8 CPU minutes.
 - Every bench and block run but the closed run at tt, the ten-cycle runs and the operating points before them runs at niceness 10. The model bench runs six ngspice processes at a time and the osc, spur and qsign benches two or three.
 - signoff starts the faults only after every row, and runs each fault's row two runs at a time. Each fault is caught by the shortest check that sees it. The filter fault reruns the filter_margin row, the drawn filter's impedance run in the model with each corner's committed table (seconds a corner), the qsign fault runs the qsign bench in band 8 alone at tt (`qsign.py --check`, under a minute), and the detector fault the detector's own flag check (about 10 s). The divider fault runs the divider bench once at slow_cold, the slow corner at -40 C where the fault shows (`SIGNOFF_CORNER=slow_cold divider.py --check`, about 2 minutes).
 - The spur bench's three locked runs are 0.7 us each and read the last 20 reference cycles.
 - Every bench extracts the bank from its GDS through signoff, which takes about a second.
 
-Each bench prints its own CPU time (cpu_min: the bench's process and every simulation it waited for). The figures are from CI on 8f5dbbe:
+Each bench prints its own CPU time (cpu_min: the bench's process and every simulation it waited for). The figures are from CI on 30e88ae:
 
 | bench | tt | slow | fast | note |
 |---|---|---|---|---|
-| loop | 48.8 | 29.9 | 35.1 | tt: the closed run took 37.5 CPU minutes, and the model bench's block runs beside it the rest; slow and fast: the ten-cycle transistor run beside the gain runs, the settling run and the model bench's block runs |
-| osc | 26.4 | 28.5 | 31.4 | operating points without self-heating, the sweeps of every band two at a time on KLU, then the preset band's pushing and 20 MHz ripple runs |
-| model | 26.0 | 22.8 | 22.3 | six runs at a time |
-| spur | 20.0 | 19.4 | 24.5 | the band search and the preset band's two sweeps two at a time, then three 0.7 us locked runs side by side |
-| iq | 2.01 to 5.72 a sample, 34.6 in all | | | ten samples, three 6.5 ns runs each |
-| qsign | 5.42 | 6.25 | 7.22 | six operating points without self-heating, then six 10 ns runs, two at a time |
-| divider | | 2.02 at -40 C, 1.87 at 125 C | 1.85 at -40 C, 2.01 at 125 C | iref's operating point alone, then the chain's without self-heating seeded from it, then two 7.2 and 9.2 GHz runs pinned to it |
-| logic | 1.35 | | | no corner |
-| flow | 9.15 | | | no corner, one core at niceness 10 |
+| loop | 44.1 | 26.4 | 30.5 | tt: the closed run and the model bench's block runs beside it; slow and fast: the ten-cycle transistor run beside the gain runs, the settling run and the model bench's block runs |
+| osc | 25.6 | 34.7 | 33.3 | operating points without self-heating, the sweeps of every band two at a time on KLU, then the preset band's pushing and 20 MHz ripple runs |
+| model | 23.9 | 27.2 | 23.6 | six runs at a time |
+| spur | 18.3 | 17.0 | 23.5 | the band search and the preset band's two sweeps two at a time, then three 0.7 us locked runs side by side |
+| iq | 1.97 to 5.76 a sample, 26.3 in all | | | ten samples, three 6.5 ns runs each |
+| qsign | 5.60 | 6.77 | 6.89 | six operating points without self-heating, then six 10 ns runs, two at a time |
+| divider | | 1.60 at -40 C, 1.66 at 125 C | 1.75 at -40 C, 1.81 at 125 C | iref's operating point alone, then the chain's without self-heating seeded from it, then two 7.2 and 9.2 GHz runs pinned to it |
+| logic | 1.33 | | | no corner |
+| flow | 10.30 | | | no corner, one core at niceness 10 |
 | margin | about 2 s of wall time a corner | | | one .ac run of the filter; prints no cpu_min |
 | banksupply | 1.48 | | | no row uses it, so CI does not run it; the tt figure is from `signoff sim` on cf2ca18 with the bench's own cpu_min added, 84 s of wall time |
 
-On a machine with 2 cores the rows alone would take about 3.4 hours, over CI's hard limit of 120 minutes.
+On a machine with 2 cores the rows alone would take about 3.3 hours, over CI's hard limit of 120 minutes.
 
 `make` runs the same loop at tt by hand. The loop bench of commit a2be56e took 34.6 minutes of wall time under `signoff sim`, beside the model and spur benches.
 

@@ -72,7 +72,7 @@ A write lands on the reg_clk edge that samples reg_we and reaches the clk domain
 
 ## Results
 
-From CI on 058bcdf (a clean clone with an empty HOME), whose cells are exactly those of 9164853. In that run the osc, qsign and model benches and the loop bench's step comparison lost their operating points at slow, so the slow figures of their rows are from signoff sim at slow on the cells of 9164853 (`signoff sim signoff/herqua.toml BENCH --corner slow` on 502338b with the output buffer and operating-point settings of 9164853 as local changes), named slow sim below. Power at slow and fast is from `make loop-corners` on 9164853, the whole transistor loop in lock.
+From CI on 058bcdf (a clean clone with an empty HOME), whose cells are exactly those of 9164853. In that run the osc, qsign and model benches and the loop bench's step comparison lost their operating points at slow, so the slow figures of their rows are from signoff sim at slow on the cells of 9164853 (`signoff sim signoff/herqua.toml BENCH --corner slow` on 502338b with the output buffer and operating-point settings of 9164853 as local changes), named slow sim below. Power at slow and fast is from `make loop-corners` on 9164853, the whole transistor loop in lock. CI on 30e88ae, a clean clone with the current benches, passed (SIGNOFF PASS) and printed every figure of its benches the same to the last digit at tt, slow and fast.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
