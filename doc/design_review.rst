@@ -311,4 +311,4 @@ The plan was reviewed by reading before any design work, and its findings DR-1 t
      - Power at slow had not been run since the coupling ratio of 1 and the follower output buffer, and the README and datasheet gave slow and fast figures of older cells, one of them as current.
      - an untrue figure in the documents
      - `make loop-corners` on the current cells, and the README and datasheet give power, the lock figure, counts, step agreement and wall time at every corner from that run.
-     - `make loop-corners` on 9164853 (the cells of CI on 058bcdf): 110.27 and 95.61 mW at slow and fast, 1.306 and 2.209 ps, no count error or wrong correction, step agreement 18.16 and 14.10%, 59.0 and 45.7 minutes. At slow a first run of 0.2 us read 5.902 ps while the loop was still settling, so the target now runs slow for 0.4 us (doc/failures.md, Loop). Power at tt is 102.21 mW (CI on 058bcdf). README, section Benches, and datasheet, section Power. The README and datasheet name the older cells behind every figure that was not rerun.
+     - `make loop-corners` on 9164853 (the cells of CI on 058bcdf, schematic with the extracted banks): 110.27 and 95.61 mW at slow and fast, 1.306 and 2.209 ps, no count error or wrong correction, step agreement 18.16 and 14.10%, 59.0 and 45.7 minutes. At slow a first run of 0.2 us read 5.902 ps while the loop was still settling, so the target now runs slow for 0.4 us (doc/failures.md, Loop). Power at tt is 102.21 mW (CI on 058bcdf). README, section Benches, and datasheet, section Power. The README and datasheet name the older cells behind every figure that was not rerun.

@@ -214,7 +214,7 @@ With every block as transistors (137 npn13G2, 44 npn13G2v and 471 MOS devices, c
 
 step_error_pct compares the phase error of the closed run at tt, or of the settling run at slow and fast, with the model's event loop started from the same step about its own locked offset. The figure with both started from the same absolute error is printed beside it as step_error_raw_pct.
 
-`make loop-corners` runs the whole transistor loop at slow and fast outside CI, as the loop bench runs it at tt. At slow it runs for 0.4 us after release and at fast for 0.2 us. Its two commands were run side by side on 9164853, beside the crossing runs at first and then alone, with the cells of CI on 058bcdf (doc/lock_transient_slow.png and doc/lock_transient_fast.png). The slow run was first made for 0.2 us, as at fast, and is in the middle column:
+`make loop-corners` runs the whole transistor loop at slow and fast outside CI, as the loop bench runs it at tt. At slow it runs for 0.4 us after release and at fast for 0.2 us. Its two commands were run side by side on 9164853 (schematic with the extracted banks), beside the crossing runs at first and then alone, with the cells of CI on 058bcdf (doc/lock_transient_slow.png and doc/lock_transient_fast.png). The slow run was first made for 0.2 us, as at fast, and is in the middle column:
 
 | figure | slow, 0.4 us | slow, 0.2 us | fast, 0.2 us |
 |---|---|---|---|

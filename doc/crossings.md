@@ -12,7 +12,7 @@ Each block's shortest bench was run once outside CI at the crossings of the spec
 
 ## Results
 
-The run below is `benches/crossings.py --crossings C` for each crossing, the five side by side, on commit 9164853 with the extracted bank, as `make crossings` runs them one after another. They took about 31 minutes beside two whole-loop runs. Each block's figure is what its bench printed.
+The run below is `benches/crossings.py --crossings C` for each crossing, the five side by side, on commit 9164853, schematic with the extracted bank, as `make crossings` runs them one after another. They took about 31 minutes beside two whole-loop runs. Each block's figure is what its bench printed.
 
 | block | crossing | figure | result |
 |---|---|---|---|

@@ -103,7 +103,7 @@ Open items and their reasons are listed in signoff/pending. Every row of the spe
 
 ## Power
 
-The loop draws 102.21 mW at tt over the last 200 ns of the whole transistor loop in lock (CI on 058bcdf, schematic with the extracted banks). At slow and fast it draws 110.27 and 95.61 mW (`make loop-corners` on 9164853, the same cells). The specification states its 110 mW at typical, and slow exceeds that figure by 0.27 mW. The coupling ratio of 1 and the follower output buffer took tt from 94.75 to about 102.3 mW, and slow from 107.17 mW (`make loop-corners` on a7d81f8) to 110.27 mW. The oscillator deck's blocks were split by giving each its own supply source, in a 6.5 ns run in band 7 at vmid with the mean current over its last 2 ns (`make power`, benches/power/power.py on 9164853, schematic with the extracted banks at tt):
+The loop draws 102.21 mW at tt over the last 200 ns of the whole transistor loop in lock (CI on 058bcdf, schematic with the extracted banks). At slow and fast it draws 110.27 and 95.61 mW (`make loop-corners` on 9164853, the same cells, schematic with the extracted banks). The specification states its 110 mW at typical, and slow exceeds that figure by 0.27 mW. The coupling ratio of 1 and the follower output buffer took tt from 94.75 to about 102.3 mW, and slow from 107.17 mW (`make loop-corners` on a7d81f8) to 110.27 mW. The oscillator deck's blocks were split by giving each its own supply source, in a 6.5 ns run in band 7 at vmid with the mean current over its last 2 ns (`make power`, benches/power/power.py on 9164853, schematic with the extracted banks at tt):
 
 | block | power, mW |
 |---|---|
