@@ -534,6 +534,12 @@ def seeded_decks(setup, decks, jobs):
     return seeded
 
 
+def seeded_deck(setup, name, text):
+    """One deck, seeded as seeded_decks seeds each."""
+    (_, seeded), = seeded_decks(setup, [(name, text)], 1)
+    return seeded
+
+
 def with_seed(text, state, refused=()):
     """The deck with its nets held at state for Newton's first pass only."""
     control = text.index(".control")

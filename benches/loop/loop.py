@@ -109,7 +109,7 @@ def oscillator_frequency(run, band, vctrl, chain=False):
     # Unseeded, Newton's first steps can drive an HBT's self-heating node to NaN at the first time point (band 11
     # at fast with the npn13G2v tails), so each run starts from its own operating point without self-heating, as
     # the osc bench's sweeps do.
-    (_, text), = oscdeck.seeded_decks(setup, [(name, text)], 1)
+    text = oscdeck.seeded_deck(setup, name, text)
     t, waves = run.simulate(name, text, vectors)
     late = t > 4e-9
     sign, phase = oscdeck.mode_sign(t[late], {node: waves[node][late] for node in ("ip", "in", "qp", "qn")})

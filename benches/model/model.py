@@ -522,8 +522,7 @@ def run_deck(setup, name, text):
 # At fast_hot_low the divider run's own operating point went to NaN, as the sweeps' did before they were seeded.
 def run_seeded(setup, name, text):
     """The deck seeded with its own operating point without self-heating, as the sweeps are."""
-    (_, seeded), = oscdeck.seeded_decks(setup, [(name, text)], 1)
-    run_deck(setup, name, seeded)
+    run_deck(setup, name, oscdeck.seeded_deck(setup, name, text))
 
 
 def oscillator_noise(setup, band):
