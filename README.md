@@ -275,7 +275,7 @@ The loop was closed first on the bring-up models in benches/behavioural/ (ideal 
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, with its figure and reason, and every part of the specification that is not built yet. CI prints it before the tests. Every row of the lock is met, the I/Q stretch goal too (1.389 deg in CI on 058bcdf), and every part of the specification is built. The project's own items cover the pump's net-charge null and the spur aim it sets at slow, the sideband from vcc ripple, an order effect in the cold-start bench, and CI's wall time. Six faults are in the configurations, each a patch that `signoff run` applies to a copy. In signoff/herqua.toml: the detector's phase_ok flop tied high (phase_ok_stuck = 1 from benches/cmos/pfd_bench.py --flag-check, through `command` and `says`), qsign's I and Q inputs swapped (quadrature_sign, 6 sign errors at tt on a copy of 859aeb2, caught in CI on ead93be, 33d341a, d3c6e05 and 058bcdf), C1 of the loop filter drawn at a tenth of its area (filter_margin, 9.351 to 12.69 deg in CI on 058bcdf), the level shift's gate drive taken back from the PTAT tail (divider_temperature, 8 ratio errors at -40 C) and a wrong sign while locked sent to a band search (logic_bench, 4 failures in CI on 058bcdf). In signoff/bank.toml: the switches' strip loop stopping one short, which leaves the last drain finger of every switch floating (caught by lvs).
+`signoff/pending` lists every row that is not met, with its figure and reason, and every part of the specification that is not built yet. CI prints it before the tests. Every row of signoff/herqua.limits.toml and signoff/bank.limits.toml is met, the I/Q stretch goal too (1.389 deg in CI on 058bcdf). The drawn QVCO core is not built yet, so the two rows of signoff/qvco.limits.toml (qvco_skew and qvco_returns) stand in signoff/pending without a figure, and no configuration includes that file yet. The project's own items cover the pump's net-charge null and the spur aim it sets at slow, the sideband from vcc ripple, an order effect in the cold-start bench, and CI's wall time. Six faults are in the configurations, each a patch that `signoff run` applies to a copy. In signoff/herqua.toml: the detector's phase_ok flop tied high (phase_ok_stuck = 1 from benches/cmos/pfd_bench.py --flag-check, through `command` and `says`), qsign's I and Q inputs swapped (quadrature_sign, 6 sign errors at tt on a copy of 859aeb2, caught in CI on ead93be, 33d341a, d3c6e05 and 058bcdf), C1 of the loop filter drawn at a tenth of its area (filter_margin, 9.351 to 12.69 deg in CI on 058bcdf), the level shift's gate drive taken back from the PTAT tail (divider_temperature, 8 ratio errors at -40 C) and a wrong sign while locked sent to a band search (logic_bench, 4 failures in CI on 058bcdf). In signoff/bank.toml: the switches' strip loop stopping one short, which leaves the last drain finger of every switch floating (caught by lvs).
 
 ## Documents
 

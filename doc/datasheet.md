@@ -99,7 +99,7 @@ From CI on 058bcdf (a clean clone with an empty HOME), whose cells are exactly t
 | hold slack of the routed logic, slow and fast | at least 0 ns | 0.098 | | | flow, CI |
 | router violations | 0 | 0 | | | flow, CI |
 
-Open items and their reasons are listed in signoff/pending. Every row of the specification is met and every part of it is built. The same list keeps the project's own open items. The pump's net-charge null misses its aim of 2 ps at slow, fast and the crossings (pump_null), and with it the spur misses the pump's aim of -70 dBc at slow and 0.85 V (spur_aim). 10 mV of vcc ripple at 20 MHz gives a sideband near -27 dBc (supply_sideband, section Supply rejection). The cold-start bench's 250 MHz case depends on the order of its cases by up to 0.23 us (coldstart_order). At the five crossings of the specification's ranges every block's bench passes on the current cells but the pump null (doc/crossings.md). The hv PMOS folds of qsign and cmldiv_ls put up to 2.106 V across their drain junctions at fast and 2.239 V at fast_hot_high, which is judged against the kit's 3.3 V I/O supply (section Device voltages). CI takes longer than the 45 minutes it must stay under (ci_time).
+Open items and their reasons are listed in signoff/pending. Every row of the herqua and bank limits is met. The drawn QVCO core is not built yet, so its two locked rows, the extracted core's share of the I/Q error (qvco_skew) and the mismatch of the tail returns (qvco_returns), stand in the list without a figure. The same list keeps the project's own open items. The pump's net-charge null misses its aim of 2 ps at slow, fast and the crossings (pump_null), and with it the spur misses the pump's aim of -70 dBc at slow and 0.85 V (spur_aim). 10 mV of vcc ripple at 20 MHz gives a sideband near -27 dBc (supply_sideband, section Supply rejection). The cold-start bench's 250 MHz case depends on the order of its cases by up to 0.23 us (coldstart_order). At the five crossings of the specification's ranges every block's bench passes on the current cells but the pump null (doc/crossings.md). The hv PMOS folds of qsign and cmldiv_ls put up to 2.106 V across their drain junctions at fast and 2.239 V at fast_hot_high, which is judged against the kit's 3.3 V I/O supply (section Device voltages). CI takes longer than the 45 minutes it must stay under (ci_time).
 
 ## Power
 
