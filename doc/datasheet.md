@@ -41,7 +41,7 @@ The sign-off corners are tt (27 C, typical supplies), slow (ss, wcs resistors, c
 | phase_ok | out | vdd | high when no one-sided detector pulse in the last reference cycle lasted longer than 300 ps |
 | band0 to band3 | in | vdd | band code, 0 is the highest frequency |
 | osc_en, boost | in | vdd | oscillator tails on, coupling raised during a restart |
-| pd | in | vdd | power-down of iref and so of every biased block |
+| pd | in | vdd | power-down: turns off iref, every tail and sink that vbn biases, and the bank supply's pass device. The output buffers' emitter followers with their 2 kOhm sinks, the bias dividers of the output and divider buffers and the bank supply's reference dividers stay across vcc, so the macro still draws current from vcc in power-down. That current is not given. |
 | hold | in | vdd | vctrl held at vmid, detector outputs held low |
 | icp0, icp1 | in | vdd | pump current code, 285, 300, 315 or 330 uA at tt |
 | vcc, vdd, gnd | supply | | 2.5 V, 1.2 V, ground |

@@ -53,7 +53,7 @@ Otherwise hold is released and the lock detector counts windows back to back. A 
 
 While locked, loss of lock is declared when a count leaves the loss-of-lock tolerance or when two windows in a row had phase_ok low at some sample. locked then falls, and the logic searches again when auto_recal is set, or goes back to acquisition with a new timeout when it is not. A wrong sign while locked clears locked at once and goes to the oscillator restart with its retry limit before any search.
 
-Writing pd moves every state to standby (pd and hold high, osc_en low). Clearing pd runs the whole sequence from power-up, since ref, the clk divider and the logic stay on under pd. A start write reruns the sequence from power-up in any state but standby.
+Writing pd moves every state to standby (pd and hold high, osc_en low). In standby the macro turns off iref and every tail it biases, but the output buffers' followers and sinks, the bias dividers of the output and divider buffers and the bank supply's reference dividers stay across vcc, so standby still draws current from vcc. The standby current is not given. Clearing pd runs the whole sequence from power-up, since ref, the clk divider and the logic stay on under pd. A start write reruns the sequence from power-up in any state but standby.
 
 | constant | value |
 |---|---|
