@@ -94,7 +94,7 @@ The six-slice bank holds the local Kvco across the window between 7.8 and 8.2 GH
 
 ### Run time
 
-CI on commit 30e88ae, a clean clone with an empty HOME, passed in 3476 s (57.9 minutes) on 8 cores: 3197 s for the rows of signoff/herqua.toml, all 27 met, and 186 s for its five faults, after the set-up with its venv, pytest, the Magic run and signoff/bank.toml (about 90 s together). Its figures are those of the Results tables, the same to the last digit at every corner. CI on 502338b passed in 3237 s and CI on 8f5dbbe took 3850 s, with the output buffer of 150 fF coupling. All are over 45 minutes, and ci_time stays in signoff/pending.
+CI on commit 30e88ae, a clean clone with an empty HOME, passed in 3476 s (57.9 minutes) on 8 cores: 3197 s for the rows of signoff/herqua.toml, all 27 met, and 186 s for its five faults, after the set-up with its venv, pytest, the Magic run and signoff/bank.toml (about 90 s together). Its figures are those of the Results tables, the same to the last digit at every corner. CI on 502338b passed in 3237 s and CI on 8f5dbbe took 3850 s, with the output buffer of 150 fF coupling. A clean clone of 49fc548 with an empty HOME, whose cells and benches are those of 30e88ae, passed in 3680 s (3386 s of rows, 195 s of faults). All are over 45 minutes, and ci_time stays in signoff/pending.
 
 signoff starts at most eight command runs at once, in the order of the rows, and starts the next as one ends. The first eight were the loop, spur and model runs, so the osc runs started 20 to 23 minutes in and the flow run 42 minutes in.
 
