@@ -17,7 +17,7 @@ IQ_RUN ?= build/signoff/herqua.sim.iq/spec/iq
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all help setup loop lock-plot loop-corners crossings pump iq-contributors outbuf-skew plots tuning tables phase-noise bringup flow power area layout extracted layout-plot test pytest signoff sim clean
+.PHONY: all help setup loop lock-plot loop-corners crossings pump iq-contributors outbuf-skew plots tuning tables phase-noise bringup flow power area layout widespace extracted layout-plot test pytest signoff sim clean
 
 all: loop
 
@@ -29,6 +29,7 @@ help:
 	@echo "make sim BENCH=name [CORNER=tt]   one sign-off bench at one corner"
 	@echo "make setup       the venv in .venv from requirements.txt"
 	@echo "make layout | extracted | layout-plot   the drawn bank, its extraction and its picture"
+	@echo "make widespace   the bank's space beside wide metal lines, inside a shape too (make test runs it)"
 	@echo "make tuning | tables | phase-noise | lock-plot | plots   tuning curves, model tables and plots"
 	@echo "make power | area | flow | bringup   datasheet figures, routed logic and the bring-up sequence"
 	@echo "make loop-corners | pump | crossings | outbuf-skew | iq-contributors   longer runs outside CI"
@@ -95,6 +96,11 @@ build/layout/bank.gds: layout/bank.tcl layout/extblock.py | setup
 	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON) layout/extblock.py $@
 
+# The kit's deck measures the wide-line space rules (M1.e, M1.f, Mn.e, Mn.f) only between separate
+# shapes; this measures them inside a shape as well.
+widespace: layout | setup
+	$(PYTHON) layout/widespace.py build/layout/bank.gds
+
 # Benches run outside sign-off simulate the drawn bank as signoff does, from its extraction.
 extracted: build/extracted/bank.spice
 
@@ -105,7 +111,7 @@ layout-plot: layout | setup
 	$(PYTHON) layout/plot.py build/layout/bank.gds --out doc/bank_layout.png
 
 # TESTS AND SIGN-OFF
-test: pytest signoff
+test: pytest widespace signoff
 
 pytest: | setup
 	$(PYTHON) -m pytest -q tests

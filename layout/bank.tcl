@@ -100,9 +100,10 @@ foreach {sy slices} $ROWS {
             mrect $side metal2 [expr {$su + 9.81}] $bus [expr {$su + 10.17}] [expr {$sy + 1.715}]
             mstack $side 2 4 [expr {$su + 9.79}] $bus [expr {$su + 10.19}] [expr {$bus + 0.6}]
 
-            # ground rail to the guard rings
+            # ground rail to the guard rings; the strap to the gate feed's ring spans the ring's
+            # whole foot, so no gap under 0.22 um (M1.e) is left between the ring and the 0.5 um rail
             mrect $side metal1 [expr {$su + 3.0}] $sy [expr {$su + 3.6}] [expr {$sy + 2.0}]
-            mrect $side metal1 [expr {$su + 10.4}] $sy [expr {$su + 10.8}] [expr {$sy + 0.8}]
+            mrect $side metal1 [expr {$su + 9.1}] $sy [expr {$su + 10.88}] [expr {$sy + 0.8}]
         }
     }
     rect metal3 -64.5 [expr {$sy + 3.5}] 67.0 [expr {$sy + 4.5}]

@@ -152,7 +152,7 @@ On a fresh machine two commands do all the set-up and checking:
 
 ```
 make          # closed transistor loop at typical, about 35 minutes, writes doc/lock_transient.png
-make test     # pytest, then signoff run on every configuration in signoff/
+make test     # pytest, the bank's wide-line space check, then signoff run on every configuration in signoff/
 ```
 
 In a clean clone of cf2ca18 with an empty HOME, `make` made the venv, drew and extracted the bank and ran the closed loop at tt in 1824 s (schematic with the extracted banks and the earlier output buffer of 150 fF coupling and 3.6 kOhm sinks: loop_error_ps 2.154, step_error_pct 17.36), and `make test` is what `.ci/run` runs on a clean clone with an empty HOME (README, Results). Every target first makes `.venv`, a venv of the repository's own, and installs into it the pinned NumPy, SciPy, matplotlib, pytest, cocotb and KLayout of requirements.txt, so an externally managed system Python (Debian's) is left alone. The Makefile puts `.venv/bin` first on PATH, so the benches that signoff starts as `python3` take the same packages. `.ci/run` installs its apt packages, makes the same venv with `make setup` and calls `make test`. `make help` lists the targets, and `make sim` without BENCH stops with a message. Other targets are:
@@ -161,6 +161,7 @@ In a clean clone of cf2ca18 with an empty HOME, `make` made the venv, drew and e
 |---|---|
 | `make layout` | build/layout/bank.gds from layout/bank.tcl |
 | `make layout-plot` | doc/bank_layout.png |
+| `make widespace` | the bank's space beside wide metal lines (M1.e, M1.f, Mn.e, Mn.f) inside a shape as well as between shapes, in about 1 CPU second; `make test` runs it |
 | `make extracted` | build/extracted/bank.spice from `signoff extract`, which the benches run outside sign-off take in place of cells/bank.sp |
 | `make tuning` | the oscillator bench and doc/tuning_curves.png |
 | `make lock-plot` | doc/lock_transient.png again from the loop run that `make sim BENCH=loop` kept, without running it again |
@@ -235,6 +236,8 @@ Power is 102.21 mW at tt (CI on 058bcdf), 110.27 mW at slow and 95.61 mW at fast
 ## Bank layout
 
 The bank is the one block drawn, and both tanks place the same cell, so I and Q see the same wiring. `make layout` runs layout/bank.tcl in Magic, which places the kit's own generators for cap_cmim, sg13_hv_nmos, sg13_hv_pmos and rppd and wires them on hand-chosen coordinates. layout/extblock.py then adds the EXTBlock layer that Magic leaves off the resistors, which the kit's LVS needs. The GDS is written to build/layout/ and is not committed. doc/bank_layout.png shows it.
+
+The kit's KLayout deck, which signoff's drc check runs, measures the wide-line space rules (M1.e and Mn.e: 0.22 and 0.24 um beside a line wider than 0.3 and 0.39 um over a run longer than 1 um; M1.f and Mn.f: 0.6 um beside a line wider than 10 um over more than 10 um) only between separate shapes, not across a notch inside one merged shape. layout/widespace.py measures them from each wide part's edges to every edge of its layer, with the values read from the kit's rule table, and `make test` runs it on the bank (`make widespace`). `make widespace` reports 0 findings on the bank as drawn now, and tests/test_widespace.py draws a gap between shapes, one inside a shape and three legal spaces for it.
 
 ![Drawn bank](doc/bank_layout.png)
 

@@ -197,7 +197,7 @@ In the qsign bench with the oscillator the hv drain junction reaches 1.959, 1.85
 
 ## Drawn bank
 
-The bank is drawn in Magic from the kit's own generators (layout/bank.tcl) and used by both tanks. It passes the kit's DRC deck and netgen LVS, and every bench simulates its extraction (README, Bank layout).
+The bank is drawn in Magic from the kit's own generators (layout/bank.tcl) and used by both tanks. It passes the kit's DRC deck, the wide-line space check of layout/widespace.py and netgen LVS, and every bench simulates its extraction (README, Bank layout).
 
 ![Drawn bank](bank_layout.png)
 
