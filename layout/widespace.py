@@ -81,13 +81,16 @@ def main(argv=None):
     if layout.top_cell() is None:
         print(f"error: {args.gds} has no single top cell", file=sys.stderr)
         return 2
-    total = 0
+    # Every rule is read before any is measured, so a run that can't finish prints no figure.
+    rules = []
     for name, layer, key in CHECKS:
         try:
-            space, width, run = rule_values(table, key)
+            rules.append((name, layer, *rule_values(table, key)))
         except (KeyError, TypeError, ValueError) as error:
             print(f"error: rule {key} is not in the kit's rule table ({error!r})", file=sys.stderr)
             return 2
+    total = 0
+    for name, layer, space, width, run in rules:
         found = findings(layout, layer, space, width, run)
         total += len(found)
         print(f"{name}: {len(found)} gaps under {space} um beside lines wider than {width} um over more than {run} um")

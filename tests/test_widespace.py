@@ -81,7 +81,9 @@ def test_missing_rule_fails(tmp_path, capsys):
     table.write_text(json.dumps({"drc_rules": {"M1_e": 0.22}}))
     path = drawn(tmp_path / "f.gds", [RAIL])
     assert widespace.main([path, "--rules", str(table)]) == 2
-    assert "M1_e" in capsys.readouterr().err
+    out, err = capsys.readouterr()
+    assert "M1_e" in err
+    assert out == ""
 
 
 def test_missing_rule_table_fails(tmp_path):

@@ -94,7 +94,7 @@ The six-slice bank holds the local Kvco across the window between 7.8 and 8.2 GH
 
 ### Run time
 
-CI on commit 30e88ae, a clean clone with an empty HOME, passed in 3476 s (57.9 minutes) on 8 cores: 3197 s for the rows of signoff/herqua.toml, all 27 met, and 186 s for its five faults, after the set-up with its venv, pytest, the Magic run and signoff/bank.toml (about 90 s together). Its figures are those of the Results tables, the same to the last digit at every corner. CI on 502338b passed in 3237 s and CI on 8f5dbbe took 3850 s, with the output buffer of 150 fF coupling. A clean clone of 49fc548 with an empty HOME, whose cells and benches are those of 30e88ae, passed in 3680 s (3386 s of rows, 195 s of faults). All are over 45 minutes, and ci_time stays in signoff/pending.
+CI on commit 30e88ae, a clean clone with an empty HOME, passed in 3476 s (57.9 minutes) on 8 cores: 3197 s for the rows of signoff/herqua.toml, all 27 met, and 186 s for its five faults, after the set-up with its venv, pytest, the Magic run and signoff/bank.toml (about 90 s together). Its figures are those of the Results tables, the same to the last digit at every corner. CI on 502338b passed in 3237 s and CI on 8f5dbbe took 3850 s, with the output buffer of 150 fF coupling. A clean clone of 49fc548 with an empty HOME, whose cells and benches are those of 30e88ae, passed in 3680 s (3386 s of rows, 195 s of faults), and a clean clone of 39d01fc, whose cells and benches differ from 49fc548's only in the bank's rail straps, in 4208 s (3879 s of rows, 200 s of faults). All are over 45 minutes, and ci_time stays in signoff/pending.
 
 signoff starts at most eight command runs at once, in the order of the rows, and starts the next as one ends. The first eight were the loop, spur and model runs, so the osc runs started 20 to 23 minutes in and the flow run 42 minutes in.
 
@@ -161,7 +161,7 @@ In a clean clone of cf2ca18 with an empty HOME, `make` made the venv, drew and e
 |---|---|
 | `make layout` | build/layout/bank.gds from layout/bank.tcl |
 | `make layout-plot` | doc/bank_layout.png |
-| `make widespace` | the bank's space beside wide metal lines (M1.e, M1.f, Mn.e, Mn.f) inside a shape as well as between shapes, in about 1 CPU second; `make test` runs it |
+| `make widespace` | the bank's space beside wide metal lines (M1.e, M1.f, Mn.e, Mn.f) inside a shape as well as between shapes, in about 1 CPU second on 39d01fc; `make test` runs it |
 | `make extracted` | build/extracted/bank.spice from `signoff extract`, which the benches run outside sign-off take in place of cells/bank.sp |
 | `make tuning` | the oscillator bench and doc/tuning_curves.png |
 | `make lock-plot` | doc/lock_transient.png again from the loop run that `make sim BENCH=loop` kept, without running it again |
@@ -237,7 +237,7 @@ Power is 102.21 mW at tt (CI on 058bcdf), 110.27 mW at slow and 95.61 mW at fast
 
 The bank is the one block drawn, and both tanks place the same cell, so I and Q see the same wiring. `make layout` runs layout/bank.tcl in Magic, which places the kit's own generators for cap_cmim, sg13_hv_nmos, sg13_hv_pmos and rppd and wires them on hand-chosen coordinates. layout/extblock.py then adds the EXTBlock layer that Magic leaves off the resistors, which the kit's LVS needs. The GDS is written to build/layout/ and is not committed. doc/bank_layout.png shows it.
 
-The kit's KLayout deck, which signoff's drc check runs, measures the wide-line space rules (M1.e and Mn.e: 0.22 and 0.24 um beside a line wider than 0.3 and 0.39 um over a run longer than 1 um; M1.f and Mn.f: 0.6 um beside a line wider than 10 um over more than 10 um) only between separate shapes, not across a notch inside one merged shape. layout/widespace.py measures them from each wide part's edges to every edge of its layer, with the values read from the kit's rule table, and `make test` runs it on the bank (`make widespace`). `make widespace` reports 0 findings on the bank as drawn now, and tests/test_widespace.py draws a gap between shapes, one inside a shape and three legal spaces for it.
+The kit's KLayout deck, which signoff's drc check runs, measures the wide-line space rules (M1.e and Mn.e: 0.22 and 0.24 um beside a line wider than 0.3 and 0.39 um over a run longer than 1 um; M1.f and Mn.f: 0.6 um beside a line wider than 10 um over more than 10 um) only between separate shapes, not across a notch inside one merged shape. layout/widespace.py measures them from each wide part's edges to every edge of its layer, with the values read from the kit's rule table, and `make test` runs it on the bank (`make widespace`). CI on 39d01fc printed `widespace findings = 0` for the drawn bank's GDS, in about 1 CPU second, and tests/test_widespace.py draws a gap between shapes, one inside a shape and three legal spaces for it.
 
 ![Drawn bank](doc/bank_layout.png)
 
@@ -248,7 +248,7 @@ The kit's KLayout deck, which signoff's drc check runs, measures the wide-line s
 - The inverters that bias the off switches, the tap ladder and the six 1 pF tap capacitors are at the bottom, and the tap trunks run up the left edge.
 - The tank ports p and n are on TopMetal1, the controls on metal3 and metal4, vcc on metal2 and gnd on metal1.
 
-The bank measures 141.2 by 241.8 um, 34137 um² (bank.area_um2), so both banks take 0.068 mm². `signoff run signoff/bank.toml` checks it alone at tt, slow and fast. The figures below are from CI on 25883d2, which gave SIGNOFF PASS. Since then the ladder's top resistor has been shortened for banksupply and the ladder's tap loops joined in the layout script. CI on 058bcdf gave SIGNOFF PASS again on the current bank (34137 um²), but its span and capacitance figures were not kept, so the table is from the older bank:
+The bank measures 141.2 by 241.8 um, 34137 um² (bank.area_um2), so both banks take 0.068 mm². `signoff run signoff/bank.toml` checks it alone at tt, slow and fast. The figures below are from CI on 25883d2, which gave SIGNOFF PASS. Since then the ladder's top resistor has been shortened for banksupply and the ladder's tap loops joined in the layout script. CI on 058bcdf gave SIGNOFF PASS again on that bank (34137 um²), and CI on 39d01fc on the current bank, whose rail straps span each gate feed ring's whole foot (same area), but their span and capacitance figures were not kept, so the table is from the older bank:
 
 | check | result |
 |---|---|

@@ -196,7 +196,7 @@ These are failures of the drawn bank (layout/bank.tcl), found by `signoff run si
 - **No resistor in the layout.** Magic writes rppd without the EXTBlock layer that the kit's LVS needs, so the 27 resistors were no devices. Fixed by layout/extblock.py, which adds EXTBlock over each resistor's poly when the GDS is written.
 - **Tap capacitors off ground, ladder foot on the substrate only.** The ground via stack landed in the gap between two tap capacitors, and the ladder's bottom resistor reached ground only through its guard ring. Fixed with a metal5 strap onto the plates' bridge and a metal5 line from the ladder foot to the tap capacitors' ground plates.
 - **p plate loaded more than n.** The tap buses stopped short of the n plate strap and one fixed capacitor crossing ran over a tap bus, so p coupled 2.7 fF more than n to the taps. Fixed by running every tap bus on under the n strap and the crossings below the buses: p and n carry 44.4 and 43.4 fF of wiring. The I and Q tanks use the same cell, so the rest of this difference is no I/Q error.
-- **Notch beside the ground rail.** The strap from each row's 0.5 um metal1 ground rail to a gate feed's ring covered 0.4 um of the ring's 1.78 um foot, which left a 0.2 um gap over a 1.3 um run between the rail and the ring, 12 in all (M1.e asks 0.22 um beside a line wider than 0.3 um). The kit's deck, run by signoff, measures M1.e only between separate shapes and passed it; a KLayout run outside sign-off found it. Fixed with a strap over the whole foot, and `make widespace` (layout/widespace.py) now measures the wide-line space rules inside a shape too.
+- **Notch beside the ground rail.** The strap from each row's 0.5 um metal1 ground rail to a gate feed's ring covered 0.4 um of the ring's 1.78 um foot, which left a 0.2 um gap over a 1.3 um run between the rail and the ring, 12 in all (layout/widespace.py on the bank of 6ea327d; M1.e asks 0.22 um beside a line wider than 0.3 um). The kit's deck, run by signoff, measures M1.e only between separate shapes and passed it; a KLayout run outside sign-off found it. Fixed with a strap over the whole foot, and `make widespace` (layout/widespace.py) now measures the wide-line space rules inside a shape too.
 - **19.5 fF across the largest switch.** The generator's full-length metal2 strips and metal3 buses over both kinds of strip coupled bit 3's two plates by 19.5 fF, which an off switch adds to its branch. Fixed with one via at the end of each metal1 strip and a metal2 bus on each side of the device: 7.7 fF.
 - **Wiring pulled the tuning range down.** At the schematic's sizes the extracted bank read 62 to 72 fF more than the schematic from band 0 to band 15, and its coarse range was 10% short, because about 9 fF of wiring on each switched plate shrinks an off slice's step. The osc bench on the extracted bank read 6.93 to 7.91 GHz at slow, missing range_high. Fixed by sizing the switched capacitors 7 to 21% above binary and the fixed capacitance down from 457 to 395 fF: the bank bench's capacitance table of the extracted bank matches the old schematic's within 3 fF at every code and window end, and the osc bench reads 7.11 to 8.39 GHz at slow and 7.35 to 8.72 GHz at tt.
 - **Banks load vctrl with 0.25 pF more.** The extracted banks put 1.065 pF on vctrl at vmid at tt against the schematic's 0.816 pF, about half of it from the vctrl wiring (59 fF a bank). The loop's C2 rose from 1.08 to 1.33 pF, lock_typical went from 3.11 to 4.33 ps against its 5 ps and the phase margin fell by about 2.5 deg at every corner (CI on 25883d2, against CI on 051bf6f). The lpf's own 0.22 pF of C2 was sized for the schematic banks, and taking it out fixed this (the entry under Loop).
